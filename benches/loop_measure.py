@@ -1,0 +1,86 @@
+"""Figures of a closed-loop run from the waveforms that ngspice wrote with wrdata."""
+
+import argparse
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as stream:
+            names = stream.readline().split()
+            data = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names for {data.shape[1] if data.size else 0} columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: a value is not finite or time runs backwards")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value rises through threshold, by linear interpolation."""
+    above = value >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def loop_figures(time, ref, div, supply_volts, supply_amps, start, cycles, threshold):
+    """slips, offset_ps and power_mw over the given number of reference cycles from start.
+
+    The time error of each reference edge is the following divider edge less it, taken
+    within half a reference period, so a positive offset means that the divider lags.
+    """
+    ref_edges = rising_edges(time, ref, threshold)
+    ref_edges = ref_edges[ref_edges >= start]
+    if len(ref_edges) < cycles + 1:
+        raise MeasureError(f"only {len(ref_edges)} reference edges after {start:g} s, {cycles + 1} needed")
+    begin, end = ref_edges[0], ref_edges[cycles]
+    period = (end - begin) / cycles
+    low, high = begin - period / 2, end - period / 2
+    div_edges = rising_edges(time, div, threshold)
+    window_ref = ref_edges[:cycles]
+    window_div = div_edges[(div_edges >= low) & (div_edges < high)]
+    slips = abs(len(window_div) - len(window_ref))
+    nearest = np.searchsorted(div_edges, window_ref - period / 2)
+    if np.any(nearest >= len(div_edges)):
+        raise MeasureError("the divider stops before the window ends")
+    errors = div_edges[nearest] - window_ref
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 2:
+        raise MeasureError("the window holds fewer than two time points")
+    power = np.trapezoid(supply_volts[inside] * supply_amps[inside], time[inside]) / (end - begin)
+    return {"slips": slips, "offset_ps": float(np.mean(errors) * 1e12), "power_mw": float(abs(power) * 1e3)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("table")
+    parser.add_argument("--start", type=float, required=True, help="seconds from which the window opens")
+    parser.add_argument("--cycles", type=int, default=200)
+    parser.add_argument("--threshold", type=float, required=True, help="volts, half the supply")
+    args = parser.parse_args(argv)
+    try:
+        columns = read_table(args.table)
+        needed = ["time", "v(ref)", "v(div_out)", "v(vdd)", "i(vdd)"]
+        if missing := [name for name in needed if name not in columns]:
+            raise MeasureError(f"{args.table} lacks {', '.join(missing)}")
+        figures = loop_figures(*(columns[name] for name in needed), args.start, args.cycles, args.threshold)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design against the specification. Each finding below was shown with a failing case, and the plan was changed before any circuit was drawn. No limit of the specification was eased. The last column names the test or run that covers the fix; where that part is not built yet it says so, and the part stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gain trim counted the divider at 16 over 1024 reference cycles (1.56 MHz a count). At 15 MHz/V the chord is 7.7 counts, so the gain is off by up to 26% and the bandwidth reaches 0.64 MHz at ff and 1.44 MHz at ss.
+     - fatal
+     - Count at 8 over 2048 cycles (0.39 MHz a count) across a 0.6 V chord between vdd-scaled taps, with a least gain of 25 MHz/V, so a chord is at least 36 counts (6%).
+     - Rows bandwidth and phase_margin (model bench, not built yet).
+   * - 2
+     - R2·C2 spans 0.74 to 1.31 of nominal between ff and ss, not 0.81 to 1.20. With the gain error the phase margin fell to 49.7° at ss and the bandwidth below 0.7 MHz at ff.
+     - fatal
+     - The pump unit is a fraction of vdd across res_high_po, so Icp·R2 is a resistor ratio and vdd cancels against the force taps. The filter is centred at 0.95 MHz with C2/C1 near 60.
+     - Pump unit built in ``spice/pump.spice``. Rows bandwidth and phase_margin and the loop's step comparison (not built yet).
+   * - 3
+     - MASH 1-1-1 quantisation through the filter integrates to 1.38 ps, not 0.6 ps. A hot trim then pushed the total past 2.0 ps.
+     - serious
+     - MASH budgeted at 1.35 ps nominal and 1.56 ps at the top of the bandwidth spread, 1.53 ps in total.
+     - Row jitter (model bench noise budget, not built yet).
+   * - 4
+     - The lock detector read the Gray count on the rising reference edge, where the divider edges sit in lock. Half the locked windows counted 255 or 257, and cold start overran 120 µs.
+     - fatal
+     - The count is read on the falling reference edge, 3.9 to 6.1 ns from every divider edge in lock.
+     - Row cold_start and the logic bench's fractional lock case (not built yet).
+   * - 5
+     - The divider row asks for all 64 ordered pairs of moduli 13 to 20, which a MASH 1-1-1 alone never makes (13 after 13, 20 after 20).
+     - fatal
+     - The divider sequence opens with 65 moduli that hold all 64 pairs, then the modulator's own output follows.
+     - Row divider_pairs (divider bench).
+   * - 6
+     - The divider bench changed the word at one fixed time, while in lock the change moves by ±1.8 VCO periods and in acquisition sweeps the whole period. A split read at 15/16 gives 31 or 8.
+     - serious
+     - The divider loads the word on its own output edge into a register that drives the cells. The bench moves the change by the modulator's wander.
+     - Row divider_periods (divider bench). Row divider_mismatch and the sweep run are pending.
+   * - 7
+     - At 15 MHz/V the window spans 2.5 bands, and a plain successive approximation at 3.1 MHz a count ends up to 7.9 MHz off, so vtune leaves the window.
+     - serious
+     - Search at 8 with a final comparison against the neighbouring band, a window of 0.55 to 1.15 V and at least 25 MHz/V.
+     - Rows bank_low, bank_high and band_overlap (VCO bench), logic bench channel-edge cases and cold_start (not built yet).
+   * - 8
+     - The gain code spanned 4.9:1 while gain, bias, capacitance and N spread 7.2:1. A saturated code meant calibration failure.
+     - serious
+     - A 6-bit code over a vdd/R unit (72 to 261 µA). A saturated gain code is flagged and the loop still closes.
+     - Gain code built in ``spice/pump.spice``. Logic bench saturation case (not built yet).
+   * - 9
+     - The extension retimed its output with cell 2's modulus pulse, which comes once per output period, so the flop passed a constant.
+     - serious
+     - Retime with cell 3's input clock.
+     - Row divider_periods (divider bench).
+   * - 10
+     - MASH charge pulses put 0.16 to 0.28 V spikes on C1, which push the pump out of compliance at the window's edges and fold noise into the band.
+     - serious
+     - Window narrowed to 0.55 to 1.15 V. Pump currents held within 1% from 0.3 V below to 0.3 V above it.
+     - Rows static_phase_error and reference_spur at ss (pump bench, not built yet).
+   * - 11
+     - Benches, mismatch samples and fault reruns add up to about 300 CPU-minutes.
+     - minor
+     - Loop run held near 20 minutes a corner, faults on short benches, and the two-run split that the specification allows where a corner passes 30 minutes.
+     - CI time.
+   * - 12
+     - The vtune precharge at power-on was missing from the start-up budget, and bandwidth was not defined.
+     - minor
+     - Precharge counted in the 3 µs. Bandwidth is the open-loop unity-gain crossover in every figure.
+     - Row cold_start (not built yet).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Locked at 1640 MHz, the oscillator drifts until vtune reaches its limit 3 MHz short of the channel. A 256-cycle window counts 255 or 256, never off by two, so loss of lock is never set while the loop slips a cycle every 5.5 µs. Any error below 6.4 MHz behaves so.
+     - serious
+     - lock_detect keeps a running difference of divider and reference edges from the first of the four windows, never cleared between windows. At two it clears locked and sets loss of lock.
+     - Logic bench case with a 3 MHz residual error (lock_detect not built yet).
+   * - 14
+     - A trim code that nulls 15 ps of switch skew with a 200 ps reset pulse unbalances the currents by 7.5%. Against the MASH's 0.24 ns rms of error magnitude, half that mismatch folds about 9 ps rms of white noise, of which about 1.6 ps passes the loop. The total reaches 2.2 ps while the jitter budget has no such term.
+     - serious
+     - Measure pump charge against phase error over ±1.2 ns at the chosen trim code, add the folded MASH noise to the jitter estimate, and choose a trim code that meets both rows.
+     - Pump bench and model noise budget (not built yet).
+   * - 15
+     - A new channel written while locked goes straight to the modulator. The old band then needs 1.25 V (1.43 V with the search error), outside the window, while the edge counts still match and locked stays high.
+     - serious
+     - A completed channel write clears locked and restarts from band search, whether or not restart on loss of lock is enabled.
+     - Logic bench case that changes channel while locked (regs and sequencer not built yet).
