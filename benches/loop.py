@@ -55,6 +55,12 @@ class Loop:
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode:
             raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
+        if self.behavioural:
+            # Icarus serves one d_cosim instance a process, so the stand-in divider runs in Verilator
+            source = ROOT / "benches/behavioural/div_behav.v"
+            done = subprocess.run(["ngspice", "vlnggen", str(source)], cwd=self.work, capture_output=True, text=True)
+            if done.returncode or not (self.work / "div_behav.so").is_file():
+                raise BenchError(f"vlnggen failed: {(done.stdout + done.stderr).strip()[-400:]}")
 
     def cells(self):
         if not self.behavioural:
@@ -63,6 +69,12 @@ class Loop:
         kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         return [f".include {folder / name}.spice" for name in ("vco", "divider", "pfd", "pump", "bias", "loop_filter")] + [f".include {kit}"]
 
+    def modulator(self):
+        if not self.behavioural:
+            return [f".include {ROOT / 'benches/mash_cosim.spice'}", "xmash ref run vdig 0 word4 word3 word2 word1 word0 mash_cosim"]
+        # a Verilator divider beside the Icarus modulator crashes ngspice, so the stand-ins run the integer channel
+        return [f"vword{bit} word{bit} 0 {{vdd * {(INTEGER_PART >> bit) & 1}}}" for bit in range(5)]
+
     def deck(self, name, band, gain, force, ref_delay_ns, enable_ns, ics, analysis):
         codes = " ".join("vdd" if bit else "0" for bit in [*bits(band, 6), *bits(gain, 6), *bits(0, 5), *bits(force, 2)])
         lines = [
@@ -70,7 +82,7 @@ class Loop:
             f".include {self.header}",
             *self.cells(),
             f".include {ROOT / 'spice/soalo.spice'}",
-            f".include {ROOT / 'benches/mash_cosim.spice'}",
+            *self.modulator(),
             "vdd vdd 0 {vdd}",
             "vdig vdig 0 {vdd}",
             "ven en 0 {vdd}",
@@ -78,7 +90,6 @@ class Loop:
             f"vrun run 0 pwl(0 0 {enable_ns}n 0 {enable_ns + 0.2}n {{vdd}})",
             f"vrefin refin 0 pulse(0 {{vdd}} {ref_delay_ns}n 200p 200p 4.8n 10n)",
             "xrefbuf refin 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2",
-            "xmash ref run vdig 0 word4 word3 word2 word1 word0 mash_cosim",
             f"xloop vdd 0 en pfd_en ref {codes} word4 word3 word2 word1 word0 div_out lo_p lo_n soalo",
             "clo_p lo_p 0 100f",
             "clo_n lo_n 0 100f",
@@ -127,27 +138,28 @@ class Loop:
 
     def presets(self):
         """Band nearest the channel at the middle tap, gain code from the chord, and the lock voltage."""
+        target = self.channel_hz()
         low, high = self.frequency(0, 2), self.frequency(63, 2)
-        if not low < CHANNEL_HZ < high:
+        if not low < target < high:
             raise BenchError(f"the bank spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz at the middle tap, which misses the channel")
         measured = {0: low, 63: high}
-        band = int(round(63 * (CHANNEL_HZ - low) / (high - low)))
+        band = int(round(63 * (target - low) / (high - low)))
         for _ in range(8):
             band = min(max(band, 0), 63)
             if band not in measured:
                 measured[band] = self.frequency(band, 2)
-            below = max((code for code in measured if measured[code] <= CHANNEL_HZ), default=None)
-            above = min((code for code in measured if measured[code] > CHANNEL_HZ), default=None)
+            below = max((code for code in measured if measured[code] <= target), default=None)
+            above = min((code for code in measured if measured[code] > target), default=None)
             if below is not None and above is not None and above - below == 1:
                 break
             lower_code, upper_code = below, above
             slope = (measured[upper_code] - measured[lower_code]) / (upper_code - lower_code)
-            band = lower_code + int(np.floor((CHANNEL_HZ - measured[lower_code]) / slope))
+            band = lower_code + int(np.floor((target - measured[lower_code]) / slope))
             band = band + 1 if band == lower_code else band
             band = min(band, upper_code - 1)
         else:
             raise BenchError("the band search did not bracket the channel in 8 steps")
-        band = min((below, above), key=lambda code: abs(measured[code] - CHANNEL_HZ))
+        band = min((below, above), key=lambda code: abs(measured[code] - target))
         scale = self.vdd / 1.8
         volts = np.array([TAPS[code] * scale for code in (1, 2, 3)])
         hertz = np.array([self.frequency(band, 1), measured[band], self.frequency(band, 3)])
@@ -155,17 +167,20 @@ class Loop:
         if gain <= 0:
             raise BenchError(f"the oscillator gain at band {band} is {gain / 1e6:.1f} MHz/V")
         fit = np.polynomial.Polynomial.fit(volts, hertz, 2)
-        roots = [root.real for root in (fit - CHANNEL_HZ).roots() if abs(root.imag) < 1e-9 and 0.2 < root.real < self.vdd - 0.2]
+        roots = [root.real for root in (fit - target).roots() if abs(root.imag) < 1e-9 and 0.2 < root.real < self.vdd - 0.2]
         if not roots:
             raise BenchError(f"band {band} does not reach the channel between 0.2 V and vdd - 0.2 V")
         lock_volts = min(roots, key=lambda root: abs(root - volts[1]))
-        amps = NOMINAL_PUMP_AMPS * NOMINAL_GAIN_HZ_PER_V / gain * (INTEGER_PART + FRACTION / 2**24) / 16.4
+        amps = NOMINAL_PUMP_AMPS * NOMINAL_GAIN_HZ_PER_V / gain * target / REFERENCE_HZ / 16.4
         code = int(min(max(round(amps / UNIT_AMPS) - LEAST_UNITS, 0), 63))
         return {"band": band, "gain_code": code, "kvco_mhz_per_v": gain / 1e6, "lock_v": float(lock_volts),
                 "band_hz": {str(key): value for key, value in sorted(measured.items())}, "taps_hz": hertz.tolist()}
 
     def filter_ics(self, volts):
         return {f"xloop.{node}": volts for node in ("cp", "vtune", "xfilter.mid")}
+
+    def channel_hz(self):
+        return INTEGER_PART * REFERENCE_HZ if self.behavioural else CHANNEL_HZ
 
     def closed_loop(self, preset):
         """First run: pfd off and the modulator held, to find the divider's edge. Second: the whole loop."""

@@ -1,0 +1,99 @@
+`timescale 1ns / 1ps
+
+module mash #(
+    parameter logic [21:0] DITHER_SEED = 22'h000001,
+    parameter logic [4:0]  WORD_RESET  = 5'd16
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [4:0]  integer_part,
+    input  logic [23:0] fraction,
+    input  logic        dither_enable,
+    input  logic        mode,
+    output logic [4:0]  word
+);
+
+    localparam logic MODE_111 = 1'b0;
+
+    logic        third_stage;
+    logic [21:0] lfsr;
+    logic        dither;
+
+    logic [23:0] residue1;
+    logic [15:0] residue2;
+    logic [7:0]  residue3;
+    logic [24:0] sum1;
+    logic [16:0] sum2;
+    logic [8:0]  sum3;
+
+    logic carry1, carry2, carry2_delayed;
+    logic carry3, carry3_delayed, carry3_delayed2;
+    logic signed [3:0] offset;
+
+    assign third_stage = (mode == MODE_111);
+    assign dither = dither_enable & lfsr[0];
+
+    // accumulators, each fed by the top bits of the previous residue
+    assign sum1 = {1'b0, residue1} + {1'b0, fraction} + {24'd0, dither};
+    assign sum2 = {1'b0, residue2} + {1'b0, sum1[23:8]};
+    assign sum3 = {1'b0, residue3} + {1'b0, sum2[15:8]};
+
+    // x^22 + x^21 + 1, maximal length
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lfsr <= DITHER_SEED;
+        else
+            lfsr <= {lfsr[20:0], lfsr[21] ^ lfsr[20]};
+    end
+
+    // carries are registered so that only the recombination sits in the half period before the word register
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            residue1        <= '0;
+            residue2        <= '0;
+            residue3        <= '0;
+            carry1          <= 1'b0;
+            carry2          <= 1'b0;
+            carry2_delayed  <= 1'b0;
+            carry3          <= 1'b0;
+            carry3_delayed  <= 1'b0;
+            carry3_delayed2 <= 1'b0;
+        end else begin
+            residue1        <= sum1[23:0];
+            residue2        <= sum2[15:0];
+            carry1          <= sum1[24];
+            carry2          <= sum2[16];
+            carry2_delayed  <= carry2;
+            if (third_stage) begin
+                residue3        <= sum3[7:0];
+                carry3          <= sum3[8];
+                carry3_delayed  <= carry3;
+                carry3_delayed2 <= carry3_delayed;
+            end else begin
+                residue3        <= '0;
+                carry3          <= 1'b0;
+                carry3_delayed  <= 1'b0;
+                carry3_delayed2 <= 1'b0;
+            end
+        end
+    end
+
+    // noise-shaping recombination, -3 to +4
+    always_comb begin
+        offset = $signed({3'b000, carry1})
+               + $signed({3'b000, carry2}) - $signed({3'b000, carry2_delayed});
+        if (third_stage)
+            offset = offset
+                   + $signed({3'b000, carry3}) - $signed({2'b00, carry3_delayed, 1'b0})
+                   + $signed({3'b000, carry3_delayed2});
+    end
+
+    // the divider reads the word half a reference period after the accumulators move
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            word <= WORD_RESET;
+        else
+            word <= integer_part + {offset[3], offset};
+    end
+
+endmodule

@@ -1,0 +1,21 @@
+# MASH modulator notes
+
+## Bench exit status in Icarus
+
+In Icarus, `$fatal` and `$stop` under `vvp -N` both set a non-zero exit status but print their own lines after the summary, so `N passed, N failed` would not be the last line. The bench ends with `$finish_and_return`, which sets the exit status of vvp and prints nothing.
+
+## SystemVerilog that Icarus rejects
+
+Icarus 13 rejected three constructs in the bench's reference model: an associative array (`int seen[int]`), an assignment pattern with `default`, and an assignment to a slice of an unpacked array. The bench uses a fixed 32-entry array for the values seen and clears its carry history in loops.
+
+## Time step tolerance under XSPICE
+
+ngspice reduces trtol to 1 as soon as a deck holds an XSPICE device, and says so in its log. The adc_bridge of the co-simulation therefore tightens the truncation-error step control of the whole loop deck. In the demonstration deck the maximum step already bound the step, so the row count moved by less than 1%. A loop deck that relies on truncation error rather than a maximum step should expect smaller steps once the modulator is co-simulated.
+
+## Cost of the co-simulation
+
+d_cosim steps Icarus forward at every accepted analog time point, not only at reference edges, so its cost follows the step count. At a 12.5 ps maximum step the modulator with its bridges and buffers added about 8 CPU seconds a simulated microsecond to a deck of one inverter and five idle buffers (16 s over 2 us, 62 s against 46 s). About 6 of the 8 came from d_cosim itself, 1 from the adc_bridge, and the rest from the dac_bridges and the buffers. At a 100 ps maximum step the addition was about 2 s a microsecond.
+
+## Reset of the co-simulated wrapper
+
+A variable initialiser makes no falling edge in Icarus (a flop reset by `logic r = 1'b0` stayed unknown in a two-line check), so registers with an asynchronous reset could start unknown under d_cosim. The wrapper drives its reset high at start and low 10 ps later, which gives the flops a falling edge. The run pin then releases the modulator on a rising reference edge, whose own flop updates still see the reset, so the sequence starts on a known edge.
