@@ -29,9 +29,14 @@ LEAST_UNITS = 24
 
 SWEEP_NS = 60
 ENABLE_NS = 150
-SETTLE_US = 3.0
+SETTLE_US = 2.0
 WINDOW_CYCLES = 200
 PHASE_ERROR_NS = 1.0
+REFERENCE_BUFFER_NS = 0.2  # kit buffer on the reference, 50% to 50%
+
+
+# blocks with a behavioural stand-in, for bringing the loop up one block at a time
+STAND_INS = ("vco", "divider", "pfd", "pump", "bias", "loop_filter")
 
 
 class BenchError(Exception):
@@ -43,9 +48,10 @@ def bits(value, width):
 
 
 class Loop:
-    def __init__(self, work, header, netlist, vdd, behavioural=False):
+    def __init__(self, work, header, netlist, vdd, stand_ins=()):
         self.work, self.header, self.netlist, self.vdd = Path(work), header, netlist, vdd
-        self.behavioural = behavioural
+        self.stand_ins = set(stand_ins)
+        self.behavioural = "divider" in self.stand_ins
         self.work.mkdir(parents=True, exist_ok=True)
         self.cpu_seconds = 0.0
 
@@ -63,11 +69,17 @@ class Loop:
                 raise BenchError(f"vlnggen failed: {(done.stdout + done.stderr).strip()[-400:]}")
 
     def cells(self):
-        if not self.behavioural:
+        if not self.stand_ins:
             return [f".include {self.netlist}"]
-        folder = ROOT / "benches/behavioural"
         kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-        return [f".include {folder / name}.spice" for name in ("vco", "divider", "pfd", "pump", "bias", "loop_filter")] + [f".include {kit}"]
+        chosen = [ROOT / ("benches/behavioural" if block in self.stand_ins else "spice") / f"{block}.spice" for block in STAND_INS]
+        if "vco" not in self.stand_ins:
+            chosen.append(ROOT / "spice/coil.spice")
+        if "bias" not in self.stand_ins:
+            chosen.append(ROOT / "spice/lo_buffer.spice")
+        if "divider" not in self.stand_ins:
+            chosen += [ROOT / f"spice/{cell}.spice" for cell in ("cml_div23", "div_interface", "cmos_div23", "div_extend")]
+        return [f".include {path}" for path in chosen] + [f".include {kit}"]
 
     def modulator(self):
         if not self.behavioural:
@@ -86,9 +98,9 @@ class Loop:
             "vdd vdd 0 {vdd}",
             "vdig vdig 0 {vdd}",
             "ven en 0 {vdd}",
-            f"vpfd pfd_en 0 pwl(0 0 {enable_ns}n 0 {enable_ns + 0.2}n {{vdd}})",
-            f"vrun run 0 pwl(0 0 {enable_ns}n 0 {enable_ns + 0.2}n {{vdd}})",
-            f"vrefin refin 0 pulse(0 {{vdd}} {ref_delay_ns}n 200p 200p 4.8n 10n)",
+            f"vpfd pfd_en 0 pwl(0 0 {enable_ns:.4f}n 0 {enable_ns + 0.2:.4f}n {{vdd}})",
+            f"vrun run 0 pwl(0 0 {enable_ns:.4f}n 0 {enable_ns + 0.2:.4f}n {{vdd}})",
+            f"vrefin refin 0 pulse(0 {{vdd}} {ref_delay_ns:.4f}n 200p 200p 4.8n 10n)",
             "xrefbuf refin 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2",
             f"xloop vdd 0 en pfd_en ref {codes} word4 word3 word2 word1 word0 div_out lo_p lo_n soalo",
             "clo_p lo_p 0 100f",
@@ -177,7 +189,7 @@ class Loop:
                 "band_hz": {str(key): value for key, value in sorted(measured.items())}, "taps_hz": hertz.tolist()}
 
     def filter_ics(self, volts):
-        return {f"xloop.{node}": volts for node in ("cp", "vtune", "xfilter.mid")}
+        return {f"xloop.{node}": volts for node in ("cp", "vtune", "xfilter.zero")}
 
     def channel_hz(self):
         return INTEGER_PART * REFERENCE_HZ if self.behavioural else CHANNEL_HZ
@@ -191,17 +203,19 @@ class Loop:
         self.run(self.deck("enable", preset["band"], preset["gain_code"], 0, 1.0, 10 * ENABLE_NS, ics, analysis))
         columns = loop_measure.read_table(table)
         edges = loop_measure.rising_edges(columns["time"], columns["v(div_out)"], self.vdd / 2)
-        edges = edges[edges > (ENABLE_NS + 2) * 1e-9]
+        edges = edges[edges > (ENABLE_NS + 3) * 1e-9]
         if not len(edges):
             raise BenchError("the divider gave no edge after the enable time")
-        # the buffer delays the reference by about 0.1 ns, which the phase error absorbs
-        ref_delay = (edges[0] * 1e9 - PHASE_ERROR_NS) % 10.0
+        # the pfd and the modulator start between the divider's previous edge and the reference edge
+        # that leads the next one, so the first comparison sees exactly the preset phase error
+        enable_ns = edges[0] * 1e9 - 3.0
+        ref_delay = (edges[0] * 1e9 - PHASE_ERROR_NS - REFERENCE_BUFFER_NS) % 10.0
         stop_ns = ENABLE_NS + SETTLE_US * 1e3 + (WINDOW_CYCLES + 2) * 10
         waves = self.work / "waves.txt"
         analysis = [f"tran {STEP:.4g} {stop_ns}n 0 {STEP:.4g}",
                     "set wr_singlescale", "set wr_vecnames",
                     f"wrdata {waves.name} v(ref) v(div_out) v(vdd) i(vdd) v(xloop.vtune)"]
-        deck = self.deck("loop", preset["band"], preset["gain_code"], 0, ref_delay, ENABLE_NS, ics, analysis)
+        deck = self.deck("loop", preset["band"], preset["gain_code"], 0, ref_delay, enable_ns, ics, analysis)
         cpu = self.run(deck, minutes=120)
         start = (stop_ns - (WINDOW_CYCLES + 1.5) * 10) * 1e-9
         columns = loop_measure.read_table(waves)
@@ -212,16 +226,17 @@ class Loop:
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", action="store_true", help="the behavioural stand-ins in place of the cells")
+    parser.add_argument("--stand-in", action="append", default=[], choices=STAND_INS,
+                        help="a block whose behavioural stand-in replaces its cells; the others come from spice/")
     args = parser.parse_args(argv)
     work = Path(os.environ.get("SIGNOFF_DIR", "build/loop"))
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not (header and Path(header).is_file()) or not (args.behavioural or netlist and Path(netlist).is_file()) or not np.isfinite(vdd):
+    if not (header and Path(header).is_file()) or not (args.stand_in or netlist and Path(netlist).is_file()) or not np.isfinite(vdd):
         print("error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must name the corner's header, netlist and supply", file=sys.stderr)
         return 2
-    loop = Loop(work, header, netlist, vdd, args.behavioural)
+    loop = Loop(work, header, netlist, vdd, args.stand_in)
     try:
         loop.build_modulator()
         preset = loop.presets()
