@@ -1,0 +1,132 @@
+* class-C LC oscillator core, switched MIM bank and varactor groups
+* the tank peaks at 0.34 V a side (0.67 V differential) at 1.64 GHz at tt, and at 0.48 V a side
+* in band 63 at ff, where the tank nodes reach 2.38 V. off bank switches follow about 90% of that
+* swing above vdd with their gates at vss, the highest stress on any 1.8 V device here
+
+.subckt vco vdd vss tankp tankn vtune band5 band4 band3 band2 band1 band0 ib
+
+* tail mirror, 180:1 from ib
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um: 20 uA at 0.1 V overdrive
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 m=180 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; m=180: 3.2 mA tail
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf: holds the tail through the class-C current pulses
+
+* cross-coupled pair, gates ac-coupled from the opposite drain
+xm1 tankp gp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 80 um: keeps the tail above 0.3 V at start-up
+xm2 tankn gn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xm1
+xcgp tankn gp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf: 4x the gate capacitance
+xcgn tankp gn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; matches xcgp
+xrgp gp vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm: gate bias feed, 10 ns with xcgp
+xrgn gn vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrgp
+
+* bias ladder, 12 units of 0.15 V at 1.8 V
+xr12 vdd t11 vss sky130_fd_pr__res_high_po_0p35 l=9 ; 10 kohm units: 15 uA ladder
+xr11 t11 t10 vss sky130_fd_pr__res_high_po_0p35 l=9
+xr10 t10 t9 vss sky130_fd_pr__res_high_po_0p35 l=9
+xr9 t9 t8 vss sky130_fd_pr__res_high_po_0p35 l=9
+xr8 t8 t7 vss sky130_fd_pr__res_high_po_0p35 l=9
+xr7 t7 t6 vss sky130_fd_pr__res_high_po_0p35 l=9
+xr6 t6 t5 vss sky130_fd_pr__res_high_po_0p35 l=9
+xr5 t5 t4 vss sky130_fd_pr__res_high_po_0p35 l=9
+xr4 t4 t3 vss sky130_fd_pr__res_high_po_0p35 l=9
+xr3 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=9
+xr2 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=9
+xr1 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=9
+xrgate t6 vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 0.9 V class-C gate bias
+xcgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcva t2 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcvb t4 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcvc t6 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcvd t8 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcve t10 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+
+* varactor groups, gates biased at 0.30, 0.60, 0.90, 1.20, 1.50 and 1.80 V
+* the groups reach 0.5 V past each end of the window, so the gain stays flat when the
+* varactor threshold moves by 0.11 V at the ss and ff corners
+xcap tankp vap sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xcan tankn van sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcap
+xrap vap t2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xran van t2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrap
+xvap vap vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
+xvan van vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvap
+xcbp tankp vbp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xcbn tankn vbn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcbp
+xrbp vbp t4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrbn vbn t4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrbp
+xvbp vbp vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
+xvbn vbn vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvbp
+xccp tankp vcp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xccn tankn vcn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xccp
+xrcp vcp t6 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrcn vcn t6 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrcp
+xvcp vcp vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
+xvcn vcn vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvcp
+xcdp tankp vdp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xcdn tankn vdn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcdp
+xrdp vdp t8 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrdn vdn t8 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrdp
+xvdp vdp vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
+xvdn vdn vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvdp
+xcep tankp vep sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xcen tankn ven sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcep
+xrep vep t10 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xren ven t10 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrep
+xvep vep vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
+xven ven vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvep
+xcfp tankp vfp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xcfn tankn vfn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcfp
+xrfp vfp vdd vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrfn vfn vdd vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrfp
+xvfp vfp vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
+xvfn vfn vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvfp
+
+* band bits, inverted to drive the switch gates
+xip5 s5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, static
+xin5 s5 band5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter, static
+xip4 s4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, static
+xin4 s4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter, static
+xip3 s3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, static
+xin3 s3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter, static
+xip2 s2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, static
+xin2 s2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter, static
+xip1 s1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, static
+xin1 s1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter, static
+xip0 s0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, static
+xin0 s0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter, static
+
+* fixed tank capacitance
+xcfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=32.61 l=32.61 ; 2.15 pf: puts band 63 at 1.80 GHz
+
+* binary bank, bit k is 2^k units of 40.8 ff a side
+* the switch nodes are pulled to the band bit itself, so an off unit sits at vdd with its junctions reverse biased
+xcb5p tankp b5p sky130_fd_pr__cap_mim_m3_1 w=65.13 l=9.85 ; 1305.6 ff
+xcb5n tankn b5n sky130_fd_pr__cap_mim_m3_1 w=65.13 l=9.85 ; matches xcb5p
+xsw5 b5p s5 b5n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=32 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
+xrb5p b5p band5 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb5n b5n band5 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb5p
+xcb4p tankp b4p sky130_fd_pr__cap_mim_m3_1 w=32.49 l=9.85 ; 652.8 ff
+xcb4n tankn b4n sky130_fd_pr__cap_mim_m3_1 w=32.49 l=9.85 ; matches xcb4p
+xsw4 b4p s4 b4n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
+xrb4p b4p band4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb4n b4n band4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb4p
+xcb3p tankp b3p sky130_fd_pr__cap_mim_m3_1 w=16.17 l=9.85 ; 326.4 ff
+xcb3n tankn b3n sky130_fd_pr__cap_mim_m3_1 w=16.17 l=9.85 ; matches xcb3p
+xsw3 b3p s3 b3n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
+xrb3p b3p band3 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb3n b3n band3 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb3p
+xcb2p tankp b2p sky130_fd_pr__cap_mim_m3_1 w=8.01 l=9.85 ; 163.2 ff
+xcb2n tankn b2n sky130_fd_pr__cap_mim_m3_1 w=8.01 l=9.85 ; matches xcb2p
+xsw2 b2p s2 b2n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
+xrb2p b2p band2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb2n b2n band2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb2p
+xcb1p tankp b1p sky130_fd_pr__cap_mim_m3_1 w=3.93 l=9.85 ; 81.6 ff
+xcb1n tankn b1n sky130_fd_pr__cap_mim_m3_1 w=3.93 l=9.85 ; matches xcb1p
+xsw1 b1p s1 b1n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
+xrb1p b1p band1 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb1n b1n band1 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb1p
+xcb0p tankp b0p sky130_fd_pr__cap_mim_m3_1 w=1.89 l=9.85 ; 40.8 ff
+xcb0n tankn b0n sky130_fd_pr__cap_mim_m3_1 w=1.89 l=9.85 ; matches xcb0p
+xsw0 b0p s0 b0n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
+xrb0p b0p band0 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb0n b0n band0 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb0p
+
+.ends vco
