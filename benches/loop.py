@@ -25,6 +25,9 @@ TAPS = {1: 0.55, 2: 0.85, 3: 1.15}  # force code: tap volts at 1.8 V
 NOMINAL_GAIN_HZ_PER_V = 35e6
 NOMINAL_PUMP_AMPS = 150e-6
 UNIT_AMPS = 3e-6
+# the pump delivers about 86% of its DC current as charge per cycle (cascode drains follow C1), so the
+# code aims that much higher
+PUMP_CHARGE_SHARE = 0.86
 LEAST_UNITS = 24
 
 SWEEP_NS = 60
@@ -140,7 +143,7 @@ class Loop:
         table = self.work / f"{name}.txt"
         analysis = [f"tran {STEP:.4g} {SWEEP_NS}n {SWEEP_NS - 20}n {STEP:.4g}",
                     "set wr_singlescale", "set wr_vecnames", f"wrdata {table.name} v(xloop.tankp) v(xloop.tankn)"]
-        deck = self.deck(name, band, 0, force, 1.0, 10 * SWEEP_NS, {}, analysis)
+        deck = self.deck(name, band, 0, force, 1.0, 10 * SWEEP_NS, self.start_ics(), analysis)
         self.run(deck)
         columns = loop_measure.read_table(table)
         edges = loop_measure.rising_edges(columns["time"], columns["v(xloop.tankp)"] - columns["v(xloop.tankn)"], 0.0)
@@ -183,20 +186,24 @@ class Loop:
         if not roots:
             raise BenchError(f"band {band} does not reach the channel between 0.2 V and vdd - 0.2 V")
         lock_volts = min(roots, key=lambda root: abs(root - volts[1]))
-        amps = NOMINAL_PUMP_AMPS * NOMINAL_GAIN_HZ_PER_V / gain * target / REFERENCE_HZ / 16.4
+        amps = NOMINAL_PUMP_AMPS / PUMP_CHARGE_SHARE * NOMINAL_GAIN_HZ_PER_V / gain * target / REFERENCE_HZ / 16.4
         code = int(min(max(round(amps / UNIT_AMPS) - LEAST_UNITS, 0), 63))
         return {"band": band, "gain_code": code, "kvco_mhz_per_v": gain / 1e6, "lock_v": float(lock_volts),
                 "band_hz": {str(key): value for key, value in sorted(measured.items())}, "taps_hz": hertz.tolist()}
 
-    def filter_ics(self, volts):
-        return {f"xloop.{node}": volts for node in ("cp", "vtune", "xfilter.zero")}
+    def start_ics(self, volts=None):
+        """Filter nodes at the preset voltage, and the tank 0.2 V out of balance, since ngspice has no noise to start it."""
+        found = {"xloop.tankp": self.vdd + 0.1, "xloop.tankn": self.vdd - 0.1}
+        if volts is not None:
+            found |= {f"xloop.{node}": volts for node in ("cp", "vtune", "xfilter.zero")}
+        return found
 
     def channel_hz(self):
         return INTEGER_PART * REFERENCE_HZ if self.behavioural else CHANNEL_HZ
 
     def closed_loop(self, preset):
         """First run: pfd off and the modulator held, to find the divider's edge. Second: the whole loop."""
-        ics = self.filter_ics(preset["lock_v"])
+        ics = self.start_ics(preset["lock_v"])
         table = self.work / "edges.txt"
         analysis = [f"tran {STEP:.4g} {ENABLE_NS + 40}n {ENABLE_NS - 40}n {STEP:.4g}",
                     "set wr_singlescale", "set wr_vecnames", f"wrdata {table.name} v(div_out)"]
@@ -216,7 +223,7 @@ class Loop:
                     "set wr_singlescale", "set wr_vecnames",
                     f"wrdata {waves.name} v(ref) v(div_out) v(vdd) i(vdd) v(xloop.vtune)"]
         deck = self.deck("loop", preset["band"], preset["gain_code"], 0, ref_delay, enable_ns, ics, analysis)
-        cpu = self.run(deck, minutes=120)
+        cpu = self.run(deck, minutes=160)
         start = (stop_ns - (WINDOW_CYCLES + 1.5) * 10) * 1e-9
         columns = loop_measure.read_table(waves)
         figures = loop_measure.loop_figures(columns["time"], columns["v(ref)"], columns["v(div_out)"], columns["v(vdd)"],
