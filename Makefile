@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all rtl unit rtl-test test loop divider plots clean
+.PHONY: all rtl unit rtl-test test loop loop-whole divider clean
 
 all: rtl
 
@@ -22,10 +22,16 @@ rtl-test: $(BUILD)/rtl/mash_tb.vvp
 test: rtl unit rtl-test
 	$(SIGNOFF) run signoff/soalo.toml
 
-# closed loop on transistors at the typical corner, with its lock-transient plot
+# closed loop at the typical corner, the settling run and ten transistor cycles in lock, with the lock transient
 loop:
 	$(SIGNOFF) sim signoff/soalo.toml loop --corner tt
-	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/soalo/spec/loop/tt/waves.txt doc/plots/lock_transient.png
+	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/soalo.sim.loop/spec/loop/tt/settle.txt $(BUILD)/lock_transient.png
+
+# the single transistor run through settling and the window, about 1.5 CPU-hours; its printout is recorded
+loop-whole:
+	mkdir -p benches/results
+	$(SIGNOFF) sim signoff/soalo.toml loop_whole --corner tt | tee benches/results/loop_whole_tt.txt
+	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/soalo.sim.loop_whole/spec/loop_whole/tt/loop.txt doc/plots/lock_transient.png
 
 divider:
 	$(SIGNOFF) sim signoff/soalo.toml divider --corner tt

@@ -1,0 +1,61 @@
+divider bench: extended-range divider at 2.0 GHz under a dithered word sequence
+.include spice/divider.spice
+.include tests/cases/divider_words.spice
+
+vdd vdd 0 {vdd}
+
+* tank-like clock: common mode vdd, 0.6 V a side, 300 ohm source
+vtankp tankp 0 sin({vdd} 0.6 2e9 0 0 0)
+vtankn tankn 0 sin({vdd} 0.6 2e9 0 0 180)
+xrtankp tankp clkp 0 sky130_fd_pr__res_high_po_2p85 l=1.4
+xrtankn tankn clkn 0 sky130_fd_pr__res_high_po_2p85 l=1.4
+
+* bias currents through pmos mirrors, as from the bias block
+iref1 ref1 0 20u
+xref1 ref1 ref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout1 ib1 ref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iref2 ref2 0 20u
+xref2 ref2 ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout2 ib2 ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iref3 ref3 0 20u
+xref3 ref3 ref3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout3 ib_if ref3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* word bits through kit buffers, as from the logic
+xbuf4 word4_in 0 0 vdd vdd word4 sky130_fd_sc_hd__buf_2
+xbuf3 word3_in 0 0 vdd vdd word3 sky130_fd_sc_hd__buf_2
+xbuf2 word2_in 0 0 vdd vdd word2 sky130_fd_sc_hd__buf_2
+xbuf1 word1_in 0 0 vdd vdd word1 sky130_fd_sc_hd__buf_2
+xbuf0 word0_in 0 0 vdd vdd word0 sky130_fd_sc_hd__buf_2
+
+xdivider vdd 0 clkp clkn word4 word3 word2 word1 word0 div_out ib1 ib2 ib_if divider
+
+* pfd input and its wire
+xload1 div_out 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_1
+xload2 load1 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_1
+Cw_div_out div_out 0 8f ; 60 um from the retiming flop to the pfd
+
+* known start: every cell and flop of the divider begins in the state of word 16 with
+* its outputs low, so the phase of div_out, and so the word change times, are the same
+* at every corner
+.ic v(xdivider.xcell1.qp)={vdd-0.4} v(xdivider.xcell1.qn)={vdd} v(xdivider.xcell1.qmp)={vdd-0.4} v(xdivider.xcell1.qmn)={vdd}
+.ic v(xdivider.mod1p)={vdd-0.65} v(xdivider.mod1n)={vdd-0.25} v(xdivider.xcell1.mmp)={vdd-0.4} v(xdivider.xcell1.mmn)={vdd}
+.ic v(xdivider.xcell2.qp)={vdd-0.4} v(xdivider.xcell2.qn)={vdd} v(xdivider.xcell2.qmp)={vdd-0.4} v(xdivider.xcell2.qmn)={vdd}
+.ic v(xdivider.mod2p)={vdd-0.65} v(xdivider.mod2n)={vdd-0.25} v(xdivider.xcell2.mmp)={vdd-0.4} v(xdivider.xcell2.mmn)={vdd}
+.ic v(xdivider.xcell3.qslave)={vdd} v(xdivider.xcell3.mslave)={vdd} v(xdivider.xcell4.qslave)=0 v(xdivider.xcell4.mslave)={vdd}
+.ic v(xdivider.xextend.retimed)=0 v(xdivider.xextend.hold)={vdd} v(xdivider.xextend.ahead4n)=0
+.ic v(xdivider.xextend.ahead3n)={vdd} v(xdivider.xextend.ahead2n)={vdd} v(xdivider.xextend.ahead1n)={vdd} v(xdivider.xextend.ahead0n)={vdd}
+.ic v(xdivider.xextend.p3n)={vdd} v(xdivider.xextend.p2n)={vdd} v(xdivider.xextend.p1n)={vdd} v(xdivider.xextend.p0n)={vdd}
+
+.option method=trap
+.tran 10p 865n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata divider_waves.txt v(clkp,clkn) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)
+.endc
+
+.end

@@ -9,3 +9,11 @@ The first stand-in divider was a counter in Icarus beside the Icarus modulator. 
 ## Behavioural loop at N = 16
 
 With every block a stand-in, the loop bench found band 22, gain code 25 (34.9 MHz/V) and a lock voltage of 0.815 V, and the loop held lock over the last 200 reference cycles with no slip and a mean time error of 24.8 ps (run `loop.py --stand-in` for all six blocks at tt, 5.17 us simulated, 54 CPU seconds for the loop run).
+
+## Run time of the transistor loop
+
+A closed-loop run costs about 4.5 ms of CPU a time point for the pfd, pump, bias and filter (1577 s for 4.17 us at 12.2 ps, with the oscillator and divider behavioural), and the divider bench alone takes about 10 ms a time point (3.4 Newton iterations a point, two thirds of the time in device evaluation). At 50 steps a VCO cycle the whole transistor loop therefore needs well over the 30 minutes a corner that the specification allows for one run. `.option bypass=1` and a looser reltol changed the divider's cost by less than the run-to-run spread. The sign-off bench therefore runs the two runs that take its place, and `make loop-whole` keeps the single transistor run as a recorded long run.
+
+## Port modifiers of XSPICE bridges
+
+The first settling run held the modulator in reset, so the ideal divider divided by 16 and the loop pulled vtune to 0.12 V. The adc_bridge of the stand-in digital block was written `[%vd(tankp tankn) ref pfd_en]`, and XSPICE carries a port-type modifier on to the ports that follow it, so ref and pfd_en were taken as one differential input. Each port now carries its own modifier (`%v(ref) %v(pfd_en)`).
