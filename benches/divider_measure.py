@@ -11,6 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import waves  # noqa: E402
+
 WAVES = "divider_waves.txt"
 SWEEP_WORDS = Path("tests/cases/divider_sweep_words.spice")
 CLOCK = "v(clkp,clkn)"
@@ -24,36 +28,8 @@ SETTLE = 20e-9
 LATENCY = 1
 
 
-def read_table(path, names):
-    """Columns of a wrdata table written with wr_vecnames and wr_singlescale."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)}")
-    if not rows:
-        raise ValueError(f"{path}: no data rows")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: garbled row ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite value")
-    return [data[:, 0]] + [data[:, header.index(name)] for name in names]
-
-
-def rising_edges(time, value, threshold):
-    """Interpolated times where value crosses threshold going up."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    below = value[:-1] < threshold
-    above = value[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+read_columns = waves.read_columns
+rising_edges = waves.rising_edges
 
 
 def crossings(time, value, threshold):
@@ -162,7 +138,7 @@ def sweep_judge(clock_edges, output_edges, first, moduli, start_word=16):
 
 
 def measure_sweep(path, vdd, words=SWEEP_WORDS):
-    time, clock, output = read_table(path, [CLOCK, OUTPUT])
+    time, clock, output = read_columns(path, ["time", CLOCK, OUTPUT])
     first, moduli = read_sequence(words)
     clock_edges = rising_edges(time, clock, 0.0)
     output_edges = rising_edges(time, output, vdd / 2)
@@ -171,7 +147,7 @@ def measure_sweep(path, vdd, words=SWEEP_WORDS):
 
 
 def measure(path, vdd):
-    time, clock, output, *bits = read_table(path, [CLOCK, OUTPUT] + WORD)
+    time, clock, output, *bits = read_columns(path, ["time", CLOCK, OUTPUT] + WORD)
     clock_edges = rising_edges(time, clock, 0.0)
     output_edges = rising_edges(time, output, vdd / 2)
     if len(clock_edges) < 100 or len(output_edges) < 10:

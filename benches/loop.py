@@ -154,9 +154,6 @@ class Loop:
     def deck(self, name, band, gain, ref_delay_ns, enable_ns, ics, analysis, parent=None):
         codes = levels([*bits(band, 6), *bits(gain, 6), *bits(0, 5), *bits(0, 2)])
         lines = [
-            f"soalo loop bench {name}",
-            f".include {self.header}",
-            *self.cells(),
             f".include {parent or ROOT / 'spice/soalo.spice'}",
             *([] if parent else self.modulator()),
             "vdd vdd 0 {vdd}",
@@ -170,6 +167,15 @@ class Loop:
             "clo_p lo_p 0 100f",
             "clo_n lo_n 0 100f",
             "cdiv div_out 0 2f",
+        ]
+        return self.write_deck(name, lines, ics, analysis)
+
+    def write_deck(self, name, circuit, ics, analysis):
+        lines = [
+            f"soalo loop bench {name}",
+            f".include {self.header}",
+            *self.cells(),
+            *circuit,
             *(f".ic v({node})={volts:.4f}" for node, volts in ics.items()),
             ".option method=trap",
             ".control",
@@ -209,9 +215,6 @@ class Loop:
         name = f"sweep_b{band}_v{volts:.3f}"
         table = self.work / f"{name}.txt"
         lines = [
-            f"soalo loop bench {name}",
-            f".include {self.header}",
-            *self.cells(),
             "vdd vdd 0 {vdd}",
             "ven en 0 {vdd}",
             f"vtuneset tuneset 0 {volts:.4f}",
@@ -228,18 +231,9 @@ class Loop:
             "ramp ib_amp 0 40k",
             "clo_p lo_p 0 100f",
             "clo_n lo_n 0 100f",
-            *(f".ic v({node})={volts:.4f}" for node, volts in (("tankp", self.vdd + 0.1), ("tankn", self.vdd - 0.1))),
-            ".option method=trap",
-            ".control",
-            "set num_threads=1",
-            *self.tran(SWEEP_NS, SWEEP_NS - 20, table.name, ["v(tankp)", "v(tankn)"]),
-            "quit",
-            ".endc",
-            ".end",
         ]
-        deck = self.work / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        self.run(deck)
+        ics = {"tankp": self.vdd + 0.1, "tankn": self.vdd - 0.1}
+        self.run(self.write_deck(name, lines, ics, self.tran(SWEEP_NS, SWEEP_NS - 20, table.name, ["v(tankp)", "v(tankn)"])))
         columns = loop_measure.read_table(table)
         edges = loop_measure.rising_edges(columns["time"], columns["v(tankp)"] - columns["v(tankn)"], 0.0)
         if len(edges) < 10:

@@ -3,34 +3,18 @@
 import argparse
 import sys
 
+from pathlib import Path
+
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    try:
-        with open(path) as stream:
-            names = stream.readline().split()
-            data = np.loadtxt(stream, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if not names or data.size == 0 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: {len(names)} names for {data.shape[1] if data.size else 0} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: a value is not finite or time runs backwards")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+from benches import waves  # noqa: E402
 
 
-def rising_edges(time, value, threshold):
-    """Times at which value rises through threshold, by linear interpolation."""
-    above = value >= threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    share = (threshold - value[index]) / (value[index + 1] - value[index])
-    return time[index] + share * (time[index + 1] - time[index])
+MeasureError = waves.TableError
+read_table = waves.read_table
+rising_edges = waves.rising_edges
 
 
 def loop_figures(time, ref, div, supply_volts, supply_amps, start, cycles, threshold):

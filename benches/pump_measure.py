@@ -2,26 +2,11 @@
 
 import numpy as np
 
+from benches import waves
+
 
 def read_table(path, names):
-    """Columns of a wrdata table written with wr_vecnames and wr_singlescale."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise ValueError(f"{path}: no column {', '.join(missing)}")
-    if not rows:
-        raise ValueError(f"{path}: no data rows")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: garbled row ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise ValueError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite value")
-    return [data[:, header.index(name)] for name in names]
+    return waves.read_columns(path, names)
 
 
 def current_at(volts, amps, target):

@@ -19,7 +19,7 @@ def test_table_columns_by_name(tmp_path):
 
 
 def test_missing_file_and_column_and_garbled_row(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValueError):
         pump_measure.read_table(tmp_path / "absent.txt", ["iout"])
     table = tmp_path / "sweep.txt"
     write_table(table, ["v-sweep", "v(out)"], [[0, 1], [0.2, 1.2]])
