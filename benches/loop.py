@@ -232,7 +232,7 @@ class Loop:
             "clo_p lo_p 0 100f",
             "clo_n lo_n 0 100f",
         ]
-        ics = {"tankp": self.vdd + 0.1, "tankn": self.vdd - 0.1}
+        ics = {"tankp": self.vdd + 0.02, "tankn": self.vdd - 0.02}
         self.run(self.write_deck(name, lines, ics, self.tran(SWEEP_NS, SWEEP_NS - 20, table.name, ["v(tankp)", "v(tankn)"])))
         columns = loop_measure.read_table(table)
         edges = loop_measure.rising_edges(columns["time"], columns["v(tankp)"] - columns["v(tankn)"], 0.0)
@@ -279,8 +279,8 @@ class Loop:
     # runs
 
     def start_ics(self, volts, filter_volts=None):
-        """Tank 0.2 V out of balance, since ngspice has no noise to start it, and the filter at the preset."""
-        found = {"xloop.tankp": self.vdd + 0.1, "xloop.tankn": self.vdd - 0.1}
+        """Tank 40 mV out of balance, since ngspice has no noise to start it, and the filter at the preset."""
+        found = {"xloop.tankp": self.vdd + 0.02, "xloop.tankn": self.vdd - 0.02}
         return found | {f"xloop.{node}": (filter_volts or {}).get(node, volts) for node in FILTER_NODES}
 
     def first_edge(self, preset, ics):

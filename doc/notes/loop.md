@@ -17,3 +17,7 @@ A closed-loop run costs about 4.5 ms of CPU a time point for the pfd, pump, bias
 ## Port modifiers of XSPICE bridges
 
 The first settling run held the modulator in reset, so the ideal divider divided by 16 and the loop pulled vtune to 0.12 V. The adc_bridge of the stand-in digital block was written `[%vd(tankp tankn) ref pfd_en]`, and XSPICE carries a port-type modifier on to the ports that follow it, so ref and pfd_en were taken as one differential input. Each port now carries its own modifier (`%v(ref) %v(pfd_en)`).
+
+## Tank start at ss
+
+The loop bench starts the tank from an initial condition, since ngspice adds no noise. With the two tank nodes 0.2 V apart, the sweep run at ss (band 50) stopped with "out of range for cosh" in the varactor model during the first Newton steps. A 40 mV imbalance starts the oscillator as well (0.60 V peak a side within 40 ns at ss) and ran cleanly, so the bench uses 40 mV at every corner.
