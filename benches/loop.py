@@ -278,10 +278,10 @@ class Loop:
 
     # runs
 
-    def start_ics(self, volts, filter_volts=None):
+    def start_ics(self, volts):
         """Tank 40 mV out of balance, since ngspice has no noise to start it, and the filter at the preset."""
         found = {"xloop.tankp": self.vdd + 0.02, "xloop.tankn": self.vdd - 0.02}
-        return found | {f"xloop.{node}": (filter_volts or {}).get(node, volts) for node in FILTER_NODES}
+        return found | {f"xloop.{node}": volts for node in FILTER_NODES}
 
     def first_edge(self, preset, ics):
         """The divider's first edge after the enable time, with the pfd off and the modulator held."""
@@ -326,23 +326,28 @@ class Loop:
         columns, settle_cpu, settle_ns, _ = self.closed("settle", preset, self.start_ics(preset["lock_v"]), PHASE_ERROR_NS,
                                                      cycles, parent, self.stand_in_edge(preset, parent))
         settled = self.figures(columns, WINDOW_CYCLES)
-        filter_volts = {node: float(columns[f"v(xloop.{node})"][-1]) for node in FILTER_NODES}
 
-        ics = self.start_ics(preset["lock_v"], filter_volts)
-        locked, lock_cpu, lock_ns, edge_ns = self.closed("locked", preset, ics, LOCKED_ERROR_NS, LOCKED_CYCLES)
+        # the fitted oscillator settles some 60 mV from the transistor one (its own integration error), so the
+        # transistor run starts from the lock voltage of the sweep
+        locked, lock_cpu, lock_ns, edge_ns = self.closed("locked", preset, self.start_ics(preset["lock_v"]),
+                                                         LOCKED_ERROR_NS, LOCKED_CYCLES)
         count = self.figures(locked, LOCKED_CYCLES - 1)
+        running = locked["time"] >= (edge_ns - 3) * 1e-9
+        errors, steps, wrong = loop_measure.corrections(*(locked[name][running] for name in ("time", "v(ref)", "v(div_out)", "v(xloop.cp)")),
+                                                        self.vdd / 2)
 
-        # the divider starts 0.2 ns late, so the pump must raise vtune over the first cycles
-        time, vtune = locked["time"], locked["v(xloop.vtune)"]
-        rise = np.interp((edge_ns + 25) * 1e-9, time, vtune) - np.interp((edge_ns - 3) * 1e-9, time, vtune)
+        # the two runs stand for the whole loop only where the transistor run counts right and every
+        # comparison moves the pump node the right way, so a wrong correction counts as a miss here
         return {
-            "slips": settled["slips"] + count["slips"],
+            "slips": settled["slips"] + count["slips"] + wrong,
             "offset_ps": settled["offset_ps"],
             "power_mw": count["power_mw"],
             "settle_slips": settled["slips"],
             "locked_slips": count["slips"],
             "locked_offset_ps": count["offset_ps"],
-            "correction_mv": rise * 1e3,
+            "wrong_corrections": wrong,
+            "corrected_cycles": int(np.sum(np.abs(errors) > 100e-12)),
+            "largest_step_mv": float(np.max(np.abs(steps)) * 1e3),
             "settle_cpu_s": settle_cpu,
             "settle_sim_us": settle_ns / 1e3,
             "loop_cpu_s": lock_cpu,

@@ -45,6 +45,28 @@ def loop_figures(time, ref, div, supply_volts, supply_amps, start, cycles, thres
     return {"slips": slips, "offset_ps": float(np.mean(errors) * 1e12), "power_mw": float(abs(power) * 1e3)}
 
 
+def corrections(time, ref, div, pump_node, threshold, least_error=100e-12, settle=1e-9):
+    """Per reference cycle, the time error (divider less reference) and the step of the pump node across the
+    cycle's pulses. A lagging divider must raise the pump node and a leading one lower it; returns the errors,
+    the steps and the count of cycles whose error is over least_error and whose step has the other sign."""
+    ref_edges = rising_edges(time, ref, threshold)
+    div_edges = rising_edges(time, div, threshold)
+    errors, steps = [], []
+    for edge in ref_edges:
+        after = div_edges[np.abs(div_edges - edge) < 5e-9]
+        if not len(after) or min(edge, after[0]) - 0.3e-9 < time[0] or max(edge, after[0]) + settle > time[-1]:
+            continue
+        errors.append(after[0] - edge)
+        before, later = min(edge, after[0]) - 0.3e-9, max(edge, after[0]) + settle
+        steps.append(np.interp(later, time, pump_node) - np.interp(before, time, pump_node))
+    if not errors:
+        raise MeasureError("no reference cycle with a divider edge inside the run")
+    errors, steps = np.array(errors), np.array(steps)
+    judged = np.abs(errors) > least_error
+    wrong = int(np.sum(judged & (np.sign(steps) != np.sign(errors))))
+    return errors, steps, wrong
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("table")

@@ -51,3 +51,41 @@ def test_garbled_and_missing_tables_fail(tmp_path):
     partial = tmp_path / "partial.txt"
     partial.write_text("time v(ref)\n0 0\n1e-9 1.8\n")
     assert loop_measure.main([str(partial), "--start", "0", "--threshold", "0.9"]) == 1
+
+
+def pump_node(time, ref_edges, div_edges, gain):
+    """A node that steps by gain times the time error at each comparison, as a pump into C1 does."""
+    node = np.zeros_like(time)
+    for ref_edge, div_edge in zip(ref_edges, div_edges):
+        node += gain * (div_edge - ref_edge) * (time > max(ref_edge, div_edge) + 0.2e-9)
+    return node
+
+
+def correction_case(gain):
+    time = np.arange(0, 100e-9, 2e-12)
+    lags = np.array([300, -200, 150, -400, 50, 250, -300, 120, -150, 80]) * 1e-12
+    ref_edges = 1e-9 + 10e-9 * np.arange(10)
+    div_edges = ref_edges + lags
+    ref = square(time, 10e-9, 1e-9)
+    div = np.zeros_like(time)
+    for edge in div_edges:
+        div[(time >= edge) & (time < edge + 5e-9)] = 1.8
+    return loop_measure.corrections(time, ref, div, pump_node(time, ref_edges, div_edges, gain), 0.9), lags
+
+
+def test_corrections_right_sign():
+    (errors, steps, wrong), lags = correction_case(1e8)
+    assert wrong == 0
+    assert errors == pytest.approx(lags[:len(errors)], abs=3e-12)
+    assert steps[0] == pytest.approx(0.03, rel=0.05)
+
+
+def test_corrections_swapped_sign_counted():
+    (errors, steps, wrong), lags = correction_case(-1e8)
+    assert wrong == int(np.sum(np.abs(lags[:len(errors)]) > 100e-12))
+
+
+def test_corrections_without_divider_fail():
+    time = np.arange(0, 50e-9, 2e-12)
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.corrections(time, square(time, 10e-9, 1e-9), np.zeros_like(time), np.zeros_like(time), 0.9)

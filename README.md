@@ -16,7 +16,20 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and names the run that made it. `signoff run signoff/soalo.toml` judges the rows of the specification; rows not met yet are listed, with their reasons, in `signoff/pending`.
+
+| figure | value | run |
+|---|---|---|
+LOOP_ROWS
+| divider wrong periods, tt / ss / ff | 0 / 0 / 0 | divider bench (`signoff sim signoff/soalo.toml divider`), schematic |
+| divider ordered modulus pairs, tt / ss / ff | 64 / 64 / 64 | divider bench, schematic |
+| divider output delay, tt / ff | 105 ps / 463 ps | divider bench, schematic |
+| VCO bank at the window ends, tt | 1.490 to 1.815 GHz, bands of 4.4 to 5.3 MHz near the channels | `benches/vco_sweep.py`, schematic |
+| VCO gain on the channel bands, tt | 32.8 to 37.7 MHz/V | `benches/vco_sweep.py`, schematic |
+| pump current, gain codes 0 to 63, tt | 72 to 261 uA, within 1% from 0.21 to 1.49 V | `benches/pump_bench.py`, schematic |
+| loop crossover and phase margin, 150 uA, 35 MHz/V, N = 16.4 | 0.95 MHz, 58 degrees | `benches/loop_filter_check.py`, calculation |
+
+The whole transistor loop costs far more than the 30 CPU minutes a corner that sign-off allows for one run, so the loop bench runs the two runs that the specification allows in its place (see the design notes in `doc/notes/loop.md`). `make loop-whole` runs the single transistor run, and its printout is kept in `benches/results/loop_whole_tt.txt`.
 
 ## Using it
 
