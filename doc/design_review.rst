@@ -44,7 +44,7 @@ Findings on the plan
      - The divider bench changed the word at one fixed time, while in lock the change moves by ±1.8 VCO periods and in acquisition sweeps the whole period. A split read at 15/16 gives 31 or 8.
      - serious
      - The divider loads the word on its own output edge into a register that drives the cells. The bench moves the change by the modulator's wander.
-     - Row divider_periods (divider bench). Row divider_mismatch and the sweep run are pending.
+     - Rows divider_periods and divider_mismatch (divider bench). The sweep run is written but not yet a bench of the configuration.
    * - 7
      - At 15 MHz/V the window spans 2.5 bands, and a plain successive approximation at 3.1 MHz a count ends up to 7.9 MHz off, so vtune leaves the window.
      - serious

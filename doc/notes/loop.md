@@ -21,3 +21,9 @@ The first settling run held the modulator in reset, so the ideal divider divided
 ## Tank start at ss
 
 The loop bench starts the tank from an initial condition, since ngspice adds no noise. With the two tank nodes 0.2 V apart, the sweep run at ss (band 50) stopped with "out of range for cosh" in the varactor model during the first Newton steps. A 40 mV imbalance starts the oscillator as well (0.60 V peak a side within 40 ns at ss) and ran cleanly, so the bench uses 40 mV at every corner.
+
+## Figures of the first transistor loop
+
+At tt the loop bench (`signoff sim signoff/soalo.toml loop --corner tt`, schematic) found band 34, gain code 34 (35.2 MHz/V) and a lock voltage of 0.801 V from its sweep. The settling run held lock over the last 200 reference cycles with no slip and a mean time error of 13.1 ps after a 1 ns start, in 1880 CPU-seconds for 4.12 us. Ten cycles of the whole transistor loop in lock counted right, and every comparison over 100 ps moved the pump node the right way (checked on that run's saved waveforms), with 14.7 mW of analog supply power. That transistor run cost 652 CPU-seconds for 0.226 us, 2.9 CPU-seconds a simulated nanosecond. The single transistor run through settling and the window (4.2 us) would therefore take about 3.4 CPU-hours. One was started and stopped unfinished after 65 CPU-minutes.
+
+The settling runs at ss and ff (same bench, `--corner ss` and `--corner ff`) held lock with no slip and mean errors of -0.6 ps and 10.9 ps.
