@@ -79,6 +79,8 @@ Findings on the plan
 Cases from the second review
 ----------------------------
 
+These cases were worked through by reading and arithmetic. None was simulated, because the logic and the pump bench that they concern are not built yet, so each rule stands in the description of its part in ``signoff/pending``.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24

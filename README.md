@@ -20,11 +20,12 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 
 | figure | value | run |
 |---|---|---|
-| cycle slips over the last 200 reference cycles, tt / ss / ff | 0 / 0 / 0 | loop bench settling run (fitted oscillator, ideal dividers, transistor pfd, pump, filter and bias), `signoff sim signoff/soalo.toml loop` |
-| mean pfd time error over those cycles, tt / ss / ff | 13.1 / -0.6 / 10.9 ps | loop bench settling run, as above |
-| analog supply power in lock, tt | 14.7 mW | loop bench, ten cycles of the whole transistor loop in lock |
+| cycle slips over the last 200 reference cycles, tt / ss / ff | 0 / 0 / 0 | loop bench settling run (fitted oscillator, ideal dividers, transistor pfd, pump, filter and bias) in `signoff run signoff/soalo.toml` |
+| mean pfd time error over those cycles, tt / ss / ff | 13.2 / -0.6 / 10.8 ps | loop bench settling run, as above |
+| ten cycles of the whole transistor loop in lock, tt / ss / ff | no slip and no correction of the wrong sign at any corner | loop bench transistor run, as above |
+| analog supply power in lock, tt | 14.7 mW | loop bench transistor run, as above |
 | presets found by the loop bench, tt | band 34, gain code 34 (35.2 MHz/V), lock at 0.80 V | loop bench sweep of the transistor oscillator |
-| divider wrong periods, tt / ss / ff | 0 / 0 / 0 | divider bench (`signoff sim signoff/soalo.toml divider`), schematic |
+| divider wrong periods, tt / ss / ff, and ss with five mismatch samples | 0 / 0 / 0, and 0 in every sample | divider bench in `signoff run signoff/soalo.toml`, schematic |
 | divider ordered modulus pairs, tt / ss / ff | 64 / 64 / 64 | divider bench, schematic |
 | divider output delay, tt / ff | 105 ps / 463 ps | divider bench, schematic |
 | VCO bank at the window ends, tt | 1.490 to 1.815 GHz, bands of 4.4 to 5.3 MHz near the channels | `benches/vco_sweep.py`, schematic |
@@ -32,7 +33,7 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | pump current, gain codes 0 to 63, tt | 72 to 261 uA, within 1% from 0.21 to 1.49 V | `benches/pump_bench.py`, schematic |
 | loop crossover and phase margin, 150 uA, 35 MHz/V, N = 16.4 | 0.95 MHz, 58 degrees | `benches/loop_filter_check.py`, calculation |
 
-The whole transistor loop costs far more than the 30 CPU minutes a corner that sign-off allows for one run, so the loop bench runs the two runs that the specification allows in its place (see the design notes in `doc/notes/loop.md`). `make loop-whole` runs the single transistor run and records its printout in `benches/results/loop_whole_tt.txt`. At the measured 2.9 CPU-seconds a simulated nanosecond it needs about 3.4 CPU-hours at tt, and it has not been completed yet.
+The whole transistor loop costs far more than the 30 CPU minutes a corner that sign-off allows for one run, so the loop bench runs the two runs that the specification allows in its place (see the design notes in `doc/notes/loop.md`). `make loop-whole` runs the single transistor run and records its printout in `benches/results/loop_whole_tt.txt`. At the 2.6 CPU-seconds a simulated nanosecond that the ten-cycle transistor run took at tt, it needs about 3 CPU-hours, and it has not been completed yet.
 
 ## Using it
 

@@ -27,3 +27,5 @@ The loop bench starts the tank from an initial condition, since ngspice adds no 
 At tt the loop bench (`signoff sim signoff/soalo.toml loop --corner tt`, schematic) found band 34, gain code 34 (35.2 MHz/V) and a lock voltage of 0.801 V from its sweep. The settling run held lock over the last 200 reference cycles with no slip and a mean time error of 13.1 ps after a 1 ns start, in 1880 CPU-seconds for 4.12 us. Ten cycles of the whole transistor loop in lock counted right, and every comparison over 100 ps moved the pump node the right way (checked on that run's saved waveforms), with 14.7 mW of analog supply power. That transistor run cost 652 CPU-seconds for 0.226 us, 2.9 CPU-seconds a simulated nanosecond. The single transistor run through settling and the window (4.2 us) would therefore take about 3.4 CPU-hours. One was started and stopped unfinished after 65 CPU-minutes.
 
 The settling runs at ss and ff (same bench, `--corner ss` and `--corner ff`) held lock with no slip and mean errors of -0.6 ps and 10.9 ps.
+
+In the whole sign-off run (`signoff run signoff/soalo.toml` from `.ci/run` in a fresh clone), the loop bench gave no slip at tt, ss and ff, mean errors of 13.2, -0.6 and 10.8 ps, and 14.7 mW at tt. In each transistor run in lock all ten comparisons over 100 ps moved the pump node the right way. The settling runs took 1689, 1681 and 1731 CPU-seconds and the transistor runs 592, 545 and 622 CPU-seconds (tt, ss, ff), and the whole sign-off took 70 minutes on 8 cores.
