@@ -33,6 +33,10 @@ Every figure below comes from the schematic (no block is drawn yet) and names th
 | pump current, gain codes 0 to 63, tt | 72 to 261 uA, within 1% from 0.21 to 1.49 V | `benches/pump_bench.py`, schematic |
 | loop crossover and phase margin, 150 uA, 35 MHz/V, N = 16.4 | 0.95 MHz, 58 degrees | `benches/loop_filter_check.py`, calculation |
 
+![lock transient](doc/plots/lock_transient.png)
+
+The lock transient above is the loop bench's settling run at tt in the whole sign-off run (fitted oscillator and ideal dividers, transistor pfd, pump, filter and bias). The pfd starts at about 0.1 us with the divider 1 ns late, and the bands of points are the modulator's own phase wander. `doc/plots/lock_transient.py` draws it from the run's waveform table.
+
 The whole transistor loop costs far more than the 30 CPU minutes a corner that sign-off allows for one run, so the loop bench runs the two runs that the specification allows in its place (see the design notes in `doc/notes/loop.md`). `make loop-whole` runs the single transistor run and records its printout in `benches/results/loop_whole_tt.txt`. At the 2.6 CPU-seconds a simulated nanosecond that the ten-cycle transistor run took at tt, it needs about 3 CPU-hours, and it has not been completed yet.
 
 ## Using it
@@ -44,7 +48,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the SKY130
 | `make loop` | runs the closed loop on transistors at the typical corner, prints its figures and writes `doc/plots/lock_transient.png` |
 | `make test` | builds the logic, runs the unit tests and the modulator bench, then `signoff run signoff/soalo.toml`, whole |
 
-Both install nothing by themselves beyond what `.ci/run` installs (`python3 -m pip install numpy pytest`).
+`.ci/run` installs what the tests import (`python3 -m pip install numpy pytest`). The plot of `make loop` also needs matplotlib.
 
 ## Layout of the repository
 
