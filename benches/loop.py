@@ -82,7 +82,8 @@ class Loop:
 
     def build(self):
         self.compile("mash_cosim.vvp", ["rtl/mash.sv", "rtl/mash_cosim.sv"])
-        self.compile("loop_digital.vvp", ["rtl/mash.sv", "rtl/mash_cosim.sv", "benches/behavioural/loop_digital.sv"])
+        self.compile("loop_digital.vvp", ["rtl/mash.sv", "rtl/mash_cosim.sv", "benches/behavioural/div_behav.v",
+                                        "benches/behavioural/loop_digital.sv"])
         if self.integer_only:
             # Icarus serves one d_cosim instance a process, so the stand-in divider runs in Verilator
             source = ROOT / "benches/behavioural/div_behav.v"
@@ -283,22 +284,23 @@ class Loop:
         found = {"xloop.tankp": self.vdd + 0.02, "xloop.tankn": self.vdd - 0.02}
         return found | {f"xloop.{node}": volts for node in FILTER_NODES}
 
-    def first_edge(self, preset, ics):
+    def first_edge(self, preset, ics, parent=None):
         """The divider's first edge after the enable time, with the pfd off and the modulator held."""
-        table = self.work / "edges.txt"
+        name = "settle_enable" if parent else "enable"
+        table = self.work / f"{name}_edges.txt"
         analysis = self.tran(ENABLE_NS + 40, ENABLE_NS - 40, table.name, ["v(div_out)"])
-        self.run(self.deck("enable", preset["band"], preset["gain_code"], 1.0, 10 * ENABLE_NS, ics, analysis))
+        self.run(self.deck(name, preset["band"], preset["gain_code"], 1.0, 10 * ENABLE_NS, ics, analysis, parent))
         columns = loop_measure.read_table(table)
         edges = loop_measure.rising_edges(columns["time"], columns["v(div_out)"], self.vdd / 2)
         edges = edges[edges > (ENABLE_NS + 3) * 1e-9]
         if not len(edges):
-            raise BenchError("the divider gave no edge after the enable time")
+            raise BenchError(f"{name}: the divider gave no edge after the enable time")
         return edges[0] * 1e9
 
     def closed(self, name, preset, ics, error_ns, cycles, parent=None, edge_ns=None):
         """The loop from the preset, with the pfd and the modulator started between two divider edges so that
         the first comparison sees the given phase error."""
-        edge_ns = edge_ns if edge_ns is not None else self.first_edge(preset, ics)
+        edge_ns = edge_ns if edge_ns is not None else self.first_edge(preset, ics, parent)
         enable_ns = edge_ns - 3.0
         ref_delay = (edge_ns - error_ns - REFERENCE_BUFFER_NS) % 10.0
         stop_ns = edge_ns + cycles * 10 + 15
@@ -323,8 +325,9 @@ class Loop:
         """Settling run on the fitted oscillator and ideal dividers, then ten cycles of the transistor loop in lock."""
         cycles = int(SETTLE_US * 100) + WINDOW_CYCLES
         parent = self.settling_parent(preset["fit"])
-        columns, settle_cpu, settle_ns, _ = self.closed("settle", preset, self.start_ics(preset["lock_v"]), PHASE_ERROR_NS,
-                                                     cycles, parent, self.stand_in_edge(preset, parent))
+        ics = self.start_ics(preset["lock_v"])
+        columns, settle_cpu, settle_ns, _ = self.closed("settle", preset, ics, PHASE_ERROR_NS, cycles, parent,
+                                                     self.first_edge(preset, ics, parent))
         settled = self.figures(columns, WINDOW_CYCLES)
 
         # the fitted oscillator settles some 60 mV from the transistor one (its own integration error), so the
@@ -353,18 +356,6 @@ class Loop:
             "loop_cpu_s": lock_cpu,
             "loop_sim_us": lock_ns / 1e3,
         }
-
-    def stand_in_edge(self, preset, parent):
-        table = self.work / "settle_edges.txt"
-        analysis = self.tran(ENABLE_NS + 40, ENABLE_NS - 40, table.name, ["v(div_out)"])
-        self.run(self.deck("settle_enable", preset["band"], preset["gain_code"], 1.0, 10 * ENABLE_NS,
-                           self.start_ics(preset["lock_v"]), analysis, parent))
-        columns = loop_measure.read_table(table)
-        edges = loop_measure.rising_edges(columns["time"], columns["v(div_out)"], self.vdd / 2)
-        edges = edges[edges > (ENABLE_NS + 3) * 1e-9]
-        if not len(edges):
-            raise BenchError("the stand-in divider gave no edge after the enable time")
-        return edges[0] * 1e9
 
 
 def main(argv=None):

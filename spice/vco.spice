@@ -20,17 +20,17 @@ xrgn gn vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrgp
 
 * bias ladder, 12 units of 0.15 V at 1.8 V
 xr12 vdd t11 vss sky130_fd_pr__res_high_po_0p35 l=9 ; 10 kohm units: 15 uA ladder
-xr11 t11 t10 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr10 t10 t9 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr9 t9 t8 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr8 t8 t7 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr7 t7 t6 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr6 t6 t5 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr5 t5 t4 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr4 t4 t3 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr3 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr2 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=9
-xr1 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=9
+xr11 t11 t10 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
+xr10 t10 t9 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
+xr9 t9 t8 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
+xr8 t8 t7 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
+xr7 t7 t6 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
+xr6 t6 t5 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
+xr5 t5 t4 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
+xr4 t4 t3 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
+xr3 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
+xr2 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
+xr1 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
 xrgate t6 vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 0.9 V class-C gate bias
 xcgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
 xcva t2 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling

@@ -9,24 +9,9 @@ module loop_digital (
 );
 
     logic [4:0] word;
-    logic [4:0] count = 5'd0;
-    logic [4:0] modulus = 5'd16;
 
     mash_cosim modulator (.control({reference, run}), .word(word));
 
-    // the word is taken on the output edge, as in the transistor divider
-    always @(posedge oscillator) begin
-        if (count == modulus - 5'd1) begin
-            count <= 5'd0;
-            modulus <= word;
-            divided <= 1'b1;
-        end else begin
-            count <= count + 5'd1;
-            if (count == (modulus >> 1) - 5'd1)
-                divided <= 1'b0;
-        end
-    end
-
-    initial divided = 1'b0;
+    div_behav divider (.inputs({oscillator, word}), .out(divided));
 
 endmodule
