@@ -18,9 +18,12 @@ unit:
 rtl-test: $(BUILD)/rtl/mash_tb.vvp
 	cd $(BUILD)/rtl && vvp -n mash_tb.vvp
 
-# the whole sign-off, every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# the whole sign-off, every configuration in signoff/; a failed one fails the target after the others ran
 test: rtl unit rtl-test
-	$(SIGNOFF) run signoff/soalo.toml
+	@failed=""; for config in $(CONFIGS); do $(SIGNOFF) run $$config || failed="$$failed $$config"; done; \
+	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
 # closed loop at the typical corner, the settling run and ten transistor cycles in lock, with the lock transient
 loop:
