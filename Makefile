@@ -2,9 +2,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all rtl unit rtl-test test loop loop-whole divider clean
+.PHONY: all setup rtl unit rtl-test test loop loop-whole divider clean
 
 all: rtl
+
+# python packages that the benches, plots and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 rtl: $(BUILD)/rtl/mash_tb.vvp
 
@@ -12,7 +16,7 @@ $(BUILD)/rtl/mash_tb.vvp: rtl/mash.sv tb/mash_tb.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ rtl/mash.sv tb/mash_tb.sv
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 rtl-test: $(BUILD)/rtl/mash_tb.vvp
@@ -21,16 +25,17 @@ rtl-test: $(BUILD)/rtl/mash_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the whole sign-off, every configuration in signoff/; a failed one fails the target after the others ran
-test: rtl unit rtl-test
+test: setup rtl unit rtl-test
 	@failed=""; for config in $(CONFIGS); do $(SIGNOFF) run $$config || failed="$$failed $$config"; done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
-# closed loop at the typical corner, the settling run and ten transistor cycles in lock, with the lock transient
-loop:
+# the loop bench at the typical corner: the settling run (fitted oscillator and divider, transistor pfd, pump,
+# filter and bias) and ten reference cycles of the whole transistor loop in lock, with the lock transient
+loop: setup
 	$(SIGNOFF) sim signoff/soalo.toml loop --corner tt
 	$(PYTHON) doc/plots/lock_transient.py $(BUILD)/signoff/soalo.sim.loop/spec/loop/tt/settle.txt $(BUILD)/lock_transient.png
 
-# the single transistor run through settling and the window, about 1.5 CPU-hours; its printout is recorded
+# the single transistor run through settling and the window, about 3 CPU-hours at tt; its printout is recorded
 loop-whole:
 	mkdir -p benches/results
 	$(SIGNOFF) sim signoff/soalo.toml loop_whole --corner tt | tee benches/results/loop_whole_tt.txt
