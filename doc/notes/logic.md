@@ -1,0 +1,100 @@
+# Calibration logic and loop model notes
+
+## Logic
+
+The logic is one top, `soalo_logic` (`rtl/soalo_logic.sv`), clocked by the 100 MHz reference. Its register port is synchronous to the reference, and read data is registered one cycle after the address. The divider output clocks only the 8-bit Gray counter in `rtl/divider_counter.sv`, which the reference domain reads on its falling edge through two flops and turns into the number of divider edges in each reference cycle. The band search, the gain trim and the lock detector all count from that number.
+
+| module | file | function |
+|---|---|---|
+| registers | rtl/registers.sv | register map, sticky loss of lock |
+| sequencer | rtl/sequencer.sv | start-up and calibration states, force taps, pfd, bias and modulator enables |
+| band_search | rtl/band_search.sv | six successive-approximation counts and one neighbour count at 8 over 512 cycles |
+| gain_trim | rtl/gain_trim.sv | two counts at 8 over 2048 cycles at the low and high taps, gain code by restoring division |
+| lock_detect | rtl/lock_detect.sv | four equal 256-cycle windows set locked, a running edge difference of two sets loss of lock |
+| divider_counter | rtl/divider_counter.sv | Gray counter on div_out and its synchroniser |
+| mash | rtl/mash.sv | MASH 1-1-1 and 1-1, held in reset at word 8 until the loop closes |
+
+The sequencer runs through bias wait (1 us), vtune precharge at the middle tap (2 us), band search, gain trim, settling at the middle tap (3 us), lock wait and locked. The gain trim waits 5 us on each tap before its count, because the forced pump output reaches C2 through the force resistance and R2 (about 1.5 us at tt). A completed write of the channel register restarts from band search in every state from band search on. A loss of lock restarts from the precharge when restart is enabled, and otherwise returns to lock wait with the sticky flag set. Calibration fails only when the search ends at band 0 or 63 with the channel more than three counts (4.7 MHz) beyond that band at the middle tap. The sequencer then holds the middle tap with the pfd disabled and never asserts locked.
+
+The gain code is the number of pump units that holds Kvco·Icp/N at 35 MHz/V times 150 uA over 16.4, less the 24 units of code 0. Kvco is the count difference across the 0.6 V chord, and one unit is taken as 3 uA times 0.86, the share of the DC current that the pump delivers as charge per cycle. A code beyond 0 or 63 is clamped and flagged in the status, and the loop still closes.
+
+The modulator is held in its asynchronous reset, with its word at 8, while the loop is open. The hold is released on the falling reference edge, so the word still changes only there.
+
+### Registers
+
+| address | name | bits | reset |
+|---|---|---|---|
+| 0 | control | 0 enable, 1 restart on loss of lock, 2 dither, 3 MASH 1-1 mode, 4 manual band, 5 manual gain | 0x06 |
+| 1 | channel | 28:24 integer part, 23:0 fraction | 16.0 |
+| 2 | trim | 4:0 signed pump trim | 0 |
+| 3 | manual | 5:0 band, 13:8 gain code | band 32, gain 26 |
+| 4 | lock | 3:0 equal windows to lock (0 reads as 1) | 4 |
+| 5 | status | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 calibration failed, 3 gain saturated, 7:4 state, 13:8 band, 21:16 gain code | 0 |
+
+### Outputs
+
+| port | width | drives |
+|---|---|---|
+| band | 6 | vco band |
+| gain | 6 | pump gain |
+| trim | 5 | pump trim |
+| force_select | 2 | pump force taps, 01 low, 10 middle, 11 high |
+| pfd_enable | 1 | pfd en |
+| bias_enable | 1 | bias en |
+| word | 5 | divider word, changed on the falling reference edge |
+| status | 4 | gain saturated, calibration failed, loss of lock, locked |
+
+Synthesis with Yosys (`read_slang`, `synth`, the typical sky130_fd_sc_hd Liberty for `dfflibmap` and `abc`) gives 2922 cells and 28180 um² of cell area.
+
+## Model
+
+`model/loop_model.sv` is the real-number model of the analog loop for Icarus. It reads its parameters from the file named by `+params=FILE` and stops on a missing file, a missing or unknown name, or a line that does not hold one name and one number. `+vtune0=V` sets the starting voltage of every filter node.
+
+The filter is C1 at the pump output, R2 in series with C2, and R3 to C3 at vtune, with the force tap joined to the pump output through force_r_ohm. The model diagonalises the symmetric form of the network once for each force state (three modes, one of them the charge-conserving mode of the open filter), and advances the modes exactly between events, since the pump and force currents are constant there. The oscillator runs at f = f_band (1 + a1·dv + a2·dv²) with dv measured from the middle tap. Its phase is integrated exactly in a1 and by the trapezoid rule in a2, and the next divider edge is found by Newton steps on that phase. A change of the pump, force, band or gain restarts the prediction, so no signal toggles at the oscillator rate.
+
+The divider loads its word on its own output edge, and a word loaded on one edge sets the period that starts div_latency_periods - 1 edges later. div_out rises after the delay of the modulus of the period that ends (moduli without a measured delay take the nearest measured one). The modulus follows the hardware rule, 16 plus the low four bits when bit 4 is set and 8 plus the low three bits otherwise. The pfd is tristate with a reset pulse of pfd_reset_s. The up current is the effective unit times (24 + gain) plus the trim bits 3 to 0, and the down current carries the mismatch and the 16 units of trim bit 4. A pump pulse stops when the pump output comes within 0.1 V of a rail, which stands in for the pump's loss of compliance during acquisition.
+
+Immediate assertions stop the run when vtune leaves the rails, when a loaded word is unknown or below 8, and, while locked, when the word changes within 50 ps of the load edge. Outside lock such a word is taken mixed, bit by bit from a fixed-seed random choice.
+
+## Results
+
+All figures come from the model with the development parameters typed in from the tt figures of the pump, filter and oscillator notes (bank 1.490 to 1.815 GHz, 35 MHz/V, 10 kohm force source, 130 ps divider delay, 2.58 uA unit). They are to be run again with the committed tt characterisation.
+
+| run | figure |
+|---|---|
+| `tb/cold_start_tb.sv`, N = 16.4 | locked at 106.2 us, band 34, gain code 34, vtune 0.806 V, 8.6 CPU-seconds |
+| `tb/step_tb.sv`, band 34, gain code 34, N = 16.4 stepped by 0.02 at 5 us | vtune from 0.810 V to 0.865 V with a peak of 0.872 V, 1.6 CPU-seconds for 15 us |
+| `python3 tb/logic_bench.py --params FILE` | 12 cases, no failure, no unknown output, 119 CPU-seconds of Icarus, 85 s on two processes |
+
+| case | result | figure |
+|---|---|---|
+| cold_16_0 | pass | cold start 106.1 us |
+| cold_16_4 | pass | cold start 106.1 us |
+| cold_16_8 | pass | cold start 106.1 us |
+| calibration_failure | pass | bank moved 10% up, band 0, never locked |
+| gain_saturated | pass | oscillator gain tripled, code 0 flagged, locked |
+| residual_3mhz | pass | loss of lock 18.1 us after the loop was opened 3 MHz off |
+| lock_hold | pass | locked 50 us on 16.4 without loss |
+| channel_write | pass | 16.0 to 16.8 while locked, relocked after 103.1 us |
+| reset_band_search | pass | outputs at reset values, relocked after 106.1 us |
+| reset_gain_trim | pass | outputs at reset values, relocked after 106.1 us |
+| mash_1_1 | pass | words within 15 to 18, a span of 1 over 5000 cycles in lock |
+| manual_band_gain | pass | locked 18.8 us after enable |
+
+The cold start is the same on every channel because every count has a fixed length and lock is declared at a window boundary. With the lock detector patched to clear its running difference at every window (`tests/faults/lock_window_clear.patch`), the bench reports one failure.
+
+## Failure notes
+
+**Reset never reached the flops.** The first cold start ran with every divider count unknown. The bench declared its reset with an initialiser, which makes no falling edge in Icarus, so the asynchronous resets never fired. Each bench now drives its reset low in its initial block.
+
+**Strings in case statements.** Icarus 13 compiled a `case` on a string but failed at run time with an operand width error. The parameter reader and the logic bench select by comparing strings in `if` chains.
+
+**A long boolean return.** A function that returned `!$isunknown({...}) && ... == ...` over the top's outputs returned 0 with every term true. The check now collects the unknown bits in a loop and compares with `===`.
+
+**Polled oscillator.** The first model re-predicted the divider edge every nanosecond and took 0.23 CPU-seconds a simulated microsecond with the taps forced. Predicting the edge by Newton steps on the exact phase and waking only on a change of the pump, force or band brought a cold start to about 9 CPU-seconds.
+
+**Pump past the rails.** With the pfd enabled at an arbitrary phase and 1.6 MHz of error, the ideal pump drove vtune below 0 V within 0.2 us. The pump current now stops for the rest of a pulse when the pump output comes within 0.1 V of a rail.
+
+**Open loop read as locked.** With the loop opened by the bench, the word met the load edge before the detector saw the loss, and the stable-word assertion stopped the run. The bench passes locked to the model only while its loop is closed.
+
+**Slips of an open loop.** With the loop opened 3 MHz off, the divider loaded 16.424 on average against a word mean of 16.400, because edges near the word change take repeated or skipped words. Slips therefore come about every 7 us rather than 5.5 us, and loss of lock was set after 18.1 us. The case allows 30 us.
