@@ -1,0 +1,228 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import budget, isf  # noqa: E402
+from model.noise_sim import SimulationError, device_contributions, read_raw  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_flat_phase_noise_gives_known_jitter():
+    # -120 dBc/Hz from 10 kHz to 50 MHz at 1.64 GHz: sqrt(2e-12 * 49.99e6) / (2 pi 1.64e9) = 0.9704 ps
+    f = np.geomspace(1e3, 1e8, 500)
+    density = budget.phase_density_from_dbc(np.full_like(f, -120.0))
+    jitter = budget.jitter_from_phase_noise(f, density, 1.64e9)
+    assert jitter == pytest.approx(math.sqrt(2e-12 * (50e6 - 10e3)) / (2 * math.pi * 1.64e9), rel=1e-6)
+    assert jitter == pytest.approx(0.9704e-12, rel=1e-3)
+
+
+def test_lorentzian_integrates_to_its_arctangent():
+    corner = 1e6
+    f = np.geomspace(1e3, 1e9, 20001)
+    density = 1e-10 / (1 + (f / corner) ** 2)
+    expected = 1e-10 * corner * (math.atan(50e6 / corner) - math.atan(10e3 / corner))
+    assert budget.integrate(f, density) == pytest.approx(expected, rel=1e-4)
+
+
+def test_integration_needs_the_whole_band():
+    f = np.geomspace(20e3, 1e8, 100)
+    with pytest.raises(budget.BudgetError):
+        budget.integrate(f, np.ones_like(f))
+
+
+@pytest.mark.parametrize("density", [np.array([1.0, -1.0, 1.0]), np.array([1.0, np.nan, 1.0])])
+def test_integration_rejects_a_garbled_density(density):
+    with pytest.raises(budget.BudgetError):
+        budget.integrate(np.array([1e3, 1e6, 1e9]), density)
+
+
+def test_white_sequence_density_and_tone_power():
+    rng = np.random.default_rng(7)
+    sigma = 1e-12
+    white = rng.normal(0.0, sigma, 1 << 17)
+    f, density = budget.sequence_density(white, 100e6)
+    assert np.mean(density) == pytest.approx(2 * sigma**2 / 100e6, rel=0.05)
+    tone = 3e-12 * np.sin(2 * np.pi * 20e6 / 100e6 * np.arange(1 << 17) + 0.3)
+    f, density = budget.sequence_density(tone, 100e6)
+    assert np.trapezoid(density, f) == pytest.approx(3e-12**2 / 2, rel=0.05)
+
+
+def test_short_sequence_is_refused():
+    with pytest.raises(budget.BudgetError):
+        budget.sequence_density(np.zeros(1000), 100e6)
+
+
+def test_pfd_timing_follows_the_moduli():
+    words = np.array([16, 17] * 8)
+    timing = budget.pfd_timing(words, 16.5, 1.65e9)
+    period = 1 / 1.65e9
+    assert timing[:4] == pytest.approx(np.array([-0.5, 0.0, -0.5, 0.0]) * period)
+    with pytest.raises(budget.BudgetError):
+        budget.pfd_timing(words, 16.4, 1.64e9)
+
+
+def loop_params():
+    params = {"ref_hz": 100e6, "vco_tune_a1": 0.02, "vco_tune_a2": 0.0, "tap_low_v": 0.55, "tap_mid_v": 0.85,
+              "tap_high_v": 1.15, "pump_unit_a": 3e-6, "pump_least_units": 24, "filter_c1_f": 0.85e-12,
+              "filter_r2_ohm": 20e3, "filter_c2_f": 50e-12, "filter_r3_ohm": 4e3, "filter_c3_f": 2e-12}
+    params.update({f"vco_band_hz_{k}": 1.49e9 + k * 5e6 for k in range(64)})
+    return params
+
+
+def test_filter_impedance_matches_its_closed_form():
+    loop = budget.Loop(loop_params(), 26, 16.4)
+    f = np.array([1e4, 1e6, 3e7])
+    s = 2j * np.pi * f
+    inner = 1 / (s * 0.85e-12 + 1 / (20e3 + 1 / (s * 50e-12)) + 1 / (4e3 + 1 / (s * 2e-12)))
+    pump, _, _ = loop.impedances(f)
+    assert pump == pytest.approx(inner / (1 + s * 4e3 * 2e-12), rel=1e-9)
+
+
+def test_loop_is_a_low_pass_and_its_error_a_high_pass():
+    loop = budget.Loop(loop_params(), 26, 16.4)
+    low, high = loop.transfers(np.array([1e4, 5e7]))
+    assert abs(low[0]) == pytest.approx(1.0, abs=0.01)
+    assert abs(high[0]) < 0.01
+    assert abs(low[1]) < 0.05
+    assert abs(high[1]) == pytest.approx(1.0, abs=0.05)
+    unity, margin = loop.crossover()
+    assert abs(loop.open_loop(unity)) == pytest.approx(1.0, rel=1e-3)
+    assert 0.5e6 < unity < 1.5e6 and 40 < margin < 70
+
+
+@pytest.mark.parametrize("nearer, farther", [(20, 21), (21, 20)])
+def test_lock_point_takes_the_band_nearest_the_middle_tap(nearer, farther):
+    params = loop_params()
+    params.update({f"vco_band_hz_{k}": 1.3e9 for k in range(64)})
+    # 1.64 GHz sits 0.05 V above the middle tap in one band and 0.10 V below it in the other
+    params[f"vco_band_hz_{nearer}"] = 1.64e9 / (1 + 0.02 * 0.05)
+    params[f"vco_band_hz_{farther}"] = 1.64e9 / (1 - 0.02 * 0.10)
+    band, tune, gain = budget.lock_point(params, 1.64e9)
+    assert band == nearer
+    assert tune == pytest.approx(0.90)
+    assert gain == pytest.approx(params[f"vco_band_hz_{nearer}"] * 0.02)
+
+
+def test_missing_or_garbled_parameters_fail(tmp_path):
+    params = loop_params()
+    del params["filter_r2_ohm"]
+    with pytest.raises(budget.BudgetError):
+        budget.Loop(params, 26, 16.4)
+    path = tmp_path / "params.txt"
+    path.write_text("ref_hz 100e6\nfilter_r2_ohm twenty\n")
+    with pytest.raises(budget.BudgetError):
+        budget.read_params(path)
+    with pytest.raises(budget.BudgetError):
+        budget.Loop(loop_params(), 64, 16.4)
+
+
+def test_linear_curve_folds_nothing_and_a_kink_folds_noise():
+    rng = np.random.default_rng(3)
+    errors = rng.normal(0.0, 300e-12, 4096)
+    table = np.linspace(-3e-9, 3e-9, 61)
+    residual, offset = budget.folded_error((table, 100e-6 * table + 2e-15), errors)
+    assert np.max(np.abs(residual)) < 1e-15
+    assert offset == pytest.approx(-2e-15 / 100e-6 - np.mean(errors), abs=1e-15)
+    kinked = np.where(table > 0, 100e-6 * table, 110e-6 * table)
+    residual, _ = budget.folded_error((table, kinked), errors)
+    assert 1e-12 < np.std(residual) < 50e-12
+
+
+def test_charge_curve_narrower_than_the_errors_fails():
+    table = np.linspace(-0.5e-9, 0.5e-9, 11)
+    with pytest.raises(budget.BudgetError):
+        budget.folded_error((table, 1e-4 * table), np.array([-1e-9, 1e-9]))
+
+
+def test_garbled_charge_curve_fails(tmp_path):
+    path = tmp_path / "curve.txt"
+    path.write_text("0 0\n1e-10 1e-14\n5e-11 2e-14\n2e-10 3e-14\n3e-10 4e-14\n")
+    with pytest.raises(budget.BudgetError):
+        budget.read_charge_curve(path)
+    path.write_text("0 0 0\n")
+    with pytest.raises(budget.BudgetError):
+        budget.read_charge_curve(path)
+
+
+def test_crossings_give_the_kick_phase_shifts():
+    period = 610e-12
+    shifts = [0.02, -0.01, 0.005]
+    kicks = [((isf.SETTLE_CYCLES + 8 * k + 0.3) * period, "tankp") for k in range(3)]
+    stop = (isf.SETTLE_CYCLES + 32) * period
+    crossings, offset = [], 0.0
+    for n in range(isf.SETTLE_CYCLES + 32):
+        time = n * period
+        passed = [s for (t, _), s in zip(kicks, shifts) if t < time]
+        crossings.append(time - sum(passed) / (2 * np.pi) * period)
+    found, offsets, residual = isf.segment_offsets(np.array(crossings), kicks, stop, period * 1.001)
+    assert found == pytest.approx(period, rel=1e-9)
+    assert -2 * np.pi * np.diff(offsets) / found == pytest.approx(shifts, abs=1e-9)
+    assert residual < 1e-18
+
+
+def test_fourier_fit_recovers_a_known_isf():
+    phases = (np.arange(16) + 0.5) / 16
+    values = 0.1 + np.cos(2 * np.pi * phases) - 0.3 * np.sin(4 * np.pi * phases)
+    coefficients = isf.fourier_fit(phases, values)
+    assert isf.fourier_value(coefficients, np.array([0.0, 0.25])) == pytest.approx([1.1, 0.1], abs=1e-9)
+
+
+def test_rising_crossings_of_a_sine():
+    t = np.linspace(0, 3e-9, 3001)
+    v = np.sin(2 * np.pi * 1e9 * t - 0.5)
+    crossings = isf.rising_crossings(t, v)
+    assert crossings == pytest.approx((0.5 / (2 * np.pi) + np.arange(3)) * 1e-9, abs=1e-14)
+
+
+RAW = """Title: two resistors into a held source
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise_r1\tvoltage-density
+\t2\tonoise_r1_1overf\tvoltage-density
+\t3\tonoise_r1_thermal\tvoltage-density
+\t4\tonoise.m.x1.msky130_fd_pr__nfet_01v8\tvoltage-density
+\t5\tonoise.m.x1.msky130_fd_pr__nfet_01v8.1overf\tvoltage-density
+Values:
+ 0\t1.0e+06
+\t5.0e-12
+\t3.0e-12
+\t4.0e-12
+\t2.0e-12
+\t2.0e-12
+"""
+
+
+def test_raw_reader_splits_flicker_per_device(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    vectors = read_raw(path)[0][1]
+    parts = device_contributions(vectors)
+    assert set(parts) == {"r1", "m.x1.msky130_fd_pr__nfet_01v8"}
+    assert parts["r1"][0] == pytest.approx([3e-12])
+    assert parts["r1"][1] == pytest.approx([4e-12])
+    assert parts["m.x1.msky130_fd_pr__nfet_01v8"][1] == pytest.approx([0.0])
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW[: RAW.index("\t4.0e-12")])
+    with pytest.raises(SimulationError):
+        read_raw(path)
+    with pytest.raises(SimulationError):
+        read_raw(tmp_path / "missing.raw")
+
+
+def test_the_netlist_must_hold_the_oscillator():
+    with pytest.raises(SimulationError):
+        isf.exposed_netlist(".subckt vco vdd vss tankp tankn vtune ib\n.ends\n")
