@@ -20,6 +20,9 @@ MODULI = tuple(range(13, 21))
 GRID = np.geomspace(*BAND_HZ, 2001)
 REFERENCE_EDGE_S = 200e-12
 SHARES = ("mash", "folded", "divider", "vco", "pump", "bias", "filter", "pfd")
+STEADY_END_SLOPE = 0.05
+CURVE_EXTENSION_S = 0.5e-9
+CURVE_SPAN_WANTED_S = 1.5e-9
 
 
 class BudgetError(Exception):
@@ -232,6 +235,28 @@ def kink_curve(params, pump_a, span_s=3e-9, points=601):
     return error, charge
 
 
+def extended_curve(curve):
+    """The curve continued in a straight line beyond each end whose last two measured slopes agree.
+
+    Returns the curve and, for the low and the high end, whether it was extended.
+    """
+    errors, charges = checked_curve(*curve)
+    extended = []
+    for ends in (slice(0, 3), slice(-3, None)):
+        e, q = errors[ends], charges[ends]
+        inner, outer = np.diff(q) / np.diff(e)
+        extended.append(bool(abs(outer - inner) <= STEADY_END_SLOPE * abs(outer + inner) / 2))
+        if extended[-1]:
+            slope, intercept = np.polyfit(e, q, 1)
+            reach = e[0] - CURVE_EXTENSION_S if ends.start == 0 else e[-1] + CURVE_EXTENSION_S
+            point = (reach, slope * reach + intercept)
+            if ends.start == 0:
+                errors, charges = np.concatenate([[point[0]], errors]), np.concatenate([[point[1]], charges])
+            else:
+                errors, charges = np.concatenate([errors, [point[0]]]), np.concatenate([charges, [point[1]]])
+    return (errors, charges), tuple(extended)
+
+
 def folded_error(curve, errors):
     """Equivalent timing error of the curve's nonlinearity, and the static offset where the charge nets zero."""
     table_error, table_charge = curve
@@ -250,6 +275,15 @@ def folded_error(curve, errors):
     if slope <= 0:
         raise BudgetError("the charge curve does not rise with phase error")
     return (charge - slope * errors - intercept) / slope, offset
+
+
+def curve_use(measured, errors, offset):
+    """How far the offset errors run past the measured ends of the curve, and how often."""
+    shifted = errors + offset
+    below, above = shifted < measured[0], shifted > measured[-1]
+    return {"low_s": float(max(measured[0] - shifted.min(), 0.0)), "high_s": float(max(shifted.max() - measured[-1], 0.0)),
+            "beyond": float(np.mean(below | above)), "span_s": (float(measured[0]), float(measured[-1])),
+            "needed_s": (float(shifted.min()), float(shifted.max()))}
 
 
 def share(f, density):
@@ -446,7 +480,11 @@ def run(work, header, netlist, vdd, params, gain_code, charge_curve=None):
         curve, curve_source = read_charge_curve(charge_curve), str(charge_curve)
     else:
         curve, curve_source = checked_curve(*charge_curve), "pump bench charge against phase error"
+    measured = curve[0]
+    curve, curve_extended = extended_curve(curve)
     folded, offset = folded_error(curve, timing + spread)
+    curve_used = curve_use(measured, timing + spread, offset)
+    curve_used["extended"] = curve_extended
 
     densities = {}
     sequence_grid = None
@@ -498,12 +536,25 @@ def run(work, header, netlist, vdd, params, gain_code, charge_curve=None):
     details = {
         "band": loop.band, "tune_v": loop.tune_v, "gain_hz_per_v": loop.gain_hz_per_v, "pump_a": loop.pump_a,
         "bandwidth_hz": bandwidth, "phase_margin_deg": margin, "static_offset_s": offset,
-        "divider_spread_s": spread_span, "charge_curve": curve_source, "duties": duties,
+        "divider_spread_s": spread_span, "charge_curve": curve_source, "curve_use": curve_used, "duties": duties,
         "vco": vco, "pfd_sigma_s": pfd_sigma, "cpu_s": cpu,
         "root_sum_of_shares_ps": math.sqrt(sum(v**2 for v in shares.values())) * 1e12,
     }
     write_summary(work / "budget.txt", figures, details)
     return figures
+
+
+def curve_lines(use):
+    low, high = use["span_s"]
+    needed_low, needed_high = use["needed_s"]
+    lines = [f"charge curve measured from {low * 1e9:.3f} to {high * 1e9:.3f} ns, "
+             f"phase errors with the static offset from {needed_low * 1e9:.3f} to {needed_high * 1e9:.3f} ns"]
+    if use["low_s"] > 0 or use["high_s"] > 0:
+        ends = [f"{name} end by {reach * 1e12:.0f} ps" for name, reach in (("low", use["low_s"]), ("high", use["high_s"])) if reach > 0]
+        lines.append(f"charge curve extended in a straight line past its {' and '.join(ends)}, where its last two slopes "
+                     f"agree within {STEADY_END_SLOPE:.0%}. {use['beyond']:.2%} of the cycles fall there. "
+                     f"The curve should span {CURVE_SPAN_WANTED_S * 1e9:.1f} ns each side")
+    return lines
 
 
 def write_summary(path, figures, details):
@@ -516,6 +567,7 @@ def write_summary(path, figures, details):
              f"pump {details['pump_a'] * 1e6:.1f} uA, crossover {details['bandwidth_hz'] / 1e6:.3f} MHz, "
              f"phase margin {details['phase_margin_deg']:.1f} deg",
              f"charge curve: {details['charge_curve']}, static offset {details['static_offset_s'] * 1e12:.1f} ps",
+             *curve_lines(details["curve_use"]),
              f"divider delay spread over moduli 13 to 20: {details['divider_spread_s'] * 1e12:.1f} ps",
              f"pump duties: " + ", ".join(f"{k} {v:.4f}" for k, v in details["duties"].items()),
              f"pfd and reference input timing noise: {details['pfd_sigma_s'] * 1e15:.1f} fs rms an edge",

@@ -140,6 +140,33 @@ def test_charge_curve_narrower_than_the_errors_fails():
         budget.folded_error((table, 1e-4 * table), np.array([-1e-9, 1e-9]))
 
 
+def test_steady_curve_ends_are_extended_and_the_use_reported():
+    table = np.linspace(-1.2e-9, 1.2e-9, 13)
+    curve, extended = budget.extended_curve((table, 100e-6 * table))
+    assert extended == (True, True)
+    assert curve[0][0] == pytest.approx(-1.2e-9 - budget.CURVE_EXTENSION_S)
+    assert curve[1][-1] == pytest.approx(100e-6 * (1.2e-9 + budget.CURVE_EXTENSION_S))
+    errors = np.concatenate([np.linspace(-1.3e-9, 1.1e-9, 99), [1.1e-9]])
+    residual, offset = budget.folded_error(curve, errors)
+    use = budget.curve_use(table, errors, offset)
+    assert use["low_s"] == pytest.approx(-1.2e-9 - errors.min() - offset, abs=1e-15)
+    assert use["high_s"] == 0.0
+    assert 0 < use["beyond"] < 0.1
+    assert any("1.5 ns" in line for line in budget.curve_lines(use))
+
+
+@pytest.mark.parametrize("end", [0, -1])
+def test_a_bending_curve_end_is_not_extended(end):
+    table = np.linspace(-1.2e-9, 1.2e-9, 13)
+    charges = 100e-6 * table
+    charges[end] *= 0.8
+    curve, extended = budget.extended_curve((table, charges))
+    assert extended[end] is False and extended[1 + end] is True
+    reach = -1.25e-9 if end == 0 else 1.25e-9
+    with pytest.raises(budget.BudgetError):
+        budget.folded_error(curve, np.array([reach, 0.0, -reach]))
+
+
 def test_garbled_charge_curve_fails(tmp_path):
     path = tmp_path / "curve.txt"
     path.write_text("0 0\n1e-10 1e-14\n5e-11 2e-14\n2e-10 3e-14\n3e-10 4e-14\n")

@@ -20,7 +20,7 @@ The open loop is Icp·Kvco·Z(s)/(N·s) with half a reference period of sampling
 
 The modulator, divider and folded terms come from one sequence, so they are correlated. jitter_ps adds them as one sequence and adds the other shares in root sum of squares.
 
-The folded term uses the pump bench's measured charge curve when the caller passes it. Without one it uses a stand-in: the kink that pump_mismatch makes between the up and the down current, with the reset pulse's constant charge. The curve must cover the whole phase error sequence. At N = 16.4 that spans about -1.2 to +1.1 ns before the static offset, so a curve measured over ±1.2 ns is refused rather than extrapolated.
+The folded term uses the pump bench's measured charge curve when the caller passes it. Without one it uses a stand-in: the kink that pump_mismatch makes between the up and the down current, with the reset pulse's constant charge. The curve must cover the whole phase error sequence. At N = 16.4 that spans about -1.2 to +1.1 ns before the static offset, which a curve measured over ±1.2 ns may not reach. Where the last two measured slopes at an end agree within 5%, the budget continues the curve in a straight line for up to 0.5 ns beyond that end, and `budget.txt` says how far the phase errors ran past the measured ends and for what share of the cycles. An end that bends is not extended, and a sequence that runs past it is refused. The pump bench's curve should span ±1.5 ns.
 
 ## Oscillator
 
@@ -48,6 +48,8 @@ Development run at tt on the schematic netlist, with hand-made parameters (bands
 
 The run took 344 CPU seconds: 298 for the ISF transient, 8 for the oscillator's .noise, 2 for the pump's, 30 for the input gates' sweeps and .noise, and 3 for the modulator in Icarus. The jitter row is not met. The divider term waits for the retimed divider, whose spread of 2 ps would bring it near 0.2 ps. The oscillator's flicker part, 32 dB above its white part at 1 MHz, is not credible for an LC oscillator and is taken to come from the gate and tail ISFs, whose mean carries the drift of the slow bias recovery after each kick (below). Until the ISF of those nodes is measured after the bias has recovered, the oscillator share and jitter_ps are dominated by that error.
 
+The divider term is linear in the delays. Computed with the same parameters and the Python reference sequence of the modulator (2^17 words), the first loop's delay pattern scaled to a 2 ps spread gives 0.17 ps, a delay that rises evenly with the modulus gives 0.001 ps, and the worst of 200 random patterns with a 2 ps spread gives 0.31 ps. The plan's 0.2 ps therefore holds for a pattern like the first loop's, and a retimed divider whose 2 ps spread alternates between neighbouring moduli could reach 0.3 ps.
+
 ## Design notes
 
 ### Oscillator ISF run time
@@ -57,6 +59,21 @@ The ISF transient with 48 kicks eight cycles apart after 60 cycles of settling t
 ### Slow recovery after gate and tail kicks
 
 A kick into gp or the tail moves a bias that recovers through the 20 kΩ gate feed and the tail capacitor in about 10 ns, longer than the stretch between kicks. Part of that drift lands in the fitted offsets and shows as a large mean ISF on those nodes (the crossings miss the common-period fit by up to 0.5 ps). The gate and tail ISFs, and so the flicker part, carry that error.
+
+### Oscillator ISF against an unkicked twin
+
+A deck with two identical oscillators, with their loads, on one time grid, of which only one is kicked, gives the phase shift of each kick as the difference of the two oscillators' crossing times. Before the first kick the two sets of crossings agree to better than 0.001 fs, so the start-up drift and the integration error cancel exactly. A probe run at tt (band 34, 0.80 V, 190 cycles, 404 CPU seconds) kicked tankp twice, gp once and the tail once, 40 cycles apart, with 20 fC each.
+
+| kick | shift at the first crossing | shift 35 to 40 cycles later |
+|---|---|---|
+| tankp, phase 0.10 | 3.72 mrad | 3.95 mrad, settled within 10 cycles |
+| tankp, phase 0.86 | 3.71 mrad | 3.12 mrad, settled within 15 cycles |
+| gp, phase 0.11 | 5.1 mrad | 18.9 mrad, still drifting back |
+| tail, phase 0.12 | -0.8 mrad | -3.6 mrad, still falling at 0.09 mrad a cycle |
+
+The tank's shift settles within 15 cycles to within 20% of its first value, so the tank ISF is about 0.2 rad/pC with a small slow part. The gate and tail kicks move biases whose effect on the frequency lasts longer than 40 cycles (25 ns), and their settled shifts are several times their fast ones. Fitting the kicked oscillator alone with start-up modes in place of the twin gave settled sensitivities that changed sign with the chosen time constants, so the twin is needed for any slow part.
+
+A dense run with 24 kicks three cycles apart, the kinds interleaved in a repeating order, fitted as a sum of steps and settling modes of 3, 10 and 30 cycles (112 cycles, 230 CPU seconds), left 100 to 350 fs of residual and gave settled sensitivities 200 times too large. The slow responses of the gate kicks overlap for many kicks, and a repeating order of kinds makes their settling modes nearly collinear. That estimate was not kept, and the budget still uses the kick method above. The next run should space the gate and tail kicks by at least 40 cycles with the tank kicks between them in an irregular order, or hold the gate and tail ISFs to their fast part and measure their slow part as a frequency sensitivity to the gate and tail bias.
 
 ### MOSFET noise generators
 
