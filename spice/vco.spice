@@ -1,7 +1,4 @@
 * class-C LC oscillator core, switched MIM bank and varactor groups
-* the tank peaks at 0.34 V a side (0.67 V differential) at 1.64 GHz at tt, and at 0.48 V a side
-* in band 63 at ff, where the tank nodes reach 2.38 V. off bank switches follow about 90% of that
-* swing above vdd with their gates at vss, the highest stress on any 1.8 V device here
 
 .subckt vco vdd vss tankp tankn vtune band5 band4 band3 band2 band1 band0 ib
 
@@ -31,7 +28,7 @@ xr4 t4 t3 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
 xr3 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
 xr2 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
 xr1 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xrgate t6 vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 0.9 V class-C gate bias
+xrgate t7 vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 1.05 V gate bias: lifts the tail, so the pair's drain-source peak stays near 1.8 V at ff
 xcgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
 xcva t2 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
 xcvb t4 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
@@ -97,36 +94,49 @@ xin0 s0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 xcfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=32.61 l=32.61 ; 2.15 pf: puts band 63 at 1.80 GHz
 
 * binary bank, bit k is 2^k units of 40.8 ff a side
-* the switch nodes are pulled to the band bit itself, so an off unit sits at vdd with its junctions reverse biased
+* an off unit's switch nodes sit at half the band bit, so they swing about vdd/2 and its drain-gate and
+* junction voltages stay within 1.95 V when the tank peaks above vdd. an on unit's nodes sit at vss
 xcb5p tankp b5p sky130_fd_pr__cap_mim_m3_1 w=65.13 l=9.85 ; 1305.6 ff
 xcb5n tankn b5n sky130_fd_pr__cap_mim_m3_1 w=65.13 l=9.85 ; matches xcb5p
 xsw5 b5p s5 b5n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=32 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
-xrb5p b5p band5 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xrb5n b5n band5 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb5p
+xrb5p b5p h5 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb5n b5n h5 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb5p
+xrh5a band5 h5 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
+xrh5b h5 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh5a
 xcb4p tankp b4p sky130_fd_pr__cap_mim_m3_1 w=32.49 l=9.85 ; 652.8 ff
 xcb4n tankn b4n sky130_fd_pr__cap_mim_m3_1 w=32.49 l=9.85 ; matches xcb4p
 xsw4 b4p s4 b4n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
-xrb4p b4p band4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xrb4n b4n band4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb4p
+xrb4p b4p h4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb4n b4n h4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb4p
+xrh4a band4 h4 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
+xrh4b h4 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh4a
 xcb3p tankp b3p sky130_fd_pr__cap_mim_m3_1 w=16.17 l=9.85 ; 326.4 ff
 xcb3n tankn b3n sky130_fd_pr__cap_mim_m3_1 w=16.17 l=9.85 ; matches xcb3p
 xsw3 b3p s3 b3n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
-xrb3p b3p band3 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xrb3n b3n band3 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb3p
+xrb3p b3p h3 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb3n b3n h3 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb3p
+xrh3a band3 h3 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
+xrh3b h3 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh3a
 xcb2p tankp b2p sky130_fd_pr__cap_mim_m3_1 w=8.01 l=9.85 ; 163.2 ff
 xcb2n tankn b2n sky130_fd_pr__cap_mim_m3_1 w=8.01 l=9.85 ; matches xcb2p
 xsw2 b2p s2 b2n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
-xrb2p b2p band2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xrb2n b2n band2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb2p
+xrb2p b2p h2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb2n b2n h2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb2p
+xrh2a band2 h2 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
+xrh2b h2 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh2a
 xcb1p tankp b1p sky130_fd_pr__cap_mim_m3_1 w=3.93 l=9.85 ; 81.6 ff
 xcb1n tankn b1n sky130_fd_pr__cap_mim_m3_1 w=3.93 l=9.85 ; matches xcb1p
 xsw1 b1p s1 b1n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
-xrb1p b1p band1 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xrb1n b1n band1 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb1p
+xrb1p b1p h1 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb1n b1n h1 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb1p
+xrh1a band1 h1 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
+xrh1b h1 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh1a
 xcb0p tankp b0p sky130_fd_pr__cap_mim_m3_1 w=1.89 l=9.85 ; 40.8 ff
 xcb0n tankn b0n sky130_fd_pr__cap_mim_m3_1 w=1.89 l=9.85 ; matches xcb0p
 xsw0 b0p s0 b0n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
-xrb0p b0p band0 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xrb0n b0n band0 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb0p
+xrb0p b0p h0 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrb0n b0n h0 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb0p
+xrh0a band0 h0 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
+xrh0b h0 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh0a
 
 .ends vco

@@ -1,0 +1,115 @@
+"""Bank coverage, band overlap and device voltages of the oscillator at one corner."""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import vco_char, vco_measure  # noqa: E402
+
+BOTTOM_HZ = 1.58e9
+TOP_HZ = 1.70e9
+ENDS = (0, 63)
+STRESS = ("pair_gd_v", "pair_ds_v", "pair_gs_v", "switch_gd_v", "switch_ds_v", "switch_db_v", "varactor_v")
+SEARCH_ROUNDS = 4
+
+
+class BenchError(Exception):
+    pass
+
+
+class Bank:
+    def __init__(self, work, header, netlist, vdd):
+        self.work, self.header, self.netlist, self.vdd = Path(work), header, netlist, vdd
+        self.low_volts, _, self.high_volts = vco_char.taps(vdd)
+        self.records = []
+        self.runs = 0
+
+    def run(self, bands):
+        known = {record["band"] for record in self.records}
+        points = [(band, volts) for band in sorted(set(bands) - known) for volts in (self.low_volts, self.high_volts)]
+        if not points:
+            return
+        self.runs += 1
+        self.records += vco_char.frequencies(self.work / f"run{self.runs}", self.header, self.netlist, self.vdd, points, details=True)
+
+    def window(self):
+        low = {record["band"]: record["hz"] for record in self.records if record["vtune"] == self.low_volts}
+        high = {record["band"]: record["hz"] for record in self.records if record["vtune"] == self.high_volts}
+        return low, high
+
+    def search(self):
+        """Bank ends first, then the bands between the predicted crossings of the range, widened
+        until every band from one below the range to one above it has run."""
+        self.run(ENDS)
+        low, high = self.window()
+        first = vco_measure.crossing_band(ENDS, [high[band] for band in ENDS], BOTTOM_HZ)
+        last = vco_measure.crossing_band(ENDS, [low[band] for band in ENDS], TOP_HZ)
+        wanted = range(max(int(first), ENDS[0]), min(int(last) + 1, ENDS[1]) + 1)
+        for _ in range(SEARCH_ROUNDS):
+            self.run(wanted)
+            low, high = self.window()
+            reaching = vco_measure.reaching_bands(low, high, BOTTOM_HZ, TOP_HZ)
+            if not reaching:
+                raise BenchError("no band of the bank reaches the range")
+            wanted = [band for band in range(max(reaching[0] - 1, ENDS[0]), min(reaching[-1] + 1, ENDS[1]) + 1) if band not in low]
+            if not wanted:
+                return reaching
+        raise BenchError(f"the bands reaching the range were not bracketed in {SEARCH_ROUNDS} rounds")
+
+    def figures(self):
+        reaching = self.search()
+        low, high = self.window()
+        share, overlap_band = vco_measure.least_overlap(low, high, reaching)
+        gains = [(high[band] - low[band]) / (self.high_volts - self.low_volts) for band in reaching]
+        steps = [low[above] - low[below] for below, above in zip(reaching[:-1], reaching[1:])]
+        figures = {
+            "band_low_ghz": min(low.values()) / 1e9,
+            "band_high_ghz": max(high.values()) / 1e9,
+            "overlap_pct": 100 * share,
+            "overlap_band": overlap_band,
+            "first_band": reaching[0],
+            "last_band": reaching[-1],
+            "step_min_mhz": min(steps) / 1e6,
+            "step_max_mhz": max(steps) / 1e6,
+            "gain_min_mhz_per_v": min(gains) / 1e6,
+            "gain_max_mhz_per_v": max(gains) / 1e6,
+            "swing_min_v": min(record["swing_v"] for record in self.records),
+        }
+        figures["swing_max_v"], figures["swing_max_band"] = vco_measure.largest(self.records, "swing_v")
+        figures["tank_top_v"], figures["tank_top_band"] = vco_measure.largest(self.records, "tank_top_v")
+        for name in STRESS:
+            figures[name], figures[name.replace("_v", "_band")] = vco_measure.largest(self.records, name)
+        figures["bands_run"] = len(low)
+        return figures
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", "build/vco"))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    except ValueError:
+        vdd = float("nan")
+    if not (header and Path(header).is_file() and netlist and Path(netlist).is_file()) or not vdd > 0:
+        print("error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must name the corner's header, netlist and supply", file=sys.stderr)
+        return 2
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    bank = Bank(work, header, netlist, vdd)
+    try:
+        figures = bank.figures()
+    except (BenchError, vco_char.CharacterisationError, vco_measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
