@@ -506,9 +506,10 @@ def run(work, header, netlist, vdd, params, gain_code, charge_curve=None):
 
     # oscillator
     vco = isf.phase_noise(work / "vco", header, netlist, vdd, loop.band, loop.tune_v, loop.output_hz)
-    cpu["vco transient"], cpu["vco noise"] = vco["cpu_isf_s"], vco["cpu_noise_s"]
+    cpu["vco kicks"], cpu["vco pushing"], cpu["vco noise"] = vco["cpu_isf_s"], vco["cpu_push_s"], vco["cpu_noise_s"]
     offset_hz = isf.OFFSET_HZ
-    vco_phase = vco["white_phase_rad2"] * (offset_hz / GRID) ** 2 + vco["flicker_phase_rad2"] * (offset_hz / GRID) ** 3
+    white = vco["fast_phase_rad2"] + vco["slow_white_phase_rad2"]
+    vco_phase = white * (offset_hz / GRID) ** 2 + vco["slow_flicker_phase_rad2"] * (offset_hz / GRID) ** 3
     densities["vco"] = (GRID, vco_phase * high_pass2 / (2 * np.pi * loop.output_hz) ** 2)
 
     # pump and bias, gated by the on time of each state
@@ -561,7 +562,7 @@ def write_summary(path, figures, details):
     vco = details["vco"]
     rows = [("jitter_ps", figures["jitter_ps"], "modulator, divider and folded terms together, other sources in root sum of squares")]
     rows += [(f"share_{name}_ps", figures[f"share_{name}_ps"], "") for name in SHARES]
-    rows.append(("vco_noise_dbc", figures["vco_noise_dbc"], f"free-running, 1 MHz offset, white part {vco['white_dbc']:.1f} dBc/Hz"))
+    rows.append(("vco_noise_dbc", figures["vco_noise_dbc"], "free-running, 1 MHz offset, tank ISF and pushing parts together"))
     lines = ["every figure below is an estimate from simulated sensitivities and device noise, not a noisy simulation",
              f"loop: band {details['band']}, vtune {details['tune_v']:.3f} V, {details['gain_hz_per_v'] / 1e6:.1f} MHz/V, "
              f"pump {details['pump_a'] * 1e6:.1f} uA, crossover {details['bandwidth_hz'] / 1e6:.3f} MHz, "
@@ -571,8 +572,16 @@ def write_summary(path, figures, details):
              f"divider delay spread over moduli 13 to 20: {details['divider_spread_s'] * 1e12:.1f} ps",
              f"pump duties: " + ", ".join(f"{k} {v:.4f}" for k, v in details["duties"].items()),
              f"pfd and reference input timing noise: {details['pfd_sigma_s'] * 1e15:.1f} fs rms an edge",
-             f"oscillator at {vco['frequency_hz'] / 1e9:.4f} GHz, ISF rms (rad/fC): "
-             + ", ".join(f"{k} {v * 1e-15:.4f}" for k, v in vco["isf_rms"].items()),
+             f"oscillator at {vco['frequency_hz'] / 1e9:.4f} GHz, tank ISF rms {vco['isf_rms'] * 1e-12:.3f} rad/pC, "
+             f"mean {vco['isf_mean'] * 1e-12:.3f} rad/pC",
+             "oscillator pushing (kHz/uA): " + ", ".join(f"{k} {v * 1e-9:.4g}" for k, v in vco["pushing_hz_per_a"].items()),
+             f"oscillator noise at 1 MHz: tank ISF part {vco['fast_dbc']:.1f}, slow white part {vco['slow_white_dbc']:.1f}, "
+             f"slow flicker part {vco['slow_flicker_dbc']:.1f} dBc/Hz",
+             "oscillator slow part by source group at 1 MHz (dBc/Hz): "
+             + ", ".join(f"{k} {v:.1f}" for k, v in sorted(vco["slow_groups_dbc"].items(), key=lambda item: -item[1])),
+             "largest flicker generators at 1 MHz (dBc/Hz): "
+             + ", ".join(f"{k} {v:.1f}" for k, v in vco["slow_flicker_devices_dbc"].items()),
+             f"oscillator core power {vco['core_power_w'] * 1e3:.2f} mW, figure of merit {vco['figure_of_merit_db']:.1f} dBc/Hz",
              f"root sum of squares of the shares: {details['root_sum_of_shares_ps']:.3f} ps",
              "cpu seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in details["cpu_s"].items()), ""]
     lines += [f"{name} = {value:.4g}  (estimate{'; ' + note if note else ''})" for name, value, note in rows]

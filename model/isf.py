@@ -6,18 +6,27 @@ import numpy as np
 
 from model.noise_sim import SimulationError, device_contributions, read_raw, run_deck
 
-STEPS_PER_CYCLE = 200
-SETTLE_CYCLES = 60
-KICKS_PER_NODE = 16
-KICK_NODES = ("tankp", "gp", "tail")
-CYCLES_BETWEEN_KICKS = 8
-SKIPPED_CYCLES = 4
+STEPS_PER_CYCLE = 50
+SETTLE_CYCLES = 30
+KICKS = 20
+CYCLES_BETWEEN_KICKS = 6
 KICK_CHARGE_C = 20e-15
 KICK_RISE_S = 5e-12
 HARMONICS = 5
+PUSH_SETTLE_CYCLES = 36
+PUSH_WINDOW_CYCLES = 24
+PUSH_AGREEMENT = 0.05
+PUSH_FLOOR_HZ = 500.0
 NOISE_PHASES = 16
-HELD_NODES = ("tankp", "tankn", "gp", "gn", "tail")
+HELD_NODES = ("tankp", "tankn", "gp", "gn", "tail", "ib_vco")
 OFFSET_HZ = 1e6
+REFERENCE = "_ref"
+
+# static currents into each node, small against what the node carries
+PUSHES = {"tankp": ("tankp", 100e-6), "gate": ("gp", 0.5e-6), "tail": ("tail", 30e-6), "mirror": ("ib_vco", 0.2e-6)}
+
+COPY_NODES = ("vtune", "vtune_source", "tankp", "tankn", "gp", "gn", "tail", "ib_vco", "ib_cml1", "ib_cml2", "ib_if",
+              "ib_buf", "ib_amp", "outp", "outn", "c2p", "c2n", "mod1p", "mod1n", "centre")
 
 
 def exposed_netlist(netlist_text):
@@ -34,46 +43,64 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in (5, 4, 3, 2, 1, 0)]
 
 
-def oscillator_cells(header, netlist, vdd, band, vtune):
+def supply_lines(header, netlist, vdd, band):
     bits = band_bits(band)
-    lines = [f".include {header}", f".include {netlist}", ".option method=trap", "",
-             "* supplies and controls",
-             f"vsupply vdd 0 {vdd}",
-             f"ven en 0 {vdd}",
-             f"vtunesource vtune_source 0 {vtune}",
-             "xrtune vtune_source vtune 0 sky130_fd_pr__res_high_po_1p41 l=3.14 ; 1 kohm of filter output",
-             *[f"vband{5 - k} band{5 - k} 0 {bit * vdd}" for k, bit in enumerate(bits)], "",
-             "* oscillator with its loads",
-             "xbias vdd 0 en ib_vco ib_cml1 ib_cml2 ib_if ib_buf ib_amp bias",
-             "xcoil tankp tankn vdd coil",
-             "xvco vdd 0 tankp tankn vtune band5 band4 band3 band2 band1 band0 ib_vco gp gn tail vco",
-             "xbuffer vdd 0 tankp tankn outp outn ib_buf lo_buffer",
-             f"vmodin modinp 0 {vdd - 0.4}",
-             "xcell1 vdd 0 tankp tankn modinp vdd 0 c2p c2n mod1p mod1n ib_cml1 cml_div23",
-             "xc2p c2p 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; second cell clock input",
-             "xc2n c2n 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; second cell clock input",
-             "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; quadrature divider and wire, 100 ff",
-             "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; quadrature divider and wire, 100 ff",
-             "cw_tankp tankp 0 6f ; 40 um tank to buffer and first cell",
-             "cw_tankn tankn 0 6f ; 40 um tank to buffer and first cell",
-             "xdcml2 ib_cml2 ib_cml2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58",
-             "xdif ib_if ib_if 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58",
-             "xdamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58"]
-    return lines
+    return [f".include {header}", f".include {netlist}", ".option method=trap", "",
+            "* supplies and controls",
+            f"vsupply vdd 0 {vdd}",
+            f"ven en 0 {vdd}",
+            *[f"vband{5 - k} band{5 - k} 0 {bit * vdd}" for k, bit in enumerate(bits)],
+            f"vmodin modinp 0 {vdd - 0.4}"]
+
+
+def copy_lines(vtune, suffix=""):
+    """One oscillator with its coil, bias, buffer and first divider cell; suffix renames its own nodes."""
+    lines = [
+        f"vtunesource vtune_source 0 {vtune}",
+        "xrtune vtune_source vtune 0 sky130_fd_pr__res_high_po_1p41 l=3.14 ; 1 kohm of filter output",
+        "xbias vdd 0 en ib_vco ib_cml1 ib_cml2 ib_if ib_buf ib_amp bias",
+        "vcentre vdd centre 0",
+        "xcoil tankp tankn centre coil",
+        "xvco vdd 0 tankp tankn vtune band5 band4 band3 band2 band1 band0 ib_vco gp gn tail vco",
+        "xbuffer vdd 0 tankp tankn outp outn ib_buf lo_buffer",
+        "xcell1 vdd 0 tankp tankn modinp vdd 0 c2p c2n mod1p mod1n ib_cml1 cml_div23",
+        "xc2p c2p 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; second cell clock input",
+        "xc2n c2n 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; second cell clock input",
+        "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; quadrature divider and wire, 100 ff",
+        "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; quadrature divider and wire, 100 ff",
+        "cw_tankp tankp 0 6f ; 40 um tank to buffer and first cell",
+        "cw_tankn tankn 0 6f ; 40 um tank to buffer and first cell",
+        "xdcml2 ib_cml2 ib_cml2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+        "xdif ib_if ib_if 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+        "xdamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58"]
+    if not suffix:
+        return lines
+    renamed = []
+    for line in lines:
+        body, _, comment = line.partition(" ;")
+        fields = body.split()
+        fields = [fields[0] + suffix] + [f + suffix if f in COPY_NODES else f for f in fields[1:]]
+        renamed.append(" ".join(fields) + (" ;" + comment if comment else ""))
+    return renamed
+
+
+def start_lines(suffix):
+    return [f"istart{suffix} 0 tankp{suffix} pulse(0 1m 0.1n 20p 20p 60p)"]
+
+
+def oscillator_cells(header, netlist, vdd, band, vtune):
+    return [*supply_lines(header, netlist, vdd, band), "", "* oscillator with its loads", *copy_lines(vtune)]
 
 
 def kick_schedule(period_s):
-    """Kick times and nodes: each node gets KICKS_PER_NODE phases spread over the cycle."""
-    kicks = []
+    """Kick times into tankp, the phases spread over the cycle in a scrambled order."""
     start = SETTLE_CYCLES * period_s
-    count = KICKS_PER_NODE * len(KICK_NODES)
-    for k in range(count):
-        node = KICK_NODES[k % len(KICK_NODES)]
-        slot = k // len(KICK_NODES)
-        phase = ((slot * 7) % KICKS_PER_NODE + 0.5) / KICKS_PER_NODE
-        kicks.append((start + (k * CYCLES_BETWEEN_KICKS + phase) * period_s, node))
-    stop = start + (count * CYCLES_BETWEEN_KICKS + CYCLES_BETWEEN_KICKS) * period_s
-    return kicks, stop
+    kicks = []
+    for k in range(KICKS):
+        phase = ((k * 7) % KICKS + 0.5) / KICKS
+        kicks.append(start + (k * CYCLES_BETWEEN_KICKS + phase) * period_s)
+    stop = start + (KICKS * CYCLES_BETWEEN_KICKS + 1) * period_s
+    return np.array(kicks), stop
 
 
 def kick_source(name, node, times):
@@ -84,19 +111,40 @@ def kick_source(name, node, times):
     return f"{name} 0 {node} pwl({' '.join(points)})"
 
 
-def isf_deck(header, netlist, vdd, band, vtune, period_s):
-    kicks, stop = kick_schedule(period_s)
+def isf_deck(header, netlist, vdd, band, vtune, period_s, kicks, stop):
+    """Two identical oscillators on one time grid, of which only the first is kicked."""
     step = period_s / STEPS_PER_CYCLE
-    lines = ["vco impulse sensitivity from charge kicks", *oscillator_cells(header, netlist, vdd, band, vtune), "",
-             "* start-up kick, then the small kicks",
-             "istart 0 tankp pulse(0 1m 0.1n 20p 20p 60p)"]
-    for node in KICK_NODES:
-        lines.append(kick_source(f"ikick_{node}", node, [t for t, n in kicks if n == node]))
-    lines += ["", ".save v(tankp) v(tankn) v(gp) v(gn) v(tail)", ".control", "set filetype=ascii",
+    held = [f"v({node}{REFERENCE})" for node in HELD_NODES]
+    saved = " ".join(["v(tankp)", "v(tankn)", f"v(tankp{REFERENCE})", f"v(tankn{REFERENCE})", *held[2:],
+                      f"i(vcentre{REFERENCE})"])
+    lines = ["vco tank impulse sensitivity against an unkicked twin", *supply_lines(header, netlist, vdd, band), "",
+             "* kicked oscillator", *copy_lines(vtune), *start_lines(""),
+             kick_source("ikick", "tankp", kicks), "",
+             "* reference oscillator", *copy_lines(vtune, REFERENCE), *start_lines(REFERENCE), "",
+             f".save {saved}", ".control", "set filetype=ascii",
+             f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+             f"wrdata isf.txt {saved}",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def push_deck(header, netlist, vdd, band, vtune, period_s):
+    """A reference oscillator and one copy for each static current, on one time grid."""
+    step = period_s / STEPS_PER_CYCLE
+    stop = (PUSH_SETTLE_CYCLES + PUSH_WINDOW_CYCLES + 3) * period_s
+    lines = ["vco frequency pushing by static currents", *supply_lines(header, netlist, vdd, band), "",
+             "* reference oscillator", *copy_lines(vtune, REFERENCE), *start_lines(REFERENCE)]
+    saved = [f"v(tankp{REFERENCE})", f"v(tankn{REFERENCE})"]
+    for name, (node, current) in PUSHES.items():
+        suffix = f"_{name}"
+        lines += ["", f"* {name} copy", *copy_lines(vtune, suffix), *start_lines(suffix),
+                  f"ipush{suffix} 0 {node}{suffix} dc {current:.4e}"]
+        saved += [f"v(tankp{suffix})", f"v(tankn{suffix})"]
+    lines += ["", f".save {' '.join(saved)}", ".control", "set filetype=ascii",
               f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-              "wrdata isf.txt v(tankp) v(tankn) v(gp) v(gn) v(tail)",
+              f"wrdata push.txt {' '.join(saved)}",
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", kicks, stop
+    return "\n".join(lines) + "\n"
 
 
 def load_table(path, columns):
@@ -115,38 +163,37 @@ def rising_crossings(t, v):
     return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def kick_phases(crossings, kicks, period):
-    """Phase of each kick after the last rising crossing before it, in cycles."""
-    phases = []
-    for time, _ in kicks:
-        before = crossings[crossings <= time]
-        if len(before) == 0:
+def paired_crossings(reference, other):
+    """The other oscillator's crossings matched one to one with the reference's, by nearest time."""
+    if len(reference) < 2 or len(other) < 2:
+        raise SimulationError("an oscillator did not start")
+    period = float(np.median(np.diff(reference)))
+    index = np.clip(np.searchsorted(other, reference), 1, len(other) - 1)
+    nearest = np.where(np.abs(other[index] - reference) < np.abs(other[index - 1] - reference), index, index - 1)
+    matched = other[nearest]
+    if np.max(np.abs(matched[len(matched) // 2:] - reference[len(reference) // 2:])) > period / 4:
+        raise SimulationError("the oscillators drifted apart by more than a quarter cycle")
+    return matched
+
+
+def kick_shifts(reference, kicked, kicks):
+    """Phase shift of each kick: the twins' crossing difference before the next kick less that before this one."""
+    difference = paired_crossings(reference, kicked) - reference
+    period = float(np.median(np.diff(reference)))
+    before = reference < kicks[0] - period
+    if not np.any(before) or np.max(np.abs(difference[before])) > 1e-15:
+        raise SimulationError("the twins differ before the first kick")
+    # read each level a whole kick width before the kick, since a kick that overlaps a crossing moves it
+    bounds = np.append(kicks, reference[-1] + period)
+    levels = []
+    for low in bounds:
+        earlier = np.nonzero(reference < low - 2 * KICK_RISE_S)[0]
+        if len(earlier) == 0:
             raise SimulationError("a kick came before the first crossing")
-        phases.append(((time - before[-1]) / period) % 1.0)
-    return np.array(phases)
-
-
-def segment_offsets(crossings, kicks, stop, period_guess):
-    """Crossing-time offsets of the stretches between kicks and the common period, by least squares."""
-    bounds = [kick[0] for kick in kicks] + [stop]
-    rows, segments, times = [], [], []
-    for s in range(len(bounds)):
-        low = bounds[s - 1] if s else bounds[0] - CYCLES_BETWEEN_KICKS * period_guess
-        high = bounds[s]
-        inside = crossings[(crossings > low) & (crossings < high)]
-        used = inside[SKIPPED_CYCLES:] if s else inside
-        if len(used) < 2:
-            raise SimulationError("too few crossings between kicks to measure the phase")
-        for c in used:
-            rows.append(np.round((c - crossings[0]) / period_guess))
-            segments.append(s)
-            times.append(c)
-    design = np.zeros((len(rows), 1 + len(bounds)))
-    design[:, 0] = rows
-    design[np.arange(len(rows)), 1 + np.array(segments)] = 1.0
-    solution, *_ = np.linalg.lstsq(design, np.array(times) - crossings[0], rcond=None)
-    residual = np.array(times) - crossings[0] - design @ solution
-    return solution[0], solution[1:], float(np.max(np.abs(residual)))
+        levels.append(difference[earlier[-1]])
+    phases = np.array([((k - reference[reference <= k][-1]) / period) % 1.0 for k in kicks])
+    # an earlier crossing is a phase advance
+    return phases, -2 * np.pi * np.diff(levels) / period, period
 
 
 def fourier_fit(phases, values, harmonics=HARMONICS):
@@ -165,43 +212,51 @@ def fourier_value(coefficients, phases):
     return value
 
 
-def measure_isf(t, columns, kicks, stop, period_guess):
-    differential = columns[:, 0] - columns[:, 1]
-    crossings = rising_crossings(t, differential)
-    if len(crossings) < SETTLE_CYCLES:
-        raise SimulationError("the oscillator did not start")
-    period, offsets, residual = segment_offsets(crossings, kicks, stop, period_guess)
-    # an earlier crossing is a phase advance
-    shifts = -2 * np.pi * np.diff(offsets) / period
-    phases = kick_phases(crossings, kicks, period)
-    sensitivity = {}
-    for node in KICK_NODES:
-        chosen = np.array([n == node for _, n in kicks])
-        sensitivity[node] = fourier_fit(phases[chosen], shifts[chosen] / KICK_CHARGE_C)
-    return period, sensitivity, crossings, residual
+def pushing(reference, copy, current):
+    """Frequency change per ampere from the slope of the crossing difference over the settled window.
+
+    The window's two halves must give slopes that agree within PUSH_AGREEMENT of the larger one, or
+    within PUSH_FLOOR_HZ, so that a bias still recovering is not read as a frequency.
+    """
+    difference = paired_crossings(reference, copy) - reference
+    period = float(np.median(np.diff(reference)))
+    if len(reference) < PUSH_SETTLE_CYCLES + PUSH_WINDOW_CYCLES:
+        raise SimulationError("too few crossings for the pushing window")
+    window = slice(PUSH_SETTLE_CYCLES, PUSH_SETTLE_CYCLES + PUSH_WINDOW_CYCLES)
+    times, values = reference[window], difference[window]
+    half = PUSH_WINDOW_CYCLES // 2
+    slopes = [np.polyfit(times[part], values[part], 1)[0] for part in (slice(None, half), slice(half, None))]
+    whole = np.polyfit(times, values, 1)[0]
+    frequencies = [-slope / period for slope in (whole, *slopes)]
+    if abs(frequencies[1] - frequencies[2]) > max(PUSH_AGREEMENT * max(abs(frequencies[1]), abs(frequencies[2])), PUSH_FLOOR_HZ):
+        raise SimulationError(f"the frequency of a pushed copy has not settled: {frequencies[1]:.4g} against "
+                              f"{frequencies[2]:.4g} Hz")
+    return frequencies[0] / current, frequencies[1:]
 
 
 def bias_points(t, columns, crossings, period):
-    """Node voltages at NOISE_PHASES points of the last unkicked cycle, after a rising crossing."""
-    first_kick = SETTLE_CYCLES * period
-    start = crossings[crossings < first_kick - period][-1]
+    """Held node voltages of the reference at NOISE_PHASES points of its last whole cycle."""
+    start = crossings[crossings < t[-1] - period][-1]
     phases = (np.arange(NOISE_PHASES) + 0.5) / NOISE_PHASES
     times = start + phases * period
     return phases, np.column_stack([np.interp(times, t, columns[:, c]) for c in range(columns.shape[1])])
 
 
-def weights(sensitivity, phase):
-    """ISF of each held node at one phase; the n side is the p side half a cycle later."""
-    return {"tankp": fourier_value(sensitivity["tankp"], phase),
-            "tankn": fourier_value(sensitivity["tankp"], phase + 0.5),
-            "gp": fourier_value(sensitivity["gp"], phase),
-            "gn": fourier_value(sensitivity["gp"], phase + 0.5),
-            "tail": fourier_value(sensitivity["tail"], phase)}
+def tank_weights(sensitivity, phase):
+    """Tank ISF less its mean at one phase; tankn is tankp half a cycle later."""
+    return {"tankp": fourier_value(sensitivity, phase) - sensitivity[0],
+            "tankn": fourier_value(sensitivity, phase + 0.5) - sensitivity[0]}
 
 
-def noise_deck(header, netlist, vdd, band, vtune, frequency, phases, voltages, sensitivity):
+def push_weights(gains):
+    return {"tankp": gains["tankp"], "tankn": gains["tankp"], "gp": gains["gate"], "gn": gains["gate"],
+            "tail": gains["tail"], "ib_vco": gains["mirror"]}
+
+
+def noise_deck(header, netlist, vdd, band, vtune, frequency, phases, voltages, sensitivity, gains):
+    """Held nodes at each bias point; tank currents weighted by the ISF, then node currents by the pushing."""
     lines = ["vco device noise at the bias points of one cycle", *oscillator_cells(header, netlist, vdd, band, vtune), "",
-             "* held nodes, and their currents weighted by the impulse sensitivity"]
+             "* held nodes, and their currents weighted"]
     for k, node in enumerate(HELD_NODES):
         lines.append(f"vhold_{node} {node} 0 dc {voltages[0][k]:.6f}")
     lines.append("vweight_input weight_input 0 dc 0 ac 1")
@@ -212,82 +267,141 @@ def noise_deck(header, netlist, vdd, band, vtune, frequency, phases, voltages, s
         lines.append(f"hweight_{node} {top} {previous} vhold_{node} 1")
         previous = top
     lines += ["", ".control", "set filetype=ascii"]
+    slow = push_weights(gains)
     for p, phase in enumerate(phases):
-        gain = weights(sensitivity, phase)
+        fast = tank_weights(sensitivity, phase)
         for k, node in enumerate(HELD_NODES):
             lines.append(f"alter vhold_{node} dc = {voltages[p][k]:.6f}")
-            lines.append(f"alter hweight_{node} gain = {gain[node]:.6e}")
-        lines += [f"noise v(weighted) vweight_input lin 2 {OFFSET_HZ:.6e} {frequency:.6e} 1",
-                  "setplot noise1", f"write phase{p}.raw", "destroy all"]
+        for name, weights, frequency_hz in (("fast", fast, frequency), ("slow", slow, OFFSET_HZ)):
+            for node in HELD_NODES:
+                lines.append(f"alter hweight_{node} gain = {weights.get(node, 0.0):.6e}")
+            lines += [f"noise v(weighted) vweight_input lin 2 {frequency_hz:.6e} {frequency_hz * 1.001:.6e} 1",
+                      "setplot noise1", f"write {name}{p}.raw", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def flicker_sign(device, gain):
-    """Sign of a device's flicker at a phase, from the nodes it drives; None where it is not known."""
-    if ".xvco.xm1." in f".{device}.":
-        return np.sign(gain["tankp"] - gain["tail"])
-    if ".xvco.xm2." in f".{device}.":
-        return np.sign(gain["tankn"] - gain["tail"])
-    if ".xvco.xmtail." in f".{device}." or ".xvco.xmref." in f".{device}." or ".xbias." in f".{device}.":
-        return np.sign(gain["tail"])
-    return None
+def spectrum_at(path):
+    vectors = read_raw(path)[0][1]
+    spectrum = vectors.get("onoise_spectrum")
+    if spectrum is None or len(spectrum) != 2 or not np.all(np.isfinite(spectrum)):
+        raise SimulationError(f"{path} holds no two-point output spectrum")
+    return vectors, float(spectrum[0])
+
+
+def slow_noise(work, phases):
+    """Frequency noise at the offset, in Hz^2/Hz: the white part averaged over the cycle as a density,
+    each device's flicker averaged over the cycle as an amplitude, since its sign does not change.
+    """
+    white, amplitude, devices = [], {}, {}
+    for p in range(len(phases)):
+        vectors, total = spectrum_at(Path(work) / f"slow{p}.raw")
+        flicker = 0.0
+        for device, (part, rest) in device_contributions(vectors).items():
+            amplitude[device] = amplitude.get(device, 0.0) + part[0] / len(phases)
+            devices[device] = devices.get(device, 0.0) + rest[0] ** 2 / len(phases)
+            flicker += part[0] ** 2
+        white.append(max(total**2 - flicker, 0.0))
+    return float(np.mean(white)), {device: value**2 for device, value in amplitude.items()}, devices
+
+
+def pushed_phase_density(white_hz2, flicker_hz2, f):
+    """Phase density in rad^2/Hz from frequency noise at the offset, its flicker part falling as 1/f."""
+    f = np.asarray(f, dtype=float)
+    return (white_hz2 + flicker_hz2 * OFFSET_HZ / f) / f**2
+
+
+def fast_noise(work, phases):
+    """Phase-rate density from the tank ISF less its mean, (rad/s)^2/Hz, averaged over the cycle."""
+    return float(np.mean([spectrum_at(Path(work) / f"fast{p}.raw")[1] ** 2 for p in range(len(phases))]))
+
+
+def group_of(device):
+    """Source group of a noise generator, by the instance path in its name."""
+    name = f".{device}."
+    for marks, group in (((".xvco.xm1.", ".xvco.xm2."), "pair"), ((".xvco.xmtail.",), "tail"),
+                         ((".xvco.xmref.", ".xbias."), "mirror"), ((".xvco.xrgp.", ".xvco.xrgn.", ".xvco.xrgate."), "gate")):
+        if any(mark in name for mark in marks):
+            return group
+    return "other"
 
 
 def phase_noise(work, header, netlist, vdd, band, vtune, frequency_hz):
-    """Free-running oscillator phase noise from the ISF and the device noise at the cycle's bias points."""
+    """Free-running oscillator phase noise: the tank ISF with the device noise near the carrier's harmonics,
+    and the frequency pushing of static node currents with the device noise near zero frequency.
+    """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     exposed = work / "cells_exposed.spice"
     exposed.write_text(exposed_netlist(Path(netlist).read_text()))
     period_guess = 1.0 / frequency_hz
 
-    deck, kicks, stop = isf_deck(header, exposed, vdd, band, vtune, period_guess)
-    _, cpu_isf = run_deck(work, "vco_isf", deck)
-    t, columns = load_table(work / "isf.txt", 5)
-    period, sensitivity, crossings, residual = measure_isf(t, columns, kicks, stop, period_guess)
-    phases, voltages = bias_points(t, columns, crossings, period)
+    # frequency pushing of static node currents
+    _, cpu_push = run_deck(work, "vco_push", push_deck(header, exposed, vdd, band, vtune, period_guess))
+    t, columns = load_table(work / "push.txt", 2 + 2 * len(PUSHES))
+    base = rising_crossings(t, columns[:, 0] - columns[:, 1])
+    gains, halves = {}, {}
+    for k, (name, (_, current)) in enumerate(PUSHES.items()):
+        copy = rising_crossings(t, columns[:, 2 + 2 * k] - columns[:, 3 + 2 * k])
+        gains[name], halves[name] = pushing(base, copy, current)
 
-    deck = noise_deck(header, exposed, vdd, band, vtune, 1.0 / period, phases, voltages, sensitivity)
+    # tank ISF against the unkicked twin, kicked on the period that the same step gives
+    kick_period = float(np.median(np.diff(base[PUSH_SETTLE_CYCLES:])))
+    kicks, stop = kick_schedule(kick_period)
+    _, cpu_isf = run_deck(work, "vco_isf", isf_deck(header, exposed, vdd, band, vtune, kick_period, kicks, stop))
+    t, columns = load_table(work / "isf.txt", 4 + len(HELD_NODES) - 2 + 1)
+    kicked = rising_crossings(t, columns[:, 0] - columns[:, 1])
+    reference = rising_crossings(t, columns[:, 2] - columns[:, 3])
+    if len(reference) < SETTLE_CYCLES:
+        raise SimulationError("the oscillator did not start")
+    phases_kicked, shifts, period = kick_shifts(reference, kicked, kicks)
+    sensitivity = fourier_fit(phases_kicked, shifts / KICK_CHARGE_C)
+    fit_residual = float(np.max(np.abs(fourier_value(sensitivity, phases_kicked) - shifts / KICK_CHARGE_C)))
+    held = columns[:, 2:2 + len(HELD_NODES)]
+    phases, voltages = bias_points(t, held, reference, period)
+    last = (t > reference[-1] - 10 * period) & (t <= reference[-1])
+    centre_a = float(np.trapezoid(columns[last, -1], t[last]) / (t[last][-1] - t[last][0]))
+
+    deck = noise_deck(header, exposed, vdd, band, vtune, 1.0 / period, phases, voltages, sensitivity, gains)
     _, cpu_noise = run_deck(work, "vco_noise", deck)
+    fast_rate = fast_noise(work, phases)
+    slow_white, slow_flicker, slow_devices = slow_noise(work, phases)
 
-    white = []
-    flicker_signed = {}
-    flicker_bound = {}
-    for p, phase in enumerate(phases):
-        plots = read_raw(work / f"phase{p}.raw")
-        vectors = plots[0][1]
-        if "onoise_spectrum" not in vectors or len(vectors["onoise_spectrum"]) != 2:
-            raise SimulationError(f"phase{p}.raw holds no two-point output spectrum")
-        spectrum = vectors["onoise_spectrum"]
-        if not np.all(np.isfinite(spectrum)):
-            raise SimulationError(f"the noise run at phase {p} gave a non-finite output")
-        white.append(spectrum[1] ** 2)
-        gain = weights(sensitivity, phase)
-        for device, (flicker, _) in device_contributions(vectors).items():
-            sign = flicker_sign(device, gain)
-            if sign is None:
-                flicker_bound[device] = flicker_bound.get(device, 0.0) + flicker[0] / len(phases)
-            else:
-                flicker_signed[device] = flicker_signed.get(device, 0.0) + sign * flicker[0] / len(phases)
-
-    # phase-rate densities in (rad/s)^2/Hz; L = S / (2 w^2) at the offset
+    # phase densities at the offset in rad^2/Hz; L = S / 2
     omega = 2 * np.pi * OFFSET_HZ
-    white_rate = float(np.mean(white))
-    flicker_rate = sum(v**2 for v in flicker_signed.values()) + sum(v**2 for v in flicker_bound.values())
-    white_dbc = 10 * math.log10(white_rate / (2 * omega**2))
-    total = white_rate + flicker_rate
-    ranked = sorted(flicker_signed.items(), key=lambda item: -abs(item[1]))[:3]
+    fast_phase = fast_rate / omega**2
+    white_phase = pushed_phase_density(slow_white, 0.0, OFFSET_HZ)
+    flicker_phase = pushed_phase_density(0.0, sum(slow_flicker.values()), OFFSET_HZ)
+    groups = {}
+    for device in set(slow_flicker) | set(slow_devices):
+        density = pushed_phase_density(slow_devices.get(device, 0.0), slow_flicker.get(device, 0.0), OFFSET_HZ)
+        groups[group_of(device)] = groups.get(group_of(device), 0.0) + density
+    ranked = sorted(slow_flicker.items(), key=lambda item: -item[1])[:3]
+    total = fast_phase + white_phase + flicker_phase
+    power_w = vdd * centre_a
+    noise_dbc = 10 * math.log10(total / 2)
+    figure_of_merit = -noise_dbc + 20 * math.log10(1.0 / period / OFFSET_HZ) - 10 * math.log10(power_w / 1e-3)
     return {
         "frequency_hz": 1.0 / period,
-        "white_phase_rad2": white_rate / omega**2,
-        "flicker_phase_rad2": flicker_rate / omega**2,
-        "noise_dbc": 10 * math.log10(total / (2 * omega**2)),
-        "white_dbc": white_dbc,
-        "isf_rms": {node: float(np.sqrt(np.mean(fourier_value(c, np.arange(64) / 64) ** 2))) for node, c in sensitivity.items()},
-        "isf_mean": {node: float(c[0]) for node, c in sensitivity.items()},
-        "crossing_residual_s": residual,
-        "flicker_devices": ranked,
+        "fast_phase_rad2": fast_phase,
+        "slow_white_phase_rad2": white_phase,
+        "slow_flicker_phase_rad2": flicker_phase,
+        "noise_dbc": noise_dbc,
+        "fast_dbc": 10 * math.log10(fast_phase / 2),
+        "slow_white_dbc": 10 * math.log10(max(white_phase, 1e-300) / 2),
+        "slow_flicker_dbc": 10 * math.log10(max(flicker_phase, 1e-300) / 2),
+        "slow_groups_dbc": {name: 10 * math.log10(value / 2) for name, value in groups.items() if value > 0},
+        "slow_flicker_devices_dbc": {device: 10 * math.log10(pushed_phase_density(0.0, value, OFFSET_HZ) / 2)
+                                     for device, value in ranked},
+        "core_power_w": power_w,
+        "figure_of_merit_db": figure_of_merit,
+        "isf_rms": float(np.sqrt(np.mean(fourier_value(sensitivity, np.arange(64) / 64) ** 2))),
+        "isf_mean": float(sensitivity[0]),
+        "isf_fit_residual": fit_residual,
+        "kick_phase_gap": float(np.max(np.diff(np.append(np.sort(phases_kicked), np.min(phases_kicked) + 1)))),
+        "pushing_hz_per_a": gains,
+        "pushing_halves_hz": halves,
         "cpu_isf_s": cpu_isf,
+        "cpu_push_s": cpu_push,
         "cpu_noise_s": cpu_noise,
     }

@@ -177,20 +177,112 @@ def test_garbled_charge_curve_fails(tmp_path):
         budget.read_charge_curve(path)
 
 
-def test_crossings_give_the_kick_phase_shifts():
+def twin_crossings(period, count, moves):
+    """Reference crossings and those of a twin moved by (time, shift in rad) steps."""
+    reference = (np.arange(count) + 0.2) * period
+    moved = reference.copy()
+    for time, shift in moves:
+        moved[reference > time] -= shift / (2 * np.pi) * period
+    return reference, moved
+
+
+def test_twin_crossings_give_the_kick_phase_shifts():
     period = 610e-12
     shifts = [0.02, -0.01, 0.005]
-    kicks = [((isf.SETTLE_CYCLES + 8 * k + 0.3) * period, "tankp") for k in range(3)]
-    stop = (isf.SETTLE_CYCLES + 32) * period
-    crossings, offset = [], 0.0
-    for n in range(isf.SETTLE_CYCLES + 32):
-        time = n * period
-        passed = [s for (t, _), s in zip(kicks, shifts) if t < time]
-        crossings.append(time - sum(passed) / (2 * np.pi) * period)
-    found, offsets, residual = isf.segment_offsets(np.array(crossings), kicks, stop, period * 1.001)
-    assert found == pytest.approx(period, rel=1e-9)
-    assert -2 * np.pi * np.diff(offsets) / found == pytest.approx(shifts, abs=1e-9)
-    assert residual < 1e-18
+    kicks = np.array([(40 + 7 * k + phase) * period for k, phase in enumerate((0.3, 0.8, 0.55))])
+    reference, kicked = twin_crossings(period, 70, zip(kicks, shifts))
+    phases, found, found_period = isf.kick_shifts(reference, kicked, kicks)
+    assert found == pytest.approx(shifts, abs=1e-9)
+    assert phases == pytest.approx([0.1, 0.6, 0.35], abs=1e-9)
+    assert found_period == pytest.approx(period)
+
+
+def test_a_kick_that_overlaps_a_crossing_reads_its_whole_shift():
+    period = 610e-12
+    reference, kicked = twin_crossings(period, 60, [(40.5 * period, 0.02)])
+    kick = reference[40] + 2e-12
+    # the crossing just before the kick already carries half of it
+    kicked[40] -= 0.01 / (2 * np.pi) * period
+    kicked[41:] = reference[41:] - 0.02 / (2 * np.pi) * period
+    _, found, _ = isf.kick_shifts(reference, kicked, np.array([kick]))
+    assert found == pytest.approx([0.02], abs=1e-9)
+
+
+def test_twins_that_differ_before_the_kicks_fail():
+    period = 610e-12
+    kicks = np.array([40.3 * period])
+    reference, kicked = twin_crossings(period, 60, [(5 * period, 0.01)])
+    with pytest.raises(SimulationError):
+        isf.kick_shifts(reference, kicked, kicks)
+
+
+@pytest.mark.parametrize("shift_hz", [25e3, -60e3])
+def test_pushing_reads_the_settled_frequency(shift_hz):
+    period = 1 / 1.64e9
+    count = isf.PUSH_SETTLE_CYCLES + isf.PUSH_WINDOW_CYCLES + 2
+    reference = np.arange(count) * period
+    # a copy whose frequency settles with a 10-cycle bias mode to f0 + shift
+    cycles = np.arange(count)
+    drift = -shift_hz * period * (cycles - 10 * (1 - np.exp(-cycles / 10)))
+    pushed = reference + drift * period
+    gain, halves = isf.pushing(reference, pushed, 2e-6)
+    assert gain == pytest.approx(shift_hz / 2e-6, rel=0.02)
+    assert halves == pytest.approx([shift_hz, shift_hz], rel=0.02)
+
+
+def test_pushing_that_has_not_settled_fails():
+    period = 1 / 1.64e9
+    count = isf.PUSH_SETTLE_CYCLES + isf.PUSH_WINDOW_CYCLES + 2
+    cycles = np.arange(count)
+    reference = cycles * period
+    drift = -40e3 * period * (cycles - 60 * (1 - np.exp(-cycles / 60)))
+    with pytest.raises(SimulationError):
+        isf.pushing(reference, reference + drift * period, 2e-6)
+    with pytest.raises(SimulationError):
+        isf.pushing(reference[:50], reference[:50], 2e-6)
+
+
+SLOW_RAW = """Title: weighted node currents
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise.m.xvco.xmtail.msky130_fd_pr__nfet_01v8\tvoltage-density
+\t3\tonoise.m.xvco.xmtail.msky130_fd_pr__nfet_01v8.1overf\tvoltage-density
+Values:
+ 0\t1.0e+06
+\t{total:.6e}
+\t{total:.6e}
+\t{flicker:.6e}
+ 1\t1.001e+06
+\t{total:.6e}
+\t{total:.6e}
+\t{flicker:.6e}
+"""
+
+
+def test_pushed_noise_gives_a_known_phase_noise(tmp_path):
+    # one tail device seen through its pushing, in Hz/rtHz: flicker 0.01 and 0.03 at two bias points,
+    # white 1e-4 and 3e-4 Hz^2/Hz. The flicker is averaged as an amplitude, 0.02^2 = 4e-4 Hz^2/Hz
+    for p, (flicker, white) in enumerate(((0.01, 1e-4), (0.03, 3e-4))):
+        (tmp_path / f"slow{p}.raw").write_text(SLOW_RAW.format(total=math.sqrt(flicker**2 + white), flicker=flicker))
+    white, flicker, devices = isf.slow_noise(tmp_path, [0.25, 0.75])
+    assert sum(devices.values()) == pytest.approx(2e-4, rel=1e-5)
+    assert white == pytest.approx(2e-4, rel=1e-5)
+    assert sum(flicker.values()) == pytest.approx(4e-4, rel=1e-5)
+    density = isf.pushed_phase_density(white, sum(flicker.values()), np.array([1e5, 1e6]))
+    assert 10 * np.log10(density[1] / 2) == pytest.approx(10 * math.log10(3e-16), abs=1e-3)
+    assert density[0] == pytest.approx(4e-4 * 10 / 1e10 + 2e-4 / 1e10, rel=1e-5)
+
+
+def test_missing_pushed_noise_fails(tmp_path):
+    (tmp_path / "slow0.raw").write_text(SLOW_RAW.format(total=0.02, flicker=0.01))
+    with pytest.raises(SimulationError):
+        isf.slow_noise(tmp_path, [0.25, 0.75])
 
 
 def test_fourier_fit_recovers_a_known_isf():
@@ -253,3 +345,4 @@ def test_truncated_raw_fails(tmp_path):
 def test_the_netlist_must_hold_the_oscillator():
     with pytest.raises(SimulationError):
         isf.exposed_netlist(".subckt vco vdd vss tankp tankn vtune ib\n.ends\n")
+

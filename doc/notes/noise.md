@@ -13,7 +13,7 @@ The open loop is Icp·Kvco·Z(s)/(N·s) with half a reference period of sampling
 | mash | modulator quantisation | 2^17 words of `rtl/mash.sv` on N = 16.4 with its dither, run in Icarus and checked word for word against `model/mash.py`. The cumulative modulus error times the oscillator period is the timing error at the PFD, so the fractional spurs of the RTL's own pattern count |
 | divider | delay that follows the modulus | div_delay_s_13 to _20 under the same sequence, less its mean |
 | folded | pump nonlinearity | the same errors plus the divider spread through the pump's charge against phase error, offset to the static phase error where the charge nets zero; the residual from a straight-line fit, divided by its slope, is a timing error |
-| vco | oscillator | ISF from charge kicks and device noise at the cycle's bias points, below |
+| vco | oscillator | tank ISF with the device noise near the carrier, and frequency pushing with the device noise near zero frequency, below |
 | pump, bias | pump output current | .noise of the output current with up on, down on and both on, gated by the reset pulse and the mean phase error on each side; flicker is scaled by the duty squared and the white part by the duty |
 | filter | R2 and R3 | 4kT/R through the filter to vtune, then through the oscillator gain and 1/(1+G) |
 | pfd | reference buffer and PFD inputs | .noise of the reference buffer's first stage and of the PFD's two input gates at their trip points, integrated to 100 GHz and divided by the slope of their output edge in a transition of the reference path; white at the reference rate |
@@ -24,56 +24,109 @@ The folded term uses the pump bench's measured charge curve when the caller pass
 
 ## Oscillator
 
-The oscillator runs with its coil, bias block, LO buffer (100 fF a side) and first CML cell at the band and vtune of the lock point, under trap integration at 200 steps a cycle. After 60 cycles of settling, one transient applies 48 kicks of 20 fC, sixteen phases each into tankp, the gate node gp and the tail node, eight cycles apart. The rising zero crossings of the differential tank voltage in the last four cycles between kicks are fitted with one common period and one time offset a stretch, and the change of offset at each kick gives the phase shift per charge. A Fourier series to the fifth harmonic represents the ISF of each node, and the tankn and gn sides are the tankp and gp sides half a cycle later.
+The oscillator's phase noise is the sum of two parts. The fast part is the noise that sits near the carrier and its harmonics and reaches the phase through the tank's impulse sensitivity function (ISF). The slow part is each source's noise near zero frequency, which moves the bias, the amplitude and, through the varactors, the frequency. Both parts come from one operating point, the band and tuning voltage of the lock point, with the oscillator's coil, bias block, LO buffer (100 fF a side) and first CML cell, under trap integration at 50 steps a cycle.
 
-The device noise comes from .noise at sixteen bias points of the cycle. At each point the tank, gate and tail nodes are held at their transient voltages, and the currents into the holding sources, weighted by each node's ISF at that phase, are summed by current-controlled sources. Correlations between nodes are kept because one device drives several held nodes. The white part is the output density at the carrier frequency, averaged over the cycle (the time-averaged method of Hajimiri and Lee). The flicker part takes each device's 1/f generator at 1 MHz, signed by the ISF difference of the nodes that it drives (pair transistors, tail mirror and bias block), averaged over the cycle and squared. The default solver is kept, because KLU breaks .noise.
+### Frequency pushing
+
+One transient holds a reference oscillator and four copies of it on one time grid. Each copy carries a static current, present from the operating point on, into one node.
+
+| copy | node | current | source it stands for |
+|---|---|---|---|
+| tankp | tank | 100 µA | the tank side of the pair's drain-to-source noise |
+| gate | gp | 0.5 µA | the gate-bias feed and ladder |
+| tail | tail | 30 µA | the tail device, and the tail side of the pair's noise |
+| mirror | ib_vco | 0.2 µA | the bias block and the mirror's reference device |
+
+The tail, gate and mirror currents are about 1% of what their nodes carry, and the tank's is larger because the coil returns it to the supply. After 36 cycles the difference between a copy's rising crossings and the reference's is fitted with a straight line over 24 cycles, and its slope gives the frequency change. The two halves of the window must agree within 5% or 500 Hz, so a bias that is still recovering is refused rather than read as a frequency. The ratio of frequency change to current is the pushing gain K of that node. The pair's drain-to-source gain is the tail gain less the tank gain.
+
+The device noise comes from .noise at sixteen bias points of the reference's last cycle. At each point the tank, gate, tail and ib_vco nodes are held at their transient voltages. The current into each holding source is the Norton current of every device at that node, and current-controlled sources sum them weighted by the node's K, so the output is the frequency noise in Hz/√Hz with the currents of one device into several nodes added with their signs. The white part is averaged over the cycle as a density. The flicker part of each device is averaged over the cycle as an amplitude, because its weights are constants and its sign does not change, and then squared and summed over the devices. The phase density is S_φ(f) = S_f(f)/f², with the flicker part of S_f falling as 1/f.
+
+The pushing gain is a static sensitivity, so this part holds for offsets well below the bias recovery bandwidth of about 16 MHz that the 20 kΩ gate feeds and their 0.5 pF set. That covers 1 MHz and the loop band. Above it the slow part is overstated, and share_vco_ps carries it unchanged to 50 MHz. A differential current into gp and gn moves the frequency only at second order in a symmetric oscillator, so the gate resistors' own noise largely cancels and the common noise of the ladder and gate feed remains.
+
+### Tank ISF
+
+A second transient holds two identical oscillators on one time grid, of which only one is kicked. After 30 cycles it applies 20 kicks of 20 fC into tankp, six cycles apart, at phases spread evenly over the cycle in a scrambled order. The kicks are placed on the period of the pushing run's reference, which has the same step. The phase shift of a kick is the change of the difference between the two oscillators' crossing times, read at the last crossing at least one kick width (10 ps) before the kick and at the same place before the next kick. A kick that overlaps a crossing would otherwise move the crossing that the reading starts from. The start-up drift and the integration error are common to both oscillators, and twins that differ by more than 1 fs before the first kick are refused. A Fourier series to the fifth harmonic represents the ISF, and tankn is tankp half a cycle later.
+
+At the same sixteen bias points the currents into the tankp and tankn holders are weighted by the ISF less its mean, and the output density at the carrier frequency, averaged over the cycle, is the phase-rate density of the time-averaged method of Hajimiri and Lee. The mean is left out because noise near zero frequency belongs to the slow part. The .noise runs keep the default solver, because KLU breaks .noise.
+
+### Figure of merit
+
+The check is FOM = -L(1 MHz) + 20 log(f0/1 MHz) - 10 log(P/1 mW), with P the supply power of the oscillator core, read as the coil's centre-tap current over the last ten cycles of the ISF run. An LC oscillator of this kind usually lands between 180 and 190 dBc/Hz.
 
 ## Results
 
-Development run at tt on the schematic netlist, with hand-made parameters (bands 1.490 to 1.815 GHz, 0.0215/V tuning, pump unit 2.58 µA with 24 least units and gain code 26, filter 0.85 pF, 20 kΩ, 50 pF, 4 kΩ, 2 pF, pump mismatch 1%, reset 200 ps) and the first loop's divider delays (75 to 128 ps by modulus). The loop is band 34 at 0.80 V, 35.2 MHz/V and 129 µA, with a 0.81 MHz crossover and 60° of phase margin.
+Development run of `python3 -m model.budget` at tt on a schematic netlist of the current oscillator, bias, buffer, CML and PFD cells, whose pump sub-cells come from an earlier netlist, with hand-made parameters (bands 1.490 to 1.815 GHz, 0.0215/V tuning, pump unit 2.58 µA with 24 least units and gain code 26, filter 0.85 pF, 20 kΩ, 50 pF, 4 kΩ, 2 pF, pump mismatch 1%, reset 200 ps) and the first loop's divider delays (75 to 128 ps by modulus). The loop is band 34 at 0.80 V, 35.2 MHz/V and 129 µA, with a 0.81 MHz crossover and 60° of phase margin. Every figure is an estimate.
 
 | figure | estimate | line in the plan's budget |
 |---|---|---|
 | share_mash_ps | 1.13 ps | 1.35 ps |
 | share_folded_ps, stand-in kink of 1% mismatch | 0.43 ps | 0.3 ps |
 | share_divider_ps, 53 ps spread of the first loop | 4.51 ps | 0.2 ps |
-| share_vco_ps | 17.1 ps | 0.4 ps |
+| share_vco_ps | 1.63 ps | 0.4 ps |
 | share_pump_ps | 1.24 ps | 0.5 ps with bias |
 | share_bias_ps | 0.011 ps | |
 | share_filter_ps | 0.094 ps | 0.1 ps |
 | share_pfd_ps (0.40 ps rms an edge) | 0.075 ps | 0.2 ps |
-| jitter_ps | 17.8 ps | 1.55 ps against the 2.0 ps row |
-| vco_noise_dbc, white part alone | -116.3 dBc/Hz | -114 dBc/Hz stretch row |
-| vco_noise_dbc with the flicker part | -84.2 dBc/Hz | |
+| jitter_ps | 5.29 ps | 1.55 ps against the 2.0 ps row |
+| vco_noise_dbc | -104.3 dBc/Hz | -114 dBc/Hz stretch row |
 
-The run took 344 CPU seconds: 298 for the ISF transient, 8 for the oscillator's .noise, 2 for the pump's, 30 for the input gates' sweeps and .noise, and 3 for the modulator in Icarus. The jitter row is not met. The divider term waits for the retimed divider, whose spread of 2 ps would bring it near 0.2 ps. The oscillator's flicker part, 32 dB above its white part at 1 MHz, is not credible for an LC oscillator and is taken to come from the gate and tail ISFs, whose mean carries the drift of the slow bias recovery after each kick (below). Until the ISF of those nodes is measured after the bias has recovered, the oscillator share and jitter_ps are dominated by that error.
+The oscillator figures of the same run follow. The oscillator runs at 1.6371 GHz at 50 steps a cycle, 0.13% below its frequency at 200 steps.
+
+| oscillator figure | estimate |
+|---|---|
+| tank ISF, rms and mean | 0.161 and -0.001 rad/pC |
+| pushing gain of tankp | +1.4 Hz/µA |
+| pushing gain of gp | -617 kHz/µA |
+| pushing gain of the tail | -3.28 kHz/µA |
+| pushing gain of ib_vco | +476 kHz/µA |
+| pushing gain of the pair's drain to source | -3.28 kHz/µA |
+| L(1 MHz), tank ISF part | -125.6 dBc/Hz |
+| L(1 MHz), slow white part | -111.3 dBc/Hz |
+| L(1 MHz), slow flicker part | -105.3 dBc/Hz |
+| L(1 MHz), slow part of the mirror group (bias block and xmref) | -104.3 dBc/Hz |
+| L(1 MHz), slow part of the tail device | -128.3 dBc/Hz |
+| L(1 MHz), slow part of the gate feed | -133.2 dBc/Hz |
+| L(1 MHz), slow part of the pair | -142.4 dBc/Hz |
+| L(1 MHz), slow part of all other devices | -134.4 dBc/Hz |
+| core power, 1.8 V and the coil's 3.36 mA | 6.05 mW |
+| figure of merit, whole oscillator | 160.7 dBc/Hz |
+| figure of merit, tank ISF part alone | 182.1 dBc/Hz |
+
+The tank gain is small because the coil returns a static current at tankp to the supply. The halves of the gate, tail and mirror windows agreed within 0.8%, those of the tank within 30 Hz, and the twins of the ISF run agreed exactly before the first kick. The run took 164 CPU seconds: 84 for the pushing transient, 49 for the ISF transient, 6 for the oscillator's .noise, 2 for the pump's, 20 for the input gates' sweeps and .noise, and 3 for the modulator in Icarus. The same run on a more heavily loaded machine took 223 CPU seconds with the same figures.
+
+The jitter row is not met. The divider term waits for the retimed divider, whose spread of 2 ps would bring it near 0.2 ps. The oscillator term is four times its line in the plan, and the stretch row is missed by 10 dB. The tank ISF part alone lands at a figure of merit of 182 dBc/Hz, inside the usual range of an LC oscillator, so the tank, the pair and their loads are not the problem. The slow part of the mirror group dominates. The flicker of the mirror's reference device xmref (3 by 0.25 µm, -107.0 dBc/Hz alone) and of the bias core's xmn1 (-111.3 dBc/Hz) reaches the tail through the 180:1 mirror unfiltered, and the tail current pushes the frequency by 3.3 kHz/µA. Leaving the mirror group out of the same figures gives -122.9 dBc/Hz and a figure of merit of 179 dBc/Hz, and the oscillator term would come near 0.17 ps. That is a calculation from this run's figures, not a run. The oscillator term therefore waits for a tail mirror whose noise is filtered well below 1 MHz or whose reference device is much larger.
 
 The divider term is linear in the delays. Computed with the same parameters and the Python reference sequence of the modulator (2^17 words), the first loop's delay pattern scaled to a 2 ps spread gives 0.17 ps, a delay that rises evenly with the modulus gives 0.001 ps, and the worst of 200 random patterns with a 2 ps spread gives 0.31 ps. The plan's 0.2 ps therefore holds for a pattern like the first loop's, and a retimed divider whose 2 ps spread alternates between neighbouring moduli could reach 0.3 ps.
 
 ## Design notes
 
-### Oscillator ISF run time
+### Kicks into the gate and tail nodes
 
-The ISF transient with 48 kicks eight cycles apart after 60 cycles of settling takes about 310 CPU seconds at tt, more than the 5 CPU minutes that the whole budget aims at. A shorter run with 36 kicks six cycles apart after 40 cycles, reading the last three cycles of each stretch, took 159 CPU seconds but read the tankp ISF three times larger (0.6 against 0.2 rad/pC), because amplitude and bias had not recovered three cycles after a kick. The longer spacing was kept, and the budget overruns its CPU aim.
+The first estimate kicked gp and the tail as well as the tank and fitted one common period to the kicked oscillator's own crossings. A kick into gp or the tail moves a bias that recovers through the 20 kΩ gate feed and the tail capacitor over more than 25 ns, longer than the stretch between kicks. The drift landed in the fitted offsets, and the mean of the gate and tail ISFs drove a flicker part 32 dB above the white part, with L(1 MHz) at -84.2 dBc/Hz and share_vco_ps at 17.1 ps. A second attempt with 24 kicks three cycles apart against an unkicked twin, fitted as steps with settling modes of 3, 10 and 30 cycles, left 100 to 350 fs of residual and settled sensitivities 200 times too large, because the slow responses of the gate kicks overlapped and their modes were nearly collinear. The kicks now go into the tank alone, and the slow part is measured as a static frequency pushing.
 
-### Slow recovery after gate and tail kicks
+### Reading a kick too soon
 
-A kick into gp or the tail moves a bias that recovers through the 20 kΩ gate feed and the tail capacitor in about 10 ns, longer than the stretch between kicks. Part of that drift lands in the fitted offsets and shows as a large mean ISF on those nodes (the crossings miss the common-period fit by up to 0.5 ps). The gate and tail ISFs, and so the flicker part, carry that error.
+Reading the kicked oscillator alone three cycles after each kick gave a tankp ISF of 0.6 rad/pC, three times the settled value, because the amplitude and bias had not recovered. Against the twin a tank kick's shift settles within 10 to 15 cycles to within 20% of its first value, and the reading six cycles after the kick leaves a drift of 1 to 4 fs a cycle on shifts near 300 fs. That remainder falls into the next kick's reading.
 
-### Oscillator ISF against an unkicked twin
+### Kick phases bunched into three groups
 
-A deck with two identical oscillators, with their loads, on one time grid, of which only one is kicked, gives the phase shift of each kick as the difference of the two oscillators' crossing times. Before the first kick the two sets of crossings agree to better than 0.001 fs, so the start-up drift and the integration error cancel exactly. A probe run at tt (band 34, 0.80 V, 190 cycles, 404 CPU seconds) kicked tankp twice, gp once and the tail once, 40 cycles apart, with 20 fC each.
+With the kicks placed on the lock frequency of the fitted tuning curve, which was 0.15% above the simulated oscillator's, each kick came 0.009 cycle earlier than planned. With a phase step of 0.35 cycle between kicks, the twenty phases crept into three groups about 0.15 cycle wide at 100 steps a cycle. At 50 steps, where the simulated period is longer still, the groups were about 0.03 cycle wide and the fit gave a first-harmonic ISF of 0.28 against 0.23 rad/pC. The kicks are now placed on the period of the pushing run's reference, which uses the same step, and the largest gap between kick phases is 0.05 cycle.
 
-| kick | shift at the first crossing | shift 35 to 40 cycles later |
-|---|---|---|
-| tankp, phase 0.10 | 3.72 mrad | 3.95 mrad, settled within 10 cycles |
-| tankp, phase 0.86 | 3.71 mrad | 3.12 mrad, settled within 15 cycles |
-| gp, phase 0.11 | 5.1 mrad | 18.9 mrad, still drifting back |
-| tail, phase 0.12 | -0.8 mrad | -3.6 mrad, still falling at 0.09 mrad a cycle |
+### Kick across a crossing
 
-The tank's shift settles within 15 cycles to within 20% of its first value, so the tank ISF is about 0.2 rad/pC with a small slow part. The gate and tail kicks move biases whose effect on the frequency lasts longer than 40 cycles (25 ns), and their settled shifts are several times their fast ones. Fitting the kicked oscillator alone with start-up modes in place of the twin gave settled sensitivities that changed sign with the chosen time constants, so the twin is needed for any slow part.
+A kick 2 ps after a rising crossing read 3.0 mrad against 4.2 mrad for the kicks 0.03 and 0.06 cycle later in phase, because the 10 ps kick had already moved that crossing by part of its shift. Each shift is now read from the last crossing at least one kick width before the kick.
 
-A dense run with 24 kicks three cycles apart, the kinds interleaved in a repeating order, fitted as a sum of steps and settling modes of 3, 10 and 30 cycles (112 cycles, 230 CPU seconds), left 100 to 350 fs of residual and gave settled sensitivities 200 times too large. The slow responses of the gate kicks overlap for many kicks, and a repeating order of kinds makes their settling modes nearly collinear. That estimate was not kept, and the budget still uses the kick method above. The next run should space the gate and tail kicks by at least 40 cycles with the tank kicks between them in an irregular order, or hold the gate and tail ISFs to their fast part and measure their slow part as a frequency sensitivity to the gate and tail bias.
+### Step size of the twin runs
+
+The ISF transient was run at tt, band 34 and 0.80 V at three step sizes with the same kicks, each placed on the period expected at its own step. The twins share the integration error, so the shifts agree closely.
+
+| steps a cycle | mean (rad/pC) | first harmonic, cos and sin (rad/pC) | second harmonic, cos (rad/pC) | rms (rad/pC) | CPU seconds |
+|---|---|---|---|---|---|
+| 200 | -0.0011 | 0.2265, 0.0075 | -0.0222 | 0.1611 | 318 |
+| 100 | -0.0013 | 0.2267, 0.0075 | -0.0224 | 0.1614 | 163 |
+| 50 | -0.0014 | 0.2268, 0.0075 | -0.0229 | 0.1614 | 82 |
+
+Every coefficient at 50 steps lies within 0.001 rad/pC of its value at 200 steps, so both transients run at 50 steps and the budget comes within its CPU aim. The trapezoidal rule lengthens the simulated period by 0.13% at 50 steps against 200, and the kicks follow the simulated period.
 
 ### MOSFET noise generators
 
