@@ -1,10 +1,14 @@
-"""Closed-loop bench: presets from a short oscillator sweep, then the loop from those presets.
+"""Closed-loop benches: `model` runs the real-number model bench, `loop` the loop on transistors.
 
-The whole transistor loop at 50 steps a VCO cycle runs for about an hour and a half of CPU at tt
-(recorded in benches/results/loop_whole_tt.txt), over the 30 minutes a corner that sign-off allows,
-so the bench runs the two runs that take its place: the settling run with the oscillator and the
-dividers behavioural, the oscillator fitted to this corner's sweep, and ten reference cycles of the
-whole transistor loop started in lock. --whole runs the single transistor run instead.
+The whole transistor loop at 50 steps a VCO cycle costs about 2.6 CPU-seconds a simulated nanosecond at
+tt (measured on ten cycles in lock), so one run through settling and the lock window needs about 3
+CPU-hours. One such run was started and stopped unfinished after 65 CPU-minutes, and none has completed.
+The bench `loop` therefore runs the two runs that take its place. The settling run keeps the pfd, pump,
+filter and bias as transistors and puts XSPICE's event-driven oscillator, on the tuning curve measured at
+this corner, into one Icarus process with the modulator and the divider fitted to this corner's
+characterisation; it also runs a step of N by 0.02 that the real-number model repeats. Ten reference
+cycles of the whole transistor loop then start from the settled filter state. --whole runs the single
+transistor run instead.
 """
 
 import argparse
@@ -19,14 +23,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import loop_measure  # noqa: E402
+from benches import loop_measure, vco_char  # noqa: E402
+from model import characterise  # noqa: E402
 
 REFERENCE_HZ = 100e6
+REFERENCE_NS = 1e9 / REFERENCE_HZ
 INTEGER_PART = 16
 FRACTION = 6710886  # 0.4 of 2^24, so N = 16.4
+STEP_FRACTION = 335544  # 0.02 of 2^24
 CHANNEL_HZ = (INTEGER_PART + FRACTION / 2**24) * REFERENCE_HZ
 STEP = 1 / (CHANNEL_HZ * 50)
-TAPS = (0.55, 0.85, 1.15)  # window ends and middle at 1.8 V, scaled with vdd
+MODULI = range(13, 21)
 
 # loop design point: Kvco Icp / N held at its nominal value by the gain code
 NOMINAL_GAIN_HZ_PER_V = 35e6
@@ -37,17 +44,44 @@ LEAST_UNITS = 24
 # code aims that much higher
 PUMP_CHARGE_SHARE = 0.86
 
-SWEEP_NS = 60
-ENABLE_NS = 100
-SETTLE_US = 2.0
-WINDOW_CYCLES = 200
-LOCKED_CYCLES = 10
-PHASE_ERROR_NS = 1.0
-LOCKED_ERROR_NS = 0.2
-REFERENCE_BUFFER_NS = 0.2  # kit buffer on the reference, 50% to 50%
+# table of the settling run's oscillator, the tuning curve through the three measured taps, at 1.8 V and
+# scaled with vdd
+CURVE_LOW_V = 0.30
+CURVE_HIGH_V = 1.40
+CURVE_STEP_V = 0.05
 
-# blocks with a behavioural stand-in, for bringing the loop up one block at a time
-STAND_INS = ("vco", "divider", "pfd", "pump", "bias", "loop_filter")
+# settling run, in reference cycles from the first comparison: the start's transient, the lock window,
+# then the step and its response
+SETTLE_CYCLES = 80
+WINDOW_CYCLES = 200
+AFTER_STEP_CYCLES = 150
+BASELINE_CYCLES = 50
+AVERAGE_CYCLES = 5
+FINAL_CYCLES = 50
+PHASE_ERROR_NS = 1.0
+SETTLE_MINUTES = 40
+SETTLE_STEP_PS = 500  # under half a period of the half-rate oscillator, so each of its edges is queued ahead of the step that passes it
+
+MODEL_STEP_NS = 2800
+MODEL_MINUTES = 10
+
+# ten cycles of the transistor loop; the tank starts, the divider settles and the first reference edge
+# comes within START_EDGE_NS
+LOCKED_CYCLES = 10
+LOCKED_ERROR_NS = 0.2
+START_EDGE_NS = 50
+LOCKED_MINUTES = 25
+WHOLE_MINUTES = 240
+
+# the first reference edge reaches ref through the ring gate, the 200 ps bridge ramp and the kit buffer
+REFERENCE_PATH_NS = 0.001 + 0.1 + 0.2
+ENABLE_LEAD_NS = 3.0
+GATE_PS = 1
+DIVIDER_EDGE_PS = 50
+SETTLE_COSIM_PS = 500  # not below the largest analog step, so every output of the block is taken at once
+WORD_COSIM_PS = 300  # clock-to-output of the falling-edge word flops
+BRIDGE_PS = 1
+
 FILTER_NODES = ("cp", "vtune", "xfilter.zero")
 
 
@@ -63,119 +97,90 @@ def levels(values):
     return " ".join("vdd" if bit else "0" for bit in values)
 
 
+def cpu_now():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 class Loop:
-    def __init__(self, work, header, netlist, vdd, stand_ins=()):
+    def __init__(self, work, header, netlist, vdd):
         self.work, self.header, self.netlist, self.vdd = Path(work), header, netlist, vdd
-        self.stand_ins = set(stand_ins)
-        self.integer_only = "divider" in self.stand_ins
         self.work.mkdir(parents=True, exist_ok=True)
-        self.cpu_seconds = 0.0
+        self.cpu = {}
+
+    def timed(self, name, function, *args):
+        before = cpu_now()
+        try:
+            return function(*args)
+        finally:
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu_now() - before
 
     # builds
 
-    def compile(self, output, sources):
-        command = ["iverilog", "-g2012", f"-DINTEGER_PART={INTEGER_PART}", f"-DFRACTION={FRACTION}",
+    def compile(self, output, sources, defines):
+        command = ["iverilog", "-g2012", *(f"-D{name}={value}" for name, value in defines.items()),
                    "-o", str(self.work / output), *(str(ROOT / source) for source in sources)]
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode:
             raise BenchError(f"iverilog failed: {done.stderr.strip()[:400]}")
 
-    def build(self):
-        self.compile("mash_cosim.vvp", ["rtl/mash.sv", "rtl/mash_cosim.sv"])
-        self.compile("loop_digital.vvp", ["rtl/mash.sv", "rtl/mash_cosim.sv", "benches/behavioural/div_behav.v",
-                                        "benches/behavioural/loop_digital.sv"])
-        if self.integer_only:
-            # Icarus serves one d_cosim instance a process, so the stand-in divider runs in Verilator
-            source = ROOT / "benches/behavioural/div_behav.v"
-            done = subprocess.run(["ngspice", "vlnggen", str(source)], cwd=self.work, capture_output=True, text=True)
-            if done.returncode or not (self.work / "div_behav.so").is_file():
-                raise BenchError(f"vlnggen failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    # characterisation
 
-    # netlists
+    def characterise(self, corner):
+        """The model's parameters at this corner, written for the model's step, and the presets and tuning curve
+        of the band nearest the channel."""
+        try:
+            found = characterise.characterise(self.work / "characterise", self.header, self.netlist, self.vdd, corner)
+        except Exception as error:
+            raise BenchError(f"characterisation: {type(error).__name__}: {error}") from None
+        params = found.params
+        self.params_path = self.work / f"params_{corner}.txt"
+        characterise.write_params(self.params_path, params, f"generated by model/characterise.py at corner {corner} for the loop bench")
 
-    def cells(self):
-        if not self.stand_ins:
-            return [f".include {self.netlist}", f".include {ROOT / 'spice/divider.spice'}"]
-        kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-        chosen = [ROOT / ("benches/behavioural" if block in self.stand_ins else "spice") / f"{block}.spice" for block in STAND_INS]
-        if "vco" not in self.stand_ins:
-            chosen.append(ROOT / "spice/coil.spice")
-        if "bias" not in self.stand_ins:
-            chosen.append(ROOT / "spice/lo_buffer.spice")
-        if "divider" not in self.stand_ins:
-            chosen += [ROOT / f"spice/{cell}.spice" for cell in ("cml_div23", "div_interface", "cmos_div23", "div_extend")]
-        return [f".include {path}" for path in chosen] + [f".include {kit}"]
+        table = [params[f"vco_band_hz_{band}"] for band in range(64)]
+        band = characterise.nearest_band(table, CHANNEL_HZ)
+        if band not in found.tap_hz:
+            raise BenchError(f"the characterisation ran no tuning curve at band {band}")
+        taps = np.array([params["tap_low_v"], params["tap_mid_v"], params["tap_high_v"]])
+        low, middle, high = found.tap_hz[band]
+        a1, a2 = characterise.tuning_curve(taps, (low, middle, high))
+        volts = np.arange(CURVE_LOW_V, CURVE_HIGH_V + CURVE_STEP_V / 2, CURVE_STEP_V) * self.vdd / 1.8
+        hertz = middle * (1 + a1 * (volts - taps[1]) + a2 * (volts - taps[1]) ** 2)
+        if np.any(np.diff(hertz) <= 0):
+            raise BenchError(f"the tuning curve of band {band} does not rise with vtune across the table")
+        gain = (high - low) / (taps[2] - taps[0])
+        lock = float(np.interp(CHANNEL_HZ, hertz, volts))
+        if not taps[0] - 0.3 < lock < taps[2] + 0.3:
+            raise BenchError(f"band {band} reaches the channel at {lock:.3f} V, outside the window")
+        amps = NOMINAL_PUMP_AMPS / PUMP_CHARGE_SHARE * NOMINAL_GAIN_HZ_PER_V / gain * CHANNEL_HZ / REFERENCE_HZ / 16.4
+        code = int(min(max(round(amps / UNIT_AMPS) - LEAST_UNITS, 0), 63))
+        divider = {"delay_ps": {modulus: params[f"div_delay_s_{modulus}"] * 1e12 for modulus in MODULI},
+                   "latency": int(round(params["div_latency_periods"]))}
+        if divider["latency"] < 1:
+            raise BenchError(f"a word latency of {divider['latency']} periods leaves the fitted divider no time to take the word")
+        preset = {"band": band, "gain_code": code, "kvco_mhz_per_v": gain / 1e6, "lock_v": lock,
+                  "curve_v": volts, "curve_hz": hertz}
+        return preset, divider
 
-    def modulator(self):
-        if self.integer_only:
-            # a Verilator divider beside the Icarus modulator crashes ngspice, so the stand-ins run the integer channel
-            return [f"vword{bit} word{bit} 0 {{vdd * {(INTEGER_PART >> bit) & 1}}}" for bit in range(5)]
-        return [f".include {ROOT / 'benches/mash_cosim.spice'}", "xmash ref run vdig 0 word4 word3 word2 word1 word0 mash_cosim"]
+    def table_error_hz(self, preset):
+        """Largest departure of the oscillator table's straight segments from the quadratic tuning curve."""
+        volts, hertz = preset["curve_v"], preset["curve_hz"]
+        middle = (volts[:-1] + volts[1:]) / 2
+        curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
+        return float(np.max(np.abs(np.interp(middle, volts, hertz) - curve(middle))))
 
-    def settling_parent(self, fit):
-        """The loop parent with a fitted oscillator and the modulator and divider in one Icarus process."""
-        text = (ROOT / "spice/soalo.spice").read_text()
-        lines = []
-        for line in text.split("\n"):
-            if line.startswith("xdivider "):
-                lines += [
-                    "adivin [%vd(tankp tankn) %v(ref) %v(pfd_en)] [vco_digital ref_digital run_digital] settle_in",
-                    "adivider [vco_digital ref_digital run_digital] [div_digital] settle_digital",
-                    "adivout [div_digital] [div_out] settle_out",
-                    *(f"rdummy{index} {node} vss 40k" for index, node in enumerate(("ib_cml1", "ib_cml2", "ib_if"))),
-                ]
-            elif line.startswith("xcoil "):
-                continue
-            else:
-                lines.append(line.replace(" vco", " vco_fitted") if line.startswith("xvco ") else line)
-        coefficients = " + ".join(f"{value:.9g}*pwr(v(vtune),{power})" for power, value in enumerate(fit.convert().coef))
-        lines += [
-            ".model settle_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p",
-            '.model settle_digital d_cosim simulation="ivlng" sim_args=["loop_digital.vvp"] delay=100p',
-            ".model settle_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f",
-            ".subckt vco_fitted vdd vss tankp tankn vtune band5 band4 band3 band2 band1 band0 ib",
-            f"bw w 0 v = 6.283185307e-9*({coefficients})",
-            "cx x 0 1p",
-            "cy y 0 1p",
-            "bx 0 x i = 1p*(-v(w)*1e9*v(y) + 2e9*(1 - v(x)*v(x) - v(y)*v(y))*v(x))",
-            "by 0 y i = 1p*(v(w)*1e9*v(x) + 2e9*(1 - v(x)*v(x) - v(y)*v(y))*v(y))",
-            "ikick 0 x pulse(0 1m 0 10p 10p 100p 1)",
-            "bp pdrive 0 v = v(vdd) + 0.6*v(x)",
-            "bn ndrive 0 v = v(vdd) - 0.6*v(x)",
-            "rp pdrive tankp 50",
-            "rn ndrive tankn 50",
-            "rib ib vss 40k",
-            "cvaractor vtune vss 0.75p",
-            ".ends",
-        ]
-        path = self.work / "settling_parent.spice"
-        path.write_text("\n".join(lines) + "\n")
-        return path
+    def transistor_hertz(self, band, volts):
+        try:
+            return vco_char.frequencies(self.work / "oscillator", self.header, self.netlist, self.vdd, [(band, volts)])[0]
+        except vco_char.CharacterisationError as error:
+            raise BenchError(f"oscillator at band {band} and {volts:.3f} V: {error}") from None
 
-    def deck(self, name, band, gain, ref_delay_ns, enable_ns, ics, analysis, parent=None):
-        codes = levels([*bits(band, 6), *bits(gain, 6), *bits(0, 5), *bits(0, 2)])
-        lines = [
-            f".include {parent or ROOT / 'spice/soalo.spice'}",
-            *([] if parent else self.modulator()),
-            "vdd vdd 0 {vdd}",
-            "vdig vdig 0 {vdd}",
-            "ven en 0 {vdd}",
-            f"vpfd pfd_en 0 pwl(0 0 {enable_ns:.4f}n 0 {enable_ns + 0.2:.4f}n {{vdd}})",
-            f"vrun run 0 pwl(0 0 {enable_ns:.4f}n 0 {enable_ns + 0.2:.4f}n {{vdd}})",
-            f"vrefin refin 0 pulse(0 {{vdd}} {ref_delay_ns:.4f}n 200p 200p 4.8n 10n)",
-            "xrefbuf refin 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2",
-            f"xloop vdd 0 en pfd_en ref {codes} word4 word3 word2 word1 word0 div_out lo_p lo_n soalo",
-            "clo_p lo_p 0 100f",
-            "clo_n lo_n 0 100f",
-            "cdiv div_out 0 2f",
-        ]
-        return self.write_deck(name, lines, ics, analysis)
+    # decks
 
     def write_deck(self, name, circuit, ics, analysis):
         lines = [
             f"soalo loop bench {name}",
             f".include {self.header}",
-            *self.cells(),
+            f".include {self.netlist}",
             *circuit,
             *(f".ic v({node})={volts:.4f}" for node, volts in ics.items()),
             ".option method=trap",
@@ -190,14 +195,13 @@ class Loop:
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def run(self, deck, minutes=60):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    def run(self, deck, minutes):
+        before = cpu_now()
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work, capture_output=True, text=True, timeout=minutes * 60)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{deck.name}: ngspice ran past {minutes} minutes") from None
-        used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        self.cpu_seconds += used
+        used = cpu_now() - before
         text = done.stdout + done.stderr
         deck.with_suffix(".log").write_text(text)
         failed = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
@@ -205,185 +209,331 @@ class Loop:
             raise BenchError(f"{deck.name}: ngspice failed: {(failed or [f'exit {done.returncode}'])[0][:300]}")
         return used
 
-    def tran(self, stop_ns, start_ns, table, vectors):
-        return [f"tran {STEP:.4g} {stop_ns:.4f}n {start_ns:.4f}n {STEP:.4g}",
+    def tran(self, step_s, stop_ns, table, vectors):
+        return [f"tran {step_s:.4g} {stop_ns:.4f}n 0 {step_s:.4g}",
                 "set wr_singlescale", "set wr_vecnames", f"wrdata {table} {' '.join(vectors)}"]
 
-    # presets
+    def codes(self, preset):
+        return levels([*bits(preset["band"], 6), *bits(preset["gain_code"], 6), *bits(0, 5), *bits(0, 2)])
 
-    def frequency(self, band, volts):
-        """Oscillator frequency at a band code with vtune held, loaded by the LO buffer and the first divider cell."""
-        name = f"sweep_b{band}_v{volts:.3f}"
-        table = self.work / f"{name}.txt"
-        lines = [
+    def start_network(self, reference_delay_ns):
+        """The reference and the enable, started from the Icarus block's start output. A gated ring of
+        event-driven gates gives the 100 MHz reference, whose first edge reaches ref the given time after
+        start rises, and enable reaches the pfd and the modulator 3 ns ahead of it."""
+        ring_delay = f"{REFERENCE_NS / 2 - GATE_PS * 1e-3:.6f}n"
+        return [
+            "areference_start start reference_start reference_delay",
+            "aenable_start start enable enable_delay",
+            "aring_gate [reference_start ring_back] reference_clock ring_gate",
+            "aring_back reference_clock ring_back ring_half",
+            "abridges [reference_clock enable] [refin pfd_en] start_bridge",
+            "xrefbuf refin 0 0 vdig vdig ref sky130_fd_sc_hd__buf_2",
+            f".model reference_delay d_buffer rise_delay={reference_delay_ns - REFERENCE_PATH_NS:.6f}n fall_delay=1p",
+            f".model enable_delay d_buffer rise_delay={reference_delay_ns - REFERENCE_PATH_NS - ENABLE_LEAD_NS:.6f}n fall_delay=1p",
+            f".model ring_gate d_and rise_delay={GATE_PS}p fall_delay={GATE_PS}p",
+            f".model ring_half d_inverter rise_delay={ring_delay} fall_delay={ring_delay}",
+            ".model start_bridge dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p input_load=1f",
+        ]
+
+    # settling run
+
+    def settling_parent(self, preset):
+        """The loop parent with the oscillator and the divider replaced by the event-driven oscillator and
+        the Icarus block, and the blocks that hang on the tank left out."""
+        text = (ROOT / "spice/soalo.spice").read_text()
+        dropped = ("xvco ", "xcoil ", "xbuffer ", "xdivider ", "cw_tankp ", "cw_tankn ")
+        lines = []
+        for line in text.split("\n"):
+            if line.startswith(".subckt soalo "):
+                line = ".subckt soalo_settle vdd vss en pfd_en ref"
+            elif line.startswith("+ word4 "):
+                line = "+ oscillator div_out"
+            elif line.startswith(".ends"):
+                break
+            if not line.lower().startswith(dropped):
+                lines.append(line)
+        table = " ".join(f"{value:.6g}" for value in preset["curve_v"])
+        frequencies = " ".join(f"{value / 2:.9g}" for value in preset["curve_hz"])
+        lines += [
+            "* fitted oscillator at half the tank frequency: both edges count in the divider",
+            "aoscillator %v(vtune) oscillator fitted_oscillator",
+            f".model fitted_oscillator d_osc cntl_array=[{table}] freq_array=[{frequencies}]",
+            "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p",
+            "xvaractors vtune vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 ; 0.75 pF, the varactor load that C3 counts",
+            "* mirror inputs of the blocks left out",
+            *(f"xload{index} {node} {node} vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the vco tail mirror input"
+              for index, node in enumerate(("ib_vco", "ib_cml1", "ib_cml2", "ib_if", "ib_buf"))),
+            ".ends soalo_settle",
+        ]
+        path = self.work / "settling_parent.spice"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def settle(self, preset, divider):
+        delays = divider["delay_ps"]
+        self.compile("settle_digital.vvp",
+                     ["rtl/mash.sv", "benches/behavioural/fitted_divider.sv", "benches/behavioural/loop_start.sv",
+                      "benches/behavioural/settle_digital.sv"],
+                     {"INTEGER_PART": INTEGER_PART, "FRACTION": FRACTION, "STEP_FRACTION": STEP_FRACTION,
+                      "STEP_CYCLES": SETTLE_CYCLES + WINDOW_CYCLES, "WORD_LATENCY": divider["latency"]})
+        parent = self.settling_parent(preset)
+
+        # each modulus line carries a cycle of the channel and its measured delay to the 50% point of div_out
+        cycle_ps = 1e12 / CHANNEL_HZ
+        lines = []
+        for modulus in MODULI:
+            seconds = (cycle_ps + delays[modulus] - DIVIDER_EDGE_PS / 2 - GATE_PS - SETTLE_COSIM_PS) * 1e-12
+            if seconds <= 0:
+                raise BenchError(f"the divider's delay of {delays[modulus]:.1f} ps for modulus {modulus} is below the model's own")
+            lines += [f"adelay{modulus} line{modulus} delayed{modulus} delay{modulus}",
+                      f".model delay{modulus} d_buffer rise_delay={seconds:.6g} fall_delay={seconds:.6g}"]
+        period_ns = INTEGER_PART / CHANNEL_HZ * 1e9
+        circuit = [
+            f".include {parent}",
             "vdd vdd 0 {vdd}",
+            "vdig vdig 0 {vdd}",
             "ven en 0 {vdd}",
-            f"vtuneset tuneset 0 {volts:.4f}",
-            "xtune tuneset vtune 0 sky130_fd_pr__res_high_po_0p35 l=3.5",
-            "xbias vdd 0 en ib_vco ib_cml1 ib_cml2 ib_if ib_buf ib_amp bias",
-            f"xvco vdd 0 tankp tankn vtune {levels(bits(band, 6))} ib_vco vco",
-            "xcoil tankp tankn vdd coil",
-            "xbuffer vdd 0 tankp tankn lo_p lo_n ib_buf lo_buffer",
-            "xcell vdd 0 tankp tankn modp modn 0 outp outn modoutp modoutn ib_cml1 cml_div23",
-            "vmodp modp 0 {vdd - 0.4}",
-            "vmodn modn 0 {vdd}",
-            "rif ib_if 0 40k",
-            "rcml ib_cml2 0 40k",
-            "ramp ib_amp 0 40k",
+            f"xloop vdd 0 en pfd_en ref {self.codes(preset)} oscillator div_out soalo_settle",
+            f"adigital [oscillator reference_clock enable] [{' '.join(f'line{modulus}' for modulus in reversed(MODULI))} start stepped] settle_digital",
+            *lines,
+            f"adivided [{' '.join(f'delayed{modulus}' for modulus in MODULI)}] divided divider_merge",
+            "aoutputs [divided stepped] [div_out step] settle_output",
+            *self.start_network((cycle_ps + delays[INTEGER_PART] - SETTLE_COSIM_PS) * 1e-3 + period_ns - PHASE_ERROR_NS),
+            f'.model settle_digital d_cosim simulation="ivlng" sim_args=["settle_digital.vvp"] delay={SETTLE_COSIM_PS}p queue_size=1024',
+            f".model divider_merge d_or rise_delay={GATE_PS}p fall_delay={GATE_PS}p",
+            f".model settle_output dac_bridge out_low=0 out_high={{vdd}} t_rise={DIVIDER_EDGE_PS}p t_fall={DIVIDER_EDGE_PS}p input_load=1f",
+            "cdiv div_out 0 2f",
+        ]
+        ics = {f"xloop.{node}": preset["lock_v"] for node in FILTER_NODES}
+        stop_ns = START_EDGE_NS + (SETTLE_CYCLES + WINDOW_CYCLES + AFTER_STEP_CYCLES + 1) * REFERENCE_NS
+        vectors = ["v(ref)", "v(div_out)", "v(pfd_en)", "v(step)", *(f"v(xloop.{node})" for node in FILTER_NODES)]
+        deck = self.write_deck("settle", circuit, ics, self.tran(SETTLE_STEP_PS * 1e-12, stop_ns, "settle.txt", vectors))
+        cpu = self.run(deck, minutes=SETTLE_MINUTES)
+        columns = loop_measure.read_table(self.work / "settle.txt")
+        return columns, cpu, stop_ns
+
+    def settled(self, columns):
+        """Lock figures over the window before the step, the step response of vtune and the filter state
+        before the step."""
+        time = columns["time"]
+        threshold = self.vdd / 2
+        references = loop_measure.rising_edges(time, columns["v(ref)"], threshold)
+        dividers = loop_measure.rising_edges(time, columns["v(div_out)"], threshold)
+        stepped = loop_measure.rising_edges(time, columns["v(step)"], threshold)
+        if not len(references) or not len(stepped):
+            raise BenchError("the settling run has no reference edge or no step")
+        later = references[references > stepped[0]]
+        if not len(later):
+            raise BenchError("the settling run ends before the step takes effect")
+        step_time = later[0]
+        period = REFERENCE_NS * 1e-9
+        figures = loop_measure.loop_figures(time, columns["v(ref)"], columns["v(div_out)"], np.full_like(time, self.vdd),
+                                            np.zeros_like(time), step_time - (WINDOW_CYCLES + 0.5) * period,
+                                            WINDOW_CYCLES, threshold)
+        response = loop_measure.step_response(time, columns["v(xloop.vtune)"], step_time, period, 1,
+                                              BASELINE_CYCLES, AVERAGE_CYCLES, FINAL_CYCLES)
+        before = (time > step_time - BASELINE_CYCLES * period) & (time < step_time)
+        state = {node: float(np.mean(columns[f"v(xloop.{node})"][before])) for node in FILTER_NODES}
+        first = dividers[dividers > references[0] - period / 2]
+        return {
+            "settle_slips": figures["slips"],
+            "settle_offset_ps": figures["offset_ps"],
+            "settle_first_error_ps": float((first[0] - references[0]) * 1e12),
+            "settle_step_peak_mv": response["peak"] * 1e3,
+            "settle_step_final_mv": response["final"] * 1e3,
+            "settle_step_half_ns": response["half_time"] * 1e9,
+        }, response, state
+
+    # the model's step
+
+    def model_step(self, preset, step_ns):
+        sources = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "mash_cosim.sv")
+        sources += sorted((ROOT / "model").glob("loop_model*.sv")) + [ROOT / "tb/step_tb.sv"]
+        program = self.work / "step_tb.vvp"
+        done = subprocess.run(["iverilog", "-g2012", "-s", "step_tb", "-o", str(program), *map(str, sources)],
+                              capture_output=True, text=True)
+        if done.returncode:
+            raise BenchError(f"iverilog failed on the model's step: {(done.stdout + done.stderr).strip()[:400]}")
+        table = self.work / "step_model.txt"
+        table.unlink(missing_ok=True)
+        stop_ns = step_ns + (AFTER_STEP_CYCLES + 2) * REFERENCE_NS
+        arguments = [f"+params={self.params_path}", f"+out={table}", f"+band={preset['band']}",
+                     f"+gain_code={preset['gain_code']}", f"+integer={INTEGER_PART}", f"+fraction={FRACTION}",
+                     f"+step_ns={step_ns:.1f}", f"+stop_ns={stop_ns:.1f}"]
+        try:
+            done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=self.work, capture_output=True, text=True,
+                                  timeout=MODEL_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"the model's step ran past {MODEL_MINUTES} minutes") from None
+        (self.work / "step_model.log").write_text(done.stdout + done.stderr)
+        if done.returncode or "fatal" in (done.stdout + done.stderr).lower():
+            raise BenchError(f"the model's step failed: {(done.stdout + done.stderr).strip()[-400:]}")
+        time, vtune = loop_measure.read_model_table(table)
+        step_time = (np.ceil((step_ns - REFERENCE_NS / 2) / REFERENCE_NS) * REFERENCE_NS + REFERENCE_NS / 2) * 1e-9
+        return loop_measure.step_response(time, vtune, step_time, REFERENCE_NS * 1e-9, 1, BASELINE_CYCLES, AVERAGE_CYCLES,
+                                          FINAL_CYCLES)
+
+    # the transistor loop
+
+    def transistor_deck(self, name, preset, volts, error_ns, cycles):
+        """The whole loop, whose first reference edge leads the divider edge after two equal periods by the
+        given phase error, for the given number of cycles."""
+        self.compile("locked_digital.vvp",
+                     ["rtl/mash.sv", "rtl/mash_cosim.sv", "benches/behavioural/loop_start.sv",
+                      "benches/behavioural/locked_digital.sv"],
+                     {"INTEGER_PART": INTEGER_PART, "FRACTION": FRACTION})
+        period_ns = INTEGER_PART / CHANNEL_HZ * 1e9
+        circuit = [
+            f".include {ROOT / 'spice/soalo.spice'}",
+            f".include {ROOT / 'spice/divider.spice'}",
+            "vdd vdd 0 {vdd}",
+            "vdig vdig 0 {vdd}",
+            "ven en 0 {vdd}",
+            f"xloop vdd 0 en pfd_en ref {self.codes(preset)} word4 word3 word2 word1 word0 div_out lo_p lo_n soalo",
             "clo_p lo_p 0 100f",
             "clo_n lo_n 0 100f",
+            "cdiv div_out 0 2f",
+            "ainputs [%v(div_out) %v(ref)] [divided reference] locked_input",
+            "adigital [divided reference enable] [start bit4 bit3 bit2 bit1 bit0] locked_digital",
+            "aword [bit4 bit3 bit2 bit1 bit0] [drive4 drive3 drive2 drive1 drive0] word_bridge",
+            *(f"xword{bit} drive{bit} 0 0 vdig vdig word{bit} sky130_fd_sc_hd__buf_2" for bit in range(5)),
+            *(f"cw_word{bit} word{bit} 0 20f ; 150 um from the logic to the divider" for bit in range(5)),
+            *self.start_network(period_ns - error_ns - BRIDGE_PS * 1e-3 - WORD_COSIM_PS * 1e-3),
+            f".model locked_input adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay={BRIDGE_PS}p fall_delay={BRIDGE_PS}p",
+            f'.model locked_digital d_cosim simulation="ivlng" sim_args=["locked_digital.vvp"] delay={WORD_COSIM_PS}p',
+            ".model word_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f",
         ]
-        ics = {"tankp": self.vdd + 0.02, "tankn": self.vdd - 0.02}
-        self.run(self.write_deck(name, lines, ics, self.tran(SWEEP_NS, SWEEP_NS - 20, table.name, ["v(tankp)", "v(tankn)"])))
-        columns = loop_measure.read_table(table)
-        edges = loop_measure.rising_edges(columns["time"], columns["v(tankp)"] - columns["v(tankn)"], 0.0)
-        if len(edges) < 10:
-            raise BenchError(f"{name}: the oscillator gave {len(edges)} cycles in 20 ns")
-        return (len(edges) - 1) / (edges[-1] - edges[0])
+        ics = {"xloop.tankp": self.vdd + 0.02, "xloop.tankn": self.vdd - 0.02}
+        ics |= {f"xloop.{node}": volts for node in FILTER_NODES}
+        stop_ns = START_EDGE_NS + (cycles + 1) * REFERENCE_NS + 5
+        vectors = ["v(ref)", "v(div_out)", "v(pfd_en)", "v(vdd)", "i(vdd)", *(f"v(xloop.{node})" for node in FILTER_NODES)]
+        return self.write_deck(name, circuit, ics, self.tran(STEP, stop_ns, f"{name}.txt", vectors)), stop_ns
 
-    def target_hz(self):
-        return INTEGER_PART * REFERENCE_HZ if self.integer_only else CHANNEL_HZ
+    def transistor_run(self, name, preset, volts, error_ns, cycles, minutes):
+        deck, stop_ns = self.transistor_deck(name, preset, volts, error_ns, cycles)
+        cpu = self.run(deck, minutes)
+        columns = loop_measure.read_table(self.work / f"{name}.txt")
+        enabled = loop_measure.rising_edges(columns["time"], columns["v(pfd_en)"], self.vdd / 2)
+        if not len(enabled):
+            raise BenchError(f"{name}: the divider never started the reference")
+        return columns, cpu, stop_ns, enabled[0]
 
-    def presets(self):
-        """Band nearest the channel at the middle tap, gain code from the chord, and the lock voltage."""
-        target = self.target_hz()
-        volts = np.array(TAPS) * self.vdd / 1.8
-        measured = {0: self.frequency(0, volts[1]), 63: self.frequency(63, volts[1])}
-        if not measured[0] < target < measured[63]:
-            raise BenchError(f"the bank spans {measured[0] / 1e9:.4f} to {measured[63] / 1e9:.4f} GHz at the middle tap, which misses the channel")
-        band = int(round(63 * (target - measured[0]) / (measured[63] - measured[0])))
-        for _ in range(8):
-            if band not in measured:
-                measured[band] = self.frequency(band, volts[1])
-            below = max(code for code in measured if measured[code] <= target)
-            above = min(code for code in measured if measured[code] > target)
-            if above - below == 1:
-                break
-            slope = (measured[above] - measured[below]) / (above - below)
-            band = min(max(below + int(round((target - measured[below]) / slope)), below + 1), above - 1)
-        else:
-            raise BenchError("the band search did not bracket the channel in 8 steps")
-        band = min((below, above), key=lambda code: abs(measured[code] - target))
-        hertz = np.array([self.frequency(band, volts[0]), measured[band], self.frequency(band, volts[2])])
-        gain = (hertz[2] - hertz[0]) / (volts[2] - volts[0])
-        if gain <= 0:
-            raise BenchError(f"the oscillator gain at band {band} is {gain / 1e6:.1f} MHz/V")
-        fit = np.polynomial.Polynomial.fit(volts, hertz, 2)
-        roots = [root.real for root in (fit - target).roots() if abs(root.imag) < 1e-9 and 0.2 < root.real < self.vdd - 0.2]
-        if not roots:
-            raise BenchError(f"band {band} does not reach the channel between 0.2 V and vdd - 0.2 V")
-        amps = NOMINAL_PUMP_AMPS / PUMP_CHARGE_SHARE * NOMINAL_GAIN_HZ_PER_V / gain * target / REFERENCE_HZ / 16.4
-        code = int(min(max(round(amps / UNIT_AMPS) - LEAST_UNITS, 0), 63))
-        return {"band": band, "gain_code": code, "kvco_mhz_per_v": gain / 1e6,
-                "lock_v": float(min(roots, key=lambda root: abs(root - volts[1]))), "fit": fit}
-
-    # runs
-
-    def start_ics(self, volts):
-        """Tank 40 mV out of balance, since ngspice has no noise to start it, and the filter at the preset."""
-        found = {"xloop.tankp": self.vdd + 0.02, "xloop.tankn": self.vdd - 0.02}
-        return found | {f"xloop.{node}": volts for node in FILTER_NODES}
-
-    def first_edge(self, preset, ics, parent=None):
-        """The divider's first edge after the enable time, with the pfd off and the modulator held."""
-        name = "settle_enable" if parent else "enable"
-        table = self.work / f"{name}_edges.txt"
-        analysis = self.tran(ENABLE_NS + 40, ENABLE_NS - 40, table.name, ["v(div_out)"])
-        self.run(self.deck(name, preset["band"], preset["gain_code"], 1.0, 10 * ENABLE_NS, ics, analysis, parent))
-        columns = loop_measure.read_table(table)
-        edges = loop_measure.rising_edges(columns["time"], columns["v(div_out)"], self.vdd / 2)
-        edges = edges[edges > (ENABLE_NS + 3) * 1e-9]
-        if not len(edges):
-            raise BenchError(f"{name}: the divider gave no edge after the enable time")
-        return edges[0] * 1e9
-
-    def closed(self, name, preset, ics, error_ns, cycles, parent=None, edge_ns=None):
-        """The loop from the preset, with the pfd and the modulator started between two divider edges so that
-        the first comparison sees the given phase error."""
-        edge_ns = edge_ns if edge_ns is not None else self.first_edge(preset, ics, parent)
-        enable_ns = edge_ns - 3.0
-        ref_delay = (edge_ns - error_ns - REFERENCE_BUFFER_NS) % 10.0
-        stop_ns = edge_ns + cycles * 10 + 15
-        waves = self.work / f"{name}.txt"
-        vectors = ["v(ref)", "v(div_out)", "v(vdd)", "i(vdd)", *(f"v(xloop.{node})" for node in FILTER_NODES)]
-        deck = self.deck(name, preset["band"], preset["gain_code"], ref_delay, enable_ns, ics,
-                         self.tran(stop_ns, 0, waves.name, vectors), parent)
-        cpu = self.run(deck, minutes=160)
-        return loop_measure.read_table(waves), cpu, stop_ns, edge_ns
-
-    def figures(self, columns, cycles):
-        start = columns["time"][-1] - (cycles + 1.5) * 10e-9
-        return loop_measure.loop_figures(columns["time"], columns["v(ref)"], columns["v(div_out)"], columns["v(vdd)"],
-                                         columns["i(vdd)"], start, cycles, self.vdd / 2)
+    def locked(self, preset, state):
+        """Ten cycles of the transistor loop from the settled filter state, moved by the fitted oscillator's
+        error at that voltage."""
+        settled = state["vtune"]
+        transistor = self.timed("oscillator_point", self.transistor_hertz, preset["band"], settled)
+        fitted = float(np.interp(settled, preset["curve_v"], preset["curve_hz"]))
+        shift = (transistor - fitted) / (preset["kvco_mhz_per_v"] * 1e6)
+        volts = settled - shift
+        columns, cpu, stop_ns, enabled = self.transistor_run("locked", preset, volts, LOCKED_ERROR_NS, LOCKED_CYCLES,
+                                                             LOCKED_MINUTES)
+        time = columns["time"]
+        running = time >= enabled
+        count = loop_measure.loop_figures(time, columns["v(ref)"], columns["v(div_out)"], columns["v(vdd)"],
+                                          columns["i(vdd)"], time[-1] - (LOCKED_CYCLES - 1 + 1.5) * REFERENCE_NS * 1e-9,
+                                          LOCKED_CYCLES - 1, self.vdd / 2)
+        errors, steps, wrong = loop_measure.corrections(*(columns[name][running] for name in ("time", "v(ref)", "v(div_out)", "v(xloop.cp)")),
+                                                        self.vdd / 2)
+        drift = loop_measure.drift(time[running], columns["v(xloop.vtune)"][running], columns["v(ref)"][running], self.vdd / 2)
+        return {
+            "locked_slips": count["slips"],
+            "locked_mean_error_ps": float(np.mean(errors) * 1e12),
+            "locked_first_error_ps": float(errors[0] * 1e12),
+            "locked_drift_mv": drift * 1e3,
+            "locked_start_v": volts,
+            "locked_oscillator_error_khz": (transistor - fitted) / 1e3,
+            "power_mw": count["power_mw"],
+            "wrong_corrections": wrong,
+            "corrected_cycles": int(np.sum(np.abs(errors) > 100e-12)),
+            "largest_step_mv": float(np.max(np.abs(steps)) * 1e3),
+            "locked_cpu_s": cpu,
+            "locked_sim_us": stop_ns / 1e3,
+        }
 
     def whole(self, preset):
-        cycles = int(SETTLE_US * 100) + WINDOW_CYCLES
-        columns, cpu, stop_ns, _ = self.closed("loop", preset, self.start_ics(preset["lock_v"]), PHASE_ERROR_NS, cycles)
-        return self.figures(columns, WINDOW_CYCLES) | {"loop_cpu_s": cpu, "loop_sim_us": stop_ns / 1e3}
+        cycles = SETTLE_CYCLES + WINDOW_CYCLES
+        columns, cpu, stop_ns, _ = self.transistor_run("whole", preset, preset["lock_v"], PHASE_ERROR_NS, cycles, WHOLE_MINUTES)
+        time = columns["time"]
+        figures = loop_measure.loop_figures(time, columns["v(ref)"], columns["v(div_out)"], columns["v(vdd)"], columns["i(vdd)"],
+                                            time[-1] - (WINDOW_CYCLES + 1.5) * REFERENCE_NS * 1e-9, WINDOW_CYCLES, self.vdd / 2)
+        return figures | {"whole_cpu_s": cpu, "whole_sim_us": stop_ns / 1e3}
 
-    def split(self, preset):
-        """Settling run on the fitted oscillator and ideal dividers, then ten cycles of the transistor loop in lock."""
-        cycles = int(SETTLE_US * 100) + WINDOW_CYCLES
-        parent = self.settling_parent(preset["fit"])
-        ics = self.start_ics(preset["lock_v"])
-        columns, settle_cpu, settle_ns, _ = self.closed("settle", preset, ics, PHASE_ERROR_NS, cycles, parent,
-                                                     self.first_edge(preset, ics, parent))
-        settled = self.figures(columns, WINDOW_CYCLES)
-
-        # the fitted oscillator settles some 60 mV from the transistor one (its own integration error), so the
-        # transistor run starts from the lock voltage of the sweep
-        locked, lock_cpu, lock_ns, edge_ns = self.closed("locked", preset, self.start_ics(preset["lock_v"]),
-                                                         LOCKED_ERROR_NS, LOCKED_CYCLES)
-        count = self.figures(locked, LOCKED_CYCLES - 1)
-        running = locked["time"] >= (edge_ns - 3) * 1e-9
-        errors, steps, wrong = loop_measure.corrections(*(locked[name][running] for name in ("time", "v(ref)", "v(div_out)", "v(xloop.cp)")),
-                                                        self.vdd / 2)
+    def split(self, preset, divider):
+        columns, settle_cpu, settle_ns = self.settle(preset, divider)
+        settled, transistors, state = self.settled(columns)
+        model = self.timed("model", self.model_step, preset, MODEL_STEP_NS)
+        locked = self.locked(preset, state)
 
         # the two runs stand for the whole loop only where the transistor run counts right and every
         # comparison moves the pump node the right way, so a wrong correction counts as a miss here
         return {
-            "slips": settled["slips"] + count["slips"] + wrong,
-            "offset_ps": settled["offset_ps"],
-            "power_mw": count["power_mw"],
-            "settle_slips": settled["slips"],
-            "locked_slips": count["slips"],
-            "locked_offset_ps": count["offset_ps"],
-            "wrong_corrections": wrong,
-            "corrected_cycles": int(np.sum(np.abs(errors) > 100e-12)),
-            "largest_step_mv": float(np.max(np.abs(steps)) * 1e3),
+            "slips": settled["settle_slips"] + locked["locked_slips"] + locked["wrong_corrections"],
+            "offset_ps": settled["settle_offset_ps"],
+            "power_mw": locked.pop("power_mw"),
+            "step_level_error_pct": loop_measure.percent_error(model["peak"], transistors["peak"]),
+            "step_time_error_pct": loop_measure.percent_error(model["half_time"], transistors["half_time"]),
+            **settled,
+            "model_step_peak_mv": model["peak"] * 1e3,
+            "model_step_final_mv": model["final"] * 1e3,
+            "model_step_half_ns": model["half_time"] * 1e9,
+            "settle_vtune_v": state["vtune"],
+            **locked,
             "settle_cpu_s": settle_cpu,
             "settle_sim_us": settle_ns / 1e3,
-            "loop_cpu_s": lock_cpu,
-            "loop_sim_us": lock_ns / 1e3,
+            "model_cpu_s": self.cpu["model"],
+            "oscillator_point_cpu_s": self.cpu["oscillator_point"],
         }
+
+
+def run_model(work, header, netlist, vdd, corner):
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        from model import bench
+
+        figures = bench.run(work, header, netlist, vdd, corner)
+        lines = [f"{name} = {float(value):.6g}" for name, value in figures.items()]
+    except Exception as error:
+        print(f"error: model bench: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    if not lines:
+        print("error: the model bench returned no figures", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("model", "loop"))
     parser.add_argument("--whole", action="store_true", help="one transistor run through settling and the window")
-    parser.add_argument("--stand-in", action="append", default=[], choices=STAND_INS,
-                        help="a block whose behavioural stand-in replaces its cells; the others come from spice/")
     args = parser.parse_args(argv)
-    work = Path(os.environ.get("SIGNOFF_DIR", "build/loop"))
+    work = Path(os.environ.get("SIGNOFF_DIR", f"build/{args.bench}"))
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not (header and Path(header).is_file()) or not (args.stand_in or netlist and Path(netlist).is_file()) or not np.isfinite(vdd):
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if not (header and Path(header).is_file()) or not (netlist and Path(netlist).is_file()) or not np.isfinite(vdd):
         print("error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must name the corner's header, netlist and supply", file=sys.stderr)
         return 2
-    loop = Loop(work, header, netlist, vdd, args.stand_in)
+    if args.bench == "model":
+        return run_model(work, header, netlist, vdd, corner)
+
+    began = cpu_now()
+    loop = Loop(work, header, netlist, vdd)
     try:
-        loop.build()
-        preset = loop.presets()
+        preset, divider = loop.timed("characterisation", loop.characterise, corner)
         for name in ("band", "gain_code", "kvco_mhz_per_v", "lock_v"):
             print(f"preset_{name} = {preset[name]:.6g}")
-        figures = loop.whole(preset) if args.whole or args.stand_in else loop.split(preset)
+        print(f"oscillator_table_error_hz = {loop.table_error_hz(preset):.4g}")
+        figures = loop.whole(preset) if args.whole else loop.split(preset, divider)
     except (BenchError, loop_measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {loop.cpu_seconds:.1f}")
+    print(f"characterisation_cpu_s = {loop.cpu['characterisation']:.1f}")
+    print(f"cpu_s = {cpu_now() - began:.1f}")
     return 0
 
 

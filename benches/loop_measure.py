@@ -67,6 +67,88 @@ def corrections(time, ref, div, pump_node, threshold, least_error=100e-12, settl
     return errors, steps, wrong
 
 
+def cycle_means(time, value, edges):
+    """Mean of value over each interval between successive edges, from the trapezoid integral."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError(f"the cycles run from {edges[0]:g} to {edges[-1]:g} s, outside the table's {time[0]:g} to {time[-1]:g} s")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    return np.diff(np.interp(edges, time, integral)) / np.diff(edges)
+
+
+def step_response(time, value, step_time, period, direction, baseline_cycles=50, average_cycles=5, final_cycles=100):
+    """Peak excursion, final excursion and time to half the final excursion of value after a step at
+    step_time, in the direction given (+1 or -1).
+
+    value is averaged over each reference period, then over a centred window of average_cycles periods,
+    which takes out the modulator's wander without delaying the response. The excursion is taken from
+    the mean of the baseline_cycles periods before the step, the final excursion from the last
+    final_cycles periods. A final excursion against the direction fails.
+    """
+    if direction not in (1, -1):
+        raise MeasureError(f"direction must be +1 or -1, not {direction}")
+    after = int((time[-1] - step_time) // period)
+    if after < final_cycles + average_cycles:
+        raise MeasureError(f"the table holds {after} periods after the step, {final_cycles + average_cycles} needed")
+    edges = step_time + period * np.arange(-baseline_cycles, after + 1)
+    means = cycle_means(time, value, edges)
+    baseline = np.mean(means[:baseline_cycles])
+    smooth = np.convolve(means, np.ones(average_cycles) / average_cycles, mode="same")
+    half = average_cycles // 2
+    excursion = (smooth - baseline)[baseline_cycles:len(means) - half]
+    final = np.mean((means - baseline)[-final_cycles:])
+    if direction * final <= 0:
+        raise MeasureError(f"the final excursion {final:.4g} runs against the step's direction")
+    along = direction * excursion
+    reached = np.nonzero(along >= abs(final) / 2)[0]
+    if not len(reached):
+        raise MeasureError("the response never reaches half its final excursion")
+    centres = (np.arange(len(along)) + 0.5) * period
+    first = reached[0]
+    if first == 0:
+        half_time = centres[0]
+    else:
+        share = (abs(final) / 2 - along[first - 1]) / (along[first] - along[first - 1])
+        half_time = centres[first - 1] + share * period
+    return {"peak": float(np.max(along)), "final": float(abs(final)), "half_time": float(half_time)}
+
+
+def read_model_table(path):
+    """Time and vtune from the model's step table, two numbers a row after comment lines."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise MeasureError(f"{path}: rows are not pairs of time and vtune")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: a value is not finite or time does not rise")
+    return data[:, 0], data[:, 1]
+
+
+def drift(time, value, ref, threshold):
+    """Change of value from the first to the last whole reference cycle, each averaged over its cycle."""
+    edges = rising_edges(time, ref, threshold)
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} reference edges, at least 3 needed for a drift")
+    means = cycle_means(time, value, edges)
+    return float(means[-1] - means[0])
+
+
+def percent_error(model, transistors):
+    """Model against transistors, as a percentage of the transistors' figure."""
+    if transistors == 0:
+        raise MeasureError("the transistor figure is zero")
+    return 100.0 * (model - transistors) / transistors
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("table")

@@ -16,7 +16,7 @@
 `define DITHER_SEED 1
 `endif
 
-// d_cosim maps ports by position within one input and one output vector
+// control is reference and run
 module mash_cosim (
     input  logic [1:0] control,
     output logic [4:0] word

@@ -89,3 +89,93 @@ def test_corrections_without_divider_fail():
     time = np.arange(0, 50e-9, 2e-12)
     with pytest.raises(loop_measure.MeasureError):
         loop_measure.corrections(time, square(time, 10e-9, 1e-9), np.zeros_like(time), np.zeros_like(time), 0.9)
+
+
+PERIOD = 10e-9
+STEP_TIME = 1e-6
+
+
+def wander(time):
+    """A zero-mean pattern that repeats every five reference cycles, as the modulator's ripple on vtune does."""
+    pattern = np.array([4e-3, -7e-3, 2e-3, 6e-3, -5e-3])
+    return pattern[(time // PERIOD).astype(int) % 5]
+
+
+def exponential(tau=150e-9, size=0.05, sign=1):
+    time = np.arange(0, 4e-6, 0.5e-9)
+    after = np.clip(time - STEP_TIME, 0, None)
+    return time, 0.8 + sign * size * (1 - np.exp(-after / tau)) * (time > STEP_TIME) + wander(time)
+
+
+def damped(zeta=0.5, natural_hz=1e6, size=0.05):
+    time = np.arange(0, 4e-6, 0.5e-9)
+    after = np.clip(time - STEP_TIME, 0, None)
+    omega = 2 * np.pi * natural_hz
+    damped_omega = omega * np.sqrt(1 - zeta**2)
+    shape = 1 - np.exp(-zeta * omega * after) * (np.cos(damped_omega * after) + zeta / np.sqrt(1 - zeta**2) * np.sin(damped_omega * after))
+    return time, 0.8 + size * shape + wander(time), zeta, omega, damped_omega
+
+
+def test_exponential_step():
+    response = loop_measure.step_response(*exponential(), STEP_TIME, PERIOD, 1)
+    assert response["final"] == pytest.approx(0.05, rel=1e-3)
+    assert response["peak"] == pytest.approx(0.05, rel=3e-3)
+    assert response["half_time"] == pytest.approx(150e-9 * np.log(2), rel=0.03)
+
+
+def test_exponential_step_down():
+    response = loop_measure.step_response(*exponential(sign=-1), STEP_TIME, PERIOD, -1)
+    assert response["final"] == pytest.approx(0.05, rel=1e-3)
+    assert response["half_time"] == pytest.approx(150e-9 * np.log(2), rel=0.03)
+
+
+def test_damped_step():
+    time, vtune, zeta, omega, damped_omega = damped()
+    response = loop_measure.step_response(time, vtune, STEP_TIME, PERIOD, 1)
+    fine = np.linspace(0, 1e-6, 200001)
+    shape = 1 - np.exp(-zeta * omega * fine) * (np.cos(damped_omega * fine) + zeta / np.sqrt(1 - zeta**2) * np.sin(damped_omega * fine))
+    assert response["peak"] == pytest.approx(0.05 * (1 + np.exp(-zeta * np.pi / np.sqrt(1 - zeta**2))), rel=0.01)
+    assert response["half_time"] == pytest.approx(fine[np.argmax(shape >= 0.5)], rel=0.03)
+
+
+def test_step_against_its_direction_fails():
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.step_response(*exponential(sign=-1), STEP_TIME, PERIOD, 1)
+
+
+def test_step_too_short_fails():
+    time, vtune = exponential()
+    keep = time < STEP_TIME + 0.5e-6
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.step_response(time[keep], vtune[keep], STEP_TIME, PERIOD, 1)
+
+
+def test_percent_error_in_both_orders():
+    assert loop_measure.percent_error(1.1, 1.0) == pytest.approx(10)
+    assert loop_measure.percent_error(1.0, 1.1) == pytest.approx(-9.0909, rel=1e-4)
+
+
+def test_model_table(tmp_path):
+    table = tmp_path / "step.txt"
+    table.write_text("# time_s vtune_v\n1e-8 0.8\n2e-8 0.81\n")
+    time, vtune = loop_measure.read_model_table(table)
+    assert list(vtune) == [0.8, 0.81]
+
+
+def test_missing_and_garbled_model_tables_fail(tmp_path):
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.read_model_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("# time_s vtune_v\n1e-8 0.8\n2e-8 volts\n")
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.read_model_table(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("# time_s vtune_v\n1e-8\n")
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.read_model_table(short)
+
+
+def test_drift_of_a_ramp():
+    time = np.arange(0, 100e-9, 2e-12)
+    ref = square(time, 10e-9, 1e-9)
+    assert loop_measure.drift(time, 0.8 - 1e6 * time, ref, 0.9) == pytest.approx(-0.08, rel=1e-3)

@@ -1,0 +1,67 @@
+`timescale 1ns / 1fs
+
+`ifndef INTEGER_PART
+`define INTEGER_PART 16
+`endif
+`ifndef WORD_LATENCY
+`define WORD_LATENCY 1
+`endif
+
+// The divider as its characterisation sees it: a period of the modulus counted in oscillator cycles, and
+// a word taken at each period's end that sets the period WORD_LATENCY ends later. Each modulus from 13
+// to 20 has its own output line, raised one oscillator cycle before the period ends, which the bench
+// delays by that cycle and the modulus' measured delay and merges into div_out. Every output change thus
+// follows an oscillator edge at once and leaves the co-simulation a delay longer than the analog step.
+// The oscillator input runs at half the tank frequency and both its edges count, which halves the events
+// that the analog solver must meet.
+module fitted_divider (
+    input  logic       oscillator,
+    input  logic [4:0] word,
+    output logic [7:0] lines,
+    output logic       announced
+);
+
+    localparam int PULSE = 4;
+
+    logic [4:0] count;
+    logic [4:0] modulus;
+    logic [4:0] loaded [1:`WORD_LATENCY];
+    int since;
+
+    initial begin
+        lines = 8'd0;
+        count = 5'd0;
+        since = 0;
+        modulus = 5'(`INTEGER_PART);
+        for (int stage = 1; stage <= `WORD_LATENCY; stage++)
+            loaded[stage] = 5'(`INTEGER_PART);
+    end
+
+    assign announced = |lines;
+
+    always @(oscillator) begin
+        since <= since + 1;
+        if (since == PULSE - 1)
+            lines <= 8'd0;
+
+        // a cycle before the period's end
+        if (count == modulus - 5'd2) begin
+            if (modulus < 5'd13 || modulus > 5'd20)
+                $fatal(1, "modulus %0d is outside 13 to 20", modulus);
+            lines <= 8'd1 << (modulus - 5'd13);
+            since <= 0;
+        end
+
+        // period end
+        if (count >= modulus - 5'd1) begin
+            count <= 5'd0;
+            modulus <= loaded[`WORD_LATENCY];
+            loaded[1] <= word;
+            for (int stage = 2; stage <= `WORD_LATENCY; stage++)
+                loaded[stage] <= loaded[stage - 1];
+        end else begin
+            count <= count + 5'd1;
+        end
+    end
+
+endmodule

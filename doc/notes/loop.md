@@ -1,31 +1,98 @@
-# Loop bring-up notes
+# Loop bench notes
 
-The loop was first closed on behavioural stand-ins (`benches/behavioural`), then each block was swapped for its transistors one at a time with `python3 benches/loop.py --stand-in BLOCK ...`, which takes the remaining blocks from `spice/`.
+The whole transistor loop at 50 steps a VCO cycle costs about 2.6 CPU-seconds a simulated nanosecond at tt, so one run through settling and the lock window (about 4 us) needs about 3 CPU-hours. The loop bench (`benches/loop.py loop`) therefore runs the two runs that take its place at each corner, after a characterisation at that corner. `benches/loop.py loop --whole` runs the single transistor run instead (`make loop-whole`), and `benches/loop.py model` runs the model bench.
 
-## Two co-simulations in one ngspice process
+## Characterisation
 
-The first stand-in divider was a counter in Icarus beside the Icarus modulator. ngspice stopped with "This VVP simulation has already run and can not be reused", because libvvp serves one d_cosim instance a process. The counter was moved to Verilator (`ngspice vlnggen`), which ran alone, but beside the Icarus modulator ngspice crashed with a segmentation fault right after the operating point. The stand-in divider therefore runs the integer channel N = 16 with the word held by sources, and the modulator first met the loop together with the transistor divider, which needs no co-simulation.
+The bench runs the model's characterisation (`model/characterise.py`) at its corner and writes the fitted parameter file for the model's step. From it the bench takes the band nearest the channel (N = 16.4, 1.64 GHz), the tuning curve of that band through its three force taps, the divider's delay for each modulus and its word latency. The gain code holds Kvco·Icp/N at its nominal value from the chord between the low and high taps, with the pump's charge share of 0.86, and the lock voltage is where the tuning curve meets the channel.
 
-## Behavioural loop at N = 16
+## Settling run
 
-With every block a stand-in, the loop bench found band 22, gain code 25 (34.9 MHz/V) and a lock voltage of 0.815 V, and the loop held lock over the last 200 reference cycles with no slip and a mean time error of 24.8 ps (run `loop.py --stand-in` for all six blocks at tt, 5.17 us simulated, 54 CPU seconds for the loop run).
+The pfd, pump, filter and bias are transistors. XSPICE's event-driven oscillator (d_osc) stands for the VCO and its tank, and the modulator and the divider run in one Icarus process through d_cosim. Only divided edges reach the analog side.
 
-## Run time of the transistor loop
+| part | model |
+|---|---|
+| oscillator | d_osc on vtune, a table of the quadratic tuning curve through the three measured taps from 0.30 to 1.40 V (scaled with vdd) at 50 mV points, at half the tank frequency; both its edges count |
+| varactor load | 0.75 pF of cap_mim_m3_1 on vtune, the load that C3 counts |
+| divider | counts oscillator cycles of each modulus, takes the word at each period's end for the period one latency later, and raises one of eight lines (moduli 13 to 20) a cycle before the period ends |
+| divider delay | each line is delayed by a channel cycle and that modulus' measured delay, less the bridge and gate delays, then merged into div_out through a 50 ps bridge |
+| reference | a gated ring of event-driven gates (100 MHz exactly) through a 200 ps bridge and the kit's buf_2 |
+| start | the reference is started on the divider: its first edge leads the divider edge after two equal periods by 1 ns, and the pfd and the modulator are enabled 3 ns ahead of it |
+| step | 280 reference cycles after the start the fraction rises by 0.02 (335544 of 2^24) on a falling reference edge, and the run goes on for 150 cycles |
 
-A closed-loop run costs about 4.5 ms of CPU a time point for the pfd, pump, bias and filter (1577 s for 4.17 us at 12.2 ps, with the oscillator and divider behavioural), and the divider bench alone takes about 10 ms a time point (3.4 Newton iterations a point, two thirds of the time in device evaluation). At 50 steps a VCO cycle the whole transistor loop therefore needs well over the 30 minutes a corner that the specification allows for one run. `.option bypass=1` and a looser reltol changed the divider's cost by less than the run-to-run spread. The sign-off bench therefore runs the two runs that take its place, and `make loop-whole` keeps the single transistor run as a recorded long run.
+Two timing rules of the co-simulation set the run's step. d_cosim feeds its inputs to Icarus only when an analog step is accepted, and an output that comes later than its delay after the input forces the analog step back. With a co-simulation delay of 1 ps or 30 ps and block outputs timed inside Icarus, the analog solver later fell behind the Icarus time ("XSPICE time is behind vtime", then "time reversal in Icarus Shim VPI"), which moves inputs by up to 260 ps. Every output of the block now changes on an input edge, and the co-simulation delay (500 ps) is not below the largest analog step (500 ps), so every output is taken at once. The settling run has given no such message since. The second rule is d_osc's own: it queues its next edge from the last accepted time point, so the analog step must stay under half its period. At half the tank frequency that half period is 0.61 ns.
 
-## Port modifiers of XSPICE bridges
+The table's straight segments depart from the quadratic curve by the figure `oscillator_table_error_hz`, which the bench prints. Before the start the divider periods of the settling run were 9756.1 ps at 1.64 GHz, within 0.1 ps of 16 oscillator cycles. The reference edge at ref moves by about 2 ps from cycle to cycle with the analog time grid, which limits the resolution of the offset figure.
 
-The first settling run held the modulator in reset, so the ideal divider divided by 16 and the loop pulled vtune to 0.12 V. The adc_bridge of the stand-in digital block was written `[%vd(tankp tankn) ref pfd_en]`, and XSPICE carries a port-type modifier on to the ports that follow it, so ref and pfd_en were taken as one differential input. Each port now carries its own modifier (`%v(ref) %v(pfd_en)`).
+The lock figures (slips and mean phase error) are taken over the last 200 reference cycles before the step, from 0.8 us after the start, when vtune has settled. A window after the step would not serve: a frequency step leaves a type-2 loop a phase error whose integral charges the filter to the new vtune, and over the 200 cycles after a step at 1.5 us the mean error was 64.6 ps, against 0.2 ps over the 50 cycles before it (an earlier settling run at tt with the step at 150 cycles, a straight tuning curve of 35.2 MHz/V through 1.64 GHz at 0.80 V and a divider delay of 100 ps, before the characterisation was joined to the bench).
 
-## Tank start at ss
+## Step against the model
 
-The loop bench starts the tank from an initial condition, since ngspice adds no noise. With the two tank nodes 0.2 V apart, the sweep run at ss (band 50) stopped with "out of range for cosh" in the varactor model during the first Newton steps. A 40 mV imbalance starts the oscillator as well (0.60 V peak a side within 40 ns at ss) and ran cleanly, so the bench uses 40 mV at every corner.
+The model (`tb/step_tb.sv` with the bench's parameter file, the same band and gain code) runs the same step of N by 0.02 at 2800 ns. In both runs the step time is the first rising reference edge that accumulates the new fraction, and vtune is averaged over each reference period and then over a centred window of 5 periods, which takes out the modulator's wander without delaying the response. The excursion is taken from the mean of the 50 periods before the step.
 
-## Figures of the first transistor loop
+| figure | meaning |
+|---|---|
+| loop.step_level_error_pct | the model's peak excursion of vtune after the step against the transistor run's, 100·(model − transistors)/transistors |
+| loop.step_time_error_pct | the same for the time from the step to half the final excursion, the final excursion being the mean of the last 50 periods |
 
-At tt the loop bench (`signoff sim signoff/soalo.toml loop --corner tt`, schematic) found band 34, gain code 34 (35.2 MHz/V) and a lock voltage of 0.801 V from its sweep. The settling run held lock over the last 200 reference cycles with no slip and a mean time error of 13.1 ps after a 1 ns start, in 1880 CPU-seconds for 4.12 us. Ten cycles of the whole transistor loop in lock counted right, and every comparison over 100 ps moved the pump node the right way (checked on that run's saved waveforms), with 14.7 mW of analog supply power. That transistor run cost 652 CPU-seconds for 0.226 us, 2.9 CPU-seconds a simulated nanosecond. The single transistor run through settling and the window (4.2 us) would therefore take about 3.4 CPU-hours. One was started and stopped unfinished after 65 CPU-minutes.
+## Ten cycles of the transistor loop
 
-The settling runs at ss and ff (same bench, `--corner ss` and `--corner ff`) held lock with no slip and mean errors of -0.6 ps and 10.9 ps.
+The whole transistor loop starts from the settled filter state of the settling run (the mean of each filter node over the 50 periods before the step). That vtune is moved by the fitted oscillator's known error: the transistor oscillator is run at that vtune (one point of `benches/vco_char.py`), and its difference from the table's frequency is divided by the chord gain. The tank starts from a 40 mV imbalance, the modulator's start logic waits for two equal divider periods, and the first reference edge leads the next divider edge by 0.2 ns. The run is judged on count (no slip over its last nine cycles) and on the sign of each correction, and prints its vtune drift (the change of vtune's mean from the first to the last whole reference cycle) and its mean pfd error beside the count.
 
-In the whole sign-off run (`signoff run signoff/soalo.toml` from `.ci/run` in a fresh clone), the loop bench gave no slip at tt, ss and ff, mean errors of 13.2, -0.6 and 10.8 ps, and 14.7 mW at tt. In each transistor run in lock all ten comparisons over 100 ps moved the pump node the right way. The settling runs took 1689, 1681 and 1731 CPU-seconds and the transistor runs 592, 545 and 622 CPU-seconds (tt, ss, ff), and the whole sign-off took 70 minutes on 8 cores.
+## Figures
+
+The figures below come from the schematic, in one run of `benches/loop.py loop` at each corner with the corner's signoff header and a netlist of the current leaf cells in `spice/` (div_retime included), run outside signoff because the configuration's library did not list div_retime yet. The settling run's first error came out about 0.1 ns over its aim of 1 ns, and the transistor run's about 0.1 ns over its aim of 0.2 ns, because the kit buffer on the reference is slower than the 0.2 ns that the start network allows for it.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| band, gain code | 34, 34 | 50, 37 | 14, 33 | characterisation |
+| chord gain (MHz/V) | 34.97 | 33.53 | 35.52 | characterisation |
+| lock voltage of the tuning curve (V) | 0.828 | 0.856 | 0.876 | characterisation |
+| oscillator table against the curve (Hz) | 403 | 634 | 812 | characterisation |
+| slips, 200 cycles before the step | 0 | 0 | 0 | settling run |
+| mean phase error, 200 cycles before the step (ps) | 0.6 | -31.9 | 13.7 | settling run |
+| first phase error (ps) | 1102 | 1074 | 1125 | settling run |
+| settled vtune (V) | 0.8277 | 0.8562 | 0.8757 | settling run |
+| step peak excursion, transistors / model (mV) | 75.0 / 62.7 | 78.1 / 63.4 | 75.6 / 64.8 | settling run, model |
+| step final excursion, transistors / model (mV) | 60.9 / 54.2 | 63.7 / 54.0 | 59.8 / 56.0 | settling run, model |
+| time to half the final excursion, transistors / model (ns) | 162 / 180 | 179 / 196 | 152 / 169 | settling run, model |
+| step_level_error_pct | -16.5 | -18.9 | -14.3 | settling run, model |
+| step_time_error_pct | 10.8 | 9.5 | 11.7 | settling run, model |
+| transistor oscillator against the table at the settled vtune (kHz) | -226 | -239 | not printed | oscillator point |
+| slips and wrong corrections, ten transistor cycles | 0, 0 | 0, 0 | no run | transistor run |
+| first and mean phase error, ten transistor cycles (ps) | 327, -95 | 296, -173 | no run | transistor run |
+| vtune drift over the ten cycles (mV) | -58 | -51 | no run | transistor run |
+| analog supply power (mW) | 16.2 | 14.1 | no run | transistor run |
+| CPU-seconds: characterisation, settling run, transistor run, whole bench | 416, 514, 394, 1331 | 449, 477, 398, 1331 | 978 in all up to the failure | |
+
+The settling run simulates 4.36 us and the transistor run 0.165 us. The settling run took 60234 time points at tt, about 138 a reference cycle, most of them in the pfd and pump pulses around the reference edges and at the falling edges of ref and div_out. With several other simulations running on the machine it cost 514 CPU-seconds at tt, against 1689 CPU-seconds for 4.1 us of the earlier settling run.
+
+At ff the transistor run stopped before its first time point (below), so the bench failed there after its settling run and the model's step, whose figures were read from the run's tables with the bench's own measurement. The model's peak excursion runs 14 to 19% below the transistors' at the three corners, and its half time 10 to 12% longer, both inside the 20% of the specification but with little margin on the level. The filtered final excursions also differ (54 against 61 to 64 mV), though both runs share the tuning curve through the same three taps, which puts 2 MHz at about 57 mV. The modulator's wander, of a few millivolts even after averaging over five periods, accounts for part of that, and the rest has not been traced.
+
+The ten transistor cycles start about 7 mV above the settled vtune, since the transistor oscillator runs 0.23 MHz below the table at that voltage. Their mean error of -95 and -173 ps and the drift of about -55 mV come from the modulator's start. At tt the first four divider periods are 16 cycles each (the reset word, then the modulator's first word, held through the word register's one period of latency), so each brings the divider about 220 ps forward, and the period lengths that follow (measured from successive errors: 16, 17, 16, 17, 16, 17) are those of the modulator's reference sequence. The pump answers the leading divider with negative corrections, which lower vtune. The settling run starts the same way (its first errors fall by 245 to 263 ps a cycle for four cycles).
+
+## Design failures
+
+### Two co-simulations in one ngspice process
+
+The first stand-in divider was a counter in Icarus beside the Icarus modulator. ngspice stopped with "This VVP simulation has already run and can not be reused", because libvvp serves one d_cosim instance a process. Every co-simulated part of a run now sits in one Icarus top (`benches/behavioural/settle_digital.sv`, `benches/behavioural/locked_digital.sv`).
+
+### Port modifiers of XSPICE bridges
+
+The first settling run held the modulator in reset, so the divider divided by 16 and the loop pulled vtune to 0.12 V. The adc_bridge was written `[%vd(tankp tankn) ref pfd_en]`, and XSPICE carries a port-type modifier on to the ports that follow it, so ref and pfd_en were taken as one differential input. Each port now carries its own modifier.
+
+### Tank start at ss
+
+With the two tank nodes 0.2 V apart, the oscillator run at ss (band 50) stopped with "out of range for cosh" in the varactor model during the first Newton steps. A 40 mV imbalance starts the oscillator as well and runs cleanly, so the ten-cycle run uses 40 mV at every corner.
+
+### Settling run on a behavioural analog oscillator
+
+The earlier settling run put a fitted analog quadrature oscillator on the tank nodes at 50 steps a VCO cycle, and took 1689 to 1731 CPU-seconds a corner for 4.1 us, 48 CPU-minutes a corner with its transistor run. It also settled about 60 mV from the transistor oscillator's lock voltage, through its own integration error, so the ten-cycle run had to start from the sweep's lock voltage, and over that run vtune fell from 0.80 to 0.70 V. The event-driven oscillator removed both.
+
+### First edge of the transistor divider
+
+The transistor divider gave its first rising edges at 6.7 and 11.6 ns, a short period while the tank grows, and the period after them was still 35 ps longer than 16 cycles of the channel. A start taken from a count of edges put the first reference edge 0.33 ns ahead of the divider instead of 0.2 ns. The start logic now waits for two divider periods within 1% of each other.
+
+### Transistor run at ff
+
+At ff (-40 °C, 1.89 V) the ten-cycle transistor run stopped in the BSIM parameter check with "u0 at current temperature = -0.00398 is not positive" for xloop.xdivider.xextend.xdrive.xn, the nfet of the extension's output inverter (nfet_01v8, w=5.2 nf=2 l=0.15, kit bin nshort_model.16). The settling run has no transistor divider and ran at ff. Until that inverter is resized the loop bench fails at ff.
