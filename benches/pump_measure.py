@@ -111,3 +111,143 @@ def charge_per_cycle(times, amps, start, period, count):
         grid = np.linspace(low, low + period, 4001)
         charges.append(np.trapezoid(np.interp(grid, times, amps), grid))
     return np.array(charges)
+
+
+def cycle_offsets(times, ref, div, threshold, starts, length):
+    """Divider edge minus reference edge, both rising through threshold, in each cycle window."""
+    ref_edges = crossings(times, ref, threshold, True)
+    div_edges = crossings(times, div, threshold, True)
+    offsets = []
+    for start in starts:
+        found = [edges[(edges >= start) & (edges < start + length)] for edges in (ref_edges, div_edges)]
+        if any(edges.size != 1 for edges in found):
+            raise ValueError(f"the cycle from {start * 1e9:.2f} ns does not hold one edge of each input")
+        offsets.append(found[1][0] - found[0][0])
+    return np.array(offsets)
+
+
+def cycle_charges(times, amps, starts, length):
+    """Charge over each window of the given length from each start."""
+    times = np.asarray(times, dtype=float)
+    amps = np.asarray(amps, dtype=float)
+    charges = []
+    for start in starts:
+        if times[0] > start or times[-1] < start + length:
+            raise ValueError("the run does not cover the cycles asked for")
+        inside = (times > start) & (times < start + length)
+        grid = np.concatenate([[start], times[inside], [start + length]])
+        charges.append(np.trapezoid(np.interp(grid, times, amps), grid))
+    return np.array(charges)
+
+
+def zero_charge_offset(offsets, charges):
+    """Offset of zero charge and the slope there, interpolated between the two offsets that bracket it,
+    or extrapolated from the two nearest to zero charge where none do."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if offsets.size < 2 or np.any(np.diff(offsets) <= 0):
+        raise ValueError("at least two distinct offsets are needed")
+    if np.any(np.diff(charges) <= 0):
+        raise ValueError("the charge does not rise with the divider lag")
+    above = np.nonzero(charges > 0)[0]
+    k = int(min(max(above[0] if above.size else offsets.size - 1, 1), offsets.size - 1))
+    slope = (charges[k] - charges[k - 1]) / (offsets[k] - offsets[k - 1])
+    return float(offsets[k - 1] - charges[k - 1] / slope), float(slope)
+
+
+def best_trim(errors):
+    """Trim code with the least static phase error, from a map of code to error."""
+    if not errors:
+        raise ValueError("no trim code was measured")
+    return min(errors, key=lambda code: (abs(errors[code]), abs(code)))
+
+
+def next_trim(errors, lowest, highest):
+    """Next code to measure, or None once the best code has neighbours of the other sign or sits at an end."""
+    best = best_trim(errors)
+    for neighbour in (best - 1, best + 1):
+        if not lowest <= neighbour <= highest:
+            continue
+        if neighbour in errors:
+            continue
+        # the error falls as the code rises, so only the neighbour towards zero error can be better
+        if (errors[best] > 0) == (neighbour > best):
+            return neighbour
+    return None
+
+
+def predicted_trim(errors, lowest, highest):
+    """Code at which a straight line through the measured codes puts zero error, within the range."""
+    codes = np.array(sorted(errors), dtype=float)
+    values = np.array([errors[int(code)] for code in codes])
+    if codes.size < 2:
+        raise ValueError("at least two codes are needed")
+    slope, intercept = np.polyfit(codes, values, 1)
+    if slope >= 0:
+        raise ValueError("the error does not fall as the trim code rises")
+    return int(min(max(round(-intercept / slope), lowest), highest))
+
+
+def curve_zero(offsets, charges):
+    """Offset at which a rising curve reaches zero charge, the middle of a flat span at zero."""
+    below = np.nonzero(charges < 0)[0]
+    above = np.nonzero(charges > 0)[0]
+    if not below.size or not above.size or below[-1] > above[0]:
+        raise ValueError("the charge does not rise through zero once")
+    last, first = below[-1], above[0]
+    leaving = offsets[last] - charges[last] * (offsets[last + 1] - offsets[last]) / (charges[last + 1] - charges[last])
+    arriving = offsets[first - 1] - charges[first - 1] * (offsets[first] - offsets[first - 1]) / (charges[first] - charges[first - 1])
+    return float((leaving + arriving) / 2)
+
+
+def curve_figures(offsets, charges, near=1e-9):
+    """Slopes of charge against offset: at zero, on each side over near, and the dead zone."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if offsets[0] > -near or offsets[-1] < near or np.any(np.diff(offsets) <= 0):
+        raise ValueError("the curve must span the range on both sides with distinct offsets")
+    zero = curve_zero(offsets, charges)
+    central = np.argsort(np.abs(offsets - zero))[:4]
+    at_zero = np.polyfit(offsets[central], charges[central], 1)[0]
+    late = (offsets >= zero) & (offsets <= zero + near)
+    early = (offsets <= zero) & (offsets >= zero - near)
+    slope_late = np.polyfit(offsets[late], charges[late], 1)[0]
+    slope_early = np.polyfit(offsets[early], charges[early], 1)[0]
+    gain = (slope_late + slope_early) / 2
+    local = np.diff(charges) / np.diff(offsets)
+    middle = (offsets[:-1] + offsets[1:]) / 2
+    flat = np.abs(local) < gain / 2
+    width = float(np.sum(np.diff(offsets)[flat & (np.abs(middle - zero) < near)]))
+    fitted = np.polyval(np.polyfit(offsets[early | late], charges[early | late], 1), offsets[early | late])
+    residual = float(np.max(np.abs(charges[early | late] - fitted)) / (gain * near))
+    return {"zero_s": zero, "slope_zero_a": float(at_zero), "slope_late_a": float(slope_late),
+            "slope_early_a": float(slope_early), "dead_zone_s": width, "nonlinearity": residual}
+
+
+def ripple_harmonics(times, volts, start, period, cycles, count):
+    """Amplitudes of the first count harmonics of a waveform over whole periods, after removing a straight drift."""
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    stop = start + cycles * period
+    if times[0] > start or times[-1] < stop:
+        raise ValueError("the run does not cover the cycles asked for")
+    grid = np.linspace(start, stop, cycles * 2000, endpoint=False)
+    wave = np.interp(grid, times, volts)
+    end = np.interp(stop, times, volts)
+    wave = wave - (wave[0] + (end - wave[0]) * (grid - start) / (stop - start))
+    spectrum = np.fft.rfft(wave) / grid.size
+    return np.array([2 * abs(spectrum[k * cycles]) for k in range(1, count + 1)])
+
+
+def spur_dbc(amplitudes, gain_hz_per_v, reference_hz):
+    """Sidebands of narrowband FM, 20 log10(Kvco A_k / (2 k f_ref)), summed in power over the harmonics."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if gain_hz_per_v <= 0 or reference_hz <= 0 or amplitudes.size == 0:
+        raise ValueError("the gain, the reference and the ripple must be given")
+    harmonics = np.arange(1, amplitudes.size + 1)
+    sidebands = gain_hz_per_v * amplitudes / (2 * harmonics * reference_hz)
+    return float(10 * np.log10(np.sum(sidebands**2)))

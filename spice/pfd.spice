@@ -27,8 +27,13 @@ xffup refb vdd resetb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtn_1
 xffdn divb vdd resetb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtn_1
 
 * reset, held while en is low
+* a flop whose reset ends just after its output falls can return to one, so a delayed copy of the
+* clear term holds the reset about 200 ps longer; the hold ends after the pulses and does not set their width
 xinen en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
-xclear qup qdn enb vss vss vdd vdd resetb sky130_fd_sc_hd__a21oi_2
+xholdup qup vss vss vdd vdd qupheld sky130_fd_sc_hd__buf_1
+xholddn qdn vss vss vdd vdd qdnheld sky130_fd_sc_hd__buf_1
+xhold qupheld qdnheld enb vss vss vdd vdd hold sky130_fd_sc_hd__a21o_1
+xclear qup qdn hold vss vss vdd vdd resetb sky130_fd_sc_hd__a21oi_2
 
 * outputs
 xoutup vdd vss qup up upb pfd_outpair

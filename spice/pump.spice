@@ -59,6 +59,9 @@ xloadp2 out leftp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 
 .subckt pump vdd vss up upb dn dnb out gain5 gain4 gain3 gain2 gain1 gain0 trim4 trim3 trim2 trim1 trim0 force1 force0 ib
 
+* each multiplied device passes mult as well as m, because the kit's mismatch model divides by mult
+* and m alone would give a bank the mismatch of a single unit
+
 * amplifier biases from ib
 xib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode for 12 to 28 uA
 xibp biasp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA into the pmos bias diode
@@ -70,24 +73,24 @@ xdivbot tapref vss vss sky130_fd_pr__res_high_po_0p35 l=310 ; 17 units, tap at 1
 xampref vdd vss tapref unitsrc unitgate ib pump_amp_n
 xfollow unitp unitgate unitsrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; follower for 4.5 uA, lvt keeps its gate under 1.4 V
 xrunit unitsrc vss vss sky130_fd_pr__res_high_po_0p35 l=189.6 ; 0.85 V over 196 kohm, 4.3 uA, sets 3.0 uA a gain unit after the mirrors
-xunitdiode unitp unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 24 units of 0.19 uA
+xunitdiode unitp unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 24 units of 0.19 uA
 
 * cascode biases from the vdd/R unit, which tracks the pump current across corners and not ib
-xcnsrc vcn unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8.6 uA into the vcn diode
+xcnsrc vcn unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8.6 uA into the vcn diode
 xcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regular vt diode over an lvt cascode leaves about 0.17 V
-xcpmid cpmid unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8.6 uA into the nmos mirror for vcp
+xcpmid cpmid unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8.6 uA into the nmos mirror for vcp
 xcpdiode cpmid cpmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror diode
 xcpsrc vcp cpmid vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 8.6 uA out of the vcp diode
 xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt diode puts xpr about 0.22 V under vdd
 
 * gain code, 24 + code units into the replica
-xleg24 nref unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fixed 24 units
-xleg32 leg5 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain5
-xleg16 leg4 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain4
-xleg8 leg3 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain3
-xleg4 leg2 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain2
-xleg2 leg1 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain1
-xleg1 leg0 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain0
+xleg24 nref unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=24 mult=24 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fixed 24 units
+xleg32 leg5 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain5
+xleg16 leg4 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain4
+xleg8 leg3 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain3
+xleg4 leg2 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain2
+xleg2 leg1 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain1
+xleg1 leg0 unitp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain0
 xsw5 leg5 gain5 nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; under 6 uA, drop negligible
 xsw4 leg4 gain4 nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; under 6 uA, drop negligible
 xsw3 leg3 gain3 nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; under 6 uA, drop negligible
@@ -96,35 +99,35 @@ xsw1 leg1 gain1 nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xsw0 leg0 gain0 nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; under 6 uA, drop negligible
 
 * replica, 1/16 of the output stacks
-xnref xnr nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 7 units, 0.64 to 2.3 uA a unit
-xncref nref vcn xnr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, so xnr and xnr2 agree with their drains 0.7 V apart
-xnrep xnr2 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of xnref feeding the pmos replica
-xncrep pref vcn xnr2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of xncref
-xpcref pref vcp xpr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sets xpr about 0.22 V under vdd
-xpref xpr pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=7 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 7 units, same current as xnref
+xnref xnr nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 7 units, 0.64 to 2.3 uA a unit
+xncref nref vcn xnr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, so xnr and xnr2 agree with their drains 0.7 V apart
+xnrep xnr2 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of xnref feeding the pmos replica
+xncrep pref vcn xnr2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of xncref
+xpcref pref vcp xpr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; sets xpr about 0.22 V under vdd
+xpref xpr pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 7 units, same current as xnref
 
 * down current, 112 units plus the 16-unit sign trim
 * trim3..0 add up units and trim4 adds 16 down units, so up minus down is the signed trim code times one unit
-xndn xn nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=112 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 x replica, 72 to 261 uA
-xndtrim trimn nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sign unit, -16 lsb
+xndn xn nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=112 mult=112 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 x replica, 72 to 261 uA
+xndtrim trimn nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sign unit, -16 lsb
 xsnt trimn trim4 xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under 40 uA at 0.2 V
 xampdn vdd vss xnr xn gatedn biasp pump_amp_p
-xncdn cdn gatedn xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=48 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regulated cascode, 300 uA with its gate under 0.8 V
+xncdn cdn gatedn xn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=48 mult=48 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; regulated cascode, 300 uA with its gate under 0.8 V
 xsteerdn vdd vss out cdn dn dnb pump_tgate_big
 xdumpdn vdd vss dummy cdn dnb dn pump_tgate_big
 
 * up current, 112 units plus binary trim units
-xpup xp pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=112 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 x replica
-xptrim0 tp0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; +1 lsb
-xptrim1 tp1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; +2 lsb
-xptrim2 tp2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; +4 lsb
-xptrim3 tp3 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; +8 lsb
+xpup xp pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=112 mult=112 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 x replica
+xptrim0 tp0 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; +1 lsb
+xptrim1 tp1 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; +2 lsb
+xptrim2 tp2 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; +4 lsb
+xptrim3 tp3 pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; +8 lsb
 xspt0 tp0 trimb0 xp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under 20 uA at 1.6 V
 xspt1 tp1 trimb1 xp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under 20 uA at 1.6 V
 xspt2 tp2 trimb2 xp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under 20 uA at 1.6 V
 xspt3 tp3 trimb3 xp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under 20 uA at 1.6 V
 xampup vdd vss xpr xp gateup ib pump_amp_n
-xpcup cup gateup xp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=24 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; regulated cascode, 300 uA with its gate over 0.9 V
+xpcup cup gateup xp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=24 mult=24 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; regulated cascode, 300 uA with its gate over 0.9 V
 xsteerup vdd vss out cup up upb pump_tgate_up
 xdumpup vdd vss dummy cup upb up pump_tgate_up
 

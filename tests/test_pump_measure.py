@@ -108,3 +108,138 @@ def test_source_without_a_crossing_fails():
     volts = np.linspace(0.0, 1.8, 91)
     with pytest.raises(ValueError):
         pump_measure.source_of(volts, np.full(91, 1e-6))
+
+
+def edge_train(times, edges, width=5e-9, rise=200e-12, level=1.8):
+    wave = np.zeros_like(times)
+    for edge in edges:
+        wave += np.clip((times - edge) / rise + 0.5, 0, 1) - np.clip((times - edge - width) / rise + 0.5, 0, 1)
+    return level * wave
+
+
+def test_cycle_offsets_sign_and_size():
+    times = np.arange(0, 40e-9, 1e-12)
+    ref_edges = 5e-9 + 10e-9 * np.arange(3)
+    div_edges = ref_edges + np.array([30e-12, -250e-12, 1.1e-9])
+    ref, div = edge_train(times, ref_edges), edge_train(times, div_edges)
+    starts = ref_edges - 3e-9
+    offsets = pump_measure.cycle_offsets(times, ref, div, 0.9, starts, 10e-9)
+    assert offsets == pytest.approx([30e-12, -250e-12, 1.1e-9], abs=1e-12)
+    swapped = pump_measure.cycle_offsets(times, div, ref, 0.9, starts, 10e-9)
+    assert swapped == pytest.approx([-30e-12, 250e-12, -1.1e-9], abs=1e-12)
+
+
+def test_cycle_offsets_without_an_edge_fail():
+    times = np.arange(0, 40e-9, 1e-12)
+    ref = edge_train(times, [5e-9, 15e-9])
+    with pytest.raises(ValueError):
+        pump_measure.cycle_offsets(times, ref, np.zeros_like(times), 0.9, [2e-9, 12e-9], 10e-9)
+
+
+def test_cycle_charges_of_known_pulses():
+    times = np.arange(0, 30e-9, 5e-12)
+    amps = np.where((times > 5e-9) & (times < 6e-9), 150e-6, 0.0) - np.where((times > 15e-9) & (times < 15.5e-9), 100e-6, 0.0)
+    charges = pump_measure.cycle_charges(times, amps, [2e-9, 12e-9], 10e-9)
+    assert charges == pytest.approx([150e-15, -50e-15], rel=1e-2)
+    with pytest.raises(ValueError):
+        pump_measure.cycle_charges(times, amps, [25e-9], 10e-9)
+
+
+def test_zero_charge_offset_of_a_line():
+    offsets = np.array([-50e-12, 0.0, 50e-12])
+    zero, slope = pump_measure.zero_charge_offset(offsets, 120e-6 * (offsets - 12e-12))
+    assert zero == pytest.approx(12e-12, abs=1e-15)
+    assert slope == pytest.approx(120e-6)
+    zero, _ = pump_measure.zero_charge_offset(offsets, 120e-6 * (offsets + 7e-12))
+    assert zero == pytest.approx(-7e-12, abs=1e-15)
+    with pytest.raises(ValueError):
+        pump_measure.zero_charge_offset(offsets, -120e-6 * offsets)
+    with pytest.raises(ValueError):
+        pump_measure.zero_charge_offset([0.0, 0.0], [1e-15, 2e-15])
+
+
+def test_zero_charge_offset_of_a_kinked_curve_and_beyond_the_points():
+    offsets = np.array([-50e-12, -20e-12, 0.0, 20e-12, 50e-12])
+    kinked = np.where(np.abs(offsets) <= 20e-12, 300e-6 * offsets, np.sign(offsets) * (6e-15 + 120e-6 * (np.abs(offsets) - 20e-12)))
+    zero, slope = pump_measure.zero_charge_offset(offsets, kinked - 1.5e-15)
+    assert zero == pytest.approx(5e-12, abs=1e-15)
+    assert slope == pytest.approx(300e-6)
+    zero, _ = pump_measure.zero_charge_offset(offsets[::-1], (kinked + 1.5e-15)[::-1])
+    assert zero == pytest.approx(-5e-12, abs=1e-15)
+    zero, slope = pump_measure.zero_charge_offset(offsets, kinked - 9.6e-15)
+    assert zero == pytest.approx(50e-12, abs=1e-15)
+    assert slope == pytest.approx(120e-6)
+    zero, _ = pump_measure.zero_charge_offset(offsets, kinked + 13.2e-15)
+    assert zero == pytest.approx(-80e-12, abs=1e-15)
+
+
+def test_trim_choice_either_way():
+    assert pump_measure.best_trim({0: 15e-12, 8: -3e-12, 6: 1e-12}) == 6
+    assert pump_measure.best_trim({0: -15e-12, -8: 3e-12, -6: -1e-12}) == -6
+    with pytest.raises(ValueError):
+        pump_measure.best_trim({})
+
+
+def test_next_trim_walks_towards_zero_and_stops():
+    assert pump_measure.next_trim({0: 15e-12, 8: 2e-12}, -16, 15) == 9
+    assert pump_measure.next_trim({0: -15e-12, -8: -2e-12}, -16, 15) == -9
+    assert pump_measure.next_trim({0: 15e-12, 8: 2e-12, 9: -0.5e-12}, -16, 15) is None
+    assert pump_measure.next_trim({0: 40e-12, 8: 20e-12, 15: 5e-12}, -16, 15) is None
+
+
+def test_predicted_trim_from_a_line():
+    assert pump_measure.predicted_trim({0: 15e-12, 8: -1e-12}, -16, 15) == 8
+    assert pump_measure.predicted_trim({0: 16e-12, -8: 32e-12}, -16, 15) == 8
+    assert pump_measure.predicted_trim({0: 90e-12, 8: 60e-12}, -16, 15) == 15
+    with pytest.raises(ValueError):
+        pump_measure.predicted_trim({0: 1e-12, 8: 5e-12}, -16, 15)
+
+
+def folded_curve(offsets, early, late, zero=0.0, dead=0.0):
+    shifted = np.asarray(offsets) - zero
+    outside = np.sign(shifted) * np.maximum(np.abs(shifted) - dead / 2, 0)
+    return np.where(outside > 0, late * outside, early * outside)
+
+
+def test_curve_slopes_on_each_side():
+    offsets = np.round(np.linspace(-1.2e-9, 1.2e-9, 49), 15)
+    figures = pump_measure.curve_figures(offsets, folded_curve(offsets, 100e-6, 140e-6))
+    assert figures["slope_late_a"] == pytest.approx(140e-6, rel=1e-3)
+    assert figures["slope_early_a"] == pytest.approx(100e-6, rel=1e-3)
+    assert figures["dead_zone_s"] == 0
+    figures = pump_measure.curve_figures(offsets, folded_curve(offsets, 140e-6, 100e-6))
+    assert figures["slope_late_a"] == pytest.approx(100e-6, rel=1e-3)
+    assert figures["slope_early_a"] == pytest.approx(140e-6, rel=1e-3)
+
+
+def test_curve_dead_zone_and_offset():
+    offsets = np.round(np.linspace(-1.2e-9, 1.2e-9, 241), 15)
+    figures = pump_measure.curve_figures(offsets, folded_curve(offsets, 120e-6, 120e-6, zero=30e-12, dead=100e-12))
+    assert figures["dead_zone_s"] == pytest.approx(100e-12, abs=20e-12)
+    assert figures["zero_s"] == pytest.approx(30e-12, abs=10e-12)
+
+
+def test_curve_too_narrow_fails():
+    offsets = np.linspace(-0.5e-9, 0.5e-9, 11)
+    with pytest.raises(ValueError):
+        pump_measure.curve_figures(offsets, 1e-4 * offsets)
+
+
+def test_ripple_harmonics_of_a_known_wave_with_drift():
+    period = 10e-9
+    times = np.arange(0, 8 * period, 5e-12)
+    wave = 0.85 + 1e-3 * times / period + 40e-6 * np.sin(2 * np.pi * times / period) + 10e-6 * np.cos(4 * np.pi * times / period)
+    amplitudes = pump_measure.ripple_harmonics(times, wave, 2 * period, period, 5, 3)
+    assert amplitudes == pytest.approx([40e-6, 10e-6, 0.0], abs=0.5e-6)
+    with pytest.raises(ValueError):
+        pump_measure.ripple_harmonics(times, wave, 4 * period, period, 5, 3)
+
+
+def test_spur_of_a_known_ripple():
+    assert pump_measure.spur_dbc([100e-6], 40e6, 100e6) == pytest.approx(20 * np.log10(40e6 * 100e-6 / 200e6))
+    one = pump_measure.spur_dbc([100e-6], 40e6, 100e6)
+    assert pump_measure.spur_dbc([100e-6], 80e6, 100e6) == pytest.approx(one + 6.0206, abs=1e-3)
+    both = pump_measure.spur_dbc([100e-6, 200e-6], 40e6, 100e6)
+    assert both == pytest.approx(one + 10 * np.log10(2), abs=1e-3)
+    with pytest.raises(ValueError):
+        pump_measure.spur_dbc([], 40e6, 100e6)

@@ -2,46 +2,103 @@
 
 ## Design
 
-The PFD (`spice/pfd.spice`) is built from two kit flops (`sky130_fd_sc_hd__dfrtn_1`) behind kit input inverters, so the reference and the divider output each see one CMOS inverter. One `a21oi_2` gate clears both flops when both are set and holds them cleared while en is low. Each flop output drives a transistor-level output pair: a small inverter isolates the flop, then the true output passes an always-on transmission gate and the complement an inverter before equal final inverters, and a weak cross-coupled pair pulls the two crossings together. The deck that includes the PFD must also include the kit's `sky130_fd_sc_hd.spice`.
+The PFD (`spice/pfd.spice`) is built from two kit flops (`sky130_fd_sc_hd__dfrtn_1`) behind kit input inverters, so the reference and the divider output each see one CMOS inverter. One `a21oi_2` gate clears both flops when both are set and holds them cleared while en is low. A delayed copy of the clear term, taken through two `buf_1` cells and an `a21o_1`, holds the reset for about 200 ps after both flop outputs have fallen. The hold ends after the up and down pulses, which end one reset-to-output delay after the reset starts, so it does not set their width. The two buffers load the flop outputs and lengthen the pulses by about 15 ps. Each flop output drives a transistor-level output pair: a small inverter isolates the flop, then the true output passes an always-on transmission gate and the complement an inverter before equal final inverters, and a weak cross-coupled pair pulls the two crossings together. The deck that includes the PFD must also include the kit's `sky130_fd_sc_hd.spice`.
 
-The pump (`spice/pump.spice`) takes its unit current from an amplifier that forces 17/36 of vdd across a res_high_po resistor. Long-channel mirrors add 24 + code units into a replica branch, and each output stack holds 112 units, 16 times the replica. The drain node of each bank of current sources is regulated to the replica's drain node by its own amplifier and cascode, which holds every current within 1 % from about 0.20 V to 1.49 V at 1.8 V. The bias diodes of those cascodes carry copies of the vdd/R unit current rather than ib. Transmission gates steer each current between out and a dump node, which a unity follower holds at the voltage of out, so the cascode drains see no step when steered. The up side carries trim units of 1, 2, 4 and 8 units on trim3 to trim0, and the down side one 16-unit unit on trim4, so up minus down is the signed trim code times 1/112 of the pump current at every gain code. A ladder of four res_high_po segments provides the force taps at 11/36, 17/36 and 23/36 of vdd. The PFD must be disabled (en low) while a tap is forced.
+The pump (`spice/pump.spice`) takes its unit current from an amplifier that forces 17/36 of vdd across a res_high_po resistor. Long-channel mirrors add 24 + code units into a replica branch, and each output stack holds 112 units, 16 times the replica. The drain node of each bank of current sources is regulated to the replica's drain node by its own amplifier and cascode. The bias diodes of those cascodes carry copies of the vdd/R unit current rather than ib. Transmission gates steer each current between out and a dump node, which a unity follower holds at the voltage of out, so the cascode drains see no step when steered. The up side carries trim units of 1, 2, 4 and 8 units on trim3 to trim0, and the down side one 16-unit unit on trim4, so up minus down is the signed trim code times 1/112 of the pump current at every gain code. A ladder of four res_high_po segments provides the force taps at 11/36, 17/36 and 23/36 of vdd. The PFD must be disabled (en low) while a tap is forced.
 
-The filter (`spice/loop_filter.spice`) is C1 = 0.85 pF, R2 = 20.7 kohm, C2 = 50 pF, R3 = 4.0 kohm and C3 = 2.0 pF. Of C1, 0.07 pF is the pump's idle output capacitance and 0.78 pF is drawn. Of C3, 0.3 pF is assumed for the oscillator's varactors and wire and 1.7 pF is drawn. `benches/loop_filter_check.py` gives 0.949 MHz crossover and 58.3 degrees of phase margin for 150 uA, 35 MHz/V, N = 16.4 and half a reference period of sampling delay, 0.980 MHz and 60.0 degrees with low resistors and MIM, and 0.914 MHz and 55.4 degrees with high resistors and MIM at 85 °C. R2 was raised from 20 kohm, which gave 0.924 MHz.
+Every device that stands for parallel units carries `mult` beside `m`. The kit's mismatch model divides the threshold spread by the square root of `mult`, and `m` alone scales the current but leaves a bank of 112 units with the mismatch of one unit.
+
+The filter (`spice/loop_filter.spice`) is C1 = 0.85 pF, R2 = 20.7 kohm, C2 = 50 pF, R3 = 4.0 kohm and C3 = 2.0 pF. Of C1, 0.07 pF is the pump's idle output capacitance and 0.78 pF is drawn. Of C3, 0.75 pF is counted for the oscillator's varactors and wire and 1.25 pF is drawn. `benches/loop_filter_check.py` gives 0.949 MHz crossover and 58.3 degrees of phase margin for 150 uA, 35 MHz/V, N = 16.4 and half a reference period of sampling delay, 0.980 MHz and 60.0 degrees with low resistors and MIM, and 0.914 MHz and 55.4 degrees with high resistors and MIM at 85 °C.
+
+## Pump bench
+
+`benches/pump.py` is the sign-off bench `pump`. It drives the PFD, pump and filter as the loop does: the reference through a kit `buf_2` with 200 ps edges, the divider output from a source with 200 ps edges through a second `buf_2`, the pump loaded by the filter, and vtune loaded by the oscillator itself with its tail held off and its tank started at vdd. The bias block supplies the pump, and its other outputs feed diodes like their blocks' inputs. A small kit resistor (four res_high_po_5p73 of 1 um in parallel) between the pump output and C1 carries the pump current, and a twin resistor with 1 V across it gives its value at the corner.
+
+All transients of one run share one ngspice process in pipe mode (`ngspice -p`). The script alters the gain and trim sources and the divider's edge list between transients, so the mismatch sample stays the same throughout. Each offset is held for two cycles and read in the second, because C1 relaxes into C2 with a time constant of about 17 ns and a cycle's charge depends on the cycle before. The offset is measured at the PFD inputs, so a mismatch between the two buffers counts in the phase error.
+
+The static phase error is the divider lag behind the reference at which the charge per cycle is zero, with the output at 17/36 of vdd, where the band search leaves vtune. It is interpolated between held lags of -50, -20, 0, 20 and 50 ps. The trim search measures code 0 in full, then one aligned cycle at codes chosen by a straight line through the codes tried, until the best code has neighbours of the other sign or sits at an end of the range. The chosen code is measured in full again.
+
+A mismatch sample (signoff sets `SIGNOFF_SEED` only then) runs the trim search alone. The nominal run adds the charge curve, the DC currents, a short oscillator run and the spur.
+
+| figure | runs | meaning |
+|---|---|---|
+| phase_error_ps | every | static phase error at the chosen trim code, divider lag positive |
+| untrimmed_ps | every | the same at trim code 0 |
+| trim_code, trim_shift_ps | every | chosen code and the error that it removes |
+| codes_tried | every | trim codes simulated |
+| slope_ua | every | charge per cycle against lag at the zero, chosen code |
+| lock_v | every | output voltage of the run |
+| curve_zero_ps, dead_zone_ps, curve_nonlinearity_pct | nominal | from the charge curve over plus or minus 1.2 ns at the chosen code |
+| slope_zero_ua, slope_late_ua, slope_early_ua | nominal | slope at the zero, and over 1 ns on each side |
+| pump_effective_ua, charge_late_1ns_fc | nominal | mean of the two side slopes, and the charge at 1 ns lag |
+| dc_up_ua, dc_down_ua, charge_share_pct | nominal | DC currents at the lock voltage and the effective current as their share |
+| reset_pulse_ps | nominal | shorter of the up and down pulses at the zero of the curve |
+| kvco_band_N, kvco_N_mhz_per_v, kvco_N_middle_ghz | nominal | band nearest 1.60 (N = 0) and 1.68 GHz (N = 1), its gain over the window and its middle frequency |
+| spur_dbc, spur_first_dbc | nominal | reference spur summed over five harmonics, and from the first alone |
+| spur_gain_mhz_per_v, spur_gain_code | nominal | highest gain and the gain code that the gain trim sets for it |
+| ripple_first_uv, ripple_second_uv, spur_net_charge_fc | nominal | vtune ripple at 100 and 200 MHz, and the net charge per cycle of that run |
+
+The spur follows narrowband FM. A ripple of amplitude A_k at k times 100 MHz gives sidebands of Kvco A_k / (2 k f_ref), and the bench sums their power over the first five harmonics. The oscillator gain is the chord between the 0.55 V and 1.15 V taps (scaled with vdd) of the band that a 1/f² fit between bands 0 and 63 puts at each end channel, taken through `benches/vco_char.py`.
+
+`benches/pump_char.py` also serves the model bench. `characterise(work, header, netlist, vdd)` returns the parameters below from one DC process and one transient process, and raises on any failed run.
+
+| key | meaning |
+|---|---|
+| pump_unit_a | effective current of one gain unit, from the charge per cycle over plus or minus 1 ns at gain code 26 |
+| pump_least_units | fixed units below gain code 0, from the DC currents at codes 0 and 63 |
+| pump_trim_lsb_a | DC trim step scaled by the charge share |
+| pump_mismatch | up minus down over their mean, DC at the lock voltage |
+| pump_charge_share | effective over DC current at gain code 26 |
+| pfd_reset_s | reset pulse at the zero of the curve |
+| force_r_ohm, force_taps_v | source resistance and open-circuit voltages of the three force taps |
+| curve_offsets_s, curve_charges_c | charge per cycle against lag at the given trim code |
 
 ## Results
 
-All figures come from the schematic, run with `python3 benches/pump_bench.py --corner C`, which runs `benches/pump_dc.sp` and `benches/pump_tran.sp` at that corner in /tmp. The DC window scales with vdd (0.25 to 1.45 V at 1.8 V), and currents are read at 0.85 V scaled the same way. The transient uses gain code 26 (150 uA at tt), trim 0, and a divider edge 1 ns after, or aligned with, the reference edge.
+Every figure here comes from the schematic. The nominal figures come from `signoff sim signoff/soalo.toml pump --corner C --samples 0` at ss and ff and `--samples 2` at tt, after the last change to the pump, the PFD and the bench.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pump current at gain 0, 32, 63 (uA) | 72.2, 168.2, 261.6 | 59.8, 139.3, 216.7 | 89.0, 207.4, 322.3 |
-| up minus down at trim 0, gain 0 and 63 | 0.51 %, 0.84 % | 0.64 %, 1.23 % | 0.41 %, 0.56 % |
-| worst departure over the window, all codes | 0.47 % | 0.67 % | 0.32 % |
-| span with every current within 1 % | 0.198 to 1.493 V | 0.203 to 1.396 V | 0.193 to 1.585 V |
-| trim unit, share of the pump current | 0.84 to 0.89 % | 0.84 to 0.89 % | 0.85 to 0.89 % |
-| trim range | -14.0 to +12.7 % | -13.8 to +12.6 % | -14.1 to +12.8 % |
-| force taps (V) | 0.5505, 0.8499, 1.1494 | 0.5231, 0.8074, 1.0915 | 0.5777, 0.8926, 1.2074 |
-| force source resistance | 4.1 to 5.1 kohm | 4.9 to 6.1 kohm | 3.4 to 4.1 kohm |
-| dn pulse, divider 1 ns late and aligned | 195, 222 ps | 273, 302 ps | 153, 184 ps |
-| charge per cycle, divider 1 ns late | 124.2 fC | 103.7 fC | 150.8 fC |
-| charge per cycle, aligned | -1.5 fC | +1.2 fC | -4.0 fC |
-| effective pump current at gain 26 | 125.7 uA | 102.6 uA | 154.8 uA |
-| zero net charge at a divider delay of (untrimmed) | +11.7 ps | -11.3 ps | +25.7 ps |
-| PFD and pump power at gain 26, with ib | 0.89 mW | 0.74 mW | 1.10 mW |
+| untrimmed static phase error | 14.5 ps | 5.8 ps | 17.3 ps |
+| trim code chosen, and phase error there | 4, -0.60 ps | 1, 0.89 ps | 7, -0.17 ps |
+| slope of charge against lag at the zero | 233 uA | 196 uA | 402 uA |
+| slope over 1 ns, divider late and early | 130, 112 uA | 105, 92 uA | 163, 143 uA |
+| effective pump current, gain code 26 | 121.2 uA | 98.5 uA | 152.6 uA |
+| DC up and down current at the chosen code | 156.0, 149.9 uA | 126.1, 124.1 uA | 197.1, 184.9 uA |
+| charge share | 79.3 % | 78.8 % | 79.9 % |
+| charge per cycle at 1 ns lag | 133.3 fC | 106.9 fC | 168.5 fC |
+| dead zone | 0 | 0 | 0 |
+| departure from a line over plus or minus 1 ns | 8.0 % | 8.0 % | 8.3 % |
+| reset pulse at the zero of the curve | 228 ps | 308 ps | 180 ps |
+| oscillator gain, band nearest 1.60 and 1.68 GHz | 33.0, 37.4 MHz/V | 31.5, 35.7 MHz/V | 32.9, 37.9 MHz/V |
+| gain code for the highest gain | 32 | 34 | 31 |
+| vtune ripple at 100 and 200 MHz | 53.8, 17.8 uV | 40.4, 14.1 uV | 80.5, 27.2 uV |
+| reference spur | -99.8 dBc | -102.7 dBc | -96.2 dBc |
+| CPU of the nominal run | 217 s | 213 s | 277 s |
 
-The pump current follows vdd/R by design, so it is 17 % low at ss and 23 % high at ff while Icp·R2 holds. At 1.71 V (ss, 85 °C) every current stays within 1 % from 0.203 to 1.396 V, which covers the scaled window of 0.237 to 1.377 V but not the unscaled 1.45 V.
+The trim search was run on the ten mismatch samples of each corner through the same functions of `benches/pump_char.py`, with the sample headers that signoff writes (`MC_MM_SWITCH=1` and the sample's seed). Samples 1 and 2 at tt gave the same figures there as in `signoff sim signoff/soalo.toml pump --corner tt --samples 2`. The tt and ss samples ran before the last change to how code 0 enters the search, and the ff samples after it.
 
-With ib at 12 and 28 uA instead of 20 uA (DC deck only, edited copies), the worst departure is 0.43 % and 0.52 % at tt and 0.60 % and 0.76 % at ss, and the span with every current within 1 % ends at 1.396 V or higher at ss. Up minus down at gain 63 moves with ib, from 0.59 % to 1.14 % at tt and from 0.81 % to 1.82 % at ss, which the trim covers.
+| corner | untrimmed, least to greatest | phase error after trim, least to greatest | codes at an end of the range | CPU a sample |
+|---|---|---|---|---|
+| tt | -36.6 to 41.3 ps | -1.5 to 5.7 ps | 1 (code 15) | 59 to 94 s |
+| ss | -67.9 to 37.9 ps | -3.5 to 2.8 ps | none | 68 to 95 s |
+| ff | -22.8 to 44.2 ps | -5.2 to 5.7 ps | 2 (code 15) | 49 to 80 s |
 
-The transient was also run at two crossings (`--corner ss_cold` and `--corner ff_hot`). At ss, 1.71 V and -40 °C the dn pulse is 315 ps (1 ns late) and 337 ps (aligned), and zero net charge falls at +32.5 ps. At ff, 1.71 V and 85 °C it is 145 ps and 190 ps, and zero net charge falls at -21.7 ps. The DC deck was not run at the crossings.
+Every sample meets the static phase error row (within 25 ps). The untrimmed error misses that bound in several samples at every corner, and at ff two samples end at code 15, 5.7 ps and -1.1 ps from zero. The trim reaches about 30 ps either way at ff, where the untrimmed error leans positive.
+
+`pump_char.characterise` at tt (nominal header, gain code 26, trim 0) gives a unit of 2.390 uA, 24.04 least units, a trim step of 1.05 uA, up minus down of 0.57 %, a charge share of 79.6 %, a reset pulse of 223 ps, force taps of 0.5507, 0.8505 and 1.1490 V and 4.72 kohm of force resistance, in 97 CPU seconds. With the unit resistor of the pump drawn 289.6 um long instead of 189.6 um (tests/faults/pump_unit_resistor_length.patch), the same call gives a unit of 1.609 uA, 0.673 of nominal, and the DC unit falls from 3.005 to 1.994 uA.
 
 ## Open items
 
-The reset pulse spans 145 to 337 ps over the corners and crossings, a ratio of 2.3, while the 150 to 300 ps range allows 2. Most of the pulse is the kit flop's own reset-to-output delay (205 ps at ss). It exceeds 300 ps at ss when aligned and at ss cold, and falls under 150 ps at ff hot with the divider 1 ns late. A transistor-level flop with a shorter reset path would be needed to meet the range everywhere.
+The reset pulse at ss is 308 ps, over the 150 to 300 ps of the plan. The hold buffers load the flop outputs, and the pulse at ss was 290 ps before them in the first run of the pump bench. Taking the hold from the isolating inverters of the output pairs (an `o21ai` of the two inverted outputs with en) would remove that load, and has not been tried. The pulse at tt is 228 ps and at ff 180 ps. The crossings (ss at -40 °C, ff at 85 °C and 1.71 V) were not run with the pump bench.
 
-The effective pump current, taken from the charge per cycle between the aligned and the 1 ns run, is 84 % of the DC current at tt (125.7 uA for 150 uA). It is 88 % over 0 to 0.5 ns and 79 % over 0.5 to 1 ns (run with `--late 0.5e-9`). While up or down is on, the cascode drain (about 0.2 pF) follows the ramp on C1, and its charge is dumped when the switch opens. The loss therefore grows with the pulse, which lowers the loop gain and adds a nonlinearity under MASH pulses. With 86 % of 150 uA, `loop_filter_check.py` gives 0.83 MHz and 59.6 degrees, and raising R2 by 16 % only reaches 0.93 MHz. The model bench must take the pump gain from the charge per cycle, not from the DC current, and the gain trim's target current should be raised by about 1/0.86, which the gain code can reach. Steering at the cascode sources removes this loss but was rejected, see below.
+The pump delivers about 79 % of its DC current as charge per cycle at every corner, about 83 % of the DC up current for lags where up is the longer pulse and about 75 % of the DC down current where down is. The model must take the gain from the charge per cycle and should carry the two slopes, since their difference folds the modulator's noise.
 
-The follower that holds the dump node slews at about 20 mV/ns, so it lags fast spikes on C1.
+Within about 20 ps of aligned edges the charge rises about twice as fast as over 1 ns (233 uA against 121 uA at tt). The reset starts from nearly coincident flop outputs there and both pulses move with the lag. The trim search interpolates across that region rather than fitting a line.
+
+A cycle's charge depends on the cycles before it. The curve's zero, read after a run of negative lags, sits 9 ps from the zero of a steady offset at tt, 11 ps at ss and 5 ps at ff. The dump follower lags the output after a large pulse, and the cascode drains then share that difference at the next switching.
+
+The dump node follows out through a follower with about 2.5 kohm of output resistance. The trim moves the static phase error mostly through that resistance, about 3.8 ps a code at tt, and the untrimmed spread under mismatch comes mostly from the same path. A stiffer follower needs a trim with a larger step.
 
 ## Failure notes
 
@@ -53,14 +110,24 @@ The follower that holds the dump node slews at about 20 mV/ns, so it lags fast s
 
 **Dump node on a ladder tap.** With the dump node tied to the 0.85 V tap, a one-sided pulse pulled it by hundreds of millivolts, and the cascode drains then shared charge with out at every switch. The transient gave 96 fC a cycle instead of about 150 fC. The dump node is now driven by a unity follower from out with 2 pF of decoupling.
 
-**Pump current from a zero-volt source.** Integrating the current of a zero-volt source in series with the filter gave charges that changed sign from cycle to cycle, and a current of tens of microamperes that persisted after both switches opened and vanished at the next breakpoint. Under trap integration the current into a purely capacitive node carries that error. The bench now computes the current from the drop on a kit resistor and measures that resistor's value through a twin with 1 V across it.
+**Pump current from a zero-volt source.** Integrating the current of a zero-volt source in series with the filter gave charges that changed sign from cycle to cycle, and a current of tens of microamperes that persisted after both switches opened and vanished at the next breakpoint. Under trap integration the current into a purely capacitive node carries that error. The benches compute the current from the drop on a kit resistor and measure that resistor's value through a twin with 1 V across it.
 
-**Start with uic.** Starting the transient with uic left the bias loops of the pump unsettled, and the first up pulses delivered almost no charge. The transient now starts from the operating point, with the filter nodes set by .ic.
+**Start with uic.** Starting the transient with uic left the bias loops of the pump unsettled, and the first up pulses delivered almost no charge. The transient starts from the operating point, with the filter nodes set by .ic.
 
 **Reset pulse too long.** With a nand2, an and2 for en and two buffers, the reset pulse was 430 ps at tt, and 300 ps without the buffers. One a21oi_2 gate now does both jobs. At ss the aligned pulse was still 342 ps at the flop outputs, because each flop output drove 9 um of final-inverter gate through the pass gate. A small inverter now isolates each flop output, which brought it to 294 ps. Positive-edge dfrtp_2 flops behind an extra inverter gave 310 ps and were not kept.
 
-**Cascode bias from ib.** With the cascode bias diodes fed from ib, the run at ss with ib at 28 uA lost 1.5 % of the up current at the top of the window and 0.9 % of the down current at the bottom, because the regulated nodes moved with the diode currents. The diodes are now fed from the vdd/R unit current, which tracks the pump current over the corners, and the worst departure at ss with 28 uA is 0.76 %.
+**Cascode bias from ib.** With the cascode bias diodes fed from ib, the run at ss with ib at 28 uA lost 1.5 % of the up current at the top of the window and 0.9 % of the down current at the bottom, because the regulated nodes moved with the diode currents. The diodes are now fed from the vdd/R unit current, which tracks the pump current over the corners.
 
-**Up current at 1.45 V.** At gain 63 with trim +15 the up current dropped 1.0 % at 1.45 V. The steering gate's 16 um pfet dropped 94 mV at 306 uA, which left the cascode in deep triode. The up steering and dump gates now use a 32 um pfet, and the worst departure fell to 0.47 %.
+**Up current at 1.45 V.** At gain 63 with trim +15 the up current dropped 1.0 % at 1.45 V. The steering gate's 16 um pfet dropped 94 mV at 306 uA, which left the cascode in deep triode. The up steering and dump gates now use a 32 um pfet.
 
-**Steering at the cascode sources.** Moving the switches below the cascodes, with one cascode to out and a twin to the dump node, removed the charge loss (153.5 fC at 1 ns late, tt), but the aligned run delivered +20.8 fC a cycle. After a source switch opens, the output cascode keeps conducting while its source node discharges, and the pmos cascode's larger gate-source capacitance makes the up tail the larger one. That offset equals about 140 ps of phase error, beyond the trim range, so the switches stayed at the cascode drains, where the aligned run gives -1.5 fC.
+**Steering at the cascode sources.** Moving the switches below the cascodes, with one cascode to out and a twin to the dump node, removed the charge loss (153.5 fC at 1 ns late, tt), but the aligned run delivered +20.8 fC a cycle. After a source switch opens, the output cascode keeps conducting while its source node discharges, and the pmos cascode's larger gate-source capacitance makes the up tail the larger one. That offset equals about 140 ps of phase error, beyond the trim range, so the switches stayed at the cascode drains.
+
+**Mismatch of a bank taken as one unit.** The first mismatch samples of the pump bench at tt gave untrimmed errors from -151 to +239 ps, and one sample whose charge did not rise with the lag. The DC currents of one sample were 168 uA up and 111 uA down at gain code 26. The banks were instantiated with `m` alone, which the kit's model treats as one unit for mismatch. With `mult` beside `m` the same samples gave up and down currents within a few percent and dump offsets within 25 mV.
+
+**PFD flop set again after the reset.** In one mismatch sample at tt the down flop's output fell 9 ps after the up flop's, the reset ended 61 ps later, and the down flop returned to one 385 ps after that, so down stayed on for most of each period. The reset ended as soon as one flop output fell. A delayed copy of the clear term now holds the reset about 200 ps longer, and that sample pulses normally.
+
+**Oscillator load out of its operating point.** The oscillator instance that loads vtune, with its tail held off, came out of the operating point with both tank nodes at -0.71 V and the varactor model's cosh overflowing on the way. The tank then rang into vtune during the first cycles, and in one sample the first cycle delivered -84 fC after some sequences of alters and 1.3 fC after others. The tank nodes are now set to vdd by .ic, which removes both the overflow and the dependence on the sequence.
+
+**Stiffer dump follower tried.** The dump follower has about 2.5 kohm of output resistance, so up minus down current in idle moves the dump node by 2.5 mV per uA, and the cascode drains share that offset with out at every switch (about 0.17 pF). A follower with 140 uA tails and ten times wider input pairs brought the output resistance to 0.54 kohm. The trim then moved the static phase error by only 1.4 ps a code, too little for the untrimmed spread, because most of the trim's action at 1/112 of the current a code comes through the dump offset that the follower allows. The follower was put back.
+
+**Mismatch across processes.** A second ngspice process with the same corner header and seed gave the same sample to six digits (13.4709 ps at trim 0 in both, in the netlist before the `mult` change). A deck with other instances, such as the DC deck, draws a different sample from the same seed, because the draws follow the order of the instances. The trim search therefore runs inside the one transient process of the sample.
