@@ -98,6 +98,34 @@ The jitter row is not met. The divider term waits for the retimed divider, whose
 
 The divider term is linear in the delays. Computed with the same parameters and the Python reference sequence of the modulator (2^17 words), the first loop's delay pattern scaled to a 2 ps spread gives 0.17 ps, a delay that rises evenly with the modulus gives 0.001 ps, and the worst of 200 random patterns with a 2 ps spread gives 0.31 ps. The plan's 0.2 ps therefore holds for a pattern like the first loop's, and a retimed divider whose 2 ps spread alternates between neighbouring moduli could reach 0.3 ps.
 
+### Filtered tail mirror
+
+A low-pass of 150 kΩ and 20 pF (corner near 52 kHz) between the mirror and the tail gate was tried on a development copy of the oscillator and not kept, because it delays the tail's start-up past the cold-start budget (VCO design notes, Tail mirror noise). A run of `python3 -m model.budget` with the parameters, header and gain code of the development run above, on the same netlist with the filtered oscillator in place, gave the figures below. They are estimates from the schematic.
+
+| figure | before the filter | with the filter |
+|---|---|---|
+| vco_noise_dbc | -104.3 dBc/Hz | -102.8 dBc/Hz |
+| share_vco_ps | 1.63 ps | 1.94 ps |
+| pushing gain of the tail | -3.28 kHz/µA | -3.53 kHz/µA |
+| pushing gain of ib_vco | +476 kHz/µA | +566 kHz/µA |
+| oscillator frequency, core power | 1.6371 GHz, 6.05 mW | 1.6384 GHz, 6.10 mW |
+| CPU seconds | 164 | 209 |
+
+The budget holds ib_vco at each bias point, so the noise of xmref and of the bias block is weighted by the static pushing gain of ib_vco, and the filter between ib_vco and the tail gate is not seen. These figures are those of an unfiltered mirror, and the mirror group reads 1.5 dB worse than before only because the pushing gain of ib_vco rose.
+
+Development runs of the same budget with ib_vco left free gave the figures below. The mirror's noise then reaches the held tail through the filter at the 1 MHz offset and is weighted by the tail's pushing gain.
+
+| figure | before the filter | with the filter |
+|---|---|---|
+| vco_noise_dbc | -103.1 dBc/Hz | -121.2 dBc/Hz |
+| slow part of the mirror group | -103.2 dBc/Hz | -128.2 dBc/Hz |
+| slow part of the tail device | -128.3 dBc/Hz | -127.6 dBc/Hz |
+| figure of merit, whole oscillator | 159.6 dBc/Hz | 177.6 dBc/Hz |
+| share_vco_ps | 1.86 ps | 0.21 ps |
+| CPU seconds | 184 | 223 |
+
+With the filter L(1 MHz) would meet the -114 dBc/Hz stretch row with 7 dB to spare, and the tail device's own flicker leads the slow part. share_vco_ps from these runs is too low for the filtered mirror, because the slow part is carried from the 1 MHz offset to the band as 1/f² and 1/f³, while below 1 MHz the filter passes more. Weighting the first run's mirror group by the filter's response over the band, with the resistor's own noise, gives about 0.49 ps and -120.6 dBc/Hz, a calculation and not a run. The oscillator term needs the slow part read at more than one offset before it can be quoted for a filtered bias.
+
 ## Design notes
 
 ### Kicks into the gate and tail nodes

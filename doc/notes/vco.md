@@ -34,6 +34,12 @@ Each bit now feeds its switch nodes from a divider of two 100 kohm resistors on 
 
 The pair's gate bias moved from 0.9 V (tap t6) to 1.05 V (tap t7). The tail follows the gate bias, so the pair's drain-source peak at ff fell from 1.91 V to 1.79 V, and at ss the tail mirror's headroom rose from 0.18 V to 0.31 V at the bottom of the cycle. At ff the gate rises at most 0.19 V above the drain at the tank's trough, less than the threshold, so the pair stays out of triode. The swing rose by 5 to 7% and the chord gain moved by less than 1%.
 
+## Tail mirror noise
+
+The noise budget puts the oscillator's phase noise at 1 MHz at -104.3 dBc/Hz (development run at tt, estimate), against -125.6 dBc/Hz for the tank ISF part alone. Flicker noise of the mirror's reference device xmref and of the bias core reaches the 3.2 mA tail through the 180:1 mirror unfiltered, and the tail current pushes the frequency by about 3.3 kHz/uA.
+
+A low-pass between the gates of xmref and xmtail was tried and not kept: a 150 kohm res_high_po in series and a 20 pF MIM capacitor to vss, a corner near 52 kHz (AC check at tt, 0.053 of the ib noise reaches the tail gate at 1 MHz). The budget with ib_vco left free then gave -121.2 dBc/Hz (development run, estimate). The filter gives the tail a 3.2 us time constant at power-up, and in a start-up transient of the bias block and the oscillator at tt the tail carried 90% of its current after 13.9 us and 99% after 21.1 us. The precharge wait would then grow from 2 us to about 18 us and the cold start from 106 us to about 121 us, past the 120 us row. A corner of 160 kHz would settle in about 1 us but leaves about 0.76 ps in the jitter estimate. The oscillator therefore keeps its unfiltered mirror, and vco_phase_noise stays a printed stretch row. A filter that is bypassed by a switch during the bias wait would keep both, and needs a control port on the oscillator.
+
 ## Characterisation
 
 `benches/vco_char.py` runs the oscillator at held band codes and tuning voltages, with the bias block, the coil, the LO buffer into 100 fF a side and the first CML divider cell, whose outputs carry 30 fF for the second cell's clock input. vtune comes from a source through a res_high_po of about 3.5 kohm. All points of one call run in one ngspice process, each as its own transient after `alter` of the band and vtune sources, since the model load costs about a second a process. Each point starts from an operating point with the tank 40 mV out of balance, skips 12 ns and counts the rising zero crossings of the differential tank over the next 8 ns at a 10 ps step. The two halves of the count must agree within 0.5 MHz, a seventh of the smallest band step near the channels (3.4 MHz at ff). A point that has not settled runs again with 24 ns and then 48 ns skipped, and one that never settles fails the call.
