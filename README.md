@@ -6,58 +6,94 @@ soalo is the local-oscillator synthesizer IP of a software-defined radio receive
 ref ──► PFD ──up/dn──► PUMP ──► FILTER ──vtune──► VCO + coil ──┬──► LO buffer ──► lo_p, lo_n
          ▲              ▲ gain, trim, force                ▲ band │
          │              │                                  │      ▼
-         └─ div_out ◄─ EXTEND ◄─ CMOS 2/3 ◄─ CMOS 2/3 ◄─ INTERFACE ◄─ CML 2/3 ◄─ CML 2/3
+         └─ div_out ◄─ RETIME ◄─ EXTEND ◄─ CMOS 2/3 ◄─ CMOS 2/3 ◄─ INTERFACE ◄─ CML 2/3 ◄─ CML 2/3
                                    ▲ word register, loaded on the divider's own output edge
                                    └── word[4:0] from the MASH, changed on the falling reference edge
+ LOGIC (ref clock): registers, sequencer, band search, gain trim, MASH 1-1-1 with LFSR, lock detector
  BIAS: beta multiplier with start-up, mirrored to the VCO, CML cells, interface, LO buffer and pump amplifiers
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with the reason for each device size beside it. `spice/divider.spice` and `spice/soalo.spice` are the parents that benches include. The modulator is synthesisable SystemVerilog in `rtl/`, and runs inside the transistor loop through ngspice's d_cosim with Icarus, its word reaching the divider through the kit's `sky130_fd_sc_hd__buf_2` cells.
+Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with the reason for each device size beside it. `spice/divider.spice` and `spice/soalo.spice` are the parents that benches include. The calibration logic and the modulator are synthesisable SystemVerilog in `rtl/` under the top `soalo_logic`. The real-number model of the analog loop (`model/loop_model.sv`) runs that logic in Icarus with parameters fitted to block simulations at each corner, and the noise budget (`model/budget.py`) estimates the jitter from the oscillator's impulse sensitivity, device noise from `.noise` and the modulator's own sequence.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the run that made it. `signoff run signoff/soalo.toml` judges the rows of the specification; rows not met yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet) or from the model, as its row says, and names the run that made it. `signoff run signoff/soalo.toml` judges the rows of the specification at tt, ss and ff. Rows not met yet are listed, with their reasons, in `signoff/pending`.
 
-| figure | value | run |
-|---|---|---|
-| cycle slips over the last 200 reference cycles, tt / ss / ff | 0 / 0 / 0 | loop bench settling run (fitted oscillator, ideal dividers, transistor pfd, pump, filter and bias) in `signoff run signoff/soalo.toml` |
-| mean pfd time error over those cycles, tt / ss / ff | 13.2 / -0.6 / 10.8 ps | loop bench settling run, as above |
-| ten cycles of the whole transistor loop in lock, tt / ss / ff | no slip and no correction of the wrong sign at any corner | loop bench transistor run, as above |
-| analog supply power in lock, tt | 14.7 mW | loop bench transistor run, as above |
-| presets found by the loop bench, tt | band 34, gain code 34 (35.2 MHz/V), lock at 0.80 V | loop bench sweep of the transistor oscillator |
-| divider wrong periods, tt / ss / ff, and ss with five mismatch samples | 0 / 0 / 0, and 0 in every sample | divider bench in `signoff run signoff/soalo.toml`, schematic |
-| divider ordered modulus pairs, tt / ss / ff | 64 / 64 / 64 | divider bench, schematic |
-| divider output delay, tt / ff | 105 ps / 463 ps | divider bench, schematic |
-| VCO bank at the window ends, tt | 1.490 to 1.815 GHz, bands of 4.4 to 5.3 MHz near the channels | `benches/vco_sweep.py`, schematic |
-| VCO gain on the channel bands, tt | 32.8 to 37.7 MHz/V | `benches/vco_sweep.py`, schematic |
-| pump current, gain codes 0 to 63, tt | 72 to 261 uA, within 1% from 0.21 to 1.49 V | `benches/pump_bench.py`, schematic |
-| loop crossover and phase margin, 150 uA, 35 MHz/V, N = 16.4 | 0.95 MHz, 58 degrees | `benches/loop_filter_check.py`, calculation |
+| figure | tt | ss | ff | source and run |
+|---|---|---|---|---|
+| bank at the window ends (GHz) | 1.491 to 1.810 | 1.414 to 1.724 | 1.576 to 1.905 | schematic, vco bench |
+| least band overlap (% of a step) | 320 | 248 | 349 | schematic, vco bench |
+| chord gain on the bands reaching 1.58 to 1.70 GHz (MHz/V) | 31.2 to 39.4 | 30.1 to 37.5 | 32.6 to 40.1 | schematic, vco bench |
+| largest switch gate-drain, pair drain-source (V) | 1.82, 1.76 | 1.73, 1.72 | 1.91, 1.79 | schematic, vco bench |
+| static phase error, trimmed, 10 mismatch samples (ps) | -1.5 to 5.7 | -3.5 to 2.8 | -5.2 to 5.7 | schematic, pump bench |
+| static phase error, untrimmed, 10 mismatch samples (ps) | -36.6 to 41.3 | -67.9 to 37.9 | -22.8 to 44.2 | schematic, pump bench |
+| reference spur (dBc) | -99.8 | -102.7 | -96.2 | schematic, pump bench |
+| pump charge per cycle over DC current | 0.79 | 0.79 | 0.80 | schematic, pump bench |
+| cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model, model bench |
+| bandwidth, worst channel (MHz) | 0.859 | 0.867 | 0.866 | model, model bench |
+| phase margin, worst channel (deg) | 58.6 | 56.6 | 59.0 | model, model bench |
+| integrated jitter, N = 16.4 (ps rms) | 6.91 | | | model estimate, model bench |
+| oscillator phase noise at 1 MHz (dBc/Hz) | -104.3 | | | estimate, model bench |
+| cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, not run | schematic, loop bench |
+| mean pfd error over the last 200 cycles (ps) | 0.63 | -31.9 | 13.7 | schematic, loop bench settling run |
+| step against the model, level / time (%) | -16.5 / 10.8 | -18.9 / 9.5 | -14.3 / 11.7 | model against schematic, loop bench settling run |
+| analog supply power in lock (mW) | 16.2 | 14.1 | not run | schematic, loop bench transistor run |
+| logic bench cases, failures, unknown outputs after reset | 12, 0, 0 | | | model, logic bench |
+| logic cells, typical Liberty | 2922 (28180 um2) | | | `make logic-synth` |
+
+The vco, pump, model and loop figures above come from single-corner `signoff sim` runs of each bench made while the blocks were designed, before the whole sign-off run. The ff transistor run of the loop bench stopped in the kit's model check of a divider device at -40 C.
 
 ![lock transient](doc/plots/lock_transient.png)
 
-The lock transient above is the loop bench's settling run at tt in the whole sign-off run (fitted oscillator and ideal dividers, transistor pfd, pump, filter and bias). The pfd starts at about 0.1 us with the divider 1 ns late, and the bands of points are the modulator's own phase wander. `doc/plots/lock_transient.py` draws it from the run's waveform table.
+The lock transient above is the loop bench's settling run at tt (event-driven oscillator and divider fitted to the corner, transistor pfd, pump, filter and bias). `doc/plots/lock_transient.py` draws it from the run's waveform table.
 
-The whole transistor loop costs far more than the 30 CPU minutes a corner that sign-off allows for one run, so the loop bench runs the two runs that the specification allows in its place (see the design notes in `doc/notes/loop.md`). `make loop-whole` runs the single transistor run and records its printout in `benches/results/loop_whole_tt.txt`. At the 2.6 CPU-seconds a simulated nanosecond that the ten-cycle transistor run took at tt, it needs about 3 CPU-hours, and it has not been completed yet.
+The whole transistor loop costs about 2.6 CPU-seconds a simulated nanosecond, far more than the 30 CPU minutes a corner that sign-off allows for one run, so the loop bench runs the two runs that the specification allows in its place (see `doc/notes/loop.md`). `make loop-whole` runs the single transistor run, about 3 CPU-hours at tt, and records its printout in `benches/results/loop_whole_tt.txt`. No such run has completed yet.
 
-## Using it
+### Figures of the benches
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, and `signoff`, the sign-off tool of this machine kind. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`.
-
-| command | what it does |
+| figure | definition |
 |---|---|
-| `make loop` | runs the closed loop on transistors at the typical corner, prints its figures and writes `doc/plots/lock_transient.png` |
-| `make test` | builds the logic, runs the unit tests and the modulator bench, then `signoff run signoff/soalo.toml`, whole |
+| vco.band_low_ghz, vco.band_high_ghz | lowest frequency of the bank at the low end of the tuning window, and highest at the high end (0.55 and 1.15 V at 1.8 V, scaled with vdd) |
+| vco.overlap_pct | least overlap of bands b and b' adjacent in frequency, (f_hi(b) - f_lo(b')) / (f_lo(b') - f_lo(b)), with f_lo and f_hi a band's frequencies at the window's ends, over the bands that reach 1.58 to 1.70 GHz |
+| divider.delay_spread_ps | largest spread of div_out's delay over the moduli 13 to 20, measured from the tank edge that ends each count, at 2.0, 1.68 and 1.60 GHz |
+| divider.retime_margin_ps | least distance from a data edge to a sampling edge in either retiming step of div_retime, at 2.0, 1.68 and 1.60 GHz |
+| pump.phase_error_ps | divider lag behind the reference at which the pump's charge per cycle is zero, at the trim code found by the bench's search |
+| pump.spur_dbc | reference spur from the tuning ripple's harmonics and the corner's highest oscillator gain (narrowband FM) |
+| model.bandwidth_mhz, model.phase_margin_deg | open-loop unity-gain crossover and phase margin of the fitted loop at the gain code that the logic chose, worst of N = 16.0, 16.4 and 16.8 |
+| model.jitter_ps | integrated output jitter from 10 kHz to 50 MHz at N = 16.4 (estimate) |
+| loop.step_level_error_pct | the model's peak excursion of vtune after a step of N by 0.02, against the transistor settling run's, as 100 (model - transistors) / transistors, each averaged over reference periods |
+| loop.step_time_error_pct | the same comparison for the time from the step to half the final excursion |
 
-`.ci/run` installs what the tests import (`python3 -m pip install numpy pytest`). The plot of `make loop` also needs matplotlib.
+## Registers
+
+The register port is synchronous to the reference on a 32-bit bus with a 3-bit address. Read data is registered one cycle after the address.
+
+| address | name | bits | reset |
+|---|---|---|---|
+| 0 | control | 0 enable, 1 restart on loss of lock, 2 dither, 3 MASH 1-1 mode, 4 manual band, 5 manual gain | 0x06 |
+| 1 | channel | 28:24 integer part, 23:0 fraction (a completed write restarts calibration) | 16.0 |
+| 2 | trim | 4:0 signed pump trim | 0 |
+| 3 | manual | 5:0 band, 13:8 gain code | band 32, gain 26 |
+| 4 | lock | 3:0 equal windows to lock (0 reads as 1) | 4 |
+| 5 | status | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 calibration failed, 3 gain saturated, 7:4 state, 13:8 band, 21:16 gain code | 0 |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice | one subcircuit a file, with the divider and the loop as parents |
-| benches | ngspice decks and the bench scripts that signoff runs; `benches/behavioural` holds the stand-ins the loop was first closed on |
+| benches | the bench scripts and decks that signoff runs, and the block characterisation that the model and loop benches share; `benches/behavioural` holds the settling run's fitted oscillator and divider |
 | rtl, tb | logic and its benches |
-| model | the modulator's reference equations |
-| signoff | soalo.toml, the locked limits, pending |
+| model | real-number loop model, characterisation, loop response, noise budget and the modulator's reference equations |
+| signoff | soalo.toml, cml_div23.toml, the locked limits, pending |
 | doc | design review table and design notes |
 | tests | unit tests of the measurements, cases and faults |
+
+## Using it
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off tool of this machine kind. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below install the Python packages that they need (numpy, scipy, matplotlib and pytest) through `make setup`.
+
+| command | what it does |
+|---|---|
+| `make loop` | runs the loop bench at the typical corner (the settling run with the step against the model, then ten reference cycles of the whole transistor loop in lock), prints its figures and writes the lock transient |
+| `make test` | builds and synthesises the logic, runs the unit tests and the modulator bench, then `signoff run` on every configuration in `signoff/`, whole |
