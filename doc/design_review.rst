@@ -19,22 +19,22 @@ Findings on the plan
      - Gain trim counted the divider at 16 over 1024 reference cycles (1.56 MHz a count). At 15 MHz/V the chord is 7.7 counts, so the gain is off by up to 26% and the bandwidth reaches 0.64 MHz at ff and 1.44 MHz at ss.
      - fatal
      - Count at 8 over 2048 cycles (0.39 MHz a count) across a 0.6 V chord between vdd-scaled taps, with a least gain of 25 MHz/V, so a chord is at least 36 counts (6%).
-     - Rows bandwidth and phase_margin (model bench, not built yet).
+     - Rows bandwidth and phase_margin (model bench, with the RTL's count quantisation).
    * - 2
      - R2·C2 spans 0.74 to 1.31 of nominal between ff and ss, not 0.81 to 1.20. With the gain error the phase margin fell to 49.7° at ss and the bandwidth below 0.7 MHz at ff.
      - fatal
      - The pump unit is a fraction of vdd across res_high_po, so Icp·R2 is a resistor ratio and vdd cancels against the force taps. The filter is centred at 0.95 MHz with C2/C1 near 60.
-     - Pump unit built in ``spice/pump.spice``. Rows bandwidth and phase_margin and the loop's step comparison (not built yet).
+     - Pump unit in ``spice/pump.spice``. Rows bandwidth and phase_margin, and rows model_step_level and model_step_time at every corner.
    * - 3
      - MASH 1-1-1 quantisation through the filter integrates to 1.38 ps, not 0.6 ps. A hot trim then pushed the total past 2.0 ps.
      - serious
      - MASH budgeted at 1.35 ps nominal and 1.56 ps at the top of the bandwidth spread, 1.53 ps in total.
-     - Row jitter (model bench noise budget, not built yet).
+     - Row jitter (model bench noise budget).
    * - 4
      - The lock detector read the Gray count on the rising reference edge, where the divider edges sit in lock. Half the locked windows counted 255 or 257, and cold start overran 120 µs.
      - fatal
      - The count is read on the falling reference edge, 3.9 to 6.1 ns from every divider edge in lock.
-     - Row cold_start and the logic bench's fractional lock case (not built yet).
+     - Row cold_start, and the logic bench's cold start on 16.4.
    * - 5
      - The divider row asks for all 64 ordered pairs of moduli 13 to 20, which a MASH 1-1-1 alone never makes (13 after 13, 20 after 20).
      - fatal
@@ -49,12 +49,12 @@ Findings on the plan
      - At 15 MHz/V the window spans 2.5 bands, and a plain successive approximation at 3.1 MHz a count ends up to 7.9 MHz off, so vtune leaves the window.
      - serious
      - Search at 8 with a final comparison against the neighbouring band, a window of 0.55 to 1.15 V and at least 25 MHz/V.
-     - Rows bank_low, bank_high and band_overlap (VCO bench), logic bench channel-edge cases and cold_start (not built yet).
+     - Rows bank_low, bank_high and band_overlap (VCO bench), the logic bench's cold starts on 16.0 and 16.8, and row cold_start.
    * - 8
      - The gain code spanned 4.9:1 while gain, bias, capacitance and N spread 7.2:1. A saturated code meant calibration failure.
      - serious
      - A 6-bit code over a vdd/R unit (72 to 261 µA). A saturated gain code is flagged and the loop still closes.
-     - Gain code built in ``spice/pump.spice``. Logic bench saturation case (not built yet).
+     - Gain code in ``spice/pump.spice``. Logic bench case gain_saturated.
    * - 9
      - The extension retimed its output with cell 2's modulus pulse, which comes once per output period, so the flop passed a constant.
      - serious
@@ -64,7 +64,7 @@ Findings on the plan
      - MASH charge pulses put 0.16 to 0.28 V spikes on C1, which push the pump out of compliance at the window's edges and fold noise into the band.
      - serious
      - Window narrowed to 0.55 to 1.15 V. Pump currents held within 1% from 0.3 V below to 0.3 V above it.
-     - Rows static_phase_error and reference_spur at ss (pump bench, not built yet).
+     - Rows static_phase_error and reference_spur at every corner (pump bench).
    * - 11
      - Benches, mismatch samples and fault reruns add up to about 300 CPU-minutes.
      - minor
@@ -74,12 +74,12 @@ Findings on the plan
      - The vtune precharge at power-on was missing from the start-up budget, and bandwidth was not defined.
      - minor
      - Precharge counted in the 3 µs. Bandwidth is the open-loop unity-gain crossover in every figure.
-     - Row cold_start (not built yet).
+     - Row cold_start (model bench).
 
 Cases from the second review
 ----------------------------
 
-These cases were worked through by reading and arithmetic. None was simulated, because the logic and the pump bench that they concern are not built yet, so each rule stands in the description of its part in ``signoff/pending``.
+These cases were first worked through by reading and arithmetic. Each is now covered by a bench named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -94,14 +94,87 @@ These cases were worked through by reading and arithmetic. None was simulated, b
      - Locked at 1640 MHz, the oscillator drifts until vtune reaches its limit 3 MHz short of the channel. A 256-cycle window counts 255 or 256, never off by two, so loss of lock is never set while the loop slips a cycle every 5.5 µs. Any error below 6.4 MHz behaves so.
      - serious
      - lock_detect keeps a running difference of divider and reference edges from the first of the four windows, never cleared between windows. At two it clears locked and sets loss of lock.
-     - Logic bench case with a 3 MHz residual error (lock_detect not built yet).
+     - Logic bench case residual_3mhz, and the planted fault that clears the difference every window.
    * - 14
      - A trim code that nulls 15 ps of switch skew with a 200 ps reset pulse unbalances the currents by 7.5%. Against the MASH's 0.24 ns rms of error magnitude, half that mismatch folds about 9 ps rms of white noise, of which about 1.6 ps passes the loop. The total reaches 2.2 ps while the jitter budget has no such term.
      - serious
      - Measure pump charge against phase error over ±1.2 ns at the chosen trim code, add the folded MASH noise to the jitter estimate, and choose a trim code that meets both rows.
-     - Pump bench and model noise budget (not built yet).
+     - Pump bench charge curve over ±1.2 ns at the chosen code, and the folded term of the model bench noise budget. The trim search still chooses the code on the phase error alone.
    * - 15
      - A new channel written while locked goes straight to the modulator. The old band then needs 1.25 V (1.43 V with the search error), outside the window, while the edge counts still match and locked stays high.
      - serious
      - A completed channel write clears locked and restarts from band search, whether or not restart on loss of lock is enabled.
-     - Logic bench case that changes channel while locked (regs and sequencer not built yet).
+     - Logic bench case channel_write.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop was read as built, from its netlists, its benches and fresh runs of the divider bench at tt, ss and ff and of the loop bench at tt (schematic), with the modulator's bit-exact reference in numpy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - div_out's delay follows the modulus of the period that ends (at tt 128 ps after a 16 or a 20, 75 ps after a 19, the same pattern at ss and ff). Retiming on cell 3's input clock leaves the delays of cells 1 and 2 and the ac-coupled interface in div_out. Under the modulator at N = 16.4 that is 15.5 ps rms at the PFD and about 5.6 ps rms of output jitter at tt.
+     - fatal
+     - div_retime retimes div_out again on cell 2's input clock and then on the tank, and converts to CMOS with a dc-coupled stage whose delay does not follow the duty cycle.
+     - Project rows divider_delay_spread (at most 2 ps) and divider_retime_margin (at least 100 ps), divider bench at tt, ss and ff; row jitter, whose divider term takes the measured delays.
+   * - 17
+     - The divider bench measured the delay from the last input edge before each output edge, so it wrapped at the 500 ps clock period (ff read 463 ps, slower than tt at 105 ps).
+     - serious
+     - The delay is measured from the input edge that ends the count.
+     - Divider measurement tests, among them a trace past one clock period (``tests/test_divider_measure.py``).
+   * - 18
+     - The ten-cycle transistor run was judged on count and sign alone. Started at the sweep's lock voltage, its vtune fell by 0.1 V with a mean error of -450 ps, which a reader could not tell from a drift.
+     - minor
+     - The run prints its vtune drift and mean error beside the count and starts from the settled filter state corrected for the fitted oscillator's known error.
+     - Loop bench printout of the transistor run at every corner.
+   * - 19
+     - At N = 16.4 the settling run's vtune carried 7.7 mV at 20 MHz from the modulator's near-periodic pattern, a fractional spur of -43 dBc and about 0.9 ps rms on its own.
+     - serious
+     - The noise budget takes the MASH term from the RTL's own sequence on the channel, spurs included.
+     - Row jitter, from the model bench noise budget at tt, whose MASH term runs the RTL modulator in Icarus on the channel.
+   * - 20
+     - The loop bench took 48 CPU-minutes a corner and the whole CI 70 minutes, before the model, VCO, pump and logic benches existed.
+     - serious
+     - An event-driven fitted oscillator in the settling run, no separate first-edge runs, and a shorter divider sequence with the same pairs.
+     - CI time, recorded with each landing.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - signoff runs a command bench once for each corner and sample, so the pump bench runs 33 times and the divider bench 8 times. A loop bench with its own transistor step would end CI near 64 to 72 minutes.
+     - serious
+     - The step against the model runs inside the settling run. A mismatch sample of the pump bench does only its trim search. The loop bench characterises only what it needs at its band.
+     - CI time, recorded with each landing.
+   * - 22
+     - The jitter budget had no line for the MASH noise that the trimmed pump folds, and a 3 ps divider spread gives about 0.32 ps, more than the 0.3 ps line for PFD, divider and reference together.
+     - serious
+     - New lines of 0.3 ps for the folded pump term, 0.2 ps for a divider spread held to 2 ps, and 0.2 ps for PFD and reference. Total 1.55 ps, 1.74 ps at the top of the bandwidth spread.
+     - Row jitter, from the model bench noise budget at tt, with the folded term from the pump characterisation's charge curve and the divider term from the measured delays.
+   * - 23
+     - div_retime's data path delay is fixed in time while its sampling clocks slow down in the loop (cell 1's output period is 1.19 to 1.25 ns at 1.60 to 1.68 GHz against 1.00 ns in the divider bench), so a sampling edge clear of the data in the bench can land inside the modulus spread in the loop and make div_out jump by about 1.2 ns with the modulus.
+     - serious
+     - Each retiming step's data-to-edge margin is measured with the eight moduli at 1.60, 1.68 and 2.0 GHz, and the smallest is held to 100 ps at every corner.
+     - Project row divider_retime_margin, divider bench at tt, ss and ff.
+   * - 24
+     - The model's assertion that the word is stable at the divider's load edge fired on ordinary cold starts, because the divider runs free at 8 through calibration and its edges can cross the falling reference edge at loop closure.
+     - minor
+     - The stable word is asserted only while locked. During acquisition the model's divider takes the mixed word.
+     - Logic bench cold-start cases.
