@@ -1,7 +1,7 @@
-"""Counts divider periods in clock cycles and holds each against the word in force.
+"""Counts divider periods in tank cycles, holds each against the word in force, and
+measures the output delay by modulus and the margins of the two retiming steps.
 
-Reads divider_waves.txt, which benches/divider.sp writes into $SIGNOFF_DIR, and
-prints wrong_periods, modulus_pairs, delay_ps and the figures beside them. With
+Reads divider_waves.txt, which benches/divider.sp writes into $SIGNOFF_DIR. With
 --sweep it reads the run of benches/divider_sweep.sp and prints mixed_periods.
 """
 
@@ -16,15 +16,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import waves  # noqa: E402
 
 WAVES = "divider_waves.txt"
+CPU = "divider_cpu.txt"
+WORDS = Path("tests/cases/divider_words.spice")
 SWEEP_WORDS = Path("tests/cases/divider_sweep_words.spice")
 CLOCK = "v(clkp,clkn)"
 OUTPUT = "v(div_out)"
 WORD = ["v(word4)", "v(word3)", "v(word2)", "v(word1)", "v(word0)"]
+LOAD = "v(xdivider.d)"
+CELL1 = "v(xdivider.c2p,xdivider.c2n)"
+CELL3_CLOCK = "v(xdivider.clk)"
+SELECTED = "v(xdivider.xextend.mux)"
+RETIMED = "v(xdivider.xretime.q1p,xdivider.xretime.q1n)"
+COLUMNS = ["time", CLOCK, CELL1, CELL3_CLOCK, SELECTED, LOAD, RETIMED, OUTPUT] + WORD
+MODULI = range(13, 21)
 
 # periods that start before this are start-up and are not judged
-SETTLE = 20e-9
+SETTLE = 10e-9
 
-# the word loaded on one div_out edge sets the period that starts on the next
+# the word loaded on one edge sets the period that starts on the next
 LATENCY = 1
 
 
@@ -48,11 +57,61 @@ def words_at(time, bits, threshold, instants):
     return words
 
 
-def judge(clock_edges, output_edges, words, settle=SETTLE):
+def last_before(edges, instants):
+    """The last of edges before each instant; NaN where there is none."""
+    edges = np.asarray(edges, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    index = np.searchsorted(edges, instants) - 1
+    result = np.full(len(instants), np.nan)
+    keep = (index >= 0) & np.isfinite(instants)
+    result[keep] = edges[index[keep]]
+    return result
+
+
+def trace(output_edges, stages):
+    """Follow each output edge back through the stages that caused it, latest stage first.
+
+    Each stage's delay must be shorter than the spacing of its own edges, so that the
+    last edge before is the one that caused it. The result is the edge of the last stage.
+    """
+    instants = np.asarray(output_edges, dtype=float)
+    for edges in stages:
+        instants = last_before(edges, instants)
+    return instants
+
+
+def count_ends(clock_edges, output_edges, traced):
+    """The clock edge that ends the count of each output edge.
+
+    traced[k] is the edge that a trace through the divider's stages gives for output edge
+    k. The multiplexer can give an extra rising edge in a period that switches between
+    three and four cells, so a few traces may land whole periods early. The median traced
+    delay is taken as the reference, and each count ends at the clock edge nearest to the
+    output edge less that delay; most traces must agree with the result.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    traced = np.asarray(traced, dtype=float)
+    valid = np.isfinite(traced)
+    if not np.any(valid):
+        raise ValueError("no output edge could be traced to the clock")
+    reference = float(np.median(output_edges[valid] - traced[valid]))
+    target = output_edges - reference
+    index = np.clip(np.searchsorted(clock_edges, target), 1, len(clock_edges) - 1)
+    nearer = np.where(target - clock_edges[index - 1] <= clock_edges[index] - target, index - 1, index)
+    ends = clock_edges[nearer]
+    ends[target < clock_edges[0] - 1e-15] = np.nan
+    if np.count_nonzero(ends[valid] == traced[valid]) * 2 <= np.count_nonzero(valid):
+        raise ValueError("the traced count ends disagree with each other")
+    return ends
+
+
+def judge(clock_edges, output_edges, words, settle=SETTLE, steps=()):
     """Length of each output period in clock cycles against the word in force for it.
 
-    words[k] is the word loaded on output edge k. Returns the judged periods as
-    (start, cycles, word) and the wrong ones.
+    words[k] is the word loaded on output edge k. A period across which the clock steps
+    its frequency is not judged, because the output's delay in clock cycles changes with
+    the frequency. Returns the judged periods as (start, cycles, word) and the wrong ones.
     """
     clock_edges = np.asarray(clock_edges, dtype=float)
     output_edges = np.asarray(output_edges, dtype=float)
@@ -67,6 +126,8 @@ def judge(clock_edges, output_edges, words, settle=SETTLE):
             continue
         if count[index + 1] >= len(clock_edges):
             break
+        if any(output_edges[index] < step <= output_edges[index + 1] for step in steps):
+            continue
         cycles = int(count[index + 1] - count[index])
         periods.append((output_edges[index], cycles, int(words[index - LATENCY])))
     wrong = [period for period in periods if period[1] != period[2]]
@@ -82,40 +143,76 @@ def modulus_pairs(periods):
     return len(pairs)
 
 
-def delays(clock_edges, output_edges, settle=SETTLE):
-    """Time from the last clock edge to each output edge."""
+def delays_by_modulus(clock_edges, ends, output_edges):
+    """Mean delay from the clock edge that ends each count to the output edge, by the
+    modulus of the period that the edge ends.
+
+    ends[k] is the clock edge that ended the count of output edge k; the modulus of the
+    period is the number of clock edges between two successive ends.
+    """
     clock_edges = np.asarray(clock_edges, dtype=float)
+    ends = np.asarray(ends, dtype=float)
     output_edges = np.asarray(output_edges, dtype=float)
-    output_edges = output_edges[output_edges >= settle]
-    index = np.searchsorted(clock_edges, output_edges) - 1
-    keep = index >= 0
-    return output_edges[keep] - clock_edges[index[keep]]
+    if len(ends) != len(output_edges):
+        raise ValueError("one count end is needed for each output edge")
+    index = np.searchsorted(clock_edges, ends)
+    found = {}
+    for k in range(1, len(ends)):
+        if not (np.isfinite(ends[k]) and np.isfinite(ends[k - 1])):
+            continue
+        modulus = int(index[k] - index[k - 1])
+        found.setdefault(modulus, []).append(output_edges[k] - ends[k])
+    return {modulus: float(np.mean(values)) for modulus, values in sorted(found.items())}
 
 
-def nearest_change(changes, output_edges, settle=SETTLE):
-    """Smallest distance between a word change and an output edge, either side."""
+def margin(data_edges, clock_edges):
+    """Least distance from a data edge to the sampling clock edge either side of it."""
+    data_edges = np.asarray(data_edges, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    index = np.searchsorted(clock_edges, data_edges)
+    keep = (index > 0) & (index < len(clock_edges))
+    if not np.any(keep):
+        raise ValueError("no data edge between two sampling edges")
+    before = data_edges[keep] - clock_edges[index[keep] - 1]
+    after = clock_edges[index[keep]] - data_edges[keep]
+    return float(np.min(np.minimum(before, after)))
+
+
+def nearest_change(changes, load_edges, settle=SETTLE):
+    """Smallest distance between a word change and a load edge, either side."""
     changes = np.sort(np.asarray(changes, dtype=float))
-    output_edges = np.asarray(output_edges, dtype=float)
-    output_edges = output_edges[output_edges >= settle]
-    if len(changes) == 0 or len(output_edges) == 0:
-        raise ValueError("no word change or no output edge to compare")
-    index = np.searchsorted(changes, output_edges)
+    load_edges = np.asarray(load_edges, dtype=float)
+    load_edges = load_edges[load_edges >= settle]
+    if len(changes) == 0 or len(load_edges) == 0:
+        raise ValueError("no word change or no load edge to compare")
+    index = np.searchsorted(changes, load_edges)
     before = changes[np.clip(index - 1, 0, len(changes) - 1)]
     after = changes[np.clip(index, 0, len(changes) - 1)]
-    return float(np.min(np.minimum(np.abs(output_edges - before), np.abs(after - output_edges))))
+    return float(np.min(np.minimum(np.abs(load_edges - before), np.abs(after - load_edges))))
 
 
-def read_sequence(path):
-    """First edge time and moduli from the header of a generated word file."""
+def read_header(path):
+    """First edge time, moduli and segments (frequency, time of the step to it) from a generated word file."""
     with open(path) as handle:
-        lines = [handle.readline() for _ in range(3)]
+        lines = [handle.readline() for _ in range(4)]
     try:
         first = float(lines[1].split(" from ")[1].split()[0]) * 1e-9
         moduli = [int(value) for value in lines[2].split(":")[1].split()]
+        segments = []
+        if lines[3].startswith("* segments:"):
+            for item in lines[3].split(":", 1)[1].split():
+                frequency, start = item.split("@")
+                segments.append((float(frequency.removesuffix("GHz")) * 1e9,
+                                 float(start.removesuffix("ns")) * 1e-9))
     except (IndexError, ValueError):
-        raise ValueError(f"{path}: no first edge or moduli in its header") from None
+        raise ValueError(f"{path}: no first edge, moduli or segments in its header") from None
     if not moduli:
         raise ValueError(f"{path}: no moduli")
+    return first, moduli, segments
+
+
+def read_sequence(path):
+    first, moduli, _ = read_header(path)
     return first, moduli
 
 
@@ -146,26 +243,84 @@ def measure_sweep(path, vdd, words=SWEEP_WORDS):
     return {"sweep_periods": periods, "late_periods": late, "mixed_periods": mixed}, []
 
 
-def measure(path, vdd):
-    time, clock, output, *bits = read_columns(path, ["time", CLOCK, OUTPUT] + WORD)
+def windows(segments, settle=SETTLE):
+    """(frequency, start, end) of each segment, the first one from settle on."""
+    bounds = [max(start, settle) if index == 0 else start for index, (_, start) in enumerate(segments)]
+    bounds.append(np.inf)
+    return [(frequency, bounds[i], bounds[i + 1]) for i, (frequency, _) in enumerate(segments)]
+
+
+def label(frequency):
+    return f"{round(frequency / 1e6):d}mhz"
+
+
+def measure(path, vdd, words=WORDS):
+    time, clock, cell1, cell3_clock, selected, load, retimed, output, *bits = read_columns(path, COLUMNS)
+    _, _, segments = read_header(words)
+    if not segments:
+        raise ValueError(f"{words}: no segments in its header")
     clock_edges = rising_edges(time, clock, 0.0)
     output_edges = rising_edges(time, output, vdd / 2)
+    load_edges = rising_edges(time, load, vdd / 2)
     if len(clock_edges) < 100 or len(output_edges) < 10:
         raise ValueError(f"{path}: {len(clock_edges)} clock and {len(output_edges)} output edges")
-    words = words_at(time, bits, vdd / 2, output_edges)
-    periods, wrong = judge(clock_edges, output_edges, words)
+
+    # periods on div_out, each against the word in force at its load edge on d
+    loads = last_before(load_edges, output_edges)
+    keep = np.isfinite(loads)
+    output_edges, loads = output_edges[keep], loads[keep]
+    words = words_at(time, bits, vdd / 2, loads)
+    periods, wrong = judge(clock_edges, output_edges, words, steps=[start for _, start in segments[1:]])
     if not periods:
         raise ValueError(f"{path}: no period to judge")
-    delay = delays(clock_edges, output_edges)
     changes = np.concatenate([crossings(time, bit, vdd / 2) for bit in bits])
-    return {
+    figures = {
         "wrong_periods": len(wrong),
         "modulus_pairs": modulus_pairs(periods),
         "judged_periods": len(periods),
-        "delay_ps": float(np.mean(delay)) * 1e12,
-        "delay_spread_ps": float(np.ptp(delay)) * 1e12,
-        "change_margin_ns": nearest_change(changes, output_edges) * 1e9,
-    }, wrong
+        "change_margin_ns": nearest_change(changes, loads) * 1e9,
+    }
+
+    # count ends: div_out, the multiplexer, cell 3's clock, cell 1's output, the tank
+    stages = [rising_edges(time, selected, vdd / 2), rising_edges(time, cell3_clock, vdd / 2),
+              crossings(time, cell1, 0.0), clock_edges]
+    traced = trace(output_edges, stages)
+
+    # retiming margins: d against cell 1's rising output, the first flop's output against the tank
+    sampled = {"c2": (load_edges, rising_edges(time, cell1, 0.0)),
+               "tank": (rising_edges(time, retimed, 0.0), clock_edges)}
+
+    spreads, margins = [], []
+    for frequency, start, end in windows(segments):
+        inside = (output_edges >= start) & (output_edges < end)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"{path}: no edges in the {label(frequency)} segment")
+        ends = count_ends(clock_edges, output_edges[inside], traced[inside])
+        delays = delays_by_modulus(clock_edges, ends, output_edges[inside])
+        if missing := [m for m in MODULI if m not in delays]:
+            raise ValueError(f"{path}: no period of {missing} at {label(frequency)}")
+        values = [delays[m] for m in MODULI]
+        spreads.append(max(values) - min(values))
+        figures[f"delay_spread_{label(frequency)}_ps"] = spreads[-1] * 1e12
+        if frequency == segments[0][0]:
+            for modulus in MODULI:
+                figures[f"delay_{modulus}_ps"] = delays[modulus] * 1e12
+        for step, (data, sampling) in sampled.items():
+            data = data[(data >= start) & (data < end)]
+            margins.append(margin(data, sampling))
+            figures[f"{step}_margin_{label(frequency)}_ps"] = margins[-1] * 1e12
+    figures["delay_spread_ps"] = max(spreads) * 1e12
+    figures["retime_margin_ps"] = min(margins) * 1e12
+    return figures, wrong
+
+
+def cpu_seconds(path):
+    """Analysis time that ngspice's rusage wrote."""
+    try:
+        text = Path(path).read_text()
+        return float(text.split("Total analysis time (seconds) =")[1].split()[0])
+    except (IndexError, ValueError):
+        raise ValueError(f"{path}: no analysis time") from None
 
 
 def main():
@@ -174,6 +329,7 @@ def main():
     run = measure_sweep if "--sweep" in sys.argv[1:] else measure
     try:
         figures, wrong = run(folder / WAVES, vdd)
+        figures["cpu_seconds"] = cpu_seconds(folder / CPU)
     except (OSError, ValueError) as error:
         print(f"divider_measure: {error}", file=sys.stderr)
         return 1

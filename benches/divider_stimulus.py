@@ -1,7 +1,7 @@
-"""Word sequences and change times for the divider benches.
+"""Tank source, word sequences and change times for the divider benches.
 
 Run from the project's root: python3 benches/divider_stimulus.py writes the
-sequence of benches/divider.sp, and with --sweep that of benches/divider_sweep.sp.
+stimulus of benches/divider.sp, and with --sweep that of benches/divider_sweep.sp.
 """
 
 import argparse
@@ -15,19 +15,29 @@ from model.mash import fraction_word, mash_sequence  # noqa: E402
 
 OUTPUT = Path("tests/cases/divider_words.spice")
 SWEEP_OUTPUT = Path("tests/cases/divider_sweep_words.spice")
-VCO_PERIOD = 0.5e-9
+FREQUENCY = 2.0e9
 EDGE = 200e-12
 GRID = 10e-12
 START_WORD = 16
-MODULI = range(13, 21)
+MODULI = list(range(13, 21))
 
-# first div_out edge of the sequence: the fifth edge of the word-16 start-up from the
-# bench's initial state (35.1 ns at tt, 34.3 ns at ss, schematic), taken between the two
-FIRST_EDGE = 34.7e-9
+# the word register loads on the extension's output d, whose first edge from the bench's
+# initial state comes 1.6 to 3.0 ns into the run (schematic, tt, ss and ff at 2.0 GHz,
+# tt at 1.6 GHz); the sequence starts two periods of the start word later
+FIRST_EDGE = 2.6e-9
 
-CHANNELS = [(16.4, 20), (16.05, 15)]
+CHANNEL = 16.4
+STRETCH = 8
 SEED = 1
 WANDER = 1.2e-9
+
+# each slower segment opens with one period of the start word, across which the
+# tank changes frequency, and then takes the eight moduli once each
+MARGIN_FREQUENCIES = [1.68e9, 1.60e9]
+MARGIN_MODULI = [13, 20, 14, 19, 15, 18, 16, 17]
+
+# the run stops this long after the last edge of the extension, once div_out has followed
+TAIL = 4e-9
 
 # the sweep crosses the boundary at its worst word (01111 to 10000) and spans the range
 SWEEP_MODULI = [15, 16] * 16 + [13, 20] * 8
@@ -50,13 +60,53 @@ def de_bruijn_pairs(symbols):
     return [symbols[index] for index in sequence]
 
 
-def dithered_moduli():
-    moduli = []
-    for channel, count in CHANNELS:
-        integer = int(channel)
-        offsets = mash_sequence(fraction_word(channel - integer), count, SEED)
-        moduli += [integer + offset for offset in offsets]
-    return moduli
+def dithered_moduli(channel=CHANNEL, count=STRETCH, seed=SEED):
+    integer = int(channel)
+    offsets = mash_sequence(fraction_word(channel - integer), count, seed)
+    return [integer + offset for offset in offsets]
+
+
+class Tank:
+    """A tank whose frequency steps at given times with its phase continuous."""
+
+    def __init__(self, frequency):
+        self.frequencies = [frequency]
+        self.steps = []
+
+    def cycles(self, time):
+        time = np.asarray(time, dtype=float)
+        total = self.frequencies[0] * time
+        for step, before, after in zip(self.steps, self.frequencies, self.frequencies[1:]):
+            total = total + (after - before) * np.maximum(time - step, 0.0)
+        return total
+
+    def time(self, cycles):
+        """Inverse of cycles(), piece by piece."""
+        cycles = np.asarray(cycles, dtype=float)
+        bounds = [0.0] + self.steps
+        result = np.zeros_like(cycles)
+        for index, (start, frequency) in enumerate(zip(bounds, self.frequencies)):
+            begin = float(self.cycles(start))
+            mask = cycles >= begin
+            result = np.where(mask, start + (cycles - begin) / frequency, result)
+        return result
+
+    def step(self, time, frequency):
+        if self.steps and time <= self.steps[-1]:
+            raise ValueError("frequency steps must follow each other")
+        self.steps.append(float(time))
+        self.frequencies.append(frequency)
+
+    def lines(self):
+        """Differential sources of 0.6 V a side around vdd; the phase is 2 pi cycles(time)."""
+        phase = f"{self.frequencies[0]:.6g}*time"
+        for step, before, after in zip(self.steps, self.frequencies, self.frequencies[1:]):
+            step_ns = f"{step * 1e9:.6f}n"
+            phase += f" + {after - before:.6g}*(time-{step_ns})*u(time-{step_ns})"
+        return [
+            f"btankp tankp 0 v={{vdd}} + 0.6*sin(2*pi*({phase}))",
+            f"btankn tankn 0 v={{vdd}} - 0.6*sin(2*pi*({phase}))",
+        ]
 
 
 def phase_wander(moduli):
@@ -67,27 +117,40 @@ def phase_wander(moduli):
     return drift * (WANDER / np.abs(drift).max())
 
 
-def edge_times(moduli):
-    """Start of each period; the word for period k is loaded on the edge that starts k-1."""
+def edge_cycles(moduli, frequency=FREQUENCY):
+    """Tank cycle of each load edge; the word for period k is loaded on the edge that starts k-1."""
     lengths = np.concatenate(([START_WORD, START_WORD], moduli))
-    edges = FIRST_EDGE + VCO_PERIOD * (np.concatenate(([0], np.cumsum(lengths))) - 2 * START_WORD)
-    return lengths, edges
+    return lengths, FIRST_EDGE * frequency + np.concatenate(([0], np.cumsum(lengths)))
 
 
-def change_times(moduli):
+def sequence(segments):
+    """Tank and load-edge times of a run in segments of (frequency, moduli).
+
+    Each segment after the first steps the tank's frequency in the middle of its first period.
+    """
+    moduli = [value for _, values in segments for value in values]
+    lengths, cycles = edge_cycles(moduli, segments[0][0])
+    tank = Tank(segments[0][0])
+    index = 2
+    for position, (frequency, values) in enumerate(segments):
+        if position:
+            tank.step(float(tank.time(cycles[index] + lengths[index] / 2)), frequency)
+        index += len(values)
+    return moduli, lengths, tank.time(cycles), tank
+
+
+def change_times(moduli, lengths, edges):
     """Time of each word change: the middle of period k-2, plus the wander."""
-    lengths, edges = edge_times(moduli)
     count = len(moduli)
-    middles = edges[1:count + 1] - lengths[:count] * VCO_PERIOD / 2
-    return middles + phase_wander(moduli), edges[2:]
+    middles = (edges[:count] + edges[1:count + 1]) / 2
+    return middles + phase_wander(moduli)
 
 
-def sweep_times(moduli):
+def sweep_times(moduli, lengths, edges):
     """Word k put in at a point that steps from the start to the end of period k-2."""
-    lengths, edges = edge_times(moduli)
     count = len(moduli)
     fraction = (np.arange(count) + 0.5) / count
-    return edges[1:count + 1] - lengths[:count] * VCO_PERIOD * (1 - fraction), edges[2:]
+    return edges[:count] + (edges[1:count + 1] - edges[:count]) * fraction
 
 
 def pwl_lines(moduli, times, stop):
@@ -112,27 +175,41 @@ def pwl_lines(moduli, times, stop):
     return lines
 
 
+def bench_segments():
+    return [(FREQUENCY, de_bruijn_pairs(MODULI) + dithered_moduli())] + [
+        (frequency, [START_WORD] + MARGIN_MODULI) for frequency in MARGIN_FREQUENCIES
+    ]
+
+
+def stimulus(segments, sweep=False, command="benches/divider_stimulus.py"):
+    """Text of the include file, and the time at which the run must stop."""
+    moduli, lengths, edges, tank = sequence(segments)
+    times = (sweep_times if sweep else change_times)(moduli, lengths, edges)
+    stop = round((edges[-1] + TAIL) / 1e-9) * 1e-9
+    header = [
+        f"* generated by {command}; edit that script, not this file",
+        f"* {len(moduli)} moduli from {edges[2] * 1e9:.1f} ns, last edge {edges[-1] * 1e9:.1f} ns, stop {stop * 1e9:.0f} ns",
+        "* moduli: " + " ".join(str(value) for value in moduli),
+        "* segments: " + " ".join(
+            f"{frequency / 1e9:.2f}GHz@{start * 1e9:.3f}ns" for frequency, start in zip(tank.frequencies, [0.0] + tank.steps)
+        ),
+    ]
+    return "\n".join(header + tank.lines() + pwl_lines(moduli, times, stop)) + "\n", stop
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--sweep", action="store_true", help="step the change across the period")
     arguments = parser.parse_args()
     if arguments.sweep:
         output = SWEEP_OUTPUT
-        moduli = SWEEP_MODULI
-        times, edges = sweep_times(moduli)
+        text, stop = stimulus([(FREQUENCY, SWEEP_MODULI)], sweep=True,
+                              command="benches/divider_stimulus.py --sweep")
     else:
         output = OUTPUT
-        moduli = de_bruijn_pairs(list(MODULI)) + dithered_moduli()
-        times, edges = change_times(moduli)
-    stop = edges[-1] + 10e-9
-    header = [
-        "* generated by benches/divider_stimulus.py" + (" --sweep" if arguments.sweep else "")
-        + "; edit that script, not this file",
-        f"* {len(moduli)} moduli from {edges[0] * 1e9:.1f} ns, last edge {edges[-1] * 1e9:.1f} ns",
-        "* moduli: " + " ".join(str(value) for value in moduli),
-    ]
-    output.write_text("\n".join(header + pwl_lines(moduli, times, stop)) + "\n")
-    print(f"{output}: {len(moduli)} moduli, run to at least {stop * 1e9:.0f} ns")
+        text, stop = stimulus(bench_segments())
+    output.write_text(text)
+    print(f"{output}: run to {stop * 1e9:.0f} ns")
 
 
 if __name__ == "__main__":

@@ -4,9 +4,7 @@ divider sweep: word change stepped across the whole period at 2.0 GHz
 
 vdd vdd 0 {vdd}
 
-* tank-like clock: common mode vdd, 0.6 V a side, 300 ohm source
-vtankp tankp 0 sin({vdd} 0.6 2e9 0 0 0)
-vtankn tankn 0 sin({vdd} 0.6 2e9 0 0 180)
+* tank-like clock from the word file: common mode vdd, 0.6 V a side, 300 ohm source
 xrtankp tankp clkp 0 sky130_fd_pr__res_high_po_2p85 l=1.4
 xrtankn tankn clkn 0 sky130_fd_pr__res_high_po_2p85 l=1.4
 
@@ -33,7 +31,7 @@ xdivider vdd 0 clkp clkn word4 word3 word2 word1 word0 div_out ib1 ib2 ib_if div
 * pfd input and its wire
 xload1 div_out 0 0 vdd vdd load1 sky130_fd_sc_hd__inv_1
 xload2 load1 0 0 vdd vdd load2 sky130_fd_sc_hd__inv_1
-Cw_div_out div_out 0 8f ; 60 um from the retiming flop to the pfd
+Cw_div_out div_out 0 8f ; 60 um from the retiming to the pfd
 
 * known start: every cell and flop of the divider begins in the state of word 16 with
 * its outputs low, so the phase of div_out, and so the word change times, are the same
@@ -48,14 +46,16 @@ Cw_div_out div_out 0 8f ; 60 um from the retiming flop to the pfd
 .ic v(xdivider.xextend.p3n)={vdd} v(xdivider.xextend.p2n)={vdd} v(xdivider.xextend.p1n)={vdd} v(xdivider.xextend.p0n)={vdd}
 
 .option method=trap
-.tran 10p 426n
+.save v(clkp) v(clkn) v(div_out)
+.tran 10p 403n
 
 .control
 set num_threads=1
 run
+rusage time > divider_cpu.txt
 set wr_singlescale
 set wr_vecnames
-wrdata divider_waves.txt v(clkp,clkn) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)
+wrdata divider_waves.txt v(clkp,clkn) v(div_out)
 .endc
 
 .end

@@ -9,7 +9,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps
 .ends div_extend_inv2
 
 .subckt div_extend_inv8 vdd vss a y
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2 ad=1.131 as=1.131 pd=8.67 ps=8.67 ; div_out: five register clocks, the pfd input and 60 um of wire, about 60 fF
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.088 as=1.088 pd=8.47 ps=8.47 ; d: the word register's clocks, the retiming input and 40 um of wire, about 60 fF; 2.5 um fingers, since the kit bin of 2.6 um fingers has a negative mobility at -40 C
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 nf=2 ad=2.262 as=2.262 pd=16.47 ps=16.47 ; rise matched to the nfet
 .ends div_extend_inv8
 

@@ -11,8 +11,12 @@ xinterface vdd vss ib_if c3p c3n clk mod3 modifp modifn div_interface
 xcell3 vdd vss clk mod4 p2 vdd f3 mod3 cmos_div23
 xcell4 vdd vss f3 vss p3 en4 f4 mod4 cmos_div23
 
-* word register, extension and retiming
-xextend vdd vss clk f3 f4 word4 word3 word2 word1 word0 div_out p3 p2 p1 p0 en4 div_extend
+* word register, extension and retiming on clk
+* the word register loads on d, so its timing is the same as before the cml retiming
+xextend vdd vss clk f3 f4 word4 word3 word2 word1 word0 d p3 p2 p1 p0 en4 div_extend
+
+* retiming on cell 2's input clock and on the tank
+xretime vdd vss clkp clkn c2p c2n d div_out ib_if div_retime
 
 * wire estimates
 Cw_c2p c2p vss 3f ; 30 um from cell 1 to cell 2
@@ -33,4 +37,9 @@ Cw_p0 p0 vss 10f ; 100 um from the word register to cell 1
 Cw_p1 p1 vss 9f ; 90 um from the word register to cell 2
 Cw_p2 p2 vss 5f ; 50 um from the word register to cell 3
 Cw_p3 p3 vss 4f ; 40 um from the word register to cell 4
+Cw_d d vss 4f ; 40 um from the extension to the retiming
+Cw_c2rp c2p vss 5f ; 50 um from cell 1 to the retiming
+Cw_c2rn c2n vss 5f ; 50 um from cell 1 to the retiming
+Cw_tankp clkp vss 8f ; 80 um from the tank to the retiming
+Cw_tankn clkn vss 8f ; 80 um from the tank to the retiming
 .ends divider

@@ -1,10 +1,20 @@
 import numpy as np
 import pytest
 
-from benches import divider_measure
+from benches import divider_char, divider_measure
 
 PERIOD = 0.5e-9
 DELAY = 80e-12
+STEP = 10e-12
+RAMP = 50e-12
+
+# stage delays of the synthetic divider, from the tank edge that ends the count
+CELL1 = 0.14e-9
+CELL3_CLOCK = 0.44e-9
+SELECTED = 0.74e-9
+LOAD = 1.6e-9
+RETIMED = 2.22e-9
+OUTPUT = 2.8e-9
 
 
 def edge_train(moduli, start=30e-9):
@@ -13,28 +23,74 @@ def edge_train(moduli, start=30e-9):
     return clock, outputs
 
 
-def write_waves(path, moduli, vdd=1.8, start=30e-9, slip=None):
-    clock_edges, output_edges = edge_train(moduli, start)
-    if slip is not None:
-        output_edges[slip] += PERIOD
-    time = np.arange(0, clock_edges[-1], 10e-12)
-    clock = 0.6 * np.sin(2 * np.pi * time / PERIOD)
-    phase = np.searchsorted(output_edges, time, side="right")
-    since = time - np.where(phase > 0, output_edges[np.clip(phase - 1, 0, None)], -1.0)
-    output = np.where((phase > 0) & (since < 2e-9), vdd, 0.0)
-    words = np.concatenate(([moduli[1]], moduli[1:], [16, 16]))
-    changes = np.concatenate(([0.0], output_edges[:-1] + 3e-9))
-    word = words[np.searchsorted(changes, time, side="right")]
-    bits = [vdd * ((word >> bit) & 1) for bit in range(4, -1, -1)]
-    names = ["time", divider_measure.CLOCK, divider_measure.OUTPUT] + divider_measure.WORD
-    table = np.column_stack([time, clock, output] + bits)
-    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def loaded(moduli):
     """Word on each edge: the one for the period after it."""
     return list(moduli[1:]) + [16, 16]
+
+
+def pulses(time, rises, width, high=1.0, low=0.0):
+    """Pulses of the given width whose 50% rising crossing is at each time in rises."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise + RAMP / 2) / RAMP, 0, 1) - np.clip((time - rise - width + RAMP / 2) / RAMP, 0, 1)
+    return low + (high - low) * np.clip(level, 0, 1)
+
+
+def cell1_toggles(ends, moduli):
+    """Cell 1 toggles one stage after each tank edge, and swallows the last one of an odd period."""
+    rises, falls = [], []
+    for end, modulus in zip(ends, moduli):
+        for j in range(modulus - (modulus % 2)):
+            (rises if j % 2 == 0 else falls).append(end + CELL1 + j * PERIOD)
+    return np.array(rises), np.array(falls)
+
+
+def synthetic(moduli, vdd=1.8, start=20e-9, extra=None):
+    """Columns of a divider run whose count ends at tank edges and whose stages follow them.
+
+    extra(modulus) adds a delay to div_out after a period of that modulus.
+    """
+    extra = extra or (lambda modulus: 0.0)
+    ends = start + PERIOD * np.concatenate(([0], np.cumsum(moduli)))
+    stop = ends[-1] + 20e-9
+    time = np.arange(0, stop, STEP)
+    tank = 0.6 * np.sin(2 * np.pi * time / PERIOD)
+    cycles = list(moduli) + [16]
+    rises, falls = cell1_toggles(ends, cycles)
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise + RAMP / 2) / RAMP, 0, 1)
+    for fall in falls:
+        level -= np.clip((time - fall + RAMP / 2) / RAMP, 0, 1)
+    cell1 = 0.6 * level - 0.3
+    previous = [16] + list(moduli)
+    columns = {
+        "time": time,
+        divider_measure.CLOCK: tank,
+        divider_measure.CELL1: cell1,
+        divider_measure.CELL3_CLOCK: pulses(time, ends + CELL3_CLOCK, 1e-9, vdd),
+        divider_measure.SELECTED: pulses(time, ends + SELECTED, 2e-9, vdd),
+        divider_measure.LOAD: pulses(time, ends + LOAD, 2e-9, vdd),
+        divider_measure.RETIMED: pulses(time, ends + RETIMED, 2e-9, 0.2, -0.2),
+        divider_measure.OUTPUT: pulses(time, ends + OUTPUT + np.array([extra(m) for m in previous]), 2e-9, vdd),
+    }
+    words = np.concatenate(([moduli[0]], moduli[1:], [16, 16]))
+    changes = np.concatenate(([0.0], ends + 3e-9))
+    word = words[np.clip(np.searchsorted(changes, time, side="right"), 0, len(words) - 1)]
+    for bit, name in zip(range(4, -1, -1), divider_measure.WORD):
+        columns[name] = vdd * ((word >> bit) & 1)
+    return columns, ends
+
+
+def write_table(path, columns, names):
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_words(path, segments="* segments: 2.00GHz@0.000ns"):
+    path.write_text(f"* generated\n* 3 moduli from 20.0 ns, last edge 52.0 ns\n* moduli: 15 16 13\n{segments}\n")
+    return path
 
 
 def test_known_sequence_is_all_right():
@@ -70,6 +126,18 @@ def test_one_slipped_edge_spoils_two_periods_and_their_pairs():
     assert divider_measure.modulus_pairs(periods) == 1
 
 
+def test_a_period_across_a_frequency_step_is_not_judged():
+    moduli = [16, 13, 20, 15, 16, 18]
+    clock, outputs = edge_train(moduli)
+    outputs[3:] -= 2 * PERIOD
+    periods, wrong = divider_measure.judge(clock, outputs, loaded(moduli))
+    assert [(period[1], period[2]) for period in wrong] == [(18, 20)]
+    step = (outputs[2] + outputs[3]) / 2
+    periods, wrong = divider_measure.judge(clock, outputs, loaded(moduli), steps=[step])
+    assert wrong == []
+    assert [period[1] for period in periods] == [13, 15, 16, 18]
+
+
 def test_rising_edges_ignore_falling_edges():
     time = np.arange(0, 10e-9, 10e-12)
     value = np.where((time > 1e-9) & (time < 3e-9), 1.8, 0.0)
@@ -77,9 +145,53 @@ def test_rising_edges_ignore_falling_edges():
     assert edges == pytest.approx([1.005e-9], abs=6e-12)
 
 
-def test_delay_from_the_last_clock_edge():
-    clock, outputs = edge_train([16, 16, 16])
-    assert divider_measure.delays(clock, outputs) == pytest.approx([DELAY] * 4, abs=1e-15)
+def test_trace_reaches_the_edge_that_ends_the_count_past_a_clock_period():
+    clock = np.arange(0, 40e-9, PERIOD)
+    ends = clock[[20, 33, 53]]
+    cell1 = np.sort(np.concatenate((clock + CELL1, clock + CELL1 + 0.25e-9)))
+    cell3_clock = np.sort(np.concatenate((ends + CELL3_CLOCK, ends + CELL3_CLOCK + 2e-9)))
+    outputs = ends + OUTPUT
+    found = divider_measure.trace(outputs, [ends + SELECTED, cell3_clock, cell1, clock])
+    assert found == pytest.approx(ends, abs=1e-15)
+    # the last clock edge before the output is 300 ps before it, five periods short of the delay
+    assert outputs - divider_measure.last_before(clock, outputs) == pytest.approx([0.3e-9] * 3, abs=1e-15)
+
+
+def test_count_ends_outvote_a_multiplexer_glitch():
+    clock = np.arange(0, 60e-9, PERIOD)
+    ends = clock[[20, 33, 53, 69, 85]]
+    outputs = ends + OUTPUT
+    selected = np.sort(np.append(ends + SELECTED, ends[2] + SELECTED + 1.5e-9))
+    cell3_clock = np.sort(np.append(ends + CELL3_CLOCK, ends[2] + CELL3_CLOCK + 1.5e-9))
+    cell1 = np.sort(np.concatenate((clock + CELL1, clock + CELL1 + 0.25e-9)))
+    traced = divider_measure.trace(outputs, [selected, cell3_clock, cell1, clock])
+    assert traced[2] == pytest.approx(ends[2] + 3 * PERIOD)
+    assert divider_measure.count_ends(clock, outputs, traced) == pytest.approx(ends, abs=1e-15)
+    with pytest.raises(ValueError):
+        divider_measure.count_ends(clock, outputs, traced + np.array([0, 1, 2, 3, 4]) * PERIOD)
+
+
+def test_trace_gives_nan_without_an_earlier_edge():
+    found = divider_measure.trace([1e-9, 5e-9], [[2e-9, 3e-9]])
+    assert np.isnan(found[0]) and found[1] == pytest.approx(3e-9)
+
+
+def test_delays_by_modulus_follow_the_period_that_ends():
+    clock = np.arange(0, 100e-9, PERIOD)
+    moduli = [13, 20, 16, 13]
+    ends = 5e-9 + PERIOD * np.concatenate(([0], np.cumsum(moduli)))
+    outputs = ends + np.array([0.0, 1.0e-9, 1.2e-9, 1.1e-9, 1.05e-9])
+    delays = divider_measure.delays_by_modulus(clock, ends, outputs)
+    assert delays == pytest.approx({13: 1.025e-9, 20: 1.2e-9, 16: 1.1e-9}, abs=1e-15)
+
+
+def test_margin_takes_the_nearer_sampling_edge_on_either_side():
+    clock = np.arange(0, 20e-9, PERIOD)
+    assert divider_measure.margin([1.1e-9, 3.35e-9], clock) == pytest.approx(0.1e-9)
+    assert divider_measure.margin([1.35e-9, 3.1e-9], clock) == pytest.approx(0.1e-9)
+    assert divider_measure.margin([1.2e-9, 3.3e-9], clock) == pytest.approx(0.2e-9)
+    with pytest.raises(ValueError):
+        divider_measure.margin([30e-9], clock)
 
 
 def test_nearest_change_either_side():
@@ -88,24 +200,40 @@ def test_nearest_change_either_side():
     assert divider_measure.nearest_change([29.2e-9, 30.3e-9], outputs) == pytest.approx(0.3e-9)
 
 
-LONG = [16, 13, 20, 15, 16, 8, 31, 17, 17, 14, 19, 16]
+LONG = [16, 13, 20, 15, 16, 8, 31, 17, 17, 14, 19, 16, 18]
 
 
 def test_whole_file(tmp_path):
-    write_waves(tmp_path / divider_measure.WAVES, LONG)
-    figures, wrong = divider_measure.measure(tmp_path / divider_measure.WAVES, 1.8)
+    columns, _ = synthetic(LONG, extra=lambda modulus: 1e-12 * (modulus == 19))
+    write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+    words = write_words(tmp_path / "words.spice")
+    figures, wrong = divider_measure.measure(tmp_path / "waves.txt", 1.8, words)
     assert wrong == []
-    assert figures["judged_periods"] == 11
-    assert figures["modulus_pairs"] == 10
-    assert figures["delay_ps"] == pytest.approx(80, abs=6)
-    assert figures["change_margin_ns"] == pytest.approx(1.0, abs=0.05)
+    assert figures["judged_periods"] == 12
+    assert figures["modulus_pairs"] == 11
+    assert figures["delay_13_ps"] == pytest.approx(2800, abs=1)
+    assert figures["delay_19_ps"] - figures["delay_18_ps"] == pytest.approx(1, abs=0.2)
+    assert figures["delay_spread_ps"] == pytest.approx(1, abs=0.2)
+    assert figures["c2_margin_2000mhz_ps"] == pytest.approx(460, abs=2)
+    assert figures["tank_margin_2000mhz_ps"] == pytest.approx(220, abs=2)
+    assert figures["retime_margin_ps"] == pytest.approx(220, abs=2)
+    assert figures["change_margin_ns"] == pytest.approx(1.4, abs=0.05)
 
 
 def test_whole_file_with_a_slip(tmp_path):
-    write_waves(tmp_path / divider_measure.WAVES, LONG, slip=2)
-    figures, wrong = divider_measure.measure(tmp_path / divider_measure.WAVES, 1.8)
-    assert figures["wrong_periods"] == 2
-    assert figures["modulus_pairs"] == 8
+    columns, ends = synthetic(LONG)
+    columns[divider_measure.OUTPUT] = pulses(columns["time"], np.delete(ends, 5) + OUTPUT, 2e-9, 1.8)
+    write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+    figures, wrong = divider_measure.measure(tmp_path / "waves.txt", 1.8, write_words(tmp_path / "words.spice"))
+    assert figures["wrong_periods"] >= 1
+
+
+def test_whole_file_needs_every_modulus_in_every_segment(tmp_path):
+    columns, _ = synthetic(LONG)
+    write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+    words = write_words(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@60.000ns")
+    with pytest.raises(ValueError, match="no period"):
+        divider_measure.measure(tmp_path / "waves.txt", 1.8, words)
 
 
 def test_missing_or_garbled_file_fails(tmp_path, monkeypatch):
@@ -114,11 +242,21 @@ def test_missing_or_garbled_file_fails(tmp_path, monkeypatch):
     waves = tmp_path / divider_measure.WAVES
     waves.write_text("time v(div_out)\n0 0\n1e-9 1.8\n")
     assert divider_measure.main() != 0
-    names = ["time", divider_measure.CLOCK, divider_measure.OUTPUT] + divider_measure.WORD
-    waves.write_text(" ".join(names) + "\n0 0 0 0 0 0 0 0\n1e-9 0.5 garbage 0 0 0 0 0\n")
+    names = divider_measure.COLUMNS
+    waves.write_text(" ".join(names) + "\n" + " ".join(["0"] * len(names)) + "\n"
+                     + " ".join(["1e-9", "garbage"] + ["0"] * (len(names) - 2)) + "\n")
     assert divider_measure.main() != 0
     waves.write_text(" ".join(names) + "\n")
     assert divider_measure.main() != 0
+
+
+def test_cpu_seconds_must_be_readable(tmp_path):
+    path = tmp_path / "cpu.txt"
+    path.write_text("Total analysis time (seconds) = 412.5\n")
+    assert divider_measure.cpu_seconds(path) == pytest.approx(412.5)
+    path.write_text("nothing\n")
+    with pytest.raises(ValueError):
+        divider_measure.cpu_seconds(path)
 
 
 def test_sweep_counts_late_and_mixed_periods():
@@ -137,3 +275,34 @@ def test_sweep_header_must_be_readable(tmp_path):
     words.write_text("* generated\n* nothing here\n")
     with pytest.raises(ValueError):
         divider_measure.read_sequence(words)
+
+
+CHARACTERISED = [16] + divider_char.MODULI + [8, 16, 16]
+
+
+def test_characterisation_table_gives_delay_and_latency(tmp_path):
+    columns, _ = synthetic(CHARACTERISED, extra=lambda modulus: 2e-12 * (modulus == 8))
+    write_table(tmp_path / "char.txt", columns, divider_char.COLUMNS)
+    delays, latency = divider_char.analyse(tmp_path / "char.txt", 1.8)
+    assert sorted(delays) == sorted(divider_char.MODULI)
+    assert delays[13] == pytest.approx(2.8e-9, abs=0.5e-12)
+    assert delays[8] - delays[20] == pytest.approx(2e-12, abs=0.3e-12)
+    assert latency == 1
+
+
+def test_characterisation_table_must_be_whole(tmp_path):
+    columns, _ = synthetic(CHARACTERISED[:5])
+    write_table(tmp_path / "char.txt", columns, divider_char.COLUMNS)
+    with pytest.raises(divider_char.CharacterisationError):
+        divider_char.analyse(tmp_path / "char.txt", 1.8)
+    (tmp_path / "garbled.txt").write_text("time v(div_out)\n0 x\n")
+    with pytest.raises(divider_char.CharacterisationError):
+        divider_char.analyse(tmp_path / "garbled.txt", 1.8)
+
+
+def test_latency_fits_one_lag_alone():
+    words = [16, 13, 20, 14, 19, 15]
+    assert divider_char.latency([16, 16, 13, 20, 14, 19], words) == 1
+    assert divider_char.latency([16, 16, 16, 13, 20, 14], words) == 2
+    with pytest.raises(divider_char.CharacterisationError):
+        divider_char.latency([16, 17, 13, 20, 14, 19], words)

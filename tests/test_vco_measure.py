@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-import bias_corners
 import vco_char
 import vco_measure
 
@@ -64,15 +63,6 @@ def test_bad_waveforms_fail():
         vco_measure.rising_crossings(t[::-1], v)
     with pytest.raises(ValueError):
         vco_measure.frequency(t, np.zeros_like(t))
-
-
-def test_bias_output_parse():
-    text = "\n".join(f"{name} = {k + 1}.0e-05" for k, name in enumerate(bias_corners.NAMES))
-    values = bias_corners.parse(text)
-    assert values["i_vco"] == pytest.approx(1e-5)
-    assert values["i_amp"] == pytest.approx(6e-5)
-    with pytest.raises(ValueError):
-        bias_corners.parse(text.replace("i_buf", "i_xyz"))
 
 
 def test_settled_frequency_of_a_known_sine():

@@ -1,0 +1,201 @@
+"""Delay by modulus and word latency of the transistor divider at one corner.
+
+characterise() runs one short ngspice run of the divider bench's circuit, with its
+loads, bias mirrors and start state, at one input frequency with the eight moduli 13
+to 20 and the calibration modulus 8. The model bench and the loop bench's fitted
+behavioural divider call it at their own corner.
+"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import divider_measure, divider_stimulus  # noqa: E402
+
+BENCH = ROOT / "benches/divider.sp"
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
+KIT_LIBRARY = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+MODULI = [13, 20, 14, 19, 15, 18, 16, 17, 8]
+FREQUENCY = 1.64e9
+MINUTES = 10
+TABLE = "divider_char.txt"
+
+# the settings of the divider bench's own runs; without the model check off, a kit bin of
+# div_extend's output driver stops the run at ff and -40 C
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+COLUMNS = ["time", divider_measure.CLOCK, divider_measure.CELL1, divider_measure.CELL3_CLOCK,
+           divider_measure.SELECTED, divider_measure.LOAD, divider_measure.OUTPUT] + divider_measure.WORD
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def bench_body():
+    """The divider bench between its word file and its run: supply, tank resistors,
+    bias mirrors, word buffers, the divider, its load and its start state."""
+    lines = BENCH.read_text().splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.startswith(".include tests/cases/"))
+        stop = next(i for i, line in enumerate(lines) if line.startswith(".option method=trap"))
+    except StopIteration:
+        raise CharacterisationError(f"{BENCH}: no word file or no run options") from None
+    return lines[start + 1:stop]
+
+
+def subckt_names(path):
+    text = Path(path).read_text()
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def kit_cells(missing):
+    """The named standard cells, taken from the kit's library."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBRARY
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise CharacterisationError(f"{library}: {error}") from None
+    cells = []
+    for name in missing:
+        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+        if not found:
+            raise CharacterisationError(f"{library}: no cell {name}")
+        cells.append(found.group(0))
+    return cells
+
+
+def deck(work, header, netlist, frequency):
+    defined = subckt_names(netlist)
+    lines = [f"divider characterisation at {frequency / 1e9:.3f} GHz", f".include {header}", f".include {netlist}"]
+    lines += kit_cells([name for name in KIT_CELLS if name not in defined])
+    if "div_retime" not in defined:
+        lines.append(f".include {ROOT / 'spice/div_retime.spice'}")
+    lines.append(f".include {ROOT / 'spice/divider.spice'}")
+    text, stop = divider_stimulus.stimulus([(frequency, MODULI)], command="benches/divider_char.py")
+    words = Path(work) / "divider_char_words.spice"
+    words.write_text(text)
+    lines.append(f".include {words.name}")
+    lines += bench_body()
+    step = 1 / frequency / 50
+    vectors = " ".join(COLUMNS[1:])
+    lines += [
+        ".option method=trap",
+        ".save v(clkp) v(clkn) v(xdivider.c2p) v(xdivider.c2n) v(xdivider.clk) v(xdivider.xextend.mux)",
+        ".save v(xdivider.d) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)",
+        f".tran {step:.4g} {stop * 1e9:.1f}n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {TABLE} {vectors}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    path = Path(work) / "divider_char.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, words
+
+
+def latency(cycles, words):
+    """Periods between the edge that loads a word and the period that it sets.
+
+    cycles[k] is the length of the period that starts on edge k, words[k] the word loaded
+    on edge k. Exactly one latency from 0 to 3 must fit every period.
+    """
+    fits = [lag for lag in range(4)
+            if len(cycles) > lag and all(cycles[k] == words[k - lag] for k in range(lag, len(cycles)))]
+    if len(fits) != 1:
+        raise CharacterisationError(f"word latency is not one of 0 to 3 periods alone: {fits}")
+    return fits[0]
+
+
+def analyse(path, vdd, settle=divider_measure.SETTLE):
+    """Delay by modulus from the tank edge that ends the count, and the word latency."""
+    try:
+        time, clock, cell1, cell3_clock, selected, load, output, *bits = divider_measure.read_columns(path, COLUMNS)
+    except ValueError as error:
+        raise CharacterisationError(str(error)) from None
+    clock_edges = divider_measure.rising_edges(time, clock, 0.0)
+    output_edges = divider_measure.rising_edges(time, output, vdd / 2)
+    load_edges = divider_measure.rising_edges(time, load, vdd / 2)
+    output_edges = output_edges[output_edges >= settle]
+    stages = [divider_measure.rising_edges(time, selected, vdd / 2),
+              divider_measure.rising_edges(time, cell3_clock, vdd / 2),
+              divider_measure.crossings(time, cell1, 0.0), clock_edges]
+    try:
+        ends = divider_measure.count_ends(clock_edges, output_edges, divider_measure.trace(output_edges, stages))
+    except ValueError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    if len(output_edges) < len(MODULI) + 2 or not np.all(np.isfinite(ends)):
+        raise CharacterisationError(f"{path}: {len(output_edges)} output edges, too few to cover the moduli")
+    loads = divider_measure.last_before(load_edges, output_edges)
+    words = divider_measure.words_at(time, bits, vdd / 2, loads)
+    count = np.searchsorted(clock_edges, ends)
+    cycles = list(np.diff(count))
+    delays = divider_measure.delays_by_modulus(clock_edges, ends, output_edges)
+    if missing := [m for m in MODULI if m not in delays]:
+        raise CharacterisationError(f"{path}: no period of {missing}")
+    return {m: delays[m] for m in sorted(MODULI)}, latency(cycles, list(words[:len(cycles)]))
+
+
+def characterise(work, header, netlist, vdd, frequency=FREQUENCY):
+    """Delay (s) after the tank edge that ends the count, by modulus, and the word latency in periods.
+
+    The run has its own folder in work, so that its settings reach no other run there.
+    """
+    work = Path(work) / "divider_char"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    path, _ = deck(work, header, netlist, frequency)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
+                              timeout=MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise CharacterisationError(f"{path.name}: ngspice ran past {MINUTES} minutes") from None
+    text = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(text)
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode or failed:
+        raise CharacterisationError(f"{path.name}: ngspice failed: {(failed or [f'exit {done.returncode}'])[0][:300]}")
+    delays, lag = analyse(work / TABLE, vdd)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return {"delay": delays, "latency": lag, "cpu_seconds": cpu}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--frequency", type=float, default=FREQUENCY, help="input frequency in Hz")
+    arguments = parser.parse_args()
+    try:
+        work = os.environ.get("SIGNOFF_DIR", ".")
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        result = characterise(work, header, netlist, vdd, arguments.frequency)
+    except KeyError as error:
+        print(f"divider_char: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except (CharacterisationError, OSError) as error:
+        print(f"divider_char: {error}", file=sys.stderr)
+        return 1
+    for modulus, delay in result["delay"].items():
+        print(f"char_delay_{modulus}_ps = {delay * 1e12:.2f}")
+    print(f"char_latency_periods = {result['latency']}")
+    print(f"char_cpu_seconds = {result['cpu_seconds']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
