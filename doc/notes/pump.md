@@ -88,6 +88,52 @@ Every sample meets the static phase error row (within 25 ps). The untrimmed erro
 
 `pump_char.characterise` at tt (nominal header, gain code 26, trim 0) gives a unit of 2.390 uA, 24.04 least units, a trim step of 1.05 uA, up minus down of 0.57 %, a charge share of 79.6 %, a reset pulse of 223 ps, force taps of 0.5507, 0.8505 and 1.1490 V and 4.72 kohm of force resistance, in 97 CPU seconds. With the unit resistor of the pump drawn 289.6 um long instead of 189.6 um (tests/faults/pump_unit_resistor_length.patch), the same call gives a unit of 1.609 uA, 0.673 of nominal, and the DC unit falls from 3.005 to 1.994 uA.
 
+## Charge asymmetry and the folded term
+
+The noise budget folds the modulator's timing errors through the pump's charge against phase error. Before the change below, its folded term was 6.41 ps at tt in the model bench, against 0.3 ps in the plan's budget. The runs of this section are schematic transients of the PFD, pump and filter from `benches/pump_char.py` at tt, gain code 26, on the schematic netlist of the noise budget's development runs with the pump replaced. The folded figures were computed with the budget's own functions, the development parameters at tt and gain code 34, on the curve that `pump_char.characterise` measures at trim code 0, as the model bench passes it. Every folded figure is an estimate.
+
+### What takes the charge
+
+Short transients at lags of plus and minus 1 ns, at trim code 0, showed where the charge of a one-sided pulse goes. The DC currents there were 150.7 uA up and 149.9 uA down.
+
+| loss | up side | down side |
+|---|---|---|
+| current into the filter through a 1 ns pulse | about 113 uA | about 111 uA |
+| cascode gate drift during the pulse, pulled through its gate-drain capacitance | 5 mV in 1 ns | 11 mV in 0.4 ns |
+| capacitance of the cascode drain node, which rides with out and then returns to the dump node | about 0.16 pF | about 0.08 pF |
+| dump node during a 1 ns pulse of the other side | falls while out rises | rises 50 mV while out falls 90 mV |
+
+The gate drift lets the bank's drain node follow the gate, and that node's capacitance takes part of the bank current. The dump node moves against out because during a one-sided pulse it carries the whole current of the other side, 150 uA, while the follower's tails give 40 uA. At the reset the other side's drain, sitting at the dump node, then shares that difference with out. The up side's drain node is the larger because its steering gates use 32 um pfets.
+
+With a 1 pF capacitor on each cascode gate both gates held within 2 mV, and the current into the filter during a down pulse rose from 111 to 121 uA. In a short run of nine lags, 2 pF gave the same slopes within 0.5 %.
+
+### Variants
+
+Each row is one `pump_char.characterise` run. The bench's fit takes the points within 1 ns of the zero, so it includes the steep region, and the last two columns of slopes are lines through the points beyond 0.2 ns on each side.
+
+| circuit | late, early, bench fit | late, early, beyond 0.2 ns | slope at the zero | charge share | departure from a line | folded term |
+|---|---|---|---|---|---|---|
+| before | 123.1, 116.1 uA | 121.9, 104.7 uA | 239 uA | 79.6 % | 6.7 % | 6.45 ps |
+| 1 pF on each cascode gate | 124.2, 123.6 uA | 123.2, 114.5 uA | 240 uA | 82.4 % | 5.7 % | 4.82 ps |
+| the same and 8 pF on the dump node | 121.8, 117.0 uA | 120.7, 112.5 uA | 239 uA | 79.4 % | 6.3 % | 5.43 ps |
+| the same and 1 pF on the dump node | 122.1, 122.2 uA | 121.3, 113.6 uA | 238 uA | 81.2 % | 5.8 % | 4.88 ps |
+| the same and the down gates as large as the up gates | 120.6, 122.4 uA | 118.7, 112.5 uA | 247 uA | 80.8 % | 6.0 % | 5.02 ps |
+| the same and 80 uA follower tails | 125.7, 125.7 uA | 125.1, 117.4 uA | 239 uA | 83.6 % | 5.4 % | 4.56 ps |
+
+The capacitors leave every DC figure of `pump_char.characterise` unchanged to the printed digits (DC unit, least units, DC trim step, mismatch and force taps), so the compliance, the trim range and the gain code range are those of the circuit before. The compliance sweep itself was not run again.
+
+With 8 pF on the dump node and with 80 uA follower tails, the curve's low end bends and the budget does not extend it. The stiffer follower also lowers the output resistance through which the trim acts (see the failure note on the stiffer follower), and it was not run with the pump bench or its mismatch samples, so it was not kept.
+
+`python3 -m model.budget` with the development parameters at tt, gain code 34, the schematic netlist carrying the pump with the gate capacitors and its curve gave share_folded_ps = 4.82 ps and jitter_ps = 5.99 ps, in 195 CPU seconds. Every figure of that run is an estimate.
+
+### What remains
+
+The gate capacitors are the best variant of this first attempt, but they are not yet in `spice/pump.spice`. They were measured after the sign-off configuration's other benches had been run on the present pump, and the model, loop and pump benches have to run again with them at every corner before they land. With them, `signoff sim signoff/soalo.toml pump --corner tt --samples 2` gave -1.42 ps at trim code 6, 19.8 ps untrimmed, a charge share of 82.4 % and -100.0 dBc of spur, and both mismatch samples held the static phase error row.
+
+Even with them the folded term stays sixteen times the plan's line. Beyond 0.2 ns the early slope still sits 7 % under the late one at trim code 0. At the chosen code the trim adds up units (6 at tt), so the DC up current exceeds the down current by 5.9 % and the bench's slopes split again to 133.6 and 120.8 uA. The larger part is a step across the zero. The two lines beyond 0.2 ns meet the zero 16.5 fC apart. The budget's folded term on synthetic curves made from the kept curve is 5.8 ps for the step with one slope on both sides, 3.3 ps for the two slopes without the step, and 0 for a straight line.
+
+The step comes mostly from the PFD's pulse widths. Beyond 0.2 ns the leading pulse is longer than the lag plus the lagging pulse by 50 to 73 ps, and within 20 ps of aligned edges the difference of the two widths changes 1.7 times as fast as the lag. The pump adds to it, because it delivers its full DC current per picosecond of width difference near the zero and about 77 % of it beyond 0.2 ns. Bringing the folded term to the plan's line needs pulse widths that follow the lag on both sides and a pump whose drain nodes neither ride with out nor see the dump node move against it.
+
 ## Open items
 
 The reset pulse at ss is 308 ps, over the 150 to 300 ps of the plan. The hold buffers load the flop outputs, and the pulse at ss was 290 ps before them in the first run of the pump bench. Taking the hold from the isolating inverters of the output pairs (an `o21ai` of the two inverted outputs with en) would remove that load, and has not been tried. The pulse at tt is 228 ps and at ff 180 ps. The crossings (ss at -40 °C, ff at 85 °C and 1.71 V) were not run with the pump bench.
