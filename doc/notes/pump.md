@@ -130,7 +130,7 @@ With 8 pF on the dump node and with 80 uA follower tails, the curve's low end be
 
 The gate capacitors are the best variant of this first attempt, but they are not yet in `spice/pump.spice`. They were measured after the sign-off configuration's other benches had been run on the present pump, and the model, loop and pump benches have to run again with them at every corner before they land. With them, `signoff sim signoff/soalo.toml pump --corner tt --samples 2` gave -1.42 ps at trim code 6, 19.8 ps untrimmed, a charge share of 82.4 % and -100.0 dBc of spur, and both mismatch samples held the static phase error row.
 
-Even with them the folded term stays sixteen times the plan's line. Beyond 0.2 ns the early slope still sits 7 % under the late one at trim code 0. At the chosen code the trim adds up units (6 at tt), so the DC up current exceeds the down current by 5.9 % and the bench's slopes split again to 133.6 and 120.8 uA. The larger part is a step across the zero. The two lines beyond 0.2 ns meet the zero 16.5 fC apart. The budget's folded term on synthetic curves made from the kept curve is 5.8 ps for the step with one slope on both sides, 3.3 ps for the two slopes without the step, and 0 for a straight line.
+Even with them the folded term stays sixteen times the plan's line. Beyond 0.2 ns the early slope still sits 7 % under the late one at trim code 0. At the chosen code the trim adds up units (6 at tt), so the DC up current exceeds the down current by 5.9 % and the bench's slopes split again to 133.6 and 120.8 uA. The larger part is a step across the zero. The two lines beyond 0.2 ns meet the zero 16.5 fC apart. The budget's folded term on synthetic curves made from the curve with the gate capacitors is 5.8 ps for the step with one slope on both sides, 3.3 ps for the two slopes without the step, and 0 for a straight line.
 
 The step comes mostly from the PFD's pulse widths. Beyond 0.2 ns the leading pulse is longer than the lag plus the lagging pulse by 50 to 73 ps, and within 20 ps of aligned edges the difference of the two widths changes 1.7 times as fast as the lag. The pump adds to it, because it delivers its full DC current per picosecond of width difference near the zero and about 77 % of it beyond 0.2 ns. Bringing the folded term to the plan's line needs pulse widths that follow the lag on both sides and a pump whose drain nodes neither ride with out nor see the dump node move against it.
 
