@@ -19,29 +19,37 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 Every figure below comes from the schematic (no block is drawn yet) or from the model, as its row says, and names the run that made it. `signoff run signoff/soalo.toml` judges the rows of the specification at tt, ss and ff. Rows not met yet are listed, with their reasons, in `signoff/pending`.
 
-| figure | tt | ss | ff | source and run |
+| figure | tt | ss | ff | source and bench |
 |---|---|---|---|---|
-| bank at the window ends (GHz) | 1.491 to 1.810 | 1.414 to 1.724 | 1.576 to 1.905 | schematic, vco bench |
-| least band overlap (% of a step) | 320 | 248 | 349 | schematic, vco bench |
-| chord gain on the bands reaching 1.58 to 1.70 GHz (MHz/V) | 31.2 to 39.4 | 30.1 to 37.5 | 32.6 to 40.1 | schematic, vco bench |
-| largest switch gate-drain, pair drain-source (V) | 1.82, 1.76 | 1.73, 1.72 | 1.91, 1.79 | schematic, vco bench |
-| static phase error, trimmed, 10 mismatch samples (ps) | -1.5 to 5.7 | -3.5 to 2.8 | -5.2 to 5.7 | schematic, pump bench |
-| static phase error, untrimmed, 10 mismatch samples (ps) | -36.6 to 41.3 | -67.9 to 37.9 | -22.8 to 44.2 | schematic, pump bench |
-| reference spur (dBc) | -99.8 | -102.7 | -96.2 | schematic, pump bench |
-| pump charge per cycle over DC current | 0.79 | 0.79 | 0.80 | schematic, pump bench |
-| cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model, model bench |
-| bandwidth, worst channel (MHz) | 0.859 | 0.867 | 0.866 | model, model bench |
-| phase margin, worst channel (deg) | 58.6 | 56.6 | 59.0 | model, model bench |
-| integrated jitter, N = 16.4 (ps rms) | 6.91 | | | model estimate, model bench |
-| oscillator phase noise at 1 MHz (dBc/Hz) | -104.3 | | | estimate, model bench |
-| cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, not run | schematic, loop bench |
-| mean pfd error over the last 200 cycles (ps) | 0.63 | -31.9 | 13.7 | schematic, loop bench settling run |
-| step against the model, level / time (%) | -16.5 / 10.8 | -18.9 / 9.5 | -14.3 / 11.7 | model against schematic, loop bench settling run |
-| analog supply power in lock (mW) | 16.2 | 14.1 | not run | schematic, loop bench transistor run |
-| logic bench cases, failures, unknown outputs after reset | 12, 0, 0 | | | model, logic bench |
+| bank at the window ends (GHz) | 1.491 to 1.810 | 1.414 to 1.724 | 1.576 to 1.905 | schematic, vco |
+| least band overlap (% of a step) | 320 | 248 | 349 | schematic, vco |
+| largest switch gate-drain, pair drain-source (V) | 1.82, 1.76 | 1.73, 1.72 | 1.91, 1.79 | schematic, vco |
+| wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider |
+| ordered modulus pairs | 64 | 64 | 64 | schematic, divider |
+| div_out delay at 2.0 GHz (ns) | 2.80 | 3.04 | 2.71 | schematic, divider |
+| delay spread over the moduli (ps) | 0.20 | 2.62 (2.26 to 3.14 in the samples) | 0.25 | schematic, divider |
+| least retiming margin (ps) | 226 | 207 | 174 | schematic, divider |
+| static phase error after trim, 10 samples (ps) | -1.5 to 5.6 | -3.5 to 2.8 | -5.2 to 5.7 | schematic, pump |
+| static phase error untrimmed, 10 samples (ps) | -36.6 to 41.3 | -67.9 to 37.9 | -22.8 to 44.2 | schematic, pump |
+| reference spur (dBc) | -99.8 | -102.6 | -96.2 | schematic, pump |
+| pfd reset pulse (ps) | 228 | 308 | 180 | schematic, pump |
+| pump charge per cycle over DC current | 0.79 | 0.79 | 0.80 | schematic, pump |
+| cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model |
+| bandwidth, worst channel (MHz) | 0.859 | 0.856 | 0.866 | model |
+| phase margin, worst channel (deg) | 58.6 | 57.1 | 59.1 | model |
+| integrated jitter, N = 16.4 (ps rms) | 6.91 | | | model estimate |
+| oscillator phase noise at 1 MHz (dBc/Hz) | -104.3 | | | estimate, model |
+| cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | schematic, loop |
+| mean pfd error over the last 200 cycles (ps) | -1.7 | -34.6 | 12.5 | schematic, loop settling run |
+| ten transistor cycles: mean error (ps), vtune drift (mV) | -105, -47 | -127, -37 | -90, -59 | schematic, loop transistor run |
+| step against the model, level / time (%) | -15.8 / 10.2 | -18.6 / 12.0 | -13.8 / 9.1 | model against schematic, loop settling run |
+| analog supply power in lock (mW) | 16.3 | 14.2 | 17.7 | schematic, loop transistor run |
+| logic bench cases, failures, unknown outputs after reset | 12, 0, 0 | | | model, logic |
 | logic cells, typical Liberty | 2922 (28180 um2) | | | `make logic-synth` |
 
-The vco, pump, model and loop figures above come from single-corner `signoff sim` runs of each bench made while the blocks were designed, before the whole sign-off run. The ff transistor run of the loop bench stopped in the kit's model check of a divider device at -40 C.
+The noise budget's shares of the jitter at tt are 1.23 ps from the MASH quantisation, 6.41 ps from the MASH noise that the pump's charge curve folds, 1.52 ps from the oscillator, 1.35 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd and 0.04 ps from the divider's delay spread, each an estimate (model bench at tt).
+
+Every figure in this table comes from one run of `.ci/run` in a fresh clone of main, which ran `signoff run signoff/soalo.toml` at tt, ss and ff.
 
 ![lock transient](doc/plots/lock_transient.png)
 
