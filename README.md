@@ -53,7 +53,7 @@ Every figure in this table comes from one run of `.ci/run` in a fresh clone of m
 
 ![lock transient](doc/plots/lock_transient.png)
 
-The lock transient above is the loop bench's settling run at tt (event-driven oscillator and divider fitted to the corner, transistor pfd, pump, filter and bias). `doc/plots/lock_transient.py` draws it from the run's waveform table.
+The lock transient above is the loop bench's settling run at tt in the same sign-off run (event-driven oscillator and divider fitted to the corner, transistor pfd, pump, filter and bias). The pfd starts with the divider 1.1 ns late, and the dashed line marks the step of N from 16.40 to 16.42. The bands of points are the modulator's own phase wander. `doc/plots/lock_transient.py` draws it from the run's waveform table.
 
 The whole transistor loop costs about 2.6 CPU-seconds a simulated nanosecond, far more than the 30 CPU minutes a corner that sign-off allows for one run, so the loop bench runs the two runs that the specification allows in its place (see `doc/notes/loop.md`). `make loop-whole` runs the single transistor run, about 3 CPU-hours at tt, and records its printout in `benches/results/loop_whole_tt.txt`. No such run has completed yet.
 
