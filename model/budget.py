@@ -7,6 +7,7 @@ import numpy as np
 from scipy import optimize, signal
 
 from model import isf, mash
+from model.characterise import read_params
 from model.noise_sim import SimulationError, child_cpu_seconds, device_contributions, read_raw, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,23 +40,6 @@ def parameter(params, name):
     if not math.isfinite(value):
         raise BudgetError(f"parameter {name} is not finite")
     return value
-
-
-def read_params(path):
-    """The model's parameter file: one 'name value' pair a line, # starts a comment line."""
-    params = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
-        if len(fields) != 2:
-            raise BudgetError(f"{path}:{number}: expected 'name value', got {text!r}")
-        try:
-            params[fields[0]] = float(fields[1])
-        except ValueError:
-            raise BudgetError(f"{path}:{number}: {fields[1]!r} is not a number") from None
-    return params
 
 
 def lock_point(params, frequency_hz):

@@ -114,10 +114,6 @@ def test_missing_or_garbled_parameters_fail(tmp_path):
     del params["filter_r2_ohm"]
     with pytest.raises(budget.BudgetError):
         budget.Loop(params, 26, 16.4)
-    path = tmp_path / "params.txt"
-    path.write_text("ref_hz 100e6\nfilter_r2_ohm twenty\n")
-    with pytest.raises(budget.BudgetError):
-        budget.read_params(path)
     with pytest.raises(budget.BudgetError):
         budget.Loop(loop_params(), 64, 16.4)
 

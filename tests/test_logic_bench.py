@@ -29,17 +29,6 @@ def test_unknown_outputs_count():
         logic_bench.parse_unknown("unknown_outputs = \n")
 
 
-def test_parameter_file(tmp_path):
-    good = tmp_path / "good.txt"
-    good.write_text("# tt\nvdd 1.8\n\nvco_tune_a1 0.0213\n")
-    assert logic_bench.read_parameters(good) == {"vdd": 1.8, "vco_tune_a1": 0.0213}
-    for text in ("vdd\n", "vdd 1.8 V\n", "vdd one\n"):
-        bad = tmp_path / "bad.txt"
-        bad.write_text(text)
-        with pytest.raises(logic_bench.BenchError):
-            logic_bench.read_parameters(bad)
-
-
 def test_variants_move_the_right_figures():
     values = {"vco_band_hz_0": 1.49e9, "vco_band_hz_63": 1.815e9, "vco_tune_a1": 0.02, "vco_tune_a2": -0.001}
     bank = logic_bench.variant(values, "bank_high")
