@@ -29,8 +29,7 @@ FREQUENCY = 1.64e9
 MINUTES = 10
 TABLE = "divider_char.txt"
 
-# the settings of the divider bench's own runs; without the model check off, a kit bin of
-# div_extend's output driver stops the run at ff and -40 C
+# the settings of the divider bench's own runs
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 COLUMNS = ["time", divider_measure.CLOCK, divider_measure.CELL1, divider_measure.CELL3_CLOCK,
            divider_measure.SELECTED, divider_measure.LOAD, divider_measure.OUTPUT] + divider_measure.WORD

@@ -73,7 +73,11 @@ Each column is one run of `signoff sim signoff/soalo.toml divider --corner CORNE
 
 With the tank flop's clock taken the wrong way round (tests/faults/retime_tank_phase.patch on a copy), the tt run still counted no wrong period and a second step margin of 229 ps against the rising tank edges, but the spread rose to 26.4 ps at 1.68 GHz and 9.9 ps at 1.60 GHz, because the falling edge then samples the first flop's output within 80 ps.
 
-`benches/divider_char.py` gives the model and the loop bench the delay by modulus and the word latency from one run at 1.64 GHz with the eight moduli and 8. At tt it gave 3355.6 to 3356.2 ps for every modulus, 8 included, and a latency of one period, in 208 CPU seconds on the shared machine (schematic). A development run at ff without the bench's ngspice settings stopped at -40 C, where the kit's model check rejects a bin of div_extend's output driver, so the characterisation writes the bench's own settings, which turn that check off, into a folder of its own.
+`benches/divider_char.py` gives the model and the loop bench the delay by modulus and the word latency from one run at 1.64 GHz with the eight moduli and 8. At tt it gave 3355.6 to 3356.2 ps for every modulus, 8 included, and a latency of one period, in 208 CPU seconds on the shared machine (schematic). The characterisation writes the divider bench's own ngspice settings into a folder of its own.
+
+## Model bin at -40 C
+
+A development run of the characterisation at ff stopped at -40 C, and so did the loop bench's transistor run at ff, because the kit's model check found a negative mobility in the bin of div_extend's output inverter (nfet_01v8 of 2.6 um fingers at l = 0.15). The divider bench's own settings turn that check off, which hid it there. The nfet now has 2.5 um fingers, whose bin is sound at -40 C, and a scan of every transistor geometry in `spice/` at ff and -40 C with the check on found no other. The loop bench then ran at ff in the whole sign-off run.
 
 ## Run time
 
