@@ -23,7 +23,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import loop_measure, vco_char  # noqa: E402
+from benches import corner, loop_measure, vco_char  # noqa: E402
 from model import characterise  # noqa: E402
 
 REFERENCE_HZ = 100e6
@@ -508,21 +508,19 @@ def main(argv=None):
     parser.add_argument("bench", choices=("model", "loop"))
     parser.add_argument("--whole", action="store_true", help="one transistor run through settling and the window")
     args = parser.parse_args(argv)
-    work = Path(os.environ.get("SIGNOFF_DIR", f"build/{args.bench}"))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if not (header and Path(header).is_file()) or not (netlist and Path(netlist).is_file()) or not np.isfinite(vdd):
-        print("error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must name the corner's header, netlist and supply", file=sys.stderr)
+    try:
+        work, header, netlist, vdd = corner.environment(f"build/{args.bench}")
+    except corner.CornerError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
+    corner_name = os.environ.get("SIGNOFF_CORNER", "tt")
     if args.bench == "model":
-        return run_model(work, header, netlist, vdd, corner)
+        return run_model(work, header, netlist, vdd, corner_name)
 
     began = cpu_now()
     loop = Loop(work, header, netlist, vdd)
     try:
-        preset, divider = loop.timed("characterisation", loop.characterise, corner)
+        preset, divider = loop.timed("characterisation", loop.characterise, corner_name)
         for name in ("band", "gain_code", "kvco_mhz_per_v", "lock_v"):
             print(f"preset_{name} = {preset[name]:.6g}")
         print(f"oscillator_table_error_hz = {loop.table_error_hz(preset):.4g}")

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import pump_char, pump_measure, vco_char, vco_measure, waves  # noqa: E402
+from benches import corner, pump_char, pump_measure, vco_char, vco_measure, waves  # noqa: E402
 
 CHANNELS_HZ = (1.60e9, 1.68e9)
 ENDS = (0, 63)
@@ -99,15 +99,10 @@ def nominal_figures(bench, work, header, netlist, vdd, trim_code, zero_offset):
 
 
 def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", "build/pump"))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    except ValueError:
-        vdd = float("nan")
-    if not (header and Path(header).is_file() and netlist and Path(netlist).is_file()) or not vdd > 0:
-        print("error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must name the corner's header, netlist and supply", file=sys.stderr)
+        work, header, netlist, vdd = corner.environment("build/pump")
+    except corner.CornerError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
 
     # signoff sets a seed only for a mismatch sample, which runs the trim search alone

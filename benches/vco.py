@@ -1,6 +1,5 @@
 """Bank coverage, band overlap and device voltages of the oscillator at one corner."""
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import vco_char, vco_measure  # noqa: E402
+from benches import corner, vco_char, vco_measure  # noqa: E402
 
 BOTTOM_HZ = 1.58e9
 TOP_HZ = 1.70e9
@@ -88,15 +87,10 @@ class Bank:
 
 
 def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", "build/vco"))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    except ValueError:
-        vdd = float("nan")
-    if not (header and Path(header).is_file() and netlist and Path(netlist).is_file()) or not vdd > 0:
-        print("error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must name the corner's header, netlist and supply", file=sys.stderr)
+        work, header, netlist, vdd = corner.environment("build/vco")
+    except corner.CornerError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     bank = Bank(work, header, netlist, vdd)
