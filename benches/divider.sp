@@ -47,7 +47,7 @@ Cw_div_out div_out 0 8f ; 60 um from the retiming to the pfd
 
 .option method=trap
 .save v(clkp) v(clkn) v(xdivider.c2p) v(xdivider.c2n) v(xdivider.clk) v(xdivider.xextend.mux) v(xdivider.d)
-.save v(xdivider.xretime.q1p) v(xdivider.xretime.q1n) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)
+.save v(xdivider.xretime.q1p) v(xdivider.xretime.q1n) v(xdivider.xretime.q2p) v(xdivider.xretime.q2n) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)
 .tran 10p 802n
 
 .control
@@ -56,7 +56,7 @@ run
 rusage time > divider_cpu.txt
 set wr_singlescale
 set wr_vecnames
-wrdata divider_waves.txt v(clkp,clkn) v(xdivider.c2p,xdivider.c2n) v(xdivider.clk) v(xdivider.xextend.mux) v(xdivider.d) v(xdivider.xretime.q1p,xdivider.xretime.q1n) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)
+wrdata divider_waves.txt v(clkp,clkn) v(xdivider.c2p,xdivider.c2n) v(xdivider.clk) v(xdivider.xextend.mux) v(xdivider.d) v(xdivider.xretime.q1p,xdivider.xretime.q1n) v(xdivider.xretime.q2p,xdivider.xretime.q2n) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)
 .endc
 
 .end

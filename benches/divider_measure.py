@@ -1,5 +1,5 @@
 """Counts divider periods in tank cycles, holds each against the word in force, and
-measures the output delay by modulus and the margins of the two retiming steps.
+measures the output delay by modulus and the margins of the three retiming steps.
 
 Reads divider_waves.txt, which benches/divider.sp writes into $SIGNOFF_DIR. With
 --sweep it reads the run of benches/divider_sweep.sp and prints mixed_periods.
@@ -27,7 +27,8 @@ CELL1 = "v(xdivider.c2p,xdivider.c2n)"
 CELL3_CLOCK = "v(xdivider.clk)"
 SELECTED = "v(xdivider.xextend.mux)"
 RETIMED = "v(xdivider.xretime.q1p,xdivider.xretime.q1n)"
-COLUMNS = ["time", CLOCK, CELL1, CELL3_CLOCK, SELECTED, LOAD, RETIMED, OUTPUT] + WORD
+RETIMED_TANK = "v(xdivider.xretime.q2p,xdivider.xretime.q2n)"
+COLUMNS = ["time", CLOCK, CELL1, CELL3_CLOCK, SELECTED, LOAD, RETIMED, RETIMED_TANK, OUTPUT] + WORD
 MODULI = range(13, 21)
 
 # periods that start before this are start-up and are not judged
@@ -255,7 +256,7 @@ def label(frequency):
 
 
 def measure(path, vdd, words=WORDS):
-    time, clock, cell1, cell3_clock, selected, load, retimed, output, *bits = read_columns(path, COLUMNS)
+    time, clock, cell1, cell3_clock, selected, load, retimed, retimed_tank, output, *bits = read_columns(path, COLUMNS)
     _, _, segments = read_header(words)
     if not segments:
         raise ValueError(f"{words}: no segments in its header")
@@ -286,9 +287,11 @@ def measure(path, vdd, words=WORDS):
               crossings(time, cell1, 0.0), clock_edges]
     traced = trace(output_edges, stages)
 
-    # retiming margins: d against cell 1's rising output, the first flop's output against the tank
-    sampled = {"c2": (load_edges, rising_edges(time, cell1, 0.0)),
-               "tank": (rising_edges(time, retimed, 0.0), clock_edges)}
+    # retiming margins: d against cell 1's rising output, the first flop's output against the
+    # rising tank edges and the second flop's output against the falling ones
+    sampled = {"first": (load_edges, rising_edges(time, cell1, 0.0)),
+               "second": (rising_edges(time, retimed, 0.0), clock_edges),
+               "third": (rising_edges(time, retimed_tank, 0.0), rising_edges(time, -clock, 0.0))}
 
     spreads, margins = [], []
     for frequency, start, end in windows(segments):

@@ -123,7 +123,7 @@ The first loop was read as built, from its netlists, its benches and fresh runs 
    * - 16
      - div_out's delay follows the modulus of the period that ends (at tt 128 ps after a 16 or a 20, 75 ps after a 19, the same pattern at ss and ff). Retiming on cell 3's input clock leaves the delays of cells 1 and 2 and the ac-coupled interface in div_out. Under the modulator at N = 16.4 that is 15.5 ps rms at the PFD and about 5.6 ps rms of output jitter at tt.
      - fatal
-     - div_retime retimes div_out again on cell 2's input clock and then on the tank, and converts to CMOS with a dc-coupled stage whose delay does not follow the duty cycle.
+     - div_retime retimes div_out again on cell 2's input clock, then on the rising and then the falling edge of the tank, and converts to CMOS with a dc-coupled stage whose delay does not follow the duty cycle.
      - Project rows divider_delay_spread (at most 2 ps) and divider_retime_margin (at least 100 ps), divider bench at tt, ss and ff; row jitter, whose divider term takes the measured delays.
    * - 17
      - The divider bench measured the delay from the last input edge before each output edge, so it wrapped at the 500 ps clock period (ff read 463 ps, slower than tt at 105 ps).

@@ -26,7 +26,7 @@ xrn vdd qn vss sky130_fd_pr__res_high_po_0p69 l=3.13 ; 2 kohm, matched
 
 * clock input, ac-coupled onto the bias diode's level like the cml cells' own
 .subckt div_retime_clock vss clkp clkn ckp ckn bias
-xccp clkp ckp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pf: five to ten times the clock switch gates that it drives
+xccp clkp ckp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pf coupling
 xccn clkn ckn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pf: matched
 xrbp ckp bias vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm: 80 MHz corner with the coupling cap
 xrbn ckn bias vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm: matched
@@ -52,18 +52,26 @@ xslave1 vdd vss m1p m1n c2kp c2kn q1p q1n bias div_retime_latch
 
 * second flop on the tank, output changes on the rising edge of tankp - tankn
 * c2 reaches the first flop ac-coupled, and cell 1's swallow shifts its coupled level, so the
-* first flop's output moves by up to 18 ps with the modulus at ss; this flop runs at twice the
-* current so that its own delay follows that movement as little as it can
+* first flop's output comes up to 18 ps earlier after an odd modulus at ss. The second flop's
+* master then settles further before it holds, and its output swings about 2 mV more, which
+* the slow conversion would turn into an earlier div_out.
 xtankclock vss tankp tankn tkp tkn bias div_retime_clock
 xmaster2 vdd vss q1p q1n tkn tkp m2p m2n bias div_retime_fast
 xslave2 vdd vss m2p m2n tkp tkn q2p q2n bias div_retime_fast
+
+* third flop on the tank, output changes on the falling edge of tankp - tankn
+* it samples the second flop's output once its swing has settled, so the swing that the
+* conversion sees no longer follows the modulus. The rising edge would leave only the
+* second flop's own delay, 45 to 75 ps, between the data and the edge that launched it.
+xmaster3 vdd vss q2p q2n tkp tkn m3p m3n bias div_retime_fast
+xslave3 vdd vss m3p m3n tkn tkp q3p q3n bias div_retime_fast
 
 * dc-coupled conversion: followers drop the cml level by a threshold so that the
 * pair below can pull its output to a level that the inverters read
 * the followers leave the pair's tail about 40 mV of drain at the tt operating point, so the
 * pair works as a steered switch rather than as a current-limited pair
-xfp fp q2p vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower, drives the pair's gate
-xfn fn q2n vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xfp
+xfp fp q3p vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower, drives the pair's gate
+xfn fn q3n vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xfp
 xfpt fp bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 40 uA follower current
 xfnt fn bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; matched to xfpt
 xat atail bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; pair tail, 80 uA where it has the drain voltage

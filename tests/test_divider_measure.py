@@ -14,6 +14,7 @@ CELL3_CLOCK = 0.44e-9
 SELECTED = 0.74e-9
 LOAD = 1.6e-9
 RETIMED = 2.22e-9
+RETIMED_TANK = 2.40e-9
 OUTPUT = 2.8e-9
 
 
@@ -45,7 +46,7 @@ def cell1_toggles(ends, moduli):
     return np.array(rises), np.array(falls)
 
 
-def synthetic(moduli, vdd=1.8, start=20e-9, extra=None):
+def synthetic(moduli, vdd=1.8, start=20e-9, extra=None, retimed=RETIMED, retimed_tank=RETIMED_TANK):
     """Columns of a divider run whose count ends at tank edges and whose stages follow them.
 
     extra(modulus) adds a delay to div_out after a period of that modulus.
@@ -71,7 +72,8 @@ def synthetic(moduli, vdd=1.8, start=20e-9, extra=None):
         divider_measure.CELL3_CLOCK: pulses(time, ends + CELL3_CLOCK, 1e-9, vdd),
         divider_measure.SELECTED: pulses(time, ends + SELECTED, 2e-9, vdd),
         divider_measure.LOAD: pulses(time, ends + LOAD, 2e-9, vdd),
-        divider_measure.RETIMED: pulses(time, ends + RETIMED, 2e-9, 0.2, -0.2),
+        divider_measure.RETIMED: pulses(time, ends + retimed, 2e-9, 0.2, -0.2),
+        divider_measure.RETIMED_TANK: pulses(time, ends + retimed_tank, 2e-9, 0.2, -0.2),
         divider_measure.OUTPUT: pulses(time, ends + OUTPUT + np.array([extra(m) for m in previous]), 2e-9, vdd),
     }
     words = np.concatenate(([moduli[0]], moduli[1:], [16, 16]))
@@ -214,10 +216,30 @@ def test_whole_file(tmp_path):
     assert figures["delay_13_ps"] == pytest.approx(2800, abs=1)
     assert figures["delay_19_ps"] - figures["delay_18_ps"] == pytest.approx(1, abs=0.2)
     assert figures["delay_spread_ps"] == pytest.approx(1, abs=0.2)
-    assert figures["c2_margin_2000mhz_ps"] == pytest.approx(460, abs=2)
-    assert figures["tank_margin_2000mhz_ps"] == pytest.approx(220, abs=2)
-    assert figures["retime_margin_ps"] == pytest.approx(220, abs=2)
+    assert figures["first_margin_2000mhz_ps"] == pytest.approx(460, abs=2)
+    assert figures["second_margin_2000mhz_ps"] == pytest.approx(220, abs=2)
+    assert figures["third_margin_2000mhz_ps"] == pytest.approx(150, abs=2)
+    assert figures["retime_margin_ps"] == pytest.approx(150, abs=2)
     assert figures["change_margin_ns"] == pytest.approx(1.4, abs=0.05)
+
+
+def test_third_step_is_held_against_the_falling_tank_edge(tmp_path):
+    # 100 ps after a rising tank edge and 150 ps before a falling one
+    columns, _ = synthetic(LONG, retimed_tank=2.10e-9)
+    write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+    figures, _ = divider_measure.measure(tmp_path / "waves.txt", 1.8, write_words(tmp_path / "words.spice"))
+    assert figures["third_margin_2000mhz_ps"] == pytest.approx(150, abs=2)
+
+
+def test_retime_margin_is_the_least_step_either_way(tmp_path):
+    words = write_words(tmp_path / "words.spice")
+    for retimed, retimed_tank, second, third in [(2.37e-9, 2.40e-9, 130, 150), (2.22e-9, 2.30e-9, 220, 50)]:
+        columns, _ = synthetic(LONG, retimed=retimed, retimed_tank=retimed_tank)
+        write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+        figures, _ = divider_measure.measure(tmp_path / "waves.txt", 1.8, words)
+        assert figures["second_margin_2000mhz_ps"] == pytest.approx(second, abs=2)
+        assert figures["third_margin_2000mhz_ps"] == pytest.approx(third, abs=2)
+        assert figures["retime_margin_ps"] == pytest.approx(min(second, third), abs=2)
 
 
 def test_whole_file_with_a_slip(tmp_path):

@@ -1,6 +1,6 @@
 # Divider design notes
 
-The divider is two CML 2/3 cells (`cml_div23`), the interface (`div_interface`), two static CMOS 2/3 cells (`cmos_div23`), the extension (`div_extend`) and the CML retiming (`div_retime`), wired in `spice/divider.spice`. Each cell samples its modulus input at the clock edge on which its output falls and swallows one input period at the next edge when p is high. The CMOS cells take and give the modulus active low, so cell 4 held by en4 asserts cell 3's modulus input and cell 3 becomes the last cell. The extension's output d is retimed twice more in `div_retime` before it leaves the divider as div_out.
+The divider is two CML 2/3 cells (`cml_div23`), the interface (`div_interface`), two static CMOS 2/3 cells (`cmos_div23`), the extension (`div_extend`) and the CML retiming (`div_retime`), wired in `spice/divider.spice`. Each cell samples its modulus input at the clock edge on which its output falls and swallows one input period at the next edge when p is high. The CMOS cells take and give the modulus active low, so cell 4 held by en4 asserts cell 3's modulus input and cell 3 becomes the last cell. The extension's output d is retimed three times more in `div_retime` before it leaves the divider as div_out.
 ## Timing of the word register
 
 d is the multiplexer output retimed on the falling edge of clk (cell 3's input clock), half a clk period after the rising edge of f3 or f4 that ends a period. The word register has two ranks, both clocked by d, so its timing did not change when the CML retiming was added behind it. The first rank takes the word from the logic, and the second rank takes the first rank's p bits and drives p3 to p0. A word loaded on one edge of d therefore sets the period that starts on the next one, and div_out follows each edge of d by a fixed retiming latency. The cells read their p bits late in that period, well after the second rank has changed.
@@ -29,30 +29,55 @@ The first ss run of the divider bench stopped at 509.9 ns with a time step too s
 
 ## CML retiming
 
-The delay of d after the tank edge that ends a count follows the modulus, through the swallows of cells 1 and 2 and the duty cycle that the ac-coupled interface sees. div_retime takes that spread out in two CML flops. The first is clocked by cell 1's output (c2p, c2n, cell 2's input clock) and changes on its rising edge. The second is clocked by the tank and changes on the rising edge of tankp - tankn. Every edge of either clock lies a fixed delay after a rising tank edge, so the output of each flop no longer carries the count's own timing. A follower pair, an NMOS pair with a PMOS mirror load and two inverters then convert the second flop's output to CMOS without ac coupling, so the conversion's delay does not follow the duty cycle.
+The delay of d after the tank edge that ends a count follows the modulus, through the swallows of cells 1 and 2 and the duty cycle that the ac-coupled interface sees. div_retime takes that spread out in three CML flops. The first is clocked by cell 1's output (c2p, c2n, cell 2's input clock) and changes on its rising edge. The second and third are clocked by the tank. The second changes on the rising edge of tankp - tankn, and the third on the falling edge half a tank period later. Every edge of either clock lies a fixed delay after a rising tank edge, so the output of each flop no longer carries the count's own timing. A follower pair, an NMOS pair with a PMOS mirror load and two inverters then convert the third flop's output to CMOS without ac coupling, so the conversion's delay does not follow the duty cycle.
 
-The first flop takes d at full CMOS levels on its master's data pair, with an inverter for the complement. Its latches run from 100 uA tails with 4 kohm loads, and the second flop's from 200 uA tails with 2 kohm loads. The tails, the followers and the pair's tail mirror a local diode that a PMOS mirror feeds from a copy of the interface's ib_if current, so the clocks that are coupled onto the local bias node reach no other block. Both clock inputs are ac-coupled onto that diode's level like those of the CML cells. The tails and bias of div_retime are sized for about 0.8 mA, about 1.5 mW at 1.8 V, which takes the CML cells, interface and retiming past the 5 mW line of the power budget. The second flop's clock input adds two coupling capacitors of 0.1 pF to the tank, which the oscillator sees beside cell 1's own.
+The first flop takes d at full CMOS levels on its master's data pair, with an inverter for the complement. Its latches run from 100 uA tails with 4 kohm loads, and those of the second and third flops from 200 uA tails with 2 kohm loads. The tails, the followers and the pair's tail mirror a local diode that a PMOS mirror feeds from a copy of the interface's ib_if current, so the clocks that are coupled onto the local bias node reach no other block. Both clock inputs are ac-coupled onto that diode's level like those of the CML cells. The tails and bias of div_retime are sized for about 1.2 mA, about 2.2 mW at 1.8 V, which takes the CML cells, interface and retiming past the 5 mW line of the power budget. The third flop accounts for 0.4 mA of it, and the divider's supply current rose by 0.37 mA with it in the development runs at ss (3.02 to 3.39 mA at 1.71 V, schematic). The tank flops share one clock input, which adds two coupling capacitors of 0.1 pF to the tank, and the oscillator sees them beside cell 1's own.
 
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground |
-| tankp, tankn | input | the tank, clock of the second flop |
+| tankp, tankn | input | the tank, clock of the second and third flops |
 | c2p, c2n | input | cell 1's output, clock of the first flop |
 | d | input | the extension's clk-retimed output |
 | div_out | output | divider output to the pfd |
 | ib | input | gate of an existing 20 uA mirror diode (ib_if in the divider) |
 
-Each step samples with the data settled clear of its sampling edge. d comes 430 to 640 ps after the rising edge of c2 that launched it at 2.0 GHz (tt, ss and ff, development runs of the bench's circuit), so the next rising edge of c2, 1.0 ns on, samples it near the middle. The first flop's output comes 170 to 290 ps after a rising tank edge, and the next rising tank edge samples it. Both data paths are fixed in time while the clock periods grow as the input frequency falls, so the margin that ends on the sampling edge grows from 2.0 GHz down to 1.60 GHz and the one that starts at the launching edge stays about the same.
+Each step samples with the data settled clear of its sampling edge. d comes 430 to 640 ps after the rising edge of c2 that launched it at 2.0 GHz (tt, ss and ff, development runs of the bench's circuit), so the next rising edge of c2, 1.0 ns on, samples it near the middle. The first flop's output comes 170 to 290 ps after a rising tank edge, and the next rising tank edge samples it. The second flop's output comes 45 to 75 ps after a rising tank edge (ff and ss), and the third flop samples it on the falling edge that follows. The data paths are fixed in time while the clock periods grow as the input frequency falls, so the margin that ends on the sampling edge grows from 2.0 GHz down to 1.60 GHz and the one that starts at the launching edge stays about the same.
 
-The retiming leaves a small delay that still follows the modulus at ss. c2 reaches the first flop through coupling capacitors, and the longer low phase of cell 1's swallow shifts their coupled level for a few nanoseconds, so the first flop's output comes up to 18 ps earlier after an odd modulus. The second flop's output follows the arrival of its data by about a tenth of that movement (development run at ss), and div_out with it.
+## Delay that follows the modulus at ss
 
-With 100 uA in both flops the ss run of the divider bench gave a spread of 2.46 ps at 2.0 GHz, div_out coming about 1.2 ps earlier after an odd modulus than after an even one. Twice the current in the second flop brought a development run at ss to about 2.2 ps, and that version is the one kept. Three versions with the first flop's clock dc-coupled through source followers were worse. With regular followers the clock's low level at ss fell to 0.17 V and its high level to 0.75 V, which starved the first flop's tails and stopped it. Low-threshold followers at 100 and 200 uA removed most of the first flop's movement (5 to 8 ps left at ss) but delayed its output to about 400 ps after a tank edge at ss, 100 ps before the sampling edge, where the second flop follows its data more closely, and the spread grew to 3.9 and 3.1 ps (development runs with 17 moduli at 2.0 GHz).
+Two retiming steps left a small delay that still followed the modulus at ss. c2 reaches the first flop through coupling capacitors, and the longer low phase of cell 1's swallow shifts their coupled level for a few nanoseconds, so the first flop's output comes up to 18 ps earlier after an odd modulus. Its edges reach the second flop's master early in the tracking phase, which then has up to 18 ps longer to settle before it holds.
+
+The stage delays of a development run at ss with the two steps (17 moduli at 2.0 GHz, schematic) show where this reaches div_out. The second flop's output crossed zero 66.6 to 66.9 ps after the tank edge for every modulus, but its swing 50 to 300 ps after the crossing was about 2 mV larger after an odd modulus. The conversion behind it follows the level of its input well past the crossing, and its delay was 474.8 ps after a 17 against 476.5 to 476.8 ps after the even moduli. Over the second half of that run, after the start-up had settled, the odd moduli came 1.30 ps earlier than the even ones and the spread was 2.46 ps.
+
+A third flop on the tank samples the second flop's output after its swing has settled, so the swing that the conversion sees no longer follows the modulus. Clocked on the rising edge, one tank period after the second flop, it gave 0.13 ps between odd and even moduli and a spread of 0.48 ps over the second half of the same development run, and the divider bench gave a spread of 0.87 ps at ss and 0.22 ps at tt. Its data edges then come only the second flop's own delay after the rising edge that launched them, 74 ps at ss and 60 ps at tt in those runs, and the retiming margin row, which holds every step to 100 ps on either side of its data, was missed. The third flop therefore samples on the falling tank edge, half a period after the second flop, where its data lies about 175 ps before the sampling edge at 2.0 GHz and ss and more at the lower frequencies. Its input has settled for less time there, and the development run at ss gave -0.32 ps between odd and even moduli and a spread of 0.84 ps over the second half (0.18 and 0.42 ps at ff). That version is kept.
+
+The versions tried are below. Odd against even is the mean delay of the odd moduli less that of the even ones. The development runs take both over the second half of a run of 17 moduli at 2.0 GHz at ss, and the divider bench over its whole 2.0 GHz segment (schematic throughout).
+
+| version | run | odd against even | spread |
+|---|---|---|---|
+| two steps, 100 uA in both flops | divider bench, ss | -1.2 ps | 2.46 ps |
+| two steps, twice the current in the second flop | divider bench, ss | -1.4 ps | 2.62 ps |
+| the same | development | -1.30 ps | 2.46 ps |
+| the same, the first flop and its clock level on a bias diode of their own | development | -0.84 ps | 1.88 ps |
+| the same, and every other part on an ideal bias (diagnostic only) | development | -0.93 ps | 1.59 ps |
+| third flop on the rising tank edge | development | 0.13 ps | 0.48 ps |
+| the same | divider bench, ss | 0.03 ps | 0.87 ps |
+| the same, and the first flop on a bias diode of its own | development | -0.18 ps | 0.89 ps |
+| third flop on the falling tank edge | development | -0.32 ps | 0.84 ps |
+| the same, kept | divider bench, ss | -0.53 ps | 1.47 ps |
+
+A bias diode of its own for the first flop keeps the coupled level of c2 off the node that biases the conversion, which moved that node by about 0.4 mV with the modulus, but it removed only a third of the difference, and an ideal bias for the second flop and the conversion no more. The swing of the second flop's output was the larger part, which the third flop removes.
+
+Three versions with the first flop's clock dc-coupled through source followers, tried with two steps, were worse. With regular followers the clock's low level at ss fell to 0.17 V and its high level to 0.75 V, which starved the first flop's tails and stopped it. Low-threshold followers at 100 and 200 uA removed most of the first flop's movement (5 to 8 ps left at ss) but delayed its output to about 400 ps after a tank edge at ss, 100 ps before the sampling edge, where the second flop follows its data more closely, and the spread grew to 3.9 and 3.1 ps (development runs with 17 moduli at 2.0 GHz).
+
+Every run starts from the bench's initial state, and div_out's delay then falls by 5 to 8 ps over the first six periods while the local bias node settles by about 3 mV (development runs at ss). The bench's sequence opens with 13 and four 20s in its first eight periods, so this start raises their means a little.
 
 ## Delay and margin measurement
 
 The divider bench measures div_out's delay from the tank edge that ends each count, not from the last tank edge before div_out, which wraps at the tank period. Each div_out edge is traced back through the multiplexer output, the rising edge of cell 3's clock before it, the edge of cell 1's output before that and the rising tank edge before that, and each of these stages is shorter than the spacing of its own edges. In a period that switches between three and four cells the multiplexer gives an extra rising edge, which made 3 of the 12 traces of a characterisation run at 1.64 GHz at tt land one to three tank periods early. The median traced delay is therefore the reference, each count ends at the tank edge nearest to div_out less that delay, and most traces must agree with the result. The delay is measured separately in each frequency segment, because the retiming's latency in tank periods changes with the frequency. The delay of each modulus is the mean over the periods of that modulus that end in the segment, and delay_spread_ps is the largest spread of the eight moduli over the three segments. A period across which the tank steps its frequency is not judged for its length, because the output's delay in tank cycles changes within it. The first ss run counted such a period as 15 cycles of a 16.
 
-A retiming margin is the least distance from a data edge to the sampling edge on either side of it: the rising edges of d against the rising edges of c2 for the first flop, and the rising output edges of the first flop against the rising tank edges for the second. retime_margin_ps is the least of the six, at 2.0, 1.68 and 1.60 GHz.
+A retiming margin is the least distance from a data edge to the sampling edge on either side of it: the rising edges of d against the rising edges of c2 for the first flop, the rising output edges of the first flop against the rising tank edges for the second, and those of the second flop against the falling tank edges for the third. The bench prints them as first_margin, second_margin and third_margin in each segment, and retime_margin_ps is the least of the nine.
 
 The bench's tank is a pair of behavioural sources of 0.6 V a side around vdd whose frequency steps, with its phase continuous, from 2.0 GHz to 1.68 GHz and then to 1.60 GHz, each step in the middle of a period of 16 that opens the slower segment. The 2.0 GHz segment holds the 65 moduli that cover every ordered pair of 13 to 20 and eight words of the modulator at N = 16.4. Each slower segment holds the eight moduli once. Every word change sits in the middle of its period, displaced by the modulator's phase wander of up to 1.2 ns.
 
@@ -62,18 +87,19 @@ The bench's tank is a pair of behavioural sources of 0.6 V a side around vdd who
 |---|---|---|---|
 | wrong periods | 0 | 0 | 0 |
 | ordered modulus pairs | 64 | 64 | 64 |
-| delay at 2.0 GHz, moduli 13 to 20 | 2798.8 to 2799.0 ps | 3041.4 to 3044.1 ps | 2714.5 to 2714.7 ps |
-| delay spread at 2.0 / 1.68 / 1.60 GHz | 0.17 / 0.20 / 0.14 ps | 2.63 / 1.26 / 0.72 ps | 0.17 / 0.25 / 0.15 ps |
-| first step margin at 2.0 / 1.68 / 1.60 GHz | 429 / 422 / 418 ps | 346 / 548 / 571 ps | 314 / 306 / 303 ps |
-| second step margin at 2.0 / 1.68 / 1.60 GHz | 226 / 226 / 226 ps | 207 / 279 / 279 ps | 177 / 175 / 174 ps |
-| nearest word change to a load edge | 1.82 ns | 1.67 ns | 1.81 ns |
-| analysis CPU seconds | 1183 | 1170 | 1234 |
+| delay at 2.0 GHz, moduli 13 to 20 | 3054.5 to 3054.7 ps | 3304.7 to 3306.2 ps | 2967.9 to 2968.3 ps |
+| delay spread at 2.0 / 1.68 / 1.60 GHz | 0.19 / 0.26 / 0.23 ps | 1.47 / 0.75 / 0.39 ps | 0.42 / 0.19 / 0.16 ps |
+| first step margin at 2.0 / 1.68 / 1.60 GHz | 428 / 421 / 417 ps | 347 / 549 / 570 ps | 313 / 305 / 302 ps |
+| second step margin at 2.0 / 1.68 / 1.60 GHz | 226 / 226 / 226 ps | 208 / 279 / 279 ps | 177 / 175 / 174 ps |
+| third step margin at 2.0 / 1.68 / 1.60 GHz | 189 / 236 / 250 ps | 174 / 221 / 236 ps | 203 / 250 / 265 ps |
+| nearest word change to a load edge | 1.81 ns | 1.67 ns | 1.81 ns |
+| analysis CPU seconds | 1199 | 1170 | 1557 |
 
-Each column is one run of `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` (schematic). Every column is the version kept, with the machine shared by about three other simulations. The spread of 2.63 ps at ss and 2.0 GHz misses the 2 ps that the divider's share of the jitter budget allows, while the margins hold everywhere. The mismatch samples at ss have not been run with the retiming in place.
+Each column is one run of `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` (schematic) with the version kept, on a machine shared by about eight other simulations. The spread holds under its 2 ps at every corner and frequency, and the margins hold everywhere. At ss and 2.0 GHz the start-up accounts for part of the spread. The first 13, 16 and 20 of the sequence come 2 to 7 ps late while the bias settles, and without the periods that end in the first 100 ns the same run's edges give a spread of 0.82 ps, with 17 about 0.6 ps earlier than the rest. The mismatch samples at ss have not been run with the three steps. The last whole sign-off run's five samples of the two-step version gave spreads of 2.26 to 3.14 ps against 2.62 ps without mismatch.
 
-With the tank flop's clock taken the wrong way round (tests/faults/retime_tank_phase.patch on a copy), the tt run still counted no wrong period and a second step margin of 229 ps against the rising tank edges, but the spread rose to 26.4 ps at 1.68 GHz and 9.9 ps at 1.60 GHz, because the falling edge then samples the first flop's output within 80 ps.
+With the second flop's clock taken the wrong way round in the two-step version (a development run at tt on a copy), the run still counted no wrong period and a second step margin of 229 ps against the rising tank edges, but the spread rose to 26.4 ps at 1.68 GHz and 9.9 ps at 1.60 GHz, because the falling edge then samples the first flop's output within 80 ps.
 
-`benches/divider_char.py` gives the model and the loop bench the delay by modulus and the word latency from one run at 1.64 GHz with the eight moduli and 8. At tt it gave 3355.6 to 3356.2 ps for every modulus, 8 included, and a latency of one period, in 208 CPU seconds on the shared machine (schematic). The characterisation writes the divider bench's own ngspice settings into a folder of its own.
+`benches/divider_char.py` gives the model and the loop bench the delay by modulus and the word latency from one run at 1.64 GHz with the eight moduli and 8. With the three steps at tt it gave 3662.7 to 3663.6 ps for every modulus, 8 included, and a latency of one period, in 164 CPU seconds on the shared machine (schematic, run with the tt header and netlist of the divider bench's tt run). The third step adds half a tank period, 305 ps at 1.64 GHz, to the 3355.6 to 3356.2 ps of the two-step version, and leaves the latency in periods as it was, because div_out still follows each edge of d by far less than the shortest period. The characterisation writes the divider bench's own ngspice settings into a folder of its own.
 
 ## Model bin at -40 C
 
@@ -81,4 +107,4 @@ A development run of the characterisation at ff stopped at -40 C, and so did the
 
 ## Run time
 
-The bench's run is held by its time step. ngspice takes exactly the 10 ps maximum step at 2.0 GHz (6008 points for 60 ns of the divider alone), at 3.4 Newton iterations a point and about 10 ms a point on an idle machine, three quarters of it in device evaluation. Parsing the models and the netlist adds about 9 s. Saving only the vectors that the measurement reads cut the cost by about 8%, and `.option bypass=1` or the sparse solver changed it by less than the spread between runs. The length of the run is therefore what can be cut. The old sequence of 100 moduli from a start-up of five periods took 865 ns, 800 to 1050 CPU seconds at tt, and once ran past the bench's 20-minute limit at ff on the shared machine. The new one starts at the third edge of d, holds the 65 moduli of the pairs and eight modulator words at 2.0 GHz and the two segments of nine periods for the margins, and stops 4 ns after the last edge, 802 ns in all. The 65 moduli alone take 536 ns, so a run of this circuit cannot fall far below 10 CPU minutes even on an idle machine. With the retiming, which adds about 14% to the devices, a tt run took 1912 CPU seconds with the machine loaded by about nine simulations at once, and the tt, ss and ff runs of the version kept 1183, 1170 and 1234 CPU seconds with about three.
+The bench's run is held by its time step. ngspice takes exactly the 10 ps maximum step at 2.0 GHz (6008 points for 60 ns of the divider alone), at 3.4 Newton iterations a point and about 10 ms a point on an idle machine, three quarters of it in device evaluation. Parsing the models and the netlist adds about 9 s. Saving only the vectors that the measurement reads cut the cost by about 8%, and `.option bypass=1` or the sparse solver changed it by less than the spread between runs. The length of the run is therefore what can be cut. The old sequence of 100 moduli from a start-up of five periods took 865 ns, 800 to 1050 CPU seconds at tt, and once ran past the bench's 20-minute limit at ff on the shared machine. The new one starts at the third edge of d, holds the 65 moduli of the pairs and eight modulator words at 2.0 GHz and the two segments of nine periods for the margins, and stops 4 ns after the last edge, 802 ns in all. The 65 moduli alone take 536 ns, so a run of this circuit cannot fall far below 10 CPU minutes even on an idle machine. With the retiming, which adds about 14% to the devices, a tt run took 1912 CPU seconds with the machine loaded by about nine simulations at once, and the tt, ss and ff runs of the version kept 1183, 1170 and 1234 CPU seconds with about three. The third retiming step adds four latches. Two development runs at ss with 17 moduli, started together, took 205 CPU seconds with two steps and 229 with three, about 12% more, and the tt, ss and ff runs of the three-step version kept took 1199, 1170 and 1557 CPU seconds with about eight other simulations on the machine.
