@@ -270,6 +270,18 @@ def curve_use(measured, errors, offset):
             "needed_s": (float(shifted.min()), float(shifted.max()))}
 
 
+def vco_phase_density(vco, f):
+    """Free-running phase density in rad^2/Hz: the tank ISF part falls as 1/f^2 from the 1 MHz offset, and the
+    slow part follows the frequency noise read at each offset, so a filtered bias is seen through its filter."""
+    f = np.asarray(f, dtype=float)
+    fast = vco["fast_phase_rad2"] * (isf.OFFSET_HZ / f) ** 2
+    try:
+        slow = isf.slow_phase_density(vco["slow_offsets_hz"], vco["slow_frequency_hz2"], f)
+    except SimulationError as error:
+        raise BudgetError(f"oscillator slow part: {error}") from None
+    return fast + slow
+
+
 def share(f, density):
     return math.sqrt(integrate(f, density))
 
@@ -491,10 +503,7 @@ def run(work, header, netlist, vdd, params, gain_code, charge_curve=None):
     # oscillator
     vco = isf.phase_noise(work / "vco", header, netlist, vdd, loop.band, loop.tune_v, loop.output_hz)
     cpu["vco kicks"], cpu["vco pushing"], cpu["vco noise"] = vco["cpu_isf_s"], vco["cpu_push_s"], vco["cpu_noise_s"]
-    offset_hz = isf.OFFSET_HZ
-    white = vco["fast_phase_rad2"] + vco["slow_white_phase_rad2"]
-    vco_phase = white * (offset_hz / GRID) ** 2 + vco["slow_flicker_phase_rad2"] * (offset_hz / GRID) ** 3
-    densities["vco"] = (GRID, vco_phase * high_pass2 / (2 * np.pi * loop.output_hz) ** 2)
+    densities["vco"] = (GRID, vco_phase_density(vco, GRID) * high_pass2 / (2 * np.pi * loop.output_hz) ** 2)
 
     # pump and bias, gated by the on time of each state
     errors = timing + spread + offset

@@ -18,12 +18,16 @@ PUSH_WINDOW_CYCLES = 24
 PUSH_AGREEMENT = 0.05
 PUSH_FLOOR_HZ = 500.0
 NOISE_PHASES = 16
-HELD_NODES = ("tankp", "tankn", "gp", "gn", "tail", "ib_vco")
+# ib_vco is left free: the mirror's noise reaches the held tail through the gate filter at each offset
+HELD_NODES = ("tankp", "tankn", "gp", "gn", "tail")
 OFFSET_HZ = 1e6
+SLOW_START_HZ = 1e3
+SLOW_STOP_HZ = 1e8
+SLOW_POINTS_PER_DECADE = 10
 REFERENCE = "_ref"
 
 # static currents into each node, small against what the node carries
-PUSHES = {"tankp": ("tankp", 100e-6), "gate": ("gp", 0.5e-6), "tail": ("tail", 30e-6), "mirror": ("ib_vco", 0.2e-6)}
+PUSHES = {"tankp": ("tankp", 100e-6), "gate": ("gp", 0.5e-6), "tail": ("tail", 30e-6)}
 
 COPY_NODES = ("vtune", "vtune_source", "tankp", "tankn", "gp", "gn", "tail", "ib_vco", "ib_cml1", "ib_cml2", "ib_if",
               "ib_buf", "ib_amp", "outp", "outn", "c2p", "c2n", "mod1p", "mod1n", "centre")
@@ -250,7 +254,7 @@ def tank_weights(sensitivity, phase):
 
 def push_weights(gains):
     return {"tankp": gains["tankp"], "tankn": gains["tankp"], "gp": gains["gate"], "gn": gains["gate"],
-            "tail": gains["tail"], "ib_vco": gains["mirror"]}
+            "tail": gains["tail"]}
 
 
 def noise_deck(header, netlist, vdd, band, vtune, frequency, phases, voltages, sensitivity, gains):
@@ -272,10 +276,12 @@ def noise_deck(header, netlist, vdd, band, vtune, frequency, phases, voltages, s
         fast = tank_weights(sensitivity, phase)
         for k, node in enumerate(HELD_NODES):
             lines.append(f"alter vhold_{node} dc = {voltages[p][k]:.6f}")
-        for name, weights, frequency_hz in (("fast", fast, frequency), ("slow", slow, OFFSET_HZ)):
+        sweeps = (("fast", fast, f"lin 2 {frequency:.6e} {frequency * 1.001:.6e}"),
+                  ("slow", slow, f"dec {SLOW_POINTS_PER_DECADE} {SLOW_START_HZ:.6e} {SLOW_STOP_HZ:.6e}"))
+        for name, weights, sweep in sweeps:
             for node in HELD_NODES:
                 lines.append(f"alter hweight_{node} gain = {weights.get(node, 0.0):.6e}")
-            lines += [f"noise v(weighted) vweight_input lin 2 {frequency_hz:.6e} {frequency_hz * 1.001:.6e} 1",
+            lines += [f"noise v(weighted) vweight_input {sweep} 1",
                       "setplot noise1", f"write {name}{p}.raw", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -290,25 +296,51 @@ def spectrum_at(path):
 
 
 def slow_noise(work, phases):
-    """Frequency noise at the offset, in Hz^2/Hz: the white part averaged over the cycle as a density,
-    each device's flicker averaged over the cycle as an amplitude, since its sign does not change.
+    """Frequency noise at each offset of the sweep, in Hz^2/Hz: the white part averaged over the cycle as a
+    density, each device's flicker averaged over the cycle as an amplitude, since its sign does not change.
+
+    Returns the offsets, the white part, and each device's flicker and other noise, each a vector over the offsets.
     """
-    white, amplitude, devices = [], {}, {}
+    offsets, white, amplitude, devices = None, [], {}, {}
     for p in range(len(phases)):
-        vectors, total = spectrum_at(Path(work) / f"slow{p}.raw")
-        flicker = 0.0
+        path = Path(work) / f"slow{p}.raw"
+        vectors = read_raw(path)[0][1]
+        frequency, spectrum = vectors.get("frequency"), vectors.get("onoise_spectrum")
+        if frequency is None or spectrum is None or len(frequency) < 2 or len(spectrum) != len(frequency):
+            raise SimulationError(f"{path} holds no output spectrum over the offsets")
+        if not (np.all(np.isfinite(spectrum)) and np.all(frequency > 0) and np.all(np.diff(frequency) > 0)):
+            raise SimulationError(f"{path} holds offsets or densities that are not finite and rising")
+        if offsets is None:
+            offsets = frequency
+        elif len(frequency) != len(offsets) or not np.allclose(frequency, offsets, rtol=1e-9, atol=0):
+            raise SimulationError(f"{path} was read at other offsets than the first bias point")
+        flicker = np.zeros_like(offsets)
         for device, (part, rest) in device_contributions(vectors).items():
-            amplitude[device] = amplitude.get(device, 0.0) + part[0] / len(phases)
-            devices[device] = devices.get(device, 0.0) + rest[0] ** 2 / len(phases)
-            flicker += part[0] ** 2
-        white.append(max(total**2 - flicker, 0.0))
-    return float(np.mean(white)), {device: value**2 for device, value in amplitude.items()}, devices
+            amplitude[device] = amplitude.get(device, 0.0) + part / len(phases)
+            devices[device] = devices.get(device, 0.0) + rest**2 / len(phases)
+            flicker += part**2
+        white.append(np.maximum(spectrum**2 - flicker, 0.0))
+    if offsets is None:
+        raise SimulationError("no bias points were read")
+    return offsets, np.mean(white, axis=0), {device: value**2 for device, value in amplitude.items()}, devices
 
 
-def pushed_phase_density(white_hz2, flicker_hz2, f):
-    """Phase density in rad^2/Hz from frequency noise at the offset, its flicker part falling as 1/f."""
+def slow_phase_density(offsets, frequency_density, f):
+    """Phase density in rad^2/Hz at f from frequency noise in Hz^2/Hz read at the offsets, interpolated in
+    log-log between them, S_phi = S_f / f^2."""
+    offsets = np.asarray(offsets, dtype=float)
+    density = np.asarray(frequency_density, dtype=float)
     f = np.asarray(f, dtype=float)
-    return (white_hz2 + flicker_hz2 * OFFSET_HZ / f) / f**2
+    if offsets.ndim != 1 or offsets.shape != density.shape or len(offsets) < 2:
+        raise SimulationError("offsets and frequency noise must be matching vectors")
+    if not (np.all(np.isfinite(offsets)) and np.all(offsets > 0) and np.all(np.diff(offsets) > 0)):
+        raise SimulationError("the offsets must be positive and rising")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise SimulationError("a frequency noise density is not finite and positive")
+    if np.min(f) < offsets[0] * (1 - 1e-9) or np.max(f) > offsets[-1] * (1 + 1e-9):
+        raise SimulationError(f"the frequency noise covers {offsets[0]:.3g} to {offsets[-1]:.3g} Hz, "
+                              f"not {np.min(f):.3g} to {np.max(f):.3g} Hz")
+    return np.exp(np.interp(np.log(f), np.log(offsets), np.log(density))) / f**2
 
 
 def fast_noise(work, phases):
@@ -320,7 +352,8 @@ def group_of(device):
     """Source group of a noise generator, by the instance path in its name."""
     name = f".{device}."
     for marks, group in (((".xvco.xm1.", ".xvco.xm2."), "pair"), ((".xvco.xmtail.",), "tail"),
-                         ((".xvco.xmref.", ".xbias."), "mirror"), ((".xvco.xrgp.", ".xvco.xrgn.", ".xvco.xrgate."), "gate")):
+                         ((".xvco.xmref.", ".xbias."), "mirror"), ((".xvco.xrfilter.", ".xvco.xmbypass."), "tail filter"),
+                         ((".xvco.xrgp.", ".xvco.xrgn.", ".xvco.xrgate."), "gate")):
         if any(mark in name for mark in marks):
             return group
     return "other"
@@ -365,19 +398,25 @@ def phase_noise(work, header, netlist, vdd, band, vtune, frequency_hz):
     deck = noise_deck(header, exposed, vdd, band, vtune, 1.0 / period, phases, voltages, sensitivity, gains)
     _, cpu_noise = run_deck(work, "vco_noise", deck)
     fast_rate = fast_noise(work, phases)
-    slow_white, slow_flicker, slow_devices = slow_noise(work, phases)
+    offsets, slow_white, slow_flicker, slow_devices = slow_noise(work, phases)
+    slow_total = slow_white + sum(slow_flicker.values())
 
     # phase densities at the offset in rad^2/Hz; L = S / 2
     omega = 2 * np.pi * OFFSET_HZ
+
+    def at_offset(frequency_density):
+        return float(slow_phase_density(offsets, np.maximum(frequency_density, 1e-300), OFFSET_HZ))
+
     fast_phase = fast_rate / omega**2
-    white_phase = pushed_phase_density(slow_white, 0.0, OFFSET_HZ)
-    flicker_phase = pushed_phase_density(0.0, sum(slow_flicker.values()), OFFSET_HZ)
+    white_phase = at_offset(slow_white)
+    flicker_phase = at_offset(sum(slow_flicker.values()))
     groups = {}
     for device in set(slow_flicker) | set(slow_devices):
-        density = pushed_phase_density(slow_devices.get(device, 0.0), slow_flicker.get(device, 0.0), OFFSET_HZ)
-        groups[group_of(device)] = groups.get(group_of(device), 0.0) + density
-    ranked = sorted(slow_flicker.items(), key=lambda item: -item[1])[:3]
-    total = fast_phase + white_phase + flicker_phase
+        name = group_of(device)
+        groups[name] = groups.get(name, 0.0) + slow_devices.get(device, 0.0) + slow_flicker.get(device, 0.0)
+    groups = {name: at_offset(value) for name, value in groups.items()}
+    ranked = sorted(((device, at_offset(value)) for device, value in slow_flicker.items()), key=lambda item: -item[1])[:3]
+    total = fast_phase + at_offset(slow_total)
     power_w = vdd * centre_a
     noise_dbc = 10 * math.log10(total / 2)
     figure_of_merit = -noise_dbc + 20 * math.log10(1.0 / period / OFFSET_HZ) - 10 * math.log10(power_w / 1e-3)
@@ -391,8 +430,9 @@ def phase_noise(work, header, netlist, vdd, band, vtune, frequency_hz):
         "slow_white_dbc": 10 * math.log10(max(white_phase, 1e-300) / 2),
         "slow_flicker_dbc": 10 * math.log10(max(flicker_phase, 1e-300) / 2),
         "slow_groups_dbc": {name: 10 * math.log10(value / 2) for name, value in groups.items() if value > 0},
-        "slow_flicker_devices_dbc": {device: 10 * math.log10(pushed_phase_density(0.0, value, OFFSET_HZ) / 2)
-                                     for device, value in ranked},
+        "slow_flicker_devices_dbc": {device: 10 * math.log10(max(value, 1e-300) / 2) for device, value in ranked},
+        "slow_offsets_hz": offsets,
+        "slow_frequency_hz2": slow_total,
         "core_power_w": power_w,
         "figure_of_merit_db": figure_of_merit,
         "isf_rms": float(np.sqrt(np.mean(fourier_value(sensitivity, np.arange(64) / 64) ** 2))),

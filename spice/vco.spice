@@ -4,8 +4,31 @@
 
 * tail mirror, 180:1 from ib
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um: 20 uA at 0.1 V overdrive
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 m=180 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; m=180: 3.2 mA tail
+xmtail tail tailgate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 m=180 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; m=180: 3.2 mA tail
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf: holds the tail through the class-C current pulses
+
+* mirror noise filter, 22 khz
+* the flicker of xmref and of the bias block would reach the tail 180 times over, so the tail gate
+* sits behind a low-pass. its 7 us time constant is bypassed until the tail has settled
+xrfilter ib tailgate vss sky130_fd_pr__res_xhigh_po_0p35 l=163 ; 1.2 Mohm: 22 khz with xcfilter and the tail gates
+xcfilter tailgate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pf: the bias charges it in 0.2 us
+xmbypass ib bypass tailgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um: 1 kohm on, so the tail gate follows xmref in 30 ns
+xmdummy tailgate release tailgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half of xmbypass: takes back the charge that xmbypass leaves on the tail gate
+cw_tailgate tailgate vss 10f ; 80 um from the filter to the tail array
+
+* bypass timer, started by the bias current itself
+* the bypass opens about 1.2 us after the bias current arrives and closes within 20 ns once it stops,
+* so the oscillator needs no enable of its own
+xmsense ready ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a third of xmref: 6 uA against the pull-up's 1.8 uA
+xrpull vdd ready vss sky130_fd_pr__res_xhigh_po_0p35 l=135 ; 1 Mohm: holds ready high without bias
+xmcharge charge ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, in series with xrdelay
+xrdelay charge delayed vss sky130_fd_pr__res_xhigh_po_0p35 l=135 ; 1 Mohm
+xcdelay delayed vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf: 1.2 us to the inverter's threshold
+xmreset delayed ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empties xcdelay at once without bias
+xibp bypass delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+xibn bypass delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+xirp release bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+xirn release bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
 
 * cross-coupled pair, gates ac-coupled from the opposite drain
 xm1 tankp gp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 80 um: keeps the tail above 0.3 V at start-up

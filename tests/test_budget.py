@@ -250,35 +250,102 @@ Variables:
 \t2\tonoise.m.xvco.xmtail.msky130_fd_pr__nfet_01v8\tvoltage-density
 \t3\tonoise.m.xvco.xmtail.msky130_fd_pr__nfet_01v8.1overf\tvoltage-density
 Values:
- 0\t1.0e+06
-\t{total:.6e}
-\t{total:.6e}
-\t{flicker:.6e}
- 1\t1.001e+06
+ 0\t{low:.6e}
+\t{total_low:.6e}
+\t{total_low:.6e}
+\t{flicker_low:.6e}
+ 1\t1.0e+06
 \t{total:.6e}
 \t{total:.6e}
 \t{flicker:.6e}
 """
 
 
+def slow_raw(flicker, white, low=1e5):
+    """One tail device seen through its pushing at two offsets, its flicker falling as 1/f."""
+    flicker_low = flicker * math.sqrt(1e6 / low)
+    return SLOW_RAW.format(low=low, total_low=math.sqrt(flicker_low**2 + white), flicker_low=flicker_low,
+                           total=math.sqrt(flicker**2 + white), flicker=flicker)
+
+
 def test_pushed_noise_gives_a_known_phase_noise(tmp_path):
-    # one tail device seen through its pushing, in Hz/rtHz: flicker 0.01 and 0.03 at two bias points,
-    # white 1e-4 and 3e-4 Hz^2/Hz. The flicker is averaged as an amplitude, 0.02^2 = 4e-4 Hz^2/Hz
+    # flicker 0.01 and 0.03 Hz/rtHz at 1 MHz at two bias points, white 1e-4 and 3e-4 Hz^2/Hz.
+    # The flicker is averaged as an amplitude, 0.02^2 = 4e-4 Hz^2/Hz at 1 MHz and ten times that at 100 kHz
     for p, (flicker, white) in enumerate(((0.01, 1e-4), (0.03, 3e-4))):
-        (tmp_path / f"slow{p}.raw").write_text(SLOW_RAW.format(total=math.sqrt(flicker**2 + white), flicker=flicker))
-    white, flicker, devices = isf.slow_noise(tmp_path, [0.25, 0.75])
-    assert sum(devices.values()) == pytest.approx(2e-4, rel=1e-5)
-    assert white == pytest.approx(2e-4, rel=1e-5)
-    assert sum(flicker.values()) == pytest.approx(4e-4, rel=1e-5)
-    density = isf.pushed_phase_density(white, sum(flicker.values()), np.array([1e5, 1e6]))
+        (tmp_path / f"slow{p}.raw").write_text(slow_raw(flicker, white))
+    offsets, white, flicker, devices = isf.slow_noise(tmp_path, [0.25, 0.75])
+    assert offsets == pytest.approx([1e5, 1e6])
+    assert sum(devices.values()) == pytest.approx([2e-4, 2e-4], rel=1e-5)
+    assert white == pytest.approx([2e-4, 2e-4], rel=1e-5)
+    assert sum(flicker.values()) == pytest.approx([4e-3, 4e-4], rel=1e-5)
+    density = isf.slow_phase_density(offsets, white + sum(flicker.values()), np.array([1e5, 1e6]))
     assert 10 * np.log10(density[1] / 2) == pytest.approx(10 * math.log10(3e-16), abs=1e-3)
-    assert density[0] == pytest.approx(4e-4 * 10 / 1e10 + 2e-4 / 1e10, rel=1e-5)
+    assert density[0] == pytest.approx((4e-3 + 2e-4) / 1e10, rel=1e-5)
 
 
 def test_missing_pushed_noise_fails(tmp_path):
-    (tmp_path / "slow0.raw").write_text(SLOW_RAW.format(total=0.02, flicker=0.01))
+    (tmp_path / "slow0.raw").write_text(slow_raw(0.01, 1e-4))
     with pytest.raises(SimulationError):
         isf.slow_noise(tmp_path, [0.25, 0.75])
+
+
+def test_bias_points_read_at_other_offsets_fail(tmp_path):
+    (tmp_path / "slow0.raw").write_text(slow_raw(0.01, 1e-4))
+    (tmp_path / "slow1.raw").write_text(slow_raw(0.01, 1e-4, low=2e5))
+    with pytest.raises(SimulationError):
+        isf.slow_noise(tmp_path, [0.25, 0.75])
+
+
+def filtered_oscillator(fast, flicker, white, corner):
+    """Slow frequency noise of a mirror whose flicker (flicker / f) and resistor (white) pass a first-order
+    filter, read at the offsets of the oscillator's sweep."""
+    decades = math.log10(isf.SLOW_STOP_HZ / isf.SLOW_START_HZ)
+    offsets = isf.SLOW_START_HZ * 10 ** (np.arange(round(decades * isf.SLOW_POINTS_PER_DECADE) + 1) / isf.SLOW_POINTS_PER_DECADE)
+    density = (flicker / offsets + white) / (1 + (offsets / corner) ** 2)
+    return {"fast_phase_rad2": fast, "slow_offsets_hz": offsets, "slow_frequency_hz2": density}
+
+
+def filtered_integral(fast, flicker, white, corner, band=budget.BAND_HZ):
+    """Closed form of the phase density of filtered_oscillator over the band."""
+    def primitive(f):
+        c2 = corner**2
+        white_part = -1 / f - math.atan(f / corner) / corner
+        flicker_part = -1 / (2 * f**2) - (math.log(f) - 0.5 * math.log(c2 + f**2)) / c2
+        return -fast * 1e12 / f + white * white_part + flicker * flicker_part
+    return primitive(band[1]) - primitive(band[0])
+
+
+@pytest.mark.parametrize("fast, flicker, white", [(0.0, 0.0, 100.0), (0.0, 3e6, 0.0), (2e-13, 3e6, 100.0)])
+def test_a_filtered_bias_integrates_to_its_closed_form(fast, flicker, white):
+    # a 22 kHz filter: 100 Hz^2/Hz of resistor noise gives 4.80e-3 rad^2 over the band, 6.71 ps at 1.64 GHz free-running
+    vco = filtered_oscillator(fast, flicker, white, 22e3)
+    density = budget.vco_phase_density(vco, budget.GRID)
+    expected = filtered_integral(fast, flicker, white, 22e3)
+    assert budget.integrate(budget.GRID, density) == pytest.approx(expected, rel=0.01)
+    if (fast, flicker) == (0.0, 0.0):
+        assert expected == pytest.approx(4.80e-3, rel=0.01)
+        jitter = budget.jitter_from_phase_noise(budget.GRID, density, 1.64e9)
+        assert jitter == pytest.approx(6.71e-12, rel=0.01)
+
+
+def test_the_filter_is_seen_below_its_corner():
+    # an unfiltered mirror carried from 1 MHz would be 1 + (1 MHz / 22 kHz)^2 = 2067 times too high at 10 kHz
+    vco = filtered_oscillator(0.0, 0.0, 100.0, 22e3)
+    density = budget.vco_phase_density(vco, np.array([1e4, 1e6]))
+    assert density[0] == pytest.approx(100 / (1 + (1e4 / 22e3) ** 2) / 1e8, rel=0.01)
+    assert density[1] == pytest.approx(100 / (1 + (1e6 / 22e3) ** 2) / 1e12, rel=0.01)
+
+
+def test_slow_noise_that_misses_the_band_or_is_garbled_fails():
+    vco = filtered_oscillator(0.0, 0.0, 100.0, 22e3)
+    short = dict(vco, slow_offsets_hz=vco["slow_offsets_hz"][:-15], slow_frequency_hz2=vco["slow_frequency_hz2"][:-15])
+    with pytest.raises(budget.BudgetError):
+        budget.vco_phase_density(short, budget.GRID)
+    garbled = dict(vco, slow_frequency_hz2=np.where(np.arange(len(vco["slow_offsets_hz"])) == 20, -1.0, vco["slow_frequency_hz2"]))
+    with pytest.raises(budget.BudgetError):
+        budget.vco_phase_density(garbled, budget.GRID)
+    with pytest.raises(budget.BudgetError):
+        budget.vco_phase_density(dict(vco, slow_offsets_hz=vco["slow_offsets_hz"][::-1]), budget.GRID)
 
 
 def test_fourier_fit_recovers_a_known_isf():

@@ -28,18 +28,19 @@ The oscillator's phase noise is the sum of two parts. The fast part is the noise
 
 ### Frequency pushing
 
-One transient holds a reference oscillator and four copies of it on one time grid. Each copy carries a static current, present from the operating point on, into one node.
+One transient holds a reference oscillator and three copies of it on one time grid. Each copy carries a static current, present from the operating point on, into one node.
 
 | copy | node | current | source it stands for |
 |---|---|---|---|
 | tankp | tank | 100 µA | the tank side of the pair's drain-to-source noise |
 | gate | gp | 0.5 µA | the gate-bias feed and ladder |
 | tail | tail | 30 µA | the tail device, and the tail side of the pair's noise |
-| mirror | ib_vco | 0.2 µA | the bias block and the mirror's reference device |
 
-The tail, gate and mirror currents are about 1% of what their nodes carry, and the tank's is larger because the coil returns it to the supply. After 36 cycles the difference between a copy's rising crossings and the reference's is fitted with a straight line over 24 cycles, and its slope gives the frequency change. The two halves of the window must agree within 5% or 500 Hz, so a bias that is still recovering is refused rather than read as a frequency. The ratio of frequency change to current is the pushing gain K of that node. The pair's drain-to-source gain is the tail gain less the tank gain.
+The tail and gate currents are about 1% of what their nodes carry, and the tank's is larger because the coil returns it to the supply. After 36 cycles the difference between a copy's rising crossings and the reference's is fitted with a straight line over 24 cycles, and its slope gives the frequency change. The two halves of the window must agree within 5% or 500 Hz, so a bias that is still recovering is refused rather than read as a frequency. The ratio of frequency change to current is the pushing gain K of that node. The pair's drain-to-source gain is the tail gain less the tank gain.
 
-The device noise comes from .noise at sixteen bias points of the reference's last cycle. At each point the tank, gate, tail and ib_vco nodes are held at their transient voltages. The current into each holding source is the Norton current of every device at that node, and current-controlled sources sum them weighted by the node's K, so the output is the frequency noise in Hz/√Hz with the currents of one device into several nodes added with their signs. The white part is averaged over the cycle as a density. The flicker part of each device is averaged over the cycle as an amplitude, because its weights are constants and its sign does not change, and then squared and summed over the devices. The phase density is S_φ(f) = S_f(f)/f², with the flicker part of S_f falling as 1/f.
+The device noise comes from .noise at sixteen bias points of the reference's last cycle. At each point the tank, gate and tail nodes are held at their transient voltages. The current into each holding source is the Norton current of every device at that node, and current-controlled sources sum them weighted by the node's K, so the output is the frequency noise in Hz/√Hz with the currents of one device into several nodes added with their signs. The white part is averaged over the cycle as a density. The flicker part of each device is averaged over the cycle as an amplitude, because its weights are constants and its sign does not change, and then squared and summed over the devices. The phase density is S_φ(f) = S_f(f)/f².
+
+ib_vco is left free. The noise of the bias block, of xmref and of the mirror filter's resistor then reaches the held tail through the filter in the .noise run itself, and the tail's pushing gain weights it, so each of these sources is seen through its own transfer to the frequency. A static current into ib_vco would take the filter's 7 µs to reach the tail, far longer than the pushing window, so there is no mirror copy. The slow part is read at ten offsets a decade from 1 kHz to 100 MHz, and S_φ is interpolated between them in log-log over the loop's band. The tank ISF part is white in phase rate and falls as 1/f² from its 1 MHz value.
 
 The pushing gain is a static sensitivity, so this part holds for offsets well below the bias recovery bandwidth of about 16 MHz that the 20 kΩ gate feeds and their 0.5 pF set. That covers 1 MHz and the loop band. Above it the slow part is overstated, and share_vco_ps carries it unchanged to 50 MHz. A differential current into gp and gn moves the frequency only at second order in a symmetric oscillator, so the gate resistors' own noise largely cancels and the common noise of the ladder and gate feed remains.
 
@@ -55,7 +56,7 @@ The check is FOM = -L(1 MHz) + 20 log(f0/1 MHz) - 10 log(P/1 mW), with P the sup
 
 ## Results
 
-Development run of `python3 -m model.budget` at tt on a schematic netlist of the current oscillator, bias, buffer, CML and PFD cells, whose pump sub-cells come from an earlier netlist, with hand-made parameters (bands 1.490 to 1.815 GHz, 0.0215/V tuning, pump unit 2.58 µA with 24 least units and gain code 26, filter 0.85 pF, 20 kΩ, 50 pF, 4 kΩ, 2 pF, pump mismatch 1%, reset 200 ps) and the first loop's divider delays (75 to 128 ps by modulus). The loop is band 34 at 0.80 V, 35.2 MHz/V and 129 µA, with a 0.81 MHz crossover and 60° of phase margin. Every figure is an estimate.
+The first development run used an earlier method, with ib_vco held, a mirror copy in the pushing run, and the slow part read at 1 MHz alone and carried to the band as 1/f² and 1/f³. It ran `python3 -m model.budget` at tt on a schematic netlist of the oscillator of that time (without the mirror filter), bias, buffer, CML and PFD cells, whose pump sub-cells come from an earlier netlist, with hand-made parameters (bands 1.490 to 1.815 GHz, 0.0215/V tuning, pump unit 2.58 µA with 24 least units and gain code 26, filter 0.85 pF, 20 kΩ, 50 pF, 4 kΩ, 2 pF, pump mismatch 1%, reset 200 ps) and the first loop's divider delays (75 to 128 ps by modulus). The loop is band 34 at 0.80 V, 35.2 MHz/V and 129 µA, with a 0.81 MHz crossover and 60° of phase margin. Every figure is an estimate.
 
 | figure | estimate | line in the plan's budget |
 |---|---|---|
@@ -100,31 +101,27 @@ The divider term is linear in the delays. Computed with the same parameters and 
 
 ### Filtered tail mirror
 
-A low-pass of 150 kΩ and 20 pF (corner near 52 kHz) between the mirror and the tail gate was tried on a development copy of the oscillator and not kept, because it delays the tail's start-up past the cold-start budget (VCO design notes, Tail mirror noise). A run of `python3 -m model.budget` with the parameters, header and gain code of the development run above, on the same netlist with the filtered oscillator in place, gave the figures below. They are estimates from the schematic.
+The oscillator now carries the mirror filter and its start-up bypass (VCO design notes, Tail mirror filter). Two development runs of `python3 -m model.budget` at tt, with the method above, used the parameters, header, charge curve and gain code 34 of the pump's development run, on a schematic netlist of all cells in which only the oscillator and the bias block differ. The loop is band 34 at 0.80 V, 35.2 MHz/V and 149.6 µA of pump charge, with a 0.93 MHz crossover and 58.8° of phase margin. Every figure is an estimate from the schematic.
 
-| figure | before the filter | with the filter |
+| figure | unfiltered mirror | filtered mirror |
 |---|---|---|
-| vco_noise_dbc | -104.3 dBc/Hz | -102.8 dBc/Hz |
-| share_vco_ps | 1.63 ps | 1.94 ps |
-| pushing gain of the tail | -3.28 kHz/µA | -3.53 kHz/µA |
-| pushing gain of ib_vco | +476 kHz/µA | +566 kHz/µA |
-| oscillator frequency, core power | 1.6371 GHz, 6.05 mW | 1.6384 GHz, 6.10 mW |
-| CPU seconds | 164 | 209 |
+| vco_noise_dbc | -103.1 dBc/Hz | -122.8 dBc/Hz |
+| share_vco_ps | 1.602 ps | 0.222 ps |
+| L(1 MHz), tank ISF part | -125.6 dBc/Hz | -126.1 dBc/Hz |
+| L(1 MHz), slow white and flicker parts | -110.2 and -104.1 dBc/Hz | -130.3 and -127.4 dBc/Hz |
+| L(1 MHz), slow part of the mirror group | -103.2 dBc/Hz | -135.8 dBc/Hz |
+| L(1 MHz), slow part of the tail device | -128.3 dBc/Hz | -127.7 dBc/Hz |
+| L(1 MHz), slow part of the filter resistor and switch | | -165.9 dBc/Hz |
+| pushing gain of the tail | -3.28 kHz/µA | -3.48 kHz/µA |
+| oscillator frequency, core power | 1.6371 GHz, 6.05 mW | 1.6386 GHz, 6.24 mW |
+| figure of merit, whole oscillator | 159.6 dBc/Hz | 179.1 dBc/Hz |
+| CPU seconds | 234 | 283 |
 
-The budget holds ib_vco at each bias point, so the noise of xmref and of the bias block is weighted by the static pushing gain of ib_vco, and the filter between ib_vco and the tail gate is not seen. These figures are those of an unfiltered mirror, and the mirror group reads 1.5 dB worse than before only because the pushing gain of ib_vco rose.
+The earlier method, with ib_vco held and the slow part carried from 1 MHz, gave -104.3 dBc/Hz and 1.472 ps on the unfiltered netlist with the same settings. The method alone therefore moves the unfiltered oscillator by 1.2 dB and 0.13 ps, and the filter takes its term from 1.60 to 0.22 ps. The stretch row of -114 dBc/Hz is met with 8.8 dB to spare. The tail device's own flicker now leads the slow part, and the whole oscillator's figure of merit of 179.1 dBc/Hz comes within 3.3 dB of the tank ISF part's.
 
-Development runs of the same budget with ib_vco left free gave the figures below. The mirror's noise then reaches the held tail through the filter at the 1 MHz offset and is weighted by the tail's pushing gain.
+Both runs start the oscillator from an operating point. With the filter, the tail then carries about 3% more current than after a start with the bypass (VCO design notes, Schematic results), which shows in the frequency and core power of the filtered column.
 
-| figure | before the filter | with the filter |
-|---|---|---|
-| vco_noise_dbc | -103.1 dBc/Hz | -121.2 dBc/Hz |
-| slow part of the mirror group | -103.2 dBc/Hz | -128.2 dBc/Hz |
-| slow part of the tail device | -128.3 dBc/Hz | -127.6 dBc/Hz |
-| figure of merit, whole oscillator | 159.6 dBc/Hz | 177.6 dBc/Hz |
-| share_vco_ps | 1.86 ps | 0.21 ps |
-| CPU seconds | 184 | 223 |
-
-With the filter L(1 MHz) would meet the -114 dBc/Hz stretch row with 7 dB to spare, and the tail device's own flicker leads the slow part. share_vco_ps from these runs is too low for the filtered mirror, because the slow part is carried from the 1 MHz offset to the band as 1/f² and 1/f³, while below 1 MHz the filter passes more. Weighting the first run's mirror group by the filter's response over the band, with the resistor's own noise, gives about 0.49 ps and -120.6 dBc/Hz, a calculation and not a run. The oscillator term needs the slow part read at more than one offset before it can be quoted for a filtered bias.
+The model bench at tt (`signoff sim signoff/soalo.toml model --corner tt --samples 0`, on the cells of the working tree with the filter in place) gave vco_noise_dbc = -122.8 dBc/Hz and share_vco_ps = 0.219 ps, against -104.3 dBc/Hz and 1.52 ps in the last sign-off run. Its cold start stayed at 106.2 µs.
 
 ## Design notes
 
@@ -155,6 +152,10 @@ The ISF transient was run at tt, band 34 and 0.80 V at three step sizes with the
 | 50 | -0.0014 | 0.2268, 0.0075 | -0.0229 | 0.1614 | 82 |
 
 Every coefficient at 50 steps lies within 0.001 rad/pC of its value at 200 steps, so both transients run at 50 steps and the budget comes within its CPU aim. The trapezoidal rule lengthens the simulated period by 0.13% at 50 steps against 200, and the kicks follow the simulated period.
+
+### Filter not seen by the budget
+
+With ib_vco held at each bias point, the budget weighted the noise of xmref and the bias block by the static pushing gain of ib_vco, and a filter between ib_vco and the tail gate was not seen. A development run with the first 150 kΩ and 20 pF filter read -102.8 dBc/Hz against -104.3 dBc/Hz without it. With ib_vco free but the slow part still read at 1 MHz alone, the same filter read -121.2 dBc/Hz and 0.21 ps, too low, because the slow part was carried to the band as 1/f² and 1/f³ while the filter passes more below 1 MHz. ib_vco is now free and the slow part is read over the band.
 
 ### MOSFET noise generators
 

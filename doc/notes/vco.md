@@ -34,11 +34,46 @@ Each bit now feeds its switch nodes from a divider of two 100 kohm resistors on 
 
 The pair's gate bias moved from 0.9 V (tap t6) to 1.05 V (tap t7). The tail follows the gate bias, so the pair's drain-source peak at ff fell from 1.91 V to 1.79 V, and at ss the tail mirror's headroom rose from 0.18 V to 0.31 V at the bottom of the cycle. At ff the gate rises at most 0.19 V above the drain at the tank's trough, less than the threshold, so the pair stays out of triode. The swing rose by 5 to 7% and the chord gain moved by less than 1%.
 
-## Tail mirror noise
+## Tail mirror filter
 
-The noise budget puts the oscillator's phase noise at 1 MHz at -104.3 dBc/Hz (development run at tt, estimate), against -125.6 dBc/Hz for the tank ISF part alone. Flicker noise of the mirror's reference device xmref and of the bias core reaches the 3.2 mA tail through the 180:1 mirror unfiltered, and the tail current pushes the frequency by about 3.3 kHz/uA.
+The tail gate sits behind a low-pass of 1.2 MΩ (res_xhigh_po, xrfilter) and a 5 pF MIM capacitor (xcfilter). With the gate capacitance of the 180 tail devices its corner is 21.6 kHz, and 0.0215 of the mirror's gate voltage noise reaches the tail gate at 1 MHz (AC check at tt on the schematic, build/vco2). Without it the flicker of the mirror's reference device xmref and of the bias core reached the 3.2 mA tail through the 180:1 mirror unfiltered, and the tail current pushes the frequency by about 3.5 kHz/µA.
 
-A low-pass between the gates of xmref and xmtail was tried and not kept: a 150 kohm res_high_po in series and a 20 pF MIM capacitor to vss, a corner near 52 kHz (AC check at tt, 0.053 of the ib noise reaches the tail gate at 1 MHz). The budget with ib_vco left free then gave -121.2 dBc/Hz (development run, estimate). The filter gives the tail a 3.2 us time constant at power-up, and in a start-up transient of the bias block and the oscillator at tt the tail carried 90% of its current after 13.9 us and 99% after 21.1 us. The precharge wait would then grow from 2 us to about 18 us and the cold start from 106 us to about 121 us, past the 120 us row. A corner of 160 kHz would settle in about 1 us but leaves about 0.76 ps in the jitter estimate. The oscillator therefore keeps its unfiltered mirror, and vco_phase_noise stays a printed stretch row. A filter that is bypassed by a switch during the bias wait would keep both, and needs a control port on the oscillator.
+The filter's 7 µs time constant would hold the tail back at power-up, so a 2 µm nfet (xmbypass) shorts the resistor until the tail has settled. A timer inside the oscillator opens it about 1.2 µs after the bias current arrives, 1.1 to 2.1 µs after en over the corners, and closes it 17 ns after en falls. xmsense, a third of xmref, pulls the node ready low against a 1 MΩ pull-up once the bias flows. The pull-up then charges a 2 pF capacitor through a second 1 MΩ resistor, and an inverter on that node opens the bypass. Without bias, ready rises and xmreset empties the capacitor at once. The bias block's en reaches the timer through ib_vco: xoffvco in the bias block pulls ib_vco to vss while en is low, so every enable restarts the timer. The oscillator keeps its ports, and the sequencer's bias wait (1 µs) and precharge (2 µs) stay as they are. A half-size dummy device (xmdummy) on the tail gate, driven by the inverse of the bypass, takes back the charge that xmbypass leaves there when it opens. The timer draws 1.8 µA from the supply while the bias runs, and nothing without it.
+
+### Start-up
+
+Two transients of the bias block and the oscillator at each corner start from the operating point with en low and raise en through 1 kΩ (build/vco2, schematic). In the first the tank nodes are held at vdd, so the tail mirror is seen without the oscillation, and en later falls for 0.3 µs and for 2 µs. The second runs the oscillator with its coil, LO buffer and first CML cell on band 34 at 0.8 V (scaled with vdd), kicked 50 ns after en, at 50 steps a cycle. The tail current is the tail device's own, averaged over 10 ns in the second run, and the frequency comes from the tank's crossings over 0.1 µs windows.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tail within 10% after en, held tank (µs) | 0.28 | 0.37 | 0.23 |
+| tail within 1% after en, held tank (µs) | 0.36 | 0.50 | 0.28 |
+| the same after 0.3 µs and 2 µs with en low (µs) | 0.35, 0.35 | 0.49, 0.50 | 0.28, 0.28 |
+| tail within 1% after en, oscillating (µs) | 0.35 | 0.49 | 0.28 |
+| settled tail current, held tank and oscillating (mA) | 3.252, 3.357 | 3.046, 3.123 | 3.271, 3.421 |
+| bypass opens after en (µs) | 1.54 | 2.08 | 1.12 |
+| tail before the opening and 0.5 µs after it, oscillating (µA) | +1.5 | +0.9 | +3.2 |
+| frequency before the opening and 0.5 µs after it (kHz) | +1 | +2 | +4 |
+| largest frequency excursion in the 0.3 µs after the opening (kHz) | -9, +7 | -7, +7 | -15, +11 |
+| CPU seconds, held tank and oscillating | 13, 457 | 13, 538 | 13, 440 |
+
+The tail is within 1% of its final current inside the 1 µs bias wait at every corner, and the bypass opens after it has settled and, at ss, 0.9 µs before the band search counts at 3 µs. As the bypass turns off the tail first dips by 1.5 to 3.4 µA and then settles 0.03 to 0.09% above its level before. The net charge that the switch and its dummy leave on the tail gate is about 0.2 fC (a step of +22 to +33 µV on its 6.1 pF in the held-tank runs). The frequency moves by a few kHz, against band steps of 3.4 MHz and more. In the oscillating runs the frequency was still drifting down by 1 to 8 kHz every 0.1 µs before the opening, while the tail stood still, and the net steps above include that drift.
+
+### First filter without a bypass
+
+The first filter, 150 kΩ and 20 pF between the gates of xmref and xmtail, gave the tail a 3.2 µs time constant at power-up. In a start-up transient at tt the tail carried 99% of its current only 21.1 µs after en, which would have grown the precharge wait to about 18 µs and the cold start past the 120 µs row.
+
+### Slow bypassed start
+
+With 600 kΩ, 10 pF and a minimum switch the tail came within 1% only 1.12 µs after en at tt (held-tank transient). The bias's 20 µA took 0.4 µs to charge 10 pF to the mirror's 0.77 V, and the switch's 10 kΩ with the 10.8 pF then left a 0.15 µs time constant. A 2 µm switch and 5 pF with 1.2 MΩ, for nearly the same corner, bring it to 0.36 µs.
+
+### Short disable
+
+The timer first sensed ib_vco alone. With en low for 0.3 µs, ib_vco fell only to 0.66 V through xmref, xmsense kept conducting, and the delay capacitor was half emptied. After the new enable the bypass opened 0.58 µs later with the tail 21% low, and the tail then crept back with the filter's 7 µs time constant, still 5.6% low 5.7 µs after en. xoffvco now empties ib_vco while en is low, and the same disable leaves no trace.
+
+### Charge injection
+
+Without the dummy device the tail fell by 12 µA (0.37%) at tt and 8 µA at ss when the bypass opened, a step of -184 µV on the tail gate. The half-size dummy turns it into +1.4 µA.
 
 ## Characterisation
 
@@ -74,23 +109,25 @@ The `vco` bench runs bands 0 and 63 at both ends of the window (0.55 and 1.15 V 
 
 ## Schematic results
 
-All figures come from the schematic, with the `vco` bench run by `signoff sim signoff/soalo.toml vco` at each corner after the stress changes.
+All figures come from the schematic, with the `vco` bench run by `signoff sim signoff/soalo.toml vco --samples 0` at each corner after the tail mirror filter was added.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band_low_ghz (row bank_low, at most 1.60) | 1.4914 | 1.4137 | 1.5760 |
-| band_high_ghz (row bank_high, at least 1.68) | 1.8103 | 1.7237 | 1.9047 |
-| overlap_pct (row band_overlap, at least 25), at band | 320.2, 31 | 248.0, 60 | 349.2, 15 |
-| bands reaching 1.58 to 1.70 GHz | 19 to 48 | 37 to 62 | 0 to 30 |
-| band step on those bands (MHz) | 4.07 to 5.46 | 4.51 to 6.02 | 3.39 to 5.02 |
-| chord gain on those bands (MHz/V) | 31.2 to 39.4 | 30.1 to 37.5 | 32.6 to 40.1 |
-| differential tank peak (V) | 0.56 to 0.96 | 0.40 to 0.80 | 0.69 to 1.08 |
-| highest tank node (V), band 63 | 2.28 | 2.11 | 2.44 |
-| pair gate-drain, drain-source, gate-source (V), band 63 | 1.63, 1.76, 0.94 | 1.45, 1.72, 0.95 | 1.76, 1.79, 0.91 |
+| band_low_ghz (row bank_low, at most 1.60) | 1.4928 | 1.4142 | 1.5788 |
+| band_high_ghz (row bank_high, at least 1.68) | 1.8115 | 1.7240 | 1.9071 |
+| overlap_pct (row band_overlap, at least 25), at band | 320.5, 31 | 248.3, 60 | 351.8, 15 |
+| bands reaching 1.58 to 1.70 GHz | 18 to 47 | 37 to 62 | 0 to 29 |
+| band step on those bands (MHz) | 3.98 to 5.14 | 4.51 to 6.01 | 3.39 to 4.99 |
+| chord gain on those bands (MHz/V) | 30.9 to 39.1 | 30.1 to 37.5 | 32.3 to 39.7 |
+| differential tank peak (V) | 0.57 to 0.96 | 0.40 to 0.78 | 0.72 to 1.12 |
+| highest tank node (V), band 63 | 2.28 | 2.10 | 2.46 |
+| pair gate-drain, drain-source, gate-source (V), band 63 | 1.62, 1.77, 0.94 | 1.43, 1.71, 0.95 | 1.80, 1.82, 0.93 |
 | switch gate-drain (V), at band | 1.82, 48 | 1.73, 62 | 1.91, 30 |
-| switch drain-source, junction (V), band 63 | 0.87, 1.34 | 0.73, 1.22 | 0.96, 1.44 |
-| varactor (V), band 63 | 1.63 | 1.50 | 1.74 |
-| bands run, CPU seconds | 34, 442 | 29, 410 | 33, 479 |
+| switch drain-source, junction (V), band 63 | 0.86, 1.34 | 0.71, 1.21 | 1.00, 1.46 |
+| varactor (V), band 63 | 1.63 | 1.50 | 1.75 |
+| bands run, CPU seconds | 35, 555 | 29, 457 | 32, 484 |
+
+Against the runs before the filter the bank moved up by 0.3 to 2.8 MHz and the swing at ff rose by 4%. The bench starts the oscillator from an operating point, where the timer holds the bypass open. As the oscillation builds, the tail node's mean voltage moves, and the gate-drain capacitance of the 180 tail devices carries that step onto the filtered gate, where it stays for the filter's 7 µs. A 250 ns run from the operating point at tt gave 3.46 mA of tail current, against 3.35 mA for the unfiltered oscillator (development runs, build/vco2). After a start from en low the filtered tail settles at 3.357 mA, since the bypass ties the gate to xmref while the oscillation builds. The figures above therefore describe a tail about 3% above the chip's, and the chip's bank lies nearer the figures before the filter. With the timer's delay node started at zero (`.ic v(xvco.delayed)=0`) the bypass stays closed through a short run, and the same run from the operating point came to 3.355 mA after 200 ns, but it was still 2% high at 20 ns, where the bench counts.
 
 Every device voltage is within the kit's 1.95 V for the 1.8 V devices and 2.0 V for the varactors at every corner. The largest switch gate-drain voltage comes from an on switch, whose gate sits at vdd over nodes at vss, so it follows the supply (1.91 V at ff, where vdd is 1.89 V).
 
