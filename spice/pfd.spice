@@ -1,19 +1,47 @@
-* output pair, complements aligned within a few ps
-.subckt pfd_outpair vdd vss q out outb
-xn0 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; light load on the flop output, which also starts the reset
-xp0 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on the flop output
-xtgn qb vdd qbd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; always-on pass gate, matches the delay of xn1/xp1
-xtgp qb vss qbd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.88 ps=3.88 ; always-on pass gate, matches the delay of xn1/xp1
-xn1 qd qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; complement path
-xp1 qd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.88 ps=3.88 ; complement path
-xn2 out qbd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives up to 150 fF of pump switch gates in 50 ps
-xp2 out qbd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drives up to 150 fF of pump switch gates in 50 ps
-xn3 outb qd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as xn2
-xp3 outb qd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as xp2
+* output pair: the reset gates the flop output, so both pulses end one gate after the same reset edge,
+* then true and complement paths of four equal stages tapered to the pump's switch gates
+.subckt pfd_outpair vdd vss q resetb out outb qtap qlate
+xgn1 qb q gmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stack of two, as strong as a 1 um nfet
+xgn2 gmid resetb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stack of two
+xgp1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fan-out of 3 into both paths
+xgp2 qb resetb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ends the pulse
+
+* true path
+xtgn qb vdd qt0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; always-on pass gate, delay of xn1c/xp1c
+xtgp qb vss qt0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.88 ps=3.88 ; always-on pass gate, delay of xn1c/xp1c
+xn1t qt1 qt0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; taper of about 2.5 a stage
+xp1t qt1 qt0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2t qt2 qt1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xp2t qt2 qt1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn3t out qt2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 130 fF of up switch gates in 40 ps
+xp3t out qt2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; about 130 fF of up switch gates in 40 ps
+
+* complement path
+xn1c qc1 qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1c qc1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.88 ps=3.88
+xn2c qc2 qc1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as xn1t
+xp2c qc2 qc1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3c qc3 qc2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xp3c qc3 qc2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xn4c outb qc3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as xn3t
+xp4c outb qc3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same as xp3t
+
 xan outb out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; weak cross-coupled pair pulls the two crossings together
 xap outb out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak cross-coupled pair
 xbn out outb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; weak cross-coupled pair
 xbp out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak cross-coupled pair
+
+* ungated copies of the flop output for the reset and its hold
+* two minimum stages before the reset sets the shortest pulse, about 230 ps at tt and 300 ps at ss;
+* with faster stages the gate's output has not settled when the reset arrives, and the short pulse loses width
+xna qa q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xpa qa q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb qtap qa vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xpb qtap qa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc qc qtap vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xpc qc qtap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd qlate qc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xpd qlate qc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pfd_outpair
 
 .subckt pfd vdd vss en ref div up upb dn dnb
@@ -27,15 +55,14 @@ xffup refb vdd resetb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtn_1
 xffdn divb vdd resetb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtn_1
 
 * reset, held while en is low
-* a flop whose reset ends just after its output falls can return to one, so a delayed copy of the
-* clear term holds the reset about 200 ps longer; the hold ends after the pulses and does not set their width
+* the outputs end on the reset, so the reset must outlast both flop outputs; a copy two stages
+* later than the one that starts it holds it past the first flop output to fall
 xinen en vss vss vdd vdd enb sky130_fd_sc_hd__inv_1
-xholdup qup vss vss vdd vdd qupheld sky130_fd_sc_hd__buf_1
-xholddn qdn vss vss vdd vdd qdnheld sky130_fd_sc_hd__buf_1
-xhold qupheld qdnheld enb vss vss vdd vdd hold sky130_fd_sc_hd__a21o_1
-xclear qup qdn hold vss vss vdd vdd resetb sky130_fd_sc_hd__a21oi_2
+xhold quplate qdnlate enb vss vss vdd vdd hold sky130_fd_sc_hd__a21o_1
+xclear quptap qdntap hold vss vss vdd vdd resetb sky130_fd_sc_hd__a21oi_2
+cw_resetb resetb vss 2f ; 20 um to both flops and both output pairs
 
 * outputs
-xoutup vdd vss qup up upb pfd_outpair
-xoutdn vdd vss qdn dn dnb pfd_outpair
+xoutup vdd vss qup resetb up upb quptap quplate pfd_outpair
+xoutdn vdd vss qdn resetb dn dnb qdntap qdnlate pfd_outpair
 .ends pfd
