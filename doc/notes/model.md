@@ -78,7 +78,7 @@ At tt the noise budget gave an integrated jitter of 6.91 ps and oscillator phase
 
 The ss and ff runs checked the table on the three bands nearest the channels, before the bench was changed to check the bands that the logic chose. Every cold start takes the same time, because band search, gain trim and the four lock windows each last a fixed number of reference cycles. The CPU figures follow the load of the machine, which ran several other simulations at the same time. The characterisation alone took 256 to 478 CPU-seconds, and the divider characterisation is its largest part.
 
-The pump fault that draws the unit resistor 289.6 um long instead of 189.6 um was applied to a copy of the project and run with `signoff sim signoff/soalo.toml model --corner ss --samples 0`. The characterisation measured the lower charge per cycle, the logic chose the same gain codes as on the intact pump, and the crossover fell to 0.615, 0.629 and 0.662 MHz on the three channels, outside the row's 0.7 MHz. Phase margin rose to 60.8°.
+The pump fault, in its version for the pump before its unit current was raised fourfold, drew the unit resistor 289.6 um long instead of 189.6 um. It was applied to a copy of the project and run with `signoff sim signoff/soalo.toml model --corner ss --samples 0`. The characterisation measured the lower charge per cycle, the logic chose the same gain codes as on the intact pump, and the crossover fell to 0.615, 0.629 and 0.662 MHz on the three channels, outside the row's 0.7 MHz. Phase margin rose to 60.8°.
 
 ## Failure notes
 

@@ -4,7 +4,7 @@
 
 The PFD (`spice/pfd.spice`) is built from two kit flops (`sky130_fd_sc_hd__dfrtn_1`) behind kit input inverters, so the reference and the divider output each see one CMOS inverter. One `a21oi_2` gate clears both flops when both are set and holds them cleared while en is low. A delayed copy of the clear term, taken through two `buf_1` cells and an `a21o_1`, holds the reset for about 200 ps after both flop outputs have fallen. The hold ends after the up and down pulses, which end one reset-to-output delay after the reset starts, so it does not set their width. The two buffers load the flop outputs and lengthen the pulses by about 15 ps. Each flop output drives a transistor-level output pair: a small inverter isolates the flop, then the true output passes an always-on transmission gate and the complement an inverter before equal final inverters, and a weak cross-coupled pair pulls the two crossings together. The deck that includes the PFD must also include the kit's `sky130_fd_sc_hd.spice`.
 
-The pump (`spice/pump.spice`) takes its unit current from an amplifier that forces 17/36 of vdd across a res_high_po resistor. Long-channel mirrors add 24 + code units into a replica branch, and each output stack holds 112 units, 16 times the replica. The drain node of each bank of current sources is regulated to the replica's drain node by its own amplifier and cascode. The bias diodes of those cascodes carry copies of the vdd/R unit current rather than ib. Transmission gates steer each current between out and a dump node, which a unity follower holds at the voltage of out, so the cascode drains see no step when steered. The up side carries trim units of 1, 2, 4 and 8 units on trim3 to trim0, and the down side one 16-unit unit on trim4, so up minus down is the signed trim code times 1/112 of the pump current at every gain code. A ladder of four res_high_po segments provides the force taps at 11/36, 17/36 and 23/36 of vdd. The PFD must be disabled (en low) while a tap is forced.
+The pump (`spice/pump.spice`) takes its unit current from an amplifier that forces 17/36 of vdd across a res_high_po resistor, about 18 uA through 47 kohm. Long-channel mirrors add 24 + code units into a replica branch, and each output stack holds 112 units, four times the replica. The drain node of each bank of current sources is regulated to the replica's drain node by its own amplifier and cascode, and a 1 pF MIM capacitor holds each cascode gate against the pull of its drain. The cascode drains carry the drain areas of a folded layout, in which the cascodes share drains in pairs and the steering gates put the cascode side on their inner fingers, and a wire estimate of 8 fF (up) and 6 fF (down). The bias diodes of those cascodes carry copies of the vdd/R unit current rather than ib. Transmission gates steer each current between out and a dump node, which a unity follower holds at the voltage of out, so the cascode drains see no step when steered. The up side carries trim units of 1, 2, 4 and 8 units on trim3 to trim0, and the down side one 16-unit unit on trim4, so up minus down is the signed trim code times 1/112 of the pump current at every gain code. A ladder of four res_high_po segments provides the force taps at 11/36, 17/36 and 23/36 of vdd. The PFD must be disabled (en low) while a tap is forced.
 
 Every device that stands for parallel units carries `mult` beside `m`. The kit's mismatch model divides the threshold spread by the square root of `mult`, and `m` alone scales the current but leaves a bank of 112 units with the mismatch of one unit.
 
@@ -55,28 +55,42 @@ The spur follows narrowband FM. A ripple of amplitude A_k at k times 100 MHz giv
 
 ## Results
 
-Every figure here comes from the schematic. The nominal figures come from `signoff sim signoff/soalo.toml pump --corner C --samples 0` at ss and ff and `--samples 2` at tt, after the last change to the pump, the PFD and the bench.
+Every figure here comes from the schematic. The nominal figures come from `signoff sim signoff/soalo.toml pump --corner C --samples 0` at ss and ff and `--samples 2` at tt, run on a copy of the committed project with the present pump, after the last change to the pump.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| untrimmed static phase error | 14.5 ps | 5.8 ps | 17.3 ps |
-| trim code chosen, and phase error there | 4, -0.60 ps | 1, 0.89 ps | 7, -0.17 ps |
-| slope of charge against lag at the zero | 233 uA | 196 uA | 402 uA |
-| slope over 1 ns, divider late and early | 130, 112 uA | 105, 92 uA | 163, 143 uA |
-| effective pump current, gain code 26 | 121.2 uA | 98.5 uA | 152.6 uA |
-| DC up and down current at the chosen code | 156.0, 149.9 uA | 126.1, 124.1 uA | 197.1, 184.9 uA |
-| charge share | 79.3 % | 78.8 % | 79.9 % |
-| charge per cycle at 1 ns lag | 133.3 fC | 106.9 fC | 168.5 fC |
+| untrimmed static phase error | 2.5 ps | -3.5 ps | 4.6 ps |
+| trim code chosen, and phase error there | 1, -0.37 ps | -1, -0.81 ps | 2, 0.76 ps |
+| slope of charge against lag at the zero | 256 uA | 232 uA | 355 uA |
+| slope over 1 ns, divider late and early | 131.9, 132.0 uA | 123.1, 124.2 uA | 161.9, 164.5 uA |
+| effective pump current, gain code 26 | 131.9 uA | 123.6 uA | 163.2 uA |
+| DC up and down current at the chosen code | 153.3, 151.1 uA | 142.6, 143.0 uA | 190.3, 186.2 uA |
+| charge share | 86.7 % | 86.6 % | 86.7 % |
+| charge per cycle at 1 ns lag | 135.6 fC | 126.2 fC | 167.5 fC |
 | dead zone | 0 | 0 | 0 |
-| departure from a line over plus or minus 1 ns | 8.0 % | 8.0 % | 8.3 % |
-| reset pulse at the zero of the curve | 228 ps | 308 ps | 180 ps |
-| oscillator gain, band nearest 1.60 and 1.68 GHz | 33.0, 37.4 MHz/V | 31.5, 35.7 MHz/V | 32.9, 37.9 MHz/V |
+| departure from a line over plus or minus 1 ns | 5.8 % | 6.0 % | 6.1 % |
+| reset pulse at the zero of the curve | 227 ps | 315 ps | 181 ps |
+| oscillator gain, band nearest 1.60 and 1.68 GHz | 33.0, 37.4 MHz/V | 32.0, 36.1 MHz/V | 33.4, 38.0 MHz/V |
 | gain code for the highest gain | 32 | 34 | 31 |
-| vtune ripple at 100 and 200 MHz | 53.8, 17.8 uV | 40.4, 14.1 uV | 80.5, 27.2 uV |
-| reference spur | -99.8 dBc | -102.7 dBc | -96.2 dBc |
-| CPU of the nominal run | 217 s | 213 s | 277 s |
+| vtune ripple at 100 and 200 MHz | 56.9, 29.4 uV | 63.6, 33.3 uV | 72.6, 36.1 uV |
+| reference spur | -99.1 dBc | -98.4 dBc | -96.9 dBc |
+| CPU of the nominal run | 223 s | 228 s | 278 s |
 
-The trim search was run on the ten mismatch samples of each corner through the same functions of `benches/pump_char.py`, with the sample headers that signoff writes (`MC_MM_SWITCH=1` and the sample's seed). Samples 1 and 2 at tt gave the same figures there as in `signoff sim signoff/soalo.toml pump --corner tt --samples 2`. The tt and ss samples ran before the last change to how code 0 enters the search, and the ff samples after it.
+At ss the chosen code is negative, and a negative code switches in the 16-unit down unit and 15 up units, so both DC currents there are 127/112 of those at code 0.
+
+In the same tt run, sample 1 went from 16.9 ps untrimmed to 0.51 ps at code 10 in 72 CPU seconds, and sample 2 from -23.2 ps to 0.43 ps at code -12 in 56 CPU seconds.
+
+`signoff sim signoff/soalo.toml pump --corner C --samples 10` on the same copy gave the mismatch samples below. Samples 1 and 2 at tt gave the same figures there as in the `--samples 2` run.
+
+| corner | untrimmed, least to greatest | phase error after trim, least to greatest | codes at an end of the range | CPU a sample |
+|---|---|---|---|---|
+| tt | -35.3 to 31.7 ps | -2.6 to 2.1 ps | none | 53 to 80 s |
+| ss | -56.8 to 41.9 ps | -3.2 to 2.8 ps | none | 36 to 97 s |
+| ff | -27.9 to 24.0 ps | -1.7 to 1.6 ps | 1 (code 15) | 69 to 116 s |
+
+Every sample meets the static phase error row (within 25 ps). The untrimmed error misses that bound in two samples at tt, five at ss and one at ff. The one ff sample at code 15 went from 24.0 ps untrimmed to 1.3 ps.
+
+The ten samples of each corner below ran on the pump before the first attempt's gate capacitors, through the same functions of `benches/pump_char.py`, with the sample headers that signoff writes (`MC_MM_SWITCH=1` and the sample's seed). The tt and ss samples ran before the last change to how code 0 enters the search, and the ff samples after it.
 
 | corner | untrimmed, least to greatest | phase error after trim, least to greatest | codes at an end of the range | CPU a sample |
 |---|---|---|---|---|
@@ -84,9 +98,7 @@ The trim search was run on the ten mismatch samples of each corner through the s
 | ss | -67.9 to 37.9 ps | -3.5 to 2.8 ps | none | 68 to 95 s |
 | ff | -22.8 to 44.2 ps | -5.2 to 5.7 ps | 2 (code 15) | 49 to 80 s |
 
-Every sample meets the static phase error row (within 25 ps). The untrimmed error misses that bound in several samples at every corner, and at ff two samples end at code 15, 5.7 ps and -1.1 ps from zero. The trim reaches about 30 ps either way at ff, where the untrimmed error leans positive.
-
-`pump_char.characterise` at tt (nominal header, gain code 26, trim 0) gives a unit of 2.390 uA, 24.04 least units, a trim step of 1.05 uA, up minus down of 0.57 %, a charge share of 79.6 %, a reset pulse of 223 ps, force taps of 0.5507, 0.8505 and 1.1490 V and 4.72 kohm of force resistance, in 97 CPU seconds. With the unit resistor of the pump drawn 289.6 um long instead of 189.6 um (tests/faults/pump_unit_resistor_length.patch), the same call gives a unit of 1.609 uA, 0.673 of nominal, and the DC unit falls from 3.005 to 1.994 uA.
+`pump_char.characterise` at tt (nominal header, gain code 26, trim 0), on the development netlist with the present pump, gives a unit of 2.625 uA, 24.02 least units, a trim step of 1.15 uA, up minus down of 0.56 %, a charge share of 86.7 %, a reset pulse of 227 ps, force taps of 0.5507, 0.8505 and 1.1490 V and 4.72 kohm of force resistance, in 113 CPU seconds. With the unit resistor of the pump drawn 70.8 um long instead of 46.35 um (tests/faults/pump_unit_resistor_length.patch), the DC up current at gain code 0 and 0.85 V falls from 72.4 to 48.7 uA, 0.673 of nominal, in the DC sweep of the compliance check below.
 
 ## Charge asymmetry and the folded term
 
@@ -128,23 +140,108 @@ With 8 pF on the dump node and with 80 uA follower tails, the curve's low end be
 
 ### What remains
 
-The gate capacitors are the best variant of this first attempt, but they are not yet in `spice/pump.spice`. They were measured after the sign-off configuration's other benches had been run on the present pump, and the model, loop and pump benches have to run again with them at every corner before they land. With them, `signoff sim signoff/soalo.toml pump --corner tt --samples 2` gave -1.42 ps at trim code 6, 19.8 ps untrimmed, a charge share of 82.4 % and -100.0 dBc of spur, and both mismatch samples held the static phase error row.
+The gate capacitors were the best variant of this first attempt, and they are now in `spice/pump.spice` with the changes of the next section. With the capacitors alone, `signoff sim signoff/soalo.toml pump --corner tt --samples 2` gave -1.42 ps at trim code 6, 19.8 ps untrimmed, a charge share of 82.4 % and -100.0 dBc of spur, and both mismatch samples held the static phase error row.
 
 Even with them the folded term stays sixteen times the plan's line. Beyond 0.2 ns the early slope still sits 7 % under the late one at trim code 0. At the chosen code the trim adds up units (6 at tt), so the DC up current exceeds the down current by 5.9 % and the bench's slopes split again to 133.6 and 120.8 uA. The larger part is a step across the zero. The two lines beyond 0.2 ns meet the zero 16.5 fC apart. The budget's folded term on synthetic curves made from the curve with the gate capacitors is 5.8 ps for the step with one slope on both sides, 3.3 ps for the two slopes without the step, and 0 for a straight line.
 
 The step comes mostly from the PFD's pulse widths. Beyond 0.2 ns the leading pulse is longer than the lag plus the lagging pulse by 50 to 73 ps, and within 20 ps of aligned edges the difference of the two widths changes 1.7 times as fast as the lag. The pump adds to it, because it delivers its full DC current per picosecond of width difference near the zero and about 77 % of it beyond 0.2 ns. Bringing the folded term to the plan's line needs pulse widths that follow the lag on both sides and a pump whose drain nodes neither ride with out nor see the dump node move against it.
 
+## Drain capacitance, aligned charge and pump noise
+
+This is the third recorded attempt on the jitter row. It lands the gate capacitors of the first attempt, reduces the capacitance of the cascode drain nodes, removes most of the charge that the pump delivered at aligned edges, and lowers the pump's own noise. Every curve figure comes from a development run of `pump_char.characterise` at tt and gain code 26, on the schematic netlist of the noise budget's development runs with the pump replaced and the committed PFD. Every folded and budget figure is an estimate from the schematic, computed with the development parameters at tt and gain code 34.
+
+### Charge against phase error
+
+The drain node of each bank rides with out during its pulse and returns to the dump node after it, and the dump node moves against out while the other side's current flows into it. Both take charge in proportion to the drain node's capacitance, much of which was junction. The steering gates and cascodes were drawn as single fingers, so each up gate's 32 um pfet brought 9.3 um² of drain and 65 um of drain perimeter to the node. The drain areas now follow a folded layout, with the cascode side of each gate on its inner fingers and the cascodes sharing drains in pairs, and each drain node carries its wire estimate.
+
+The trim removes the charge that the pump delivers at aligned edges with a DC difference between the up and down currents, and that difference splits the slopes again at the chosen code. The model bench passes the curve at trim code 0, but the loop locks at the chosen code, so each circuit was also measured there.
+
+| circuit | late, early, beyond 0.2 ns | slope at the zero | step across the zero | charge share | folded term, trim code 0 | folded term at the chosen code |
+|---|---|---|---|---|---|---|
+| gate capacitors (first attempt) | 123.2, 114.5 uA | 249 uA | 16.6 fC | 82.4 % | 4.82 ps | 7.29 ps (code 6) |
+| the same and follower tails of 120 uA more while up or dn is high | 126.2, 119.8 uA | 275 uA | 18.4 fC | 85.4 % | 5.00 ps | |
+| gate capacitors and folded drains | 127.4, 118.7 uA | 246 uA | 16.9 fC | 85.5 % | 4.61 ps | |
+| the same and the switched follower tails | 129.9, 123.2 uA | 269 uA | 18.6 fC | 88.0 % | 4.81 ps | |
+| gate capacitors and the 1/4 replica, drains as drawn before | 121.5, 113.5 uA | 246 uA | 16.2 fC | 82.5 % | 4.78 ps | |
+| gate capacitors, folded drains and the 1/4 replica | 128.4, 120.2 uA | 248 uA | 16.9 fC | 85.5 % | 4.59 ps | 7.35 ps (code 7) |
+| the same, follower tails of 80 uA with inputs of half the W/L | 129.1, 119.6 uA | 251 uA | 17.3 fC | 85.9 % | 4.64 ps | |
+| the same, 4 um nfets in the up steering and dump gates | 126.7, 120.4 uA | 256 uA | 20.0 fC | 86.0 % | 4.97 ps | |
+| the same, 2 um nfets in the up steering and dump gates (kept) | 125.0, 122.4 uA | 262 uA | 21.3 fC | 86.7 % | 4.94 ps | 5.50 ps (code 3) |
+
+The slopes beyond 0.2 ns are lines through the points beyond 0.2 ns on each side, and the step is the distance between those lines at zero lag. The slope at the zero is the line through the points within 21 ps of it. The runs at the chosen code used the code that the pump bench chose at tt for that circuit, or the code nearest the curve's zero. The run at code 7 and the 80 uA follower ran before the gain switches were widened (see the failure notes), which changes no figure at gain code 26 and tt to the printed digits of the folded term.
+
+Development transients at aligned edges, gain code 26, gave the charge of one cycle below.
+
+| circuit | charge at aligned edges |
+|---|---|
+| gate capacitors, folded drains and the 1/4 replica, 8 um nfets in the up gates | -5.5 fC |
+| the same without the down gate capacitor | -3.7 fC |
+| the same with an ideal source holding the dump node at out | -6.2 fC |
+| the same with the down gates as large as the up gates | -5.7 fC |
+| the same with 16 um nfets in the down gates, or 8 um pfets | -6.9 fC, -4.7 fC |
+| the same with 16, 4 and 2 um nfets in the up gates | -9.6, -2.5, -0.6 fC |
+
+The nfet of the up gates sets most of it, and its mechanism was not isolated. That nfet carries the up current alone only near the bottom of the range, where the pmos cascode has about 1.2 V of room for the switch's drop, so 2 um costs no compliance. With it the curve's zero sits 9 ps from aligned edges at trim code 0 (31 ps before), the slopes beyond 0.2 ns are 2 % apart instead of 7 %, and the trim chooses code 3 at tt instead of 7. The folded term at trim code 0 rises from 4.59 to 4.94 ps, because the step grows from 16.9 to 21.3 fC, but at the chosen code it falls from 7.35 to 5.50 ps.
+
+The PFD's pulse widths, read at vdd/2 on up and dn, separate the pump from the PFD. Against the width difference of the two pulses, the circuit with 8 um up nfets delivers 147 uA per picosecond within 40 ps of equal widths, about its DC current, and 129.7 and 118.9 uA beyond 0.15 ns. Those lines meet zero width difference 2.1 fC apart (2.6 fC for the first attempt), so about 2 fC of its 16.9 fC step is the pump's and the rest is the PFD's width excess times the pump current. With 2 um up nfets the lines are 126.1 and 121.8 uA and meet 6.7 fC apart.
+
+A development run with an ideal voltage source holding the dump node at out, which stands for no circuit, bounds what a better dump driver can win with this PFD. On the circuit with 8 um up nfets it gave slopes of 140.4 and 135.2 uA beyond 0.2 ns, a charge share of 94.1 %, a step of 15.1 fC and a folded term of 3.79 ps at trim code 0. The follower's 2.5 kohm and the 2 pF dump capacitor give it a bandwidth of about 30 MHz, so during a pulse the dump node integrates the other side's current whatever the follower's slew. Doubling the tails with the input W/L halved, which keeps the output resistance (3.80 against 3.68 mV of dump offset a trim code at gain code 34), changed the curve by under 1 %. Tails switched in while up or dn is high raised the charge share but also the slope at the zero, and the folded term rose, so neither was kept.
+
+### Pump noise
+
+The noise budget gates the pump's output current noise, from `.noise` in the up, down and both-on states, by the time each state lasts. Development runs of the budget's own pump deck at gain code 34 and 0.80 V, gated with the duties of the development budget run, ranked the devices.
+
+| device | before | after |
+|---|---|---|
+| xnrep, nmos replica feeding the pmos replica | 0.71 ps | 0.36 ps |
+| xnref, nmos replica | 0.67 ps | 0.34 ps |
+| xunitdiode, vdd/R unit diode | 0.46 ps | 0.24 ps |
+| xpref, pmos replica | 0.39 ps | 0.19 ps |
+| xleg32 and xleg24, gain legs | 0.25, 0.22 ps | 0.12, 0.11 ps |
+| xrunit, unit resistor | 0.18 ps | under 0.11 ps |
+| xndn, down bank | 0.17 ps | 0.17 ps |
+| pump share | 1.25 ps | 0.70 ps |
+
+White noise leads. A replica's current noise reaches out multiplied by the mirror ratio squared, so at 1/16 the replicas gave sixteen times the banks' own noise power. The replica is now 1/4 of the stacks (28 units), each gain unit is four leg devices, and the vdd/R unit carries four times its former current (18 uA through 47 kohm, 96 diode units), which halves the relative noise of the unit diode and resistor. The cost is about 80 uA of supply current at gain code 34 (699 against 620 uA drawn by the pump and bias in the noise deck's both-on state) and four times the area of the gain legs, the replicas and the unit diode. Source degeneration was not used, because the bank drains sit 0.16 V above vss and 0.22 V under vdd to keep the output within 1 % from 0.25 to 1.45 V. A 1/2 replica with gain switches of 2 um gave 0.56 ps for about 100 uA more and was not kept.
+
+`python3 -m model.budget` with the development parameters at tt, gain code 34, on the same schematic netlist with each pump and its own curve at trim code 0, gave the figures below (estimates). The middle run had the narrow gain switches (see the failure notes).
+
+| figure | gate capacitors alone | folded drains and 1/4 replica, 8 um up nfets | kept circuit |
+|---|---|---|---|
+| share_folded_ps | 4.816 | 4.593 | 4.935 |
+| share_pump_ps | 1.254 | 0.690 | 0.692 |
+| share_bias_ps | 0.0104 | 0.0071 | 0.0073 |
+| jitter_ps | 6.022 | 5.823 | 6.826 |
+| CPU seconds | 159 | 188 | 207 |
+
+The development parameters carry the first loop's divider delays (53 ps spread), whose term is correlated with the folded term and dominates the jitter of these runs, so their jitter_ps is not the model bench's. The correlated term was therefore computed again with the budget's own functions, with every divider delay equal (the retimed divider's spread is 0.2 ps at tt), and added to each run's other shares.
+
+| curve | gate capacitors alone | folded drains and 1/4 replica, 8 um up nfets | kept circuit |
+|---|---|---|---|
+| trim code 0, folded term and jitter | 4.75, 5.41 ps | 4.54, 5.12 ps | 4.81, 5.37 ps |
+| the chosen code, folded term and jitter | 7.35, 7.79 ps (code 6) | 7.38, 7.75 ps (code 7) | 5.40, 5.91 ps (code 3) |
+
+### Compliance
+
+The DC up and down currents were swept over 0.25 to 1.45 V at 1.8 V (scaled with vdd) at gain codes 0 and 63 and trim codes -16, 0 and 15, with the nominal headers of each corner. The largest departure from the current at the middle tap was 0.46 % at tt, 0.65 % at ss and 0.31 % at ff, each on the up side at gain code 63 and trim code 15, at the top of the range.
+
+The pump bench's figures of the kept circuit at tt, ss and ff are in the results above.
+
+### What remains
+
+The kept circuit brings the pump term from 1.25 to 0.69 ps and, with equal divider delays, the jitter at the chosen trim code from 7.79 to 5.91 ps at tt (folded term 7.35 to 5.40 ps), while at trim code 0, which the model bench reports, the jitter stays near 5.4 ps and the folded term moves from 4.75 to 4.81 ps. The model bench should take the curve at the trim code that the pump bench chooses, since the loop locks there. Even a dump node held exactly at out would leave 3.8 ps at trim code 0 with the committed PFD, so the folded term is set by the PFD's pulse widths first. On the pump side, what remains is the pump's own step of 6.7 fC against the width difference, and the dump node's lag during a pulse. A dump driver with a low output resistance at the pulse's frequencies would weaken the trim, which acts mostly through the follower's output resistance at DC, so it needs a trim that acts on the charge of the reset pulse instead.
+
 ## Open items
 
-The reset pulse at ss is 308 ps, over the 150 to 300 ps of the plan. The hold buffers load the flop outputs, and the pulse at ss was 290 ps before them in the first run of the pump bench. Taking the hold from the isolating inverters of the output pairs (an `o21ai` of the two inverted outputs with en) would remove that load, and has not been tried. The pulse at tt is 228 ps and at ff 180 ps. The crossings (ss at -40 °C, ff at 85 °C and 1.71 V) were not run with the pump bench.
+The reset pulse at ss is 315 ps, over the 150 to 300 ps of the plan. The hold buffers load the flop outputs, and the pulse at ss was 290 ps before them in the first run of the pump bench. Taking the hold from the isolating inverters of the output pairs (an `o21ai` of the two inverted outputs with en) would remove that load, and has not been tried. The pulse at tt is 227 ps and at ff 181 ps. The crossings (ss at -40 °C, ff at 85 °C and 1.71 V) were not run with the pump bench.
 
-The pump delivers about 79 % of its DC current as charge per cycle at every corner, about 83 % of the DC up current for lags where up is the longer pulse and about 75 % of the DC down current where down is. The model must take the gain from the charge per cycle and should carry the two slopes, since their difference folds the modulator's noise.
+The pump delivers about 87 % of its DC current as charge per cycle at every corner, and its slopes over 1 ns on the two sides agree within 2 % at the chosen code. The model must take the gain from the charge per cycle and should carry the two slopes, since their difference folds the modulator's noise.
 
-Within about 20 ps of aligned edges the charge rises about twice as fast as over 1 ns (233 uA against 121 uA at tt). The reset starts from nearly coincident flop outputs there and both pulses move with the lag. The trim search interpolates across that region rather than fitting a line.
+Within about 20 ps of aligned edges the charge rises about twice as fast as over 1 ns (256 uA against 132 uA at tt). The reset starts from nearly coincident flop outputs there and both pulses move with the lag. The trim search interpolates across that region rather than fitting a line.
 
 A cycle's charge depends on the cycles before it. The curve's zero, read after a run of negative lags, sits 9 ps from the zero of a steady offset at tt, 11 ps at ss and 5 ps at ff. The dump follower lags the output after a large pulse, and the cascode drains then share that difference at the next switching.
 
-The dump node follows out through a follower with about 2.5 kohm of output resistance. The trim moves the static phase error mostly through that resistance, about 3.8 ps a code at tt, and the untrimmed spread under mismatch comes mostly from the same path. A stiffer follower needs a trim with a larger step.
+The dump node follows out through a follower with about 2.5 kohm of output resistance (3.7 mV of dump offset a trim code at gain code 34). The trim moves the static phase error mostly through that resistance, 1.6 to 2.8 ps a code in the tt run above, and the untrimmed spread under mismatch comes mostly from the same path. A stiffer follower needs a trim with a larger step.
 
 ## Failure notes
 
@@ -177,3 +274,9 @@ The dump node follows out through a follower with about 2.5 kohm of output resis
 **Stiffer dump follower tried.** The dump follower has about 2.5 kohm of output resistance, so up minus down current in idle moves the dump node by 2.5 mV per uA, and the cascode drains share that offset with out at every switch (about 0.17 pF). A follower with 140 uA tails and ten times wider input pairs brought the output resistance to 0.54 kohm. The trim then moved the static phase error by only 1.4 ps a code, too little for the untrimmed spread, because most of the trim's action at 1/112 of the current a code comes through the dump offset that the follower allows. The follower was put back.
 
 **Mismatch across processes.** A second ngspice process with the same corner header and seed gave the same sample to six digits (13.4709 ps at trim 0 in both, in the netlist before the `mult` change). A deck with other instances, such as the DC deck, draws a different sample from the same seed, because the draws follow the order of the instances. The trim search therefore runs inside the one transient process of the sample.
+
+**Switched follower tails.** Tails of 120 uA switched into both follower pairs while up or dn was high raised the charge share from 85.5 to 88.0 %, but the slope at the zero rose from 246 to 269 uA, the step from 16.9 to 18.6 fC and the folded term from 4.61 to 4.81 ps. Each switching of the tails kicks the dump node, and which drain meets the kick depends on which pulse leads, so the kick adds to the step. The tails were not kept.
+
+**Unit resistor shortened by its length alone.** A unit resistor of a quarter of the length (47.4 um) gave a DC unit of 2.940 uA instead of 3.005 uA, because the kit's res_high_po is not proportional to its length (48.1 kohm at 47.4 um against 189.6 kohm at 189.6 um). It is now 46.35 um long.
+
+**Gain switches at four times their current.** With the 1/4 replica the gain legs carry four times their former current, and the 0.42 um gain switches then dropped 0.47 V at gain code 63 and tt. At ss the DC up current at gain code 63 came out 188.2 uA instead of 220.2 uA. The switches of the three largest legs are now 4, 2 and 1 um wide and drop at most 15 mV. A 1/2 replica on the narrow switches had also read 0.46 ps of pump noise, with the gain switch xsw5 among the leading sources, and 0.56 ps with 2 um switches.
