@@ -347,11 +347,12 @@ def dc_figures(session, vdd, lock_volts):
     return figures
 
 
-def characterise(work, header, netlist, vdd, gain_code=NOMINAL_GAIN_CODE, trim_code=0):
+def characterise(work, header, netlist, vdd, gain_code=NOMINAL_GAIN_CODE, trim_code=0, search=False):
     """Parameters of the real-number model at this corner, from one DC and one transient process.
 
     The pump gain is taken from the charge per cycle, which falls short of the DC current because the
-    cascode drains share charge with the output at each switching."""
+    cascode drains share charge with the output at each switching. With search set, the returned curve
+    is the one at the trim code that the bench's own search chooses, where the loop locks."""
     work = Path(work)
     lock_volts = LOCK_SHARE * vdd
     with Session(work, "pump_dc", dc_circuit(header, netlist, vdd, lock_volts)) as session:
@@ -363,6 +364,11 @@ def characterise(work, header, netlist, vdd, gain_code=NOMINAL_GAIN_CODE, trim_c
         shape = pump_measure.curve_figures(offsets, charges)
         aligned = int(np.argmin(np.abs(offsets - shape["zero_s"])))
         reset = bench.reset_pulse(columns, 2 * aligned + 1)
+        curve_trim = trim_code
+        if search:
+            curve_trim = bench.trim_search(gain_code)["code"]
+            if curve_trim != trim_code:
+                offsets, charges, _ = bench.curve(gain_code, curve_trim)
     effective = (shape["slope_late_a"] + shape["slope_early_a"]) / 2
     units = dc["least_units"] + gain_code
     return {
@@ -379,5 +385,6 @@ def characterise(work, header, netlist, vdd, gain_code=NOMINAL_GAIN_CODE, trim_c
         "curve_charges_c": charges,
         "gain_code": gain_code,
         "trim_code": trim_code,
+        "curve_trim_code": curve_trim,
         "cpu_s": cpu_seconds + session.cpu_seconds,
     }

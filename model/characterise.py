@@ -361,7 +361,7 @@ def pump(work, header, netlist, vdd):
     from benches import pump_char
 
     began = time.process_time()
-    found = pump_char.characterise(work, header, netlist, vdd)
+    found = pump_char.characterise(work, header, netlist, vdd, search=True)
     names = ("pump_unit_a", "pump_least_units", "pump_trim_lsb_a", "pump_mismatch", "pfd_reset_s", "force_r_ohm")
     values = {name: float(found[name]) for name in names}
     taps_v = [float(volts) for volts in found["force_taps_v"]]
@@ -370,6 +370,7 @@ def pump(work, header, netlist, vdd):
     values.update(zip(("tap_low_v", "tap_mid_v", "tap_high_v"), taps_v))
     values["charge_share"] = float(found["pump_charge_share"])
     values["charge_curve"] = (np.asarray(found["curve_offsets_s"], dtype=float), np.asarray(found["curve_charges_c"], dtype=float))
+    values["curve_trim_code"] = int(found["curve_trim_code"])
     values["cpu_s"] = float(found["cpu_s"]) + time.process_time() - began
     return values
 
@@ -404,7 +405,8 @@ class Characterisation(NamedTuple):
 
 def characterise(work, header, netlist, vdd, corner):
     """The model's parameters at this corner, the figures of the characterisation, the pump's charge per cycle
-    against phase error (seconds, coulombs) at the nominal gain code, and the frequencies (Hz) at the three
+    against phase error (seconds, coulombs) at the nominal gain code and the trim code of the pump's own search,
+    and the frequencies (Hz) at the three
     taps of the band nearest 1.64 GHz."""
     work = Path(work)
     params = {"vdd": float(vdd), "ref_hz": REFERENCE_HZ}
@@ -414,6 +416,7 @@ def characterise(work, header, netlist, vdd, corner):
     figures["pump_cpu_s"] = found.pop("cpu_s")
     figures["pump_charge_share"] = found.pop("charge_share")
     charge_curve = found.pop("charge_curve")
+    figures["pump_trim_code"] = found.pop("curve_trim_code")
     params.update(found)
     taps_v = (params["tap_low_v"], params["tap_mid_v"], params["tap_high_v"])
 

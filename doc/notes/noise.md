@@ -123,6 +123,28 @@ Both runs start the oscillator from an operating point. With the filter, the tai
 
 The model bench at tt (`signoff sim signoff/soalo.toml model --corner tt --samples 0`, on the cells of the working tree with the filter in place) gave vco_noise_dbc = -122.8 dBc/Hz and share_vco_ps = 0.219 ps, against -104.3 dBc/Hz and 1.52 ps in the last sign-off run. Its cold start stayed at 106.2 µs.
 
+### Jitter row
+
+The jitter row (at most 2.0 ps at tt) was missed with 6.91 ps in the sign-off run before the three attempts below, of which 6.41 ps was the folded term. Each attempt is recorded with its runs in the notes of its block.
+
+| attempt | change | where it is recorded |
+|---|---|---|
+| 1 | 1 pF on each cascode gate of the pump | pump notes, Charge asymmetry and the folded term |
+| 2 | PFD output pairs gated by the reset and tapered to the switch gates, so both pulses end on one reset edge | PFD notes, Attempt 2 on the jitter row |
+| 3 | pump drain nodes of a folded layout, a quarter-size replica at four times the unit current, and a smaller up steering nfet, so the trim code lands near zero | pump notes, Drain capacitance, aligned charge and pump noise |
+
+With all three in the cells, `signoff sim signoff/soalo.toml model --corner tt --samples 0` gave the figures below. The model bench then folded the modulator's errors through the charge curve at trim code 0. The loop locks at the code that the pump's own search chooses (1 at tt), so the model bench now measures the curve at that code. The second column is the same budget with that curve (`pump_char.characterise` with the search, at tt, through the budget's own functions with the model run's parameters and gain code 33). Every figure is an estimate from the schematic.
+
+| figure | curve at trim code 0 | curve at the chosen code |
+|---|---|---|
+| share_mash_ps | 1.213 ps | 1.213 ps |
+| share_folded_ps | 1.264 ps | 1.663 ps |
+| modulator, divider and folded terms together | 1.81 ps | 2.113 ps |
+| share_vco_ps, share_pump_ps | 0.235, 0.740 ps | the same |
+| jitter_ps | 1.969 ps | 2.25 ps |
+
+Beyond 0.2 ns the slopes at the chosen code are 124.6 µA late and 118.4 µA early, and the lines through them meet the zero 2.15 fC apart. The down side loses more of its DC current to the drain nodes during a pulse than the up side. A wider up steering nfet (8 µm, the second row of the pump's third attempt) gives a smaller step but slopes of 126.4 and 114.0 µA at its chosen code of 3, and 3.49 ps of folded term. Lowering the bandwidth shrinks the modulator's term but not the folded one. With the same curve the three terms together are 2.02, 1.94 and 1.87 ps at crossovers of 0.82, 0.76 and 0.70 MHz, so even at the row's lowest bandwidth the jitter would stay near 2.0 ps (a calculation with the budget's functions, not a model bench run). The row therefore stays open. What remains is a pump whose down side delivers the same share of its DC current as the up side, or a trim that acts on the charge of the reset pulse instead of the up current.
+
 ## Design notes
 
 ### Kicks into the gate and tail nodes

@@ -81,7 +81,15 @@ With the kept PFD in `spice/pfd.spice` and the pump of the tree without the casc
 
 The static phase error row holds in the nominal runs and both tt samples. In every transient of the three tt runs, up and dn are each high for at most 4.6 % of the time, so no flop was set again after the reset. At tt the ripple at 100 MHz fell from 53.8 to 17.3 uV and the spur from -99.8 to -109.4 dBc against the bench's last run with the PFD before. The untrimmed error of the second sample is outside 25 ps, as several samples were before; that row is printed only. The reset pulse at ss is still 7 ps over the plan's 300 ps, about as before (308 ps). The departure from a line fell from 8.0 % to 2.8 % at both corners. The run at ff had not finished when this was written.
 
+## Open items
+
+The shortest pulse at ss is 307 to 315 ps in the pump bench runs, over the 150 to 300 ps of the plan (231 ps at tt and 181 ps at ff). It is set by the two minimum inverters before the reset, and faster ones cut the short pulse (see the failure notes). The crossings (ss at -40 °C, ff at 85 °C and 1.71 V) were not run with the pump bench.
+
 ## Failure notes
+
+**Reset pulse too long.** With a nand2, an and2 for en and two buffers, the reset pulse was 430 ps at tt, and 300 ps without the buffers. One a21oi_2 gate now does both jobs. At ss the aligned pulse was still 342 ps at the flop outputs, because each flop output drove 9 um of final-inverter gate through the pass gate. A small inverter now isolates each flop output, which brought it to 294 ps. Positive-edge dfrtp_2 flops behind an extra inverter gave 310 ps and were not kept.
+
+**PFD flop set again after the reset.** In one mismatch sample at tt the down flop's output fell 9 ps after the up flop's, the reset ended 61 ps later, and the down flop returned to one 385 ps after that, so down stayed on for most of each period. The reset ended as soon as one flop output fell. A delayed copy of the clear term now holds the reset about 200 ps longer, and that sample pulses normally.
 
 **Short pulse cut at the isolating inverter.** The lagging pulse was 40 to 73 ps short of the lag plus the leading pulse, because the 0.65 um isolating inverter drove 12 um of gate and did not reach the rail in a 210 ps pulse. The output pairs now taper at about 2.5 a stage.
 

@@ -1,8 +1,8 @@
-# PFD, pump and loop filter notes
+# Pump and loop filter notes
 
 ## Design
 
-The PFD (`spice/pfd.spice`) is built from two kit flops (`sky130_fd_sc_hd__dfrtn_1`) behind kit input inverters, so the reference and the divider output each see one CMOS inverter. One `a21oi_2` gate clears both flops when both are set and holds them cleared while en is low. A delayed copy of the clear term, taken through two `buf_1` cells and an `a21o_1`, holds the reset for about 200 ps after both flop outputs have fallen. The hold ends after the up and down pulses, which end one reset-to-output delay after the reset starts, so it does not set their width. The two buffers load the flop outputs and lengthen the pulses by about 15 ps. Each flop output drives a transistor-level output pair: a small inverter isolates the flop, then the true output passes an always-on transmission gate and the complement an inverter before equal final inverters, and a weak cross-coupled pair pulls the two crossings together. The deck that includes the PFD must also include the kit's `sky130_fd_sc_hd.spice`.
+The PFD that drives the pump is described in the PFD design notes.
 
 The pump (`spice/pump.spice`) takes its unit current from an amplifier that forces 17/36 of vdd across a res_high_po resistor, about 18 uA through 47 kohm. Long-channel mirrors add 24 + code units into a replica branch, and each output stack holds 112 units, four times the replica. The drain node of each bank of current sources is regulated to the replica's drain node by its own amplifier and cascode, and a 1 pF MIM capacitor holds each cascode gate against the pull of its drain. The cascode drains carry the drain areas of a folded layout, in which the cascodes share drains in pairs and the steering gates put the cascode side on their inner fingers, and a wire estimate of 8 fF (up) and 6 fF (down). The bias diodes of those cascodes carry copies of the vdd/R unit current rather than ib. Transmission gates steer each current between out and a dump node, which a unity follower holds at the voltage of out, so the cascode drains see no step when steered. The up side carries trim units of 1, 2, 4 and 8 units on trim3 to trim0, and the down side one 16-unit unit on trim4, so up minus down is the signed trim code times 1/112 of the pump current at every gain code. A ladder of four res_high_po segments provides the force taps at 11/36, 17/36 and 23/36 of vdd. The PFD must be disabled (en low) while a tap is forced.
 
@@ -233,8 +233,6 @@ The kept circuit brings the pump term from 1.25 to 0.69 ps and, with equal divid
 
 ## Open items
 
-The reset pulse at ss is 315 ps, over the 150 to 300 ps of the plan. The hold buffers load the flop outputs, and the pulse at ss was 290 ps before them in the first run of the pump bench. Taking the hold from the isolating inverters of the output pairs (an `o21ai` of the two inverted outputs with en) would remove that load, and has not been tried. The pulse at tt is 227 ps and at ff 181 ps. The crossings (ss at -40 °C, ff at 85 °C and 1.71 V) were not run with the pump bench.
-
 The pump delivers about 87 % of its DC current as charge per cycle at every corner, and its slopes over 1 ns on the two sides agree within 2 % at the chosen code. The model must take the gain from the charge per cycle and should carry the two slopes, since their difference folds the modulator's noise.
 
 Within about 20 ps of aligned edges the charge rises about twice as fast as over 1 ns (256 uA against 132 uA at tt). The reset starts from nearly coincident flop outputs there and both pulses move with the lag. The trim search interpolates across that region rather than fitting a line.
@@ -257,8 +255,6 @@ The dump node follows out through a follower with about 2.5 kohm of output resis
 
 **Start with uic.** Starting the transient with uic left the bias loops of the pump unsettled, and the first up pulses delivered almost no charge. The transient starts from the operating point, with the filter nodes set by .ic.
 
-**Reset pulse too long.** With a nand2, an and2 for en and two buffers, the reset pulse was 430 ps at tt, and 300 ps without the buffers. One a21oi_2 gate now does both jobs. At ss the aligned pulse was still 342 ps at the flop outputs, because each flop output drove 9 um of final-inverter gate through the pass gate. A small inverter now isolates each flop output, which brought it to 294 ps. Positive-edge dfrtp_2 flops behind an extra inverter gave 310 ps and were not kept.
-
 **Cascode bias from ib.** With the cascode bias diodes fed from ib, the run at ss with ib at 28 uA lost 1.5 % of the up current at the top of the window and 0.9 % of the down current at the bottom, because the regulated nodes moved with the diode currents. The diodes are now fed from the vdd/R unit current, which tracks the pump current over the corners.
 
 **Up current at 1.45 V.** At gain 63 with trim +15 the up current dropped 1.0 % at 1.45 V. The steering gate's 16 um pfet dropped 94 mV at 306 uA, which left the cascode in deep triode. The up steering and dump gates now use a 32 um pfet.
@@ -266,8 +262,6 @@ The dump node follows out through a follower with about 2.5 kohm of output resis
 **Steering at the cascode sources.** Moving the switches below the cascodes, with one cascode to out and a twin to the dump node, removed the charge loss (153.5 fC at 1 ns late, tt), but the aligned run delivered +20.8 fC a cycle. After a source switch opens, the output cascode keeps conducting while its source node discharges, and the pmos cascode's larger gate-source capacitance makes the up tail the larger one. That offset equals about 140 ps of phase error, beyond the trim range, so the switches stayed at the cascode drains.
 
 **Mismatch of a bank taken as one unit.** The first mismatch samples of the pump bench at tt gave untrimmed errors from -151 to +239 ps, and one sample whose charge did not rise with the lag. The DC currents of one sample were 168 uA up and 111 uA down at gain code 26. The banks were instantiated with `m` alone, which the kit's model treats as one unit for mismatch. With `mult` beside `m` the same samples gave up and down currents within a few percent and dump offsets within 25 mV.
-
-**PFD flop set again after the reset.** In one mismatch sample at tt the down flop's output fell 9 ps after the up flop's, the reset ended 61 ps later, and the down flop returned to one 385 ps after that, so down stayed on for most of each period. The reset ended as soon as one flop output fell. A delayed copy of the clear term now holds the reset about 200 ps longer, and that sample pulses normally.
 
 **Oscillator load out of its operating point.** The oscillator instance that loads vtune, with its tail held off, came out of the operating point with both tank nodes at -0.71 V and the varactor model's cosh overflowing on the way. The tank then rang into vtune during the first cycles, and in one sample the first cycle delivered -84 fC after some sequences of alters and 1.3 fC after others. The tank nodes are now set to vdd by .ic, which removes both the overflow and the dependence on the sequence.
 
