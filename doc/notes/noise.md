@@ -143,7 +143,7 @@ With all three in the cells, `signoff sim signoff/soalo.toml model --corner tt -
 | share_vco_ps, share_pump_ps | 0.235, 0.740 ps | the same |
 | jitter_ps | 1.969 ps | 2.25 ps |
 
-Beyond 0.2 ns the slopes at the chosen code are 124.6 µA late and 118.4 µA early, and the lines through them meet the zero 2.15 fC apart. The down side loses more of its DC current to the drain nodes during a pulse than the up side. A wider up steering nfet (8 µm, the second row of the pump's third attempt) gives a smaller step but slopes of 126.4 and 114.0 µA at its chosen code of 3, and 3.49 ps of folded term. Lowering the bandwidth shrinks the modulator's term but not the folded one. With the same curve the three terms together are 2.02, 1.94 and 1.87 ps at crossovers of 0.82, 0.76 and 0.70 MHz, so even at the row's lowest bandwidth the jitter would stay near 2.0 ps (a calculation with the budget's functions, not a model bench run). The row therefore stays open. What remains is a pump whose down side delivers the same share of its DC current as the up side, or a trim that acts on the charge of the reset pulse instead of the up current.
+Beyond 0.2 ns the slopes at the chosen code are 124.6 µA late and 118.4 µA early, and the lines through them meet the zero 2.15 fC apart. The down side loses more of its DC current to the drain nodes during a pulse than the up side. A wider up steering nfet (8 µm, the second row of the pump's third attempt) gives a smaller step but slopes of 126.4 and 114.0 µA at its chosen code of 3, and 3.49 ps of folded term. Lowering the bandwidth shrinks the modulator's term but not the folded one. With the same curve the three terms together are 2.02, 1.94 and 1.87 ps at crossovers of 0.82, 0.76 and 0.70 MHz, so even at the row's lowest bandwidth the jitter would stay near 2.0 ps (a calculation with the budget's functions, not a model bench run). Down output stacks 3.6 and 5.4 % larger (development runs of `pump_char.characterise` with the search at tt) made the search choose codes 5 and 7, and the slopes beyond 0.2 ns stayed 6.1 µA apart (128.6 and 122.5 µA, 130.6 and 124.5 µA), because a trim that adds up current restores the charge balance of the reset pulse by splitting the slopes again. The row therefore stays open. What remains is a pump whose down side delivers the same share of its DC current as the up side, or a trim that acts on the charge of the reset pulse instead of the up current.
 
 ## Design notes
 
