@@ -129,7 +129,8 @@ class Loop:
         """The model's parameters at this corner, written for the model's step, and the presets and tuning curve
         of the band nearest the channel."""
         try:
-            found = characterise.characterise(self.work / "characterise", self.header, self.netlist, self.vdd, corner)
+            found = characterise.characterise(self.work / "characterise", self.header, self.netlist, self.vdd, corner,
+                                              search=False)
         except Exception as error:
             raise BenchError(f"characterisation: {type(error).__name__}: {error}") from None
         params = found.params

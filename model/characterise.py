@@ -357,11 +357,11 @@ def loop_filter(work, header, netlist, vdd, vtune_v, band):
 
 # pump, detector and divider
 
-def pump(work, header, netlist, vdd):
+def pump(work, header, netlist, vdd, search=True):
     from benches import pump_char
 
     began = time.process_time()
-    found = pump_char.characterise(work, header, netlist, vdd, search=True)
+    found = pump_char.characterise(work, header, netlist, vdd, search=search)
     names = ("pump_unit_a", "pump_least_units", "pump_trim_lsb_a", "pump_mismatch", "pfd_reset_s", "force_r_ohm")
     values = {name: float(found[name]) for name in names}
     taps_v = [float(volts) for volts in found["force_taps_v"]]
@@ -403,16 +403,16 @@ class Characterisation(NamedTuple):
     tap_hz: dict
 
 
-def characterise(work, header, netlist, vdd, corner):
+def characterise(work, header, netlist, vdd, corner, search=True):
     """The model's parameters at this corner, the figures of the characterisation, the pump's charge per cycle
-    against phase error (seconds, coulombs) at the nominal gain code and the trim code of the pump's own search,
-    and the frequencies (Hz) at the three
-    taps of the band nearest 1.64 GHz."""
+    against phase error (seconds, coulombs) at the nominal gain code, and the frequencies (Hz) at the three taps
+    of the band nearest 1.64 GHz. With search set, the curve is taken at the trim code of the pump's own search,
+    where the loop locks, rather than at code 0."""
     work = Path(work)
     params = {"vdd": float(vdd), "ref_hz": REFERENCE_HZ}
     figures = {}
 
-    found = pump(work / "pump", header, netlist, vdd)
+    found = pump(work / "pump", header, netlist, vdd, search)
     figures["pump_cpu_s"] = found.pop("cpu_s")
     figures["pump_charge_share"] = found.pop("charge_share")
     charge_curve = found.pop("charge_curve")
