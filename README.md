@@ -21,35 +21,35 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 
 | figure | tt | ss | ff | source and bench |
 |---|---|---|---|---|
-| bank at the window ends (GHz) | 1.491 to 1.810 | 1.414 to 1.724 | 1.576 to 1.905 | schematic, vco |
-| least band overlap (% of a step) | 320 | 248 | 349 | schematic, vco |
-| largest switch gate-drain, pair drain-source (V) | 1.82, 1.76 | 1.73, 1.72 | 1.91, 1.79 | schematic, vco |
+| bank at the window ends (GHz) | 1.493 to 1.811 | 1.414 to 1.724 | 1.579 to 1.907 | schematic, vco |
+| least band overlap (% of a step) | 320 | 248 | 352 | schematic, vco |
+| largest switch gate-drain, pair drain-source (V) | 1.82, 1.77 | 1.73, 1.71 | 1.91, 1.82 | schematic, vco |
 | wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider |
 | ordered modulus pairs | 64 | 64 | 64 | schematic, divider |
-| div_out delay at 2.0 GHz (ns) | 2.80 | 3.04 | 2.71 | schematic, divider |
-| delay spread over the moduli (ps) | 0.20 | 2.62 (2.26 to 3.14 in the samples) | 0.25 | schematic, divider |
-| least retiming margin (ps) | 226 | 207 | 174 | schematic, divider |
-| static phase error after trim, 10 samples (ps) | -1.5 to 5.6 | -3.5 to 2.8 | -5.2 to 5.7 | schematic, pump |
-| static phase error untrimmed, 10 samples (ps) | -36.6 to 41.3 | -67.9 to 37.9 | -22.8 to 44.2 | schematic, pump |
-| reference spur (dBc) | -99.8 | -102.6 | -96.2 | schematic, pump |
-| pfd reset pulse (ps) | 228 | 308 | 180 | schematic, pump |
-| pump charge per cycle over DC current | 0.79 | 0.79 | 0.80 | schematic, pump |
+| div_out delay at 2.0 GHz (ns) | 3.05 | 3.31 | 2.97 | schematic, divider |
+| delay spread over the moduli (ps) | 0.26 | 1.47 (1.14 to 1.49 in the samples) | 0.42 | schematic, divider |
+| least retiming margin (ps) | 189 | 174 | 174 | schematic, divider |
+| static phase error after trim, 10 samples (ps) | -2.3 to 2.7 | -2.6 to 6.3 | -2.1 to 4.4 | schematic, pump |
+| static phase error untrimmed, 10 samples (ps) | -31.6 to 52.1 | -46.6 to 67.2 | -30.7 to 42.0 | schematic, pump |
+| reference spur (dBc) | -100.9 | -102.5 | -98.6 | schematic, pump |
+| pfd reset pulse (ps) | 231 | 302 | 179 | schematic, pump |
+| pump charge per cycle over DC current | 0.80 | 0.81 | 0.79 | schematic, pump |
 | cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model |
-| bandwidth, worst channel (MHz) | 0.859 | 0.856 | 0.866 | model |
-| phase margin, worst channel (deg) | 58.6 | 57.1 | 59.1 | model |
-| integrated jitter, N = 16.4 (ps rms) | 6.91 | | | model estimate |
-| oscillator phase noise at 1 MHz (dBc/Hz) | -104.3 | | | estimate, model |
+| bandwidth, worst channel (MHz) | 0.876 | 0.886 | 0.849 | model |
+| phase margin, worst channel (deg) | 58.5 | 56.2 | 59.2 | model |
+| integrated jitter, N = 16.4 (ps rms) | 2.25 | | | model estimate |
+| oscillator phase noise at 1 MHz (dBc/Hz) | -122.8 | | | estimate, model |
 | cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | schematic, loop |
-| mean pfd error over the last 200 cycles (ps) | -1.7 | -34.6 | 12.5 | schematic, loop settling run |
-| ten transistor cycles: mean error (ps), vtune drift (mV) | -105, -47 | -127, -37 | -90, -59 | schematic, loop transistor run |
-| step against the model, level / time (%) | -15.8 / 10.2 | -18.6 / 12.0 | -13.8 / 9.1 | model against schematic, loop settling run |
-| analog supply power in lock (mW) | 16.3 | 14.2 | 17.7 | schematic, loop transistor run |
+| mean pfd error over the last 200 cycles (ps) | -28.5 | -32.0 | -29.0 | schematic, loop settling run |
+| ten transistor cycles: mean error (ps), vtune drift (mV) | -8.6, -23.9 | -33.3, -23.7 | -10.3, -31.0 | schematic, loop transistor run |
+| step against the model, level / time (%) | -9.6 / 4.4 | -13.7 / -0.7 | -8.7 / 6.3 | model against schematic, loop settling run |
+| analog supply power in lock (mW) | 17.3 | 15.0 | 19.0 | schematic, loop transistor run |
 | logic bench cases, failures, unknown outputs after reset | 12, 0, 0 | | | model, logic |
 | logic cells, typical Liberty | 2922 (28180 um2) | | | `make logic-synth` |
 
-The noise budget's shares of the jitter at tt are 1.23 ps from the MASH quantisation, 6.41 ps from the MASH noise that the pump's charge curve folds, 1.52 ps from the oscillator, 1.35 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd and 0.04 ps from the divider's delay spread, each an estimate (model bench at tt).
+The noise budget's shares of the jitter at tt are 1.21 ps from the MASH quantisation, 1.66 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.24 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd and 0.10 ps from the divider's delay spread, each an estimate (model bench at tt). The jitter row is missed by 0.25 ps after three recorded attempts; `doc/notes/noise.md` gives them and what remains.
 
-Every figure in this table comes from one run of `.ci/run` in a fresh clone of main, which ran `signoff run signoff/soalo.toml` at tt, ss and ff.
+Every figure in this table comes from one run of `.ci/run` in a fresh clone of main, which ran `signoff run signoff/soalo.toml` at tt, ss and ff. The logic bench's row was run again, with the same result, after `model/params_tt.txt` was regenerated from the model bench at tt.
 
 ![lock transient](doc/plots/lock_transient.png)
 
