@@ -55,7 +55,7 @@ The logic's gain trim assumes a fixed unit current. A pump whose real unit curre
 
 ## Results
 
-All figures come from the schematic, in runs of `signoff sim signoff/soalo.toml model --corner C --samples 0` at tt, ss and ff.
+The table below comes from the schematic, in runs of `signoff sim signoff/soalo.toml model --corner C --samples 0` at tt, ss and ff, with the PFD, pump and oscillator before the three attempts on the jitter row. The figures of the present circuits, from a clean-clone sign-off run, are in the README.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -75,6 +75,8 @@ All figures come from the schematic, in runs of `signoff sim signoff/soalo.toml 
 | CPU: cold starts, chosen bands, whole bench (s) | 16, 29, 497 | 20, 43, 542 | 13, 0, 321 |
 
 At tt the noise budget gave an integrated jitter of 6.91 ps and oscillator phase noise of -104.3 dBc/Hz at 1 MHz, both estimates, in 193 of the bench's 497 CPU-seconds. Its largest share was the MASH noise folded by the pump's charge curve, 6.41 ps. The sources and their figures are described in the noise notes.
+
+At tt the characterisation also runs the pump bench's trim search, and the noise budget folds the modulator's errors through the charge curve at the chosen code, where the loop locks. At code 0 the same circuits gave 1.97 ps of jitter, and at the chosen code 1 they give 2.25 ps (noise notes, Jitter row). The search costs about 260 CPU-seconds, so the ss and ff runs, which have no budget, and the loop bench skip it.
 
 The ss and ff runs checked the table on the three bands nearest the channels, before the bench was changed to check the bands that the logic chose. Every cold start takes the same time, because band search, gain trim and the four lock windows each last a fixed number of reference cycles. The CPU figures follow the load of the machine, which ran several other simulations at the same time. The characterisation alone took 256 to 478 CPU-seconds, and the divider characterisation is its largest part.
 
