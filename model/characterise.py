@@ -357,7 +357,7 @@ def loop_filter(work, header, netlist, vdd, vtune_v, band):
 
 # pump, detector and divider
 
-def pump(work, header, netlist, vdd, search=True):
+def pump(work, header, netlist, vdd, search=False):
     from benches import pump_char
 
     began = time.process_time()
@@ -403,7 +403,7 @@ class Characterisation(NamedTuple):
     tap_hz: dict
 
 
-def characterise(work, header, netlist, vdd, corner, search=True):
+def characterise(work, header, netlist, vdd, corner, search=False):
     """The model's parameters at this corner, the figures of the characterisation, the pump's charge per cycle
     against phase error (seconds, coulombs) at the nominal gain code, and the frequencies (Hz) at the three taps
     of the band nearest 1.64 GHz. With search set, the curve is taken at the trim code of the pump's own search,
