@@ -7,8 +7,8 @@ The bench `loop` therefore runs the two runs that take its place. The settling r
 filter and bias as transistors and puts XSPICE's event-driven oscillator, on the tuning curve measured at
 this corner, into one Icarus process with the modulator and the divider fitted to this corner's
 characterisation; it also runs a step of N by 0.02 that the real-number model repeats. Ten reference
-cycles of the whole transistor loop then start from the settled filter state. --whole runs the single
-transistor run instead.
+cycles of the whole transistor loop run beside it, from the filter state at which the settling run comes to
+rest, moved by the fitted oscillator's known error. --whole runs the single transistor run instead.
 """
 
 import argparse
@@ -16,6 +16,7 @@ import os
 import resource
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -419,14 +420,16 @@ class Loop:
             raise BenchError(f"{name}: the divider never started the reference")
         return columns, cpu, stop_ns, enabled[0]
 
-    def locked(self, preset, state):
-        """Ten cycles of the transistor loop from the settled filter state, moved by the fitted oscillator's
-        error at that voltage."""
-        settled = state["vtune"]
-        transistor = self.timed("oscillator_point", self.transistor_hertz, preset["band"], settled)
-        fitted = float(np.interp(settled, preset["curve_v"], preset["curve_hz"]))
+    def locked(self, preset):
+        """Ten cycles of the transistor loop from the filter state at which the settling run comes to rest, the
+        fitted curve's lock voltage, moved by the fitted oscillator's error there. Starting from that voltage
+        rather than from the settling run's own end lets the two runs go side by side; the settling run prints
+        how far from it its filter rests."""
+        start = preset["lock_v"]
+        transistor = self.timed("oscillator_point", self.transistor_hertz, preset["band"], start)
+        fitted = float(np.interp(start, preset["curve_v"], preset["curve_hz"]))
         shift = (transistor - fitted) / (preset["kvco_mhz_per_v"] * 1e6)
-        volts = settled - shift
+        volts = start - shift
         columns, cpu, stop_ns, enabled = self.transistor_run("locked", preset, volts, LOCKED_ERROR_NS, LOCKED_CYCLES,
                                                              LOCKED_MINUTES)
         time = columns["time"]
@@ -450,6 +453,7 @@ class Loop:
             "largest_step_mv": float(np.max(np.abs(steps)) * 1e3),
             "locked_cpu_s": cpu,
             "locked_sim_us": stop_ns / 1e3,
+            "oscillator_point_cpu_s": self.cpu["oscillator_point"],
         }
 
     def whole(self, preset):
@@ -460,11 +464,19 @@ class Loop:
                                             time[-1] - (WINDOW_CYCLES + 1.5) * REFERENCE_NS * 1e-9, WINDOW_CYCLES, self.vdd / 2)
         return figures | {"whole_cpu_s": cpu, "whole_sim_us": stop_ns / 1e3}
 
-    def split(self, preset, divider):
-        columns, settle_cpu, settle_ns = self.settle(preset, divider)
+    def settling(self, preset, divider):
+        columns, cpu, stop_ns = self.settle(preset, divider)
         settled, transistors, state = self.settled(columns)
         model = self.timed("model", self.model_step, preset, MODEL_STEP_NS)
-        locked = self.locked(preset, state)
+        return settled, transistors, state, model, {"settle_cpu_s": cpu, "settle_sim_us": stop_ns / 1e3,
+                                                    "model_cpu_s": self.cpu["model"]}
+
+    def split(self, preset, divider):
+        from benches import parallel
+
+        found = parallel.run({"settling": partial(self.settling, preset, divider), "locked": partial(self.locked, preset)})
+        settled, transistors, state, model, costs = found["settling"]
+        locked = found["locked"]
 
         # the two runs stand for the whole loop only where the transistor run counts right and every
         # comparison moves the pump node the right way, so a wrong correction counts as a miss here
@@ -479,11 +491,9 @@ class Loop:
             "model_step_final_mv": model["final"] * 1e3,
             "model_step_half_ns": model["half_time"] * 1e9,
             "settle_vtune_v": state["vtune"],
+            "settle_rest_offset_mv": (state["vtune"] - preset["lock_v"]) * 1e3,
             **locked,
-            "settle_cpu_s": settle_cpu,
-            "settle_sim_us": settle_ns / 1e3,
-            "model_cpu_s": self.cpu["model"],
-            "oscillator_point_cpu_s": self.cpu["oscillator_point"],
+            **costs,
         }
 
 

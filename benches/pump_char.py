@@ -1,6 +1,7 @@
 import re
 import resource
 import subprocess
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -347,28 +348,58 @@ def dc_figures(session, vdd, lock_volts):
     return figures
 
 
-def characterise(work, header, netlist, vdd, gain_code=NOMINAL_GAIN_CODE, trim_code=0, search=False):
-    """Parameters of the real-number model at this corner, from one DC and one transient process.
-
-    The pump gain is taken from the charge per cycle, which falls short of the DC current because the
-    cascode drains share charge with the output at each switching. With search set, the returned curve
-    is the one at the trim code that the bench's own search chooses, where the loop locks."""
-    work = Path(work)
+def dc_part(work, header, netlist, vdd):
+    """Unit current, mismatch, trim step and force taps of the pump, from one DC process."""
     lock_volts = LOCK_SHARE * vdd
     with Session(work, "pump_dc", dc_circuit(header, netlist, vdd, lock_volts)) as session:
         dc = dc_figures(session, vdd, lock_volts)
-    cpu_seconds = session.cpu_seconds
-    with Session(work, "pump_tran", tran_circuit(header, netlist, vdd, lock_volts, ERROR_OFFSETS)) as session:
+    return dc | {"cpu_s": session.cpu_seconds}
+
+
+def curve_part(work, header, netlist, vdd, gain_code, trim_code):
+    """Charge per cycle against offset at one trim code, and the reset pulse at the aligned offset."""
+    with Session(work, "pump_tran", tran_circuit(header, netlist, vdd, LOCK_SHARE * vdd, ERROR_OFFSETS)) as session:
         bench = TranBench(session, vdd)
         offsets, charges, columns = bench.curve(gain_code, trim_code)
         shape = pump_measure.curve_figures(offsets, charges)
         aligned = int(np.argmin(np.abs(offsets - shape["zero_s"])))
         reset = bench.reset_pulse(columns, 2 * aligned + 1)
-        curve_trim = trim_code
-        if search:
-            curve_trim = bench.trim_search(gain_code)["code"]
-            if curve_trim != trim_code:
-                offsets, charges, _ = bench.curve(gain_code, curve_trim)
+    return {"offsets": offsets, "charges": charges, "shape": shape, "reset": reset, "cpu_s": session.cpu_seconds}
+
+
+def searched_part(work, header, netlist, vdd, gain_code, trim_code):
+    """The trim code of the bench's own search, and the charge curve there unless it is trim_code."""
+    with Session(work, "pump_search", tran_circuit(header, netlist, vdd, LOCK_SHARE * vdd, ERROR_OFFSETS)) as session:
+        bench = TranBench(session, vdd)
+        code = bench.trim_search(gain_code)["code"]
+        curve = bench.curve(gain_code, code)[:2] if code != trim_code else None
+    return {"code": code, "curve": curve, "cpu_s": session.cpu_seconds}
+
+
+def characterise(work, header, netlist, vdd, gain_code=NOMINAL_GAIN_CODE, trim_code=0, search=False, dc=None):
+    """Parameters of the real-number model at this corner, from one DC and one or two transient processes.
+
+    The pump gain is taken from the charge per cycle, which falls short of the DC current because the
+    cascode drains share charge with the output at each switching. With search set, the returned curve
+    is the one at the trim code that the bench's own search chooses, where the loop locks; the search
+    runs in a process of its own beside the curve at trim_code. dc takes the result of dc_part where
+    the caller has it already."""
+    from benches import parallel
+
+    work = Path(work)
+    if dc is None:
+        dc = dc_part(work, header, netlist, vdd)
+    tasks = {"curve": partial(curve_part, work / "curve", header, netlist, vdd, gain_code, trim_code)}
+    if search:
+        tasks["search"] = partial(searched_part, work / "search", header, netlist, vdd, gain_code, trim_code)
+    found = parallel.run(tasks)
+    nominal = found["curve"]
+    shape = nominal["shape"]
+    offsets, charges, curve_trim = nominal["offsets"], nominal["charges"], trim_code
+    if search:
+        curve_trim = found["search"]["code"]
+        if found["search"]["curve"] is not None:
+            offsets, charges = found["search"]["curve"]
     effective = (shape["slope_late_a"] + shape["slope_early_a"]) / 2
     units = dc["least_units"] + gain_code
     return {
@@ -378,7 +409,7 @@ def characterise(work, header, netlist, vdd, gain_code=NOMINAL_GAIN_CODE, trim_c
         "pump_mismatch": dc["mismatch"],
         "pump_charge_share": effective / dc["dc_pump_a"],
         "pump_dc_unit_a": dc["dc_unit_a"],
-        "pfd_reset_s": reset,
+        "pfd_reset_s": nominal["reset"],
         "force_r_ohm": dc["force_r_ohm"],
         "force_taps_v": dc["force_taps_v"],
         "curve_offsets_s": offsets,
@@ -386,5 +417,5 @@ def characterise(work, header, netlist, vdd, gain_code=NOMINAL_GAIN_CODE, trim_c
         "gain_code": gain_code,
         "trim_code": trim_code,
         "curve_trim_code": curve_trim,
-        "cpu_s": cpu_seconds + session.cpu_seconds,
+        "cpu_s": dc["cpu_s"] + sum(part["cpu_s"] for part in found.values()),
     }

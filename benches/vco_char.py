@@ -3,6 +3,7 @@
 import resource
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,7 +100,23 @@ def deck(work, header, netlist, vdd, points, skip_ns, count_ns):
     return path
 
 
-def simulate(work, header, netlist, vdd, points, skip_ns=SKIP_NS[0], count_ns=COUNT_NS):
+def simulate(work, header, netlist, vdd, points, skip_ns=SKIP_NS[0], count_ns=COUNT_NS, processes=1):
+    """The waveform table of each point, the points dealt in turn to up to the given number of ngspice
+    processes, each in a folder of its own."""
+    from benches import parallel
+
+    parts = [points[index::processes] for index in range(min(processes, len(points)))]
+    if len(parts) <= 1:
+        return simulate_part(work, header, netlist, vdd, points, skip_ns, count_ns)
+    found = parallel.run({index: partial(simulate_part, Path(work) / f"part{index}", header, netlist, vdd, part, skip_ns, count_ns)
+                          for index, part in enumerate(parts)})
+    tables = [None] * len(points)
+    for index in range(len(parts)):
+        tables[index::len(parts)] = found[index]
+    return tables
+
+
+def simulate_part(work, header, netlist, vdd, points, skip_ns, count_ns):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     for stale in work.glob("point*.txt"):
@@ -150,9 +167,10 @@ def measure(columns, band, volts):
     }
 
 
-def frequencies(work, header, netlist, vdd, points, details=False):
+def frequencies(work, header, netlist, vdd, points, details=False, processes=1):
     """Frequency in Hz at each (band, vtune) point, or with details a dict a point that adds the
-    differential tank peak and the device voltages."""
+    differential tank peak and the device voltages. processes sets how many ngspice processes share
+    the points."""
     points = [(int(band), float(volts)) for band, volts in points]
     if not points:
         raise CharacterisationError("no points to run")
@@ -160,7 +178,7 @@ def frequencies(work, header, netlist, vdd, points, details=False):
     results = [None] * len(points)
     waiting = list(range(len(points)))
     for skip_ns in SKIP_NS:
-        tables = simulate(work, header, netlist, vdd, [points[index] for index in waiting], skip_ns)
+        tables = simulate(work, header, netlist, vdd, [points[index] for index in waiting], skip_ns, processes=processes)
         unsettled = []
         for index, columns in zip(waiting, tables):
             try:

@@ -133,7 +133,7 @@ The first loop was read as built, from its netlists, its benches and fresh runs 
    * - 18
      - The ten-cycle transistor run was judged on count and sign alone. Started at the sweep's lock voltage, its vtune fell by 0.1 V with a mean error of -450 ps, which a reader could not tell from a drift.
      - minor
-     - The run prints its vtune drift and mean error beside the count and starts from the settled filter state corrected for the fitted oscillator's known error.
+     - The run prints its vtune drift and mean error beside the count and starts from the filter state at which the settling run comes to rest (the fitted curve's lock voltage, from which that run's filter rests within 0.31 mV at the three corners) corrected for the fitted oscillator's known error, so that it runs beside the settling run.
      - Loop bench printout of the transistor run at every corner.
    * - 19
      - At N = 16.4 the settling run's vtune carried 7.7 mV at 20 MHz from the modulator's near-periodic pattern, a fractional spur of -43 dBc and about 0.9 ps rms on its own.

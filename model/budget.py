@@ -1,6 +1,7 @@
 import math
 import os
 import subprocess
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -452,16 +453,38 @@ def input_jitter(work, header, netlist, vdd):
     return math.sqrt(sum(v**2 for v in timing.values())), cpu_sweep + cpu_noise, timing
 
 
-def run(work, header, netlist, vdd, params, gain_code, charge_curve=None):
-    """Integrated jitter of the loop on N = 16.4 and each source's share, in ps; every figure an estimate."""
+def resolved(work, header, netlist):
     work = Path(work).resolve()
     header, netlist = (str(Path(path).resolve()) for path in (header, netlist))
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BudgetError(f"{path} does not exist")
     work.mkdir(parents=True, exist_ok=True)
+    return work, header, netlist
+
+
+def device_noise(work, header, netlist, vdd, params):
+    """The simulations that the gain code leaves alone, side by side: the oscillator's phase noise at the
+    lock point of N = 16.4, and the pfd's input timing noise."""
+    from benches import parallel
+
+    work, header, netlist = resolved(work, header, netlist)
+    output_hz = (INTEGER_PART + FRACTION / 2**24) * parameter(params, "ref_hz")
+    band, tune_v, _ = lock_point(params, output_hz)
+    return parallel.run({
+        "vco": partial(isf.phase_noise, work / "vco", header, netlist, vdd, band, tune_v, output_hz),
+        "pfd": partial(input_jitter, work / "pfd", header, netlist, vdd),
+    })
+
+
+def run(work, header, netlist, vdd, params, gain_code, charge_curve=None, simulated=None):
+    """Integrated jitter of the loop on N = 16.4 and each source's share, in ps; every figure an estimate.
+    simulated takes the result of device_noise where the caller ran it already."""
+    work, header, netlist = resolved(work, header, netlist)
     ratio = INTEGER_PART + FRACTION / 2**24
     loop = Loop(params, gain_code, ratio)
+    if simulated is None:
+        simulated = device_noise(work, header, netlist, vdd, params)
     low_pass, high_pass = loop.transfers(GRID)
     low_pass2, high_pass2 = np.abs(low_pass) ** 2, np.abs(high_pass) ** 2
     cpu = {}
@@ -501,7 +524,7 @@ def run(work, header, netlist, vdd, params, gain_code, charge_curve=None):
                            * high_pass2)
 
     # oscillator
-    vco = isf.phase_noise(work / "vco", header, netlist, vdd, loop.band, loop.tune_v, loop.output_hz)
+    vco = simulated["vco"]
     cpu["vco kicks"], cpu["vco pushing"], cpu["vco noise"] = vco["cpu_isf_s"], vco["cpu_push_s"], vco["cpu_noise_s"]
     densities["vco"] = (GRID, vco_phase_density(vco, GRID) * high_pass2 / (2 * np.pi * loop.output_hz) ** 2)
 
@@ -517,7 +540,7 @@ def run(work, header, netlist, vdd, params, gain_code, charge_curve=None):
                             * low_pass2)
 
     # pfd and reference input
-    pfd_sigma, cpu["pfd noise"], _ = input_jitter(work / "pfd", header, netlist, vdd)
+    pfd_sigma, cpu["pfd noise"], _ = simulated["pfd"]
     densities["pfd"] = (GRID, 2 * pfd_sigma**2 / loop.reference_hz * low_pass2)
 
     shares = {name: share(*densities[name]) for name in SHARES}

@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 import time
+from functools import partial
 from pathlib import Path
 from typing import NamedTuple
 
@@ -357,22 +358,25 @@ def loop_filter(work, header, netlist, vdd, vtune_v, band):
 
 # pump, detector and divider
 
-def pump(work, header, netlist, vdd, search=False):
+def pump(work, header, netlist, vdd, search=False, dc=None):
     from benches import pump_char
 
     began = time.process_time()
-    found = pump_char.characterise(work, header, netlist, vdd, search=search)
+    found = pump_char.characterise(work, header, netlist, vdd, search=search, dc=dc)
     names = ("pump_unit_a", "pump_least_units", "pump_trim_lsb_a", "pump_mismatch", "pfd_reset_s", "force_r_ohm")
     values = {name: float(found[name]) for name in names}
-    taps_v = [float(volts) for volts in found["force_taps_v"]]
-    if len(taps_v) != 3:
-        raise CharacterisationError(f"the pump characterisation gave {len(taps_v)} force taps, not 3")
-    values.update(zip(("tap_low_v", "tap_mid_v", "tap_high_v"), taps_v))
     values["charge_share"] = float(found["pump_charge_share"])
     values["charge_curve"] = (np.asarray(found["curve_offsets_s"], dtype=float), np.asarray(found["curve_charges_c"], dtype=float))
     values["curve_trim_code"] = int(found["curve_trim_code"])
     values["cpu_s"] = float(found["cpu_s"]) + time.process_time() - began
     return values
+
+
+def force_taps(found):
+    taps_v = [float(volts) for volts in found["force_taps_v"]]
+    if len(taps_v) != 3:
+        raise CharacterisationError(f"the pump characterisation gave {len(taps_v)} force taps, not 3")
+    return dict(zip(("tap_low_v", "tap_mid_v", "tap_high_v"), taps_v))
 
 
 def divider(work, header, netlist, vdd):
@@ -408,27 +412,38 @@ def characterise(work, header, netlist, vdd, corner, search=False):
     against phase error (seconds, coulombs) at the nominal gain code, and the frequencies (Hz) at the three taps
     of the band nearest 1.64 GHz. With search set, the curve is taken at the trim code of the pump's own search,
     where the loop locks, rather than at code 0."""
+    from benches import parallel, pump_char
+
     work = Path(work)
     params = {"vdd": float(vdd), "ref_hz": REFERENCE_HZ}
     figures = {}
 
-    found = pump(work / "pump", header, netlist, vdd, search)
-    figures["pump_cpu_s"] = found.pop("cpu_s")
-    figures["pump_charge_share"] = found.pop("charge_share")
-    charge_curve = found.pop("charge_curve")
-    figures["pump_trim_code"] = found.pop("curve_trim_code")
-    params.update(found)
+    # the force taps first, since the oscillator runs at them; then the three blocks side by side
+    dc = pump_char.dc_part(work / "pump", header, netlist, vdd)
+    params.update(force_taps(dc))
     taps_v = (params["tap_low_v"], params["tap_mid_v"], params["tap_high_v"])
+    found = parallel.run({
+        "pump": partial(pump, work / "pump", header, netlist, vdd, search, dc),
+        "oscillator": partial(oscillator, work / "oscillator", header, netlist, vdd, taps_v),
+        "divider": partial(divider, work / "divider", header, netlist, vdd),
+    })
 
-    bank = oscillator(work / "oscillator", header, netlist, vdd, taps_v)
+    pumped = found["pump"]
+    figures["pump_cpu_s"] = pumped.pop("cpu_s")
+    figures["pump_charge_share"] = pumped.pop("charge_share")
+    charge_curve = pumped.pop("charge_curve")
+    figures["pump_trim_code"] = pumped.pop("curve_trim_code")
+    params.update(pumped)
+
+    bank = found["oscillator"]
     params.update({f"vco_band_hz_{band}": float(hertz) for band, hertz in enumerate(bank["table"])})
     params.update(vco_tune_a1=bank["a1"], vco_tune_a2=bank["a2"])
     figures.update(band_table_error_mhz=bank["band_error_mhz"], tuned_band=bank["tuned_band"],
                    tuning_gain_mhz_per_v=bank["a1"] * bank["table"][bank["tuned_band"]] / 1e6, oscillator_cpu_s=bank["cpu_s"])
 
-    found = divider(work / "divider", header, netlist, vdd)
-    figures["divider_cpu_s"] = found.pop("cpu_s")
-    params.update(found)
+    divided = found["divider"]
+    figures["divider_cpu_s"] = divided.pop("cpu_s")
+    params.update(divided)
 
     shaped = loop_filter(work / "filter", header, netlist, vdd, params["tap_mid_v"], bank["tuned_band"])
     params.update({f"filter_{name}_{'ohm' if name.startswith('r') else 'f'}": value for name, value in shaped["loaded"].items()})

@@ -37,7 +37,7 @@ The model (`tb/step_tb.sv` with the bench's parameter file, the same band and ga
 
 ## Ten cycles of the transistor loop
 
-The whole transistor loop starts from the settled filter state of the settling run (the mean of each filter node over the 50 periods before the step). That vtune is moved by the fitted oscillator's known error: the transistor oscillator is run at that vtune (one point of `benches/vco_char.py`), and its difference from the table's frequency is divided by the chord gain. The tank starts from a 40 mV imbalance, the modulator's start logic waits for two equal divider periods, and the first reference edge leads the next divider edge by 0.2 ns. The run is judged on count (no slip over its last nine cycles) and on the sign of each correction, and prints its vtune drift (the change of vtune's mean from the first to the last whole reference cycle) and its mean pfd error beside the count.
+The whole transistor loop starts from the filter state at which the settling run comes to rest, moved by the fitted oscillator's known error. That state is the fitted curve's lock voltage: the settling run's filter, averaged over the 50 periods before the step, rested 0.03, -0.19 and 0.31 mV from it at tt, ss and ff in the clean-clone run at commit a8d1b4d, and the bench prints the difference as settle_rest_offset_mv. Starting from the lock voltage rather than from the settling run's own end lets the two runs go side by side in two processes. The transistor oscillator is run at that voltage (one point of `benches/vco_char.py`), and its difference from the table's frequency is divided by the chord gain. The tank starts from a 40 mV imbalance, the modulator's start logic waits for two equal divider periods, and the first reference edge leads the next divider edge by 0.2 ns. The run is judged on count (no slip over its last nine cycles) and on the sign of each correction, and prints its vtune drift (the change of vtune's mean from the first to the last whole reference cycle) and its mean pfd error beside the count.
 
 ## Figures
 
