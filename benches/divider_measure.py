@@ -1,8 +1,9 @@
 """Counts divider periods in tank cycles, holds each against the word in force, and
 measures the output delay by modulus and the margins of the three retiming steps.
 
-Reads divider_waves.txt, which benches/divider.sp writes into $SIGNOFF_DIR. With
---sweep it reads the run of benches/divider_sweep.sp and prints mixed_periods.
+benches/divider.py runs the divider bench and measures it here. Run alone in the folder of
+a plain ngspice run, this reads the divider_waves.txt of benches/divider.sp, and with
+--sweep that of benches/divider_sweep.sp, whose mixed_periods it prints.
 """
 
 import os
@@ -255,13 +256,20 @@ def label(frequency):
     return f"{round(frequency / 1e6):d}mhz"
 
 
-def measure(path, vdd, words=WORDS):
+def measure(path, vdd, words=WORDS, first_segment=False):
+    """Figures of a run, and its wrong periods.
+
+    With first_segment, only the output edges before the first frequency step count, and
+    the figures are those of the first segment alone.
+    """
     time, clock, cell1, cell3_clock, selected, load, retimed, retimed_tank, output, *bits = read_columns(path, COLUMNS)
     _, _, segments = read_header(words)
     if not segments:
         raise ValueError(f"{words}: no segments in its header")
+    measured = windows(segments)[:1] if first_segment else windows(segments)
     clock_edges = rising_edges(time, clock, 0.0)
     output_edges = rising_edges(time, output, vdd / 2)
+    output_edges = output_edges[output_edges < measured[-1][2]]
     load_edges = rising_edges(time, load, vdd / 2)
     if len(clock_edges) < 100 or len(output_edges) < 10:
         raise ValueError(f"{path}: {len(clock_edges)} clock and {len(output_edges)} output edges")
@@ -294,7 +302,7 @@ def measure(path, vdd, words=WORDS):
                "third": (rising_edges(time, retimed_tank, 0.0), rising_edges(time, -clock, 0.0))}
 
     spreads, margins = [], []
-    for frequency, start, end in windows(segments):
+    for frequency, start, end in measured:
         inside = (output_edges >= start) & (output_edges < end)
         if np.count_nonzero(inside) < 2:
             raise ValueError(f"{path}: no edges in the {label(frequency)} segment")
@@ -312,8 +320,9 @@ def measure(path, vdd, words=WORDS):
             data = data[(data >= start) & (data < end)]
             margins.append(margin(data, sampling))
             figures[f"{step}_margin_{label(frequency)}_ps"] = margins[-1] * 1e12
-    figures["delay_spread_ps"] = max(spreads) * 1e12
-    figures["retime_margin_ps"] = min(margins) * 1e12
+    if not first_segment:
+        figures["delay_spread_ps"] = max(spreads) * 1e12
+        figures["retime_margin_ps"] = min(margins) * 1e12
     return figures, wrong
 
 
@@ -326,6 +335,13 @@ def cpu_seconds(path):
         raise ValueError(f"{path}: no analysis time") from None
 
 
+def report(figures, wrong):
+    for start, cycles, word in wrong[:20]:
+        print(f"wrong period at {start * 1e9:.2f} ns: {cycles} cycles, word {word}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -336,10 +352,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"divider_measure: {error}", file=sys.stderr)
         return 1
-    for start, cycles, word in wrong[:20]:
-        print(f"wrong period at {start * 1e9:.2f} ns: {cycles} cycles, word {word}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures, wrong)
     return 0
 
 

@@ -328,3 +328,42 @@ def test_latency_fits_one_lag_alone():
     assert divider_char.latency([16, 16, 16, 13, 20, 14], words) == 2
     with pytest.raises(divider_char.CharacterisationError):
         divider_char.latency([16, 17, 13, 20, 14, 19], words)
+
+
+# every modulus of 13 to 20 ends a period before the step at 100 ns; the 31 and 8 come after it
+STEPPED = [16, 13, 20, 15, 16, 14, 19, 17, 18, 16, 13, 31, 8, 20]
+
+
+def test_first_segment_alone(tmp_path):
+    columns, ends = synthetic(STEPPED, extra=lambda modulus: 1e-12 * (modulus == 19))
+    write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+    words = write_words(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@100.000ns")
+    figures, wrong = divider_measure.measure(tmp_path / "waves.txt", 1.8, words, first_segment=True)
+    assert wrong == []
+    assert figures["judged_periods"] == 8
+    assert figures["modulus_pairs"] == 7
+    assert figures["delay_spread_2000mhz_ps"] == pytest.approx(1, abs=0.2)
+    assert figures["delay_19_ps"] - figures["delay_17_ps"] == pytest.approx(1, abs=0.2)
+    assert figures["third_margin_2000mhz_ps"] == pytest.approx(150, abs=2)
+    assert not [name for name in figures if "1600mhz" in name]
+    assert "delay_spread_ps" not in figures and "retime_margin_ps" not in figures
+
+
+def test_first_segment_leaves_out_a_slip_after_the_step(tmp_path):
+    columns, ends = synthetic(STEPPED)
+    columns[divider_measure.OUTPUT] = pulses(columns["time"], np.delete(ends, 11) + OUTPUT, 2e-9, 1.8)
+    write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+    words = write_words(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@100.000ns")
+    figures, wrong = divider_measure.measure(tmp_path / "waves.txt", 1.8, words, first_segment=True)
+    assert figures["wrong_periods"] == 0 and figures["judged_periods"] == 8
+    whole = write_words(tmp_path / "whole.spice")
+    figures, wrong = divider_measure.measure(tmp_path / "waves.txt", 1.8, whole)
+    assert figures["wrong_periods"] >= 1
+
+
+def test_first_segment_needs_every_modulus_before_the_step(tmp_path):
+    columns, _ = synthetic([16, 13, 20, 15, 16, 14, 19, 17, 16, 16, 18, 31, 8, 20])
+    write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+    words = write_words(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@100.000ns")
+    with pytest.raises(ValueError, match=r"no period of \[18\]"):
+        divider_measure.measure(tmp_path / "waves.txt", 1.8, words, first_segment=True)

@@ -95,11 +95,17 @@ The bench's tank is a pair of behavioural sources of 0.6 V a side around vdd who
 | nearest word change to a load edge | 1.81 ns | 1.67 ns | 1.81 ns |
 | analysis CPU seconds | 1199 | 1170 | 1557 |
 
-Each column is one run of `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` (schematic) with the version kept, on a machine shared by about eight other simulations. The spread holds under its 2 ps at every corner and frequency, and the margins hold everywhere. At ss and 2.0 GHz the start-up accounts for part of the spread. The first 13, 16 and 20 of the sequence come 2 to 7 ps late while the bias settles, and without the periods that end in the first 100 ns the same run's edges give a spread of 0.82 ps, with 17 about 0.6 ps earlier than the rest. The mismatch samples at ss have not been run with the three steps. The last whole sign-off run's five samples of the two-step version gave spreads of 2.26 to 3.14 ps against 2.62 ps without mismatch.
+Each column is one run of `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` (schematic) with the version kept, on a machine shared by about eight other simulations. The spread holds under its 2 ps at every corner and frequency, and the margins hold everywhere. At ss and 2.0 GHz the start-up accounts for part of the spread. The first 13, 16 and 20 of the sequence come 2 to 7 ps late while the bias settles, and without the periods that end in the first 100 ns the same run's edges give a spread of 0.82 ps, with 17 about 0.6 ps earlier than the rest. One mismatch sample at ss has been run with the three steps, as the next section describes. The last whole sign-off run's five samples of the two-step version gave spreads of 2.26 to 3.14 ps against 2.62 ps without mismatch.
 
 With the second flop's clock taken the wrong way round in the two-step version (a development run at tt on a copy), the run still counted no wrong period and a second step margin of 229 ps against the rising tank edges, but the spread rose to 26.4 ps at 1.68 GHz and 9.9 ps at 1.60 GHz, because the falling edge then samples the first flop's output within 80 ps.
 
-`benches/divider_char.py` gives the model and the loop bench the delay by modulus and the word latency from one run at 1.64 GHz with the eight moduli and 8. With the three steps at tt it gave 3662.7 to 3663.6 ps for every modulus, 8 included, and a latency of one period, in 164 CPU seconds on the shared machine (schematic, run with the tt header and netlist of the divider bench's tt run). The third step adds half a tank period, 305 ps at 1.64 GHz, to the 3355.6 to 3356.2 ps of the two-step version, and leaves the latency in periods as it was, because div_out still follows each edge of d by far less than the shortest period. The characterisation writes the divider bench's own ngspice settings into a folder of its own.
+`benches/divider_char.py` gives the model and the loop bench the delay by modulus and the word latency from one run at 1.64 GHz with the eight moduli and 8. With the three steps at tt it gave 3662.7 to 3663.6 ps for every modulus, 8 included, and a latency of one period, in 164 CPU seconds on the shared machine (schematic, run with the tt header and netlist of the divider bench's tt run). The third step adds half a tank period, 305 ps at 1.64 GHz, to the 3355.6 to 3356.2 ps of the two-step version, and leaves the latency in periods as it was, because div_out still follows each edge of d by far less than the shortest period. The characterisation writes the divider bench's own ngspice settings into a folder of its own. It now shares the moduli between two runs side by side (13, 20, 14, 19 and 15, then 18, 16, 17 and 8), each from the bench's start state, which must agree on the latency. At tt the two gave 3662.6 to 3663.4 ps and a latency of one period in 188 CPU seconds and 95 s of wall time, against 3662.7 to 3663.6 ps from the single run (schematic, run with the tt header and netlist of a model bench run at tt, on the shared machine); the half-picosecond differences come from the start states.
+
+## Mismatch samples
+
+The bench is a command, `benches/divider.py`, which writes its run deck from `benches/divider.sp` with the corner's header and netlist, runs ngspice once with the bench's own settings and measures the run. signoff sets a seed only for a mismatch sample, and a sample runs the 2.0 GHz segment alone. The slower segments serve the retiming margin, whose row holds at the corners, while a period under mismatch goes wrong first at the fastest clock, which also carries every pair of moduli. The sample stops 4 ns after the last load edge before the step to 1.68 GHz, at 623 ns instead of 802 ns, and judges the periods, the pairs, the delays and the margins of that segment. It prints no figure of the slower segments and neither delay_spread_ps nor retime_margin_ps, which cover all three.
+
+At tt the command gave the figures of the deck it replaced to every printed digit: no wrong period in 89, 64 pairs, a spread of 0.26 ps, a least retiming margin of 189 ps and delays of 3054.5 to 3054.7 ps at 2.0 GHz, in 1342 CPU seconds of ngspice (`signoff sim signoff/soalo.toml divider --corner tt --samples 0`, schematic). Sample 1 at ss, run by hand with the header that signoff writes for that sample (seed 1, MC_MM_SWITCH=1), judged 73 periods with none wrong and 64 pairs, with delays of 3280.3 to 3281.8 ps, a spread of 1.49 ps and a least margin of 176 ps in the third step (schematic). Its last div_out edge came at 620.8 ns, 2.2 ns before the stop, and it took 1006 CPU seconds. Both runs shared the machine with about six other simulations. The CPU figures are those of the whole ngspice process, parsing included, where the results table above gives the analysis alone.
 
 ## Model bin at -40 C
 
