@@ -1,9 +1,9 @@
 """Delay by modulus and word latency of the transistor divider at one corner.
 
-characterise() runs one short ngspice run of the divider bench's circuit, with its
-loads, bias mirrors and start state, at one input frequency with the eight moduli 13
-to 20 and the calibration modulus 8. The model bench and the loop bench's fitted
-behavioural divider call it at their own corner.
+characterise() runs the divider bench's circuit, with its loads, bias mirrors and start
+state, at one input frequency with the eight moduli 13 to 20 and the calibration modulus
+8, shared between two short ngspice runs side by side. The model bench and the loop
+bench's fitted behavioural divider call it at their own corner.
 """
 
 import argparse
@@ -12,6 +12,7 @@ import re
 import resource
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +25,8 @@ from benches import divider_measure, divider_stimulus  # noqa: E402
 BENCH = ROOT / "benches/divider.sp"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 KIT_LIBRARY = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-MODULI = [13, 20, 14, 19, 15, 18, 16, 17, 8]
+PARTS = ([13, 20, 14, 19, 15], [18, 16, 17, 8])
+MODULI = [modulus for part in PARTS for modulus in part]
 FREQUENCY = 1.64e9
 MINUTES = 10
 TABLE = "divider_char.txt"
@@ -72,14 +74,14 @@ def kit_cells(missing):
     return cells
 
 
-def deck(work, header, netlist, frequency):
+def deck(work, header, netlist, frequency, moduli=MODULI):
     defined = subckt_names(netlist)
     lines = [f"divider characterisation at {frequency / 1e9:.3f} GHz", f".include {header}", f".include {netlist}"]
     lines += kit_cells([name for name in KIT_CELLS if name not in defined])
     if "div_retime" not in defined:
         lines.append(f".include {ROOT / 'spice/div_retime.spice'}")
     lines.append(f".include {ROOT / 'spice/divider.spice'}")
-    text, stop = divider_stimulus.stimulus([(frequency, MODULI)], command="benches/divider_char.py")
+    text, stop = divider_stimulus.stimulus([(frequency, list(moduli))], command="benches/divider_char.py")
     words = Path(work) / "divider_char_words.spice"
     words.write_text(text)
     lines.append(f".include {words.name}")
@@ -119,7 +121,7 @@ def latency(cycles, words):
     return fits[0]
 
 
-def analyse(path, vdd, settle=divider_measure.SETTLE):
+def analyse(path, vdd, settle=divider_measure.SETTLE, moduli=MODULI):
     """Delay by modulus from the tank edge that ends the count, and the word latency."""
     try:
         time, clock, cell1, cell3_clock, selected, load, output, *bits = divider_measure.read_columns(path, COLUMNS)
@@ -136,27 +138,25 @@ def analyse(path, vdd, settle=divider_measure.SETTLE):
         ends = divider_measure.count_ends(clock_edges, output_edges, divider_measure.trace(output_edges, stages))
     except ValueError as error:
         raise CharacterisationError(f"{path}: {error}") from None
-    if len(output_edges) < len(MODULI) + 2 or not np.all(np.isfinite(ends)):
+    if len(output_edges) < len(moduli) + 2 or not np.all(np.isfinite(ends)):
         raise CharacterisationError(f"{path}: {len(output_edges)} output edges, too few to cover the moduli")
     loads = divider_measure.last_before(load_edges, output_edges)
     words = divider_measure.words_at(time, bits, vdd / 2, loads)
     count = np.searchsorted(clock_edges, ends)
     cycles = list(np.diff(count))
     delays = divider_measure.delays_by_modulus(clock_edges, ends, output_edges)
-    if missing := [m for m in MODULI if m not in delays]:
+    if missing := [m for m in moduli if m not in delays]:
         raise CharacterisationError(f"{path}: no period of {missing}")
-    return {m: delays[m] for m in sorted(MODULI)}, latency(cycles, list(words[:len(cycles)]))
+    return {m: delays[m] for m in sorted(moduli)}, latency(cycles, list(words[:len(cycles)]))
 
 
-def characterise(work, header, netlist, vdd, frequency=FREQUENCY):
-    """Delay (s) after the tank edge that ends the count, by modulus, and the word latency in periods.
-
-    The run has its own folder in work, so that its settings reach no other run there.
-    """
-    work = Path(work) / "divider_char"
+def run_part(work, header, netlist, vdd, frequency, moduli):
+    """Delays and word latency over one part of the moduli, in its own folder, so that its settings reach
+    no other run."""
+    work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("\n".join(INIT) + "\n")
-    path, _ = deck(work, header, netlist, frequency)
+    path, _ = deck(work, header, netlist, frequency, moduli)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
@@ -169,8 +169,29 @@ def characterise(work, header, netlist, vdd, frequency=FREQUENCY):
               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
     if done.returncode or failed:
         raise CharacterisationError(f"{path.name}: ngspice failed: {(failed or [f'exit {done.returncode}'])[0][:300]}")
-    delays, lag = analyse(work / TABLE, vdd)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    delays, lag = analyse(work / TABLE, vdd, moduli=moduli)
+    return delays, lag, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+
+def merged(parts):
+    """Delays of every part in one table, and the word latency, which every part must agree on."""
+    lags = sorted({lag for _, lag, _ in parts})
+    if len(lags) != 1:
+        raise CharacterisationError(f"the parts of the run give different word latencies: {lags}")
+    delays = {}
+    for found, _, _ in parts:
+        delays.update(found)
+    return {m: delays[m] for m in sorted(delays)}, lags[0], sum(cpu for _, _, cpu in parts)
+
+
+def characterise(work, header, netlist, vdd, frequency=FREQUENCY):
+    """Delay (s) after the tank edge that ends the count, by modulus, and the word latency in periods."""
+    from benches import parallel
+
+    work = Path(work) / "divider_char"
+    found = parallel.run({index: partial(run_part, work / f"part{index}", header, netlist, vdd, frequency, moduli)
+                          for index, moduli in enumerate(PARTS)})
+    delays, lag, cpu = merged([found[index] for index in range(len(PARTS))])
     return {"delay": delays, "latency": lag, "cpu_seconds": cpu}
 
 
