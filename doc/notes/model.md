@@ -15,6 +15,8 @@ The real-number model takes every parameter from block simulations at the corner
 
 The oscillator runs go through `benches/vco_char.py`, which holds vtune through a kit resistor and loads the tank with the LO buffer and the first CML cell. The tap voltages come first from the pump characterisation, so that the band table sits at the tap that the band search forces.
 
+The pump's DC operating points run first, because the oscillator runs at the taps that they give. The pump's charge curve, the oscillator and the divider then run side by side, each in a process of its own (`benches/parallel.py`),. With the trim search, the search runs beside the curve at code 0 and is followed by the curve at the code it chose. A process of its own keeps each part's count of CPU seconds apart from the others. In the model bench the cold starts and the fitted loops then run beside the budget's oscillator and input-noise simulations, which need no gain code.
+
 ### Band table
 
 Each bank bit takes its own capacitance off the tank, and 1/f² follows the tank capacitance. Band 0 and the six single bits give each bit's share, and the top band fixes a term in the square of the capacitance taken off. That term stands for the tank swing, which grows with the band and moves the varactors' mean capacitance. Without it the computed top band lay 4.7 MHz above the transistors at tt. The same law applies to a single bit as to any band, so the shares and the weight of the square term are solved together. Eight runs give all 64 bands.
@@ -95,3 +97,6 @@ The pump fault, in its version for the pump before its unit current was raised f
 **Bank shares that do not add.** The first band table added the single bits' shares of 1/f². Against direct runs at tt it lay 1.0 MHz high at band 41, 2.7 MHz at band 56 and 4.7 MHz at band 63. The table now carries the square term fitted to band 63, and the bands run directly at tt lie within 0.30 MHz of it.
 
 **A second top module in the model folder.** The cold start first compiled every .sv file under model/, which took in the noise budget's modulator dump, a top of its own that needs macros on the command line. The cold start now compiles `loop_model*.sv` only.
+
+**The charge curve split between two processes moved its figures.** Running the curve's offsets up to zero and those after it in two processes side by side shortened the characterisation by a minute, but moved the charge share at tt from 0.8025 to 0.7998 and the folded term from 1.66 to 1.59 ps (model bench at tt, development runs), even with the late half opened by an unread zero offset so that every offset read followed the same offset as before. The cause is the pump node's drift through the run: the net charge of all the offsets before sets the output voltage at which a later offset is read, and a half that starts at the lock voltage reads it elsewhere. The curve stays one rising run, as in the figures above, and only the trim search runs beside it.
+
