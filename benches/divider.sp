@@ -45,7 +45,8 @@ Cw_div_out div_out 0 8f ; 60 um from the retiming to the pfd
 .ic v(xdivider.xextend.ahead3n)={vdd} v(xdivider.xextend.ahead2n)={vdd} v(xdivider.xextend.ahead1n)={vdd} v(xdivider.xextend.ahead0n)={vdd}
 .ic v(xdivider.xextend.p3n)={vdd} v(xdivider.xextend.p2n)={vdd} v(xdivider.xextend.p1n)={vdd} v(xdivider.xextend.p0n)={vdd}
 
-.option method=trap
+* klu gives the same edges as the default solver here in less time
+.option method=trap klu
 .save v(clkp) v(clkn) v(xdivider.c2p) v(xdivider.c2n) v(xdivider.clk) v(xdivider.xextend.mux) v(xdivider.d)
 .save v(xdivider.xretime.q1p) v(xdivider.xretime.q1n) v(xdivider.xretime.q2p) v(xdivider.xretime.q2n) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)
 .tran 10p 802n

@@ -89,7 +89,7 @@ def deck(work, header, netlist, frequency, moduli=MODULI):
     step = 1 / frequency / 50
     vectors = " ".join(COLUMNS[1:])
     lines += [
-        ".option method=trap",
+        ".option method=trap klu",
         ".save v(clkp) v(clkn) v(xdivider.c2p) v(xdivider.c2n) v(xdivider.clk) v(xdivider.xextend.mux)",
         ".save v(xdivider.d) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)",
         f".tran {step:.4g} {stop * 1e9:.1f}n",
@@ -184,13 +184,13 @@ def merged(parts):
     return {m: delays[m] for m in sorted(delays)}, lags[0], sum(cpu for _, _, cpu in parts)
 
 
-def characterise(work, header, netlist, vdd, frequency=FREQUENCY):
+def characterise(work, header, netlist, vdd, frequency=FREQUENCY, least=1):
     """Delay (s) after the tank edge that ends the count, by modulus, and the word latency in periods."""
     from benches import parallel
 
     work = Path(work) / "divider_char"
     found = parallel.run({index: partial(run_part, work / f"part{index}", header, netlist, vdd, frequency, moduli)
-                          for index, moduli in enumerate(PARTS)})
+                          for index, moduli in enumerate(PARTS)}, min(least, len(PARTS)))
     delays, lag, cpu = merged([found[index] for index in range(len(PARTS))])
     return {"delay": delays, "latency": lag, "cpu_seconds": cpu}
 

@@ -1,19 +1,43 @@
 """Independent simulations of one bench, each in its own process."""
 
 import multiprocessing
+import os
 from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+LOAD = Path("/proc/loadavg")
 
 
-def run(tasks):
-    """Results by name of the callables in tasks, each run in a forked process.
+def free_processors():
+    """Processors that no runnable process holds at this instant, the caller's own counted as free.
+
+    Sign-off runs several benches at once, and more simulators than processors only slow each other,
+    so a bench takes the processors that are free when it starts its side-by-side runs."""
+    processors = len(os.sched_getaffinity(0))
+    try:
+        runnable = int(LOAD.read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return 1
+    return max(1, processors - runnable + 1)
+
+
+def worker_count(tasks, least=1):
+    return max(1, min(tasks, max(least, free_processors())))
+
+
+def run(tasks, least=1):
+    """Results by name of the callables in tasks, run in forked worker processes, as many at once as
+    processors are free and never fewer than least.
 
     Every task runs to its end before the first failure, in the order of tasks, is raised, so no
-    simulator is left running. A process of its own keeps each task's count of its children's CPU
-    time apart from the others, and the caller's count takes them all once the processes are joined."""
+    simulator is left running. A worker runs one task at a time, which keeps each task's count of its
+    children's CPU time apart from the others, and the caller's count takes them all once the workers
+    are joined."""
     if not tasks:
         return {}
+    workers = worker_count(len(tasks), least)
     context = multiprocessing.get_context("fork")
-    with ProcessPoolExecutor(max_workers=len(tasks), mp_context=context) as pool:
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
         results, failures = {}, []
         for name, future in futures.items():

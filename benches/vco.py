@@ -14,6 +14,7 @@ TOP_HZ = 1.70e9
 ENDS = (0, 63)
 STRESS = ("pair_gd_v", "pair_ds_v", "pair_gs_v", "switch_gd_v", "switch_ds_v", "switch_db_v", "varactor_v")
 SEARCH_ROUNDS = 4
+POINTS_A_PROCESS = 12  # several points a process, since each process loads the models again
 PROCESSES = 4
 
 
@@ -35,7 +36,7 @@ class Bank:
             return
         self.runs += 1
         self.records += vco_char.frequencies(self.work / f"run{self.runs}", self.header, self.netlist, self.vdd, points, details=True,
-                                            processes=PROCESSES)
+                                            processes=min(PROCESSES, -(-len(points) // POINTS_A_PROCESS)))
 
     def window(self):
         low = {record["band"]: record["hz"] for record in self.records if record["vtune"] == self.low_volts}

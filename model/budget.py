@@ -463,16 +463,22 @@ def resolved(work, header, netlist):
     return work, header, netlist
 
 
-def device_noise(work, header, netlist, vdd, params):
-    """The simulations that the gain code leaves alone, side by side: the oscillator's phase noise at the
-    lock point of N = 16.4, and the pfd's input timing noise."""
-    from benches import parallel
-
+def oscillator_noise(work, header, netlist, vdd, params):
+    """The oscillator's phase noise at the lock point of N = 16.4."""
     work, header, netlist = resolved(work, header, netlist)
     output_hz = (INTEGER_PART + FRACTION / 2**24) * parameter(params, "ref_hz")
     band, tune_v, _ = lock_point(params, output_hz)
+    return isf.phase_noise(work / "vco", header, netlist, vdd, band, tune_v, output_hz)
+
+
+def device_noise(work, header, netlist, vdd, params):
+    """The simulations that the gain code leaves alone, side by side: the oscillator's phase noise and the
+    pfd's input timing noise."""
+    from benches import parallel
+
+    work, header, netlist = resolved(work, header, netlist)
     return parallel.run({
-        "vco": partial(isf.phase_noise, work / "vco", header, netlist, vdd, band, tune_v, output_hz),
+        "vco": partial(oscillator_noise, work, header, netlist, vdd, params),
         "pfd": partial(input_jitter, work / "pfd", header, netlist, vdd),
     })
 

@@ -379,11 +379,11 @@ def force_taps(found):
     return dict(zip(("tap_low_v", "tap_mid_v", "tap_high_v"), taps_v))
 
 
-def divider(work, header, netlist, vdd):
+def divider(work, header, netlist, vdd, least=1):
     from benches import divider_char
 
     began = time.process_time()
-    found = divider_char.characterise(work, header, netlist, vdd)
+    found = divider_char.characterise(work, header, netlist, vdd, least=least)
     values = {f"div_delay_s_{modulus}": float(found["delay"][modulus]) for modulus in MODULI}
     values["div_latency_periods"] = int(found["latency"])
     values["cpu_s"] = float(found["cpu_seconds"]) + time.process_time() - began
@@ -405,13 +405,27 @@ class Characterisation(NamedTuple):
     figures: dict
     charge_curve: tuple
     tap_hz: dict
+    followed: object = None
 
 
-def characterise(work, header, netlist, vdd, corner, search=False):
+def bank_params(bank):
+    return {**{f"vco_band_hz_{band}": float(hertz) for band, hertz in enumerate(bank["table"])},
+            "vco_tune_a1": bank["a1"], "vco_tune_a2": bank["a2"]}
+
+
+def oscillator_then(work, header, netlist, vdd, taps_v, params, follow):
+    """The oscillator, and then follow, if given, with the parameters known so far and the bank's."""
+    bank = oscillator(work, header, netlist, vdd, taps_v)
+    return bank, (follow(params | bank_params(bank)) if follow else None)
+
+
+def characterise(work, header, netlist, vdd, corner, search=False, after_oscillator=None, least=1):
     """The model's parameters at this corner, the figures of the characterisation, the pump's charge per cycle
     against phase error (seconds, coulombs) at the nominal gain code, and the frequencies (Hz) at the three taps
     of the band nearest 1.64 GHz. With search set, the curve is taken at the trim code of the pump's own search,
-    where the loop locks, rather than at code 0."""
+    where the loop locks, rather than at code 0. after_oscillator, if given, runs in the oscillator's process
+    once the bank is known, with the parameters that exist by then, and its result is returned as followed.
+    least sets how many of the block runs go side by side however busy the machine is."""
     from benches import parallel, pump_char
 
     work = Path(work)
@@ -424,9 +438,9 @@ def characterise(work, header, netlist, vdd, corner, search=False):
     taps_v = (params["tap_low_v"], params["tap_mid_v"], params["tap_high_v"])
     found = parallel.run({
         "pump": partial(pump, work / "pump", header, netlist, vdd, search, dc),
-        "oscillator": partial(oscillator, work / "oscillator", header, netlist, vdd, taps_v),
-        "divider": partial(divider, work / "divider", header, netlist, vdd),
-    })
+        "oscillator": partial(oscillator_then, work / "oscillator", header, netlist, vdd, taps_v, dict(params), after_oscillator),
+        "divider": partial(divider, work / "divider", header, netlist, vdd, least),
+    }, least)
 
     pumped = found["pump"]
     figures["pump_cpu_s"] = pumped.pop("cpu_s")
@@ -435,9 +449,8 @@ def characterise(work, header, netlist, vdd, corner, search=False):
     figures["pump_trim_code"] = pumped.pop("curve_trim_code")
     params.update(pumped)
 
-    bank = found["oscillator"]
-    params.update({f"vco_band_hz_{band}": float(hertz) for band, hertz in enumerate(bank["table"])})
-    params.update(vco_tune_a1=bank["a1"], vco_tune_a2=bank["a2"])
+    bank, followed = found["oscillator"]
+    params.update(bank_params(bank))
     figures.update(band_table_error_mhz=bank["band_error_mhz"], tuned_band=bank["tuned_band"],
                    tuning_gain_mhz_per_v=bank["a1"] * bank["table"][bank["tuned_band"]] / 1e6, oscillator_cpu_s=bank["cpu_s"])
 
@@ -453,7 +466,7 @@ def characterise(work, header, netlist, vdd, corner, search=False):
 
     check(params)
     figures["characterise_cpu_s"] = sum(value for name, value in figures.items() if name.endswith("_cpu_s"))
-    return Characterisation(params, figures, charge_curve, bank["curves"])
+    return Characterisation(params, figures, charge_curve, bank["curves"], followed)
 
 
 def check(params):
