@@ -27,7 +27,7 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider |
 | ordered modulus pairs | 64 | 64 | 64 | schematic, divider |
 | div_out delay at 2.0 GHz (ns) | 3.05 | 3.31 | 2.97 | schematic, divider |
-| delay spread over the moduli (ps) | 0.26 | 1.47 (1.14 to 1.49 in the samples) | 0.42 | schematic, divider |
+| delay spread over the moduli (ps) | 0.26 | 1.47 (1.14 to 1.49 at 2.0 GHz in the samples) | 0.42 | schematic, divider |
 | least retiming margin (ps) | 189 | 174 | 174 | schematic, divider |
 | static phase error after trim, 10 samples (ps) | -2.3 to 2.7 | -2.6 to 6.3 | -2.1 to 4.4 | schematic, pump |
 | static phase error untrimmed, 10 samples (ps) | -31.6 to 52.1 | -46.6 to 67.2 | -30.7 to 42.0 | schematic, pump |
@@ -37,19 +37,19 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model |
 | bandwidth, worst channel (MHz) | 0.876 | 0.886 | 0.849 | model |
 | phase margin, worst channel (deg) | 58.5 | 56.2 | 59.2 | model |
-| integrated jitter, N = 16.4 (ps rms) | 2.25 | | | model estimate |
+| integrated jitter, N = 16.4 (ps rms) | 2.26 | | | model estimate |
 | oscillator phase noise at 1 MHz (dBc/Hz) | -122.8 | | | estimate, model |
 | cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | schematic, loop |
-| mean pfd error over the last 200 cycles (ps) | -28.5 | -32.0 | -29.0 | schematic, loop settling run |
-| ten transistor cycles: mean error (ps), vtune drift (mV) | -8.6, -23.9 | -33.3, -23.7 | -10.3, -31.0 | schematic, loop transistor run |
-| step against the model, level / time (%) | -9.6 / 4.4 | -13.7 / -0.7 | -8.7 / 6.3 | model against schematic, loop settling run |
+| mean pfd error over the last 200 cycles (ps) | -28.3 | -31.6 | -29.3 | schematic, loop settling run |
+| ten transistor cycles: mean error (ps), vtune drift (mV) | -8.8, -23.9 | -33.7, -23.7 | -9.8, -30.9 | schematic, loop transistor run |
+| step against the model, level / time (%) | -9.9 / 4.1 | -13.5 / 1.7 | -8.5 / 5.9 | model against schematic, loop settling run |
 | analog supply power in lock (mW) | 17.3 | 15.0 | 19.0 | schematic, loop transistor run |
 | logic bench cases, failures, unknown outputs after reset | 12, 0, 0 | | | model, logic |
 | logic cells, typical Liberty | 2922 (28180 um2) | | | `make logic-synth` |
 
-The noise budget's shares of the jitter at tt are 1.21 ps from the MASH quantisation, 1.66 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.24 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd and 0.10 ps from the divider's delay spread, each an estimate (model bench at tt). The jitter row is missed by 0.25 ps after three recorded attempts; `doc/notes/noise.md` gives them and what remains.
+The noise budget's shares of the jitter at tt are 1.21 ps from the MASH quantisation, 1.66 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.24 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd and 0.11 ps from the divider's delay spread, each an estimate (model bench at tt). The jitter row is missed by 0.26 ps after three recorded attempts; `doc/notes/noise.md` gives them and what remains.
 
-Every figure in this table comes from one run of `.ci/run` in a fresh clone of main, which ran `signoff run signoff/soalo.toml` at tt, ss and ff. The logic bench's row was run again, with the same result, after `model/params_tt.txt` was regenerated from the model bench at tt.
+Every figure in this table comes from one run of `.ci/run` in a fresh clone of main at commit ca895bd, which ran `signoff run signoff/soalo.toml` at tt, ss and ff. That run took 85.7 minutes against the 75 that CI allows; `doc/notes/runtime.md` gives the run times and what sets them.
 
 ![lock transient](doc/plots/lock_transient.png)
 

@@ -4,7 +4,7 @@ The whole transistor loop at 50 steps a VCO cycle costs about 2.6 CPU-seconds a 
 
 ## Characterisation
 
-The bench runs the model's characterisation (`model/characterise.py`) at its corner, whose pump, oscillator and divider parts run side by side, and writes the fitted parameter file for the model's step. From it the bench takes the band nearest the channel (N = 16.4, 1.64 GHz), the tuning curve of that band through its three force taps, the divider's delay for each modulus and its word latency. The gain code holds Kvco·Icp/N at its nominal value from the chord between the low and high taps, with the pump's charge share of 0.86, and the lock voltage is where the tuning curve meets the channel.
+The bench runs the model's characterisation (`model/characterise.py`) at its corner, and writes the fitted parameter file for the model's step. Sign-off starts the loop bench after every other bench, so its characterisation runs the pump, the oscillator and the two divider runs side by side however busy the machine is, and so do the settling run and the ten-cycle transistor run. From it the bench takes the band nearest the channel (N = 16.4, 1.64 GHz), the tuning curve of that band through its three force taps, the divider's delay for each modulus and its word latency. The gain code holds Kvco·Icp/N at its nominal value from the chord between the low and high taps, with the pump's charge share of 0.86, and the lock voltage is where the tuning curve meets the channel.
 
 ## Settling run
 

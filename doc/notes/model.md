@@ -15,7 +15,7 @@ The real-number model takes every parameter from block simulations at the corner
 
 The oscillator runs go through `benches/vco_char.py`, which holds vtune through a kit resistor and loads the tank with the LO buffer and the first CML cell. The tap voltages come first from the pump characterisation, so that the band table sits at the tap that the band search forces.
 
-The pump's DC operating points run first, because the oscillator runs at the taps that they give. The pump's charge curve, the oscillator and the divider then run side by side, each in a process of its own (`benches/parallel.py`),. With the trim search, the search runs beside the curve at code 0 and is followed by the curve at the code it chose. A process of its own keeps each part's count of CPU seconds apart from the others. In the model bench the cold starts and the fitted loops then run beside the budget's oscillator and input-noise simulations, which need no gain code.
+The pump's DC operating points run first, because the oscillator runs at the taps that they give. The pump's charge curve, the oscillator and the divider, whose moduli are shared between two runs, then go to worker processes (`benches/parallel.py`), as many at once as processors are free when they start. Sign-off runs several benches at once, and more simulators than processors only slow each other down, so on a busy machine the parts run one after another, with the same results. With the trim search, the search runs beside the curve at code 0 and is followed by the curve at the code it chose. At the typical corner the budget's oscillator noise follows the oscillator's characterisation in the same process, since it needs only the bank, and the pfd's input noise runs beside the cold starts and the fitted loops. A worker runs one part at a time, which keeps each part's count of CPU seconds apart from the others.
 
 ### Band table
 

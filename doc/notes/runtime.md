@@ -1,0 +1,46 @@
+# Sign-off run time
+
+`signoff run signoff/soalo.toml` runs every bench at tt, ss and ff, the mismatch samples, and then the three planted faults, on eight worker slots. It starts the benches in the order of the first specification row that reads each: vco, divider, model, pump, loop and logic. The loop bench therefore starts only when the last pump sample has started, and the faults only when every bench has ended. A run is the sum of three stretches: the benches ahead of the loop, which keep all eight slots busy; the loop bench; and the faults.
+
+## Clean-clone runs
+
+Each row is one run of `.ci/run` in a fresh clone of main with an empty HOME, on this machine.
+
+| commit | whole run (min) | ahead of the loop (min) | loop bench (min) | faults (min) | CPU (min) |
+|---|---|---|---|---|---|
+| a8d1b4d, every run in one process | 86.7 | 37.5 | 25.2 to 27.0 | 21.4 | 438 |
+| a78c53c, independent runs side by side | 69.0 | 36.7 | 18.0 to 19.3 | 11.8 | 478 |
+| ca895bd, side by side only on free processors | 85.7 | 36.6 | 34.7 to 36.9 | 11.3 | 449 |
+
+CPU seconds by bench and corner (the benches' own cpu_s or cpu_seconds figures, schematic):
+
+| bench | a8d1b4d tt / ss / ff | a78c53c tt / ss / ff | ca895bd tt / ss / ff | samples, in all (a8d1b4d, a78c53c, ca895bd) |
+|---|---|---|---|---|
+| vco | 495 / 354 / 412 | 751 / 624 / 690 | 660 / 525 / 574 | |
+| divider | 1393 / 1342 / 1469 | 1410 / 1365 / 1483 | 1247 / 1176 / 1267 | 5 at ss: 6875, 5341, 4694 |
+| pump | 355 / 289 / 338 | 396 / 308 / 354 | 384 / 313 / 356 | 30: 2512, 2701, 2967 |
+| model | 939 / 573 / 587 | 1048 / 596 / 658 | 1074 / 582 / 557 | |
+| loop | 1492 / 1485 / 1600 | 1989 / 1984 / 2182 | 2226 / 2231 / 2415 | |
+
+The divider figures of a8d1b4d are ngspice's analysis time alone, the later ones the whole process.
+
+## What sets the time
+
+The stretch ahead of the loop holds about 270 CPU-minutes of vco, divider, model and pump runs, and it took 36.6 to 37.5 minutes in all three runs, whatever each bench did inside. The divider is 150 CPU-minutes of it: 802 ns at ten picoseconds a step at each corner, and 623 ns in each of the five mismatch samples, which now stop after the 2.0 GHz segment. Running a bench's independent simulations side by side does not shorten this stretch, because every slot is already busy, and the CPU time of each run grows when more simulators than processors share the machine. The oscillator bench split into four processes at the start of the run raised its CPU from 1260 to 2064 seconds in all, and stretched the divider runs beside it from 23 to 30 minutes.
+
+The loop bench is the critical path after that. Its settling run is the longest single simulation, 641 to 896 CPU-seconds in the first two runs, and the ten-cycle transistor run beside it 476 to 718. The same settling deck, identical to the byte at tt, took 832 CPU-seconds in the second run and 1268 in the third, so the machine's own speed moves a run by a third from one hour to the next.
+
+The faults run the vco bench and the model bench at three corners each, two corners of a fault at a time.
+
+## Changes and their results
+
+- The model and loop benches run the pump, oscillator and divider characterisation side by side, the model bench runs the trim search beside the nominal charge curve and the budget's noise simulations beside the cold starts, and the loop bench runs the settling run beside the ten-cycle transistor run. The loop bench fell from about 25 to about 18 minutes and the faults from 21.4 to 11.8 minutes (a78c53c).
+- The divider's mismatch samples run the 2.0 GHz segment alone (`doc/notes/divider.md`, Mismatch samples), 1068 CPU-seconds of the whole process a sample (a78c53c) against 1375 of analysis time alone before.
+- klu in place of the default solver gives the divider bench the same figures to every printed digit at tt, ss, ff and in the samples, in 12 % less CPU time (ca895bd against a78c53c). It gives the ten-cycle transistor run the same div_out edges to 0.5 fs in 15 % less. In the settling run it moved the reference edges by 3 ps in 6 % less time, and in the pump's sessions, which run at a reltol of 1e-4, it took seven times as long and moved the static phase error from 5.62 to 6.33 ps (development runs at tt). Only the divider bench, the divider characterisation and the ten-cycle run use it.
+- The oscillator bench gives a process at least twelve points, so only its main run of about 60 points is shared out.
+
+## Design failures
+
+**Side by side only on free processors.** Taking as many worker processes as processors were free, read from the kernel's count of runnable processes, made the model bench run its parts one after another while the divider and pump runs held the machine. The model bench at tt then took 19.9 minutes instead of 10.7, and the stretch ahead of the loop did not shorten (36.6 minutes). The loop bench, which takes at least three processes however busy the machine is, started its characterisation beside the last pump samples and took 7.5 minutes over it, then ran its settling run at 1140 to 1270 CPU-seconds. That run (ca895bd) took 85.7 minutes.
+
+**The charge curve split between two processes.** See `doc/notes/model.md`, Failure notes. The curve stays one run.
