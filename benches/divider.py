@@ -1,7 +1,5 @@
 import math
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -67,20 +65,11 @@ def deck(header, netlist, words, stop=None):
 
 def run(work, path):
     """One ngspice run of path in work; CPU seconds of the run."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
-                              timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{path.name}: ngspice ran past {MINUTES} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(text)
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode or failed:
-        raise BenchError(f"{path.name}: ngspice failed: {(failed or [f'exit {done.returncode}'])[0][:300]}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        user, system = divider_char.ngspice(work, path, MINUTES)
+    except divider_char.CharacterisationError as error:
+        raise BenchError(str(error)) from None
+    return user + system
 
 
 def main():

@@ -150,6 +150,24 @@ def analyse(path, vdd, settle=divider_measure.SETTLE, moduli=MODULI):
     return {m: delays[m] for m in sorted(moduli)}, latency(cycles, list(words[:len(cycles)]))
 
 
+def ngspice(work, path, minutes):
+    """One batch run of the deck at path in work, its log written beside it; user and system CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise CharacterisationError(f"{path.name}: ngspice ran past {minutes} minutes") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(text)
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode or failed:
+        raise CharacterisationError(f"{path.name}: ngspice failed: {(failed or [f'exit {done.returncode}'])[0][:300]}")
+    return after.ru_utime - before.ru_utime, after.ru_stime - before.ru_stime
+
+
 def run_part(work, header, netlist, vdd, frequency, moduli):
     """Delays and word latency over one part of the moduli, in its own folder, so that its settings reach
     no other run."""
@@ -157,20 +175,9 @@ def run_part(work, header, netlist, vdd, frequency, moduli):
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("\n".join(INIT) + "\n")
     path, _ = deck(work, header, netlist, frequency, moduli)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
-                              timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise CharacterisationError(f"{path.name}: ngspice ran past {MINUTES} minutes") from None
-    text = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(text)
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode or failed:
-        raise CharacterisationError(f"{path.name}: ngspice failed: {(failed or [f'exit {done.returncode}'])[0][:300]}")
+    user, _ = ngspice(work, path, MINUTES)
     delays, lag = analyse(work / TABLE, vdd, moduli=moduli)
-    return delays, lag, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return delays, lag, user
 
 
 def merged(parts):

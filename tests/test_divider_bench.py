@@ -1,6 +1,6 @@
 import pytest
 
-from benches import divider, divider_measure
+from benches import divider, divider_char, divider_measure
 from test_divider_measure import STEPPED, synthetic, write_table
 
 HEADER = "* generated\n* 5 moduli from 20.0 ns, last edge 52.5 ns, stop 57 ns\n* moduli: 16 13 20 16 15\n"
@@ -134,7 +134,7 @@ def test_run_fails_on_an_error_line(tmp_path, monkeypatch):
         returncode = 0
         stdout = "Circuit: divider bench\nError: unknown subckt: xdivider\n"
         stderr = ""
-    monkeypatch.setattr(divider.subprocess, "run", lambda *arguments, **options: Done())
+    monkeypatch.setattr(divider_char.subprocess, "run", lambda *arguments, **options: Done())
     path = tmp_path / "deck.sp"
     path.write_text("title\n.end\n")
     with pytest.raises(divider.BenchError, match="unknown subckt"):
