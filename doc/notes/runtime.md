@@ -1,6 +1,8 @@
 # Sign-off run time
 
-`signoff run signoff/soalo.toml` runs every bench at tt, ss and ff, the mismatch samples, and then the three planted faults, on eight worker slots. It starts the benches in the order of the first specification row that reads each: vco, divider, model, pump, loop and logic. The loop bench therefore starts only when the last pump sample has started, and the faults only when every bench has ended. A run is the sum of three stretches: the benches ahead of the loop, which keep all eight slots busy; the loop bench; and the faults.
+`signoff run signoff/soalo.toml` runs every bench at tt, ss and ff, the mismatch samples, and then the three planted faults, on eight worker slots. It starts the benches in the order of the first specification row that reads each. The locked limits list the loop's rows first, so the order is loop, divider, model, vco, pump and logic. The loop bench, the longest chain of runs, then starts at once beside the divider runs, and the shorter benches fill the slots behind it. The faults start only when every bench has ended. A run is therefore about the CPU of all the bench runs over eight, followed by the faults.
+
+Before the limits were reordered the loop bench started only when the last pump sample had started, so a run was the sum of three stretches: the benches ahead of the loop, the loop bench and the faults. The first three rows below were run that way.
 
 ## Clean-clone runs
 
@@ -11,20 +13,25 @@ Each row is one run of `.ci/run` in a fresh clone of main with an empty HOME, on
 | a8d1b4d, every run in one process | 86.7 | 37.5 | 25.2 to 27.0 | 21.4 | 438 |
 | a78c53c, independent runs side by side | 69.0 | 36.7 | 18.0 to 19.3 | 11.8 | 478 |
 | ca895bd, side by side only on free processors | 85.7 | 36.6 | 34.7 to 36.9 | 11.3 | 449 |
+| 5bb8275, as ca895bd with the loop's rows first | 61.9 | none, the loop starts first | 23.6 to 27.2 | 12.8 | 418 |
 
 CPU seconds by bench and corner (the benches' own cpu_s or cpu_seconds figures, schematic):
 
-| bench | a8d1b4d tt / ss / ff | a78c53c tt / ss / ff | ca895bd tt / ss / ff | samples, in all (a8d1b4d, a78c53c, ca895bd) |
-|---|---|---|---|---|
-| vco | 495 / 354 / 412 | 751 / 624 / 690 | 660 / 525 / 574 | |
-| divider | 1393 / 1342 / 1469 | 1410 / 1365 / 1483 | 1247 / 1176 / 1267 | 5 at ss: 6875, 5341, 4694 |
-| pump | 355 / 289 / 338 | 396 / 308 / 354 | 384 / 313 / 356 | 30: 2512, 2701, 2967 |
-| model | 939 / 573 / 587 | 1048 / 596 / 658 | 1074 / 582 / 557 | |
-| loop | 1492 / 1485 / 1600 | 1989 / 1984 / 2182 | 2226 / 2231 / 2415 | |
+| bench | a8d1b4d tt / ss / ff | a78c53c tt / ss / ff | ca895bd tt / ss / ff | 5bb8275 tt / ss / ff | samples, in all (a8d1b4d, a78c53c, ca895bd, 5bb8275) |
+|---|---|---|---|---|---|
+| vco | 495 / 354 / 412 | 751 / 624 / 690 | 660 / 525 / 574 | 505 / 411 / 497 | |
+| divider | 1393 / 1342 / 1469 | 1410 / 1365 / 1483 | 1247 / 1176 / 1267 | 1160 / 1104 / 1168 | 5 at ss: 6875, 5341, 4694, 4320 |
+| pump | 355 / 289 / 338 | 396 / 308 / 354 | 384 / 313 / 356 | 367 / 310 / 358 | 30: 2512, 2701, 2967, 2860 |
+| model | 939 / 573 / 587 | 1048 / 596 / 658 | 1074 / 582 / 557 | 990 / 512 / 495 | |
+| loop | 1492 / 1485 / 1600 | 1989 / 1984 / 2182 | 2226 / 2231 / 2415 | 1918 / 1915 / 2128 | |
 
 The divider figures of a8d1b4d are ngspice's analysis time alone, the later ones the whole process.
 
 ## What sets the time
+
+With the loop's rows first (5bb8275), the benches took 47.9 minutes and held about 350 CPU-minutes, 44 minutes of eight processors, so the bench stretch is now set by throughput alone. The three loop corners and five of the eight divider runs took the eight slots at the start, and the loop corners ended after 23.6 to 27.2 minutes. The model, vco and pump runs followed as slots came free, the model at tt ended at 42.6 minutes and the last pump sample at 47.9. The faults then took 12.8 minutes. Every row figure and every per-corner figure of the README's table came out as in ca895bd.
+
+The paragraphs below describe the runs before the reordering.
 
 The stretch ahead of the loop holds about 270 CPU-minutes of vco, divider, model and pump runs, and it took 36.6 to 37.5 minutes in all three runs, whatever each bench did inside. The divider is 150 CPU-minutes of it: 802 ns at ten picoseconds a step at each corner, and 623 ns in each of the five mismatch samples, which now stop after the 2.0 GHz segment. Running a bench's independent simulations side by side does not shorten this stretch, because every slot is already busy, and the CPU time of each run grows when more simulators than processors share the machine. The oscillator bench split into four processes at the start of the run raised its CPU from 1260 to 2064 seconds in all, and stretched the divider runs beside it from 23 to 30 minutes.
 
