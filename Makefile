@@ -2,19 +2,29 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all setup rtl unit rtl-test test loop loop-whole divider logic logic-synth model-params clean
+.PHONY: all setup rtl layout layout-plot unit rtl-test test loop loop-whole divider logic logic-synth model-params clean
 
-all: rtl
+all: rtl layout
 
 # python packages that the benches, plots and tests import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest klayout
 
 rtl: $(BUILD)/rtl/mash_tb.vvp
 
 $(BUILD)/rtl/mash_tb.vvp: rtl/mash.sv tb/mash_tb.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ rtl/mash.sv tb/mash_tb.sv
+
+# the drawn cml 2/3 cell, which both configurations sign off from build/gds
+layout: $(BUILD)/gds/cml_div23.gds
+
+$(BUILD)/gds/cml_div23.gds: layout/cml_div23.py
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/cml_div23.py $@
+
+layout-plot: $(BUILD)/gds/cml_div23.gds
+	$(PYTHON) doc/plots/cml_div23_layout.py $< doc/plots/cml_div23_layout.png
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -25,7 +35,7 @@ rtl-test: $(BUILD)/rtl/mash_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the whole sign-off, every configuration in signoff/; a failed one fails the target after the others ran
-test: setup rtl logic-synth unit rtl-test
+test: setup rtl layout logic-synth unit rtl-test
 	@failed=""; for config in $(CONFIGS); do $(SIGNOFF) run $$config || failed="$$failed $$config"; done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 

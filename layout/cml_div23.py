@@ -1,0 +1,462 @@
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "boundary": (235, 4),
+}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# finger pitch parts
+SOURCE_DRAIN = 0.33
+PAD_LEVELS = (-0.45, -0.93)
+TAP_BOTTOM = (-1.70, -1.40)
+TAP_GAP = 0.50
+TRACK_PITCH = 0.60
+TRACK_WIDTH = 0.30
+RISER_PITCH = 0.70
+
+# islands of one diffusion each: (name, kind, finger width, length, strip nets, gate nets)
+# pairs are drawn a b b a, so both halves share one centroid
+GROUPS = [
+    ("bf", [("bfpair", "lvt", 3, 0.15, "outn tbf outp tbf outn", "qp qn qn qp")]),
+    ("qs", [
+        ("qsclock", "lvt", 5, 0.15, "qstrk tqs qshld tqs qstrk", "ckp ckn ckn ckp"),
+        ("qslatch", "lvt", 3, 0.15, "qn qstrk qp qstrk qn qshld qp qshld qn", "qmp qmn qmn qmp qp qn qn qp"),
+    ]),
+    ("qm", [
+        ("qmclock", "lvt", 5, 0.15, "qmtrk tqm qmhld tqm qmtrk", "ckn ckp ckp ckn"),
+        ("qmswallow", "lvt", 3, 0.15, "qmp qmtrk qmpass qmtrk qmp", "modoutp modoutn modoutn modoutp"),
+        ("qmpb", "lvt", 3, 0.15, "qmpass qmtrk qmpass", "pb pb"),
+        ("qmlatch", "lvt", 3, 0.15, "qmp qmpass qmn qmpass qmp qmhld qmn qmhld qmp", "qp qn qn qp qmn qmp qmp qmn"),
+    ]),
+    ("ms", [
+        ("msclock", "lvt", 5, 0.15, "mstrk tms mshld tms mstrk", "ckp ckn ckn ckp"),
+        ("mslatch", "lvt", 3, 0.15, "modoutn mstrk modoutp mstrk modoutn mshld modoutp mshld modoutn",
+         "mmp mmn mmn mmp modoutp modoutn modoutn modoutp"),
+    ]),
+    ("mm", [
+        ("mmclock", "lvt", 5, 0.15, "mmtrk tmm mmhld tmm mmtrk", "ckn ckp ckp ckn"),
+        ("mmlatch", "lvt", 3, 0.15, "mmp mmtrk mmpass mmtrk mmp mmpass mmn mmpass mmp mmhld mmn mmhld mmp",
+         "modinn modinp modinp modinn qn qp qp qn mmn mmp mmp mmn"),
+    ]),
+    ("inverter", [("pbn", "n", 0.65, 0.15, "vss pb", "p")]),
+    ("well", [("pbp", "p", 1, 0.15, "pb vdd", "p")]),
+]
+
+# tails in a mirrored row below the gate channel, each under its latch
+TAILS = {group: (f"t{group}", "n", 5, 1, f"vss t{group} " * 4 + "vss", "ib " * 8) for group in ("bf", "qs", "qm", "ms", "mm")}
+BIAS_DIODE = ("ibdiode", "n", 4, 1, "ib vss", "ib")
+
+# channel rows, nearest the devices first; nets in one row must not overlap. The true and
+# complement tracks of each pair lie in two groups split by a static row, because
+# neighbouring tracks that swing in opposite senses would load each other twice over
+SOURCE_TRACKS = [
+    ["vss"], ["tbf", "tqm", "tmm"], ["tqs", "tms"], ["qstrk", "qmtrk", "mstrk", "mmtrk"],
+    ["qshld", "qmhld", "mshld", "mmhld"], ["qmpass", "mmpass"],
+    ["qp"], ["outp", "qmp", "mmp"], ["modoutp"], ["pb"], ["qn"], ["outn", "qmn", "mmn"], ["modoutn"], ["vdd"],
+]
+GATE_TRACKS = [
+    ["ckp"], ["qp"], ["qmp", "mmp"], ["modoutp", "modinp"], ["pb", "p"],
+    ["ckn"], ["qn"], ["qmn", "mmn"], ["modoutn", "modinn"], ["ib"],
+]
+TAIL_TRACKS = [["vss"], ["tbf", "tqm", "tmm"], ["tqs", "tms"], ["ib"]]
+
+# nets that change channel, each by one met3 riser
+CROSSINGS = [
+    ("qp", "source", "gate"), ("qn", "source", "gate"), ("qmp", "source", "gate"), ("qmn", "source", "gate"),
+    ("mmp", "source", "gate"), ("mmn", "source", "gate"), ("modoutp", "source", "gate"),
+    ("modoutn", "source", "gate"), ("pb", "source", "gate"), ("ib", "tail", "gate"),
+    ("tbf", "tail", "source"), ("tqs", "tail", "source"), ("tqm", "tail", "source"), ("tms", "tail", "source"),
+    ("tmm", "tail", "source"), ("vss", "tail", "source"),
+]
+
+# loads above their latch: (name, net at the bottom head, length); the top head is on vdd
+LOADS = {
+    "bf": [("xrbfp", "outp", 5.25), ("xrbfn", "outn", 5.25)],
+    "qs": [("xrqsp", "qp", 3.13), ("xrqsn", "qn", 3.13)],
+    "qm": [("xrqmp", "qmp", 3.13), ("xrqmn", "qmn", 3.13)],
+    "ms": [("xrmsp", "modoutp", 3.13), ("xrmscm", "mstop", 1.54), ("xrmsn", "modoutn", 3.13)],
+    "mm": [("xrmmp", "mmp", 3.13), ("xrmmn", "mmn", 3.13)],
+}
+HEAD = 2.08
+
+
+def nm(value):
+    return 5 * int(round(value * 200))
+
+
+class Cell:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("cml_div23")
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        for table in (PIN, LABEL):
+            for spec in table.values():
+                self.layout.layer(*spec)
+        self.mirror = None
+
+    def box(self, layer, x1, y1, x2, y2):
+        if self.mirror is not None:
+            y1, y2 = self.mirror - y1, self.mirror - y2
+        self.top.shapes(self.index[layer]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x, y, size, size)
+
+    def rect(self, layer, x, y, width, height):
+        x, y = nm(x) / 1000, nm(y) / 1000
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def pin(self, metal, x1, y1, x2, y2, net):
+        self.top.shapes(self.layout.layer(*PIN[metal])).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+        text = db.Text(net, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
+        self.top.shapes(self.layout.layer(*LABEL[metal])).insert(text)
+
+    # contact stacks
+
+    # met2 pads are long along the tracks, so that they stay inside a track's width
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.square("met1", x, y, 0.32)
+        self.rect("met2", x, y, 0.32, 0.26)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+        self.rect("met2", x, y, 0.37, 0.28)
+        self.square("met3", x, y, 0.33)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.square("met3", x, y, 0.4)
+        self.square("met4", x, y, 0.4)
+
+    def column(self, layer, x, y1, y2, size, space):
+        count = max(1, int((y2 - y1 - size) // (size + space)) + 1)
+        start = (y1 + y2) / 2 - (count - 1) * (size + space) / 2
+        for k in range(count):
+            self.square(layer, x, start + k * (size + space), size)
+
+
+class Floorplan:
+    def __init__(self, cell):
+        self.cell = cell
+        self.source_pins = []
+        self.gate_pins = []
+        self.gaps = []
+
+    def y(self, local):
+        return local if self.cell.mirror is None else self.cell.mirror - local
+
+    def island(self, x0, island, channel="source"):
+        name, kind, width, length, strips, gates = island
+        strips, gates = strips.split(), gates.split()
+        assert len(strips) == len(gates) + 1, name
+        cell = self.cell
+        pitch = length + SOURCE_DRAIN
+        x1 = x0 + len(gates) * pitch + SOURCE_DRAIN
+        cell.box("diff", x0, 0, x1, width)
+
+        for index, net in enumerate(strips):
+            x = x0 + SOURCE_DRAIN / 2 + index * pitch
+            cell.column("licon", x, 0.06, width - 0.06, 0.17, 0.17)
+            cell.box("li", x - 0.085, -0.02, x + 0.085, width + 0.02)
+            cell.column("mcon", x, 0.06, width - 0.06, 0.17, 0.19)
+            self.source_pins.append((x, self.y(0.0), net, channel))
+
+        for index, net in enumerate(gates):
+            x = x0 + SOURCE_DRAIN + index * pitch + length / 2
+            level = PAD_LEVELS[index % 2 if length < 0.5 else 0]
+            cell.box("poly", x - length / 2, level - 0.135, x + length / 2, width + 0.13)
+            cell.rect("poly", x, level, max(0.33, length), 0.27)
+            cell.square("licon", x, level, 0.17)
+            cell.rect("li", x, level, 0.17, 0.35)
+            cell.square("mcon", x, level, 0.17)
+            self.gate_pins.append((x, self.y(level), net))
+        return x1, kind, width
+
+    def implants(self, x0, x1, lvt, height):
+        cell = self.cell
+        cell.box("nsdm", x0 - 0.125, -0.125, x1 + 0.125, height + 0.125)
+        cell.box("npc", x0 - 0.2, PAD_LEVELS[1] - 0.185, x1 + 0.2, PAD_LEVELS[0] + 0.185)
+        for start, stop in lvt:
+            cell.box("lvtn", start - 0.1, -0.25, stop + 0.1, height + 0.25)
+
+    def tap(self, x0, x1, y1, y2):
+        cell = self.cell
+        cell.box("tap", x0, y1, x1, y2)
+        cell.box("psdm", x0 - 0.125, y1 - 0.125, x1 + 0.125, y2 + 0.125)
+        cell.box("li", x0, y1 + 0.065, x1, y2 - 0.065)
+        x = x0 + 0.21
+        while x < x1 - 0.2:
+            cell.square("licon", x, (y1 + y2) / 2, 0.17)
+            x += 0.34
+
+
+def main(path):
+    cell = Cell()
+    plan = Floorplan(cell)
+
+    # switching row: clock pairs and latches, gates down to the gate channel
+    x = 0.0
+    extents, lvt = {}, []
+    nmos_end = None
+    for group, islands in GROUPS:
+        start = x
+        for island in islands:
+            x1, kind, width = plan.island(x, island)
+            if kind == "lvt":
+                lvt.append((x, x1))
+            if kind == "p":
+                nwell = (x, x1, width)
+                nmos_end = x - 2.4 + 1.2
+            else:
+                plan.gaps.append(x1 + 0.4)
+            x = x1 + 0.8
+        extents[group] = (start, x - 0.8)
+        x += 1.6
+    groups_lvt = {}
+    for group, (start, stop) in extents.items():
+        inside = [(a, b) for a, b in lvt if start <= a and b <= stop]
+        if inside:
+            groups_lvt[group] = (inside[0][0], inside[-1][1])
+    tallest = 5.0
+    plan.implants(0.0, nmos_end - 0.125, groups_lvt.values(), tallest)
+
+    # pmos of the p inverter and its well
+    px0, px1, pwidth = nwell
+    cell.box("psdm", px0 - 0.125, -0.125, px1 + 0.125, pwidth + 0.125)
+    cell.box("npc", px0 - 0.2, PAD_LEVELS[1] - 0.185, px1 + 0.2, PAD_LEVELS[0] + 0.185)
+    cell.box("nwell", px0 - 0.4, -0.3, px1 + 1.6, pwidth + 1.3)
+    tapx = px1 + 0.9
+    cell.box("tap", tapx - 0.21, 0.2, tapx + 0.21, pwidth + 0.6)
+    cell.box("nsdm", tapx - 0.335, 0.075, tapx + 0.335, pwidth + 0.725)
+    cell.column("licon", tapx, 0.26, pwidth + 0.54, 0.17, 0.17)
+    cell.box("li", tapx - 0.085, 0.2, tapx + 0.085, pwidth + 0.6)
+    cell.column("mcon", tapx, 0.26, pwidth + 0.54, 0.17, 0.19)
+    plan.source_pins.append((tapx, 0.2, "vdd", "source"))
+
+    # substrate taps above and below the switching row, tied to vss in the gaps
+    top_tap = (tallest + TAP_GAP, tallest + TAP_GAP + 0.3)
+    for y1, y2 in (TAP_BOTTOM, top_tap):
+        plan.tap(-0.4, nmos_end - 0.3, y1, y2)
+    for x in plan.gaps:
+        for y1, y2 in (TAP_BOTTOM, top_tap):
+            cell.square("mcon", x, (y1 + y2) / 2, 0.17)
+        plan.source_pins.append((x, TAP_BOTTOM[0], "vss", "source"))
+
+    # tail row, mirrored so that its gates face the gate channel from below
+    gate_base = TAP_BOTTOM[0] - 0.7
+    gate_last = gate_base - (len(GATE_TRACKS) - 1) * TRACK_PITCH
+    cell.mirror = gate_last - 0.7 + PAD_LEVELS[0]
+    plan.gaps = []
+    x, tails = -1e9, []
+    for group, island in [("bias", BIAS_DIODE)] + list(TAILS.items()):
+        start, stop = extents.get(group, (0.0, 0.0))
+        x = max((start + stop) / 2 - (8 * 1.33 + 0.33) / 2, x + 0.8)
+        x1, _, _ = plan.island(x, island, "tail")
+        tails.append((x, x1))
+        plan.gaps.append(x - 0.4)
+        x = x1
+    plan.gaps.append(x + 0.4)
+    plan.implants(tails[0][0], tails[-1][1], [], tallest)
+    plan.tap(tails[0][0] - 0.8, tails[-1][1] + 0.8, *top_tap)
+    for x in plan.gaps:
+        cell.square("mcon", x, sum(top_tap) / 2, 0.17)
+        plan.source_pins.append((x, plan.y(top_tap[0]), "vss", "tail"))
+    tail_tap = plan.y(top_tap[1])
+    cell.mirror = None
+
+    # channels
+    rows = {
+        "source": {net: top_tap[1] + 0.7 + index * TRACK_PITCH for index, nets in enumerate(SOURCE_TRACKS) for net in nets},
+        "gate": {net: gate_base - index * TRACK_PITCH for index, nets in enumerate(GATE_TRACKS) for net in nets},
+        "tail": {net: tail_tap - 0.7 - index * TRACK_PITCH for index, nets in enumerate(TAIL_TRACKS) for net in nets},
+    }
+    spans = {}
+
+    def reach(channel, net, x):
+        low, high = spans.get((channel, net), (x, x))
+        spans[(channel, net)] = (min(low, x), max(high, x))
+
+    def stub(x, y, channel, net, half):
+        ty = rows[channel][net]
+        cell.box("met1", x - 0.13, min(y - half, ty - 0.16), x + 0.13, max(y + half, ty + 0.16))
+        cell.via1(x, ty)
+        reach(channel, net, x)
+
+    for x, y, net, channel in plan.source_pins:
+        stub(x, y, channel, net, 0.0)
+    for x, y, net in plan.gate_pins:
+        stub(x, y, "gate", net, 0.145)
+
+    # risers in met3 between the channels and to the parts above and beside
+    taken = []
+
+    def riser(x, y1, y2, step=RISER_PITCH):
+        low, high = min(y1, y2), max(y1, y2)
+        while any(abs(x - other) < RISER_PITCH and low < top + 0.7 and high > bottom - 0.7 for other, bottom, top in taken):
+            x += step
+        taken.append((x, low, high))
+        cell.box("met3", x - 0.15, low - 0.165, x + 0.15, high + 0.165)
+        return x
+
+    def drop(x, y, channel, net, step=RISER_PITCH):
+        """A met3 riser from a via2 at (x, y) to the net's track, with a met2 jog where
+        the riser had to move."""
+        ty = rows[channel][net]
+        rx = riser(x, y, ty, step)
+        if rx != x:
+            cell.box("met2", min(x, rx) - 0.185, y - 0.185, max(x, rx) + 0.185, y + 0.185)
+        cell.via2(rx, y)
+        cell.via2(rx, ty)
+        reach(channel, net, rx)
+
+    for net, first, second in CROSSINGS:
+        spread = [spans[(channel, net)] for channel in (first, second)]
+        low, high = max(a for a, _ in spread), min(b for _, b in spread)
+        x = riser((low + high) / 2 if low <= high else (spread[1][0] + spread[1][1]) / 2,
+                  rows[first][net], rows[second][net])
+        for channel in (first, second):
+            cell.via2(x, rows[channel][net])
+            reach(channel, net, x)
+
+    # loads above their latches, top heads on the vdd rail
+    load_base = rows["source"]["vdd"] + 1.0
+    rail = load_base + 0.6 + max(5.25 + 2 * HEAD, 1.54 + 3.13 + 3 * HEAD)
+    heads = {}
+    for group, loads in LOADS.items():
+        start, stop = extents[group]
+        middle = (start + stop) / 2
+        for index, (name, net, length) in enumerate(loads):
+            x = middle + (index - (len(loads) - 1) / 2) * 2.2
+            top = rail - 0.6
+            if name in ("xrmsp", "xrmsn"):
+                top -= 1.54 + HEAD
+            bottom = resistor(cell, x, top, 0.69, length)
+            heads[name] = (x, bottom)
+            if name not in ("xrmsp", "xrmsn"):
+                cell.box("met1", x - 0.295, top - 1.0, x + 0.295, rail + 0.1)
+            if net != "mstop":
+                hy = bottom + HEAD / 2 - 0.4
+                cell.via1(x, hy)
+                drop(x, hy, "source", net)
+    mstop = heads["xrmscm"][1] + HEAD / 2
+    cell.box("met1", heads["xrmsp"][0] - 0.295, mstop - 0.4, heads["xrmsn"][0] + 0.295, mstop + 0.4)
+
+    # bias: the ib diode's decoupling at the left, and under the tail channel, where the
+    # clock tracks run, the clock coupling and the clock bias resistors
+    cib = mim(cell, -19.0, -1.2, 15.0)
+    x = cib["strip"]
+    cell.via2(x, rows["source"]["vss"])
+    reach("source", "vss", x)
+    y = (cib["top"][1] + cib["top"][3]) / 2
+    cell.box("met4", cib["top"][2] - 0.5, y - 0.3, -0.6, y + 0.3)
+    cell.via3(-0.9, y)
+    cell.box("met3", -1.05, rows["gate"]["ib"] - 0.165, -0.75, y + 0.2)
+    taken.append((-0.9, rows["gate"]["ib"], y))
+    cell.via2(-0.9, rows["gate"]["ib"])
+    reach("gate", "ib", -0.9)
+
+    channel_bottom = rows["tail"][TAIL_TRACKS[-1][0]] - 1.2
+    for index, (net, start) in enumerate((("ckp", -0.5), ("ckn", 0.9))):
+        y = channel_bottom - 0.6 - index * 2.4
+        left, right = resistor(cell, start, y, 0.35, 19.0, horizontal=True)
+        for head, target in ((left, "ib"), (right, net)):
+            cell.via1(head, y)
+            drop(head, y, "gate", target)
+    for net, start in (("ckp", 28.5), ("ckn", 39.0)):
+        plate = mim(cell, start, channel_bottom - 8.6, 7.0)
+        cell.pin("met4", *plate["top"], "clk" + net[2])
+        y = plate["top"][3]
+        rx = riser(plate["strip"], y, rows["gate"][net], -RISER_PITCH)
+        if rx < start + 0.5:
+            raise SystemExit(f"no room for the {net} riser over its coupling capacitor")
+        cell.via2(rx, rows["gate"][net])
+        reach("gate", net, rx)
+
+    # vdd rail and its drop to the source channel
+    left = min(low for low, _ in spans.values()) - 0.5
+    right = max(high for _, high in spans.values()) + 0.5
+    cell.box("met1", left, rail, right, rail + 0.8)
+    cell.pin("met1", left, rail, left + 1.0, rail + 0.8, "vdd")
+    cell.via1(tapx, rail + 0.4)
+    drop(tapx, rail + 0.4, "source", "vdd")
+
+    # tracks and ports
+    for channel, table in (("source", SOURCE_TRACKS), ("gate", GATE_TRACKS), ("tail", TAIL_TRACKS)):
+        for nets in table:
+            placed = sorted(spans[(channel, net)] + (net,) for net in nets)
+            for (_, high, net), (low, _, other) in zip(placed, placed[1:]):
+                if low - high < 1.2:
+                    raise SystemExit(f"{net} and {other} overlap in one row of the {channel} channel")
+    for (channel, net), (low, high) in spans.items():
+        y = rows[channel][net]
+        cell.box("met2", low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
+    for channel, net in [("source", "vss"), ("source", "outp"), ("source", "outn"), ("source", "modoutp"),
+                         ("source", "modoutn"), ("gate", "modinp"), ("gate", "modinn"), ("gate", "p"), ("gate", "ib")]:
+        low, high = spans[(channel, net)]
+        y = rows[channel][net]
+        cell.pin("met2", low - 0.25, y - TRACK_WIDTH / 2, low + 0.25, y + TRACK_WIDTH / 2, net)
+
+    cell.layout.write(path)
+
+
+def resistor(cell, x, y, width, length, horizontal=False):
+    """A res_high_po of the given width and body length. Vertical, its poly ends at y and
+    the bottom end is returned; horizontal, it starts at x on the axis y and the centres of
+    its two heads are returned."""
+    total = length + 2 * HEAD
+    if horizontal:
+        def box(layer, u1, v1, u2, v2):
+            cell.box(layer, x + u1, y + v1, x + u2, y + v2)
+    else:
+        def box(layer, u1, v1, u2, v2):
+            cell.box(layer, x + v1, y - total + u1, x + v2, y - total + u2)
+    half = width / 2
+    box("poly", 0, -half, total, half)
+    box("polyres", HEAD, -half, total - HEAD, half)
+    box("psdm", -0.11, -half - 0.11, total + 0.11, half + 0.11)
+    box("npc", -0.095, -half - 0.095, total + 0.095, half + 0.095)
+    box("rpm", -0.2, -max(half + 0.29, 0.635), total + 0.2, max(half + 0.29, 0.635))
+    columns = [0.0] if width < 0.5 else [-0.18, 0.18]
+    for start in (0.08, total - HEAD):
+        box("licon", start, -0.095, start + 2.0, 0.095)
+        box("li", start - 0.08, -half, start + 2.08, half)
+        box("met1", start - 0.055, -max(half - 0.05, 0.13), start + 2.055, max(half - 0.05, 0.13))
+        for offset in columns:
+            count = 5
+            for k in range(count):
+                u = start + 0.1 + k * 0.36 + 0.085
+                box("mcon", u - 0.085, offset - 0.085, u + 0.085, offset + 0.085)
+    if horizontal:
+        return x + HEAD / 2, x + total - HEAD / 2
+    return y - total
+
+
+def mim(cell, x, y, size):
+    """A cap_mim_m3_1 of size by size with its lower left corner at (x, y); its bottom plate
+    reaches out to the right for its contacts. Returns the top plate's met4 box and the x
+    of the bottom plate's strip."""
+    cell.box("capm", x, y, x + size, y + size)
+    cell.box("met3", x - 0.2, y - 0.2, x + size + 1.5, y + size + 0.2)
+    cell.box("met4", x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
+    u = x + 0.5
+    while u < x + size - 0.6:
+        v = y + 0.5
+        while v < y + size - 0.6:
+            cell.square("via3", u + 0.1, v + 0.1, 0.2)
+            v += 0.8
+        u += 0.8
+    top = (x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
+    return {"top": top, "strip": x + size + 0.9}
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/cml_div23.gds")
