@@ -22,11 +22,11 @@ SWING_AT = 2.0e9
 START = 1.0e9
 STEP = 1.0e9
 TOP = 12.0e9
-RESOLUTION = 20e6
+RESOLUTION = 50e6
 
 # the next cell starts from its balanced operating point, and with 12 uA in the cell at ss
 # its first high phase after 1 ns came out short at 3.5 GHz, so the first 3 ns are not judged
-SETTLE = 20e-9
+SETTLE = 10e-9
 
 # one side for each ratio, with the p level of its cell under test
 SIDES = {2: "0", 3: "vdd"}
@@ -90,7 +90,7 @@ def deck(header, netlist, frequency, cell_bias=None):
     else:
         lines.append(SIDE.format(buffer=BUFFER, fixed_bias=FIXED_BIAS.format(current=cell_bias), cell_ib="ib_fixed"))
     period = 1 / frequency
-    stop = SETTLE + (cml_measure.LEAST_PERIODS + 4) * max(SIDES) * period
+    stop = SETTLE + (cml_measure.LEAST_PERIODS + 2) * max(SIDES) * period
     lines += [
         "vdd vdd 0 {vdd}",
         "",

@@ -178,3 +178,21 @@ Review of the revised plan
      - minor
      - The stable word is asserted only while locked. During acquisition the model's divider takes the mixed word.
      - Logic bench cold-start cases.
+
+Review of the calibrated loop
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The CML cell was to be drawn with no speed figure on its schematic. Cell 1's output node has a time constant near 200 ps that wiring will lengthen, and at 12 µA of bias the tails carry 120 µA and the swing falls under what the data pairs need, so 2.0 GHz at ss after extraction might hold by 10% at best.
+     - serious
+     - The cml bench ran on the schematic before the cell was drawn, at every corner and at ss with 12 µA in the cell and the oscillator's least swing. The drawing keeps the two halves of each pair's tracks apart, so that they do not load each other twice over, and its clock coupling sits beside the middle of the clock tracks.
+     - Row cml_speed on the extracted cell at tt, ss and ff, and the 12 µA check at ss on the schematic and on the extracted cell (doc/notes/divider.md).

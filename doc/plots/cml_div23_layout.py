@@ -5,7 +5,7 @@ import klayout.lay as lay
 PROPERTIES = "$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def main(gds, png, width=1600, height=1000):
+def main(gds, png, width=1200, height=800):
     import os
     view = lay.LayoutView()
     view.load_layout(gds, True)

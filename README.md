@@ -15,6 +15,10 @@ ref ──► PFD ──up/dn──► PUMP ──► FILTER ──vtune──�
 
 Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with the reason for each device size beside it. `spice/divider.spice` and `spice/soalo.spice` are the parents that benches include. The calibration logic and the modulator are synthesisable SystemVerilog in `rtl/` under the top `soalo_logic`. The real-number model of the analog loop (`model/loop_model.sv`) runs that logic in Icarus with parameters fitted to block simulations at each corner, and the noise budget (`model/budget.py`) estimates the jitter from the oscillator's impulse sensitivity, device noise from `.noise` and the modulator's own sequence.
 
+The two CML 2/3 cells are instances of the one drawn block, which `layout/cml_div23.py` draws with klayout.db (`make layout` writes `build/gds/cml_div23.gds`). `signoff/cml_div23.toml` signs the cell off alone, with DRC, LVS, a capacitance-only extraction and its speed into the next cell, and every bench of `signoff/soalo.toml` simulates its extracted netlist. `doc/notes/layout.md` describes the drawing.
+
+![layout of the CML 2/3 cell](doc/plots/cml_div23_layout.png)
+
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) or from the model, as its row says, and names the run that made it. `signoff run signoff/soalo.toml` judges the rows of the specification at tt, ss and ff. Rows not met yet are listed, with their reasons, in `signoff/pending`.
@@ -94,15 +98,17 @@ The register port is synchronous to the reference on a 32-bit bus with a 3-bit a
 | benches | the bench scripts and decks that signoff runs, and the block characterisation that the model and loop benches share; `benches/behavioural` holds the settling run's fitted oscillator and divider |
 | rtl, tb | logic and its benches |
 | model | real-number loop model, characterisation, loop response, noise budget and the modulator's reference equations |
+| layout | the drawing script of the CML 2/3 cell |
 | signoff | soalo.toml, cml_div23.toml, the locked limits, pending |
-| doc | design review table and design notes |
+| doc | design review table, design notes, and the plots with the scripts that draw them |
 | tests | unit tests of the measurements, cases and faults |
 
 ## Using it
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, the SKY130 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off tool of this machine kind. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below install the Python packages that they need (numpy, scipy, matplotlib and pytest) through `make setup`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 with the klayout module, and `signoff`, the sign-off tool of this machine kind. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below install the Python packages that they need (numpy, scipy, matplotlib, pytest and klayout) through `make setup`.
 
 | command | what it does |
 |---|---|
 | `make loop` | runs the loop bench at the typical corner (the settling run with the step against the model, then ten reference cycles of the whole transistor loop in lock), prints its figures and writes the lock transient |
-| `make test` | builds and synthesises the logic, runs the unit tests and the modulator bench, then `signoff run` on every configuration in `signoff/`, whole |
+| `make layout` | draws the CML 2/3 cell into `build/gds/cml_div23.gds` |
+| `make test` | draws the CML cell, builds and synthesises the logic, runs the unit tests and the modulator bench, then `signoff run` on every configuration in `signoff/`, whole and side by side |

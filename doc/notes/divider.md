@@ -115,27 +115,29 @@ A development run of the characterisation at ff stopped at -40 C, and so did the
 
 The bench's run is held by its time step. ngspice takes exactly the 10 ps maximum step at 2.0 GHz (6008 points for 60 ns of the divider alone), at 3.4 Newton iterations a point and about 10 ms a point on an idle machine, three quarters of it in device evaluation. Parsing the models and the netlist adds about 9 s. Saving only the vectors that the measurement reads cut the cost by about 8%, and `.option bypass=1` or the sparse solver changed it by less than the spread between runs. The length of the run is therefore what can be cut. The old sequence of 100 moduli from a start-up of five periods took 865 ns, 800 to 1050 CPU seconds at tt, and once ran past the bench's 20-minute limit at ff on the shared machine. The new one starts at the third edge of d, holds the 65 moduli of the pairs and eight modulator words at 2.0 GHz and the two segments of nine periods for the margins, and stops 4 ns after the last edge, 802 ns in all. The 65 moduli alone take 536 ns, so a run of this circuit cannot fall far below 10 CPU minutes even on an idle machine. With the retiming, which adds about 14% to the devices, a tt run took 1912 CPU seconds with the machine loaded by about nine simulations at once, and the tt, ss and ff runs of the version kept 1183, 1170 and 1234 CPU seconds with about three. The third retiming step adds four latches. Two development runs at ss with 17 moduli, started together, took 205 CPU seconds with two steps and 229 with three, about 12% more, and the tt, ss and ff runs of the three-step version kept took 1199, 1170 and 1557 CPU seconds with about eight other simulations on the machine.
 
-## Speed of the CML cell on the schematic
+## Speed of the CML cell
 
 The `cml` bench of `signoff/cml_div23.toml` finds the highest input frequency at which one `cml_div23` divides by 2 and by 3 into the next cell. `benches/cml.py` writes and runs its decks, and `benches/cml_measure.py` judges each run.
 
 A run holds two copies of the circuit, one with p low and one with p high. Each copy drives its cell from a sine of 0.2 V peak a side around vdd, the least tank swing of the oscillator bench at ss, through 300 ohm of kit resistor a side. The cell takes ib_cml1 from a bias block of its own and p through a kit buffer, and a string of kit resistors holds its modin asserted at a modout's levels, 0.25 V and 0.65 V under vdd at 1.8 V. Its load is a second cell on ib_cml2 with p low, the first retiming flop's clock input with both its latches on a bias diode fed from ib_if, and the 3 fF and 5 fF wire estimates of `spice/divider.spice` on each output.
 
-Each run lasts 3 ns and then 48 input cycles, at 50 steps a cycle with trapezoidal integration. From 3 ns on, every output period must hold exactly 2 or 3 rising zero crossings of the differential input and stay high for one input cycle, at least 12 periods must be judged, and the next cell must divide the output by exactly 2. The outputs are taken at the middle of their swing, because the next cell and the flop see them through coupling capacitors, and near the top frequency the short high phase of a division by 3 no longer reaches zero. The high phase shows an inverted output in a division by 3 only, since both phases of a division by 2 last one cycle. The first 3 ns are left out because the next cell starts from its balanced operating point. With only the first nanosecond left out, the same runs gave 7.742 GHz at tt, 6.288 GHz at ss and 3.046 GHz at ss with 12 uA, where the next cell's first high phase came out short from 3.06 GHz on.
+Each run lasts 10 ns and then 42 input cycles, at 50 steps a cycle with trapezoidal integration. From 10 ns on, every output period must hold exactly 2 or 3 rising zero crossings of the differential input and stay high for one input cycle, at least 12 periods must be judged, and the next cell must divide the output by exactly 2. The outputs are taken at the middle of their swing, because the next cell and the flop see them through coupling capacitors, and near the top frequency the short high phase of a division by 3 no longer reaches zero. The high phase shows an inverted output in a division by 3 only, since both phases of a division by 2 last one cycle. The first 10 ns are left out because the next cell starts from its balanced operating point and its coupled clock level settles with the 20 kohm bias resistors. With only 3 ns left out, an earlier drawing of the cell with 12 uA at ss failed at 1.0 GHz, where the next cell's first period after 3 ns began on an edge of the cell's output, not one cell delay after it.
 
-The scan starts at 1.0 GHz and steps by 1.0 GHz up to the first failure, and bisection then closes on the last pass to within 10 MHz. Steps of 0.25 GHz would take about 30 runs to reach the limit at tt, and a run takes 9 to 24 CPU seconds.
+The scan starts at 1.0 GHz and steps by 1.0 GHz up to the first failure, and bisection then closes on the last pass to within 50 MHz.
 
-| run | highest frequency | fails first | swing a side at 2.0 GHz, by 2 and by 3 | runs | CPU seconds |
-|---|---|---|---|---|---|
-| `signoff sim signoff/cml_div23.toml cml --corner tt` | 7.804 GHz | division by 3 | 0.511 and 0.522 V | 15 | 238 |
-| `signoff sim signoff/cml_div23.toml cml --corner ss` | 6.336 GHz | division by 3 | 0.521 and 0.550 V | 14 | 195 |
-| `signoff sim signoff/cml_div23.toml cml --corner ff` | 9.454 GHz | division by 3 | 0.447 and 0.454 V | 17 | 309 |
-| `CML_CELL_BIAS=12e-6 signoff sim signoff/cml_div23.toml cml --corner ss` | 3.696 GHz | next cell, after the division by 2 | 0.304 and 0.327 V | 11 | 171 |
+| corner | schematic | extracted | extracted, swing a side at 2.0 GHz by 2 and by 3 | extracted, runs and CPU seconds |
+|---|---|---|---|---|
+| tt | 7.781 GHz | 4.375 GHz | 0.436 and 0.472 V | 10, 529 |
+| ss | 6.281 GHz | 3.562 GHz | 0.410 and 0.474 V | 9, 419 |
+| ff | 9.438 GHz | 5.312 GHz | 0.410 and 0.425 V | 11, 617 |
+| ss, 12 uA in the cell | 3.688 GHz | 2.219 GHz | 0.196 and 0.259 V | 8, 342 |
 
-All four runs are of the schematic, on a machine shared with up to two other simulations. CML_CELL_BIAS feeds the cell under test from an ideal 12 uA in place of ib_cml1, while the next cell and the flop stay on the bias block. signoff never sets it, so it serves only as a design check.
+Each figure is one run of `signoff sim signoff/cml_div23.toml cml --corner CORNER` at commit RUN_COMMIT of the bench, with `--schematic` for the schematic column and CML_CELL_BIAS=12e-6 for the last row, on a machine shared with up to four other simulations. A run of the extracted cell takes two to three times the CPU of the schematic's. CML_CELL_BIAS feeds the cell under test from an ideal 12 uA in place of ib_cml1, while the next cell and the flop stay on the bias block. signoff never sets it, so it serves only as a design check.
 
-With the bias block, the division by 3 fails first at every corner while the division by 2 still passes. Its periods turn into 2 and 4 cycles alternately near the limit, and into 4 cycles each further up. With 12 uA in the cell, the cell itself still divides by 2 and by 3, but its output swing falls to 0.17 V a side at 3.7 GHz, and from 3.75 GHz the next cell follows each edge of it instead of dividing.
+The extraction lowers the highest frequency by 40 to 44%. Its wiring adds 17 to 29 fF to each latch node and 25 to 27 fF to each clock node (doc/notes/layout.md), against 2 kohm loads. The row still holds by 78% at ss. With 12 uA in the cell the margin falls to 11%.
 
-The runs are short, while the cell's bias node settles over tens of nanoseconds. Development runs of the bench's deck lasting 60 ns at 7.6 GHz (tt), 6.2 GHz (ss) and 9.3 GHz (ff) divided correctly throughout, with the output swing a side 2 to 7% lower at the end than at 8 ns. At ss with 12 uA the swing kept falling. A 40 ns run at 3.6 GHz lost the next cell's division after 34 ns, when the swing a side had fallen from 0.19 to 0.16 V, and a 60 ns run at 3.3 GHz divided correctly throughout. The limit of that case in steady state therefore lies between 3.3 and 3.6 GHz, below the bench's 3.696 GHz. Within about 1% of the top frequency the result also depends on the start. A 40 ns run at 7.804 GHz at tt, which passed in the bench, divided by 2 and 4 alternately from its first nanosecond.
+With the bias block, the division by 3 fails first at every corner while the division by 2 still passes. Its periods turn into 2 and 4 cycles alternately near the limit, and into 4 cycles each further up. With 12 uA in the cell, the cell itself still divides by 2 and by 3, but its output swing falls, and above the limit the next cell follows each edge of it instead of dividing.
 
-The narrowest margin is that of the weakest bias at ss, 1.6 to 1.8 times the specification's 2.0 GHz, where the cell's output swing into the next cell sets the limit. The extracted layout adds capacitance on the output and latch nodes, which lowers both the swing and the speed, so that case is the one to repeat on it.
+The runs are short, while the cell's bias node settles over tens of nanoseconds. Development runs of the first version of the bench (3 ns left out) lasting 60 ns at 7.6 GHz (tt), 6.2 GHz (ss) and 9.3 GHz (ff) divided correctly throughout on the schematic, with the output swing a side 2 to 7% lower at the end than at 8 ns. At ss with 12 uA the swing kept falling. A 40 ns run at 3.6 GHz lost the next cell's division after 34 ns, when the swing a side had fallen from 0.19 to 0.16 V, and a 60 ns run at 3.3 GHz divided correctly throughout. The limit of that case in steady state therefore lies between 3.3 and 3.6 GHz on the schematic, below the bench's 3.69 GHz. Within about 1% of the top frequency the result also depends on the start. A 40 ns run at 7.804 GHz at tt, which passed in the bench, divided by 2 and 4 alternately from its first nanosecond.
+
+The narrowest margin is that of the weakest bias at ss, where the cell's output swing into the next cell sets the limit. It is the case that the crossing runs at ss and -40 C, where the bias block gives 13.4 uA, will meet.

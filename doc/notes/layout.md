@@ -6,7 +6,9 @@ The cell of spice/cml_div23.spice is drawn by layout/cml_div23.py with klayout.d
 
 The switching devices stand in one row with their gates facing down. Each latch has its clock pair, then its data pair and its regeneration pair, and every pair is drawn a b b a with two fingers for each half, so both halves share one centroid. Where a data pair and a regeneration pair share an output, their diffusion is merged across the shared drain. The five tails are identical eight-finger devices in a second row, mirrored so that their gates face the same gate channel from below, each under its own latch. The bias diode sits at the left end of the tail row and the p inverter at the right end of the switching row, with the pmos in its own well and tap.
 
-All wiring runs in three channels of met2 tracks: the drain and source channel above the switching row, the gate channel between the rows, and the tail channel below the tails. Every source and drain strip rises in met1 to its net's track, and every gate pad falls in met1 to its track. A net that is needed in two channels crosses the rows once in met3. Each differential net has its two tracks side by side, and nets that share a track row lie in separate spans, which the script checks before it writes the GDS. The loads hang from the vdd rail in met1 above their latches, and their lower heads drop in met3 to the channel. The coupling capacitors, the bias decoupling capacitor and the two 20 kohm clock bias resistors sit at the left, where the tank's clock enters on the coupling capacitors' top plates in met4.
+All wiring runs in three channels of met2 tracks: the drain and source channel above the switching row, the gate channel between the rows, and the tail channel below the tails. Every source and drain strip rises in met1 to its net's track, and every gate pad falls in met1 to its track. A net that is needed in two channels crosses the rows once in met3. Nets that share a track row lie in separate spans, which the script checks before it writes the GDS. The true tracks of the latch and clock nets lie in one group of rows and their complements in a second group, split by the static pb row, with the same order in both groups. Neighbouring tracks of the two halves of a pair would swing in opposite senses and load each other twice over. In the first drawing with adjacent halves, qp and qn were coupled by 9.1 fF and ckp and ckn by 6.1 fF (extraction of that drawing). Split, they are coupled by 4.9 and 3.1 fF, mostly through the drain strips of the a b b a pairs. The loads hang from the vdd rail in met1 above their latches, and their lower heads drop in met3 to the channel.
+
+The bias diode's 0.45 pF decoupling capacitor sits at the left. The two clock coupling capacitors and the two 20 kohm clock bias resistors sit under the tail channel, near the middle of the clock tracks, and the tank's clock enters on the coupling capacitors' top plates in met4. With the coupling capacitors and the resistors' clock ends at the left, the clock tracks ran 22 um further than the latches need.
 
 Substrate taps run along both sides of the switching row and below the tail row, and reach the vss tracks through the gaps between the diffusions.
 
@@ -17,6 +19,21 @@ Substrate taps run along both sides of the switching row and below the tail row,
 | clkp, clkn | met4 | top plates of the coupling capacitors |
 | outp, outn, modoutp, modoutn | met2 | drain channel |
 | modinp, modinn, p, ib | met2 | gate channel |
+
+## Figures
+
+The cell measures 75.2 by 54.9 um. Its LVS figure cml_div23.area_um2 is 4123 um2, and its extraction holds 361 fF of wiring in all (cml_div23.wiring_fF), both from `signoff run` on the cell at commit RUN_COMMIT. The extracted wiring on the nets that set the speed is given below, each the sum of its capacitance to ground and to every other net.
+
+| net | fF | net | fF |
+|---|---|---|---|
+| qp | 24.7 | qn | 28.6 |
+| qmp | 24.4 | qmn | 18.5 |
+| mmp | 20.7 | mmn | 17.4 |
+| modoutp | 17.7 | modoutn | 20.5 |
+| ckp | 24.8 | ckn | 27.1 |
+| outp | 4.1 | outn | 6.0 |
+
+The latch's true output takes one more drain strip than its complement in qmp, where the swallow pair adds its drains, and in qn, where the merged diffusion of the slave latch ends on it.
 
 ## Failures met while drawing
 
@@ -36,3 +53,5 @@ Each was reported by `signoff run` on the cell (drc or lvs) and mended in the sc
 | x.1b (KLayout) | risers centred between two terminals fell off the 5 nm grid, and separately rounded edges gave a 0.195 um via2 | every centre is put on the grid before a shape's edges are taken from it |
 | lvs | with the tails in their own row, the pb riser was placed in the middle of the drain channel's pb span, so the gate channel's pb track ran into the p track of the same row and shorted them | a riser between channels goes where the gate channel needs it, and the script refuses two nets of one row whose spans come within 1.2 um |
 | lvs | the pmos's poly contact lay outside the npc band of the nmos, so Magic left its gate open | the pmos has its own npc over its gate contact |
+| lvs | a riser that could not stand at the coupling capacitor's contact strip moved right and took a met3 jog with it, which reached the other coupling capacitor's plate and shorted ckp to ckn | the riser looks for room over its own capacitor's plate, leftwards, and the script stops when there is none |
+| capm.2b_a (KLayout), capm.11 (Magic) | the riser of a clock bias resistor's head, moved aside by the risers above it, came within 1.2 um of a coupling capacitor | the coupling capacitors stand 5.5 um to the right of the resistors' last head, and the resistors 1.5 um further left |
