@@ -132,7 +132,7 @@ The scan starts at 1.0 GHz and steps by 1.0 GHz up to the first failure, and bis
 | ff | 9.438 GHz | 5.312 GHz | 0.410 and 0.425 V | 11, 617 |
 | ss, 12 uA in the cell | 3.688 GHz | 2.219 GHz | 0.196 and 0.259 V | 8, 342 |
 
-Each figure is one run of `signoff sim signoff/cml_div23.toml cml --corner CORNER` at commit RUN_COMMIT of the bench, with `--schematic` for the schematic column and CML_CELL_BIAS=12e-6 for the last row, on a machine shared with up to four other simulations. A run of the extracted cell takes two to three times the CPU of the schematic's. CML_CELL_BIAS feeds the cell under test from an ideal 12 uA in place of ib_cml1, while the next cell and the flop stay on the bias block. signoff never sets it, so it serves only as a design check.
+Each figure is one run of `signoff sim signoff/cml_div23.toml cml --corner CORNER` at commit c48cfb1, with `--schematic` for the schematic column and CML_CELL_BIAS=12e-6 for the last row, on a machine shared with up to four other simulations. A run of the extracted cell takes two to three times the CPU of the schematic's. CML_CELL_BIAS feeds the cell under test from an ideal 12 uA in place of ib_cml1, while the next cell and the flop stay on the bias block. signoff never sets it, so it serves only as a design check.
 
 The extraction lowers the highest frequency by 40 to 44%. Its wiring adds 17 to 29 fF to each latch node and 25 to 27 fF to each clock node (doc/notes/layout.md), against 2 kohm loads. The row still holds by 78% at ss. With 12 uA in the cell the margin falls to 11%.
 

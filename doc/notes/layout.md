@@ -22,7 +22,7 @@ Substrate taps run along both sides of the switching row and below the tail row,
 
 ## Figures
 
-The cell measures 75.2 by 54.9 um. Its LVS figure cml_div23.area_um2 is 4123 um2, and its extraction holds 361 fF of wiring in all (cml_div23.wiring_fF), both from `signoff run` on the cell at commit RUN_COMMIT. The extracted wiring on the nets that set the speed is given below, each the sum of its capacitance to ground and to every other net.
+The cell measures 75.2 by 54.9 um. Its LVS figure cml_div23.area_um2 is 4123 um2, and its extraction holds 361 fF of wiring in all (cml_div23.wiring_fF), both from `signoff run` on the cell at commit c48cfb1. The extracted wiring on the nets that set the speed is given below, each the sum of its capacitance to ground and to every other net.
 
 | net | fF | net | fF |
 |---|---|---|---|
