@@ -22,7 +22,7 @@ SWING_AT = 2.0e9
 START = 1.0e9
 STEP = 1.0e9
 TOP = 12.0e9
-RESOLUTION = 50e6
+RESOLUTION = 100e6
 
 # the next cell starts from its balanced operating point, and with 12 uA in the cell at ss
 # its first high phase after 1 ns came out short at 3.5 GHz, so the first 3 ns are not judged

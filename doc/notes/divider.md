@@ -123,7 +123,7 @@ A run holds two copies of the circuit, one with p low and one with p high. Each 
 
 Each run lasts 10 ns and then 42 input cycles, at 50 steps a cycle with trapezoidal integration. From 10 ns on, every output period must hold exactly 2 or 3 rising zero crossings of the differential input and stay high for one input cycle, at least 12 periods must be judged, and the next cell must divide the output by exactly 2. The outputs are taken at the middle of their swing, because the next cell and the flop see them through coupling capacitors, and near the top frequency the short high phase of a division by 3 no longer reaches zero. The high phase shows an inverted output in a division by 3 only, since both phases of a division by 2 last one cycle. The first 10 ns are left out because the next cell starts from its balanced operating point and its coupled clock level settles with the 20 kohm bias resistors. With only 3 ns left out, an earlier drawing of the cell with 12 uA at ss failed at 1.0 GHz, where the next cell's first period after 3 ns began on an edge of the cell's output, not one cell delay after it.
 
-The scan starts at 1.0 GHz and steps by 1.0 GHz up to the first failure, and bisection then closes on the last pass to within 50 MHz.
+The scan starts at 1.0 GHz and steps by 1.0 GHz up to the first failure, and bisection then closes on the last pass to within 100 MHz. The runs in the table below closed to 50 MHz, one run more a corner; the bench was cut to 100 MHz afterwards to save CI time.
 
 | corner | schematic | extracted | extracted, swing a side at 2.0 GHz by 2 and by 3 | extracted, runs and CPU seconds |
 |---|---|---|---|---|
