@@ -10,7 +10,7 @@ if str(ROOT) not in sys.path:
 from benches import cml_measure, corner, divider_char  # noqa: E402
 
 BUFFER = "sky130_fd_sc_hd__buf_2"
-MINUTES = 4
+MINUTES = 10
 RUN = "cml_run.sp"
 TABLE = "cml_waves.txt"
 STEPS = 50
@@ -22,11 +22,11 @@ SWING_AT = 2.0e9
 START = 1.0e9
 STEP = 1.0e9
 TOP = 12.0e9
-RESOLUTION = 100e6
+RESOLUTION = 250e6
 
 # the next cell starts from its balanced operating point, and with 12 uA in the cell at ss
 # its first high phase after 1 ns came out short at 3.5 GHz, so the first 3 ns are not judged
-SETTLE = 10e-9
+SETTLE = 5e-9
 
 # one side for each ratio, with the p level of its cell under test
 SIDES = {2: "0", 3: "vdd"}

@@ -121,9 +121,18 @@ The `cml` bench of `signoff/cml_div23.toml` finds the highest input frequency at
 
 A run holds two copies of the circuit, one with p low and one with p high. Each copy drives its cell from a sine of 0.2 V peak a side around vdd, the least tank swing of the oscillator bench at ss, through 300 ohm of kit resistor a side. The cell takes ib_cml1 from a bias block of its own and p through a kit buffer, and a string of kit resistors holds its modin asserted at a modout's levels, 0.25 V and 0.65 V under vdd at 1.8 V. Its load is a second cell on ib_cml2 with p low, the first retiming flop's clock input with both its latches on a bias diode fed from ib_if, and the 3 fF and 5 fF wire estimates of `spice/divider.spice` on each output.
 
-Each run lasts 10 ns and then 42 input cycles, at 50 steps a cycle with trapezoidal integration. From 10 ns on, every output period must hold exactly 2 or 3 rising zero crossings of the differential input and stay high for one input cycle, at least 12 periods must be judged, and the next cell must divide the output by exactly 2. The outputs are taken at the middle of their swing, because the next cell and the flop see them through coupling capacitors, and near the top frequency the short high phase of a division by 3 no longer reaches zero. The high phase shows an inverted output in a division by 3 only, since both phases of a division by 2 last one cycle. The first 10 ns are left out because the next cell starts from its balanced operating point and its coupled clock level settles with the 20 kohm bias resistors. With only 3 ns left out, an earlier drawing of the cell with 12 uA at ss failed at 1.0 GHz, where the next cell's first period after 3 ns began on an edge of the cell's output, not one cell delay after it.
+Each run lasts 5 ns and then 42 input cycles, at 50 steps a cycle with trapezoidal integration. From 5 ns on, every output period must hold exactly 2 or 3 rising zero crossings of the differential input and stay high for one input cycle, at least 12 periods must be judged, and the next cell must divide the output by exactly 2. The outputs are taken at the middle of their swing, because the next cell and the flop see them through coupling capacitors, and near the top frequency the short high phase of a division by 3 no longer reaches zero. The high phase shows an inverted output in a division by 3 only, since both phases of a division by 2 last one cycle. The first 5 ns are left out because the next cell starts from its balanced operating point and its coupled clock level settles with the 20 kohm bias resistors. With only 3 ns left out, an earlier drawing of the cell with 12 uA at ss failed at 1.0 GHz, where the next cell's first period after 3 ns began on an edge of the cell's output, not one cell delay after it. A run in CI's sign-off, beside the loop's benches, took up to two minutes of wall time, and the bench is held to 230 to 360 CPU seconds a corner.
 
-The scan starts at 1.0 GHz and steps by 1.0 GHz up to the first failure, and bisection then closes on the last pass to within 100 MHz. The runs in the table below closed to 50 MHz, one run more a corner; the bench was cut to 100 MHz afterwards to save CI time.
+The scan starts at 1.0 GHz and steps by 1.0 GHz up to the first failure, and bisection then closes on the last pass to within 250 MHz, so the figure lies less than 250 MHz under the cell's limit. The first table holds the bench as it is. The second holds runs of the same drawing at commit c48cfb1, when the bench left out 10 ns and closed to 50 MHz, and its schematic column.
+
+| corner | extracted | swing a side at 2.0 GHz by 2 and by 3 | runs | CPU seconds |
+|---|---|---|---|---|
+| tt | 4.25 GHz | 0.442 and 0.483 V | 7 | 290 |
+| ss | 3.50 GHz | 0.416 and 0.485 V | 6 | 229 |
+| ff | 5.25 GHz | 0.414 and 0.432 V | 8 | 359 |
+| ss, 12 uA in the cell | 2.00 GHz | 0.202 and 0.266 V | 5 | 168 |
+
+Each figure of the table above is one run of `signoff sim signoff/cml_div23.toml cml --corner CORNER` on the extracted cell at commit NEW_COMMIT, with CML_CELL_BIAS=12e-6 for the last row, four runs side by side on the machine.
 
 | corner | schematic | extracted | extracted, swing a side at 2.0 GHz by 2 and by 3 | extracted, runs and CPU seconds |
 |---|---|---|---|---|

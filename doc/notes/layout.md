@@ -55,3 +55,7 @@ Each was reported by `signoff run` on the cell (drc or lvs) and mended in the sc
 | lvs | the pmos's poly contact lay outside the npc band of the nmos, so Magic left its gate open | the pmos has its own npc over its gate contact |
 | lvs | a riser that could not stand at the coupling capacitor's contact strip moved right and took a met3 jog with it, which reached the other coupling capacitor's plate and shorted ckp to ckn | the riser looks for room over its own capacitor's plate, leftwards, and the script stops when there is none |
 | capm.2b_a (KLayout), capm.11 (Magic) | the riser of a clock bias resistor's head, moved aside by the risers above it, came within 1.2 um of a coupling capacitor | the coupling capacitors stand 5.5 um to the right of the resistors' last head, and the resistors 1.5 um further left |
+
+## Planted faults
+
+signoff/cml_div23.toml plants two slips of the drawing in a copy of the project, each a patch to the script followed by `make layout`. With the slave latch's loads drawn 0.78 um long instead of 3.13 um, the latch no longer regenerates and the cml bench finds no frequency at which the cell divides, so cml_speed fails at every corner. LVS reports the two lengths as well. With the source and drain strips drawn 3.3 um wide instead of 0.33 um, DRC and LVS pass, and the extracted cell still divides to 2.59, 2.06 and 3.28 GHz at tt, ss and ff (the fault's run at c48cfb1). cml_speed therefore holds and cannot catch that slip, which signoff/pending lists as a miss.
