@@ -132,7 +132,7 @@ The scan starts at 1.0 GHz and steps by 1.0 GHz up to the first failure, and bis
 | ff | 5.25 GHz | 0.414 and 0.432 V | 8 | 359 |
 | ss, 12 uA in the cell | 2.00 GHz | 0.202 and 0.266 V | 5 | 168 |
 
-Each figure of the table above is one run of `signoff sim signoff/cml_div23.toml cml --corner CORNER` on the extracted cell at commit NEW_COMMIT, with CML_CELL_BIAS=12e-6 for the last row, four runs side by side on the machine.
+Each figure of the table above is one run of `signoff sim signoff/cml_div23.toml cml --corner CORNER` on the extracted cell at commit afbfcd8, with CML_CELL_BIAS=12e-6 for the last row, four runs side by side on the machine.
 
 | corner | schematic | extracted | extracted, swing a side at 2.0 GHz by 2 and by 3 | extracted, runs and CPU seconds |
 |---|---|---|---|---|
