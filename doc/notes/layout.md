@@ -58,4 +58,4 @@ Each was reported by `signoff run` on the cell (drc or lvs) and mended in the sc
 
 ## Planted faults
 
-signoff/cml_div23.toml plants two slips of the drawing in a copy of the project, each a patch to the script followed by `make layout`. With the slave latch's loads drawn 0.78 um long instead of 3.13 um, the latch no longer regenerates and the cml bench finds no frequency at which the cell divides, so cml_speed fails at every corner. LVS reports the two lengths as well. With the source and drain strips drawn 3.3 um wide instead of 0.33 um, DRC and LVS pass, and the extracted cell still divides to 2.59, 2.06 and 3.28 GHz at tt, ss and ff (the fault's run at c48cfb1). cml_speed therefore holds and cannot catch that slip, which signoff/pending lists as a miss.
+signoff/cml_div23.toml plants two slips of the drawing in a copy of the project, each a patch to the script followed by `make layout`. With the slave latch's loads drawn 0.78 um long instead of 3.13 um, the latch no longer regenerates and the cml bench finds no frequency at which the cell divides, so cml_speed fails at every corner. LVS reports the two lengths as well. With the source and drain strips drawn 3.3 um wide instead of 0.33 um, DRC and LVS pass, and the extracted cell still divides to 2.59, 2.06 and 3.28 GHz at tt, ss and ff in 50 MHz steps (the fault's run at c48cfb1), and to 2.5 and 2.0 GHz at tt and ss in the bench's present 250 MHz steps (cml bench on the patched copy at 9fd9e8e). cml_speed therefore holds and cannot catch that slip, which signoff/pending lists as a miss.
