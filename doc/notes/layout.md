@@ -59,3 +59,22 @@ Each was reported by `signoff run` on the cell (drc or lvs) and mended in the sc
 ## Planted faults
 
 signoff/cml_div23.toml plants two slips of the drawing in a copy of the project, each a patch to the script followed by `make layout`. With the slave latch's loads drawn 0.78 um long instead of 3.13 um, the latch no longer regenerates and the cml bench finds no frequency at which the cell divides, so cml_speed fails at every corner. LVS reports the two lengths as well. With the source and drain strips drawn 3.3 um wide instead of 0.33 um, DRC and LVS pass, and the extracted cell still divides to 2.59, 2.06 and 3.28 GHz at tt, ss and ff in 50 MHz steps (the fault's run at c48cfb1), and to 2.5 and 2.0 GHz at tt and ss in the bench's present 250 MHz steps (cml bench on the patched copy at 9fd9e8e). cml_speed therefore holds and cannot catch that slip, which signoff/pending lists as a miss.
+
+## The extracted cell in the loop
+
+In the clean-clone run of `.ci/run` at be7b5f5, `signoff/soalo.toml` gave the cell's layout key, so that every bench simulated the extracted netlist of both CML cells. The rows that ran held as before, and three runs stopped.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| wrong divider periods | 0 (0) | stopped | 0 (0) |
+| delay spread over the moduli (ps) | 0.38 (0.26) | stopped | 0.30 (0.42) |
+| least retiming margin (ps) | 189.0 (189.0) | stopped | 202.4 (174.2) |
+| slips in the settling run and the ten transistor cycles | stopped | 0 (0) | 0 (0) |
+| mean pfd error of the settling run (ps) | stopped | -28.4 (-31.6) | -24.2 (-29.3) |
+| ten-cycle vtune drift (mV) | stopped | -20.0 (-23.7) | -30.2 (-30.9) |
+| step error against the model, level / time (%) | stopped | -11.9 / -0.3 (-13.5 / 1.7) | -8.6 / 6.7 (-8.5 / 5.9) |
+| analog power in lock (mW) | stopped | 14.9 (15.0) | 18.9 (19.0) |
+
+Each figure is from the divider or loop bench of that run with the extracted cell, and the figure in parentheses from the same bench on the schematic cell in the run at 5bb8275. A development run of the loop bench at tt with an earlier drawing (tracks 0.38 um wide, the clock coupling at the left) had held every row, with no slip, a mean pfd error of -31.6 ps, a drift of -23.6 mV and 17.2 mW, and a divider run at tt with the same drawing gave 0 wrong periods, a spread of 0.26 ps and a margin of 189.2 ps.
+
+The three runs that stopped are these. The divider bench at ss found no period of modulus 17 in its 1.60 GHz segment. Its mismatch sample 2 at ss stopped with "the traced count ends disagree", the message that a delay of div_out longer than the measurement expects gives at ss and -40 C. The loop bench's transistor run at tt stopped after 108.9 ns with a time step too small at the oscillator's node van, where the tank drives cell 1's clock input. Until these are mended the benches of soalo.toml simulate the schematic cell, and signoff/pending lists the step as cml_in_loop.

@@ -14,6 +14,7 @@ Each row is one run of `.ci/run` in a fresh clone of main with an empty HOME, on
 | a78c53c, independent runs side by side | 69.0 | 36.7 | 18.0 to 19.3 | 11.8 | 478 |
 | ca895bd, side by side only on free processors | 85.7 | 36.6 | 34.7 to 36.9 | 11.3 | 449 |
 | 5bb8275, as ca895bd with the loop's rows first | 61.9 | none, the loop starts first | 23.6 to 27.2 | 12.8 | 418 |
+| be7b5f5, with the drawn cml cell's configuration beside soalo's and the extracted cell in soalo's benches | 66.7 | none, the loop starts first | failed at tt, about 30 at ss and ff | 13.0 | 481 |
 
 CPU seconds by bench and corner (the benches' own cpu_s or cpu_seconds figures, schematic):
 
@@ -26,6 +27,8 @@ CPU seconds by bench and corner (the benches' own cpu_s or cpu_seconds figures, 
 | loop | 1492 / 1485 / 1600 | 1989 / 1984 / 2182 | 2226 / 2231 / 2415 | 1918 / 1915 / 2128 | |
 
 The divider figures of a8d1b4d are ngspice's analysis time alone, the later ones the whole process.
+
+In the run at be7b5f5, `make test` ran `signoff run signoff/cml_div23.toml` beside `signoff run signoff/soalo.toml`. The cell's configuration ended after 19.7 minutes (its spec check 736 s, with the cml bench's 319, 258 and 390 CPU seconds at tt, ss and ff, and its two faults 444 s). soalo's benches ended 53 minutes after its start, five minutes later than at 5bb8275, and its faults took 13.0 minutes. soalo's own failures in that run are in doc/notes/layout.md. The divider took 1262 and 1324 CPU seconds at tt and ff and the loop 1809 and 2007 at ss and ff, with the extracted cell and 11 to 13 processes on eight processors in the first 20 minutes. The machine's user and system time for the whole run was 28874 seconds.
 
 ## What sets the time
 
