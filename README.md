@@ -55,7 +55,7 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 
 The noise budget's shares of the jitter at tt are 1.21 ps from the MASH quantisation, 1.66 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.24 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd and 0.11 ps from the divider's delay spread, each an estimate (model bench at tt). The jitter row is missed by 0.26 ps after three recorded attempts; `doc/notes/noise.md` gives them and what remains.
 
-Every figure in this table comes from one run of `.ci/run` in a fresh clone of main at commit ca895bd, which ran `signoff run signoff/soalo.toml` at tt, ss and ff. A later run at 5bb8275, with the locked rows reordered so that the loop bench starts first, gave the same figures and took 61.9 minutes against the 75 that CI allows. The two rows of the CML cell come from the run at be7b5f5, which signed the cell off as OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`); on the schematic the same bench gives 7.78, 6.28 and 9.44 GHz (`doc/notes/divider.md`). `doc/notes/runtime.md` gives the run times and what sets them.
+Every figure in this table comes from one run of `.ci/run` in a fresh clone of main at commit ca895bd, which ran `signoff run signoff/soalo.toml` at tt, ss and ff. A later run at 5bb8275, with the locked rows reordered so that the loop bench starts first, gave the same figures and took 61.9 minutes against the 75 that CI allows. The two rows of the CML cell come from the run at be7b5f5, which signed the cell off as OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`); the bench as it stood at c48cfb1, with finer steps, gave 7.78, 6.28 and 9.44 GHz on the schematic against 4.38, 3.56 and 5.31 GHz extracted (`doc/notes/divider.md`). `doc/notes/runtime.md` gives the run times and what sets them.
 
 ![lock transient](doc/plots/lock_transient.png)
 
