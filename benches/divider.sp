@@ -49,7 +49,7 @@ Cw_div_out div_out 0 8f ; 60 um from the retiming to the pfd
 .option method=trap klu
 .save v(clkp) v(clkn) v(xdivider.c2p) v(xdivider.c2n) v(xdivider.clk) v(xdivider.xextend.mux) v(xdivider.d)
 .save v(xdivider.xretime.q1p) v(xdivider.xretime.q1n) v(xdivider.xretime.q2p) v(xdivider.xretime.q2n) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)
-.tran 10p 802n
+.tran 10p 806n
 
 .control
 set num_threads=1

@@ -86,34 +86,43 @@ def count_ends(clock_edges, output_edges, traced):
     """The clock edge that ends the count of each output edge.
 
     traced[k] is the edge that a trace through the divider's stages gives for output edge
-    k. The multiplexer can give an extra rising edge in a period that switches between
-    three and four cells, so a few traces may land whole periods early. The median traced
-    delay is taken as the reference, and each count ends at the clock edge nearest to the
-    output edge less that delay; most traces must agree with the result.
+    k. A stage whose delay comes near the spacing of its own edges sends some traces one
+    or more clock periods off, and the multiplexer can give an extra rising edge in a
+    period that switches between three and four cells, so traced delays may differ by
+    whole periods. The median traced delay is taken as the reference, and each count
+    ends at the clock edge nearest to the output edge less that delay, so that div_out
+    may follow its count end by any number of clock periods. Each output edge must then
+    lie within a quarter of a clock period of its count end plus the reference: an
+    output that does not follow one tank edge has no count end to measure from.
     """
     clock_edges = np.asarray(clock_edges, dtype=float)
     output_edges = np.asarray(output_edges, dtype=float)
     traced = np.asarray(traced, dtype=float)
     valid = np.isfinite(traced)
-    if not np.any(valid):
-        raise ValueError("no output edge could be traced to the clock")
+    if np.count_nonzero(valid) * 2 <= len(traced):
+        raise ValueError("fewer than half of the output edges could be traced to the clock")
     reference = float(np.median(output_edges[valid] - traced[valid]))
     target = output_edges - reference
     index = np.clip(np.searchsorted(clock_edges, target), 1, len(clock_edges) - 1)
     nearer = np.where(target - clock_edges[index - 1] <= clock_edges[index] - target, index - 1, index)
     ends = clock_edges[nearer]
     ends[target < clock_edges[0] - 1e-15] = np.nan
-    if np.count_nonzero(ends[valid] == traced[valid]) * 2 <= np.count_nonzero(valid):
-        raise ValueError("the traced count ends disagree with each other")
+    period = float(np.median(np.diff(clock_edges)))
+    found = np.isfinite(ends)
+    if np.any(np.abs(target[found] - ends[found]) > period / 4):
+        raise ValueError("div_out does not follow one tank edge: its delay from the count end "
+                         "spreads over more than a quarter of a clock period")
     return ends
 
 
-def judge(clock_edges, output_edges, words, settle=SETTLE, steps=()):
+def judge(clock_edges, output_edges, words, settle=SETTLE, steps=(), lag=0.0):
     """Length of each output period in clock cycles against the word in force for it.
 
     words[k] is the word loaded on output edge k. A period across which the clock steps
     its frequency is not judged, because the output's delay in clock cycles changes with
-    the frequency. Returns the judged periods as (start, cycles, word) and the wrong ones.
+    the frequency: that is a period whose output edges, less lag (div_out's delay from
+    its count end), hold a step between them. Returns the judged periods as (start,
+    cycles, word) and the wrong ones.
     """
     clock_edges = np.asarray(clock_edges, dtype=float)
     output_edges = np.asarray(output_edges, dtype=float)
@@ -128,7 +137,7 @@ def judge(clock_edges, output_edges, words, settle=SETTLE, steps=()):
             continue
         if count[index + 1] >= len(clock_edges):
             break
-        if any(output_edges[index] < step <= output_edges[index + 1] for step in steps):
+        if any(output_edges[index] - lag < step <= output_edges[index + 1] for step in steps):
             continue
         cycles = int(count[index + 1] - count[index])
         periods.append((output_edges[index], cycles, int(words[index - LATENCY])))
@@ -269,17 +278,31 @@ def measure(path, vdd, words=WORDS, first_segment=False):
     measured = windows(segments)[:1] if first_segment else windows(segments)
     clock_edges = rising_edges(time, clock, 0.0)
     output_edges = rising_edges(time, output, vdd / 2)
-    output_edges = output_edges[output_edges < measured[-1][2]]
     load_edges = rising_edges(time, load, vdd / 2)
     if len(clock_edges) < 100 or len(output_edges) < 10:
         raise ValueError(f"{path}: {len(clock_edges)} clock and {len(output_edges)} output edges")
 
+    # count ends: div_out, the multiplexer, cell 3's clock, cell 1's output, the tank
+    stages = [rising_edges(time, selected, vdd / 2), rising_edges(time, cell3_clock, vdd / 2),
+              crossings(time, cell1, 0.0), clock_edges]
+    traced = trace(output_edges, stages)
+    if not np.any(np.isfinite(traced)):
+        raise ValueError(f"{path}: no output edge could be traced to the clock")
+
+    # div_out follows its count end by several clock periods, so each segment's window
+    # holds the output edges whose counts ended inside the segment: the segment's times
+    # moved on by div_out's median traced delay
+    lag = float(np.nanmedian(output_edges - traced))
+    measured = [(frequency, start + lag, end + lag) for frequency, start, end in measured]
+    keep = output_edges < measured[-1][2]
+    output_edges, traced = output_edges[keep], traced[keep]
+
     # periods on div_out, each against the word in force at its load edge on d
     loads = last_before(load_edges, output_edges)
     keep = np.isfinite(loads)
-    output_edges, loads = output_edges[keep], loads[keep]
+    output_edges, loads, traced = output_edges[keep], loads[keep], traced[keep]
     words = words_at(time, bits, vdd / 2, loads)
-    periods, wrong = judge(clock_edges, output_edges, words, steps=[start for _, start in segments[1:]])
+    periods, wrong = judge(clock_edges, output_edges, words, steps=[start for _, start in segments[1:]], lag=lag)
     if not periods:
         raise ValueError(f"{path}: no period to judge")
     changes = np.concatenate([crossings(time, bit, vdd / 2) for bit in bits])
@@ -289,11 +312,6 @@ def measure(path, vdd, words=WORDS, first_segment=False):
         "judged_periods": len(periods),
         "change_margin_ns": nearest_change(changes, loads) * 1e9,
     }
-
-    # count ends: div_out, the multiplexer, cell 3's clock, cell 1's output, the tank
-    stages = [rising_edges(time, selected, vdd / 2), rising_edges(time, cell3_clock, vdd / 2),
-              crossings(time, cell1, 0.0), clock_edges]
-    traced = trace(output_edges, stages)
 
     # retiming margins: d against cell 1's rising output, the first flop's output against the
     # rising tank edges and the second flop's output against the falling ones

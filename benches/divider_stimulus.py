@@ -36,8 +36,11 @@ WANDER = 1.2e-9
 MARGIN_FREQUENCIES = [1.68e9, 1.60e9]
 MARGIN_MODULI = [13, 20, 14, 19, 15, 18, 16, 17]
 
-# the run stops this long after the last edge of the extension, once div_out has followed
-TAIL = 4e-9
+# the run stops this long after the last edge of the extension, once div_out has followed:
+# div_out comes 3.3 to 4.0 ns after the tank edge that ends its count with the extracted
+# cml cells at ss (divider bench at be7b5f5), and about 1.6 ns later again at ss and -40 C
+# (design review, runs at the slow and cold crossing)
+TAIL = 8e-9
 
 # the sweep crosses the boundary at its worst word (01111 to 10000) and spans the range
 SWEEP_MODULI = [15, 16] * 16 + [13, 20] * 8

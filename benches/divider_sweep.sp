@@ -47,7 +47,7 @@ Cw_div_out div_out 0 8f ; 60 um from the retiming to the pfd
 
 .option method=trap
 .save v(clkp) v(clkn) v(div_out)
-.tran 10p 403n
+.tran 10p 407n
 
 .control
 set num_threads=1

@@ -12,15 +12,15 @@ def write_header(path, segments):
 
 
 def test_sample_stops_the_tail_after_the_last_edge_before_the_step(tmp_path):
-    # edges at 28, 34.5 and 44.5 ns before the step, 52.5 ns after it; 48.5 ns goes up to 49
+    # edges at 28, 34.5 and 44.5 ns before the step, 52.5 ns after it; 52.5 ns goes up to 53
     words = write_header(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@49.500ns")
-    assert divider.segment_stop(words) == pytest.approx(49e-9, abs=1e-15)
+    assert divider.segment_stop(words) == pytest.approx(53e-9, abs=1e-15)
     words = write_header(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@36.000ns")
-    assert divider.segment_stop(words) == pytest.approx(39e-9, abs=1e-15)
+    assert divider.segment_stop(words) == pytest.approx(43e-9, abs=1e-15)
 
 
 def test_sample_stop_of_the_bench_word_file():
-    assert divider.segment_stop(divider.WORDS_FILE) == pytest.approx(623e-9, abs=1e-15)
+    assert divider.segment_stop(divider.WORDS_FILE) == pytest.approx(627e-9, abs=1e-15)
 
 
 def test_sample_stop_needs_a_whole_header(tmp_path):
@@ -39,13 +39,13 @@ def test_sample_stop_needs_a_whole_header(tmp_path):
 
 def test_deck_takes_the_corner_and_the_stop():
     words = divider.WORDS_FILE
-    lines = divider.deck("/corner/header.spice", "/corner/cells.spice", words, 623e-9).splitlines()
+    lines = divider.deck("/corner/header.spice", "/corner/cells.spice", words, 627e-9).splitlines()
     assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
     assert f".include {divider.ROOT / 'spice/divider.spice'}" in lines
     assert f".include {words}" in lines
-    assert [line for line in lines if line.startswith(".tran")] == [".tran 10p 623n"]
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 10p 627n"]
     whole = divider.deck("/corner/header.spice", "/corner/cells.spice", words).splitlines()
-    assert [line for line in whole if line.startswith(".tran")] == [".tran 10p 802n"]
+    assert [line for line in whole if line.startswith(".tran")] == [".tran 10p 806n"]
     assert not [line for line in whole if line.startswith(".include") and not line.split()[1].startswith("/")]
 
 
@@ -94,7 +94,7 @@ def test_sample_prints_the_first_segment_alone(corner, monkeypatch, capsys):
     assert "delay_spread_2000mhz_ps" in figures
     assert not [name for name in figures if "1600mhz" in name] and "retime_margin_ps" not in figures
     deck = (corner / "run/divider" / divider.RUN).read_text()
-    assert ".tran 10p 64n" in deck
+    assert ".tran 10p 68n" in deck
 
 
 def test_missing_or_garbled_run_fails(corner, monkeypatch):

@@ -169,8 +169,58 @@ def test_count_ends_outvote_a_multiplexer_glitch():
     traced = divider_measure.trace(outputs, [selected, cell3_clock, cell1, clock])
     assert traced[2] == pytest.approx(ends[2] + 3 * PERIOD)
     assert divider_measure.count_ends(clock, outputs, traced) == pytest.approx(ends, abs=1e-15)
-    with pytest.raises(ValueError):
-        divider_measure.count_ends(clock, outputs, traced + np.array([0, 1, 2, 3, 4]) * PERIOD)
+
+
+def test_count_ends_follow_traces_whole_periods_apart():
+    # a stage whose delay comes near its edge spacing sends traces whole periods off
+    clock = np.arange(0, 60e-9, PERIOD)
+    ends = clock[[20, 33, 53, 69, 85]]
+    outputs = ends + OUTPUT + np.array([0.0, 1.0, -1.0, 0.5, 0.0]) * 1e-12
+    for shifts in ([0, 1, 2, 3, 4], [0, 0, 0, -1, -2], [3, 0, 0, 1, 0]):
+        traced = ends + np.array(shifts) * PERIOD
+        found = divider_measure.count_ends(clock, outputs, traced)
+        # the median traced delay sets the whole periods; each end keeps its own edge
+        offset = np.median(np.array(shifts))
+        assert found == pytest.approx(ends + offset * PERIOD, abs=1e-15)
+
+
+def test_count_ends_need_an_output_on_one_tank_edge():
+    clock = np.arange(0, 60e-9, PERIOD)
+    ends = clock[[20, 33, 53, 69, 85]]
+    outputs = ends + OUTPUT
+    # a fifth of a period off one tank edge still has its count end
+    near = outputs + np.array([0, 0, 0.2, 0, 0]) * PERIOD
+    assert divider_measure.count_ends(clock, near, ends) == pytest.approx(ends, abs=1e-15)
+    for late in ([0, 0, 0.3, 0, 0], [0, -0.3, 0, 0, 0]):
+        with pytest.raises(ValueError, match="one tank edge"):
+            divider_measure.count_ends(clock, outputs + np.array(late) * PERIOD, ends)
+
+
+def test_count_ends_need_most_edges_traced():
+    clock = np.arange(0, 60e-9, PERIOD)
+    ends = clock[[20, 33, 53, 69, 85]]
+    traced = ends.copy()
+    traced[[0, 1, 3]] = np.nan
+    with pytest.raises(ValueError, match="fewer than half"):
+        divider_measure.count_ends(clock, ends + OUTPUT, traced)
+    traced[1] = ends[1]
+    assert divider_measure.count_ends(clock, ends + OUTPUT, traced) == pytest.approx(ends, abs=1e-15)
+
+
+def test_a_period_is_left_out_by_its_count_not_its_output():
+    clock = np.arange(0, 80e-9, PERIOD)
+    moduli = [16, 13, 20, 15, 16, 14]
+    ends = 5e-9 + PERIOD * np.concatenate(([0], np.cumsum(moduli)))
+    outputs = ends + OUTPUT
+    words = list(moduli) + [16]
+    step = ends[3] + 1e-9
+    # the count from ends[3] holds the step, and both its output edges come after it; the
+    # delay of outputs[3] also holds the step. Both periods that these edges bound are left out
+    periods, _ = divider_measure.judge(clock, outputs, words, settle=0, steps=[step], lag=OUTPUT)
+    assert [p[0] for p in periods] == pytest.approx(list(outputs[1:2]) + list(outputs[4:6]))
+    # read by the output edges alone, only the period from outputs[2] would be left out
+    periods, _ = divider_measure.judge(clock, outputs, words, settle=0, steps=[step])
+    assert [p[0] for p in periods] == pytest.approx(list(outputs[1:2]) + list(outputs[3:6]))
 
 
 def test_trace_gives_nan_without_an_earlier_edge():
@@ -367,3 +417,16 @@ def test_first_segment_needs_every_modulus_before_the_step(tmp_path):
     words = write_words(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@100.000ns")
     with pytest.raises(ValueError, match=r"no period of \[18\]"):
         divider_measure.measure(tmp_path / "waves.txt", 1.8, words, first_segment=True)
+
+
+def test_segment_windows_follow_the_output_delay(tmp_path):
+    # the count of the period of 18 ends at 94 ns, 1 ns before the step, and its output
+    # edge comes 2.8 ns later, after the step: it still belongs to the first segment
+    columns, ends = synthetic(STEPPED)
+    assert ends[9] == pytest.approx(94e-9)
+    write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+    words = write_words(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@95.000ns")
+    figures, wrong = divider_measure.measure(tmp_path / "waves.txt", 1.8, words, first_segment=True)
+    assert wrong == []
+    assert figures["delay_18_ps"] == pytest.approx(2800, abs=1)
+    assert figures["delay_spread_2000mhz_ps"] == pytest.approx(0, abs=0.2)
