@@ -188,7 +188,12 @@ class Loop:
             f".include {self.netlist}",
             *circuit,
             *(f".ic v({node})={volts:.4f}" for node, volts in ics.items()),
-            f".option method=trap {solver}".rstrip(),
+            # 1 Tohm from every node to ground, so that no node of the kit's varactor model is
+            # left without a dc path: without it the locked run at tt with the extracted cml cells
+            # stopped at 108.9 ns, a Newton iterate having put 111 V across a varactor. Damped
+            # integration also runs through, but it damps the tank and moves vtune's course
+            # (layout notes, The extracted cell in the loop)
+            f".option method=trap rshunt=1e12 {solver}".rstrip(),
             ".control",
             "set num_threads=1",
             *analysis,
