@@ -75,7 +75,7 @@ Every run starts from the bench's initial state, and div_out's delay then falls 
 
 ## Delay and margin measurement
 
-The divider bench measures div_out's delay from the tank edge that ends each count, not from the last tank edge before div_out, which wraps at the tank period. Each div_out edge is traced back through the multiplexer output, the rising edge of cell 3's clock before it, the edge of cell 1's output before that and the rising tank edge before that, and each of these stages is shorter than the spacing of its own edges. In a period that switches between three and four cells the multiplexer gives an extra rising edge, which made 3 of the 12 traces of a characterisation run at 1.64 GHz at tt land one to three tank periods early. The median traced delay is therefore the reference, each count ends at the tank edge nearest to div_out less that delay, and most traces must agree with the result. The delay is measured separately in each frequency segment, because the retiming's latency in tank periods changes with the frequency. The delay of each modulus is the mean over the periods of that modulus that end in the segment, and delay_spread_ps is the largest spread of the eight moduli over the three segments. A period across which the tank steps its frequency is not judged for its length, because the output's delay in tank cycles changes within it. The first ss run counted such a period as 15 cycles of a 16.
+The divider bench measures div_out's delay from the tank edge that ends each count, not from the last tank edge before div_out, which wraps at the tank period. Each div_out edge is traced back through the multiplexer output, the rising edge of cell 3's clock before it, the edge of cell 1's output before that and the rising tank edge before that, and each of these stages is shorter than the spacing of its own edges. In a period that switches between three and four cells the multiplexer gives an extra rising edge, which made 3 of the 12 traces of a characterisation run at 1.64 GHz at tt land one to three tank periods early. The median traced delay is therefore the reference, and each count ends at the tank edge nearest to div_out less that delay. With the extracted cml cells at ss the stages came near the spacing of their own edges: cell 3's clock came 477 to 508 ps after cell 1's output at 2.0 GHz, whose edges are 500 ps apart, and div_out 2.0 to 3.5 ns after the multiplexer. In mismatch sample 2 at ss of the clean-clone run at be7b5f5 the traced delays then fell into five groups one tank period apart, 2780 to 4780 ps, with 38 of 76 in one. The rule that most traces must agree with the result stopped that run, and the design review's finding 41 gives the same message at ss and -40 C. The traces now set only the whole number of tank periods, through their median, and each div_out edge must lie within a quarter of a tank period of its count end plus that delay, so that an output that does not follow one tank edge still stops the measurement. More than half of the edges must trace to a tank edge. The delay is measured separately in each frequency segment, because the retiming's latency in tank periods changes with the frequency. Each segment holds the div_out edges whose counts ended in it: its times are moved on by the median traced delay of the run, because div_out comes 3.3 to 4.0 ns after its count end with the extracted cells at ss, and the last period of the 1.60 GHz segment, a 17, had ended after the segment's fixed window and after the run's stop. The delay of each modulus is the mean over the periods of that modulus that end in the segment, and delay_spread_ps is the largest spread of the eight moduli over the three segments. A period across which the tank steps its frequency is not judged for its length, because the output's delay in tank cycles changes within it. The first ss run counted such a period as 15 cycles of a 16. A period is now left out when its count or the delay of its closing edge holds the step, which the div_out edges less the median traced delay show.
 
 A retiming margin is the least distance from a data edge to the sampling edge on either side of it: the rising edges of d against the rising edges of c2 for the first flop, the rising output edges of the first flop against the rising tank edges for the second, and those of the second flop against the falling tank edges for the third. The bench prints them as first_margin, second_margin and third_margin in each segment, and retime_margin_ps is the least of the nine.
 
@@ -103,7 +103,7 @@ With the second flop's clock taken the wrong way round in the two-step version (
 
 ## Mismatch samples
 
-The bench is a command, `benches/divider.py`, which writes its run deck from `benches/divider.sp` with the corner's header and netlist, runs ngspice once with the bench's own settings and measures the run. signoff sets a seed only for a mismatch sample, and a sample runs the 2.0 GHz segment alone. The slower segments serve the retiming margin, whose row holds at the corners, while a period under mismatch goes wrong first at the fastest clock, which also carries every pair of moduli. The sample stops 4 ns after the last load edge before the step to 1.68 GHz, at 623 ns instead of 802 ns, and judges the periods, the pairs, the delays and the margins of that segment. It prints no figure of the slower segments and neither delay_spread_ps nor retime_margin_ps, which cover all three.
+The bench is a command, `benches/divider.py`, which writes its run deck from `benches/divider.sp` with the corner's header and netlist, runs ngspice once with the bench's own settings and measures the run. signoff sets a seed only for a mismatch sample, and a sample runs the 2.0 GHz segment alone. The slower segments serve the retiming margin, whose row holds at the corners, while a period under mismatch goes wrong first at the fastest clock, which also carries every pair of moduli. The sample stops 8 ns after the last load edge before the step to 1.68 GHz, at 627 ns instead of 806 ns, and judges the periods, the pairs, the delays and the margins of that segment. It prints no figure of the slower segments and neither delay_spread_ps nor retime_margin_ps, which cover all three.
 
 At tt the command gave the figures of the deck it replaced to every printed digit: no wrong period in 89, 64 pairs, a spread of 0.26 ps, a least retiming margin of 189 ps and delays of 3054.5 to 3054.7 ps at 2.0 GHz, in 1342 CPU seconds of ngspice (`signoff sim signoff/soalo.toml divider --corner tt --samples 0`, schematic). Sample 1 at ss, run by hand with the header that signoff writes for that sample (seed 1, MC_MM_SWITCH=1), judged 73 periods with none wrong and 64 pairs, with delays of 3280.3 to 3281.8 ps, a spread of 1.49 ps and a least margin of 176 ps in the third step (schematic). Its last div_out edge came at 620.8 ns, 2.2 ns before the stop, and it took 1006 CPU seconds. Both runs shared the machine with about six other simulations. The CPU figures are those of the whole ngspice process, parsing included, where the results table above gives the analysis alone.
 
@@ -113,7 +113,7 @@ A development run of the characterisation at ff stopped at -40 C, and so did the
 
 ## Run time
 
-The bench's run is held by its time step. ngspice takes exactly the 10 ps maximum step at 2.0 GHz (6008 points for 60 ns of the divider alone), at 3.4 Newton iterations a point and about 10 ms a point on an idle machine, three quarters of it in device evaluation. Parsing the models and the netlist adds about 9 s. Saving only the vectors that the measurement reads cut the cost by about 8%, and `.option bypass=1` or the sparse solver changed it by less than the spread between runs. The length of the run is therefore what can be cut. The old sequence of 100 moduli from a start-up of five periods took 865 ns, 800 to 1050 CPU seconds at tt, and once ran past the bench's 20-minute limit at ff on the shared machine. The new one starts at the third edge of d, holds the 65 moduli of the pairs and eight modulator words at 2.0 GHz and the two segments of nine periods for the margins, and stops 4 ns after the last edge, 802 ns in all. The 65 moduli alone take 536 ns, so a run of this circuit cannot fall far below 10 CPU minutes even on an idle machine. With the retiming, which adds about 14% to the devices, a tt run took 1912 CPU seconds with the machine loaded by about nine simulations at once, and the tt, ss and ff runs of the version kept 1183, 1170 and 1234 CPU seconds with about three. The third retiming step adds four latches. Two development runs at ss with 17 moduli, started together, took 205 CPU seconds with two steps and 229 with three, about 12% more, and the tt, ss and ff runs of the three-step version kept took 1199, 1170 and 1557 CPU seconds with about eight other simulations on the machine.
+The bench's run is held by its time step. ngspice takes exactly the 10 ps maximum step at 2.0 GHz (6008 points for 60 ns of the divider alone), at 3.4 Newton iterations a point and about 10 ms a point on an idle machine, three quarters of it in device evaluation. Parsing the models and the netlist adds about 9 s. Saving only the vectors that the measurement reads cut the cost by about 8%, and `.option bypass=1` or the sparse solver changed it by less than the spread between runs. The length of the run is therefore what can be cut. The old sequence of 100 moduli from a start-up of five periods took 865 ns, 800 to 1050 CPU seconds at tt, and once ran past the bench's 20-minute limit at ff on the shared machine. The new one starts at the third edge of d, holds the 65 moduli of the pairs and eight modulator words at 2.0 GHz and the two segments of nine periods for the margins, and stopped 4 ns after the last edge, 802 ns in all. With the extracted cml cells div_out comes up to 4.0 ns after its count end at ss, so the run now stops 8 ns after the last edge, at 806 ns, and a mismatch sample at 627 ns. The 65 moduli alone take 536 ns, so a run of this circuit cannot fall far below 10 CPU minutes even on an idle machine. With the retiming, which adds about 14% to the devices, a tt run took 1912 CPU seconds with the machine loaded by about nine simulations at once, and the tt, ss and ff runs of the version kept 1183, 1170 and 1234 CPU seconds with about three. The third retiming step adds four latches. Two development runs at ss with 17 moduli, started together, took 205 CPU seconds with two steps and 229 with three, about 12% more, and the tt, ss and ff runs of the three-step version kept took 1199, 1170 and 1557 CPU seconds with about eight other simulations on the machine.
 
 ## Speed of the CML cell
 
