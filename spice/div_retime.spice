@@ -40,6 +40,13 @@ xpd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 xpm bias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to xpd
 xbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode for the tails and the clock level
 xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pf: holds the bias node against the coupled clocks
+* the conversion's own bias, off the node that the clock couplings and the flop tails disturb:
+* on the shared node the conversion's delay followed the node's level by 1.85 ps/mV at ss, and
+* the level moved by 1 mV with the modulus, which spread div_out by 1.83 ps (divider bench at
+* ss with the extracted cml cells, run on 8ac0222); on its own node it spread by 0.81 ps
+xpc cbias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to xpm
+xcdiode cbias cbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xbias
+xccbias cbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pf: holds the conversion's bias
 
 * data from the extension, full cmos levels on the first data pair
 xdbn db d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; small gate on the extension's output
@@ -72,9 +79,9 @@ xslave3 vdd vss m3p m3n tkn tkp q3p q3n bias div_retime_fast
 * pair works as a steered switch rather than as a current-limited pair
 xfp fp q3p vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower, drives the pair's gate
 xfn fn q3n vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xfp
-xfpt fp bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 40 uA follower current
-xfnt fn bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; matched to xfpt
-xat atail bias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; pair tail, 80 uA where it has the drain voltage
+xfpt fp cbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 40 uA follower current
+xfnt fn cbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; matched to xfpt
+xat atail cbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; pair tail, 80 uA where it has the drain voltage
 xa1 amid fp atail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; steers the tail fully from the 0.4 V swing
 xa0 aout fn atail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xa1
 xam amid amid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror diode
