@@ -16,7 +16,7 @@ $(BUILD)/rtl/mash_tb.vvp: rtl/mash.sv tb/mash_tb.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ rtl/mash.sv tb/mash_tb.sv
 
-# the drawn cml 2/3 cell, which signoff/cml_div23.toml signs off from build/gds
+# the drawn cml 2/3 cell, which both configurations take from build/gds
 layout: $(BUILD)/gds/cml_div23.gds
 
 $(BUILD)/gds/cml_div23.gds: layout/cml_div23.py

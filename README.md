@@ -15,7 +15,7 @@ ref ──► PFD ──up/dn──► PUMP ──► FILTER ──vtune──�
 
 Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file, with the reason for each device size beside it. `spice/divider.spice` and `spice/soalo.spice` are the parents that benches include. The calibration logic and the modulator are synthesisable SystemVerilog in `rtl/` under the top `soalo_logic`. The real-number model of the analog loop (`model/loop_model.sv`) runs that logic in Icarus with parameters fitted to block simulations at each corner, and the noise budget (`model/budget.py`) estimates the jitter from the oscillator's impulse sensitivity, device noise from `.noise` and the modulator's own sequence.
 
-The two CML 2/3 cells are instances of the one drawn block, which `layout/cml_div23.py` draws with klayout.db (`make layout` writes `build/gds/cml_div23.gds`). `signoff/cml_div23.toml` signs the cell off alone, with DRC, LVS, a capacitance-only extraction and its speed into the next cell. The benches of `signoff/soalo.toml` still simulate the cell's schematic, because with the extracted netlist the divider bench at ss and the loop bench's transistor run at tt stopped in the clean-clone run at be7b5f5 (`signoff/pending`, cml_in_loop). `doc/notes/layout.md` describes the drawing.
+The two CML 2/3 cells are instances of the one drawn block, which `layout/cml_div23.py` draws with klayout.db (`make layout` writes `build/gds/cml_div23.gds`). `signoff/cml_div23.toml` signs the cell off alone, with DRC, LVS, a capacitance-only extraction and its speed into the next cell. Every bench of `signoff/soalo.toml` simulates the cell's extracted netlist. `doc/notes/layout.md` describes the drawing and what the extraction moved.
 
 ![layout of the CML 2/3 cell](doc/plots/cml_div23_layout.png)
 
