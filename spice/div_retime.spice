@@ -43,7 +43,7 @@ xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pf: holds the bias n
 * the conversion's own bias, off the node that the clock couplings and the flop tails disturb:
 * on the shared node the conversion's delay followed the node's level by 1.85 ps/mV at ss, and
 * the level moved by 1 mV with the modulus, which spread div_out by 1.83 ps (divider bench at
-* ss with the extracted cml cells, run on 8ac0222); on its own node it spread by 0.81 ps
+* ss with the extracted cml cells, development run); on its own node it spread by 0.81 ps
 xpc cbias mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to xpm
 xcdiode cbias cbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xbias
 xccbias cbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pf: holds the conversion's bias

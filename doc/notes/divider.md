@@ -69,7 +69,7 @@ The versions tried are below. Odd against even is the mean delay of the odd modu
 
 A bias diode of its own for the first flop keeps the coupled level of c2 off the node that biases the conversion, which moved that node by about 0.4 mV with the modulus, but it removed only a third of the difference, and an ideal bias for the second flop and the conversion no more. The swing of the second flop's output was the larger part, which the third flop removes.
 
-With the extracted cml cells the spread at ss and 2.0 GHz grew to 2.13 ps, over the row's 2 ps, with 17 the earliest (divider bench at ss with the extracted cells, development run on 8ac0222 that also saved the retiming's inner nodes). The three flops held their part: the third flop's output came 2819.4 to 2819.8 ps after the count end, 0.43 ps apart, against 1.78 ps at the second flop's output and 23.9 ps at the first's. The conversion behind the third flop took 485.9 to 487.8 ps, and its delay followed the mean level of the shared bias node while it converted, 779.4 to 780.4 mV, in the same order of the moduli, at about 1.85 ps/mV. The node moved with the modulus through the clock couplings and the flop tails on it. The followers and the pair's tail now mirror a diode of their own, fed by a third copy of the mirror (20 uA more, and a 0.45 pF capacitor), and the same development run gave a conversion spread of 0.81 ps and a div_out spread of 1.15, 0.69 and 0.60 ps at 2.0, 1.68 and 1.60 GHz, with no wrong period, 64 pairs and a least retiming margin of 158 ps.
+With the extracted cml cells the spread at ss and 2.0 GHz grew to 2.13 ps, over the row's 2 ps, with 17 the earliest (divider bench at ss with the extracted cells: a development run of 6e041d5 with the cell's layout key and the retiming's inner nodes saved, read with the measurement of 8ac0222). The three flops held their part: the third flop's output came 2819.4 to 2819.8 ps after the count end, 0.43 ps apart, against 1.78 ps at the second flop's output and 23.9 ps at the first's. The conversion behind the third flop took 485.9 to 487.8 ps, and its delay followed the mean level of the shared bias node while it converted, 779.4 to 780.4 mV, in the same order of the moduli, at about 1.85 ps/mV. The node moved with the modulus through the clock couplings and the flop tails on it. The followers and the pair's tail now mirror a diode of their own, fed by a third copy of the mirror (20 uA more, and a 0.45 pF capacitor), and the same bench with the circuits of 28b62ea gave a conversion spread of 0.81 ps and a div_out spread of 1.15, 0.69 and 0.60 ps at 2.0, 1.68 and 1.60 GHz, with no wrong period, 64 pairs and a least retiming margin of 158 ps.
 
 | version | run | odd against even | spread |
 |---|---|---|---|

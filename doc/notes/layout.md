@@ -80,5 +80,5 @@ Each figure is from the divider or loop bench of that run with the extracted cel
 The three runs that stopped are these. The divider bench at ss found no period of modulus 17 in its 1.60 GHz segment. Its mismatch sample 2 at ss stopped with "the traced count ends disagree", the message that a delay of div_out longer than the measurement expects gives at ss and -40 C. The loop bench's transistor run at tt stopped after 108.9 ns with a time step too small at the oscillator's node van, where the tank drives cell 1's clock input. Before it stopped, the kit's varactor model was evaluated at a voltage that gave its B source (bcg in xvco.xvfp) a cosh of -890, so a Newton iterate of the tank had run far off, under trapezoidal integration. The divider run at ss is not lost. Its waveform table, read afterwards with the bench's own functions, holds 88 judged periods with none wrong. Its delays by modulus are 3305.3 to 3307.4 ps at 2.0 GHz and 3807.4 to 3808.8 ps at 1.68 GHz, with 17 the earliest in both, and the 1.60 GHz segment holds every modulus but 17, whose period ends after the segment's fixed window. The spread at 2.0 GHz is then 2.1 ps, over the 2 ps of divider_delay_spread, against 1.47 ps with the schematic cell (5bb8275). The extracted cell therefore needs both a measurement whose windows follow the later div_out and a retiming that holds the spread at ss with the slower cell 1, before it can go into the loop. The three have been mended as follows, and every bench of soalo.toml now simulates the extracted cell.
 
 - The divider measurement follows div_out by any number of tank periods. The traced count ends set only the whole number of periods, through their median, each segment's window is moved on by div_out's median delay, and the run stops 8 ns after the last edge of the extension instead of 4 ns (`doc/notes/divider.md`, Delay and margin measurement).
-- The spread at ss came from the retiming's conversion, whose delay followed the shared bias node of div_retime, and the conversion now has a bias diode of its own. A development run of the divider bench at ss with the extracted cells gave 1.15, 0.69 and 0.60 ps at 2.0, 1.68 and 1.60 GHz, with no wrong period (`doc/notes/divider.md`, Delay that follows the modulus at ss).
-- The loop bench's transistor runs put 1 Tohm from every node to ground (`.option rshunt=1e12`), so that no node of the kit's varactor model is left without a dc path. The failure was repeatable: the locked deck of the stopped run, run again by hand in ngspice's HSPICE compatibility mode as the bench runs it, stopped at the same 108.9 ns, with a Newton iterate of about 111 V across a varactor. With rshunt it ran through. Damped integration ran through as well, but the mean vtune over the run's last 10 ns against its first 10 ns moved by +46.3 mV with gear and +2.3 mV with trap at xmu = 0.45, against -17.6 mV with rshunt and undamped trap, because the damping takes energy from the tank, so the integration stays trapezoidal and undamped. A development run of the loop bench at tt with the extracted cell, the new bias diode and rshunt held every row: no slip, a mean pfd error of -30.8 ps, a ten-cycle drift of -26.4 mV, 17.26 mW and a step error of -10.5 / 4.7 % (`signoff sim` on the development tree, 1629 CPU seconds).
+- The spread at ss came from the retiming's conversion, whose delay followed the shared bias node of div_retime, and the conversion now has a bias diode of its own. A development run of the divider bench at ss with the extracted cells and the circuits of 28b62ea gave 1.15, 0.69 and 0.60 ps at 2.0, 1.68 and 1.60 GHz, with no wrong period (`doc/notes/divider.md`, Delay that follows the modulus at ss).
+- The loop bench's transistor runs put 1 Tohm from every node to ground (`.option rshunt=1e12`), so that no node of the kit's varactor model is left without a dc path. The failure was repeatable: the locked deck of the stopped run, run again by hand in ngspice's HSPICE compatibility mode as the bench runs it, stopped at the same 108.9 ns, with a Newton iterate of about 111 V across a varactor. With rshunt it ran through. Damped integration ran through as well, but the mean vtune over the run's last 10 ns against its first 10 ns moved by +46.3 mV with gear and +2.3 mV with trap at xmu = 0.45, against -17.6 mV with rshunt and undamped trap, because the damping takes energy from the tank, so the integration stays trapezoidal and undamped. A development run of the loop bench at tt with the extracted cell, the new bias diode and rshunt held every row: no slip, a mean pfd error of -30.8 ps, a ten-cycle drift of -26.4 mV, 17.26 mW and a step error of -10.5 / 4.7 % (`signoff sim signoff/soalo.toml loop --corner tt` with the circuits and benches of 28b62ea, 1629 CPU seconds).
