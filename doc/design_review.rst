@@ -196,3 +196,8 @@ Review of the calibrated loop
      - serious
      - The cml bench ran on the schematic before the cell was drawn, at every corner and at ss with 12 µA in the cell and the oscillator's least swing. The drawing keeps the two halves of each pair's tracks apart, so that they do not load each other twice over, and its clock coupling sits beside the middle of the clock tracks.
      - Row cml_speed on the extracted cell at tt, ss and ff, and the 12 µA check at ss on the schematic and on the extracted cell (doc/notes/divider.md).
+   * - L1
+     - With the extracted CML cells in the divider bench, div_out came 3.3 to 4.0 ns after its count end at ss. The measurement's trace through the stages then landed whole tank periods apart and stopped a mismatch sample, the last period of the 1.60 GHz segment ended after the run, and the delay spread at 2.0 GHz rose to 2.13 ps against the 2 ps of divider_delay_spread, because the retiming's conversion followed the level of the shared bias node of div_retime.
+     - serious
+     - The measurement takes only the whole number of tank periods from the traces and moves each segment's window on by div_out's delay, and the run ends 8 ns after the last edge of the extension (the measurement part of finding 41). The conversion mirrors a bias diode of its own, which brought the spread at ss to 1.15 ps. The loop bench's transistor runs put 1 Tohm from every node to ground, after the run at tt stopped with a Newton iterate across a varactor.
+     - Rows divider_delay_spread, divider_retime_margin, divider_periods and divider_mismatch, and the loop rows, at tt, ss and ff with the extracted cell (doc/notes/layout.md, The extracted cell in the loop).
