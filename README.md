@@ -21,41 +21,52 @@ The two CML 2/3 cells are instances of the one drawn block, which `layout/cml_di
 
 ## Results
 
-Every figure below comes from the schematic, from the extracted layout of the CML cell or from the model, as its row says, and names the run that made it. `signoff run signoff/soalo.toml` judges the rows of the specification at tt, ss and ff. Rows not met yet are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the schematic, from the extracted layout of the CML cell or from the model, as its row says, and names the run that made it. A schematic figure is that of the blocks' schematics with the extracted netlist of the CML cell, which every transistor bench of `signoff/soalo.toml` simulates. `signoff run signoff/soalo.toml` judges the rows of the specification at tt, ss and ff. Rows not met yet are listed, with their reasons, in `signoff/pending`.
 
 | figure | tt | ss | ff | source and bench |
 |---|---|---|---|---|
-| bank at the window ends (GHz) | 1.493 to 1.811 | 1.414 to 1.724 | 1.579 to 1.907 | schematic, vco |
+| bank at the window ends (GHz) | 1.492 to 1.809 | 1.413 to 1.722 | 1.578 to 1.905 | schematic, vco |
 | least band overlap (% of a step) | 320 | 248 | 352 | schematic, vco |
 | largest switch gate-drain, pair drain-source (V) | 1.82, 1.77 | 1.73, 1.71 | 1.91, 1.82 | schematic, vco |
 | wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider |
 | ordered modulus pairs | 64 | 64 | 64 | schematic, divider |
-| div_out delay at 2.0 GHz (ns) | 3.05 | 3.31 | 2.97 | schematic, divider |
-| delay spread over the moduli (ps) | 0.26 | 1.47 (1.14 to 1.49 at 2.0 GHz in the samples) | 0.42 | schematic, divider |
-| least retiming margin (ps) | 189 | 174 | 174 | schematic, divider |
+| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3052.5 | 3310.5 | 2965.3 | schematic, divider |
+| delay spread over the moduli (ps) | 0.44 | 1.15 (0.73 to 1.27 at 2.0 GHz in the samples) | 0.25 | schematic, divider |
+| least retiming margin (ps) | 189 | 158 | 202 | schematic, divider |
 | static phase error after trim, 10 samples (ps) | -2.3 to 2.7 | -2.6 to 6.3 | -2.1 to 4.4 | schematic, pump |
 | static phase error untrimmed, 10 samples (ps) | -31.6 to 52.1 | -46.6 to 67.2 | -30.7 to 42.0 | schematic, pump |
 | reference spur (dBc) | -100.9 | -102.5 | -98.6 | schematic, pump |
 | pfd reset pulse (ps) | 231 | 302 | 179 | schematic, pump |
 | pump charge per cycle over DC current | 0.80 | 0.81 | 0.79 | schematic, pump |
 | cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model |
-| bandwidth, worst channel (MHz) | 0.876 | 0.886 | 0.849 | model |
-| phase margin, worst channel (deg) | 58.5 | 56.2 | 59.2 | model |
-| integrated jitter, N = 16.4 (ps rms) | 2.26 | | | model estimate |
-| oscillator phase noise at 1 MHz (dBc/Hz) | -122.8 | | | estimate, model |
+| bandwidth, worst channel (MHz) | 0.888 | 0.880 | 0.849 | model |
+| phase margin, worst channel (deg) | 58.5 | 56.5 | 59.2 | model |
+| integrated jitter, N = 16.4 (ps rms) | 2.27 | | | model estimate |
+| oscillator phase noise at 1 MHz (dBc/Hz) | -122.9 | | | estimate, model |
 | cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | schematic, loop |
-| mean pfd error over the last 200 cycles (ps) | -28.3 | -31.6 | -29.3 | schematic, loop settling run |
-| ten transistor cycles: mean error (ps), vtune drift (mV) | -8.8, -23.9 | -33.7, -23.7 | -9.8, -30.9 | schematic, loop transistor run |
-| step against the model, level / time (%) | -9.9 / 4.1 | -13.5 / 1.7 | -8.5 / 5.9 | model against schematic, loop settling run |
-| analog supply power in lock (mW) | 17.3 | 15.0 | 19.0 | schematic, loop transistor run |
+| mean pfd error over the last 200 cycles (ps) | -30.8 | -28.8 | -23.9 | schematic, loop settling run |
+| ten transistor cycles: mean error (ps), vtune drift (mV) | -54.6, -26.4 | -38.2, -24.9 | -9.7, -31.5 | schematic, loop transistor run |
+| step against the model, level / time (%) | -10.5 / 4.7 | -12.0 / -1.9 | -8.4 / 6.7 | model against schematic, loop settling run |
+| analog supply power in lock (mW) | 17.26 | 14.92 | 18.93 | schematic, loop transistor run |
 | logic bench cases, failures, unknown outputs after reset | 12, 0, 0 | | | model, logic |
 | logic cells, typical Liberty | 2922 (28180 um2) | | | `make logic-synth` |
 | CML 2/3 cell: highest input frequency into the next cell (GHz) | 4.25 | 3.50 | 5.25 | extracted, cml (cml_div23.toml) |
 | CML 2/3 cell: area (um2), extracted wiring (fF) | 4123, 361 | | | layout, lvs and pex (cml_div23.toml) |
 
-The noise budget's shares of the jitter at tt are 1.21 ps from the MASH quantisation, 1.66 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.24 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd and 0.11 ps from the divider's delay spread, each an estimate (model bench at tt). The jitter row is missed by 0.26 ps after three recorded attempts; `doc/notes/noise.md` gives them and what remains.
+The noise budget's shares of the jitter at tt are 1.25 ps from the MASH quantisation, 1.68 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.22 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd and 0.04 ps from the divider's delay spread, each an estimate (model bench at tt). The jitter row is missed by 0.27 ps after three recorded attempts; `doc/notes/noise.md` gives them and what remains.
 
-Every figure in this table comes from one run of `.ci/run` in a fresh clone of main at commit ca895bd, which ran `signoff run signoff/soalo.toml` at tt, ss and ff. A later run at 5bb8275, with the locked rows reordered so that the loop bench starts first, gave the same figures and took 61.9 minutes against the 75 that CI allows. The two rows of the CML cell come from the run at be7b5f5, which signed the cell off as OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`); the bench as it stood at c48cfb1, with finer steps, gave 7.78, 6.28 and 9.44 GHz on the schematic against 4.38, 3.56 and 5.31 GHz extracted (`doc/notes/divider.md`). `doc/notes/runtime.md` gives the run times and what sets them.
+Every figure in this table comes from one run of `.ci/run` in a fresh clone of main at commit e2cfded, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml`, which signed the cell off as OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`). It took 70.4 minutes against the 75 that CI allows. The extraction moved these figures. Each is given with the extracted cell, and in parentheses with the cell's schematic from the divider, loop and vco benches of `.ci/run` at 96c2b03, which had ended when that run was stopped, before div_retime's conversion had a bias diode of its own (the run at 5bb8275 gave the same figures):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3052.5 (3054.6) | 3310.5 (3305.5) | 2965.3 (2968.0) |
+| delay spread over the moduli (ps) | 0.44 (0.26) | 1.15 (1.47) | 0.25 (0.42) |
+| least retiming margin (ps) | 189 (189) | 158 (174) | 202 (174) |
+| bank at the window ends (GHz) | 1.492 to 1.809 (1.493 to 1.811) | 1.413 to 1.722 (1.414 to 1.724) | 1.578 to 1.905 (1.579 to 1.907) |
+| analog supply power in lock (mW) | 17.26 (17.3) | 14.92 (15.0) | 18.93 (19.0) |
+| CML cell's highest input frequency into the next cell (GHz) | 4.25 (7.78) | 3.50 (6.28) | 5.25 (9.44) |
+
+Without its own bias for the conversion, the extracted cell had spread div_out by 2.13 ps at ss, over the row's 2 ps (`doc/notes/divider.md`, Delay that follows the modulus at ss). The highest frequencies of the cell come from the cml bench of this run in 250 MHz steps, and those of the schematic from the bench as it stood at c48cfb1, with 50 MHz steps, which gave 4.38, 3.56 and 5.31 GHz extracted. `doc/notes/runtime.md` gives the run times and what sets them.
 
 ![lock transient](doc/plots/lock_transient.png)
 

@@ -81,4 +81,21 @@ The three runs that stopped are these. The divider bench at ss found no period o
 
 - The divider measurement follows div_out by any number of tank periods. The traced count ends set only the whole number of periods, through their median, each segment's window is moved on by div_out's median delay, and the run stops 8 ns after the last edge of the extension instead of 4 ns (`doc/notes/divider.md`, Delay and margin measurement).
 - The spread at ss came from the retiming's conversion, whose delay followed the shared bias node of div_retime, and the conversion now has a bias diode of its own. A development run of the divider bench at ss with the extracted cells and the circuits of 28b62ea gave 1.15, 0.69 and 0.60 ps at 2.0, 1.68 and 1.60 GHz, with no wrong period (`doc/notes/divider.md`, Delay that follows the modulus at ss).
-- The loop bench's transistor runs put 1 Tohm from every node to ground (`.option rshunt=1e12`), so that no node of the kit's varactor model is left without a dc path. The failure was repeatable: the locked deck of the stopped run, run again by hand in ngspice's HSPICE compatibility mode as the bench runs it, stopped at the same 108.9 ns, with a Newton iterate of about 111 V across a varactor. With rshunt it ran through. Damped integration ran through as well, but the mean vtune over the run's last 10 ns against its first 10 ns moved by +46.3 mV with gear and +2.3 mV with trap at xmu = 0.45, against -17.6 mV with rshunt and undamped trap, because the damping takes energy from the tank, so the integration stays trapezoidal and undamped. A development run of the loop bench at tt with the extracted cell, the new bias diode and rshunt held every row: no slip, a mean pfd error of -30.8 ps, a ten-cycle drift of -26.4 mV, 17.26 mW and a step error of -10.5 / 4.7 % (`signoff sim signoff/soalo.toml loop --corner tt` with the circuits and benches of 28b62ea, 1629 CPU seconds).
+- The loop bench's transistor runs put 1 Tohm from every node to ground (`.option rshunt=1e12`), so that no node of the kit's varactor model is left without a dc path. The failure was repeatable: the locked deck of the stopped run, run again by hand in ngspice's HSPICE compatibility mode as the bench runs it, stopped at the same 108.9 ns, with a Newton iterate of about 111 V across a varactor. Run without that mode, the same deck ran through, so the stop is a numerical accident of this deck rather than of the circuit. With rshunt it ran through in the bench's mode. Damped integration ran through as well, but the mean vtune over the run's last 10 ns against its first 10 ns moved by +46.3 mV with gear and +2.3 mV with trap at xmu = 0.45, against -17.6 mV with rshunt and undamped trap, because the damping takes energy from the tank, so the integration stays trapezoidal and undamped. A development run of the loop bench at tt with the extracted cell, the new bias diode and rshunt held every row: no slip, a mean pfd error of -30.8 ps, a ten-cycle drift of -26.4 mV, 17.26 mW and a step error of -10.5 / 4.7 % (`signoff sim signoff/soalo.toml loop --corner tt` with the circuits and benches of 28b62ea, 1629 CPU seconds).
+
+The clean-clone run of `.ci/run` at e2cfded, with these three mends and the cell's layout key in soalo.toml, held every divider and loop row at every corner, in 70.4 minutes. Its figures, with those of the cell's schematic in parentheses (the divider, loop and vco benches of the clean-clone run at 96c2b03, which had ended when that run was stopped; the conversion then shared the flops' bias):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| wrong divider periods, in five mismatch samples at ss | 0 (0) | 0, 0 in each (0, 0 in each) | 0 (0) |
+| delay spread over the moduli (ps) | 0.44 (0.26) | 1.15 (1.47) | 0.25 (0.42) |
+| spread at 2.0 GHz in the five samples (ps) | | 0.73 to 1.27 (1.14 to 1.49) | |
+| least retiming margin (ps) | 189.2 (189.0) | 158.2 (174.5) | 202.4 (174.2) |
+| slips in the settling run and the ten transistor cycles | 0 (0) | 0 (0) | 0 (0) |
+| mean pfd error of the settling run (ps) | -30.8 (-28.3) | -28.8 (-31.6) | -23.9 (-29.3) |
+| ten-cycle mean error (ps) and vtune drift (mV) | -54.6, -26.4 (-8.8, -23.9) | -38.2, -24.9 (-33.7, -23.7) | -9.7, -31.5 (-9.8, -30.9) |
+| step error against the model, level / time (%) | -10.5 / 4.7 (-9.9 / 4.1) | -12.0 / -1.9 (-13.5 / 1.7) | -8.4 / 6.7 (-8.5 / 5.9) |
+| analog power in lock (mW) | 17.26 (17.32) | 14.92 (15.05) | 18.93 (18.95) |
+
+The ten-cycle mean error at tt moved from -8.8 ps on the schematic cell to -54.6 ps. No row reads it: it is the mean of ten transistor cycles that start from the settling run's end, and the settled mean over 200 cycles, which lock_offset holds to 100 ps, is -30.8 ps. The retiming margin at ss fell to 158 ps, where the first flop's output comes 315 to 342 ps after a rising tank edge at 2.0 GHz with the slower cell 1, against the row's 100 ps.
+

@@ -15,6 +15,7 @@ Each row is one run of `.ci/run` in a fresh clone of main with an empty HOME, on
 | ca895bd, side by side only on free processors | 85.7 | 36.6 | 34.7 to 36.9 | 11.3 | 449 |
 | 5bb8275, as ca895bd with the loop's rows first | 61.9 | none, the loop starts first | 23.6 to 27.2 | 12.8 | 418 |
 | be7b5f5, with the drawn cml cell's configuration beside soalo's and the extracted cell in soalo's benches | 66.7 | none, the loop starts first | failed at tt, about 30 at ss and ff | 13.0 | 481 |
+| e2cfded, as be7b5f5 with every bench run through | 70.4 | none, the loop starts first | 26.1 to 27.6 | 15.1 | 502 |
 
 CPU seconds by bench and corner (the benches' own cpu_s or cpu_seconds figures, schematic):
 
@@ -29,6 +30,8 @@ CPU seconds by bench and corner (the benches' own cpu_s or cpu_seconds figures, 
 The divider figures of a8d1b4d are ngspice's analysis time alone, the later ones the whole process.
 
 In the run at be7b5f5, `make test` ran `signoff run signoff/cml_div23.toml` beside `signoff run signoff/soalo.toml`. The cell's configuration ended after 19.7 minutes (its spec check 736 s, with the cml bench's 319, 258 and 390 CPU seconds at tt, ss and ff, and its two faults 444 s). soalo's benches ended 53 minutes after its start, five minutes later than at 5bb8275, and its faults took 13.0 minutes. soalo's own failures in that run are in doc/notes/layout.md. The divider took 1262 and 1324 CPU seconds at tt and ff and the loop 1809 and 2007 at ss and ff, with the extracted cell and 11 to 13 processes on eight processors in the first 20 minutes. The machine's user and system time for the whole run was 28874 seconds.
+
+In the run at e2cfded every bench of soalo.toml ran through with the extracted cell. soalo's spec check took 3273 s and its faults 905 s, and the cell's own configuration, beside it, ended after about 20 minutes (spec 741 s, faults 455 s). CPU seconds by bench at tt / ss / ff: vco 755 / 682 / 750, divider 1416 / 1378 / 1456 and 5586 in its five samples, pump 367 / 307 / 322 and 2386 in its 30 samples, model 1106 / 625 / 614, loop 1910 / 1935 / 2003. Against the run at 5bb8275 on the cell's schematic, the divider took 22 to 25% more, the oscillator 50 to 66% more and the loop about the same (-6 to +1%). The cell's configuration ran beside soalo's in this run and not in that one, so part of the rise comes from the busier machine. The machine's user and system time was 30152 seconds. The run ended 4.6 minutes inside the 75 that CI allows, so a bench added to either configuration needs CPU taken out first.
 
 ## What sets the time
 
