@@ -1,0 +1,752 @@
+soalo LO synthesizer
+====================
+
+soalo is the local-oscillator synthesizer of a software-defined radio receiver chip on SKY130. It is a fractional-N charge-pump PLL that locks an LC oscillator at 1.60 to 1.68 GHz to a 100 MHz reference, from one 1.8 V supply (1.71 to 1.89 V) over -40 to 85 °C. The divide ratio N runs from 16.0 to 16.8 with a 24-bit fraction, a channel step of 5.96 Hz.
+
+The divider is a chain of 2/3 cells whose range is extended at the 15/16 boundary by shunting its last cell. A MASH 1-1-1 modulator swings the modulus from 13 to 20, so the divider crosses the boundary on every channel, and the extension makes that switch without a wrong-length period. Every analog block is a hand-written SPICE subcircuit, and the calibration logic, the modulator and the registers are synthesisable SystemVerilog clocked by the reference.
+
+Design
+------
+
+.. code-block:: text
+
+   ref ──► PFD ──up/dn──► PUMP ──► FILTER ──vtune──► VCO + coil ──┬──► LO buffer ──► lo_p, lo_n
+            ▲              ▲ gain, trim, force                ▲ band │
+            │              │                                  │      ▼
+            └─ div_out ◄─ RETIME ◄─ EXTEND ◄─ CMOS 2/3 ◄─ CMOS 2/3 ◄─ INTERFACE ◄─ CML 2/3 ◄─ CML 2/3
+                                      ▲ word register, loaded on the divider's own output edge
+                                      └── word[4:0] from the MASH, changed on the falling reference edge
+    LOGIC (ref clock): registers, sequencer, band search, gain trim, MASH 1-1-1 with LFSR, lock detector
+    BIAS: beta multiplier with start-up, mirrored to the VCO, CML cells, interface, LO buffer and pump amplifiers
+
+The reference and the divider output meet in a tristate PFD with a reset delay. Its up and down pulses steer a replica-biased charge pump whose gain code selects 24 to 87 units of 3 µA and whose signed trim code adds binary-weighted up or down units. The pump's unit current is a fraction of vdd across a res_high_po resistor, so the product of pump current and R2 is a resistor ratio. The pump output feeds a third-order passive filter on cap_mim_m3_1 and res_high_po (C1 0.78 pF, R2 20.7 kΩ with C2 50 pF, R3 4.0 kΩ to C3, which with the varactors comes to about 2 pF). During calibration the pump output is forced to one of three taps of a resistor ladder, 0.55, 0.85 and 1.15 V at 1.8 V, scaled with vdd. These taps bound the tuning window.
+
+The oscillator is a class-C pair of nfet_01v8_lvt on a centre-tapped coil of about 3 nH with a Q of 10 (a pi model), with a 6-bit binary MIM bank switched by NMOS devices and six groups of MOS varactors at staggered bias, which keep the gain flat across the window. The tail mirror sits behind a 22 kHz filter, shorted by a self-timed bypass for the first 1.1 to 2.1 µs after enable. A CML buffer drives lo_p and lo_n into the quadrature divider that follows soalo.
+
+The first two divider cells are CML 2/3 cells, instances of one drawn cell. An interface converts cell 2's output to the CMOS clock of cells 3 and 4, which are static CMOS 2/3 cells. The extension logic loads the 5-bit word on the divider's own output edge into a two-rank register, so a word loaded on one edge sets the period after the next. It takes the extension bit into cell 4's enable on the rising edge of the selected output and keeps its complement, so cell 4 is held with its output low for the next switch. A multiplexer selects the output of cell 3 or cell 4, and a flop on cell 3's input clock retimes the result. Three CML flops then retime it again, the first on cell 2's input clock and the other two on the tank, and a dc-coupled stage converts it to CMOS, so the delay of div_out does not follow the modulus.
+
+The logic counts divider edges in a Gray counter clocked by div_out, which the reference domain reads on its falling edge. From those counts it selects the band, sets the pump gain code so that Kvco·Icp/N stays at 35 MHz/V times 150 µA over 16.4, and detects lock. The modulator hands each word to the divider on the falling reference edge, 3.9 to 6.1 ns away from the divider edge in lock.
+
+A beta-multiplier reference with a start-up branch sets 20 µA, which cascoded mirrors copy to the oscillator, the CML cells, the interface, the LO buffer and the pump's amplifiers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - Output frequency
+     - 1.60 to 1.68 GHz (N = 16.0 to 16.8)
+   * - Reference
+     - 100 MHz, CMOS level
+   * - Moduli under dithering
+     - 13 to 20, 8 during calibration
+   * - Bank
+     - 64 bands of a 6-bit binary MIM bank
+   * - Tuning window
+     - 0.55 to 1.15 V at 1.8 V, scaled with vdd
+   * - Loop
+     - type 2, fourth order, bandwidth and phase margin held by the gain trim
+   * - Supply and temperature
+     - 1.8 V ±5%, -40 to 85 °C
+
+Departures from the original technique
+---------------------------------------
+
+The divider technique comes from *A 0.1-5GHz Dual-VCO Software-Defined ΣΔ Frequency Synthesizer in 45nm Digital CMOS* (section IV), where a chain of 2/3 cells is extended by shunting its last cell, and the last cell's control bit is complemented and latched by the previous cell's output. soalo keeps that extension, the multiplexer, the retiming by a faster cell and the MASH 1-1-1 with 24-, 16- and 8-bit accumulators and a 22-bit LFSR. It departs from the original in four ways.
+
+**One oscillator.** The original covers 4.3 to 10 GHz with two LC oscillators and selects one through a CML multiplexer (sections II and III). soalo needs only 1.60 to 1.68 GHz, a 5% range. One oscillator with a 6-bit bank covers it at every corner with room for the ±11% spread of the MIM capacitance, so a second oscillator and its multiplexer would add area and a switch in the tank path for nothing.
+
+**A passive filter.** The original feeds its pump into a reconfigurable third-order active RC filter whose resistors set a crossover from 110 to 320 kHz (section II). soalo has one channel plan and one bandwidth, which the gain trim holds by setting the pump current against the measured oscillator gain. A passive network on the kit's MIM capacitors and poly resistors then serves, adds no amplifier noise or offset, and needs no headroom beyond the pump's own at 1.8 V. The pump's force taps precharge the filter and hold vtune during calibration.
+
+**CML in the first two cells only.** The original builds its four fastest cells in CML (section IV), because its oscillator runs up to 10 GHz. In soalo cell 1 sees the tank at up to 2.0 GHz and cell 2 half of that, so two CML cells suffice, and cells 3 and 4, at no more than 500 MHz, are static CMOS cells that draw little power. The drawn CML cell keeps a wide margin over 2.0 GHz at every corner after extraction (row cml_speed).
+
+**A 100 MHz reference, slow enough for synthesised logic.** The original uses a reference of a few tens of MHz, which takes eight cells for moduli 128 to 511 (section IV). soalo takes 100 MHz. The ratio is then 16.0 to 16.8, four cells reach moduli 8 to 31 with the boundary at 15/16, and the modulator's swing of -3 to +4 crosses that boundary on every channel. The in-band noise floor falls as the reference rises and N falls (*Dual Mode Hybrid PLL Based Frequency Synthesizer for Cognitive Multi-radio Applications*, section 4, equation 6). A 10 ns period still leaves the modulator, the counters and the registers as synthesised sky130_fd_sc_hd logic clocked by the reference itself.
+
+Pins
+----
+
+The analog top is the subcircuit ``soalo`` of ``spice/soalo.spice``. The logic top is ``soalo_logic`` of ``rtl/soalo_logic.sv``, and its outputs drive the analog top's codes and enables directly.
+
+.. list-table:: Analog top (``soalo``)
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground of every analog block
+   * - en
+     - in
+     - bias enable. Low holds the bias block off, empties the oscillator's mirror and restarts its bypass timer
+   * - pfd_en
+     - in
+     - PFD enable. Low holds both PFD flops reset and both pump pulses off
+   * - ref
+     - in
+     - 100 MHz reference, CMOS level
+   * - band5 to band0
+     - in
+     - oscillator band code, 0 lowest frequency
+   * - gain5 to gain0
+     - in
+     - pump gain code, 24 + code units of 3 µA
+   * - trim4 to trim0
+     - in
+     - signed pump trim code
+   * - force1, force0
+     - in
+     - pump output forced to the low (01), middle (10) or high (11) tap, released at 00
+   * - word4 to word0
+     - in
+     - divider word, whose modulus is 16 plus the low four bits when bit 4 is set and 8 plus the low three bits otherwise
+   * - div_out
+     - out
+     - retimed divider output, CMOS level, to the PFD and the logic
+   * - lo_p, lo_n
+     - out
+     - CML LO output, sized for 100 fF a side
+
+.. list-table:: Logic top (``soalo_logic``)
+   :header-rows: 1
+   :widths: 22 10 10 58
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - reference
+     - in
+     - 1
+     - the 100 MHz reference, which clocks every register but the divider counter
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - div_out
+     - in
+     - 1
+     - divider output, clocks the Gray counter only
+   * - address, write_data, write_enable
+     - in
+     - 3, 32, 1
+     - register port, synchronous to the reference
+   * - read_data
+     - out
+     - 32
+     - registered one cycle after the address
+   * - band
+     - out
+     - 6
+     - to band5 to band0
+   * - gain
+     - out
+     - 6
+     - to gain5 to gain0
+   * - trim
+     - out
+     - 5
+     - to trim4 to trim0, from the trim register
+   * - force_select
+     - out
+     - 2
+     - to force1 and force0
+   * - pfd_enable, bias_enable
+     - out
+     - 1, 1
+     - to pfd_en and en
+   * - word
+     - out
+     - 5
+     - to word4 to word0, changed on the falling reference edge
+   * - status
+     - out
+     - 4
+     - gain saturated, calibration failed, loss of lock, locked (bit 0)
+
+Supplies
+--------
+
+soalo has one supply pin pair. Its analog blocks are specified at the three corners below, and their supply power in lock is the row power of the results. The logic's power is a figure of the routed logic and is listed there as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+   * - vdd (V)
+     - 1.80
+     - 1.71
+     - 1.89
+   * - temperature (°C)
+     - 27
+     - 85
+     - -40
+   * - resistors and capacitors
+     - typical
+     - high
+     - low
+
+Registers
+---------
+
+The register port is synchronous to the reference on a 32-bit bus with a 3-bit address. Read data is registered one cycle after the address.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 60 20
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+   * - 0
+     - control
+     - 0 enable, 1 restart on loss of lock, 2 dither, 3 MASH 1-1 mode, 4 manual band, 5 manual gain
+     - 0x06
+   * - 1
+     - channel
+     - 28:24 integer part, 23:0 fraction (a completed write restarts calibration)
+     - 16.0
+   * - 2
+     - trim
+     - 4:0 signed pump trim
+     - 0
+   * - 3
+     - manual
+     - 5:0 band, 13:8 gain code
+     - band 32, gain 26
+   * - 4
+     - lock
+     - 3:0 equal windows to lock (0 reads as 1)
+     - 4
+   * - 5
+     - status
+     - 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 calibration failed, 3 gain saturated, 7:4 state, 13:8 band, 21:16 gain code
+     - 0
+
+Start-up and calibration
+------------------------
+
+Setting the enable bit starts the sequencer of ``rtl/sequencer.sv``. Each state below is read in status bits 7:4. The divider runs at modulus 8 until the loop closes, because the modulator is held in reset with its word at 8, and its reset is released on a falling reference edge so that the word still changes only there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 14 62
+
+   * - State
+     - Name
+     - Length
+     - Action
+   * - 0
+     - idle
+     - 
+     - bias off, pfd off, pump released
+   * - 1
+     - bias wait
+     - 1 µs
+     - bias enabled, and the oscillator's tail settles within 1% in 0.28 to 0.50 µs
+   * - 2
+     - precharge
+     - 2 µs
+     - pump output forced to the middle tap
+   * - 3
+     - restart
+     - 1 cycle
+     - entry point after a channel write
+   * - 4
+     - band search
+     - 7 counts of 512 cycles
+     - six successive-approximation counts and one count of the neighbouring band, each of divider edges at modulus 8 over 5.12 µs (1.56 MHz a count), with the middle tap forced
+   * - 5
+     - gain trim
+     - 2 counts of 2048 cycles
+     - a count at the low tap and one at the high tap, each after 5 µs on its tap (0.39 MHz a count), whose difference gives the gain code by restoring division
+   * - 6
+     - settle
+     - 3 µs
+     - middle tap forced with the chosen band and gain code
+   * - 7
+     - lock wait
+     - 
+     - pump released, PFD and modulator enabled, and the lock detector counts divider edges in 256-cycle windows
+   * - 8
+     - locked
+     - 
+     - entered after four equal windows (the lock register's count). A running edge difference of two sets loss of lock
+   * - 9
+     - failed
+     - 
+     - entered when the band search ends at band 0 or 63 more than three counts (4.7 MHz) from the channel. The middle tap stays forced and locked is never asserted
+
+The gain code is the number of pump units that holds Kvco·Icp/N at 35 MHz/V times 150 µA over 16.4, less the 24 units of code 0. Kvco is the count difference across the 0.6 V chord, and one unit is taken as 3 µA times 0.86, the share of its DC current that the pump delivers as charge in a cycle. A code beyond 0 or 63 is clamped and flagged in status bit 3, and the loop still closes.
+
+A completed write of the channel register restarts from band search in every state from band search on. On a loss of lock the sequencer restarts from the precharge when bit 1 of the control register is set, and otherwise returns to lock wait with the sticky status flag set. With manual band or manual gain set, the sequencer skips the band search or the gain trim and uses the manual register's code.
+
+A cold start from the channel write to locked takes the same time on N = 16.0, 16.4 and 16.8 (row cold_start), because every count has a fixed length and lock is declared at a window boundary.
+
+Results
+-------
+
+The table holds every row of the specification (``signoff/soalo.limits.toml`` and ``signoff/cml_div23.limits.toml``) and the project's own rows of ``signoff/soalo.toml``. Each figure comes from one of three sources. A schematic figure comes from the blocks' schematics with the extracted netlist of the CML cell, which every transistor bench of ``signoff/soalo.toml`` simulates. An extracted figure comes from the drawn cell alone, and a model figure from the real-number model fitted at the corner or from the noise budget. The corners are those of the supplies table. A row marked tt is judged at tt alone, and a dash marks a corner at which its bench does not give the figure.
+
+The runs are named as follows:
+
+- e2cfded: one run of ``.ci/run`` in a fresh clone of main at commit e2cfded (2026-12-21), which ran ``signoff run signoff/soalo.toml`` and ``signoff run signoff/cml_div23.toml`` at tt, ss and ff with the extracted CML cell in every bench. Its figures are recorded in the README and the layout notes at b15cb5d.
+- 2d361f2: ``signoff sim signoff/soalo.toml vco --samples 0`` at each corner at commit 2d361f2 (2026-12-20), with the CML cell's schematic, recorded in the oscillator notes (Schematic results). That run gives the three device voltages that the README's table leaves out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 25 12 9 9 9 10 9
+
+   * - Row
+     - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Run
+   * - lock_typical
+     - cycle slips, settling run and ten transistor cycles
+     - 0, tt
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - schematic
+     - e2cfded
+   * - lock_typical_offset
+     - mean PFD error over the last 200 cycles of the settling run (ps)
+     - ±100, tt
+     - -30.8
+     - -28.8
+     - -23.9
+     - schematic
+     - e2cfded
+   * - lock
+     - cycle slips, settling run and ten transistor cycles
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - schematic
+     - e2cfded
+   * - lock_offset
+     - mean PFD error over the last 200 cycles of the settling run (ps)
+     - ±100
+     - -30.8
+     - -28.8
+     - -23.9
+     - schematic
+     - e2cfded
+   * - power
+     - analog supply power in lock (mW)
+     - ≤ 50, tt
+     - 17.26
+     - 14.92
+     - 18.93
+     - schematic
+     - e2cfded
+   * - model_step_level
+     - model against transistors, peak excursion of vtune after a step of N by 0.02 (%)
+     - ±20
+     - -10.5
+     - -12.0
+     - -8.4
+     - model against schematic
+     - e2cfded
+   * - model_step_time
+     - model against transistors, time to half the final excursion (%)
+     - ±20
+     - 4.7
+     - -1.9
+     - 6.7
+     - model against schematic
+     - e2cfded
+   * - divider_periods
+     - wrong-length divider periods, moduli 13 to 20 dithered
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - e2cfded
+   * - divider_pairs
+     - ordered pairs of successive moduli
+     - ≥ 64
+     - 64
+     - 64
+     - 64
+     - schematic
+     - e2cfded
+   * - divider_mismatch
+     - wrong-length periods in 5 mismatch samples
+     - 0, ss
+     - —
+     - 0 in each
+     - —
+     - schematic
+     - e2cfded
+   * - bandwidth
+     - crossover after gain trim, worst of N = 16.0, 16.4, 16.8 (MHz)
+     - 0.7 to 1.4
+     - 0.888
+     - 0.880
+     - 0.849
+     - model
+     - e2cfded
+   * - phase_margin
+     - phase margin after gain trim, worst channel (°)
+     - ≥ 50
+     - 58.5
+     - 56.5
+     - 59.2
+     - model
+     - e2cfded
+   * - jitter
+     - integrated jitter, 10 kHz to 50 MHz, N = 16.4 (ps rms)
+     - ≤ 2.0, tt
+     - 2.27, unmet
+     - —
+     - —
+     - model estimate
+     - e2cfded
+   * - cold_start
+     - band search, gain trim and lock, worst channel (µs)
+     - ≤ 120
+     - 106.2
+     - 106.2
+     - 106.2
+     - model
+     - e2cfded
+   * - vco_phase_noise (stretch)
+     - free-running oscillator at 1 MHz (dBc/Hz)
+     - ≤ -114, tt
+     - -122.9
+     - —
+     - —
+     - model estimate
+     - e2cfded
+   * - bank_low
+     - lowest frequency at the window's low end (GHz)
+     - ≤ 1.60
+     - 1.492
+     - 1.413
+     - 1.578
+     - schematic
+     - e2cfded
+   * - bank_high
+     - highest frequency at the window's high end (GHz)
+     - ≥ 1.68
+     - 1.809
+     - 1.722
+     - 1.905
+     - schematic
+     - e2cfded
+   * - band_overlap
+     - least overlap of adjacent bands (% of a step)
+     - ≥ 25
+     - 320
+     - 248
+     - 352
+     - schematic
+     - e2cfded
+   * - reference_spur
+     - reference spur with the highest oscillator gain (dBc)
+     - ≤ -40
+     - -100.9
+     - -102.5
+     - -98.6
+     - schematic
+     - e2cfded
+   * - static_phase_error
+     - static phase error after trim, 10 samples (ps)
+     - ±25
+     - -2.3 to 2.7
+     - -2.6 to 6.3
+     - -2.1 to 4.4
+     - schematic
+     - e2cfded
+   * - static_phase_error_untrimmed (stretch)
+     - static phase error at trim code 0, 10 samples (ps)
+     - ±25
+     - -31.6 to 52.1
+     - -46.6 to 67.2
+     - -30.7 to 42.0
+     - schematic
+     - e2cfded
+   * - logic_bench
+     - failed checks of the logic bench around the model
+     - 0, tt
+     - 0
+     - —
+     - —
+     - RTL and model
+     - e2cfded
+   * - logic_cases
+     - cases run by the logic bench
+     - ≥ 8, tt
+     - 12
+     - —
+     - —
+     - RTL and model
+     - e2cfded
+   * - logic_reset
+     - unknown outputs after reset (Icarus)
+     - 0, tt
+     - 0
+     - —
+     - —
+     - RTL
+     - e2cfded
+   * - logic_setup_slack
+     - worst setup slack, slow and fast corners, 5% derate (ns)
+     - ≥ 0, tt
+     - FLOW-FIGURE
+     - —
+     - —
+     - routed logic
+     - 
+   * - logic_hold_slack
+     - worst hold slack, slow and fast corners, 5% derate (ns)
+     - ≥ 0, tt
+     - FLOW-FIGURE
+     - —
+     - —
+     - routed logic
+     - 
+   * - logic_routed
+     - routing, antenna and DRC violations
+     - 0, tt
+     - FLOW-FIGURE
+     - —
+     - —
+     - routed logic
+     - 
+   * - logic_power
+     - power of the routed logic at the reference rate (mW)
+     - ≤ 50, tt
+     - FLOW-FIGURE
+     - —
+     - —
+     - routed logic
+     - 
+   * - total_power_mw (goal)
+     - power plus logic_power (mW)
+     - ≤ 50, tt
+     - FLOW-FIGURE
+     - —
+     - —
+     - schematic and routed logic
+     - 
+   * - divider_delay_spread
+     - spread of div_out's delay over the moduli 13 to 20 (ps)
+     - ≤ 2
+     - 0.44
+     - 1.15
+     - 0.25
+     - schematic
+     - e2cfded
+   * - divider_retime_margin
+     - least data-to-edge margin of the retiming steps (ps)
+     - ≥ 100
+     - 189.2
+     - 158.2
+     - 202.4
+     - schematic
+     - e2cfded
+   * - vco_pair_drain_source
+     - pair drain-source voltage (V)
+     - ≤ 1.95
+     - 1.77
+     - 1.71
+     - 1.82
+     - schematic
+     - e2cfded
+   * - vco_pair_gate_drain
+     - pair gate-drain voltage (V)
+     - ≤ 1.95
+     - 1.62
+     - 1.43
+     - 1.80
+     - schematic
+     - 2d361f2
+   * - vco_switch_gate_drain
+     - bank switch gate-drain voltage (V)
+     - ≤ 1.95
+     - 1.82
+     - 1.73
+     - 1.91
+     - schematic
+     - e2cfded
+   * - vco_switch_junction
+     - bank switch drain-body voltage (V)
+     - ≤ 1.95
+     - 1.34
+     - 1.21
+     - 1.46
+     - schematic
+     - 2d361f2
+   * - vco_varactor
+     - voltage across a varactor (V)
+     - ≤ 2.0
+     - 1.63
+     - 1.50
+     - 1.75
+     - schematic
+     - 2d361f2
+   * - cml_speed
+     - highest input frequency of the CML cell into the next cell, 250 MHz steps (GHz)
+     - ≥ 2.0
+     - 4.25
+     - 3.50
+     - 5.25
+     - extracted
+     - e2cfded
+
+Two rows are not met. The jitter row is missed at tt and stands in ``signoff/pending`` (see Unmet rows and parts not built). The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
+
+The jitter's shares at tt are 1.25 ps from the MASH quantisation, 1.68 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.22 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the PFD and 0.04 ps from the divider's delay spread (model bench at tt, e2cfded, each an estimate). The modulator, divider and folded terms come from one sequence and add as one, and the other shares add in root sum of squares.
+
+Other figures of the same run describe the blocks that the rows judge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - div_out delay at 2.0 GHz, mean of the moduli (ps)
+     - 3052.5
+     - 3310.5
+     - 2965.3
+     - schematic
+   * - PFD reset pulse (ps)
+     - 231
+     - 302
+     - 179
+     - schematic
+   * - pump charge per cycle over DC current
+     - 0.80
+     - 0.81
+     - 0.79
+     - schematic
+   * - ten transistor cycles: mean error (ps), vtune drift (mV)
+     - -54.6, -26.4
+     - -38.2, -24.9
+     - -9.7, -31.5
+     - schematic
+   * - CML cell area (µm²), extracted wiring (fF)
+     - 4123, 361
+     - 
+     - 
+     - layout
+   * - logic cells on the typical Liberty
+     - 2922 (28180 µm²)
+     - 
+     - 
+     - synthesis
+
+The CML cell's area and wiring come from ``signoff run signoff/cml_div23.toml`` at c48cfb1 (2026-12-21), whose drawing has the same shapes as at e2cfded. The logic's cell count comes from the synthesis of ``make logic-synth`` at b15cb5d (2026-12-22).
+
+Tuning curves
+-------------
+
+.. image:: plots/vco_tuning.png
+   :alt: frequency against vtune for every band at tt, ss and ff
+
+The plot gives the frequency of every band at five tuning voltages evenly spread across the window (the three force taps and the points halfway between them) at tt, ss and ff. The bench behind it, vco_tuning in ``doc/plots/vco_tuning.toml``, includes the sign-off configuration, so each corner's models and the extracted CML cell come in as in sign-off. It calls the vco bench's own characterisation (``benches/vco_char.py``) on the schematics of the bias block, the oscillator, the coil and the LO buffer, with the extracted CML cell on the tank and 30 fF a side on its outputs for the second cell. It ran as ``make vco-tuning`` on 2026-12-22 at b15cb5d, 960 points in 4818 CPU-seconds (1243, 2078 and 1498 at tt, ss and ff). At ss 89 points had not settled after 12 ns and ran again with 24 ns skipped. ``doc/plots/vco_tuning.txt`` holds the frequencies.
+
+.. list-table:: Bank from the tuning curves
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - bands that reach 1.60 to 1.68 GHz inside the window
+     - 23 to 44
+     - 42 to 59
+     - 1 to 25
+   * - chord gain of those bands (MHz/V)
+     - 32.1 to 37.9
+     - 31.2 to 36.3
+     - 32.4 to 38.4
+   * - largest departure of a segment's gain from its band's chord, on those bands (%)
+     - 1.4
+     - 3.0
+     - 2.2
+   * - band step at the window's low end, whole bank (MHz)
+     - 3.40 to 5.93
+     - 3.53 to 6.12
+     - 3.40 to 6.34
+   * - least overlap of adjacent bands, whole bank (% of a step)
+     - 321
+     - 248
+     - 337
+
+The frequency rises with the band code at every voltage and corner, and the bank ends agree with the vco bench's figures of the run at e2cfded to the last digit given in the results. The tightest ends are at ff, where band 0 starts 22 MHz below 1.60 GHz, and at ss, where band 63 ends 42 MHz above 1.68 GHz.
+
+Phase noise
+-----------
+
+.. image:: plots/phase_noise.png
+   :alt: output phase noise by source at tt, model estimate
+
+The plot gives the output phase noise on N = 16.4 at tt, in total and by source, with the free-running oscillator dashed. Every curve is an estimate of the noise budget, from simulated sensitivities and device noise, averaged over twentieths of a decade. It comes from the model bench at tt (``make phase-noise``, run on 2026-12-22 on b15cb5d with the density table added to the budget, 364 CPU-seconds, blocks on their schematics with the extracted CML cell), which gave the same jitter, shares, bandwidth, margin and cold start at tt as the run at e2cfded. ``doc/plots/phase_noise.txt`` holds the table, and its columns integrate to the shares above.
+
+Up to about 3 MHz the total follows the modulator's noise folded by the pump's charge curve, near -90 dBc/Hz up to 70 kHz and -101 to -103 dBc/Hz from 100 kHz to 1 MHz. Above 3.3 MHz the modulator's own quantisation sets it, at -114 to -118 dBc/Hz up to 30 MHz. The pump comes within 5.4 dB of the total near 240 kHz, and the oscillator inside the loop stays at least 13 dB below it. Below the crossover the loop holds the oscillator far under its free-running curve, and above a few MHz the two curves meet.
+
+Lock transient
+--------------
+
+.. image:: plots/lock_transient.png
+   :alt: vtune and divider time error against time in the settling run at tt
+
+The plot shows the loop bench's settling run at tt in the clean-clone run at e2cfded: the PFD, pump, filter and bias as transistors, with an event-driven oscillator and divider fitted to the corner. The PFD starts with the divider 1.1 ns late, and the dashed line marks the step of N from 16.40 to 16.42. The bands of points in the lower panel are the modulator's own phase wander. ``doc/plots/lock_transient.py`` draws it from the run's waveform table.
+
+The whole transistor loop costs about 2.6 CPU-seconds a simulated nanosecond at tt, so a single run through settling and the lock window takes about 3 CPU-hours. The loop bench therefore runs the settling run and ten reference cycles of the whole transistor loop in lock in its place, as the specification allows.
+
+CML cell layout
+---------------
+
+.. image:: plots/cml_div23_layout.png
+   :alt: layout of the CML 2/3 cell
+
+The CML 2/3 cell is drawn by ``layout/cml_div23.py`` with klayout.db and measures 75.2 by 54.9 µm. Its switching devices stand in one row above a row of five tails, and every pair is drawn a b b a around a common centroid. ``doc/notes/layout.md`` describes the floorplan, the wiring channels and what the extraction moved.
+
+Crossings of the ranges
+-----------------------
+
+CROSSINGS-TABLE
+
+Unmet rows and parts not built
+------------------------------
+
+The jitter row is unmet. The noise budget gives 2.27 ps at tt against 2.0 ps, and 1.68 ps of it is the modulator's timing error folded by the pump's charge curve, whose slopes beyond 0.2 ns differ between the up and the down side at the trim code that the pump's own search chooses. Three attempts are recorded: 1 pF on each cascode gate of the pump, PFD output pairs that end both pulses on one reset edge, and pump drain nodes of a folded layout with a quarter-size replica and a smaller up steering device. Together they brought the row from 6.91 ps to 2.27 ps. A lower bandwidth shrinks the modulator's term but not the folded one, and a trim that adds up current splits the slopes again (``doc/notes/noise.md``, Jitter row). The row needs a pump whose down side delivers the same share of its DC current as its up side, or a trim that acts on the charge of the reset pulse.
+
+The items below are not built or not finished, and ``signoff/pending`` lists each with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - single transistor run
+     - the run through settling and the window (``make loop-whole``) needs about 3 CPU-hours at tt and has not completed
+   * - trim against the folded noise
+     - the trim search chooses its code on the static phase error alone
+   * - PFD reset window
+     - the shortest PFD pulse is 231, 302 to 315 and 179 to 181 ps at tt, ss and ff, against the plan's 150 to 300 ps, because faster stages before the reset cut the short pulse (``doc/notes/pfd.md``)
+   * - CML source and drain width fault
+     - a listed miss of the cell's planted faults. With the source and drain strips drawn ten times too wide the extracted cell still divides to 2.0 GHz at ss, so cml_speed cannot catch that slip
