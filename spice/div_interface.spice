@@ -5,12 +5,12 @@ xccp clkp ginp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pf: about twenty times t
 xccn clkn ginn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pf: matched load on clkn
 xrfp ginp amp vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kohm feedback: 10 ns, many clk periods
 xrfn ginn amn vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kohm: matched
-xanp amp ginp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gain about 6 from 0.27 V at the threshold
-xapp amp ginp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; threshold near mid rail
-xann amn ginn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched load on clkn
-xapn amn ginn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched load on clkn
-xbn clkb amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; restores full swing
-xbp clkb amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; restores full swing
+xanp amp ginp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gain about 6 from 0.27 V at the threshold; at w=1, d came 90 ps later at ss, -40 C and 0.2 V a side
+xapp amp ginp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; threshold near mid rail
+xann amn ginn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched load on clkn
+xapn amn ginn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched load on clkn
+xbn clkb amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; restores full swing, sized with xanp
+xbp clkb amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; restores full swing
 xcn clk clkb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; clk: cell 3, the retiming flop and 80 um of wire, about 40 fF
 xcp clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; rise matched to the nfet
 

@@ -75,15 +75,16 @@ xslave3 vdd vss m3p m3n tkn tkp q3p q3n bias div_retime_fast
 
 * dc-coupled conversion: followers drop the cml level by a threshold so that the
 * pair below can pull its output to a level that the inverters read
-* the followers leave the pair's tail about 40 mV of drain at the tt operating point, so the
-* pair works as a steered switch rather than as a current-limited pair
-xfp fp q3p vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower, drives the pair's gate
-xfn fn q3n vdd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xfp
+* the followers and the pair are low-threshold devices. Regular ones left the pair's gate near its
+* threshold at ss, 1.71 V and -40 C, where the idle mirror diode was still drifting at the next
+* edge and div_out's delay followed the modulus by 8.7 ps
+xfp fp q3p vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower, 0.1 V less drop than a regular nfet at 40 uA
+xfn fn q3n vdd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xfp
 xfpt fp cbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 40 uA follower current
 xfnt fn cbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; matched to xfpt
-xat atail cbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; pair tail, 80 uA where it has the drain voltage
-xa1 amid fp atail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; steers the tail fully from the 0.4 V swing
-xa0 aout fn atail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xa1
+xat atail cbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; pair tail, 80 uA, 0.08 to 0.42 V of drain from ss and -40 C to ff
+xa1 amid fp atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; steers the tail fully from the 0.4 V swing, 80 uA from 0.78 V of gate at ss and -40 C
+xa0 aout fn atail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xa1
 xam amid amid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror diode
 xao aout amid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror output, pulls aout to vdd when q2 is high
 xi1n ob aout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; restores full swing

@@ -51,7 +51,7 @@ xr4 t4 t3 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
 xr3 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
 xr2 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
 xr1 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xrgate t7 vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 1.05 V gate bias: lifts the tail, so the pair's drain-source peak stays near 1.8 V at ff
+xrgate t9 vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 1.35 V gate bias: lifts the gate trough and the tail, so the pair's gate-drain and drain-source peaks stay below 1.95 V at the largest swing
 xcgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
 xcva t2 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
 xcvb t4 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling

@@ -29,7 +29,7 @@ The first ss run of the divider bench stopped at 509.9 ns with a time step too s
 
 ## CML retiming
 
-The delay of d after the tank edge that ends a count follows the modulus, through the swallows of cells 1 and 2 and the duty cycle that the ac-coupled interface sees. div_retime takes that spread out in three CML flops. The first is clocked by cell 1's output (c2p, c2n, cell 2's input clock) and changes on its rising edge. The second and third are clocked by the tank. The second changes on the rising edge of tankp - tankn, and the third on the falling edge half a tank period later. Every edge of either clock lies a fixed delay after a rising tank edge, so the output of each flop no longer carries the count's own timing. A follower pair, an NMOS pair with a PMOS mirror load and two inverters then convert the third flop's output to CMOS without ac coupling, so the conversion's delay does not follow the duty cycle.
+The delay of d after the tank edge that ends a count follows the modulus, through the swallows of cells 1 and 2 and the duty cycle that the ac-coupled interface sees. div_retime takes that spread out in three CML flops. The first is clocked by cell 1's output (c2p, c2n, cell 2's input clock) and changes on its rising edge. The second and third are clocked by the tank. The second changes on the rising edge of tankp - tankn, and the third on the falling edge half a tank period later. Every edge of either clock lies a fixed delay after a rising tank edge, so the output of each flop no longer carries the count's own timing. A follower pair, a low-threshold NMOS pair with a PMOS mirror load and two inverters then convert the third flop's output to CMOS without ac coupling, so the conversion's delay does not follow the duty cycle.
 
 The first flop takes d at full CMOS levels on its master's data pair, with an inverter for the complement. Its latches run from 100 uA tails with 4 kohm loads, and those of the second and third flops from 200 uA tails with 2 kohm loads. The tails, the followers and the pair's tail mirror a local diode that a PMOS mirror feeds from a copy of the interface's ib_if current, so the clocks that are coupled onto the local bias node reach no other block. Both clock inputs are ac-coupled onto that diode's level like those of the CML cells. The tails and bias of div_retime are sized for about 1.2 mA, about 2.2 mW at 1.8 V, which takes the CML cells, interface and retiming past the 5 mW line of the power budget. The third flop accounts for 0.4 mA of it, and the divider's supply current rose by 0.37 mA with it in the development runs at ss (3.02 to 3.39 mA at 1.71 V, schematic). The tank flops share one clock input, which adds two coupling capacitors of 0.1 pF to the tank, and the oscillator sees them beside cell 1's own.
 
@@ -42,7 +42,7 @@ The first flop takes d at full CMOS levels on its master's data pair, with an in
 | div_out | output | divider output to the pfd |
 | ib | input | gate of an existing 20 uA mirror diode (ib_if in the divider) |
 
-Each step samples with the data settled clear of its sampling edge. d comes 430 to 640 ps after the rising edge of c2 that launched it at 2.0 GHz (tt, ss and ff, development runs of the bench's circuit), so the next rising edge of c2, 1.0 ns on, samples it near the middle. The first flop's output comes 170 to 290 ps after a rising tank edge, and the next rising tank edge samples it. The second flop's output comes 45 to 75 ps after a rising tank edge (ff and ss), and the third flop samples it on the falling edge that follows. The data paths are fixed in time while the clock periods grow as the input frequency falls, so the margin that ends on the sampling edge grows from 2.0 GHz down to 1.60 GHz and the one that starts at the launching edge stays about the same.
+Each step samples with the data settled clear of its sampling edge. d comes 300 to 690 ps after the rising edge of c2 that launched it (tt, ss and ff, divider bench runs of the version in Slow cold crossing), so the next rising edge of c2, 1.0 ns on, samples it near the middle. The first flop's output comes 170 to 290 ps after a rising tank edge, and the next rising tank edge samples it. The second flop's output comes 45 to 75 ps after a rising tank edge (ff and ss), and the third flop samples it on the falling edge that follows. The data paths are fixed in time while the clock periods grow as the input frequency falls, so the margin that ends on the sampling edge grows from 2.0 GHz down to 1.60 GHz and the one that starts at the launching edge stays about the same.
 
 ## Delay that follows the modulus at ss
 
@@ -79,6 +79,42 @@ With the extracted cml cells the spread at ss and 2.0 GHz grew to 2.13 ps, over 
 Three versions with the first flop's clock dc-coupled through source followers, tried with two steps, were worse. With regular followers the clock's low level at ss fell to 0.17 V and its high level to 0.75 V, which starved the first flop's tails and stopped it. Low-threshold followers at 100 and 200 uA removed most of the first flop's movement (5 to 8 ps left at ss) but delayed its output to about 400 ps after a tank edge at ss, 100 ps before the sampling edge, where the second flop follows its data more closely, and the spread grew to 3.9 and 3.1 ps (development runs with 17 moduli at 2.0 GHz).
 
 Every run starts from the bench's initial state, and div_out's delay then falls by 5 to 8 ps over the first six periods while the local bias node settles by about 3 mV (development runs at ss). The bench's sequence opens with 13 and four 20s in its first eight periods, so this start raises their means a little.
+
+## Slow cold crossing
+
+At the crossing ss_cold (ss, 1.71 V, -40 °C, high res and cap) the divider bench with the extracted cml cells spread div_out's delay over the moduli by 8.73 ps at 2.0 GHz, 4.89 ps at 1.68 GHz and 3.65 ps at 1.60 GHz (crossing runs at b15cb5d), with 16 the earliest and 20 the latest. The retiming flops were not the cause. A development run of the bench's deck at ss_cold, stopped at 330 ns with the retiming's inner nodes saved (circuits of b15cb5d), gave the same order and an 8.54 ps spread. The second and third flops' outputs crossed zero at the same time after the count end for every modulus, within 0.4 and 0.5 ps, and the whole spread arose in the conversion behind them.
+
+The conversion's delay followed the time for which the third flop's output had been low before its rising edge. That output is high for 2.0 ns in a period of three cells and 4.0 ns in a period of four at 2.0 GHz, so the low time before the edge that ends a period is 4.0 ns for 16, 4.5 ns for 13 and 17, 5.0 ns for 14 and 18, 5.5 ns for 15 and 19 and 6.0 ns for 20, which is the order of the delays. With regular-threshold followers the pair's gates sat at 0.78 V at ss_cold, near the pair's threshold, and its tail had 1 to 4 mV of drain. The pair was driven weakly, and the third flop's output took 0.70 ns to reach the pair's output (aout) and 1.01 ns to reach div_out. While div_out is low the pair steers its current away from the PMOS mirror's diode (amid), which then charges toward vdd less a threshold on its own subthreshold current. At -40 °C it was still rising when the next edge came, from 883 mV 1 ns after the falling edge to 946 mV after a low time of 4.0 ns and 958 mV after 6.0 ns. The pair then had further to pull amid before the mirror's output turned on, and aout came 699 to 705 ps after the third flop's output, later by 3 ps for each nanosecond of low time. The slow edge of aout took the difference to 8.7 ps at div_out through the two inverters.
+
+The followers and the pair are now low-threshold devices (nfet_01v8_lvt), with their sizes unchanged. The followers drop 0.1 V less at 40 uA, and the pair carries its 80 uA from 0.78 V of gate at ss_cold, so the tail has drain voltage at every corner (0.08 V at ss_cold, 0.17 V at ss, 0.29 V at tt and 0.42 V at ff, from the operating point of the conversion alone with the third flop's output levels). In the same development run the third flop's output reached aout in 164.4 to 164.5 ps and div_out in 293.3 to 293.5 ps for every modulus, and the spread fell to 0.52 ps.
+
+The design review's drive at this crossing, 0.2 V a side and 13.4 uA from the bias block in each of ib1, ib2 and ib_if, left the first step's margin short. With that drive and the new conversion, d came as late as 896 ps after the rising edge of c2 that launched it, 97.6 ps before the next one (development run to 150 ns). The latest d edges followed periods of 16 and 20, and the smaller swing of cell 2's output crossed the interface's ac-coupled inverter slowly, 163 to 168 ps from c3 to amp and 178 to 181 ps from amp to clkb. The interface's first inverter, its matched load on clkn and the inverter that restores the swing now have twice their widths. They take 139 to 144 ps and 120 to 122 ps in the same place, d comes 94 ps sooner and the first margin is 191.7 ps.
+
+| version | run | spread at 2.0 / 1.68 / 1.60 GHz | least retiming margin |
+|---|---|---|---|
+| regular followers and pair, bench drive | divider bench at ss_cold, b15cb5d | 8.73 / 4.89 / 3.65 ps | 186.7 ps |
+| the same | development, 330 ns | 8.54 ps | 186.8 ps |
+| low-threshold followers and pair, bench drive | development, 330 ns | 0.52 ps | 186.8 ps |
+| the same, 0.2 V a side and 13.4 uA | development, 330 ns | 1.32 ps | 97.6 ps (first step) |
+| the same, and the interface's inverters doubled, kept | development, 806 ns | 1.37 / 1.13 / 1.01 ps | 147.1 ps (second step) |
+| the version kept, bench drive | divider bench at ss_cold | 0.51 / 0.50 / 0.46 ps | 186.8 ps |
+
+All runs are on the schematic with the extracted cml cell. The development runs are the bench's deck at ss_cold with the retiming's and interface's inner nodes saved, made in a run folder outside the repository on 2026-12-22, and their figures come from the bench's own measurement (the 2.0 GHz segment alone when the run stops early). Neither the periods nor the pairs were wrong in any of them.
+
+| figure | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| wrong periods, ordered modulus pairs | 0, 64 | 0, 64 | 0, 64 | 0, 64 |
+| delay at 2.0 GHz, moduli 13 to 20 | 3006.3 to 3006.7 ps | 3076.3 to 3077.0 ps | 2950.1 to 2950.2 ps | 3101.2 to 3101.7 ps |
+| delay spread at 2.0 / 1.68 / 1.60 GHz | 0.43 / 0.39 / 0.30 ps | 0.62 / 0.67 / 0.58 ps | 0.16 / 0.12 / 0.19 ps | 0.51 / 0.50 / 0.46 ps |
+| least retiming margin | 189.2 ps (third step) | 159.0 ps (second step) | 202.4 ps (third step) | 186.8 ps (third step) |
+| first step margin at 2.0 GHz | 432.8 ps | 312.8 ps | 317.3 ps | 302.5 ps |
+| analysis CPU seconds | 426 | 454 | 545 | 438 |
+
+Each column is one run of `signoff sim crossings/soalo.toml divider --corner CORNER --samples 0` with the version kept (schematic with the extracted cml cell, on 2026-12-22, at b15cb5d with the changes of this section), two runs side by side. The five mismatch samples at ss (`--samples 5`, the 2.0 GHz segment) gave no wrong period, 64 pairs, spreads of 0.55 to 0.72 ps and a least margin of 154.9 ps, in 316 to 366 CPU seconds each.
+
+The delays above are those that the bench measures from the count end, which it finds only to within whole tank periods. The conversion itself, from the third flop's output to div_out, now takes 201 ps at tt, 258 ps at ss, 158 ps at ff and 293 ps at ss_cold, against 247, 491, 173 and 1012 to 1021 ps before, so div_out comes 46, 234, 15 and about 723 ps sooner. At ss_cold the bench's delay fell by 224 ps because its count end moved by one tank period. The characterisation that feeds the model (`benches/divider_char.py` at 1.64 GHz with the tt header and netlist of the tt run above) gives 3611.4 to 3612.1 ps for every modulus, 8 included, and a latency of one period, in 79 CPU seconds.
+
+The low-threshold pair now conducts its whole tail current, and the interface's wider inverters draw more while they sit at their threshold. The supply current of the bench's circuit rose by 0.047 mA at tt (3.422 to 3.469 mA, 6.24 mW at 1.8 V), 0.043 mA at ss and 0.049 mA at ff, and the conversion's change alone added 0.027 mA at ss_cold (development runs of the bench's deck at each corner, mean over 50 to 120 ns, which include the word buffers and the pfd load).
 
 ## Delay and margin measurement
 

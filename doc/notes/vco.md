@@ -109,26 +109,87 @@ The `vco` bench runs bands 0 and 63 at both ends of the window (0.55 and 1.15 V 
 
 ## Schematic results
 
-All figures come from the schematic, with the `vco` bench run by `signoff sim signoff/soalo.toml vco --samples 0` at each corner after the tail mirror filter was added.
+All figures come from the schematic with the extracted CML cell, with the `vco` bench run by `signoff sim crossings/soalo.toml vco --corner NAME --samples 0` at each corner on 2026-12-22, at b15cb5d with the pair's gate bias on tap t9 (Pair voltages at the low-passive crossings, below).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band_low_ghz (row bank_low, at most 1.60) | 1.4928 | 1.4142 | 1.5788 |
-| band_high_ghz (row bank_high, at least 1.68) | 1.8115 | 1.7240 | 1.9071 |
-| overlap_pct (row band_overlap, at least 25), at band | 320.5, 31 | 248.3, 60 | 351.8, 15 |
-| bands reaching 1.58 to 1.70 GHz | 18 to 47 | 37 to 62 | 0 to 29 |
-| band step on those bands (MHz) | 3.98 to 5.14 | 4.51 to 6.01 | 3.39 to 4.99 |
-| chord gain on those bands (MHz/V) | 30.9 to 39.1 | 30.1 to 37.5 | 32.3 to 39.7 |
-| differential tank peak (V) | 0.57 to 0.96 | 0.40 to 0.78 | 0.72 to 1.12 |
-| highest tank node (V), band 63 | 2.28 | 2.10 | 2.46 |
-| pair gate-drain, drain-source, gate-source (V), band 63 | 1.62, 1.77, 0.94 | 1.43, 1.71, 0.95 | 1.80, 1.82, 0.93 |
+| band_low_ghz (row bank_low, at most 1.60) | 1.4923 | 1.4140 | 1.5782 |
+| band_high_ghz (row bank_high, at least 1.68) | 1.8097 | 1.7225 | 1.9052 |
+| overlap_pct (row band_overlap, at least 25), at band | 322.4, 31 | 246.3, 60 | 354.3, 15 |
+| bands reaching 1.58 to 1.70 GHz | 19 to 48 | 37 to 62 | 0 to 30 |
+| band step on those bands (MHz) | 4.06 to 5.41 | 4.47 to 5.99 | 3.39 to 4.94 |
+| chord gain on those bands (MHz/V) | 31.0 to 39.2 | 29.8 to 37.1 | 32.2 to 39.9 |
+| differential tank peak (V) | 0.61 to 1.02 | 0.45 to 0.84 | 0.78 to 1.21 |
+| highest tank node (V), band 63 | 2.32 | 2.13 | 2.50 |
+| pair gate-drain, drain-source, gate-source (V), band 63 | 1.38, 1.53, 1.00 | 1.20, 1.49, 1.00 | 1.56, 1.57, 0.99 |
 | switch gate-drain (V), at band | 1.82, 48 | 1.73, 62 | 1.91, 30 |
-| switch drain-source, junction (V), band 63 | 0.86, 1.34 | 0.71, 1.21 | 1.00, 1.46 |
-| varactor (V), band 63 | 1.63 | 1.50 | 1.75 |
-| bands run, CPU seconds | 35, 555 | 29, 457 | 32, 484 |
+| switch drain-source, junction (V), band 63 | 0.92, 1.37 | 0.76, 1.24 | 1.08, 1.50 |
+| varactor (V), band 63 | 1.65 | 1.52 | 1.78 |
+| bands run, CPU seconds | 34, 315 | 29, 277 | 33, 304 |
 
-Against the runs before the filter the bank moved up by 0.3 to 2.8 MHz and the swing at ff rose by 4%. The bench starts the oscillator from an operating point, where the timer holds the bypass open. As the oscillation builds, the tail node's mean voltage moves, and the gate-drain capacitance of the 180 tail devices carries that step onto the filtered gate, where it stays for the filter's 7 µs. A 250 ns run from the operating point at tt gave 3.46 mA of tail current, against 3.35 mA for the unfiltered oscillator (development runs, build/vco2). After a start from en low the filtered tail settles at 3.357 mA, since the bypass ties the gate to xmref while the oscillation builds. The figures above therefore describe a tail about 3% above the chip's, and the chip's bank lies nearer the figures before the filter. With the timer's delay node started at zero (`.ic v(xvco.delayed)=0`) the bypass stays closed through a short run, and the same run from the operating point came to 3.355 mA after 200 ns, but it was still 2% high at 20 ns, where the bench counts.
+When the filter was added the bank moved up by 0.3 to 2.8 MHz and the swing at ff rose by 4%. The bench starts the oscillator from an operating point, where the timer holds the bypass open. As the oscillation builds, the tail node's mean voltage moves, and the gate-drain capacitance of the 180 tail devices carries that step onto the filtered gate, where it stays for the filter's 7 µs. A 250 ns run from the operating point at tt gave 3.46 mA of tail current, against 3.35 mA for the unfiltered oscillator (development runs, build/vco2). After a start from en low the filtered tail settles at 3.357 mA, since the bypass ties the gate to xmref while the oscillation builds. The figures above therefore describe a tail about 3% above the chip's, and the chip's bank lies nearer the figures before the filter. With the timer's delay node started at zero (`.ic v(xvco.delayed)=0`) the bypass stays closed through a short run, and the same run from the operating point came to 3.355 mA after 200 ns, but it was still 2% high at 20 ns, where the bench counts.
 
 Every device voltage is within the kit's 1.95 V for the 1.8 V devices and 2.0 V for the varactors at every corner. The largest switch gate-drain voltage comes from an on switch, whose gate sits at vdd over nodes at vss, so it follows the supply (1.91 V at ff, where vdd is 1.89 V).
 
 With bit 3's MIM units drawn at half their area (`tests/faults/vco_bank_bit3_half.patch`), the bank leaves a gap of five units wherever the band code crosses a multiple of 16, and the bench printed overlap_pct = -19.4 at band 31 at tt, against the row's 25%.
+
+## Pair voltages at the low-passive crossings
+
+The crossing runs at b15cb5d (`make crossings`, 2026-12-22, schematic with the extracted CML cell) found the pair above the kit's 1.95 V at the three crossings with low res and cap. Its gate-drain peak was 2.05, 2.04 and 2.16 V at ff_hot, tt_low and ss_low, and its drain-source peak 2.02 V at ss_low, each in band 63. The tank swung 1.43 to 1.60 V there, against 0.53 to 0.68 V at the high-passive crossings.
+
+### Cause
+
+The swing follows the tail current, which the 180:1 mirror copies from the bias block's beta multiplier on res_high_po. A development deck of the bench's circuit (bias block, oscillator, coil, LO buffer and extracted CML cell) ran band 63 at vtune 1.15 V for 40 ns from the operating point at tt, with each passive set on its own (2026-12-22, circuit of b15cb5d). The tail current is the mean current into the coil's centre tap over the last 10 ns.
+
+| res, cap | high, high (tt_high) | low, high | high, low | low, low (tt_low) |
+|---|---|---|---|---|
+| ib_vco (µA) | 16.5 | 26.1 | 16.5 | 26.1 |
+| tail current (mA) | 2.86 | 4.67 | 2.92 | 4.82 |
+| band 63 (GHz) | 1.720 | 1.722 | 1.905 | 1.909 |
+| differential tank peak (V) | 0.68 | 1.16 | 0.82 | 1.43 |
+| pair gate-drain (V) | 1.37 | 1.82 | 1.49 | 2.04 |
+
+The resistor corner takes res_high_po from 370 to 277 Ω/sq, and the reference current rises 1.58 times, nearly as R^-1.6. The tail follows by 1.63 times and the swing by 1.71 times. The cap corner alone moves band 63 up by 11%, where the coil's parallel resistance is higher, and adds a factor of 1.21 to the swing.
+
+Each pair gate sits at the gate bias and follows the opposite drain through its 0.5 pF coupling at about 0.8 of that drain's swing. Its gate-drain peak is the tank top over the gate's trough, about vdd - vgate + 1.8·A for a single-ended amplitude A, so it grows nearly twice as fast as the swing. The drain-source peak is the tank top over the tail's trough.
+
+### Fix
+
+The gate bias moved from tap t7 (1.05 V at 1.8 V) to tap t9 (1.35 V). The gate's trough and the tail, which follows the gate, both rise by 0.3 V (scaled with vdd), so both peaks fall while the swing, which the tail current sets, stays where it was. With tap t8 (1.20 V) the same deck still gave 2.03 V of gate-drain at ss_low. The tail devices gain 0.2 to 0.3 V of drain voltage, so the tail current rises by 3 to 9%, and the swing at the high-passive and slow corners by 7 to 10%.
+
+A tail current that follows the resistor less was not chosen. The bias block also feeds the pump and the CML cells, and a reference made from a resistor and a device voltage still goes as 1/R, which would leave a factor of about 1.34 from the resistor corner (a calculation, not a run), with the cap corner's share on top.
+
+The pair now enters triode near its own drain's trough. In band 63 the gate rises above the drain by at most 0.49 V at tt, 0.62 V at ff and 1.00 V at ss_low, against 0.13, 0.23 and 0.74 V before (development deck). The noise budget at tt still improves by 0.6 dB, because the swing rose. The gate's highest point is 1.94 V above vss at ss_low (1.66 V before), and the gate-source peak there is 1.24 V.
+
+A start from en low at ss_cold (development deck, band 34 at 0.76 V, en raised through 1 kΩ at 10 ns, a 40 fC differential kick at 60 ns, 600 ns) shows the same start-up as before. The tail current arrives 0.3 to 0.4 µs after en in both, the differential swing first exceeds 0.1 V at 528 ns (551 ns before), and at 590 ns the swing is 0.39 V with 2.12 mA of tail (0.35 V and 1.94 mA before).
+
+### Figures
+
+The vco bench ran at every corner by `signoff sim crossings/soalo.toml vco --corner NAME --samples 0` on 2026-12-22, at b15cb5d with the gate bias on t9, schematic with the extracted CML cell. The figures before come from the crossing runs at b15cb5d and, for tt, ss and ff, from the previous version of the Schematic results table. Every row of the bench is met at all nine corners.
+
+| corner | pair gate-drain (V), before, after | pair drain-source (V), before, after | largest swing (V), before, after | least swing (V) | chord gain (MHz/V) | CPU seconds |
+|---|---|---|---|---|---|---|
+| tt | 1.62, 1.38 | 1.77, 1.53 | 0.96, 1.02 | 0.61 | 31.0 to 39.2 | 315 |
+| ss | 1.43, 1.20 | 1.71, 1.49 | 0.78, 0.84 | 0.45 | 29.8 to 37.1 | 277 |
+| ff | 1.80, 1.56 | 1.82, 1.57 | 1.12, 1.21 | 0.78 | 32.2 to 39.9 | 304 |
+| ss_cold | 1.20, 0.97 | 1.64, 1.41 | 0.53, 0.58 | 0.33 | 30.0 to 37.7 | 266 |
+| ff_hot | 2.05, 1.74 | 1.87, 1.66 | 1.48, 1.46 | 0.96 | 35.7 to 43.8 | 322 |
+| tt_high | 1.37, 1.13 | 1.67, 1.43 | 0.68, 0.73 | 0.41 | 31.4 to 39.5 | 243 |
+| tt_low | 2.04, 1.78 | 1.93, 1.71 | 1.43, 1.47 | 0.94 | 31.7 to 38.4 | 336 |
+| ss_low | 2.16, 1.86 | 2.02, 1.81 | 1.60, 1.58 | 1.04 | 30.1 to 35.5 | 274 |
+| ff_high | 1.29, 1.02 | 1.62, 1.36 | 0.54, 0.60 | 0.35 | 32.4 to 40.6 | 232 |
+
+The bank ends moved by at most 2.2 MHz (the top of ff_hot) and the least overlap by at most 2.7 points of a step. The same bands reach the range, except at tt (19 to 48, was 18 to 47) and ff (0 to 30, was 0 to 29). The switch gate-drain and junction voltages and the varactor voltage moved by at most 0.04 V, and the switches' drain-source voltage, which has no row, by at most 0.08 V.
+
+The model bench at tt (`signoff sim signoff/soalo.toml model --corner tt --samples 0`, 456 CPU seconds) gives these figures against a run of the same bench at b15cb5d before the change, both estimates from the schematic with the extracted CML cell.
+
+| figure | before | after |
+|---|---|---|
+| oscillator core power at band 34 (mW) | 6.24 | 6.69 |
+| vco_noise_dbc (dBc/Hz at 1 MHz) | -122.9 | -123.5 |
+| figure of merit (dBc/Hz) | 179.3 | 179.6 |
+| tail pushing (kHz/µA) | -3.40 | -2.96 |
+| band, vtune and gain at N = 16.4 | 34, 0.840 V, 34.9 MHz/V | 34, 0.823 V, 34.8 MHz/V |
+| jitter_ps (row jitter, at most 2.0) | 2.266 | 2.262 |
+
+The core power is 3.72 mA from 1.8 V, 0.25 mA more than before. The band table moved up by 0.40 to 0.76 MHz over the 64 bands. The pump bench at tt (145 CPU seconds) gives a reference spur of -100.9 dBc, as in the sign-off run at e2cfded.
