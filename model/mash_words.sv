@@ -28,10 +28,12 @@ module mash_words;
         if (file == 0)
             $fatal(1, "cannot write words.txt");
 
-        // a variable initialiser makes no falling edge, so the reset is driven low after start
+        // a variable initialiser makes no falling edge, so the reset is driven low after start, and
+        // held over one rising edge, on which the modulator loads its first sum
         rst_n = 1'b1;
         #0.5 rst_n = 1'b0;
-        #0.5 rst_n = 1'b1;
+        @(posedge clk);
+        #1 rst_n = 1'b1;
 
         // one word a reference period, read after the falling edge that loads it
         @(posedge clk);

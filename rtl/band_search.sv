@@ -16,7 +16,7 @@ module band_search #(
     output logic        failed
 );
 
-    typedef enum logic [2:0] {IDLE, MEASURE, DECIDE, NEIGHBOUR, CHOOSE, FINISHED} state_t;
+    typedef enum logic [2:0] {IDLE, MEASURE, DECIDE, NEIGHBOUR, COMPARE, CHOOSE, FINISHED} state_t;
 
     state_t      state;
     logic [5:0]  result;
@@ -31,6 +31,7 @@ module band_search #(
     logic [16:0] target;
     logic [17:0] count_scaled, below_scaled, above_scaled;
     logic [17:0] below_error, above_error, count_error;
+    logic        count_nearer_below, above_nearer, count_over_target, count_out_of_reach;
 
     assign target = channel[28:12];
     assign count_scaled = {count, 6'd0};
@@ -53,6 +54,10 @@ module band_search #(
             above_count <= '0;
             measuring_neighbour <= 1'b0;
             last_kept <= 1'b0;
+            count_nearer_below <= 1'b0;
+            above_nearer <= 1'b0;
+            count_over_target <= 1'b0;
+            count_out_of_reach <= 1'b0;
             done <= 1'b0;
             failed <= 1'b0;
         end else if (!run) begin
@@ -77,7 +82,7 @@ module band_search #(
                     if (cycle >= 10'(SETTLE_CYCLES))
                         count <= count + 12'(edges);
                     if (cycle == 10'(SETTLE_CYCLES + COUNT_CYCLES - 1))
-                        state <= state_t'(measuring_neighbour ? CHOOSE : DECIDE);
+                        state <= state_t'(measuring_neighbour ? COMPARE : DECIDE);
                 end
 
                 // successive approximation, keeping the bit while the band sits at or below the channel
@@ -120,15 +125,24 @@ module band_search #(
                     end
                 end
 
+                // the comparisons are registered a cycle before the choice, to keep them off its path
+                COMPARE: begin
+                    count_nearer_below <= (count_error < below_error);
+                    above_nearer <= (above_error < count_error);
+                    count_over_target <= (count_scaled > {1'b0, target});
+                    count_out_of_reach <= (count_error > 18'(REACH_SIXTYFOURTHS));
+                    state <= CHOOSE;
+                end
+
                 CHOOSE: begin
                     state <= FINISHED;
                     if (last_kept) begin
-                        band <= (count_error < below_error) ? result + 6'd1 : result;
-                    end else if (result == 6'd0 && count_scaled > {1'b0, target}) begin
+                        band <= count_nearer_below ? result + 6'd1 : result;
+                    end else if (result == 6'd0 && count_over_target) begin
                         band <= result;
-                        failed <= (count_error > 18'(REACH_SIXTYFOURTHS));
+                        failed <= count_out_of_reach;
                     end else begin
-                        band <= (above_error < count_error) ? result + 6'd1 : result;
+                        band <= above_nearer ? result + 6'd1 : result;
                     end
                 end
 

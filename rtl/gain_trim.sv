@@ -38,9 +38,19 @@ module gain_trim #(
     logic [13:0] count, low_count;
     logic [13:0] chord;
     logic [32:0] remainder;
+    logic [32:0] product;
     logic [32:0] divisor;
     logic [7:0]  units;
     logic [3:0]  quotient_bit;
+
+    // The channel changes only on a write, which restarts the calibration, so its product with the
+    // constant is registered a cycle ahead of the division's start, off the single-cycle path.
+    always_ff @(posedge reference or negedge rst_n) begin
+        if (!rst_n)
+            product <= '0;
+        else
+            product <= 33'(channel[28:16]) * 33'(CONSTANT_Q4);
+    end
 
     always_ff @(posedge reference or negedge rst_n) begin
         if (!rst_n) begin
@@ -84,8 +94,7 @@ module gain_trim #(
                             state <= HIGH;
                         end else begin
                             chord <= count + 14'(edges) - low_count;
-                            remainder <= 33'(channel[28:16]) * 33'(CONSTANT_Q4)
-                                       + 33'(14'(count + 14'(edges) - low_count)) * 33'd2048;
+                            remainder <= product + 33'(14'(count + 14'(edges) - low_count)) * 33'd2048;
                             quotient_bit <= 4'd8;
                             units <= '0;
                             state <= DIVIDE;

@@ -17,24 +17,21 @@ module mash #(
 
     logic        third_stage;
     logic [21:0] lfsr;
-    logic        dither;
 
-    logic [23:0] residue1;
     logic [15:0] residue2;
     logic [7:0]  residue3;
     logic [24:0] sum1;
     logic [16:0] sum2;
     logic [8:0]  sum3;
+    logic        next_dither;
 
     logic carry1, carry2, carry2_delayed;
     logic carry3, carry3_delayed, carry3_delayed2;
     logic signed [3:0] offset;
 
     assign third_stage = (mode == MODE_111);
-    assign dither = dither_enable & lfsr[0];
 
     // accumulators, each fed by the top bits of the previous residue
-    assign sum1 = {1'b0, residue1} + {1'b0, fraction} + {24'd0, dither};
     assign sum2 = {1'b0, residue2} + {1'b0, sum1[23:8]};
     assign sum3 = {1'b0, residue3} + {1'b0, sum2[15:8]};
 
@@ -46,10 +43,22 @@ module mash #(
             lfsr <= {lfsr[20:0], lfsr[21] ^ lfsr[20]};
     end
 
+    assign next_dither = dither_enable & (lfsr[21] ^ lfsr[20]);
+
+    // The first sum is registered a cycle ahead, so that only the second and third adders sit
+    // between registers. It has no asynchronous reset: while the modulator is held in reset it
+    // loads the first sum after reset (fraction plus the seed's dither bit) on every clock edge.
+    // A fraction or dither change while running then takes effect one cycle later.
+    always_ff @(posedge clk) begin
+        if (!rst_n)
+            sum1 <= {1'b0, fraction} + {24'd0, dither_enable & DITHER_SEED[0]};
+        else
+            sum1 <= {1'b0, sum1[23:0]} + {1'b0, fraction} + {24'd0, next_dither};
+    end
+
     // carries are registered so that only the recombination sits in the half period before the word register
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            residue1        <= '0;
             residue2        <= '0;
             residue3        <= '0;
             carry1          <= 1'b0;
@@ -59,7 +68,6 @@ module mash #(
             carry3_delayed  <= 1'b0;
             carry3_delayed2 <= 1'b0;
         end else begin
-            residue1        <= sum1[23:0];
             residue2        <= sum2[15:0];
             carry1          <= sum1[24];
             carry2          <= sum2[16];

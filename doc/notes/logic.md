@@ -18,7 +18,7 @@ The sequencer runs through bias wait (1 us), vtune precharge at the middle tap (
 
 The gain code is the number of pump units that holds Kvco·Icp/N at 35 MHz/V times 150 uA over 16.4, less the 24 units of code 0. Kvco is the count difference across the 0.6 V chord, and one unit is taken as 3 uA times 0.86, the share of the DC current that the pump delivers as charge per cycle. A code beyond 0 or 63 is clamped and flagged in the status, and the loop still closes.
 
-The modulator is held in its asynchronous reset, with its word at 8, while the loop is open. The hold is released on the falling reference edge, so the word still changes only there.
+The gain trim registers the product of the channel and its constant a cycle ahead of the division, and the band search registers its final comparisons in a state of their own before the choice, so that neither sits on a single-cycle path from the channel register. The channel changes only on a write, which restarts the calibration. The modulator is held in its asynchronous reset, with its word at 8, while the loop is open. The hold is released on the falling reference edge, so the word still changes only there.
 
 ### Registers
 

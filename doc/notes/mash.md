@@ -19,3 +19,9 @@ d_cosim steps Icarus forward at every accepted analog time point, not only at re
 ## Reset of the co-simulated wrapper
 
 A variable initialiser makes no falling edge in Icarus (a flop reset by `logic r = 1'b0` stayed unknown in a two-line check), so registers with an asynchronous reset could start unknown under d_cosim. The wrapper drives its reset high at start and low 10 ps later, which gives the flops a falling edge. The run pin then releases the modulator on a rising reference edge, whose own flop updates still see the reset, so the sequence starts on a known edge.
+
+## First sum registered ahead
+
+The routed logic missed setup by 0.55 ns at the slow corner (ss_100C_1v60, 5% derate) through the three chained accumulators, 24, 16 and 8 bits in one 10 ns cycle. The first accumulator's sum is now a register of its own, loaded a cycle ahead from its previous value, the fraction and the next dither bit (the LFSR's next bit 0 is its present bits 21 and 20 combined). Only the second and third adders then sit between registers. The register has no asynchronous reset. While the modulator is held in reset it loads the first sum after reset, the fraction plus the seed's dither bit, on every rising reference edge, so the reference must run for at least one edge of the reset. The chip holds the modulator in reset through the whole calibration, and every bench wrapper releases it on a rising edge at which the reset still acts. A fraction or dither change while the modulator runs takes effect one cycle later than before. No such change occurs, because a channel write restarts the calibration.
+
+The words are unchanged. The modulator bench (`make rtl-test`) is bit-exact with its reference on all ten sequences. The budget's word generator (`model/mash_words.sv`), whose reset pulse had no clock edge, now holds its reset over one rising edge, and gave the same 100,000 words on 16.4 as the previous modulator with the previous generator. The co-simulated wrapper gave the same 3,000 words with run high from the start and with run rising at 37 ns (Icarus, development runs).
