@@ -1,0 +1,123 @@
+# Logic flow
+
+The logic top `soalo_logic`, from the sources listed as LOGIC_RTL in the Makefile, goes through the stock OpenROAD-flow-scripts flow for sky130hd installed at $FLOW_HOME. `flow/flow.py` is the command bench `flow` of signoff/soalo.toml (`make flow`). It runs the flow from synthesis to the routed and merged GDS and the flow's KLayout DRC in its run folder, simulates the routed netlist in lock for the switching activity, times the routed block at the slow and fast corners, takes its power at the typical one and prints the figures. Work, logs, reports and results stay under the run folder (`orfs/`), which every run empties first, because make follows the sources but not the configuration.
+
+## Flow settings
+
+`flow/config.mk` is the design configuration for $FLOW_HOME/Makefile. Every stage is the stock one. The settings below differ from the platform's defaults.
+
+| setting | value | reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the sources are SystemVerilog |
+| ADDER_MAP_FILE | empty | the kit's full adders make ripple carries (see the failure notes) |
+| DONT_USE_CELLS | sky130_fd_sc_hd__maj3_1, _2, _4 added | the majority cell is the slowest carry gate at the slow corner |
+| LIB_FILES | the slow Liberty, for synthesis | the slow corner binds |
+| ABC_CLOCK_PERIOD_IN_PS | 10000 | the stock rule reads the SDC's period in ns as ps |
+| CORNERS | slow fast | sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95 |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns, 0.05 ns | |
+| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.62 | |
+| OR_SEED | 7 | |
+| SKIP_CTS_REPAIR_TIMING | 1 | the repair after the tree runs in `flow/post_cts.tcl` |
+| POST_CTS_TCL | `flow/post_cts.tcl` | reads the SDC again with the tree built, so that port budgets count from it, then repairs and legalises |
+| PRE_DETAIL_PLACE_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL | `flow/padding.tcl` | one site clear on each side of every sky130_fd_sc_hd__conb_1 before each legalisation, because a tie cell beside some cells breaks npc.2 |
+| PRE_DETAIL_ROUTE_TCL | `flow/detail_route.tcl` | the same padding, and the first routing pass reuses the global router's pin access |
+| FASTROUTE_TCL | `flow/fastroute.tcl` | global routing capacity taken down by 0.8 on met1, 0.4 on met2 and 0.1 above |
+| DETAILED_ROUTE_ARGS | `-or_seed 7 -droute_end_iter 64 -verbose 1 -no_pin_access` | |
+| USE_FILL, SKIP_REPORT_METRICS, PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | 0, 1, empty, empty | no metal fill, stage metrics or grid drop analysis, which no figure reads |
+
+Routing, the antenna check and repair, RC extraction with the platform's OpenRCX rules, the GDS merge and the KLayout DRC all run as stock. The flow's `make lvs` is not run, because it fails as installed.
+
+## Constraints
+
+`flow/constraint.sdc` names ports and leaf pins only. It sources the sign-off tool's `sdc.tcl`, so every port delay counts from the register nearest the mean clock arrival once the tree is built, and from the ideal clock before it.
+
+| item | value |
+|---|---|
+| reference | 10 ns, both edges used (the modulator's word register and the synchroniser run on the falling edge) |
+| div_out | 4 ns, the fastest divider output in calibration; it clocks only the Gray counter |
+| uncertainty | 0.1 ns setup, 0.05 ns hold, for the reference oscillator's jitter of a few ps with margin |
+| derate | 0.95 early and 1.05 late, on cell and net delays |
+| inputs | driven by sky130_fd_sc_hd__buf_2, clocks included |
+| outputs | 10 fF |
+| address, write_data, write_enable | input delay 0.5 to 4.0 ns from the rising edge |
+| read_data, status | output delay 0.0 to 4.0 ns |
+| rst_n | input delay 0.3 to 1.5 ns, from the integrator's reset synchroniser |
+| band, gain, trim, force_select, pfd_enable, bias_enable | output delay 0.0 to 2.0 ns |
+| word | output delay -1.3 to 1.5 ns |
+
+The word changes on the falling edge, and the divider loads it on its own edge, which in lock lies within 1.1 ns of the rising reference edge. It must therefore be settled 0.4 ns before the earliest such edge and held 0.2 ns past the latest.
+
+The Gray count is the only path from div_out into the reference domain. The clocks are asynchronous, so that path is bounded by a maximum delay of one div_out period without clock latency, with no hold check (design review, finding 34). The release of rst_n is asynchronous to div_out, and its paths to the Gray counter get the same bound and no removal check.
+
+## Figures
+
+`flow/report.tcl` runs once for each corner, in its own OpenROAD session with that corner's Liberty alone, on the routed block with its extracted parasitics. The same extraction serves every corner. Setup and hold slack take every check, so recovery and removal and the bounded crossings count as well. The activity comes from `flow/activity_tb.sv`, the routed netlist in Icarus with the kit's cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`). The testbench writes the channel 16.4, band 34 and gain code 34 with manual band and gain, and enable. Once the pfd is enabled, its divider counts an oscillator at exactly 16.4 reference periods from the word that it loads on each of its edges, so the modulator runs and lock is reached. The 10 us after lock are dumped, and the run fails unless the word spans both sides of 16 and lock holds. report_power reads the dump at the typical corner, and the run fails if any pin is left without activity from it.
+
+The figures below come from `signoff sim signoff/soalo.toml flow` (the command of `make flow`) on 2026-12-22, on the tree that adds the flow to 8718045. They are taken on the routed layout with its extracted parasitics. The worst setup path is in the slow corner and the worst hold path in the fast one. Lock came 18.9 us after reset, and the word spanned 14 to 19 in the 10 us window.
+
+| figure | value | row |
+|---|---|---|
+| setup_slack_ns | -0.7635 | logic_setup_slack, at least 0, missed |
+| hold_slack_ns | 0.0814 | logic_hold_slack, at least 0, met |
+| violations | 0 (routing 0, antenna 0, DRC 0) | logic_routed, at most 0, met |
+| power_mw | 5.18 | logic_power, at most 50, met |
+| area_um2 | 44394, standard cells without fill, taps and diodes | |
+| cells | 4892 | |
+
+## Run time
+
+The flow runs on 2 cores (NUM_CORES = 2, so OpenROAD's and the router's threads), and the KLayout DRC deck asks for 4 threads of its own but used 1.2 on average. The times below are those of the same run, with the machine shared by other runs.
+
+| step | wall (s) | CPU (s) |
+|---|---|---|
+| synthesis | 13 | 13 |
+| floorplan and placement | 31 | 46 |
+| clock tree and repair | 23 | 49 |
+| global routing (pin access 82 s, timing repair 77 s) | 191 | 342 |
+| detailed routing, one pass | 147 | 260 |
+| fill cells, GDS merge, extraction | 11 | 12 |
+| KLayout DRC | 48 | 60 |
+| activity simulation and the three report sessions | 31 | 34 |
+| whole bench | 495 | 816 |
+
+The bench is over its aim of 4 minutes of wall time and 8 CPU-minutes, at 8.3 minutes and 13.6 CPU-minutes. Pin access alone takes about 85 s and 170 CPU-seconds on this design of 4,892 cells, against 15 s for the 528 instances of the platform's gcd example on this machine. Each pass of the detailed router takes about a CPU-minute, and the router needs four to six. While the setup slack stays negative, the timing repair after global routing runs until it gives up (77 s). A net that breaks the antenna rule after detailed routing adds a second routing pass with its own pin access. In the run before the antenna margin was raised to 60%, one net did, and the bench took 634 s and 1084 CPU-seconds.
+
+## Failure notes
+
+**Ripple adders.** With the platform's adder map, synthesis built the modulator's three chained accumulators (24, 16 and 8 bits in one cycle) from the kit's full adders. The path from the first residue to the third took 19.8 ns at the slow corner, and the repair left -9.3 ns. Without the map, Yosys and ABC build the adders from gates. The majority cell, which ABC then chose for the carries, takes about 0.7 ns a stage at the slow corner, so it is not used either.
+
+**Period read as picoseconds.** The stock rule takes the first `-period` of the SDC as ABC_CLOCK_PERIOD_IN_PS, so 10 ns became 10 ps. The configuration sets 10000. The platform's ABC script uses no delay target, so this changed no netlist.
+
+**Padding by Liberty cell.** `set_placement_padding -masters [get_lib_cells ...]` stopped detailed placement with DPL-0039, since the command takes master names. The padding names sky130_fd_sc_hd__conb_1 itself.
+
+**Pin access and routing time.** The first full run took 735 s and 1210 CPU-seconds, 1,000 of them in routing. Pin access ran three times, about 90 s and 180 CPU-seconds each: in the global routing step, in the detailed routing step, and again after the antenna repair of that step inserted a diode. The detailed router began with 1,830 shorts and spacing faults, 797 of them on met1, and took six passes of about a CPU-minute each. With less met1 for the global routes (`flow/fastroute.tcl`) it began with 886 to 1,100. The detailed router now reuses the access points that the global routing step stores (`-no_pin_access`).
+
+**Router abort on new diodes.** With `-no_pin_access` on every pass, the pass after the post-routing antenna repair aborted (an assertion in the pin access table), because the two diodes that the repair had inserted had no access points. `flow/detail_route.tcl` keeps the option for the first pass only. The antenna repair after global routing now also takes nets within 60% of the ratio (`flow/antennas.tcl`). With 30%, one net still broke the rule after detailed routing and cost the second pass. With 60%, 18 more diodes and 10 jumpers went in after global routing, and the router needed one pass.
+
+**No corner option for the worst slack.** This OpenSTA has no `-corner` on report_worst_slack and report_power. `flow/report.tcl` runs in a session of its own for each corner, with that corner's Liberty alone, as sign-off does.
+
+**Antenna diodes without activity.** The routed netlist that the flow writes leaves out the antenna diodes, so their pins get no activity from the simulation. The power figure accepts exactly those pins and fails on any other pin left without activity.
+
+**Stale results.** make follows the sources and the SDC but not the configuration, and a folder kept from an earlier run was rerun from synthesis on a changed SDC while a changed configuration went unnoticed. Every run now starts from an empty folder.
+
+**Setup slack at the slow corner, unmet.** In the run of the figures above, the routed block misses setup by 0.76 ns at the slow corner, on 16 endpoints of three modules. Every one is a single-cycle path of the RTL. The modulator's paths start at registers that change every cycle, so no exception can cover them. The gain trim's and the band search's start at the channel register, which changes only on a write, and a write of the channel restarts the calibration. A multicycle exception from that register would need this shown for every state, and none is set.
+
+| endpoints | worst slack (ns) | worst path |
+|---|---|---|
+| gain_trim remainder, 5 bits | -0.76 | from the channel register, through channel[28:16] times the gain constant plus the chord, into the remainder in one cycle |
+| mash carry3 and residue3, 4 bits; residue2, 1 bit | -0.55 | through the three chained accumulators in one cycle, from the LFSR, the first residue (-0.51), the channel and the dither enable |
+| band_search band, 6 bits | -0.43 | from the channel register, through the comparisons with the target and the choice of neighbour, into the band |
+
+The paths are 11 to 12 ns long at ss_100C_1v60 with the 5% derate, against the 10 ns period. These attempts did not close them. They are listed with the worst slack after the clock tree (placement parasitics) or of the synthesised netlist with ideal clocks.
+
+| attempt | worst slack |
+|---|---|
+| stock synthesis with the kit's full adders | -9.3 ns after global routing |
+| without the adder map | -1.40 ns after the tree |
+| also without the majority cell | -0.86 ns after the tree, -0.90 ns after synthesis |
+| also mapped on the slow Liberty | -0.73 ns after synthesis, -0.81 ns after the tree with the setup uncertainty lowered from 0.2 to 0.1 ns |
+| wrapped adders, Sklansky or Kogge-Stone | -3.8 and -4.1 ns after synthesis, and the stage after it needs OPENROAD_HIERARCHICAL |
+| SWAP_ARITH_OPERATORS with OPENROAD_HIERARCHICAL | -0.81 ns after the tree, 2.0 times the run time to that point |
+| repair_timing again after the tree, phases WNS, WNS TNS or LAST_GASP | -0.60 ns at best |
+
+The row logic_setup_slack therefore stays unmet. The failing paths need a change in the RTL, such as a register on the product term of the gain trim, a cycle between the band search's comparison and its choice, and a shorter chain between the modulator's accumulators. The flow changes no RTL.
