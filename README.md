@@ -108,20 +108,35 @@ The register port is synchronous to the reference on a 32-bit bus with a 3-bit a
 | folder | contents |
 |---|---|
 | spice | one subcircuit a file, with the divider and the loop as parents |
-| benches | the bench scripts and decks that signoff runs, and the block characterisation that the model and loop benches share; `benches/behavioural` holds the settling run's fitted oscillator and divider |
+| benches | the bench scripts and decks that signoff runs, and the block characterisation that the model and loop benches share; `benches/behavioural` holds the settling run's fitted oscillator and divider, and `benches/results` the recorded results of the long runs |
 | rtl, tb | logic and its benches |
 | model | real-number loop model, characterisation, loop response, noise budget and the modulator's reference equations |
 | layout | the drawing script of the CML 2/3 cell |
+| flow | the logic's OpenROAD design configuration, constraints, flow hooks, activity testbench and the flow bench |
+| crossings | configurations that add the six crossings of the ranges to the sign-off configurations, for `make crossings` |
 | signoff | soalo.toml, cml_div23.toml, the locked limits, pending |
-| doc | design review table, design notes, and the plots with the scripts that draw them |
+| doc | datasheet, design review table, design notes, and the plots with the scripts that draw them |
 | tests | unit tests of the measurements, cases and faults |
 
 ## Using it
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 with the klayout module, and `signoff`, the sign-off tool of this machine kind. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Both commands below install the Python packages that they need (numpy, scipy, matplotlib, pytest and klayout) through `make setup`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, Python 3 with the klayout module, and `signoff`, the sign-off tool of this machine kind. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`. Every target below installs the Python packages that it needs (numpy, scipy, matplotlib, pytest and klayout) through `make setup`, or needs none.
 
 | command | what it does |
 |---|---|
-| `make loop` | runs the loop bench at the typical corner (the settling run with the step against the model, then ten reference cycles of the whole transistor loop in lock), prints its figures and writes the lock transient |
 | `make layout` | draws the CML 2/3 cell into `build/gds/cml_div23.gds` |
-| `make test` | draws the CML cell, builds and synthesises the logic, runs the unit tests and the modulator bench, then `signoff run` on every configuration in `signoff/`, whole and side by side |
+| `make loop` | runs the loop bench at the typical corner (the settling run with the step against the model, then ten reference cycles of the whole transistor loop in lock), prints its figures and writes the lock transient |
+| `make flow` | takes the logic through the OpenROAD flow and prints its slack, violations, power, area and cell count |
+| `make crossings` | runs each block's shortest bench at the six crossings of the ranges and writes `benches/results/crossings.txt` |
+| `make divider-sweep` | runs the divider with the word change stepped across the period and writes `benches/results/divider_sweep_tt.txt` |
+| `make vco-tuning`, `make phase-noise` | run the oscillator sweep and the model bench at tt behind the datasheet's plots, and draw them |
+| `make loop-whole` | runs the single transistor loop through settling and the window at tt, about 3 CPU-hours, and records its printout |
+| `make model-params` | writes the model's parameters at tt, which the logic bench reads |
+| `make test` | draws the CML cell, builds and synthesises the logic, runs the unit tests and the modulator bench, then `signoff run` on every configuration in `signoff/`, side by side |
+
+On a fresh machine of this kind, with the tools above in place, these two commands set the project up and run the whole sign-off:
+
+```
+make setup
+make test
+```

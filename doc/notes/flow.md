@@ -53,16 +53,20 @@ The Gray count is the only path from div_out into the reference domain. The cloc
 
 `flow/report.tcl` runs once for each corner, in its own OpenROAD session with that corner's Liberty alone, on the routed block with its extracted parasitics. The same extraction serves every corner. Setup and hold slack take every check, so recovery and removal and the bounded crossings count as well. The activity comes from `flow/activity_tb.sv`, the routed netlist in Icarus with the kit's cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`). The testbench writes the channel 16.4, band 34 and gain code 34 with manual band and gain, and enable. Once the pfd is enabled, its divider counts an oscillator at exactly 16.4 reference periods from the word that it loads on each of its edges, so the modulator runs and lock is reached. The 10 us after lock are dumped, and the run fails unless the word spans both sides of 16 and lock holds. report_power reads the dump at the typical corner, and the run fails if any pin is left without activity from it.
 
-The figures below come from `signoff sim signoff/soalo.toml flow` (the command of `make flow`) on 2026-12-22, on the tree that adds the flow to 8718045. They are taken on the routed layout with its extracted parasitics. The worst setup path is in the slow corner and the worst hold path in the fast one. Lock came 18.9 us after reset, and the word spanned 14 to 19 in the 10 us window.
+The figures below come from `signoff sim signoff/soalo.toml flow` (the command of `make flow`) on 2026-12-22 at commit 2895fba, whose RTL registers the modulator's first sum, the gain trim's product and the band search's comparisons ahead of their use (see the last failure note). They are taken on the routed layout with its extracted parasitics. The worst setup path is in the slow corner and the worst hold path in the fast one. Lock came 18.9 us after reset, and 10 us of activity in lock were dumped.
 
 | figure | value | row |
 |---|---|---|
-| setup_slack_ns | -0.7635 | logic_setup_slack, at least 0, missed |
-| hold_slack_ns | 0.0814 | logic_hold_slack, at least 0, met |
+| setup_slack_ns | 0.143 | logic_setup_slack, at least 0, met |
+| hold_slack_ns | 0.108 | logic_hold_slack, at least 0, met |
 | violations | 0 (routing 0, antenna 0, DRC 0) | logic_routed, at most 0, met |
-| power_mw | 5.18 | logic_power, at most 50, met |
-| area_um2 | 44394, standard cells without fill, taps and diodes | |
-| cells | 4892 | |
+| power_mw | 5.20 | logic_power, at most 50, met |
+| area_um2 | 39509, standard cells without fill, taps and diodes | |
+| cells | 4418 | |
+
+With the analog supply power of the loop bench in lock at tt, 17.26 mW (clean-clone run at e2cfded), the goal total_power_mw comes to about 22.5 mW against 50 mW. signoff computes it from the two figures of its own run.
+
+The run took 632 CPU-seconds and 399 s of wall time on 2 cores, beside four crossing runs and an oscillator sweep on the other six.
 
 ## Run time
 
@@ -80,7 +84,7 @@ The flow runs on 2 cores (NUM_CORES = 2, so OpenROAD's and the router's threads)
 | activity simulation and the three report sessions | 31 | 34 |
 | whole bench | 495 | 816 |
 
-The bench is over its aim of 4 minutes of wall time and 8 CPU-minutes, at 8.3 minutes and 13.6 CPU-minutes. Pin access alone takes about 85 s and 170 CPU-seconds on this design of 4,892 cells, against 15 s for the 528 instances of the platform's gcd example on this machine. Each pass of the detailed router takes about a CPU-minute, and the router needs four to six. While the setup slack stays negative, the timing repair after global routing runs until it gives up (77 s). A net that breaks the antenna rule after detailed routing adds a second routing pass with its own pin access. In the run before the antenna margin was raised to 60%, one net did, and the bench took 634 s and 1084 CPU-seconds.
+The table above is of the run before the RTL change, at 8.3 minutes and 13.6 CPU-minutes. With the RTL change the repair after global routing has nothing left to repair, and the run at 2895fba took 6.6 minutes and 10.5 CPU-minutes, still over the aim of 4 minutes and 8 CPU-minutes. Pin access alone takes about 85 s and 170 CPU-seconds on this design of 4,892 cells, against 15 s for the 528 instances of the platform's gcd example on this machine. Each pass of the detailed router takes about a CPU-minute, and the router needs four to six. While the setup slack stays negative, the timing repair after global routing runs until it gives up (77 s). A net that breaks the antenna rule after detailed routing adds a second routing pass with its own pin access. In the run before the antenna margin was raised to 60%, one net did, and the bench took 634 s and 1084 CPU-seconds.
 
 ## Failure notes
 
@@ -100,7 +104,7 @@ The bench is over its aim of 4 minutes of wall time and 8 CPU-minutes, at 8.3 mi
 
 **Stale results.** make follows the sources and the SDC but not the configuration, and a folder kept from an earlier run was rerun from synthesis on a changed SDC while a changed configuration went unnoticed. Every run now starts from an empty folder.
 
-**Setup slack at the slow corner, unmet.** In the run of the figures above, the routed block misses setup by 0.76 ns at the slow corner, on 16 endpoints of three modules. Every one is a single-cycle path of the RTL. The modulator's paths start at registers that change every cycle, so no exception can cover them. The gain trim's and the band search's start at the channel register, which changes only on a write, and a write of the channel restarts the calibration. A multicycle exception from that register would need this shown for every state, and none is set.
+**Setup slack at the slow corner.** In the run before the RTL change, the routed block misses setup by 0.76 ns at the slow corner, on 16 endpoints of three modules. Every one is a single-cycle path of the RTL. The modulator's paths start at registers that change every cycle, so no exception can cover them. The gain trim's and the band search's start at the channel register, which changes only on a write, and a write of the channel restarts the calibration. A multicycle exception from that register would need this shown for every state, and none is set.
 
 | endpoints | worst slack (ns) | worst path |
 |---|---|---|
@@ -120,4 +124,4 @@ The paths are 11 to 12 ns long at ss_100C_1v60 with the 5% derate, against the 1
 | SWAP_ARITH_OPERATORS with OPENROAD_HIERARCHICAL | -0.81 ns after the tree, 2.0 times the run time to that point |
 | repair_timing again after the tree, phases WNS, WNS TNS or LAST_GASP | -0.60 ns at best |
 
-The row logic_setup_slack therefore stays unmet. The failing paths need a change in the RTL, such as a register on the product term of the gain trim, a cycle between the band search's comparison and its choice, and a shorter chain between the modulator's accumulators. The flow changes no RTL.
+The failing paths needed a change in the RTL. The gain trim now registers the channel's product with its constant a cycle ahead, the band search registers its comparisons in a state of their own before it chooses, and the modulator registers its first sum a cycle ahead, so that only the second and third adders sit between registers (`doc/notes/mash.md`, First sum registered ahead). The modulator's words are unchanged, and the logic bench gave 12 cases and no failure (development run at 2895fba). The next run met setup by 0.143 ns.
