@@ -97,7 +97,9 @@ divider-sweep: layout
 	cat benches/results/divider_sweep_tt.txt; exit $$status
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside sign-off
-# (crossings/*.toml add the corners). A run is kept once it has ended, pass or fail, so remove its
+# (crossings/*.toml add the corners). The crossing's own temperature and supply are passed as conditions,
+# so that the rows of signoff/soalo.toml held at a corner under other conditions share the crossing's
+# run instead of adding runs of their own. A run is kept once it has ended, pass or fail, so remove its
 # files in build/crossings to run it again. The runs are held to CROSSING_JOBS processors, because the
 # vco and model benches start as many simulators as they find processors free.
 CROSSING_CORNERS := ss_cold ff_hot tt_high tt_low ss_low ff_high
@@ -117,9 +119,10 @@ $(BUILD)/crossings/%.rc:
 	@mkdir -p $(BUILD)/crossings
 	corner=$(word 1,$(subst ., ,$*)); bench=$(word 2,$(subst ., ,$*)); \
 	config=crossings/soalo.toml; [ $$bench = cml ] && config=crossings/cml_div23.toml; \
+	conditions=$$($(PYTHON) -c "import tomllib; found = {entry['name']: entry for entry in tomllib.load(open('crossings/soalo.toml', 'rb'))['corner']}; print('--at temp={temp} --at vdd={vdd}'.format(**found['$$corner']))"); \
 	rm -rf $(BUILD)/crossings/$*; git rev-parse HEAD > $(BUILD)/crossings/$*.commit; \
 	/usr/bin/time -f "%U %S %e" -o $(BUILD)/crossings/$*.time taskset -c $(CROSSING_CPUS) \
-	    $(SIGNOFF) sim $$config $$bench --corner $$corner --samples 0 --out $(BUILD)/crossings/$* \
+	    $(SIGNOFF) sim $$config $$bench --corner $$corner --samples 0 $$conditions --out $(BUILD)/crossings/$* \
 	    > $(BUILD)/crossings/$*.log 2>&1; echo $$? > $@.part; mv $@.part $@
 
 clean:

@@ -122,7 +122,7 @@ def run_report(runs, corner, bench, names):
 
     # the first line repeats the figures, cut short, and the row lines repeat the table below
     lines += [f"  printed: {line}" for line in printout
-              if line.strip() and not line.startswith((f"{bench} {corner}:", "row "))]
+              if line.strip() and not line.startswith((f"{bench} {corner}", "row "))]
 
     table = folder / "spec/table.md"
     statuses = []
@@ -137,7 +137,11 @@ def run_report(runs, corner, bench, names):
     except RunError as error:
         errors.append(str(error))
 
-    log = folder / "spec" / bench / corner / "command.log"
+    # the run's folder is the corner's name, with the conditions that the make rule sets after it
+    logs = sorted((folder / "spec" / bench).glob(f"{corner}*/command.log"))
+    log = logs[0] if len(logs) == 1 else folder / "spec" / bench / corner / "command.log"
+    if len(logs) > 1:
+        errors.append(f"{len(logs)} runs of {bench} at {corner}")
     try:
         found = figures(log)
         if not found:

@@ -142,3 +142,23 @@ def test_summary_of_a_row_without_a_value(tmp_path):
     table = TABLE.replace("| 8.73 | ps | ss_cold | 8.73 | 8.73 | missed |", "|  | ps |  |  |  | not measured |")
     write_run(tmp_path, "ss_cold.model", table=table)
     assert crossings.summary(tmp_path, "ss_cold", "model", {}).endswith("(Spread of div_out's delay not measured)")
+
+
+def test_figures_of_a_run_under_its_conditions(tmp_path):
+    write_run(tmp_path, "ss_cold.divider", log=None)
+    folder = tmp_path / "ss_cold.divider/spec/divider/ss_cold_temp_-40.0_vdd_1.71"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(LOG)
+    lines, error = crossings.run_report(tmp_path, "ss_cold", "divider", {})
+    assert not error
+    assert "  figures: wrong_periods = 0, delay_spread_ps = 8.73, cpu_seconds = 1402.5" in lines
+
+
+def test_two_runs_of_one_bench_are_an_error(tmp_path):
+    write_run(tmp_path, "ss_cold.divider")
+    folder = tmp_path / "ss_cold.divider/spec/divider/ss_cold_temp_85.0_vdd_1.71"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(LOG)
+    lines, error = crossings.run_report(tmp_path, "ss_cold", "divider", {})
+    assert error
+    assert any("2 runs of divider at ss_cold" in line for line in lines)

@@ -13,7 +13,7 @@ The sign-off corners pair the slow process with low supply, 85 °C and high pass
 
 ## How they are run
 
-`crossings/soalo.toml` and `crossings/cml_div23.toml` include the two sign-off configurations and add these corners. They stay outside `signoff/`, because CI runs every configuration there. `make crossings` runs `signoff sim CONFIG BENCH --corner NAME --samples 0 --out build/crossings/NAME.BENCH` for the divider, vco, pump and cml benches at every crossing, and then the model bench, four runs at a time on four processors (`CROSSING_JOBS`). The vco and model benches start as many simulators as they find processors free, so every run is held to those processors with taskset. A run that has ended, with or without a miss, is kept and not run again. Its files in `build/crossings` must be removed to repeat it.
+`crossings/soalo.toml` and `crossings/cml_div23.toml` include the two sign-off configurations and add these corners. They stay outside `signoff/`, because CI runs every configuration there. `make crossings` runs `signoff sim CONFIG BENCH --corner NAME --samples 0 --at temp=T --at vdd=V --out build/crossings/NAME.BENCH`, with the crossing's own temperature and supply as T and V for the divider, vco, pump and cml benches at every crossing, and then the model bench, four runs at a time on four processors (`CROSSING_JOBS`). The vco and model benches start as many simulators as they find processors free, so every run is held to those processors with taskset. A run that has ended, with or without a miss, is kept and not run again. Its files in `build/crossings` must be removed to repeat it.
 
 `benches/crossings.py` then writes `benches/results/crossings.txt`: an overview of signoff's verdicts, and for every run its exit status, CPU seconds (user and system of the whole process tree), the verdict of each row as signoff's `spec/table.md` gives it, and every figure that the bench printed. A run without a table or without figures, or one that exited non-zero with no row missed, is marked as an error and fails the target.
 
@@ -21,34 +21,37 @@ Nominal runs leave some rows unjudged. The mismatch rows (static_phase_error, di
 
 ## Results
 
-All 30 runs were made on 2026-12-22 at commit b15cb5d, with the crossing configurations and the target added and no circuit changed. Every figure comes from the schematic with the extracted CML cell, except the model rows, which come from the model fitted at each crossing. They took 6815 CPU seconds in all (divider 2537, vco 1507, model 1449, pump 785, cml 536) and about 32 minutes on four processors.
+All 30 runs of the table below were made on 2026-12-22 with the mends described under Misses, at commits 9f632af and a39fa22, which hold the same circuits. Every figure comes from the schematic with the extracted CML cell, except the model rows, which come from the model fitted at each crossing. They took 7631 CPU seconds in all, about 37 minutes on four processors beside other runs. `benches/results/crossings.txt` holds every figure and signoff's verdict on each row.
 
 | figure | ss_cold | ff_hot | tt_high | tt_low | ss_low | ff_high |
 |---|---|---|---|---|---|---|
-| bank at the window ends (GHz) | 1.414 to 1.723 | 1.576 to 1.902 | 1.409 to 1.720 | 1.584 to 1.908 | 1.589 to 1.909 | 1.404 to 1.717 |
-| pair gate-drain, drain-source (V) | 1.20, 1.64 | **2.05**, 1.87 | 1.37, 1.67 | **2.04**, 1.93 | **2.16**, **2.02** | 1.29, 1.62 |
-| largest tank swing, band 63 (V) | 0.53 | 1.48 | 0.68 | 1.43 | 1.60 | 0.54 |
-| switch gate-drain, varactor (V) | 1.72, 1.41 | 1.74, 1.73 | 1.82, 1.53 | 1.82, 1.79 | 1.74, 1.78 | 1.90, 1.54 |
+| bank at the window ends (GHz) | 1.415 to 1.724 | 1.576 to 1.900 | 1.410 to 1.721 | 1.584 to 1.907 | 1.589 to 1.907 | 1.405 to 1.718 |
+| least band overlap (% of a step) | 252 | 352 | 283 | 322 | 276 | 313 |
+| pair gate-drain, drain-source (V) | 0.96, 1.41 | 1.74, 1.66 | 1.12, 1.43 | 1.78, 1.71 | 1.86, 1.81 | 1.02, 1.36 |
+| largest tank swing (V) | 0.58 | 1.45 | 0.73 | 1.47 | 1.58 | 0.60 |
+| switch gate-drain, varactor (V) | 1.72, 1.43 | 1.74, 1.74 | 1.82, 1.55 | 1.83, 1.81 | 1.74, 1.78 | 1.90, 1.56 |
 | wrong divider periods, modulus pairs | 0, 64 | 0, 64 | 0, 64 | 0, 64 | 0, 64 | 0, 64 |
-| delay spread over the moduli (ps) | **8.73** | 0.33 | 0.56 | 0.36 | 0.38 | 0.47 |
-| least retiming margin (ps) | 186.7 | 191.8 | 185.6 | 192.6 | 182.8 | 195.7 |
+| delay spread over the moduli (ps) | 0.51 | 0.27 | 0.52 | 0.34 | 0.65 | 0.40 |
+| least retiming margin (ps) | 186.8 | 191.8 | 185.6 | 192.6 | 182.8 | 195.7 |
 | static phase error after trim, nominal (ps) | -2.0 | -0.7 | 2.2 | 2.1 | -2.7 | 0.4 |
-| reference spur (dBc) | -107.5 | -90.4 | -103.7 | -97.8 | -96.7 | -103.5 |
+| reference spur (dBc) | -107.4 | -90.4 | -103.5 | -97.9 | -96.8 | -103.6 |
 | pfd reset pulse (ps) | 316 | 212 | 229 | 231 | 305 | 177 |
 | CML cell, highest input frequency (GHz) | 3.75 | 4.75 | 3.75 | 5.00 | 4.75 | 3.75 |
-| bandwidth, worst channel (MHz) | 0.882 | 0.859 | 0.867 | 0.894 | 0.910 | 0.830 |
-| phase margin, worst channel (deg) | 57.1 | 58.9 | 56.5 | 59.8 | 60.2 | 56.1 |
+| bandwidth, worst channel (MHz) | 0.882 | 0.843 | 0.852 | 0.892 | 0.873 | 0.841 |
+| phase margin, worst channel (deg) | 57.1 | 59.1 | 56.5 | 59.8 | 60.2 | 56.1 |
 | cold start (us) | 106.2 | 106.2 | 106.2 | 106.2 | 106.2 | 106.2 |
 
-Figures in bold are rows that signoff gives as missed. Every other row that the runs judged is met.
+These runs were made before the rows held at a corner under other conditions were added to `signoff/soalo.toml`, so `make crossings` did not yet pass the crossing's temperature and supply as conditions. Those conditions equal the crossing's own, and with them the rows share one run a bench and crossing, as a development run of the vco bench at ss_cold showed (one run folder, ss_cold_temp_-40.0_vdd_1.71). Every row that the runs judged is met at every crossing. The pfd reset pulse is no row. It is 305 and 316 ps at the two slow crossings, above the plan's 300 ps (`signoff/pending`, pfd_reset_window).
 
 ## Misses
 
-**Divider delay spread at ss_cold.** The divider bench, with its own 0.6 V drive a side, gives a spread of div_out's delay over the moduli of 8.73 ps at 2.0 GHz, 4.89 ps at 1.68 GHz and 3.65 ps at 1.60 GHz against the 2 ps of divider_delay_spread. The delays sort by the front cells' swallow count: 16 earliest (3320.5 ps), then 13 and 17, 14 and 18, 15 and 19, and 20 last (3329.2 ps). No period is wrong, all 64 pairs occur and the least retiming margin is 186.7 ps. These are the figures of finding 44 in the soalo design review (Review of the drawn CML cell). The spread at the other five crossings is 0.33 to 0.56 ps.
+The first runs, on 2026-12-22 at b15cb5d, found two misses.
 
-**Pair voltages at low passives.** The oscillator bench exceeds the kit's 1.95 V for the cross-coupled pair at the three crossings with low res and cap: vco_pair_gate_drain is 2.049 V at ff_hot, 2.043 V at tt_low and 2.163 V at ss_low, and vco_pair_drain_source is 2.019 V at ss_low, each in band 63. The largest tank swing there is 1.43 to 1.60 V, against 0.53 to 0.68 V at the high-passive crossings, and the tank's top reaches 2.46 to 2.52 V. The runs do not show which passive sets the larger swing. The sign-off corner ff, which also has low passives, meets both rows at 1.89 V and -40 °C.
+**Divider delay spread at ss_cold.** With its own 0.6 V drive a side, the divider bench gave a spread of div_out's delay over the moduli of 8.73 ps at 2.0 GHz, 4.89 ps at 1.68 GHz and 3.65 ps at 1.60 GHz against the 2 ps of divider_delay_spread. The delays sorted by the time div_out had been low before the edge, 16 earliest and 20 last, which is finding 44 of the design review (Review of the drawn CML cell). The conversion behind the third retiming flop was the cause. Its regular-threshold followers left the pair's gates near threshold at -40 C, and the idle mirror diode was still drifting on its leakage at the next edge. The followers and the pair are now low-threshold devices, and the interface's first inverter is twice as wide (`doc/notes/divider.md`, Slow cold crossing). The spread is now 0.51 ps there.
 
-No circuit was changed for these runs, and neither miss is mended or kept as a row yet.
+**Pair voltages at low passives.** The oscillator bench exceeded the kit's 1.95 V for the cross-coupled pair at the three crossings with low res and cap (gate-drain 2.05, 2.04 and 2.16 V at ff_hot, tt_low and ss_low, drain-source 2.02 V at ss_low, each in band 63). The beta multiplier's current goes nearly as the inverse square of its resistor, and the low resistor corner alone raised the tail current 1.63 times and the swing 1.71 times. The pair's gate bias now comes from the ladder's 1.35 V tap instead of 1.05 V, which lifts the gate's trough and the tail (`doc/notes/vco.md`, Pair voltages at the low-passive crossings). The gate-drain peak is now 1.86 V at ss_low.
+
+Both crossings are now rows of `signoff/soalo.toml`, judged in every sign-off run. The divider's spread and margin stand at ss with the temperature at -40 C (ss_cold), and the pair's two voltages at ff with 85 C and 1.71 V (ff_hot). The resistor and capacitor corners cannot be set by a row's conditions, so tt_low and ss_low are not rows, and `make crossings` covers them.
 
 ## Divider sweep
 
