@@ -727,7 +727,154 @@ The CML 2/3 cell is drawn by ``layout/cml_div23.py`` with klayout.db and measure
 Crossings of the ranges
 -----------------------
 
-CROSSINGS-TABLE
+The sign-off corners pair the slow process with low supply, 85 °C and high passives, and the fast process with high supply, -40 °C and low passives. Each block's shortest bench also ran once at six other combinations inside the ranges, outside sign-off (``make crossings``, ``benches/results/crossings.txt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 16 38
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - Resistors and capacitors
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+   * - ff_hot
+     - ff
+     - 1.71
+     - 85
+     - low
+   * - tt_high
+     - tt
+     - 1.8
+     - 27
+     - high
+   * - tt_low
+     - tt
+     - 1.8
+     - 27
+     - low
+   * - ss_low
+     - ss
+     - 1.71
+     - 85
+     - low
+   * - ff_high
+     - ff
+     - 1.89
+     - -40
+     - high
+
+Every row that these runs judge is met at every crossing. The figures below come from the schematic with the extracted CML cell, and the loop's rows from the model fitted at each crossing (``make crossings`` on 2026-12-22 at 9f632af and a39fa22, which hold the same circuits).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - tt_high
+     - tt_low
+     - ss_low
+     - ff_high
+   * - bank at the window ends (GHz)
+     - 1.415 to 1.724
+     - 1.576 to 1.900
+     - 1.410 to 1.721
+     - 1.584 to 1.907
+     - 1.589 to 1.907
+     - 1.405 to 1.718
+   * - least band overlap (% of a step)
+     - 252
+     - 352
+     - 283
+     - 322
+     - 276
+     - 313
+   * - pair gate-drain, drain-source (V)
+     - 0.96, 1.41
+     - 1.74, 1.66
+     - 1.12, 1.43
+     - 1.78, 1.71
+     - 1.86, 1.81
+     - 1.02, 1.36
+   * - switch gate-drain, varactor (V)
+     - 1.72, 1.43
+     - 1.74, 1.74
+     - 1.82, 1.55
+     - 1.83, 1.81
+     - 1.74, 1.78
+     - 1.90, 1.56
+   * - wrong divider periods, modulus pairs
+     - 0, 64
+     - 0, 64
+     - 0, 64
+     - 0, 64
+     - 0, 64
+     - 0, 64
+   * - delay spread over the moduli (ps)
+     - 0.51
+     - 0.27
+     - 0.52
+     - 0.34
+     - 0.65
+     - 0.40
+   * - least retiming margin (ps)
+     - 186.8
+     - 191.8
+     - 185.6
+     - 192.6
+     - 182.8
+     - 195.7
+   * - static phase error after trim, nominal (ps)
+     - -2.0
+     - -0.7
+     - 2.2
+     - 2.1
+     - -2.7
+     - 0.4
+   * - reference spur (dBc)
+     - -107.4
+     - -90.4
+     - -103.5
+     - -97.9
+     - -96.8
+     - -103.6
+   * - CML cell, highest input frequency (GHz)
+     - 3.75
+     - 4.75
+     - 3.75
+     - 5.00
+     - 4.75
+     - 3.75
+   * - bandwidth, worst channel (MHz)
+     - 0.882
+     - 0.843
+     - 0.852
+     - 0.892
+     - 0.873
+     - 0.841
+   * - phase margin, worst channel (deg)
+     - 57.1
+     - 59.1
+     - 56.5
+     - 59.8
+     - 60.2
+     - 56.1
+   * - cold start (us)
+     - 106.2
+     - 106.2
+     - 106.2
+     - 106.2
+     - 106.2
+     - 106.2
+
+The first runs of the crossings found two misses, both mended since. At ss_cold div_out's delay followed the modulus by 8.73 ps, because the conversion behind the last retiming flop had regular-threshold devices near their threshold at -40 °C. At the three crossings with low passives the oscillator pair's gate-drain voltage reached 2.05 to 2.16 V, because the bias current goes nearly as the inverse square of the resistor corner. The conversion now has low-threshold devices, and the pair's gate bias is 1.35 V. Both crossings are now rows of the sign-off configuration: the divider's spread and margin at ss with -40 °C, and the pair's voltages at ff with 85 °C and 1.71 V.
 
 Unmet rows and parts not built
 ------------------------------
