@@ -192,8 +192,10 @@ class Loop:
             # left without a dc path: without it the locked run at tt with the extracted cml cells
             # stopped at 108.9 ns, a Newton iterate having put 111 V across a varactor. Damped
             # integration also runs through, but it damps the tank and moves vtune's course
-            # (layout notes, The extracted cell in the loop)
-            f".option method=trap rshunt=1e12 {solver}".rstrip(),
+            # (layout notes, The extracted cell in the loop). itl4=100 lets a time point take more
+            # Newton steps before the step is cut: with the pair's gate at 1.35 V the locked run at ff
+            # stopped at 68.9 ns after an iterate of -721 V in a varactor's cosh (loop notes)
+            f".option method=trap rshunt=1e12 itl4=100 {solver}".rstrip(),
             ".control",
             "set num_threads=1",
             *analysis,
