@@ -96,3 +96,7 @@ The transistor divider gave its first rising edges at 6.7 and 11.6 ns, a short p
 ### Transistor run at ff
 
 At ff (-40 °C, 1.89 V) the ten-cycle transistor run stopped in the BSIM parameter check with "u0 at current temperature = -0.00398 is not positive" for xloop.xdivider.xextend.xdrive.xn, the nfet of the extension's output inverter (nfet_01v8, w=5.2 nf=2 l=0.15, kit bin nshort_model.16). The settling run has no transistor divider and ran at ff. Until that inverter is resized the loop bench fails at ff.
+
+### Varactor iterate at ff with the pair's gate at 1.35 V
+
+In the clean-clone run at c61e0d7, the first with the oscillator's gate bias at 1.35 V (`doc/notes/vco.md`, Pair voltages at the low-passive crossings), the ten-cycle transistor run at ff stopped at 68.9 ns with "-721.339 out of range for cosh" in a varactor of group c, followed by a time step too small at tankp. The single transistor run of `make loop-whole` at tt stopped the same way at 708 ns (795 V, group d). The settling run and the transistor runs at tt and ss ran through. Each is a Newton iterate far outside the circuit's range, which the varactor model's cosh cannot take, not a state that the circuit reaches. The same deck at ff ran through with `itl4=100` (100 Newton steps a time point before the step is cut, against 10), with `vntol=1e-7 abstol=1e-13`, with gear integration and without klu, and stopped at 68.8 ns with `reltol=1e-4` (development runs of the ff deck of that run, 200 to 250 CPU-seconds each). The transistor decks now take `itl4=100`, which leaves the integration, the step and the solver as they were.
