@@ -297,8 +297,7 @@ The table holds every row of the specification (``signoff/soalo.limits.toml`` an
 
 The runs are named as follows:
 
-- e2cfded: one run of ``.ci/run`` in a fresh clone of main at commit e2cfded (2026-12-21), which ran ``signoff run signoff/soalo.toml`` and ``signoff run signoff/cml_div23.toml`` at tt, ss and ff with the extracted CML cell in every bench. Its figures are recorded in the README and the layout notes at b15cb5d.
-- 2d361f2: ``signoff sim signoff/soalo.toml vco --samples 0`` at each corner at commit 2d361f2 (2026-12-20), with the CML cell's schematic, recorded in the oscillator notes (Schematic results). That run gives the three device voltages that the README's table leaves out.
+- c61e0d7: one clean-clone run of ``.ci/run``, in a fresh clone of main at commit c61e0d7 (2026-12-22), which ran ``make test`` and with it ``signoff run signoff/soalo.toml`` and ``signoff run signoff/cml_div23.toml`` side by side, at tt, ss and ff with the extracted CML cell in every bench. Its figures are recorded in the README. The oscillator's device voltages come from the vco bench's printout of that run, and the routed logic's figures from the flow bench's printout.
 
 .. list-table::
    :header-rows: 1
@@ -317,57 +316,57 @@ The runs are named as follows:
      - 0, tt
      - 0, 0
      - 0, 0
-     - 0, 0
+     - stopped
      - schematic
-     - e2cfded
+     - c61e0d7
    * - lock_typical_offset
      - mean PFD error over the last 200 cycles of the settling run (ps)
      - ±100, tt
-     - -30.8
-     - -28.8
-     - -23.9
+     - -30.0
+     - -33.7
+     - stopped
      - schematic
-     - e2cfded
+     - c61e0d7
    * - lock
      - cycle slips, settling run and ten transistor cycles
      - 0
      - 0, 0
      - 0, 0
-     - 0, 0
+     - stopped
      - schematic
-     - e2cfded
+     - c61e0d7
    * - lock_offset
      - mean PFD error over the last 200 cycles of the settling run (ps)
      - ±100
-     - -30.8
-     - -28.8
-     - -23.9
+     - -30.0
+     - -33.7
+     - stopped
      - schematic
-     - e2cfded
+     - c61e0d7
    * - power
      - analog supply power in lock (mW)
      - ≤ 50, tt
-     - 17.26
-     - 14.92
-     - 18.93
+     - 17.82
+     - 15.44
+     - stopped
      - schematic
-     - e2cfded
+     - c61e0d7
    * - model_step_level
      - model against transistors, peak excursion of vtune after a step of N by 0.02 (%)
      - ±20
-     - -10.5
-     - -12.0
-     - -8.4
+     - -10.0
+     - -13.6
+     - stopped
      - model against schematic
-     - e2cfded
+     - c61e0d7
    * - model_step_time
      - model against transistors, time to half the final excursion (%)
      - ±20
-     - 4.7
-     - -1.9
-     - 6.7
+     - -7.8
+     - -6.4
+     - stopped
      - model against schematic
-     - e2cfded
+     - c61e0d7
    * - divider_periods
      - wrong-length divider periods, moduli 13 to 20 dithered
      - 0
@@ -375,7 +374,7 @@ The runs are named as follows:
      - 0
      - 0
      - schematic
-     - e2cfded
+     - c61e0d7
    * - divider_pairs
      - ordered pairs of successive moduli
      - ≥ 64
@@ -383,7 +382,7 @@ The runs are named as follows:
      - 64
      - 64
      - schematic
-     - e2cfded
+     - c61e0d7
    * - divider_mismatch
      - wrong-length periods in 5 mismatch samples
      - 0, ss
@@ -391,31 +390,31 @@ The runs are named as follows:
      - 0 in each
      - —
      - schematic
-     - e2cfded
+     - c61e0d7
    * - bandwidth
      - crossover after gain trim, worst of N = 16.0, 16.4, 16.8 (MHz)
      - 0.7 to 1.4
-     - 0.888
+     - 0.874
      - 0.880
-     - 0.849
+     - 0.861
      - model
-     - e2cfded
+     - c61e0d7
    * - phase_margin
      - phase margin after gain trim, worst channel (°)
      - ≥ 50
      - 58.5
-     - 56.5
+     - 56.6
      - 59.2
      - model
-     - e2cfded
+     - c61e0d7
    * - jitter
      - integrated jitter, 10 kHz to 50 MHz, N = 16.4 (ps rms)
      - ≤ 2.0, tt
-     - 2.27, unmet
+     - 2.26, unmet
      - —
      - —
      - model estimate
-     - e2cfded
+     - c61e0d7
    * - cold_start
      - band search, gain trim and lock, worst channel (µs)
      - ≤ 120
@@ -423,47 +422,47 @@ The runs are named as follows:
      - 106.2
      - 106.2
      - model
-     - e2cfded
+     - c61e0d7
    * - vco_phase_noise (stretch)
      - free-running oscillator at 1 MHz (dBc/Hz)
      - ≤ -114, tt
-     - -122.9
+     - -123.5
      - —
      - —
      - model estimate
-     - e2cfded
+     - c61e0d7
    * - bank_low
      - lowest frequency at the window's low end (GHz)
      - ≤ 1.60
      - 1.492
-     - 1.413
+     - 1.414
      - 1.578
      - schematic
-     - e2cfded
+     - c61e0d7
    * - bank_high
      - highest frequency at the window's high end (GHz)
      - ≥ 1.68
-     - 1.809
-     - 1.722
+     - 1.810
+     - 1.723
      - 1.905
      - schematic
-     - e2cfded
+     - c61e0d7
    * - band_overlap
      - least overlap of adjacent bands (% of a step)
      - ≥ 25
-     - 320
-     - 248
-     - 352
+     - 322
+     - 246
+     - 354
      - schematic
-     - e2cfded
+     - c61e0d7
    * - reference_spur
      - reference spur with the highest oscillator gain (dBc)
      - ≤ -40
      - -100.9
      - -102.5
-     - -98.6
+     - -98.7
      - schematic
-     - e2cfded
+     - c61e0d7
    * - static_phase_error
      - static phase error after trim, 10 samples (ps)
      - ±25
@@ -471,7 +470,7 @@ The runs are named as follows:
      - -2.6 to 6.3
      - -2.1 to 4.4
      - schematic
-     - e2cfded
+     - c61e0d7
    * - static_phase_error_untrimmed (stretch)
      - static phase error at trim code 0, 10 samples (ps)
      - ±25
@@ -479,7 +478,7 @@ The runs are named as follows:
      - -46.6 to 67.2
      - -30.7 to 42.0
      - schematic
-     - e2cfded
+     - c61e0d7
    * - logic_bench
      - failed checks of the logic bench around the model
      - 0, tt
@@ -487,7 +486,7 @@ The runs are named as follows:
      - —
      - —
      - RTL and model
-     - e2cfded
+     - c61e0d7
    * - logic_cases
      - cases run by the logic bench
      - ≥ 8, tt
@@ -495,7 +494,7 @@ The runs are named as follows:
      - —
      - —
      - RTL and model
-     - e2cfded
+     - c61e0d7
    * - logic_reset
      - unknown outputs after reset (Icarus)
      - 0, tt
@@ -503,79 +502,79 @@ The runs are named as follows:
      - —
      - —
      - RTL
-     - e2cfded
+     - c61e0d7
    * - logic_setup_slack
      - worst setup slack, slow and fast corners, 5% derate (ns)
      - ≥ 0, tt
-     - FLOW-FIGURE
+     - 0.143
      - —
      - —
      - routed logic
-     - 
+     - c61e0d7
    * - logic_hold_slack
      - worst hold slack, slow and fast corners, 5% derate (ns)
      - ≥ 0, tt
-     - FLOW-FIGURE
+     - 0.108
      - —
      - —
      - routed logic
-     - 
+     - c61e0d7
    * - logic_routed
      - routing, antenna and DRC violations
      - 0, tt
-     - FLOW-FIGURE
+     - 0
      - —
      - —
      - routed logic
-     - 
+     - c61e0d7
    * - logic_power
      - power of the routed logic at the reference rate (mW)
      - ≤ 50, tt
-     - FLOW-FIGURE
+     - 5.20
      - —
      - —
      - routed logic
-     - 
+     - c61e0d7
    * - total_power_mw (goal)
      - power plus logic_power (mW)
      - ≤ 50, tt
-     - FLOW-FIGURE
+     - 23.02
      - —
      - —
      - schematic and routed logic
-     - 
+     - c61e0d7
    * - divider_delay_spread
      - spread of div_out's delay over the moduli 13 to 20 (ps)
      - ≤ 2
-     - 0.44
-     - 1.15
-     - 0.25
+     - 0.43
+     - 0.67
+     - 0.19
      - schematic
-     - e2cfded
+     - c61e0d7
    * - divider_retime_margin
      - least data-to-edge margin of the retiming steps (ps)
      - ≥ 100
      - 189.2
-     - 158.2
+     - 159.0
      - 202.4
      - schematic
-     - e2cfded
+     - c61e0d7
    * - vco_pair_drain_source
      - pair drain-source voltage (V)
      - ≤ 1.95
-     - 1.77
-     - 1.71
-     - 1.82
+     - 1.53
+     - 1.49
+     - 1.57
      - schematic
-     - e2cfded
+     - c61e0d7
    * - vco_pair_gate_drain
      - pair gate-drain voltage (V)
      - ≤ 1.95
-     - 1.62
-     - 1.43
-     - 1.80
+     - 1.38
+     - 1.20
+     - 1.56
      - schematic
-     - 2d361f2
+     - c61e0d7
    * - vco_switch_gate_drain
      - bank switch gate-drain voltage (V)
      - ≤ 1.95
@@ -583,23 +582,55 @@ The runs are named as follows:
      - 1.73
      - 1.91
      - schematic
-     - e2cfded
+     - c61e0d7
    * - vco_switch_junction
      - bank switch drain-body voltage (V)
      - ≤ 1.95
-     - 1.34
-     - 1.21
-     - 1.46
+     - 1.37
+     - 1.24
+     - 1.50
      - schematic
-     - 2d361f2
+     - c61e0d7
    * - vco_varactor
      - voltage across a varactor (V)
      - ≤ 2.0
-     - 1.63
-     - 1.50
-     - 1.75
+     - 1.65
+     - 1.52
+     - 1.78
      - schematic
-     - 2d361f2
+     - c61e0d7
+   * - divider_delay_spread_cold
+     - spread of div_out's delay over the moduli 13 to 20, ss at -40 °C (ps)
+     - ≤ 2
+     - —
+     - 0.51
+     - —
+     - schematic
+     - c61e0d7
+   * - divider_retime_margin_cold
+     - least data-to-edge margin of the retiming steps, ss at -40 °C (ps)
+     - ≥ 100
+     - —
+     - 186.8
+     - —
+     - schematic
+     - c61e0d7
+   * - vco_pair_gate_drain_hot
+     - pair gate-drain voltage, ff at 85 °C and 1.71 V (V)
+     - ≤ 1.95
+     - —
+     - —
+     - 1.74
+     - schematic
+     - c61e0d7
+   * - vco_pair_drain_source_hot
+     - pair drain-source voltage, ff at 85 °C and 1.71 V (V)
+     - ≤ 1.95
+     - —
+     - —
+     - 1.66
+     - schematic
+     - c61e0d7
    * - cml_speed
      - highest input frequency of the CML cell into the next cell, 250 MHz steps (GHz)
      - ≥ 2.0
@@ -607,11 +638,11 @@ The runs are named as follows:
      - 3.50
      - 5.25
      - extracted
-     - e2cfded
+     - c61e0d7
 
-Two rows are not met. The jitter row is missed at tt and stands in ``signoff/pending`` (see Unmet rows and parts not built). The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
+Two rows are not met. The jitter row is missed at tt and stands in ``signoff/pending`` (see Unmet rows and parts not built). The loop bench at ff stopped in this run, so the rows lock, lock_offset, model_step_level and model_step_time, and the loop's other figures, have no ff figure from it. Its ten-cycle transistor run (``locked.sp``) ended at 68.9 ns when ngspice found -721.339 out of range for the cosh of a varactor, and sign-off reported those rows as errors. The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
 
-The jitter's shares at tt are 1.25 ps from the MASH quantisation, 1.68 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.22 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the PFD and 0.04 ps from the divider's delay spread (model bench at tt, e2cfded, each an estimate). The modulator, divider and folded terms come from one sequence and add as one, and the other shares add in root sum of squares.
+The jitter's shares at tt are 1.25 ps from the MASH quantisation, 1.67 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.21 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the PFD, 0.02 ps from the divider's delay spread and 0.01 ps from the bias (model bench at tt, c61e0d7, each an estimate). The modulator, divider and folded terms come from one sequence and add as one, and the other shares add in root sum of squares.
 
 Other figures of the same run describe the blocks that the rows judge.
 
@@ -625,9 +656,9 @@ Other figures of the same run describe the blocks that the rows judge.
      - ff
      - Source
    * - div_out delay at 2.0 GHz, mean of the moduli (ps)
-     - 3052.5
-     - 3310.5
-     - 2965.3
+     - 3006.4
+     - 3076.5
+     - 2950.2
      - schematic
    * - PFD reset pulse (ps)
      - 231
@@ -640,22 +671,27 @@ Other figures of the same run describe the blocks that the rows judge.
      - 0.79
      - schematic
    * - ten transistor cycles: mean error (ps), vtune drift (mV)
-     - -54.6, -26.4
-     - -38.2, -24.9
-     - -9.7, -31.5
+     - -49.4, -22.2
+     - -68.2, -24.2
+     - stopped
      - schematic
    * - CML cell area (µm²), extracted wiring (fF)
      - 4123, 361
      - 
      - 
      - layout
-   * - logic cells on the typical Liberty
-     - 2922 (28180 µm²)
+   * - routed logic: cells, area (µm²)
+     - 4418, 39509
+     - 
+     - 
+     - routed logic
+   * - logic cells on the typical Liberty before placement
+     - 3045 (29419 µm²)
      - 
      - 
      - synthesis
 
-The CML cell's area and wiring come from ``signoff run signoff/cml_div23.toml`` at c48cfb1 (2026-12-21), whose drawing has the same shapes as at e2cfded. The logic's cell count comes from the synthesis of ``make logic-synth`` at b15cb5d (2026-12-22).
+The CML cell's area and wiring come from ``signoff run signoff/cml_div23.toml`` in the run at c61e0d7, and the routed logic's cells and area from the flow bench of the same run. The synthesis count comes from ``make logic-synth``, which ``make test`` ran in that run.
 
 Tuning curves
 -------------
@@ -663,7 +699,7 @@ Tuning curves
 .. image:: plots/vco_tuning.png
    :alt: frequency against vtune for every band at tt, ss and ff
 
-The plot gives the frequency of every band at five tuning voltages evenly spread across the window (the three force taps and the points halfway between them) at tt, ss and ff. The bench behind it, vco_tuning in ``doc/plots/vco_tuning.toml``, includes the sign-off configuration, so each corner's models and the extracted CML cell come in as in sign-off. It calls the vco bench's own characterisation (``benches/vco_char.py``) on the schematics of the bias block, the oscillator, the coil and the LO buffer, with the extracted CML cell on the tank and 30 fF a side on its outputs for the second cell. It ran as ``make vco-tuning`` on 2026-12-22 at b15cb5d, 960 points in 4818 CPU-seconds (1243, 2078 and 1498 at tt, ss and ff). At ss 89 points had not settled after 12 ns and ran again with 24 ns skipped. ``doc/plots/vco_tuning.txt`` holds the frequencies.
+The plot gives the frequency of every band at five tuning voltages evenly spread across the window (the three force taps and the points halfway between them) at tt, ss and ff. The bench behind it, vco_tuning in ``doc/plots/vco_tuning.toml``, includes the sign-off configuration, so each corner's models and the extracted CML cell come in as in sign-off. It calls the vco bench's own characterisation (``benches/vco_char.py``) on the schematics of the bias block, the oscillator, the coil and the LO buffer, with the extracted CML cell on the tank and 30 fF a side on its outputs for the second cell. It ran as ``make vco-tuning``, started on 2026-12-22 at 9f632af with the oscillator and divider circuits of 40fc239, which are those of c61e0d7, 960 points in 5094 CPU-seconds (1532, 1769 and 1794 at tt, ss and ff). ``doc/plots/vco_tuning.txt`` holds the frequencies.
 
 .. list-table:: Bank from the tuning curves
    :header-rows: 1
@@ -694,7 +730,7 @@ The plot gives the frequency of every band at five tuning voltages evenly spread
      - 248
      - 337
 
-The frequency rises with the band code at every voltage and corner, and the bank ends agree with the vco bench's figures of the run at e2cfded to the last digit given in the results. The tightest ends are at ff, where band 0 starts 22 MHz below 1.60 GHz, and at ss, where band 63 ends 42 MHz above 1.68 GHz.
+The frequency rises with the band code at every voltage and corner, and the bank ends agree with the vco bench's figures of the run at c61e0d7 to the last digit printed (1.49233 to 1.80973, 1.41398 to 1.72251 and 1.57822 to 1.9052 GHz at tt, ss and ff). The tightest ends are at ff, where band 0 starts 22 MHz below 1.60 GHz, and at ss, where band 63 ends 42 MHz above 1.68 GHz.
 
 Phase noise
 -----------
@@ -702,7 +738,7 @@ Phase noise
 .. image:: plots/phase_noise.png
    :alt: output phase noise by source at tt, model estimate
 
-The plot gives the output phase noise on N = 16.4 at tt, in total and by source, with the free-running oscillator dashed. Every curve is an estimate of the noise budget, from simulated sensitivities and device noise, averaged over twentieths of a decade. It comes from the model bench at tt (``make phase-noise``, run on 2026-12-22 on b15cb5d with the density table added to the budget, 364 CPU-seconds, blocks on their schematics with the extracted CML cell), which gave the same jitter, shares, bandwidth, margin and cold start at tt as the run at e2cfded. ``doc/plots/phase_noise.txt`` holds the table, and its columns integrate to the shares above.
+The plot gives the output phase noise on N = 16.4 at tt, in total and by source, with the free-running oscillator dashed. Every curve is an estimate of the noise budget, from simulated sensitivities and device noise, averaged over twentieths of a decade. It comes from the model bench at tt (``make phase-noise``, run on 2026-12-22 at 9f632af, blocks on their schematics with the extracted CML cell). ``doc/plots/phase_noise.txt`` holds the table, and its columns integrate to the jitter and the shares of the run at c61e0d7 above (2.26 ps in all).
 
 Up to about 3 MHz the total follows the modulator's noise folded by the pump's charge curve, near -90 dBc/Hz up to 70 kHz and -101 to -103 dBc/Hz from 100 kHz to 1 MHz. Above 3.3 MHz the modulator's own quantisation sets it, at -114 to -118 dBc/Hz up to 30 MHz. The pump comes within 5.4 dB of the total near 240 kHz, and the oscillator inside the loop stays at least 13 dB below it. Below the crossover the loop holds the oscillator far under its free-running curve, and above a few MHz the two curves meet.
 
@@ -879,7 +915,7 @@ The first runs of the crossings found two misses, both mended since. At ss_cold 
 Unmet rows and parts not built
 ------------------------------
 
-The jitter row is unmet. The noise budget gives 2.27 ps at tt against 2.0 ps, and 1.68 ps of it is the modulator's timing error folded by the pump's charge curve, whose slopes beyond 0.2 ns differ between the up and the down side at the trim code that the pump's own search chooses. Three attempts are recorded: 1 pF on each cascode gate of the pump, PFD output pairs that end both pulses on one reset edge, and pump drain nodes of a folded layout with a quarter-size replica and a smaller up steering device. Together they brought the row from 6.91 ps to 2.27 ps. A lower bandwidth shrinks the modulator's term but not the folded one, and a trim that adds up current splits the slopes again (``doc/notes/noise.md``, Jitter row). The row needs a pump whose down side delivers the same share of its DC current as its up side, or a trim that acts on the charge of the reset pulse.
+The jitter row is unmet. The noise budget gives 2.26 ps at tt against 2.0 ps in the run at c61e0d7, and 1.67 ps of it is the modulator's timing error folded by the pump's charge curve, whose slopes beyond 0.2 ns differ between the up and the down side at the trim code that the pump's own search chooses. Three attempts are recorded: 1 pF on each cascode gate of the pump, PFD output pairs that end both pulses on one reset edge, and pump drain nodes of a folded layout with a quarter-size replica and a smaller up steering device. Together they brought the row from 6.91 ps to 2.27 ps, and the mended circuits of 40fc239 leave it at 2.26 ps. A lower bandwidth shrinks the modulator's term but not the folded one, and a trim that adds up current splits the slopes again (``doc/notes/noise.md``, Jitter row). The row needs a pump whose down side delivers the same share of its DC current as its up side, or a trim that acts on the charge of the reset pulse.
 
 The items below are not built or not finished, and ``signoff/pending`` lists each with its reason.
 

@@ -201,3 +201,38 @@ Review of the calibrated loop
      - serious
      - The measurement takes only the whole number of tank periods from the traces and moves each segment's window on by div_out's delay, and the run ends 8 ns after the last edge of the extension (the measurement part of finding 41). The conversion mirrors a bias diode of its own, which brought the spread at ss to 1.15 ps. The loop bench's transistor runs put 1 Tohm from every node to ground, after the run at tt stopped with a Newton iterate across a varactor.
      - Rows divider_delay_spread, divider_retime_margin, divider_periods and divider_mismatch, and the loop rows, at tt, ss and ff with the extracted cell (doc/notes/layout.md, The extracted cell in the loop).
+
+Crossings, flow and the loop at ff
+----------------------------------
+
+These cases were found by the crossing runs, the logic flow and the clean-clone sign-off run, and were fixed as shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss, 1.71 V and -40 °C (findings 41 and 44) div_out's delay followed the modulus by 8.73 ps at 2.0 GHz. The conversion's regular-threshold followers left its pair's gates near threshold, and the idle mirror diode was still drifting at the next edge.
+     - serious
+     - Low-threshold followers and pair in the conversion, and a twice as wide first inverter in the interface (spread 0.51 ps, margin 187 ps there).
+     - Rows divider_delay_spread_cold and divider_retime_margin_cold at ss and -40 °C, and ``make crossings``.
+   * - C2
+     - With low res and cap the beta multiplier's current rises about 1.6 times and the tank swing 1.7 times, and the pair's gate-drain voltage reached 2.05 to 2.16 V at ff and 85 °C, tt and ss with low passives.
+     - serious
+     - The pair's gate bias moved from 1.05 V to 1.35 V (gate-drain 1.86 V at the worst crossing).
+     - Rows vco_pair_gate_drain_hot and vco_pair_drain_source_hot at ff, 85 °C and 1.71 V, and ``make crossings`` for the two crossings that a row cannot set.
+   * - C3
+     - The routed logic missed setup by 0.76 ns at the slow corner (ss_100C_1v60, 5% derate) on single-cycle paths through the modulator's three chained accumulators, the gain trim's product and the band search's final comparisons.
+     - serious
+     - The first sum, the product and the comparisons are registered a cycle ahead, with the modulator's words unchanged.
+     - Row logic_setup_slack (flow bench), the modulator bench and the logic bench.
+   * - C4
+     - With the pair's gate at 1.35 V the ten-cycle transistor run at ff stopped at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh.
+     - minor
+     - The transistor decks allow 100 Newton steps a time point (itl4=100).
+     - Rows lock and lock_offset at ff.

@@ -25,52 +25,60 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 
 | figure | tt | ss | ff | source and bench |
 |---|---|---|---|---|
-| bank at the window ends (GHz) | 1.492 to 1.809 | 1.413 to 1.722 | 1.578 to 1.905 | schematic, vco |
-| least band overlap (% of a step) | 320 | 248 | 352 | schematic, vco |
-| largest switch gate-drain, pair drain-source (V) | 1.82, 1.77 | 1.73, 1.71 | 1.91, 1.82 | schematic, vco |
+| bank at the window ends (GHz) | 1.492 to 1.810 | 1.414 to 1.723 | 1.578 to 1.905 | schematic, vco |
+| least band overlap (% of a step) | 322 | 246 | 354 | schematic, vco |
+| largest switch gate-drain, pair drain-source (V) | 1.82, 1.53 | 1.73, 1.49 | 1.91, 1.57 | schematic, vco |
+| pair gate-drain, pair drain-source at ff, 85 C and 1.71 V (V) | | | 1.74, 1.66 | schematic, vco |
 | wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider |
 | ordered modulus pairs | 64 | 64 | 64 | schematic, divider |
-| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3052.5 | 3310.5 | 2965.3 | schematic, divider |
-| delay spread over the moduli (ps) | 0.44 | 1.15 (0.73 to 1.27 at 2.0 GHz in the samples) | 0.25 | schematic, divider |
-| least retiming margin (ps) | 189 | 158 | 202 | schematic, divider |
+| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3006.4 | 3076.5 | 2950.2 | schematic, divider |
+| delay spread over the moduli (ps) | 0.43 | 0.67 (0.55 to 0.72 at 2.0 GHz in the samples) | 0.19 | schematic, divider |
+| least retiming margin (ps) | 189 | 159 | 202 | schematic, divider |
+| delay spread, least retiming margin at ss and -40 C (ps) | | 0.51, 187 | | schematic, divider |
 | static phase error after trim, 10 samples (ps) | -2.3 to 2.7 | -2.6 to 6.3 | -2.1 to 4.4 | schematic, pump |
 | static phase error untrimmed, 10 samples (ps) | -31.6 to 52.1 | -46.6 to 67.2 | -30.7 to 42.0 | schematic, pump |
-| reference spur (dBc) | -100.9 | -102.5 | -98.6 | schematic, pump |
+| reference spur (dBc) | -100.9 | -102.5 | -98.7 | schematic, pump |
 | pfd reset pulse (ps) | 231 | 302 | 179 | schematic, pump |
 | pump charge per cycle over DC current | 0.80 | 0.81 | 0.79 | schematic, pump |
 | cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model |
-| bandwidth, worst channel (MHz) | 0.888 | 0.880 | 0.849 | model |
-| phase margin, worst channel (deg) | 58.5 | 56.5 | 59.2 | model |
-| integrated jitter, N = 16.4 (ps rms) | 2.27 | | | model estimate |
-| oscillator phase noise at 1 MHz (dBc/Hz) | -122.9 | | | estimate, model |
-| cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | schematic, loop |
-| mean pfd error over the last 200 cycles (ps) | -30.8 | -28.8 | -23.9 | schematic, loop settling run |
-| ten transistor cycles: mean error (ps), vtune drift (mV) | -54.6, -26.4 | -38.2, -24.9 | -9.7, -31.5 | schematic, loop transistor run |
-| step against the model, level / time (%) | -10.5 / 4.7 | -12.0 / -1.9 | -8.4 / 6.7 | model against schematic, loop settling run |
-| analog supply power in lock (mW) | 17.26 | 14.92 | 18.93 | schematic, loop transistor run |
+| bandwidth, worst channel (MHz) | 0.874 | 0.880 | 0.861 | model |
+| phase margin, worst channel (deg) | 58.5 | 56.6 | 59.2 | model |
+| integrated jitter, N = 16.4 (ps rms) | 2.26 | | | model estimate |
+| oscillator phase noise at 1 MHz (dBc/Hz) | -123.5 | | | estimate, model |
+| cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | stopped | schematic, loop |
+| mean pfd error over the last 200 cycles (ps) | -30.0 | -33.7 | stopped | schematic, loop settling run |
+| ten transistor cycles: mean error (ps), vtune drift (mV) | -49.4, -22.2 | -68.2, -24.2 | stopped | schematic, loop transistor run |
+| step against the model, level / time (%) | -10.0 / -7.8 | -13.6 / -6.4 | stopped | model against schematic, loop settling run |
+| analog supply power in lock (mW) | 17.82 | 15.44 | stopped | schematic, loop transistor run |
 | logic bench cases, failures, unknown outputs after reset | 12, 0, 0 | | | model, logic |
-| logic cells, typical Liberty | 2922 (28180 um2) | | | `make logic-synth` |
+| worst setup slack, worst hold slack (ns) | 0.143, 0.108 | | | routed logic, flow |
+| routing, antenna and DRC violations | 0 | | | routed logic, flow |
+| logic power at the reference rate (mW) | 5.20 | | | routed logic, flow |
+| logic area (um2), cells | 39509, 4418 | | | routed logic, flow |
+| total power, analog in lock and logic (mW) | 23.02 | | | schematic loop and routed logic, goal |
 | CML 2/3 cell: highest input frequency into the next cell (GHz) | 4.25 | 3.50 | 5.25 | extracted, cml (cml_div23.toml) |
 | CML 2/3 cell: area (um2), extracted wiring (fF) | 4123, 361 | | | layout, lvs and pex (cml_div23.toml) |
 
-The noise budget's shares of the jitter at tt are 1.25 ps from the MASH quantisation, 1.68 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.22 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd and 0.04 ps from the divider's delay spread, each an estimate (model bench at tt). The jitter row is missed by 0.27 ps after three recorded attempts; `doc/notes/noise.md` gives them and what remains.
+The noise budget's shares of the jitter at tt are 1.25 ps from the MASH quantisation, 1.67 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.21 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.02 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt). The jitter row is missed, at 2.26 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
 
-Every figure in this table comes from one run of `.ci/run` in a fresh clone of main at commit e2cfded, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml`, which signed the cell off as OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`). It took 70.4 minutes against the 75 that CI allows. The extraction moved these figures. Each is given with the extracted cell, and in parentheses with the cell's schematic from the divider, loop and vco benches of `.ci/run` at 96c2b03, which had ended when that run was stopped, before div_retime's conversion had a bias diode of its own (the run at 5bb8275 gave the same figures):
+Every figure in this table comes from one run of `.ci/run` in a fresh clone of main at commit c61e0d7 on 2026-12-22, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml` beside it. The cell's configuration ended OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`), and soalo's ended FAIL. The jitter row failed as listed in `signoff/pending`, and the loop bench at ff stopped. Its ten-cycle transistor run ended at 68.9 ns when ngspice reported -721.339 out of range for a varactor's cosh, so the loop's rows (lock, lock offset, power and the step against the model) have no ff figure from this run, and sign-off reported them as errors. The crossing rows at ss and -40 C and at ff, 85 C and 1.71 V are rows of soalo's configuration and were met in the same run. The whole run took 42.7 minutes. The synthesis in the same run (`make logic-synth`, typical Liberty) gave 3045 cells and 29419 um2, before placement and routing.
+
+The extraction moved these figures. Each is given with the extracted cell from the run at c61e0d7, and in parentheses with the cell's schematic from the divider, loop and vco benches of `.ci/run` at 96c2b03, which had ended when that run was stopped, before div_retime's conversion had a bias diode of its own (the run at 5bb8275 gave the same figures). The oscillator's gate bias, div_retime's low-threshold conversion and the interface's stronger inverter changed at 40fc239, between the two runs, so the divider, loop and vco figures differ by more than the extraction:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3052.5 (3054.6) | 3310.5 (3305.5) | 2965.3 (2968.0) |
-| delay spread over the moduli (ps) | 0.44 (0.26) | 1.15 (1.47) | 0.25 (0.42) |
-| least retiming margin (ps) | 189 (189) | 158 (174) | 202 (174) |
-| bank at the window ends (GHz) | 1.492 to 1.809 (1.493 to 1.811) | 1.413 to 1.722 (1.414 to 1.724) | 1.578 to 1.905 (1.579 to 1.907) |
-| analog supply power in lock (mW) | 17.26 (17.3) | 14.92 (15.0) | 18.93 (19.0) |
+| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3006.4 (3054.6) | 3076.5 (3305.5) | 2950.2 (2968.0) |
+| delay spread over the moduli (ps) | 0.43 (0.26) | 0.67 (1.47) | 0.19 (0.42) |
+| least retiming margin (ps) | 189 (189) | 159 (174) | 202 (174) |
+| bank at the window ends (GHz) | 1.492 to 1.810 (1.493 to 1.811) | 1.414 to 1.723 (1.414 to 1.724) | 1.578 to 1.905 (1.579 to 1.907) |
+| analog supply power in lock (mW) | 17.82 (17.3) | 15.44 (15.0) | stopped (19.0) |
 | CML cell's highest input frequency into the next cell (GHz) | 4.25 (7.78) | 3.50 (6.28) | 5.25 (9.44) |
 
-Without its own bias for the conversion, the extracted cell had spread div_out by 2.13 ps at ss, over the row's 2 ps (`doc/notes/divider.md`, Delay that follows the modulus at ss). The highest frequencies of the cell come from the cml bench of this run in 250 MHz steps, and those of the schematic from the bench as it stood at c48cfb1, with 50 MHz steps, which gave 4.38, 3.56 and 5.31 GHz extracted. `doc/notes/runtime.md` gives the run times and what sets them.
+Without its own bias for the conversion, the extracted cell had spread div_out by 2.13 ps at ss, over the row's 2 ps (`doc/notes/divider.md`, Delay that follows the modulus at ss). The highest frequencies of the cell come from the cml bench of the run at c61e0d7 in 250 MHz steps, and those of the schematic from the bench as it stood at c48cfb1, with 50 MHz steps, which gave 4.38, 3.56 and 5.31 GHz extracted. `doc/notes/runtime.md` gives the run times and what sets them.
 
 ![lock transient](doc/plots/lock_transient.png)
 
-The lock transient above is the loop bench's settling run at tt in the same sign-off run (event-driven oscillator and divider fitted to the corner, transistor pfd, pump, filter and bias). The pfd starts with the divider 1.1 ns late, and the dashed line marks the step of N from 16.40 to 16.42. The bands of points are the modulator's own phase wander. `doc/plots/lock_transient.py` draws it from the run's waveform table.
+The lock transient above is the loop bench's settling run at tt in the clean-clone run at e2cfded (event-driven oscillator and divider fitted to the corner, transistor pfd, pump, filter and bias). The pfd starts with the divider 1.1 ns late, and the dashed line marks the step of N from 16.40 to 16.42. The bands of points are the modulator's own phase wander. `doc/plots/lock_transient.py` draws it from the run's waveform table.
 
 The whole transistor loop costs about 2.6 CPU-seconds a simulated nanosecond, far more than the 30 CPU minutes a corner that sign-off allows for one run, so the loop bench runs the two runs that the specification allows in its place (see `doc/notes/loop.md`). `make loop-whole` runs the single transistor run, about 3 CPU-hours at tt, and records its printout in `benches/results/loop_whole_tt.txt`. No such run has completed yet.
 

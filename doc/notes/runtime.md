@@ -16,6 +16,7 @@ Each row is one run of `.ci/run` in a fresh clone of main with an empty HOME, on
 | 5bb8275, as ca895bd with the loop's rows first | 61.9 | none, the loop starts first | 23.6 to 27.2 | 12.8 | 418 |
 | be7b5f5, with the drawn cml cell's configuration beside soalo's and the extracted cell in soalo's benches | 66.7 | none, the loop starts first | failed at tt, about 30 at ss and ff | 13.0 | 481 |
 | e2cfded, as be7b5f5 with every bench run through | 70.4 | none, the loop starts first | 26.1 to 27.6 | 15.1 | 502 |
+| c61e0d7, as e2cfded with the flow bench and two crossing rows, on a faster machine | 42.7 | none, the loop starts first | 14.6 and 15.0 at tt and ss, ff stopped after 16.0 | 5.7 | not given, 237 by the benches' own figures without the loop at ff |
 
 CPU seconds by bench and corner (the benches' own cpu_s or cpu_seconds figures, schematic):
 
@@ -32,6 +33,12 @@ The divider figures of a8d1b4d are ngspice's analysis time alone, the later ones
 In the run at be7b5f5, `make test` ran `signoff run signoff/cml_div23.toml` beside `signoff run signoff/soalo.toml`. The cell's configuration ended after 19.7 minutes (its spec check 736 s, with the cml bench's 319, 258 and 390 CPU seconds at tt, ss and ff, and its two faults 444 s). soalo's benches ended 53 minutes after its start, five minutes later than at 5bb8275, and its faults took 13.0 minutes. soalo's own failures in that run are in doc/notes/layout.md. The divider took 1262 and 1324 CPU seconds at tt and ff and the loop 1809 and 2007 at ss and ff, with the extracted cell and 11 to 13 processes on eight processors in the first 20 minutes. The machine's user and system time for the whole run was 28874 seconds.
 
 In the run at e2cfded every bench of soalo.toml ran through with the extracted cell. soalo's spec check took 3273 s and its faults 905 s, and the cell's own configuration, beside it, ended after about 20 minutes (spec 741 s, faults 455 s). CPU seconds by bench at tt / ss / ff: vco 755 / 682 / 750, divider 1416 / 1378 / 1456 and 5586 in its five samples, pump 367 / 307 / 322 and 2386 in its 30 samples, model 1106 / 625 / 614, loop 1910 / 1935 / 2003. Against the run at 5bb8275 on the cell's schematic, the divider took 22 to 25% more, the oscillator 50 to 66% more and the loop about the same (-6 to +1%). The cell's configuration ran beside soalo's in this run and not in that one, so part of the rise comes from the busier machine. The machine's user and system time was 30152 seconds. The run ended 4.6 minutes inside the 75 that CI allows, so a bench added to either configuration needs CPU taken out first.
+
+The run at c61e0d7 (2026-12-22) was made on a machine about two to two and a half times faster than the runs before it. The same benches at the same corners took that much less CPU than at e2cfded: the pump 2.3 to 2.5 times less, the oscillator 2.1 to 2.3, the divider and the model 2.0 to 2.1 and the loop 2.0 at tt and ss. The oscillator and divider circuits changed at 40fc239 between the two runs, so the pump bench, whose pfd and pump did not change, gives the cleanest ratio. A `make loop-whole` run and an oscillator sweep shared the machine for part of the run, which raises its CPU figures, so the machine's own ratio may be somewhat higher. soalo's spec check took 2201 s and its faults 340 s, and the cell's configuration beside it ended with its spec check at 425 s and its faults at 272 s. The CI log does not give the machine's user and system time.
+
+CPU seconds by bench at tt / ss / ff in that run: vco 352 / 308 / 324, divider 709 / 666 / 709 and 2528 in its five samples, pump 148 / 125 / 141 and 998 in its 30 samples, model 522 / 295 / 300, loop 952 / 983 at tt and ss, and the logic bench 42 in Icarus. The loop bench at ff stopped after 16.0 minutes when its ten-cycle transistor run failed in ngspice, and printed no CPU figure. The cml bench took 159 / 133 / 193 and the faults of soalo.toml 1786 in all by their own figures. The flow bench, new in this run, took 632 CPU-seconds and 390 s of wall time on 2 cores. Its row comes after the others, so it started 28.8 minutes into the spec check and ended 1.4 minutes before the check did. The two crossing rows add a divider run at ss and -40 °C (472 CPU-seconds) and a vco run at ff, 85 °C and 1.71 V (316).
+
+By the same ratio these additions would cost about 1260 to 1580 CPU-seconds for the flow bench and 1580 to 1970 for the two crossing runs on the machine of the earlier runs, together about 47 to 59 CPU-minutes, or six to seven and a half minutes of eight processors. That is more than the 4.6 minutes left inside CI's 75 at e2cfded.
 
 ## What sets the time
 
