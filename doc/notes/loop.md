@@ -99,4 +99,4 @@ At ff (-40 °C, 1.89 V) the ten-cycle transistor run stopped in the BSIM paramet
 
 ### Varactor iterate at ff with the pair's gate at 1.35 V
 
-In the clean-clone run at c61e0d7, the first with the oscillator's gate bias at 1.35 V (`doc/notes/vco.md`, Pair voltages at the low-passive crossings), the ten-cycle transistor run at ff stopped at 68.9 ns with "-721.339 out of range for cosh" in a varactor of group c, followed by a time step too small at tankp. The single transistor run of `make loop-whole` at tt stopped the same way at 708 ns (795 V, group d). The settling run and the transistor runs at tt and ss ran through. Each is a Newton iterate far outside the circuit's range, which the varactor model's cosh cannot take, not a state that the circuit reaches. The same deck at ff ran through with `itl4=100` (100 Newton steps a time point before the step is cut, against 10), with `vntol=1e-7 abstol=1e-13`, with gear integration and without klu, and stopped at 68.8 ns with `reltol=1e-4` (development runs of the ff deck of that run, 200 to 250 CPU-seconds each). The transistor decks now take `itl4=100`, which leaves the integration, the step and the solver as they were.
+In the clean-clone run at c61e0d7, the first with the oscillator's gate bias at 1.35 V (`doc/notes/vco.md`, Pair voltages at the low-passive crossings), the ten-cycle transistor run at ff stopped at 68.9 ns with "-721.339 out of range for cosh" in a varactor of group c, followed by a time step too small at tankp. The single transistor run of `make loop-whole` at tt stopped the same way at 708 ns (795 V, group d). The settling run and the transistor runs at tt and ss ran through. Each is a Newton iterate far outside the circuit's range, which the varactor model's cosh cannot take, not a state that the circuit reaches. The same deck at ff ran through with `itl4=100` (100 Newton steps a time point before the step is cut, against 10), with `vntol=1e-7 abstol=1e-13`, with gear integration and without klu, and stopped at 68.8 ns with `reltol=1e-4` (development runs of the ff deck of that run, 200 to 250 CPU-seconds each). The unchanged deck, run again by hand in the same way after those runs, also ran through to 165 ns (283 CPU-seconds), so the stop does not repeat from the deck alone. The environment of the clean-clone run differed (an empty HOME and few variables), and what else differed is not known. The transistor decks now take `itl4=100`, which leaves the integration, the step and the solver as they were, as a margin against such an iterate. Whether it removes the stop is not shown by these runs.
