@@ -193,8 +193,7 @@ class Loop:
             # stopped at 108.9 ns, a Newton iterate having put 111 V across a varactor. Damped
             # integration also runs through, but it damps the tank and moves vtune's course
             # (layout notes, The extracted cell in the loop). itl4=100 lets a time point take more
-            # Newton steps before the step is cut: with the pair's gate at 1.35 V the locked run at ff
-            # stopped at 68.9 ns after an iterate of -721 V in a varactor's cosh (loop notes)
+            # Newton steps before the step is cut
             f".option method=trap rshunt=1e12 itl4=100 {solver}".rstrip(),
             ".control",
             "set num_threads=1",
@@ -419,8 +418,9 @@ class Loop:
         ics |= {f"xloop.{node}": volts for node in FILTER_NODES}
         stop_ns = START_EDGE_NS + (cycles + 1) * REFERENCE_NS + 5
         vectors = ["v(ref)", "v(div_out)", "v(pfd_en)", "v(vdd)", "i(vdd)", *(f"v(xloop.{node})" for node in FILTER_NODES)]
-        # klu solves the whole loop faster with the same edges; in the settling run it moves the edges
-        return self.write_deck(name, circuit, ics, self.tran(STEP, stop_ns, f"{name}.txt", vectors), "klu"), stop_ns
+        # the default solver: with klu and the pair's gate at 1.35 V the locked run at ff stopped at 68.9 ns
+        # on a varactor's cosh in every sign-off run, and ran through without it (loop notes)
+        return self.write_deck(name, circuit, ics, self.tran(STEP, stop_ns, f"{name}.txt", vectors)), stop_ns
 
     def transistor_run(self, name, preset, volts, error_ns, cycles, minutes):
         deck, stop_ns = self.transistor_deck(name, preset, volts, error_ns, cycles)
