@@ -234,5 +234,5 @@ These cases were found by the crossing runs, the logic flow and the clean-clone 
    * - C4
      - With the pair's gate at 1.35 V the ten-cycle transistor run at ff stopped at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh.
      - minor
-     - The transistor decks allow 100 Newton steps a time point (itl4=100). The unchanged deck also ran through when run again, so the stop does not repeat reliably, and the fix is a margin rather than a shown cure.
+     - The transistor decks use the default solver in place of klu, with which the ff deck ran through under signoff's start-up file, where it had stopped with klu.
      - Rows lock and lock_offset at ff.

@@ -99,4 +99,6 @@ At ff (-40 °C, 1.89 V) the ten-cycle transistor run stopped in the BSIM paramet
 
 ### Varactor iterate at ff with the pair's gate at 1.35 V
 
-In the clean-clone run at c61e0d7, the first with the oscillator's gate bias at 1.35 V (`doc/notes/vco.md`, Pair voltages at the low-passive crossings), the ten-cycle transistor run at ff stopped at 68.9 ns with "-721.339 out of range for cosh" in a varactor of group c, followed by a time step too small at tankp. The single transistor run of `make loop-whole` at tt stopped the same way at 708 ns (795 V, group d). The settling run and the transistor runs at tt and ss ran through. Each is a Newton iterate far outside the circuit's range, which the varactor model's cosh cannot take, not a state that the circuit reaches. The same deck at ff ran through with `itl4=100` (100 Newton steps a time point before the step is cut, against 10), with `vntol=1e-7 abstol=1e-13`, with gear integration and without klu, and stopped at 68.8 ns with `reltol=1e-4` (development runs of the ff deck of that run, 200 to 250 CPU-seconds each). The unchanged deck, run again by hand in the same way after those runs, also ran through to 165 ns (283 CPU-seconds), so the stop does not repeat from the deck alone. The environment of the clean-clone run differed (an empty HOME and few variables), and what else differed is not known. The transistor decks now take `itl4=100`, which leaves the integration, the step and the solver as they were, as a margin against such an iterate. Whether it removes the stop is not shown by these runs.
+In the clean-clone run at c61e0d7, the first with the oscillator's gate bias at 1.35 V (`doc/notes/vco.md`, Pair voltages at the low-passive crossings), the ten-cycle transistor run at ff stopped at 68.9 ns with "-721.339 out of range for cosh" in a varactor of group c, followed by a time step too small at tankp. The single transistor run of `make loop-whole` at tt stopped the same way at 708 ns (795 V, group d). The settling run and the transistor runs at tt and ss ran through. Each is a Newton iterate far outside the circuit's range, which the varactor model's cosh cannot take, not a state that the circuit reaches.
+
+The transistor decks then took `itl4=100`, and the next clean-clone run (f4f0013) stopped at the same time point. Run by hand, the ff deck of that run repeated the stop only with signoff's ngspice start-up file (`SPICE_USERINIT_DIR`, which selects the kit's HSPICE compatibility mode). With that file, the deck stopped at 68.9 ns as it stood and with `vntol=1e-7 abstol=1e-13`, and ran through to 165 ns with the default solver in place of klu (366 CPU-seconds), with gear integration, and with the oscillator's earlier 1.05 V gate bias (development runs on 2026-12-22). Runs by hand without the start-up file had all gone through and showed nothing. The transistor decks now use the default solver, which takes about 15% more CPU than klu and leaves the integration and the step as they were. Gear integration is not used, because it damps the tank.

@@ -56,7 +56,7 @@ The faults run the vco bench and the model bench at three corners each, two corn
 
 - The model and loop benches run the pump, oscillator and divider characterisation side by side, the model bench runs the trim search beside the nominal charge curve and the budget's noise simulations beside the cold starts, and the loop bench runs the settling run beside the ten-cycle transistor run. The loop bench fell from about 25 to about 18 minutes and the faults from 21.4 to 11.8 minutes (a78c53c).
 - The divider's mismatch samples run the 2.0 GHz segment alone (`doc/notes/divider.md`, Mismatch samples), 1068 CPU-seconds of the whole process a sample (a78c53c) against 1375 of analysis time alone before.
-- klu in place of the default solver gives the divider bench the same figures to every printed digit at tt, ss, ff and in the samples, in 12 % less CPU time (ca895bd against a78c53c). It gives the ten-cycle transistor run the same div_out edges to 0.5 fs in 15 % less. In the settling run it moved the reference edges by 3 ps in 6 % less time, and in the pump's sessions, which run at a reltol of 1e-4, it took seven times as long and moved the static phase error from 5.62 to 6.33 ps (development runs at tt). Only the divider bench, the divider characterisation and the ten-cycle run use it.
+- klu in place of the default solver gives the divider bench the same figures to every printed digit at tt, ss, ff and in the samples, in 12 % less CPU time (ca895bd against a78c53c). It gives the ten-cycle transistor run the same div_out edges to 0.5 fs in 15 % less. In the settling run it moved the reference edges by 3 ps in 6 % less time, and in the pump's sessions, which run at a reltol of 1e-4, it took seven times as long and moved the static phase error from 5.62 to 6.33 ps (development runs at tt). Only the divider bench and the divider characterisation use it now. The ten-cycle run went back to the default solver at ac057d7, because with klu it stopped at ff on a varactor's cosh (`doc/notes/loop.md`).
 - The oscillator bench gives a process at least twelve points, so only its main run of about 60 points is shared out.
 
 ## Design failures
