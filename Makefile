@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all setup rtl layout layout-plot unit rtl-test test loop loop-whole divider logic logic-synth model-params crossings divider-sweep clean
+.PHONY: all setup rtl layout bias-current layout-plot unit rtl-test test loop loop-whole divider logic logic-synth model-params crossings divider-sweep clean
 
 all: rtl layout
 
@@ -19,9 +19,13 @@ $(BUILD)/rtl/mash_tb.vvp: rtl/mash.sv tb/mash_tb.sv
 # the drawn cml 2/3 cell, which both configurations take from build/gds
 layout: $(BUILD)/gds/cml_div23.gds
 
-$(BUILD)/gds/cml_div23.gds: layout/cml_div23.py
+$(BUILD)/gds/cml_div23.gds: layout/cml_div23.py layout/current_limits.py layout/bias_current.py layout/bias_current.txt spice/cml_div23.spice
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) layout/cml_div23.py $@
+
+# the bias block's ib_cml over process, passives, supply and temperature, which sizes the cell's supply paths
+bias-current:
+	$(PYTHON) layout/bias_current.py layout/bias_current.txt
 
 layout-plot: $(BUILD)/gds/cml_div23.gds
 	$(PYTHON) doc/plots/cml_div23_layout.py $< doc/plots/cml_div23_layout.png

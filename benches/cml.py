@@ -24,8 +24,8 @@ STEP = 1.0e9
 TOP = 12.0e9
 RESOLUTION = 250e6
 
-# the next cell starts from its balanced operating point, and with 12 uA in the cell at ss
-# its first high phase after 1 ns came out short at 3.5 GHz, so the first 3 ns are not judged
+# the next cell starts from its balanced operating point and its coupled clock level settles
+# through the 20 kohm bias resistors, so the first 5 ns are not judged
 SETTLE = 5e-9
 
 # one side for each ratio, with the p level of its cell under test

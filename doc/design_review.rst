@@ -236,3 +236,43 @@ These cases were found by the crossing runs, the logic flow and the clean-clone 
      - minor
      - The transistor decks use the default solver in place of klu, with which the ff deck ran through under signoff's start-up file, where it had stopped with klu.
      - Rows lock and lock_offset at ff.
+
+Review of the drawn CML cell
+----------------------------
+
+The drawn cell was read against the kit's technology LEF and run at ss, -40 °C and 1.71 V with the extracted cell. The findings below were fixed as shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The five tails' current, up to 1.64 mA where the bias block gives its most (32.1 µA at ss, low passives, 85 °C and 1.89 V), left the cell through one 0.30 µm met2 track and one met3 riser with a single via2 cut at each end, 3.4 times the LEF's limit for the cut and 2.0 times for the track. Single via1 cuts at the loads' heads and at the middle strips of the a b b a pairs carried a whole tail, 1.1 times their limit.
+     - serious
+     - A 1.2 µm met2 vss strap along the tail row with a pin at each end, two via1 cuts at each load head, four fingers a half so that no strip carries more than half a tail, and a check in the layout script against the LEF's limits at the bias block's highest current. Worst ratio 0.72, on the vdd rail.
+     - ``make layout`` (the script refuses a layout over a limit), ``tests/test_layout_current.py`` (a path just inside its limit, the same path one cut short, and the drawing with a load head one cut short).
+   * - 43
+     - No island ended in a dummy gate, one half of every clock pair owned both end fingers, the outputs carried unequal drain strips, and the bias diode was one finger of another size at the far end of the tail row.
+     - serious
+     - Every pair on its own island, drawn a a b b b b a a with the common node on the end strips and a tied-off gate at each end, two drain strips for each half, and the diode a unit finger of the tails between two tails.
+     - LVS of the cell with the dummies in the schematic, and the extracted wiring table by net in ``doc/notes/layout.md``.
+   * - 44
+     - The divider's delay spread at ss and -40 °C was 8.73 ps with the bench's own drive.
+     - serious
+     - Fixed by C1 above. The drive from the oscillator's own swing stays with the benches' issue of finding 25.
+     - Rows divider_delay_spread_cold and divider_retime_margin_cold.
+   * - 45
+     - The planted layout faults do not show a slip that only the extraction reveals: LVS reports the short loads as well, and the wide strips leave cml_speed met.
+     - minor
+     - The wide-strip fault stays a listed miss in ``signoff/pending``. No further layout fault is planted yet.
+     - Faults of ``signoff/cml_div23.toml``.
+   * - 46
+     - The 5 µm clock fingers were contacted at one end only, and the notes and a comment did not say what was drawn (track widths, tail places, the bench's settling time).
+     - minor
+     - The clock fingers are 2.5 µm and contacted at both ends, and the notes and the cml bench's comment give the drawn widths, the tails' places and the 5 ns that the bench leaves out.
+     - LVS and extraction of the cell, ``doc/notes/layout.md``.

@@ -1,6 +1,10 @@
 import sys
+from pathlib import Path
 
 import klayout.db as db
+
+import bias_current
+import current_limits
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -16,42 +20,70 @@ LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4
 SOURCE_DRAIN = 0.33
 PAD_LEVELS = (-0.45, -0.93)
 TAP_BOTTOM = (-1.70, -1.40)
-TAP_GAP = 0.50
+TAP_GAP = 1.0
 TRACK_PITCH = 0.60
 TRACK_WIDTH = 0.30
+STRAP_WIDTH = 1.2
 RISER_PITCH = 0.70
+ISLAND_GAP = 0.5
+GROUP_GAP = 0.7
+HEAD_CUTS = 2
+DUMMY = "~"
 
-# islands of one diffusion each: (name, kind, finger width, length, strip nets, gate nets)
-# pairs are drawn a b b a, so both halves share one centroid
+
+def pair(name, kind, width, drain_a, gate_a, drain_b, gate_b, common):
+    """A differential pair of four fingers a half, drawn a a b b b b a a between two tied-off
+    end gates, so that both halves share one centroid and own two drain strips each."""
+    strips = [common, common, drain_a, common, drain_b, common, drain_b, common, drain_a, common, common]
+    gates = [DUMMY] + [gate_a] * 2 + [gate_b] * 4 + [gate_a] * 2 + [DUMMY]
+    return (name, kind, width, 0.15, strips, gates)
+
+
+def single(name, kind, width, drain, gate, common):
+    strips = [common, common, drain, common, drain, common, common]
+    return (name, kind, width, 0.15, strips, [DUMMY] + [gate] * 4 + [DUMMY])
+
+
+def clock(group, first, second):
+    return pair(f"{group}clock", "lvt", 2.5, f"{group}trk", first, f"{group}hld", second, f"t{group}")
+
+
+# islands of one diffusion each, a list per latch; a latch's islands sit above its tail
 GROUPS = [
-    ("bf", [("bfpair", "lvt", 3, 0.15, "outn tbf outp tbf outn", "qp qn qn qp")]),
+    ("bf", [pair("bfpair", "lvt", 1.5, "outn", "qp", "outp", "qn", "tbf")]),
     ("qs", [
-        ("qsclock", "lvt", 5, 0.15, "qstrk tqs qshld tqs qstrk", "ckp ckn ckn ckp"),
-        ("qslatch", "lvt", 3, 0.15, "qn qstrk qp qstrk qn qshld qp qshld qn", "qmp qmn qmn qmp qp qn qn qp"),
+        clock("qs", "ckp", "ckn"),
+        pair("qsdata", "lvt", 1.5, "qn", "qmp", "qp", "qmn", "qstrk"),
+        pair("qshold", "lvt", 1.5, "qp", "qn", "qn", "qp", "qshld"),
     ]),
     ("qm", [
-        ("qmclock", "lvt", 5, 0.15, "qmtrk tqm qmhld tqm qmtrk", "ckn ckp ckp ckn"),
-        ("qmswallow", "lvt", 3, 0.15, "qmp qmtrk qmpass qmtrk qmp", "modoutp modoutn modoutn modoutp"),
-        ("qmpb", "lvt", 3, 0.15, "qmpass qmtrk qmpass", "pb pb"),
-        ("qmlatch", "lvt", 3, 0.15, "qmp qmpass qmn qmpass qmp qmhld qmn qmhld qmp", "qp qn qn qp qmn qmp qmp qmn"),
+        clock("qm", "ckn", "ckp"),
+        pair("qmswallow", "lvt", 1.5, "qmp", "modoutp", "qmpass", "modoutn", "qmtrk"),
+        single("qmpb", "lvt", 1.5, "qmpass", "pb", "qmtrk"),
+        pair("qmdata", "lvt", 1.5, "qmp", "qp", "qmn", "qn", "qmpass"),
+        pair("qmhold", "lvt", 1.5, "qmp", "qmn", "qmn", "qmp", "qmhld"),
     ]),
     ("ms", [
-        ("msclock", "lvt", 5, 0.15, "mstrk tms mshld tms mstrk", "ckp ckn ckn ckp"),
-        ("mslatch", "lvt", 3, 0.15, "modoutn mstrk modoutp mstrk modoutn mshld modoutp mshld modoutn",
-         "mmp mmn mmn mmp modoutp modoutn modoutn modoutp"),
+        clock("ms", "ckp", "ckn"),
+        pair("msdata", "lvt", 1.5, "modoutn", "mmp", "modoutp", "mmn", "mstrk"),
+        pair("mshold", "lvt", 1.5, "modoutp", "modoutn", "modoutn", "modoutp", "mshld"),
     ]),
     ("mm", [
-        ("mmclock", "lvt", 5, 0.15, "mmtrk tmm mmhld tmm mmtrk", "ckn ckp ckp ckn"),
-        ("mmlatch", "lvt", 3, 0.15, "mmp mmtrk mmpass mmtrk mmp mmpass mmn mmpass mmp mmhld mmn mmhld mmp",
-         "modinn modinp modinp modinn qn qp qp qn mmn mmp mmp mmn"),
+        clock("mm", "ckn", "ckp"),
+        pair("mmmodin", "lvt", 1.5, "mmp", "modinn", "mmpass", "modinp", "mmtrk"),
+        pair("mmdata", "lvt", 1.5, "mmn", "qp", "mmp", "qn", "mmpass"),
+        pair("mmhold", "lvt", 1.5, "mmp", "mmn", "mmn", "mmp", "mmhld"),
     ]),
-    ("inverter", [("pbn", "n", 0.65, 0.15, "vss pb", "p")]),
-    ("well", [("pbp", "p", 1, 0.15, "pb vdd", "p")]),
+    ("inverter", [("pbn", "n", 0.65, 0.15, ["vss", "vss", "pb", "pb"], [DUMMY, "p", DUMMY])]),
+    ("well", [("pbp", "p", 1, 0.15, ["vdd", "vdd", "pb", "pb"], [DUMMY, "p", DUMMY])]),
 ]
 
-# tails in a mirrored row below the gate channel, each under its latch
-TAILS = {group: (f"t{group}", "n", 5, 1, f"vss t{group} " * 4 + "vss", "ib " * 8) for group in ("bf", "qs", "qm", "ms", "mm")}
-BIAS_DIODE = ("ibdiode", "n", 4, 1, "ib vss", "ib")
+# tails in a mirrored row below the gate channel, ten unit fingers each under its latch; the ib
+# diode is one more unit finger, in the middle of the row
+TAILS = {group: (f"t{group}", "n", 4, 1, ["vss", "vss"] + [f"t{group}", "vss"] * 5 + ["vss"],
+                 [DUMMY] + ["ib"] * 10 + [DUMMY]) for group in ("bf", "qs", "qm", "ms", "mm")}
+BIAS_DIODE = ("ibdiode", "n", 4, 1, ["vss", "vss", "ib", "ib"], [DUMMY, "ib", DUMMY])
+TAIL_ORDER = ["bf", "qs", "qm", "bias", "ms", "mm"]
 
 # channel rows, nearest the devices first; nets in one row must not overlap. The true and
 # complement tracks of each pair lie in two groups split by a static row, because
@@ -66,6 +98,7 @@ GATE_TRACKS = [
     ["ckn"], ["qn"], ["qmn", "mmn"], ["modoutn", "modinn"], ["ib"],
 ]
 TAIL_TRACKS = [["vss"], ["tbf", "tqm", "tmm"], ["tqs", "tms"], ["ib"]]
+WIDE = {("tail", "vss"): STRAP_WIDTH}
 
 # nets that change channel, each by one met3 riser
 CROSSINGS = [
@@ -85,6 +118,10 @@ LOADS = {
     "mm": [("xrmmp", "mmp", 3.13), ("xrmmn", "mmn", 3.13)],
 }
 HEAD = 2.08
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "spice/cml_div23.spice"
+BIAS_TABLE = ROOT / "layout/bias_current.txt"
 
 
 def nm(value):
@@ -121,10 +158,11 @@ class Cell:
 
     # contact stacks
 
-    # met2 pads are long along the tracks, so that they stay inside a track's width
+    # met2 pads are long along the tracks, so that they stay inside a track's width, and met1
+    # pads narrow across the stubs, so that a stub can pass 0.14 um from a pad
     def via1(self, x, y):
         self.square("via1", x, y, 0.15)
-        self.square("met1", x, y, 0.32)
+        self.rect("met1", x, y, 0.26, 0.32)
         self.rect("met2", x, y, 0.32, 0.26)
 
     def via2(self, x, y):
@@ -137,11 +175,20 @@ class Cell:
         self.square("met3", x, y, 0.4)
         self.square("met4", x, y, 0.4)
 
+    def via1_column(self, x, y, cuts):
+        """cuts via1 from y upwards at 0.32 um, under one met1 and one met2 pad."""
+        for k in range(cuts):
+            self.square("via1", x, y + 0.32 * k, 0.15)
+        top = y + 0.32 * (cuts - 1)
+        self.box("met1", x - 0.16, y - 0.16, x + 0.16, top + 0.16)
+        self.box("met2", x - 0.13, y - 0.16, x + 0.13, top + 0.16)
+
     def column(self, layer, x, y1, y2, size, space):
         count = max(1, int((y2 - y1 - size) // (size + space)) + 1)
         start = (y1 + y2) / 2 - (count - 1) * (size + space) / 2
         for k in range(count):
             self.square(layer, x, start + k * (size + space), size)
+        return count
 
 
 class Floorplan:
@@ -150,35 +197,64 @@ class Floorplan:
         self.source_pins = []
         self.gate_pins = []
         self.gaps = []
+        self.strips = []
 
     def y(self, local):
         return local if self.cell.mirror is None else self.cell.mirror - local
 
-    def island(self, x0, island, channel="source"):
+    def island(self, x0, island, channel="source", finger_current=0.0):
+        """Draws an island and returns its right end, kind and width. finger_current is the
+        most that one finger carries, in mA, and each strip is entered with the current of the
+        fingers beside it."""
         name, kind, width, length, strips, gates = island
-        strips, gates = strips.split(), gates.split()
         assert len(strips) == len(gates) + 1, name
+        assert gates[0] == DUMMY and gates[-1] == DUMMY, name
         cell = self.cell
         pitch = length + SOURCE_DRAIN
         x1 = x0 + len(gates) * pitch + SOURCE_DRAIN
         cell.box("diff", x0, 0, x1, width)
 
-        for index, net in enumerate(strips):
-            x = x0 + SOURCE_DRAIN / 2 + index * pitch
+        places = [x0 + SOURCE_DRAIN / 2 + index * pitch for index in range(len(strips))]
+        for index, (x, net) in enumerate(zip(places, strips)):
             cell.column("licon", x, 0.06, width - 0.06, 0.17, 0.17)
             cell.box("li", x - 0.085, -0.02, x + 0.085, width + 0.02)
-            cell.column("mcon", x, 0.06, width - 0.06, 0.17, 0.19)
-            self.source_pins.append((x, self.y(0.0), net, channel))
+            cuts = cell.column("mcon", x, 0.06, width - 0.06, 0.17, 0.19)
+            self.source_pins.append((x, self.y(0.0), net, channel, 0.0))
+            fingers = sum(1 for gate in gates[max(index - 1, 0):index + 1] if gate != DUMMY)
+            self.strips.append((f"{name} strip on {net}", fingers * finger_current, cuts))
 
+        # end gates are tied to their outer strip in li. Short fingers of one net are joined in
+        # pairs by a poly bar under the strip between them, which takes the pair's one contact
+        centres = [x0 + SOURCE_DRAIN + index * pitch + length / 2 for index in range(len(gates))]
+        partner = {}
+        index = 1
+        while index < len(gates) - 1:
+            if length < 0.5 and gates[index + 1] == gates[index] != DUMMY:
+                partner[index] = index + 1
+                index += 2
+            else:
+                index += 1
         for index, net in enumerate(gates):
-            x = x0 + SOURCE_DRAIN + index * pitch + length / 2
-            level = PAD_LEVELS[index % 2 if length < 0.5 else 0]
+            x = centres[index]
+            level = PAD_LEVELS[0] if net == DUMMY or index in partner or index - 1 in partner or length >= 0.5 \
+                else PAD_LEVELS[index % 2]
             cell.box("poly", x - length / 2, level - 0.135, x + length / 2, width + 0.13)
-            cell.rect("poly", x, level, max(0.33, length), 0.27)
-            cell.square("licon", x, level, 0.17)
-            cell.rect("li", x, level, 0.17, 0.35)
-            cell.square("mcon", x, level, 0.17)
-            self.gate_pins.append((x, self.y(level), net))
+            if index - 1 in partner:
+                continue
+            pad = x
+            if index in partner:
+                pad = places[index + 1]
+                cell.box("poly", x - length / 2, level - 0.135, centres[partner[index]] + length / 2, level + 0.135)
+            cell.rect("poly", pad, level, max(0.33, length), 0.27)
+            cell.square("licon", pad, level, 0.17)
+            cell.rect("li", pad, level, 0.17, 0.35)
+            if net == DUMMY:
+                outer = places[0] if index == 0 else places[-1]
+                cell.box("li", outer - 0.085, level - 0.175, outer + 0.085, -0.02)
+                cell.box("li", min(outer, x) - 0.085, level - 0.175, max(outer, x) + 0.085, level + 0.175)
+                continue
+            cell.square("mcon", pad, level, 0.17)
+            self.gate_pins.append((pad, self.y(level), net))
         return x1, kind, width
 
     def implants(self, x0, x1, lvt, height):
@@ -194,12 +270,23 @@ class Floorplan:
         cell.box("psdm", x0 - 0.125, y1 - 0.125, x1 + 0.125, y2 + 0.125)
         cell.box("li", x0, y1 + 0.065, x1, y2 - 0.065)
         x = x0 + 0.21
-        while x < x1 - 0.2:
+        while x <= x1 - 0.21 + 1e-9:
             cell.square("licon", x, (y1 + y2) / 2, 0.17)
             x += 0.34
 
 
-def main(path):
+def supply(schematic=SCHEMATIC, table=BIAS_TABLE, lef=None):
+    """The LEF's limits, the highest ib of the bias block's table in mA, and each tail's
+    current at that ib by the schematic's mirror ratio."""
+    limits = current_limits.read_limits(lef or current_limits.technology_lef())
+    ib = max(row[4] for row in bias_current.read(table)) * 1e-3
+    tails = {group: ib * current_limits.mirror_ratio(schematic, "xib", f"xt{group}") for group in TAILS}
+    return limits, ib, tails
+
+
+def main(path, schematic=SCHEMATIC, table=BIAS_TABLE, lef=None):
+    limits, ib, tail_current = supply(schematic, table, lef)
+    budget = current_limits.Budget(limits)
     cell = Cell()
     plan = Floorplan(cell)
 
@@ -208,25 +295,27 @@ def main(path):
     extents, lvt = {}, []
     nmos_end = None
     for group, islands in GROUPS:
+        if group == "well":
+            x += 1.6
         start = x
         for island in islands:
-            x1, kind, width = plan.island(x, island)
+            x1, kind, width = plan.island(x, island, "source", tail_current.get(group, 0.0) / 4)
             if kind == "lvt":
                 lvt.append((x, x1))
             if kind == "p":
                 nwell = (x, x1, width)
                 nmos_end = x - 2.4 + 1.2
             else:
-                plan.gaps.append(x1 + 0.4)
-            x = x1 + 0.8
-        extents[group] = (start, x - 0.8)
-        x += 1.6
+                plan.gaps.append(x1 + ISLAND_GAP / 2)
+            x = x1 + ISLAND_GAP
+        extents[group] = (start, x - ISLAND_GAP)
+        x += GROUP_GAP
     groups_lvt = {}
     for group, (start, stop) in extents.items():
         inside = [(a, b) for a, b in lvt if start <= a and b <= stop]
         if inside:
             groups_lvt[group] = (inside[0][0], inside[-1][1])
-    tallest = 5.0
+    tallest = max(island[2] for _, islands in GROUPS for island in islands)
     plan.implants(0.0, nmos_end - 0.125, groups_lvt.values(), tallest)
 
     # pmos of the p inverter and its well
@@ -240,7 +329,7 @@ def main(path):
     cell.column("licon", tapx, 0.26, pwidth + 0.54, 0.17, 0.17)
     cell.box("li", tapx - 0.085, 0.2, tapx + 0.085, pwidth + 0.6)
     cell.column("mcon", tapx, 0.26, pwidth + 0.54, 0.17, 0.19)
-    plan.source_pins.append((tapx, 0.2, "vdd", "source"))
+    plan.source_pins.append((tapx, 0.2, "vdd", "source", 0.0))
 
     # substrate taps above and below the switching row, tied to vss in the gaps
     top_tap = (tallest + TAP_GAP, tallest + TAP_GAP + 0.3)
@@ -249,7 +338,7 @@ def main(path):
     for x in plan.gaps:
         for y1, y2 in (TAP_BOTTOM, top_tap):
             cell.square("mcon", x, (y1 + y2) / 2, 0.17)
-        plan.source_pins.append((x, TAP_BOTTOM[0], "vss", "source"))
+        plan.source_pins.append((x, TAP_BOTTOM[0], "vss", "source", 0.0))
 
     # tail row, mirrored so that its gates face the gate channel from below
     gate_base = TAP_BOTTOM[0] - 0.7
@@ -257,27 +346,46 @@ def main(path):
     cell.mirror = gate_last - 0.7 + PAD_LEVELS[0]
     plan.gaps = []
     x, tails = -1e9, []
-    for group, island in [("bias", BIAS_DIODE)] + list(TAILS.items()):
-        start, stop = extents.get(group, (0.0, 0.0))
-        x = max((start + stop) / 2 - (8 * 1.33 + 0.33) / 2, x + 0.8)
-        x1, _, _ = plan.island(x, island, "tail")
+    for group in TAIL_ORDER:
+        island = BIAS_DIODE if group == "bias" else TAILS[group]
+        length = len(island[5]) * (island[3] + SOURCE_DRAIN) + SOURCE_DRAIN
+        if group == "bias":
+            x += 0.8
+        else:
+            start, stop = extents[group]
+            x = max((start + stop) / 2 - length / 2, x + 0.8)
+        x1, _, _ = plan.island(x, island, "tail", ib if group == "bias" else tail_current[group] / 10)
         tails.append((x, x1))
         plan.gaps.append(x - 0.4)
         x = x1
     plan.gaps.append(x + 0.4)
-    plan.implants(tails[0][0], tails[-1][1], [], tallest)
-    plan.tap(tails[0][0] - 0.8, tails[-1][1] + 0.8, *top_tap)
+    tail_width = TAILS["bf"][2]
+    tail_top_tap = (tail_width + 0.5, tail_width + 0.8)
+    plan.implants(tails[0][0], tails[-1][1], [], tail_width)
+    plan.tap(tails[0][0] - 0.8, tails[-1][1] + 0.8, *tail_top_tap)
     for x in plan.gaps:
-        cell.square("mcon", x, sum(top_tap) / 2, 0.17)
-        plan.source_pins.append((x, plan.y(top_tap[0]), "vss", "tail"))
-    tail_tap = plan.y(top_tap[1])
+        cell.square("mcon", x, sum(tail_top_tap) / 2, 0.17)
+        plan.source_pins.append((x, plan.y(tail_top_tap[0]), "vss", "tail", 0.0))
+    tail_tap = plan.y(tail_top_tap[1])
     cell.mirror = None
 
-    # channels
+    # channels, the tail channel's vss a strap that takes every tail's current
+    def stack(base, sense, channel, table):
+        rows, y, last = {}, base, None
+        for nets in table:
+            width = max(WIDE.get((channel, net), TRACK_WIDTH) for net in nets)
+            if last is not None:
+                y += sense * (last / 2 + TRACK_PITCH - TRACK_WIDTH + width / 2)
+            else:
+                y += sense * (width - TRACK_WIDTH) / 2
+            rows.update({net: y for net in nets})
+            last = width
+        return rows
+
     rows = {
-        "source": {net: top_tap[1] + 0.7 + index * TRACK_PITCH for index, nets in enumerate(SOURCE_TRACKS) for net in nets},
-        "gate": {net: gate_base - index * TRACK_PITCH for index, nets in enumerate(GATE_TRACKS) for net in nets},
-        "tail": {net: tail_tap - 0.7 - index * TRACK_PITCH for index, nets in enumerate(TAIL_TRACKS) for net in nets},
+        "source": stack(top_tap[1] + 0.7, 1, "source", SOURCE_TRACKS),
+        "gate": stack(gate_base, -1, "gate", GATE_TRACKS),
+        "tail": stack(tail_tap - 0.7, -1, "tail", TAIL_TRACKS),
     }
     spans = {}
 
@@ -291,10 +399,14 @@ def main(path):
         cell.via1(x, ty)
         reach(channel, net, x)
 
-    for x, y, net, channel in plan.source_pins:
-        stub(x, y, channel, net, 0.0)
+    for x, y, net, channel, half in plan.source_pins:
+        stub(x, y, channel, net, half)
     for x, y, net in plan.gate_pins:
         stub(x, y, "gate", net, 0.145)
+    for where, current, cuts in plan.strips:
+        if current > 0:
+            budget.add(where, "mcon", current, cuts)
+            budget.add(where, "via1", current, 1)
 
     # risers in met3 between the channels and to the parts above and beside
     taken = []
@@ -318,6 +430,17 @@ def main(path):
         cell.via2(rx, ty)
         reach(channel, net, rx)
 
+    # dc current of each net where it flows: a latch's nets carry at most its tail's current
+    # in the source and tail channels, and the gate channel carries ib alone
+    flowing = {"tail": {"vss": sum(tail_current.values()) + ib, "ib": ib}, "gate": {"ib": ib}, "source": {}}
+    for group, islands in GROUPS:
+        for island in islands:
+            for net in island[4]:
+                if group in tail_current:
+                    flowing["source"][net] = tail_current[group]
+        if group in tail_current:
+            flowing["tail"][f"t{group}"] = tail_current[group]
+
     for net, first, second in CROSSINGS:
         spread = [spans[(channel, net)] for channel in (first, second)]
         low, high = max(a for a, _ in spread), min(b for _, b in spread)
@@ -326,6 +449,10 @@ def main(path):
         for channel in (first, second):
             cell.via2(x, rows[channel][net])
             reach(channel, net, x)
+        current = min(flowing[first].get(net, 0.0), flowing[second].get(net, 0.0))
+        if current > 0:
+            budget.add(f"{net} riser", "via2", current, 1)
+            budget.add(f"{net} riser", "met3", current, 0.3)
 
     # loads above their latches, top heads on the vdd rail
     load_base = rows["source"]["vdd"] + 1.0
@@ -339,16 +466,23 @@ def main(path):
             top = rail - 0.6
             if name in ("xrmsp", "xrmsn"):
                 top -= 1.54 + HEAD
-            bottom = resistor(cell, x, top, 0.69, length)
+            bottom, cuts = resistor(cell, x, top, 0.69, length)
             heads[name] = (x, bottom)
+            current = tail_current[group]
+            budget.add(f"{name} heads", "mcon", current, cuts)
             if name not in ("xrmsp", "xrmsn"):
                 cell.box("met1", x - 0.295, top - 1.0, x + 0.295, rail + 0.1)
+                budget.add(f"{name} to the vdd rail", "met1", current, 0.59)
             if net != "mstop":
-                hy = bottom + HEAD / 2 - 0.4
-                cell.via1(x, hy)
+                hy = bottom + HEAD / 2 - 0.4 - 0.32 * (HEAD_CUTS - 1)
+                cell.via1_column(x, hy, HEAD_CUTS)
                 drop(x, hy, "source", net)
+                budget.add(f"{name} head to the {net} track", "via1", current, HEAD_CUTS)
+                budget.add(f"{name} head to the {net} track", "via2", current, 1)
+                budget.add(f"{name} head to the {net} track", "met3", current, 0.3)
     mstop = heads["xrmscm"][1] + HEAD / 2
     cell.box("met1", heads["xrmsp"][0] - 0.295, mstop - 0.4, heads["xrmsn"][0] + 0.295, mstop + 0.4)
+    budget.add("mstop", "met1", tail_current["ms"], 0.8)
 
     # bias: the ib diode's decoupling at the left, and under the tail channel, where the
     # clock tracks run, the clock coupling and the clock bias resistors
@@ -381,36 +515,58 @@ def main(path):
         cell.via2(rx, rows["gate"][net])
         reach("gate", net, rx)
 
-    # vdd rail and its drop to the source channel
+    # vdd rail with a pin at each end, and its drop to the source channel
     left = min(low for low, _ in spans.values()) - 0.5
     right = max(high for _, high in spans.values()) + 0.5
     cell.box("met1", left, rail, right, rail + 0.8)
     cell.pin("met1", left, rail, left + 1.0, rail + 0.8, "vdd")
+    cell.pin("met1", right - 1.0, rail, right, rail + 0.8, "vdd")
+    budget.add("vdd rail", "met1", sum(tail_current.values()), 0.8)
     cell.via1(tapx, rail + 0.4)
     drop(tapx, rail + 0.4, "source", "vdd")
 
-    # tracks and ports
-    for channel, table in (("source", SOURCE_TRACKS), ("gate", GATE_TRACKS), ("tail", TAIL_TRACKS)):
-        for nets in table:
-            placed = sorted(spans[(channel, net)] + (net,) for net in nets)
-            for (_, high, net), (low, _, other) in zip(placed, placed[1:]):
-                if low - high < 1.2:
-                    raise SystemExit(f"{net} and {other} overlap in one row of the {channel} channel")
+    # tracks and ports; the vss strap runs the width of the cell with a pin at each end
+    low, high = spans[("tail", "vss")]
+    spans[("tail", "vss")] = (min(low, left + 0.25), max(high, right - 0.25))
+    by_row = {}
+    for (channel, net), span in spans.items():
+        by_row.setdefault((channel, rows[channel][net]), []).append(span + (net,))
+    for (channel, _), placed in by_row.items():
+        placed.sort()
+        for (_, high, net), (low, _, other) in zip(placed, placed[1:]):
+            if low - high < 1.2:
+                raise SystemExit(f"{net} and {other} overlap in one row of the {channel} channel")
     for (channel, net), (low, high) in spans.items():
         y = rows[channel][net]
-        cell.box("met2", low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
-    for channel, net in [("source", "vss"), ("source", "outp"), ("source", "outn"), ("source", "modoutp"),
+        width = WIDE.get((channel, net), TRACK_WIDTH)
+        cell.box("met2", low - 0.25, y - width / 2, high + 0.25, y + width / 2)
+        current = flowing[channel].get(net, 0.0)
+        if current > 0:
+            budget.add(f"{net} track in the {channel} channel", "met2", current, width)
+    strap = rows["tail"]["vss"]
+    low, high = spans[("tail", "vss")]
+    for x in (low - 0.25, high - 0.75):
+        cell.pin("met2", x, strap - STRAP_WIDTH / 2, x + 1.0, strap + STRAP_WIDTH / 2, "vss")
+    for channel, net in [("source", "outp"), ("source", "outn"), ("source", "modoutp"),
                          ("source", "modoutn"), ("gate", "modinp"), ("gate", "modinn"), ("gate", "p"), ("gate", "ib")]:
         low, high = spans[(channel, net)]
         y = rows[channel][net]
         cell.pin("met2", low - 0.25, y - TRACK_WIDTH / 2, low + 0.25, y + TRACK_WIDTH / 2, net)
 
+    # every supply path within the LEF's dc limits at the highest bias current
+    try:
+        ratio, where, layer, current, amount = budget.check()
+    except current_limits.CurrentError as error:
+        raise SystemExit(f"no layout written: {error}") from None
+    print(f"ib {ib * 1e3:.2f} uA, tails {max(tail_current.values()):.3f} mA each, "
+          f"worst supply current ratio {ratio:.2f} ({where}, {layer}); li and licon have no dc limit in the LEF")
     cell.layout.write(path)
+    return ratio
 
 
 def resistor(cell, x, y, width, length, horizontal=False):
-    """A res_high_po of the given width and body length. Vertical, its poly ends at y and
-    the bottom end is returned; horizontal, it starts at x on the axis y and the centres of
+    """A res_high_po of the given width and body length. Vertical, its poly ends at y, and
+    the bottom end and the mcon count of a head are returned; horizontal, it starts at x on the axis y and the centres of
     its two heads are returned."""
     total = length + 2 * HEAD
     if horizontal:
@@ -437,7 +593,7 @@ def resistor(cell, x, y, width, length, horizontal=False):
                 box("mcon", u - 0.085, offset - 0.085, u + 0.085, offset + 0.085)
     if horizontal:
         return x + HEAD / 2, x + total - HEAD / 2
-    return y - total
+    return y - total, 5 * len(columns)
 
 
 def mim(cell, x, y, size):

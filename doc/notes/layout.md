@@ -4,21 +4,31 @@ The cell of spice/cml_div23.spice is drawn by layout/cml_div23.py with klayout.d
 
 ## Floorplan
 
-The switching devices stand in one row with their gates facing down. Each latch has its clock pair, then its data pair and its regeneration pair, and every pair is drawn a b b a with two fingers for each half, so both halves share one centroid. Where a data pair and a regeneration pair share an output, their diffusion is merged across the shared drain. The five tails are identical eight-finger devices in a second row, mirrored so that their gates face the same gate channel from below, each under its own latch. The bias diode sits at the left end of the tail row and the p inverter at the right end of the switching row, with the pmos in its own well and tap.
+The switching devices stand in one row with their gates facing down, each pair on an island of its own. Every half of a pair has four fingers, drawn a a b b b b a a, so that both halves share one centroid and each owns two drain strips. The common node takes the strips at both ends, and each island ends in a tied-off gate on either side, whose gate and outer strip are joined in li and wired to the common node. The data and regeneration devices have 1.5 um fingers and the clock pairs 2.5 um fingers, all on 0.33 um strips. The swallow gate of the master latch (pb) is one device of four fingers on an island of its own. Each latch's islands stand in the order clock, data or swallow, and regeneration.
 
-All wiring runs in three channels of met2 tracks: the drain and source channel above the switching row, the gate channel between the rows, and the tail channel below the tails. Every source and drain strip rises in met1 to its net's track, and every gate pad falls in met1 to its track. A net that is needed in two channels crosses the rows once in met3. Nets that share a track row lie in separate spans, which the script checks before it writes the GDS. The true tracks of the latch and clock nets lie in one group of rows and their complements in a second group, split by the static pb row, with the same order in both groups. Neighbouring tracks of the two halves of a pair would swing in opposite senses and load each other twice over. In the first drawing with adjacent halves, qp and qn were coupled by 9.1 fF and ckp and ckn by 6.1 fF (extraction of that drawing). Split, they are coupled by 4.9 and 3.1 fF, mostly through the drain strips of the a b b a pairs. The loads hang from the vdd rail in met1 above their latches, and their lower heads drop in met3 to the channel.
+The five tails are ten-finger devices of 4 by 1 um in a second row, mirrored so that their gates face the gate channel from below. The bias diode is one more finger of the same size, on an island of its own between the master's tail and the end-of-cycle slave's, so that the ratio of ten is one of unit fingers. Every tail island also ends in a tied-off gate on each side. The tails of the buffer, the master latch and both end-of-cycle latches are centred under their latches. The divider slave's tail sits 3.4 um right of its latch's centre, because the buffer's tail, which is longer than the buffer's one island, takes the room to its left. The p inverter stands at the right end of the switching row, with the pmos in its own well and tap and a tied-off gate at each side of both devices.
 
-The bias diode's 0.45 pF decoupling capacitor sits at the left. The two clock coupling capacitors and the two 20 kohm clock bias resistors sit under the tail channel, near the middle of the clock tracks, and the tank's clock enters on the coupling capacitors' top plates in met4. With the coupling capacitors and the resistors' clock ends at the left, the clock tracks ran 22 um further than the latches need.
+Gate fingers of one net are joined in pairs by a poly bar below the diffusion, under the drain strip between them, and each pair has one contact there, which halves the gate stubs. Every finger is contacted at that end only. Clock fingers contacted at both ends were drawn and taken out again (Failures met while drawing).
 
-Substrate taps run along both sides of the switching row and below the tail row, and reach the vss tracks through the gaps between the diffusions.
+All other wiring runs in three channels of met2 tracks, 0.30 um wide: the drain and source channel above the switching row, the gate channel between the rows, and the tail channel below the tails. Every source and drain strip rises or falls in met1 to its net's track, and every gate pad falls in met1 to its track. A net that is needed in two channels crosses the rows once in met3. Nets that share a track row lie in separate spans, which the script checks before it writes the GDS. The true tracks of the latch and clock nets lie in one group of rows and their complements in a second group, split by the static pb row, with the same order in both groups. Neighbouring tracks of the two halves of a pair would swing in opposite senses and load each other twice over. In the first drawing with adjacent halves, qp and qn were coupled by 9.1 fF and ckp and ckn by 6.1 fF (extraction of that drawing). The loads hang from the vdd rail in met1 above their latches, and their lower heads drop in met3 to the channel.
+
+The bias diode's 0.45 pF decoupling capacitor sits at the left. The two clock coupling capacitors and the two 20 kohm clock bias resistors sit under the tail channel, and the tank's clock enters on the coupling capacitors' top plates in met4.
+
+Substrate taps run along both sides of the switching row and below the tail row, and reach the vss tracks through the gaps between the islands.
 
 | port | layer | place |
 |---|---|---|
-| vdd | met1 | rail along the top |
-| vss | met2 | first track of the drain channel |
+| vdd | met1 | rail along the top, a pin at each end |
+| vss | met2 | strap along the tail channel, a pin at each end |
 | clkp, clkn | met4 | top plates of the coupling capacitors |
 | outp, outn, modoutp, modoutn | met2 | drain channel |
 | modinp, modinn, p, ib | met2 | gate channel |
+
+## Supply current
+
+The tails' current leaves the cell by the tail channel's first row, a met2 strap 1.2 um wide that runs the width of the cell with a vss pin at each end. Each tail's source strips fall to it directly, so no tail current crosses between channels on its way out. Each tail's drain net rises from the tail channel to its clock pair in one met3 riser, and each load's lower head drops to its track through two via1 cuts and one via2 cut.
+
+The script sizes every path that carries a tail's current against the DC limits of the kit's technology LEF, which are given at a junction temperature of 90 C: a cut of mcon, via1 or via2 and a micrometre of met1, met2 or met3 width. The current is the highest ib_cml of the bias block's operating point over tt, ss and ff, low, typical and high passives, 1.71, 1.8 and 1.89 V and -40, 27 and 85 C (`make bias-current`, which writes `layout/bias_current.txt`), times each tail's ratio to the ib diode read from the schematic. Every source and drain strip carries the fingers beside it at a quarter of its tail's current for the switching devices and a tenth for the tails, a bound that holds in any static state of the latches, including a stopped clock. A latch's nets carry at most its tail's current in the drain and tail channels, the vdd rail and the vss strap carry all five tails, and the gate channel carries only ib. li and licon have no DC limit in the LEF and are not checked. The script refuses to write a layout in which any path exceeds its limit and names each such path, and `make layout` prints the worst ratio.
 
 ## Figures
 
@@ -44,7 +54,7 @@ Each was reported by `signoff run` on the cell (drc or lvs) and mended in the sc
 | rpm.1a (KLayout) | the 0.35 um bias resistors got rpm 0.29 um beyond the poly, 0.93 um wide in all | rpm is at least 1.27 um wide, as the kit's own 0.35 um resistor draws it |
 | li.5 (both decks) | li ended at the diffusion edge, so on the 0.65 and 1 um devices the last contact had less than 0.08 um of li | li runs 0.02 um past each end of the diffusion |
 | met1.4, met1.5 (both decks) | the met1 straps that tie the taps to vss began 0.015 um below the lower tap's contact | the straps start at the tap's edge |
-| m2.2 (both decks) | via pads 0.32 and 0.37 um wide stood out of 0.30 um tracks and left notches under 0.14 um between them | tracks are 0.38 um wide, so every via pad lies inside its track |
+| m2.2 (both decks) | via pads 0.32 and 0.37 um wide stood out of 0.30 um tracks and left notches under 0.14 um between them | the met2 pads of via1 and via2 are drawn long along the tracks (0.32 by 0.26 um and 0.37 by 0.28 um), so every pad lies inside its 0.30 um track |
 | m3.2 (both decks) | the riser from the decoupling capacitor was drawn by hand and not entered in the list of risers, so another riser was placed 0.2 um from it; riser ends were kept only 0.17 um apart | every riser is entered, and risers in one column keep 0.7 um between their ends |
 | m3.6 (both decks) | where a riser had to move aside, the via2 left at the load's head had a lone met3 pad of 0.11 um2 | the head has only via1, and a met2 jog carries the net to the moved riser |
 | licon.7 (Magic) | tap contacts 0.115 um from the end of a tap strip, and a 0.40 um wide ntap | contacts start 0.21 um inside the strip, and the ntap is 0.42 um wide |
@@ -55,6 +65,10 @@ Each was reported by `signoff run` on the cell (drc or lvs) and mended in the sc
 | lvs | the pmos's poly contact lay outside the npc band of the nmos, so Magic left its gate open | the pmos has its own npc over its gate contact |
 | lvs | a riser that could not stand at the coupling capacitor's contact strip moved right and took a met3 jog with it, which reached the other coupling capacitor's plate and shorted ckp to ckn | the riser looks for room over its own capacitor's plate, leftwards, and the script stops when there is none |
 | capm.2b_a (KLayout), capm.11 (Magic) | the riser of a clock bias resistor's head, moved aside by the risers above it, came within 1.2 um of a coupling capacitor | the coupling capacitors stand 5.5 um to the right of the resistors' last head, and the resistors 1.5 um further left |
+| li.3 (both decks) | the li tie of each island's end gate was drawn as an L of 0.17 um bars, which left a notch of 0.07 um between the bar and the gate's pad | the tie is a solid box from the outer strip to the pad |
+| m1.2 (both decks) | with the clock fingers contacted at both ends on a 0.8 um pitch, the 0.32 um met1 pads of via1 came 0.11 um from the neighbouring stubs | via1's met1 pads are 0.26 um across the stubs and 0.32 um along them |
+| ct.4 (KLayout), li.6 (Magic) | with the gaps between islands cut to 0.5 um, the tie of the gap after the p inverter's nmos fell beyond the end of the tap strip, with no li under its mcon | the pmos and its well start 1.6 um further right |
+| divider at ss | the clock fingers contacted at both ends, each upper contact rising in met1 between two strip stubs to a track segment above its clock pair, raised the wiring of ckp and ckn from 28.3 and 30.0 fF to 50.4 and 56.8 fF, and with the 0.1 pF coupling the clock at the gates fell by about 13%. The divider bench at ss found no period of 13, 15, 17 or 19 at 2.0 GHz, and at ss and -40 C div_out no longer followed one tank edge. With 0.15 pF coupling, ss still lost 15 and 19 and the cold crossing's least word change margin fell to 0.03 ns (development runs of `signoff sim signoff/soalo.toml divider --corner ss --samples 0` on those drawings) | each finger is contacted at its lower end only. The clock fingers are 2.5 um, four a half, so that each finger's poly and gate are half of the 5 um finger's and its distributed time constant a quarter |
 
 ## Planted faults
 
