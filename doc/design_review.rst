@@ -269,10 +269,10 @@ The drawn cell was read against the kit's technology LEF and run at ss, -40 °C 
    * - 45
      - The planted layout faults do not show a slip that only the extraction reveals: LVS reports the short loads as well, and the wide strips leave cml_speed met.
      - minor
-     - The wide-strip fault stays a listed miss in ``signoff/pending``. No further layout fault is planted yet.
+     - No further layout fault is planted yet. With four fingers a half the wide strips slow the cell to 1.25 GHz at ss, so cml_speed now catches that slip and it has left ``signoff/pending``.
      - Faults of ``signoff/cml_div23.toml``.
    * - 46
      - The 5 µm clock fingers were contacted at one end only, and the notes and a comment did not say what was drawn (track widths, tail places, the bench's settling time).
      - minor
-     - The clock fingers are 2.5 µm and contacted at both ends, and the notes and the cml bench's comment give the drawn widths, the tails' places and the 5 ns that the bench leaves out.
-     - LVS and extraction of the cell, ``doc/notes/layout.md``.
+     - The clock fingers are 2.5 µm, four a half, so each finger's time constant is a quarter of the 5 µm finger's. Contacting them at both ends as well was drawn, and it raised each clock net's wiring from 28 to 50 fF and stopped the divider at ss, so the fingers stay contacted at one end. The notes and the cml bench's comment give the drawn widths, the tails' places and the 5 ns that the bench leaves out.
+     - LVS and extraction of the cell, the divider bench at ss, ``doc/notes/layout.md`` (Failures met while drawing).

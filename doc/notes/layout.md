@@ -32,18 +32,22 @@ The script sizes every path that carries a tail's current against the DC limits 
 
 ## Figures
 
-The cell measures 75.2 by 54.9 um. Its LVS figure cml_div23.area_um2 is 4123 um2, and its extraction holds 361 fF of wiring in all (cml_div23.wiring_fF), both from `signoff run` on the cell at commit c48cfb1. The extracted wiring on the nets that set the speed is given below, each the sum of its capacitance to ground and to every other net.
+The cell measures 118.8 by 52.8 um. Its LVS figure cml_div23.area_um2 is 6268 um2, and its extraction holds 469 fF of wiring in all (cml_div23.wiring_fF), both from `signoff run signoff/cml_div23.toml --only drc,lvs,pex` on the drawing of commit adba4d2. The earlier drawing, with two fingers a half and no end gates, measured 75.2 by 54.9 um, 4123 um2 and 361 fF (`signoff run` on the cell at c48cfb1). The extracted wiring on the nets that set the speed is given below, each the sum of its capacitance to ground and to every other net, with the earlier drawing's in parentheses.
 
-| net | fF | net | fF |
-|---|---|---|---|
-| qp | 24.7 | qn | 28.6 |
-| qmp | 24.4 | qmn | 18.5 |
-| mmp | 20.7 | mmn | 17.4 |
-| modoutp | 17.7 | modoutn | 20.5 |
-| ckp | 24.8 | ckn | 27.1 |
-| outp | 4.1 | outn | 6.0 |
+| net | fF | net | fF | difference |
+|---|---|---|---|---|
+| qp | 33.7 (24.7) | qn | 34.8 (28.6) | 3.4% |
+| qmp | 27.3 (24.4) | qmn | 24.4 (18.5) | 11.9% |
+| mmp | 25.1 (20.7) | mmn | 22.3 (17.4) | 12.6% |
+| modoutp | 22.2 (17.7) | modoutn | 24.8 (20.5) | 11.7% |
+| ckp | 28.3 (24.8) | ckn | 30.0 (27.1) | 5.9% |
+| outp | 5.0 (4.1) | outn | 5.5 (6.0) | 9.7% |
 
-The latch's true output takes one more drain strip than its complement in qmp, where the swallow pair adds its drains, and in qn, where the merged diffusion of the slave latch ends on it.
+Every true and complement output now carries the same number of drain strips from each pair. qmp carries the swallow device's two drain strips as well, and mmp those of the modin device, because the circuit hangs those devices on one side only. modoutn lies further from the devices than modoutp, because the complement group of rows starts four rows further up the drain channel and five rows further down the gate channel, which lengthens each of its eight stubs by 2.4 or 3.0 um. The same offset gives qn, ckn and outn their few per cent more.
+
+The cell is slower than the earlier drawing. Its highest input frequency into the next cell is 3.75, 3.0 and 4.5 GHz at tt, ss and ff (cml bench, `signoff sim signoff/cml_div23.toml cml` on adba4d2), against 4.25, 3.50 and 5.25 GHz before. The row is 2.0 GHz.
+
+The current check printed a worst ratio of 0.72, on the vdd rail (1.61 mA in 0.8 um of met1), with 32.1 uA from the bias block at ss, low passives, 85 C and 1.89 V. The tail drains' risers and the loads' heads carry 0.321 mA through one via2 cut (0.67), and the strips at most half a tail through one via1 cut (0.55). With the same current the earlier drawing's vss riser would have carried 1.64 mA through one via2 cut, 3.4 times the limit, its 0.30 um vss track 2.0 times, and the single via1 cuts at the load heads and the middle strips 1.1 times.
 
 ## Failures met while drawing
 
@@ -72,7 +76,7 @@ Each was reported by `signoff run` on the cell (drc or lvs) and mended in the sc
 
 ## Planted faults
 
-signoff/cml_div23.toml plants two slips of the drawing in a copy of the project, each a patch to the script followed by `make layout`. With the slave latch's loads drawn 0.78 um long instead of 3.13 um, the latch no longer regenerates and the cml bench finds no frequency at which the cell divides, so cml_speed fails at every corner. LVS reports the two lengths as well. With the source and drain strips drawn 3.3 um wide instead of 0.33 um, DRC and LVS pass, and the extracted cell still divides to 2.59, 2.06 and 3.28 GHz at tt, ss and ff in 50 MHz steps (the fault's run at c48cfb1), and to 2.5 and 2.0 GHz at tt and ss in the bench's present 250 MHz steps (cml bench on the patched copy at 9fd9e8e). cml_speed therefore holds and cannot catch that slip, which signoff/pending lists as a miss.
+signoff/cml_div23.toml plants two slips of the drawing in a copy of the project, each a patch to the script followed by `make layout`. With the slave latch's loads drawn 0.78 um long instead of 3.13 um, the latch no longer regenerates and the cml bench finds no frequency at which the cell divides, so cml_speed fails at every corner. LVS reports the two lengths as well. With the source and drain strips drawn 3.3 um wide instead of 0.33 um, DRC and LVS pass. In the earlier drawing, with two fingers a half, the extracted cell still divided to 2.0 GHz at ss (cml bench on the patched copy at 9fd9e8e), so cml_speed could not catch that slip. With four fingers a half the slip adds twice as many strips to every row, and the patched cell divides only to 1.25 GHz at ss (cml bench on the patched copy of adba4d2), so cml_speed fails there.
 
 ## The extracted cell in the loop
 
