@@ -32,6 +32,15 @@ DUMMY = "~"
 
 
 def pair(name, kind, width, drain_a, gate_a, drain_b, gate_b, common):
+    """A differential pair of two fingers a half, drawn a a b b between two tied-off end
+    gates: each half's two fingers share its one drain strip, and the common node takes the
+    middle strip and both end strips."""
+    strips = [common, common, drain_a, common, drain_b, common, common]
+    gates = [DUMMY] + [gate_a] * 2 + [gate_b] * 2 + [DUMMY]
+    return (name, kind, width, 0.15, strips, gates)
+
+
+def centroid_pair(name, kind, width, drain_a, gate_a, drain_b, gate_b, common):
     """A differential pair of four fingers a half, drawn a a b b b b a a between two tied-off
     end gates, so that both halves share one centroid and own two drain strips each."""
     strips = [common, common, drain_a, common, drain_b, common, drain_b, common, drain_a, common, common]
@@ -40,50 +49,65 @@ def pair(name, kind, width, drain_a, gate_a, drain_b, gate_b, common):
 
 
 def single(name, kind, width, drain, gate, common):
-    strips = [common, common, drain, common, drain, common, common]
-    return (name, kind, width, 0.15, strips, [DUMMY] + [gate] * 4 + [DUMMY])
+    strips = [common, common, drain, common, common]
+    return (name, kind, width, 0.15, strips, [DUMMY] + [gate] * 2 + [DUMMY])
 
 
 def clock(group, first, second):
-    return pair(f"{group}clock", "lvt", 2.5, f"{group}trk", first, f"{group}hld", second, f"t{group}")
+    return centroid_pair(f"{group}clock", "lvt", 2.5, f"{group}trk", first, f"{group}hld", second, f"t{group}")
 
 
 # islands of one diffusion each, a list per latch; a latch's islands sit above its tail
 GROUPS = [
-    ("bf", [pair("bfpair", "lvt", 1.5, "outn", "qp", "outp", "qn", "tbf")]),
+    ("bf", [pair("bfpair", "lvt", 3.0, "outn", "qp", "outp", "qn", "tbf")]),
     ("qs", [
         clock("qs", "ckp", "ckn"),
-        pair("qsdata", "lvt", 1.5, "qn", "qmp", "qp", "qmn", "qstrk"),
-        pair("qshold", "lvt", 1.5, "qp", "qn", "qn", "qp", "qshld"),
+        pair("qsdata", "lvt", 3.0, "qn", "qmp", "qp", "qmn", "qstrk"),
+        pair("qshold", "lvt", 3.0, "qp", "qn", "qn", "qp", "qshld"),
     ]),
     ("qm", [
         clock("qm", "ckn", "ckp"),
-        pair("qmswallow", "lvt", 1.5, "qmp", "modoutp", "qmpass", "modoutn", "qmtrk"),
-        single("qmpb", "lvt", 1.5, "qmpass", "pb", "qmtrk"),
-        pair("qmdata", "lvt", 1.5, "qmp", "qp", "qmn", "qn", "qmpass"),
-        pair("qmhold", "lvt", 1.5, "qmp", "qmn", "qmn", "qmp", "qmhld"),
+        pair("qmswallow", "lvt", 3.0, "qmp", "modoutp", "qmpass", "modoutn", "qmtrk"),
+        single("qmpb", "lvt", 3.0, "qmpass", "pb", "qmtrk"),
+        pair("qmdata", "lvt", 3.0, "qmp", "qp", "qmn", "qn", "qmpass"),
+        pair("qmhold", "lvt", 3.0, "qmp", "qmn", "qmn", "qmp", "qmhld"),
     ]),
     ("ms", [
         clock("ms", "ckp", "ckn"),
-        pair("msdata", "lvt", 1.5, "modoutn", "mmp", "modoutp", "mmn", "mstrk"),
-        pair("mshold", "lvt", 1.5, "modoutp", "modoutn", "modoutn", "modoutp", "mshld"),
+        pair("msdata", "lvt", 3.0, "modoutn", "mmp", "modoutp", "mmn", "mstrk"),
+        pair("mshold", "lvt", 3.0, "modoutp", "modoutn", "modoutn", "modoutp", "mshld"),
     ]),
     ("mm", [
         clock("mm", "ckn", "ckp"),
-        pair("mmmodin", "lvt", 1.5, "mmp", "modinn", "mmpass", "modinp", "mmtrk"),
-        pair("mmdata", "lvt", 1.5, "mmn", "qp", "mmp", "qn", "mmpass"),
-        pair("mmhold", "lvt", 1.5, "mmp", "mmn", "mmn", "mmp", "mmhld"),
+        pair("mmmodin", "lvt", 3.0, "mmp", "modinn", "mmpass", "modinp", "mmtrk"),
+        pair("mmdata", "lvt", 3.0, "mmn", "qp", "mmp", "qn", "mmpass"),
+        pair("mmhold", "lvt", 3.0, "mmp", "mmn", "mmn", "mmp", "mmhld"),
     ]),
     ("inverter", [("pbn", "n", 0.65, 0.15, ["vss", "vss", "pb", "pb"], [DUMMY, "p", DUMMY])]),
     ("well", [("pbp", "p", 1, 0.15, ["vdd", "vdd", "pb", "pb"], [DUMMY, "p", DUMMY])]),
 ]
 
-# tails in a mirrored row below the gate channel, ten unit fingers each under its latch; the ib
-# diode is one more unit finger, in the middle of the row
-TAILS = {group: (f"t{group}", "n", 4, 1, ["vss", "vss"] + [f"t{group}", "vss"] * 5 + ["vss"],
-                 [DUMMY] + ["ib"] * 10 + [DUMMY]) for group in ("bf", "qs", "qm", "ms", "mm")}
-BIAS_DIODE = ("ibdiode", "n", 4, 1, ["vss", "vss", "ib", "ib"], [DUMMY, "ib", DUMMY])
+# tails in a mirrored row below the gate channel: one island of unit fingers, 4 by 1 um, ten
+# for each tail in the order of the latches above, sharing the vss strips between them. The
+# ib diode is one more unit finger among them, after the master's tail, and the tied-off
+# finger beside it (its gate on the vss strip to its right) parts its ib strip from the
+# next tail's vss strip
 TAIL_ORDER = ["bf", "qs", "qm", "bias", "ms", "mm"]
+
+
+def tail_array():
+    strips, gates = ["vss", "vss"], [DUMMY]
+    for group in TAIL_ORDER:
+        if group == "bias":
+            strips += ["ib", "vss"]
+            gates += ["ib", DUMMY]
+        else:
+            strips += [f"t{group}", "vss"] * 5
+            gates += ["ib"] * 10
+    return ("tails", "n", 4, 1, strips + ["vss"], gates + [DUMMY])
+
+
+TAILS = tail_array()
 
 # channel rows, nearest the devices first; nets in one row must not overlap. The true and
 # complement tracks of each pair lie in two groups split by a static row, because
@@ -97,7 +121,8 @@ GATE_TRACKS = [
     ["ckp"], ["qp"], ["qmp", "mmp"], ["modoutp", "modinp"], ["pb", "p"],
     ["ckn"], ["qn"], ["qmn", "mmn"], ["modoutn", "modinn"], ["ib"],
 ]
-TAIL_TRACKS = [["vss"], ["tbf", "tqm", "tmm"], ["tqs", "tms"], ["ib"]]
+# each tail drain has a row of its own, since a tail need not lie under its latch
+TAIL_TRACKS = [["vss"], ["tbf"], ["tqs"], ["tqm"], ["tms"], ["tmm"], ["ib"]]
 WIDE = {("tail", "vss"): STRAP_WIDTH}
 
 # nets that change channel, each by one met3 riser
@@ -198,17 +223,20 @@ class Floorplan:
         self.gate_pins = []
         self.gaps = []
         self.strips = []
+        self.via1_limit = 1.0
 
     def y(self, local):
         return local if self.cell.mirror is None else self.cell.mirror - local
 
-    def island(self, x0, island, channel="source", finger_current=0.0):
-        """Draws an island and returns its right end, kind and width. finger_current is the
-        most that one finger carries, in mA, and each strip is entered with the current of the
-        fingers beside it."""
+    def island(self, x0, island, channel="source", current=0.0):
+        """Draws an island and returns its right end, kind and width. current is the most
+        that the island carries, in mA, which the fingers of one gate net share. Each strip is
+        entered with the most that the fingers beside it can carry, one net at a time, since
+        the halves of a pair share the current, and gets the via1 cuts that this takes."""
         name, kind, width, length, strips, gates = island
         assert len(strips) == len(gates) + 1, name
         assert gates[0] == DUMMY and gates[-1] == DUMMY, name
+        # an end gate is tied to its outer strip, any other tied-off gate to the strip at its right
         cell = self.cell
         pitch = length + SOURCE_DRAIN
         x1 = x0 + len(gates) * pitch + SOURCE_DRAIN
@@ -219,9 +247,11 @@ class Floorplan:
             cell.column("licon", x, 0.06, width - 0.06, 0.17, 0.17)
             cell.box("li", x - 0.085, -0.02, x + 0.085, width + 0.02)
             cuts = cell.column("mcon", x, 0.06, width - 0.06, 0.17, 0.19)
-            self.source_pins.append((x, self.y(0.0), net, channel, 0.0))
-            fingers = sum(1 for gate in gates[max(index - 1, 0):index + 1] if gate != DUMMY)
-            self.strips.append((f"{name} strip on {net}", fingers * finger_current, cuts))
+            beside = [gate for gate in gates[max(index - 1, 0):index + 1] if gate != DUMMY]
+            carried = max([beside.count(gate) * current / gates.count(gate) for gate in beside], default=0.0)
+            via_cuts = max(1, -int(-carried // self.via1_limit))
+            self.source_pins.append((x, self.y(0.0), net, channel, 0.0, via_cuts))
+            self.strips.append((f"{name} strip on {net}", carried, cuts, via_cuts))
 
         # end gates are tied to their outer strip in li. Short fingers of one net are joined in
         # pairs by a poly bar under the strip between them, which takes the pair's one contact
@@ -249,7 +279,7 @@ class Floorplan:
             cell.square("licon", pad, level, 0.17)
             cell.rect("li", pad, level, 0.17, 0.35)
             if net == DUMMY:
-                outer = places[0] if index == 0 else places[-1]
+                outer = places[0] if index == 0 else places[index + 1]
                 cell.box("li", outer - 0.085, level - 0.175, outer + 0.085, -0.02)
                 cell.box("li", min(outer, x) - 0.085, level - 0.175, max(outer, x) + 0.085, level + 0.175)
                 continue
@@ -280,7 +310,7 @@ def supply(schematic=SCHEMATIC, table=BIAS_TABLE, lef=None):
     current at that ib by the schematic's mirror ratio."""
     limits = current_limits.read_limits(lef or current_limits.technology_lef())
     ib = max(row[4] for row in bias_current.read(table)) * 1e-3
-    tails = {group: ib * current_limits.mirror_ratio(schematic, "xib", f"xt{group}") for group in TAILS}
+    tails = {group: ib * current_limits.mirror_ratio(schematic, "xib", f"xt{group}") for group in TAIL_ORDER if group != "bias"}
     return limits, ib, tails
 
 
@@ -289,6 +319,7 @@ def main(path, schematic=SCHEMATIC, table=BIAS_TABLE, lef=None):
     budget = current_limits.Budget(limits)
     cell = Cell()
     plan = Floorplan(cell)
+    plan.via1_limit = limits[current_limits.LEF_NAMES["via1"]][1]
 
     # switching row: clock pairs and latches, gates down to the gate channel
     x = 0.0
@@ -299,7 +330,7 @@ def main(path, schematic=SCHEMATIC, table=BIAS_TABLE, lef=None):
             x += 1.6
         start = x
         for island in islands:
-            x1, kind, width = plan.island(x, island, "source", tail_current.get(group, 0.0) / 4)
+            x1, kind, width = plan.island(x, island, "source", tail_current.get(group, 0.0))
             if kind == "lvt":
                 lvt.append((x, x1))
             if kind == "p":
@@ -329,7 +360,7 @@ def main(path, schematic=SCHEMATIC, table=BIAS_TABLE, lef=None):
     cell.column("licon", tapx, 0.26, pwidth + 0.54, 0.17, 0.17)
     cell.box("li", tapx - 0.085, 0.2, tapx + 0.085, pwidth + 0.6)
     cell.column("mcon", tapx, 0.26, pwidth + 0.54, 0.17, 0.19)
-    plan.source_pins.append((tapx, 0.2, "vdd", "source", 0.0))
+    plan.source_pins.append((tapx, 0.2, "vdd", "source", 0.0, 1))
 
     # substrate taps above and below the switching row, tied to vss in the gaps
     top_tap = (tallest + TAP_GAP, tallest + TAP_GAP + 0.3)
@@ -338,34 +369,26 @@ def main(path, schematic=SCHEMATIC, table=BIAS_TABLE, lef=None):
     for x in plan.gaps:
         for y1, y2 in (TAP_BOTTOM, top_tap):
             cell.square("mcon", x, (y1 + y2) / 2, 0.17)
-        plan.source_pins.append((x, TAP_BOTTOM[0], "vss", "source", 0.0))
+        plan.source_pins.append((x, TAP_BOTTOM[0], "vss", "source", 0.0, 1))
 
     # tail row, mirrored so that its gates face the gate channel from below
     gate_base = TAP_BOTTOM[0] - 0.7
     gate_last = gate_base - (len(GATE_TRACKS) - 1) * TRACK_PITCH
     cell.mirror = gate_last - 0.7 + PAD_LEVELS[0]
-    plan.gaps = []
-    x, tails = -1e9, []
-    for group in TAIL_ORDER:
-        island = BIAS_DIODE if group == "bias" else TAILS[group]
-        length = len(island[5]) * (island[3] + SOURCE_DRAIN) + SOURCE_DRAIN
-        if group == "bias":
-            x += 0.8
-        else:
-            start, stop = extents[group]
-            x = max((start + stop) / 2 - length / 2, x + 0.8)
-        x1, _, _ = plan.island(x, island, "tail", ib if group == "bias" else tail_current[group] / 10)
-        tails.append((x, x1))
-        plan.gaps.append(x - 0.4)
-        x = x1
-    plan.gaps.append(x + 0.4)
-    tail_width = TAILS["bf"][2]
+    name, _, tail_width, length, strips, gates = TAILS
+    start, stop = extents["bf"][0], extents["mm"][1]
+    x = (start + stop) / 2 - (len(gates) * (length + SOURCE_DRAIN) + SOURCE_DRAIN) / 2
+    x1, _, _ = plan.island(x, TAILS, "tail", sum(tail_current.values()) + ib)
     tail_top_tap = (tail_width + 0.5, tail_width + 0.8)
-    plan.implants(tails[0][0], tails[-1][1], [], tail_width)
-    plan.tap(tails[0][0] - 0.8, tails[-1][1] + 0.8, *tail_top_tap)
-    for x in plan.gaps:
-        cell.square("mcon", x, sum(tail_top_tap) / 2, 0.17)
-        plan.source_pins.append((x, plan.y(tail_top_tap[0]), "vss", "tail", 0.0))
+    plan.implants(x, x1, [], tail_width)
+    plan.tap(x - 0.8, x1 + 0.8, *tail_top_tap)
+    # the tap is tied where each vss strip's stub crosses it, and beyond both ends
+    ties = [x - 0.4, x1 + 0.4]
+    ties += [x + SOURCE_DRAIN / 2 + index * (length + SOURCE_DRAIN) for index, net in enumerate(strips) if net == "vss"]
+    for tie in ties:
+        cell.square("mcon", tie, sum(tail_top_tap) / 2, 0.17)
+    for tie in ties[:2]:
+        plan.source_pins.append((tie, plan.y(tail_top_tap[0]), "vss", "tail", 0.0, 1))
     tail_tap = plan.y(tail_top_tap[1])
     cell.mirror = None
 
@@ -393,20 +416,30 @@ def main(path, schematic=SCHEMATIC, table=BIAS_TABLE, lef=None):
         low, high = spans.get((channel, net), (x, x))
         spans[(channel, net)] = (min(low, x), max(high, x))
 
-    def stub(x, y, channel, net, half):
+    def stub(x, y, channel, net, half, cuts=1):
+        """A met1 stub to the net's track, with one via1 cut or two side by side; two cuts
+        stand only on a drain strip, whose neighbours' stubs end in lower rows."""
         ty = rows[channel][net]
         cell.box("met1", x - 0.13, min(y - half, ty - 0.16), x + 0.13, max(y + half, ty + 0.16))
-        cell.via1(x, ty)
+        if cuts == 1:
+            cell.via1(x, ty)
+        elif cuts == 2:
+            for offset in (-0.16, 0.16):
+                cell.square("via1", x + offset, ty, 0.15)
+            cell.rect("met1", x, ty, 0.58, 0.32)
+            cell.rect("met2", x, ty, 0.64, 0.26)
+        else:
+            raise SystemExit(f"{net}: {cuts} via1 cuts on one strip")
         reach(channel, net, x)
 
-    for x, y, net, channel, half in plan.source_pins:
-        stub(x, y, channel, net, half)
+    for x, y, net, channel, half, cuts in plan.source_pins:
+        stub(x, y, channel, net, half, cuts)
     for x, y, net in plan.gate_pins:
         stub(x, y, "gate", net, 0.145)
-    for where, current, cuts in plan.strips:
+    for where, current, cuts, via_cuts in plan.strips:
         if current > 0:
             budget.add(where, "mcon", current, cuts)
-            budget.add(where, "via1", current, 1)
+            budget.add(where, "via1", current, via_cuts)
 
     # risers in met3 between the channels and to the parts above and beside
     taken = []

@@ -114,3 +114,42 @@ def test_drawing_refuses_a_load_head_one_cut_short(tmp_path, monkeypatch, capsys
     with pytest.raises(SystemExit, match="(?s)no layout written.*head to the qp track: [0-9.]+ mA in 1 cuts of via1"):
         cml_div23.main(str(tmp_path / "short.gds"), lef=LEF)
     assert not (tmp_path / "short.gds").exists()
+
+
+def strip_currents(island, current):
+    pytest.importorskip("klayout.db")
+    import cml_div23
+
+    plan = cml_div23.Floorplan(cml_div23.Cell())
+    plan.via1_limit = 0.29
+    plan.island(0.0, island, "source", current)
+    return [(where.split(" strip on ")[1], carried, via_cuts) for where, carried, _, via_cuts in plan.strips]
+
+
+def test_a_drain_strip_carries_its_whole_half_and_gets_two_cuts():
+    import cml_div23
+
+    # a a b b: each half's one drain strip takes the whole tail, the common strips half of it
+    strips = strip_currents(cml_div23.pair("p", "lvt", 3.0, "da", "ga", "db", "gb", "c"), 0.32)
+    assert [net for net, _, _ in strips] == ["c", "c", "da", "c", "db", "c", "c"]
+    assert [round(carried, 3) for _, carried, _ in strips] == [0.0, 0.16, 0.32, 0.16, 0.32, 0.16, 0.0]
+    assert [cuts for _, _, cuts in strips] == [1, 1, 2, 1, 2, 1, 1]
+    # a a b b b b a a: four fingers a half, so every strip takes at most half the tail
+    strips = strip_currents(cml_div23.centroid_pair("p", "lvt", 2.5, "da", "ga", "db", "gb", "c"), 0.32)
+    assert max(carried for _, carried, _ in strips) == pytest.approx(0.16)
+    assert {cuts for _, _, cuts in strips} == {1}
+
+
+def test_every_island_ends_in_tied_off_gates():
+    import cml_div23
+
+    islands = [island for _, group in cml_div23.GROUPS for island in group] + [cml_div23.TAILS]
+    for name, _, _, _, strips, gates in islands:
+        assert gates[0] == gates[-1] == cml_div23.DUMMY, name
+        assert len(strips) == len(gates) + 1, name
+    # the tail array holds ten unit fingers a tail and one for the diode
+    gates = cml_div23.TAILS[5]
+    assert gates.count("ib") == 51
+    with pytest.raises(AssertionError):
+        plan = cml_div23.Floorplan(cml_div23.Cell())
+        plan.island(0.0, ("bare", "lvt", 3.0, 0.15, ["c", "d", "c"], ["g", "g"]))
