@@ -254,13 +254,13 @@ The drawn cell was read against the kit's technology LEF and run at ss, -40 °C 
    * - 42
      - The five tails' current, up to 1.64 mA where the bias block gives its most (32.1 µA at ss, low passives, 85 °C and 1.89 V), left the cell through one 0.30 µm met2 track and one met3 riser with a single via2 cut at each end, 3.4 times the LEF's limit for the cut and 2.0 times for the track. Single via1 cuts at the loads' heads and at the middle strips of the a b b a pairs carried a whole tail, 1.1 times their limit.
      - serious
-     - A 1.2 µm met2 vss strap along the tail row with a pin at each end, two via1 cuts at each load head, four fingers a half so that no strip carries more than half a tail, and a check in the layout script against the LEF's limits at the bias block's highest current. Worst ratio 0.72, on the vdd rail.
+     - A 1.2 µm met2 vss strap along the tail row with a pin at each end, two via1 cuts at each load head and on every drain strip that carries a whole tail, and a check in the layout script against the LEF's limits at the bias block's highest current, which gives each strip the larger share of the two halves beside it. Worst ratio 0.72, on the vdd rail.
      - ``make layout`` (the script refuses a layout over a limit), ``tests/test_layout_current.py`` (a path just inside its limit, the same path one cut short, and the drawing with a load head one cut short).
    * - 43
      - No island ended in a dummy gate, one half of every clock pair owned both end fingers, the outputs carried unequal drain strips, and the bias diode was one finger of another size at the far end of the tail row.
      - serious
-     - Every pair on its own island, drawn a a b b b b a a with the common node on the end strips and a tied-off gate at each end, two drain strips for each half, and the diode a unit finger of the tails between two tails.
-     - LVS of the cell with the dummies in the schematic, and the extracted wiring table by net in ``doc/notes/layout.md``.
+     - Every pair on its own island with a tied-off gate at each end and the common node on the end strips: the data, regeneration and swallow pairs drawn a a b b, two fingers of 3 µm a half around its one drain strip, and the clock pairs a a b b b b a a. The five tails and the diode are one array of unit fingers, the diode's finger between the divider master's tail and the end-of-cycle slave's. A first redrawing with four fingers a half for every pair made the cell 118.8 µm wide and failed the divider under mismatch at ss (``doc/notes/layout.md``, Failures met while drawing); the cell is now 96.7 µm wide.
+     - LVS of the cell with the dummies in the schematic, the extracted wiring table by net in ``doc/notes/layout.md``, ``tests/test_layout_current.py`` (every island ends in tied-off gates; a two-finger half's drain strip takes its whole tail and two via1 cuts), and divider_mismatch at ss.
    * - 44
      - The divider's delay spread at ss and -40 °C was 8.73 ps with the bench's own drive.
      - serious
@@ -269,7 +269,7 @@ The drawn cell was read against the kit's technology LEF and run at ss, -40 °C 
    * - 45
      - The planted layout faults do not show a slip that only the extraction reveals: LVS reports the short loads as well, and the wide strips leave cml_speed met.
      - minor
-     - No further layout fault is planted yet. With four fingers a half the wide strips slow the cell to 1.25 GHz at ss, so cml_speed now catches that slip and it has left ``signoff/pending``.
+     - No further layout fault is planted yet. In the redrawn cell the wide strips slow the cell to 1.5 GHz at ss (2.0 at tt and 2.75 at ff), because every strip widens both rows and the tail array's ten unit fingers a tail lengthen every track under the switching row, so cml_speed now catches that slip and it has left ``signoff/pending``.
      - Faults of ``signoff/cml_div23.toml``.
    * - 46
      - The 5 µm clock fingers were contacted at one end only, and the notes and a comment did not say what was drawn (track widths, tail places, the bench's settling time).

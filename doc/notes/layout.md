@@ -4,9 +4,9 @@ The cell of spice/cml_div23.spice is drawn by layout/cml_div23.py with klayout.d
 
 ## Floorplan
 
-The switching devices stand in one row with their gates facing down, each pair on an island of its own. Every half of a pair has four fingers, drawn a a b b b b a a, so that both halves share one centroid and each owns two drain strips. The common node takes the strips at both ends, and each island ends in a tied-off gate on either side, whose gate and outer strip are joined in li and wired to the common node. The data and regeneration devices have 1.5 um fingers and the clock pairs 2.5 um fingers, all on 0.33 um strips. The swallow gate of the master latch (pb) is one device of four fingers on an island of its own. Each latch's islands stand in the order clock, data or swallow, and regeneration.
+The switching devices stand in one row with their gates facing down, each pair on an island of its own. The data, regeneration and swallow pairs have two fingers of 3 um a half, drawn a a b b: each half's two fingers share its one drain strip, so that the true and complement outputs carry one drain strip each, and the common node takes the middle strip and both end strips. The halves' centroids lie two finger pitches (0.96 um) apart, mirror images of each other about the middle strip. The clock pairs have four fingers of 2.5 um a half, drawn a a b b b b a a, so that both halves share one centroid and own two drain strips each. Each island ends in a tied-off gate on either side, whose gate and outer strip are joined in li and wired to the common node. All strips are 0.33 um wide. The swallow gate of the master latch (pb) is one device of two fingers on an island of its own. Each latch's islands stand in the order clock, data or swallow, and regeneration. A first redrawing gave every pair four fingers a half; it made the cell 118.8 um wide, and the divider then failed under mismatch at ss (Failures met while drawing).
 
-The five tails are ten-finger devices of 4 by 1 um in a second row, mirrored so that their gates face the gate channel from below. The bias diode is one more finger of the same size, on an island of its own between the master's tail and the end-of-cycle slave's, so that the ratio of ten is one of unit fingers. Every tail island also ends in a tied-off gate on each side. The tails of the buffer, the master latch and both end-of-cycle latches are centred under their latches. The divider slave's tail sits 3.4 um right of its latch's centre, because the buffer's tail, which is longer than the buffer's one island, takes the room to its left. The p inverter stands at the right end of the switching row, with the pmos in its own well and tap and a tied-off gate at each side of both devices.
+The five tails and the bias diode are one island of unit fingers, 4 by 1 um, in a second row, mirrored so that their gates face the gate channel from below. It holds ten fingers a tail in the order of the latches above (buffer, divider slave, divider master, end-of-cycle slave, end-of-cycle master), which share the vss strips between them, and the diode's one finger after the divider master's tail, so that the ratio of ten is one of unit fingers. A tied-off finger, its gate on the vss strip at its right, parts the diode's ib strip from the next tail's vss strip, and the island ends in a tied-off gate on each side. The island is centred under the switching row, and each tail's drain runs along the tail channel to its riser. The p inverter stands at the right end of the switching row, with the pmos in its own well and tap and a tied-off gate at each side of both devices.
 
 Gate fingers of one net are joined in pairs by a poly bar below the diffusion, under the drain strip between them, and each pair has one contact there, which halves the gate stubs. Every finger is contacted at that end only. Clock fingers contacted at both ends were drawn and taken out again (Failures met while drawing).
 
@@ -14,7 +14,7 @@ All other wiring runs in three channels of met2 tracks, 0.30 um wide: the drain 
 
 The bias diode's 0.45 pF decoupling capacitor sits at the left. The two clock coupling capacitors and the two 20 kohm clock bias resistors sit under the tail channel, and the tank's clock enters on the coupling capacitors' top plates in met4.
 
-Substrate taps run along both sides of the switching row and below the tail row, and reach the vss tracks through the gaps between the islands.
+Substrate taps run along both sides of the switching row and below the tail row. The switching row's taps reach the vss tracks through the gaps between the islands, and the tail row's tap is tied wherever a vss strip's stub crosses it.
 
 | port | layer | place |
 |---|---|---|
@@ -28,26 +28,26 @@ Substrate taps run along both sides of the switching row and below the tail row,
 
 The tails' current leaves the cell by the tail channel's first row, a met2 strap 1.2 um wide that runs the width of the cell with a vss pin at each end. Each tail's source strips fall to it directly, so no tail current crosses between channels on its way out. Each tail's drain net rises from the tail channel to its clock pair in one met3 riser, and each load's lower head drops to its track through two via1 cuts and one via2 cut.
 
-The script sizes every path that carries a tail's current against the DC limits of the kit's technology LEF, which are given at a junction temperature of 90 C: a cut of mcon, via1 or via2 and a micrometre of met1, met2 or met3 width. The current is the highest ib_cml of the bias block's operating point over tt, ss and ff, low, typical and high passives, 1.71, 1.8 and 1.89 V and -40, 27 and 85 C (`make bias-current`, which writes `layout/bias_current.txt`), times each tail's ratio to the ib diode read from the schematic. Every source and drain strip carries the fingers beside it at a quarter of its tail's current for the switching devices and a tenth for the tails, a bound that holds in any static state of the latches, including a stopped clock. A latch's nets carry at most its tail's current in the drain and tail channels, the vdd rail and the vss strap carry all five tails, and the gate channel carries only ib. li and licon have no DC limit in the LEF and are not checked. The script refuses to write a layout in which any path exceeds its limit and names each such path, and `make layout` prints the worst ratio.
+The script sizes every path that carries a tail's current against the DC limits of the kit's technology LEF, which are given at a junction temperature of 90 C: a cut of mcon, via1 or via2 and a micrometre of met1, met2 or met3 width. The current is the highest ib_cml of the bias block's operating point over tt, ss and ff, low, typical and high passives, 1.71, 1.8 and 1.89 V and -40, 27 and 85 C (`make bias-current`, which writes `layout/bias_current.txt`), times each tail's ratio to the ib diode read from the schematic. The fingers of one gate net share that net's current equally, and the two halves of a pair share their tail, so each source or drain strip is entered with the larger of the two halves' shares beside it, a bound that holds in any static state of the latches, including a stopped clock. The drain strip of a two-finger half thus carries its whole tail, more than one via1 cut's limit, and gets two via1 cuts side by side at its track, where its neighbours' stubs, which end in lower rows, leave room. A strip between two tail fingers carries two tenths of a tail. A latch's nets carry at most its tail's current in the drain and tail channels, the vdd rail and the vss strap carry all five tails, and the gate channel carries only ib. li and licon have no DC limit in the LEF and are not checked. The script refuses to write a layout in which any path exceeds its limit and names each such path, and `make layout` prints the worst ratio.
 
 ## Figures
 
-The cell measures 118.8 by 52.8 um. Its LVS figure cml_div23.area_um2 is 6268 um2, and its extraction holds 469 fF of wiring in all (cml_div23.wiring_fF), both from `signoff run signoff/cml_div23.toml --only drc,lvs,pex` on the drawing of commit adba4d2. The earlier drawing, with two fingers a half and no end gates, measured 75.2 by 54.9 um, 4123 um2 and 361 fF (`signoff run` on the cell at c48cfb1). The extracted wiring on the nets that set the speed is given below, each the sum of its capacitance to ground and to every other net, with the earlier drawing's in parentheses.
+The cell measures 96.7 by 55.1 um. Its LVS figure cml_div23.area_um2 is 5325 um2 (`signoff run signoff/cml_div23.toml --only drc,lvs,pex` on the drawing of commit bb534b7). The first redrawing, with four fingers a half for every pair (commit adba4d2), measured 118.8 by 52.8 um, 6268 um2 and 469 fF of wiring, and the drawing before both, with two fingers a half and no end gates, 75.2 by 54.9 um, 4123 um2 and 361 fF (`signoff run` on the cell at c48cfb1). The extracted wiring on the nets that set the speed is given below, each the sum of its capacitance to ground and to every other net in the extracted netlist of bb534b7, with the first redrawing's in parentheses.
 
 | net | fF | net | fF | difference |
 |---|---|---|---|---|
-| qp | 33.7 (24.7) | qn | 34.8 (28.6) | 3.4% |
-| qmp | 27.3 (24.4) | qmn | 24.4 (18.5) | 11.9% |
-| mmp | 25.1 (20.7) | mmn | 22.3 (17.4) | 12.6% |
-| modoutp | 22.2 (17.7) | modoutn | 24.8 (20.5) | 11.7% |
-| ckp | 28.3 (24.8) | ckn | 30.0 (27.1) | 5.9% |
-| outp | 5.0 (4.1) | outn | 5.5 (6.0) | 9.7% |
+| qp | 23.5 (33.7) | qn | 24.6 (34.8) | 4.6% |
+| qmp | 18.4 (27.3) | qmn | 16.6 (24.4) | 10.2% |
+| mmp | 16.8 (25.1) | mmn | 15.5 (22.3) | 7.7% |
+| modoutp | 15.4 (22.2) | modoutn | 16.9 (24.8) | 8.8% |
+| ckp | 26.6 (28.3) | ckn | 27.9 (30.0) | 4.7% |
+| outp | 3.8 (5.0) | outn | 3.8 (5.5) | 0.7% |
 
-Every true and complement output now carries the same number of drain strips from each pair. qmp carries the swallow device's two drain strips as well, and mmp those of the modin device, because the circuit hangs those devices on one side only. modoutn lies further from the devices than modoutp, because the complement group of rows starts four rows further up the drain channel and five rows further down the gate channel, which lengthens each of its eight stubs by 2.4 or 3.0 um. The same offset gives qn, ckn and outn their few per cent more.
+Every true and complement output carries one drain strip from each pair. qmp carries the swallow device's drain strip as well, and mmp that of the modin device, because the circuit hangs those devices on one side only; that strip and its stub give qmp its 10% over qmn. modoutn lies further from the devices than modoutp, because the complement group of rows starts four rows further up the drain channel and five rows further down the gate channel, which lengthens each of its stubs by 2.4 or 3.0 um. The same offset gives qn and ckn their few per cent more.
 
-The cell is slower than the earlier drawing. Its highest input frequency into the next cell is 3.75, 3.0 and 4.5 GHz at tt, ss and ff (cml bench, `signoff sim signoff/cml_div23.toml cml` on adba4d2), against 4.25, 3.50 and 5.25 GHz before. The row is 2.0 GHz.
+The cell's highest input frequency into the next cell is 4.5, 3.5 and 5.5 GHz at tt, ss and ff (cml bench, `signoff sim signoff/cml_div23.toml cml`, on this drawing before the tail channel got a row for each tail drain, which added 0.4 fF to ckp and ckn), against 3.75, 3.0 and 4.5 GHz for the first redrawing and 4.25, 3.50 and 5.25 GHz for the drawing before it. The row is 2.0 GHz.
 
-The current check printed a worst ratio of 0.72, on the vdd rail (1.61 mA in 0.8 um of met1), with 32.1 uA from the bias block at ss, low passives, 85 C and 1.89 V. The tail drains' risers and the loads' heads carry 0.321 mA through one via2 cut (0.67), and the strips at most half a tail through one via1 cut (0.55). With the same current the earlier drawing's vss riser would have carried 1.64 mA through one via2 cut, 3.4 times the limit, its 0.30 um vss track 2.0 times, and the single via1 cuts at the load heads and the middle strips 1.1 times.
+The current check printed a worst ratio of 0.72, on the vdd rail (1.61 mA in 0.8 um of met1), with 32.1 uA from the bias block at ss, low passives, 85 C and 1.89 V. The loads' heads carry 0.321 mA through one via2 cut (0.67) and two via1 cuts (0.55), and so do the drain strips of the two-finger halves through their two via1 cuts (0.55). The vss strap carries 1.64 mA in 1.2 um of met2 (0.49). With the same current the drawing before the redrawing's vss riser would have carried 1.64 mA through one via2 cut, 3.4 times the limit, its 0.30 um vss track 2.0 times, and the single via1 cuts at the load heads and the middle strips 1.1 times.
 
 ## Failures met while drawing
 
@@ -73,10 +73,11 @@ Each was reported by `signoff run` on the cell (drc or lvs) and mended in the sc
 | m1.2 (both decks) | with the clock fingers contacted at both ends on a 0.8 um pitch, the 0.32 um met1 pads of via1 came 0.11 um from the neighbouring stubs | via1's met1 pads are 0.26 um across the stubs and 0.32 um along them |
 | ct.4 (KLayout), li.6 (Magic) | with the gaps between islands cut to 0.5 um, the tie of the gap after the p inverter's nmos fell beyond the end of the tap strip, with no li under its mcon | the pmos and its well start 1.6 um further right |
 | divider at ss | the clock fingers contacted at both ends, each upper contact rising in met1 between two strip stubs to a track segment above its clock pair, raised the wiring of ckp and ckn from 28.3 and 30.0 fF to 50.4 and 56.8 fF, and with the 0.1 pF coupling the clock at the gates fell by about 13%. The divider bench at ss found no period of 13, 15, 17 or 19 at 2.0 GHz, and at ss and -40 C div_out no longer followed one tank edge. With 0.15 pF coupling, ss still lost 15 and 19 and the cold crossing's least word change margin fell to 0.03 ns (development runs of `signoff sim signoff/soalo.toml divider --corner ss --samples 0` on those drawings) | each finger is contacted at its lower end only. The clock fingers are 2.5 um, four a half, so that each finger's poly and gate are half of the 5 um finger's and its distributed time constant a quarter |
+| divider under mismatch at ss | the first redrawing gave every pair four fingers a half, which made the switching row 43 um longer and the cell 118.8 um wide, and lengthened every latch net's tracks with it (the wiring table above). At ss and 2.0 GHz, cell 2's end-of-cycle output reached cell 1's end-of-cycle master about 60 ps later than with the drawing before, late in the master's tracking half period (development run of sample 1's deck with each drawing's extraction: its zero crossing 406 ps after the tank's rising edge against 347 ps), and in three of the five mismatch samples that master never set, so cell 1 never divided by 3 (`signoff sim signoff/soalo.toml divider --corner ss --samples 5` on 89b85c6: "no period of [13, 15, 17, 19] at 2000mhz"; the same five samples on the cell's schematic held). Moving the latch outputs' rows nearest the devices still lost three of five | the data, regeneration and swallow pairs have two fingers of 3 um a half, drawn a a b b, and the five tails and the diode are one array of unit fingers sharing their vss strips, so that the cell is 96.7 um wide. The same bench then held all five samples with no wrong period |
 
 ## Planted faults
 
-signoff/cml_div23.toml plants two slips of the drawing in a copy of the project, each a patch to the script followed by `make layout`. With the slave latch's loads drawn 0.78 um long instead of 3.13 um, the latch no longer regenerates and the cml bench finds no frequency at which the cell divides, so cml_speed fails at every corner. LVS reports the two lengths as well. With the source and drain strips drawn 3.3 um wide instead of 0.33 um, DRC and LVS pass. In the earlier drawing, with two fingers a half, the extracted cell still divided to 2.0 GHz at ss (cml bench on the patched copy at 9fd9e8e), so cml_speed could not catch that slip. With four fingers a half the slip adds twice as many strips to every row, and the patched cell divides only to 1.25 GHz at ss (cml bench on the patched copy of adba4d2), so cml_speed fails there.
+signoff/cml_div23.toml plants two slips of the drawing in a copy of the project, each a patch to the script followed by `make layout`. With the slave latch's loads drawn 0.78 um long instead of 3.13 um, the latch no longer regenerates and the cml bench finds no frequency at which the cell divides, so cml_speed fails at every corner. LVS reports the two lengths as well. With the source and drain strips drawn 3.3 um wide instead of 0.33 um, DRC and LVS pass. In the earlier drawing, with two fingers a half, the extracted cell still divided to 2.0 GHz at ss (cml bench on the patched copy at 9fd9e8e), so cml_speed could not catch that slip. In the redrawn cell, with the tails one array of unit fingers under the switching row, the slip widens both rows tenfold in their strips and lengthens every track, and the patched cell divides only to 1.5 GHz at ss (2.0 at tt, 2.75 at ff; faults of `signoff run signoff/cml_div23.toml --only faults` on this drawing), so cml_speed fails there. The first redrawing, with four fingers a half, divided to 1.25 GHz at ss with the slip (cml bench on the patched copy of adba4d2).
 
 ## The extracted cell in the loop
 
