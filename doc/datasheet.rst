@@ -677,7 +677,7 @@ Other figures of the same run describe the blocks that the rows judge.
      - -16.1, -32.8
      - schematic (ac057d7)
    * - CML cell area (µm²), extracted wiring (fF)
-     - 4123, 361
+     - 5325, 397
      - 
      - 
      - layout
@@ -692,7 +692,7 @@ Other figures of the same run describe the blocks that the rows judge.
      - 
      - synthesis
 
-The CML cell's area and wiring come from ``signoff run signoff/cml_div23.toml`` in the run at c61e0d7, and the routed logic's cells and area from the flow bench of the same run. The synthesis count comes from ``make logic-synth``, which ``make test`` ran in that run.
+The CML cell's area and wiring come from ``signoff run signoff/cml_div23.toml`` in the clean-clone run at b9d2576, with the cell redrawn for its supply current and matching (its highest input frequency into the next cell there is 4.5, 3.5 and 5.5 GHz at tt, ss and ff), and the routed logic's cells and area from the flow bench of the run at c61e0d7. The synthesis count comes from ``make logic-synth``, which ``make test`` ran in that run.
 
 Tuning curves
 -------------

@@ -29,12 +29,12 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 | least band overlap (% of a step) | 322 | 246 | 354 | schematic, vco |
 | largest switch gate-drain, pair drain-source (V) | 1.82, 1.53 | 1.73, 1.49 | 1.91, 1.57 | schematic, vco |
 | pair gate-drain, pair drain-source at ff, 85 C and 1.71 V (V) | | | 1.74, 1.66 | schematic, vco |
-| wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider |
-| ordered modulus pairs | 64 | 64 | 64 | schematic, divider |
-| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3006.4 | 3076.5 | 2950.2 | schematic, divider |
-| delay spread over the moduli (ps) | 0.43 | 0.67 (0.55 to 0.72 at 2.0 GHz in the samples) | 0.19 | schematic, divider |
-| least retiming margin (ps) | 189 | 159 | 202 | schematic, divider |
-| delay spread, least retiming margin at ss and -40 C (ps) | | 0.51, 187 | | schematic, divider |
+| wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider (b9d2576) |
+| ordered modulus pairs | 64 | 64 | 64 | schematic, divider (b9d2576) |
+| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3006.1 | 3076.2 | 2950.2 | schematic, divider (b9d2576) |
+| delay spread over the moduli (ps) | 0.47 | 0.72 (0.63 to 0.76 at 2.0 GHz in the samples) | 0.23 | schematic, divider (b9d2576) |
+| least retiming margin (ps) | 189 | 151 | 202 | schematic, divider (b9d2576) |
+| delay spread, least retiming margin at ss and -40 C (ps) | | 0.60, 187 | | schematic, divider (b9d2576) |
 | static phase error after trim, 10 samples (ps) | -2.3 to 2.7 | -2.6 to 6.3 | -2.1 to 4.4 | schematic, pump |
 | static phase error untrimmed, 10 samples (ps) | -31.6 to 52.1 | -46.6 to 67.2 | -30.7 to 42.0 | schematic, pump |
 | reference spur (dBc) | -100.9 | -102.5 | -98.7 | schematic, pump |
@@ -56,12 +56,12 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 | logic power at the reference rate (mW) | 5.20 | | | routed logic, flow |
 | logic area (um2), cells | 39509, 4418 | | | routed logic, flow |
 | total power, analog in lock and logic (mW) | 23.02 | | | schematic loop and routed logic, goal |
-| CML 2/3 cell: highest input frequency into the next cell (GHz) | 4.25 | 3.50 | 5.25 | extracted, cml (cml_div23.toml) |
-| CML 2/3 cell: area (um2), extracted wiring (fF) | 4123, 361 | | | layout, lvs and pex (cml_div23.toml) |
+| CML 2/3 cell: highest input frequency into the next cell (GHz) | 4.5 | 3.5 | 5.5 | extracted, cml (cml_div23.toml, b9d2576) |
+| CML 2/3 cell: area (um2), extracted wiring (fF) | 5325, 397 | | | layout, lvs and pex (cml_div23.toml, b9d2576) |
 
 The noise budget's shares of the jitter at tt are 1.25 ps from the MASH quantisation, 1.67 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.21 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.02 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt). The jitter row is missed, at 2.26 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
 
-Every figure in this table, except the loop rows marked ac057d7, comes from one run of `.ci/run` in a fresh clone of main at commit c61e0d7 on 2026-12-22, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml` beside it. The cell's configuration ended OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`), and soalo's ended FAIL. The jitter row failed as listed in `signoff/pending`, and the loop bench at ff stopped: its ten-cycle transistor run ended at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. The loop rows marked ac057d7 come from the next clean-clone run of `.ci/run`, at ac057d7, whose ten-cycle run takes the default solver in place of klu (`doc/notes/loop.md`); its settling-run figures at tt and ss equal those of c61e0d7. Its loop figures were read from the bench's printout while that run was still going on. The crossing rows at ss and -40 C and at ff, 85 C and 1.71 V are rows of soalo's configuration and were met in the same run. The whole run took 42.7 minutes. The synthesis in the same run (`make logic-synth`, typical Liberty) gave 3045 cells and 29419 um2, before placement and routing.
+The divider and CML cell rows marked b9d2576 come from the clean-clone run of `.ci/run` at b9d2576 on 2026-12-22 (44.7 minutes; soalo OPEN on the jitter row alone, cml_div23 SIGNOFF PASS), with the redrawn cell of `doc/notes/layout.md`. Every other figure in this table, except the loop rows marked ac057d7, comes from one run of `.ci/run` in a fresh clone of main at commit c61e0d7 on 2026-12-22, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml` beside it. The cell's configuration ended OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`), and soalo's ended FAIL. The jitter row failed as listed in `signoff/pending`, and the loop bench at ff stopped: its ten-cycle transistor run ended at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. The loop rows marked ac057d7 come from the next clean-clone run of `.ci/run`, at ac057d7, whose ten-cycle run takes the default solver in place of klu (`doc/notes/loop.md`); its settling-run figures at tt and ss equal those of c61e0d7. Its loop figures were read from the bench's printout while that run was still going on. The crossing rows at ss and -40 C and at ff, 85 C and 1.71 V are rows of soalo's configuration and were met in the same run. The whole run took 42.7 minutes. The synthesis in the same run (`make logic-synth`, typical Liberty) gave 3045 cells and 29419 um2, before placement and routing.
 
 The extraction moved these figures. Each is given with the extracted cell from the run at c61e0d7, and in parentheses with the cell's schematic from the divider, loop and vco benches of `.ci/run` at 96c2b03, which had ended when that run was stopped, before div_retime's conversion had a bias diode of its own (the run at 5bb8275 gave the same figures). The oscillator's gate bias, div_retime's low-threshold conversion and the interface's stronger inverter changed at 40fc239, between the two runs, so the divider, loop and vco figures differ by more than the extraction:
 

@@ -21,7 +21,7 @@ Nominal runs leave some rows unjudged. The mismatch rows (static_phase_error, di
 
 ## Results
 
-All 30 runs of the table below were made on 2026-12-22 with the mends described under Misses, at commits 9f632af and a39fa22, which hold the same circuits. Every figure comes from the schematic with the extracted CML cell, except the model rows, which come from the model fitted at each crossing. They took 7631 CPU seconds in all, about 37 minutes on four processors beside other runs. `benches/results/crossings.txt` holds every figure and signoff's verdict on each row.
+All 30 runs of the table below were made on 2026-12-22 with the mends described under Misses, at commits 9f632af and a39fa22, which hold the same circuits and the CML cell as drawn before its redrawing for supply current and matching (`doc/notes/layout.md`); the crossings have not been run on the redrawn cell. Every figure comes from the schematic with the extracted CML cell, except the model rows, which come from the model fitted at each crossing. They took 7631 CPU seconds in all, about 37 minutes on four processors beside other runs. `benches/results/crossings.txt` holds every figure and signoff's verdict on each row.
 
 | figure | ss_cold | ff_hot | tt_high | tt_low | ss_low | ff_high |
 |---|---|---|---|---|---|---|

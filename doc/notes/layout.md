@@ -45,7 +45,7 @@ The cell measures 96.7 by 55.1 um. Its LVS figure cml_div23.area_um2 is 5325 um2
 
 Every true and complement output carries one drain strip from each pair. qmp carries the swallow device's drain strip as well, and mmp that of the modin device, because the circuit hangs those devices on one side only; that strip and its stub give qmp its 10% over qmn. modoutn lies further from the devices than modoutp, because the complement group of rows starts four rows further up the drain channel and five rows further down the gate channel, which lengthens each of its stubs by 2.4 or 3.0 um. The same offset gives qn and ckn their few per cent more.
 
-The cell's highest input frequency into the next cell is 4.5, 3.5 and 5.5 GHz at tt, ss and ff (cml bench, `signoff sim signoff/cml_div23.toml cml`, on this drawing before the tail channel got a row for each tail drain, which added 0.4 fF to ckp and ckn), against 3.75, 3.0 and 4.5 GHz for the first redrawing and 4.25, 3.50 and 5.25 GHz for the drawing before it. The row is 2.0 GHz.
+The cell's highest input frequency into the next cell is 4.5, 3.5 and 5.5 GHz at tt, ss and ff (cml bench in the clean-clone run of `.ci/run` at b9d2576, whose extraction gave cml_div23.wiring_fF = 396.8 and the table above), against 3.75, 3.0 and 4.5 GHz for the first redrawing and 4.25, 3.50 and 5.25 GHz for the drawing before it. The row is 2.0 GHz.
 
 The current check printed a worst ratio of 0.72, on the vdd rail (1.61 mA in 0.8 um of met1), with 32.1 uA from the bias block at ss, low passives, 85 C and 1.89 V. The loads' heads carry 0.321 mA through one via2 cut (0.67) and two via1 cuts (0.55), and so do the drain strips of the two-finger halves through their two via1 cuts (0.55). The vss strap carries 1.64 mA in 1.2 um of met2 (0.49). With the same current the drawing before the redrawing's vss riser would have carried 1.64 mA through one via2 cut, 3.4 times the limit, its 0.30 um vss track 2.0 times, and the single via1 cuts at the load heads and the middle strips 1.1 times.
 
