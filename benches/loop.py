@@ -41,9 +41,9 @@ NOMINAL_GAIN_HZ_PER_V = 35e6
 NOMINAL_PUMP_AMPS = 150e-6
 UNIT_AMPS = 3e-6
 LEAST_UNITS = 24
-# the pump delivers about 86% of its DC current as charge per cycle (cascode drains follow C1), so the
-# code aims that much higher
-PUMP_CHARGE_SHARE = 0.86
+# the pump delivers 80% of its DC current as charge per cycle at tt (81% at ss, 79% at ff; the pump
+# bench's charge_share_pct on the schematic), so the code aims that much higher, as the gain trim's does
+PUMP_CHARGE_SHARE = 0.80
 
 # table of the settling run's oscillator, the tuning curve through the three measured taps, at 1.8 V and
 # scaled with vdd

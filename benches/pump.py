@@ -10,6 +10,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import corner, pump_char, pump_measure, vco_char, vco_measure, waves  # noqa: E402
+from model import budget  # noqa: E402
 
 CHANNELS_HZ = (1.60e9, 1.68e9)
 ENDS = (0, 63)
@@ -18,7 +19,11 @@ ENDS = (0, 63)
 NOMINAL_GAIN_HZ_PER_V = 35e6
 NOMINAL_PUMP_A = 150e-6
 NOMINAL_N = 16.4
-GAIN_UNIT_A = 3e-6 * 0.86
+GAIN_UNIT_A = 3e-6 * 0.80  # the gain trim's unit: 3 uA times the pump's charge share at tt
+
+# the modulated run is redone from the last two until the mean charge a cycle is this small
+LOCK_CHARGE_C = 0.2e-15
+LOCK_RUNS = 3
 
 
 def oscillator_gains(work, header, netlist, vdd):
@@ -87,15 +92,65 @@ def nominal_figures(bench, work, header, netlist, vdd, trim_code, zero_offset):
     # the ripple's harmonics k f_ref each give narrowband FM sidebands of Kvco A_k / (2 k f_ref), summed here in power
     amplitudes, spur_charges, _ = bench.ripple(gain_code, trim_code, zero_offset)
     figures.update({
-        "spur_dbc": pump_measure.spur_dbc(amplitudes, worst["gain"], pump_char.REFERENCE_HZ),
-        "spur_first_dbc": pump_measure.spur_dbc(amplitudes[:1], worst["gain"], pump_char.REFERENCE_HZ),
+        "spur_integer_dbc": pump_measure.spur_dbc(amplitudes, worst["gain"], pump_char.REFERENCE_HZ),
+        "spur_integer_first_dbc": pump_measure.spur_dbc(amplitudes[:1], worst["gain"], pump_char.REFERENCE_HZ),
+        "ripple_integer_first_uv": amplitudes[0] * 1e6,
+        "ripple_integer_second_uv": amplitudes[1] * 1e6,
+        "spur_integer_net_charge_fc": float(np.mean(spur_charges)) * 1e15,
         "spur_gain_mhz_per_v": worst["gain"] / 1e6,
         "spur_gain_code": gain_code,
-        "ripple_first_uv": amplitudes[0] * 1e6,
-        "ripple_second_uv": amplitudes[1] * 1e6,
-        "spur_net_charge_fc": float(np.mean(spur_charges)) * 1e15,
     })
+    figures.update(modulated_figures(bench, work, worst["gain"], gain_code, trim_code, offsets, charges))
     return figures
+
+
+def modulated_figures(bench, work, gain, gain_code, trim_code, offsets, charges):
+    """Reference spur with the divider edge at the modulator's own lags on N = 16.4, about the loop's lock point."""
+    words, _ = budget.modulator_words(work / "mash")
+    ratio = budget.INTEGER_PART + budget.FRACTION / 2**24
+    lags = pump_measure.divider_lags(words, ratio, pump_char.REFERENCE_HZ)
+    warm, cycles = pump_char.MODULATED_WARM, pump_char.MODULATED_CYCLES
+
+    # a short span is taken where the lags wander as much as over the whole sequence, since the line at the
+    # reference grows with their mean square and the first thousands of words from reset wander less
+    start, span_rms, typical_rms = pump_measure.typical_span(lags, cycles, first=warm)
+    span = lags[start - warm:start + cycles]
+    centred = span - np.mean(span[warm:])
+
+    # the curve's lags are read at the PFD, so the buffers' skew is taken off the source's lags, and the curve was
+    # taken at the nominal gain code, so its slope is scaled to the spur's
+    skew = float(np.mean(offsets - np.array(sorted(pump_char.CURVE_OFFSETS))))
+    shift, slope = pump_measure.lock_offset(offsets, charges, centred[warm:])
+    shift -= skew
+    predicted = shift
+    slope *= (pump_char.LEAST_UNITS + gain_code) / (pump_char.LEAST_UNITS + pump_char.NOMINAL_GAIN_CODE)
+    tried = []
+    while True:
+        amplitude, run_charges, measured = bench.modulated_ripple(gain_code, trim_code, centred + shift)
+        net = float(np.mean(run_charges))
+        tried.append((shift, net))
+        if abs(net) <= LOCK_CHARGE_C:
+            break
+        if len(tried) == LOCK_RUNS:
+            raise pump_char.SimulationError(f"the modulated run nets {net * 1e15:.3f} fC a cycle after {LOCK_RUNS} runs")
+        shift = pump_measure.next_lock_offset(tried, slope)
+
+    return {
+        "spur_dbc": pump_measure.spur_dbc([amplitude], gain, pump_char.REFERENCE_HZ),
+        "ripple_reference_uv": amplitude * 1e6,
+        "spur_net_charge_fc": net * 1e15,
+        "spur_charge_rms_fc": float(np.std(run_charges)) * 1e15,
+        "spur_lock_offset_ps": shift * 1e12,
+        "spur_predicted_offset_ps": predicted * 1e12,
+        "buffer_skew_ps": skew * 1e12,
+        "spur_mean_lag_ps": float(np.mean(measured)) * 1e12,
+        "spur_wander_ps": float(np.std(measured)) * 1e12,
+        "spur_words_wander_ps": span_rms * 1e12,
+        "spur_typical_wander_ps": typical_rms * 1e12,
+        "spur_span_start": start,
+        "spur_cycles": len(run_charges),
+        "spur_runs": len(tried),
+    }
 
 
 def main():
@@ -124,7 +179,8 @@ def main():
             }
             if not sample:
                 figures.update(nominal_figures(bench, work, header, netlist, vdd, search["code"], search["error_s"]))
-    except (pump_char.SimulationError, vco_char.CharacterisationError, vco_measure.MeasureError, waves.TableError, ValueError) as error:
+    except (pump_char.SimulationError, budget.BudgetError, vco_char.CharacterisationError, vco_measure.MeasureError,
+            waves.TableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print_figures(figures)

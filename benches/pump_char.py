@@ -29,6 +29,8 @@ ERROR_OFFSETS = tuple(lag * 1e-12 for lag in (0, 0, 20, 20, -20, -20, 50, 50, -5
 QUICK_OFFSETS = (0.0, 0.0)
 SPUR_CYCLES = 12
 SPUR_HARMONICS = 5
+MODULATED_CYCLES = 64
+MODULATED_WARM = 4
 
 ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|could not find|unknown subckt|no such vector",
                            re.IGNORECASE)
@@ -284,6 +286,14 @@ class TranBench:
         cycles = SPUR_CYCLES - SPUR_CYCLES // 2
         amplitudes = pump_measure.ripple_harmonics(columns["time"], columns["v(vtune)"], start, PERIOD, cycles, SPUR_HARMONICS)
         return amplitudes, charges[SPUR_CYCLES // 2:], offsets[SPUR_CYCLES // 2:]
+
+    def modulated_ripple(self, gain_code, trim_code, lags, warm=MODULATED_WARM):
+        """vtune's component at the reference over every cycle after warm, with the divider edge at each given lag
+        in turn, and the charge and the lag measured at the PFD in each of those cycles."""
+        offsets, charges, columns = self.run(gain_code, trim_code, list(lags), ["v(vtune)"])
+        start = FIRST_EDGE + warm * PERIOD - WINDOW_BEFORE
+        amplitude = pump_measure.reference_ripple(columns["time"], columns["v(vtune)"], start, PERIOD, len(lags) - warm)
+        return amplitude, charges[warm:], offsets[warm:]
 
 
 def dc_circuit(header, netlist, vdd, lock_volts):

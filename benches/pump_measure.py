@@ -228,19 +228,136 @@ def curve_figures(offsets, charges, near=1e-9):
             "slope_early_a": float(slope_early), "dead_zone_s": width, "nonlinearity": residual}
 
 
-def ripple_harmonics(times, volts, start, period, cycles, count):
-    """Amplitudes of the first count harmonics of a waveform over whole periods, after removing a straight drift."""
+def checked_wave(times, values, start, stop, period):
+    """Times and values as arrays, refused unless they are finite, in time order, cover start to stop and are
+    sampled at least twenty times a period there."""
     times = np.asarray(times, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    stop = start + cycles * period
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise ValueError("the times and the values must be two runs of equal length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("a time or a value is not finite")
+    if np.any(np.diff(times) < 0):
+        raise ValueError("time runs backwards")
     if times[0] > start or times[-1] < stop:
         raise ValueError("the run does not cover the cycles asked for")
+    inside = times[(times >= start) & (times <= stop)]
+    steps = np.diff(np.concatenate([[start], inside, [stop]]))
+    if np.max(steps) > period / 20:
+        raise ValueError(f"the run is sampled too sparsely, {np.max(steps) * 1e12:.0f} ps in a {period * 1e9:.1f} ns period")
+    return times, values
+
+
+def ripple_harmonics(times, volts, start, period, cycles, count):
+    """Amplitudes of the first count harmonics of a waveform over whole periods, after removing the straight line
+    between the window's ends."""
+    if not period > 0 or cycles < 1 or count < 1:
+        raise ValueError("the period, the cycles and the harmonics must be positive")
+    stop = start + cycles * period
+    times, volts = checked_wave(times, volts, start, stop, period)
     grid = np.linspace(start, stop, cycles * 2000, endpoint=False)
     wave = np.interp(grid, times, volts)
     end = np.interp(stop, times, volts)
     wave = wave - (wave[0] + (end - wave[0]) * (grid - start) / (stop - start))
     spectrum = np.fft.rfft(wave) / grid.size
     return np.array([2 * abs(spectrum[k * cycles]) for k in range(1, count + 1)])
+
+
+def reference_ripple(times, volts, start, period, cycles):
+    """Amplitude of the component at 1/period over whole cycles from start.
+
+    The window is rectangular, so every cycle weighs the same, as in the spectral line of a long run. Joining the
+    window's ends removes the leakage of the slow wander's offset, and a tone at any other whole number of cycles
+    in the window reads zero."""
+    return float(ripple_harmonics(times, volts, start, period, cycles, 1)[0])
+
+
+def divider_lags(words, ratio, reference_hz):
+    """Lag of each divider edge behind its reference edge, each period lasting its word in oscillator periods,
+    with the oscillator at ratio times the reference and the first edge aligned."""
+    words = np.asarray(words)
+    if words.ndim != 1 or words.size < 2 or not np.issubdtype(words.dtype, np.integer):
+        raise ValueError("the words must be a run of at least two integers")
+    if not ratio > 0 or not reference_hz > 0:
+        raise ValueError("the ratio and the reference must be positive")
+    return np.concatenate([[0.0], np.cumsum(words[:-1] - ratio)]) / (ratio * reference_hz)
+
+
+def typical_span(lags, cycles, first=0):
+    """First start, from first on, of a span of cycles lags whose mean square about its own mean reaches the
+    average of that figure over every span of the sequence, with the rms of that span and the average's root."""
+    lags = np.asarray(lags, dtype=float)
+    if lags.ndim != 1 or not np.all(np.isfinite(lags)):
+        raise ValueError("the lags must be one run of finite values")
+    if cycles < 2 or first < 0 or lags.size < first + cycles:
+        raise ValueError(f"{lags.size} lags hold no span of {cycles} from {first}")
+    sums = np.concatenate([[0.0], np.cumsum(lags)])
+    squares = np.concatenate([[0.0], np.cumsum(lags**2)])
+    count = lags.size - cycles + 1
+    means = (sums[cycles:] - sums[:count]) / cycles
+    spreads = np.maximum((squares[cycles:] - squares[:count]) / cycles - means**2, 0)
+    target = float(np.mean(spreads))
+    found = np.nonzero(spreads[first:] >= target)[0]
+    if not found.size:
+        raise ValueError("no span from the first start wanders as much as the average")
+    start = first + int(found[0])
+    return start, float(np.sqrt(spreads[start])), float(np.sqrt(target))
+
+
+def checked_curve(offsets, charges):
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise ValueError("a curve needs matching offsets and charges, at least two of each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("the curve holds a value that is not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("the curve's offsets must be distinct")
+    return offsets, charges
+
+
+def lock_offset(offsets, charges, wander):
+    """Shift that, added to every lag of wander, brings the mean charge of the curve over them to zero, with the
+    mean slope of the curve there."""
+    offsets, charges = checked_curve(offsets, charges)
+    wander = np.asarray(wander, dtype=float)
+    if wander.ndim != 1 or not wander.size or not np.all(np.isfinite(wander)):
+        raise ValueError("the wander must be one run of finite lags")
+    low, high = offsets[0] - wander.min(), offsets[-1] - wander.max()
+    if low >= high:
+        raise ValueError("the wander is wider than the curve")
+
+    def net(shift):
+        return float(np.mean(np.interp(wander + shift, offsets, charges)))
+
+    if not net(low) < 0 < net(high):
+        raise ValueError("the curve's mean charge over the wander does not rise through zero")
+    for _ in range(80):
+        middle = (low + high) / 2
+        if net(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    shift = (low + high) / 2
+    slopes = np.diff(charges) / np.diff(offsets)
+    lags = np.clip(wander + shift, offsets[0], offsets[-1])
+    inside = np.clip(np.searchsorted(offsets, lags, side="right") - 1, 0, slopes.size - 1)
+    return shift, float(np.mean(slopes[inside]))
+
+
+def next_lock_offset(tried, slope):
+    """Next shift from the (shift, mean charge) pairs tried so far, by the secant through the last two, or from
+    the last with slope where the secant does not rise."""
+    if not tried or not slope > 0:
+        raise ValueError("a shift tried and a rising slope are needed")
+    shift, charge = tried[-1]
+    if len(tried) > 1:
+        before, charge_before = tried[-2]
+        if shift != before and (charge - charge_before) / (shift - before) > 0:
+            slope = (charge - charge_before) / (shift - before)
+    return shift - charge / slope
 
 
 def spur_dbc(amplitudes, gain_hz_per_v, reference_hz):

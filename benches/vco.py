@@ -12,6 +12,7 @@ from benches import corner, vco_char, vco_measure  # noqa: E402
 BOTTOM_HZ = 1.58e9
 TOP_HZ = 1.70e9
 ENDS = (0, 63)
+COMPLIANCE = (0.25, 1.45)  # the pump's output range at 1.8 V, scaled with vdd
 STRESS = ("pair_gd_v", "pair_ds_v", "pair_gs_v", "switch_gd_v", "switch_ds_v", "switch_db_v", "varactor_v")
 SEARCH_ROUNDS = 4
 POINTS_A_PROCESS = 12  # several points a process, since each process loads the models again
@@ -22,16 +23,23 @@ class BenchError(Exception):
     pass
 
 
+def compliance_ends(vdd):
+    """The lowest and highest vtune that the pump holds at this supply."""
+    return tuple(volts * vdd / 1.8 for volts in COMPLIANCE)
+
+
 class Bank:
     def __init__(self, work, header, netlist, vdd):
         self.work, self.header, self.netlist, self.vdd = Path(work), header, netlist, vdd
         self.low_volts, _, self.high_volts = vco_char.taps(vdd)
+        self.compliance = compliance_ends(vdd)
         self.records = []
         self.runs = 0
 
-    def run(self, bands):
-        known = {record["band"] for record in self.records}
-        points = [(band, volts) for band in sorted(set(bands) - known) for volts in (self.low_volts, self.high_volts)]
+    def run(self, bands, tunings=None):
+        tunings = tunings or (self.low_volts, self.high_volts)
+        known = {(record["band"], record["vtune"]) for record in self.records}
+        points = [(band, volts) for band in sorted(set(bands)) for volts in tunings if (band, volts) not in known]
         if not points:
             return
         self.runs += 1
@@ -46,7 +54,8 @@ class Bank:
     def search(self):
         """Bank ends first, then the bands between the predicted crossings of the range, widened
         until every band from one below the range to one above it has run."""
-        self.run(ENDS)
+        # out of lock the pump can take vtune to either end of its compliance, so the bank ends run there too
+        self.run(ENDS, (self.low_volts, self.high_volts, *self.compliance))
         low, high = self.window()
         first = vco_measure.crossing_band(ENDS, [high[band] for band in ENDS], BOTTOM_HZ)
         last = vco_measure.crossing_band(ENDS, [low[band] for band in ENDS], TOP_HZ)
@@ -79,12 +88,12 @@ class Bank:
             "step_max_mhz": max(steps) / 1e6,
             "gain_min_mhz_per_v": min(gains) / 1e6,
             "gain_max_mhz_per_v": max(gains) / 1e6,
-            "swing_min_v": min(record["swing_v"] for record in self.records),
+            "swing_min_v": min(record["swing_v"] for record in self.records if record["vtune"] in (self.low_volts, self.high_volts)),
         }
-        figures["swing_max_v"], figures["swing_max_band"] = vco_measure.largest(self.records, "swing_v")
-        figures["tank_top_v"], figures["tank_top_band"] = vco_measure.largest(self.records, "tank_top_v")
-        for name in STRESS:
-            figures[name], figures[name.replace("_v", "_band")] = vco_measure.largest(self.records, name)
+        worst = {"swing_max_v": "swing_v", "tank_top_v": "tank_top_v", **{name: name for name in STRESS}}
+        for label, key in worst.items():
+            stem = label.removesuffix("_v")
+            figures[label], figures[f"{stem}_band"], figures[f"{stem}_vtune"] = vco_measure.largest(self.records, key)
         figures["bands_run"] = len(low)
         return figures
 

@@ -154,9 +154,12 @@ def least_overlap(low, high, bands):
 
 
 def largest(records, key):
-    """Largest value of key over the records, with the band of the record that holds it."""
+    """Largest value of key over the records, with the band and the vtune of the record that holds it."""
     records = list(records)
     if not records:
         raise MeasureError("no records")
+    for record in records:
+        if not all(name in record for name in (key, "band", "vtune")) or not np.isfinite(record[key]):
+            raise MeasureError(f"a record lacks a finite {key}, its band or its vtune")
     top = max(records, key=lambda record: record[key])
-    return top[key], top["band"]
+    return top[key], top["band"], top["vtune"]

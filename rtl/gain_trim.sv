@@ -6,8 +6,9 @@ module gain_trim #(
     parameter real NOMINAL_GAIN_HZ_PER_V = 35e6,
     parameter real NOMINAL_PUMP_A = 150e-6,
     parameter real NOMINAL_N = 16.4,
-    // effective unit, 3 uA of DC current times the 0.86 share that the pump delivers as charge per cycle
-    parameter real UNIT_A = 3e-6 * 0.86,
+    // effective unit, 3 uA of DC current times the pump's charge per cycle over its DC current, which the
+    // pump bench gives as 0.80 at tt on the schematic (pump.charge_share_pct, 81% at ss and 79% at ff)
+    parameter real UNIT_A = 3e-6 * 0.80,
     parameter int LEAST_UNITS = 24,
     parameter real CHORD_V = 0.6,
     parameter real REFERENCE_HZ = 100e6

@@ -77,11 +77,17 @@ module sequencer #(
                 IDLE:      begin current <= BIAS_WAIT; cycle <= '0; end
                 BIAS_WAIT: if (timer_done) current <= PRECHARGE;
                 PRECHARGE: if (timer_done) current <= RESTART;
-                RESTART:   current <= state_t'(manual_band_enable ? after_band : BAND_SEARCH);
+                RESTART: begin
+                    current <= state_t'(manual_band_enable ? after_band : BAND_SEARCH);
+                    cycle <= '0;
+                end
 
+                // the counter runs free through the search, so it is cleared for the settle that may follow
                 BAND_SEARCH:
-                    if (search_done)
+                    if (search_done) begin
                         current <= state_t'(search_failed ? FAILED : after_band);
+                        cycle <= '0;
+                    end
 
                 GAIN_TRIM:
                     if (trim_done) begin

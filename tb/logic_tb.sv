@@ -6,13 +6,18 @@ module logic_tb;
     localparam logic [2:0] CHANNEL = 3'd1;
     localparam logic [2:0] MANUAL  = 3'd3;
     localparam logic [31:0] RUN = 32'h7;
+    localparam logic [31:0] RUN_HOLD = 32'h5;
     localparam logic [31:0] RUN_MASH_1_1 = 32'hF;
     localparam logic [31:0] RUN_MANUAL = 32'h37;
+    localparam logic [31:0] RUN_MANUAL_GAIN = 32'h27;
     localparam logic [28:0] CHANNEL_16_0 = {5'd16, 24'd0};
     localparam logic [28:0] CHANNEL_16_4 = {5'd16, 24'd6710886};
     localparam logic [28:0] CHANNEL_16_8 = {5'd16, 24'd13421773};
     localparam logic [3:0] BAND_SEARCH = 4'd4;
     localparam logic [3:0] GAIN_TRIM = 4'd5;
+    localparam logic [3:0] SETTLE = 4'd6;
+    localparam logic [3:0] LOCK_WAIT = 4'd7;
+    localparam int SETTLE_CYCLES = 300;
     localparam real COLD_START_LIMIT_US = 120.0;
 
     logic        reference = 1'b0;
@@ -48,6 +53,26 @@ module logic_tb;
     wire failed = (status[2] === 1'b1);
     wire saturated = (status[3] === 1'b1);
 
+    // every settle that runs on into lock wait must last exactly its 3 us
+    int settle_cycles = 0;
+    int settles = 0;
+    int settles_wrong = 0;
+
+    always @(posedge reference) begin
+        if (control.state == SETTLE) begin
+            settle_cycles++;
+        end else if (settle_cycles > 0) begin
+            if (control.state == LOCK_WAIT) begin
+                settles++;
+                if (settle_cycles != SETTLE_CYCLES) begin
+                    settles_wrong++;
+                    $display("detail settle of %0d cycles", settle_cycles);
+                end
+            end
+            settle_cycles = 0;
+        end
+    end
+
     task automatic write_register(input logic [2:0] where, input logic [31:0] value);
         @(posedge reference);
         #1 address = where;
@@ -74,7 +99,13 @@ module logic_tb;
     endtask
 
     task automatic report(input string name, input bit pass, input string figure, input real value);
-        $display("case %s %s %s %.4g", name, pass ? "pass" : "fail", figure, value);
+        $display("detail settles %0d, wrong %0d", settles, settles_wrong);
+        $display("case %s %s %s %.4g", name, pass && settles_wrong == 0 ? "pass" : "fail", figure, value);
+    endtask
+
+    // the bench judges the band against the parameter file's table
+    task automatic report_search(input logic [28:0] channel);
+        $display("search channel %0d band %0d", channel, band);
     endtask
 
     task automatic reset_pulse();
@@ -100,10 +131,27 @@ module logic_tb;
         real elapsed_us;
         start(channel, RUN);
         wait_locked(200.0, elapsed_us);
+        $display("detail band %0d gain %0d vtune %.4f", band, gain, vtune);
+        report_search(channel);
         report(name, elapsed_us > 0.0 && elapsed_us <= COLD_START_LIMIT_US && !saturated
                      && vtune >= 0.55 && vtune <= 1.15,
                "cold_start_us", elapsed_us);
-        $display("detail band %0d gain %0d vtune %.4f", band, gain, vtune);
+    endtask
+
+    // a new channel clears locked and searches again, whether or not a loss of lock restarts
+    task automatic channel_write(input string name, input logic [31:0] control_value);
+        real elapsed_us;
+        bit  cleared;
+        start(CHANNEL_16_0, control_value);
+        wait_locked(200.0, elapsed_us);
+        report_search(CHANNEL_16_0);
+        write_register(CHANNEL, {3'd0, CHANNEL_16_8});
+        repeat (2) @(posedge reference);
+        #1 cleared = !locked && control.state == BAND_SEARCH;
+        wait_locked(200.0, elapsed_us);
+        report_search(CHANNEL_16_8);
+        report(name, cleared && elapsed_us > 0.0 && elapsed_us <= COLD_START_LIMIT_US, "relock_us",
+               elapsed_us);
     endtask
 
     task automatic reset_during(input string name, input logic [3:0] phase);
@@ -122,6 +170,7 @@ module logic_tb;
         #1 clean &= outputs_at_reset();
         start(CHANNEL_16_4, RUN);
         wait_locked(200.0, elapsed_us);
+        report_search(CHANNEL_16_4);
         report(name, clean && elapsed_us > 0.0 && elapsed_us <= COLD_START_LIMIT_US, "relock_us", elapsed_us);
     endtask
 
@@ -155,6 +204,7 @@ module logic_tb;
         else if (name == "gain_saturated") begin
             start(CHANNEL_16_4, RUN);
             wait_locked(200.0, elapsed_us);
+            report_search(CHANNEL_16_4);
             report(name, elapsed_us > 0.0 && saturated && (gain == 6'd0 || gain == 6'd63),
                    "gain_code", gain);
         end
@@ -163,6 +213,7 @@ module logic_tb;
         else if (name == "residual_3mhz") begin
             start(CHANNEL_16_4, RUN);
             wait_locked(200.0, elapsed_us);
+            report_search(CHANNEL_16_4);
             if (elapsed_us < 0.0) begin
                 report(name, 1'b0, "loss_after_us", -1.0);
             end else begin
@@ -184,6 +235,7 @@ module logic_tb;
         else if (name == "lock_hold") begin
             start(CHANNEL_16_4, RUN);
             wait_locked(200.0, elapsed_us);
+            report_search(CHANNEL_16_4);
             cleared = 1'b0;
             fork
                 wait (!locked || lost) cleared = 1'b1;
@@ -193,17 +245,8 @@ module logic_tb;
             report(name, elapsed_us > 0.0 && !cleared, "locked_us_held", cleared ? 0.0 : 50.0);
         end
 
-        // a new channel clears locked and searches again
-        else if (name == "channel_write") begin
-            start(CHANNEL_16_0, RUN);
-            wait_locked(200.0, elapsed_us);
-            write_register(CHANNEL, {3'd0, CHANNEL_16_8});
-            repeat (2) @(posedge reference);
-            #1 cleared = !locked && control.state == BAND_SEARCH;
-            wait_locked(200.0, elapsed_us);
-            report(name, cleared && elapsed_us > 0.0 && elapsed_us <= COLD_START_LIMIT_US, "relock_us",
-                   elapsed_us);
-        end
+        else if (name == "channel_write") channel_write(name, RUN);
+        else if (name == "channel_write_held") channel_write(name, RUN_HOLD);
 
         else if (name == "reset_band_search") reset_during(name, BAND_SEARCH);
         else if (name == "reset_gain_trim") reset_during(name, GAIN_TRIM);
@@ -212,6 +255,7 @@ module logic_tb;
         else if (name == "mash_1_1") begin
             start(CHANNEL_16_4, RUN_MASH_1_1);
             wait_locked(200.0, elapsed_us);
+            report_search(CHANNEL_16_4);
             lowest = 31;
             highest = 0;
             repeat (5000) begin
@@ -230,6 +274,16 @@ module logic_tb;
             start(CHANNEL_16_4, RUN_MANUAL);
             wait_locked(200.0, elapsed_us);
             report(name, elapsed_us > 0.0 && elapsed_us < 40.0 && band == 6'd34 && gain == 6'd34,
+                   "lock_us", elapsed_us);
+        end
+
+        // a manual gain skips only the trim, so the settle follows the search
+        else if (name == "manual_gain") begin
+            write_register(MANUAL, {18'd0, 6'd34, 2'd0, 6'd32});
+            start(CHANNEL_16_4, RUN_MANUAL_GAIN);
+            wait_locked(200.0, elapsed_us);
+            report_search(CHANNEL_16_4);
+            report(name, elapsed_us > 0.0 && elapsed_us <= COLD_START_LIMIT_US && gain == 6'd34 && settles == 1,
                    "lock_us", elapsed_us);
         end
 

@@ -243,3 +243,123 @@ def test_spur_of_a_known_ripple():
     assert both == pytest.approx(one + 10 * np.log10(2), abs=1e-3)
     with pytest.raises(ValueError):
         pump_measure.spur_dbc([], 40e6, 100e6)
+
+
+def vtune_like(times, period, cycles, seed=3):
+    """Drift plus thirty tones between 0.2 and 45 MHz, none at a whole number of cycles in the window."""
+    rng = np.random.default_rng(seed)
+    frequencies = rng.uniform(0.2e6, 45e6, 30)
+    phases = rng.uniform(0, 2 * np.pi, 30)
+    amplitudes = rng.uniform(0.2e-3, 1e-3, 30)
+    wave = 0.85 + 2e-4 * times / period
+    for frequency, phase, amplitude in zip(frequencies, phases, amplitudes):
+        wave += amplitude * np.sin(2 * np.pi * frequency * times + phase)
+    return wave
+
+
+def test_reference_ripple_of_a_known_tone_under_wander():
+    period, cycles = 10e-9, 64
+    times = np.arange(0, (cycles + 6) * period, 20e-12)
+    wander = vtune_like(times, period, cycles)
+    for phase in (0.0, 0.7, 2.5):
+        ripple = 200e-6 * np.cos(2 * np.pi * times / period + phase)
+        found = pump_measure.reference_ripple(times, wander + ripple, 3 * period, period, cycles)
+        assert found == pytest.approx(200e-6, rel=0.03)
+    assert pump_measure.reference_ripple(times, wander, 3 * period, period, cycles) < 6e-6
+
+
+def test_reference_ripple_leaves_other_tones_out():
+    period, cycles = 10e-9, 64
+    times = np.arange(0, (cycles + 6) * period, 20e-12)
+    ripple = 50e-6 * np.sin(2 * np.pi * times / period)
+    neighbour = 1e-3 * np.sin(2 * np.pi * (1 + 1 / cycles) * times / period)
+    harmonic = 1e-3 * np.sin(4 * np.pi * times / period)
+    assert pump_measure.reference_ripple(times, ripple + neighbour + harmonic, 3 * period, period, cycles) == pytest.approx(50e-6, rel=1e-3)
+    for hertz in (20e6, 80e6, 120e6):
+        tone = 1e-3 * np.sin(2 * np.pi * hertz * times + 0.3)
+        assert pump_measure.reference_ripple(times, tone, 3 * period, period, cycles) < 25e-6
+
+
+def test_reference_ripple_refuses_short_garbled_or_sparse_runs():
+    period, cycles = 10e-9, 64
+    times = np.arange(0, (cycles + 6) * period, 20e-12)
+    wave = 0.85 + 50e-6 * np.sin(2 * np.pi * times / period)
+    with pytest.raises(ValueError):
+        pump_measure.reference_ripple(times[:len(times) // 2], wave[:len(times) // 2], 3 * period, period, cycles)
+    garbled = wave.copy()
+    garbled[1000] = np.nan
+    with pytest.raises(ValueError):
+        pump_measure.reference_ripple(times, garbled, 3 * period, period, cycles)
+    with pytest.raises(ValueError):
+        pump_measure.reference_ripple(times[::-1], wave, 3 * period, period, cycles)
+    with pytest.raises(ValueError):
+        pump_measure.reference_ripple(times, wave[:-1], 3 * period, period, cycles)
+    with pytest.raises(ValueError):
+        pump_measure.reference_ripple(times[::50], wave[::50], 3 * period, period, cycles)
+    with pytest.raises(ValueError):
+        pump_measure.reference_ripple(times, wave, 3 * period, period, 0)
+
+
+def test_divider_lags_follow_the_words():
+    lags = pump_measure.divider_lags([16, 17, 16, 17, 16, 17], 16.4, 100e6)
+    step = 1 / (16.4 * 100e6)
+    assert lags == pytest.approx(step * np.array([0, -0.4, 0.2, -0.2, 0.4, 0.0]), abs=1e-18)
+    assert pump_measure.divider_lags([17, 16], 16.4, 100e6)[1] == pytest.approx(0.6 * step)
+    with pytest.raises(ValueError):
+        pump_measure.divider_lags([16.4, 16.4], 16.4, 100e6)
+    with pytest.raises(ValueError):
+        pump_measure.divider_lags([16], 16.4, 100e6)
+
+
+def test_typical_span_is_the_first_that_wanders_as_much_as_the_whole():
+    quiet = np.tile([-1e-12, 1e-12], 50)
+    busy = np.tile([-3e-12, 3e-12], 50)
+    start, rms, typical = pump_measure.typical_span(np.concatenate([quiet, busy]), 10)
+    spreads = [np.var(np.concatenate([quiet, busy])[k:k + 10]) for k in range(191)]
+    assert typical == pytest.approx(np.sqrt(np.mean(spreads)))
+    assert 90 < start <= 100
+    assert rms >= typical
+    start, _, _ = pump_measure.typical_span(np.concatenate([busy, quiet]), 10, first=4)
+    assert start == 4
+    with pytest.raises(ValueError):
+        pump_measure.typical_span(quiet, 200)
+    with pytest.raises(ValueError):
+        pump_measure.typical_span(np.concatenate([busy, [np.nan]]), 10)
+
+
+def test_lock_offset_of_a_line_and_of_unequal_slopes():
+    offsets = np.linspace(-1.2e-9, 1.2e-9, 25)
+    wander = np.array([-400e-12, 100e-12, 300e-12, -200e-12, 200e-12])
+    shift, slope = pump_measure.lock_offset(offsets, 120e-6 * (offsets - 15e-12), wander)
+    assert shift == pytest.approx(15e-12, abs=1e-15)
+    assert slope == pytest.approx(120e-6)
+
+    # a lag costs more charge on the steeper side, so the lock point moves towards it
+    wander = np.array([-400e-12, 200e-12, -200e-12, 400e-12])
+    late = pump_measure.lock_offset(offsets, folded_curve(offsets, 100e-6, 140e-6), wander)[0]
+    early = pump_measure.lock_offset(offsets, folded_curve(offsets, 140e-6, 100e-6), wander)[0]
+    assert late == pytest.approx(-50e-12, abs=1e-15)
+    assert early == pytest.approx(50e-12, abs=1e-15)
+
+
+def test_lock_offset_refuses_what_it_cannot_lock():
+    offsets = np.linspace(-0.5e-9, 0.5e-9, 11)
+    with pytest.raises(ValueError):
+        pump_measure.lock_offset(offsets, 1e-4 * offsets, np.array([-0.6e-9, 0.6e-9]))
+    with pytest.raises(ValueError):
+        pump_measure.lock_offset(offsets, 1e-4 * offsets + 1e-12, np.array([-0.1e-9, 0.1e-9]))
+    with pytest.raises(ValueError):
+        pump_measure.lock_offset(offsets, -1e-4 * offsets, np.array([-0.1e-9, 0.1e-9]))
+    with pytest.raises(ValueError):
+        pump_measure.lock_offset(offsets[:-1], 1e-4 * offsets, np.array([0.0]))
+
+
+def test_next_lock_offset_by_slope_then_secant():
+    assert pump_measure.next_lock_offset([(10e-12, 1.2e-15)], 120e-6) == pytest.approx(0.0, abs=1e-18)
+    assert pump_measure.next_lock_offset([(-10e-12, -1.2e-15)], 120e-6) == pytest.approx(0.0, abs=1e-18)
+    tried = [(10e-12, 1.5e-15), (0.0, 0.5e-15)]
+    assert pump_measure.next_lock_offset(tried, 120e-6) == pytest.approx(-5e-12)
+    falling = [(10e-12, 0.5e-15), (0.0, 1.0e-15)]
+    assert pump_measure.next_lock_offset(falling, 100e-6) == pytest.approx(-10e-12)
+    with pytest.raises(ValueError):
+        pump_measure.next_lock_offset([], 120e-6)

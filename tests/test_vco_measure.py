@@ -170,12 +170,20 @@ def test_least_overlap_in_frequency_order():
         vco_measure.least_overlap(low, high, [10])
 
 
-def test_largest_names_its_band_in_either_order():
-    records = [{"band": 4, "pair_ds_v": 1.7}, {"band": 40, "pair_ds_v": 1.9}]
-    assert vco_measure.largest(records, "pair_ds_v") == (1.9, 40)
-    assert vco_measure.largest(records[::-1], "pair_ds_v") == (1.9, 40)
+def test_largest_names_its_band_and_vtune_in_either_order():
+    records = [{"band": 4, "vtune": 0.55, "pair_ds_v": 1.7}, {"band": 40, "vtune": 0.25, "pair_ds_v": 1.9}]
+    assert vco_measure.largest(records, "pair_ds_v") == (1.9, 40, 0.25)
+    assert vco_measure.largest(records[::-1], "pair_ds_v") == (1.9, 40, 0.25)
     with pytest.raises(vco_measure.MeasureError):
         vco_measure.largest([], "pair_ds_v")
+
+
+def test_largest_refuses_a_garbled_record():
+    good = {"band": 4, "vtune": 0.55, "pair_ds_v": 1.7}
+    for bad in ({"band": 40, "vtune": 0.25, "pair_ds_v": np.nan}, {"band": 40, "pair_ds_v": 1.9}, {"band": 40, "vtune": 0.25}):
+        for records in ([good, bad], [bad, good]):
+            with pytest.raises(vco_measure.MeasureError):
+                vco_measure.largest(records, "pair_ds_v")
 
 
 def test_force_taps_scale_with_the_supply():
