@@ -191,11 +191,31 @@ Review of the calibrated loop
      - Severity
      - Fix
      - Covered by
+   * - 27
+     - The reference spur was read with the divider edge held at one lag, which is integer-N operation, while under MASH 1-1-1 the edge wanders about 430 ps rms and the mean pump current carries a line at the reference.
+     - minor
+     - The pump bench drives the PFD's divider input with the RTL modulator's own lags on N = 16.4 over 64 cycles, shifted to the loop's lock point until the charge nets under 0.2 fC a cycle, at the corner's highest oscillator gain. The spur is -78.7, -81.8 and -75.5 dBc at tt, ss and ff, against -100.5, -101.6 and -98.3 dBc integer-N, which stays printed (``doc/notes/pump.md``, Spur under the modulator).
+     - Row reference_spur; ``tests/test_pump_measure.py`` (the lags from the words, the typical span, the lock shift and the line at the reference).
+   * - 29
+     - The logic bench never checked which band the search chose, and ran the channel write only with restart on loss of lock enabled.
+     - serious
+     - Each cold start prints its band and the bench accepts only the band nearest the channel in the parameter file's table, or its neighbour within one count. The channel write also runs with restart disabled. A plain successive approximation and each reversed comparison fail the bench on copies of the logic (``doc/notes/logic.md``).
+     - Row logic_bench (14 cases); ``tests/test_logic_bench.py``.
+   * - 32
+     - The oscillator's device voltages were read at the window's ends only, while out of lock the pump can hold vtune at its compliance ends, where the varactor at ff in band 63 would pass 2.0 V.
+     - serious
+     - The vco bench runs bands 0 and 63 at 0.25 and 1.45 V (scaled with vdd) as well. The varactor reaches 2.10 V at ff with vtune at the floor, over its 2.0 V, so vco_varactor stands in ``signoff/pending`` until the design is mended; every other stress row holds there (``doc/notes/vco.md``, Stress at the compliance ends). The crossing runs (``doc/notes/crossings.md``) take ss at -40 °C first.
+     - Rows vco_varactor (pending), vco_switch_gate_drain, vco_pair_gate_drain, vco_pair_drain_source and the hot rows; ``tests/test_vco_bench.py``.
    * - 33
      - The CML cell was to be drawn with no speed figure on its schematic. Cell 1's output node has a time constant near 200 ps that wiring will lengthen, and at 12 µA of bias the tails carry 120 µA and the swing falls under what the data pairs need, so 2.0 GHz at ss after extraction might hold by 10% at best.
      - serious
      - The cml bench ran on the schematic before the cell was drawn, at every corner and at ss with 12 µA in the cell and the oscillator's least swing. The drawing keeps the two halves of each pair's tracks apart, so that they do not load each other twice over, and its clock coupling sits beside the middle of the clock tracks.
      - Row cml_speed on the extracted cell at tt, ss and ff, and the 12 µA check at ss on the schematic and on the extracted cell (doc/notes/divider.md).
+   * - 35
+     - The gain trim took a charge share of 0.86 while the pump bench measures 0.79 to 0.81, so the loop gain was about 7% low, and the step from the band search straight to settling left the cycle counter running, so that settle lasted 1 to 512 cycles.
+     - minor
+     - The gain trim, the loop bench's preset and the pump bench's spur code take 0.80. The crossovers at tt now lie from 0.912 to 0.998 MHz (0.860 MHz at worst before), with 55.3° the least phase margin at ss. The steps out of restart and out of the search clear the counter, and the bench times every settle at 300 cycles.
+     - Rows bandwidth, phase_margin, cold_start and logic_bench (case manual_gain).
    * - L1
      - With the extracted CML cells in the divider bench, div_out came 3.3 to 4.0 ns after its count end at ss. The measurement's trace through the stages then landed whole tank periods apart and stopped a mismatch sample, the last period of the 1.60 GHz segment ended after the run, and the delay spread at 2.0 GHz rose to 2.13 ps against the 2 ps of divider_delay_spread, because the retiming's conversion followed the level of the shared bias node of div_retime.
      - serious

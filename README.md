@@ -27,8 +27,9 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 |---|---|---|---|---|
 | bank at the window ends (GHz) | 1.492 to 1.810 | 1.414 to 1.723 | 1.578 to 1.905 | schematic, vco |
 | least band overlap (% of a step) | 322 | 246 | 354 | schematic, vco |
-| largest switch gate-drain, pair drain-source (V) | 1.82, 1.53 | 1.73, 1.49 | 1.91, 1.57 | schematic, vco |
-| pair gate-drain, pair drain-source at ff, 85 C and 1.71 V (V) | | | 1.74, 1.66 | schematic, vco |
+| largest switch gate-drain, pair drain-source, at the window's and the pump's compliance ends (V) | 1.82, 1.54 | 1.73, 1.50 | 1.91, 1.58 | schematic, vco (f271a91) |
+| largest varactor voltage, at the window's and the pump's compliance ends (V) | 1.95 | 1.80 | 2.10, over 2.0 (`signoff/pending`) | schematic, vco (f271a91) |
+| pair gate-drain, pair drain-source at ff, 85 C and 1.71 V (V) | | | 1.78, 1.68 | schematic, vco (f271a91) |
 | wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider (b9d2576) |
 | ordered modulus pairs | 64 | 64 | 64 | schematic, divider (b9d2576) |
 | div_out delay at 2.0 GHz, mean of the moduli (ps) | 3006.1 | 3076.2 | 2950.2 | schematic, divider (b9d2576) |
@@ -37,20 +38,21 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 | delay spread, least retiming margin at ss and -40 C (ps) | | 0.60, 187 | | schematic, divider (b9d2576) |
 | static phase error after trim, 10 samples (ps) | -2.3 to 2.7 | -2.6 to 6.3 | -2.1 to 4.4 | schematic, pump |
 | static phase error untrimmed, 10 samples (ps) | -31.6 to 52.1 | -46.6 to 67.2 | -30.7 to 42.0 | schematic, pump |
-| reference spur (dBc) | -100.9 | -102.5 | -98.7 | schematic, pump |
+| reference spur under the modulator, N = 16.4 (dBc) | -78.7 | -81.8 | -75.5 | schematic, pump (f271a91) |
+| integer-N spur, information (dBc) | -100.5 | -101.6 | -98.3 | schematic, pump (f271a91) |
 | pfd reset pulse (ps) | 231 | 302 | 179 | schematic, pump |
 | pump charge per cycle over DC current | 0.80 | 0.81 | 0.79 | schematic, pump |
 | cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model |
-| bandwidth, worst channel (MHz) | 0.874 | 0.880 | 0.861 | model |
-| phase margin, worst channel (deg) | 58.5 | 56.6 | 59.2 | model |
-| integrated jitter, N = 16.4 (ps rms) | 2.26 | | | model estimate |
+| bandwidth over N = 16.0, 16.4 and 16.8 (MHz) | 0.912 to 0.998 | 0.948 to 1.008 | 0.931 to 1.006 | model (f271a91) |
+| phase margin, worst channel (deg) | 57.6 | 55.3 | 58.6 | model (f271a91) |
+| integrated jitter, N = 16.4 (ps rms) | 2.32 | | | model estimate (f271a91) |
 | oscillator phase noise at 1 MHz (dBc/Hz) | -123.5 | | | estimate, model |
 | cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | schematic, loop (ac057d7) |
 | mean pfd error over the last 200 cycles (ps) | -30.0 | -33.7 | -31.0 | schematic, loop settling run (ac057d7) |
 | ten transistor cycles: mean error (ps), vtune drift (mV) | -51.0, -26.2 | -65.2, -19.8 | -16.1, -32.8 | schematic, loop transistor run (ac057d7) |
 | step against the model, level / time (%) | -10.0 / -7.8 | -13.6 / -6.4 | -7.5 / -7.2 | model against schematic, loop settling run (ac057d7) |
 | analog supply power in lock (mW) | 17.82 | 15.45 | 19.61 | schematic, loop transistor run (ac057d7) |
-| logic bench cases, failures, unknown outputs after reset | 12, 0, 0 | | | model, logic |
+| logic bench cases, failures, unknown outputs after reset | 14, 0, 0 | | | model, logic (f271a91) |
 | worst setup slack, worst hold slack (ns) | 0.143, 0.108 | | | routed logic, flow |
 | routing, antenna and DRC violations | 0 | | | routed logic, flow |
 | logic power at the reference rate (mW) | 5.20 | | | routed logic, flow |
@@ -59,9 +61,9 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 | CML 2/3 cell: highest input frequency into the next cell (GHz) | 4.5 | 3.5 | 5.5 | extracted, cml (cml_div23.toml, b9d2576) |
 | CML 2/3 cell: area (um2), extracted wiring (fF) | 5325, 397 | | | layout, lvs and pex (cml_div23.toml, b9d2576) |
 
-The noise budget's shares of the jitter at tt are 1.25 ps from the MASH quantisation, 1.67 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.21 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.02 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt). The jitter row is missed, at 2.26 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
+The noise budget's shares of the jitter at tt are 1.32 ps from the MASH quantisation, 1.70 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.20 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.03 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt on f271a91, whose gain trim takes the measured charge share of 0.80 and so raises the loop gain; 2.24 ps with 0.86 in the clean-clone run at b9d2576). The jitter row is missed, at 2.32 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
 
-The divider and CML cell rows marked b9d2576 come from the clean-clone run of `.ci/run` at b9d2576 on 2026-12-22 (44.7 minutes; soalo OPEN on the jitter row alone, cml_div23 SIGNOFF PASS), with the redrawn cell of `doc/notes/layout.md`. Every other figure in this table, except the loop rows marked ac057d7, comes from one run of `.ci/run` in a fresh clone of main at commit c61e0d7 on 2026-12-22, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml` beside it. The cell's configuration ended OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`), and soalo's ended FAIL. The jitter row failed as listed in `signoff/pending`, and the loop bench at ff stopped: its ten-cycle transistor run ended at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. The loop rows marked ac057d7 come from the next clean-clone run of `.ci/run`, at ac057d7, whose ten-cycle run takes the default solver in place of klu (`doc/notes/loop.md`); its settling-run figures at tt and ss equal those of c61e0d7. Its loop figures were read from the bench's printout while that run was still going on. The crossing rows at ss and -40 C and at ff, 85 C and 1.71 V are rows of soalo's configuration and were met in the same run. The whole run took 42.7 minutes. The synthesis in the same run (`make logic-synth`, typical Liberty) gave 3045 cells and 29419 um2, before placement and routing.
+The rows marked f271a91 come from development runs of `signoff sim signoff/soalo.toml` with that bench at tt, ss and ff on commit f271a91, which reads the spur under the modulator and the oscillator's stress at the pump's compliance ends, and takes the charge share of 0.80 in the gain trim. The divider and CML cell rows marked b9d2576 come from the clean-clone run of `.ci/run` at b9d2576 on 2026-12-22 (44.7 minutes; soalo OPEN on the jitter row alone, cml_div23 SIGNOFF PASS), with the redrawn cell of `doc/notes/layout.md`. Every other figure in this table, except the loop rows marked ac057d7, comes from one run of `.ci/run` in a fresh clone of main at commit c61e0d7 on 2026-12-22, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml` beside it. The cell's configuration ended OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`), and soalo's ended FAIL. The jitter row failed as listed in `signoff/pending`, and the loop bench at ff stopped: its ten-cycle transistor run ended at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. The loop rows marked ac057d7 come from the next clean-clone run of `.ci/run`, at ac057d7, whose ten-cycle run takes the default solver in place of klu (`doc/notes/loop.md`); its settling-run figures at tt and ss equal those of c61e0d7. Its loop figures were read from the bench's printout while that run was still going on. The crossing rows at ss and -40 C and at ff, 85 C and 1.71 V are rows of soalo's configuration and were met in the same run. The whole run took 42.7 minutes. The synthesis in the same run (`make logic-synth`, typical Liberty) gave 3045 cells and 29419 um2, before placement and routing.
 
 The extraction moved these figures. Each is given with the extracted cell from the run at c61e0d7, and in parentheses with the cell's schematic from the divider, loop and vco benches of `.ci/run` at 96c2b03, which had ended when that run was stopped, before div_retime's conversion had a bias diode of its own (the run at 5bb8275 gave the same figures). The oscillator's gate bias, div_retime's low-threshold conversion and the interface's stronger inverter changed at 40fc239, between the two runs, so the divider, loop and vco figures differ by more than the extraction:
 
@@ -92,7 +94,7 @@ The whole transistor loop costs about 2.6 CPU-seconds a simulated nanosecond, fa
 | divider.delay_spread_ps | largest spread of div_out's delay over the moduli 13 to 20, measured from the tank edge that ends each count, at 2.0, 1.68 and 1.60 GHz |
 | divider.retime_margin_ps | least distance from a data edge to a sampling edge in any of the three retiming steps of div_retime, at 2.0, 1.68 and 1.60 GHz |
 | pump.phase_error_ps | divider lag behind the reference at which the pump's charge per cycle is zero, at the trim code found by the bench's search |
-| pump.spur_dbc | reference spur from the tuning ripple's harmonics and the corner's highest oscillator gain (narrowband FM) |
+| pump.spur_dbc | reference spur from vtune's component at the reference while the PFD's divider input follows the modulator's own lags on N = 16.4 over 64 cycles, about the loop's lock point, at the corner's highest oscillator gain (narrowband FM); pump.spur_integer_dbc gives the integer-N figure beside it |
 | model.bandwidth_mhz, model.phase_margin_deg | open-loop unity-gain crossover and phase margin of the fitted loop at the gain code that the logic chose, worst of N = 16.0, 16.4 and 16.8 |
 | model.jitter_ps | integrated output jitter from 10 kHz to 50 MHz at N = 16.4 (estimate) |
 | loop.step_level_error_pct | the model's peak excursion of vtune after a step of N by 0.02, against the transistor settling run's, as 100 (model - transistors) / transistors, each averaged over reference periods |

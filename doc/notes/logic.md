@@ -14,9 +14,9 @@ The logic is one top, `soalo_logic` (`rtl/soalo_logic.sv`), clocked by the 100 M
 | divider_counter | rtl/divider_counter.sv | Gray counter on div_out and its synchroniser |
 | mash | rtl/mash.sv | MASH 1-1-1 and 1-1, held in reset at word 8 until the loop closes |
 
-The sequencer runs through bias wait (1 us), vtune precharge at the middle tap (2 us), band search, gain trim, settling at the middle tap (3 us), lock wait and locked. The gain trim waits 5 us on each tap before its count, because the forced pump output reaches C2 through the force resistance and R2 (about 1.5 us at tt). A completed write of the channel register restarts from band search in every state from band search on. A loss of lock restarts from the precharge when restart is enabled, and otherwise returns to lock wait with the sticky flag set. Calibration fails only when the search ends at band 0 or 63 with the channel more than three counts (4.7 MHz) beyond that band at the middle tap. The sequencer then holds the middle tap with the pfd disabled and never asserts locked.
+The sequencer runs through bias wait (1 us), vtune precharge at the middle tap (2 us), band search, gain trim, settling at the middle tap (3 us), lock wait and locked. Its cycle counter is cleared on every step into a timed state, including the step from the band search straight to settling that a manual gain code takes. The gain trim waits 5 us on each tap before its count, because the forced pump output reaches C2 through the force resistance and R2 (about 1.5 us at tt). A completed write of the channel register restarts from band search in every state from band search on. A loss of lock restarts from the precharge when restart is enabled, and otherwise returns to lock wait with the sticky flag set. Calibration fails only when the search ends at band 0 or 63 with the channel more than three counts (4.7 MHz) beyond that band at the middle tap. The sequencer then holds the middle tap with the pfd disabled and never asserts locked.
 
-The gain code is the number of pump units that holds Kvco·Icp/N at 35 MHz/V times 150 uA over 16.4, less the 24 units of code 0. Kvco is the count difference across the 0.6 V chord, and one unit is taken as 3 uA times 0.86, the share of the DC current that the pump delivers as charge per cycle. A code beyond 0 or 63 is clamped and flagged in the status, and the loop still closes.
+The gain code is the number of pump units that holds Kvco·Icp/N at 35 MHz/V times 150 uA over 16.4, less the 24 units of code 0. Kvco is the count difference across the 0.6 V chord, and one unit is taken as 3 uA times 0.80, the pump's charge per cycle over its DC current as the pump bench measures it on the schematic at tt (0.81 at ss, 0.79 at ff). A code beyond 0 or 63 is clamped and flagged in the status, and the loop still closes.
 
 The gain trim registers the product of the channel and its constant a cycle ahead of the division, and the band search registers its final comparisons in a state of their own before the choice, so that neither sits on a single-cycle path from the channel register. The channel changes only on a write, which restarts the calibration. The modulator is held in its asynchronous reset, with its word at 8, while the loop is open. The hold is released on the falling reference edge, so the word still changes only there.
 
@@ -44,7 +44,7 @@ The gain trim registers the product of the channel and its constant a cycle ahea
 | word | 5 | divider word, changed on the falling reference edge |
 | status | 4 | gain saturated, calibration failed, loss of lock, locked |
 
-Synthesis with Yosys (`read_slang`, `synth`, the typical sky130_fd_sc_hd Liberty for `dfflibmap` and `abc`) gives 2922 cells and 28180 um² of cell area.
+Synthesis with Yosys (`make logic-synth`: `read_slang`, `synth`, the typical sky130_fd_sc_hd Liberty for `dfflibmap` and `abc`) gives 3113 cells and 29317 um² of cell area (`make logic-synth` on the RTL of f271a91, 22 December 2026).
 
 ## Model
 
@@ -58,30 +58,43 @@ Immediate assertions stop the run when vtune leaves the rails, when a loaded wor
 
 ## Results
 
-All figures come from the model with the development parameters typed in from the tt figures of the pump, filter and oscillator notes (bank 1.490 to 1.815 GHz, 35 MHz/V, 10 kohm force source, 130 ps divider delay, 2.58 uA unit). They are to be run again with the committed tt characterisation.
+### Logic bench
+
+The logic bench (`tb/logic_bench.py`, row logic_bench) runs each case in its own Icarus process around the model, two at a time, with the committed tt parameter file. Every case that searches prints the band it chose, and the bench judges that band against the parameter file's band table. The band nearest the channel is accepted, and so is its neighbour when the neighbour lies at most one count of the search (1.5625 MHz, modulus 8 over 512 reference cycles) farther from the channel, because the search cannot tell two such bands apart. Every settle that runs on into lock wait must last exactly 300 cycles.
+
+The figures below come from `signoff sim signoff/soalo.toml logic --corner tt` on the logic and bench of f271a91, run on 22 December 2026. The bench took 43.2 CPU-seconds of Icarus, against 39.5 CPU-seconds for the twelve cases before.
+
+| case | result | figure |
+|---|---|---|
+| cold_16_0 | pass | cold start 106.2 us, band 25 |
+| cold_16_4 | pass | cold start 106.2 us, band 34 |
+| cold_16_8 | pass | cold start 106.2 us, band 42 |
+| calibration_failure | pass | bank moved 10% up, band 0, never locked |
+| gain_saturated | pass | oscillator gain tripled, code 0 flagged, locked, band 34 |
+| residual_3mhz | pass | loss of lock 8.56 us after the loop was opened 3 MHz off |
+| lock_hold | pass | locked 50 us on 16.4 without loss |
+| channel_write | pass | 16.0 to 16.8 while locked, relocked after 103.1 us, bands 25 and 42 |
+| channel_write_held | pass | the same with restart on loss of lock disabled |
+| reset_band_search | pass | outputs at reset values, relocked after 106.2 us |
+| reset_gain_trim | pass | outputs at reset values, relocked after 106.2 us |
+| mash_1_1 | pass | words within 15 to 18, a span of 1 over 5000 cycles in lock |
+| manual_band_gain | pass | locked 18.8 us after enable |
+| manual_gain | pass | gain code 34 held, band searched, one settle of 300 cycles, locked after 55.1 us |
+
+The cold start is the same on every channel because every count has a fixed length and lock is declared at a window boundary. With the lock detector patched to clear its running difference at every window (`tests/faults/lock_window_clear.patch`), residual_3mhz fails and the bench reports one failure.
+
+The band check was tried on copies of the logic with the search changed, in development runs of the bench on the same day. A plain successive approximation without the neighbour count chooses band 33 on 16.4, 3.76 MHz below the channel where band 34 lies 0.97 MHz above it, and nine cases fail (calibration_failure as well, since that copy also skips the end check). With the comparison of the count against the band below reversed, bands 26, 33 and 41 are chosen and eleven cases fail. With the comparison against the band above reversed, band 43 is chosen on 16.8 and three cases fail. With the counter left uncleared after the search, manual_gain settles for 260 cycles and fails.
+
+### Model runs
+
+The model bench's cold starts use this logic. `signoff sim signoff/soalo.toml model --corner tt,ss,ff --samples 0` on f271a91, with the model's parameters characterised at each corner from the schematic and the extracted CML cell, chose gain codes 38, 38 and 39 on 16.0, 16.4 and 16.8 at tt with bands 25, 34 and 42, for crossovers of 0.912, 0.950 and 0.998 MHz and phase margins of 58.7°, 58.3° and 57.6°. At ss the crossovers are 0.949, 0.948 and 1.008 MHz with 55.3° the least margin, and at ff 0.931, 0.954 and 1.006 MHz with 58.6°. The clean-clone run at b9d2576, with the charge share of 0.86, had given a worst crossover of 0.860 MHz at tt.
+
+The two runs below come from the model with the development parameters typed in from the tt figures of the pump, filter and oscillator notes (bank 1.490 to 1.815 GHz, 35 MHz/V, 10 kohm force source, 130 ps divider delay, 2.58 uA unit) and the gain trim's earlier charge share of 0.86.
 
 | run | figure |
 |---|---|
 | `tb/cold_start_tb.sv`, N = 16.4 | locked at 106.2 us, band 34, gain code 34, vtune 0.806 V, 8.6 CPU-seconds |
 | `tb/step_tb.sv`, band 34, gain code 34, N = 16.4 stepped by 0.02 at 5 us | vtune from 0.810 V to 0.865 V with a peak of 0.872 V, 1.6 CPU-seconds for 15 us |
-| `python3 tb/logic_bench.py --params FILE` | 12 cases, no failure, no unknown output, 119 CPU-seconds of Icarus, 85 s on two processes |
-
-| case | result | figure |
-|---|---|---|
-| cold_16_0 | pass | cold start 106.1 us |
-| cold_16_4 | pass | cold start 106.1 us |
-| cold_16_8 | pass | cold start 106.1 us |
-| calibration_failure | pass | bank moved 10% up, band 0, never locked |
-| gain_saturated | pass | oscillator gain tripled, code 0 flagged, locked |
-| residual_3mhz | pass | loss of lock 18.1 us after the loop was opened 3 MHz off |
-| lock_hold | pass | locked 50 us on 16.4 without loss |
-| channel_write | pass | 16.0 to 16.8 while locked, relocked after 103.1 us |
-| reset_band_search | pass | outputs at reset values, relocked after 106.1 us |
-| reset_gain_trim | pass | outputs at reset values, relocked after 106.1 us |
-| mash_1_1 | pass | words within 15 to 18, a span of 1 over 5000 cycles in lock |
-| manual_band_gain | pass | locked 18.8 us after enable |
-
-The cold start is the same on every channel because every count has a fixed length and lock is declared at a window boundary. With the lock detector patched to clear its running difference at every window (`tests/faults/lock_window_clear.patch`), the bench reports one failure.
 
 ## Failure notes
 
@@ -98,3 +111,9 @@ The cold start is the same on every channel because every count has a fixed leng
 **Open loop read as locked.** With the loop opened by the bench, the word met the load edge before the detector saw the loss, and the stable-word assertion stopped the run. The bench passes locked to the model only while its loop is closed.
 
 **Slips of an open loop.** With the loop opened 3 MHz off, the divider loaded 16.424 on average against a word mean of 16.400, because edges near the word change take repeated or skipped words. Slips therefore come about every 7 us rather than 5.5 us, and loss of lock was set after 18.1 us. The case allows 30 us.
+
+**Band choice unchecked.** The bench judged the cold starts by lock time, vtune and the saturation flag alone, so a search without its neighbour count, or with either final comparison reversed, passed every case while it locked on a band up to 5.2 MHz from the channel. Each case that searches now prints its band, and the bench judges it against the parameter file's table. The channel write also runs with restart on loss of lock disabled, so a write that restarts the calibration only when that bit is set fails.
+
+**Settle cut short after the search.** The sequencer's cycle counter runs free through the band search, and the step from the search straight to settling, which a manual gain code takes, did not clear it. The settle then lasted anywhere from 1 to 512 cycles. The steps out of restart and out of the search now clear the counter, and the bench times every settle.
+
+**Gain trim on an old charge share.** The gain trim took one unit as 3 uA times 0.86, the charge share of the pump's first characterisation. The pump bench now gives 0.80 at tt (0.81 at ss, 0.79 at ff), so every code came out about 7% low and the worst crossover at tt was 0.874 MHz against the 0.95 MHz design point. The trim and the loop and pump benches' gain codes now use 0.80, and the crossovers at tt lie from 0.912 to 0.998 MHz (model bench on f271a91).

@@ -34,11 +34,18 @@ A mismatch sample (signoff sets `SIGNOFF_SEED` only then) runs the trim search a
 | dc_up_ua, dc_down_ua, charge_share_pct | nominal | DC currents at the lock voltage and the effective current as their share |
 | reset_pulse_ps | nominal | shorter of the up and down pulses at the zero of the curve |
 | kvco_band_N, kvco_N_mhz_per_v, kvco_N_middle_ghz | nominal | band nearest 1.60 (N = 0) and 1.68 GHz (N = 1), its gain over the window and its middle frequency |
-| spur_dbc, spur_first_dbc | nominal | reference spur summed over five harmonics, and from the first alone |
+| spur_dbc, ripple_reference_uv | nominal | reference spur under the modulator (row reference_spur), from vtune's component at 100 MHz |
+| spur_net_charge_fc, spur_charge_rms_fc, spur_runs | nominal | mean and rms charge a cycle of the modulated run, and the runs taken to bring the mean under 0.2 fC |
+| spur_lock_offset_ps, spur_predicted_offset_ps, buffer_skew_ps | nominal | shift of the lags that nets zero charge, as run and as the static curve predicts, and the source-to-PFD skew taken off |
+| spur_mean_lag_ps, spur_wander_ps | nominal | mean and rms of the lags measured at the PFD in the modulated run |
+| spur_words_wander_ps, spur_typical_wander_ps, spur_span_start, spur_cycles | nominal | rms of the span's lags from the words, the average of that figure over the whole sequence, the span's first word and its length |
+| spur_integer_dbc, spur_integer_first_dbc | nominal | integer-N spur with the divider edge at one lag, over five harmonics and from the first alone (information, no row) |
+| ripple_integer_first_uv, ripple_integer_second_uv, spur_integer_net_charge_fc | nominal | that run's vtune ripple at 100 and 200 MHz and its net charge per cycle |
 | spur_gain_mhz_per_v, spur_gain_code | nominal | highest gain and the gain code that the gain trim sets for it |
-| ripple_first_uv, ripple_second_uv, spur_net_charge_fc | nominal | vtune ripple at 100 and 200 MHz, and the net charge per cycle of that run |
 
-The spur follows narrowband FM. A ripple of amplitude A_k at k times 100 MHz gives sidebands of Kvco A_k / (2 k f_ref), and the bench sums their power over the first five harmonics. The oscillator gain is the chord between the 0.55 V and 1.15 V taps (scaled with vdd) of the band that a 1/f² fit between bands 0 and 63 puts at each end channel, taken through `benches/vco_char.py`.
+The spur follows narrowband FM. A ripple of amplitude A_k at k times 100 MHz gives sidebands of Kvco A_k / (2 k f_ref), and the bench sums their power over the harmonics that it reads.
+
+Under MASH 1-1-1 the divider edge wanders about 430 ps rms about its mean, and the mean pump current carries a component at the reference that a fixed lag does not show. The bench therefore drives the PFD's divider input with the modulator's own timing on N = 16.4: the RTL modulator's words (`model/budget.py`, the sequence of the noise budget) give each divider edge's lag behind its reference edge, the cumulative sum of the word less N over N times the reference period. A span of 64 cycles, after 4 of warm-up, is taken at the first place where the lags' rms about their own mean reaches the average of that figure over the whole sequence, since the first words after reset wander less. The lags are centred and shifted so that the static charge curve's mean over them is zero, as the loop's lock point makes it, and the run is repeated with a secant step, at most three times, until its measured mean charge a cycle is under 0.2 fC. vtune's component at 100 MHz over the 64 cycles, taken with a rectangular window whose ends are joined so that the slow wander leaks no offset, gives spur_dbc at this corner's highest oscillator gain and the gain code that the trim sets for it. The integer-N figure of the same circuit stays printed beside it as spur_integer_dbc. The oscillator gain is the chord between the 0.55 V and 1.15 V taps (scaled with vdd) of the band that a 1/f² fit between bands 0 and 63 puts at each end channel, taken through `benches/vco_char.py`.
 
 `benches/pump_char.py` also serves the model bench. `characterise(work, header, netlist, vdd)` returns the parameters below from one DC process and one transient process, and raises on any failed run.
 
@@ -99,6 +106,24 @@ The ten samples of each corner below ran on the pump before the first attempt's 
 | ff | -22.8 to 44.2 ps | -5.2 to 5.7 ps | 2 (code 15) | 49 to 80 s |
 
 `pump_char.characterise` at tt (nominal header, gain code 26, trim 0), on the development netlist with the present pump, gives a unit of 2.625 uA, 24.02 least units, a trim step of 1.15 uA, up minus down of 0.56 %, a charge share of 86.7 %, a reset pulse of 227 ps, force taps of 0.5507, 0.8505 and 1.1490 V and 4.72 kohm of force resistance, in 113 CPU seconds. With the unit resistor of the pump drawn 70.8 um long instead of 46.35 um (tests/faults/pump_unit_resistor_length.patch), the DC up current at gain code 0 and 0.85 V falls from 72.4 to 48.7 uA, 0.673 of nominal, in the DC sweep of the compliance check below.
+
+### Spur under the modulator
+
+The figures below come from `signoff sim signoff/soalo.toml pump --corner tt,ss,ff --samples 0` on f271a91 (schematic, with the gain trim's unit at the charge share of 0.80). The row reference_spur reads the modulated figure.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| reference spur under the modulator, N = 16.4 (dBc) | -78.7 | -81.8 | -75.5 |
+| vtune's component at 100 MHz over the 64 cycles (uV) | 628 | 452 | 890 |
+| integer-N spur, information (dBc) | -100.5 | -101.6 | -98.3 |
+| highest oscillator gain (MHz/V) and its gain code | 37.2, 36 | 35.7, 39 | 37.8, 35 |
+| lags' rms in the span, from the words and at the PFD (ps) | 427, 429 | 427, 429 | 427, 428 |
+| mean charge a cycle of the last run, and its rms (fC) | 0.11, 62 | -0.10, 55 | -0.03, 73 |
+| runs to net under 0.2 fC | 2 | 3 | 2 |
+| shift that nets zero, as run and from the static curve (ps) | -4.5, 4.5 | 0.9, 9.7 | 0.3, 9.9 |
+| CPU of the nominal run (s) | 363 | 430 | 344 |
+
+The line at the reference lies 21 to 23 dB above the integer-N figure, close to the -80 dBc that the review's estimate from the 430 ps wander gives (design review, Review of the calibrated loop), and 35 dB inside the -40 dBc row. The modulated runs add about 220 to 300 CPU seconds to each nominal run (146, 124 and 136 s at tt, ss and ff in the clean-clone run at b9d2576). The static curve's zero and the modulated run's differ by 5 to 10 ps, so the curve alone does not give the lock point to the 0.2 fC asked, and the secant takes one or two more runs.
 
 ## Charge asymmetry and the folded term
 

@@ -34,6 +34,20 @@ Each bit now feeds its switch nodes from a divider of two 100 kohm resistors on 
 
 The pair's gate bias moved from 0.9 V (tap t6) to 1.05 V (tap t7). The tail follows the gate bias, so the pair's drain-source peak at ff fell from 1.91 V to 1.79 V, and at ss the tail mirror's headroom rose from 0.18 V to 0.31 V at the bottom of the cycle. At ff the gate rises at most 0.19 V above the drain at the tank's trough, less than the threshold, so the pair stays out of triode. The swing rose by 5 to 7% and the chord gain moved by less than 1%.
 
+## Stress at the compliance ends
+
+Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.45 V at 1.8 V, scaled with vdd. The vco bench therefore runs bands 0 and 63 at those ends as well as at the window's (VCO bench). The largest device voltages below come from `signoff sim signoff/soalo.toml vco` on f271a91 (schematic), each with the vtune where it occurs, and in parentheses from the window's ends alone (the clean-clone run at b9d2576).
+
+| figure (V) | tt | ss | ff | ff, 85 C, 1.71 V | limit |
+|---|---|---|---|---|---|
+| varactor | 1.95 at 0.25 (1.65) | 1.80 at 0.24 (1.52) | **2.10 at 0.26** (1.78) | 2.03 at 0.24 (1.74) | 2.0 |
+| pair gate-drain | 1.43 at 1.45 (1.38) | 1.23 at 1.38 (1.20) | 1.61 at 1.52 (1.56) | 1.78 at 1.38 (1.74) | 1.95 |
+| pair drain-source | 1.54 at 1.45 (1.53) | 1.50 at 1.38 (1.49) | 1.58 at 1.52 (1.57) | 1.68 at 1.38 (1.66) | 1.95 |
+| switch gate-drain | 1.82 at 1.15 (1.82) | 1.73 at 1.09 (1.73) | 1.91 at 1.21 (1.91) | 1.74 at 1.09 (1.74) | 1.95 |
+| switch drain-body | 1.39 at 1.45 (1.37) | 1.25 at 1.38 (1.24) | 1.52 at 1.52 (1.50) | 1.55 at 1.38 (1.52) | 1.95 |
+
+Every largest figure is in band 63 except the switch's gate-drain voltage, which stays at the window's end. The varactor sees the tank's top against vtune: with vtune at the floor in band 63, where the swing is largest, it reaches 2.10 V at ff, over its 2.0 V, and 2.03 V at ff, 85 C and 1.71 V, where no row judges it. vco_varactor therefore fails at ff and stands in `signoff/pending`. The design is not mended yet: either the lowest vtune that the pump can reach must rise by about 0.1 V at ff, or the tank's swing in band 63 must fall there.
+
 ## Tail mirror filter
 
 The tail gate sits behind a low-pass of 1.2 MΩ (res_xhigh_po, xrfilter) and a 5 pF MIM capacitor (xcfilter). With the gate capacitance of the 180 tail devices its corner is 21.6 kHz, and 0.0215 of the mirror's gate voltage noise reaches the tail gate at 1 MHz (AC check at tt on the schematic, build/vco2). Without it the flicker of the mirror's reference device xmref and of the bias core reached the 3.2 mA tail through the 180:1 mirror unfiltered, and the tail current pushes the frequency by about 3.5 kHz/µA.
@@ -90,7 +104,9 @@ The frequency settles more slowly than the swing, over some 20 ns (40 ns runs at
 
 ## VCO bench
 
-The `vco` bench runs bands 0 and 63 at both ends of the window (0.55 and 1.15 V at 1.8 V, scaled with vdd), predicts from them the bands that reach 1.58 to 1.70 GHz with 1/f^2 linear in the band code, and runs those. It widens the set until every band from one below the range to one above it has run. Overlap is taken between bands b and b' adjacent in frequency as (f_hi(b) - f_lo(b')) / (f_lo(b') - f_lo(b)), with f_lo and f_hi the frequencies at the low and high ends of the window, over the bands that reach the range. The device voltages are the largest over every point run, each with the band where it occurs.
+The `vco` bench runs bands 0 and 63 at both ends of the window (0.55 and 1.15 V at 1.8 V, scaled with vdd), predicts from them the bands that reach 1.58 to 1.70 GHz with 1/f^2 linear in the band code, and runs those. It widens the set until every band from one below the range to one above it has run. Overlap is taken between bands b and b' adjacent in frequency as (f_hi(b) - f_lo(b')) / (f_lo(b') - f_lo(b)), with f_lo and f_hi the frequencies at the low and high ends of the window, over the bands that reach the range.
+
+Bands 0 and 63 also run at the ends of the pump's compliance (0.25 and 1.45 V at 1.8 V, scaled with vdd), where vtune can rest while the loop is out of lock. The device voltages, the largest swing and the highest tank node are the largest over every point run, each with the band and vtune where it occurs. The bank ends, the overlap, the steps, the gains and the least swing come from the window's ends alone.
 
 | figure | meaning |
 |---|---|
@@ -100,11 +116,12 @@ The `vco` bench runs bands 0 and 63 at both ends of the window (0.55 and 1.15 V 
 | first_band, last_band | lowest and highest band that reaches 1.58 to 1.70 GHz |
 | step_min_mhz, step_max_mhz | band steps at the low end of the window over those bands, in code order |
 | gain_min_mhz_per_v, gain_max_mhz_per_v | chord gain over the window on those bands |
-| swing_min_v, swing_max_v | differential tank peak |
+| swing_min_v, swing_max_v | differential tank peak, the least in the window and the largest at any point |
 | tank_top_v | highest tank node voltage |
 | pair_gd_v, pair_ds_v, pair_gs_v | largest gate-drain, drain-source and gate-source voltage of the cross-coupled pair |
 | switch_gd_v, switch_ds_v, switch_db_v | largest gate-to-terminal, terminal-to-terminal and terminal-to-substrate voltage of a bank switch |
 | varactor_v | largest voltage across a varactor |
+| NAME_band, NAME_vtune | band and vtune of the point that sets figure NAME_v |
 | cpu_s | CPU seconds of the bench's ngspice runs |
 
 ## Schematic results
