@@ -6,9 +6,10 @@ CPU-hours. One such run was started and stopped unfinished after 65 CPU-minutes,
 The bench `loop` therefore runs the two runs that take its place. The settling run keeps the pfd, pump,
 filter and bias as transistors and puts XSPICE's event-driven oscillator, on the tuning curve measured at
 this corner, into one Icarus process with the modulator and the divider fitted to this corner's
-characterisation; it also runs a step of N by 0.02 that the real-number model repeats. Ten reference
-cycles of the whole transistor loop run beside it, from the filter state at which the settling run comes to
-rest, moved by the fitted oscillator's known error. --whole runs the single transistor run instead.
+characterisation; it also runs a step of N from 16.4 to 16.5 that the real-number model repeats from the same start.
+Ten reference cycles of the whole transistor loop run beside it, in lock from their first edge: the filter
+at the settling run's rest, moved by the whole loop's own oscillator error there, and the modulator in the
+state that the settling run reaches before its step. --whole runs the single transistor run instead.
 """
 
 import argparse
@@ -24,14 +25,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import corner, loop_measure, vco_char  # noqa: E402
-from model import characterise  # noqa: E402
+from benches import corner, divider_measure, loop_measure, vco_measure, waves  # noqa: E402
+from model import characterise, mash  # noqa: E402
 
 REFERENCE_HZ = 100e6
 REFERENCE_NS = 1e9 / REFERENCE_HZ
 INTEGER_PART = 16
 FRACTION = 6710886  # 0.4 of 2^24, so N = 16.4
-STEP_FRACTION = 335544  # 0.02 of 2^24
+# The step takes N to 16.5. The words on 16.4 repeat every five cycles and those on 16.5 every two, so the
+# five-period average leaves a ripple of a few millivolts on a response of about 300 mV, where a step of
+# 0.02 to 16.42 left about 4 mV on 60 mV and its slow part set the crossing times. A step down to 16.3
+# made the divider lead by over 1.2 ns, and the fitted divider took a word before it had changed (loop
+# notes), so the step is upwards, where the divider lags.
+STEP_FRACTION = 1677722
+STEP_DIRECTION = 1
 CHANNEL_HZ = (INTEGER_PART + FRACTION / 2**24) * REFERENCE_HZ
 STEP = 1 / (CHANNEL_HZ * 50)
 MODULI = range(13, 21)
@@ -63,19 +70,28 @@ PHASE_ERROR_NS = 1.0
 SETTLE_MINUTES = 40
 SETTLE_STEP_PS = 500  # under half a period of the half-rate oscillator, so each of its edges is queued ahead of the step that passes it
 
-MODEL_STEP_NS = 2800
+MODEL_SAMPLE_NS = 0.1
 MODEL_MINUTES = 10
 
 # ten cycles of the transistor loop; the tank starts, the divider settles and the first reference edge
 # comes within START_EDGE_NS
 LOCKED_CYCLES = 10
-LOCKED_ERROR_NS = 0.2
 START_EDGE_NS = 50
 LOCKED_MINUTES = 25
 WHOLE_MINUTES = 240
+LEAST_JUDGED = 3
 
-# the first reference edge reaches ref through the ring gate, the 200 ps bridge ramp and the kit buffer
-REFERENCE_PATH_NS = 0.001 + 0.1 + 0.2
+# the whole loop's oscillator before the reference starts, measured after its start-up
+OSCILLATOR_SKIP_NS = 14
+OSCILLATOR_COUNT_NS = 10
+OSCILLATOR_SETTLED_HZ = 0.5e6
+OSCILLATOR_CYCLES = 12
+OSCILLATOR_MINUTES = 10
+
+# The first reference edge reaches ref through the ring gate, half the 200 ps bridge ramp and the kit
+# buffer, which took 0.10, 0.13 and 0.08 ns at tt, ss and ff (ten-cycle runs of the clean-clone run at
+# ac057d7).
+REFERENCE_PATH_NS = 0.001 + 0.1 + 0.1
 ENABLE_LEAD_NS = 3.0
 GATE_PS = 1
 DIVIDER_EDGE_PS = 50
@@ -172,12 +188,6 @@ class Loop:
         middle = (volts[:-1] + volts[1:]) / 2
         curve = np.polynomial.Polynomial.fit(volts, hertz, 2)
         return float(np.max(np.abs(np.interp(middle, volts, hertz) - curve(middle))))
-
-    def transistor_hertz(self, band, volts):
-        try:
-            return vco_char.frequencies(self.work / "oscillator", self.header, self.netlist, self.vdd, [(band, volts)])[0]
-        except vco_char.CharacterisationError as error:
-            raise BenchError(f"oscillator at band {band} and {volts:.3f} V: {error}") from None
 
     # decks
 
@@ -341,7 +351,7 @@ class Loop:
         figures = loop_measure.loop_figures(time, columns["v(ref)"], columns["v(div_out)"], np.full_like(time, self.vdd),
                                             np.zeros_like(time), step_time - (WINDOW_CYCLES + 0.5) * period,
                                             WINDOW_CYCLES, threshold)
-        response = loop_measure.step_response(time, columns["v(xloop.vtune)"], step_time, period, 1,
+        response = loop_measure.step_response(time, columns["v(xloop.vtune)"], step_time, period, STEP_DIRECTION,
                                               BASELINE_CYCLES, AVERAGE_CYCLES, FINAL_CYCLES)
         before = (time > step_time - BASELINE_CYCLES * period) & (time < step_time)
         state = {node: float(np.mean(columns[f"v(xloop.{node})"][before])) for node in FILTER_NODES}
@@ -353,24 +363,28 @@ class Loop:
             "settle_step_peak_mv": response["peak"] * 1e3,
             "settle_step_final_mv": response["final"] * 1e3,
             "settle_step_half_ns": response["half_time"] * 1e9,
+            "settle_step_upper_ns": response["upper_time"] * 1e9,
+            "settle_step_rate_mv_per_us": response["upper_rate"] * 1e-3,
         }, response, state
 
     # the model's step
 
-    def model_step(self, preset, step_ns):
-        sources = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "mash_cosim.sv")
-        sources += sorted((ROOT / "model").glob("loop_model*.sv")) + [ROOT / "tb/step_tb.sv"]
-        program = self.work / "step_tb.vvp"
-        done = subprocess.run(["iverilog", "-g2012", "-s", "step_tb", "-o", str(program), *map(str, sources)],
+    def model_step(self, preset):
+        """The model's step from the settling run's start: its filter at the lock voltage, its first reference
+        edge PHASE_ERROR_NS ahead of the divider and the same step on the same reference edge."""
+        sources = [ROOT / "rtl/mash.sv", ROOT / "model/loop_model.sv", ROOT / "model/preset_step_tb.sv"]
+        program = self.work / "preset_step_tb.vvp"
+        done = subprocess.run(["iverilog", "-g2012", "-s", "preset_step_tb", "-o", str(program), *map(str, sources)],
                               capture_output=True, text=True)
         if done.returncode:
             raise BenchError(f"iverilog failed on the model's step: {(done.stdout + done.stderr).strip()[:400]}")
         table = self.work / "step_model.txt"
         table.unlink(missing_ok=True)
-        stop_ns = step_ns + (AFTER_STEP_CYCLES + 2) * REFERENCE_NS
         arguments = [f"+params={self.params_path}", f"+out={table}", f"+band={preset['band']}",
                      f"+gain_code={preset['gain_code']}", f"+integer={INTEGER_PART}", f"+fraction={FRACTION}",
-                     f"+step_ns={step_ns:.1f}", f"+stop_ns={stop_ns:.1f}"]
+                     f"+step_fraction={STEP_FRACTION}", f"+step_cycles={SETTLE_CYCLES + WINDOW_CYCLES}",
+                     f"+after_cycles={AFTER_STEP_CYCLES + 2}", f"+vtune0={preset['lock_v']:.6f}",
+                     f"+lead_ns={PHASE_ERROR_NS}", f"+sample_ns={MODEL_SAMPLE_NS}"]
         try:
             done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=self.work, capture_output=True, text=True,
                                   timeout=MODEL_MINUTES * 60)
@@ -379,21 +393,20 @@ class Loop:
         (self.work / "step_model.log").write_text(done.stdout + done.stderr)
         if done.returncode or "fatal" in (done.stdout + done.stderr).lower():
             raise BenchError(f"the model's step failed: {(done.stdout + done.stderr).strip()[-400:]}")
-        time, vtune = loop_measure.read_model_table(table)
-        step_time = (np.ceil((step_ns - REFERENCE_NS / 2) / REFERENCE_NS) * REFERENCE_NS + REFERENCE_NS / 2) * 1e-9
-        return loop_measure.step_response(time, vtune, step_time, REFERENCE_NS * 1e-9, 1, BASELINE_CYCLES, AVERAGE_CYCLES,
-                                          FINAL_CYCLES)
+        time, vtune, step_time = loop_measure.read_model_table(table)
+        return loop_measure.step_response(time, vtune, step_time, REFERENCE_NS * 1e-9, STEP_DIRECTION, BASELINE_CYCLES,
+                                          AVERAGE_CYCLES, FINAL_CYCLES)
 
     # the transistor loop
 
-    def transistor_deck(self, name, preset, volts, error_ns, cycles):
-        """The whole loop, whose first reference edge leads the divider edge after two equal periods by the
-        given phase error, for the given number of cycles."""
-        self.compile("locked_digital.vvp",
-                     ["rtl/mash.sv", "rtl/mash_cosim.sv", "benches/behavioural/loop_start.sv",
-                      "benches/behavioural/locked_digital.sv"],
-                     {"INTEGER_PART": INTEGER_PART, "FRACTION": FRACTION})
-        period_ns = INTEGER_PART / CHANNEL_HZ * 1e9
+    def transistor_deck(self, name, preset, volts, start, stop_ns, vectors):
+        """The whole loop. The modulator starts as `start` gives (modulator_start), and the first reference
+        edge leads the divider edge after two equal periods of its hold word by the start's aim."""
+        self.compile(f"{name}_digital.vvp",
+                     ["rtl/mash.sv", "benches/behavioural/loop_start.sv", "benches/behavioural/locked_digital.sv"],
+                     {"INTEGER_PART": INTEGER_PART, "FRACTION": FRACTION, "PRESET_CYCLES": start["cycles"],
+                      "HOLD_WORD": start["hold_word"], "PRESET_WORD": start["preset_word"]})
+        period_ns = start["hold_word"] / CHANNEL_HZ * 1e9
         circuit = [
             f".include {ROOT / 'spice/soalo.spice'}",
             f".include {ROOT / 'spice/divider.spice'}",
@@ -409,21 +422,22 @@ class Loop:
             "aword [bit4 bit3 bit2 bit1 bit0] [drive4 drive3 drive2 drive1 drive0] word_bridge",
             *(f"xword{bit} drive{bit} 0 0 vdig vdig word{bit} sky130_fd_sc_hd__buf_2" for bit in range(5)),
             *(f"cw_word{bit} word{bit} 0 20f ; 150 um from the logic to the divider" for bit in range(5)),
-            *self.start_network(period_ns - error_ns - BRIDGE_PS * 1e-3 - WORD_COSIM_PS * 1e-3),
+            *self.start_network(period_ns - start["aim_ns"] - BRIDGE_PS * 1e-3 - WORD_COSIM_PS * 1e-3),
             f".model locked_input adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay={BRIDGE_PS}p fall_delay={BRIDGE_PS}p",
-            f'.model locked_digital d_cosim simulation="ivlng" sim_args=["locked_digital.vvp"] delay={WORD_COSIM_PS}p',
+            f'.model locked_digital d_cosim simulation="ivlng" sim_args=["{name}_digital.vvp"] delay={WORD_COSIM_PS}p',
             ".model word_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f",
         ]
         ics = {"xloop.tankp": self.vdd + 0.02, "xloop.tankn": self.vdd - 0.02}
         ics |= {f"xloop.{node}": volts for node in FILTER_NODES}
-        stop_ns = START_EDGE_NS + (cycles + 1) * REFERENCE_NS + 5
-        vectors = ["v(ref)", "v(div_out)", "v(pfd_en)", "v(vdd)", "i(vdd)", *(f"v(xloop.{node})" for node in FILTER_NODES)]
         # the default solver: with klu and the pair's gate at 1.35 V the locked run at ff stopped at 68.9 ns
         # on a varactor's cosh in every sign-off run, and ran through without it (loop notes)
-        return self.write_deck(name, circuit, ics, self.tran(STEP, stop_ns, f"{name}.txt", vectors)), stop_ns
+        return self.write_deck(name, circuit, ics, self.tran(STEP, stop_ns, f"{name}.txt", vectors))
 
-    def transistor_run(self, name, preset, volts, error_ns, cycles, minutes):
-        deck, stop_ns = self.transistor_deck(name, preset, volts, error_ns, cycles)
+    def transistor_run(self, name, preset, volts, start, cycles, minutes):
+        stop_ns = START_EDGE_NS + (cycles + 1) * REFERENCE_NS + 5
+        vectors = ["v(ref)", "v(div_out)", "v(pfd_en)", "v(vdd)", "i(vdd)", *(f"v(xloop.{node})" for node in FILTER_NODES),
+                   "v(xloop.tankp)", "v(xloop.tankn)", "v(xloop.xdivider.d)", *(f"v(word{bit})" for bit in reversed(range(5)))]
+        deck = self.transistor_deck(name, preset, volts, start, stop_ns, vectors)
         cpu = self.run(deck, minutes)
         columns = loop_measure.read_table(self.work / f"{name}.txt")
         enabled = loop_measure.rising_edges(columns["time"], columns["v(pfd_en)"], self.vdd / 2)
@@ -431,36 +445,82 @@ class Loop:
             raise BenchError(f"{name}: the divider never started the reference")
         return columns, cpu, stop_ns, enabled[0]
 
+    def loop_oscillator(self, preset, volts, start):
+        """Frequency of the whole loop's tank at the given filter voltage before the reference starts. The
+        oscillator bench's circuit leaves out the divider's retiming flops and the wiring on the tank, and in
+        the loop the tank ran 0.4% below it (loop notes)."""
+        stop_ns = OSCILLATOR_SKIP_NS + OSCILLATOR_COUNT_NS
+        deck = self.transistor_deck("oscillator_point", preset, volts, start, stop_ns,
+                                    ["v(xloop.tankp)", "v(xloop.tankn)"])
+        self.run(deck, OSCILLATOR_MINUTES)
+        time, tankp, tankn = waves.read_columns(self.work / "oscillator_point.txt",
+                                                ["time", "v(xloop.tankp)", "v(xloop.tankn)"])
+        counted = time >= OSCILLATOR_SKIP_NS * 1e-9
+        try:
+            return vco_measure.settled_frequency(time[counted], (tankp - tankn)[counted], OSCILLATOR_SETTLED_HZ,
+                                                 OSCILLATOR_CYCLES)
+        except vco_measure.MeasureError as error:
+            raise BenchError(f"the whole loop's oscillator at {volts:.3f} V: {error}") from None
+
+    def judge_periods(self, columns, settle):
+        """Each div_out period in tank cycles against the word in force at its load edge, as the divider bench
+        judges its own."""
+        time = columns["time"]
+        threshold = self.vdd / 2
+        clock_edges = loop_measure.rising_edges(time, columns["v(xloop.tankp)"] - columns["v(xloop.tankn)"], 0.0)
+        output_edges = loop_measure.rising_edges(time, columns["v(div_out)"], threshold)
+        load_edges = loop_measure.rising_edges(time, columns["v(xloop.xdivider.d)"], threshold)
+        loads = divider_measure.last_before(load_edges, output_edges)
+        keep = np.isfinite(loads)
+        bits = [columns[f"v(word{bit})"] for bit in reversed(range(5))]
+        words = divider_measure.words_at(time, bits, threshold, loads[keep])
+        try:
+            return divider_measure.judge(clock_edges, output_edges[keep], words, settle=settle)
+        except ValueError as error:
+            raise BenchError(f"the ten-cycle run's periods: {error}") from None
+
     def locked(self, preset):
-        """Ten cycles of the transistor loop from the filter state at which the settling run comes to rest, the
-        fitted curve's lock voltage, moved by the fitted oscillator's error there. Starting from that voltage
-        rather than from the settling run's own end lets the two runs go side by side; the settling run prints
-        how far from it its filter rests."""
-        start = preset["lock_v"]
-        transistor = self.timed("oscillator_point", self.transistor_hertz, preset["band"], start)
-        fitted = float(np.interp(start, preset["curve_v"], preset["curve_hz"]))
-        shift = (transistor - fitted) / (preset["kvco_mhz_per_v"] * 1e6)
-        volts = start - shift
-        columns, cpu, stop_ns, enabled = self.transistor_run("locked", preset, volts, LOCKED_ERROR_NS, LOCKED_CYCLES,
-                                                             LOCKED_MINUTES)
+        """Ten cycles of the transistor loop in lock. The filter starts where the settling run comes to rest, the
+        fitted curve's lock voltage, moved by the whole loop's own oscillator error there; the modulator starts
+        in the state that the settling run reaches before its step, and the first reference edge comes at the
+        phase error that the loop in lock has on that cycle. Starting from these rather than from the settling
+        run's own end lets the two runs go side by side; the settling run prints how far from it its filter
+        rests."""
+        start = modulator_start(SETTLE_CYCLES + WINDOW_CYCLES)
+        volts = preset["lock_v"]
+        transistor = self.timed("oscillator_point", self.loop_oscillator, preset, volts, start)
+        fitted = float(np.interp(volts, preset["curve_v"], preset["curve_hz"]))
+        # the tank's load scales the whole curve, so the start is where the scaled curve meets the channel
+        volts = float(np.interp(CHANNEL_HZ * fitted / transistor, preset["curve_hz"], preset["curve_v"]))
+        columns, cpu, stop_ns, enabled = self.transistor_run("locked", preset, volts, start, LOCKED_CYCLES, LOCKED_MINUTES)
         time = columns["time"]
         running = time >= enabled
         count = loop_measure.loop_figures(time, columns["v(ref)"], columns["v(div_out)"], columns["v(vdd)"],
                                           columns["i(vdd)"], time[-1] - (LOCKED_CYCLES - 1 + 1.5) * REFERENCE_NS * 1e-9,
                                           LOCKED_CYCLES - 1, self.vdd / 2)
-        errors, steps, wrong = loop_measure.corrections(*(columns[name][running] for name in ("time", "v(ref)", "v(div_out)", "v(xloop.cp)")),
-                                                        self.vdd / 2)
-        drift = loop_measure.drift(time[running], columns["v(xloop.vtune)"][running], columns["v(ref)"][running], self.vdd / 2)
+        errors, steps, right, wrong = loop_measure.corrections(
+            *(columns[name][running] for name in ("time", "v(ref)", "v(div_out)", "v(xloop.cp)")), self.vdd / 2)
+        if right + wrong < LEAST_JUDGED:
+            raise BenchError(f"the ten-cycle run judged {right + wrong} corrections, at least {LEAST_JUDGED} needed")
+        first_reference = loop_measure.rising_edges(time, columns["v(ref)"], self.vdd / 2)[0]
+        periods, wrong_periods = self.judge_periods(columns, first_reference - 1.5 * REFERENCE_NS * 1e-9)
+        if len(periods) < LOCKED_CYCLES:
+            raise BenchError(f"the ten-cycle run judged {len(periods)} divider periods, {LOCKED_CYCLES} needed")
+        drift = loop_measure.drift(time[running], columns["v(xloop.vtune)"][running], columns["v(ref)"][running],
+                                   self.vdd / 2)
         return {
             "locked_slips": count["slips"],
             "locked_mean_error_ps": float(np.mean(errors) * 1e12),
             "locked_first_error_ps": float(errors[0] * 1e12),
+            "locked_first_aim_ps": start["aim_ns"] * 1e3,
             "locked_drift_mv": drift * 1e3,
             "locked_start_v": volts,
             "locked_oscillator_error_khz": (transistor - fitted) / 1e3,
             "power_mw": count["power_mw"],
+            "judged_periods": len(periods),
+            "wrong_periods": len(wrong_periods),
+            "right_corrections": right,
             "wrong_corrections": wrong,
-            "corrected_cycles": int(np.sum(np.abs(errors) > 100e-12)),
             "largest_step_mv": float(np.max(np.abs(steps)) * 1e3),
             "locked_cpu_s": cpu,
             "locked_sim_us": stop_ns / 1e3,
@@ -469,7 +529,8 @@ class Loop:
 
     def whole(self, preset):
         cycles = SETTLE_CYCLES + WINDOW_CYCLES
-        columns, cpu, stop_ns, _ = self.transistor_run("whole", preset, preset["lock_v"], PHASE_ERROR_NS, cycles, WHOLE_MINUTES)
+        start = {"cycles": 0, "hold_word": INTEGER_PART, "preset_word": INTEGER_PART, "aim_ns": PHASE_ERROR_NS}
+        columns, cpu, stop_ns, _ = self.transistor_run("whole", preset, preset["lock_v"], start, cycles, WHOLE_MINUTES)
         time = columns["time"]
         figures = loop_measure.loop_figures(time, columns["v(ref)"], columns["v(div_out)"], columns["v(vdd)"], columns["i(vdd)"],
                                             time[-1] - (WINDOW_CYCLES + 1.5) * REFERENCE_NS * 1e-9, WINDOW_CYCLES, self.vdd / 2)
@@ -478,7 +539,7 @@ class Loop:
     def settling(self, preset, divider):
         columns, cpu, stop_ns = self.settle(preset, divider)
         settled, transistors, state = self.settled(columns)
-        model = self.timed("model", self.model_step, preset, MODEL_STEP_NS)
+        model = self.timed("model", self.model_step, preset)
         return settled, transistors, state, model, {"settle_cpu_s": cpu, "settle_sim_us": stop_ns / 1e3,
                                                     "model_cpu_s": self.cpu["model"]}
 
@@ -489,23 +550,45 @@ class Loop:
         settled, transistors, state, model, costs = found["settling"]
         locked = found["locked"]
 
-        # the two runs stand for the whole loop only where the transistor run counts right and every
-        # comparison moves the pump node the right way, so a wrong correction counts as a miss here
+        # the two runs stand for the whole loop only where the transistor run counts right, every period has
+        # the length of its word and every comparison moves the pump node the right way, so a wrong period or
+        # a wrong correction counts as a miss here
         return {
-            "slips": settled["settle_slips"] + locked["locked_slips"] + locked["wrong_corrections"],
+            "slips": settled["settle_slips"] + locked["locked_slips"] + locked["wrong_periods"] + locked["wrong_corrections"],
             "offset_ps": settled["settle_offset_ps"],
             "power_mw": locked.pop("power_mw"),
-            "step_level_error_pct": loop_measure.percent_error(model["peak"], transistors["peak"]),
-            "step_time_error_pct": loop_measure.percent_error(model["half_time"], transistors["half_time"]),
+            "step_level_error_pct": loop_measure.percent_error(model["upper_rate"], transistors["upper_rate"]),
+            "step_time_error_pct": loop_measure.percent_error(model["upper_time"], transistors["upper_time"]),
             **settled,
             "model_step_peak_mv": model["peak"] * 1e3,
             "model_step_final_mv": model["final"] * 1e3,
             "model_step_half_ns": model["half_time"] * 1e9,
+            "model_step_upper_ns": model["upper_time"] * 1e9,
+            "model_step_rate_mv_per_us": model["upper_rate"] * 1e-3,
             "settle_vtune_v": state["vtune"],
             "settle_rest_offset_mv": (state["vtune"] - preset["lock_v"]) * 1e3,
             **locked,
             **costs,
         }
+
+
+def modulator_start(count, fraction=FRACTION, window=WINDOW_CYCLES):
+    """Start of the ten-cycle run in the settling run's lock: the modulator clocked through `count` reference
+    edges, its word before the last of them, which the divider holds until the start, its word after it, and
+    the phase error (ns) of the loop in lock on the reference edge after it.
+
+    The word that the modulator gives on edge j sets the period that ends on divider edge j + 3, so each
+    error is the last one plus that period's departure from N. The mean error over the `window` edges up to
+    `count` is taken as zero.
+    """
+    if count < window + 2 or window < 1:
+        raise BenchError(f"a preset of {count} cycles leaves no lock window of {window}")
+    words = INTEGER_PART + np.array([0, *mash.mash_sequence(fraction, count - 1)])
+    divide = INTEGER_PART + fraction / 2**24
+    lengths = words[:count - 2] - divide
+    errors = np.concatenate(([0.0], np.cumsum(lengths))) / CHANNEL_HZ * 1e9
+    return {"cycles": count, "hold_word": int(words[count - 2]), "preset_word": int(words[count - 1]),
+            "aim_ns": float(errors[-1] - np.mean(errors[-1 - window:-1]))}
 
 
 def run_model(work, header, netlist, vdd, corner):

@@ -47,8 +47,9 @@ def loop_figures(time, ref, div, supply_volts, supply_amps, start, cycles, thres
 
 def corrections(time, ref, div, pump_node, threshold, least_error=100e-12, settle=1e-9):
     """Per reference cycle, the time error (divider less reference) and the step of the pump node across the
-    cycle's pulses. A lagging divider must raise the pump node and a leading one lower it; returns the errors,
-    the steps and the count of cycles whose error is over least_error and whose step has the other sign."""
+    cycle's pulses. A lagging divider must raise the pump node and a leading one lower it. The cycles whose
+    error is over least_error are judged; returns the errors, the steps and the counts of judged cycles whose
+    step has the error's sign and the other sign."""
     ref_edges = rising_edges(time, ref, threshold)
     div_edges = rising_edges(time, div, threshold)
     errors, steps = [], []
@@ -63,8 +64,8 @@ def corrections(time, ref, div, pump_node, threshold, least_error=100e-12, settl
         raise MeasureError("no reference cycle with a divider edge inside the run")
     errors, steps = np.array(errors), np.array(steps)
     judged = np.abs(errors) > least_error
-    wrong = int(np.sum(judged & (np.sign(steps) != np.sign(errors))))
-    return errors, steps, wrong
+    right = int(np.sum(judged & (np.sign(steps) == np.sign(errors))))
+    return errors, steps, right, int(np.sum(judged)) - right
 
 
 def cycle_means(time, value, edges):
@@ -77,14 +78,20 @@ def cycle_means(time, value, edges):
     return np.diff(np.interp(edges, time, integral)) / np.diff(edges)
 
 
+UPPER_FROM = 0.5
+UPPER_TO = 0.9
+
+
 def step_response(time, value, step_time, period, direction, baseline_cycles=50, average_cycles=5, final_cycles=100):
-    """Peak excursion, final excursion and time to half the final excursion of value after a step at
-    step_time, in the direction given (+1 or -1).
+    """Figures of value's response to a step at step_time in the direction given (+1 or -1): the peak and final
+    excursions, the time from the step to half the final excursion, the time from half to nine tenths of it
+    (upper_time) and the mean rate over that rise (upper_rate, four tenths of the final excursion over
+    upper_time).
 
     value is averaged over each reference period, then over a centred window of average_cycles periods,
-    which takes out the modulator's wander without delaying the response. The excursion is taken from
-    the mean of the baseline_cycles periods before the step, the final excursion from the last
-    final_cycles periods. A final excursion against the direction fails.
+    which takes out the modulator's wander without delaying the response, and each crossing is interpolated
+    between those means. The excursion is taken from the mean of the baseline_cycles periods before the step,
+    the final excursion from the last final_cycles periods. A final excursion against the direction fails.
     """
     if direction not in (1, -1):
         raise MeasureError(f"direction must be +1 or -1, not {direction}")
@@ -101,45 +108,61 @@ def step_response(time, value, step_time, period, direction, baseline_cycles=50,
     if direction * final <= 0:
         raise MeasureError(f"the final excursion {final:.4g} runs against the step's direction")
     along = direction * excursion
-    reached = np.nonzero(along >= abs(final) / 2)[0]
-    if not len(reached):
-        raise MeasureError("the response never reaches half its final excursion")
+    final = abs(final)
     centres = (np.arange(len(along)) + 0.5) * period
-    first = reached[0]
-    if first == 0:
-        half_time = centres[0]
-    else:
-        share = (abs(final) / 2 - along[first - 1]) / (along[first] - along[first - 1])
-        half_time = centres[first - 1] + share * period
-    return {"peak": float(np.max(along)), "final": float(abs(final)), "half_time": float(half_time)}
+
+    def crossing(share):
+        reached = np.nonzero(along >= share * final)[0]
+        if not len(reached):
+            raise MeasureError(f"the response never reaches {share:g} of its final excursion")
+        first = reached[0]
+        if first == 0:
+            return centres[0]
+        return centres[first - 1] + (share * final - along[first - 1]) / (along[first] - along[first - 1]) * period
+
+    half_time = crossing(0.5)
+    upper_time = crossing(UPPER_TO) - crossing(UPPER_FROM)
+    if upper_time <= 0:
+        raise MeasureError(f"the response jumps from {UPPER_FROM:g} to {UPPER_TO:g} of its final excursion within a period")
+    return {"peak": float(np.max(along)), "final": float(final), "half_time": float(half_time),
+            "upper_time": float(upper_time), "upper_rate": float((UPPER_TO - UPPER_FROM) * final / upper_time)}
 
 
 def read_model_table(path):
-    """Time and vtune from the model's step table, two numbers a row after comment lines."""
+    """Time, vtune and the step's reference edge from the model's step table: two numbers a row, comment lines,
+    and one comment `# step_s TIME`."""
     try:
-        rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip() and not line.startswith("#")]
+        lines = [line.strip() for line in Path(path).read_text().split("\n") if line.strip()]
     except OSError as error:
         raise MeasureError(f"{path}: {error}") from None
+    steps = [line.split() for line in lines if line.startswith("# step_s")]
+    rows = [line.split() for line in lines if not line.startswith("#")]
     if not rows:
         raise MeasureError(f"{path}: no data rows")
+    if len(steps) != 1 or len(steps[0]) != 3:
+        raise MeasureError(f"{path}: {len(steps)} step lines, one `# step_s TIME` needed")
     try:
         data = np.array(rows, dtype=float)
+        step = float(steps[0][2])
     except ValueError as error:
         raise MeasureError(f"{path}: garbled row ({error})") from None
     if data.ndim != 2 or data.shape[1] != 2:
         raise MeasureError(f"{path}: rows are not pairs of time and vtune")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: a value is not finite or time does not rise")
-    return data[:, 0], data[:, 1]
+    if not data[0, 0] < step < data[-1, 0]:
+        raise MeasureError(f"{path}: the step at {step:g} s lies outside the table")
+    return data[:, 0], data[:, 1], step
 
 
-def drift(time, value, ref, threshold):
-    """Change of value from the first to the last whole reference cycle, each averaged over its cycle."""
+def drift(time, value, ref, threshold, group=5):
+    """Change of value's mean from the first `group` whole reference cycles to the last `group`. The modulator's
+    words on N = 16.4 repeat every five cycles, and so does their ripple, which a group of five takes out."""
     edges = rising_edges(time, ref, threshold)
-    if len(edges) < 3:
-        raise MeasureError(f"{len(edges)} reference edges, at least 3 needed for a drift")
+    if len(edges) < group + 2:
+        raise MeasureError(f"{len(edges)} reference edges, at least {group + 2} needed for a drift over groups of {group}")
     means = cycle_means(time, value, edges)
-    return float(means[-1] - means[0])
+    return float(np.mean(means[-group:]) - np.mean(means[:group]))
 
 
 def percent_error(model, transistors):

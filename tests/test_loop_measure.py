@@ -74,15 +74,17 @@ def correction_case(gain):
 
 
 def test_corrections_right_sign():
-    (errors, steps, wrong), lags = correction_case(1e8)
+    (errors, steps, right, wrong), lags = correction_case(1e8)
     assert wrong == 0
-    assert errors == pytest.approx(lags[:len(errors)], abs=3e-12)
+    assert right == 8
+    assert errors == pytest.approx(lags, abs=3e-12)
     assert steps[0] == pytest.approx(0.03, rel=0.05)
 
 
 def test_corrections_swapped_sign_counted():
-    (errors, steps, wrong), lags = correction_case(-1e8)
-    assert wrong == int(np.sum(np.abs(lags[:len(errors)]) > 100e-12))
+    (errors, steps, right, wrong), lags = correction_case(-1e8)
+    assert right == 0
+    assert wrong == 8
 
 
 def test_corrections_without_divider_fail():
@@ -121,12 +123,23 @@ def test_exponential_step():
     assert response["final"] == pytest.approx(0.05, rel=1e-3)
     assert response["peak"] == pytest.approx(0.05, rel=3e-3)
     assert response["half_time"] == pytest.approx(150e-9 * np.log(2), rel=0.03)
+    assert response["upper_time"] == pytest.approx(150e-9 * np.log(5), rel=0.03)
+    assert response["upper_rate"] == pytest.approx(0.4 * 0.05 / (150e-9 * np.log(5)), rel=0.03)
 
 
 def test_exponential_step_down():
     response = loop_measure.step_response(*exponential(sign=-1), STEP_TIME, PERIOD, -1)
     assert response["final"] == pytest.approx(0.05, rel=1e-3)
     assert response["half_time"] == pytest.approx(150e-9 * np.log(2), rel=0.03)
+    assert response["upper_time"] == pytest.approx(150e-9 * np.log(5), rel=0.03)
+
+
+def test_slower_step_in_either_order():
+    fast = loop_measure.step_response(*exponential(tau=150e-9), STEP_TIME, PERIOD, 1)
+    slow = loop_measure.step_response(*exponential(tau=300e-9), STEP_TIME, PERIOD, 1)
+    assert slow["upper_time"] == pytest.approx(2 * fast["upper_time"], rel=0.03)
+    assert loop_measure.percent_error(slow["upper_rate"], fast["upper_rate"]) == pytest.approx(-50, abs=2)
+    assert loop_measure.percent_error(fast["upper_rate"], slow["upper_rate"]) == pytest.approx(100, abs=4)
 
 
 def test_damped_step():
@@ -136,6 +149,54 @@ def test_damped_step():
     shape = 1 - np.exp(-zeta * omega * fine) * (np.cos(damped_omega * fine) + zeta / np.sqrt(1 - zeta**2) * np.sin(damped_omega * fine))
     assert response["peak"] == pytest.approx(0.05 * (1 + np.exp(-zeta * np.pi / np.sqrt(1 - zeta**2))), rel=0.01)
     assert response["half_time"] == pytest.approx(fine[np.argmax(shape >= 0.5)], rel=0.03)
+
+
+# the linear loop: the pump's mean current Icp e fref into C1, R2 with C2 and R3 with C3, and the oscillator
+# on vtune, solved exactly for a step of N at STEP_TIME
+REF_HZ, DIVIDE, STEP_N, GAIN_HZ_PER_V = 100e6, 16.4, 0.1, 35e6
+PUMP_A, R2_OHM = 120e-6, 20.7e3
+
+
+def linear_step(pump=PUMP_A, r2=R2_OHM, c1=0.83e-12, c2=50e-12, r3=4e3, c3=2e-12):
+    matrix = np.array([
+        [-(1 / r2 + 1 / r3) / c1, 1 / (r2 * c1), 1 / (r3 * c1), pump * REF_HZ / c1],
+        [1 / (r2 * c2), -1 / (r2 * c2), 0, 0],
+        [1 / (r3 * c3), 0, -1 / (r3 * c3), 0],
+        [0, 0, -GAIN_HZ_PER_V / (DIVIDE * REF_HZ), 0],
+    ])
+    values, vectors = np.linalg.eig(matrix)
+    drive = np.linalg.solve(vectors, np.array([0, 0, 0, STEP_N / DIVIDE]))
+    time = np.arange(0, 3e-6, 0.5e-9)
+    after = np.clip(time - STEP_TIME, 0, None)
+    states = (np.expm1(np.outer(after, values)) / values * drive) @ vectors.T
+    return time, 0.8 + states[:, 2].real + wander(time)
+
+
+def linear_response(**changes):
+    return loop_measure.step_response(*linear_step(**changes), STEP_TIME, PERIOD, 1, final_cycles=50)
+
+
+def test_linear_loop_final_excursion():
+    assert linear_response()["final"] == pytest.approx(STEP_N * REF_HZ / GAIN_HZ_PER_V, rel=0.05)
+
+
+@pytest.mark.parametrize("changes", [{"pump": 0.7 * PUMP_A}, {"pump": 1.3 * PUMP_A}])
+def test_pump_current_moves_both_figures(changes):
+    nominal, changed = linear_response(), linear_response(**changes)
+    assert abs(loop_measure.percent_error(changed["upper_rate"], nominal["upper_rate"])) > 20
+    assert abs(loop_measure.percent_error(changed["upper_time"], nominal["upper_time"])) > 20
+
+
+@pytest.mark.parametrize("changes", [{"r2": 0.7 * R2_OHM}, {"r2": 1.3 * R2_OHM}])
+def test_zero_resistor_moves_the_rate(changes):
+    nominal, changed = linear_response(), linear_response(**changes)
+    assert abs(loop_measure.percent_error(changed["upper_rate"], nominal["upper_rate"])) > 20
+
+
+def test_higher_gain_rises_faster():
+    nominal, stronger = linear_response(), linear_response(pump=1.3 * PUMP_A)
+    assert stronger["upper_rate"] > nominal["upper_rate"]
+    assert stronger["upper_time"] < nominal["upper_time"]
 
 
 def test_step_against_its_direction_fails():
@@ -155,27 +216,42 @@ def test_percent_error_in_both_orders():
     assert loop_measure.percent_error(1.0, 1.1) == pytest.approx(-9.0909, rel=1e-4)
 
 
+MODEL_TABLE = "# time_s vtune_v\n1e-8 0.8\n2e-8 0.81\n# step_s 2.5e-8\n3e-8 0.83\n"
+
+
 def test_model_table(tmp_path):
     table = tmp_path / "step.txt"
-    table.write_text("# time_s vtune_v\n1e-8 0.8\n2e-8 0.81\n")
-    time, vtune = loop_measure.read_model_table(table)
-    assert list(vtune) == [0.8, 0.81]
+    table.write_text(MODEL_TABLE)
+    time, vtune, step = loop_measure.read_model_table(table)
+    assert list(time) == [1e-8, 2e-8, 3e-8]
+    assert list(vtune) == [0.8, 0.81, 0.83]
+    assert step == 2.5e-8
 
 
-def test_missing_and_garbled_model_tables_fail(tmp_path):
+@pytest.mark.parametrize("edit", [("2e-8 0.81", "2e-8 volts"), ("2e-8 0.81", "2e-8"), ("# step_s 2.5e-8\n", ""),
+                                  ("# step_s 2.5e-8", "# step_s soon"), ("# step_s 2.5e-8", "# step_s 4e-8"),
+                                  ("\n3e-8", "\n# step_s 2.6e-8\n3e-8"), ("3e-8 0.83", "1.5e-8 0.83")])
+def test_garbled_model_tables_fail(tmp_path, edit):
+    table = tmp_path / "step.txt"
+    table.write_text(MODEL_TABLE.replace(*edit))
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.read_model_table(table)
+
+
+def test_missing_model_table_fails(tmp_path):
     with pytest.raises(loop_measure.MeasureError):
         loop_measure.read_model_table(tmp_path / "absent.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("# time_s vtune_v\n1e-8 0.8\n2e-8 volts\n")
-    with pytest.raises(loop_measure.MeasureError):
-        loop_measure.read_model_table(garbled)
-    short = tmp_path / "short.txt"
-    short.write_text("# time_s vtune_v\n1e-8\n")
-    with pytest.raises(loop_measure.MeasureError):
-        loop_measure.read_model_table(short)
 
 
-def test_drift_of_a_ramp():
-    time = np.arange(0, 100e-9, 2e-12)
+def test_drift_of_a_ramp_under_ripple():
+    time = np.arange(0, 105e-9, 2e-12)
     ref = square(time, 10e-9, 1e-9)
-    assert loop_measure.drift(time, 0.8 - 1e6 * time, ref, 0.9) == pytest.approx(-0.08, rel=1e-3)
+    ramp = 0.8 - 1e6 * time
+    assert loop_measure.drift(time, ramp, ref, 0.9) == pytest.approx(-0.05, rel=1e-3)
+    assert loop_measure.drift(time, ramp + wander(time), ref, 0.9) == pytest.approx(-0.05, rel=1e-3)
+
+
+def test_drift_of_a_short_run_fails():
+    time = np.arange(0, 50e-9, 2e-12)
+    with pytest.raises(loop_measure.MeasureError):
+        loop_measure.drift(time, np.full_like(time, 0.8), square(time, 10e-9, 1e-9), 0.9)

@@ -18,7 +18,7 @@ The pfd, pump, filter and bias are transistors. XSPICE's event-driven oscillator
 | divider delay | each line is delayed by a channel cycle and that modulus' measured delay, less the bridge and gate delays, then merged into div_out through a 50 ps bridge |
 | reference | a gated ring of event-driven gates (100 MHz exactly) through a 200 ps bridge and the kit's buf_2 |
 | start | the reference is started on the divider: its first edge leads the divider edge after two equal periods by 1 ns, and the pfd and the modulator are enabled 3 ns ahead of it |
-| step | 280 reference cycles after the start the fraction rises by 0.02 (335544 of 2^24) on a falling reference edge, and the run goes on for 150 cycles |
+| step | 280 reference cycles after the start the fraction rises by 0.1 (1677722 of 2^24), to N = 16.5, on a falling reference edge, and the run goes on for 150 cycles |
 
 Two timing rules of the co-simulation set the run's step. d_cosim feeds its inputs to Icarus only when an analog step is accepted, and an output that comes later than its delay after the input forces the analog step back. With a co-simulation delay of 1 ps or 30 ps and block outputs timed inside Icarus, the analog solver later fell behind the Icarus time ("XSPICE time is behind vtime", then "time reversal in Icarus Shim VPI"), which moves inputs by up to 260 ps. Every output of the block now changes on an input edge, and the co-simulation delay (500 ps) is not below the largest analog step (500 ps), so every output is taken at once. The settling run has given no such message since. The second rule is d_osc's own: it queues its next edge from the last accepted time point, so the analog step must stay under half its period. At half the tank frequency that half period is 0.61 ns.
 
@@ -28,16 +28,24 @@ The lock figures (slips and mean phase error) are taken over the last 200 refere
 
 ## Step against the model
 
-The model (`tb/step_tb.sv` with the bench's parameter file, the same band and gain code) runs the same step of N by 0.02 at 2800 ns. In both runs the step time is the first rising reference edge that accumulates the new fraction, and vtune is averaged over each reference period and then over a centred window of 5 periods, which takes out the modulator's wander without delaying the response. The excursion is taken from the mean of the 50 periods before the step.
+The model repeats the settling run's start and step (`model/preset_step_tb.sv` with the bench's parameter file, band and gain code). Every filter node starts at the lock voltage, the modulator is held in reset until the first reference edge, and that edge leads the divider edge that ends the next period of 16 by 1 ns. The fraction steps on the same falling reference edge as in the settling run, so both runs take the same words throughout. The model's vtune is written every 0.1 ns. In both runs the step time is the first rising reference edge that accumulates the new fraction, and vtune is averaged over each reference period and then over a centred window of 5 periods. The excursion is taken from the mean of the 50 periods before the step, and the final excursion from the last 50 periods.
 
 | figure | meaning |
 |---|---|
-| loop.step_level_error_pct | the model's peak excursion of vtune after the step against the transistor run's, 100·(model − transistors)/transistors |
-| loop.step_time_error_pct | the same for the time from the step to half the final excursion, the final excursion being the mean of the last 50 periods |
+| loop.step_time_error_pct | the model's time for vtune to rise from half to nine tenths of its final excursion, against the transistor run's, 100·(model − transistors)/transistors |
+| loop.step_level_error_pct | the same for vtune's mean rate over that rise, four tenths of the final excursion over that time |
+
+Both crossings are interpolated between the averaged periods. Both figures follow the loop's own dynamics. In the model at tt, with the parameter file, band 34 and gain code 34 of the loop bench's tt run at 89b85c6, 0.7 and 1.3 times the pump current moved the rate by -40% and +31% and the time by +74% and -25%, and 0.7 and 1.3 times R2 moved the rate by -34% and +28% (development runs of the model from the settling run's start, 1.3 CPU-seconds each). The measurement's tests hold the linear loop's response with the same changes, which both figures must tell apart from nominal by more than 20%.
+
+Earlier definitions did not. The peak excursion is mostly the final excursion, ΔN·fref/Kvco, which both sides take from the same tuning curve, and it moved by less than 5% for either pump current. The time to half the final excursion moved by only -16% for 1.3 times the pump current, because it includes the few reference periods that the step takes through the modulator and the divider. The peak rate of vtune, averaged over five periods, moved by only +12% for 1.3 times R2 and -17% for 0.7 times, because C1 and R2 set the time in which the proportional path builds up, and the feedback has already slowed the rise when it has.
 
 ## Ten cycles of the transistor loop
 
-The whole transistor loop starts from the filter state at which the settling run comes to rest, moved by the fitted oscillator's known error. That state is the fitted curve's lock voltage: the settling run's filter, averaged over the 50 periods before the step, rested 0.03, -0.19 and 0.31 mV from it at tt, ss and ff in the clean-clone run at commit a8d1b4d, and the bench prints the difference as settle_rest_offset_mv. Starting from the lock voltage rather than from the settling run's own end lets the two runs go side by side in two processes. The transistor oscillator is run at that voltage (one point of `benches/vco_char.py`), and its difference from the table's frequency is divided by the chord gain. The tank starts from a 40 mV imbalance, the modulator's start logic waits for two equal divider periods, and the first reference edge leads the next divider edge by 0.2 ns. The run is judged on count (no slip over its last nine cycles) and on the sign of each correction, and prints its vtune drift (the change of vtune's mean from the first to the last whole reference cycle) and its mean pfd error beside the count.
+The ten cycles start in lock. The filter starts where the settling run comes to rest, the fitted curve's lock voltage (the settling run's filter, averaged over the 50 periods before the step, rested within 0.3 mV of it at every corner), moved by the whole loop's own oscillator error there. That error comes from a short run of the whole transistor loop at the lock voltage before the reference starts (24 ns, the tank's frequency counted over the last 10 ns), because in the loop the divider's retiming flops and the wiring load the tank, which the oscillator bench's circuit leaves out. The tank then runs about 7 MHz (0.4%) below the characterisation at every corner, and the start voltage is where the tuning curve, scaled by that ratio, meets the channel.
+
+The modulator starts in the state that the settling run reaches on reference edge 280, just before its step. The Icarus block clocks the RTL modulator through a reset edge and 279 more edges, 1 fs a half period, at the start of the run, and checks its last two words against `model/mash.py`. Until the start the divider holds the word before the last, so the start logic sees equal periods. On the start edge the word bus takes the modulator's word, and from the first reference edge the modulator runs on the reference. The first reference edge comes at the phase error that the loop in lock has on that cycle: each word sets the divider period that ends three edges later, so each error is the last one plus its period's departure from N, and the mean over the settling run's lock window is zero. On N = 16.4 that error follows the words' five-cycle pattern between -0.37 and +0.49 ns, and on cycle 281 it is +0.125 ns.
+
+The run saves the tank, the divider's load edge and the word bits. It judges the length of every div_out period from the one before the first reference edge on, in tank cycles against the word in force at its load edge, with the divider bench's own measurement (`benches/divider_measure.py`). It also judges every comparison whose error is over 100 ps by the sign of the pump node's step across its pulses, and the bench fails with fewer than three judged comparisons or fewer than ten judged periods. A wrong period or a wrong correction counts as a slip in the rows lock and lock_typical. The bench prints the counts beside its drift, the change of vtune's mean from the first five whole cycles to the last five, which takes out the words' five-cycle ripple.
 
 ## Figures
 
@@ -102,3 +110,15 @@ At ff (-40 °C, 1.89 V) the ten-cycle transistor run stopped in the BSIM paramet
 In the clean-clone run at c61e0d7, the first with the oscillator's gate bias at 1.35 V (`doc/notes/vco.md`, Pair voltages at the low-passive crossings), the ten-cycle transistor run at ff stopped at 68.9 ns with "-721.339 out of range for cosh" in a varactor of group c, followed by a time step too small at tankp. The single transistor run of `make loop-whole` at tt stopped the same way at 708 ns (795 V, group d). The settling run and the transistor runs at tt and ss ran through. Each is a Newton iterate far outside the circuit's range, which the varactor model's cosh cannot take, not a state that the circuit reaches.
 
 The transistor decks then took `itl4=100`, and the next clean-clone run (f4f0013) stopped at the same time point. Run by hand, the ff deck of that run repeated the stop only with signoff's ngspice start-up file (`SPICE_USERINIT_DIR`, which selects the kit's HSPICE compatibility mode). With that file, the deck stopped at 68.9 ns as it stood and with `vntol=1e-7 abstol=1e-13`, and ran through to 165 ns with the default solver in place of klu (366 CPU-seconds), with gear integration, and with the oscillator's earlier 1.05 V gate bias (development runs on 2026-12-22). Runs by hand without the start-up file had all gone through and showed nothing. The transistor decks now use the default solver, which takes about 15% more CPU than klu and leaves the integration and the step as they were. Gear integration is not used, because it damps the tank.
+
+### Whole loop's tank below the characterisation
+
+With the modulator started in its locked state, the first ten-cycle run at tt still started about 7 MHz off the channel. Its start voltage came from one point of the oscillator bench's circuit, 32 kHz from the fitted table, but in the whole loop the tank ran 0.43% lower (7.07 MHz at 1.64 GHz at tt, and 9798 to 9801 ps for 16 cycles at every corner in the clean-clone runs at ac057d7 and 89b85c6). The divider's retiming flops and the wiring estimates on the tank load it, and the oscillator bench's circuit carries only the LO buffer and the first CML cell. The bench now measures the whole loop's own tank before the ten cycles, which costs about 80 CPU-seconds, and starts at 1.029 V at tt, 0.20 V above the fitted lock voltage. The same load is missing from the characterisation, so the model's band table and lock voltages, and the settling run's oscillator, sit about 0.4% above the loop's tank.
+
+### Ripple of a step of 0.02
+
+With the model started from the settling run's state, a step of N by 0.02 to 16.42 left vtune a ripple that no short average removes. The words on 16.42 repeat every 50 cycles, and their ripple, averaged over five periods, kept 1.8 mV rms and up to 4 mV on a response of 60 mV, with a slow part near 2 MHz. It moved the crossing times by several periods, so that 1.3 times the pump current moved the rise time by only -19% (development runs of the model). A step to 16.5, whose words repeat every two cycles, gives five times the response and leaves far less ripple.
+
+### Step down to 16.3
+
+The first step went down to 16.3, which keeps vtune away from the pump's upper compliance. In the settling run at tt the divider then led the reference by up to 1.5 ns during the response. The fitted divider takes the word at each period's end, about 3.6 ns before div_out, and the word changes half a reference period after each reference edge, so with the divider 1.2 ns ahead the period's end came before the change and took the previous word. A period of 19 cycles came where the modulator gave 14, the error jumped by 2.7 ns and vtune rang by ±300 mV. The transistor divider loads its word at the same point of the period, so the same happens there. The loop only leads that far on such a large downward step, which a channel write does not make in lock because it restarts calibration. The step now goes up to 16.5, where the divider lags and the load moves away from the change.

@@ -53,6 +53,8 @@ G(s) = Icp · Z(s) · Kvco / (N · s) · exp(-s T / 2),
 
 where the detector gives Icp/2π per radian and the oscillator 2πKvco/s radians per volt. Z(s) is the transimpedance from the pump output to vtune of C1, R2 with C2, and R3 with C3. Icp is (`pump_least_units` + gain code) · `pump_unit_a`, the effective current from charge per cycle, with the trim at zero. Kvco is the slope of the chosen band's own curve at the voltage where it reaches N · 100 MHz. T is the reference period. The crossover is found by bisection on a logarithmic grid from 1 kHz to 1 GHz, and a loop that crosses unity other than once, falling, stops the bench. The phase is unwrapped from the low end, where a type-2 loop starts at -180°.
 
+The loop bench compares the model with the transistors on a step of N from 16.4 to 16.5 (loop notes). Its top, `model/preset_step_tb.sv`, starts the model as the settling run starts: every filter node at the lock voltage (`+vtune0`), the oscillator running from bias enable, the modulator released on the first reference edge, and that edge leading the divider edge at the end of the next period of 16 by `+lead_ns`. It steps the fraction on the falling reference edge that the settling run steps on, writes vtune every `+sample_ns` after bringing the model to that time, and marks the reference edge that takes the step with a `# step_s` line.
+
 The logic's gain trim assumes a fixed unit current. A pump whose real unit current differs, such as a unit resistor drawn at the wrong length, shows up here because the characterisation measures the charge per cycle while the logic does not.
 
 ## Results
