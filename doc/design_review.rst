@@ -191,6 +191,16 @@ Review of the calibrated loop
      - Severity
      - Fix
      - Covered by
+   * - 26
+     - The ten transistor cycles were judged by the count of div_out edges and the sign of corrections over 100 ps, so a period one tank cycle long or short passed, and the modulator started from reset, so vtune's drift showed a start-up.
+     - serious
+     - The ten-cycle run saves the tank, the divider's load edge and the word bits, and judges every div_out period's length in tank cycles against the word in force with the divider bench's own measurement. The RTL modulator is clocked through the settling run's count of reference edges at the start of the run, the first reference edge comes at the loop's own phase error on that cycle, and the filter starts at the whole loop's own lock voltage. The bench prints the periods judged, the wrong ones and the corrections of each sign, and fails with fewer than three judged corrections. A wrong period or correction counts as a slip.
+     - Rows lock and lock_typical; ``tests/test_loop_measure.py``.
+   * - 28
+     - The model's step started from 0 V at an arbitrary phase while the settling run started in lock, and the level figure, the peak excursion, is mostly ΔN·fref/Kvco from the same curve on both sides, so it could not see the pump current.
+     - serious
+     - ``model/preset_step_tb.sv`` starts the model as the settling run starts, and both step N from 16.4 to 16.5 on the same reference edge. loop.step_level_error_pct is now the mean rate of vtune while it rises from half to nine tenths of its final excursion and loop.step_time_error_pct the time that rise takes, on vtune averaged over each reference period and then over five (finding 39). 0.7 and 1.3 times the pump current moved the rate by -36.9% and +35.7%, and 0.7 and 1.3 times R2 by -34.7% and +30.5% (``doc/notes/loop.md``, Step against the model).
+     - Rows model_step_level and model_step_time; ``tests/test_loop_measure.py`` (the linear loop with 0.7 and 1.3 times the pump current and R2).
    * - 27
      - The reference spur was read with the divider edge held at one lag, which is integer-N operation, while under MASH 1-1-1 the edge wanders about 430 ps rms and the mean pump current carries a line at the reference.
      - minor
@@ -216,6 +226,16 @@ Review of the calibrated loop
      - minor
      - The gain trim, the loop bench's preset and the pump bench's spur code take 0.80. The crossovers at tt now lie from 0.912 to 0.998 MHz (0.860 MHz at worst before), with 55.3° the least phase margin at ss. The steps out of restart and out of the search clear the counter, and the bench times every settle at 300 cycles.
      - Rows bandwidth, phase_margin, cold_start and logic_bench (case manual_gain).
+   * - 39
+     - The overshoot above the final excursion, and any figure normalised to the final excursion, hardly moves with the pump current.
+     - serious
+     - The level figure is a rate, the mean rise rate between half and nine tenths of the final excursion, which moves by more than 20% for 0.7 and 1.3 times the pump current or R2 in the model and in the linear loop of the tests.
+     - Rows model_step_level and model_step_time.
+   * - 40
+     - Taking the modulator's state from the settling run would put the ten-cycle run after it, on the critical path.
+     - serious
+     - The RTL modulator is deterministic, so the ten-cycle run's Icarus block clocks it through the settling run's 280 reference edges in its first microseconds and checks its last two words against those of ``model/mash.py``. The two runs stay side by side; the whole loop's oscillator point adds about 90 CPU seconds before the ten cycles.
+     - CI time in the closing note.
    * - L1
      - With the extracted CML cells in the divider bench, div_out came 3.3 to 4.0 ns after its count end at ss. The measurement's trace through the stages then landed whole tank periods apart and stopped a mismatch sample, the last period of the 1.60 GHz segment ended after the run, and the delay spread at 2.0 GHz rose to 2.13 ps against the 2 ps of divider_delay_spread, because the retiming's conversion followed the level of the shared bias node of div_retime.
      - serious

@@ -97,8 +97,8 @@ The whole transistor loop costs about 2.6 CPU-seconds a simulated nanosecond, fa
 | pump.spur_dbc | reference spur from vtune's component at the reference while the PFD's divider input follows the modulator's own lags on N = 16.4 over 64 cycles, about the loop's lock point, at the corner's highest oscillator gain (narrowband FM); pump.spur_integer_dbc gives the integer-N figure beside it |
 | model.bandwidth_mhz, model.phase_margin_deg | open-loop unity-gain crossover and phase margin of the fitted loop at the gain code that the logic chose, worst of N = 16.0, 16.4 and 16.8 |
 | model.jitter_ps | integrated output jitter from 10 kHz to 50 MHz at N = 16.4 (estimate) |
-| loop.step_level_error_pct | the model's peak excursion of vtune after a step of N by 0.02, against the transistor settling run's, as 100 (model - transistors) / transistors, each averaged over reference periods |
-| loop.step_time_error_pct | the same comparison for the time from the step to half the final excursion |
+| loop.step_level_error_pct | after a step of N from 16.4 to 16.5, the model's mean rate of vtune while it rises from half to nine tenths of its final excursion, against the transistor settling run's, as 100 (model - transistors) / transistors, on vtune averaged over each reference period and then over five; the model starts as the settling run starts |
+| loop.step_time_error_pct | the same comparison for the time that rise takes |
 
 ## Registers
 

@@ -35,13 +35,13 @@ The model repeats the settling run's start and step (`model/preset_step_tb.sv` w
 | loop.step_time_error_pct | the model's time for vtune to rise from half to nine tenths of its final excursion, against the transistor run's, 100·(model − transistors)/transistors |
 | loop.step_level_error_pct | the same for vtune's mean rate over that rise, four tenths of the final excursion over that time |
 
-Both crossings are interpolated between the averaged periods. Both figures follow the loop's own dynamics. In the model at tt, with the parameter file, band 34 and gain code 34 of the loop bench's tt run at 89b85c6, 0.7 and 1.3 times the pump current moved the rate by -40% and +31% and the time by +74% and -25%, and 0.7 and 1.3 times R2 moved the rate by -34% and +28% (development runs of the model from the settling run's start, 1.3 CPU-seconds each). The measurement's tests hold the linear loop's response with the same changes, which both figures must tell apart from nominal by more than 20%.
+Both crossings are interpolated between the averaged periods. Both figures follow the loop's own dynamics. In the model at tt, with the parameter file, band 34 and gain code 39 of the loop bench's tt run on the benches of this section, 0.7 and 1.3 times the pump current (pump_unit_a) moved the rate by -36.9% and +35.7% and the time by +65.7% and -27.6%, and 0.7 and 1.3 times R2 moved the rate by -34.7% and +30.5% and the time by +59.9% and -24.7% (development runs of `model/preset_step_tb.sv` from the settling run's start, with the parameter file so scaled). The measurement's tests hold the linear loop's response with the same changes, which both figures must tell apart from nominal by more than 20%.
 
-Earlier definitions did not. The peak excursion is mostly the final excursion, ΔN·fref/Kvco, which both sides take from the same tuning curve, and it moved by less than 5% for either pump current. The time to half the final excursion moved by only -16% for 1.3 times the pump current, because it includes the few reference periods that the step takes through the modulator and the divider. The peak rate of vtune, averaged over five periods, moved by only +12% for 1.3 times R2 and -17% for 0.7 times, because C1 and R2 set the time in which the proportional path builds up, and the feedback has already slowed the rise when it has.
+Earlier definitions did not. In the same runs the peak excursion moved by 0.3% and 1.1% for 0.7 and 1.3 times the pump current and by 3.0% for either R2: it is mostly the final excursion, ΔN·fref/Kvco, which both sides take from the same tuning curve. The time to half the final excursion moved by +29.0% and -15.1% for the pump current and +18.6% and -8.5% for R2, because it includes the few reference periods that the step takes through the modulator and the divider.
 
 ## Ten cycles of the transistor loop
 
-The ten cycles start in lock. The filter starts where the settling run comes to rest, the fitted curve's lock voltage (the settling run's filter, averaged over the 50 periods before the step, rested within 0.3 mV of it at every corner), moved by the whole loop's own oscillator error there. That error comes from a short run of the whole transistor loop at the lock voltage before the reference starts (24 ns, the tank's frequency counted over the last 10 ns), because in the loop the divider's retiming flops and the wiring load the tank, which the oscillator bench's circuit leaves out. The tank then runs about 7 MHz (0.4%) below the characterisation at every corner, and the start voltage is where the tuning curve, scaled by that ratio, meets the channel.
+The ten cycles start in lock. The filter starts where the settling run comes to rest, the fitted curve's lock voltage (the settling run's filter, averaged over the 50 periods before the step, rested 0.21, -0.21 and 0.10 mV from it at tt, ss and ff in the clean-clone run at b9d2576), moved by the whole loop's own oscillator error there. That error comes from a short run of the whole transistor loop at the lock voltage before the reference starts (24 ns, the tank's frequency counted over the last 10 ns), because in the loop the divider's retiming flops and the wiring load the tank, which the oscillator bench's circuit leaves out. The tank then runs 7.06 MHz (0.43%) below the characterisation at tt (development run of the loop bench at tt), and the start voltage is where the tuning curve, scaled by that ratio, meets the channel: 1.026 V at tt, 0.20 V above the fitted lock voltage.
 
 The modulator starts in the state that the settling run reaches on reference edge 280, just before its step. The Icarus block clocks the RTL modulator through a reset edge and 279 more edges, 1 fs a half period, at the start of the run, and checks its last two words against `model/mash.py`. Until the start the divider holds the word before the last, so the start logic sees equal periods. On the start edge the word bus takes the modulator's word, and from the first reference edge the modulator runs on the reference. The first reference edge comes at the phase error that the loop in lock has on that cycle: each word sets the divider period that ends three edges later, so each error is the last one plus its period's departure from N, and the mean over the settling run's lock window is zero. On N = 16.4 that error follows the words' five-cycle pattern between -0.37 and +0.49 ns, and on cycle 281 it is +0.125 ns.
 
@@ -103,7 +103,7 @@ The transistor divider gave its first rising edges at 6.7 and 11.6 ns, a short p
 
 ### Transistor run at ff
 
-At ff (-40 °C, 1.89 V) the ten-cycle transistor run stopped in the BSIM parameter check with "u0 at current temperature = -0.00398 is not positive" for xloop.xdivider.xextend.xdrive.xn, the nfet of the extension's output inverter (nfet_01v8, w=5.2 nf=2 l=0.15, kit bin nshort_model.16). The settling run has no transistor divider and ran at ff. Until that inverter is resized the loop bench fails at ff.
+At ff (-40 °C, 1.89 V) the ten-cycle transistor run stopped in the BSIM parameter check with "u0 at current temperature = -0.00398 is not positive" for xloop.xdivider.xextend.xdrive.xn, the nfet of the extension's output inverter (nfet_01v8, w=5.2 nf=2 l=0.15, kit bin nshort_model.16). The settling run has no transistor divider and ran at ff. The inverter's nfet now has 2.5 um fingers (w=5 nf=2, `spice/div_extend.spice`), in a bin whose mobility stays positive at -40 C, and the loop bench has run through at ff since.
 
 ### Varactor iterate at ff with the pair's gate at 1.35 V
 
@@ -113,7 +113,7 @@ The transistor decks then took `itl4=100`, and the next clean-clone run (f4f0013
 
 ### Whole loop's tank below the characterisation
 
-With the modulator started in its locked state, the first ten-cycle run at tt still started about 7 MHz off the channel. Its start voltage came from one point of the oscillator bench's circuit, 32 kHz from the fitted table, but in the whole loop the tank ran 0.43% lower (7.07 MHz at 1.64 GHz at tt, and 9798 to 9801 ps for 16 cycles at every corner in the clean-clone runs at ac057d7 and 89b85c6). The divider's retiming flops and the wiring estimates on the tank load it, and the oscillator bench's circuit carries only the LO buffer and the first CML cell. The bench now measures the whole loop's own tank before the ten cycles, which costs about 80 CPU-seconds, and starts at 1.029 V at tt, 0.20 V above the fitted lock voltage. The same load is missing from the characterisation, so the model's band table and lock voltages, and the settling run's oscillator, sit about 0.4% above the loop's tank.
+With the modulator started in its locked state, the first ten-cycle run at tt still started about 7 MHz off the channel. Its start voltage came from one point of the oscillator bench's circuit, 32 kHz from the fitted table, but in the whole loop the tank ran 0.43% lower (7.07 MHz at 1.64 GHz at tt, and 9798 to 9801 ps for 16 cycles at every corner in the clean-clone runs at ac057d7 and 89b85c6). The divider's retiming flops and the wiring estimates on the tank load it, and the oscillator bench's circuit carries only the LO buffer and the first CML cell. The bench now measures the whole loop's own tank before the ten cycles, which costs about 80 CPU-seconds, and starts at 1.026 V at tt, 0.20 V above the fitted lock voltage (development run of the loop bench at tt). The same load is missing from the characterisation, so the model's band table and lock voltages, and the settling run's oscillator, sit about 0.4% above the loop's tank.
 
 ### Ripple of a step of 0.02
 
