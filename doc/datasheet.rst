@@ -284,7 +284,7 @@ Setting the enable bit starts the sequencer of ``rtl/sequencer.sv``. Each state 
      - 
      - entered when the band search ends at band 0 or 63 more than three counts (4.7 MHz) from the channel. The middle tap stays forced and locked is never asserted
 
-The gain code is the number of pump units that holds Kvco·Icp/N at 35 MHz/V times 150 µA over 16.4, less the 24 units of code 0. Kvco is the count difference across the 0.6 V chord, and one unit is taken as 3 µA times 0.86, the share of its DC current that the pump delivers as charge in a cycle. A code beyond 0 or 63 is clamped and flagged in status bit 3, and the loop still closes.
+The gain code is the number of pump units that holds Kvco·Icp/N at 35 MHz/V times 150 µA over 16.4, less the 24 units of code 0. Kvco is the count difference across the 0.6 V chord, and one unit is taken as 3 µA times 0.80, the pump's charge per cycle over its DC current as the pump bench gives it on the schematic at tt (0.81 at ss and 0.79 at ff, run at 397c2a4). A code beyond 0 or 63 is clamped and flagged in status bit 3, and the loop still closes.
 
 A completed write of the channel register restarts from band search in every state from band search on. On a loss of lock the sequencer restarts from the precharge when bit 1 of the control register is set, and otherwise returns to lock wait with the sticky status flag set. With manual band or manual gain set, the sequencer skips the band search or the gain trim and uses the manual register's code.
 
@@ -297,8 +297,9 @@ The table holds every row of the specification (``signoff/soalo.limits.toml`` an
 
 The runs are named as follows:
 
-- c61e0d7: one clean-clone run of ``.ci/run``, in a fresh clone of main at commit c61e0d7 (2026-12-22), which ran ``make test`` and with it ``signoff run signoff/soalo.toml`` and ``signoff run signoff/cml_div23.toml`` side by side, at tt, ss and ff with the extracted CML cell in every bench. Its figures are recorded in the README. The oscillator's device voltages come from the vco bench's printout of that run, and the routed logic's figures from the flow bench's printout.
-- ac057d7: the next clean-clone run of ``.ci/run`` (2026-12-22), whose loop bench's ten-cycle transistor run takes the default solver in place of klu. The loop figures marked ac057d7 were read from its bench printout while the run was going on.
+- c61e0d7: one clean-clone run of ``.ci/run``, in a fresh clone of main at commit c61e0d7 (2026-12-22), which ran ``make test`` and with it ``signoff run signoff/soalo.toml`` and ``signoff run signoff/cml_div23.toml`` side by side, at tt, ss and ff with the extracted CML cell in every bench. Its figures are recorded in the README.
+- ac057d7: the next clean-clone run of ``.ci/run`` (2026-12-22), whose loop bench's ten-cycle transistor run takes the default solver in place of klu and ran through at ff.
+- 397c2a4: the clean-clone run of ``.ci/run`` at commit 397c2a4 on 2026-12-22, which ran ``make test`` and with it both sign-off configurations side by side as above, in 2752 s of wall time. At that commit the CML cell is the redrawn one, the pump bench reads the reference spur under the modulator, the vco bench reads the oscillator's stress at the pump's compliance ends (0.25 and 1.45 V at 1.8 V, scaled with vdd) as well as at the window's ends, the gain trim takes the measured charge share of 0.80, and the loop bench's ten transistor cycles start in lock and are judged period by period. soalo ended OPEN on the rows jitter and vco_varactor, both listed in ``signoff/pending``, and cml_div23 ended SIGNOFF PASS. Its figures come from the benches' printouts of that run. Every row that still names c61e0d7 gives the same figures, to the digits printed here, in the run at 397c2a4.
 
 .. list-table::
    :header-rows: 1
@@ -313,61 +314,61 @@ The runs are named as follows:
      - Source
      - Run
    * - lock_typical
-     - cycle slips, settling run and ten transistor cycles
+     - cycle slips of the settling run, and slips, wrong periods and wrong corrections together of the ten transistor cycles
      - 0, tt
      - 0, 0
      - 0, 0
      - 0, 0
      - schematic
-     - c61e0d7, ff ac057d7
+     - 397c2a4
    * - lock_typical_offset
      - mean PFD error over the last 200 cycles of the settling run (ps)
      - ±100, tt
-     - -30.0
-     - -33.7
-     - -31.0
+     - -24.5
+     - -27.8
+     - -26.6
      - schematic
-     - c61e0d7, ff ac057d7
+     - 397c2a4
    * - lock
-     - cycle slips, settling run and ten transistor cycles
+     - cycle slips of the settling run, and slips, wrong periods and wrong corrections together of the ten transistor cycles
      - 0
      - 0, 0
      - 0, 0
      - 0, 0
      - schematic
-     - c61e0d7, ff ac057d7
+     - 397c2a4
    * - lock_offset
      - mean PFD error over the last 200 cycles of the settling run (ps)
      - ±100
-     - -30.0
-     - -33.7
-     - -31.0
+     - -24.5
+     - -27.8
+     - -26.6
      - schematic
-     - c61e0d7, ff ac057d7
+     - 397c2a4
    * - power
      - analog supply power in lock (mW)
      - ≤ 50, tt
-     - 17.82
-     - 15.44
-     - 19.61
+     - 17.86
+     - 15.41
+     - 19.71
      - schematic
-     - c61e0d7, ff ac057d7
+     - 397c2a4
    * - model_step_level
-     - model against transistors, peak excursion of vtune after a step of N by 0.02 (%)
+     - model against transistors, mean rise rate of vtune from half to nine tenths of its final excursion after a step of N from 16.4 to 16.5 (%)
      - ±20
-     - -10.0
-     - -13.6
-     - -7.5
+     - -4.8
+     - 2.1
+     - 2.8
      - model against schematic
-     - c61e0d7, ff ac057d7
+     - 397c2a4
    * - model_step_time
-     - model against transistors, time to half the final excursion (%)
+     - model against transistors, time of that rise (%)
      - ±20
-     - -7.8
-     - -6.4
-     - -7.2
+     - 5.4
+     - -2.1
+     - -2.7
      - model against schematic
-     - c61e0d7, ff ac057d7
+     - 397c2a4
    * - divider_periods
      - wrong-length divider periods, moduli 13 to 20 dithered
      - 0
@@ -393,29 +394,29 @@ The runs are named as follows:
      - schematic
      - c61e0d7
    * - bandwidth
-     - crossover after gain trim, worst of N = 16.0, 16.4, 16.8 (MHz)
+     - crossover after gain trim on N = 16.0, 16.4 and 16.8 (MHz)
      - 0.7 to 1.4
-     - 0.874
-     - 0.880
-     - 0.861
+     - 0.912, 0.950, 0.998
+     - 0.949, 0.948, 1.008
+     - 0.931, 0.954, 1.006
      - model
-     - c61e0d7
+     - 397c2a4
    * - phase_margin
      - phase margin after gain trim, worst channel (°)
      - ≥ 50
-     - 58.5
-     - 56.6
-     - 59.2
+     - 57.6
+     - 55.3
+     - 58.6
      - model
-     - c61e0d7
+     - 397c2a4
    * - jitter
      - integrated jitter, 10 kHz to 50 MHz, N = 16.4 (ps rms)
      - ≤ 2.0, tt
-     - 2.26, unmet
+     - 2.32, unmet
      - —
      - —
      - model estimate
-     - c61e0d7
+     - 397c2a4
    * - cold_start
      - band search, gain trim and lock, worst channel (µs)
      - ≤ 120
@@ -444,10 +445,10 @@ The runs are named as follows:
      - highest frequency at the window's high end (GHz)
      - ≥ 1.68
      - 1.810
-     - 1.723
+     - 1.722
      - 1.905
      - schematic
-     - c61e0d7
+     - 397c2a4
    * - band_overlap
      - least overlap of adjacent bands (% of a step)
      - ≥ 25
@@ -457,13 +458,13 @@ The runs are named as follows:
      - schematic
      - c61e0d7
    * - reference_spur
-     - reference spur with the highest oscillator gain (dBc)
+     - reference spur under the modulator on N = 16.4, at the highest oscillator gain (dBc), with the integer-N spur beside it as information
      - ≤ -40
-     - -100.9
-     - -102.5
-     - -98.7
+     - -78.7 (integer-N -100.5, information)
+     - -81.8 (integer-N -101.6, information)
+     - -75.5 (integer-N -98.3, information)
      - schematic
-     - c61e0d7
+     - 397c2a4
    * - static_phase_error
      - static phase error after trim, 10 samples (ps)
      - ±25
@@ -491,11 +492,11 @@ The runs are named as follows:
    * - logic_cases
      - cases run by the logic bench
      - ≥ 8, tt
-     - 12
+     - 14
      - —
      - —
      - RTL and model
-     - c61e0d7
+     - 397c2a4
    * - logic_reset
      - unknown outputs after reset (Icarus)
      - 0, tt
@@ -507,19 +508,19 @@ The runs are named as follows:
    * - logic_setup_slack
      - worst setup slack, slow and fast corners, 5% derate (ns)
      - ≥ 0, tt
-     - 0.143
+     - 0.052
      - —
      - —
      - routed logic
-     - c61e0d7
+     - 397c2a4
    * - logic_hold_slack
      - worst hold slack, slow and fast corners, 5% derate (ns)
      - ≥ 0, tt
-     - 0.108
+     - 0.111
      - —
      - —
      - routed logic
-     - c61e0d7
+     - 397c2a4
    * - logic_routed
      - routing, antenna and DRC violations
      - 0, tt
@@ -531,83 +532,83 @@ The runs are named as follows:
    * - logic_power
      - power of the routed logic at the reference rate (mW)
      - ≤ 50, tt
-     - 5.20
+     - 5.18
      - —
      - —
      - routed logic
-     - c61e0d7
+     - 397c2a4
    * - total_power_mw (goal)
      - power plus logic_power (mW)
      - ≤ 50, tt
-     - 23.02
+     - 23.04
      - —
      - —
      - schematic and routed logic
-     - c61e0d7
+     - 397c2a4
    * - divider_delay_spread
      - spread of div_out's delay over the moduli 13 to 20 (ps)
      - ≤ 2
-     - 0.43
-     - 0.67
-     - 0.19
+     - 0.47
+     - 0.72
+     - 0.23
      - schematic
-     - c61e0d7
+     - 397c2a4
    * - divider_retime_margin
      - least data-to-edge margin of the retiming steps (ps)
      - ≥ 100
-     - 189.2
-     - 159.0
-     - 202.4
+     - 189.4
+     - 150.7
+     - 202.5
      - schematic
-     - c61e0d7
+     - 397c2a4
    * - vco_pair_drain_source
-     - pair drain-source voltage (V)
+     - pair drain-source voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
-     - 1.53
-     - 1.49
-     - 1.57
+     - 1.54
+     - 1.50
+     - 1.58
      - schematic
-     - c61e0d7
+     - 397c2a4
    * - vco_pair_gate_drain
-     - pair gate-drain voltage (V)
+     - pair gate-drain voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
-     - 1.38
-     - 1.20
-     - 1.56
+     - 1.43
+     - 1.23
+     - 1.61
      - schematic
-     - c61e0d7
+     - 397c2a4
    * - vco_switch_gate_drain
-     - bank switch gate-drain voltage (V)
+     - bank switch gate-drain voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
      - 1.82
      - 1.73
      - 1.91
      - schematic
-     - c61e0d7
+     - 397c2a4
    * - vco_switch_junction
-     - bank switch drain-body voltage (V)
+     - bank switch drain-body voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
-     - 1.37
-     - 1.24
-     - 1.50
-     - schematic
-     - c61e0d7
-   * - vco_varactor
-     - voltage across a varactor (V)
-     - ≤ 2.0
-     - 1.65
+     - 1.39
+     - 1.25
      - 1.52
-     - 1.78
      - schematic
-     - c61e0d7
+     - 397c2a4
+   * - vco_varactor
+     - voltage across a varactor, at the window's and the pump's compliance ends (V)
+     - ≤ 2.0
+     - 1.95
+     - 1.80
+     - 2.10, over 2.0 V, pending
+     - schematic
+     - 397c2a4
    * - divider_delay_spread_cold
      - spread of div_out's delay over the moduli 13 to 20, ss at -40 °C (ps)
      - ≤ 2
      - —
-     - 0.51
+     - 0.60
      - —
      - schematic
-     - c61e0d7
+     - 397c2a4
    * - divider_retime_margin_cold
      - least data-to-edge margin of the retiming steps, ss at -40 °C (ps)
      - ≥ 100
@@ -617,35 +618,35 @@ The runs are named as follows:
      - schematic
      - c61e0d7
    * - vco_pair_gate_drain_hot
-     - pair gate-drain voltage, ff at 85 °C and 1.71 V (V)
+     - pair gate-drain voltage, ff at 85 °C and 1.71 V, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
      - —
      - —
-     - 1.74
+     - 1.78
      - schematic
-     - c61e0d7
+     - 397c2a4
    * - vco_pair_drain_source_hot
-     - pair drain-source voltage, ff at 85 °C and 1.71 V (V)
+     - pair drain-source voltage, ff at 85 °C and 1.71 V, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
      - —
      - —
-     - 1.66
+     - 1.68
      - schematic
-     - c61e0d7
+     - 397c2a4
    * - cml_speed
      - highest input frequency of the CML cell into the next cell, 250 MHz steps (GHz)
      - ≥ 2.0
-     - 4.25
+     - 4.50
      - 3.50
-     - 5.25
+     - 5.50
      - extracted
-     - c61e0d7
+     - 397c2a4
 
-One row is not met. The jitter row is missed at tt and stands in ``signoff/pending`` (see Unmet rows and parts not built). The loop bench at ff stopped in the run at c61e0d7: its ten-cycle transistor run ended at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. Its ff figures, and the ten-cycle figures at every corner, come from the run at ac057d7, whose ten-cycle run takes the default solver in place of klu and ran through at ff. The settling-run figures at tt and ss of that run equal those of c61e0d7. The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
+Two rows are not met, and both stand in ``signoff/pending`` (see Unmet rows and parts not built): jitter at tt, and vco_varactor at ff, where a varactor sees 2.10 V with vtune at the pump's compliance floor. The loop bench's transistor runs take the default solver, as they have since ac057d7, because with klu the ten-cycle transistor run at ff stopped in the run at c61e0d7, at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. In the run at 397c2a4 the ten transistor cycles start in lock with the modulator's state after the settling run's count, and every divider period and every pump correction in them is judged. A period whose length differs from its word, or a correction that moves the pump node the wrong way, counts as a slip in the rows lock and lock_typical. The model's step starts as the settling run starts, and the two step figures, the rise rate and the rise time, depend on the pump current and R2. The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
 
-The jitter's shares at tt are 1.25 ps from the MASH quantisation, 1.67 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.21 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the PFD, 0.02 ps from the divider's delay spread and 0.01 ps from the bias (model bench at tt, c61e0d7, each an estimate). The modulator, divider and folded terms come from one sequence and add as one, and the other shares add in root sum of squares.
+The jitter's shares at tt are 1.32 ps from the MASH quantisation, 1.70 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.20 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the PFD, 0.03 ps from the divider's delay spread and 0.01 ps from the bias (model bench at tt, 397c2a4, each an estimate). The modulator, divider and folded terms come from one sequence and add as one, and the other shares add in root sum of squares.
 
-Other figures of the same run describe the blocks that the rows judge.
+Other figures describe the blocks that the rows judge, each from the run that its source names.
 
 .. list-table::
    :header-rows: 1
@@ -657,42 +658,42 @@ Other figures of the same run describe the blocks that the rows judge.
      - ff
      - Source
    * - div_out delay at 2.0 GHz, mean of the moduli (ps)
-     - 3006.4
-     - 3076.5
+     - 3006.1
+     - 3076.2
      - 2950.2
-     - schematic
+     - schematic (397c2a4)
    * - PFD reset pulse (ps)
      - 231
      - 302
      - 179
-     - schematic
+     - schematic (c61e0d7)
    * - pump charge per cycle over DC current
      - 0.80
      - 0.81
      - 0.79
-     - schematic
-   * - ten transistor cycles: mean error (ps), vtune drift (mV)
-     - -51.0, -26.2
-     - -65.2, -19.8
-     - -16.1, -32.8
-     - schematic (ac057d7)
+     - schematic (c61e0d7)
+   * - ten transistor cycles: periods judged and wrong, corrections right and wrong, vtune drift (mV)
+     - 12, 0; 11, 0; -8.3
+     - 12, 0; 8, 0; -8.0
+     - 12, 0; 11, 0; -7.7
+     - schematic (397c2a4)
    * - CML cell area (µm²), extracted wiring (fF)
      - 5325, 397
      - 
      - 
-     - layout
+     - layout (b9d2576)
    * - routed logic: cells, area (µm²)
-     - 4418, 39509
+     - 4257, 38242
      - 
      - 
-     - routed logic
+     - routed logic (397c2a4)
    * - logic cells on the typical Liberty before placement
-     - 3045 (29419 µm²)
+     - 3113 (29317 µm²)
      - 
      - 
-     - synthesis
+     - synthesis (397c2a4)
 
-The CML cell's area and wiring come from ``signoff run signoff/cml_div23.toml`` in the clean-clone run at b9d2576, with the cell redrawn for its supply current and matching (its highest input frequency into the next cell there is 4.5, 3.5 and 5.5 GHz at tt, ss and ff), and the routed logic's cells and area from the flow bench of the run at c61e0d7. The synthesis count comes from ``make logic-synth``, which ``make test`` ran in that run.
+The CML cell's area and wiring come from ``signoff run signoff/cml_div23.toml`` in the clean-clone run at b9d2576, with the cell redrawn for its supply current and matching (its highest input frequency into the next cell there is 4.5, 3.5 and 5.5 GHz at tt, ss and ff), and the run at 397c2a4 gives the same area, wiring and frequencies. The routed logic's cells and area come from the flow bench of the run at 397c2a4, and the synthesis count from ``make logic-synth``, which ``make test`` ran in that run.
 
 Tuning curves
 -------------
@@ -739,7 +740,7 @@ Phase noise
 .. image:: plots/phase_noise.png
    :alt: output phase noise by source at tt, model estimate
 
-The plot gives the output phase noise on N = 16.4 at tt, in total and by source, with the free-running oscillator dashed. Every curve is an estimate of the noise budget, from simulated sensitivities and device noise, averaged over twentieths of a decade. It comes from the model bench at tt (``make phase-noise``, run on 2026-12-22 at 9f632af, blocks on their schematics with the extracted CML cell). ``doc/plots/phase_noise.txt`` holds the table, and its columns integrate to the jitter and the shares of the run at c61e0d7 above (2.26 ps in all).
+The plot gives the output phase noise on N = 16.4 at tt, in total and by source, with the free-running oscillator dashed. Every curve is an estimate of the noise budget, from simulated sensitivities and device noise, averaged over twentieths of a decade. It comes from the model bench at tt (``make phase-noise``, run on 2026-12-22 at 9f632af, blocks on their schematics with the extracted CML cell). ``doc/plots/phase_noise.txt`` holds the table, and its columns integrate to the jitter and the shares of the run at c61e0d7 (2.26 ps in all). That run's gain trim took a charge share of 0.86, and with 0.80 the run at 397c2a4 gives 2.32 ps.
 
 Up to about 3 MHz the total follows the modulator's noise folded by the pump's charge curve, near -90 dBc/Hz up to 70 kHz and -101 to -103 dBc/Hz from 100 kHz to 1 MHz. Above 3.3 MHz the modulator's own quantisation sets it, at -114 to -118 dBc/Hz up to 30 MHz. The pump comes within 5.4 dB of the total near 240 kHz, and the oscillator inside the loop stays at least 13 dB below it. Below the crossover the loop holds the oscillator far under its free-running curve, and above a few MHz the two curves meet.
 
@@ -916,7 +917,9 @@ The first runs of the crossings found two misses, both mended since. At ss_cold 
 Unmet rows and parts not built
 ------------------------------
 
-The jitter row is unmet. The noise budget gives 2.26 ps at tt against 2.0 ps in the run at c61e0d7, and 1.67 ps of it is the modulator's timing error folded by the pump's charge curve, whose slopes beyond 0.2 ns differ between the up and the down side at the trim code that the pump's own search chooses. Three attempts are recorded: 1 pF on each cascode gate of the pump, PFD output pairs that end both pulses on one reset edge, and pump drain nodes of a folded layout with a quarter-size replica and a smaller up steering device. Together they brought the row from 6.91 ps to 2.27 ps, and the mended circuits of 40fc239 leave it at 2.26 ps. A lower bandwidth shrinks the modulator's term but not the folded one, and a trim that adds up current splits the slopes again (``doc/notes/noise.md``, Jitter row). The row needs a pump whose down side delivers the same share of its DC current as its up side, or a trim that acts on the charge of the reset pulse.
+The jitter row is unmet. The noise budget gives 2.32 ps at tt against 2.0 ps in the run at 397c2a4, and 1.70 ps of it is the modulator's timing error folded by the pump's charge curve, whose slopes beyond 0.2 ns differ between the up and the down side at the trim code that the pump's own search chooses. Three attempts are recorded: 1 pF on each cascode gate of the pump, PFD output pairs that end both pulses on one reset edge, and pump drain nodes of a folded layout with a quarter-size replica and a smaller up steering device. Together they brought the row from 6.91 ps to 2.27 ps, and the mended circuits of 40fc239 left it at 2.26 ps in the run at c61e0d7. The gain trim on the measured charge share of 0.80 raises the loop gain, and with it the row stands at 2.32 ps. A lower bandwidth shrinks the modulator's term but not the folded one, and a trim that adds up current splits the slopes again (``doc/notes/noise.md``, Jitter row). The row needs a pump whose down side delivers the same share of its DC current as its up side, or a trim that acts on the charge of the reset pulse.
+
+The vco_varactor row is unmet at ff. Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.45 V at 1.8 V, scaled with vdd, so the vco bench runs bands 0 and 63 there as well as at the window's ends. With vtune at the compliance floor (0.26 V at 1.89 V), band 63, where the tank swings furthest, puts 2.10 V across a varactor at ff, against its 2.0 V (schematic, run at 397c2a4). At the floor tt gives 1.95 V and ss 1.80 V, and ff at 85 °C and 1.71 V, where no row judges the varactor, gives 2.03 V. The design is not mended yet: the floor to which the pump can pull vtune must rise, or the tank's swing in band 63 must fall at ff (*VCO, coil and LO buffer design notes*, Stress at the compliance ends).
 
 The items below are not built or not finished, and ``signoff/pending`` lists each with its reason.
 
@@ -932,5 +935,5 @@ The items below are not built or not finished, and ``signoff/pending`` lists eac
      - the trim search chooses its code on the static phase error alone
    * - PFD reset window
      - the shortest PFD pulse is 231, 302 to 315 and 179 to 181 ps at tt, ss and ff, against the plan's 150 to 300 ps, because faster stages before the reset cut the short pulse (``doc/notes/pfd.md``)
-   * - CML source and drain width fault
-     - a listed miss of the cell's planted faults. With the source and drain strips drawn ten times too wide the extracted cell still divides to 2.0 GHz at ss, so cml_speed cannot catch that slip
+
+The CML cell's planted fault with its source and drain strips drawn ten times too wide is caught: with the fault applied the extracted cell's highest input frequency is 1.5 GHz at ss, under the 2.0 GHz of row cml_speed (run at 397c2a4).
