@@ -7,14 +7,13 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import cml_measure, corner, divider_char  # noqa: E402
+from benches import cml_measure, corner, divider_char, drive  # noqa: E402
 
 BUFFER = "sky130_fd_sc_hd__buf_2"
 MINUTES = 10
 RUN = "cml_run.sp"
 TABLE = "cml_waves.txt"
 STEPS = 50
-AMPLITUDE = 0.2
 SWING_AT = 2.0e9
 
 # the cell divides far above the specification's 2.0 GHz, so the scan takes whole steps of
@@ -34,9 +33,13 @@ SIDES = {2: "0", 3: "vdd"}
 SIDE = """\
 .subckt cml_side vdd vss tankp tankn level clkp clkn outp outn loadp loadn
 
-* tank source resistance
-xrtankp tankp clkp vss sky130_fd_pr__res_high_po_2p85 l=1.4 ; 300 ohm a side, as in the divider bench
-xrtankn tankn clkn vss sky130_fd_pr__res_high_po_2p85 l=1.4 ; matched
+* the coil's series elements, as in the divider bench: each half of the winding, 1.0 nH and
+* 1.5 ohm, with the halves coupled by k = 0.5 as in spice/coil.spice
+rtankp tankp tankpl 1.5
+ltankp tankpl clkp 1n
+ltankn clkn tanknl 1n
+rtankn tanknl tankn 1.5
+ktank ltankp ltankn 0.5
 
 * bias block, enabled through a kit buffer
 xen vdd vss vss vdd vdd en {buffer}
@@ -79,7 +82,7 @@ xdcml1 ib_cml1 ib_cml1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 iib vdd ib_fixed {current}"""
 
 
-def deck(header, netlist, frequency, cell_bias=None):
+def deck(header, netlist, frequency, volts, cell_bias=None):
     defined = divider_char.subckt_names(netlist)
     lines = [f"cml bench at {frequency / 1e9:.3f} GHz", f".include {header}", f".include {netlist}"]
     if BUFFER not in defined:
@@ -94,9 +97,9 @@ def deck(header, netlist, frequency, cell_bias=None):
     lines += [
         "vdd vdd 0 {vdd}",
         "",
-        "* tank, common mode vdd",
-        f"vtankp tankp 0 sin({{vdd}} {AMPLITUDE} {frequency:.9g})",
-        f"vtankn tankn 0 sin({{vdd}} {-AMPLITUDE} {frequency:.9g})",
+        "* tank, common mode vdd and the oscillator's least swing at the corner a side",
+        f"vtankp tankp 0 sin({{vdd}} {volts:.4f} {frequency:.9g})",
+        f"vtankn tankn 0 sin({{vdd}} {-volts:.4f} {frequency:.9g})",
     ]
     columns = []
     lines += ["", "* one side for each ratio"]
@@ -125,14 +128,14 @@ class BenchError(Exception):
     pass
 
 
-def run_at(work, header, netlist, frequency, cell_bias=None):
+def run_at(work, header, netlist, frequency, volts, cell_bias=None):
     """Judgements of one run at frequency, by ratio, and its CPU seconds."""
     folder = Path(work) / f"cml_{frequency / 1e6:.0f}mhz"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(divider_char.INIT) + "\n")
     (folder / TABLE).unlink(missing_ok=True)
     path = folder / RUN
-    path.write_text(deck(header, netlist, frequency, cell_bias))
+    path.write_text(deck(header, netlist, frequency, volts, cell_bias))
     try:
         user, system = divider_char.ngspice(folder, path, MINUTES)
     except divider_char.CharacterisationError as error:
@@ -177,16 +180,23 @@ def main():
     if arguments.cell_bias is not None and not arguments.cell_bias > 0:
         parser.error("--cell-bias takes a positive current in amperes")
     try:
-        work, header, netlist, _ = corner.environment("build/cml_cmd")
+        work, header, netlist, vdd = corner.environment("build/cml_cmd")
     except corner.CornerError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    runs, seconds, swings = [], 0.0, {}
+    try:
+        tank = drive.measure(work, header, netlist, vdd)
+    except (drive.DriveError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"drive {tank['drive_v']:.3f} V a side: band {tank['drive_band']} at {tank['drive_vtune_v']:.3f} V, "
+          f"{tank['drive_ghz']:.3f} GHz, {tank['drive_points']} points in {tank['drive_cpu_seconds']:.1f} CPU seconds")
+    runs, seconds, swings = [], tank["drive_cpu_seconds"], {}
 
     def passes(frequency):
         nonlocal seconds
-        judgements, cpu = run_at(work, header, netlist, frequency, arguments.cell_bias)
+        judgements, cpu = run_at(work, header, netlist, frequency, tank["drive_v"], arguments.cell_bias)
         seconds += cpu
         runs.append(frequency)
         if abs(frequency - SWING_AT) < 1e3:
@@ -208,6 +218,7 @@ def main():
     if reached_top:
         print(f"note: every run passed up to the top of the scan, {TOP / 1e9:.2f} GHz", file=sys.stderr)
     print(f"highest_ghz = {highest / 1e9:.3f}")
+    print(f"drive_v = {tank['drive_v']:.4f}")
     if arguments.cell_bias is not None:
         print(f"cell_bias_ua = {arguments.cell_bias * 1e6:.1f}")
     if swings:

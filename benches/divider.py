@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import corner, divider_char, divider_measure, divider_stimulus  # noqa: E402
+from benches import corner, divider_char, divider_measure, divider_stimulus, drive  # noqa: E402
 
 DECK = ROOT / "benches/divider.sp"
 CIRCUIT = "spice/divider.spice"
@@ -37,12 +37,14 @@ def segment_stop(words):
     return math.ceil((inside[-1] + divider_stimulus.TAIL) * 1e9 - 1e-6) * 1e-9
 
 
-def deck(header, netlist, words, stop=None):
-    """The bench's deck with the corner's header and netlist, absolute paths, and the
-    given stop time in place of its own."""
+def deck(header, netlist, words, volts, stop=None):
+    """The bench's deck with the corner's header and netlist, absolute paths, the tank's
+    amplitude a side in volts, and the given stop time in place of its own."""
+    if not volts > 0:
+        raise BenchError(f"a tank amplitude of {volts} V a side")
     lines = DECK.read_text().splitlines()
     replaced = {CIRCUIT: 0, WORDS: 0, ".tran": 0}
-    text = [lines[0], f".include {header}", f".include {netlist}"]
+    text = [lines[0], f".include {header}", f".include {netlist}", f".param drive={volts:.4f}"]
     for line in lines[1:]:
         fields = line.split()
         if fields[:2] == [".include", CIRCUIT]:
@@ -72,6 +74,33 @@ def run(work, path):
     return user + system
 
 
+def held_run(folder, header, netlist, volts, vdd):
+    """First edge of the sequence that anchors the word changes on this run's own load
+    edges, from a short run of the start word alone; and its CPU seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(divider_char.INIT) + "\n")
+    (folder / divider_measure.WAVES).unlink(missing_ok=True)
+    frequency = divider_stimulus.FREQUENCY
+    text, _ = divider_stimulus.stimulus(divider_stimulus.held_segments(frequency), command="benches/divider.py")
+    words = folder / "held_words.spice"
+    words.write_text(text)
+    path = folder / RUN
+    path.write_text(deck(header, netlist, words, volts, divider_stimulus.held_stop(frequency)))
+    seconds = run(folder, path)
+    time, load = divider_measure.read_columns(folder / divider_measure.WAVES, ["time", divider_measure.LOAD])
+    loads = divider_measure.rising_edges(time, load, vdd / 2)
+    return divider_stimulus.anchored_first_edge(loads, frequency), seconds
+
+
+def word_file(folder, first_edge):
+    """The bench's word sequence anchored on first_edge, written into folder."""
+    text, _ = divider_stimulus.stimulus(divider_stimulus.bench_segments(), command="benches/divider.py",
+                                        first_edge=first_edge)
+    path = Path(folder) / "divider_words.spice"
+    path.write_text(text)
+    return path
+
+
 def main():
     try:
         work, header, netlist, vdd = corner.environment("build/divider_cmd")
@@ -83,25 +112,30 @@ def main():
     # retiming-margin row, which holds at the corners; under mismatch the fastest clock,
     # with every pair of moduli, is where a period goes wrong
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
-    words = WORDS_FILE
     try:
-        stop = segment_stop(words) if sample else None
-
         # the divider bench's own ngspice settings, in a folder of their own
         folder = Path(work) / "divider"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("\n".join(divider_char.INIT) + "\n")
         for stale in (divider_measure.WAVES, divider_measure.CPU):
             (folder / stale).unlink(missing_ok=True)
+        tank = drive.measure(Path(work), header, netlist, vdd)
+
+        first_edge, held_seconds = held_run(Path(work) / "held", header, netlist, tank["drive_v"], vdd)
+        words = word_file(folder, first_edge)
+        stop = segment_stop(words) if sample else None
+
         path = folder / RUN
-        path.write_text(deck(header, netlist, words, stop))
+        path.write_text(deck(header, netlist, words, tank["drive_v"], stop))
         seconds = run(folder, path)
 
         figures, wrong = divider_measure.measure(folder / divider_measure.WAVES, vdd, words, first_segment=sample)
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, drive.DriveError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    figures["cpu_seconds"] = seconds
+    figures.update(tank)
+    figures["first_edge_ns"] = first_edge * 1e9
+    figures["cpu_seconds"] = seconds + held_seconds + tank["drive_cpu_seconds"]
     divider_measure.report(figures, wrong)
     return 0
 

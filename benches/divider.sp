@@ -4,20 +4,21 @@ divider bench: extended-range divider under a dithered word sequence at 2.0 GHz,
 
 vdd vdd 0 {vdd}
 
-* tank-like clock from the word file: common mode vdd, 0.6 V a side, 300 ohm source
-xrtankp tankp clkp 0 sky130_fd_pr__res_high_po_2p85 l=1.4
-xrtankn tankn clkn 0 sky130_fd_pr__res_high_po_2p85 l=1.4
+* tank from the word file: common mode vdd and the oscillator's least swing at the corner
+* a side (drive), behind the coil's own series elements: each half of the winding, 1.0 nH and
+* 1.5 ohm, with the halves coupled by k = 0.5 as in spice/coil.spice
+rtankp tankp tankpl 1.5
+ltankp tankpl clkp 1n
+ltankn clkn tanknl 1n
+rtankn tanknl tankn 1.5
+ktank ltankp ltankn 0.5
 
-* bias currents through pmos mirrors, as from the bias block
-iref1 ref1 0 20u
-xref1 ref1 ref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout1 ib1 ref1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iref2 ref2 0 20u
-xref2 ref2 ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout2 ib2 ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iref3 ref3 0 20u
-xref3 ref3 ref3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout3 ib_if ref3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias block, enabled through a kit buffer; its other outputs go into their mirror diodes
+xen vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbias vdd 0 en ib_vco ib1 ib2 ib_if ib_buf ib_amp bias
+xdvco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * word bits through kit buffers, as from the logic
 xbuf4 word4_in 0 0 vdd vdd word4 sky130_fd_sc_hd__buf_2

@@ -1,8 +1,8 @@
 """Delay by modulus and word latency of the transistor divider at one corner.
 
-characterise() runs the divider bench's circuit, with its loads, bias mirrors and start
-state, at one input frequency with the eight moduli 13 to 20 and the calibration modulus
-8, shared between two short ngspice runs side by side. The model bench and the loop
+characterise() runs the divider bench's circuit, with its loads, bias block, tank drive and
+start state, at one input frequency with the eight moduli 13 to 20 and the calibration
+modulus 8, shared between two short ngspice runs side by side. The model bench and the loop
 bench's fitted behavioural divider call it at their own corner.
 """
 
@@ -42,8 +42,8 @@ class CharacterisationError(Exception):
 
 
 def bench_body():
-    """The divider bench between its word file and its run: supply, tank resistors,
-    bias mirrors, word buffers, the divider, its load and its start state."""
+    """The divider bench between its word file and its run: supply, the tank's series
+    elements, the bias block, word buffers, the divider, its load and its start state."""
     lines = BENCH.read_text().splitlines()
     try:
         start = next(i for i, line in enumerate(lines) if line.startswith(".include tests/cases/"))
@@ -74,14 +74,17 @@ def kit_cells(missing):
     return cells
 
 
-def deck(work, header, netlist, frequency, moduli=MODULI):
+def deck(work, header, netlist, frequency, volts, moduli=MODULI, first_edge=divider_stimulus.FIRST_EDGE, stop=None):
     defined = subckt_names(netlist)
-    lines = [f"divider characterisation at {frequency / 1e9:.3f} GHz", f".include {header}", f".include {netlist}"]
+    lines = [f"divider characterisation at {frequency / 1e9:.3f} GHz", f".include {header}", f".include {netlist}",
+             f".param drive={volts:.4f}"]
     lines += kit_cells([name for name in KIT_CELLS if name not in defined])
     if "div_retime" not in defined:
         lines.append(f".include {ROOT / 'spice/div_retime.spice'}")
     lines.append(f".include {ROOT / 'spice/divider.spice'}")
-    text, stop = divider_stimulus.stimulus([(frequency, list(moduli))], command="benches/divider_char.py")
+    text, end = divider_stimulus.stimulus([(frequency, list(moduli))], command="benches/divider_char.py",
+                                          first_edge=first_edge)
+    stop = end if stop is None else stop
     words = Path(work) / "divider_char_words.spice"
     words.write_text(text)
     lines.append(f".include {words.name}")
@@ -168,13 +171,31 @@ def ngspice(work, path, minutes):
     return after.ru_utime - before.ru_utime, after.ru_stime - before.ru_stime
 
 
-def run_part(work, header, netlist, vdd, frequency, moduli):
+def held_run(work, header, netlist, vdd, frequency, volts):
+    """First edge of the sequence that anchors the word changes on the load edges of a short
+    run of the start word alone, as in the divider bench; and its CPU seconds."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    (work / TABLE).unlink(missing_ok=True)
+    path, _ = deck(work, header, netlist, frequency, volts, [divider_stimulus.START_WORD],
+                   stop=divider_stimulus.held_stop(frequency))
+    user, _ = ngspice(work, path, MINUTES)
+    try:
+        time, load = divider_measure.read_columns(work / TABLE, ["time", divider_measure.LOAD])
+        first_edge = divider_stimulus.anchored_first_edge(divider_measure.rising_edges(time, load, vdd / 2), frequency)
+    except ValueError as error:
+        raise CharacterisationError(str(error)) from None
+    return first_edge, user
+
+
+def run_part(work, header, netlist, vdd, frequency, volts, first_edge, moduli):
     """Delays and word latency over one part of the moduli, in its own folder, so that its settings reach
     no other run."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("\n".join(INIT) + "\n")
-    path, _ = deck(work, header, netlist, frequency, moduli)
+    path, _ = deck(work, header, netlist, frequency, volts, moduli, first_edge)
     user, _ = ngspice(work, path, MINUTES)
     delays, lag = analyse(work / TABLE, vdd, moduli=moduli)
     return delays, lag, user
@@ -192,14 +213,22 @@ def merged(parts):
 
 
 def characterise(work, header, netlist, vdd, frequency=FREQUENCY, least=1):
-    """Delay (s) after the tank edge that ends the count, by modulus, and the word latency in periods."""
-    from benches import parallel
+    """Delay (s) after the tank edge that ends the count, by modulus, the word latency in periods,
+    and the tank's amplitude a side, the oscillator's least swing at the corner as in the divider bench."""
+    from benches import drive, parallel
 
     work = Path(work) / "divider_char"
-    found = parallel.run({index: partial(run_part, work / f"part{index}", header, netlist, vdd, frequency, moduli)
+    try:
+        tank = drive.measure(work, header, netlist, vdd)
+    except drive.DriveError as error:
+        raise CharacterisationError(str(error)) from None
+    volts = tank["drive_v"]
+    first_edge, held_cpu = held_run(work / "held", header, netlist, vdd, frequency, volts)
+    found = parallel.run({index: partial(run_part, work / f"part{index}", header, netlist, vdd, frequency, volts, first_edge, moduli)
                           for index, moduli in enumerate(PARTS)}, min(least, len(PARTS)))
     delays, lag, cpu = merged([found[index] for index in range(len(PARTS))])
-    return {"delay": delays, "latency": lag, "cpu_seconds": cpu}
+    return {"delay": delays, "latency": lag, "drive_v": volts, "first_edge": first_edge,
+            "cpu_seconds": cpu + held_cpu + tank["drive_cpu_seconds"]}
 
 
 def main():
@@ -219,6 +248,8 @@ def main():
         return 1
     for modulus, delay in result["delay"].items():
         print(f"char_delay_{modulus}_ps = {delay * 1e12:.2f}")
+    print(f"char_drive_v = {result['drive_v']:.4f}")
+    print(f"char_first_edge_ns = {result['first_edge'] * 1e9:.3f}")
     print(f"char_latency_periods = {result['latency']}")
     print(f"char_cpu_seconds = {result['cpu_seconds']:.1f}")
     return 0

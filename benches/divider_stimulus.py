@@ -26,6 +26,10 @@ MODULI = list(range(13, 21))
 # tt at 1.6 GHz); the sequence starts two periods of the start word later
 FIRST_EDGE = 2.6e-9
 
+# from the start state a weak tank loses a few cycles before the count settles (four at ss
+# with 0.30 V a side), so a bench first runs the start word alone and anchors the word
+# changes on the load edge that ends its second period
+
 CHANNEL = 16.4
 STRETCH = 8
 SEED = 1
@@ -41,6 +45,11 @@ MARGIN_MODULI = [13, 20, 14, 19, 15, 18, 16, 17]
 # cml cells at ss (divider bench at be7b5f5), and about 1.6 ns later again at ss and -40 C
 # (design review, runs at the slow and cold crossing)
 TAIL = 8e-9
+
+# the tank's amplitude a side: the divider bench's deck sets drive from the oscillator at its
+# corner, while the sweep's deck keeps a fixed 0.6 V
+DRIVE = "{drive}"
+SWEEP_DRIVE = "0.6"
 
 # the sweep crosses the boundary at its worst word (01111 to 10000) and spans the range
 SWEEP_MODULI = [15, 16] * 16 + [13, 20] * 8
@@ -100,15 +109,15 @@ class Tank:
         self.steps.append(float(time))
         self.frequencies.append(frequency)
 
-    def lines(self):
-        """Differential sources of 0.6 V a side around vdd; the phase is 2 pi cycles(time)."""
+    def lines(self, amplitude=DRIVE):
+        """Differential sources of the given amplitude a side around vdd; the phase is 2 pi cycles(time)."""
         phase = f"{self.frequencies[0]:.6g}*time"
         for step, before, after in zip(self.steps, self.frequencies, self.frequencies[1:]):
             step_ns = f"{step * 1e9:.6f}n"
             phase += f" + {after - before:.6g}*(time-{step_ns})*u(time-{step_ns})"
         return [
-            f"btankp tankp 0 v={{vdd}} + 0.6*sin(2*pi*({phase}))",
-            f"btankn tankn 0 v={{vdd}} - 0.6*sin(2*pi*({phase}))",
+            f"btankp tankp 0 v={{vdd}} + {amplitude}*sin(2*pi*({phase}))",
+            f"btankn tankn 0 v={{vdd}} - {amplitude}*sin(2*pi*({phase}))",
         ]
 
 
@@ -117,22 +126,52 @@ def phase_wander(moduli):
     moduli = np.asarray(moduli, dtype=float)
     drift = np.cumsum(moduli - moduli.mean())
     drift -= (drift.max() + drift.min()) / 2
-    return drift * (WANDER / np.abs(drift).max())
+    largest = np.abs(drift).max()
+    return drift * (WANDER / largest) if largest > 0 else drift
 
 
-def edge_cycles(moduli, frequency=FREQUENCY):
+def edge_cycles(moduli, frequency=FREQUENCY, first_edge=FIRST_EDGE):
     """Tank cycle of each load edge; the word for period k is loaded on the edge that starts k-1."""
     lengths = np.concatenate(([START_WORD, START_WORD], moduli))
-    return lengths, FIRST_EDGE * frequency + np.concatenate(([0], np.cumsum(lengths)))
+    return lengths, first_edge * frequency + np.concatenate(([0], np.cumsum(lengths)))
 
 
-def sequence(segments):
+def anchored_first_edge(load_edges, frequency, first_edge=FIRST_EDGE):
+    """First edge of a sequence whose third edge is the held run's load edge nearest the
+    third edge expected from first_edge, within half a period of the start word."""
+    period = START_WORD / frequency
+    expected = first_edge + 2 * period
+    edges = np.asarray(load_edges, dtype=float)
+    edges = edges[np.isfinite(edges)]
+    if not len(edges):
+        raise ValueError("no load edge in the held run")
+    nearest = float(edges[np.argmin(np.abs(edges - expected))])
+    if abs(nearest - expected) > period / 2:
+        raise ValueError(f"no load edge within {period / 2 * 1e9:.2f} ns of {expected * 1e9:.2f} ns "
+                         f"in the held run (nearest {nearest * 1e9:.2f} ns)")
+    if nearest - 2 * period < 0:
+        raise ValueError(f"the held run's third load edge at {nearest * 1e9:.2f} ns comes before two periods")
+    return nearest - 2 * period
+
+
+def held_segments(frequency):
+    """The start word alone: no word changes, and three periods."""
+    return [(frequency, [START_WORD])]
+
+
+def held_stop(frequency, first_edge=FIRST_EDGE):
+    """End of the held run: half a period after the third edge expected, to the next nanosecond."""
+    period = START_WORD / frequency
+    return np.ceil((first_edge + 2.5 * period) * 1e9) * 1e-9
+
+
+def sequence(segments, first_edge=FIRST_EDGE):
     """Tank and load-edge times of a run in segments of (frequency, moduli).
 
     Each segment after the first steps the tank's frequency in the middle of its first period.
     """
     moduli = [value for _, values in segments for value in values]
-    lengths, cycles = edge_cycles(moduli, segments[0][0])
+    lengths, cycles = edge_cycles(moduli, segments[0][0], first_edge)
     tank = Tank(segments[0][0])
     index = 2
     for position, (frequency, values) in enumerate(segments):
@@ -184,20 +223,20 @@ def bench_segments():
     ]
 
 
-def stimulus(segments, sweep=False, command="benches/divider_stimulus.py"):
+def stimulus(segments, sweep=False, command="benches/divider_stimulus.py", amplitude=DRIVE, first_edge=FIRST_EDGE):
     """Text of the include file, and the time at which the run must stop."""
-    moduli, lengths, edges, tank = sequence(segments)
+    moduli, lengths, edges, tank = sequence(segments, first_edge)
     times = (sweep_times if sweep else change_times)(moduli, lengths, edges)
     stop = round((edges[-1] + TAIL) / 1e-9) * 1e-9
     header = [
         f"* generated by {command}; edit that script, not this file",
-        f"* {len(moduli)} moduli from {edges[2] * 1e9:.1f} ns, last edge {edges[-1] * 1e9:.1f} ns, stop {stop * 1e9:.0f} ns",
+        f"* {len(moduli)} moduli from {edges[2] * 1e9:.3f} ns, last edge {edges[-1] * 1e9:.1f} ns, stop {stop * 1e9:.0f} ns",
         "* moduli: " + " ".join(str(value) for value in moduli),
         "* segments: " + " ".join(
             f"{frequency / 1e9:.2f}GHz@{start * 1e9:.3f}ns" for frequency, start in zip(tank.frequencies, [0.0] + tank.steps)
         ),
     ]
-    return "\n".join(header + tank.lines() + pwl_lines(moduli, times, stop)) + "\n", stop
+    return "\n".join(header + tank.lines(amplitude) + pwl_lines(moduli, times, stop)) + "\n", stop
 
 
 def main():
@@ -207,7 +246,7 @@ def main():
     if arguments.sweep:
         output = SWEEP_OUTPUT
         text, stop = stimulus([(FREQUENCY, SWEEP_MODULI)], sweep=True,
-                              command="benches/divider_stimulus.py --sweep")
+                              command="benches/divider_stimulus.py --sweep", amplitude=SWEEP_DRIVE)
     else:
         output = OUTPUT
         text, stop = stimulus(bench_segments())

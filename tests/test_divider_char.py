@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from benches import divider_char
+from benches import divider_char, divider_measure
 
 
 def test_parts_hold_every_modulus_once():
@@ -22,3 +23,41 @@ def test_parts_that_disagree_on_latency_fail(lags):
     parts = [({13: 3.0e-9}, lags[0], 1.0), ({20: 3.1e-9}, lags[1], 1.0)]
     with pytest.raises(divider_char.CharacterisationError):
         divider_char.merged(parts)
+
+
+def fake_ngspice(edges, vdd=1.8, stop=25e-9, step=5e-12):
+    """A stand-in for ngspice that writes time and the load column with a pulse from each edge."""
+    time = np.arange(0, stop, step)
+    load = np.zeros_like(time)
+    for edge in edges:
+        load[(time >= edge) & (time < edge + 2e-9)] = vdd
+    decks = []
+
+    def run(work, path, minutes):
+        decks.append(path.read_text())
+        rows = [f"time {divider_measure.LOAD}"] + [f"{t:.9e} {v:.4e}" for t, v in zip(time, load)]
+        (work / divider_char.TABLE).write_text("\n".join(rows) + "\n")
+        return 6.0, 0.1
+    return run, decks
+
+
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(f".subckt {name} a b\n.ends\n" for name in (*divider_char.KIT_CELLS, "div_retime")))
+    return str(path)
+
+
+def test_held_run_anchors_on_the_third_load_edge(tmp_path, monkeypatch):
+    # at 1.64 GHz a period of 16 is 9.756 ns; the third edge is expected near 22.1 ns
+    run, decks = fake_ngspice([1.9e-9, 10.3e-9, 21.0e-9], stop=30e-9)
+    monkeypatch.setattr(divider_char, "ngspice", run)
+    first, cpu = divider_char.held_run(tmp_path, "/h.spice", netlist(tmp_path), 1.8, 1.64e9, 0.25)
+    assert first == pytest.approx(21.0e-9 - 32 / 1.64e9, abs=6e-12) and cpu == 6.0
+    assert ".tran 1.22e-11 27.0n" in decks[0] and ".param drive=0.2500" in decks[0]
+
+
+def test_held_run_without_an_edge_near_the_third_fails(tmp_path, monkeypatch):
+    run, _ = fake_ngspice([1.9e-9, 10.3e-9], stop=30e-9)
+    monkeypatch.setattr(divider_char, "ngspice", run)
+    with pytest.raises(divider_char.CharacterisationError, match="no load edge within"):
+        divider_char.held_run(tmp_path, "/h.spice", netlist(tmp_path), 1.8, 1.64e9, 0.25)
