@@ -299,6 +299,7 @@ The runs are named as follows:
 
 - c61e0d7: one clean-clone run of ``.ci/run``, in a fresh clone of main at commit c61e0d7 (2026-12-22), which ran ``make test`` and with it ``signoff run signoff/soalo.toml`` and ``signoff run signoff/cml_div23.toml`` side by side, at tt, ss and ff with the extracted CML cell in every bench. Its figures are recorded in the README.
 - ac057d7: the next clean-clone run of ``.ci/run`` (2026-12-22), whose loop bench's ten-cycle transistor run takes the default solver in place of klu and ran through at ff.
+- e7e66c7: development runs of ``signoff sim`` on commit e7e66c7, whose divider, cml, model and loop benches drive the divider from the oscillator's least swing at their own corner (0.344, 0.304 and 0.390 V a side at tt, ss and ff, 0.219 V at ss and -40 °C) behind the coil's series elements, with the bias block's currents. The divider's ss figures come from one run with its five mismatch samples and the row at -40 °C, its tt and ff figures from the same bench before its word changes were anchored on the run's own load edges, which moves the word changes and not the circuit.
 - 397c2a4: the clean-clone run of ``.ci/run`` at commit 397c2a4 on 2026-12-22, which ran ``make test`` and with it both sign-off configurations side by side as above, in 2752 s of wall time. At that commit the CML cell is the redrawn one, the pump bench reads the reference spur under the modulator, the vco bench reads the oscillator's stress at the pump's compliance ends (0.25 and 1.45 V at 1.8 V, scaled with vdd) as well as at the window's ends, the gain trim takes the measured charge share of 0.80, and the loop bench's ten transistor cycles start in lock and are judged period by period. soalo ended OPEN on the rows jitter and vco_varactor, both listed in ``signoff/pending``, and cml_div23 ended SIGNOFF PASS. Its figures come from the benches' printouts of that run. Every row that still names c61e0d7 gives the same figures, to the digits printed here, in the run at 397c2a4.
 
 .. list-table::
@@ -376,7 +377,7 @@ The runs are named as follows:
      - 0
      - 0
      - schematic
-     - c61e0d7
+     - e7e66c7
    * - divider_pairs
      - ordered pairs of successive moduli
      - ≥ 64
@@ -384,7 +385,7 @@ The runs are named as follows:
      - 64
      - 64
      - schematic
-     - c61e0d7
+     - e7e66c7
    * - divider_mismatch
      - wrong-length periods in 5 mismatch samples
      - 0, ss
@@ -392,7 +393,7 @@ The runs are named as follows:
      - 0 in each
      - —
      - schematic
-     - c61e0d7
+     - e7e66c7
    * - bandwidth
      - crossover after gain trim on N = 16.0, 16.4 and 16.8 (MHz)
      - 0.7 to 1.4
@@ -412,11 +413,11 @@ The runs are named as follows:
    * - jitter
      - integrated jitter, 10 kHz to 50 MHz, N = 16.4 (ps rms)
      - ≤ 2.0, tt
-     - 2.32, unmet
+     - 2.30, unmet
      - —
      - —
      - model estimate
-     - 397c2a4
+     - e7e66c7
    * - cold_start
      - band search, gain trim and lock, worst channel (µs)
      - ≤ 120
@@ -548,19 +549,19 @@ The runs are named as follows:
    * - divider_delay_spread
      - spread of div_out's delay over the moduli 13 to 20 (ps)
      - ≤ 2
-     - 0.47
-     - 0.72
-     - 0.23
+     - 0.56
+     - 0.75
+     - 0.28
      - schematic
-     - 397c2a4
+     - e7e66c7
    * - divider_retime_margin
      - least data-to-edge margin of the retiming steps (ps)
      - ≥ 100
-     - 189.4
-     - 150.7
-     - 202.5
+     - 188.6
+     - 143.3
+     - 200.1
      - schematic
-     - 397c2a4
+     - e7e66c7
    * - vco_pair_drain_source
      - pair drain-source voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
@@ -605,18 +606,18 @@ The runs are named as follows:
      - spread of div_out's delay over the moduli 13 to 20, ss at -40 °C (ps)
      - ≤ 2
      - —
-     - 0.60
+     - 1.42
      - —
      - schematic
-     - 397c2a4
+     - e7e66c7
    * - divider_retime_margin_cold
      - least data-to-edge margin of the retiming steps, ss at -40 °C (ps)
      - ≥ 100
      - —
-     - 186.8
+     - 147.4
      - —
      - schematic
-     - c61e0d7
+     - e7e66c7
    * - vco_pair_gate_drain_hot
      - pair gate-drain voltage, ff at 85 °C and 1.71 V, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
@@ -634,13 +635,13 @@ The runs are named as follows:
      - schematic
      - 397c2a4
    * - cml_speed
-     - highest input frequency of the CML cell into the next cell, 250 MHz steps (GHz)
+     - highest input frequency of the CML cell into the next cell at the divider's drive, 250 MHz steps (GHz)
      - ≥ 2.0
-     - 4.50
-     - 3.50
+     - 4.75
+     - 3.75
      - 5.50
      - extracted
-     - 397c2a4
+     - e7e66c7
 
 Two rows are not met, and both stand in ``signoff/pending`` (see Unmet rows and parts not built): jitter at tt, and vco_varactor at ff, where a varactor sees 2.10 V with vtune at the pump's compliance floor. The loop bench's transistor runs take the default solver, as they have since ac057d7, because with klu the ten-cycle transistor run at ff stopped in the run at c61e0d7, at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. In the run at 397c2a4 the ten transistor cycles start in lock with the modulator's state after the settling run's count, and every divider period and every pump correction in them is judged. A period whose length differs from its word, or a correction that moves the pump node the wrong way, counts as a slip in the rows lock and lock_typical. The model's step starts as the settling run starts, and the two step figures, the rise rate and the rise time, depend on the pump current and R2. The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
 
@@ -917,7 +918,7 @@ The first runs of the crossings found two misses, both mended since. At ss_cold 
 Unmet rows and parts not built
 ------------------------------
 
-The jitter row is unmet. The noise budget gives 2.32 ps at tt against 2.0 ps in the run at 397c2a4, and 1.70 ps of it is the modulator's timing error folded by the pump's charge curve, whose slopes beyond 0.2 ns differ between the up and the down side at the trim code that the pump's own search chooses. Three attempts are recorded: 1 pF on each cascode gate of the pump, PFD output pairs that end both pulses on one reset edge, and pump drain nodes of a folded layout with a quarter-size replica and a smaller up steering device. Together they brought the row from 6.91 ps to 2.27 ps, and the mended circuits of 40fc239 left it at 2.26 ps in the run at c61e0d7. The gain trim on the measured charge share of 0.80 raises the loop gain, and with it the row stands at 2.32 ps. A lower bandwidth shrinks the modulator's term but not the folded one, and a trim that adds up current splits the slopes again (``doc/notes/noise.md``, Jitter row). The row needs a pump whose down side delivers the same share of its DC current as its up side, or a trim that acts on the charge of the reset pulse.
+The jitter row is unmet. The noise budget gives 2.30 ps at tt against 2.0 ps in the development run at e7e66c7 (2.32 ps in the run at 397c2a4), and 1.70 ps of it is the modulator's timing error folded by the pump's charge curve, whose slopes beyond 0.2 ns differ between the up and the down side at the trim code that the pump's own search chooses. Three attempts are recorded: 1 pF on each cascode gate of the pump, PFD output pairs that end both pulses on one reset edge, and pump drain nodes of a folded layout with a quarter-size replica and a smaller up steering device. Together they brought the row from 6.91 ps to 2.27 ps, and the mended circuits of 40fc239 left it at 2.26 ps in the run at c61e0d7. The gain trim on the measured charge share of 0.80 raises the loop gain, and with it the row stands at 2.32 ps. A lower bandwidth shrinks the modulator's term but not the folded one, and a trim that adds up current splits the slopes again (``doc/notes/noise.md``, Jitter row). The row needs a pump whose down side delivers the same share of its DC current as its up side, or a trim that acts on the charge of the reset pulse.
 
 The vco_varactor row is unmet at ff. Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.45 V at 1.8 V, scaled with vdd, so the vco bench runs bands 0 and 63 there as well as at the window's ends. With vtune at the compliance floor (0.26 V at 1.89 V), band 63, where the tank swings furthest, puts 2.10 V across a varactor at ff, against its 2.0 V (schematic, run at 397c2a4). At the floor tt gives 1.95 V and ss 1.80 V, and ff at 85 °C and 1.71 V, where no row judges the varactor, gives 2.03 V. The design is not mended yet: the floor to which the pump can pull vtune must rise, or the tank's swing in band 63 must fall at ff (*VCO, coil and LO buffer design notes*, Stress at the compliance ends).
 

@@ -191,26 +191,41 @@ Review of the calibrated loop
      - Severity
      - Fix
      - Covered by
+   * - 25
+     - The divider bench drove the chain from 0.6 V a side behind 300 Ω, with ideal 20 µA references, at every corner, while the oscillator swings 0.28 to 0.48 V a side at tt and less at ss, and the bias block gives 12 to 28 µA over the corners.
+     - serious
+     - The divider bench, its mismatch samples, the characterisation behind the model and loop benches, and the cml bench each run the oscillator at their own corner first and drive the chain with its least swing over the bands that reach 1.58 to 1.70 GHz, behind the coil's series elements, with ib1, ib2 and ib_if from the bias block: 0.344, 0.304 and 0.390 V a side at tt, ss and ff, and 0.219 V at ss and -40 °C. A weak tank loses cycles from the bench's start state, which put a word change 0.14 ns from a load edge at ss, so each run first runs the start word alone and anchors the word changes on its own load edges. Every divider row holds. The spread at 2.0 GHz is 0.56, 0.75 and 0.28 ps and 1.42 ps at ss and -40 °C, the least retiming margin 189, 143, 200 and 147 ps (``doc/notes/divider.md``, Drive and Results).
+     - Rows divider_periods, divider_pairs, divider_mismatch, divider_delay_spread, divider_retime_margin, their rows at ss and -40 °C, and cml_speed; ``tests/test_drive.py``, ``tests/test_divider_bench.py``, ``tests/test_divider_char.py``.
    * - 26
      - The ten transistor cycles were judged by the count of div_out edges and the sign of corrections over 100 ps, so a period one tank cycle long or short passed, and the modulator started from reset, so vtune's drift showed a start-up.
      - serious
      - The ten-cycle run saves the tank, the divider's load edge and the word bits, and judges every div_out period's length in tank cycles against the word in force with the divider bench's own measurement. The RTL modulator is clocked through the settling run's count of reference edges at the start of the run, the first reference edge comes at the loop's own phase error on that cycle, and the filter starts at the whole loop's own lock voltage. The bench prints the periods judged, the wrong ones and the corrections of each sign, and fails with fewer than three judged corrections. A wrong period or correction counts as a slip.
      - Rows lock and lock_typical; ``tests/test_loop_measure.py``.
-   * - 28
-     - The model's step started from 0 V at an arbitrary phase while the settling run started in lock, and the level figure, the peak excursion, is mostly ΔN·fref/Kvco from the same curve on both sides, so it could not see the pump current.
-     - serious
-     - ``model/preset_step_tb.sv`` starts the model as the settling run starts, and both step N from 16.4 to 16.5 on the same reference edge. loop.step_level_error_pct is now the mean rate of vtune while it rises from half to nine tenths of its final excursion and loop.step_time_error_pct the time that rise takes, on vtune averaged over each reference period and then over five (finding 39). 0.7 and 1.3 times the pump current moved the rate by -36.9% and +35.7%, and 0.7 and 1.3 times R2 by -34.7% and +30.5% (``doc/notes/loop.md``, Step against the model).
-     - Rows model_step_level and model_step_time; ``tests/test_loop_measure.py`` (the linear loop with 0.7 and 1.3 times the pump current and R2).
    * - 27
      - The reference spur was read with the divider edge held at one lag, which is integer-N operation, while under MASH 1-1-1 the edge wanders about 430 ps rms and the mean pump current carries a line at the reference.
      - minor
      - The pump bench drives the PFD's divider input with the RTL modulator's own lags on N = 16.4 over 64 cycles, shifted to the loop's lock point until the charge nets under 0.2 fC a cycle, at the corner's highest oscillator gain. The spur is -78.7, -81.8 and -75.5 dBc at tt, ss and ff, against -100.5, -101.6 and -98.3 dBc integer-N, which stays printed (``doc/notes/pump.md``, Spur under the modulator).
      - Row reference_spur; ``tests/test_pump_measure.py`` (the lags from the words, the typical span, the lock shift and the line at the reference).
+   * - 28
+     - The model's step started from 0 V at an arbitrary phase while the settling run started in lock, and the level figure, the peak excursion, is mostly ΔN·fref/Kvco from the same curve on both sides, so it could not see the pump current.
+     - serious
+     - ``model/preset_step_tb.sv`` starts the model as the settling run starts, and both step N from 16.4 to 16.5 on the same reference edge. loop.step_level_error_pct is now the mean rate of vtune while it rises from half to nine tenths of its final excursion and loop.step_time_error_pct the time that rise takes, on vtune averaged over each reference period and then over five (finding 39). 0.7 and 1.3 times the pump current moved the rate by -36.9% and +35.7%, and 0.7 and 1.3 times R2 by -34.7% and +30.5% (``doc/notes/loop.md``, Step against the model).
+     - Rows model_step_level and model_step_time; ``tests/test_loop_measure.py`` (the linear loop with 0.7 and 1.3 times the pump current and R2).
    * - 29
      - The logic bench never checked which band the search chose, and ran the channel write only with restart on loss of lock enabled.
      - serious
      - Each cold start prints its band and the bench accepts only the band nearest the channel in the parameter file's table, or its neighbour within one count. The channel write also runs with restart disabled. A plain successive approximation and each reversed comparison fail the bench on copies of the logic (``doc/notes/logic.md``).
      - Row logic_bench (14 cases); ``tests/test_logic_bench.py``.
+   * - 30
+     - The folded pump term comes from a static charge curve taken at gain code 26 while the loop runs near code 33, and the pump has memory, which a static curve cannot show. The budget is given at N = 16.4 alone.
+     - serious
+     - Not built yet. The curve is still taken at code 26, and the dynamic measurement (the RTL modulator's lags through the transistor pfd, pump and filter, with a fitted memory model folded over the budget's whole sequence) has not been run. The jitter row stands in ``signoff/pending``.
+     - Row jitter (pending).
+   * - 31
+     - The three cures tried for jitter each straightened the pump's two slopes. A constant offset current would keep every cycle on one side, but it moves the static phase error near 1.3 ns, against the 25 ps row on the same channel. Most of the MASH term lies between 5 and 50 MHz, where the filter's third pole near 20 MHz leaves the shaped noise flat, and the pump's share is about 27 times its current's shot noise.
+     - serious
+     - Not built yet. The offset current is ruled out. Equal slopes with a reset-charge code, filtered mirror gates in the pump, and a third pole near 8 MHz are the next attempts on the jitter row, which stands in ``signoff/pending``.
+     - Rows jitter (pending), phase_margin and static_phase_error.
    * - 32
      - The oscillator's device voltages were read at the window's ends only, while out of lock the pump can hold vtune at its compliance ends, where the varactor at ff in band 63 would pass 2.0 V.
      - serious
@@ -221,11 +236,31 @@ Review of the calibrated loop
      - serious
      - The cml bench ran on the schematic before the cell was drawn, at every corner and at ss with 12 µA in the cell and the oscillator's least swing. The drawing keeps the two halves of each pair's tracks apart, so that they do not load each other twice over, and its clock coupling sits beside the middle of the clock tracks.
      - Row cml_speed on the extracted cell at tt, ss and ff, and the 12 µA check at ss on the schematic and on the extracted cell (doc/notes/divider.md).
+   * - 34
+     - The logic has two clocks and half-cycle paths, and left unconstrained the Gray count from div_out into the reference domain would be timed as a related 1 ns path, whose slack clock skew alone can make negative.
+     - serious
+     - The flow's SDC declares the reference with both edges and div_out as a 4 ns clock, and bounds the Gray count into the synchroniser, and the release of reset into the Gray counter, by one div_out period without clock latency and with no hold check (``doc/notes/flow.md``).
+     - Rows logic_setup_slack and logic_hold_slack (flow bench).
    * - 35
      - The gain trim took a charge share of 0.86 while the pump bench measures 0.79 to 0.81, so the loop gain was about 7% low, and the step from the band search straight to settling left the cycle counter running, so that settle lasted 1 to 512 cycles.
      - minor
      - The gain trim, the loop bench's preset and the pump bench's spur code take 0.80. The crossovers at tt now lie from 0.912 to 0.998 MHz (0.860 MHz at worst before), with 55.3° the least phase margin at ss. The steps out of restart and out of the search clear the counter, and the bench times every settle at 300 cycles.
      - Rows bandwidth, phase_margin, cold_start and logic_bench (case manual_gain).
+   * - 36
+     - A dynamic run of 300 to 500 cycles cannot be folded into a band that starts at 10 kHz (a fold known to be 0.74 ps read 0.07 to 1.11 ps over 60 windows), and a stimulus without the lock point's offset nets about 7 fC a cycle and drifts vtune by about 60 mV.
+     - serious
+     - Not built yet, with finding 30. The run is to be offset by the loop's lock point, and the pump's memory fitted from it and folded over the budget's whole sequence, with the fit's residual and the static figure printed beside it.
+     - Row jitter (pending).
+   * - 37
+     - A constant charge on the reset pulse moves both sides' intercepts together, so it cannot remove the step between them or the curvature within a side, and equal slopes with today's step still fold about 0.79 ps.
+     - serious
+     - Not built yet. The up code is to be set once at each corner for equal slopes and the reset-charge code searched in each sample for the static phase error; what is left of the step and curvature becomes the pump's next target.
+     - Rows jitter (pending) and static_phase_error.
+   * - 38
+     - A third pole at 5 MHz leaves 49.6° of phase margin at ss at the same crossover and 46.9° at the top of the gain spread. The charge share of 0.80 raises the loop gain by about 7.5% and the modulator's term with it.
+     - serious
+     - The charge share of 0.80 is in the gain trim (finding 35), and the jitter baseline was computed again with it (2.32 ps at tt). The third pole is unchanged; only a pole near 8 MHz, checked at ss at the top of the gain spread, is to be tried.
+     - Rows phase_margin and jitter (pending).
    * - 39
      - The overshoot above the final excursion, and any figure normalised to the final excursion, hardly moves with the pump current.
      - serious
@@ -236,11 +271,17 @@ Review of the calibrated loop
      - serious
      - The RTL modulator is deterministic, so the ten-cycle run's Icarus block clocks it through the settling run's 280 reference edges in its first microseconds and checks its last two words against those of ``model/mash.py``. The two runs stay side by side; the whole loop's oscillator point adds about 90 CPU seconds before the ten cycles.
      - CI time in the closing note.
+   * - 41
+     - At ss and -40 °C the divider bench stopped with "the traced count ends disagree", because div_out came about 1.6 ns later than at ss and 85 °C, and with the oscillator's own swing the delay spread over the moduli reached 7.5 ps at 2.0 GHz.
+     - serious
+     - The measurement takes only whole tank periods from its traces and moves each segment's window by div_out's delay (L1 below). The conversion of div_retime and the interface's first inverter were resized for the slow cold crossing (C1). With the drive of finding 25 the spread there is 1.42 ps and the least retiming margin 147 ps.
+     - Rows divider_delay_spread_cold and divider_retime_margin_cold at ss and -40 °C; ``tests/test_divider_measure.py``.
    * - L1
      - With the extracted CML cells in the divider bench, div_out came 3.3 to 4.0 ns after its count end at ss. The measurement's trace through the stages then landed whole tank periods apart and stopped a mismatch sample, the last period of the 1.60 GHz segment ended after the run, and the delay spread at 2.0 GHz rose to 2.13 ps against the 2 ps of divider_delay_spread, because the retiming's conversion followed the level of the shared bias node of div_retime.
      - serious
      - The measurement takes only the whole number of tank periods from the traces and moves each segment's window on by div_out's delay, and the run ends 8 ns after the last edge of the extension (the measurement part of finding 41). The conversion mirrors a bias diode of its own, which brought the spread at ss to 1.15 ps. The loop bench's transistor runs put 1 Tohm from every node to ground, after the run at tt stopped with a Newton iterate across a varactor.
      - Rows divider_delay_spread, divider_retime_margin, divider_periods and divider_mismatch, and the loop rows, at tt, ss and ff with the extracted cell (doc/notes/layout.md, The extracted cell in the loop).
+
 
 Crossings, flow and the loop at ff
 ----------------------------------
@@ -304,7 +345,7 @@ The drawn cell was read against the kit's technology LEF and run at ss, -40 °C 
    * - 44
      - The divider's delay spread at ss and -40 °C was 8.73 ps with the bench's own drive.
      - serious
-     - Fixed by C1 above. The drive from the oscillator's own swing stays with the benches' issue of finding 25.
+     - Fixed by C1 above. With the oscillator's own swing there (finding 25) the spread is 1.42 ps and the least retiming margin 147 ps.
      - Rows divider_delay_spread_cold and divider_retime_margin_cold.
    * - 45
      - The planted layout faults do not show a slip that only the extraction reveals: LVS reports the short loads as well, and the wide strips leave cml_speed met.

@@ -30,12 +30,13 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 | largest switch gate-drain, pair drain-source, at the window's and the pump's compliance ends (V) | 1.82, 1.54 | 1.73, 1.50 | 1.91, 1.58 | schematic, vco (f271a91) |
 | largest varactor voltage, at the window's and the pump's compliance ends (V) | 1.95 | 1.80 | 2.10, over 2.0 (`signoff/pending`) | schematic, vco (f271a91) |
 | pair gate-drain, pair drain-source at ff, 85 C and 1.71 V (V) | | | 1.78, 1.68 | schematic, vco (f271a91) |
-| wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider (b9d2576) |
-| ordered modulus pairs | 64 | 64 | 64 | schematic, divider (b9d2576) |
-| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3006.1 | 3076.2 | 2950.2 | schematic, divider (b9d2576) |
-| delay spread over the moduli (ps) | 0.47 | 0.72 (0.63 to 0.76 at 2.0 GHz in the samples) | 0.23 | schematic, divider (b9d2576) |
-| least retiming margin (ps) | 189 | 151 | 202 | schematic, divider (b9d2576) |
-| delay spread, least retiming margin at ss and -40 C (ps) | | 0.60, 187 | | schematic, divider (b9d2576) |
+| divider drive: the oscillator's least swing a side (V) | 0.344 | 0.304 (0.266 to 0.338 in the samples) | 0.390 | schematic, divider (e7e66c7) |
+| wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider (e7e66c7) |
+| ordered modulus pairs | 64 | 64 | 64 | schematic, divider (e7e66c7) |
+| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3004.0 | 3079.0 | 2952.0 | schematic, divider (e7e66c7) |
+| delay spread over the moduli (ps) | 0.56 | 0.75 (0.73 to 0.90 at 2.0 GHz in the samples) | 0.28 | schematic, divider (e7e66c7) |
+| least retiming margin (ps) | 189 | 143 | 200 | schematic, divider (e7e66c7) |
+| drive, delay spread, least retiming margin at ss and -40 C (V, ps, ps) | | 0.219, 1.42, 147 | | schematic, divider (e7e66c7) |
 | static phase error after trim, 10 samples (ps) | -2.3 to 2.7 | -2.6 to 6.3 | -2.1 to 4.4 | schematic, pump |
 | static phase error untrimmed, 10 samples (ps) | -31.6 to 52.1 | -46.6 to 67.2 | -30.7 to 42.0 | schematic, pump |
 | reference spur under the modulator, N = 16.4 (dBc) | -78.7 | -81.8 | -75.5 | schematic, pump (f271a91) |
@@ -45,7 +46,7 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 | cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model |
 | bandwidth over N = 16.0, 16.4 and 16.8 (MHz) | 0.912 to 0.998 | 0.948 to 1.008 | 0.931 to 1.006 | model (f271a91) |
 | phase margin, worst channel (deg) | 57.6 | 55.3 | 58.6 | model (f271a91) |
-| integrated jitter, N = 16.4 (ps rms) | 2.32 | | | model estimate (f271a91) |
+| integrated jitter, N = 16.4 (ps rms) | 2.30 | | | model estimate (e7e66c7) |
 | oscillator phase noise at 1 MHz (dBc/Hz) | -123.5 | | | estimate, model |
 | cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | schematic, loop (397c2a4) |
 | mean pfd error over the last 200 cycles (ps) | -24.5 | -27.8 | -26.6 | schematic, loop settling run (397c2a4) |
@@ -59,12 +60,12 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 | logic power at the reference rate (mW) | 5.20 | | | routed logic, flow |
 | logic area (um2), cells | 39509, 4418 | | | routed logic, flow |
 | total power, analog in lock and logic (mW) | 23.04 | | | schematic loop and routed logic, goal (397c2a4) |
-| CML 2/3 cell: highest input frequency into the next cell (GHz) | 4.5 | 3.5 | 5.5 | extracted, cml (cml_div23.toml, b9d2576) |
+| CML 2/3 cell: highest input frequency into the next cell, at the divider's drive (GHz) | 4.75 | 3.75 | 5.5 | extracted, cml (cml_div23.toml, e7e66c7) |
 | CML 2/3 cell: area (um2), extracted wiring (fF) | 5325, 397 | | | layout, lvs and pex (cml_div23.toml, b9d2576) |
 
-The noise budget's shares of the jitter at tt are 1.32 ps from the MASH quantisation, 1.70 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.20 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.03 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt on f271a91, whose gain trim takes the measured charge share of 0.80 and so raises the loop gain; 2.24 ps with 0.86 in the clean-clone run at b9d2576). The jitter row is missed, at 2.32 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
+The noise budget's shares of the jitter at tt are 1.32 ps from the MASH quantisation, 1.70 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.20 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.03 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt on e7e66c7, whose divider characterisation takes the oscillator's own swing; 2.32 ps on f271a91 and 2.24 ps with a charge share of 0.86 in the clean-clone run at b9d2576). The jitter row is missed, at 2.30 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
 
-The rows marked 397c2a4 come from the clean-clone run of `.ci/run` at 397c2a4 on 2026-12-22 (45.9 minutes; soalo OPEN on the two rows of `signoff/pending`, jitter and vco_varactor, cml_div23 SIGNOFF PASS), whose loop bench starts the ten transistor cycles in lock, judges every divider period and correction, and compares the step with the model by rise rate and rise time. The same run gave every figure marked f271a91 again. The rows marked f271a91 come from development runs of `signoff sim signoff/soalo.toml` with that bench at tt, ss and ff on commit f271a91, which reads the spur under the modulator and the oscillator's stress at the pump's compliance ends, and takes the charge share of 0.80 in the gain trim. The divider and CML cell rows marked b9d2576 come from the clean-clone run of `.ci/run` at b9d2576 on 2026-12-22 (44.7 minutes; soalo OPEN on the jitter row alone, cml_div23 SIGNOFF PASS), with the redrawn cell of `doc/notes/layout.md`. Every other figure in this table, except the loop rows marked ac057d7, comes from one run of `.ci/run` in a fresh clone of main at commit c61e0d7 on 2026-12-22, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml` beside it. The cell's configuration ended OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`), and soalo's ended FAIL. The jitter row failed as listed in `signoff/pending`, and the loop bench at ff stopped: its ten-cycle transistor run ended at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. The loop rows marked ac057d7 come from the next clean-clone run of `.ci/run`, at ac057d7, whose ten-cycle run takes the default solver in place of klu (`doc/notes/loop.md`); its settling-run figures at tt and ss equal those of c61e0d7. Its loop figures were read from the bench's printout while that run was still going on. The crossing rows at ss and -40 C and at ff, 85 C and 1.71 V are rows of soalo's configuration and were met in the same run. The whole run took 42.7 minutes. The synthesis in the same run (`make logic-synth`, typical Liberty) gave 3045 cells and 29419 um2, before placement and routing.
+The rows marked e7e66c7 come from development runs of `signoff sim` on commit e7e66c7, whose divider, cml, model and loop benches drive the divider from the oscillator's least swing at their own corner, behind the coil's series elements, with the bias block's currents, and anchor the divider bench's word changes on the run's own load edges. The divider's ss column comes from one run with its five mismatch samples and the row at -40 C, its tt and ff columns from the same bench before the word changes were anchored, which moves the word changes and not the circuit, and the cml row from `signoff sim signoff/cml_div23.toml cml` at each corner. The rows marked 397c2a4 come from the clean-clone run of `.ci/run` at 397c2a4 on 2026-12-22 (45.9 minutes; soalo OPEN on the two rows of `signoff/pending`, jitter and vco_varactor, cml_div23 SIGNOFF PASS), whose loop bench starts the ten transistor cycles in lock, judges every divider period and correction, and compares the step with the model by rise rate and rise time. The same run gave every figure marked f271a91 again. The rows marked f271a91 come from development runs of `signoff sim signoff/soalo.toml` with that bench at tt, ss and ff on commit f271a91, which reads the spur under the modulator and the oscillator's stress at the pump's compliance ends, and takes the charge share of 0.80 in the gain trim. The divider and CML cell rows marked b9d2576 come from the clean-clone run of `.ci/run` at b9d2576 on 2026-12-22 (44.7 minutes; soalo OPEN on the jitter row alone, cml_div23 SIGNOFF PASS), with the redrawn cell of `doc/notes/layout.md`. Every other figure in this table, except the loop rows marked ac057d7, comes from one run of `.ci/run` in a fresh clone of main at commit c61e0d7 on 2026-12-22, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml` beside it. The cell's configuration ended OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`), and soalo's ended FAIL. The jitter row failed as listed in `signoff/pending`, and the loop bench at ff stopped: its ten-cycle transistor run ended at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. The loop rows marked ac057d7 come from the next clean-clone run of `.ci/run`, at ac057d7, whose ten-cycle run takes the default solver in place of klu (`doc/notes/loop.md`); its settling-run figures at tt and ss equal those of c61e0d7. Its loop figures were read from the bench's printout while that run was still going on. The crossing rows at ss and -40 C and at ff, 85 C and 1.71 V are rows of soalo's configuration and were met in the same run. The whole run took 42.7 minutes. The synthesis in the same run (`make logic-synth`, typical Liberty) gave 3045 cells and 29419 um2, before placement and routing.
 
 The extraction moved these figures. Each is given with the extracted cell from the run at c61e0d7, and in parentheses with the cell's schematic from the divider, loop and vco benches of `.ci/run` at 96c2b03, which had ended when that run was stopped, before div_retime's conversion had a bias diode of its own (the run at 5bb8275 gave the same figures). The oscillator's gate bias, div_retime's low-threshold conversion and the interface's stronger inverter changed at 40fc239, between the two runs, so the divider, loop and vco figures differ by more than the extraction:
 

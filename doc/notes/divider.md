@@ -21,7 +21,9 @@ At ss with 28 uA, cell 2 lost its swallow. A resistor in series with the ib diod
 
 ## Start-up
 
-Without initial conditions the CML latches start near their balanced point and resolve in a way that differs from corner to corner. The first div_out edges of the word-16 start-up then fell 4 ns apart between tt and ss, half a period, which would put the word changes of the bench on the edges. The divider bench sets every cell and flop to the state of word 16 with its outputs low. The first edge of d then comes between 1.6 and 3.0 ns into the run (schematic, development runs of the bench's circuit with ten moduli at tt, ss and ff at 2.0 GHz and at tt at 1.6 GHz), and the bench's sequence starts two periods of the start word later.
+Without initial conditions the CML latches start near their balanced point and resolve in a way that differs from corner to corner. The first div_out edges of the word-16 start-up then fell 4 ns apart between tt and ss, half a period, which would put the word changes of the bench on the edges. The divider bench sets every cell and flop to the state of word 16 with its outputs low. With the old 0.6 V drive the first edge of d came between 1.6 and 3.0 ns into the run (schematic, development runs of the bench's circuit with ten moduli at tt, ss and ff at 2.0 GHz and at tt at 1.6 GHz), and the bench's sequence started two periods of the start word later.
+
+A weaker tank loses cycles from that state. With the oscillator's 0.30 V a side at ss the second edge of d came four tank cycles early, and every later edge 2.2 ns earlier than with 0.6 V (d at 2.13, 8.29 and 16.40 ns against 3.14, 11.36 and 19.41 ns, 25 ns development runs of the bench's deck at ss). One word change then came 0.14 ns from the load edge that took it (divider bench at ss on the drive of the next section, before the change below). Each run of the divider bench and of the characterisation therefore runs the start word alone first, for two and a half periods (23 ns at 2.0 GHz, about 20 CPU seconds), and takes the load edge nearest the third edge expected. The sequence's first edge is that edge less two periods of 16, and the word changes are placed from it. The nearest word change to a load edge is then 2.34 ns at ss and 2.27 ns at ss and -40 C.
 
 ## Time step at a word edge
 
@@ -122,23 +124,38 @@ The divider bench measures div_out's delay from the tank edge that ends each cou
 
 A retiming margin is the least distance from a data edge to the sampling edge on either side of it: the rising edges of d against the rising edges of c2 for the first flop, the rising output edges of the first flop against the rising tank edges for the second, and those of the second flop against the falling tank edges for the third. The bench prints them as first_margin, second_margin and third_margin in each segment, and retime_margin_ps is the least of the nine.
 
-The bench's tank is a pair of behavioural sources of 0.6 V a side around vdd whose frequency steps, with its phase continuous, from 2.0 GHz to 1.68 GHz and then to 1.60 GHz, each step in the middle of a period of 16 that opens the slower segment. The 2.0 GHz segment holds the 65 moduli that cover every ordered pair of 13 to 20 and eight words of the modulator at N = 16.4. Each slower segment holds the eight moduli once. Every word change sits in the middle of its period, displaced by the modulator's phase wander of up to 1.2 ns.
+The bench's tank is a pair of behavioural sources around vdd at the drive of the next section, whose frequency steps, with its phase continuous, from 2.0 GHz to 1.68 GHz and then to 1.60 GHz, each step in the middle of a period of 16 that opens the slower segment. The 2.0 GHz segment holds the 65 moduli that cover every ordered pair of 13 to 20 and eight words of the modulator at N = 16.4. Each slower segment holds the eight moduli once. Every word change sits in the middle of its period, displaced by the modulator's phase wander of up to 1.2 ns. The divider sweep (`benches/divider_sweep.sp`), which serves no row, keeps 0.6 V a side.
+
+## Drive
+
+In the chip the chain's clock is the tank itself, whose swing falls with the band code and the tuning voltage, and its currents come from the bias block. The divider bench, its mismatch samples, the characterisation that the model and loop benches fit, and the cml bench each run the oscillator at their own corner first (`benches/drive.py`, with the oscillator bench's circuit of bias, core, coil, buffer and the first CML cell) and drive the chain with the least differential peak over the bands that reach 1.58 to 1.70 GHz, halved, a side. The source sits behind the coil's series elements, 1.0 nH and 1.5 ohm a half with k = 0.5 as in `spice/coil.spice`, and ib1, ib2 and ib_if come from the bias block, whose other outputs go into mirror diodes.
+
+The swing changes monotonically with the band code and with vtune, so the least lies at a corner of the window, and at every corner run it lay at the lowest band that reaches, at the low tap. The search runs bands 0 and 63 at the window's two taps, places the first band that reaches 1.58 GHz at the high tap and the last that stays under 1.70 GHz at the low tap by interpolation, and runs those bands at both taps and the band just outside each, until the bracket holds. Ten or eleven points were run at each corner, in 50 to 63 CPU seconds.
+
+| corner | drive a side | band and vtune of the least swing | frequency there |
+|---|---|---|---|
+| tt | 0.344 V | 19 at 0.550 V | 1.565 GHz |
+| ss | 0.304 V | 37 at 0.523 V | 1.564 GHz |
+| ff | 0.390 V | 0 at 0.578 V | 1.578 GHz |
+| ss, -40 C | 0.219 V | 37 at 0.523 V | 1.565 GHz |
+
+Each figure comes from the divider bench of `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` at e7e66c7 and the same bench before its word changes were anchored (tt and ff), schematic with the extracted CML cell. The 0.6 V of the old drive was 1.5 to 2.7 times these, and the old references gave 20 uA where the bias block gives 13.4 uA at ss and -40 C (design review, Runs at the slow and cold crossing).
 
 ## Results
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| wrong periods | 0 | 0 | 0 |
-| ordered modulus pairs | 64 | 64 | 64 |
-| delay at 2.0 GHz, moduli 13 to 20 | 3054.5 to 3054.7 ps | 3304.7 to 3306.2 ps | 2967.9 to 2968.3 ps |
-| delay spread at 2.0 / 1.68 / 1.60 GHz | 0.19 / 0.26 / 0.23 ps | 1.47 / 0.75 / 0.39 ps | 0.42 / 0.19 / 0.16 ps |
-| first step margin at 2.0 / 1.68 / 1.60 GHz | 428 / 421 / 417 ps | 347 / 549 / 570 ps | 313 / 305 / 302 ps |
-| second step margin at 2.0 / 1.68 / 1.60 GHz | 226 / 226 / 226 ps | 208 / 279 / 279 ps | 177 / 175 / 174 ps |
-| third step margin at 2.0 / 1.68 / 1.60 GHz | 189 / 236 / 250 ps | 174 / 221 / 236 ps | 203 / 250 / 265 ps |
-| nearest word change to a load edge | 1.81 ns | 1.67 ns | 1.81 ns |
-| analysis CPU seconds | 1199 | 1170 | 1557 |
+| figure | tt | ss | ff | ss, -40 C |
+|---|---|---|---|---|
+| wrong periods, of those judged | 0 of 89 | 0 of 88 | 0 of 89 | 0 of 89 |
+| ordered modulus pairs | 64 | 64 | 64 | 64 |
+| delay at 2.0 GHz, moduli 13 to 20 | 3003.9 to 3004.4 ps | 3078.8 to 3079.5 ps | 2951.8 to 2952.1 ps | 2640.1 to 2641.5 ps |
+| delay spread at 2.0 / 1.68 / 1.60 GHz | 0.56 / 0.37 / 0.40 ps | 0.75 / 0.64 / 0.59 ps | 0.28 / 0.22 / 0.18 ps | 1.42 / 1.03 / 0.91 ps |
+| first step margin at 2.0 / 1.68 / 1.60 GHz | 435 / 430 / 426 ps | 299 / 507 / 567 ps | 316 / 308 / 304 ps | 177 / 399 / 461 ps |
+| second step margin at 2.0 / 1.68 / 1.60 GHz | 208 / 273 / 274 ps | 143 / 230 / 259 ps | 216 / 215 / 215 ps | 147 / 240 / 268 ps |
+| third step margin at 2.0 / 1.68 / 1.60 GHz | 189 / 236 / 250 ps | 168 / 219 / 233 ps | 200 / 250 / 264 ps | 172 / 222 / 236 ps |
+| nearest word change to a load edge | 1.98 ns | 2.34 ns | 2.37 ns | 2.27 ns |
+| CPU seconds, drive and held run included | 585 | 719 | 714 | 695 |
 
-Each column is one run of `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` (schematic) with the version kept, on a machine shared by about eight other simulations. The spread holds under its 2 ps at every corner and frequency, and the margins hold everywhere. At ss and 2.0 GHz the start-up accounts for part of the spread. The first 13, 16 and 20 of the sequence come 2 to 7 ps late while the bias settles, and without the periods that end in the first 100 ns the same run's edges give a spread of 0.82 ps, with 17 about 0.6 ps earlier than the rest. One mismatch sample at ss has been run with the three steps, as the next section describes. The last whole sign-off run's five samples of the two-step version gave spreads of 2.26 to 3.14 ps against 2.62 ps without mismatch.
+The ss columns come from `signoff sim signoff/soalo.toml divider --corner ss --samples 0` at e7e66c7, and the tt and ff columns from the same command on the bench with the drive before its word changes were anchored (the anchor moves the word changes, not the circuit), schematic with the extracted CML cell, with three to seven other simulations on the machine. Every row holds at every corner. Against the 0.6 V drive and ideal references (clean-clone run at b9d2576) the spread at 2.0 GHz moved from 0.47, 0.72 and 0.23 ps to 0.56, 0.75 and 0.28 ps at tt, ss and ff, and from 0.60 to 1.42 ps at ss and -40 C, and the least retiming margin from 189, 151 and 202 ps to 189, 143 and 200 ps, and from 187 to 147 ps at ss and -40 C. At ss and -40 C div_out now comes 2.64 ns after its count end, against 3.08 ns at ss and 85 C.
 
 With the second flop's clock taken the wrong way round in the two-step version (a development run at tt on a copy), the run still counted no wrong period and a second step margin of 229 ps against the rising tank edges, but the spread rose to 26.4 ps at 1.68 GHz and 9.9 ps at 1.60 GHz, because the falling edge then samples the first flop's output within 80 ps.
 
@@ -162,11 +179,19 @@ The bench's run is held by its time step. ngspice takes exactly the 10 ps maximu
 
 The `cml` bench of `signoff/cml_div23.toml` finds the highest input frequency at which one `cml_div23` divides by 2 and by 3 into the next cell. `benches/cml.py` writes and runs its decks, and `benches/cml_measure.py` judges each run.
 
-A run holds two copies of the circuit, one with p low and one with p high. Each copy drives its cell from a sine of 0.2 V peak a side around vdd, the least tank swing of the oscillator bench at ss, through 300 ohm of kit resistor a side. The cell takes ib_cml1 from a bias block of its own and p through a kit buffer, and a string of kit resistors holds its modin asserted at a modout's levels, 0.25 V and 0.65 V under vdd at 1.8 V. Its load is a second cell on ib_cml2 with p low, the first retiming flop's clock input with both its latches on a bias diode fed from ib_if, and the 3 fF and 5 fF wire estimates of `spice/divider.spice` on each output.
+A run holds two copies of the circuit, one with p low and one with p high. Each copy drives its cell from a sine around vdd at the drive of the divider bench (Drive above), which the bench measures first at its own corner, behind the coil's series elements. The cell takes ib_cml1 from a bias block of its own and p through a kit buffer, and a string of kit resistors holds its modin asserted at a modout's levels, 0.25 V and 0.65 V under vdd at 1.8 V. Its load is a second cell on ib_cml2 with p low, the first retiming flop's clock input with both its latches on a bias diode fed from ib_if, and the 3 fF and 5 fF wire estimates of `spice/divider.spice` on each output.
 
 Each run lasts 5 ns and then 42 input cycles, at 50 steps a cycle with trapezoidal integration. From 5 ns on, every output period must hold exactly 2 or 3 rising zero crossings of the differential input and stay high for one input cycle, at least 12 periods must be judged, and the next cell must divide the output by exactly 2. The outputs are taken at the middle of their swing, because the next cell and the flop see them through coupling capacitors, and near the top frequency the short high phase of a division by 3 no longer reaches zero. The high phase shows an inverted output in a division by 3 only, since both phases of a division by 2 last one cycle. The first 5 ns are left out because the next cell starts from its balanced operating point and its coupled clock level settles with the 20 kohm bias resistors. With only 3 ns left out, an earlier drawing of the cell with 12 uA at ss failed at 1.0 GHz, where the next cell's first period after 3 ns began on an edge of the cell's output, not one cell delay after it. A run in CI's sign-off, beside the loop's benches, took up to two minutes of wall time, and the bench is held to 230 to 360 CPU seconds a corner.
 
-The scan starts at 1.0 GHz and steps by 1.0 GHz up to the first failure, and bisection then closes on the last pass to within 250 MHz, so the figure lies less than 250 MHz under the cell's limit. The first table holds the bench as it is. The second holds runs of the same drawing at commit c48cfb1, when the bench left out 10 ns and closed to 50 MHz, and its schematic column.
+The scan starts at 1.0 GHz and steps by 1.0 GHz up to the first failure, and bisection then closes on the last pass to within 250 MHz, so the figure lies less than 250 MHz under the cell's limit. The first table holds the bench as it is, on the redrawn cell. The second holds the drawing before it with the fixed drive at afbfcd8, and the third runs of that drawing at commit c48cfb1, when the bench left out 10 ns and closed to 50 MHz, with its schematic column.
+
+| corner | drive a side | highest input frequency | swing a side at 2.0 GHz by 2 and by 3 | runs | CPU seconds |
+|---|---|---|---|---|---|
+| tt | 0.344 V | 4.75 GHz | 0.503 and 0.535 V | 7 | 307 |
+| ss | 0.304 V | 3.75 GHz | 0.474 and 0.523 V | 6 | 180 |
+| ff | 0.390 V | 5.50 GHz | 0.462 and 0.482 V | 8 | 324 |
+
+Each figure of the table above is one run of `signoff sim signoff/cml_div23.toml cml --corner CORNER` on the redrawn extracted cell at e7e66c7. With the fixed 0.2 V a side behind 300 ohm the same cell gave 4.5, 3.5 and 5.5 GHz (clean-clone run at b9d2576).
 
 | corner | extracted | swing a side at 2.0 GHz by 2 and by 3 | runs | CPU seconds |
 |---|---|---|---|---|
