@@ -245,8 +245,8 @@ def oscillator_instance(prefix, vtune, band, bias):
 def oscillator_nodesets(prefix, vdd, vtune_v):
     """Varactor nodes at their ladder taps, without which the first iterations of the operating point overflow
     the varactor model's cosh."""
-    ladder = {"a": 2, "b": 4, "c": 6, "d": 8, "e": 10, "f": 12}
-    nodes = [f"v(x{prefix}vco.v{group}{side})={vdd * tap / 12:.4f}" for group, tap in ladder.items() for side in "pn"]
+    ladder = {"a": 0.3, "b": 0.5625, "c": 0.825, "d": 1.0875, "e": 1.35, "f": 1.65}  # at 1.8 V
+    nodes = [f"v(x{prefix}vco.v{group}{side})={vdd * tap / 1.8:.4f}" for group, tap in ladder.items() for side in "pn"]
     nodes += [f"v(x{prefix}vco.xv{group}{side}.p2)={vtune_v:.4f}" for group in ladder for side in "pn"]
     nodes += [f"v({prefix}tank{side})={vdd:.4f}" for side in "pn"]
     return [".nodeset " + " ".join(nodes)]

@@ -38,66 +38,63 @@ xcgn tankp gn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; matches xcgp
 xrgp gp vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm: gate bias feed, 10 ns with xcgp
 xrgn gn vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrgp
 
-* bias ladder, 12 units of 0.15 V at 1.8 V
-xr12 vdd t11 vss sky130_fd_pr__res_high_po_0p35 l=9 ; 10 kohm units: 15 uA ladder
-xr11 t11 t10 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xr10 t10 t9 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xr9 t9 t8 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xr8 t8 t7 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xr7 t7 t6 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xr6 t6 t5 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xr5 t5 t4 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xr4 t4 t3 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xr3 t3 t2 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xr2 t2 t1 vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xr1 t1 vss vss sky130_fd_pr__res_high_po_0p35 l=9 ; same 10 kohm unit as xr12
-xrgate t9 vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 1.35 V gate bias: lifts the gate trough and the tail, so the pair's gate-drain and drain-source peaks stay below 1.95 V at the largest swing
+* bias ladder, 15 ua
+* group taps 0.2625 V apart from 0.30 to 1.35 V, where the gate bias is taken, and the top group's at 1.65 V
+xr7 vdd tf vss sky130_fd_pr__res_high_po_0p35 l=9.08 ; 10 kohm
+xr6 tf te vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20 kohm: 0.30 V to the top group
+xr5 te td vss sky130_fd_pr__res_high_po_0p35 l=16.62 ; 17.5 kohm: one 0.2625 V group step
+xr4 td tc vss sky130_fd_pr__res_high_po_0p35 l=16.62 ; same as xr5
+xr3 tc tb vss sky130_fd_pr__res_high_po_0p35 l=16.62 ; same as xr5
+xr2 tb ta vss sky130_fd_pr__res_high_po_0p35 l=16.62 ; same as xr5
+xr1 ta vss vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20 kohm
+xrgate te vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 1.35 V gate bias: lifts the gate trough and the tail, so the pair's gate-drain and drain-source peaks stay below 1.95 V at the largest swing
 xcgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcva t2 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcvb t4 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcvc t6 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcvd t8 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcve t10 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcva ta vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcvb tb vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcvc tc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcvd td vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcve te vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcvf tf vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
 
-* varactor groups, gates biased at 0.30, 0.60, 0.90, 1.20, 1.50 and 1.80 V
-* the groups reach 0.5 V past each end of the window, so the gain stays flat when the
-* varactor threshold moves by 0.11 V at the ss and ff corners
+* varactor groups, gates biased at 0.30, 0.5625, 0.825, 1.0875, 1.35 and 1.65 V
+* the groups reach past each end of the window, so the gain stays flat when the varactor threshold
+* moves by 0.11 V at the ss and ff corners. the end groups are larger, since no group lies beyond them
 xcap tankp vap sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xcan tankn van sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcap
-xrap vap t2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xran van t2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrap
-xvap vap vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
-xvan van vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvap
+xrap vap ta vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xran van ta vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrap
+xvap vap vtune vss sky130_fd_pr__cap_var_lvt w=4.4 l=0.5 m=7 ; 7 fingers of 4.4 um: end group, holds the gain at the bottom of the window at ff
+xvan van vtune vss sky130_fd_pr__cap_var_lvt w=4.4 l=0.5 m=7 ; matches xvap
 xcbp tankp vbp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xcbn tankn vbn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcbp
-xrbp vbp t4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xrbn vbn t4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrbp
-xvbp vbp vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
-xvbn vbn vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvbp
+xrbp vbp tb vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrbn vbn tb vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrbp
+xvbp vbp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 35 MHz/V gain
+xvbn vbn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvbp
 xccp tankp vcp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xccn tankn vcn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xccp
-xrcp vcp t6 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xrcn vcn t6 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrcp
-xvcp vcp vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
-xvcn vcn vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvcp
+xrcp vcp tc vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrcn vcn tc vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrcp
+xvcp vcp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 35 MHz/V gain
+xvcn vcn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvcp
 xcdp tankp vdp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xcdn tankn vdn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcdp
-xrdp vdp t8 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xrdn vdn t8 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrdp
-xvdp vdp vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
-xvdn vdn vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvdp
+xrdp vdp td vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xrdn vdn td vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrdp
+xvdp vdp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 35 MHz/V gain
+xvdn vdn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvdp
 xcep tankp vep sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xcen tankn ven sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcep
-xrep vep t10 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xren ven t10 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrep
-xvep vep vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
-xven ven vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvep
+xrep vep te vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
+xren ven te vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrep
+xvep vep vtune vss sky130_fd_pr__cap_var_lvt w=4.6 l=0.5 m=5 ; 5 fingers of 4.6 um: a little larger, since the step above it is 0.3 V
+xven ven vtune vss sky130_fd_pr__cap_var_lvt w=4.6 l=0.5 m=5 ; matches xvep
 xcfp tankp vfp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xcfn tankn vfn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcfp
-xrfp vfp vdd vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
-xrfn vfn vdd vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrfp
-xvfp vfp vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; 5 fingers of 5 um: a 0.3 V slice of the 35 MHz/V gain
-xvfn vfn vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=5 ; matches xvfp
+xrfp vfp tf vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm feed from 1.65 V, not vdd: keeps the varactors within 2.0 V with vtune at the pump's floor in band 63 at ff
+xrfn vfn tf vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrfp
+xvfp vfp vtune vss sky130_fd_pr__cap_var_lvt w=4.6 l=0.5 m=7 ; 7 fingers of 4.6 um: end group, holds the gain at the top of the window at ss
+xvfn vfn vtune vss sky130_fd_pr__cap_var_lvt w=4.6 l=0.5 m=7 ; matches xvfp
 
 * band bits, inverted to drive the switch gates
 xip5 s5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, static
