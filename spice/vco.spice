@@ -63,38 +63,38 @@ xcap tankp vap sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varac
 xcan tankn van sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcap
 xrap vap ta vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xran van ta vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrap
-xvap vap vtune vss sky130_fd_pr__cap_var_lvt w=4.4 l=0.5 m=7 ; 7 fingers of 4.4 um: end group, holds the gain at the bottom of the window at ff
-xvan van vtune vss sky130_fd_pr__cap_var_lvt w=4.4 l=0.5 m=7 ; matches xvap
+xvap vap vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=7 ; 7 fingers: end group, holds the gain at the bottom of the window at ff
+xvan van vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=7 ; matches xvap
 xcbp tankp vbp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xcbn tankn vbn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcbp
 xrbp vbp tb vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrbn vbn tb vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrbp
-xvbp vbp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 35 MHz/V gain
+xvbp vbp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 34 MHz/V gain
 xvbn vbn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvbp
 xccp tankp vcp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xccn tankn vcn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xccp
 xrcp vcp tc vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrcn vcn tc vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrcp
-xvcp vcp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 35 MHz/V gain
+xvcp vcp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 34 MHz/V gain
 xvcn vcn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvcp
 xcdp tankp vdp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xcdn tankn vdn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcdp
 xrdp vdp td vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrdn vdn td vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrdp
-xvdp vdp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 35 MHz/V gain
+xvdp vdp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 34 MHz/V gain
 xvdn vdn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvdp
 xcep tankp vep sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xcen tankn ven sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcep
 xrep vep te vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xren ven te vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrep
-xvep vep vtune vss sky130_fd_pr__cap_var_lvt w=4.6 l=0.5 m=5 ; 5 fingers of 4.6 um: a little larger, since the step above it is 0.3 V
-xven ven vtune vss sky130_fd_pr__cap_var_lvt w=4.6 l=0.5 m=5 ; matches xvep
+xvep vep vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 34 MHz/V gain
+xven ven vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvep
 xcfp tankp vfp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xcfn tankn vfn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcfp
 xrfp vfp tf vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm feed from 1.65 V, not vdd: keeps the varactors within 2.0 V with vtune at the pump's floor in band 63 at ff
 xrfn vfn tf vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrfp
-xvfp vfp vtune vss sky130_fd_pr__cap_var_lvt w=4.6 l=0.5 m=7 ; 7 fingers of 4.6 um: end group, holds the gain at the top of the window at ss
-xvfn vfn vtune vss sky130_fd_pr__cap_var_lvt w=4.6 l=0.5 m=7 ; matches xvfp
+xvfp vfp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=8 ; 8 fingers: end group, holds the gain at the top of the window at ss
+xvfn vfn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=8 ; matches xvfp
 
 * band bits, inverted to drive the switch gates
 xip5 s5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, static
