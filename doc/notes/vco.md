@@ -14,11 +14,25 @@ A kick applied as an initial condition on the pair gates pulled the shared bias 
 
 ## Varactor gate resistance
 
-Single wide varactors (one gate finger of 36 to 84 um) did not raise the gain in proportion to their width, and at 84 um the gain changed sign. The kit model puts the gate resistance in series in proportion to W/L, so a wide finger reaches several hundred ohms and its capacitance is not seen at 1.6 GHz. Every varactor is now built from 5 um fingers (w=5 l=0.5 with m), whose quality factor is high at the tank frequency.
+Single wide varactors (one gate finger of 36 to 84 um) did not raise the gain in proportion to their width, and at 84 um the gain changed sign. The kit model puts the gate resistance in series in proportion to W/L, so a wide finger reaches several hundred ohms and its capacitance is not seen at 1.6 GHz. Every varactor is now built from narrow fingers (w=4.2 l=0.5 with m), whose quality factor is high at the tank frequency.
 
 ## Gain flatness at the corners
 
-Four varactor groups biased at 0.75, 1.05, 1.35 and 1.65 V gave a gain flat within 5.5% at tt, but 22% at ff and 11% at ss (band 32, development sweep of the schematic). The kit moves the varactor threshold by 0.112 V between the ss and ff corners, and the ladder taps move with vdd, so the group transitions slide against the fixed window. Six groups at 0.3, 0.6, 0.9, 1.2, 1.5 and 1.8 V now reach past both ends of the window, and the local gain stays within 1.7% (tt), 2.3% (ff) and 3.9% (ss) of its chord.
+The six varactor groups sit at 0.30, 0.5625, 0.825, 1.0875, 1.35 and 1.65 V (at 1.8 V, scaled with vdd), 0.2625 V apart up to 1.35 V and 0.3 V apart above it. The 1.35 V tap serves both group e and the pair's gate bias. Every group is built from 4.2 um fingers, with 5 fingers in groups b to e, 7 in group a and 8 in group f. The end groups are larger because no group lies beyond them to fill the tails at the window's ends.
+
+The local gain is taken over 0.1 V steps of the window from seven points at 0.55 to 1.15 V (scaled with vdd) in band 32 and compared with the chord gain over the whole window. Each point runs 40 ns from the operating point, so that the coupling nodes have settled, and counts over the next 8 ns (development sweep with the characterisation functions of the VCO bench, schematic).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| largest local gain against the chord, six equal groups at 0.3 to 1.8 V (a74fcf2) | 1.1% | 3.0% | 2.6% |
+| the same, groups as now (6975d80) | 2.8% | 1.9% | 1.8% |
+| chord gain in band 32 (MHz/V), a74fcf2 and 6975d80 | 34.24, 33.79 | 28.61, 28.30 | 40.47, 40.08 |
+
+A group's local gain peaks 0.35 V below its bias at tt, 0.49 V at ss and 0.26 V at ff (scaled to 1.8 V, band 32, all six groups on one tap and vtune swept from 0 to 1.8 V). The top of the window at ss therefore rests on the top group, whose bias the varactor's voltage limit holds at 1.65 V (Stress at the compliance ends), and the bottom group cannot go below 0.3 V for the same limit at the upper compliance end.
+
+Four varactor groups biased at 0.75, 1.05, 1.35 and 1.65 V first gave a gain flat within 5.5% at tt, but 22% at ff and 11% at ss (band 32, development sweep of the schematic). The kit moves the varactor threshold by 0.112 V between the ss and ff corners, and the ladder taps move with vdd, so the group transitions slide against the fixed window. Six equal groups at 0.3, 0.6, 0.9, 1.2, 1.5 and 1.8 V then reached past both ends of the window. The first sweep of that design put its local gain within 1.7% (tt), 2.3% (ff) and 3.9% (ss) of the chord, and the measurement above gives the figures for a74fcf2.
+
+When the top group alone moved from 1.8 V to the old ladder's 1.65 V tap, two groups stood 0.15 V apart, and the local gain rose towards the top of the window to 9.5% (tt), 7.9% (ss) and 10.7% (ff) above its chord. With 2 or 3 fingers instead of 5 in that group the gain stayed within 3.4 to 5.3% at tt and ff, but the top of the window fell 12.2% and 6.6% below the chord at ss. Moving group e to 1.35 V as well, or groups d and e to 1.05 and 1.35 V, gave 13.1% and 18.0% at ss. Even steps of 0.27 V from 0.3 to 1.65 V with larger end groups came within 2.7% at every corner with ideal taps, but the gate's 1.35 V tap would then have needed a 2 kohm piece in the ladder. A top group at 1.6125 V, with the gate on group e's tap, needed a heavier top group and reached 3.8% at ff (development sweeps, schematic with ideal taps).
 
 ## LO buffer tail headroom
 
@@ -36,17 +50,37 @@ The pair's gate bias moved from 0.9 V (tap t6) to 1.05 V (tap t7). The tail foll
 
 ## Stress at the compliance ends
 
-Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.45 V at 1.8 V, scaled with vdd. The vco bench therefore runs bands 0 and 63 at those ends as well as at the window's (VCO bench). The largest device voltages below come from `signoff sim signoff/soalo.toml vco` on f271a91 (schematic), each with the vtune where it occurs, and in parentheses from the window's ends alone (the clean-clone run at b9d2576).
+Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.45 V at 1.8 V, scaled with vdd. The vco bench therefore runs bands 0 and 63 at those ends as well as at the window's (VCO bench). The largest device voltages below come from `signoff sim signoff/soalo.toml vco --corner NAME --samples 0` on 6975d80 (schematic), each with the vtune where it occurs. Every one is in band 63 except the switch's gate-drain voltage, which stays at the window's end (band 48 at tt, 62 at ss, 30 at ff).
 
 | figure (V) | tt | ss | ff | ff, 85 C, 1.71 V | limit |
 |---|---|---|---|---|---|
-| varactor | 1.95 at 0.25 (1.65) | 1.80 at 0.24 (1.52) | **2.10 at 0.26** (1.78) | 2.03 at 0.24 (1.74) | 2.0 |
-| pair gate-drain | 1.43 at 1.45 (1.38) | 1.23 at 1.38 (1.20) | 1.61 at 1.52 (1.56) | 1.78 at 1.38 (1.74) | 1.95 |
-| pair drain-source | 1.54 at 1.45 (1.53) | 1.50 at 1.38 (1.49) | 1.58 at 1.52 (1.57) | 1.68 at 1.38 (1.66) | 1.95 |
-| switch gate-drain | 1.82 at 1.15 (1.82) | 1.73 at 1.09 (1.73) | 1.91 at 1.21 (1.91) | 1.74 at 1.09 (1.74) | 1.95 |
-| switch drain-body | 1.39 at 1.45 (1.37) | 1.25 at 1.38 (1.24) | 1.52 at 1.52 (1.50) | 1.55 at 1.38 (1.52) | 1.95 |
+| varactor | 1.79 at 0.25 | 1.66 at 0.24 | 1.93 at 1.52 | 1.96 at 1.38 | 2.0 |
+| pair gate-drain | 1.44 at 1.45 | 1.24 at 1.38 | 1.62 at 1.52 | 1.79 at 1.38 | 1.95 |
+| pair drain-source | 1.55 at 1.45 | 1.50 at 1.38 | 1.59 at 1.52 | 1.69 at 1.38 | 1.95 |
+| switch gate-drain | 1.82 at 1.15 | 1.73 at 1.09 | 1.91 at 1.21 | 1.74 at 1.09 | 1.95 |
+| switch drain-body | 1.39 at 1.45 | 1.26 at 1.38 | 1.53 at 1.52 | 1.55 at 1.38 | 1.95 |
 
-Every largest figure is in band 63 except the switch's gate-drain voltage, which stays at the window's end. The varactor sees the tank's top against vtune: with vtune at the floor in band 63, where the swing is largest, it reaches 2.10 V at ff, over its 2.0 V, and 2.03 V at ff, 85 C and 1.71 V, where no row judges it. vco_varactor therefore fails at ff and stands in `signoff/pending`. The design is not mended yet: either the lowest vtune that the pump can reach must rise by about 0.1 V at ff, or the tank's swing in band 63 must fall there.
+A varactor sees its group's bias plus the swing coupled onto its node, less vtune. The top group (f) is worst with vtune at the floor, and the bottom group (a) with vtune at the top of the compliance, as a negative voltage. At ff group f now reaches 1.92 V at the floor and group a 1.93 V at the top. At ff, 85 C and 1.71 V, where no row judges the varactor, group a reaches 1.96 V and group f 1.87 V. Within the window the largest varactor voltage is 1.49 V at tt and 1.61 V at ff. The other figures moved by at most 0.01 V against the same bench on a74fcf2, before the change.
+
+| figure | tt | ss | ff | ff, 85 C, 1.71 V |
+|---|---|---|---|---|
+| band_low_ghz, a74fcf2 and 6975d80 | 1.4923, 1.4946 | 1.4140, 1.4157 | 1.5782, 1.5810 | 1.5758, 1.5786 |
+| band_high_ghz | 1.8096, 1.8130 | 1.7225, 1.7249 | 1.9051, 1.9095 | 1.9000, 1.9038 |
+| overlap_pct, at band | 322.5, 315.3 (31) | 246.3, 239.3 (60) | 354.3, 347.3 (15) | 352.5, 348.2 (15) |
+| bands reaching 1.58 to 1.70 GHz | 19 to 48, 18 to 47 | 37 to 62, 37 to 62 | 0 to 30, 0 to 29 | 0 to 30, 0 to 29 |
+| chord gain on those bands (MHz/V), 6975d80 | 30.3 to 38.4 | 29.5 to 36.5 | 31.7 to 39.1 | 35.4 to 43.1 |
+| differential tank peak (V), 6975d80 | 0.62 to 1.08 | 0.45 to 0.88 | 0.78 to 1.27 | 0.97 to 1.51 |
+| CPU seconds, a74fcf2 and 6975d80 | 372, 378 | 355, 340 | 362, 352 | 366, 370 |
+
+The bank moved up by 1.7 to 4.4 MHz at its ends and, at tt, by 2.0 to 3.7 MHz on every band run (2.7 MHz at the centre tap in band 32), so the band table in the model's parameters was generated again (`make model-params` on 6975d80, 2.1 to 3.3 MHz higher). The model bench at tt (`signoff sim signoff/soalo.toml model --corner tt --samples 0`, estimates from the schematic) gives the oscillator's phase noise as -123.5 dBc/Hz at 1 MHz on both a74fcf2 and 6975d80. At N = 16.4 the loop now locks in band 33 at 0.88 V instead of band 34 at 0.82 V, and the jitter estimate moved from 2.32 to 2.35 ps, nearly all of it in the folded modulator noise (1.70 to 1.73 ps).
+
+### Varactor over its limit at ff
+
+Group f was first biased from vdd through its feed resistors. Its coupling node then sat at vdd and followed the tank, so with vtune at the floor in band 63, where the tank swings furthest, its varactors reached 1.95 V at tt, 1.80 V at ss, 2.10 V at ff and 2.03 V at ff, 85 C and 1.71 V (vco bench on a74fcf2, schematic), and vco_varactor failed at ff. Group f now takes its bias from a 1.65 V tap, and the other groups were placed again to keep the gain flat (Gain flatness at the corners). At ff the voltage at the floor fell from 2.10 to 1.92 V, 0.16 V of it from the tap and the rest from the smaller swing that the larger group lets through its coupling capacitor.
+
+### Varactor model out of range
+
+At 41d705e, which had the present taps with 4.2 to 4.6 um fingers, the run at ff, 85 C and 1.71 V stopped at band 63 with vtune at 1.0925 V. Newton iterations drove the charge expression of a group e varactor to cosh(-732), and the time step then fell to 1e-23 s. Run alone, the point stopped again, and it ran through with vtune 0.1 mV either side, so the stop is numerical and depends on the exact operating point. It did not recur at 6975d80.
 
 ## Tail mirror filter
 
