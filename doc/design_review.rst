@@ -229,8 +229,8 @@ Review of the calibrated loop
    * - 32
      - The oscillator's device voltages were read at the window's ends only, while out of lock the pump can hold vtune at its compliance ends, where the varactor at ff in band 63 would pass 2.0 V.
      - serious
-     - The vco bench runs bands 0 and 63 at 0.25 and 1.45 V (scaled with vdd) as well. The varactor reaches 2.10 V at ff with vtune at the floor, over its 2.0 V, so vco_varactor stands in ``signoff/pending`` until the design is mended; every other stress row holds there (``doc/notes/vco.md``, Stress at the compliance ends). The crossing runs (``doc/notes/crossings.md``) take ss at -40 °C first.
-     - Rows vco_varactor (pending), vco_switch_gate_drain, vco_pair_gate_drain, vco_pair_drain_source and the hot rows; ``tests/test_vco_bench.py``.
+     - The vco bench runs bands 0 and 63 at 0.25 and 1.45 V (scaled with vdd) as well. The varactor reached 2.10 V at ff with vtune at the floor, over its 2.0 V. The top varactor group is now fed from a 1.65 V tap instead of vdd and the groups are re-placed at 0.30 to 1.65 V, which gives 1.79, 1.66 and 1.93 V at tt, ss and ff; every other stress row holds there (``doc/notes/vco.md``, Stress at the compliance ends). The crossing runs (``doc/notes/crossings.md``) take ss at -40 °C first.
+     - Rows vco_varactor, vco_switch_gate_drain, vco_pair_gate_drain, vco_pair_drain_source and the hot rows; ``tests/test_vco_bench.py``.
    * - 33
      - The CML cell was to be drawn with no speed figure on its schematic. Cell 1's output node has a time constant near 200 ps that wiring will lengthen, and at 12 µA of bias the tails carry 120 µA and the swing falls under what the data pairs need, so 2.0 GHz at ss after extraction might hold by 10% at best.
      - serious
