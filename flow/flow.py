@@ -23,6 +23,11 @@ ROUTE_LOG = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_LOG = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 POWER_TOTAL = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+100\.0*%$")
+LIMITS = {"slew": "slew", "capacitance": "cap", "fanout": "fanout"}
+LIMIT_HEADING = re.compile(r"^max (slew|capacitance|fanout)$")
+LIMIT_COLUMNS = re.compile(r"^Pin\s+Limit\s+(Slew|Cap|Fanout)\s+Slack$")
+LIMIT_ENTRY = re.compile(rf"^\S+\s+{NUMBER}\s+{NUMBER}(?:\s+{NUMBER})?\s+\(VIOLATED\)$")
+LIMIT_COUNT = re.compile(r"^max (slew|cap|fanout) violation count (\d+)$")
 
 
 class FlowError(Exception):
@@ -85,6 +90,49 @@ def drc_violations(lyrdb):
     if database.tag != "report-database" or items is None:
         raise FlowError("the DRC report has no item list")
     return len(items.findall("item"))
+
+
+def electrical_violations(text):
+    """Pins over the slew, capacitance and fanout limits: the violator tables, which must agree with STA's counts."""
+    listed = {}
+    counted = {}
+    section = None
+    for line in (line.strip() for line in text.splitlines()):
+        heading = LIMIT_HEADING.match(line)
+        count = LIMIT_COUNT.match(line)
+        columns = LIMIT_COLUMNS.match(line)
+        if not line or set(line) == {"-"} or (columns and section and columns.group(1).lower() == LIMITS[section]):
+            continue
+        if heading:
+            section = heading.group(1)
+            if section in listed:
+                raise FlowError(f"two tables of max {section} in the electrical report")
+            listed[section] = 0
+        elif count:
+            if count.group(1) in counted:
+                raise FlowError(f"two counts of max {count.group(1)} in the electrical report")
+            counted[count.group(1)] = int(count.group(2))
+            section = None
+        elif section and LIMIT_ENTRY.match(line):
+            listed[section] += 1
+        else:
+            raise FlowError(f"unexpected line in the electrical report: {line!r}")
+    violations = {}
+    for limit, short in LIMITS.items():
+        if short not in counted:
+            raise FlowError(f"the electrical report has no count of max {short} violations")
+        if listed.get(limit, 0) != counted[short]:
+            raise FlowError(f"STA counted {counted[short]} max {short} violations and its report lists "
+                            f"{listed.get(limit, 0)}")
+        violations[limit] = counted[short]
+    return violations
+
+
+def worst_electrical(corners):
+    """The larger count of each limit over the corners' reports."""
+    if not corners:
+        raise FlowError("no corner was checked for slew, capacitance and fanout")
+    return {limit: max(corner[limit] for corner in corners) for limit in LIMITS}
 
 
 def total_power_mw(text):
@@ -215,16 +263,20 @@ def main():
     routing = route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"))
     antennas = antenna_violations(read(logs / "5_2_route.log"))
     drc = drc_violations(read(reports / "6_drc.lyrdb"))
+    electrical = worst_electrical([electrical_violations(read(out / f"electrical_{corner}.rpt"))
+                                   for corner in CORNERS])
     vcd_annotation(read(out / "activity.rpt"))
     power = total_power_mw(read(out / "power.rpt"))
     cells, area = cell_figures(read(out / "cells.rpt"))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# routing {routing}, antenna {antennas}, drc {drc}; locked at {locked_us:.1f} us, "
-          f"{window_us:.1f} us of activity; {CORES} cores")
+    counts = {"routing": routing, "antenna": antennas, "drc": drc, **electrical}
+    print(f"# locked at {locked_us:.1f} us, {window_us:.1f} us of activity; {CORES} cores")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
-    print(f"violations = {routing + antennas + drc}")
+    for kind, count in counts.items():
+        print(f"{kind}_violations = {count}")
+    print(f"violations = {sum(counts.values())}")
     print(f"power_mw = {power:.4f}")
     print(f"area_um2 = {area:.1f}")
     print(f"cells = {cells}")

@@ -27,7 +27,13 @@ if {$corner ne "typical"} {
     report_worst_slack -min -digits 4 >> $file
     report_checks -path_delay max -format full_clock_expanded -digits 3 >> $file
     report_checks -path_delay min -format full_clock_expanded -digits 3 >> $file
-    report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/electrical_$corner.rpt
+    set file $out/electrical_$corner.rpt
+    report_check_types -max_slew -max_capacitance -max_fanout -violators > $file
+    set stream [open $file a]
+    puts $stream "max slew violation count [sta::max_slew_violation_count]"
+    puts $stream "max cap violation count [sta::max_capacitance_violation_count]"
+    puts $stream "max fanout violation count [sta::max_fanout_violation_count]"
+    close $stream
     exit
 }
 
