@@ -133,3 +133,37 @@ def test_activity_run():
         flow.activity_run(case("flow_activity.log").replace("words = 14 19", "words = 16 16"))
     with pytest.raises(flow.FlowError):
         flow.activity_run(case("flow_activity.log").replace("locked_us", "lock"))
+
+
+def test_electrical_known_answer():
+    assert flow.electrical_violations(case("flow_electrical_some.rpt")) == {"slew": 2, "capacitance": 1, "fanout": 1}
+    assert flow.electrical_violations(case("flow_electrical_none.rpt")) == {"slew": 0, "capacitance": 0, "fanout": 0}
+
+
+def test_electrical_worst_corner_in_both_orders():
+    corners = [{"slew": 2, "capacitance": 0, "fanout": 1}, {"slew": 0, "capacitance": 3, "fanout": 1}]
+    for ordered in (corners, corners[::-1]):
+        assert flow.worst_electrical(ordered) == {"slew": 2, "capacitance": 3, "fanout": 1}
+    with pytest.raises(flow.FlowError):
+        flow.worst_electrical([])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    case("flow_electrical_garbled.rpt"),
+    case("flow_electrical_some.rpt").replace("max cap violation count 1", "max cap violation count 2"),
+    case("flow_electrical_some.rpt").replace("max fanout violation count 1\n", ""),
+    case("flow_electrical_some.rpt") + "max slew violation count 2\n",
+    case("flow_electrical_some.rpt").replace("max capacitance\n", "max slew\n"),
+    case("flow_electrical_some.rpt").replace(" (VIOLATED)", ""),
+    case("flow_electrical_none.rpt") + "u3/Y 0.18 0.50 -0.32 (VIOLATED)\n",
+    case("flow_electrical_none.rpt").replace("violation count 0", "violation count none"),
+])
+def test_electrical_missing_or_garbled(text):
+    with pytest.raises(flow.FlowError):
+        flow.electrical_violations(text)
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.read(tmp_path / "electrical_slow.rpt")
