@@ -24,6 +24,7 @@ CASES = [
     ("cold_16_4", None, 1),
     ("cold_16_8", None, 1),
     ("calibration_failure", "bank_high", 0),
+    ("calibration_failure_top", "bank_low", 0),
     ("gain_saturated", "gain_high", 1),
     ("residual_3mhz", None, 1),
     ("lock_hold", None, 1),
@@ -36,8 +37,8 @@ CASES = [
     ("manual_gain", None, 1),
 ]
 
-# the whole bank moved 10% up, out of reach of the lowest channel
-BANK_SHIFT = 1.10
+# the whole bank moved 10% up, out of reach of the lowest channel, or 10% down, out of reach of the highest
+BANK_SHIFTS = {"bank_high": 1.10, "bank_low": 0.90}
 # three times the oscillator gain, beyond the lowest gain code
 GAIN_SCALE = 3.0
 
@@ -57,10 +58,10 @@ class BenchError(Exception):
 
 def variant(values, kind):
     changed = dict(values)
-    if kind == "bank_high":
+    if kind in BANK_SHIFTS:
         for name in values:
             if name.startswith("vco_band_hz_"):
-                changed[name] = values[name] * BANK_SHIFT
+                changed[name] = values[name] * BANK_SHIFTS[kind]
     elif kind == "gain_high":
         changed["vco_tune_a1"] = values["vco_tune_a1"] * GAIN_SCALE
         changed["vco_tune_a2"] = values["vco_tune_a2"] * GAIN_SCALE

@@ -200,6 +200,14 @@ module logic_tb;
                    "band", band);
         end
 
+        // the same failure at the top of the bank
+        else if (name == "calibration_failure_top") begin
+            start(CHANNEL_16_8, RUN);
+            wait_locked(200.0, elapsed_us);
+            report(name, elapsed_us < 0.0 && failed && band == 6'd63 && !pfd_enable,
+                   "band", band);
+        end
+
         // a gain beyond the code range is flagged and the loop still locks
         else if (name == "gain_saturated") begin
             start(CHANNEL_16_4, RUN);

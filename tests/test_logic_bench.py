@@ -37,8 +37,12 @@ def test_variants_move_the_right_figures():
     gain = logic_bench.variant(values, "gain_high")
     assert gain["vco_tune_a1"] == pytest.approx(0.06)
     assert gain["vco_band_hz_63"] == 1.815e9
+    low = logic_bench.variant(values, "bank_low")
+    assert low["vco_band_hz_0"] == pytest.approx(1.341e9)
+    assert low["vco_band_hz_63"] == pytest.approx(1.6335e9)
+    assert low["vco_tune_a2"] == -0.001
     with pytest.raises(logic_bench.BenchError):
-        logic_bench.variant(values, "bank_low")
+        logic_bench.variant(values, "bank_wide")
 
 
 def test_search_results_read():
