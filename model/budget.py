@@ -646,6 +646,8 @@ def write_summary(path, figures, details):
              f"oscillator at {vco['frequency_hz'] / 1e9:.4f} GHz, tank ISF rms {vco['isf_rms'] * 1e-12:.3f} rad/pC, "
              f"mean {vco['isf_mean'] * 1e-12:.3f} rad/pC",
              "oscillator pushing (kHz/uA): " + ", ".join(f"{k} {v * 1e-9:.4g}" for k, v in vco["pushing_hz_per_a"].items()),
+             "oscillator bias sensitivity, both sides of a control (MHz/V): "
+             + ", ".join(f"{k} {v * 1e-6:.4g}" for k, v in {"gate": vco["gate_hz_per_v"], **vco["group_hz_per_v"]}.items()),
              f"oscillator noise at 1 MHz: tank ISF part {vco['fast_dbc']:.1f}, slow white part {vco['slow_white_dbc']:.1f}, "
              f"slow flicker part {vco['slow_flicker_dbc']:.1f} dBc/Hz",
              "oscillator slow part by source group at 1 MHz (dBc/Hz): "

@@ -28,6 +28,11 @@ REFERENCE = "_ref"
 
 # static currents into each node, small against what the node carries
 PUSHES = {"tankp": ("tankp", 100e-6), "gate": ("gp", 0.5e-6), "tail": ("tail", 30e-6)}
+# into one side of each varactor group, about 10 mV through its 20 kohm feed and the ladder
+GROUP_PUSH_A = 0.5e-6
+# the gate and group shifts of the pushed copies must tell the sensitivities apart
+GROUP_CONDITION = 1e3
+SUPPLIES = ("vdd", "vss")
 
 COPY_NODES = ("vtune", "vtune_source", "tankp", "tankn", "gp", "gn", "tail", "ib_vco", "ib_cml1", "ib_cml2", "ib_if",
               "ib_buf", "ib_amp", "outp", "outn", "c2p", "c2n", "mod1p", "mod1n", "centre")
@@ -39,6 +44,83 @@ def exposed_netlist(netlist_text):
     if not pattern.search(netlist_text):
         raise SimulationError("the netlist holds no vco subcircuit with the expected ports")
     return pattern.sub(r"\1 gp gn tail", netlist_text, count=1)
+
+
+def instances(netlist_text, subcircuit="vco"):
+    """Instance name, nodes and model of each line of a subcircuit, continuation lines joined."""
+    body, inside = [], False
+    for line in re.sub(r"\n\+", " ", netlist_text).splitlines():
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == subcircuit
+        elif fields[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and not fields[0].startswith("*"):
+            models = [k for k, field in enumerate(fields) if field.startswith("sky130_fd_pr__")]
+            if models:
+                body.append((fields[0], fields[1:models[0]], fields[models[0]]))
+    return body
+
+
+def varactor_network(netlist_text):
+    """The varactor groups as (p node, n node) pairs and the resistors that bias them.
+
+    A group node is a varactor's terminal other than vtune, and its side is that of the tank node that
+    its coupling capacitor reaches. The network is every resistor reached from the group nodes through
+    resistors, short of the supplies and the pair's gate nodes."""
+    body = instances(netlist_text)
+    if not body:
+        raise SimulationError("the netlist holds no vco subcircuit")
+    resistors = [(name, nodes[:2]) for name, nodes, model in body if "__res_" in model]
+    capacitors = [(name, nodes[:2]) for name, nodes, model in body if "__cap_mim" in model]
+    nodes = [nodes[0] if nodes[1] == "vtune" else nodes[1]
+             for _, nodes, model in body if "__cap_var" in model and "vtune" in nodes[:2]]
+    groups, sides = {}, {}
+    for node in nodes:
+        tanks = {end for _, ends in capacitors if node in ends for end in ends if end in ("tankp", "tankn")}
+        taps = {end for _, ends in resistors if node in ends for end in ends if end != node}
+        if len(tanks) != 1 or len(taps) != 1:
+            raise SimulationError(f"varactor node {node} has {len(tanks)} tank couplings and {len(taps)} bias feeds")
+        tap, tank = taps.pop(), tanks.pop()
+        if (tap, tank) in sides:
+            raise SimulationError(f"two varactor nodes on {tank} are fed from {tap}")
+        sides[(tap, tank)] = node
+        groups.setdefault(tap, []).append(node)
+    pairs = []
+    for tap, members in groups.items():
+        if set((tap, tank) for tank in ("tankp", "tankn")) - set(sides):
+            raise SimulationError(f"the varactor group fed from {tap} has no node on each side")
+        pairs.append((sides[(tap, "tankp")], sides[(tap, "tankn")]))
+    if not pairs:
+        raise SimulationError("the vco subcircuit holds no varactor group")
+
+    stops = set(SUPPLIES) | set(HELD_NODES) | {"vtune"}
+    reached, frontier, network = set(nodes), list(nodes), set()
+    while frontier:
+        node = frontier.pop()
+        for name, ends in resistors:
+            if node in ends and name not in network:
+                network.add(name)
+                for end in ends:
+                    if end not in reached and end not in stops:
+                        reached.add(end)
+                        frontier.append(end)
+    # the gate feed reached through the top tap keeps its own group
+    return pairs, sorted(name for name in network if group_of(f"xvco.{name}") == "other")
+
+
+def group_pushes(pairs):
+    """One pushed copy for each varactor group, its current into the group's tankp side."""
+    return {f"group_{p}": (f"xvco.{p}", GROUP_PUSH_A) for p, _ in pairs}
+
+
+def copy_node(node, suffix):
+    """A node of a renamed copy: a port takes the suffix, an internal node the copy's own vco."""
+    if node.startswith("xvco."):
+        return f"xvco{suffix}.{node[5:]}"
+    return f"{node}{suffix}"
 
 
 def band_bits(band):
@@ -132,18 +214,29 @@ def isf_deck(header, netlist, vdd, band, vtune, period_s, kicks, stop):
     return "\n".join(lines) + "\n"
 
 
-def push_deck(header, netlist, vdd, band, vtune, period_s):
-    """A reference oscillator and one copy for each static current, on one time grid."""
+def bias_vectors(suffix, pairs):
+    """The gate and group nodes of one copy, whose means give its bias shifts."""
+    nodes = ["gp", "gn", *(f"xvco.{node}" for pair in pairs for node in pair)]
+    return [f"v({copy_node(node, suffix)})" for node in nodes]
+
+
+def push_deck(header, netlist, vdd, band, vtune, period_s, pairs=()):
+    """A reference oscillator and one copy for each static current, on one time grid. The gate and group
+    copies and the reference also save their gate and group nodes."""
     step = period_s / STEPS_PER_CYCLE
     stop = (PUSH_SETTLE_CYCLES + PUSH_WINDOW_CYCLES + 3) * period_s
     lines = ["vco frequency pushing by static currents", *supply_lines(header, netlist, vdd, band), "",
              "* reference oscillator", *copy_lines(vtune, REFERENCE), *start_lines(REFERENCE)]
     saved = [f"v(tankp{REFERENCE})", f"v(tankn{REFERENCE})"]
-    for name, (node, current) in PUSHES.items():
+    biased = list(bias_vectors(REFERENCE, pairs)) if pairs else []
+    for name, (node, current) in {**PUSHES, **group_pushes(pairs)}.items():
         suffix = f"_{name}"
         lines += ["", f"* {name} copy", *copy_lines(vtune, suffix), *start_lines(suffix),
-                  f"ipush{suffix} 0 {node}{suffix} dc {current:.4e}"]
+                  f"ipush{suffix} 0 {copy_node(node, suffix)} dc {current:.4e}"]
         saved += [f"v(tankp{suffix})", f"v(tankn{suffix})"]
+        if pairs and (name == "gate" or name.startswith("group_")):
+            biased += bias_vectors(suffix, pairs)
+    saved += biased
     lines += ["", f".save {' '.join(saved)}", ".control", "set filetype=ascii",
               f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               f"wrdata push.txt {' '.join(saved)}",
@@ -238,6 +331,35 @@ def pushing(reference, copy, current):
     return frequencies[0] / current, frequencies[1:]
 
 
+def window_mean(t, v, crossings):
+    """Mean of a node over the pushing window of its own oscillator's crossings."""
+    if len(crossings) < PUSH_SETTLE_CYCLES + PUSH_WINDOW_CYCLES + 1:
+        raise SimulationError("too few crossings for the pushing window")
+    start, stop = crossings[PUSH_SETTLE_CYCLES], crossings[PUSH_SETTLE_CYCLES + PUSH_WINDOW_CYCLES]
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def bias_sensitivities(shifts_v, shifts_hz):
+    """Frequency change per volt on one side of each bias control, from copies that each moved several.
+
+    shifts_v holds a row for each pushed copy and a column for each control, the shift of the control's
+    two sides added; shifts_hz the copies' frequency changes. The sides of a control are taken as equal
+    by the oscillator's symmetry."""
+    shifts_v = np.asarray(shifts_v, dtype=float)
+    shifts_hz = np.asarray(shifts_hz, dtype=float)
+    if shifts_v.ndim != 2 or shifts_v.shape[0] != shifts_v.shape[1] or shifts_hz.shape != (shifts_v.shape[0],):
+        raise SimulationError("the bias shifts need one copy for each control")
+    if not (np.all(np.isfinite(shifts_v)) and np.all(np.isfinite(shifts_hz))):
+        raise SimulationError("a bias or frequency shift is not finite")
+    condition = np.linalg.cond(shifts_v)
+    if not condition < GROUP_CONDITION:
+        raise SimulationError(f"the pushed copies move their controls too much alike (condition {condition:.3g})")
+    return np.linalg.solve(shifts_v, shifts_hz)
+
+
 def bias_points(t, columns, crossings, period):
     """Held node voltages of the reference at NOISE_PHASES points of its last whole cycle."""
     start = crossings[crossings < t[-1] - period][-1]
@@ -257,18 +379,22 @@ def push_weights(gains):
             "tail": gains["tail"]}
 
 
-def noise_deck(header, netlist, vdd, band, vtune, frequency, phases, voltages, sensitivity, gains):
-    """Held nodes at each bias point; tank currents weighted by the ISF, then node currents by the pushing."""
+def noise_deck(header, netlist, vdd, band, vtune, frequency, phases, voltages, sensitivity, gains, groups=None):
+    """Held nodes at each bias point; tank currents weighted by the ISF, then node currents by the pushing
+    and the varactor group nodes by their sensitivities (groups, Hz/V for each node)."""
+    groups = groups or {}
     lines = ["vco device noise at the bias points of one cycle", *oscillator_cells(header, netlist, vdd, band, vtune), "",
              "* held nodes, and their currents weighted"]
     for k, node in enumerate(HELD_NODES):
         lines.append(f"vhold_{node} {node} 0 dc {voltages[0][k]:.6f}")
     lines.append("vweight_input weight_input 0 dc 0 ac 1")
     lines.append("rweight_input weight_input 0 1")
+    chain = [(f"hweight_{node}", f"vhold_{node} 1") for node in HELD_NODES]
+    chain += [(f"eweight_{node.split('.')[-1]}", f"{node} 0 0") for node in groups]
     previous = "0"
-    for k, node in enumerate(HELD_NODES):
-        top = "weighted" if k == len(HELD_NODES) - 1 else f"weighted{k}"
-        lines.append(f"hweight_{node} {top} {previous} vhold_{node} 1")
+    for k, (name, control) in enumerate(chain):
+        top = "weighted" if k == len(chain) - 1 else f"weighted{k}"
+        lines.append(f"{name} {top} {previous} {control}")
         previous = top
     lines += ["", ".control", "set filetype=ascii"]
     slow = push_weights(gains)
@@ -281,6 +407,8 @@ def noise_deck(header, netlist, vdd, band, vtune, frequency, phases, voltages, s
         for name, weights, sweep in sweeps:
             for node in HELD_NODES:
                 lines.append(f"alter hweight_{node} gain = {weights.get(node, 0.0):.6e}")
+            for node, weight in groups.items():
+                lines.append(f"alter eweight_{node.split('.')[-1]} gain = {weight if name == 'slow' else 0.0:.6e}")
             lines += [f"noise v(weighted) vweight_input {sweep} 1",
                       "setplot noise1", f"write {name}{p}.raw", "destroy all"]
     lines += [".endc", ".end"]
@@ -348,12 +476,14 @@ def fast_noise(work, phases):
     return float(np.mean([spectrum_at(Path(work) / f"fast{p}.raw")[1] ** 2 for p in range(len(phases))]))
 
 
-def group_of(device):
-    """Source group of a noise generator, by the instance path in its name."""
+def group_of(device, network=()):
+    """Source group of a noise generator, by the instance path in its name; network names the resistors of
+    the varactor bias network."""
     name = f".{device}."
     for marks, group in (((".xvco.xm1.", ".xvco.xm2."), "pair"), ((".xvco.xmtail.",), "tail"),
                          ((".xvco.xmref.", ".xbias."), "mirror"), ((".xvco.xrfilter.", ".xvco.xmbypass."), "tail filter"),
-                         ((".xvco.xrgp.", ".xvco.xrgn.", ".xvco.xrgate."), "gate")):
+                         ((".xvco.xrgp.", ".xvco.xrgn.", ".xvco.xrgate."), "gate"),
+                         (tuple(f".xvco.{resistor}." for resistor in network), "varactor bias")):
         if any(mark in name for mark in marks):
             return group
     return "other"
@@ -365,18 +495,37 @@ def phase_noise(work, header, netlist, vdd, band, vtune, frequency_hz):
     """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
+    text = Path(netlist).read_text()
+    pairs, network = varactor_network(text)
     exposed = work / "cells_exposed.spice"
-    exposed.write_text(exposed_netlist(Path(netlist).read_text()))
+    exposed.write_text(exposed_netlist(text))
     period_guess = 1.0 / frequency_hz
 
-    # frequency pushing of static node currents
-    _, cpu_push = run_deck(work, "vco_push", push_deck(header, exposed, vdd, band, vtune, period_guess))
-    t, columns = load_table(work / "push.txt", 2 + 2 * len(PUSHES))
+    # frequency pushing of static node currents, the varactor groups' copies among them
+    pushes = {**PUSHES, **group_pushes(pairs)}
+    _, cpu_push = run_deck(work, "vco_push", push_deck(header, exposed, vdd, band, vtune, period_guess, pairs))
+    biased = ["reference", "gate", *(name for name in pushes if name.startswith("group_"))]
+    width = 2 + 2 * len(pairs)
+    t, columns = load_table(work / "push.txt", 2 + 2 * len(pushes) + width * len(biased))
     base = rising_crossings(t, columns[:, 0] - columns[:, 1])
-    gains, halves = {}, {}
-    for k, (name, (_, current)) in enumerate(PUSHES.items()):
-        copy = rising_crossings(t, columns[:, 2 + 2 * k] - columns[:, 3 + 2 * k])
-        gains[name], halves[name] = pushing(base, copy, current)
+    gains, halves, crossings = {}, {}, {"reference": base}
+    for k, (name, (_, current)) in enumerate(pushes.items()):
+        crossings[name] = rising_crossings(t, columns[:, 2 + 2 * k] - columns[:, 3 + 2 * k])
+        gains[name], halves[name] = pushing(base, crossings[name], current)
+
+    # each copy's gate and group shifts, the two sides of a control added
+    first = 2 + 2 * len(pushes)
+    means = {}
+    for c, name in enumerate(biased):
+        values = [window_mean(t, columns[:, first + c * width + v], crossings[name]) for v in range(width)]
+        means[name] = np.array(values[0::2]) + np.array(values[1::2])
+    shifts_v = [means[name] - means["reference"] for name in biased[1:]]
+    shifts_hz = [gains[name] * pushes[name][1] for name in biased[1:]]
+    sensitivity_v = bias_sensitivities(shifts_v, shifts_hz)
+    group_weights = {f"xvco.{node}": float(k) for (p, n), k in zip(pairs, sensitivity_v[1:]) for node in (p, n)}
+    group_gains = {p: gains.pop(f"group_{p}") for p, _ in pairs}
+    for p, _ in pairs:
+        halves.pop(f"group_{p}")
 
     # tank ISF against the unkicked twin, kicked on the period that the same step gives
     kick_period = float(np.median(np.diff(base[PUSH_SETTLE_CYCLES:])))
@@ -395,7 +544,8 @@ def phase_noise(work, header, netlist, vdd, band, vtune, frequency_hz):
     last = (t > reference[-1] - 10 * period) & (t <= reference[-1])
     centre_a = float(np.trapezoid(columns[last, -1], t[last]) / (t[last][-1] - t[last][0]))
 
-    deck = noise_deck(header, exposed, vdd, band, vtune, 1.0 / period, phases, voltages, sensitivity, gains)
+    deck = noise_deck(header, exposed, vdd, band, vtune, 1.0 / period, phases, voltages, sensitivity, gains,
+                      group_weights)
     _, cpu_noise = run_deck(work, "vco_noise", deck)
     fast_rate = fast_noise(work, phases)
     offsets, slow_white, slow_flicker, slow_devices = slow_noise(work, phases)
@@ -412,7 +562,7 @@ def phase_noise(work, header, netlist, vdd, band, vtune, frequency_hz):
     flicker_phase = at_offset(sum(slow_flicker.values()))
     groups = {}
     for device in set(slow_flicker) | set(slow_devices):
-        name = group_of(device)
+        name = group_of(device, network)
         groups[name] = groups.get(name, 0.0) + slow_devices.get(device, 0.0) + slow_flicker.get(device, 0.0)
     groups = {name: at_offset(value) for name, value in groups.items()}
     ranked = sorted(((device, at_offset(value)) for device, value in slow_flicker.items()), key=lambda item: -item[1])[:3]
@@ -440,6 +590,10 @@ def phase_noise(work, header, netlist, vdd, band, vtune, frequency_hz):
         "isf_fit_residual": fit_residual,
         "kick_phase_gap": float(np.max(np.diff(np.append(np.sort(phases_kicked), np.min(phases_kicked) + 1)))),
         "pushing_hz_per_a": gains,
+        "group_pushing_hz_per_a": group_gains,
+        "gate_hz_per_v": float(2 * sensitivity_v[0]),
+        "group_hz_per_v": {p: float(2 * k) for (p, _), k in zip(pairs, sensitivity_v[1:])},
+        "varactor_network": network,
         "pushing_halves_hz": halves,
         "cpu_isf_s": cpu_isf,
         "cpu_push_s": cpu_push,
