@@ -68,6 +68,26 @@ With the analog supply power of the loop bench in lock at tt, 17.26 mW (clean-cl
 
 The run took 632 CPU-seconds and 399 s of wall time on 2 cores, beside four crossing runs and an oscillator sweep on the other six.
 
+## Electrical violations
+
+flow.violations, the figure of row logic_routed, adds six counts of the routed block. The detailed router's violations come from its report, which must list as many as its log counted last. The antenna check's are the nets of the routing step's last check, and the DRC's the markers of the KLayout report. Slew, capacitance and fanout violations are counted at the slow and at the fast corner, each in the report session of its corner, and the larger count of each limit enters the sum. The limits are those of the Liberty files and of the constraints.
+
+The session writes the violator tables of `report_check_types -max_slew -max_capacitance -max_fanout -violators` and then OpenSTA's own count of each limit (`sta::max_slew_violation_count` and its two siblings) into `electrical_<corner>.rpt`. The count lines are always written, so a block without violations gives a report of three zero counts rather than an empty file. The bench fails when a report is missing, when a line is neither a table line nor a count, when a count is missing or given twice, and when a table lists a different number of pins than its count. The bench prints each count as its own figure (routing_violations, antenna_violations, drc_violations, slew_violations, capacitance_violations and fanout_violations) ahead of their sum.
+
+`signoff sim signoff/soalo.toml flow` at commit 2a16fad, on the routed layout with its extracted parasitics, gave no violation of any kind. Both corners reported 0 slew, 0 capacitance and 0 fanout violations.
+
+| figure | value |
+|---|---|
+| setup_slack_ns | 0.0517 |
+| hold_slack_ns | 0.1114 |
+| routing, antenna, DRC violations | 0, 0, 0 |
+| slew, capacitance, fanout violations | 0, 0, 0 |
+| violations | 0 |
+| power_mw | 5.1825 |
+| area_um2, cells | 38242, 4257 |
+
+The run locked 18.9 us after reset and took 1187 CPU-seconds and 788 s of wall time on cores 6 and 7, which it shared with a model bench run for most of that time.
+
 ## Run time
 
 The flow runs on 2 cores (NUM_CORES = 2, so OpenROAD's and the router's threads), and the KLayout DRC deck asks for 4 threads of its own but used 1.2 on average. The times below are those of the same run, with the machine shared by other runs.
@@ -101,6 +121,8 @@ The table above is of the run before the RTL change, at 8.3 minutes and 13.6 CPU
 **No corner option for the worst slack.** This OpenSTA has no `-corner` on report_worst_slack and report_power. `flow/report.tcl` runs in a session of its own for each corner, with that corner's Liberty alone, as sign-off does.
 
 **Antenna diodes without activity.** The routed netlist that the flow writes leaves out the antenna diodes, so their pins get no activity from the simulation. The power figure accepts exactly those pins and fails on any other pin left without activity.
+
+**Electrical report unread.** The report session wrote each corner's slew, capacitance and fanout violators, and the bench never read them, so a routed block with electrical violations reported 0. The session now appends OpenSTA's counts, and the bench adds them to flow.violations.
 
 **Stale results.** make follows the sources and the SDC but not the configuration, and a folder kept from an earlier run was rerun from synthesis on a changed SDC while a changed configuration went unnoticed. Every run now starts from an empty folder.
 

@@ -85,6 +85,12 @@ The cold start is the same on every channel because every count has a fixed leng
 
 The band check was tried on copies of the logic with the search changed, in development runs of the bench on the same day. A plain successive approximation without the neighbour count chooses band 33 on 16.4, 3.76 MHz below the channel where band 34 lies 0.97 MHz above it, and nine cases fail (calibration_failure as well, since that copy also skips the end check). With the comparison of the count against the band below reversed, bands 26, 33 and 41 are chosen and eleven cases fail. With the comparison against the band above reversed, band 43 is chosen on 16.8 and three cases fail. With the counter left uncleared after the search, manual_gain settles for 260 cycles and fails.
 
+### Calibration failure at the top of the bank
+
+calibration_failure_top moves every band of the parameter file 10% down, so band 63 (1.7996 GHz at tt) lands at 1.6196 GHz, below the channel 16.8. The search must then end on band 63 with calibration failed set, the pfd off and no lock within 200 us, the mirror image of calibration_failure at band 0.
+
+`signoff sim signoff/soalo.toml logic` on the logic and bench of 623e799 ran 15 cases with no failure, 0 unknown outputs after reset and 46.3 CPU-seconds of Icarus. calibration_failure_top ended on band 63 with calibration failed set. The other fourteen cases gave the lock times and bands of the table above, apart from the bands of the committed parameter file at that commit, 24, 33 and 41 on 16.0, 16.4 and 16.8, each an allowed one. Run with the unmoved parameter file in a development run of the same image, the case locks on band 41 and fails.
+
 ### Model runs
 
 The model bench's cold starts use this logic. `signoff sim signoff/soalo.toml model --corner tt,ss,ff --samples 0` on f271a91, with the model's parameters characterised at each corner from the schematic and the extracted CML cell, chose gain codes 38, 38 and 39 on 16.0, 16.4 and 16.8 at tt with bands 25, 34 and 42, for crossovers of 0.912, 0.950 and 0.998 MHz and phase margins of 58.7°, 58.3° and 57.6°. At ss the crossovers are 0.949, 0.948 and 1.008 MHz with 55.3° the least margin, and at ff 0.931, 0.954 and 1.006 MHz with 58.6°. The clean-clone run at b9d2576, with the charge share of 0.86, had given a worst crossover of 0.860 MHz at tt.
@@ -113,6 +119,8 @@ The two runs below come from the model with the development parameters typed in 
 **Slips of an open loop.** With the loop opened 3 MHz off, the divider loaded 16.424 on average against a word mean of 16.400, because edges near the word change take repeated or skipped words. Slips therefore come about every 7 us rather than 5.5 us, and loss of lock was set after 18.1 us. The case allows 30 us.
 
 **Band choice unchecked.** The bench judged the cold starts by lock time, vtune and the saturation flag alone, so a search without its neighbour count, or with either final comparison reversed, passed every case while it locked on a band up to 5.2 MHz from the channel. Each case that searches now prints its band, and the bench judges it against the parameter file's table. The channel write also runs with restart on loss of lock disabled, so a write that restarts the calibration only when that bit is set fails.
+
+**Failure at the top untested.** Calibration failure was run only with the bank moved up, so the search's failure branch at band 63 never ran. calibration_failure_top moves the bank 10% down and runs 16.8.
 
 **Settle cut short after the search.** The sequencer's cycle counter runs free through the band search, and the step from the search straight to settling, which a manual gain code takes, did not clear it. The settle then lasted anywhere from 1 to 512 cycles. The steps out of restart and out of the search now clear the counter, and the bench times every settle.
 
