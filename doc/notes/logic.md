@@ -89,7 +89,7 @@ The band check was tried on copies of the logic with the search changed, in deve
 
 calibration_failure_top moves every band of the parameter file 10% down, so band 63 (1.7996 GHz at tt) lands at 1.6196 GHz, below the channel 16.8. The search must then end on band 63 with calibration failed set, the pfd off and no lock within 200 us, the mirror image of calibration_failure at band 0.
 
-`signoff sim signoff/soalo.toml logic` on the logic and bench of 623e799 ran 15 cases with no failure, 0 unknown outputs after reset and 46.3 CPU-seconds of Icarus. calibration_failure_top ended on band 63 with calibration failed set. The other fourteen cases gave the lock times and bands of the table above, apart from the bands of the committed parameter file at that commit, 24, 33 and 41 on 16.0, 16.4 and 16.8, each an allowed one. Run with the unmoved parameter file in a development run of the same image, the case locks on band 41 and fails.
+`signoff sim signoff/soalo.toml logic` on the logic and bench of 623e799 ran 15 cases with no failure, 0 unknown outputs after reset and 46.3 CPU-seconds of Icarus. calibration_failure_top ended on band 63 with calibration failed set. The other fourteen cases gave the lock times of the table above. With the parameter file committed at that commit the cold starts chose bands 24, 33 and 41 on 16.0, 16.4 and 16.8, each an allowed one. Run with the unmoved parameter file in a development run of the same image, the case locks on band 41 and fails.
 
 ### Model runs
 
