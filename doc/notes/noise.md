@@ -35,6 +35,7 @@ One transient holds a reference oscillator and three copies of it on one time gr
 | tankp | tank | 100 µA | the tank side of the pair's drain-to-source noise |
 | gate | gp | 0.5 µA | the gate-bias feed and ladder |
 | tail | tail | 30 µA | the tail device, and the tail side of the pair's noise |
+| group, one for each varactor group | the group's tankp-side node (vap to vfp) | 0.5 µA | the varactor bias network, below |
 
 The tail and gate currents are about 1% of what their nodes carry, and the tank's is larger because the coil returns it to the supply. After 36 cycles the difference between a copy's rising crossings and the reference's is fitted with a straight line over 24 cycles, and its slope gives the frequency change. The two halves of the window must agree within 5% or 500 Hz, so a bias that is still recovering is refused rather than read as a frequency. The ratio of frequency change to current is the pushing gain K of that node. The pair's drain-to-source gain is the tail gain less the tank gain.
 
@@ -43,6 +44,14 @@ The device noise comes from .noise at sixteen bias points of the reference's las
 ib_vco is left free. The noise of the bias block, of xmref and of the mirror filter's resistor then reaches the held tail through the filter in the .noise run itself, and the tail's pushing gain weights it, so each of these sources is seen through its own transfer to the frequency. A static current into ib_vco would take the filter's 7 µs to reach the tail, far longer than the pushing window, so there is no mirror copy. The slow part is read at ten offsets a decade from 1 kHz to 100 MHz, and S_φ is interpolated between them in log-log over the loop's band. The tank ISF part is white in phase rate and falls as 1/f² from its 1 MHz value.
 
 The pushing gain is a static sensitivity, so this part holds for offsets well below the bias recovery bandwidth of about 16 MHz that the 20 kΩ gate feeds and their 0.5 pF set. That covers 1 MHz and the loop band. Above it the slow part is overstated, and share_vco_ps carries it unchanged to 50 MHz. A differential current into gp and gn moves the frequency only at second order in a symmetric oscillator, so the gate resistors' own noise largely cancels and the common noise of the ladder and gate feed remains.
+
+### Varactor bias network
+
+Each varactor group's two nodes, vap and van to vfp and vfn, take their bias from a tap of the ladder (ta to tf) through a 20 kΩ feed each, and every tap is decoupled to vss. The noise of the feeds and of the ladder moves these nodes directly, and the varactors turn it into frequency. The budget reads the network from the oscillator's netlist. A group node is a varactor's terminal other than vtune, its side is the tank node that its coupling capacitor reaches, and the two sides of a group share one feed node. The network is every resistor reached from the group nodes through resistors, short of the supplies, vtune and the held nodes, less the gate feed, which keeps its own group.
+
+A current into one group node moves its tap, and with it every tap of the ladder and the gate bias. The sensitivities therefore come from one solve. The pushing transient carries a copy for each group, and the group copies, the gate copy and the reference also save their gate and group nodes. The mean of each node over its own oscillator's 24-cycle window gives each copy's shift of every control, where a control is a group's two sides or gp and gn added. The seven frequency changes solved against the seven copies' control shifts give each control's sensitivity for one side, the two sides being equal by the oscillator's symmetry. A shift matrix with a condition number of 1000 or more is refused.
+
+In the .noise runs of the slow part, voltage-controlled sources add every group node's voltage, weighted by its sensitivity, to the weighted holder currents. The network's noise then lands in the same output as the other slow sources, correlated as the circuit makes it, since the ladder reaches the groups directly and the gp and gn holders through the gate feed. With gp and gn held, the group voltages of the .noise run and the pushing of the holders' currents add up to the free circuit's response, so the sensitivities are those with the gate held. The tank is held as well, which at low offsets is what the coil does to it. The noise of vtune itself stays in the filter's share.
 
 ### Tank ISF
 
@@ -145,7 +154,50 @@ With all three in the cells, `signoff sim signoff/soalo.toml model --corner tt -
 
 Beyond 0.2 ns the slopes at the chosen code are 124.6 µA late and 118.4 µA early, and the lines through them meet the zero 2.15 fC apart. The down side loses more of its DC current to the drain nodes during a pulse than the up side. A wider up steering nfet (8 µm, the second row of the pump's third attempt) gives a smaller step but slopes of 126.4 and 114.0 µA at its chosen code of 3, and 3.49 ps of folded term. Lowering the bandwidth shrinks the modulator's term but not the folded one. With the same curve the three terms together are 2.02, 1.94 and 1.87 ps at crossovers of 0.82, 0.76 and 0.70 MHz, so even at the row's lowest bandwidth the jitter would stay near 2.0 ps (a calculation with the budget's functions, not a model bench run). Down output stacks 3.6 and 5.4 % larger (development runs of `pump_char.characterise` with the search at tt) made the search choose codes 5 and 7, and the slopes beyond 0.2 ns stayed 6.1 µA apart (128.6 and 122.5 µA, 130.6 and 124.5 µA), because a trim that adds up current restores the charge balance of the reset pulse by splitting the slopes again. The row therefore stays open. What remains is a pump whose down side delivers the same share of its DC current as the up side, or a trim that acts on the charge of the reset pulse instead of the up current.
 
+### Varactor bias network
+
+The two runs below are `signoff sim signoff/soalo.toml model --corner tt --samples 0`, the first on ecb1eaa without the varactor bias network in the budget, the second on d34c363 with it. Both lock on band 33 at 0.884 V with 34.2 MHz/V at tt, and every figure is an estimate from the schematic.
+
+| figure | without the network | with the network |
+|---|---|---|
+| jitter_ps | 2.329 ps | 2.329 ps |
+| share_mash_ps | 1.336 ps | 1.336 ps |
+| share_folded_ps | 1.732 ps | 1.732 ps |
+| share_divider_ps | 0.0322 ps | 0.0322 ps |
+| share_vco_ps | 0.199 ps | 0.206 ps |
+| share_pump_ps | 0.737 ps | 0.737 ps |
+| share_bias_ps | 0.0082 ps | 0.0082 ps |
+| share_filter_ps | 0.085 ps | 0.085 ps |
+| share_pfd_ps | 0.081 ps | 0.081 ps |
+| vco_noise_dbc | -123.5 dBc/Hz | -122.9 dBc/Hz |
+| L(1 MHz), slow white and flicker parts | -130.9 and -128.2 dBc/Hz | -128.1 and -128.2 dBc/Hz |
+| L(1 MHz), slow part of the varactor bias network | | -129.4 dBc/Hz |
+| L(1 MHz), slow part of the gate feed | -133.9 dBc/Hz | -136.0 dBc/Hz |
+| L(1 MHz), slow part of all other devices | -135.8 dBc/Hz | -167.9 dBc/Hz |
+| figure of merit, whole oscillator | 179.6 dBc/Hz | 178.9 dBc/Hz |
+| CPU seconds of the pushing transient | 75.5 | 245.8 |
+
+The tank ISF part (-126.8 dBc/Hz), the tail's slow part (-128.5 dBc/Hz) and every loop share other than the oscillator's are the same in both runs. The ladder's resistors were in the group of all other devices before, where only their path through the gate feed was counted. The gate feed's share falls because the gate holders' part of xrgate's noise now adds to its direct part on the groups with the opposite sign.
+
+The sensitivities of the second run, both sides of a control together, are below. The groups' sum, -34.8 MHz/V, agrees within 2% with the tuning gain that the model fitted at the lock point, of opposite sign because a group node rises where vtune falls across the varactor.
+
+| control | sensitivity (MHz/V) |
+|---|---|
+| gate, gp and gn | +1.97 |
+| vap, van | +0.04 |
+| vbp, vbn | -0.44 |
+| vcp, vcn | -5.83 |
+| vdp, vdn | -12.63 |
+| vep, ven | -11.93 |
+| vfp, vfn | -4.02 |
+
+The gate's pushing gain of -526 kHz/µA is nearly all the tap shift that the current makes through xrgate, since gp and gn themselves move the frequency by only 1.97 MHz/V. The six group copies add 170 CPU seconds to the pushing transient and 62 s to the bench's wall time (12.0 against 11.0 minutes on two cores).
+
 ## Design notes
+
+### Varactor bias network left out
+
+The slow part held the tank, gate and tail nodes and weighted only their currents, so the noise of the 20 kΩ varactor feeds and of the ladder, which moves the group nodes directly, was counted only where it reached the gate holders, and the oscillator read -123.5 dBc/Hz. The group nodes are now weighted by their own sensitivities in the same output (Varactor bias network, above), and the oscillator reads -122.9 dBc/Hz.
 
 ### Kicks into the gate and tail nodes
 
