@@ -177,7 +177,7 @@ The two runs below are `signoff sim signoff/soalo.toml model --corner tt --sampl
 | figure of merit, whole oscillator | 179.6 dBc/Hz | 178.9 dBc/Hz |
 | CPU seconds of the pushing transient | 75.5 | 245.8 |
 
-The tank ISF part (-126.8 dBc/Hz), the tail's slow part (-128.5 dBc/Hz) and every loop share other than the oscillator's are the same in both runs. The ladder's resistors were in the group of all other devices before, where only their path through the gate feed was counted. The gate feed's share falls because the gate holders' part of xrgate's noise now adds to its direct part on the groups with the opposite sign.
+The tank ISF part (-126.8 dBc/Hz), the tail's slow part (-128.5 dBc/Hz) and every loop share other than the oscillator's are the same in both runs. The ladder's resistors were in the group of all other devices before, where only their path through the gate feed was counted. The gate feed's share fell by 2.1 dB. That fits xrgate's noise reaching the groups through te with the opposite sign to its path into the gate holders, but the runs do not separate the two paths.
 
 The sensitivities of the second run, both sides of a control together, are below. The groups' sum, -34.8 MHz/V, agrees within 2% with the tuning gain that the model fitted at the lock point, of opposite sign because a group node rises where vtune falls across the varactor.
 
@@ -191,7 +191,7 @@ The sensitivities of the second run, both sides of a control together, are below
 | vep, ven | -11.93 |
 | vfp, vfn | -4.02 |
 
-The gate's pushing gain of -526 kHz/µA is nearly all the tap shift that the current makes through xrgate, since gp and gn themselves move the frequency by only 1.97 MHz/V. The six group copies add 170 CPU seconds to the pushing transient and 62 s to the bench's wall time (12.0 against 11.0 minutes on two cores).
+The gate's pushing gain of -526 kHz/µA is nearly all the tap shift that the current makes through xrgate, since gp and gn themselves move the frequency by only 1.97 MHz/V. The six group copies add 170 CPU seconds to the pushing transient. The bench took 12.0 minutes of wall time against 11.0 on the same two cores, with the rest of the machine busy in both runs.
 
 ## Design notes
 
