@@ -357,3 +357,33 @@ The drawn cell was read against the kit's technology LEF and run at ss, -40 °C 
      - minor
      - The clock fingers are 2.5 µm, four a half, so each finger's time constant is a quarter of the 5 µm finger's. Contacting them at both ends as well was drawn, and it raised each clock net's wiring from 28 to 50 fF and stopped the divider at ss, so the fingers stay contacted at one end. The notes and the cml bench's comment give the drawn widths, the tails' places and the 5 ns that the bench leaves out.
      - LVS and extraction of the cell, the divider bench at ss, ``doc/notes/layout.md`` (Failures met while drawing).
+
+Review of the flow, the crossings and the benches that judge as the chip runs
+-----------------------------------------------------------------------------
+
+The landed design was read for the benches that judge it as the chip runs, with its flow and constraints and the noise budget recomputed from the component values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - The flow wrote each corner's slew, capacitance and fanout violators and never read them, so a routed block with electrical violations reported 0.
+     - minor
+     - Each corner's report session appends OpenSTA's count of each limit, the bench checks the violator tables against those counts and adds the larger count of each limit over the slow and fast corners to flow.violations beside routing, antenna and DRC, and prints every count as its own figure. A missing, garbled or disagreeing report fails. At 2a16fad every count is 0.
+     - Row logic_routed (flow bench); ``tests/test_flow.py`` (no violations, some, a garbled entry, counts that disagree or are missing, a missing report).
+   * - 51
+     - Calibration failure was tested at the bottom of the bank only (bank 10% high, band 0), so the failure branch at band 63 never ran.
+     - minor
+     - Case calibration_failure_top moves the bank 10% down and runs 16.8. It must end on band 63 with calibration failed set, the pfd off and no lock, and it does (15 cases, no failure, at 623e799).
+     - Row logic_bench.
+   * - 52
+     - The noise budget's oscillator term left out the varactor bias network (the 20 kΩ feeds and the ladder taps), which moves the group nodes directly.
+     - minor
+     - The network is read from the oscillator's netlist, and each group's sensitivity is solved from pushed copies of every group and of the gate. The group nodes are weighted by it in the slow part's .noise output beside the held nodes' currents. At tt the network gives -129.4 dBc/Hz at 1 MHz on its own, the oscillator -122.9 against -123.5 dBc/Hz and its share 0.206 against 0.199 ps (model bench at d34c363 and ecb1eaa).
+     - Row vco_phase_noise and the oscillator's share of row jitter (model bench); ``tests/test_budget.py`` (the network of a small netlist, netlists that do not pair, sensitivities of known copies in both orders and copies that cannot be told apart).
