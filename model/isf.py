@@ -28,7 +28,7 @@ REFERENCE = "_ref"
 
 # static currents into each node, small against what the node carries
 PUSHES = {"tankp": ("tankp", 100e-6), "gate": ("gp", 0.5e-6), "tail": ("tail", 30e-6)}
-# into one side of each varactor group, about 10 mV through its 20 kohm feed and the ladder
+# into one side of each varactor group, as into gp
 GROUP_PUSH_A = 0.5e-6
 # the gate and group shifts of the pushed copies must tell the sensitivities apart
 GROUP_CONDITION = 1e3
@@ -107,7 +107,7 @@ def varactor_network(netlist_text):
                     if end not in reached and end not in stops:
                         reached.add(end)
                         frontier.append(end)
-    # the gate feed reached through the top tap keeps its own group
+    # the gate feed keeps its own group
     return pairs, sorted(name for name in network if group_of(f"xvco.{name}") == "other")
 
 
