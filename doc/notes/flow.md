@@ -70,7 +70,7 @@ The run took 632 CPU-seconds and 399 s of wall time on 2 cores, beside four cros
 
 ## Electrical violations
 
-flow.violations, the figure of row logic_routed, adds six counts of the routed block. The detailed router's violations come from its report, which must list as many as its log counted last. The antenna check's are the nets of the routing step's last check, and the DRC's the markers of the KLayout report. Slew, capacitance and fanout violations are counted at the slow and at the fast corner, each in the report session of its corner, and the larger count of each limit enters the sum. The limits are those of the Liberty files and of the constraints.
+flow.violations, the figure of row logic_routed, adds six counts of the routed block. The detailed router's violations come from its report, which must list as many as its log counted last. The antenna check's are the nets of the routing step's last check, and the DRC's the markers of the KLayout report. Slew, capacitance and fanout violations are counted at the slow and at the fast corner, each in the report session of its corner, and the larger count of each limit enters the sum. The limits are those of each corner's Liberty file and of the constraints. The kit's Liberty files give a 1.5 ns transition limit and pin capacitance limits but no fanout limit, and the constraints set none, so the fanout count stays 0 until a limit is set.
 
 The session writes the violator tables of `report_check_types -max_slew -max_capacitance -max_fanout -violators` and then OpenSTA's own count of each limit (`sta::max_slew_violation_count` and its two siblings) into `electrical_<corner>.rpt`. The count lines are always written, so a block without violations gives a report of three zero counts rather than an empty file. The bench fails when a report is missing, when a line is neither a table line nor a count, when a count is missing or given twice, and when a table lists a different number of pins than its count. The bench prints each count as its own figure (routing_violations, antenna_violations, drc_violations, slew_violations, capacitance_violations and fanout_violations) ahead of their sum.
 
