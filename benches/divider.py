@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import corner, divider_char, divider_measure, divider_stimulus, drive  # noqa: E402
+from benches import corner, divider_char, divider_measure, divider_stimulus, drive, mash_wander  # noqa: E402
 
 DECK = ROOT / "benches/divider.sp"
 CIRCUIT = "spice/divider.spice"
@@ -120,6 +120,7 @@ def main():
         for stale in (divider_measure.WAVES, divider_measure.CPU):
             (folder / stale).unlink(missing_ok=True)
         tank = drive.measure(Path(work), header, netlist, vdd)
+        wander = mash_wander.figures(mash_wander.wander())
 
         first_edge, held_seconds = held_run(Path(work) / "held", header, netlist, tank["drive_v"], vdd)
         words = word_file(folder, first_edge)
@@ -130,9 +131,15 @@ def main():
         seconds = run(folder, path)
 
         figures, wrong = divider_measure.measure(folder / divider_measure.WAVES, vdd, words, first_segment=sample)
-    except (BenchError, drive.DriveError, OSError, ValueError) as error:
+        setup, hold = divider_measure.handoff(
+            figures["d_lead_least_ns"] * 1e-9, figures["d_lead_ns"] * 1e-9, figures["word_delay_least_ns"] * 1e-9,
+            figures["word_delay_ns"] * 1e-9, wander["wander_early_ns"] * 1e-9, wander["wander_late_ns"] * 1e-9)
+    except (BenchError, drive.DriveError, mash_wander.WanderError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    figures.update(wander)
+    figures["handoff_margin_ns"] = setup * 1e9
+    figures["handoff_hold_ns"] = hold * 1e9
     figures.update(tank)
     figures["first_edge_ns"] = first_edge * 1e9
     figures["cpu_seconds"] = seconds + held_seconds + tank["drive_cpu_seconds"]

@@ -50,6 +50,7 @@ Cw_div_out div_out 0 8f ; 60 um from the retiming to the pfd
 .option method=trap klu
 .save v(clkp) v(clkn) v(xdivider.c2p) v(xdivider.c2n) v(xdivider.clk) v(xdivider.xextend.mux) v(xdivider.d)
 .save v(xdivider.xretime.q1p) v(xdivider.xretime.q1n) v(xdivider.xretime.q2p) v(xdivider.xretime.q2n) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)
+.save v(word4_in) v(word3_in) v(word2_in) v(word1_in) v(word0_in)
 .tran 10p 806n
 
 .control
@@ -58,7 +59,7 @@ run
 rusage time > divider_cpu.txt
 set wr_singlescale
 set wr_vecnames
-wrdata divider_waves.txt v(clkp,clkn) v(xdivider.c2p,xdivider.c2n) v(xdivider.clk) v(xdivider.xextend.mux) v(xdivider.d) v(xdivider.xretime.q1p,xdivider.xretime.q1n) v(xdivider.xretime.q2p,xdivider.xretime.q2n) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0)
+wrdata divider_waves.txt v(clkp,clkn) v(xdivider.c2p,xdivider.c2n) v(xdivider.clk) v(xdivider.xextend.mux) v(xdivider.d) v(xdivider.xretime.q1p,xdivider.xretime.q1n) v(xdivider.xretime.q2p,xdivider.xretime.q2n) v(div_out) v(word4) v(word3) v(word2) v(word1) v(word0) v(word4_in) v(word3_in) v(word2_in) v(word1_in) v(word0_in)
 .endc
 
 .end

@@ -23,13 +23,14 @@ SWEEP_WORDS = Path("tests/cases/divider_sweep_words.spice")
 CLOCK = "v(clkp,clkn)"
 OUTPUT = "v(div_out)"
 WORD = ["v(word4)", "v(word3)", "v(word2)", "v(word1)", "v(word0)"]
+WORD_SOURCE = ["v(word4_in)", "v(word3_in)", "v(word2_in)", "v(word1_in)", "v(word0_in)"]
 LOAD = "v(xdivider.d)"
 CELL1 = "v(xdivider.c2p,xdivider.c2n)"
 CELL3_CLOCK = "v(xdivider.clk)"
 SELECTED = "v(xdivider.xextend.mux)"
 RETIMED = "v(xdivider.xretime.q1p,xdivider.xretime.q1n)"
 RETIMED_TANK = "v(xdivider.xretime.q2p,xdivider.xretime.q2n)"
-COLUMNS = ["time", CLOCK, CELL1, CELL3_CLOCK, SELECTED, LOAD, RETIMED, RETIMED_TANK, OUTPUT] + WORD
+COLUMNS = ["time", CLOCK, CELL1, CELL3_CLOCK, SELECTED, LOAD, RETIMED, RETIMED_TANK, OUTPUT] + WORD + WORD_SOURCE
 MODULI = range(13, 21)
 
 # periods that start before this are start-up and are not judged
@@ -37,6 +38,12 @@ SETTLE = 10e-9
 
 # the word loaded on one edge sets the period that starts on the next
 LATENCY = 1
+
+# the logic changes the word on the falling edge of the 100 MHz reference
+REFERENCE_PERIOD = 10e-9
+
+# a word bit follows its source within this, or the bench's word buffers are broken
+WORD_DELAY_LIMIT = 1e-9
 
 
 read_columns = waves.read_columns
@@ -202,6 +209,48 @@ def nearest_change(changes, load_edges, settle=SETTLE):
     return float(np.min(np.minimum(np.abs(load_edges - before), np.abs(after - load_edges))))
 
 
+def word_delays(time, sources, bits, threshold):
+    """Least and largest delay from a change of a word source to the change of its buffered bit.
+
+    A change of a source in the run's last WORD_DELAY_LIMIT may not have reached its bit yet
+    and is left out.
+    """
+    delays = []
+    for source, bit in zip(sources, bits):
+        launched = crossings(time, source, threshold)
+        launched = launched[launched < time[-1] - WORD_DELAY_LIMIT]
+        arrived = crossings(time, bit, threshold)
+        index = np.searchsorted(arrived, launched)
+        if np.any(index >= len(arrived)) or len(np.unique(index)) != len(index) or len(arrived) > len(launched) + 1:
+            raise ValueError(f"{len(launched)} changes of a word source against {len(arrived)} of its bit")
+        delay = arrived[index] - launched
+        if np.any(delay > WORD_DELAY_LIMIT):
+            raise ValueError(f"a word bit does not follow its source within {WORD_DELAY_LIMIT * 1e9:.1f} ns")
+        delays.extend(delay)
+    if not delays:
+        raise ValueError("no word change to time")
+    return float(min(delays)), float(max(delays))
+
+
+def handoff(lead_least, lead_largest, delay_least, delay_largest, wander_early, wander_late,
+            reference_period=REFERENCE_PERIOD):
+    """Setup and hold of the word at the register, with div_out locked to the rising reference edge.
+
+    The word changes half a reference period after a rising edge and reaches the register a
+    word delay later. The earliest load edge that takes it is the next div_out at its earliest
+    in the wander, less the largest lead of d. The latest load edge before it is the previous
+    div_out at its latest, less the least lead.
+    """
+    values = (lead_least, lead_largest, delay_least, delay_largest, wander_early, wander_late)
+    if not all(np.isfinite(values)) or min(values) < 0:
+        raise ValueError(f"leads, delays and wander must be known and not negative: {values}")
+    if lead_least > lead_largest or delay_least > delay_largest:
+        raise ValueError("a least value above its largest")
+    setup = reference_period / 2 - wander_early - lead_largest - delay_largest
+    hold = reference_period / 2 + delay_least - wander_late + lead_least
+    return setup, hold
+
+
 def read_header(path):
     """First edge time, moduli and segments (frequency, time of the step to it) from a generated word file."""
     with open(path) as handle:
@@ -271,7 +320,8 @@ def measure(path, vdd, words=WORDS, first_segment=False):
     With first_segment, only the output edges before the first frequency step count, and
     the figures are those of the first segment alone.
     """
-    time, clock, cell1, cell3_clock, selected, load, retimed, retimed_tank, output, *bits = read_columns(path, COLUMNS)
+    time, clock, cell1, cell3_clock, selected, load, retimed, retimed_tank, output, *levels = read_columns(path, COLUMNS)
+    bits, sources = levels[:len(WORD)], levels[len(WORD):]
     _, _, segments = read_header(words)
     if not segments:
         raise ValueError(f"{words}: no segments in its header")
@@ -312,6 +362,17 @@ def measure(path, vdd, words=WORDS, first_segment=False):
         "judged_periods": len(periods),
         "change_margin_ns": nearest_change(changes, loads) * 1e9,
     }
+
+    # lead of each load edge over the div_out edge that follows it, over the judged edges
+    judged = loads >= SETTLE
+    if not np.any(judged):
+        raise ValueError(f"{path}: no load edge after {SETTLE * 1e9:.0f} ns")
+    leads = output_edges[judged] - loads[judged]
+    figures["d_lead_ns"] = float(np.max(leads)) * 1e9
+    figures["d_lead_least_ns"] = float(np.min(leads)) * 1e9
+    least, largest = word_delays(time, sources, bits, vdd / 2)
+    figures["word_delay_ns"] = largest * 1e9
+    figures["word_delay_least_ns"] = least * 1e9
 
     # retiming margins: d against cell 1's rising output, the first flop's output against the
     # rising tank edges and the second flop's output against the falling ones

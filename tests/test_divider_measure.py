@@ -17,6 +17,9 @@ RETIMED = 2.22e-9
 RETIMED_TANK = 2.40e-9
 OUTPUT = 2.8e-9
 
+# the word buffers' delay from each source to its bit
+BUFFER = 0.09e-9
+
 
 def edge_train(moduli, start=30e-9):
     clock = np.arange(0, start + PERIOD * (sum(moduli) + 40), PERIOD)
@@ -79,8 +82,10 @@ def synthetic(moduli, vdd=1.8, start=20e-9, extra=None, retimed=RETIMED, retimed
     words = np.concatenate(([moduli[0]], moduli[1:], [16, 16]))
     changes = np.concatenate(([0.0], ends + 3e-9))
     word = words[np.clip(np.searchsorted(changes, time, side="right"), 0, len(words) - 1)]
-    for bit, name in zip(range(4, -1, -1), divider_measure.WORD):
+    source = words[np.clip(np.searchsorted(changes - BUFFER, time, side="right"), 0, len(words) - 1)]
+    for bit, name, source_name in zip(range(4, -1, -1), divider_measure.WORD, divider_measure.WORD_SOURCE):
         columns[name] = vdd * ((word >> bit) & 1)
+        columns[source_name] = vdd * ((source >> bit) & 1)
     return columns, ends
 
 
