@@ -1,4 +1,4 @@
-"""Delay by modulus and word latency of the transistor divider at one corner.
+"""Delay by modulus, word latency and lead of the load edge d of the transistor divider at one corner.
 
 characterise() runs the divider bench's circuit, with its loads, bias block, tank drive and
 start state, at one input frequency with the eight moduli 13 to 20 and the calibration
@@ -153,6 +153,27 @@ def analyse(path, vdd, settle=divider_measure.SETTLE, moduli=MODULI):
     return {m: delays[m] for m in sorted(moduli)}, latency(cycles, list(words[:len(cycles)]))
 
 
+def leads(path, vdd, settle=divider_measure.SETTLE):
+    """Lead of each load edge on d over the div_out edge that follows it, from settle on."""
+    try:
+        time, load, output = divider_measure.read_columns(path, ["time", divider_measure.LOAD, divider_measure.OUTPUT])
+    except ValueError as error:
+        raise CharacterisationError(str(error)) from None
+    output_edges = divider_measure.rising_edges(time, output, vdd / 2)
+    output_edges = output_edges[output_edges >= settle]
+    loads = divider_measure.last_before(divider_measure.rising_edges(time, load, vdd / 2), output_edges)
+    found = output_edges[np.isfinite(loads)] - loads[np.isfinite(loads)]
+    if len(found) < 2:
+        raise CharacterisationError(f"{path}: {len(found)} load edges ahead of a div_out edge")
+    return found
+
+
+def mean_lead(work, vdd):
+    """Mean lead of d over div_out over the parts of a characterisation in work."""
+    return float(np.mean(np.concatenate([leads(Path(work) / f"part{index}" / TABLE, vdd)
+                                         for index in range(len(PARTS))])))
+
+
 def ngspice(work, path, minutes):
     """One batch run of the deck at path in work, its log written beside it; user and system CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -227,7 +248,7 @@ def characterise(work, header, netlist, vdd, frequency=FREQUENCY, least=1):
     found = parallel.run({index: partial(run_part, work / f"part{index}", header, netlist, vdd, frequency, volts, first_edge, moduli)
                           for index, moduli in enumerate(PARTS)}, min(least, len(PARTS)))
     delays, lag, cpu = merged([found[index] for index in range(len(PARTS))])
-    return {"delay": delays, "latency": lag, "drive_v": volts, "first_edge": first_edge,
+    return {"delay": delays, "latency": lag, "lead": mean_lead(work, vdd), "drive_v": volts, "first_edge": first_edge,
             "cpu_seconds": cpu + held_cpu + tank["drive_cpu_seconds"]}
 
 
@@ -251,6 +272,7 @@ def main():
     print(f"char_drive_v = {result['drive_v']:.4f}")
     print(f"char_first_edge_ns = {result['first_edge'] * 1e9:.3f}")
     print(f"char_latency_periods = {result['latency']}")
+    print(f"char_lead_ps = {result['lead'] * 1e12:.2f}")
     print(f"char_cpu_seconds = {result['cpu_seconds']:.1f}")
     return 0
 

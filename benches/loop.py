@@ -25,7 +25,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import corner, divider_measure, loop_measure, vco_measure, waves  # noqa: E402
+from benches import corner, divider_char, divider_measure, loop_measure, vco_measure, waves  # noqa: E402
 from model import characterise, mash  # noqa: E402
 
 REFERENCE_HZ = 100e6
@@ -178,6 +178,17 @@ class Loop:
                    "latency": int(round(params["div_latency_periods"]))}
         if divider["latency"] < 1:
             raise BenchError(f"a word latency of {divider['latency']} periods leaves the fitted divider no time to take the word")
+
+        # the fitted divider takes its word where d comes, div_out's delay less d's lead after the count's end
+        try:
+            lead = divider_char.mean_lead(self.work / "characterise" / "divider" / "divider_char", self.vdd)
+        except divider_char.CharacterisationError as error:
+            raise BenchError(f"d's lead over div_out: {error}") from None
+        delay = np.mean(list(divider["delay_ps"].values())) * 1e-12
+        divider["lead_ps"] = lead * 1e12
+        divider["load_cycles"] = int(round((delay - lead) * CHANNEL_HZ))
+        if not 0 <= divider["load_cycles"] <= min(MODULI) - 1:
+            raise BenchError(f"d comes {divider['load_cycles']} cycles after the count's end, outside the shortest period")
         preset = {"band": band, "gain_code": code, "kvco_mhz_per_v": gain / 1e6, "lock_v": lock,
                   "curve_v": volts, "curve_hz": hertz}
         return preset, divider
@@ -296,7 +307,8 @@ class Loop:
                      ["rtl/mash.sv", "benches/behavioural/fitted_divider.sv", "benches/behavioural/loop_start.sv",
                       "benches/behavioural/settle_digital.sv"],
                      {"INTEGER_PART": INTEGER_PART, "FRACTION": FRACTION, "STEP_FRACTION": STEP_FRACTION,
-                      "STEP_CYCLES": SETTLE_CYCLES + WINDOW_CYCLES, "WORD_LATENCY": divider["latency"]})
+                      "STEP_CYCLES": SETTLE_CYCLES + WINDOW_CYCLES, "WORD_LATENCY": divider["latency"],
+                      "LOAD_CYCLES": divider["load_cycles"]})
         parent = self.settling_parent(preset)
 
         # each modulus line carries a cycle of the channel and its measured delay to the 50% point of div_out
@@ -541,7 +553,9 @@ class Loop:
         settled, transistors, state = self.settled(columns)
         model = self.timed("model", self.model_step, preset)
         return settled, transistors, state, model, {"settle_cpu_s": cpu, "settle_sim_us": stop_ns / 1e3,
-                                                    "model_cpu_s": self.cpu["model"]}
+                                                    "model_cpu_s": self.cpu["model"],
+                                                    "settle_d_lead_ps": divider["lead_ps"],
+                                                    "settle_load_cycles": divider["load_cycles"]}
 
     def split(self, preset, divider):
         from benches import parallel

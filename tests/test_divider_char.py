@@ -61,3 +61,35 @@ def test_held_run_without_an_edge_near_the_third_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(divider_char, "ngspice", run)
     with pytest.raises(divider_char.CharacterisationError, match="no load edge within"):
         divider_char.held_run(tmp_path, "/h.spice", netlist(tmp_path), 1.8, 1.64e9, 0.25)
+
+
+def load_table(path, loads, outputs, vdd=1.8, stop=60e-9, step=5e-12):
+    time = np.arange(0, stop, step)
+    columns = [time]
+    for edges in (loads, outputs):
+        level = np.zeros_like(time)
+        for edge in edges:
+            level[(time >= edge) & (time < edge + 2e-9)] = vdd
+        columns.append(level)
+    rows = [f"time {divider_measure.LOAD} {divider_measure.OUTPUT}"]
+    rows += [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack(columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_lead_of_d_over_div_out(tmp_path):
+    loads = [5e-9, 15e-9, 25e-9, 35e-9, 45e-9]
+    outputs = [5e-9 + 1.3e-9, 15e-9 + 1.3e-9, 25e-9 + 1.2e-9, 35e-9 + 1.4e-9, 45e-9 + 1.3e-9]
+    for index in range(len(divider_char.PARTS)):
+        (tmp_path / f"part{index}").mkdir()
+        load_table(tmp_path / f"part{index}" / divider_char.TABLE, loads, outputs)
+    found = divider_char.leads(tmp_path / "part0" / divider_char.TABLE, 1.8)
+    assert found == pytest.approx([1.3e-9, 1.2e-9, 1.4e-9, 1.3e-9], abs=6e-12)
+    assert divider_char.mean_lead(tmp_path, 1.8) == pytest.approx(1.3e-9, abs=6e-12)
+
+
+def test_lead_without_its_tables_fails(tmp_path):
+    with pytest.raises(divider_char.CharacterisationError):
+        divider_char.mean_lead(tmp_path, 1.8)
+    load_table(tmp_path / "short.txt", [5e-9], [6.3e-9])
+    with pytest.raises(divider_char.CharacterisationError):
+        divider_char.leads(tmp_path / "short.txt", 1.8)

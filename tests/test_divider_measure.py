@@ -18,7 +18,7 @@ RETIMED_TANK = 2.40e-9
 OUTPUT = 2.8e-9
 
 # the word buffers' delay from each source to its bit
-BUFFER = 0.09e-9
+BUFFER = 0.12e-9
 
 
 def edge_train(moduli, start=30e-9):
@@ -435,3 +435,77 @@ def test_segment_windows_follow_the_output_delay(tmp_path):
     assert wrong == []
     assert figures["delay_18_ps"] == pytest.approx(2800, abs=1)
     assert figures["delay_spread_2000mhz_ps"] == pytest.approx(0, abs=0.2)
+
+
+# word hand-off
+def test_whole_file_gives_the_lead_of_d_and_the_word_delay(tmp_path):
+    columns, _ = synthetic(LONG)
+    write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+    figures, _ = divider_measure.measure(tmp_path / "waves.txt", 1.8, write_words(tmp_path / "words.spice"))
+    assert figures["d_lead_ns"] == pytest.approx((OUTPUT - LOAD) * 1e9, abs=0.01)
+    assert figures["d_lead_least_ns"] == pytest.approx((OUTPUT - LOAD) * 1e9, abs=0.01)
+    assert figures["word_delay_ns"] == pytest.approx(BUFFER * 1e9, abs=0.011)
+    assert figures["word_delay_least_ns"] == pytest.approx(BUFFER * 1e9, abs=0.011)
+
+
+def test_lead_takes_the_largest_and_least_over_the_edges(tmp_path):
+    columns, ends = synthetic(LONG)
+    shift = np.zeros(len(ends))
+    shift[4], shift[8] = -0.3e-9, 0.2e-9
+    columns[divider_measure.LOAD] = pulses(columns["time"], ends + LOAD + shift, 2e-9, 1.8)
+    write_table(tmp_path / "waves.txt", columns, divider_measure.COLUMNS)
+    figures, _ = divider_measure.measure(tmp_path / "waves.txt", 1.8, write_words(tmp_path / "words.spice"))
+    assert figures["d_lead_ns"] == pytest.approx((OUTPUT - LOAD + 0.3e-9) * 1e9, abs=0.011)
+    assert figures["d_lead_least_ns"] == pytest.approx((OUTPUT - LOAD - 0.2e-9) * 1e9, abs=0.011)
+
+
+def word_pair(time, rises, delays):
+    source = pulses(time, rises, 3e-9, 1.8)
+    bit = pulses(time, np.asarray(rises) + np.asarray(delays), 3e-9, 1.8)
+    return source, bit
+
+
+def test_word_delay_takes_the_largest_bit_either_order():
+    time = np.arange(0, 40e-9, STEP)
+    first = word_pair(time, [5e-9, 20e-9], [0.1e-9, 0.1e-9])
+    second = word_pair(time, [5e-9, 20e-9], [0.1e-9, 0.25e-9])
+    for order in ((first, second), (second, first)):
+        sources, bits = [pair[0] for pair in order], [pair[1] for pair in order]
+        least, largest = divider_measure.word_delays(time, sources, bits, 0.9)
+        assert largest == pytest.approx(0.25e-9, abs=5e-12)
+        assert least == pytest.approx(0.1e-9, abs=5e-12)
+
+
+def test_word_bit_that_does_not_follow_fails():
+    time = np.arange(0, 40e-9, STEP)
+    source, _ = word_pair(time, [5e-9, 20e-9], [0.1e-9, 0.1e-9])
+    for bit in (np.zeros_like(time), pulses(time, [5.1e-9], 3e-9, 1.8), pulses(time, [7e-9, 22e-9], 3e-9, 1.8)):
+        with pytest.raises(ValueError):
+            divider_measure.word_delays(time, [source], [bit], 0.9)
+    with pytest.raises(ValueError, match="no word change"):
+        divider_measure.word_delays(time, [np.zeros_like(time)], [np.zeros_like(time)], 0.9)
+
+
+def test_handoff_setup_and_hold():
+    setup, hold = divider_measure.handoff(1.2e-9, 1.4e-9, 0.08e-9, 0.1e-9, 1.2e-9, 1.1e-9)
+    assert setup == pytest.approx(5e-9 - 1.2e-9 - 1.4e-9 - 0.1e-9)
+    assert hold == pytest.approx(5e-9 + 0.08e-9 - 1.1e-9 + 1.2e-9)
+    # the early side of the wander and the largest lead set the setup, the late side and the least lead the hold
+    swapped, _ = divider_measure.handoff(1.2e-9, 1.4e-9, 0.08e-9, 0.1e-9, 1.1e-9, 1.2e-9)
+    assert swapped - setup == pytest.approx(0.1e-9)
+
+
+@pytest.mark.parametrize("values", [(1.4e-9, 1.2e-9, 0.08e-9, 0.1e-9, 1.2e-9, 1.1e-9),
+                                    (1.2e-9, 1.4e-9, 0.08e-9, float("nan"), 1.2e-9, 1.1e-9),
+                                    (1.2e-9, 1.4e-9, 0.08e-9, 0.1e-9, -1.2e-9, 1.1e-9)])
+def test_handoff_rejects_garbled_figures(values):
+    with pytest.raises(ValueError):
+        divider_measure.handoff(*values)
+
+
+def test_whole_file_without_the_word_sources_fails(tmp_path):
+    columns, _ = synthetic(LONG)
+    names = [name for name in divider_measure.COLUMNS if name not in divider_measure.WORD_SOURCE]
+    write_table(tmp_path / "waves.txt", columns, names)
+    with pytest.raises(ValueError):
+        divider_measure.measure(tmp_path / "waves.txt", 1.8, write_words(tmp_path / "words.spice"))
