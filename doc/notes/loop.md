@@ -14,11 +14,13 @@ The pfd, pump, filter and bias are transistors. XSPICE's event-driven oscillator
 |---|---|
 | oscillator | d_osc on vtune, a table of the quadratic tuning curve through the three measured taps from 0.30 to 1.40 V (scaled with vdd) at 50 mV points, at half the tank frequency; both its edges count |
 | varactor load | 0.75 pF of cap_mim_m3_1 on vtune, the load that C3 counts |
-| divider | counts oscillator cycles of each modulus, takes the word at each period's end for the period one latency later, and raises one of eight lines (moduli 13 to 20) a cycle before the period ends |
+| divider | counts oscillator cycles of each modulus, takes the word where the transistor divider's load edge d comes, for the period one latency later, and raises one of eight lines (moduli 13 to 20) a cycle before the period ends |
 | divider delay | each line is delayed by a channel cycle and that modulus' measured delay, less the bridge and gate delays, then merged into div_out through a 50 ps bridge |
 | reference | a gated ring of event-driven gates (100 MHz exactly) through a 200 ps bridge and the kit's buf_2 |
 | start | the reference is started on the divider: its first edge leads the divider edge after two equal periods by 1 ns, and the pfd and the modulator are enabled 3 ns ahead of it |
 | step | 280 reference cycles after the start the fraction rises by 0.1 (1677722 of 2^24), to N = 16.5, on a falling reference edge, and the run goes on for 150 cycles |
+
+The load edge d leads div_out by the retiming's latency, so the fitted divider takes its word a whole number of channel cycles after the count's end, the mean characterised delay less d's mean lead, rounded (`settle_load_cycles`, with the lead as `settle_d_lead_ps`). The characterisation measures the lead in its own two runs at 1.64 GHz (`benches/divider_char.py`). The rounding moves the load by at most half a cycle, 0.3 ns, against the hand-off margin of more than 2 ns (divider notes, Word hand-off). No settling run has been made with the new load point yet. The tests of `tests/test_fitted_divider.py` hold a word changed half a cycle before that edge against the period after next, and one changed half a cycle after it against the period one later.
 
 Two timing rules of the co-simulation set the run's step. d_cosim feeds its inputs to Icarus only when an analog step is accepted, and an output that comes later than its delay after the input forces the analog step back. With a co-simulation delay of 1 ps or 30 ps and block outputs timed inside Icarus, the analog solver later fell behind the Icarus time ("XSPICE time is behind vtime", then "time reversal in Icarus Shim VPI"), which moves inputs by up to 260 ps. Every output of the block now changes on an input edge, and the co-simulation delay (500 ps) is not below the largest analog step (500 ps), so every output is taken at once. The settling run has given no such message since. The second rule is d_osc's own: it queues its next edge from the last accepted time point, so the analog step must stay under half its period. At half the tank frequency that half period is 0.61 ns.
 
@@ -121,4 +123,4 @@ With the model started from the settling run's state, a step of N by 0.02 to 16.
 
 ### Step down to 16.3
 
-The first step went down to 16.3, which keeps vtune away from the pump's upper compliance. In the settling run at tt the divider then led the reference by up to 1.5 ns during the response. The fitted divider takes the word at each period's end, about 3.6 ns before div_out, and the word changes half a reference period after each reference edge, so with the divider 1.2 ns ahead the period's end came before the change and took the previous word. A period of 19 cycles came where the modulator gave 14, the error jumped by 2.7 ns and vtune rang by ±300 mV. The transistor divider loads its word at the same point of the period, so the same happens there. The loop only leads that far on such a large downward step, which a channel write does not make in lock because it restarts calibration. The step now goes up to 16.5, where the divider lags and the load moves away from the change.
+The first step went down to 16.3, which keeps vtune away from the pump's upper compliance. In the settling run at tt the divider then led the reference by up to 1.5 ns during the response. The fitted divider then took the word at each period's end, about 3.6 ns before div_out, and the word changes half a reference period after each reference edge, so with the divider 1.2 ns ahead the period's end came before the change and took the previous word. A period of 19 cycles came where the modulator gave 14, the error jumped by 2.7 ns and vtune rang by ±300 mV. The transistor divider loads its word on d, which leads div_out by the retiming's latency alone (about 1.3 ns), and the fitted divider now loads at the same point (Fitted divider below). The loop only leads that far on such a large downward step, which a channel write does not make in lock because it restarts calibration. The step now goes up to 16.5, where the divider lags and the load moves away from the change.
