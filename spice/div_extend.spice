@@ -49,7 +49,8 @@ xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 
 .subckt div_extend vdd vss clk f3 f4 word4 word3 word2 word1 word0 div_out p3 p2 p1 p0 en4
 
-* word register in two ranks, both loaded on the divider's own output edge
+* word register in two ranks, both loaded on the extension's own output (d in the divider),
+* which leads div_out by the retiming's latency
 * the first rank takes the word one period ahead, so that ext is known when the period
 * that it sets begins; the second rank passes the p bits on for that period
 xdivb vdd vss div_out divb div_extend_inv2

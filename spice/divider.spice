@@ -12,7 +12,7 @@ xcell3 vdd vss clk mod4 p2 vdd f3 mod3 cmos_div23
 xcell4 vdd vss f3 vss p3 en4 f4 mod4 cmos_div23
 
 * word register, extension and retiming on clk
-* the word register loads on d, so its timing is the same as before the cml retiming
+* the word register loads on d, ahead of the cml retiming, so the word must settle before d, not div_out
 xextend vdd vss clk f3 f4 word4 word3 word2 word1 word0 d p3 p2 p1 p0 en4 div_extend
 
 * retiming on cell 2's input clock and on the tank
