@@ -3,11 +3,47 @@
 The divider is two CML 2/3 cells (`cml_div23`), the interface (`div_interface`), two static CMOS 2/3 cells (`cmos_div23`), the extension (`div_extend`) and the CML retiming (`div_retime`), wired in `spice/divider.spice`. Each cell samples its modulus input at the clock edge on which its output falls and swallows one input period at the next edge when p is high. The CMOS cells take and give the modulus active low, so cell 4 held by en4 asserts cell 3's modulus input and cell 3 becomes the last cell. The extension's output d is retimed three times more in `div_retime` before it leaves the divider as div_out.
 ## Timing of the word register
 
-d is the multiplexer output retimed on the falling edge of clk (cell 3's input clock), half a clk period after the rising edge of f3 or f4 that ends a period. The word register has two ranks, both clocked by d, so its timing did not change when the CML retiming was added behind it. The first rank takes the word from the logic, and the second rank takes the first rank's p bits and drives p3 to p0. A word loaded on one edge of d therefore sets the period that starts on the next one, and div_out follows each edge of d by a fixed retiming latency. The cells read their p bits late in that period, well after the second rank has changed.
+d is the multiplexer output retimed on the falling edge of clk (cell 3's input clock), half a clk period after the rising edge of f3 or f4 that ends a period. The word register has two ranks, both clocked by d ahead of the CML retiming, so the logic's word must settle before d, which leads div_out by the retiming's latency (Word hand-off below). The first rank takes the word from the logic, and the second rank takes the first rank's p bits and drives p3 to p0. A word loaded on one edge of d therefore sets the period that starts on the next one, and div_out follows each edge of d by a fixed retiming latency. The cells read their p bits late in that period, well after the second rank has changed.
 
 ext comes from the first rank, so it is known a whole period before the period that it sets. The en4 flop takes it on the rising edge of the selected output (f3, or f4, which rises with f3), keeps its complement (hold) and gives en4 one stage later. en4 thus changes about 0.6 ns after the period starts, and cell 3 samples its modulus input 2 ns after the start at 2.0 GHz. The multiplexer gives f4, or f3 while hold is high. hold turns the f3 branch on before en4 stops cell 4, and a copy delayed by four inverters keeps it on until a released cell 4 has raised f4, so the multiplexer output stays high through either switch. Cell 4 is held with its divider flop set and its output forced low, so after en4 rises the first toggle is a fall and the next rise of f4 ends a whole four-cell period.
 
 Two earlier versions failed. The first retimed on the rising edge of clk and loaded a single register on div_out, which then fell on the clk edge at which cell 3 samples its modulus input in the shortened chain. Every change from 16 to 31 down to 8 to 15 came too late for cell 3, and that period ran to 8 whatever the word. A zero-delay model of the chain showed it. The second retimed on the falling edge and latched ext while f3 was high. That works at tt, but at ss en4 fell 750 ps after the falling clk edge, about 270 ps before cell 3 sampled, which left too little for cell 4's gates and cell 3's setup. The divider bench at ss counted 8 for 20 of its 102 periods, each a change from four cells to three with a swallow in the new word. The run with constant words had passed, because its only such change was to 8, which needs no swallow.
+
+## Word hand-off
+
+The logic changes the word on the falling reference edge, and the word register takes it on d, which leads div_out by the retiming's latency. In lock div_out lies within the modulator's wander of the rising reference edge. The word changed half a reference period after one rising edge must therefore settle at the register before the earliest d edge near the next one, and the word of the period before must still be held at the latest d edge near the first. The setup side is the row divider_handoff, and the hand-off is a single step, since its margin holds by more than 1.3 ns at every corner.
+
+The divider edge that ends period k lies sum(M_i - N)·T_vco from the reference edge that it is locked to, the sum taken over the periods before it. Lock centres that displacement on its mean, so the divider edge, and d with it, comes earliest where the sum is least. The early wander is the mean less the least value, and the late wander the greatest value less the mean. `benches/mash_wander.py` takes both from `rtl/mash.sv`, run in Icarus through `tb/wander_tb.sv` for 65536 reference cycles from reset with dither on and seed 1, the chip's own settings, on six channels. A test holds the RTL's words against the model's, and the figures at 16.4 and 16.0 against their known values. The run costs about 3 CPU seconds and no ngspice time, and the divider bench makes it at every corner.
+
+| channel | early wander | late wander |
+|---|---|---|
+| 16.0 | 0.626 ns | 0.625 ns |
+| 16.01 | 1.206 ns | 1.174 ns |
+| 16.1 | 1.182 ns | 1.180 ns |
+| 16.4 | 1.098 ns | 1.098 ns |
+| 16.5 | 0.910 ns | 0.908 ns |
+| 16.8 | 1.072 ns | 1.071 ns |
+
+The design review gives 1.10 ns at 16.4, which this reproduces, and 1.24 ns at 16.1, two VCO periods there, against 1.18 ns here. Over a million cycles of the bit-exact model the early wander grows slowly, to 1.20 ns at 16.1 and 1.23 ns at 16.01 (development runs of `model/mash.py`).
+
+The divider bench measures the rest at its own corner. d_lead_ns is the largest lead of d over the div_out edge that follows it, over every judged edge of the run's three segments, and d_lead_least_ns the least. The lead follows the tank period, so the largest comes in the 1.60 GHz segment and the least at 2.0 GHz. word_delay_ns is the largest delay from a change of a word source to the change of its bit at div_extend, through the bench's kit buffers, and word_delay_least_ns the least.
+
+handoff_margin_ns is half a reference period less the early wander, the largest lead and the largest word delay. handoff_hold_ns is half a reference period and the least word delay, less the late wander, plus the least lead, which is the time from the latest d edge of the period before to the change.
+
+The register's own setup and hold are not part of these figures. Development runs of one flop of the word register, clocked like d through the extension's drivers with 60 fF and fed through buf_2, swept the bit's change against the clock in 10 ps steps (schematic, at 66d868e's circuit). A rising bit was taken when it came 0.14, 0.16 and 0.13 ns before the clock's crossing at tt, ss and ff, and missed 10 ps later. A falling bit was still taken when it came 0.14, 0.20 and 0.11 ns after the crossing, because the input gate's nfet stays on until the clock's complement has fallen, so the register holds a falling bit for up to 0.21 ns.
+
+| corner | d_lead_ns, largest and least | word delay, largest and least | handoff_margin_ns | handoff_hold_ns |
+|---|---|---|---|---|
+| tt | 1.800 and 1.267 | 0.140 and 0.091 ns | 1.855 | 5.159 |
+| ss | 1.674 and 1.135 | 0.171 and 0.120 ns | 1.950 | 5.057 |
+| ff | FF_LEAD | FF_WORD | FF_MARGIN | FF_HOLD |
+| tt, -40 C | 1.828 and 1.278 | 0.147 and 0.092 ns | 1.819 | 5.171 |
+| ss, -40 C | 1.693 and 1.084 | 0.196 and 0.121 ns | 1.905 | 5.005 |
+| ff, -40 C | FFC_LEAD | FFC_WORD | FFC_MARGIN | FFC_HOLD |
+
+The tt and ss rows come from `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` at 50f4537, and the ff rows from the same command at 66d868e, whose circuit is the same. Each command also ran its corner at -40 C for the crossing rows. All are schematic with the extracted CML cell, and every divider row held in every run (Results above gives those figures).
+
+`flow/constraint.sdc` times the word against the same edges. The word must settle OUTPUT_MAX ns before the rising reference edge: the early wander of 1.21 ns, the largest lead of LEAD_MAX ns over the corners, the register's setup of 0.15 ns and 0.2 ns for the bus to the divider, an estimate for about 1 mm of wire. It must hold until OUTPUT_MIN ns after that edge: the late wander of 1.20 ns less the least lead of LEAD_MIN ns, and a hold of HOLD_SDC ns for a falling bit. The flow run at FLOW_COMMIT met setup by FLOW_SETUP ns and hold by FLOW_HOLD ns.
 
 ## CML latch gain
 

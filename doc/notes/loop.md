@@ -123,4 +123,4 @@ With the model started from the settling run's state, a step of N by 0.02 to 16.
 
 ### Step down to 16.3
 
-The first step went down to 16.3, which keeps vtune away from the pump's upper compliance. In the settling run at tt the divider then led the reference by up to 1.5 ns during the response. The fitted divider then took the word at each period's end, about 3.6 ns before div_out, and the word changes half a reference period after each reference edge, so with the divider 1.2 ns ahead the period's end came before the change and took the previous word. A period of 19 cycles came where the modulator gave 14, the error jumped by 2.7 ns and vtune rang by ±300 mV. The transistor divider loads its word on d, which leads div_out by the retiming's latency alone (about 1.3 ns), and the fitted divider now loads at the same point (Fitted divider below). The loop only leads that far on such a large downward step, which a channel write does not make in lock because it restarts calibration. The step now goes up to 16.5, where the divider lags and the load moves away from the change.
+The first step went down to 16.3, which keeps vtune away from the pump's upper compliance. In the settling run at tt the divider then led the reference by up to 1.5 ns during the response. The fitted divider then took the word at each period's end, about 3.6 ns before div_out, and the word changes half a reference period after each reference edge, so with the divider 1.2 ns ahead the period's end came before the change and took the previous word. A period of 19 cycles came where the modulator gave 14, the error jumped by 2.7 ns and vtune rang by ±300 mV. The transistor divider loads its word on d, which leads div_out by the retiming's latency alone (1.27 to 1.80 ns at tt in the divider bench, the larger at the lower input frequencies), and the fitted divider now loads at the same point (Settling run above). The loop only leads that far on such a large downward step, which a channel write does not make in lock because it restarts calibration. The step now goes up to 16.5, where the divider lags and the load moves away from the change.
