@@ -11,9 +11,9 @@ Two earlier versions failed. The first retimed on the rising edge of clk and loa
 
 ## Word hand-off
 
-The logic changes the word on the falling reference edge, and the word register takes it on d, which leads div_out by the retiming's latency. In lock div_out lies within the modulator's wander of the rising reference edge. The word changed half a reference period after one rising edge must therefore settle at the register before the earliest d edge near the next one, and the word of the period before must still be held at the latest d edge near the first. The setup side is the row divider_handoff, and the hand-off is a single step, since its margin holds by more than 1.3 ns at every corner.
+The logic changes the word on the falling reference edge, and the word register takes it on d, which leads div_out by the retiming's latency. In lock div_out lies within the modulator's wander of the rising reference edge. The word changed half a reference period after one rising edge must therefore settle at the register before the earliest d edge near the next one, and the word of the period before must still be held at the latest d edge near the first. The setup side is the row divider_handoff. Its margin is 1.77 ns or more at every corner, against the row's 0.5 ns, so the hand-off is a single step and no second register on div_out is built.
 
-The divider edge that ends period k lies sum(M_i - N)·T_vco from the reference edge that it is locked to, the sum taken over the periods before it. Lock centres that displacement on its mean, so the divider edge, and d with it, comes earliest where the sum is least. The early wander is the mean less the least value, and the late wander the greatest value less the mean. `benches/mash_wander.py` takes both from `rtl/mash.sv`, run in Icarus through `tb/wander_tb.sv` for 65536 reference cycles from reset with dither on and seed 1, the chip's own settings, on six channels. A test holds the RTL's words against the model's, and the figures at 16.4 and 16.0 against their known values. The run costs about 3 CPU seconds and no ngspice time, and the divider bench makes it at every corner.
+The divider edge that ends period k lies sum(M_i - N)·T_vco from the reference edge that it is locked to, the sum taken over the periods before it. Lock centres that displacement on its mean, so the divider edge, and d with it, comes earliest where the sum is least. The early wander is the mean less the least value, and the late wander the greatest value less the mean. `benches/mash_wander.py` takes both from `rtl/mash.sv`, run in Icarus through `tb/wander_tb.sv` for 65536 reference cycles from reset with dither on and seed 1, as the chip runs it, on six channels. A test holds the RTL's words against the model's, and the figures at 16.4 and 16.0 against their known values. The run costs about 3 CPU seconds and no ngspice time, and the divider bench makes it at every corner.
 
 | channel | early wander | late wander |
 |---|---|---|
@@ -32,18 +32,17 @@ handoff_margin_ns is half a reference period less the early wander, the largest 
 
 The register's own setup and hold are not part of these figures. Development runs of one flop of the word register, clocked like d through the extension's drivers with 60 fF and fed through buf_2, swept the bit's change against the clock in 10 ps steps (schematic, at 66d868e's circuit). A rising bit was taken when it came 0.14, 0.16 and 0.13 ns before the clock's crossing at tt, ss and ff, and missed 10 ps later. A falling bit was still taken when it came 0.14, 0.20 and 0.11 ns after the crossing, because the input gate's nfet stays on until the clock's complement has fallen, so the register holds a falling bit for up to 0.21 ns.
 
-| corner | d_lead_ns, largest and least | word delay, largest and least | handoff_margin_ns | handoff_hold_ns |
+| corner | d lead, largest and least | word delay, largest and least | handoff_margin_ns | handoff_hold_ns |
 |---|---|---|---|---|
-| tt | 1.800 and 1.267 | 0.140 and 0.091 ns | 1.855 | 5.159 |
-| ss | 1.674 and 1.135 | 0.171 and 0.120 ns | 1.950 | 5.057 |
-| ff | FF_LEAD | FF_WORD | FF_MARGIN | FF_HOLD |
-| tt, -40 C | 1.828 and 1.278 | 0.147 and 0.092 ns | 1.819 | 5.171 |
-| ss, -40 C | 1.693 and 1.084 | 0.196 and 0.121 ns | 1.905 | 5.005 |
-| ff, -40 C | FFC_LEAD | FFC_WORD | FFC_MARGIN | FFC_HOLD |
+| tt | 1.800 and 1.267 ns | 0.140 and 0.091 ns | 1.855 ns | 5.159 ns |
+| ss | 1.674 and 1.135 ns | 0.171 and 0.120 ns | 1.950 ns | 5.057 ns |
+| ff | 1.907 and 1.386 ns | 0.116 and 0.069 ns | 1.771 ns | 5.255 ns |
+| tt, -40 C | 1.828 and 1.278 ns | 0.147 and 0.092 ns | 1.819 ns | 5.171 ns |
+| ss, -40 C | 1.693 and 1.084 ns | 0.196 and 0.121 ns | 1.905 ns | 5.005 ns |
 
-The tt and ss rows come from `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` at 50f4537, and the ff rows from the same command at 66d868e, whose circuit is the same. Each command also ran its corner at -40 C for the crossing rows. All are schematic with the extracted CML cell, and every divider row held in every run (Results above gives those figures).
+The tt and ss rows come from `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` at 50f4537, and the ff row from the same command at 66d868e, whose circuit is the same. The tt and ss commands also ran their corner at -40 C for the crossing rows, and ff already runs at -40 C. The runs took 621, 642 and 915 CPU seconds at tt, ss and ff, and 705 and 650 at -40 C, on a machine shared with other simulations. All are schematic with the extracted CML cell, and every divider row held in every run. Their delays, spreads and retiming margins lie within 0.5 ps of the Results below at tt, ss and ff.
 
-`flow/constraint.sdc` times the word against the same edges. The word must settle OUTPUT_MAX ns before the rising reference edge: the early wander of 1.21 ns, the largest lead of LEAD_MAX ns over the corners, the register's setup of 0.15 ns and 0.2 ns for the bus to the divider, an estimate for about 1 mm of wire. It must hold until OUTPUT_MIN ns after that edge: the late wander of 1.20 ns less the least lead of LEAD_MIN ns, and a hold of HOLD_SDC ns for a falling bit. The flow run at FLOW_COMMIT met setup by FLOW_SETUP ns and hold by FLOW_HOLD ns.
+`flow/constraint.sdc` times the word against the same edges. The word must settle 3.5 ns before the rising reference edge. That is the early wander of 1.21 ns, the largest lead of 1.91 ns (ff), the register's setup of 0.16 ns and 0.2 ns for the bus to the divider, an estimate for about 1 mm of wire, rounded up. The latest d edge of the period before comes 0.12 ns after the rising edge, the late wander of 1.20 ns less the least lead of 1.08 ns (ss at -40 C), and with the register's hold of 0.21 ns the word must hold 0.35 ns past that edge, rounded up. The output delays are therefore 3.5 and -0.35 ns, against 1.5 and -1.3 ns before, which stood for a load on div_out. The flow run at FLOW_COMMIT met setup by FLOW_SETUP ns and hold by FLOW_HOLD ns.
 
 ## CML latch gain
 
