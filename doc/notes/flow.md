@@ -43,9 +43,9 @@ Routing, the antenna check and repair, RC extraction with the platform's OpenRCX
 | read_data, status | output delay 0.0 to 4.0 ns |
 | rst_n | input delay 0.3 to 1.5 ns, from the integrator's reset synchroniser |
 | band, gain, trim, force_select, pfd_enable, bias_enable | output delay 0.0 to 2.0 ns |
-| word | output delay -1.3 to 1.5 ns |
+| word | output delay -0.35 to 3.5 ns |
 
-The word changes on the falling edge, and the divider loads it on its own edge, which in lock lies within 1.1 ns of the rising reference edge. It must therefore be settled 0.4 ns before the earliest such edge and held 0.2 ns past the latest.
+The word changes on the falling edge, and the divider's word register takes it on d, which leads div_out by the retiming's latency, while div_out lies within the modulator's wander of the rising reference edge. The word must settle 3.5 ns before that edge and hold 0.35 ns past it, from the divider bench's leads of d at every corner, the modulator's wander over the channels and the register's setup and hold (divider notes, Word hand-off).
 
 The Gray count is the only path from div_out into the reference domain. The clocks are asynchronous, so that path is bounded by a maximum delay of one div_out period without clock latency, with no hold check (design review, finding 34). The release of rst_n is asynchronous to div_out, and its paths to the Gray counter get the same bound and no removal check.
 
