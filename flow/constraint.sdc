@@ -37,12 +37,12 @@ set_output_delay {*}$outside -min 0.0 $analog_outputs
 
 # The word changes on the falling edge, and the divider's word register takes it on d, which
 # leads div_out by the retiming's latency, while div_out lies within the modulator's wander of
-# the rising reference edge. The word must settle 3.5 ns ahead of that edge: the early wander of
-# 1.21 ns over the channels 16.0 to 16.8, d's largest lead of 1.91 ns over the corners (ff, in
-# the 1.60 GHz segment of the divider bench), the register's setup of 0.16 ns and 0.2 ns for the
-# bus to the divider. It must hold past the latest d edge of the period before, 0.12 ns after
-# the edge (the late wander of 1.20 ns less d's least lead of 1.08 ns, ss at -40 C), and the
-# register's hold of 0.21 ns for a falling bit.
+# the rising reference edge. The word must settle 3.5 ns ahead of that edge: the early wander
+# of 1.21 ns over the channels 16.0 to 16.8, d's largest lead of 1.91 ns over the corners (ff,
+# in the divider bench's 1.60 GHz segment), the register's setup of 0.16 ns and an estimated
+# 0.2 ns for the bus to the divider. It must hold past the latest d edge of the period before,
+# 0.12 ns after the edge (the late wander of 1.20 ns less d's least lead of 1.08 ns, ss at
+# -40 C), and the register's hold of 0.21 ns for a falling bit.
 set_output_delay {*}$outside -max 3.5 [get_ports {word[*]}]
 set_output_delay {*}$outside -min -0.35 [get_ports {word[*]}]
 
