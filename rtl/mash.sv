@@ -25,9 +25,9 @@ module mash #(
     logic [8:0]  sum3;
     logic        next_dither;
 
-    logic carry1, carry2, carry2_delayed;
-    logic carry3, carry3_delayed, carry3_delayed2;
-    logic signed [3:0] offset;
+    logic next_carry1, next_carry2, next_carry3;
+    logic carry2, carry3, carry3_delayed;
+    logic signed [3:0] offset, next_offset;
 
     assign third_stage = (mode == MODE_111);
 
@@ -56,44 +56,45 @@ module mash #(
             sum1 <= {1'b0, sum1[23:0]} + {1'b0, fraction} + {24'd0, next_dither};
     end
 
-    // carries are registered so that only the recombination sits in the half period before the word register
+    // noise-shaping recombination, -3 to +4
+    // It is formed from the carries as they are about to be registered and is registered with them,
+    // so that only the integer part's adder sits in the half period before the word register. The
+    // word equals that of the carries recombined after the edge.
+    assign next_carry1 = sum1[24];
+    assign next_carry2 = sum2[16];
+    assign next_carry3 = sum3[8];
+
+    always_comb begin
+        next_offset = $signed({3'b000, next_carry1})
+                    + $signed({3'b000, next_carry2}) - $signed({3'b000, carry2});
+        if (third_stage)
+            next_offset = next_offset
+                        + $signed({3'b000, next_carry3}) - $signed({2'b00, carry3, 1'b0})
+                        + $signed({3'b000, carry3_delayed});
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            offset          <= '0;
             residue2        <= '0;
             residue3        <= '0;
-            carry1          <= 1'b0;
             carry2          <= 1'b0;
-            carry2_delayed  <= 1'b0;
             carry3          <= 1'b0;
             carry3_delayed  <= 1'b0;
-            carry3_delayed2 <= 1'b0;
         end else begin
+            offset          <= next_offset;
             residue2        <= sum2[15:0];
-            carry1          <= sum1[24];
-            carry2          <= sum2[16];
-            carry2_delayed  <= carry2;
+            carry2          <= next_carry2;
             if (third_stage) begin
                 residue3        <= sum3[7:0];
-                carry3          <= sum3[8];
+                carry3          <= next_carry3;
                 carry3_delayed  <= carry3;
-                carry3_delayed2 <= carry3_delayed;
             end else begin
                 residue3        <= '0;
                 carry3          <= 1'b0;
                 carry3_delayed  <= 1'b0;
-                carry3_delayed2 <= 1'b0;
             end
         end
-    end
-
-    // noise-shaping recombination, -3 to +4
-    always_comb begin
-        offset = $signed({3'b000, carry1})
-               + $signed({3'b000, carry2}) - $signed({3'b000, carry2_delayed});
-        if (third_stage)
-            offset = offset
-                   + $signed({3'b000, carry3}) - $signed({2'b00, carry3_delayed, 1'b0})
-                   + $signed({3'b000, carry3_delayed2});
     end
 
     // the divider reads the word half a reference period after the accumulators move
