@@ -148,4 +148,4 @@ The paths are 11 to 12 ns long at ss_100C_1v60 with the 5% derate, against the 1
 
 The failing paths needed a change in the RTL. The gain trim now registers the channel's product with its constant a cycle ahead, the band search registers its comparisons in a state of their own before it chooses, and the modulator registers its first sum a cycle ahead, so that only the second and third adders sit between registers (`doc/notes/mash.md`, First sum registered ahead). The modulator's words are unchanged, and the logic bench gave 12 cases and no failure (development run at 2895fba). The next run met setup by 0.143 ns.
 
-**Word constraint and the modulator's half-cycle path.** With the word's output delays at 3.5 and -0.35 ns, timed against the load edges on d (divider notes, Word hand-off), the flow run at 488e47b met hold by 0.100 ns and missed setup by 0.098 ns. The failing path runs from carry1 on the rising edge through the recombination and the integer add into the word register's bit 4 on the falling edge, in half a reference period. The same RTL with the old delays of 1.5 and -1.3 ns met setup by 0.052 ns on that path, so the path is already short, and the tighter output delay on the same register moved the placement and sizing that it depends on. Not fixed yet. Registering the recombination's terms on the rising edge would take the adds out of the half period.
+**Word constraint and the modulator's half-cycle path.** With the word's output delays at 3.5 and -0.35 ns, timed against the load edges on d (divider notes, Word hand-off), the flow run at 488e47b met hold by 0.100 ns and missed setup by 0.098 ns. The failing path runs from carry1 on the rising edge through the recombination and the integer add into the word register's bit 4 on the falling edge, in half a reference period. The same RTL with the old delays of 1.5 and -1.3 ns met setup by 0.052 ns on that path, so the path is already short, and the tighter output delay on the same register moved the placement and sizing that it depends on. The recombination is now registered with the carries on the rising edge, which leaves only the integer part's adder in the half period (`doc/notes/mash.md`, Recombination registered with the carries). The flow bench at 4583890 then met setup by 0.173 ns and hold by 0.112 ns, with 0 violations, 5.22 mW, 38806 um2 and 4344 cells, in 721 CPU-seconds and 447 s of wall time.
