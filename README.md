@@ -7,7 +7,7 @@ ref ──► PFD ──up/dn──► PUMP ──► FILTER ──vtune──�
          ▲              ▲ gain, trim, force                ▲ band │
          │              │                                  │      ▼
          └─ div_out ◄─ RETIME ◄─ EXTEND ◄─ CMOS 2/3 ◄─ CMOS 2/3 ◄─ INTERFACE ◄─ CML 2/3 ◄─ CML 2/3
-                                   ▲ word register, loaded on the divider's own output edge
+                                   ▲ word register, loaded on d ahead of the retiming
                                    └── word[4:0] from the MASH, changed on the falling reference edge
  LOGIC (ref clock): registers, sequencer, band search, gain trim, MASH 1-1-1 with LFSR, lock detector
  BIAS: beta multiplier with start-up, mirrored to the VCO, CML cells, interface, LO buffer and pump amplifiers
