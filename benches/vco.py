@@ -14,6 +14,8 @@ TOP_HZ = 1.70e9
 ENDS = (0, 63)
 COMPLIANCE = (0.25, 1.45)  # the pump's output range at 1.8 V, scaled with vdd
 STRESS = ("pair_gd_v", "pair_ds_v", "pair_gs_v", "switch_gd_v", "switch_ds_v", "switch_db_v", "varactor_v")
+PUSHING_HZ = 1.64e9
+PUSHING_STEP_V = 0.05
 SEARCH_ROUNDS = 4
 POINTS_A_PROCESS = 12  # several points a process, since each process loads the models again
 PROCESSES = 4
@@ -95,7 +97,19 @@ class Bank:
             stem = label.removesuffix("_v")
             figures[label], figures[f"{stem}_band"], figures[f"{stem}_vtune"] = vco_measure.largest(self.records, key)
         figures["bands_run"] = len(low)
+        figures.update(self.pushing(low, high))
         return figures
+
+    def pushing(self, low, high):
+        """Frequency against supply at the middle force tap of the nominal supply, held while the
+        supply moves, in the band whose window centre lies nearest 1.64 GHz."""
+        band = vco_measure.nearest_band(low, high, PUSHING_HZ)
+        volts = vco_char.taps(self.vdd)[1]
+        supplies = (self.vdd - PUSHING_STEP_V, self.vdd, self.vdd + PUSHING_STEP_V)
+        hertz = {supply: vco_char.frequencies(self.work / f"supply{index}", self.header, self.netlist, supply, [(band, volts)])[0]
+                 for index, supply in enumerate(supplies)}
+        return {"pushing_mhz_per_v": vco_measure.supply_slope(hertz) / 1e6, "pushing_band": band,
+                "pushing_ghz": hertz[self.vdd] / 1e9}
 
 
 def main():

@@ -53,13 +53,13 @@ def vectors():
     return names
 
 
-def circuit(header, netlist):
+def circuit(header, netlist, vdd):
     return [
         "soalo oscillator characterisation",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
-        "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
+        f"vdd vdd 0 {vdd:.4f}",
+        f"ven en 0 {vdd:.4f}",
         *(f"vband{bit} band{bit} 0 0" for bit in reversed(range(BAND_BITS))),
         "vtuneset tuneset 0 0.85",
         "xtune tuneset vtune 0 sky130_fd_pr__res_high_po_0p35 l=3.5",
@@ -68,8 +68,8 @@ def circuit(header, netlist):
         "xcoil tankp tankn vdd coil",
         "xbuffer vdd 0 tankp tankn lo_p lo_n ib_buf lo_buffer",
         "xcell vdd 0 tankp tankn modp modn 0 outp outn modoutp modoutn ib_cml1 cml_div23",
-        "vmodp modp 0 {vdd - 0.4}",
-        "vmodn modn 0 {vdd}",
+        f"vmodp modp 0 {vdd - 0.4:.4f}",
+        f"vmodn modn 0 {vdd:.4f}",
         "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; second cell's clock input, 30 ff",
         "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; matches xloadp",
         "clo_p lo_p 0 100f",
@@ -83,7 +83,7 @@ def circuit(header, netlist):
 def deck(work, header, netlist, vdd, points, skip_ns, count_ns):
     step = 1 / (FASTEST_HZ * STEPS_A_CYCLE)
     stop_ns = skip_ns + count_ns
-    lines = circuit(header, netlist)
+    lines = circuit(header, netlist, vdd)
 
     # the tank starts out of balance, since ngspice has no noise to start it
     lines += [f".ic v(tankp)={vdd + KICK_V:.4f} v(tankn)={vdd - KICK_V:.4f}", ".option method=trap", ".control",

@@ -163,3 +163,25 @@ def largest(records, key):
             raise MeasureError(f"a record lacks a finite {key}, its band or its vtune")
     top = max(records, key=lambda record: record[key])
     return top[key], top["band"], top["vtune"]
+
+
+def supply_slope(hertz_by_vdd, least_points=3):
+    """Least-squares slope in Hz per volt of frequency against supply, from a dict of supply (V) to
+    frequency (Hz) that holds points on both sides of its middle supply."""
+    if len(hertz_by_vdd) < least_points:
+        raise MeasureError(f"{len(hertz_by_vdd)} supply points, {least_points} needed")
+    supplies = np.array(sorted(hertz_by_vdd), dtype=float)
+    hertz = np.array([hertz_by_vdd[vdd] for vdd in sorted(hertz_by_vdd)], dtype=float)
+    if not (np.all(np.isfinite(supplies)) and np.all(np.isfinite(hertz)) and np.all(hertz > 0)):
+        raise MeasureError("supply points need finite supplies and positive frequencies")
+    if np.ptp(supplies) <= 0:
+        raise MeasureError("the supply points do not span a range")
+    slope, _ = np.polyfit(supplies, hertz, 1)
+    return float(slope)
+
+
+def nearest_band(low, high, target):
+    """Band whose window centre, the mean of low[band] and high[band] in Hz, lies nearest target."""
+    if set(low) != set(high) or not low:
+        raise MeasureError("every band needs both ends of the window")
+    return min(sorted(low), key=lambda band: abs((low[band] + high[band]) / 2 - target))

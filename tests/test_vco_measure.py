@@ -204,3 +204,35 @@ def test_missing_point_table_fails(tmp_path):
     header.write_text("* nothing\n")
     with pytest.raises(vco_char.CharacterisationError):
         vco_char.frequencies(tmp_path, str(header), str(header), 1.8, [(0, 0.55)])
+
+
+def test_supply_slope_of_a_known_line():
+    hertz = {1.75: 1.64e9 + 3e6 * -0.05, 1.80: 1.64e9, 1.85: 1.64e9 + 3e6 * 0.05}
+    assert vco_measure.supply_slope(hertz) == pytest.approx(3e6, rel=1e-6)
+
+
+def test_supply_slope_keeps_its_sign_whatever_the_order():
+    falling = {1.85: 1.63714e9, 1.75: 1.64067e9, 1.80: 1.63888e9}
+    rising = dict(reversed(list(falling.items())))
+    assert vco_measure.supply_slope(falling) == pytest.approx(-35.3e6, rel=0.01)
+    assert vco_measure.supply_slope(rising) == pytest.approx(-35.3e6, rel=0.01)
+
+
+@pytest.mark.parametrize("hertz", [
+    {1.75: 1.64e9, 1.85: 1.64e9},
+    {1.75: 1.64e9, 1.80: float("nan"), 1.85: 1.64e9},
+    {1.75: 1.64e9, 1.80: -1.0, 1.85: 1.64e9},
+    {},
+])
+def test_supply_slope_fails_on_a_missing_or_garbled_point(hertz):
+    with pytest.raises(vco_measure.MeasureError):
+        vco_measure.supply_slope(hertz)
+
+
+def test_nearest_band_by_window_centre():
+    low = {10: 1.600e9, 11: 1.630e9, 12: 1.645e9}
+    high = {10: 1.620e9, 11: 1.650e9, 12: 1.665e9}
+    assert vco_measure.nearest_band(low, high, 1.64e9) == 11
+    assert vco_measure.nearest_band(dict(reversed(low.items())), dict(reversed(high.items())), 1.655e9) == 12
+    with pytest.raises(vco_measure.MeasureError):
+        vco_measure.nearest_band(low, {10: 1.62e9}, 1.64e9)
