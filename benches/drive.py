@@ -15,7 +15,7 @@ BOTTOM_HZ = 1.58e9
 TOP_HZ = 1.70e9
 ENDS = (0, 63)
 ROUNDS = 4
-CELLS = ("bias", "vco", "coil", "lo_buffer", "cml_div23")
+CELLS = ("bias", "vco", "coil", "lo_buffer", "cml_div23", "div_retime")
 FOLDER = "drive"
 
 class DriveError(Exception):

@@ -22,6 +22,8 @@ LEAST_CYCLES = 10
 KICK_V = 0.02
 MINUTES_A_POINT = 2.0
 BAND_BITS = 6
+PARENT_TANK_WIRES = {"soalo.spice": ("cw_tankp", "cw_tankn"), "divider.spice": ("Cw_tankp", "Cw_tankn")}
+SPICE_SCALE = {"p": 1e-12, "f": 1e-15}
 
 
 class CharacterisationError(Exception):
@@ -53,7 +55,32 @@ def vectors():
     return names
 
 
+def parent_tank_wires(folder=ROOT / "spice"):
+    """Wire capacitance (F) that the loop and divider parents put on tankp and on tankn."""
+    sides = [0.0, 0.0]
+    for name, elements in PARENT_TANK_WIRES.items():
+        try:
+            text = (Path(folder) / name).read_text()
+        except OSError as error:
+            raise CharacterisationError(f"tank wires: {error}") from None
+        for side, element in enumerate(elements):
+            lines = [line.split(";")[0].split() for line in text.split("\n") if line.split()[:1] == [element]]
+            if len(lines) != 1 or len(lines[0]) != 4:
+                raise CharacterisationError(f"tank wires: {name} holds {len(lines)} lines of {element} with two nodes and a value")
+            value = lines[0][3].lower()
+            scale = SPICE_SCALE.get(value[-1:])
+            try:
+                farads = float(value[:-1]) * scale if scale else float(value)
+            except ValueError:
+                raise CharacterisationError(f"tank wires: {element} in {name} has no value, {value!r}") from None
+            if not 0 < farads < 1e-12:
+                raise CharacterisationError(f"tank wires: {element} in {name} is {farads:.3g} F")
+            sides[side] += farads
+    return tuple(sides)
+
+
 def circuit(header, netlist, vdd):
+    wire_p, wire_n = parent_tank_wires()
     return [
         "soalo oscillator characterisation",
         f".include {Path(header).resolve()}",
@@ -72,6 +99,9 @@ def circuit(header, netlist, vdd):
         f"vmodn modn 0 {vdd:.4f}",
         "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; second cell's clock input, 30 ff",
         "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; matches xloadp",
+        "xretime vdd 0 tankp tankn outp outn 0 retimed ib_if div_retime",
+        f"cwparentp tankp 0 {wire_p:.4g}",
+        f"cwparentn tankn 0 {wire_n:.4g}",
         "clo_p lo_p 0 100f",
         "clo_n lo_n 0 100f",
         "rif ib_if 0 40k",

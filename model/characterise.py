@@ -243,11 +243,11 @@ def oscillator_instance(prefix, vtune, band, bias):
 
 
 def oscillator_nodesets(prefix, vdd, vtune_v):
-    """Varactor nodes at their ladder taps, without which the first iterations of the operating point overflow
+    """Varactor nodes at their taps, without which the first iterations of the operating point overflow
     the varactor model's cosh."""
-    ladder = {"a": 0.3, "b": 0.5625, "c": 0.825, "d": 1.0875, "e": 1.35, "f": 1.65}  # at 1.8 V
-    nodes = [f"v(x{prefix}vco.v{group}{side})={vdd * tap / 1.8:.4f}" for group, tap in ladder.items() for side in "pn"]
-    nodes += [f"v(x{prefix}vco.xv{group}{side}.p2)={vtune_v:.4f}" for group in ladder for side in "pn"]
+    taps = {"a": 0.35, "b": 0.57, "c": 0.79, "d": 1.01, "e": 1.23, "f": 1.45}
+    nodes = [f"v(x{prefix}vco.v{group}{side})={tap:.4f}" for group, tap in taps.items() for side in "pn"]
+    nodes += [f"v(x{prefix}vco.xv{group}{side}.p2)={vtune_v:.4f}" for group in taps for side in "pn"]
     nodes += [f"v({prefix}tank{side})={vdd:.4f}" for side in "pn"]
     return [".nodeset " + " ".join(nodes)]
 

@@ -33,68 +33,101 @@ xirn release bypass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 a
 * cross-coupled pair, gates ac-coupled from the opposite drain
 xm1 tankp gp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 80 um: keeps the tail above 0.3 V at start-up
 xm2 tankn gn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xm1
-xcgp tankn gp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf: 4x the gate capacitance
-xcgn tankp gn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; matches xcgp
+xcgp gp tankn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf: 4x the gate capacitance, bottom plate on the drain side so the gate keeps its share of the swing
+xcgn gn tankp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; matches xcgp
+cbgp tankn vss 5.6f ; bottom plate of xcgp
+cbgn tankp vss 5.6f ; bottom plate of xcgn
 xrgp gp vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm: gate bias feed, 10 ns with xcgp
 xrgn gn vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrgp
 
-* bias ladder, 15 ua
-* group taps 0.2625 V apart from 0.30 to 1.35 V, where the gate bias is taken, and the top group's at 1.65 V
-xr7 vdd tf vss sky130_fd_pr__res_high_po_0p35 l=9.08 ; 10 kohm
-xr6 tf te vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20 kohm: 0.30 V to the top group
-xr5 te td vss sky130_fd_pr__res_high_po_0p35 l=16.62 ; 17.5 kohm: one 0.2625 V group step
-xr4 td tc vss sky130_fd_pr__res_high_po_0p35 l=16.62 ; same as xr5
-xr3 tc tb vss sky130_fd_pr__res_high_po_0p35 l=16.62 ; same as xr5
-xr2 tb ta vss sky130_fd_pr__res_high_po_0p35 l=16.62 ; same as xr5
-xr1 ta vss vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20 kohm
-xrgate te vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 1.35 V gate bias: lifts the gate trough and the tail, so the pair's gate-drain and drain-source peaks stay below 1.95 V at the largest swing
-xcgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcva ta vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcvb tb vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcvc tc vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcvd td vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcve te vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcvf tf vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+* tap reference
+* the group taps and the gate bias hang from two stacked low-threshold diodes on a copy of ib, not from
+* a share of vdd. at 20 ua the pair sits near its zero-temperature point, so the top tap holds within
+* 1.5% from -40 to 85 c and within 3.5% over the passive corners, where a copy of ib into a resistor
+* string would move by 26% and 9%
+xmcopy mirror ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches xmref: 20 uA
+xpdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, so that xpfeed keeps 0.26 V of drain at 1.71 V
+xpfeed tf mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xpdiode
+xdupper tf tf stack vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/1 at 20 uA: zero temperature coefficient with the body effect of the upper diode
+xdlower stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xdupper
+* the tank's frequency rises with vdd through the junctions at vdd, the off units' half-supply bias and
+* the bias current, by 5.5 to 8 mhz/v with taps held fixed. xrsupply lifts the taps by about 14% per volt
+* of supply, which takes most of that back
+xrsupply vdd tf vss sky130_fd_pr__res_xhigh_po_0p35 l=10.5 ; 80 kohm: 4 uA at 1.8 V
+xcstack stack vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pf: quiets the lower diode's flicker
 
-* varactor groups, gates biased at 0.30, 0.5625, 0.825, 1.0875, 1.35 and 1.65 V
+* tap string, 1.4 ua
+* taps 0.22 V apart from 0.35 to 1.45 V at every supply, the gate bias taken from te at 1.23 V.
+* each tap's 2 pF and the string's 150 to 250 kohm put the string's noise under that of the group feeds
+* at 1 MHz, and the taps settle within 0.3% by the band search, 3 us after the bias
+xr5 tf te vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; 150 kohm: one 0.22 V group step
+xr4 te td vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; same as xr5
+xr3 td tc vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; same as xr5
+xr2 tc tb vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; same as xr5
+xr1 tb ta vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; same as xr5
+xr0 ta vss vss sky130_fd_pr__res_xhigh_po_0p35 l=32.6 ; 240 kohm: 0.35 V to the bottom group
+xrgate te vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 1.23 V gate bias: lifts the gate trough and the tail, so the pair's gate-drain and drain-source peaks stay below 1.95 V at the largest swing
+xcgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
+xcva ta vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
+xcvb tb vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
+xcvc tc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
+xcvd td vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
+xcve te vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
+xcvf tf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
+
+* varactor groups, gates biased at 0.35, 0.57, 0.79, 1.01, 1.23 and 1.45 V
 * the groups reach past each end of the window, so the gain stays flat when the varactor threshold
-* moves by 0.11 V at the ss and ff corners. the end groups are larger, since no group lies beyond them
-xcap tankp vap sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
-xcan tankn van sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcap
+* moves by 0.11 V at the ss and ff corners. the end groups are larger, since no group lies beyond them.
+* every coupling capacitor has its bottom plate on the tank, where its 10.7 fF to substrate is fixed
+* tank load, rather than on the group node, where substrate noise would move the varactors directly
+xcap vap tankp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xcan van tankn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcap
+cbap tankp vss 10.7f ; bottom plate of xcap: 552 um2 and 94 um of edge
+cban tankn vss 10.7f ; bottom plate of xcan
 xrap vap ta vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xran van ta vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrap
-xvap vap vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=7 ; 7 fingers: end group, holds the gain at the bottom of the window at ff
-xvan van vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=7 ; matches xvap
-xcbp tankp vbp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
-xcbn tankn vbn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcbp
+xvap vap vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=6 ; 6 fingers: end group, holds the gain at the bottom of the window at ff
+xvan van vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=6 ; matches xvap
+xcbp vbp tankp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xcbn vbn tankn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcbp
+cbbp tankp vss 10.7f ; bottom plate of xcbp: 552 um2 and 94 um of edge
+cbbn tankn vss 10.7f ; bottom plate of xcbn
 xrbp vbp tb vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrbn vbn tb vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrbp
-xvbp vbp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 34 MHz/V gain
-xvbn vbn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvbp
-xccp tankp vcp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
-xccn tankn vcn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xccp
+xvbp vbp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=4 ; 4 fingers: a 0.22 V slice of the 34 MHz/V gain
+xvbn vbn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=4 ; matches xvbp
+xccp vcp tankp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xccn vcn tankn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xccp
+cbcp tankp vss 10.7f ; bottom plate of xccp: 552 um2 and 94 um of edge
+cbcn tankn vss 10.7f ; bottom plate of xccn
 xrcp vcp tc vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrcn vcn tc vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrcp
-xvcp vcp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 34 MHz/V gain
-xvcn vcn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvcp
-xcdp tankp vdp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
-xcdn tankn vdn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcdp
+xvcp vcp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=4 ; 4 fingers: a 0.22 V slice of the 34 MHz/V gain
+xvcn vcn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=4 ; matches xvcp
+xcdp vdp tankp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xcdn vdn tankn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcdp
+cbdp tankp vss 10.7f ; bottom plate of xcdp: 552 um2 and 94 um of edge
+cbdn tankn vss 10.7f ; bottom plate of xcdn
 xrdp vdp td vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrdn vdn td vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrdp
-xvdp vdp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 34 MHz/V gain
-xvdn vdn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvdp
-xcep tankp vep sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
-xcen tankn ven sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcep
+xvdp vdp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=4 ; 4 fingers: a 0.22 V slice of the 34 MHz/V gain
+xvdn vdn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=4 ; matches xvdp
+xcep vep tankp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xcen ven tankn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcep
+cbep tankp vss 10.7f ; bottom plate of xcep: 552 um2 and 94 um of edge
+cben tankn vss 10.7f ; bottom plate of xcen
 xrep vep te vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xren ven te vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrep
-xvep vep vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; 5 fingers of 4.2 um: a 0.26 V slice of the 34 MHz/V gain
-xven ven vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=5 ; matches xvep
-xcfp tankp vfp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
-xcfn tankn vfn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcfp
-xrfp vfp tf vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm feed from 1.65 V, not vdd: keeps the varactors within 2.0 V with vtune at the pump's floor in band 63 at ff
+xvep vep vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=4 ; 4 fingers: a 0.22 V slice of the 34 MHz/V gain
+xven ven vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=4 ; matches xvep
+xcfp vfp tankp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
+xcfn vfn tankn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcfp
+cbfp tankp vss 10.7f ; bottom plate of xcfp: 552 um2 and 94 um of edge
+cbfn tankn vss 10.7f ; bottom plate of xcfn
+xrfp vfp tf vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrfn vfn tf vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrfp
-xvfp vfp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=8 ; 8 fingers: end group, holds the gain at the top of the window at ss
-xvfn vfn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=8 ; matches xvfp
+xvfp vfp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=7 ; 7 fingers: end group, holds the gain at the top of the window at ss
+xvfn vfn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=7 ; matches xvfp
 
 * band bits, inverted to drive the switch gates
 xip5 s5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, static
@@ -111,48 +144,68 @@ xip0 s0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xin0 s0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter, static
 
 * fixed tank capacitance
-xcfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=32.61 l=32.61 ; 2.15 pf: puts band 63 at 1.80 GHz
+* drawn as two halves turned opposite ways, so that each tank node carries half of the bottom plate
+xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=23.02 l=23.02 ; 1.07 pf, half of the fixed capacitance
+xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=23.02 l=23.02 ; matches xcfixp
+cbfixp tankn vss 10.3f ; bottom plate of xcfixp
+cbfixn tankp vss 10.3f ; bottom plate of xcfixn
 
-* binary bank, bit k is 2^k units of 40.8 ff a side
+* tank wiring
+cw_tankp tankp vss 30f ; 300 um of 4 um met5 along the bank, the varactor groups and the pair to the coil
+cw_tankn tankn vss 30f ; matches cw_tankp
+
+* binary bank, bit k is 2^k units of 44.2 ff a side
 * an off unit's switch nodes sit at half the band bit, so they swing about vdd/2 and its drain-gate and
 * junction voltages stay within 1.95 V when the tank peaks above vdd. an on unit's nodes sit at vss
-xcb5p tankp b5p sky130_fd_pr__cap_mim_m3_1 w=65.13 l=9.85 ; 1305.6 ff
-xcb5n tankn b5n sky130_fd_pr__cap_mim_m3_1 w=65.13 l=9.85 ; matches xcb5p
+xcb5p tankp b5p sky130_fd_pr__cap_mim_m3_1 w=70.57 l=9.85 ; 1414.4 ff
+xcb5n tankn b5n sky130_fd_pr__cap_mim_m3_1 w=70.57 l=9.85 ; matches xcb5p
+cb5p b5p vss 15.21f ; bottom plate of xcb5p, shorted while the unit is on
+cb5n b5n vss 15.21f ; bottom plate of xcb5n
 xsw5 b5p s5 b5n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=32 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
 xrb5p b5p h5 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrb5n b5n h5 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb5p
 xrh5a band5 h5 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
 xrh5b h5 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh5a
-xcb4p tankp b4p sky130_fd_pr__cap_mim_m3_1 w=32.49 l=9.85 ; 652.8 ff
-xcb4n tankn b4n sky130_fd_pr__cap_mim_m3_1 w=32.49 l=9.85 ; matches xcb4p
+xcb4p tankp b4p sky130_fd_pr__cap_mim_m3_1 w=35.21 l=9.85 ; 707.2 ff
+xcb4n tankn b4n sky130_fd_pr__cap_mim_m3_1 w=35.21 l=9.85 ; matches xcb4p
+cb4p b4p vss 8.00f ; bottom plate of xcb4p, shorted while the unit is on
+cb4n b4n vss 8.00f ; bottom plate of xcb4n
 xsw4 b4p s4 b4n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
 xrb4p b4p h4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrb4n b4n h4 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb4p
 xrh4a band4 h4 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
 xrh4b h4 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh4a
-xcb3p tankp b3p sky130_fd_pr__cap_mim_m3_1 w=16.17 l=9.85 ; 326.4 ff
-xcb3n tankn b3n sky130_fd_pr__cap_mim_m3_1 w=16.17 l=9.85 ; matches xcb3p
+xcb3p tankp b3p sky130_fd_pr__cap_mim_m3_1 w=17.53 l=9.85 ; 353.6 ff
+xcb3n tankn b3n sky130_fd_pr__cap_mim_m3_1 w=17.53 l=9.85 ; matches xcb3p
+cb3p b3p vss 4.39f ; bottom plate of xcb3p, shorted while the unit is on
+cb3n b3n vss 4.39f ; bottom plate of xcb3n
 xsw3 b3p s3 b3n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
 xrb3p b3p h3 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrb3n b3n h3 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb3p
 xrh3a band3 h3 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
 xrh3b h3 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh3a
-xcb2p tankp b2p sky130_fd_pr__cap_mim_m3_1 w=8.01 l=9.85 ; 163.2 ff
-xcb2n tankn b2n sky130_fd_pr__cap_mim_m3_1 w=8.01 l=9.85 ; matches xcb2p
+xcb2p tankp b2p sky130_fd_pr__cap_mim_m3_1 w=8.69 l=9.85 ; 176.8 ff
+xcb2n tankn b2n sky130_fd_pr__cap_mim_m3_1 w=8.69 l=9.85 ; matches xcb2p
+cb2p b2p vss 2.58f ; bottom plate of xcb2p, shorted while the unit is on
+cb2n b2n vss 2.58f ; bottom plate of xcb2n
 xsw2 b2p s2 b2n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
 xrb2p b2p h2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrb2n b2n h2 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb2p
 xrh2a band2 h2 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
 xrh2b h2 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh2a
-xcb1p tankp b1p sky130_fd_pr__cap_mim_m3_1 w=3.93 l=9.85 ; 81.6 ff
-xcb1n tankn b1n sky130_fd_pr__cap_mim_m3_1 w=3.93 l=9.85 ; matches xcb1p
+xcb1p tankp b1p sky130_fd_pr__cap_mim_m3_1 w=4.27 l=9.85 ; 88.4 ff
+xcb1n tankn b1n sky130_fd_pr__cap_mim_m3_1 w=4.27 l=9.85 ; matches xcb1p
+cb1p b1p vss 1.68f ; bottom plate of xcb1p, shorted while the unit is on
+cb1n b1n vss 1.68f ; bottom plate of xcb1n
 xsw1 b1p s1 b1n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
 xrb1p b1p h1 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrb1n b1n h1 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb1p
 xrh1a band1 h1 vss sky130_fd_pr__res_high_po_0p35 l=95 ; 100 kohm: half-supply divider, 9 uA with the bit high
 xrh1b h1 vss vss sky130_fd_pr__res_high_po_0p35 l=95 ; matches xrh1a
-xcb0p tankp b0p sky130_fd_pr__cap_mim_m3_1 w=1.89 l=9.85 ; 40.8 ff
-xcb0n tankn b0n sky130_fd_pr__cap_mim_m3_1 w=1.89 l=9.85 ; matches xcb0p
+xcb0p tankp b0p sky130_fd_pr__cap_mim_m3_1 w=2.06 l=9.85 ; 44.2 ff
+xcb0n tankn b0n sky130_fd_pr__cap_mim_m3_1 w=2.06 l=9.85 ; matches xcb0p
+cb0p b0p vss 1.23f ; bottom plate of xcb0p, shorted while the unit is on
+cb0n b0n vss 1.23f ; bottom plate of xcb0n
 xsw0 b0p s0 b0n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 um a unit: branch q near 30
 xrb0p b0p h0 vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrb0n b0n h0 vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrb0p
