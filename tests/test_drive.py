@@ -115,7 +115,7 @@ def test_measure_gives_half_the_differential_peak(tmp_path, monkeypatch):
     assert found["drive_band"] == first and found["drive_cpu_seconds"] >= 0
     included = [line.split()[1] for line in seen[0].splitlines()]
     assert included[0] == str(netlist.resolve())
-    assert sorted(Path(path).stem for path in included[1:]) == ["coil", "lo_buffer", "vco"]
+    assert sorted(Path(path).stem for path in included[1:]) == ["coil", "div_retime", "lo_buffer", "vco"]
 
 
 def test_oscillator_that_fails_is_an_error(tmp_path, monkeypatch):
