@@ -115,8 +115,10 @@ def deck(work, header, netlist, vdd, points, skip_ns, count_ns):
     stop_ns = skip_ns + count_ns
     lines = circuit(header, netlist, vdd)
 
-    # the tank starts out of balance, since ngspice has no noise to start it
-    lines += [f".ic v(tankp)={vdd + KICK_V:.4f} v(tankn)={vdd - KICK_V:.4f}", ".option method=trap", ".control",
+    # the tank starts out of balance, since ngspice has no noise to start it. The operating point goes
+    # straight to gmin stepping: plain Newton steps from the first guess once drove a varactor's charge
+    # past the range of cosh, at ss with low passives, 85 C and 1.71 V in band 63 at the pump's floor
+    lines += [f".ic v(tankp)={vdd + KICK_V:.4f} v(tankn)={vdd - KICK_V:.4f}", ".option method=trap noopiter", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, volts) in enumerate(points):
         lines += [f"alter vband{bit} dc = {vdd * level:.4f}" for bit, level in zip(reversed(range(BAND_BITS)), bits(band))]
