@@ -43,8 +43,8 @@ xrgn gn vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrgp
 * tap reference
 * the group taps and the gate bias hang from two stacked low-threshold diodes on a copy of ib, not from
 * a share of vdd. at 20 ua the pair sits near its zero-temperature point, so the top tap holds within
-* 1.5% from -40 to 85 c and within 3.5% over the passive corners, where a copy of ib into a resistor
-* string would move by 26% and 9%
+* 2% from -40 to 85 c and 3.5% over the passive corners, where a copy of ib into a resistor string
+* would move by -23 to +18% with temperature and -8 to +10% with the passives
 xmcopy mirror ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches xmref: 20 uA
 xpdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, so that xpfeed keeps 0.26 V of drain at 1.71 V
 xpfeed tf mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xpdiode
@@ -58,8 +58,8 @@ xcstack stack vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pf: quiets the lo
 
 * tap string, 1.4 ua
 * taps 0.22 V apart from 0.35 to 1.45 V at every supply, the gate bias taken from te at 1.23 V.
-* each tap's 2 pF and the string's 150 to 250 kohm put the string's noise under that of the group feeds
-* at 1 MHz, and the taps settle within 0.3% by the band search, 3 us after the bias
+* each tap's 2 pF against the string's 150 to 250 kohm leaves about 20 nV/rtHz of the string's noise at
+* 1 MHz, near that of a 20 kohm group feed. The string's slowest time constant is about 1.2 us
 xr5 tf te vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; 150 kohm: one 0.22 V group step
 xr4 te td vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; same as xr5
 xr3 td tc vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; same as xr5
