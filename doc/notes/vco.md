@@ -16,9 +16,49 @@ A kick applied as an initial condition on the pair gates pulled the shared bias 
 
 Single wide varactors (one gate finger of 36 to 84 um) did not raise the gain in proportion to their width, and at 84 um the gain changed sign. The kit model puts the gate resistance in series in proportion to W/L, so a wide finger reaches several hundred ohms and its capacitance is not seen at 1.6 GHz. Every varactor is now built from narrow fingers (w=4.2 l=0.5 with m), whose quality factor is high at the tank frequency.
 
+## Tap reference
+
+The varactor groups' taps ta to tf and the pair's gate bias vgate come from a reference inside the oscillator, not from a share of vdd. xmcopy copies the 20 µA of ib into a pMOS mirror, whose output xpfeed feeds two stacked low-threshold diodes of 4/1 (xdupper, xdlower). A string of res_xhigh_po, about 1 MΩ, hangs from the top of the stack and gives taps 0.22 V apart from 0.35 V (ta) to 1.45 V (tf), each with 2 pF to vss. vgate comes from te at 1.23 V. These values hold at every supply, while the tuning window and the pump's compliance still scale with vdd.
+
+A copy of the bias current into a resistor string would follow the beta multiplier's current, which rises from 16 to 23 µA between -40 and 85 °C at tt and by about 1.6 times from high to low passives, less the resistor's own corner. From the bias current table (`layout/bias_current.txt`) and the resistor's temperature coefficient, such a tap would sit 23% below its 27 °C value at -40 °C and 18% above it at 85 °C, and 8% below to 10% above over the passive corners (a calculation, not a run). The top tap would then reach 1.95 V at 85 °C. Two diodes near their zero-temperature point carry the same current with a drift of a few tens of millivolts, and their voltage follows the current only logarithmically.
+
+| process, passives | tf at -40, 27, 85 °C (V) | ta at 27 °C (V) | tf's rise with vdd, 1.71 to 1.89 V, at -40, 27, 85 °C (% per V) |
+|---|---|---|---|
+| tt, typical | 1.450, 1.450, 1.456 | 0.350 | 12.4, 13.9, 15.4 |
+| ss, high | 1.471, 1.464, 1.464 | 0.354 | 11.6, 12.9, 14.1 |
+| ff, low | 1.437, 1.448, 1.462 | 0.350 | 13.5, 15.5, 17.7 |
+| tt, low | 1.485, 1.498, 1.513 | 0.362 | 13.5, 16.1, 19.6 |
+| tt, high | 1.425, 1.416, 1.414 | 0.342 | 11.8, 13.0, 14.0 |
+
+The figures are operating points at 1.8 V of the bias block with the reference's devices and an xmref load on ib_vco (development deck, schematic, the circuit of 946f35f).
+
+The supply term is designed in. With the six taps held by fixed sources at their old values, the vco bench's circuit at ecb1eaa still rose with the supply by +6.5 MHz/V at tt (band 33), +8.0 MHz/V at ss (band 50) and +5.5 MHz/V at ff (band 15), against -14.8, -15.4 and -13.6 MHz/V with the vdd ladder (development runs of the characterisation at 0.85 V scaled with the nominal supply, 50 mV steps). At tt, holding the bank's half-supply nodes at 0.9 V took 1.8 MHz/V of it away, and a bias block on a fixed supply 1.9 MHz/V. The rest comes through the junctions and input capacitances whose bias follows the coil's centre tap. xrsupply, 80 kΩ from vdd to the top of the stack, lifts the taps by 12 to 20% per volt, which offsets that rise (VCO bench, Figures at every corner and crossing).
+
+The string's slowest time constant is about 1.2 µs (1 MΩ and six taps of 2 pF, a calculation). The taps are then within about 8% of their values when the band search starts, 3 µs after the bias wait begins, which moves the frequency by an estimated 2.5 MHz, against band overlaps of 1.8 steps and more. The gain trim counts after the taps have settled. Against the string's 150 to 250 kΩ each tap's 2 pF leaves about 20 nV/√Hz of the string's own noise at 1 MHz, near the 18 nV/√Hz of a 20 kΩ group feed (a calculation).
+
+### First stack near the supply
+
+The first stack was sized for a top at 1.60 to 1.65 V, the old top group's bias. That left xpfeed 0.06 to 0.11 V of drain at 1.71 V, in triode, so the top followed vdd by 18 to 45% per volt, most at 85 °C and with low passives (development operating points). The stack now sits at 1.45 V, which leaves the feed 0.26 V at 1.71 V. The groups moved with it, 0.22 V apart from 0.35 to 1.45 V instead of 0.30 to 1.65 V, and groups b to e went from 5 fingers to 4, a from 7 to 6 and f from 8 to 7, so that the closer spacing leaves the gain where it was.
+
+## Tank load estimates
+
+The kit's cap_mim_m3_1 has no capacitance from its bottom plate to substrate. Its second terminal, c1, is the bottom plate (met3): the model puts met3's plate resistance on that side, and the kit's extraction rule for the device names the capm layer first and met3 second. vco.spice carries each bottom plate as an estimate from the technology LEF (12.4 aF/µm² and 41 aF/µm of edge for met3).
+
+| capacitor | bottom plate on | estimate a side |
+|---|---|---|
+| varactor couplings xcap to xcfn | the tank (was the group node) | 10.7 fF each |
+| gate couplings xcgp, xcgn | the drain (was the gate) | 5.6 fF |
+| fixed capacitance, two halves turned opposite ways | one half on each tank node (was all on tankn) | 10.3 fF |
+| bank units | the switch side, shorted while the unit is on | 1.2 to 15.2 fF a bit |
+| decoupling and filter capacitors | vss | none |
+
+A coupling capacitor's bottom plate on the group node would let substrate noise move the varactors directly and take about 2% of the gain, while on the tank it is fixed load on a node that the coil's centre tap holds at low frequency. The gate couplings keep their share of the swing with the plate on the drain. The tank's own wiring is 300 µm a side of 4 µm met5 along the bank, the groups and the pair to the coil, 30 fF a side (6.3 aF/µm² and 39 aF/µm from the LEF).
+
+The characterisation loads the tank as the chip does. Besides cell 1 and the LO buffer, its deck holds the whole div_retime block, whose tank clock input couples through 0.1 pF onto four 10 µm latch switches a side, with cell 1's outputs on its c2 input and its data at vss. The parents' wire estimates on the tank, cw_tankp and cw_tankn in soalo.spice (6 fF) and Cw_tankp and Cw_tankn in divider.spice (8 fF), are read from those files, and a missing or garbled line fails the run. With the bottom plates and the wiring the tank carries about 124 fF a side more than before, and div_retime's input on top. The vco bench, the divider drive (benches/drive.py), the pump bench's gain points and the model's characterisation all take this deck.
+
 ## Gain flatness at the corners
 
-The six varactor groups sit at 0.30, 0.5625, 0.825, 1.0875, 1.35 and 1.65 V (at 1.8 V, scaled with vdd), 0.2625 V apart up to 1.35 V and 0.3 V apart above it. The 1.35 V tap serves both group e and the pair's gate bias. Every group is built from 4.2 um fingers, with 5 fingers in groups b to e, 7 in group a and 8 in group f. The end groups are larger because no group lies beyond them to fill the tails at the window's ends.
+The six varactor groups sit at 0.35, 0.57, 0.79, 1.01, 1.23 and 1.45 V at every supply (Tap reference). The 1.23 V tap serves both group e and the pair's gate bias. Every group is built from 4.2 um fingers, with 4 fingers in groups b to e, 6 in group a and 7 in group f. The end groups are larger because no group lies beyond them to fill the tails at the window's ends. Since the window scales with vdd and the taps do not, the window sits 0.03 V lower against the groups at 1.71 V and 0.03 V higher at 1.89 V, the same way as the varactor threshold moves at the slow and fast corners that run at those supplies.
 
 The local gain is taken over 0.1 V steps of the window from seven points at 0.55 to 1.15 V (scaled with vdd) in band 32 and compared with the chord gain over the whole window. Each point runs 40 ns from the operating point, so that the coupling nodes have settled, and counts over the next 8 ns (development sweep with the characterisation functions of the VCO bench, schematic).
 
@@ -80,7 +120,7 @@ Group f was first biased from vdd through its feed resistors. Its coupling node 
 
 ### Varactor model out of range
 
-At 41d705e, which had the present taps with 4.2 to 4.6 um fingers, the run at ff, 85 C and 1.71 V stopped at band 63 with vtune at 1.0925 V. Newton iterations drove the charge expression of a group e varactor to cosh(-732), and the time step then fell to 1e-23 s. Run alone, the point stopped again, and it ran through with vtune 0.1 mV either side, so the stop is numerical and depends on the exact operating point. It did not recur at 6975d80.
+At 41d705e, which had the present taps with 4.2 to 4.6 um fingers, the run at ff, 85 C and 1.71 V stopped at band 63 with vtune at 1.0925 V. Newton iterations drove the charge expression of a group e varactor to cosh(-732), and the time step then fell to 1e-23 s. Run alone, the point stopped again, and it ran through with vtune 0.1 mV either side, so the stop is numerical and depends on the exact operating point. It did not recur at 6975d80. It came back with the tap reference at 946f35f: at ss_low (85 C, 1.71 V) the operating point of a bank-end point stopped with a group f varactor at cosh(1136), and at ss the operating point of the pushing run at 1.66 V stopped at cosh(-779), although dynamic gmin stepping then found the point in both. The characterisation now sets `noopiter`, so that every operating point is found by gmin stepping from the start. The same deck of the ss_low run then ran through all eight points without an error (56 CPU seconds), and the bench ran through at ss_low and ss.
 
 ## Tail mirror filter
 
@@ -125,7 +165,7 @@ Without the dummy device the tail fell by 12 µA (0.37%) at tt and 8 µA at ss w
 
 ## Characterisation
 
-`benches/vco_char.py` runs the oscillator at held band codes and tuning voltages, with the bias block, the coil, the LO buffer into 100 fF a side and the first CML divider cell, whose outputs carry 30 fF for the second cell's clock input. vtune comes from a source through a res_high_po of about 3.5 kohm. All points of one call run in one ngspice process, each as its own transient after `alter` of the band and vtune sources, since the model load costs about a second a process. Each point starts from an operating point with the tank 40 mV out of balance, skips 12 ns and counts the rising zero crossings of the differential tank over the next 8 ns at a 10 ps step. The two halves of the count must agree within 0.5 MHz, a seventh of the smallest band step near the channels (3.4 MHz at ff). A point that has not settled runs again with 24 ns and then 48 ns skipped, and one that never settles fails the call.
+`benches/vco_char.py` runs the oscillator at held band codes and tuning voltages, with the bias block, the coil, the LO buffer into 100 fF a side, the first CML divider cell, whose outputs carry 30 fF for the second cell's clock input, div_retime and the parents' wire estimates on the tank (Tank load estimates). Every cell runs from the supply that the call names. vtune comes from a source through a res_high_po of about 3.5 kohm. All points of one call run in one ngspice process, each as its own transient after `alter` of the band and vtune sources, since the model load costs about a second a process. Each point starts from an operating point, found by gmin stepping from the start, with the tank 40 mV out of balance, skips 12 ns and counts the rising zero crossings of the differential tank over the next 8 ns at a 10 ps step. The two halves of the count must agree within 0.5 MHz, a seventh of the smallest band step near the channels (3.4 MHz at ff). A point that has not settled runs again with 24 ns and then 48 ns skipped, and one that never settles fails the call.
 
 The frequency settles more slowly than the swing, over some 20 ns (40 ns runs at tt, ss and ff). Stepping vtune within one run would save the start-up, but a step also moves each varactor group's coupling node, which returns through its 20 kohm feed with a time constant of about 24 ns, so every point runs from its own operating point. Against the 40 ns runs the 12 ns skip leaves the frequency between 0.12 MHz low and 0.35 MHz high on the bands tried (0, 63 and one channel band at each corner), with nearly the same error at both ends of a band's window. At ss band 0 at the top of the window moved by 0.97 MHz between the halves and ran again with the 24 ns skip. A point costs about 7 CPU seconds.
 
@@ -142,6 +182,8 @@ The `vco` bench runs bands 0 and 63 at both ends of the window (0.55 and 1.15 V 
 
 Bands 0 and 63 also run at the ends of the pump's compliance (0.25 and 1.45 V at 1.8 V, scaled with vdd), where vtune can rest while the loop is out of lock. The device voltages, the largest swing and the highest tank node are the largest over every point run, each with the band and vtune where it occurs. The bank ends, the overlap, the steps, the gains and the least swing come from the window's ends alone.
 
+The supply pushing is taken in the band whose window centre, the mean of its frequencies at the window's ends, lies nearest 1.64 GHz. That band runs at the middle tap (0.85 V at 1.8 V, scaled with the corner's supply) at the corner's supply and 50 mV above and below it, with vtune held and every cell of the deck on the moved supply. The figure is the least-squares slope of the three frequencies against the supply.
+
 | figure | meaning |
 |---|---|
 | band_low_ghz | lowest frequency at the low end of the window |
@@ -156,6 +198,7 @@ Bands 0 and 63 also run at the ends of the pump's compliance (0.25 and 1.45 V at
 | switch_gd_v, switch_ds_v, switch_db_v | largest gate-to-terminal, terminal-to-terminal and terminal-to-substrate voltage of a bank switch |
 | varactor_v | largest voltage across a varactor |
 | NAME_band, NAME_vtune | band and vtune of the point that sets figure NAME_v |
+| pushing_mhz_per_v, pushing_band, pushing_ghz | frequency's change per volt of supply at the middle tap, the band where it is taken and its frequency there |
 | cpu_s | CPU seconds of the bench's ngspice runs |
 
 ## Schematic results
