@@ -65,10 +65,10 @@ The local gain is taken over 0.1 V steps of the window from seven points at 0.55
 | figure | tt | ss | ff |
 |---|---|---|---|
 | largest local gain against the chord, six equal groups at 0.3 to 1.8 V (a74fcf2) | 1.1% | 3.0% | 2.6% |
-| the same, groups as now (6975d80) | 2.8% | 1.9% | 1.8% |
+| the same, groups on the vdd ladder (6975d80) | 2.8% | 1.9% | 1.8% |
 | chord gain in band 32 (MHz/V), a74fcf2 and 6975d80 | 34.24, 33.79 | 28.61, 28.30 | 40.47, 40.08 |
 
-A group's local gain peaks 0.35 V below its bias at tt, 0.49 V at ss and 0.26 V at ff (scaled to 1.8 V, band 32, all six groups on one tap and vtune swept from 0 to 1.8 V). The top of the window at ss therefore rests on the top group, whose bias the varactor's voltage limit holds at 1.65 V (Stress at the compliance ends), and the bottom group cannot go below 0.3 V for the same limit at the upper compliance end.
+A group's local gain peaks 0.35 V below its bias at tt, 0.49 V at ss and 0.26 V at ff (scaled to 1.8 V, band 32, all six groups on one tap and vtune swept from 0 to 1.8 V). The top of the window at ss therefore rests on the top group. The varactor's voltage limit held that group at 1.65 V on the vdd ladder (Stress at the compliance ends), and the feed's headroom now holds it at 1.45 V, where the gain falls at the window's top (Gain flatness, under Figures at every corner and crossing). The bottom group's bias is bounded by the same voltage limit at the upper compliance end.
 
 Four varactor groups biased at 0.75, 1.05, 1.35 and 1.65 V first gave a gain flat within 5.5% at tt, but 22% at ff and 11% at ss (band 32, development sweep of the schematic). The kit moves the varactor threshold by 0.112 V between the ss and ff corners, and the ladder taps move with vdd, so the group transitions slide against the fixed window. Six equal groups at 0.3, 0.6, 0.9, 1.2, 1.5 and 1.8 V then reached past both ends of the window. The first sweep of that design put its local gain within 1.7% (tt), 2.3% (ff) and 3.9% (ss) of the chord, and the measurement above gives the figures for a74fcf2.
 
@@ -90,7 +90,7 @@ The pair's gate bias moved from 0.9 V (tap t6) to 1.05 V (tap t7). The tail foll
 
 ## Stress at the compliance ends
 
-Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.45 V at 1.8 V, scaled with vdd. The vco bench therefore runs bands 0 and 63 at those ends as well as at the window's (VCO bench). The largest device voltages below come from `signoff sim signoff/soalo.toml vco --corner NAME --samples 0` on 6975d80 (schematic), each with the vtune where it occurs. Every one is in band 63 except the switch's gate-drain voltage, which stays at the window's end (band 48 at tt, 62 at ss, 30 at ff).
+Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.45 V at 1.8 V, scaled with vdd. The vco bench therefore runs bands 0 and 63 at those ends as well as at the window's (VCO bench). On the vdd ladder, the largest device voltages below came from `signoff sim signoff/soalo.toml vco --corner NAME --samples 0` on 6975d80 (schematic), each with the vtune where it occurs. Every one is in band 63 except the switch's gate-drain voltage, which stays at the window's end (band 48 at tt, 62 at ss, 30 at ff).
 
 | figure (V) | tt | ss | ff | ff, 85 C, 1.71 V | limit |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.
 | switch gate-drain | 1.82 at 1.15 | 1.73 at 1.09 | 1.91 at 1.21 | 1.74 at 1.09 | 1.95 |
 | switch drain-body | 1.39 at 1.45 | 1.26 at 1.38 | 1.53 at 1.52 | 1.55 at 1.38 | 1.95 |
 
-A varactor sees its group's bias plus the swing coupled onto its node, less vtune. The top group (f) is worst with vtune at the floor, and the bottom group (a) with vtune at the top of the compliance, as a negative voltage. At ff group f now reaches 1.92 V at the floor and group a 1.93 V at the top. At ff, 85 C and 1.71 V, where no row judges the varactor, group a reaches 1.96 V and group f 1.87 V. Within the window the largest varactor voltage is 1.49 V at tt and 1.61 V at ff. The other figures moved by at most 0.01 V against the same bench on a74fcf2, before the change.
+A varactor sees its group's bias plus the swing coupled onto its node, less vtune. The top group (f) is worst with vtune at the floor, and the bottom group (a) with vtune at the top of the compliance, as a negative voltage. At ff on 6975d80 group f reached 1.92 V at the floor and group a 1.93 V at the top. At ff, 85 C and 1.71 V, where no row judges the varactor, group a reaches 1.96 V and group f 1.87 V. Within the window the largest varactor voltage is 1.49 V at tt and 1.61 V at ff. The other figures moved by at most 0.01 V against the same bench on a74fcf2, before the change.
 
 | figure | tt | ss | ff | ff, 85 C, 1.71 V |
 |---|---|---|---|---|
@@ -112,15 +112,15 @@ A varactor sees its group's bias plus the swing coupled onto its node, less vtun
 | differential tank peak (V), 6975d80 | 0.62 to 1.08 | 0.45 to 0.88 | 0.78 to 1.27 | 0.97 to 1.51 |
 | CPU seconds, a74fcf2 and 6975d80 | 372, 378 | 355, 340 | 362, 352 | 366, 370 |
 
-The bank moved up by 1.7 to 4.4 MHz at its ends and, at tt, by 2.0 to 3.7 MHz on every band run (2.7 MHz at the centre tap in band 32), so the band table in the model's parameters was generated again (`make model-params` on 6975d80, 2.1 to 3.3 MHz higher). The model bench at tt (`signoff sim signoff/soalo.toml model --corner tt --samples 0`, estimates from the schematic) gives the oscillator's phase noise as -123.5 dBc/Hz at 1 MHz on both a74fcf2 and 6975d80. At N = 16.4 the loop now locks in band 33 at 0.88 V instead of band 34 at 0.82 V, and the jitter estimate moved from 2.32 to 2.35 ps, nearly all of it in the folded modulator noise (1.70 to 1.73 ps).
+The bank moved up by 1.7 to 4.4 MHz at its ends and, at tt, by 2.0 to 3.7 MHz on every band run (2.7 MHz at the centre tap in band 32), so the band table in the model's parameters was generated again (`make model-params` on 6975d80, 2.1 to 3.3 MHz higher). The model bench at tt (`signoff sim signoff/soalo.toml model --corner tt --samples 0`, estimates from the schematic) gives the oscillator's phase noise as -123.5 dBc/Hz at 1 MHz on both a74fcf2 and 6975d80. At N = 16.4 the loop then locked in band 33 at 0.88 V instead of band 34 at 0.82 V, and the jitter estimate moved from 2.32 to 2.35 ps, nearly all of it in the folded modulator noise (1.70 to 1.73 ps).
 
 ### Varactor over its limit at ff
 
-Group f was first biased from vdd through its feed resistors. Its coupling node then sat at vdd and followed the tank, so with vtune at the floor in band 63, where the tank swings furthest, its varactors reached 1.95 V at tt, 1.80 V at ss, 2.10 V at ff and 2.03 V at ff, 85 C and 1.71 V (vco bench on a74fcf2, schematic), and vco_varactor failed at ff. Group f now takes its bias from a 1.65 V tap, and the other groups were placed again to keep the gain flat (Gain flatness at the corners). At ff the voltage at the floor fell from 2.10 to 1.92 V, 0.16 V of it from the tap and the rest from the smaller swing that the larger group lets through its coupling capacitor.
+Group f was first biased from vdd through its feed resistors. Its coupling node then sat at vdd and followed the tank, so with vtune at the floor in band 63, where the tank swings furthest, its varactors reached 1.95 V at tt, 1.80 V at ss, 2.10 V at ff and 2.03 V at ff, 85 C and 1.71 V (vco bench on a74fcf2, schematic), and vco_varactor failed at ff. Group f then took its bias from the vdd ladder's 1.65 V tap, and the other groups were placed again to keep the gain flat (Gain flatness at the corners). At ff the voltage at the floor fell from 2.10 to 1.92 V, 0.16 V of it from the tap and the rest from the smaller swing that the larger group lets through its coupling capacitor.
 
 ### Varactor model out of range
 
-At 41d705e, which had the present taps with 4.2 to 4.6 um fingers, the run at ff, 85 C and 1.71 V stopped at band 63 with vtune at 1.0925 V. Newton iterations drove the charge expression of a group e varactor to cosh(-732), and the time step then fell to 1e-23 s. Run alone, the point stopped again, and it ran through with vtune 0.1 mV either side, so the stop is numerical and depends on the exact operating point. It did not recur at 6975d80. It came back with the tap reference at 946f35f: at ss_low (85 C, 1.71 V) the operating point of a bank-end point stopped with a group f varactor at cosh(1136), and at ss the operating point of the pushing run at 1.66 V stopped at cosh(-779), although dynamic gmin stepping then found the point in both. The characterisation now sets `noopiter`, so that every operating point is found by gmin stepping from the start. The same deck of the ss_low run then ran through all eight points without an error (56 CPU seconds), and the bench ran through at ss_low and ss.
+At 41d705e, which had the ladder taps of 6975d80 with 4.2 to 4.6 um fingers, the run at ff, 85 C and 1.71 V stopped at band 63 with vtune at 1.0925 V. Newton iterations drove the charge expression of a group e varactor to cosh(-732), and the time step then fell to 1e-23 s. Run alone, the point stopped again, and it ran through with vtune 0.1 mV either side, so the stop is numerical and depends on the exact operating point. It did not recur at 6975d80. It came back with the tap reference at 946f35f: at ss_low (85 C, 1.71 V) the operating point of a bank-end point stopped with a group f varactor at cosh(1136), and at ss the operating point of the pushing run at 1.66 V stopped at cosh(-779), although dynamic gmin stepping then found the point in both. The characterisation now sets `noopiter`, so that every operating point is found by gmin stepping from the start. The same deck of the ss_low run then ran through all eight points without an error (56 CPU seconds), and the bench ran through at ss_low and ss.
 
 ## Tail mirror filter
 
@@ -201,31 +201,56 @@ The supply pushing is taken in the band whose window centre, the mean of its fre
 | pushing_mhz_per_v, pushing_band, pushing_ghz | frequency's change per volt of supply at the middle tap, the band where it is taken and its frequency there |
 | cpu_s | CPU seconds of the bench's ngspice runs |
 
-## Schematic results
+## Figures at every corner and crossing
 
-All figures come from the schematic with the extracted CML cell, with the `vco` bench run by `signoff sim crossings/soalo.toml vco --corner NAME --samples 0` at each corner on 2026-12-22, at b15cb5d with the pair's gate bias on tap t9 (Pair voltages at the low-passive crossings, below).
+The `vco` bench ran by `signoff sim signoff/soalo.toml vco --corner NAME --samples 0 --at temp=T --at vdd=V` at tt, ss and ff and by the same command on `crossings/soalo.toml` at each crossing, with the corner's own temperature and supply, on the schematic with the extracted CML cell. The circuit is that of 946f35f throughout. The runs at tt, tt_low and ff_hot used the bench of 946f35f, whose operating points began with plain Newton steps, and the others the bench of 6ad8c13 or later, which goes to gmin stepping at once (Varactor model out of range). ff_hot is the fast process with low passives at 85 C and 1.71 V, the crossing of the rows vco_pair_gate_drain_hot, vco_pair_drain_source_hot, vco_varactor_hot, bank_low_hot and bank_high_hot.
 
-| figure | tt | ss | ff |
+| corner | bank ends (GHz) | least overlap (%), band | bands reaching | chord gain (MHz/V) | varactor (V), vtune | pair gate-drain, drain-source (V) | switch gate-drain, junction (V) | pushing (MHz/V), band | CPU seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.4649, 1.7923 | 260.6, 31 | 24 to 51 | 30.4 to 37.4 | 1.667, 1.45 | 1.52, 1.64 | 1.82, 1.38 | +1.14, 38 | 546 |
+| ss | 1.3854, 1.7017 | 194.6, 62 | 42 to 63 | 27.8 to 33.0 | 1.524, 0.2375 | 1.26, 1.54 | 1.73, 1.24 | +1.47, 54 | 570 |
+| ff | 1.5523, 1.8925 | 299.4, 31 | 2 to 34 | 32.6 to 40.9 | 1.841, 1.522 | 1.75, 1.73 | 1.91, 1.50 | +0.81, 19 | 920 |
+| ss_cold | 1.3867, 1.7047 | 210.2, 62 | 42 to 63 | 28.7 to 34.9 | 1.450, 0.2375 | 1.01, 1.45 | 1.72, 1.13 | +2.93, 54 | 657 |
+| ff_hot | 1.5478, 1.8808 | 262.1, 31 | 4 to 35 | 33.2 to 41.0 | 1.898, 1.377 | 1.86, 1.73 | 1.74, 1.56 | -0.77, 20 | 710 |
+| tt_high | 1.3834, 1.7054 | 253.6, 62 | 42 to 63 | 31.5 to 38.0 | 1.506, 1.45 | 1.29, 1.56 | 1.82, 1.25 | +1.54, 54 | 560 |
+| tt_low | 1.5553, 1.8865 | 234.4, 31 | 3 to 33 | 29.2 to 35.4 | 1.927, 1.45 | 1.88, 1.78 | 1.83, 1.58 | -0.33, 19 | 745 |
+| ss_low | 1.5574, 1.8805 | 177.9, 31 | 3 to 33 | 25.8 to 30.7 | 1.900, 1.377 | 1.85, 1.82 | 1.74, 1.57 | -4.54, 19 | 662 |
+| ff_high | 1.3808, 1.7087 | 316.7, 62 | 42 to 63 | 35.1 to 43.0 | 1.506, 1.522 | 1.26, 1.57 | 1.90, 1.23 | +1.70, 54 | 601 |
+
+Every row of the bench is met at all nine runs. The varactor stays at or below 1.93 V, the bank's low end at or below 1.558 GHz where the passives are low and its high end at or above 1.701 GHz where they are high. The pushing lies between -4.5 MHz/V (ss_low) and +2.9 MHz/V (ss_cold), and it falls with temperature, since the taps follow the supply more when hot (Tap reference). Every largest varactor voltage comes from band 63 at the pump's upper compliance end, except at ss and ss_cold, where it comes at the floor. At tt the bank's ends sit 30 and 21 MHz lower than on ecb1eaa, and the low-passive runs leave 42 to 52 MHz below 1.60 GHz. The least gain, 25.8 MHz/V at ss_low, and the pushing there are the figures nearest their limits.
+
+The figures before, on the circuit of ecb1eaa, are those of the same bench at tt on ecb1eaa (378 CPU seconds) and, at ss and ff, those of 6975d80 (Stress at the compliance ends), whose oscillator cells are the same. The design review gives, for the crossings at ecb1eaa, a varactor voltage of 2.006 V at tt_low, 1.999 V at ss_low and 1.956 V at ff_hot, and bank low ends of 1.613 GHz at tt_low and 1.5918 GHz at ss_low. ss_cold, tt_high and ff_high were not run on ecb1eaa. The pushing before comes from development runs of the characterisation on ecb1eaa's circuit at 0.85 V scaled with the corner's supply (Tap reference): -14.8 MHz/V at tt in band 33, -15.4 at ss in band 50 and -13.6 at ff in band 15. The design review gives -35.3 MHz/V at tt in band 33 from frequencies that moved 1.8 MHz for each 50 mV, where these runs moved 0.7 MHz. The cause of the difference was not found.
+
+| figure, before and after | tt | ss | ff |
 |---|---|---|---|
-| band_low_ghz (row bank_low, at most 1.60) | 1.4923 | 1.4140 | 1.5782 |
-| band_high_ghz (row bank_high, at least 1.68) | 1.8097 | 1.7225 | 1.9052 |
-| overlap_pct (row band_overlap, at least 25), at band | 322.4, 31 | 246.3, 60 | 354.3, 15 |
-| bands reaching 1.58 to 1.70 GHz | 19 to 48 | 37 to 62 | 0 to 30 |
-| band step on those bands (MHz) | 4.06 to 5.41 | 4.47 to 5.99 | 3.39 to 4.94 |
-| chord gain on those bands (MHz/V) | 31.0 to 39.2 | 29.8 to 37.1 | 32.2 to 39.9 |
-| differential tank peak (V) | 0.61 to 1.02 | 0.45 to 0.84 | 0.78 to 1.21 |
-| highest tank node (V), band 63 | 2.32 | 2.13 | 2.50 |
-| pair gate-drain, drain-source, gate-source (V), band 63 | 1.38, 1.53, 1.00 | 1.20, 1.49, 1.00 | 1.56, 1.57, 0.99 |
-| switch gate-drain (V), at band | 1.82, 48 | 1.73, 62 | 1.91, 30 |
-| switch drain-source, junction (V), band 63 | 0.92, 1.37 | 0.76, 1.24 | 1.08, 1.50 |
-| varactor (V), band 63 | 1.65 | 1.52 | 1.78 |
-| bands run, CPU seconds | 34, 315 | 29, 277 | 33, 304 |
+| band_low_ghz | 1.4946, 1.4649 | 1.4157, 1.3854 | 1.5810, 1.5523 |
+| band_high_ghz | 1.8130, 1.7923 | 1.7249, 1.7017 | 1.9095, 1.8925 |
+| overlap_pct | 315.3, 260.6 | 239.3, 194.6 | 347.3, 299.4 |
+| chord gain (MHz/V) | 30.3 to 38.4, 30.4 to 37.4 | 29.5 to 36.5, 27.8 to 33.0 | 31.7 to 39.1, 32.6 to 40.9 |
+| varactor (V) | 1.79, 1.67 | 1.66, 1.52 | 1.93, 1.84 |
+| pair gate-drain, drain-source (V) | 1.44, 1.55; 1.52, 1.64 | 1.24, 1.50; 1.26, 1.54 | 1.62, 1.59; 1.75, 1.73 |
+| pushing (MHz/V) | -14.8, +1.14 | -15.4, +1.47 | -13.6, +0.81 |
+| CPU seconds | 378, 547 | 340, 570 | 352, 920 |
+
+The CPU time grew by about half. div_retime's three flops on the tank add their devices to every point, more bands reach the range where the bank is wider, and the three pushing points add about 30 seconds.
+
+### Gain flatness
+
+The local gain over 0.1 V steps of the window (scaled with vdd) from seven points, each run 40 ns from its operating point and counted over the next 8 ns, in the band nearest 1.64 GHz, against the chord gain over the window (development runs of the characterisation on the circuit of 946f35f, schematic):
+
+| corner, band | chord (MHz/V) | local gain over the six steps (MHz/V) | largest departure |
+|---|---|---|---|
+| tt, 38 | 33.73 | 33.35, 33.82, 34.65, 35.52, 34.39, 30.67 | -9.1% |
+| ss, 54 | 30.57 | 31.14, 31.79, 32.54, 32.43, 29.91, 25.63 | -16.2% |
+| ff, 20 | 36.85 | 36.16, 36.22, 36.79, 37.94, 38.31, 35.69 | +3.9% |
+
+The gain is not flat within 8% at tt and ss. Its top step falls away because the top group now sits at 1.45 V, where its local gain peaks 0.35 V lower at tt and 0.49 V lower at ss, below the window's top. The old top group at 1.65 V held that end. A top tap near 1.6 V at every supply needs a source that works with 0.1 V of drain at 1.71 V, for example a small separate current from the stack's top through a resistor to tf, which in weak inversion keeps its current at that drain voltage. That design has not been built or run.
 
 When the filter was added the bank moved up by 0.3 to 2.8 MHz and the swing at ff rose by 4%. The bench starts the oscillator from an operating point, where the timer holds the bypass open. As the oscillation builds, the tail node's mean voltage moves, and the gate-drain capacitance of the 180 tail devices carries that step onto the filtered gate, where it stays for the filter's 7 µs. A 250 ns run from the operating point at tt gave 3.46 mA of tail current, against 3.35 mA for the unfiltered oscillator (development runs, build/vco2). After a start from en low the filtered tail settles at 3.357 mA, since the bypass ties the gate to xmref while the oscillation builds. The figures above therefore describe a tail about 3% above the chip's, and the chip's bank lies nearer the figures before the filter. With the timer's delay node started at zero (`.ic v(xvco.delayed)=0`) the bypass stays closed through a short run, and the same run from the operating point came to 3.355 mA after 200 ns, but it was still 2% high at 20 ns, where the bench counts.
 
-Every device voltage is within the kit's 1.95 V for the 1.8 V devices and 2.0 V for the varactors at every corner. The largest switch gate-drain voltage comes from an on switch, whose gate sits at vdd over nodes at vss, so it follows the supply (1.91 V at ff, where vdd is 1.89 V).
+The largest switch gate-drain voltage comes from an on switch, whose gate sits at vdd over nodes at vss, so it follows the supply (1.90 V at ff_high, where vdd is 1.89 V).
 
-With bit 3's MIM units drawn at half their area (`tests/faults/vco_bank_bit3_half.patch`), the bank leaves a gap of five units wherever the band code crosses a multiple of 16, and the bench printed overlap_pct = -19.4 at band 31 at tt, against the row's 25%.
+With bit 3's MIM units drawn at half their area (`tests/faults/vco_bank_bit3_half.patch`), the bank leaves a gap of five units wherever the band code crosses a multiple of 16, and the bench printed overlap_pct = -19.4 at band 31 at tt on b15cb5d, against the row's 25%. The patch now draws the 44.2 fF units' bit 3 at bit 2's width. It has not been run on the present bank.
 
 ## Pair voltages at the low-passive crossings
 
