@@ -217,7 +217,7 @@ The `vco` bench ran by `signoff sim signoff/soalo.toml vco --corner NAME --sampl
 | ss_low | 1.5574, 1.8805 | 177.9, 31 | 3 to 33 | 25.8 to 30.7 | 1.900, 1.377 | 1.85, 1.82 | 1.74, 1.57 | -4.54, 19 | 662 |
 | ff_high | 1.3808, 1.7087 | 316.7, 62 | 42 to 63 | 35.1 to 43.0 | 1.506, 1.522 | 1.26, 1.57 | 1.90, 1.23 | +1.70, 54 | 601 |
 
-Every row of the bench is met at all nine runs. The varactor stays at or below 1.93 V, the bank's low end at or below 1.558 GHz where the passives are low and its high end at or above 1.701 GHz where they are high. The pushing lies between -4.5 MHz/V (ss_low) and +2.9 MHz/V (ss_cold), and it falls with temperature, since the taps follow the supply more when hot (Tap reference). Every largest varactor voltage comes from band 63 at the pump's upper compliance end, except at ss and ss_cold, where it comes at the floor. At tt the bank's ends sit 30 and 21 MHz lower than on ecb1eaa, and the low-passive runs leave 42 to 52 MHz below 1.60 GHz. The least gain, 25.8 MHz/V at ss_low, and the pushing there are the figures nearest their limits.
+Every row of the bench is met at all nine runs. The varactor stays at or below 1.93 V, the bank's low end at or below 1.558 GHz where the passives are low and its high end at or above 1.701 GHz where they are high. The pushing lies between -4.5 MHz/V (ss_low) and +2.9 MHz/V (ss_cold). It is lowest with low passives and heat, where the taps follow the supply most (Tap reference). Every largest varactor voltage comes from band 63 at the pump's upper compliance end, except at ss and ss_cold, where it comes at the floor. At tt the bank's ends sit 30 and 21 MHz lower than on ecb1eaa, and the low-passive runs leave 42 to 52 MHz below 1.60 GHz. The least gain, 25.8 MHz/V at ss_low, and the pushing there are the figures nearest their limits.
 
 The figures before, on the circuit of ecb1eaa, are those of the same bench at tt on ecb1eaa (378 CPU seconds) and, at ss and ff, those of 6975d80 (Stress at the compliance ends), whose oscillator cells are the same. The design review gives, for the crossings at ecb1eaa, a varactor voltage of 2.006 V at tt_low, 1.999 V at ss_low and 1.956 V at ff_hot, and bank low ends of 1.613 GHz at tt_low and 1.5918 GHz at ss_low. ss_cold, tt_high and ff_high were not run on ecb1eaa. The pushing before comes from development runs of the characterisation on ecb1eaa's circuit at 0.85 V scaled with the corner's supply (Tap reference): -14.8 MHz/V at tt in band 33, -15.4 at ss in band 50 and -13.6 at ff in band 15. The design review gives -35.3 MHz/V at tt in band 33 from frequencies that moved 1.8 MHz for each 50 mV, where these runs moved 0.7 MHz. The cause of the difference was not found.
 
