@@ -40,6 +40,10 @@ The string's slowest time constant is about 1.2 µs (1 MΩ and six taps of 2 pF,
 
 The first stack was sized for a top at 1.60 to 1.65 V, the old top group's bias. That left xpfeed 0.06 to 0.11 V of drain at 1.71 V, in triode, so the top followed vdd by 18 to 45% per volt, most at 85 °C and with low passives (development operating points). The stack now sits at 1.45 V, which leaves the feed 0.26 V at 1.71 V. The groups moved with it, 0.22 V apart from 0.35 to 1.45 V instead of 0.30 to 1.65 V, and groups b to e went from 5 fingers to 4, a from 7 to 6 and f from 8 to 7, so that the closer spacing leaves the gain where it was.
 
+### Gate bias on a high-impedance string
+
+`make model-params` on 946f35f stopped in the noise budget's pushing deck, which runs the oscillator beside copies that each take a small static current. The copy with 0.5 µA into the pair's gate drifted 574 ps from the reference over the run, a frequency shift of -1.44 MHz, against -92 kHz for 30 µA into the tail (`build/signoff/soalo.sim.model`, tt). The current flows through the gate feeds and xrgate into te, which sits about 250 kΩ into the string, so te, group e's bias and the gate bias all move by about 0.1 V. On the vdd ladder te sat about 30 kΩ in. A string of a quarter of the resistance, fed by a larger copy of ib, would give the gate bias and the taps that impedance again and shorten the string's time constant to about 0.3 µs. That change has not been made, so model/params_tt.txt still holds the band table of the circuit before the tap reference.
+
 ## Tank load estimates
 
 The kit's cap_mim_m3_1 has no capacitance from its bottom plate to substrate. Its second terminal, c1, is the bottom plate (met3): the model puts met3's plate resistance on that side, and the kit's extraction rule for the device names the capm layer first and met3 second. vco.spice carries each bottom plate as an estimate from the technology LEF (12.4 aF/µm² and 41 aF/µm of edge for met3).
