@@ -245,7 +245,7 @@ def oscillator_instance(prefix, vtune, band, bias):
 def oscillator_nodesets(prefix, vdd, vtune_v):
     """Varactor nodes at their taps, without which the first iterations of the operating point overflow
     the varactor model's cosh."""
-    taps = {"a": 0.35, "b": 0.57, "c": 0.79, "d": 1.01, "e": 1.23, "f": 1.45}
+    taps = {"a": 0.40, "b": 0.61, "c": 0.83, "d": 1.04, "e": 1.26, "f": 1.47}
     nodes = [f"v(x{prefix}vco.v{group}{side})={tap:.4f}" for group, tap in taps.items() for side in "pn"]
     nodes += [f"v(x{prefix}vco.xv{group}{side}.p2)={vtune_v:.4f}" for group in taps for side in "pn"]
     nodes += [f"v({prefix}tank{side})={vdd:.4f}" for side in "pn"]

@@ -42,40 +42,39 @@ xrgn gn vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrgp
 
 * tap reference
 * the group taps and the gate bias hang from two stacked low-threshold diodes on a copy of ib, not from
-* a share of vdd. at 20 ua the pair sits near its zero-temperature point, so the top tap holds within
-* 2% from -40 to 85 c and 3.5% over the passive corners, where a copy of ib into a resistor string
-* would move by -23 to +18% with temperature and -8 to +10% with the passives
+* a share of vdd. at 20 ua the pair sits near its zero-temperature point, and the short resistor above it
+* adds a small drift of the opposite sign
 xmcopy mirror ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches xmref: 20 uA
-xpdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, so that xpfeed keeps 0.26 V of drain at 1.71 V
-xpfeed tf mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xpdiode
-xdupper tf tf stack vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/1 at 20 uA: zero temperature coefficient with the body effect of the upper diode
+xpdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 160 um: weak inversion, so that xpfeed stays saturated with 0.15 V of drain
+xpfeed tf mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 m=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1.2 times xpdiode: 24 uA, the string's 5.5 uA included
+xrtop tf top vss sky130_fd_pr__res_xhigh_po_0p35 l=0.15 ; lifts tf about 20 mV above the stack
+xdupper top top stack vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4/1 at 20 uA: zero temperature coefficient with the body effect of the upper diode
 xdlower stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xdupper
 * the tank's frequency rises with vdd through the junctions at vdd, the off units' half-supply bias and
-* the bias current, by 5.5 to 8 mhz/v with taps held fixed. xrsupply lifts the taps by about 14% per volt
+* the bias current, by 5.5 to 8 mhz/v with taps held fixed. xrsupply lifts the taps by about 15% per volt
 * of supply, which takes most of that back
 xrsupply vdd tf vss sky130_fd_pr__res_xhigh_po_0p35 l=10.5 ; 80 kohm: 4 uA at 1.8 V
 xcstack stack vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pf: quiets the lower diode's flicker
 
-* tap string, 1.4 ua
-* taps 0.22 V apart from 0.35 to 1.45 V at every supply, the gate bias taken from te at 1.23 V.
-* each tap's 2 pF against the string's 150 to 250 kohm leaves about 20 nV/rtHz of the string's noise at
-* 1 MHz, near that of a 20 kohm group feed. The string's slowest time constant is about 1.2 us
-xr5 tf te vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; 150 kohm: one 0.22 V group step
-xr4 te td vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; same as xr5
-xr3 td tc vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; same as xr5
-xr2 tc tb vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; same as xr5
-xr1 tb ta vss sky130_fd_pr__res_xhigh_po_0p35 l=20.5 ; same as xr5
-xr0 ta vss vss sky130_fd_pr__res_xhigh_po_0p35 l=32.6 ; 240 kohm: 0.35 V to the bottom group
-xrgate te vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 1.23 V gate bias: lifts the gate trough and the tail, so the pair's gate-drain and drain-source peaks stay below 1.95 V at the largest swing
+* tap string, 5.5 ua
+* each tap sees 30 to 60 kohm, so the 0.5 ua that the noise budget's pushing deck puts into a tap or
+* the gate moves it by 15 to 30 mv, and the string settles in about 0.3 us
+xr5 tf te vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; 39 kohm: one 0.22 V group step
+xr4 te td vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; same as xr5
+xr3 td tc vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; same as xr5
+xr2 tc tb vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; same as xr5
+xr1 tb ta vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; same as xr5
+xr0 ta vss vss sky130_fd_pr__res_xhigh_po_0p35 l=9.7 ; 71 kohm: 0.40 V to the bottom group
+xrgate te vgate vss sky130_fd_pr__res_high_po_0p35 l=9 ; 1.26 V gate bias: lifts the gate trough and the tail, so the pair's gate-drain and drain-source peaks stay below 1.95 V at the largest swing
 xcgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pf decoupling
-xcva ta vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
+xcva ta vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf: 2.5 mhz with the tap's 30 kohm
 xcvb tb vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
 xcvc tc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
 xcvd td vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
 xcve te vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
 xcvf tf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
 
-* varactor groups, gates biased at 0.35, 0.57, 0.79, 1.01, 1.23 and 1.45 V
+* varactor groups, gates biased at 0.40, 0.61, 0.83, 1.04, 1.26 and 1.47 V
 * the groups reach past each end of the window, so the gain stays flat when the varactor threshold
 * moves by 0.11 V at the ss and ff corners. the end groups are larger, since no group lies beyond them.
 * every coupling capacitor has its bottom plate on the tank, where its 10.7 fF to substrate is fixed
@@ -118,16 +117,16 @@ cbep tankp vss 10.7f ; bottom plate of xcep: 552 um2 and 94 um of edge
 cben tankn vss 10.7f ; bottom plate of xcen
 xrep vep te vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xren ven te vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrep
-xvep vep vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=4 ; 4 fingers: a 0.22 V slice of the 34 MHz/V gain
-xven ven vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=4 ; matches xvep
+xvep vep vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=3 ; 3 fingers: overlaps group f, whose peak lies inside the window at tt and ff
+xven ven vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=3 ; matches xvep
 xcfp vfp tankp sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1119 ff: 10x the varactor maximum
 xcfn vfn tankn sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; matches xcfp
 cbfp tankp vss 10.7f ; bottom plate of xcfp: 552 um2 and 94 um of edge
 cbfn tankn vss 10.7f ; bottom plate of xcfn
 xrfp vfp tf vss sky130_fd_pr__res_high_po_0p35 l=19 ; 20 kohm bias feed
 xrfn vfn tf vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrfp
-xvfp vfp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=7 ; 7 fingers: end group, holds the gain at the top of the window at ss
-xvfn vfn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=7 ; matches xvfp
+xvfp vfp vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=9 ; 9 fingers: end group, holds the gain at the top of the window at ss
+xvfn vfn vtune vss sky130_fd_pr__cap_var_lvt w=4.2 l=0.5 m=9 ; matches xvfp
 
 * band bits, inverted to drive the switch gates
 xip5 s5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, static
