@@ -44,7 +44,7 @@ xrgn gn vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrgp
 * the group taps and the gate bias hang from two stacked low-threshold diodes on a copy of ib, not from
 * a share of vdd. at 20 ua the pair sits near its zero-temperature point, and the short resistor above it
 * adds a small drift of the opposite sign
-xmcopy mirror ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches xmref: 20 uA
+xmcopy mirror tailgate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches xmref: 20 uA, its gate behind the tail's filter, so that the flicker of xmref and of the bias block stays off the taps
 xpdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 160 um: weak inversion, so that xpfeed stays saturated with 0.15 V of drain
 xpfeed tf mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 m=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1.2 times xpdiode: 24 uA, the string's 5.5 uA included
 xrtop tf top vss sky130_fd_pr__res_xhigh_po_0p35 l=0.15 ; lifts tf about 20 mV above the stack
@@ -144,8 +144,8 @@ xin0 s0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.14
 
 * fixed tank capacitance
 * drawn as two halves turned opposite ways, so that each tank node carries half of the bottom plate
-xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=23.02 l=23.02 ; 1.07 pf, half of the fixed capacitance
-xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=23.02 l=23.02 ; matches xcfixp
+xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=22.96 l=22.96 ; 1.065 pf, half of the fixed capacitance
+xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=22.96 l=22.96 ; matches xcfixp
 cbfixp tankn vss 10.3f ; bottom plate of xcfixp
 cbfixn tankp vss 10.3f ; bottom plate of xcfixn
 

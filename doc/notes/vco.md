@@ -18,31 +18,49 @@ Single wide varactors (one gate finger of 36 to 84 um) did not raise the gain in
 
 ## Tap reference
 
-The varactor groups' taps ta to tf and the pair's gate bias vgate come from a reference inside the oscillator, not from a share of vdd. xmcopy copies the 20 µA of ib into a pMOS mirror, whose output xpfeed feeds two stacked low-threshold diodes of 4/1 (xdupper, xdlower). A string of res_xhigh_po, about 1 MΩ, hangs from the top of the stack and gives taps 0.22 V apart from 0.35 V (ta) to 1.45 V (tf), each with 2 pF to vss. vgate comes from te at 1.23 V. These values hold at every supply, while the tuning window and the pump's compliance still scale with vdd.
+The varactor groups' taps ta to tf and the pair's gate bias vgate come from a reference inside the oscillator, not from a share of vdd. xmcopy copies the 20 µA of ib into a pMOS mirror. Its output xpfeed, 1.2 times the diode xpdiode, feeds two stacked low-threshold diodes of 4/1 (xdupper, xdlower) through a short res_xhigh_po (xrtop), which lifts the top of the reference about 20 mV above the stack. A string of res_xhigh_po of about 270 kΩ hangs from tf and carries 5.5 µA. It gives taps 0.22 V apart from 0.40 V (ta) to 1.47 V (tf), each with 2 pF to vss, and vgate comes from te at 1.26 V. These values hold at every supply, while the tuning window and the pump's compliance still scale with vdd.
 
-A copy of the bias current into a resistor string would follow the beta multiplier's current, which rises from 16 to 23 µA between -40 and 85 °C at tt and by about 1.6 times from high to low passives, less the resistor's own corner. From the bias current table (`layout/bias_current.txt`) and the resistor's temperature coefficient, such a tap would sit 23% below its 27 °C value at -40 °C and 18% above it at 85 °C, and 8% below to 10% above over the passive corners (a calculation, not a run). The top tap would then reach 1.95 V at 85 °C. Two diodes near their zero-temperature point carry the same current with a drift of a few tens of millivolts, and their voltage follows the current only logarithmically.
+Both mirror devices are 160 and 192 µm wide at 1 µm, so xpfeed works in weak inversion and stays saturated with about 0.15 V of drain. At ss with low passives, 85 °C and 1.71 V, where the stack carries the most current and the supply is lowest, it keeps 0.14 V.
+
+A copy of the bias current into a resistor string would follow the beta multiplier's current, which rises from 16 to 23 µA between -40 and 85 °C at tt and by about 1.6 times from high to low passives, less the resistor's own corner. From the bias current table (`layout/bias_current.txt`) and the resistor's temperature coefficient, such a tap would sit 23% below its 27 °C value at -40 °C and 18% above it at 85 °C, and 8% below to 10% above over the passive corners (a calculation, not a run). Two diodes near their zero-temperature point carry the same current with a drift of a few tens of millivolts, and their voltage follows the current only logarithmically. xrtop's drop follows the current and adds about 10 mV over the temperature range.
 
 | process, passives | tf at -40, 27, 85 °C (V) | ta at 27 °C (V) | tf's rise with vdd, 1.71 to 1.89 V, at -40, 27, 85 °C (% per V) |
 |---|---|---|---|
-| tt, typical | 1.450, 1.450, 1.456 | 0.350 | 12.4, 13.9, 15.4 |
-| ss, high | 1.471, 1.464, 1.464 | 0.354 | 11.6, 12.9, 14.1 |
-| ff, low | 1.437, 1.448, 1.462 | 0.350 | 13.5, 15.5, 17.7 |
-| tt, low | 1.485, 1.498, 1.513 | 0.362 | 13.5, 16.1, 19.6 |
-| tt, high | 1.425, 1.416, 1.414 | 0.342 | 11.8, 13.0, 14.0 |
+| tt, typical | 1.460, 1.474, 1.489 | 0.396 | 14.1, 15.1, 16.1 |
+| ss, high | 1.478, 1.484, 1.493 | 0.398 | 13.2, 14.0, 14.8 |
+| ff, low | 1.450, 1.476, 1.502 | 0.396 | 15.3, 16.8, 18.3 |
+| tt, low | 1.496, 1.525, 1.554 | 0.410 | 15.0, 16.9, 19.0 |
+| tt, high | 1.433, 1.437, 1.444 | 0.386 | 13.5, 14.3, 15.0 |
 
-The figures are operating points at 1.8 V of the bias block with the reference's devices and an xmref load on ib_vco (development deck, schematic, the circuit of 946f35f).
+| corner | tf (V) | te, vgate (V) | ta (V) | tf's rise with vdd (V per V) | xpfeed's drain voltage (V) |
+|---|---|---|---|---|---|
+| tt | 1.474 | 1.258 | 0.396 | 0.22 | 0.33 |
+| ss | 1.472 | 1.257 | 0.395 | 0.25 | 0.24 |
+| ff | 1.469 | 1.254 | 0.395 | 0.21 | 0.42 |
+| ss_cold | 1.460 | 1.246 | 0.392 | 0.22 | 0.25 |
+| ff_hot | 1.476 | 1.260 | 0.396 | 0.32 | 0.23 |
+| tt_high | 1.437 | 1.226 | 0.386 | 0.21 | 0.36 |
+| tt_low | 1.525 | 1.302 | 0.410 | 0.26 | 0.28 |
+| ss_low | 1.571 | 1.341 | 0.422 | 0.45 | 0.14 |
+| ff_high | 1.405 | 1.200 | 0.377 | 0.18 | 0.49 |
 
-The supply term is designed in. With the six taps held by fixed sources at their old values, the vco bench's circuit at ecb1eaa still rose with the supply by +6.5 MHz/V at tt (band 33), +8.0 MHz/V at ss (band 50) and +5.5 MHz/V at ff (band 15), against -14.8, -15.4 and -13.6 MHz/V with the vdd ladder (development runs of the characterisation at 0.85 V scaled with the nominal supply, 50 mV steps). At tt, holding the bank's half-supply nodes at 0.9 V took 1.8 MHz/V of it away, and a bias block on a fixed supply 1.9 MHz/V. The rest comes through the junctions and input capacitances whose bias follows the coil's centre tap. xrsupply, 80 kΩ from vdd to the top of the stack, lifts the taps by 12 to 20% per volt, which offsets that rise (VCO bench, Figures at every corner and crossing).
+The figures are operating points of the bias block with the reference's devices and an xmref load on ib_vco, the first table at 1.8 V and the second at each corner's own temperature, passives and supply, with the rise taken over 50 mV either side (development decks, schematic, the circuit of c166fd2).
 
-The string's slowest time constant is about 1.2 µs (1 MΩ and six taps of 2 pF, a calculation). The taps are then within about 8% of their values when the band search starts, 3 µs after the bias wait begins, which moves the frequency by an estimated 2.5 MHz, against band overlaps of 1.8 steps and more. The gain trim counts after the taps have settled. Against the string's 150 to 250 kΩ each tap's 2 pF leaves about 20 nV/√Hz of the string's own noise at 1 MHz, near the 18 nV/√Hz of a 20 kΩ group feed (a calculation).
+The supply term is designed in. With the six taps held by fixed sources at their old values, the vco bench's circuit at ecb1eaa still rose with the supply by +6.5 MHz/V at tt (band 33), +8.0 MHz/V at ss (band 50) and +5.5 MHz/V at ff (band 15), against -14.8, -15.4 and -13.6 MHz/V with the vdd ladder (development runs of the characterisation at 0.85 V scaled with the nominal supply, 50 mV steps). At tt, holding the bank's half-supply nodes at 0.9 V took 1.8 MHz/V of it away, and a bias block on a fixed supply 1.9 MHz/V. The rest comes through the junctions and input capacitances whose bias follows the coil's centre tap. xrsupply, 80 kΩ from vdd to tf, lifts the taps by 13 to 19% per volt, which offsets that rise (VCO bench, Figures at every corner and crossing). The rise is largest at ss with low passives, where xpfeed comes nearest its edge of saturation.
+
+Each tap sees 30 to 60 kΩ of the string, and the stack's own few kilohms at tf. The noise budget's pushing deck puts 0.5 µA into the gate node and into each group node, which then moves a tap by 15 to 30 mV. The string's slowest time constant is about 0.3 µs (270 kΩ and six taps of 2 pF, a calculation), so the taps have settled long before the band search starts, 3 µs after the bias wait begins. Against a tap's 30 to 60 kΩ its 2 pF leaves 22 to 25 nV/√Hz of the string's thermal noise at 1 MHz, near the 18 nV/√Hz of a 20 kΩ group feed (a calculation).
 
 ### First stack near the supply
 
-The first stack was sized for a top at 1.60 to 1.65 V, the old top group's bias. That left xpfeed 0.06 to 0.11 V of drain at 1.71 V, in triode, so the top followed vdd by 18 to 45% per volt, most at 85 °C and with low passives (development operating points). The stack now sits at 1.45 V, which leaves the feed 0.26 V at 1.71 V. The groups moved with it, 0.22 V apart from 0.35 to 1.45 V instead of 0.30 to 1.65 V, and groups b to e went from 5 fingers to 4, a from 7 to 6 and f from 8 to 7, so that the closer spacing leaves the gain where it was.
+The first stack was sized for a top at 1.60 to 1.65 V, the old top group's bias. That left a feed of 16/1 0.06 to 0.11 V of drain at 1.71 V, in triode, so the top followed vdd by 18 to 45% per volt, most at 85 °C and with low passives (development operating points). The stack then sat at 1.45 V, which left that feed 0.26 V at 1.71 V. The feed is now ten and twelve times wider and in weak inversion.
 
 ### Gate bias on a high-impedance string
 
-`make model-params` on 946f35f stopped in the noise budget's pushing deck, which runs the oscillator beside copies that each take a small static current. The copy with 0.5 µA into the pair's gate drifted 574 ps from the reference over the run, a frequency shift of -1.44 MHz, against -92 kHz for 30 µA into the tail (`build/signoff/soalo.sim.model`, tt). The current flows through the gate feeds and xrgate into te, which sits about 250 kΩ into the string, so te, group e's bias and the gate bias all move by about 0.1 V. On the vdd ladder te sat about 30 kΩ in. A string of a quarter of the resistance, fed by a larger copy of ib, would give the gate bias and the taps that impedance again and shorten the string's time constant to about 0.3 µs. That change has not been made, so model/params_tt.txt still holds the band table of the circuit before the tap reference.
+`make model-params` on 946f35f stopped in the noise budget's pushing deck, which runs the oscillator beside copies that each take a small static current. The copy with 0.5 µA into the pair's gate drifted 574 ps from the reference over the run, a frequency shift of -1.44 MHz, against -92 kHz for 30 µA into the tail (`build/signoff/soalo.sim.model`, tt). The current flowed through the gate feeds and xrgate into te, which sat about 250 kΩ into a string of 1 MΩ carrying 1.4 µA, so te, group e's bias and the gate bias all moved by about 0.1 V. The same string's 1.2 µs time constant also left the taps about 8% off when the band search started. The string now has a quarter of that resistance and four times the current, which puts te about 33 kΩ in, near the 30 kΩ of the old vdd ladder.
+
+### Top tap against the varactor's limit
+
+The gain's top step at ss needs the top group near 1.58 V, 0.49 V above the window's top at 1.71 V. A top tap there does not hold over the passives. The stack's voltage rises with its current, so the same reference sits 0.08 V higher at ss with low passives than at ss with high passives (1.522 against 1.444 V on 946f35f). There the tank swings furthest, and with vtune at the pump's floor in band 63 the top group's varactors reached 1.866 V with tf at 1.522 V (vco bench at ss_low on 946f35f). A top tap of 1.58 V at ss would have taken them to about 2.0 V. The reference now lifts the taps by only 20 to 50 mV (1.571 V at ss_low, against 1.472 V at ss), and group f carries 9 fingers instead of 7 to hold the top step, with group e at 3 fingers instead of 4 so that the steps below it do not rise (Gain flatness at the corners).
 
 ## Tank load estimates
 
@@ -62,7 +80,7 @@ The characterisation loads the tank as the chip does. Besides cell 1 and the LO 
 
 ## Gain flatness at the corners
 
-The six varactor groups sit at 0.35, 0.57, 0.79, 1.01, 1.23 and 1.45 V at every supply (Tap reference). The 1.23 V tap serves both group e and the pair's gate bias. Every group is built from 4.2 um fingers, with 4 fingers in groups b to e, 6 in group a and 7 in group f. The end groups are larger because no group lies beyond them to fill the tails at the window's ends. Since the window scales with vdd and the taps do not, the window sits 0.03 V lower against the groups at 1.71 V and 0.03 V higher at 1.89 V, the same way as the varactor threshold moves at the slow and fast corners that run at those supplies.
+The six varactor groups sit at 0.40, 0.61, 0.83, 1.04, 1.26 and 1.47 V at tt, whatever the supply (Tap reference). The 1.26 V tap serves both group e and the pair's gate bias. Every group is built from 4.2 um fingers, with 4 fingers in groups b to d, 3 in group e, 6 in group a and 9 in group f. The end groups are larger because no group lies beyond them to fill the tails at the window's ends. Group f's peak lies inside the window at tt and ff, so group e is the smaller one beside it. Since the window scales with vdd and the taps do not, the window sits 0.03 V lower against the groups at 1.71 V and 0.03 V higher at 1.89 V, the same way as the varactor threshold moves at the slow and fast corners that run at those supplies.
 
 The local gain is taken over 0.1 V steps of the window from seven points at 0.55 to 1.15 V (scaled with vdd) in band 32 and compared with the chord gain over the whole window. Each point runs 40 ns from the operating point, so that the coupling nodes have settled, and counts over the next 8 ns (development sweep with the characterisation functions of the VCO bench, schematic).
 
@@ -72,7 +90,7 @@ The local gain is taken over 0.1 V steps of the window from seven points at 0.55
 | the same, groups on the vdd ladder (6975d80) | 2.8% | 1.9% | 1.8% |
 | chord gain in band 32 (MHz/V), a74fcf2 and 6975d80 | 34.24, 33.79 | 28.61, 28.30 | 40.47, 40.08 |
 
-A group's local gain peaks 0.35 V below its bias at tt, 0.49 V at ss and 0.26 V at ff (scaled to 1.8 V, band 32, all six groups on one tap and vtune swept from 0 to 1.8 V). The top of the window at ss therefore rests on the top group. The varactor's voltage limit held that group at 1.65 V on the vdd ladder (Stress at the compliance ends), and the feed's headroom now holds it at 1.45 V, where the gain falls at the window's top (Gain flatness, under Figures at every corner and crossing). The bottom group's bias is bounded by the same voltage limit at the upper compliance end.
+A group's local gain peaks 0.35 V below its bias at tt, 0.49 V at ss and 0.26 V at ff (scaled to 1.8 V, band 32, all six groups on one tap and vtune swept from 0 to 1.8 V). The top of the window at ss therefore rests on the top group. The varactor's voltage limit with vtune at the pump's floor bounds that group's bias, and the bottom group's bias is bounded by the same limit at the upper compliance end (Stress at the compliance ends, Top tap against the varactor's limit).
 
 Four varactor groups biased at 0.75, 1.05, 1.35 and 1.65 V first gave a gain flat within 5.5% at tt, but 22% at ff and 11% at ss (band 32, development sweep of the schematic). The kit moves the varactor threshold by 0.112 V between the ss and ff corners, and the ladder taps move with vdd, so the group transitions slide against the fixed window. Six equal groups at 0.3, 0.6, 0.9, 1.2, 1.5 and 1.8 V then reached past both ends of the window. The first sweep of that design put its local gain within 1.7% (tt), 2.3% (ff) and 3.9% (ss) of the chord, and the measurement above gives the figures for a74fcf2.
 
@@ -240,15 +258,19 @@ The CPU time grew by about half. div_retime's three flops on the tank add their 
 
 ### Gain flatness
 
-The local gain over 0.1 V steps of the window (scaled with vdd) from seven points, each run 40 ns from its operating point and counted over the next 8 ns, in the band nearest 1.64 GHz, against the chord gain over the window (development runs of the characterisation on the circuit of 946f35f, schematic):
+The local gain over 0.1 V steps of the window (scaled with vdd) from seven points, each run 40 ns from its operating point and counted over the next 8 ns, in the band nearest 1.64 GHz, against the chord gain over the window (development runs of the characterisation on the circuit of c166fd2, schematic):
 
-| corner, band | chord (MHz/V) | local gain over the six steps (MHz/V) | largest departure |
+| corner, band | chord (MHz/V) | local gain over the six steps (MHz/V) | largest departures |
 |---|---|---|---|
-| tt, 38 | 33.73 | 33.35, 33.82, 34.65, 35.52, 34.39, 30.67 | -9.1% |
-| ss, 54 | 30.57 | 31.14, 31.79, 32.54, 32.43, 29.91, 25.63 | -16.2% |
-| ff, 20 | 36.85 | 36.16, 36.22, 36.79, 37.94, 38.31, 35.69 | +3.9% |
+| tt, 38 | 34.50 | 33.20, 33.06, 33.75, 35.71, 36.80, 34.50 | +6.7%, -4.2% |
+| ss, 54 | 31.80 | 30.46, 30.90, 32.16, 33.91, 33.39, 29.96 | +6.6%, -5.8% |
+| ff, 20 | 37.40 | 36.63, 35.99, 35.99, 37.40, 39.59, 38.78 | +5.9%, -3.8% |
 
-The gain is not flat within 8% at tt and ss. Its top step falls away because the top group now sits at 1.45 V, where its local gain peaks 0.35 V lower at tt and 0.49 V lower at ss, below the window's top. The old top group at 1.65 V held that end. A top tap near 1.6 V at every supply needs a source that works with 0.1 V of drain at 1.71 V, for example a small separate current from the stack's top through a resistor to tf, which in weak inversion keeps its current at that drain voltage. That design has not been built or run.
+The gain is flat within 8% of the chord at tt, ss and ff. It is highest in the fourth and fifth steps, where groups e and f overlap, and lowest at the bottom of the window. The same sweeps with group e at 4 fingers and group f at 9 gave +7.8% and -6.8% at tt, +7.7% and -6.2% at ss and +7.8% and -5.6% at ff, and with group f at 11 up to +12.4% at ff, with the chord 8 to 14% higher.
+
+#### Top step on the first reference
+
+On 946f35f, with the top group at 1.45 V and 7 fingers, the local gain's top step fell 9.1% below the chord at tt (band 38) and 16.2% at ss (band 54), against +3.9% at ff (band 20), from the same sweeps. The top group's local gain peaks 0.35 V below its bias at tt and 0.49 V at ss, below the window's top, and no group lay beyond it.
 
 When the filter was added the bank moved up by 0.3 to 2.8 MHz and the swing at ff rose by 4%. The bench starts the oscillator from an operating point, where the timer holds the bypass open. As the oscillation builds, the tail node's mean voltage moves, and the gate-drain capacitance of the 180 tail devices carries that step onto the filtered gate, where it stays for the filter's 7 µs. A 250 ns run from the operating point at tt gave 3.46 mA of tail current, against 3.35 mA for the unfiltered oscillator (development runs, build/vco2). After a start from en low the filtered tail settles at 3.357 mA, since the bypass ties the gate to xmref while the oscillation builds. The figures above therefore describe a tail about 3% above the chip's, and the chip's bank lies nearer the figures before the filter. With the timer's delay node started at zero (`.ic v(xvco.delayed)=0`) the bypass stays closed through a short run, and the same run from the operating point came to 3.355 mA after 200 ns, but it was still 2% high at 20 ns, where the bench counts.
 
