@@ -58,7 +58,7 @@ xcstack stack vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pf: quiets the lo
 
 * tap string, 5.5 ua
 * each tap sees 30 to 60 kohm, so the 0.5 ua that the noise budget's pushing deck puts into a tap or
-* the gate moves it by 15 to 30 mv, and the string settles in about 0.3 us
+* the gate moves it by 15 to 30 mv, and tf charges in about 0.6 us and then settles with 0.2 us
 xr5 tf te vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; 39 kohm: one 0.22 V group step
 xr4 te td vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; same as xr5
 xr3 td tc vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; same as xr5
@@ -72,7 +72,7 @@ xcvb tb vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
 xcvc tc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
 xcvd td vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
 xcve te vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
-xcvf tf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pf filter
+xcvf tf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2 ; 10 pf: every tap follows tf, so this filters the flicker of xmcopy and the stack above 0.9 mhz
 
 * varactor groups, gates biased at 0.40, 0.61, 0.83, 1.04, 1.26 and 1.47 V
 * the groups reach past each end of the window, so the gain stays flat when the varactor threshold
