@@ -58,7 +58,8 @@ xcstack stack vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pf: quiets the lo
 
 * tap string, 5.5 ua
 * each tap sees 30 to 60 kohm, so the 0.5 ua that the noise budget's pushing deck puts into a tap or
-* the gate moves it by 15 to 30 mv, and tf charges in about 0.6 us and then settles with 0.2 us
+* the gate moves it by 15 to 30 mv. the group nodes' coupling capacitors load the string, and the taps come
+* within 25 mv of their values 3 us after the bias arrives
 xr5 tf te vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; 39 kohm: one 0.22 V group step
 xr4 te td vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; same as xr5
 xr3 td tc vss sky130_fd_pr__res_xhigh_po_0p35 l=5.3 ; same as xr5

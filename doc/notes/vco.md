@@ -18,7 +18,7 @@ Single wide varactors (one gate finger of 36 to 84 um) did not raise the gain in
 
 ## Tap reference
 
-The varactor groups' taps ta to tf and the pair's gate bias vgate come from a reference inside the oscillator, not from a share of vdd. xmcopy copies the 20 µA of ib into a pMOS mirror, its gate on the tail mirror's filtered gate (Tail mirror filter). Its output xpfeed, 1.2 times the diode xpdiode, feeds two stacked low-threshold diodes of 4/1 (xdupper, xdlower) through a short res_xhigh_po (xrtop), which lifts the top of the reference about 20 mV above the stack. A string of res_xhigh_po of about 270 kΩ hangs from tf and carries 5.5 µA. It gives taps 0.22 V apart from 0.40 V (ta) to 1.47 V (tf), each with 2 pF to vss, and vgate comes from te at 1.26 V. These values hold at every supply, while the tuning window and the pump's compliance still scale with vdd.
+The varactor groups' taps ta to tf and the pair's gate bias vgate come from a reference inside the oscillator, not from a share of vdd. xmcopy copies the 20 µA of ib into a pMOS mirror, its gate on the tail mirror's filtered gate (Tail mirror filter). Its output xpfeed, 1.2 times the diode xpdiode, feeds two stacked low-threshold diodes of 4/1 (xdupper, xdlower) through a short res_xhigh_po (xrtop), which lifts the top of the reference about 20 mV above the stack. A string of res_xhigh_po of about 270 kΩ hangs from tf and carries 5.5 µA. It gives taps 0.22 V apart from 0.40 V (ta) to 1.47 V (tf), each with 2 pF to vss and tf with 10 pF, and vgate comes from te at 1.26 V. These values hold at every supply, while the tuning window and the pump's compliance still scale with vdd.
 
 Both mirror devices are 160 and 192 µm wide at 1 µm, so xpfeed works in weak inversion and stays saturated with about 0.15 V of drain. At ss with low passives, 85 °C and 1.71 V, where the stack carries the most current and the supply is lowest, it keeps 0.14 V.
 
@@ -48,7 +48,11 @@ The figures are operating points of the bias block with the reference's devices 
 
 The supply term is designed in. With the six taps held by fixed sources at their old values, the vco bench's circuit at ecb1eaa still rose with the supply by +6.5 MHz/V at tt (band 33), +8.0 MHz/V at ss (band 50) and +5.5 MHz/V at ff (band 15), against -14.8, -15.4 and -13.6 MHz/V with the vdd ladder (development runs of the characterisation at 0.85 V scaled with the nominal supply, 50 mV steps). At tt, holding the bank's half-supply nodes at 0.9 V took 1.8 MHz/V of it away, and a bias block on a fixed supply 1.9 MHz/V. The rest comes through the junctions and input capacitances whose bias follows the coil's centre tap. xrsupply, 80 kΩ from vdd to tf, lifts the taps by 13 to 19% per volt, which offsets that rise (VCO bench, Figures at every corner and crossing). The rise is largest at ss with low passives, where xpfeed comes nearest its edge of saturation.
 
-Each tap sees 30 to 60 kΩ of the string, and the stack's own few kilohms at tf. The noise budget's pushing deck puts 0.5 µA into the gate node and into each group node, which then moves a tap by 15 to 30 mV. The string's slowest time constant is about 0.3 µs (270 kΩ and six taps of 2 pF, a calculation), so the taps have settled long before the band search starts, 3 µs after the bias wait begins. Against a tap's 30 to 60 kΩ its 2 pF leaves 22 to 25 nV/√Hz of the string's thermal noise at 1 MHz, near the 18 nV/√Hz of a 20 kΩ group feed (a calculation).
+Each tap sees 30 to 60 kΩ of the string, and the stack's own few kilohms at tf. The noise budget's pushing deck puts 0.5 µA into the gate node and into each group node, which then moves a tap by 15 to 30 mV. Against a tap's 30 to 60 kΩ its 2 pF leaves 22 to 25 nV/√Hz of the string's thermal noise at 1 MHz, near the 18 nV/√Hz of a 20 kΩ group feed (a calculation). tf carries 10 pF, since every tap follows it (Reference noise).
+
+Each tap also carries its group's coupling capacitors through the 20 kΩ feeds, about 4.4 pF a tap in all, and these set the string's settling. In a start-up transient of the bias block and the oscillator with the tank held at vdd and en raised at 10 ns (development deck, schematic, f039ef9), tf came within 1% of its final value 1.16 µs after en at tt and 1.60 µs at ss. At 3 µs ta to te were still 1.2 to 10.4 mV low at tt and 3.5 to 23.1 mV low at ss, most in the middle of the string. A common drop of the taps acts as a rise of vtune, so these errors move the frequency at the start of the band search by an estimated 0.3 MHz at tt and 0.6 MHz at ss, against band steps of 4.3 MHz and more.
+
+### Reference noise
 
 A common move of the taps acts as a move of vtune the other way, so the reference's low-frequency noise reaches the frequency with nearly the whole tuning gain. The model bench on c166fd2, with xmcopy's gate on ib, gave vco_noise_dbc = -116.7 dBc/Hz, with a slow flicker part of -118.0 dBc/Hz at 1 MHz, most of it from the mirror group (-120.2 dBc/Hz). Its largest generators were xmcopy (-121.9 dBc/Hz), xmref (-122.8 dBc/Hz) and the bias core's xmn1 (-127.1 dBc/Hz). xmref and the bias core reached the taps through the ib node, so xmcopy now takes its gate from tailgate behind the tail's 22 kHz filter. That filter's bypass ties tailgate to ib until the tail has settled, so the taps settle with the tail.
 
