@@ -22,6 +22,8 @@ LEAST_CYCLES = 10
 KICK_V = 0.02
 MINUTES_A_POINT = 2.0
 BAND_BITS = 6
+PARENT_TANK_WIRES = {"soalo.spice": ("cw_tankp", "cw_tankn"), "divider.spice": ("Cw_tankp", "Cw_tankn")}
+SPICE_SCALE = {"p": 1e-12, "f": 1e-15}
 
 
 class CharacterisationError(Exception):
@@ -53,13 +55,38 @@ def vectors():
     return names
 
 
-def circuit(header, netlist):
+def parent_tank_wires(folder=ROOT / "spice"):
+    """Wire capacitance (F) that the loop and divider parents put on tankp and on tankn."""
+    sides = [0.0, 0.0]
+    for name, elements in PARENT_TANK_WIRES.items():
+        try:
+            text = (Path(folder) / name).read_text()
+        except OSError as error:
+            raise CharacterisationError(f"tank wires: {error}") from None
+        for side, element in enumerate(elements):
+            lines = [line.split(";")[0].split() for line in text.split("\n") if line.split()[:1] == [element]]
+            if len(lines) != 1 or len(lines[0]) != 4:
+                raise CharacterisationError(f"tank wires: {name} holds {len(lines)} lines of {element} with two nodes and a value")
+            value = lines[0][3].lower()
+            scale = SPICE_SCALE.get(value[-1:])
+            try:
+                farads = float(value[:-1]) * scale if scale else float(value)
+            except ValueError:
+                raise CharacterisationError(f"tank wires: {element} in {name} has no value, {value!r}") from None
+            if not 0 < farads < 1e-12:
+                raise CharacterisationError(f"tank wires: {element} in {name} is {farads:.3g} F")
+            sides[side] += farads
+    return tuple(sides)
+
+
+def circuit(header, netlist, vdd):
+    wire_p, wire_n = parent_tank_wires()
     return [
         "soalo oscillator characterisation",
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
-        "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
+        f"vdd vdd 0 {vdd:.4f}",
+        f"ven en 0 {vdd:.4f}",
         *(f"vband{bit} band{bit} 0 0" for bit in reversed(range(BAND_BITS))),
         "vtuneset tuneset 0 0.85",
         "xtune tuneset vtune 0 sky130_fd_pr__res_high_po_0p35 l=3.5",
@@ -68,10 +95,13 @@ def circuit(header, netlist):
         "xcoil tankp tankn vdd coil",
         "xbuffer vdd 0 tankp tankn lo_p lo_n ib_buf lo_buffer",
         "xcell vdd 0 tankp tankn modp modn 0 outp outn modoutp modoutn ib_cml1 cml_div23",
-        "vmodp modp 0 {vdd - 0.4}",
-        "vmodn modn 0 {vdd}",
+        f"vmodp modp 0 {vdd - 0.4:.4f}",
+        f"vmodn modn 0 {vdd:.4f}",
         "xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; second cell's clock input, 30 ff",
         "xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 ; matches xloadp",
+        "xretime vdd 0 tankp tankn outp outn 0 retimed ib_if div_retime",
+        f"cwparentp tankp 0 {wire_p:.4g}",
+        f"cwparentn tankn 0 {wire_n:.4g}",
         "clo_p lo_p 0 100f",
         "clo_n lo_n 0 100f",
         "rif ib_if 0 40k",
@@ -83,10 +113,12 @@ def circuit(header, netlist):
 def deck(work, header, netlist, vdd, points, skip_ns, count_ns):
     step = 1 / (FASTEST_HZ * STEPS_A_CYCLE)
     stop_ns = skip_ns + count_ns
-    lines = circuit(header, netlist)
+    lines = circuit(header, netlist, vdd)
 
-    # the tank starts out of balance, since ngspice has no noise to start it
-    lines += [f".ic v(tankp)={vdd + KICK_V:.4f} v(tankn)={vdd - KICK_V:.4f}", ".option method=trap", ".control",
+    # the tank starts out of balance, since ngspice has no noise to start it. The operating point goes
+    # straight to gmin stepping: plain Newton steps from the first guess once drove a varactor's charge
+    # past the range of cosh, at ss with low passives, 85 C and 1.71 V in band 63 at the pump's floor
+    lines += [f".ic v(tankp)={vdd + KICK_V:.4f} v(tankn)={vdd - KICK_V:.4f}", ".option method=trap noopiter", ".control",
               "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, volts) in enumerate(points):
         lines += [f"alter vband{bit} dc = {vdd * level:.4f}" for bit, level in zip(reversed(range(BAND_BITS)), bits(band))]

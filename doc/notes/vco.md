@@ -16,19 +16,87 @@ A kick applied as an initial condition on the pair gates pulled the shared bias 
 
 Single wide varactors (one gate finger of 36 to 84 um) did not raise the gain in proportion to their width, and at 84 um the gain changed sign. The kit model puts the gate resistance in series in proportion to W/L, so a wide finger reaches several hundred ohms and its capacitance is not seen at 1.6 GHz. Every varactor is now built from narrow fingers (w=4.2 l=0.5 with m), whose quality factor is high at the tank frequency.
 
+## Tap reference
+
+The varactor groups' taps ta to tf and the pair's gate bias vgate come from a reference inside the oscillator, not from a share of vdd. xmcopy copies the 20 µA of ib into a pMOS mirror, its gate on the tail mirror's filtered gate (Tail mirror filter). Its output xpfeed, 1.2 times the diode xpdiode, feeds two stacked low-threshold diodes of 4/1 (xdupper, xdlower) through a short res_xhigh_po (xrtop), which lifts the top of the reference about 20 mV above the stack. A string of res_xhigh_po of about 270 kΩ hangs from tf and carries 5.5 µA. It gives taps 0.22 V apart from 0.40 V (ta) to 1.47 V (tf), each with 2 pF to vss and tf with 10 pF, and vgate comes from te at 1.26 V. These values hold at every supply, while the tuning window and the pump's compliance still scale with vdd.
+
+Both mirror devices are 160 and 192 µm wide at 1 µm, so xpfeed works in weak inversion and stays saturated with about 0.15 V of drain. At ss with low passives, 85 °C and 1.71 V, where the stack carries the most current and the supply is lowest, it keeps 0.14 V.
+
+A copy of the bias current into a resistor string would follow the beta multiplier's current, which rises from 16 to 23 µA between -40 and 85 °C at tt and by about 1.6 times from high to low passives, less the resistor's own corner. From the bias current table (`layout/bias_current.txt`) and the resistor's temperature coefficient, such a tap would sit 23% below its 27 °C value at -40 °C and 18% above it at 85 °C, and 8% below to 10% above over the passive corners (a calculation, not a run). Two diodes near their zero-temperature point carry the same current with a drift of a few tens of millivolts, and their voltage follows the current only logarithmically. xrtop's drop follows the current and adds about 10 mV over the temperature range.
+
+| process, passives | tf at -40, 27, 85 °C (V) | ta at 27 °C (V) | tf's rise with vdd, 1.71 to 1.89 V, at -40, 27, 85 °C (% per V) |
+|---|---|---|---|
+| tt, typical | 1.460, 1.474, 1.489 | 0.396 | 14.1, 15.1, 16.1 |
+| ss, high | 1.478, 1.484, 1.493 | 0.398 | 13.2, 14.0, 14.8 |
+| ff, low | 1.450, 1.476, 1.502 | 0.396 | 15.3, 16.8, 18.3 |
+| tt, low | 1.496, 1.525, 1.554 | 0.410 | 15.0, 16.9, 19.0 |
+| tt, high | 1.433, 1.437, 1.444 | 0.386 | 13.5, 14.3, 15.0 |
+
+| corner | tf (V) | te, vgate (V) | ta (V) | tf's rise with vdd (V per V) | xpfeed's drain voltage (V) |
+|---|---|---|---|---|---|
+| tt | 1.474 | 1.258 | 0.396 | 0.22 | 0.33 |
+| ss | 1.472 | 1.257 | 0.395 | 0.25 | 0.24 |
+| ff | 1.469 | 1.254 | 0.395 | 0.21 | 0.42 |
+| ss_cold | 1.460 | 1.246 | 0.392 | 0.22 | 0.25 |
+| ff_hot | 1.476 | 1.260 | 0.396 | 0.32 | 0.23 |
+| tt_high | 1.437 | 1.226 | 0.386 | 0.21 | 0.36 |
+| tt_low | 1.525 | 1.302 | 0.410 | 0.26 | 0.28 |
+| ss_low | 1.571 | 1.341 | 0.422 | 0.45 | 0.14 |
+| ff_high | 1.405 | 1.200 | 0.377 | 0.18 | 0.49 |
+
+The figures are operating points of the bias block with the reference's devices and an xmref load on ib_vco, the first table at 1.8 V and the second at each corner's own temperature, passives and supply, with the rise taken over 50 mV either side (development decks, schematic, the circuit of c166fd2, whose reference has the operating point of 29088b8's).
+
+The supply term is designed in. With the six taps held by fixed sources at their old values, the vco bench's circuit at ecb1eaa still rose with the supply by +6.5 MHz/V at tt (band 33), +8.0 MHz/V at ss (band 50) and +5.5 MHz/V at ff (band 15), against -14.8, -15.4 and -13.6 MHz/V with the vdd ladder (development runs of the characterisation at 0.85 V scaled with the nominal supply, 50 mV steps). At tt, holding the bank's half-supply nodes at 0.9 V took 1.8 MHz/V of it away, and a bias block on a fixed supply 1.9 MHz/V. The rest comes through the junctions and input capacitances whose bias follows the coil's centre tap. xrsupply, 80 kΩ from vdd to tf, lifts the taps by 13 to 19% per volt, which offsets that rise (VCO bench, Figures at every corner and crossing). The rise is largest at ss with low passives, where xpfeed comes nearest its edge of saturation.
+
+Each tap sees 30 to 60 kΩ of the string, and the stack's own few kilohms at tf. The noise budget's pushing deck puts 0.5 µA into the gate node and into each group node, which then moves a tap by 15 to 30 mV. Against a tap's 30 to 60 kΩ its 2 pF leaves 22 to 25 nV/√Hz of the string's thermal noise at 1 MHz, near the 18 nV/√Hz of a 20 kΩ group feed (a calculation). tf carries 10 pF, since every tap follows it (Reference noise).
+
+Each tap also carries its group's coupling capacitors through the 20 kΩ feeds, about 4.4 pF a tap in all, and these set the string's settling. In a start-up transient of the bias block and the oscillator with the tank held at vdd and en raised at 10 ns (development deck, schematic, f039ef9), tf came within 1% of its final value 1.16 µs after en at tt and 1.60 µs at ss. At 3 µs ta to te were still 1.2 to 10.4 mV low at tt and 3.5 to 23.1 mV low at ss, most in the middle of the string. A common drop of the taps acts as a rise of vtune, so these errors move the frequency at the start of the band search by an estimated 0.3 MHz at tt and 0.6 MHz at ss, against band steps of 4.3 MHz and more.
+
+### Reference noise
+
+A common move of the taps acts as a move of vtune the other way, so the reference's low-frequency noise reaches the frequency with nearly the whole tuning gain. The model bench on c166fd2, with xmcopy's gate on ib, gave vco_noise_dbc = -116.7 dBc/Hz, with a slow flicker part of -118.0 dBc/Hz at 1 MHz, most of it from the mirror group (-120.2 dBc/Hz). Its largest generators were xmcopy (-121.9 dBc/Hz), xmref (-122.8 dBc/Hz) and the bias core's xmn1 (-127.1 dBc/Hz). xmref and the bias core reached the taps through the ib node, so xmcopy now takes its gate from tailgate behind the tail's 22 kHz filter. That filter's bypass ties tailgate to ib until the tail has settled, so the taps settle with the tail.
+
+### First stack near the supply
+
+The first stack was sized for a top at 1.60 to 1.65 V, the old top group's bias. That left a feed of 16/1 0.06 to 0.11 V of drain at 1.71 V, in triode, so the top followed vdd by 18 to 45% per volt, most at 85 °C and with low passives (development operating points). The stack then sat at 1.45 V, which left that feed 0.26 V at 1.71 V. The feed is now ten and twelve times wider and in weak inversion.
+
+### Gate bias on a high-impedance string
+
+`make model-params` on 946f35f stopped in the noise budget's pushing deck, which runs the oscillator beside copies that each take a small static current. The copy with 0.5 µA into the pair's gate drifted 574 ps from the reference over the run, a frequency shift of -1.44 MHz, against -92 kHz for 30 µA into the tail (`build/signoff/soalo.sim.model`, tt). The current flowed through the gate feeds and xrgate into te, which sat about 250 kΩ into a string of 1 MΩ carrying 1.4 µA, so te, group e's bias and the gate bias all moved by about 0.1 V. The same string's 1.2 µs time constant also left the taps about 8% off when the band search started. The string now has a quarter of that resistance and four times the current, which puts te about 33 kΩ in, near the 30 kΩ of the old vdd ladder.
+
+### Top tap against the varactor's limit
+
+The gain's top step at ss needs the top group near 1.58 V, 0.49 V above the window's top at 1.71 V. A top tap there does not hold over the passives. The stack's voltage rises with its current, so the same reference sits 0.08 V higher at ss with low passives than at ss with high passives (1.522 against 1.444 V on 946f35f). There the tank swings furthest, and with vtune at the pump's floor in band 63 the top group's varactors reached 1.866 V with tf at 1.522 V (vco bench at ss_low on 946f35f). A top tap of 1.58 V at ss would have taken them to about 2.0 V. The reference now lifts the taps by only 20 to 50 mV (1.571 V at ss_low, against 1.472 V at ss), and group f carries 9 fingers instead of 7 to hold the top step, with group e at 3 fingers instead of 4 so that the steps below it do not rise (Gain flatness at the corners).
+
+## Tank load estimates
+
+The kit's cap_mim_m3_1 has no capacitance from its bottom plate to substrate. Its second terminal, c1, is the bottom plate (met3): the model puts met3's plate resistance on that side, and the kit's extraction rule for the device names the capm layer first and met3 second. vco.spice carries each bottom plate as an estimate from the technology LEF (12.4 aF/µm² and 41 aF/µm of edge for met3).
+
+| capacitor | bottom plate on | estimate a side |
+|---|---|---|
+| varactor couplings xcap to xcfn | the tank (was the group node) | 10.7 fF each |
+| gate couplings xcgp, xcgn | the drain (was the gate) | 5.6 fF |
+| fixed capacitance, two halves turned opposite ways | one half on each tank node (was all on tankn) | 10.3 fF |
+| bank units | the switch side, shorted while the unit is on | 1.2 to 15.2 fF a bit |
+| decoupling and filter capacitors | vss | none |
+
+A coupling capacitor's bottom plate on the group node would let substrate noise move the varactors directly and take about 2% of the gain, while on the tank it is fixed load on a node that the coil's centre tap holds at low frequency. The gate couplings keep their share of the swing with the plate on the drain. The tank's own wiring is 300 µm a side of 4 µm met5 along the bank, the groups and the pair to the coil, 30 fF a side (6.3 aF/µm² and 39 aF/µm from the LEF).
+
+The characterisation loads the tank as the chip does. Besides cell 1 and the LO buffer, its deck holds the whole div_retime block, whose tank clock input couples through 0.1 pF onto four 10 µm latch switches a side, with cell 1's outputs on its c2 input and its data at vss. The parents' wire estimates on the tank, cw_tankp and cw_tankn in soalo.spice (6 fF) and Cw_tankp and Cw_tankn in divider.spice (8 fF), are read from those files, and a missing or garbled line fails the run. With the bottom plates and the wiring the tank carries about 124 fF a side more than before, and div_retime's input on top. The vco bench, the divider drive (benches/drive.py), the pump bench's gain points and the model's characterisation all take this deck.
+
 ## Gain flatness at the corners
 
-The six varactor groups sit at 0.30, 0.5625, 0.825, 1.0875, 1.35 and 1.65 V (at 1.8 V, scaled with vdd), 0.2625 V apart up to 1.35 V and 0.3 V apart above it. The 1.35 V tap serves both group e and the pair's gate bias. Every group is built from 4.2 um fingers, with 5 fingers in groups b to e, 7 in group a and 8 in group f. The end groups are larger because no group lies beyond them to fill the tails at the window's ends.
+The six varactor groups sit at 0.40, 0.61, 0.83, 1.04, 1.26 and 1.47 V at tt, whatever the supply (Tap reference). The 1.26 V tap serves both group e and the pair's gate bias. Every group is built from 4.2 um fingers, with 4 fingers in groups b to d, 3 in group e, 6 in group a and 9 in group f. The end groups are larger because no group lies beyond them to fill the tails at the window's ends. Group f's peak lies inside the window at tt and ff, so group e is the smaller one beside it. Since the window scales with vdd and the taps do not, the window sits 0.03 V lower against the groups at 1.71 V and 0.03 V higher at 1.89 V, the same way as the varactor threshold moves at the slow and fast corners that run at those supplies.
 
 The local gain is taken over 0.1 V steps of the window from seven points at 0.55 to 1.15 V (scaled with vdd) in band 32 and compared with the chord gain over the whole window. Each point runs 40 ns from the operating point, so that the coupling nodes have settled, and counts over the next 8 ns (development sweep with the characterisation functions of the VCO bench, schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | largest local gain against the chord, six equal groups at 0.3 to 1.8 V (a74fcf2) | 1.1% | 3.0% | 2.6% |
-| the same, groups as now (6975d80) | 2.8% | 1.9% | 1.8% |
+| the same, groups on the vdd ladder (6975d80) | 2.8% | 1.9% | 1.8% |
 | chord gain in band 32 (MHz/V), a74fcf2 and 6975d80 | 34.24, 33.79 | 28.61, 28.30 | 40.47, 40.08 |
 
-A group's local gain peaks 0.35 V below its bias at tt, 0.49 V at ss and 0.26 V at ff (scaled to 1.8 V, band 32, all six groups on one tap and vtune swept from 0 to 1.8 V). The top of the window at ss therefore rests on the top group, whose bias the varactor's voltage limit holds at 1.65 V (Stress at the compliance ends), and the bottom group cannot go below 0.3 V for the same limit at the upper compliance end.
+A group's local gain peaks 0.35 V below its bias at tt, 0.49 V at ss and 0.26 V at ff (scaled to 1.8 V, band 32, all six groups on one tap and vtune swept from 0 to 1.8 V). The top of the window at ss therefore rests on the top group. The varactor's voltage limit with vtune at the pump's floor bounds that group's bias, and the bottom group's bias is bounded by the same limit at the upper compliance end (Stress at the compliance ends, Top tap against the varactor's limit).
 
 Four varactor groups biased at 0.75, 1.05, 1.35 and 1.65 V first gave a gain flat within 5.5% at tt, but 22% at ff and 11% at ss (band 32, development sweep of the schematic). The kit moves the varactor threshold by 0.112 V between the ss and ff corners, and the ladder taps move with vdd, so the group transitions slide against the fixed window. Six equal groups at 0.3, 0.6, 0.9, 1.2, 1.5 and 1.8 V then reached past both ends of the window. The first sweep of that design put its local gain within 1.7% (tt), 2.3% (ff) and 3.9% (ss) of the chord, and the measurement above gives the figures for a74fcf2.
 
@@ -50,7 +118,7 @@ The pair's gate bias moved from 0.9 V (tap t6) to 1.05 V (tap t7). The tail foll
 
 ## Stress at the compliance ends
 
-Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.45 V at 1.8 V, scaled with vdd. The vco bench therefore runs bands 0 and 63 at those ends as well as at the window's (VCO bench). The largest device voltages below come from `signoff sim signoff/soalo.toml vco --corner NAME --samples 0` on 6975d80 (schematic), each with the vtune where it occurs. Every one is in band 63 except the switch's gate-drain voltage, which stays at the window's end (band 48 at tt, 62 at ss, 30 at ff).
+Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.45 V at 1.8 V, scaled with vdd. The vco bench therefore runs bands 0 and 63 at those ends as well as at the window's (VCO bench). On the vdd ladder, the largest device voltages below came from `signoff sim signoff/soalo.toml vco --corner NAME --samples 0` on 6975d80 (schematic), each with the vtune where it occurs. Every one is in band 63 except the switch's gate-drain voltage, which stays at the window's end (band 48 at tt, 62 at ss, 30 at ff).
 
 | figure (V) | tt | ss | ff | ff, 85 C, 1.71 V | limit |
 |---|---|---|---|---|---|
@@ -60,7 +128,7 @@ Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.
 | switch gate-drain | 1.82 at 1.15 | 1.73 at 1.09 | 1.91 at 1.21 | 1.74 at 1.09 | 1.95 |
 | switch drain-body | 1.39 at 1.45 | 1.26 at 1.38 | 1.53 at 1.52 | 1.55 at 1.38 | 1.95 |
 
-A varactor sees its group's bias plus the swing coupled onto its node, less vtune. The top group (f) is worst with vtune at the floor, and the bottom group (a) with vtune at the top of the compliance, as a negative voltage. At ff group f now reaches 1.92 V at the floor and group a 1.93 V at the top. At ff, 85 C and 1.71 V, where no row judges the varactor, group a reaches 1.96 V and group f 1.87 V. Within the window the largest varactor voltage is 1.49 V at tt and 1.61 V at ff. The other figures moved by at most 0.01 V against the same bench on a74fcf2, before the change.
+A varactor sees its group's bias plus the swing coupled onto its node, less vtune. The top group (f) is worst with vtune at the floor, and the bottom group (a) with vtune at the top of the compliance, as a negative voltage. At ff on 6975d80 group f reached 1.92 V at the floor and group a 1.93 V at the top. At ff, 85 C and 1.71 V, where no row judges the varactor, group a reaches 1.96 V and group f 1.87 V. Within the window the largest varactor voltage is 1.49 V at tt and 1.61 V at ff. The other figures moved by at most 0.01 V against the same bench on a74fcf2, before the change.
 
 | figure | tt | ss | ff | ff, 85 C, 1.71 V |
 |---|---|---|---|---|
@@ -72,15 +140,15 @@ A varactor sees its group's bias plus the swing coupled onto its node, less vtun
 | differential tank peak (V), 6975d80 | 0.62 to 1.08 | 0.45 to 0.88 | 0.78 to 1.27 | 0.97 to 1.51 |
 | CPU seconds, a74fcf2 and 6975d80 | 372, 378 | 355, 340 | 362, 352 | 366, 370 |
 
-The bank moved up by 1.7 to 4.4 MHz at its ends and, at tt, by 2.0 to 3.7 MHz on every band run (2.7 MHz at the centre tap in band 32), so the band table in the model's parameters was generated again (`make model-params` on 6975d80, 2.1 to 3.3 MHz higher). The model bench at tt (`signoff sim signoff/soalo.toml model --corner tt --samples 0`, estimates from the schematic) gives the oscillator's phase noise as -123.5 dBc/Hz at 1 MHz on both a74fcf2 and 6975d80. At N = 16.4 the loop now locks in band 33 at 0.88 V instead of band 34 at 0.82 V, and the jitter estimate moved from 2.32 to 2.35 ps, nearly all of it in the folded modulator noise (1.70 to 1.73 ps).
+The bank moved up by 1.7 to 4.4 MHz at its ends and, at tt, by 2.0 to 3.7 MHz on every band run (2.7 MHz at the centre tap in band 32), so the band table in the model's parameters was generated again (`make model-params` on 6975d80, 2.1 to 3.3 MHz higher). The model bench at tt (`signoff sim signoff/soalo.toml model --corner tt --samples 0`, estimates from the schematic) gives the oscillator's phase noise as -123.5 dBc/Hz at 1 MHz on both a74fcf2 and 6975d80. At N = 16.4 the loop then locked in band 33 at 0.88 V instead of band 34 at 0.82 V, and the jitter estimate moved from 2.32 to 2.35 ps, nearly all of it in the folded modulator noise (1.70 to 1.73 ps).
 
 ### Varactor over its limit at ff
 
-Group f was first biased from vdd through its feed resistors. Its coupling node then sat at vdd and followed the tank, so with vtune at the floor in band 63, where the tank swings furthest, its varactors reached 1.95 V at tt, 1.80 V at ss, 2.10 V at ff and 2.03 V at ff, 85 C and 1.71 V (vco bench on a74fcf2, schematic), and vco_varactor failed at ff. Group f now takes its bias from a 1.65 V tap, and the other groups were placed again to keep the gain flat (Gain flatness at the corners). At ff the voltage at the floor fell from 2.10 to 1.92 V, 0.16 V of it from the tap and the rest from the smaller swing that the larger group lets through its coupling capacitor.
+Group f was first biased from vdd through its feed resistors. Its coupling node then sat at vdd and followed the tank, so with vtune at the floor in band 63, where the tank swings furthest, its varactors reached 1.95 V at tt, 1.80 V at ss, 2.10 V at ff and 2.03 V at ff, 85 C and 1.71 V (vco bench on a74fcf2, schematic), and vco_varactor failed at ff. Group f then took its bias from the vdd ladder's 1.65 V tap, and the other groups were placed again to keep the gain flat (Gain flatness at the corners). At ff the voltage at the floor fell from 2.10 to 1.92 V, 0.16 V of it from the tap and the rest from the smaller swing that the larger group lets through its coupling capacitor.
 
 ### Varactor model out of range
 
-At 41d705e, which had the present taps with 4.2 to 4.6 um fingers, the run at ff, 85 C and 1.71 V stopped at band 63 with vtune at 1.0925 V. Newton iterations drove the charge expression of a group e varactor to cosh(-732), and the time step then fell to 1e-23 s. Run alone, the point stopped again, and it ran through with vtune 0.1 mV either side, so the stop is numerical and depends on the exact operating point. It did not recur at 6975d80.
+At 41d705e, which had the ladder taps of 6975d80 with 4.2 to 4.6 um fingers, the run at ff, 85 C and 1.71 V stopped at band 63 with vtune at 1.0925 V. Newton iterations drove the charge expression of a group e varactor to cosh(-732), and the time step then fell to 1e-23 s. Run alone, the point stopped again, and it ran through with vtune 0.1 mV either side, so the stop is numerical and depends on the exact operating point. It did not recur at 6975d80. It came back with the tap reference at 946f35f: at ss_low (85 C, 1.71 V) the operating point of a bank-end point stopped with a group f varactor at cosh(1136), and at ss the operating point of the pushing run at 1.66 V stopped at cosh(-779), although dynamic gmin stepping then found the point in both. The characterisation now sets `noopiter`, so that every operating point is found by gmin stepping from the start. The same deck of the ss_low run then ran through all eight points without an error (56 CPU seconds), and the bench ran through at ss_low and ss.
 
 ## Tail mirror filter
 
@@ -125,7 +193,7 @@ Without the dummy device the tail fell by 12 µA (0.37%) at tt and 8 µA at ss w
 
 ## Characterisation
 
-`benches/vco_char.py` runs the oscillator at held band codes and tuning voltages, with the bias block, the coil, the LO buffer into 100 fF a side and the first CML divider cell, whose outputs carry 30 fF for the second cell's clock input. vtune comes from a source through a res_high_po of about 3.5 kohm. All points of one call run in one ngspice process, each as its own transient after `alter` of the band and vtune sources, since the model load costs about a second a process. Each point starts from an operating point with the tank 40 mV out of balance, skips 12 ns and counts the rising zero crossings of the differential tank over the next 8 ns at a 10 ps step. The two halves of the count must agree within 0.5 MHz, a seventh of the smallest band step near the channels (3.4 MHz at ff). A point that has not settled runs again with 24 ns and then 48 ns skipped, and one that never settles fails the call.
+`benches/vco_char.py` runs the oscillator at held band codes and tuning voltages, with the bias block, the coil, the LO buffer into 100 fF a side, the first CML divider cell, whose outputs carry 30 fF for the second cell's clock input, div_retime and the parents' wire estimates on the tank (Tank load estimates). Every cell runs from the supply that the call names. vtune comes from a source through a res_high_po of about 3.5 kohm. All points of one call run in one ngspice process, each as its own transient after `alter` of the band and vtune sources, since the model load costs about a second a process. Each point starts from an operating point, found by gmin stepping from the start, with the tank 40 mV out of balance, skips 12 ns and counts the rising zero crossings of the differential tank over the next 8 ns at a 10 ps step. The two halves of the count must agree within 0.5 MHz, a seventh of the smallest band step near the channels (3.4 MHz at ff). A point that has not settled runs again with 24 ns and then 48 ns skipped, and one that never settles fails the call.
 
 The frequency settles more slowly than the swing, over some 20 ns (40 ns runs at tt, ss and ff). Stepping vtune within one run would save the start-up, but a step also moves each varactor group's coupling node, which returns through its 20 kohm feed with a time constant of about 24 ns, so every point runs from its own operating point. Against the 40 ns runs the 12 ns skip leaves the frequency between 0.12 MHz low and 0.35 MHz high on the bands tried (0, 63 and one channel band at each corner), with nearly the same error at both ends of a band's window. At ss band 0 at the top of the window moved by 0.97 MHz between the halves and ran again with the 24 ns skip. A point costs about 7 CPU seconds.
 
@@ -142,6 +210,8 @@ The `vco` bench runs bands 0 and 63 at both ends of the window (0.55 and 1.15 V 
 
 Bands 0 and 63 also run at the ends of the pump's compliance (0.25 and 1.45 V at 1.8 V, scaled with vdd), where vtune can rest while the loop is out of lock. The device voltages, the largest swing and the highest tank node are the largest over every point run, each with the band and vtune where it occurs. The bank ends, the overlap, the steps, the gains and the least swing come from the window's ends alone.
 
+The supply pushing is taken in the band whose window centre, the mean of its frequencies at the window's ends, lies nearest 1.64 GHz. That band runs at the middle tap (0.85 V at 1.8 V, scaled with the corner's supply) at the corner's supply and 50 mV above and below it, with vtune held and every cell of the deck on the moved supply. The figure is the least-squares slope of the three frequencies against the supply.
+
 | figure | meaning |
 |---|---|
 | band_low_ghz | lowest frequency at the low end of the window |
@@ -156,33 +226,63 @@ Bands 0 and 63 also run at the ends of the pump's compliance (0.25 and 1.45 V at
 | switch_gd_v, switch_ds_v, switch_db_v | largest gate-to-terminal, terminal-to-terminal and terminal-to-substrate voltage of a bank switch |
 | varactor_v | largest voltage across a varactor |
 | NAME_band, NAME_vtune | band and vtune of the point that sets figure NAME_v |
+| pushing_mhz_per_v, pushing_band, pushing_ghz | frequency's change per volt of supply at the middle tap, the band where it is taken and its frequency there |
 | cpu_s | CPU seconds of the bench's ngspice runs |
 
-## Schematic results
+## Figures at every corner and crossing
 
-All figures come from the schematic with the extracted CML cell, with the `vco` bench run by `signoff sim crossings/soalo.toml vco --corner NAME --samples 0` at each corner on 2026-12-22, at b15cb5d with the pair's gate bias on tap t9 (Pair voltages at the low-passive crossings, below).
+The `vco` bench ran by `signoff sim signoff/soalo.toml vco --corner NAME --samples 0 --at temp=T --at vdd=V` at tt, ss and ff and by the same command on `crossings/soalo.toml` at each crossing, with the corner's own temperature and supply, on the schematic with the extracted CML cell. The circuit is that of 946f35f throughout. The runs at tt, tt_low and ff_hot used the bench of 946f35f, whose operating points began with plain Newton steps, and the others the bench of 6ad8c13 or later, which goes to gmin stepping at once (Varactor model out of range). ff_hot is the fast process with low passives at 85 C and 1.71 V, the crossing of the rows vco_pair_gate_drain_hot, vco_pair_drain_source_hot, vco_varactor_hot, bank_low_hot and bank_high_hot.
 
-| figure | tt | ss | ff |
+| corner | bank ends (GHz) | least overlap (%), band | bands reaching | chord gain (MHz/V) | varactor (V), vtune | pair gate-drain, drain-source (V) | switch gate-drain, junction (V) | pushing (MHz/V), band | CPU seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.4649, 1.7923 | 260.6, 31 | 24 to 51 | 30.4 to 37.4 | 1.667, 1.45 | 1.52, 1.64 | 1.82, 1.38 | +1.14, 38 | 546 |
+| ss | 1.3854, 1.7017 | 194.6, 62 | 42 to 63 | 27.8 to 33.0 | 1.524, 0.2375 | 1.26, 1.54 | 1.73, 1.24 | +1.47, 54 | 570 |
+| ff | 1.5523, 1.8925 | 299.4, 31 | 2 to 34 | 32.6 to 40.9 | 1.841, 1.522 | 1.75, 1.73 | 1.91, 1.50 | +0.81, 19 | 920 |
+| ss_cold | 1.3867, 1.7047 | 210.2, 62 | 42 to 63 | 28.7 to 34.9 | 1.450, 0.2375 | 1.01, 1.45 | 1.72, 1.13 | +2.93, 54 | 657 |
+| ff_hot | 1.5478, 1.8808 | 262.1, 31 | 4 to 35 | 33.2 to 41.0 | 1.898, 1.377 | 1.86, 1.73 | 1.74, 1.56 | -0.77, 20 | 710 |
+| tt_high | 1.3834, 1.7054 | 253.6, 62 | 42 to 63 | 31.5 to 38.0 | 1.506, 1.45 | 1.29, 1.56 | 1.82, 1.25 | +1.54, 54 | 560 |
+| tt_low | 1.5553, 1.8865 | 234.4, 31 | 3 to 33 | 29.2 to 35.4 | 1.927, 1.45 | 1.88, 1.78 | 1.83, 1.58 | -0.33, 19 | 745 |
+| ss_low | 1.5574, 1.8805 | 177.9, 31 | 3 to 33 | 25.8 to 30.7 | 1.900, 1.377 | 1.85, 1.82 | 1.74, 1.57 | -4.54, 19 | 662 |
+| ff_high | 1.3808, 1.7087 | 316.7, 62 | 42 to 63 | 35.1 to 43.0 | 1.506, 1.522 | 1.26, 1.57 | 1.90, 1.23 | +1.70, 54 | 601 |
+
+Every row of the bench is met at all nine runs. The varactor stays at or below 1.93 V, the bank's low end at or below 1.558 GHz where the passives are low and its high end at or above 1.701 GHz where they are high. The pushing lies between -4.5 MHz/V (ss_low) and +2.9 MHz/V (ss_cold). It is lowest with low passives and heat, where the taps follow the supply most (Tap reference). Every largest varactor voltage comes from band 63 at the pump's upper compliance end, except at ss and ss_cold, where it comes at the floor. At tt the bank's ends sit 30 and 21 MHz lower than on ecb1eaa, and the low-passive runs leave 42 to 52 MHz below 1.60 GHz. The least gain, 25.8 MHz/V at ss_low, and the pushing there are the figures nearest their limits.
+
+The figures before, on the circuit of ecb1eaa, are those of the same bench at tt on ecb1eaa (378 CPU seconds) and, at ss and ff, those of 6975d80 (Stress at the compliance ends), whose oscillator cells are the same. The design review gives, for the crossings at ecb1eaa, a varactor voltage of 2.006 V at tt_low, 1.999 V at ss_low and 1.956 V at ff_hot, and bank low ends of 1.613 GHz at tt_low and 1.5918 GHz at ss_low. ss_cold, tt_high and ff_high were not run on ecb1eaa. The pushing before comes from development runs of the characterisation on ecb1eaa's circuit at 0.85 V scaled with the corner's supply (Tap reference): -14.8 MHz/V at tt in band 33, -15.4 at ss in band 50 and -13.6 at ff in band 15. The design review gives -35.3 MHz/V at tt in band 33 from frequencies that moved 1.8 MHz for each 50 mV, where these runs moved 0.7 MHz. The cause of the difference was not found.
+
+| figure, before and after | tt | ss | ff |
 |---|---|---|---|
-| band_low_ghz (row bank_low, at most 1.60) | 1.4923 | 1.4140 | 1.5782 |
-| band_high_ghz (row bank_high, at least 1.68) | 1.8097 | 1.7225 | 1.9052 |
-| overlap_pct (row band_overlap, at least 25), at band | 322.4, 31 | 246.3, 60 | 354.3, 15 |
-| bands reaching 1.58 to 1.70 GHz | 19 to 48 | 37 to 62 | 0 to 30 |
-| band step on those bands (MHz) | 4.06 to 5.41 | 4.47 to 5.99 | 3.39 to 4.94 |
-| chord gain on those bands (MHz/V) | 31.0 to 39.2 | 29.8 to 37.1 | 32.2 to 39.9 |
-| differential tank peak (V) | 0.61 to 1.02 | 0.45 to 0.84 | 0.78 to 1.21 |
-| highest tank node (V), band 63 | 2.32 | 2.13 | 2.50 |
-| pair gate-drain, drain-source, gate-source (V), band 63 | 1.38, 1.53, 1.00 | 1.20, 1.49, 1.00 | 1.56, 1.57, 0.99 |
-| switch gate-drain (V), at band | 1.82, 48 | 1.73, 62 | 1.91, 30 |
-| switch drain-source, junction (V), band 63 | 0.92, 1.37 | 0.76, 1.24 | 1.08, 1.50 |
-| varactor (V), band 63 | 1.65 | 1.52 | 1.78 |
-| bands run, CPU seconds | 34, 315 | 29, 277 | 33, 304 |
+| band_low_ghz | 1.4946, 1.4649 | 1.4157, 1.3854 | 1.5810, 1.5523 |
+| band_high_ghz | 1.8130, 1.7923 | 1.7249, 1.7017 | 1.9095, 1.8925 |
+| overlap_pct | 315.3, 260.6 | 239.3, 194.6 | 347.3, 299.4 |
+| chord gain (MHz/V) | 30.3 to 38.4, 30.4 to 37.4 | 29.5 to 36.5, 27.8 to 33.0 | 31.7 to 39.1, 32.6 to 40.9 |
+| varactor (V) | 1.79, 1.67 | 1.66, 1.52 | 1.93, 1.84 |
+| pair gate-drain, drain-source (V) | 1.44, 1.55; 1.52, 1.64 | 1.24, 1.50; 1.26, 1.54 | 1.62, 1.59; 1.75, 1.73 |
+| pushing (MHz/V) | -14.8, +1.14 | -15.4, +1.47 | -13.6, +0.81 |
+| CPU seconds | 378, 547 | 340, 570 | 352, 920 |
+
+The CPU time grew by about half. div_retime's three flops on the tank add their devices to every point, more bands reach the range where the bank is wider, and the three pushing points add about 30 seconds.
+
+### Gain flatness
+
+The local gain over 0.1 V steps of the window (scaled with vdd) from seven points, each run 40 ns from its operating point and counted over the next 8 ns, in the band nearest 1.64 GHz, against the chord gain over the window (development runs of the characterisation on the circuit of c166fd2, schematic):
+
+| corner, band | chord (MHz/V) | local gain over the six steps (MHz/V) | largest departures |
+|---|---|---|---|
+| tt, 38 | 34.50 | 33.20, 33.06, 33.75, 35.71, 36.80, 34.50 | +6.7%, -4.2% |
+| ss, 54 | 31.80 | 30.46, 30.90, 32.16, 33.91, 33.39, 29.96 | +6.6%, -5.8% |
+| ff, 20 | 37.40 | 36.63, 35.99, 35.99, 37.40, 39.59, 38.78 | +5.9%, -3.8% |
+
+The gain is flat within 8% of the chord at tt, ss and ff. It is highest in the fourth and fifth steps, where groups e and f overlap, and lowest at the bottom of the window. The same sweeps with group e at 4 fingers and group f at 9 gave +7.8% and -6.8% at tt, +7.7% and -6.2% at ss and +7.8% and -5.6% at ff, and with group f at 11 up to +12.4% at ff, with the chord 8 to 14% higher.
+
+#### Top step on the first reference
+
+On 946f35f, with the top group at 1.45 V and 7 fingers, the local gain's top step fell 9.1% below the chord at tt (band 38) and 16.2% at ss (band 54), against +3.9% at ff (band 20), from the same sweeps. The top group's local gain peaks 0.35 V below its bias at tt and 0.49 V at ss, below the window's top, and no group lay beyond it.
 
 When the filter was added the bank moved up by 0.3 to 2.8 MHz and the swing at ff rose by 4%. The bench starts the oscillator from an operating point, where the timer holds the bypass open. As the oscillation builds, the tail node's mean voltage moves, and the gate-drain capacitance of the 180 tail devices carries that step onto the filtered gate, where it stays for the filter's 7 µs. A 250 ns run from the operating point at tt gave 3.46 mA of tail current, against 3.35 mA for the unfiltered oscillator (development runs, build/vco2). After a start from en low the filtered tail settles at 3.357 mA, since the bypass ties the gate to xmref while the oscillation builds. The figures above therefore describe a tail about 3% above the chip's, and the chip's bank lies nearer the figures before the filter. With the timer's delay node started at zero (`.ic v(xvco.delayed)=0`) the bypass stays closed through a short run, and the same run from the operating point came to 3.355 mA after 200 ns, but it was still 2% high at 20 ns, where the bench counts.
 
-Every device voltage is within the kit's 1.95 V for the 1.8 V devices and 2.0 V for the varactors at every corner. The largest switch gate-drain voltage comes from an on switch, whose gate sits at vdd over nodes at vss, so it follows the supply (1.91 V at ff, where vdd is 1.89 V).
+The largest switch gate-drain voltage comes from an on switch, whose gate sits at vdd over nodes at vss, so it follows the supply (1.90 V at ff_high, where vdd is 1.89 V).
 
-With bit 3's MIM units drawn at half their area (`tests/faults/vco_bank_bit3_half.patch`), the bank leaves a gap of five units wherever the band code crosses a multiple of 16, and the bench printed overlap_pct = -19.4 at band 31 at tt, against the row's 25%.
+With bit 3's MIM units drawn at half their area (`tests/faults/vco_bank_bit3_half.patch`), the bank leaves a gap of five units wherever the band code crosses a multiple of 16, and the bench printed overlap_pct = -19.4 at band 31 at tt on b15cb5d, against the row's 25%. The patch now draws the 44.2 fF units' bit 3 at bit 2's width. It has not been run on the present bank.
 
 ## Pair voltages at the low-passive crossings
 
