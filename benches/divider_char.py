@@ -20,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import divider_measure, divider_stimulus  # noqa: E402
+from benches import divider_measure, divider_stimulus, ngspice_log  # noqa: E402
 
 BENCH = ROOT / "benches/divider.sp"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
@@ -185,8 +185,7 @@ def ngspice(work, path, minutes):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = done.stdout + done.stderr
     path.with_suffix(".log").write_text(text)
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    failed = ngspice_log.failures(text)
     if done.returncode or failed:
         raise CharacterisationError(f"{path.name}: ngspice failed: {(failed or [f'exit {done.returncode}'])[0][:300]}")
     return after.ru_utime - before.ru_utime, after.ru_stime - before.ru_stime

@@ -27,8 +27,8 @@ MODULI = list(range(13, 21))
 FIRST_EDGE = 2.6e-9
 
 # from the start state a weak tank loses a few cycles before the count settles (four at ss
-# with 0.30 V a side), so a bench first runs the start word alone and anchors the word
-# changes on the load edge that ends its second period
+# with 0.30 V a side) and a strong one may begin its count part way, so a bench first runs
+# the start word alone and anchors the word changes on its load edges (anchored_first_edge)
 
 CHANNEL = 16.4
 STRETCH = 8
@@ -136,22 +136,30 @@ def edge_cycles(moduli, frequency=FREQUENCY, first_edge=FIRST_EDGE):
     return lengths, first_edge * frequency + np.concatenate(([0], np.cumsum(lengths)))
 
 
-def anchored_first_edge(load_edges, frequency, first_edge=FIRST_EDGE):
-    """First edge of a sequence whose third edge is the held run's load edge nearest the
-    third edge expected from first_edge, within half a period of the start word."""
+def anchored_first_edge(load_edges, frequency):
+    """First edge of a sequence anchored on the held run's load edges.
+
+    The sequence's edges 1 and 2 must be load edges of the run, a whole period of the start word apart,
+    and the run's edge before edge 1 must come a tank cycle or more before the earliest first word change,
+    half a period after edge 0 less the wander, so that the change falls in the period that edge 1 ends. From the start state
+    a weak tank loses cycles, so the run's first period may be long, and a strong one begins its count
+    part way, so it may be short (1.90, 7.06 and 15.16 ns at ff with high passives, -40 C and 1.89 V).
+    The first edge that meets these conditions two periods or more into the run is taken."""
     period = START_WORD / frequency
-    expected = first_edge + 2 * period
+    cycle = period / START_WORD
+    tolerance = cycle / 2
     edges = np.asarray(load_edges, dtype=float)
-    edges = edges[np.isfinite(edges)]
+    edges = np.sort(edges[np.isfinite(edges)])
     if not len(edges):
         raise ValueError("no load edge in the held run")
-    nearest = float(edges[np.argmin(np.abs(edges - expected))])
-    if abs(nearest - expected) > period / 2:
-        raise ValueError(f"no load edge within {period / 2 * 1e9:.2f} ns of {expected * 1e9:.2f} ns "
-                         f"in the held run (nearest {nearest * 1e9:.2f} ns)")
-    if nearest - 2 * period < 0:
-        raise ValueError(f"the held run's third load edge at {nearest * 1e9:.2f} ns comes before two periods")
-    return nearest - 2 * period
+    for index in range(2, len(edges)):
+        start = edges[index] - 2 * period
+        whole = abs(edges[index] - edges[index - 1] - period) <= tolerance
+        if start >= 0 and whole and edges[index - 2] + cycle <= start + period / 2 - WANDER:
+            return float(start)
+    found = ", ".join(f"{edge * 1e9:.2f}" for edge in edges)
+    raise ValueError(f"no load edge of the held run ends a whole period of the start word two periods or more into "
+                     f"the run with the edge before that period clear of the first word change (edges at {found} ns)")
 
 
 def held_segments(frequency):
@@ -160,9 +168,10 @@ def held_segments(frequency):
 
 
 def held_stop(frequency, first_edge=FIRST_EDGE):
-    """End of the held run: half a period after the third edge expected, to the next nanosecond."""
+    """End of the held run: half a period after the fourth edge expected, to the next nanosecond, so that a
+    run whose first period is short still gives an anchor."""
     period = START_WORD / frequency
-    return np.ceil((first_edge + 2.5 * period) * 1e9) * 1e-9
+    return np.ceil((first_edge + 3.5 * period) * 1e9) * 1e-9
 
 
 def sequence(segments, first_edge=FIRST_EDGE):

@@ -25,7 +25,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import corner, divider_char, divider_measure, loop_measure, vco_measure, waves  # noqa: E402
+from benches import corner, divider_char, divider_measure, loop_measure, ngspice_log, vco_measure, waves  # noqa: E402
 from model import characterise, mash  # noqa: E402
 
 REFERENCE_HZ = 100e6
@@ -236,7 +236,7 @@ class Loop:
         used = cpu_now() - before
         text = done.stdout + done.stderr
         deck.with_suffix(".log").write_text(text)
-        failed = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+        failed = ngspice_log.failures(text)
         if done.returncode or failed:
             raise BenchError(f"{deck.name}: ngspice failed: {(failed or [f'exit {done.returncode}'])[0][:300]}")
         return used

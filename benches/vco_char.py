@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import vco_measure, waves  # noqa: E402
+from benches import ngspice_log, vco_measure, waves  # noqa: E402
 
 TAPS = (0.55, 0.85, 1.15)  # force taps at 1.8 V, scaled with vdd
 FASTEST_HZ = 2.0e9
@@ -161,7 +161,7 @@ def simulate_part(work, header, netlist, vdd, points, skip_ns, count_ns):
         raise CharacterisationError(f"{path}: ngspice ran past {minutes:.0f} minutes") from None
     text = done.stdout + done.stderr
     path.with_suffix(".log").write_text(text)
-    failed = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    failed = ngspice_log.failures(text)
     if done.returncode or failed:
         raise CharacterisationError(f"{path}: ngspice failed: {(failed or [f'exit {done.returncode}'])[0][:300]}")
     tables = []

@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import ngspice_log  # noqa: E402
+
 REFERENCE_HZ = 100e6
 BAND_BITS = 6
 BANDS = 2**BAND_BITS
@@ -48,7 +50,7 @@ def run_ngspice(work, name, lines, minutes=10):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = done.stdout + done.stderr
     path.with_suffix(".log").write_text(text)
-    failed = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    failed = ngspice_log.failures(text)
     if done.returncode or failed:
         raise CharacterisationError(f"{path}: ngspice failed: {(failed or [f'exit {done.returncode}'])[0][:300]}")
     return text, cpu

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import ngspice_log
+
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
@@ -30,10 +32,9 @@ def run_deck(folder, name, text, timeout_s=900):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode})")
-    for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
-            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
+    failed = ngspice_log.failures(log)
+    if failed:
+        raise SimulationError(f"ngspice reported '{failed[0]}' on {deck}")
     return log, cpu
 
 

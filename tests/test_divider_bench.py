@@ -206,6 +206,7 @@ def load_table(edges, stop=25e-9, step=5e-12, vdd=1.8):
 @pytest.mark.parametrize("edges, first", [
     ([2.13e-9, 8.285e-9, 16.395e-9, 22.875e-9], 0.395e-9),
     ([3.145e-9, 11.355e-9, 19.415e-9], 3.415e-9),
+    ([1.896e-9, 7.056e-9, 15.156e-9, 23.256e-9], 7.256e-9),
 ])
 def test_held_run_anchors_the_sequence_on_its_third_load_edge(corner, monkeypatch, edges, first):
     columns = load_table(edges)
@@ -218,7 +219,7 @@ def test_held_run_anchors_the_sequence_on_its_third_load_edge(corner, monkeypatc
     monkeypatch.setattr(divider, "run", run)
     anchor, seconds = divider.held_run(corner / "held", "/h.spice", "/n.spice", 0.3, 1.8)
     assert anchor == pytest.approx(first, abs=6e-12) and seconds == 7.0
-    assert ".tran 10p 23n" in decks[0] and ".param drive=0.3000" in decks[0]
+    assert ".tran 10p 31n" in decks[0] and ".param drive=0.3000" in decks[0]
     words = (corner / "held" / "held_words.spice").read_text()
     sources = [line for line in words.splitlines() if line.startswith("vword")]
     assert "* moduli: 16\n" in words and len(sources) == 5

@@ -48,18 +48,18 @@ def netlist(tmp_path):
 
 
 def test_held_run_anchors_on_the_third_load_edge(tmp_path, monkeypatch):
-    # at 1.64 GHz a period of 16 is 9.756 ns; the third edge is expected near 22.1 ns
-    run, decks = fake_ngspice([1.9e-9, 10.3e-9, 21.0e-9], stop=30e-9)
+    # at 1.64 GHz a period of 16 is 9.756 ns; the second and third edges are a whole period apart
+    run, decks = fake_ngspice([1.9e-9, 10.3e-9, 20.1e-9], stop=40e-9)
     monkeypatch.setattr(divider_char, "ngspice", run)
     first, cpu = divider_char.held_run(tmp_path, "/h.spice", netlist(tmp_path), 1.8, 1.64e9, 0.25)
-    assert first == pytest.approx(21.0e-9 - 32 / 1.64e9, abs=6e-12) and cpu == 6.0
-    assert ".tran 1.22e-11 27.0n" in decks[0] and ".param drive=0.2500" in decks[0]
+    assert first == pytest.approx(20.1e-9 - 32 / 1.64e9, abs=6e-12) and cpu == 6.0
+    assert ".tran 1.22e-11 37.0n" in decks[0] and ".param drive=0.2500" in decks[0]
 
 
 def test_held_run_without_an_edge_near_the_third_fails(tmp_path, monkeypatch):
     run, _ = fake_ngspice([1.9e-9, 10.3e-9], stop=30e-9)
     monkeypatch.setattr(divider_char, "ngspice", run)
-    with pytest.raises(divider_char.CharacterisationError, match="no load edge within"):
+    with pytest.raises(divider_char.CharacterisationError, match="no load edge of the held run"):
         divider_char.held_run(tmp_path, "/h.spice", netlist(tmp_path), 1.8, 1.64e9, 0.25)
 
 
