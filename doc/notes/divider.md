@@ -58,7 +58,11 @@ At ss with 28 uA, cell 2 lost its swallow. A resistor in series with the ib diod
 
 Without initial conditions the CML latches start near their balanced point and resolve in a way that differs from corner to corner. The first div_out edges of the word-16 start-up then fell 4 ns apart between tt and ss, half a period, which would put the word changes of the bench on the edges. The divider bench sets every cell and flop to the state of word 16 with its outputs low. With the old 0.6 V drive the first edge of d came between 1.6 and 3.0 ns into the run (schematic, development runs of the bench's circuit with ten moduli at tt, ss and ff at 2.0 GHz and at tt at 1.6 GHz), and the bench's sequence started two periods of the start word later.
 
-A weaker tank loses cycles from that state. With the oscillator's 0.30 V a side at ss the second edge of d came four tank cycles early, and every later edge 2.2 ns earlier than with 0.6 V (d at 2.13, 8.29 and 16.40 ns against 3.14, 11.36 and 19.41 ns, 25 ns development runs of the bench's deck at ss). One word change then came 0.14 ns from the load edge that took it (divider bench at ss on the drive of the next section, before the change below). Each run of the divider bench and of the characterisation therefore runs the start word alone first, for two and a half periods (23 ns at 2.0 GHz, about 20 CPU seconds), and takes the load edge nearest the third edge expected. The sequence's first edge is that edge less two periods of 16, and the word changes are placed from it. The nearest word change to a load edge is then 2.34 ns at ss and 2.27 ns at ss and -40 C.
+A weaker tank loses cycles from that state. With the oscillator's 0.30 V a side at ss the second edge of d came four tank cycles early, and every later edge 2.2 ns earlier than with 0.6 V (d at 2.13, 8.29 and 16.40 ns against 3.14, 11.36 and 19.41 ns, 25 ns development runs of the bench's deck at ss). One word change then came 0.14 ns from the load edge that took it (divider bench at ss on the drive of the next section, before the change below). Each run of the divider bench and of the characterisation therefore runs the start word alone first, for three and a half periods (31 ns at 2.0 GHz; two and a half, 23 ns and about 20 CPU seconds, before the change in the next section), and takes a load edge that ends a whole period as its anchor (Short first period at the fast cold crossing). The sequence's first edge is that edge less two periods of 16, and the word changes are placed from it. The nearest word change to a load edge is then 2.34 ns at ss and 2.27 ns at ss and -40 C.
+
+### Short first period at the fast cold crossing
+
+`make crossings` at ec522d2 stopped the divider bench at ff with high passives, -40 C and 1.89 V: the held run's d edges came at 1.90, 7.06 and 15.16 ns, so its first period was 10 tank cycles, and the edge nearest the third expected (18.6 ns) put the sequence's first edge at -0.84 ns. Anchored there, the earliest first word change (half a period after that edge, less 1.2 ns of wander) would have come 60 ps after the run's first edge, where the register could take it a period early. The held run now lasts three and a half periods (31 ns at 2.0 GHz), and the anchor is the first load edge, two periods or more into the run, that ends a whole period of the start word (within half a tank cycle) and whose period before that begins a tank cycle or more before the earliest first word change (`benches/divider_stimulus.py`, anchored_first_edge, with `tests/test_divider_anchor.py`). At ff_high that is the fourth edge, 23.26 ns, and the sequence starts at 7.26 ns. Where the third edge met the old rule, as at 2.13, 8.29 and 16.40 ns at ss above, it still is the anchor, and the sequence is the same.
 
 ## Time step at a word edge
 

@@ -150,6 +150,8 @@ Group f was first biased from vdd through its feed resistors. Its coupling node 
 
 At 41d705e, which had the ladder taps of 6975d80 with 4.2 to 4.6 um fingers, the run at ff, 85 C and 1.71 V stopped at band 63 with vtune at 1.0925 V. Newton iterations drove the charge expression of a group e varactor to cosh(-732), and the time step then fell to 1e-23 s. Run alone, the point stopped again, and it ran through with vtune 0.1 mV either side, so the stop is numerical and depends on the exact operating point. It did not recur at 6975d80. It came back with the tap reference at 946f35f: at ss_low (85 C, 1.71 V) the operating point of a bank-end point stopped with a group f varactor at cosh(1136), and at ss the operating point of the pushing run at 1.66 V stopped at cosh(-779), although dynamic gmin stepping then found the point in both. The characterisation now sets `noopiter`, so that every operating point is found by gmin stepping from the start. The same deck of the ss_low run then ran through all eight points without an error (56 CPU seconds), and the bench ran through at ss_low and ss.
 
+It came back again on the circuit of f039ef9, whose tap reference takes its gate from the tail filter. In `make crossings` at ec522d2 the vco bench stopped at tt_low, ff_hot and tt_high, and the divider's drive at tt_low and ff_hot, each on a line such as `Error: 1013.09 out of range for cosh` in group f's varactor, printed inside a dynamic gmin stepping that then completed. The eight points of the tt_low run had all been written. Options only moved the error between decks: in operating points of the same decks (development runs, 0.05 ns transients), plain Newton steps first, source stepping alone and a 1 TΩ shunt on every node each cleared some crossings and broke others, and a nodeset of every tap and group node left the iterate unchanged. ngspice treats a failed evaluation within a gmin or source step as a step that did not converge: it rejects the iterate, takes a smaller step, and the point that the stepping completes with holds nothing of it. Every bench and characterisation now reads ngspice's log through one function (`benches/ngspice_log.py`, with `tests/test_ngspice_log.py`) that leaves out an expression out of range inside a stepping that completes, and fails on it anywhere else, on any other error and on a stepping that fails or never ends.
+
 ## Tail mirror filter
 
 The tail gate sits behind a low-pass of 1.2 MΩ (res_xhigh_po, xrfilter) and a 5 pF MIM capacitor (xcfilter). With the gate capacitance of the 180 tail devices its corner is 21.6 kHz, and 0.0215 of the mirror's gate voltage noise reaches the tail gate at 1 MHz (AC check at tt on the schematic, build/vco2). Without it the flicker of the mirror's reference device xmref and of the bias core reached the 3.2 mA tail through the 180:1 mirror unfiltered, and the tail current pushes the frequency by about 3.5 kHz/µA.
