@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import pump_measure, waves
+from benches import ngspice_log, pump_measure, waves
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
@@ -32,8 +32,8 @@ SPUR_HARMONICS = 5
 MODULATED_CYCLES = 64
 MODULATED_WARM = 4
 
-ERROR_PATTERN = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|could not find|unknown subckt|no such vector",
-                           re.IGNORECASE)
+# besides ngspice_log's failures, the messages of a command that names what does not exist
+MISSING_PATTERN = re.compile(r"could not find|unknown subckt|no such vector", re.IGNORECASE)
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
@@ -77,11 +77,10 @@ class Session:
             output.append(line)
         self.log.write("".join(output))
         self.log.flush()
-        for line in output:
-            if PROMPT.match(line):
-                continue
-            if ERROR_PATTERN.search(line):
-                raise SimulationError(f"{self.name}: {line.strip()[:300]}")
+        body = [line for line in output if not PROMPT.match(line)]
+        failed = ngspice_log.failures("".join(body)) + [line.strip() for line in body if MISSING_PATTERN.search(line)]
+        if failed:
+            raise SimulationError(f"{self.name}: {failed[0][:300]}")
         return "".join(output)
 
     def value(self, expression):

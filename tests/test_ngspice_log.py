@@ -19,9 +19,21 @@ def test_out_of_range_in_a_completed_stepping_is_a_rejected_iterate():
     assert ngspice_log.failures(DONE + source) == []
 
 
-def test_out_of_range_outside_a_stepping_fails():
-    text = DONE + "Error: 11939.3 out of range for cosh\n    in line b.xvco.xvfn.bcg\n" + RECOVERED
+def test_out_of_range_in_the_newton_steps_before_a_completed_stepping_is_a_rejected_iterate():
+    # as the pump's transient with the oscillator printed it at tt, from plain newton steps
+    text = ("Using SPARSE 1.3 as Direct Linear Solver\nError: 779.107 out of range for cosh\n"
+            "    in line b.xvco.xvdn.bcg\n\nNote: Starting dynamic gmin stepping\n"
+            "Note: Dynamic gmin stepping completed\n\nInitial Transient Solution\n")
+    assert ngspice_log.failures(text) == []
+
+
+def test_out_of_range_outside_an_operating_point_search_fails():
+    text = DONE + "Error: 11939.3 out of range for cosh\n    in line b.xvco.xvfn.bcg\n\nInitial Transient Solution\n" + RECOVERED
     assert ngspice_log.failures(text) == ["Error: 11939.3 out of range for cosh"]
+    assert ngspice_log.failures(DONE + "Error: 11939.3 out of range for cosh\n") == ["Error: 11939.3 out of range for cosh"]
+    before_failed = ("Error: 50.1 out of range for cosh\nNote: Starting dynamic gmin stepping\n"
+                     "Warning: Dynamic gmin stepping failed\n")
+    assert ngspice_log.failures(before_failed) == ["Error: 50.1 out of range for cosh"]
 
 
 def test_out_of_range_in_a_failed_or_open_stepping_fails():
