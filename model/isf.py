@@ -261,14 +261,21 @@ def rising_crossings(t, v):
 
 
 def paired_crossings(reference, other):
-    """The other oscillator's crossings matched one to one with the reference's, by nearest time."""
+    """The other oscillator's crossings matched one to one with the reference's, by nearest time.
+
+    A reference crossing more than half a period before the other's first or after its last has no
+    partner and is NaN: a copy that runs a little slower can leave its last crossing past the run's stop."""
     if len(reference) < 2 or len(other) < 2:
         raise SimulationError("an oscillator did not start")
     period = float(np.median(np.diff(reference)))
     index = np.clip(np.searchsorted(other, reference), 1, len(other) - 1)
     nearest = np.where(np.abs(other[index] - reference) < np.abs(other[index - 1] - reference), index, index - 1)
-    matched = other[nearest]
-    if np.max(np.abs(matched[len(matched) // 2:] - reference[len(reference) // 2:])) > period / 4:
+    covered = (reference >= other[0] - period / 2) & (reference <= other[-1] + period / 2)
+    judged = covered & (np.arange(len(reference)) >= len(reference) // 2)
+    if not np.any(judged):
+        raise SimulationError("the oscillators share no crossings in the second half of the run")
+    matched = np.where(covered, other[nearest], np.nan)
+    if np.max(np.abs(matched[judged] - reference[judged])) > period / 4:
         raise SimulationError("the oscillators drifted apart by more than a quarter cycle")
     return matched
 
@@ -278,7 +285,7 @@ def kick_shifts(reference, kicked, kicks):
     difference = paired_crossings(reference, kicked) - reference
     period = float(np.median(np.diff(reference)))
     before = reference < kicks[0] - period
-    if not np.any(before) or np.max(np.abs(difference[before])) > 1e-15:
+    if not np.any(before) or not np.all(np.abs(difference[before]) <= 1e-15):
         raise SimulationError("the twins differ before the first kick")
     # read each level a whole kick width before the kick, since a kick that overlaps a crossing moves it
     bounds = np.append(kicks, reference[-1] + period)
@@ -287,6 +294,8 @@ def kick_shifts(reference, kicked, kicks):
         earlier = np.nonzero(reference < low - 2 * KICK_RISE_S)[0]
         if len(earlier) == 0:
             raise SimulationError("a kick came before the first crossing")
+        if np.isnan(difference[earlier[-1]]):
+            raise SimulationError("the kicked twin has no crossing beside the reference's at the end of a kick")
         levels.append(difference[earlier[-1]])
     phases = np.array([((k - reference[reference <= k][-1]) / period) % 1.0 for k in kicks])
     # an earlier crossing is a phase advance
@@ -321,6 +330,8 @@ def pushing(reference, copy, current):
         raise SimulationError("too few crossings for the pushing window")
     window = slice(PUSH_SETTLE_CYCLES, PUSH_SETTLE_CYCLES + PUSH_WINDOW_CYCLES)
     times, values = reference[window], difference[window]
+    if np.any(np.isnan(values)):
+        raise SimulationError("a pushed copy lacks a crossing beside the reference's in the pushing window")
     half = PUSH_WINDOW_CYCLES // 2
     slopes = [np.polyfit(times[part], values[part], 1)[0] for part in (slice(None, half), slice(half, None))]
     whole = np.polyfit(times, values, 1)[0]

@@ -551,3 +551,30 @@ def test_group_copies_push_into_the_copy_own_node():
     assert f"ipush_group_vap 0 xvco_group_vap.vap dc {isf.GROUP_PUSH_A:.4e}" in deck
     assert "v(xvco_ref.van)" in deck and "v(gn_gate)" in deck
     assert "v(xvco_tail.vap)" not in deck
+
+
+def test_pushing_of_a_slower_copy_whose_last_crossing_falls_past_the_stop():
+    # as the tt run of group c's copy: 63 reference crossings and 62 of the copy, which lags by
+    # 0.26 ps a cycle, so its partner of the reference's last crossing falls past the run's stop
+    period = 1 / 1.6448e9
+    count = isf.PUSH_SETTLE_CYCLES + isf.PUSH_WINDOW_CYCLES + 3
+    reference = (np.arange(count) + 1) * period
+    lag = 0.26e-12
+    pushed = (reference + lag * np.arange(count))[:-1]
+    gain, halves = isf.pushing(reference, pushed, 0.5e-6)
+    shift_hz = -lag / period / period
+    assert gain == pytest.approx(shift_hz / 0.5e-6, rel=1e-3)
+    matched = isf.paired_crossings(reference, pushed)
+    assert np.isnan(matched[-1]) and not np.any(np.isnan(matched[:-1]))
+
+
+def test_pairing_without_partners_in_the_window_fails():
+    period = 1 / 1.64e9
+    count = isf.PUSH_SETTLE_CYCLES + isf.PUSH_WINDOW_CYCLES + 3
+    reference = (np.arange(count) + 1) * period
+    # a copy that stopped oscillating after 40 cycles leaves the window without partners
+    with pytest.raises(SimulationError):
+        isf.pushing(reference, reference[:40], 2e-6)
+    # a copy that drifts by a third of a cycle over the run
+    with pytest.raises(SimulationError, match="quarter cycle"):
+        isf.pushing(reference, reference + np.linspace(0, period / 3, count), 2e-6)
