@@ -192,6 +192,13 @@ soalo has one supply pin pair. Its analog blocks are specified at the three corn
      - high
      - low
 
+Supply pushing and supply noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator's varactor taps and the pair's gate bias come from a reference inside the oscillator (two stacked diodes on a copy of the bias current and a resistor string from vss), so the frequency follows vdd only through the device capacitances and a small designed supply term. The row vco_pushing holds the frequency's change per volt of vdd at the middle of the tuning window, in the band nearest 1.64 GHz, within ±5 MHz/V at every corner (vco bench, schematic; figures in Results).
+
+The jitter figure assumes a quiet supply: the noise budget holds no supply term. At the row's bound of 5 MHz/V, white noise of 60 nV/√Hz on vdd gives -133.5 dBc/Hz at 1 MHz offset, 10 dB under the oscillator's own noise, and about 0.03 ps rms over 10 kHz to 50 MHz above a loop bandwidth of 0.9 MHz. A tone of 1 mV at 1 MHz on vdd gives a spur of about -52 dBc. These are calculations from the bound (L = 10·log10((K·v_n/f)²/2) and a spur of 20·log10(K·a/(2·f_m))), not runs; the supply that feeds soalo must stay at or below 60 nV/√Hz from 10 kHz to 50 MHz for the jitter figure to hold.
+
 Registers
 ---------
 
@@ -301,6 +308,10 @@ The runs are named as follows:
 - ac057d7: the next clean-clone run of ``.ci/run`` (2026-12-22), whose loop bench's ten-cycle transistor run takes the default solver in place of klu and ran through at ff.
 - e7e66c7: development runs of ``signoff sim`` on commit e7e66c7, whose divider, cml, model and loop benches drive the divider from the oscillator's least swing at their own corner (0.344, 0.304 and 0.390 V a side at tt, ss and ff, 0.219 V at ss and -40 °C) behind the coil's series elements, with the bias block's currents. The divider's ss figures come from one run with its five mismatch samples and the row at -40 °C, its tt and ff figures from the same bench before its word changes were anchored on the run's own load edges, which moves the word changes and not the circuit.
 - 397c2a4: the clean-clone run of ``.ci/run`` at commit 397c2a4 on 2026-12-22, which ran ``make test`` and with it both sign-off configurations side by side as above, in 2752 s of wall time. At that commit the CML cell is the redrawn one, the pump bench reads the reference spur under the modulator, the vco bench reads the oscillator's stress at the pump's compliance ends (0.25 and 1.45 V at 1.8 V, scaled with vdd) as well as at the window's ends, the gain trim takes the measured charge share of 0.80, and the loop bench's ten transistor cycles start in lock and are judged period by period. soalo ended OPEN on the rows jitter and vco_varactor, both listed in ``signoff/pending``, and cml_div23 ended SIGNOFF PASS. Its figures come from the benches' printouts of that run. Every row that still names c61e0d7 gives the same figures, to the digits printed here, in the run at 397c2a4.
+- b198888: development runs of ``signoff sim signoff/soalo.toml vco`` at tt, ss and ff on commit b198888 (2026-12-23), whose oscillator takes its varactor taps and gate bias from a reference inside it and carries the tank's whole load. The rows at ff, 85 °C and 1.71 V come from the bench's run at those conditions.
+- 58be5b0: development runs of ``signoff sim signoff/soalo.toml divider`` at tt, ss and ff on commit 58be5b0 (2026-12-23), whose circuits are those of b198888.
+- 4583890: a development run of ``signoff sim signoff/soalo.toml flow`` on commit 4583890, whose constraints time the modulator's word against the earliest and latest d edge.
+
 
 .. list-table::
    :header-rows: 1
@@ -437,27 +448,27 @@ The runs are named as follows:
    * - bank_low
      - lowest frequency at the window's low end (GHz)
      - ≤ 1.60
-     - 1.492
-     - 1.414
-     - 1.578
+     - 1.465
+     - 1.386
+     - 1.552
      - schematic
-     - c61e0d7
+     - b198888
    * - bank_high
      - highest frequency at the window's high end (GHz)
      - ≥ 1.68
-     - 1.810
-     - 1.722
-     - 1.905
+     - 1.793
+     - 1.703
+     - 1.893
      - schematic
-     - 397c2a4
+     - b198888
    * - band_overlap
      - least overlap of adjacent bands (% of a step)
      - ≥ 25
-     - 322
-     - 246
-     - 354
+     - 270
+     - 209
+     - 309
      - schematic
-     - c61e0d7
+     - b198888
    * - reference_spur
      - reference spur under the modulator on N = 16.4, at the highest oscillator gain (dBc), with the integer-N spur beside it as information
      - ≤ -40
@@ -509,19 +520,19 @@ The runs are named as follows:
    * - logic_setup_slack
      - worst setup slack, slow and fast corners, 5% derate (ns)
      - ≥ 0, tt
-     - 0.052
+     - 0.173
      - —
      - —
      - routed logic
-     - 397c2a4
+     - 4583890
    * - logic_hold_slack
      - worst hold slack, slow and fast corners, 5% derate (ns)
      - ≥ 0, tt
-     - 0.111
+     - 0.112
      - —
      - —
      - routed logic
-     - 397c2a4
+     - 4583890
    * - logic_routed
      - routing, antenna and DRC violations
      - 0, tt
@@ -565,19 +576,19 @@ The runs are named as follows:
    * - vco_pair_drain_source
      - pair drain-source voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
-     - 1.54
-     - 1.50
-     - 1.58
+     - 1.62
+     - 1.51
+     - 1.71
      - schematic
-     - 397c2a4
+     - b198888
    * - vco_pair_gate_drain
      - pair gate-drain voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
-     - 1.43
-     - 1.23
-     - 1.61
+     - 1.50
+     - 1.24
+     - 1.74
      - schematic
-     - 397c2a4
+     - b198888
    * - vco_switch_gate_drain
      - bank switch gate-drain voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
@@ -585,23 +596,31 @@ The runs are named as follows:
      - 1.73
      - 1.91
      - schematic
-     - 397c2a4
+     - b198888
    * - vco_switch_junction
      - bank switch drain-body voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
-     - 1.39
+     - 1.38
      - 1.25
-     - 1.52
+     - 1.50
      - schematic
-     - 397c2a4
+     - b198888
    * - vco_varactor
      - voltage across a varactor, at the window's and the pump's compliance ends (V)
      - ≤ 2.0
-     - 1.95
-     - 1.80
-     - 1.93
+     - 1.63
+     - 1.55
+     - 1.81
      - schematic
-     - 397c2a4
+     - b198888
+   * - vco_pushing
+     - change of frequency per volt of vdd at fixed vtune, middle tap, band nearest 1.64 GHz (MHz/V)
+     - ±5
+     - +0.71
+     - +1.33
+     - +0.29
+     - schematic
+     - b198888
    * - divider_delay_spread_cold
      - spread of div_out's delay over the moduli 13 to 20, ss at -40 °C (ps)
      - ≤ 2
@@ -623,17 +642,41 @@ The runs are named as follows:
      - ≤ 1.95
      - —
      - —
-     - 1.78
+     - 1.80
      - schematic
-     - 397c2a4
+     - b198888
    * - vco_pair_drain_source_hot
      - pair drain-source voltage, ff at 85 °C and 1.71 V, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
      - —
      - —
-     - 1.68
+     - 1.70
      - schematic
-     - 397c2a4
+     - b198888
+   * - vco_varactor_hot
+     - voltage across a varactor, ff at 85 °C and 1.71 V, at the window's and the pump's compliance ends (V)
+     - ≤ 2.0
+     - —
+     - —
+     - 1.85
+     - schematic
+     - b198888
+   * - bank_low_hot
+     - lowest frequency at the window's low end, ff at 85 °C and 1.71 V (GHz)
+     - ≤ 1.60
+     - —
+     - —
+     - 1.547
+     - schematic
+     - b198888
+   * - bank_high_hot
+     - highest frequency at the window's high end, ff at 85 °C and 1.71 V (GHz)
+     - ≥ 1.68
+     - —
+     - —
+     - 1.880
+     - schematic
+     - b198888
    * - cml_speed
      - highest input frequency of the CML cell into the next cell at the divider's drive, 250 MHz steps (GHz)
      - ≥ 2.0
@@ -643,7 +686,7 @@ The runs are named as follows:
      - extracted
      - e7e66c7
 
-One row is not met, and it stands in ``signoff/pending`` (see Unmet rows and parts not built): jitter at tt. vco_varactor is met with the varactor groups re-placed at 0.30 to 1.65 V, 1.79, 1.66 and 1.93 V at tt, ss and ff (development runs of the vco bench on 6975d80). The loop bench's transistor runs take the default solver, as they have since ac057d7, because with klu the ten-cycle transistor run at ff stopped in the run at c61e0d7, at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. In the run at 397c2a4 the ten transistor cycles start in lock with the modulator's state after the settling run's count, and every divider period and every pump correction in them is judged. A period whose length differs from its word, or a correction that moves the pump node the wrong way, counts as a slip in the rows lock and lock_typical. The model's step starts as the settling run starts, and the two step figures, the rise rate and the rise time, depend on the pump current and R2. The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
+One row is not met, and it stands in ``signoff/pending`` (see Unmet rows and parts not built): jitter at tt. vco_varactor is met with the varactor taps from the oscillator's own reference, 1.63, 1.55 and 1.81 V at tt, ss and ff (development runs of the vco bench on b198888), and at most 1.90 V at the crossings of the ranges. The loop bench's transistor runs take the default solver, as they have since ac057d7, because with klu the ten-cycle transistor run at ff stopped in the run at c61e0d7, at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. In the run at 397c2a4 the ten transistor cycles start in lock with the modulator's state after the settling run's count, and every divider period and every pump correction in them is judged. A period whose length differs from its word, or a correction that moves the pump node the wrong way, counts as a slip in the rows lock and lock_typical. The model's step starts as the settling run starts, and the two step figures, the rise rate and the rise time, depend on the pump current and R2. The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
 
 The jitter's shares at tt are 1.32 ps from the MASH quantisation, 1.70 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.20 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the PFD, 0.03 ps from the divider's delay spread and 0.01 ps from the bias (model bench at tt, 397c2a4, each an estimate). The modulator, divider and folded terms come from one sequence and add as one, and the other shares add in root sum of squares.
 

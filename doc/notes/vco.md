@@ -233,36 +233,38 @@ The supply pushing is taken in the band whose window centre, the mean of its fre
 
 ## Figures at every corner and crossing
 
-The `vco` bench ran by `signoff sim signoff/soalo.toml vco --corner NAME --samples 0 --at temp=T --at vdd=V` at tt, ss and ff and by the same command on `crossings/soalo.toml` at each crossing, with the corner's own temperature and supply, on the schematic with the extracted CML cell. The circuit is that of 946f35f throughout. The runs at tt, tt_low and ff_hot used the bench of 946f35f, whose operating points began with plain Newton steps, and the others the bench of 6ad8c13 or later, which goes to gmin stepping at once (Varactor model out of range). ff_hot is the fast process with low passives at 85 C and 1.71 V, the crossing of the rows vco_pair_gate_drain_hot, vco_pair_drain_source_hot, vco_varactor_hot, bank_low_hot and bank_high_hot.
+The `vco` bench ran by `signoff sim signoff/soalo.toml vco --corner NAME --samples 0` at tt, ss and ff (its run at ff also gave ff at 85 C and 1.71 V, ff_hot) on b198888, and by `make crossings` at each crossing on b198888, with the corner's own temperature and supply, on the schematic with the extracted CML cell. ff_hot is the fast process with low passives at 85 C and 1.71 V, the crossing of the rows vco_pair_gate_drain_hot, vco_pair_drain_source_hot, vco_varactor_hot, bank_low_hot and bank_high_hot.
 
-| corner | bank ends (GHz) | least overlap (%), band | bands reaching | chord gain (MHz/V) | varactor (V), vtune | pair gate-drain, drain-source (V) | switch gate-drain, junction (V) | pushing (MHz/V), band | CPU seconds |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.4649, 1.7923 | 260.6, 31 | 24 to 51 | 30.4 to 37.4 | 1.667, 1.45 | 1.52, 1.64 | 1.82, 1.38 | +1.14, 38 | 546 |
-| ss | 1.3854, 1.7017 | 194.6, 62 | 42 to 63 | 27.8 to 33.0 | 1.524, 0.2375 | 1.26, 1.54 | 1.73, 1.24 | +1.47, 54 | 570 |
-| ff | 1.5523, 1.8925 | 299.4, 31 | 2 to 34 | 32.6 to 40.9 | 1.841, 1.522 | 1.75, 1.73 | 1.91, 1.50 | +0.81, 19 | 920 |
-| ss_cold | 1.3867, 1.7047 | 210.2, 62 | 42 to 63 | 28.7 to 34.9 | 1.450, 0.2375 | 1.01, 1.45 | 1.72, 1.13 | +2.93, 54 | 657 |
-| ff_hot | 1.5478, 1.8808 | 262.1, 31 | 4 to 35 | 33.2 to 41.0 | 1.898, 1.377 | 1.86, 1.73 | 1.74, 1.56 | -0.77, 20 | 710 |
-| tt_high | 1.3834, 1.7054 | 253.6, 62 | 42 to 63 | 31.5 to 38.0 | 1.506, 1.45 | 1.29, 1.56 | 1.82, 1.25 | +1.54, 54 | 560 |
-| tt_low | 1.5553, 1.8865 | 234.4, 31 | 3 to 33 | 29.2 to 35.4 | 1.927, 1.45 | 1.88, 1.78 | 1.83, 1.58 | -0.33, 19 | 745 |
-| ss_low | 1.5574, 1.8805 | 177.9, 31 | 3 to 33 | 25.8 to 30.7 | 1.900, 1.377 | 1.85, 1.82 | 1.74, 1.57 | -4.54, 19 | 662 |
-| ff_high | 1.3808, 1.7087 | 316.7, 62 | 42 to 63 | 35.1 to 43.0 | 1.506, 1.522 | 1.26, 1.57 | 1.90, 1.23 | +1.70, 54 | 601 |
+| corner | bank ends (GHz) | least overlap (%) | chord gain (MHz/V) | varactor (V), vtune | pair gate-drain, drain-source (V) | switch gate-drain, junction (V) | pushing (MHz/V), band | CPU seconds |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.4649, 1.7933 | 269.9 | 31.1 to 38.7 | 1.634, 1.45 | 1.50, 1.62 | 1.82, 1.38 | +0.71, 38 | 790 |
+| ss | 1.3857, 1.7031 | 209.3 | 28.9 to 34.7 | 1.548, 0.2375 | 1.24, 1.51 | 1.73, 1.25 | +1.33, 54 | 503 |
+| ff | 1.5521, 1.8931 | 308.7 | 33.1 to 41.9 | 1.808, 1.5225 | 1.74, 1.71 | 1.91, 1.50 | +0.29, 19 | 778 |
+| ss_cold | 1.3873, 1.7066 | 223.3 | 29.9 to 36.4 | 1.450, 0.2375 | 1.01, 1.45 | 1.72, 1.13 | +2.29, 54 | 608 |
+| ff_hot | 1.5471, 1.8800 | 266.3 | 33.1 to 41.4 | 1.846, 1.3775 | 1.80, 1.70 | 1.74, 1.55 | -0.38, 20 | 779 |
+| tt_high | 1.3837, 1.7066 | 266.6 | 32.4 to 39.4 | 1.471, 1.45 | 1.27, 1.54 | 1.82, 1.25 | +1.06, 54 | 558 |
+| tt_low | 1.5550, 1.8870 | 246.1 | 29.7 to 36.5 | 1.887, 1.45 | 1.85, 1.76 | 1.83, 1.58 | -0.64, 19 | 781 |
+| ss_low | 1.5569, 1.8803 | 192.6 | 26.5 to 32.1 | 1.902, 0.2375 | 1.78, 1.78 | 1.74, 1.57 | -3.27, 19 | 744 |
+| ff_high | 1.3810, 1.7098 | 327.6 | 35.9 to 44.1 | 1.471, 1.5225 | 1.25, 1.56 | 1.90, 1.23 | +1.12, 54 | 548 |
 
-Every row of the bench is met at all nine runs. The varactor stays at or below 1.93 V, the bank's low end at or below 1.558 GHz where the passives are low and its high end at or above 1.701 GHz where they are high. The pushing lies between -4.5 MHz/V (ss_low) and +2.9 MHz/V (ss_cold). It is lowest with low passives and heat, where the taps follow the supply most (Tap reference). Every largest varactor voltage comes from band 63 at the pump's upper compliance end, except at ss and ss_cold, where it comes at the floor. At tt the bank's ends sit 30 and 21 MHz lower than on ecb1eaa, and the low-passive runs leave 42 to 52 MHz below 1.60 GHz. The least gain, 25.8 MHz/V at ss_low, and the pushing there are the figures nearest their limits.
+Every row of the bench is met at all nine runs. The varactor stays at or below 1.902 V (ss_low), 98 mV under the row, the bank's low end at or below 1.557 GHz where the passives are low and its high end at or above 1.703 GHz where they are high (ss, 23 MHz over 1.68 GHz). The pushing lies between -3.27 MHz/V (ss_low) and +2.29 MHz/V (ss_cold). It is lowest with low passives and heat, where the taps follow the supply most (Tap reference). The least gain, 26.5 MHz/V at ss_low, and the pushing there are the figures nearest their limits. The CPU seconds are the bench's own figure, with five to eight other simulations on the machine.
+
+On the circuit of 946f35f, the first tap reference, the same bench gave the varactor at most 1.927 V (tt_low), the pushing -4.54 to +2.93 MHz/V, and the gain's top step 9.1% and 16.2% under the chord at tt and ss (Gain flatness). The circuits of c166fd2 to f039ef9 lowered the string's resistance, lifted the taps by 20 to 50 mV, moved the fingers of groups e and f, took xmcopy's gate behind the tail filter and decoupled tf.
 
 The figures before, on the circuit of ecb1eaa, are those of the same bench at tt on ecb1eaa (378 CPU seconds) and, at ss and ff, those of 6975d80 (Stress at the compliance ends), whose oscillator cells are the same. The design review gives, for the crossings at ecb1eaa, a varactor voltage of 2.006 V at tt_low, 1.999 V at ss_low and 1.956 V at ff_hot, and bank low ends of 1.613 GHz at tt_low and 1.5918 GHz at ss_low. ss_cold, tt_high and ff_high were not run on ecb1eaa. The pushing before comes from development runs of the characterisation on ecb1eaa's circuit at 0.85 V scaled with the corner's supply (Tap reference): -14.8 MHz/V at tt in band 33, -15.4 at ss in band 50 and -13.6 at ff in band 15. The design review gives -35.3 MHz/V at tt in band 33 from frequencies that moved 1.8 MHz for each 50 mV, where these runs moved 0.7 MHz. The cause of the difference was not found.
 
 | figure, before and after | tt | ss | ff |
 |---|---|---|---|
-| band_low_ghz | 1.4946, 1.4649 | 1.4157, 1.3854 | 1.5810, 1.5523 |
-| band_high_ghz | 1.8130, 1.7923 | 1.7249, 1.7017 | 1.9095, 1.8925 |
-| overlap_pct | 315.3, 260.6 | 239.3, 194.6 | 347.3, 299.4 |
-| chord gain (MHz/V) | 30.3 to 38.4, 30.4 to 37.4 | 29.5 to 36.5, 27.8 to 33.0 | 31.7 to 39.1, 32.6 to 40.9 |
-| varactor (V) | 1.79, 1.67 | 1.66, 1.52 | 1.93, 1.84 |
-| pair gate-drain, drain-source (V) | 1.44, 1.55; 1.52, 1.64 | 1.24, 1.50; 1.26, 1.54 | 1.62, 1.59; 1.75, 1.73 |
-| pushing (MHz/V) | -14.8, +1.14 | -15.4, +1.47 | -13.6, +0.81 |
-| CPU seconds | 378, 547 | 340, 570 | 352, 920 |
+| band_low_ghz | 1.4946, 1.4649 | 1.4157, 1.3857 | 1.5810, 1.5521 |
+| band_high_ghz | 1.8130, 1.7933 | 1.7249, 1.7031 | 1.9095, 1.8931 |
+| overlap_pct | 315.3, 269.9 | 239.3, 209.3 | 347.3, 308.7 |
+| chord gain (MHz/V) | 30.3 to 38.4, 31.1 to 38.7 | 29.5 to 36.5, 28.9 to 34.7 | 31.7 to 39.1, 33.1 to 41.9 |
+| varactor (V) | 1.79, 1.63 | 1.66, 1.55 | 1.93, 1.81 |
+| pair gate-drain, drain-source (V) | 1.44, 1.55; 1.50, 1.62 | 1.24, 1.50; 1.24, 1.51 | 1.62, 1.59; 1.74, 1.71 |
+| pushing (MHz/V) | -14.8, +0.71 | -15.4, +1.33 | -13.6, +0.29 |
+| CPU seconds | 378, 790 | 340, 503 | 352, 778 |
 
-The CPU time grew by about half. div_retime's three flops on the tank add their devices to every point, more bands reach the range where the bank is wider, and the three pushing points add about 30 seconds.
+The CPU time grew by a half to a whole. div_retime's three flops on the tank add their devices to every point, more bands reach the range where the bank is wider, the three pushing points add about 30 seconds, and every operating point now goes through gmin stepping.
 
 ### Gain flatness
 
