@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all setup rtl layout bias-current layout-plot unit rtl-test test loop loop-whole divider logic logic-synth model-params crossings divider-sweep clean
+.PHONY: all setup rtl layout bias-current layout-plot unit rtl-test test results loop loop-whole divider logic logic-synth model-params crossings divider-sweep clean
 
 all: rtl layout
 
@@ -41,14 +41,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole sign-off, every configuration in signoff/, side by side: the cml cell's short run
 # then shares the processors with the loop's instead of adding its time to it. Each printout
 # follows once all have ended, and a failed configuration fails the target.
+# The commit, start date and state of the tree are taken before the runs and written beside each
+# report once its run has ended, because signoff empties build/signoff/NAME as it starts.
 test: setup rtl layout logic-synth unit rtl-test
 	@mkdir -p $(BUILD)/test; rm -f $(BUILD)/test/*.status; \
+	commit=$$(git rev-parse HEAD 2>/dev/null); date=$$(date -u +%F); \
+	tree=clean; [ -z "$$(git status --porcelain --untracked-files=no 2>&1)" ] || tree=modified; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	    { $(SIGNOFF) run $$config > $(BUILD)/test/$$name.log 2>&1; echo $$? > $(BUILD)/test/$$name.status; } & \
+	    { $(SIGNOFF) run $$config > $(BUILD)/test/$$name.log 2>&1; echo $$? > $(BUILD)/test/$$name.status; \
+	      mkdir -p $(BUILD)/signoff/$$name; \
+	      printf 'commit = %s\ndate = %s\ntree = %s\nconfig = %s\n' "$$commit" "$$date" "$$tree" "$$config" \
+	          > $(BUILD)/signoff/$$name/commit.txt; } & \
 	done; wait; \
 	failed=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat $(BUILD)/test/$$name.log; \
 	    [ "$$(cat $(BUILD)/test/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$config"; done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
+
+# the results tables of the README and the datasheet, from the reports and commit records that make test leaves
+results:
+	$(PYTHON) doc/results.py --runs $(BUILD)/signoff README.md doc/datasheet.rst
 
 # the loop bench at the typical corner: the settling run (fitted oscillator and divider, transistor pfd, pump,
 # filter and bias) and ten reference cycles of the whole transistor loop in lock, with the lock transient
