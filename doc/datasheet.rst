@@ -302,6 +302,8 @@ The runs are named as follows:
 - e7e66c7: development runs of ``signoff sim`` on commit e7e66c7, whose divider, cml, model and loop benches drive the divider from the oscillator's least swing at their own corner (0.344, 0.304 and 0.390 V a side at tt, ss and ff, 0.219 V at ss and -40 °C) behind the coil's series elements, with the bias block's currents. The divider's ss figures come from one run with its five mismatch samples and the row at -40 °C, its tt and ff figures from the same bench before its word changes were anchored on the run's own load edges, which moves the word changes and not the circuit.
 - 397c2a4: the clean-clone run of ``.ci/run`` at commit 397c2a4 on 2026-12-22, which ran ``make test`` and with it both sign-off configurations side by side as above, in 2752 s of wall time. At that commit the CML cell is the redrawn one, the pump bench reads the reference spur under the modulator, the vco bench reads the oscillator's stress at the pump's compliance ends (0.25 and 1.45 V at 1.8 V, scaled with vdd) as well as at the window's ends, the gain trim takes the measured charge share of 0.80, and the loop bench's ten transistor cycles start in lock and are judged period by period. soalo ended OPEN on the rows jitter and vco_varactor, both listed in ``signoff/pending``, and cml_div23 ended SIGNOFF PASS. Its figures come from the benches' printouts of that run. Every row that still names c61e0d7 gives the same figures, to the digits printed here, in the run at 397c2a4.
 
+.. begin results table
+
 .. list-table::
    :header-rows: 1
    :widths: 17 25 12 9 9 9 10 9
@@ -642,6 +644,8 @@ The runs are named as follows:
      - 5.50
      - extracted
      - e7e66c7
+
+.. end results table
 
 One row is not met, and it stands in ``signoff/pending`` (see Unmet rows and parts not built): jitter at tt. vco_varactor is met with the varactor groups re-placed at 0.30 to 1.65 V, 1.79, 1.66 and 1.93 V at tt, ss and ff (development runs of the vco bench on 6975d80). The loop bench's transistor runs take the default solver, as they have since ac057d7, because with klu the ten-cycle transistor run at ff stopped in the run at c61e0d7, at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. In the run at 397c2a4 the ten transistor cycles start in lock with the modulator's state after the settling run's count, and every divider period and every pump correction in them is judged. A period whose length differs from its word, or a correction that moves the pump node the wrong way, counts as a slip in the rows lock and lock_typical. The model's step starts as the settling run starts, and the two step figures, the rise rate and the rise time, depend on the pump current and R2. The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
 

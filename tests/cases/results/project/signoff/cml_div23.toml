@@ -1,0 +1,1 @@
+include = "signoff/cml_div23.limits.toml"

@@ -23,6 +23,8 @@ The two CML 2/3 cells are instances of the one drawn block, which `layout/cml_di
 
 Every figure below comes from the schematic, from the extracted layout of the CML cell or from the model, as its row says, and names the run that made it. A schematic figure is that of the blocks' schematics with the extracted netlist of the CML cell, which every transistor bench of `signoff/soalo.toml` simulates. `signoff run signoff/soalo.toml` judges the rows of the specification at tt, ss and ff. Rows not met yet are listed, with their reasons, in `signoff/pending`.
 
+<!-- begin results table -->
+
 | figure | tt | ss | ff | source and bench |
 |---|---|---|---|---|
 | bank at the window ends (GHz) | 1.492 to 1.810 | 1.414 to 1.723 | 1.578 to 1.905 | schematic, vco |
@@ -62,6 +64,8 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 | total power, analog in lock and logic (mW) | 23.04 | | | schematic loop and routed logic, goal (397c2a4) |
 | CML 2/3 cell: highest input frequency into the next cell, at the divider's drive (GHz) | 4.75 | 3.75 | 5.5 | extracted, cml (cml_div23.toml, e7e66c7) |
 | CML 2/3 cell: area (um2), extracted wiring (fF) | 5325, 397 | | | layout, lvs and pex (cml_div23.toml, b9d2576) |
+
+<!-- end results table -->
 
 The noise budget's shares of the jitter at tt are 1.32 ps from the MASH quantisation, 1.70 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.20 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.03 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt on e7e66c7, whose divider characterisation takes the oscillator's own swing; 2.32 ps on f271a91 and 2.24 ps with a charge share of 0.86 in the clean-clone run at b9d2576). The jitter row is missed, at 2.30 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
 
@@ -144,6 +148,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with
 | `make vco-tuning`, `make phase-noise` | run the oscillator sweep and the model bench at tt behind the datasheet's plots, and draw them |
 | `make loop-whole` | runs the single transistor loop through settling and the window at tt, about 3 CPU-hours, and records its printout |
 | `make model-params` | writes the model's parameters at tt, which the logic bench reads |
+| `make results` | writes the results tables of this README and of the datasheet from the reports of the last `make test` |
 | `make test` | draws the CML cell, builds and synthesises the logic, runs the unit tests and the modulator bench, then `signoff run` on every configuration in `signoff/`, side by side |
 
 On a fresh machine of this kind, with the tools above in place, these two commands set the project up and run the whole sign-off:
