@@ -313,6 +313,8 @@ The runs are named as follows:
 - 4583890: a development run of ``signoff sim signoff/soalo.toml flow`` on commit 4583890, whose constraints time the modulator's word against the earliest and latest d edge.
 
 
+.. begin results table
+
 .. list-table::
    :header-rows: 1
    :widths: 17 25 12 9 9 9 10 9
@@ -685,6 +687,8 @@ The runs are named as follows:
      - 5.50
      - extracted
      - e7e66c7
+
+.. end results table
 
 One row is not met, and it stands in ``signoff/pending`` (see Unmet rows and parts not built): jitter at tt. vco_varactor is met with the varactor taps from the oscillator's own reference, 1.63, 1.55 and 1.81 V at tt, ss and ff (development runs of the vco bench on b198888), and at most 1.90 V at the crossings of the ranges. The loop bench's transistor runs take the default solver, as they have since ac057d7, because with klu the ten-cycle transistor run at ff stopped in the run at c61e0d7, at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. In the run at 397c2a4 the ten transistor cycles start in lock with the modulator's state after the settling run's count, and every divider period and every pump correction in them is judged. A period whose length differs from its word, or a correction that moves the pump node the wrong way, counts as a slip in the rows lock and lock_typical. The model's step starts as the settling run starts, and the two step figures, the rise rate and the rise time, depend on the pump current and R2. The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
 
