@@ -23,7 +23,7 @@ GAIN_UNIT_A = 3e-6 * 0.80  # the gain trim's unit: 3 uA times the pump's charge 
 
 # the modulated run is redone from the last two until the mean charge a cycle is this small
 LOCK_CHARGE_C = 0.2e-15
-LOCK_RUNS = 3
+LOCK_RUNS = 5
 
 
 def oscillator_gains(work, header, netlist, vdd):
@@ -132,7 +132,8 @@ def modulated_figures(bench, work, gain, gain_code, trim_code, offsets, charges)
         if abs(net) <= LOCK_CHARGE_C:
             break
         if len(tried) == LOCK_RUNS:
-            raise pump_char.SimulationError(f"the modulated run nets {net * 1e15:.3f} fC a cycle after {LOCK_RUNS} runs")
+            found = ", ".join(f"{charge * 1e15:.3f} fC at {offset * 1e12:.1f} ps" for offset, charge in tried)
+            raise pump_char.SimulationError(f"the modulated run nets {net * 1e15:.3f} fC a cycle after {LOCK_RUNS} runs ({found})")
         shift = pump_measure.next_lock_offset(tried, slope)
 
     return {

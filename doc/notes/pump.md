@@ -123,6 +123,8 @@ The figures below come from `signoff sim signoff/soalo.toml pump --corner tt,ss,
 | shift that nets zero, as run and from the static curve (ps) | -4.5, 4.5 | 0.9, 9.7 | 0.3, 9.9 |
 | CPU of the nominal run (s) | 363 | 430 | 344 |
 
+The secant search stopped after three runs until 58be5b0. At ss with low passives, 85 C and 1.71 V (`make crossings` at 58be5b0) the third run still netted -0.228 fC a cycle, and the bench failed, so it now takes up to five runs and its error lists every shift tried with its charge.
+
 The line at the reference lies 21 to 23 dB above the integer-N figure, close to the -80 dBc that the review's estimate from the 430 ps wander gives (design review, Review of the calibrated loop), and 35 dB inside the -40 dBc row. The modulated runs add about 220 to 300 CPU seconds to each nominal run (146, 124 and 136 s at tt, ss and ff in the clean-clone run at b9d2576). The static curve's zero and the modulated run's differ by 5 to 10 ps, so the curve alone does not give the lock point to the 0.2 fC asked, and the secant takes one or two more runs.
 
 ## Charge asymmetry and the folded term
