@@ -44,7 +44,7 @@ xrgn gn vgate vss sky130_fd_pr__res_high_po_0p35 l=19 ; matches xrgp
 * the group taps and the gate bias hang from two stacked low-threshold diodes on a copy of ib, not from
 * a share of vdd. at 20 ua the pair sits near its zero-temperature point, and the short resistor above it
 * adds a small drift of the opposite sign
-xmcopy mirror tailgate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches xmref: 20 uA, its gate behind the tail's filter, so that the flicker of xmref and of the bias block stays off the taps
+xmcopy mirror tailgate vss vss sky130_fd_pr__nfet_01v8 w=11 l=4 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; 20 uA from xmref's gate, long so that its own flicker and channel noise stay off the taps; its gate behind the tail's filter keeps the flicker of xmref and of the bias block off as well
 xpdiode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 160 um: weak inversion, so that xpfeed stays saturated with 0.15 V of drain
 xpfeed tf mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 m=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1.2 times xpdiode: 24 uA, the string's 5.5 uA included
 xrtop tf top vss sky130_fd_pr__res_xhigh_po_0p35 l=0.15 ; lifts tf about 20 mV above the stack
