@@ -56,6 +56,10 @@ Each tap also carries its group's coupling capacitors through the 20 kΩ feeds, 
 
 A common move of the taps acts as a move of vtune the other way, so the reference's low-frequency noise reaches the frequency with nearly the whole tuning gain. The model bench on c166fd2, with xmcopy's gate on ib, gave vco_noise_dbc = -116.7 dBc/Hz, with a slow flicker part of -118.0 dBc/Hz at 1 MHz, most of it from the mirror group (-120.2 dBc/Hz). Its largest generators were xmcopy (-121.9 dBc/Hz), xmref (-122.8 dBc/Hz) and the bias core's xmn1 (-127.1 dBc/Hz). xmref and the bias core reached the taps through the ib node, so xmcopy now takes its gate from tailgate behind the tail's 22 kHz filter. That filter's bypass ties tailgate to ib until the tail has settled, so the taps settle with the tail.
 
+### Copy device's own noise
+
+With xmcopy at 3/0.25, the size of xmref, the model bench at tt on 58be5b0 gave vco_noise_dbc = -115.6 dBc/Hz, against -122.9 dBc/Hz on the vdd ladder, and jitter_ps = 2.42 against 2.33 ps (estimates). Its largest flicker generator was xmcopy itself at -116.9 dBc/Hz, ahead of the tail (-128.4 dBc/Hz), since the tail filter keeps the noise of its gate off the taps but not that of its channel. A .noise run of the bias block and the oscillator with the tank held at vdd (development deck, schematic, tt) gave 105 nV/√Hz at tf at 1 MHz. With xmcopy at 5/1.5 it fell to 40 nV/√Hz, of which 33 nV/√Hz came from xmcopy, 15 and 14 nV/√Hz from the pMOS mirror and 8 and 7 nV/√Hz from the diodes. At a fixed current a strongly inverted device's flicker current falls with the square of its length, and its channel noise with its gm, so xmcopy is now 11/4, which carries 19.5 µA at tt from xmref's gate (19.4 and 20.3 µA at ss and ff) and leaves tf 8 mV lower at tt and within 3 mV at ss and ff. tf's noise at 1 MHz is 32, 34 and 29 nV/√Hz at tt, ss and ff, and xmcopy's part 21 nV/√Hz at tt.
+
 ### First stack near the supply
 
 The first stack was sized for a top at 1.60 to 1.65 V, the old top group's bias. That left a feed of 16/1 0.06 to 0.11 V of drain at 1.71 V, in triode, so the top followed vdd by 18 to 45% per volt, most at 85 °C and with low passives (development operating points). The stack then sat at 1.45 V, which left that feed 0.26 V at 1.71 V. The feed is now ten and twelve times wider and in weak inversion.
