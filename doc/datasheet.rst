@@ -308,8 +308,7 @@ The runs are named as follows:
 - ac057d7: the next clean-clone run of ``.ci/run`` (2026-12-22), whose loop bench's ten-cycle transistor run takes the default solver in place of klu and ran through at ff.
 - e7e66c7: development runs of ``signoff sim`` on commit e7e66c7, whose divider, cml, model and loop benches drive the divider from the oscillator's least swing at their own corner (0.344, 0.304 and 0.390 V a side at tt, ss and ff, 0.219 V at ss and -40 °C) behind the coil's series elements, with the bias block's currents. The divider's ss figures come from one run with its five mismatch samples and the row at -40 °C, its tt and ff figures from the same bench before its word changes were anchored on the run's own load edges, which moves the word changes and not the circuit.
 - 397c2a4: the clean-clone run of ``.ci/run`` at commit 397c2a4 on 2026-12-22, which ran ``make test`` and with it both sign-off configurations side by side as above, in 2752 s of wall time. At that commit the CML cell is the redrawn one, the pump bench reads the reference spur under the modulator, the vco bench reads the oscillator's stress at the pump's compliance ends (0.25 and 1.45 V at 1.8 V, scaled with vdd) as well as at the window's ends, the gain trim takes the measured charge share of 0.80, and the loop bench's ten transistor cycles start in lock and are judged period by period. soalo ended OPEN on the rows jitter and vco_varactor, both listed in ``signoff/pending``, and cml_div23 ended SIGNOFF PASS. Its figures come from the benches' printouts of that run. Every row that still names c61e0d7 gives the same figures, to the digits printed here, in the run at 397c2a4.
-- b198888: development runs of ``signoff sim signoff/soalo.toml vco`` at tt, ss and ff on commit b198888 (2026-12-23), whose oscillator takes its varactor taps and gate bias from a reference inside it and carries the tank's whole load. The rows at ff, 85 °C and 1.71 V come from the bench's run at those conditions.
-- 58be5b0: development runs of ``signoff sim signoff/soalo.toml divider`` at tt, ss and ff on commit 58be5b0 (2026-12-23), whose circuits are those of b198888.
+- 1d22560: development runs of ``signoff sim signoff/soalo.toml`` on commit 1d22560 (2026-12-23), the vco and divider benches at tt, ss and ff and the model bench at tt, whose oscillator takes its varactor taps and gate bias from a reference inside it and carries the tank's whole load. The rows at ff, 85 °C and 1.71 V come from the vco bench's run at the crossing ff_hot of ``make crossings`` on the same commit, which has those conditions.
 - 4583890: a development run of ``signoff sim signoff/soalo.toml flow`` on commit 4583890, whose constraints time the modulator's word against the earliest and latest d edge.
 
 
@@ -426,11 +425,11 @@ The runs are named as follows:
    * - jitter
      - integrated jitter, 10 kHz to 50 MHz, N = 16.4 (ps rms)
      - ≤ 2.0, tt
-     - 2.30, unmet
+     - 2.40, unmet
      - —
      - —
      - model estimate
-     - e7e66c7
+     - 1d22560
    * - cold_start
      - band search, gain trim and lock, worst channel (µs)
      - ≤ 120
@@ -442,11 +441,11 @@ The runs are named as follows:
    * - vco_phase_noise (stretch)
      - free-running oscillator at 1 MHz (dBc/Hz)
      - ≤ -114, tt
-     - -123.5
+     - -121.5
      - —
      - —
      - model estimate
-     - c61e0d7
+     - 1d22560
    * - bank_low
      - lowest frequency at the window's low end (GHz)
      - ≤ 1.60
@@ -454,23 +453,23 @@ The runs are named as follows:
      - 1.386
      - 1.552
      - schematic
-     - b198888
+     - 1d22560
    * - bank_high
      - highest frequency at the window's high end (GHz)
      - ≥ 1.68
-     - 1.793
-     - 1.703
+     - 1.794
+     - 1.704
      - 1.893
      - schematic
-     - b198888
+     - 1d22560
    * - band_overlap
      - least overlap of adjacent bands (% of a step)
      - ≥ 25
-     - 270
-     - 209
-     - 309
+     - 272
+     - 210
+     - 308
      - schematic
-     - b198888
+     - 1d22560
    * - reference_spur
      - reference spur under the modulator on N = 16.4, at the highest oscillator gain (dBc), with the integer-N spur beside it as information
      - ≤ -40
@@ -579,18 +578,18 @@ The runs are named as follows:
      - pair drain-source voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
      - 1.62
-     - 1.51
-     - 1.71
+     - 1.52
+     - 1.70
      - schematic
-     - b198888
+     - 1d22560
    * - vco_pair_gate_drain
      - pair gate-drain voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
      - 1.50
-     - 1.24
-     - 1.74
+     - 1.25
+     - 1.73
      - schematic
-     - b198888
+     - 1d22560
    * - vco_switch_gate_drain
      - bank switch gate-drain voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
@@ -598,7 +597,7 @@ The runs are named as follows:
      - 1.73
      - 1.91
      - schematic
-     - b198888
+     - 1d22560
    * - vco_switch_junction
      - bank switch drain-body voltage, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
@@ -606,23 +605,23 @@ The runs are named as follows:
      - 1.25
      - 1.50
      - schematic
-     - b198888
+     - 1d22560
    * - vco_varactor
      - voltage across a varactor, at the window's and the pump's compliance ends (V)
      - ≤ 2.0
      - 1.63
-     - 1.55
+     - 1.53
      - 1.81
      - schematic
-     - b198888
+     - 1d22560
    * - vco_pushing
      - change of frequency per volt of vdd at fixed vtune, middle tap, band nearest 1.64 GHz (MHz/V)
      - ±5
-     - +0.71
-     - +1.33
-     - +0.29
+     - +2.10
+     - +2.89
+     - +1.63
      - schematic
-     - b198888
+     - 1d22560
    * - divider_delay_spread_cold
      - spread of div_out's delay over the moduli 13 to 20, ss at -40 °C (ps)
      - ≤ 2
@@ -644,41 +643,41 @@ The runs are named as follows:
      - ≤ 1.95
      - —
      - —
-     - 1.80
+     - 1.88
      - schematic
-     - b198888
+     - 1d22560
    * - vco_pair_drain_source_hot
      - pair drain-source voltage, ff at 85 °C and 1.71 V, at the window's and the pump's compliance ends (V)
      - ≤ 1.95
      - —
      - —
-     - 1.70
+     - 1.75
      - schematic
-     - b198888
+     - 1d22560
    * - vco_varactor_hot
      - voltage across a varactor, ff at 85 °C and 1.71 V, at the window's and the pump's compliance ends (V)
      - ≤ 2.0
      - —
      - —
-     - 1.85
+     - 1.87
      - schematic
-     - b198888
+     - 1d22560
    * - bank_low_hot
      - lowest frequency at the window's low end, ff at 85 °C and 1.71 V (GHz)
      - ≤ 1.60
      - —
      - —
-     - 1.547
+     - 1.548
      - schematic
-     - b198888
+     - 1d22560
    * - bank_high_hot
      - highest frequency at the window's high end, ff at 85 °C and 1.71 V (GHz)
      - ≥ 1.68
      - —
      - —
-     - 1.880
+     - 1.883
      - schematic
-     - b198888
+     - 1d22560
    * - cml_speed
      - highest input frequency of the CML cell into the next cell at the divider's drive, 250 MHz steps (GHz)
      - ≥ 2.0
@@ -690,9 +689,9 @@ The runs are named as follows:
 
 .. end results table
 
-One row is not met, and it stands in ``signoff/pending`` (see Unmet rows and parts not built): jitter at tt. vco_varactor is met with the varactor taps from the oscillator's own reference, 1.63, 1.55 and 1.81 V at tt, ss and ff (development runs of the vco bench on b198888), and at most 1.90 V at the crossings of the ranges. The loop bench's transistor runs take the default solver, as they have since ac057d7, because with klu the ten-cycle transistor run at ff stopped in the run at c61e0d7, at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. In the run at 397c2a4 the ten transistor cycles start in lock with the modulator's state after the settling run's count, and every divider period and every pump correction in them is judged. A period whose length differs from its word, or a correction that moves the pump node the wrong way, counts as a slip in the rows lock and lock_typical. The model's step starts as the settling run starts, and the two step figures, the rise rate and the rise time, depend on the pump current and R2. The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
+One row is not met, and it stands in ``signoff/pending`` (see Unmet rows and parts not built): jitter at tt. vco_varactor is met with the varactor taps from the oscillator's own reference, 1.63, 1.53 and 1.81 V at tt, ss and ff (development runs of the vco bench on 1d22560), and at most 1.89 V at the crossings of the ranges. The loop bench's transistor runs take the default solver, as they have since ac057d7, because with klu the ten-cycle transistor run at ff stopped in the run at c61e0d7, at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. In the run at 397c2a4 the ten transistor cycles start in lock with the modulator's state after the settling run's count, and every divider period and every pump correction in them is judged. A period whose length differs from its word, or a correction that moves the pump node the wrong way, counts as a slip in the rows lock and lock_typical. The model's step starts as the settling run starts, and the two step figures, the rise rate and the rise time, depend on the pump current and R2. The untrimmed static phase error is a stretch row, printed and not judged, and without trim the pump's mismatch carries it past 25 ps at every corner, which the trim code removes.
 
-The jitter's shares at tt are 1.32 ps from the MASH quantisation, 1.70 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.20 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the PFD, 0.03 ps from the divider's delay spread and 0.01 ps from the bias (model bench at tt, 397c2a4, each an estimate). The modulator, divider and folded terms come from one sequence and add as one, and the other shares add in root sum of squares.
+The jitter's shares at tt are 1.49 ps from the MASH quantisation, 1.69 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.21 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the PFD, 0.03 ps from the divider's delay spread and 0.01 ps from the bias (model bench at tt, 1d22560, each an estimate). The modulator, divider and folded terms come from one sequence and add as one, and the other shares add in root sum of squares.
 
 Other figures describe the blocks that the rows judge, each from the run that its source names.
 

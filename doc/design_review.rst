@@ -380,7 +380,7 @@ The landed design was read for the benches that judge it as the chip runs, with 
    * - 48
      - On the landed design the varactor reached 2.006 V at tt with low passives against the 2.0 V row, 1.999 V at ss with low passives and 1.956 V at ff with low passives, 85 °C and 1.71 V, and the bank's low end sat 8 MHz under 1.60 GHz at ss with low passives. The recorded crossing table predated the compliance-end points and the re-placed varactor groups.
      - serious
-     - The taps and the gate bias come from a reference inside the oscillator that follows neither the supply nor the passives' spread (finding 60), group f at 9 fingers and group e at 3 hold the gain at the window's top, and the tank carries its whole load (finding 53). ``make crossings`` on the mended circuit (b198888 to 58be5b0, which differ only in how the benches read ngspice's logs) gives the varactor at most 1.902 V (ss_low), the bank's low end at most 1.557 GHz where the passives are low and its high end at least 1.703 GHz where they are high (vco bench, schematic). The rows vco_varactor_hot, bank_low_hot and bank_high_hot judge ff at 85 °C and 1.71 V in every sign-off run, beside the pair's hot rows.
+     - The taps and the gate bias come from a reference inside the oscillator that follows neither the supply nor the passives' spread (finding 60), group f at 9 fingers and group e at 3 hold the gain at the window's top, and the tank carries its whole load (finding 53). ``make crossings`` on the mended circuit (1d22560) and the vco bench at tt, ss and ff give the varactor at most 1.892 V (tt_low), the bank's low end at most 1.558 GHz where the passives are low and its high end at least 1.7035 GHz where they are high (vco bench, schematic). The rows vco_varactor_hot, bank_low_hot and bank_high_hot judge ff at 85 °C and 1.71 V in every sign-off run, beside the pair's hot rows.
      - Rows vco_varactor, vco_varactor_hot, bank_low, bank_high, bank_low_hot and bank_high_hot (vco bench); ``benches/results/crossings.txt`` (``make crossings``).
    * - 50
      - The flow wrote each corner's slew, capacitance and fanout violators and never read them, so a routed block with electrical violations reported 0.
@@ -400,10 +400,10 @@ The landed design was read for the benches that judge it as the chip runs, with 
    * - 53
      - The vco bench, the divider's drive and the characterisation loaded the tank with cell 1 and the LO buffer alone, without div_retime's tank clock input or the parents' wire estimates, and vco.spice held no estimate of the tank's own wiring or of the MIM bottom plates, which the kit's model leaves out.
      - minor
-     - vco.spice carries each MIM bottom plate as a capacitance to vss from the technology LEF's met3 figures (12.4 aF/µm² and 41 aF/µm of edge), with the couplings' plates on the tank, and 30 fF a side of tank wiring. The characterisation deck, which the vco bench, the drive, the pump's gain points and the model share, holds div_retime with cell 1's outputs on its clock inputs and reads the parents' tank wires from soalo.spice and divider.spice. At tt the bank's ends moved from 1.4946 and 1.8130 GHz to 1.4649 and 1.7933 GHz, with the reference of finding 60, and at ss its high end is 1.7031 GHz (vco bench at b198888 against 6975d80, schematic).
+     - vco.spice carries each MIM bottom plate as a capacitance to vss from the technology LEF's met3 figures (12.4 aF/µm² and 41 aF/µm of edge), with the couplings' plates on the tank, and 30 fF a side of tank wiring. The characterisation deck, which the vco bench, the drive, the pump's gain points and the model share, holds div_retime with cell 1's outputs on its clock inputs and reads the parents' tank wires from soalo.spice and divider.spice. At tt the bank's ends moved from 1.4946 and 1.8130 GHz to 1.4650 and 1.7935 GHz, with the reference of finding 60, and at ss its high end is 1.7035 GHz (vco bench at 1d22560 against 6975d80, schematic).
      - Rows bank_low and bank_high (vco bench); ``tests/test_vco_char.py`` (the parents' wires by side, a missing or garbled line, the loaded deck).
    * - 60
      - The frequency followed the supply at about its own tuning gain, because the varactor taps and the pair's gate bias were fractions of vdd, and no row or datasheet line bounded it.
      - serious
-     - A copy of the tail's filtered bias current feeds two stacked low-threshold diodes and a resistor string from vss, whose taps bias the six varactor groups and the pair's gate. An 80 kΩ resistor from vdd to the string's top is the designed supply term that offsets the rise left in the device capacitances. The vco bench prints vco.pushing_mhz_per_v in the band nearest 1.64 GHz at the middle tap from runs at the corner's supply and 50 mV either side: +0.71, +1.33 and +0.29 MHz/V at tt, ss and ff, and -3.27 to +2.29 MHz/V at the six crossings, against -14.8, -15.4 and -13.6 MHz/V before (vco bench at b198888 and ``make crossings``, development runs of the characterisation on ecb1eaa, schematic). The datasheet gives the supply noise that the jitter figure assumes.
+     - A copy of the tail's filtered bias current feeds two stacked low-threshold diodes and a resistor string from vss, whose taps bias the six varactor groups and the pair's gate. An 80 kΩ resistor from vdd to the string's top is the designed supply term that offsets the rise left in the device capacitances. The vco bench prints vco.pushing_mhz_per_v in the band nearest 1.64 GHz at the middle tap from runs at the corner's supply and 50 mV either side: +2.10, +2.89 and +1.63 MHz/V at tt, ss and ff, and +0.84 to +4.09 MHz/V at the six crossings, against -14.8, -15.4 and -13.6 MHz/V before (vco bench and ``make crossings`` at 1d22560, development runs of the characterisation on ecb1eaa, schematic). The copy device that feeds the reference is long, so that its noise stays off the taps: the oscillator's noise at 1 MHz is -121.5 dBc/Hz against -122.9 dBc/Hz on the vdd ladder (model bench at tt, estimates). The datasheet gives the supply noise that the jitter figure assumes.
      - Row vco_pushing (vco bench); ``tests/test_vco_measure.py`` (a known slope, either order, a missing or garbled point) and ``tests/test_vco_bench.py`` (the band and tap, vtune held, a failed point).

@@ -27,13 +27,13 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 
 | figure | tt | ss | ff | source and bench |
 |---|---|---|---|---|
-| bank at the window ends (GHz) | 1.465 to 1.793 | 1.386 to 1.703 | 1.552 to 1.893 | schematic, vco (b198888) |
-| least band overlap (% of a step) | 270 | 209 | 309 | schematic, vco (b198888) |
-| largest switch gate-drain, pair drain-source, at the window's and the pump's compliance ends (V) | 1.82, 1.62 | 1.73, 1.51 | 1.91, 1.71 | schematic, vco (b198888) |
-| largest varactor voltage, at the window's and the pump's compliance ends (V) | 1.63 | 1.55 | 1.81 | schematic, vco (b198888) |
-| supply pushing at the middle tap, band nearest 1.64 GHz (MHz/V) | +0.71 | +1.33 | +0.29 | schematic, vco (b198888) |
-| pair gate-drain, pair drain-source at ff, 85 C and 1.71 V (V) | | | 1.80, 1.70 | schematic, vco (b198888) |
-| varactor (V), bank at the window ends (GHz) at ff, 85 C and 1.71 V | | | 1.85; 1.547 to 1.880 | schematic, vco (b198888) |
+| bank at the window ends (GHz) | 1.465 to 1.794 | 1.386 to 1.704 | 1.552 to 1.893 | schematic, vco (1d22560) |
+| least band overlap (% of a step) | 272 | 210 | 308 | schematic, vco (1d22560) |
+| largest switch gate-drain, pair drain-source, at the window's and the pump's compliance ends (V) | 1.82, 1.62 | 1.73, 1.52 | 1.91, 1.70 | schematic, vco (1d22560) |
+| largest varactor voltage, at the window's and the pump's compliance ends (V) | 1.63 | 1.53 | 1.81 | schematic, vco (1d22560) |
+| supply pushing at the middle tap, band nearest 1.64 GHz (MHz/V) | +2.10 | +2.89 | +1.63 | schematic, vco (1d22560) |
+| pair gate-drain, pair drain-source at ff, 85 C and 1.71 V (V) | | | 1.88, 1.75 | schematic, vco (1d22560) |
+| varactor (V), bank at the window ends (GHz) at ff, 85 C and 1.71 V | | | 1.87; 1.548 to 1.883 | schematic, vco (1d22560) |
 | divider drive: the oscillator's least swing a side (V) | 0.344 | 0.304 (0.266 to 0.338 in the samples) | 0.390 | schematic, divider (e7e66c7) |
 | wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider (e7e66c7) |
 | ordered modulus pairs | 64 | 64 | 64 | schematic, divider (e7e66c7) |
@@ -50,8 +50,8 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 | cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model |
 | bandwidth over N = 16.0, 16.4 and 16.8 (MHz) | 0.912 to 0.998 | 0.948 to 1.008 | 0.931 to 1.006 | model (f271a91) |
 | phase margin, worst channel (deg) | 57.6 | 55.3 | 58.6 | model (f271a91) |
-| integrated jitter, N = 16.4 (ps rms) | 2.30 | | | model estimate (e7e66c7) |
-| oscillator phase noise at 1 MHz (dBc/Hz) | -123.5 | | | estimate, model |
+| integrated jitter, N = 16.4 (ps rms) | 2.40 | | | model estimate (1d22560) |
+| oscillator phase noise at 1 MHz (dBc/Hz) | -121.5 | | | estimate, model (1d22560) |
 | cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | schematic, loop (397c2a4) |
 | mean pfd error over the last 200 cycles (ps) | -24.3 | -27.8 | -26.6 | schematic, loop settling run (e7e66c7) |
 | ten transistor cycles in lock: periods judged and wrong, corrections right and wrong | 12, 0; 11, 0 | 12, 0; 8, 0 | 12, 0; 11, 0 | schematic, loop transistor run (397c2a4) |
@@ -69,9 +69,9 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 
 <!-- end results table -->
 
-The noise budget's shares of the jitter at tt are 1.32 ps from the MASH quantisation, 1.70 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.20 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.03 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt on e7e66c7, whose divider characterisation takes the oscillator's own swing; 2.32 ps on f271a91 and 2.24 ps with a charge share of 0.86 in the clean-clone run at b9d2576). The jitter row is missed, at 2.30 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
+The noise budget's shares of the jitter at tt are 1.49 ps from the MASH quantisation, 1.69 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.21 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.03 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt on 1d22560; 2.30 ps on e7e66c7 and 2.24 ps with a charge share of 0.86 in the clean-clone run at b9d2576, before the oscillator took its taps from its own reference). The jitter row is missed, at 2.40 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
 
-The rows marked b198888 come from development runs of `signoff sim signoff/soalo.toml vco` at tt, ss and ff on commit b198888 (2026-12-23), whose oscillator takes its varactor taps and gate bias from a reference inside it instead of a share of vdd and carries the tank's whole load, and those marked 58be5b0 from the divider bench on the same circuits (`doc/notes/vco.md`, Figures at every corner and crossing). The row marked 4583890 comes from a development run of `signoff sim signoff/soalo.toml flow` on that commit, whose constraints time the word against d. `benches/results/crossings.txt` holds every bench at the six crossings of the ranges on the same circuits. The rows marked e7e66c7 come from development runs of `signoff sim` on commit e7e66c7 (divider, cml and loop at tt, ss and ff, model at tt), whose divider, cml, model and loop benches drive the divider from the oscillator's least swing at their own corner, behind the coil's series elements, with the bias block's currents, and anchor the divider bench's word changes on the run's own load edges. The divider's ss column comes from one run with its five mismatch samples and the row at -40 C, its tt and ff columns from the same bench before the word changes were anchored, which moves the word changes and not the circuit, and the cml row from `signoff sim signoff/cml_div23.toml cml` at each corner. The rows marked 397c2a4 come from the clean-clone run of `.ci/run` at 397c2a4 on 2026-12-22 (45.9 minutes; soalo OPEN on the two rows of `signoff/pending`, jitter and vco_varactor, cml_div23 SIGNOFF PASS), whose loop bench starts the ten transistor cycles in lock, judges every divider period and correction, and compares the step with the model by rise rate and rise time. The same run gave every figure marked f271a91 again. The rows marked f271a91 come from development runs of `signoff sim signoff/soalo.toml` with that bench at tt, ss and ff on commit f271a91, which reads the spur under the modulator and the oscillator's stress at the pump's compliance ends, and takes the charge share of 0.80 in the gain trim. The divider and CML cell rows marked b9d2576 come from the clean-clone run of `.ci/run` at b9d2576 on 2026-12-22 (44.7 minutes; soalo OPEN on the jitter row alone, cml_div23 SIGNOFF PASS), with the redrawn cell of `doc/notes/layout.md`. Every other figure in this table, except the loop rows marked ac057d7, comes from one run of `.ci/run` in a fresh clone of main at commit c61e0d7 on 2026-12-22, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml` beside it. The cell's configuration ended OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`), and soalo's ended FAIL. The jitter row failed as listed in `signoff/pending`, and the loop bench at ff stopped: its ten-cycle transistor run ended at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. The loop rows marked ac057d7 come from the next clean-clone run of `.ci/run`, at ac057d7, whose ten-cycle run takes the default solver in place of klu (`doc/notes/loop.md`); its settling-run figures at tt and ss equal those of c61e0d7. Its loop figures were read from the bench's printout while that run was still going on. The crossing rows at ss and -40 C and at ff, 85 C and 1.71 V are rows of soalo's configuration and were met in the same run. The whole run took 42.7 minutes. The synthesis in the same run (`make logic-synth`, typical Liberty) gave 3045 cells and 29419 um2, before placement and routing.
+The rows marked 1d22560 come from development runs of `signoff sim signoff/soalo.toml` on commit 1d22560 (2026-12-23): the vco and divider benches at tt, ss and ff and the model bench at tt, whose oscillator takes its varactor taps and gate bias from a reference inside it instead of a share of vdd and carries the tank's whole load, and the rows at ff, 85 C and 1.71 V from `make crossings` on the same commit, whose ff_hot crossing has those conditions (`doc/notes/vco.md`, Figures at every corner and crossing). The row marked 4583890 comes from a development run of `signoff sim signoff/soalo.toml flow` on that commit, whose constraints time the word against d. `benches/results/crossings.txt` holds every bench at the six crossings of the ranges on the same circuits. The rows marked e7e66c7 come from development runs of `signoff sim` on commit e7e66c7 (divider, cml and loop at tt, ss and ff, model at tt), whose divider, cml, model and loop benches drive the divider from the oscillator's least swing at their own corner, behind the coil's series elements, with the bias block's currents, and anchor the divider bench's word changes on the run's own load edges. The divider's ss column comes from one run with its five mismatch samples and the row at -40 C, its tt and ff columns from the same bench before the word changes were anchored, which moves the word changes and not the circuit, and the cml row from `signoff sim signoff/cml_div23.toml cml` at each corner. The rows marked 397c2a4 come from the clean-clone run of `.ci/run` at 397c2a4 on 2026-12-22 (45.9 minutes; soalo OPEN on the two rows of `signoff/pending`, jitter and vco_varactor, cml_div23 SIGNOFF PASS), whose loop bench starts the ten transistor cycles in lock, judges every divider period and correction, and compares the step with the model by rise rate and rise time. The same run gave every figure marked f271a91 again. The rows marked f271a91 come from development runs of `signoff sim signoff/soalo.toml` with that bench at tt, ss and ff on commit f271a91, which reads the spur under the modulator and the oscillator's stress at the pump's compliance ends, and takes the charge share of 0.80 in the gain trim. The divider and CML cell rows marked b9d2576 come from the clean-clone run of `.ci/run` at b9d2576 on 2026-12-22 (44.7 minutes; soalo OPEN on the jitter row alone, cml_div23 SIGNOFF PASS), with the redrawn cell of `doc/notes/layout.md`. Every other figure in this table, except the loop rows marked ac057d7, comes from one run of `.ci/run` in a fresh clone of main at commit c61e0d7 on 2026-12-22, which ran `signoff run signoff/soalo.toml` at tt, ss and ff with the extracted CML cell in every bench, and `signoff run signoff/cml_div23.toml` beside it. The cell's configuration ended OPEN (its one open item is a planted fault that the cell survives, listed in `signoff/pending`), and soalo's ended FAIL. The jitter row failed as listed in `signoff/pending`, and the loop bench at ff stopped: its ten-cycle transistor run ended at 68.9 ns on a Newton iterate of -721 V in a varactor's cosh. The loop rows marked ac057d7 come from the next clean-clone run of `.ci/run`, at ac057d7, whose ten-cycle run takes the default solver in place of klu (`doc/notes/loop.md`); its settling-run figures at tt and ss equal those of c61e0d7. Its loop figures were read from the bench's printout while that run was still going on. The crossing rows at ss and -40 C and at ff, 85 C and 1.71 V are rows of soalo's configuration and were met in the same run. The whole run took 42.7 minutes. The synthesis in the same run (`make logic-synth`, typical Liberty) gave 3045 cells and 29419 um2, before placement and routing.
 
 The extraction moved these figures. Each is given with the extracted cell from the run at c61e0d7, and in parentheses with the cell's schematic from the divider, loop and vco benches of `.ci/run` at 96c2b03, which had ended when that run was stopped, before div_retime's conversion had a bias diode of its own (the run at 5bb8275 gave the same figures). The oscillator's gate bias, div_retime's low-threshold conversion and the interface's stronger inverter changed at 40fc239, between the two runs, so the divider, loop and vco figures differ by more than the extraction:
 

@@ -58,7 +58,7 @@ A common move of the taps acts as a move of vtune the other way, so the referenc
 
 ### Copy device's own noise
 
-With xmcopy at 3/0.25, the size of xmref, the model bench at tt on 58be5b0 gave vco_noise_dbc = -115.6 dBc/Hz, against -122.9 dBc/Hz on the vdd ladder, and jitter_ps = 2.42 against 2.33 ps (estimates). Its largest flicker generator was xmcopy itself at -116.9 dBc/Hz, ahead of the tail (-128.4 dBc/Hz), since the tail filter keeps the noise of its gate off the taps but not that of its channel. A .noise run of the bias block and the oscillator with the tank held at vdd (development deck, schematic, tt) gave 105 nV/√Hz at tf at 1 MHz. With xmcopy at 5/1.5 it fell to 40 nV/√Hz, of which 33 nV/√Hz came from xmcopy, 15 and 14 nV/√Hz from the pMOS mirror and 8 and 7 nV/√Hz from the diodes. At a fixed current a strongly inverted device's flicker current falls with the square of its length, and its channel noise with its gm, so xmcopy is now 11/4, which carries 19.5 µA at tt from xmref's gate (19.4 and 20.3 µA at ss and ff) and leaves tf 8 mV lower at tt and within 3 mV at ss and ff. tf's noise at 1 MHz is 32, 34 and 29 nV/√Hz at tt, ss and ff, and xmcopy's part 21 nV/√Hz at tt.
+With xmcopy at 3/0.25, the size of xmref, the model bench at tt on 58be5b0 gave vco_noise_dbc = -115.6 dBc/Hz, against -122.9 dBc/Hz on the vdd ladder, and jitter_ps = 2.42 against 2.33 ps (estimates). Its largest flicker generator was xmcopy itself at -116.9 dBc/Hz, ahead of the tail (-128.4 dBc/Hz), since the tail filter keeps the noise of its gate off the taps but not that of its channel. A .noise run of the bias block and the oscillator with the tank held at vdd (development deck, schematic, tt) gave 105 nV/√Hz at tf at 1 MHz. With xmcopy at 5/1.5 it fell to 40 nV/√Hz, of which 33 nV/√Hz came from xmcopy, 15 and 14 nV/√Hz from the pMOS mirror and 8 and 7 nV/√Hz from the diodes. At a fixed current a strongly inverted device's flicker current falls with the square of its length, and its channel noise with its gm, so xmcopy is now 11/4, which carries 19.5 µA at tt from xmref's gate (19.4 and 20.3 µA at ss and ff) and leaves tf 8 mV lower at tt and within 3 mV at ss and ff. tf's noise at 1 MHz is 32, 34 and 29 nV/√Hz at tt, ss and ff, and xmcopy's part 21 nV/√Hz at tt. The model bench at tt on 1d22560 gives vco_noise_dbc = -121.5 dBc/Hz, with xmcopy at -136.3 dBc/Hz and the tail, at -128.4 dBc/Hz, again the largest flicker generator, and jitter_ps = 2.40 ps, with the oscillator's share 0.21 ps (estimates). The long copy changed the supply pushing as well (Figures at every corner and crossing).
 
 ### First stack near the supply
 
@@ -237,21 +237,23 @@ The supply pushing is taken in the band whose window centre, the mean of its fre
 
 ## Figures at every corner and crossing
 
-The `vco` bench ran by `signoff sim signoff/soalo.toml vco --corner NAME --samples 0` at tt, ss and ff (its run at ff also gave ff at 85 C and 1.71 V, ff_hot) on b198888, and by `make crossings` at each crossing on b198888, with the corner's own temperature and supply, on the schematic with the extracted CML cell. ff_hot is the fast process with low passives at 85 C and 1.71 V, the crossing of the rows vco_pair_gate_drain_hot, vco_pair_drain_source_hot, vco_varactor_hot, bank_low_hot and bank_high_hot.
+The `vco` bench ran by `signoff sim signoff/soalo.toml vco --corner NAME --samples 0 --at temp=T --at vdd=V` at tt, ss and ff on 1d22560, and by `make crossings` at each crossing on the same commit, with the corner's own temperature and supply, on the schematic with the extracted CML cell. ff_hot is the fast process with low passives at 85 C and 1.71 V, the crossing of the rows vco_pair_gate_drain_hot, vco_pair_drain_source_hot, vco_varactor_hot, bank_low_hot and bank_high_hot, which a sign-off run judges at ff under those conditions.
 
 | corner | bank ends (GHz) | least overlap (%) | chord gain (MHz/V) | varactor (V), vtune | pair gate-drain, drain-source (V) | switch gate-drain, junction (V) | pushing (MHz/V), band | CPU seconds |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.4649, 1.7933 | 269.9 | 31.1 to 38.7 | 1.634, 1.45 | 1.50, 1.62 | 1.82, 1.38 | +0.71, 38 | 790 |
-| ss | 1.3857, 1.7031 | 209.3 | 28.9 to 34.7 | 1.548, 0.2375 | 1.24, 1.51 | 1.73, 1.25 | +1.33, 54 | 503 |
-| ff | 1.5521, 1.8931 | 308.7 | 33.1 to 41.9 | 1.808, 1.5225 | 1.74, 1.71 | 1.91, 1.50 | +0.29, 19 | 778 |
-| ss_cold | 1.3873, 1.7066 | 223.3 | 29.9 to 36.4 | 1.450, 0.2375 | 1.01, 1.45 | 1.72, 1.13 | +2.29, 54 | 608 |
-| ff_hot | 1.5471, 1.8800 | 266.3 | 33.1 to 41.4 | 1.846, 1.3775 | 1.80, 1.70 | 1.74, 1.55 | -0.38, 20 | 779 |
-| tt_high | 1.3837, 1.7066 | 266.6 | 32.4 to 39.4 | 1.471, 1.45 | 1.27, 1.54 | 1.82, 1.25 | +1.06, 54 | 558 |
-| tt_low | 1.5550, 1.8870 | 246.1 | 29.7 to 36.5 | 1.887, 1.45 | 1.85, 1.76 | 1.83, 1.58 | -0.64, 19 | 781 |
-| ss_low | 1.5569, 1.8803 | 192.6 | 26.5 to 32.1 | 1.902, 0.2375 | 1.78, 1.78 | 1.74, 1.57 | -3.27, 19 | 744 |
-| ff_high | 1.3810, 1.7098 | 327.6 | 35.9 to 44.1 | 1.471, 1.5225 | 1.25, 1.56 | 1.90, 1.23 | +1.12, 54 | 548 |
+| tt | 1.4650, 1.7935 | 271.5 | 31.2 to 38.8 | 1.633, 1.45 | 1.50, 1.62 | 1.82, 1.38 | +2.10, 38 | 723 |
+| ss | 1.3858, 1.7035 | 210.5 | 29.1 to 34.8 | 1.534, 0.2375 | 1.25, 1.52 | 1.73, 1.25 | +2.89, 54 | 541 |
+| ff | 1.5520, 1.8928 | 307.6 | 32.9 to 41.7 | 1.805, 1.5225 | 1.73, 1.70 | 1.91, 1.50 | +1.63, 19 | 892 |
+| ss_cold | 1.3868, 1.7048 | 212.1 | 28.6 to 35.1 | 1.507, 0.2375 | 0.96, 1.41 | 1.72, 1.13 | +4.09, 54 | 575 |
+| ff_hot | 1.5482, 1.8832 | 277.5 | 34.7 to 42.9 | 1.873, 1.3775 | 1.88, 1.75 | 1.74, 1.56 | +1.39, 20 | 730 |
+| tt_high | 1.3836, 1.7063 | 265.0 | 32.2 to 39.2 | 1.469, 1.45 | 1.26, 1.53 | 1.82, 1.25 | +2.53, 54 | 543 |
+| tt_low | 1.5555, 1.8881 | 250.0 | 30.0 to 37.0 | 1.892, 1.45 | 1.88, 1.78 | 1.83, 1.58 | +0.84, 19 | 780 |
+| ss_low | 1.5579, 1.8827 | 194.1 | 26.9 to 32.5 | 1.866, 1.3775 | 1.85, 1.82 | 1.74, 1.57 | +0.99, 19 | 795 |
+| ff_high | 1.3807, 1.7084 | 317.2 | 34.8 to 43.0 | 1.467, 1.5225 | 1.22, 1.53 | 1.90, 1.24 | +2.64, 54 | 570 |
 
-Every row of the bench is met at all nine runs. The varactor stays at or below 1.902 V (ss_low), 98 mV under the row, the bank's low end at or below 1.557 GHz where the passives are low and its high end at or above 1.703 GHz where they are high (ss, 23 MHz over 1.68 GHz). The pushing lies between -3.27 MHz/V (ss_low) and +2.29 MHz/V (ss_cold). It is lowest with low passives and heat, where the taps follow the supply most (Tap reference). The least gain, 26.5 MHz/V at ss_low, and the pushing there are the figures nearest their limits. The CPU seconds are the bench's own figure, with five to eight other simulations on the machine.
+Every row of the bench is met at all nine runs. The varactor stays at or below 1.892 V (tt_low), 108 mV under the row, the bank's low end at or below 1.558 GHz where the passives are low and its high end at or above 1.7035 GHz where they are high (ss, 23 MHz over 1.68 GHz). The pair's gate-drain peak, 1.88 V at ff_hot and tt_low, is 70 mV under the kit's 1.95 V. The pushing lies between +0.84 MHz/V (tt_low) and +4.09 MHz/V (ss_cold), every figure positive. The least gain, 26.9 MHz/V at ss_low, and the pushing at ss_cold are the figures nearest their limits. The CPU seconds are the bench's own figure, with five to eight other simulations on the machine.
+
+With xmcopy at 3/0.25 (b198888, the same runs) the pushing lay between -3.27 MHz/V (ss_low) and +2.29 MHz/V (ss_cold), with +0.71, +1.33 and +0.29 MHz/V at tt, ss and ff, and the other figures within 0.04 V, 2 MHz of the bank's ends and 11 points of overlap of these. The short copy's current rose with its drain voltage, which follows vdd through the pMOS diode, and lifted the taps with the supply. In operating points of the bias block and the oscillator at tt with the tank held (development deck, schematic), xmcopy's current rose by 4.1% and tf by 22 mV from 1.75 to 1.85 V with 3/0.25, and by 1.5% and 17 mV with 11/4. A rise of the taps acts as a fall of vtune, so the 0.055 V/V less lift, with the tuning gain of about 35 MHz/V, accounts for the pushing's rise of 1.3 to 1.9 MHz/V (Copy device's own noise). xrsupply, 80 kΩ, was sized against the short copy. About 0.07 V/V more rise of tf would bring the spread back about zero, which a smaller xrsupply gives; it has not been run.
 
 On the circuit of 946f35f, the first tap reference, the same bench gave the varactor at most 1.927 V (tt_low), the pushing -4.54 to +2.93 MHz/V, and the gain's top step 9.1% and 16.2% under the chord at tt and ss (Gain flatness). The circuits of c166fd2 to f039ef9 lowered the string's resistance, lifted the taps by 20 to 50 mV, moved the fingers of groups e and f, took xmcopy's gate behind the tail filter and decoupled tf.
 
@@ -259,14 +261,14 @@ The figures before, on the circuit of ecb1eaa, are those of the same bench at tt
 
 | figure, before and after | tt | ss | ff |
 |---|---|---|---|
-| band_low_ghz | 1.4946, 1.4649 | 1.4157, 1.3857 | 1.5810, 1.5521 |
-| band_high_ghz | 1.8130, 1.7933 | 1.7249, 1.7031 | 1.9095, 1.8931 |
-| overlap_pct | 315.3, 269.9 | 239.3, 209.3 | 347.3, 308.7 |
-| chord gain (MHz/V) | 30.3 to 38.4, 31.1 to 38.7 | 29.5 to 36.5, 28.9 to 34.7 | 31.7 to 39.1, 33.1 to 41.9 |
-| varactor (V) | 1.79, 1.63 | 1.66, 1.55 | 1.93, 1.81 |
-| pair gate-drain, drain-source (V) | 1.44, 1.55; 1.50, 1.62 | 1.24, 1.50; 1.24, 1.51 | 1.62, 1.59; 1.74, 1.71 |
-| pushing (MHz/V) | -14.8, +0.71 | -15.4, +1.33 | -13.6, +0.29 |
-| CPU seconds | 378, 790 | 340, 503 | 352, 778 |
+| band_low_ghz | 1.4946, 1.4650 | 1.4157, 1.3858 | 1.5810, 1.5520 |
+| band_high_ghz | 1.8130, 1.7935 | 1.7249, 1.7035 | 1.9095, 1.8928 |
+| overlap_pct | 315.3, 271.5 | 239.3, 210.5 | 347.3, 307.6 |
+| chord gain (MHz/V) | 30.3 to 38.4, 31.2 to 38.8 | 29.5 to 36.5, 29.1 to 34.8 | 31.7 to 39.1, 32.9 to 41.7 |
+| varactor (V) | 1.79, 1.63 | 1.66, 1.53 | 1.93, 1.81 |
+| pair gate-drain, drain-source (V) | 1.44, 1.55; 1.50, 1.62 | 1.24, 1.50; 1.25, 1.52 | 1.62, 1.59; 1.73, 1.70 |
+| pushing (MHz/V) | -14.8, +2.10 | -15.4, +2.89 | -13.6, +1.63 |
+| CPU seconds | 378, 723 | 340, 541 | 352, 892 |
 
 The CPU time grew by a half to a whole. div_retime's three flops on the tank add their devices to every point, more bands reach the range where the bank is wider, the three pushing points add about 30 seconds, and every operating point now goes through gmin stepping.
 
