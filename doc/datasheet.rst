@@ -406,6 +406,14 @@ The runs are named as follows:
      - —
      - schematic
      - e7e66c7
+   * - divider_handoff
+     - time from the word's change on the falling reference edge, through the word buffers, to the earliest d edge that loads it, with the modulator's early wander (ns)
+     - ≥ 0.5
+     - 1.85
+     - 1.95
+     - 1.77
+     - schematic
+     - 1d22560
    * - bandwidth
      - crossover after gain trim on N = 16.0, 16.4 and 16.8 (MHz)
      - 0.7 to 1.4

@@ -375,7 +375,7 @@ The landed design was read for the benches that judge it as the chip runs, with 
    * - 47
      - The word register in div_extend is clocked by d, which leads div_out by div_retime's latency (1.13 to 1.43 ns at 2.0 GHz over the corners), while the constraints placed the load at div_out within 1.1 ns of the rising reference edge and the settling run's fitted divider loaded the word 3.6 ns before div_out, so the flow's slack on the word described no path of the chip.
      - serious
-     - The divider bench measures d's lead over div_out and the word buffers' delay at its own corner, and takes the modulator's early wander from the RTL in Icarus over N = 16.0 to 16.8 (1.21 ns at 16.01, 1.10 ns at 16.4). It prints the hand-off margin, half a reference period less the wander, the largest lead and the buffers' delay: 1.86, 1.95 and 1.77 ns at tt, ss and ff (development runs at 50f4537 and 66d868e), so the word is handed over in one step. The constraints time the word against the earliest and latest d edge (output delays 3.5 and -0.35 ns), and the fitted divider loads on d. The modulator's recombination is registered with its carries, which the tighter output delay needed (setup slack 0.173 ns at 4583890).
+     - The divider bench measures d's lead over div_out and the word buffers' delay at its own corner, and takes the modulator's early wander from the RTL in Icarus over N = 16.0 to 16.8 (1.21 ns at 16.01, 1.10 ns at 16.4). It prints the hand-off margin, half a reference period less the wander, the largest lead and the buffers' delay: 1.85, 1.95 and 1.77 ns at tt, ss and ff (divider bench at 1d22560, schematic), so the word is handed over in one step. The constraints time the word against the earliest and latest d edge (output delays 3.5 and -0.35 ns), and the fitted divider loads on d. The modulator's recombination is registered with its carries, which the tighter output delay needed (setup slack 0.173 ns at 4583890).
      - Row divider_handoff (divider bench); rows logic_setup_slack and logic_hold_slack (flow bench); ``tests/test_divider_measure.py``, ``tests/test_mash_wander.py``, ``tests/test_fitted_divider.py``.
    * - 48
      - On the landed design the varactor reached 2.006 V at tt with low passives against the 2.0 V row, 1.999 V at ss with low passives and 1.956 V at ff with low passives, 85 °C and 1.71 V, and the bank's low end sat 8 MHz under 1.60 GHz at ss with low passives. The recorded crossing table predated the compliance-end points and the re-placed varactor groups.

@@ -37,6 +37,7 @@ Every figure below comes from the schematic, from the extracted layout of the CM
 | divider drive: the oscillator's least swing a side (V) | 0.344 | 0.304 (0.266 to 0.338 in the samples) | 0.390 | schematic, divider (e7e66c7) |
 | wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider (e7e66c7) |
 | ordered modulus pairs | 64 | 64 | 64 | schematic, divider (e7e66c7) |
+| word hand-off margin, d's largest and least lead over div_out (ns) | 1.85; 1.80, 1.27 | 1.95; 1.67, 1.14 | 1.77; 1.91, 1.38 | schematic, divider (1d22560) |
 | div_out delay at 2.0 GHz, mean of the moduli (ps) | 3004.0 | 3079.0 | 2952.0 | schematic, divider (e7e66c7) |
 | delay spread over the moduli (ps) | 0.56 | 0.75 (0.73 to 0.90 at 2.0 GHz in the samples) | 0.28 | schematic, divider (e7e66c7) |
 | least retiming margin (ps) | 189 | 143 | 200 | schematic, divider (e7e66c7) |

@@ -40,7 +40,7 @@ The register's own setup and hold are not part of these figures. Development run
 | tt, -40 C | 1.828 and 1.278 ns | 0.147 and 0.092 ns | 1.819 ns | 5.171 ns |
 | ss, -40 C | 1.693 and 1.084 ns | 0.196 and 0.121 ns | 1.905 ns | 5.005 ns |
 
-The tt and ss rows come from `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` at 50f4537, and the ff row from the same command at 66d868e, whose circuit is the same. The tt and ss commands also ran their corner at -40 C for the crossing rows, and ff already runs at -40 C. The runs took 621, 642 and 915 CPU seconds at tt, ss and ff, and 705 and 650 at -40 C, on a machine shared with other simulations. All are schematic with the extracted CML cell, and every divider row held in every run. Their delays, spreads and retiming margins lie within 0.5 ps of the Results below at tt, ss and ff.
+The tt and ss rows come from `signoff sim signoff/soalo.toml divider --corner CORNER --samples 0` at 50f4537, and the ff row from the same command at 66d868e, whose circuit is the same. The same bench at 1d22560, whose oscillator takes its taps from its own reference and carries the whole tank load, drives the chain with 0.338, 0.307 and 0.359 V a side at tt, ss and ff and gives the same leads, word delays and margins to the last digit at ss and within 1 ps at tt and ff (handoff_margin_ns 1.855, 1.950 and 1.771 ns, d_lead_ns 1.799, 1.674 and 1.907 ns), with delay spreads of 0.57, 0.74 and 0.26 ps and retiming margins of 188.5, 143.4 and 200.6 ps. The tt and ss commands also ran their corner at -40 C for the crossing rows, and ff already runs at -40 C. The runs took 621, 642 and 915 CPU seconds at tt, ss and ff, and 705 and 650 at -40 C, on a machine shared with other simulations. All are schematic with the extracted CML cell, and every divider row held in every run. Their delays, spreads and retiming margins lie within 0.5 ps of the Results below at tt, ss and ff.
 
 `flow/constraint.sdc` times the word against the same edges. The word must settle 3.5 ns before the rising reference edge. That is the early wander of 1.21 ns, the largest lead of 1.91 ns (ff), the register's setup of 0.16 ns and 0.2 ns for the bus to the divider, an estimate for about 1 mm of wire, rounded up. The latest d edge of the period before comes 0.12 ns after the rising edge, the late wander of 1.20 ns less the least lead of 1.08 ns (ss at -40 C), and with the register's hold of 0.21 ns the word must hold 0.35 ns past that edge, rounded up. The output delays are therefore 3.5 and -0.35 ns, against 1.5 and -1.3 ns before, which stood for a load on div_out. The flow run with these delays (`signoff sim signoff/soalo.toml flow` at 488e47b) met hold by 0.100 ns and missed setup by 0.098 ns, on the modulator's half-cycle path from carry1 to the word register's bit 4, not on the word's own path (flow notes, Word constraint and the modulator's half-cycle path).
 
