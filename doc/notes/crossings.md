@@ -21,27 +21,31 @@ Nominal runs leave some rows unjudged. The mismatch rows (static_phase_error, di
 
 ## Results
 
-All 30 runs of the table below were made on 2026-12-22 with the mends described under Misses, at commits 9f632af and a39fa22, which hold the same circuits and the CML cell as drawn before its redrawing for supply current and matching (`doc/notes/layout.md`); the crossings have not been run on the redrawn cell. Every figure comes from the schematic with the extracted CML cell, except the model rows, which come from the model fitted at each crossing. They took 7631 CPU seconds in all, about 37 minutes on four processors beside other runs. `benches/results/crossings.txt` holds every figure and signoff's verdict on each row.
+All 30 runs of the table below were made on 2026-12-23 by `make crossings CROSSING_JOBS=5` at commit 1d22560, whose oscillator takes its varactor taps and gate bias from a reference inside it and carries the tank's whole load, with the drawn CML cell's extraction in every bench. Every figure comes from the schematic with the extracted CML cell, except the model rows, which come from the model fitted at each crossing. They took 19484 CPU seconds in all, about 65 minutes on five processors beside three other simulations. `benches/results/crossings.txt` holds every figure and signoff's verdict on each row.
 
 | figure | ss_cold | ff_hot | tt_high | tt_low | ss_low | ff_high |
 |---|---|---|---|---|---|---|
-| bank at the window ends (GHz) | 1.415 to 1.724 | 1.576 to 1.900 | 1.410 to 1.721 | 1.584 to 1.907 | 1.589 to 1.907 | 1.405 to 1.718 |
-| least band overlap (% of a step) | 252 | 352 | 283 | 322 | 276 | 313 |
-| pair gate-drain, drain-source (V) | 0.96, 1.41 | 1.74, 1.66 | 1.12, 1.43 | 1.78, 1.71 | 1.86, 1.81 | 1.02, 1.36 |
-| largest tank swing (V) | 0.58 | 1.45 | 0.73 | 1.47 | 1.58 | 0.60 |
-| switch gate-drain, varactor (V) | 1.72, 1.43 | 1.74, 1.74 | 1.82, 1.55 | 1.83, 1.81 | 1.74, 1.78 | 1.90, 1.56 |
+| bank at the window ends (GHz) | 1.387 to 1.705 | 1.548 to 1.883 | 1.384 to 1.706 | 1.555 to 1.888 | 1.558 to 1.883 | 1.381 to 1.708 |
+| least band overlap (% of a step) | 212 | 278 | 265 | 250 | 194 | 317 |
+| pair gate-drain, drain-source (V) | 0.96, 1.41 | 1.88, 1.75 | 1.26, 1.53 | 1.88, 1.78 | 1.85, 1.82 | 1.22, 1.53 |
+| largest tank swing (V) | 0.59 | 1.52 | 0.75 | 1.49 | 1.58 | 0.61 |
+| switch gate-drain, varactor (V) | 1.72, 1.51 | 1.74, 1.87 | 1.82, 1.47 | 1.83, 1.89 | 1.74, 1.87 | 1.90, 1.47 |
+| supply pushing (MHz/V) | +4.09 | +1.39 | +2.53 | +0.84 | +0.99 | +2.64 |
 | wrong divider periods, modulus pairs | 0, 64 | 0, 64 | 0, 64 | 0, 64 | 0, 64 | 0, 64 |
-| delay spread over the moduli (ps) | 0.51 | 0.27 | 0.52 | 0.34 | 0.65 | 0.40 |
-| least retiming margin (ps) | 186.8 | 191.8 | 185.6 | 192.6 | 182.8 | 195.7 |
+| delay spread over the moduli (ps) | 1.42 | 0.33 | 0.56 | 0.45 | 0.29 | 0.30 |
+| least retiming margin (ps) | 147.5 | 196.4 | 165.6 | 196.0 | 190.5 | 186.7 |
+| word hand-off margin (ns) | 1.905 | 1.847 | 1.890 | 1.817 | 1.839 | 1.838 |
 | static phase error after trim, nominal (ps) | -2.0 | -0.7 | 2.2 | 2.1 | -2.7 | 0.4 |
-| reference spur (dBc) | -107.4 | -90.4 | -103.5 | -97.9 | -96.8 | -103.6 |
+| reference spur (dBc) | -82.1 | -72.9 | -80.4 | -74.0 | -73.9 | -80.2 |
 | pfd reset pulse (ps) | 316 | 212 | 229 | 231 | 305 | 177 |
-| CML cell, highest input frequency (GHz) | 3.75 | 4.75 | 3.75 | 5.00 | 4.75 | 3.75 |
-| bandwidth, worst channel (MHz) | 0.882 | 0.843 | 0.852 | 0.892 | 0.873 | 0.841 |
-| phase margin, worst channel (deg) | 57.1 | 59.1 | 56.5 | 59.8 | 60.2 | 56.1 |
+| CML cell, highest input frequency (GHz) | 4.00 | 5.25 | 4.00 | 5.50 | 5.25 | 4.00 |
+| bandwidth, worst channel (MHz) | 1.040 | 0.982 | 0.975 | 1.018 | 1.025 | 0.904 |
+| phase margin, worst channel (deg) | 57.6 | 60.7 | 57.8 | 61.3 | 61.9 | 57.2 |
 | cold start (us) | 106.2 | 106.2 | 106.2 | 106.2 | 106.2 | 106.2 |
 
-These runs were made before the rows held at a corner under other conditions were added to `signoff/soalo.toml`, so `make crossings` did not yet pass the crossing's temperature and supply as conditions. Those conditions equal the crossing's own, and with them the rows share one run a bench and crossing, as a development run of the vco bench at ss_cold showed (one run folder, ss_cold_temp_-40.0_vdd_1.71). Every row that the runs judged is met at every crossing. The pfd reset pulse is no row. It is 305 and 316 ps at the two slow crossings, above the plan's 300 ps (`signoff/pending`, pfd_reset_window).
+Every row that the runs judged is met at every crossing. The model runs exit with 1, because jitter, vco_phase_noise and jitter_one_ps stand at the typical corner alone and are not measured there. The varactor reaches 1.89 V at tt_low, 108 mV under the row, and the pair's gate-drain peak 1.88 V at ff_hot and tt_low, 70 mV under the kit's 1.95 V. The bank's low end lies 42 MHz or more under 1.60 GHz where the passives are low, and its high end 25 MHz or more over 1.68 GHz where they are high. The supply pushing is positive at every crossing and largest at ss_cold, +4.09 MHz/V against the ±5 MHz/V of vco_pushing (`doc/notes/vco.md`, Figures at every corner and crossing). The pfd reset pulse is no row. It is 305 and 316 ps at the two slow crossings, above the plan's 300 ps (`signoff/pending`, pfd_reset_window).
+
+Against the runs of 2026-12-22 at 9f632af and a39fa22, on the oscillator whose taps were shares of vdd, the bank lies 24 to 31 MHz lower at its low end, the varactor is at most 1.89 V against 1.81 V there (and 2.006 V at tt_low on the circuit that the design review ran), the reference spur is 17 to 25 dB higher at every crossing (-72.9 to -82.1 dBc against -90.4 to -107.4 dBc), since the pump bench now reads it under the modulator's own lags on N = 16.4, and the CML cell is the redrawn one. The first runs of these crossings, at ec522d2 and b198888, stopped on an out-of-range iterate of a varactor inside a completed gmin stepping (`doc/notes/vco.md`, Varactor model out of range), on the divider's held run at ff_high (`doc/notes/divider.md`, Short first period at the fast cold crossing) and on the pump's secant search at ss_low (`doc/notes/pump.md`), and the model bench at tt on the noise budget's pairing of a slower copy's last crossing (`doc/notes/noise.md`). Each is mended.
 
 ## Misses
 

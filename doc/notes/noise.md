@@ -193,7 +193,28 @@ The sensitivities of the second run, both sides of a control together, are below
 
 The gate's pushing gain of -526 kHz/µA is nearly all the tap shift that the current makes through xrgate, since gp and gn themselves move the frequency by only 1.97 MHz/V. The six group copies add 170 CPU seconds to the pushing transient. The bench took 12.0 minutes of wall time against 11.0 on the same two cores, with the rest of the machine busy in both runs.
 
+### Tap reference
+
+The oscillator's taps now come from a reference inside it (`doc/notes/vco.md`, Tap reference), whose devices the budget groups with all others ("other"). `signoff sim signoff/soalo.toml model --corner tt --samples 0` on 58be5b0, with the reference's copy device xmcopy at 3/0.25, and on 1d22560, with it at 11/4, gave:
+
+| figure | 58be5b0 | 1d22560 |
+|---|---|---|
+| jitter_ps | 2.424 ps | 2.398 ps |
+| share_mash_ps | 1.480 ps | 1.486 ps |
+| share_folded_ps | 1.692 ps | 1.694 ps |
+| share_vco_ps | 0.443 ps | 0.210 ps |
+| share_pump_ps | 0.738 ps | 0.739 ps |
+| vco_noise_dbc | -115.6 dBc/Hz | -121.5 dBc/Hz |
+| L(1 MHz), slow part of all other devices | -116.5 dBc/Hz | -126.8 dBc/Hz |
+| largest flicker generator at 1 MHz | xmcopy, -116.9 dBc/Hz | xmtail, -128.4 dBc/Hz (xmcopy -136.3) |
+
+Against the 2.329 ps of ecb1eaa the MASH quantisation share rose from 1.336 to 1.486 ps and the folded share fell from 1.732 to 1.694 ps. The tuning gain at the lock point on N = 16.4 is 34.5 MHz/V, and the loop's bandwidth at tt 0.99 MHz against 0.91 to 1.00 MHz before, so the loop lets a little more of the modulator's noise through.
+
 ## Design notes
+
+### Last crossing of a slower copy
+
+On 58be5b0 the model bench at tt stopped with "the oscillators drifted apart by more than a quarter cycle". The copies pushed through groups c and d ran about 0.27 ps a cycle slower than the reference, so the last of the reference's 63 crossings had no partner before the run's stop, and the pairing by nearest time matched it with the copy's crossing a cycle earlier. Every copy stayed within 17 ps of the reference. A reference crossing more than half a period outside the copy's first and last crossings now has no partner, the drift check reads only paired crossings, and the pushing window and each kick's level fail if one of theirs lacks a partner (`tests/test_budget.py`).
 
 ### Varactor bias network left out
 
