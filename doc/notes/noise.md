@@ -208,7 +208,7 @@ The oscillator's taps now come from a reference inside it (`doc/notes/vco.md`, T
 | L(1 MHz), slow part of all other devices | -116.5 dBc/Hz | -126.8 dBc/Hz |
 | largest flicker generator at 1 MHz | xmcopy, -116.9 dBc/Hz | xmtail, -128.4 dBc/Hz (xmcopy -136.3) |
 
-Against the 2.329 ps of ecb1eaa the MASH quantisation share rose from 1.336 to 1.486 ps and the folded share fell from 1.732 to 1.694 ps. The tuning gain at the lock point on N = 16.4 is 34.5 MHz/V, and the loop's bandwidth at tt 0.99 MHz against 0.91 to 1.00 MHz before, so the loop lets a little more of the modulator's noise through.
+Against the 2.329 ps of ecb1eaa the MASH quantisation share rose from 1.336 to 1.486 ps and the folded share fell from 1.732 to 1.694 ps. The bandwidth row at tt reads 0.99 MHz on 1d22560, against 0.912 to 0.998 MHz over the three channels on f271a91, and a wider loop lets more of the modulator's noise through. The cause of the rise was not isolated.
 
 ## Design notes
 
