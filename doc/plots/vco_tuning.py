@@ -13,10 +13,13 @@ sys.path.insert(0, str(ROOT))
 
 from benches import corner, vco_char  # noqa: E402
 
+import caption  # noqa: E402
+
 BANDS = range(2**vco_char.BAND_BITS)
 CORNERS = ("tt", "ss", "ff")
 COLUMNS = ("corner", "band", "vtune_v", "frequency_ghz")
 CHANNEL_GHZ = (1.60, 1.68)
+NEAR_GHZ = (1.58, 1.70)
 PROCESSES = 2
 STEPS_BETWEEN_TAPS = 2
 CORNER_TABLE = "tuning.txt"
@@ -122,35 +125,88 @@ def collect(folder, output, source):
     Path(output).write_text("\n".join(lines) + "\n")
 
 
-def plot(table, picture):
+def near_channels(bands, low=NEAR_GHZ[0], high=NEAR_GHZ[1]):
+    """Bands of one corner whose frequencies over the window reach low to high GHz, in code order."""
+    return sorted(band for band, points in bands.items()
+                  if min(ghz for _, ghz in points) <= high and max(ghz for _, ghz in points) >= low)
+
+
+def draw(table):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from PIL import Image
 
+    commit, date = caption.run_of(table)
     found = curves(read_table(table))
-    figure, axes = plt.subplots(1, len(CORNERS), sharey=True, figsize=(10, 4.2))
-    for frame, name in zip(axes, CORNERS):
+    for name in CORNERS:
         if name not in found:
             raise TableError(f"{table}: no rows at corner {name}")
-        colours = plt.cm.viridis([band / (len(BANDS) - 1) for band in BANDS])
-        for band, points in found[name].items():
-            volts, ghz = zip(*points)
-            frame.plot(volts, ghz, color=colours[band], linewidth=0.6, marker=".", markersize=1.5)
+    chosen = {name: near_channels(found[name]) for name in CORNERS}
+    for name, bands in chosen.items():
+        if not bands:
+            raise TableError(f"{table}: no band reaches {NEAR_GHZ[0]} to {NEAR_GHZ[1]} GHz at {name}")
+
+    figure = plt.figure(figsize=(10, 8.4))
+    grid = figure.add_gridspec(2, len(CORNERS), height_ratios=(2.4, 1))
+    near = [figure.add_subplot(grid[0, 0])]
+    near += [figure.add_subplot(grid[0, column], sharey=near[0]) for column in range(1, len(CORNERS))]
+    bank = figure.add_subplot(grid[1, :])
+
+    # bands around the channels
+    for frame, name in zip(near, CORNERS):
+        # the palette stops short of its pale yellow end, which is hard to read on white
+        colours = plt.cm.viridis([0.9 * index / max(len(chosen[name]) - 1, 1) for index in range(len(chosen[name]))])
+        for colour, band in zip(colours, chosen[name]):
+            volts, ghz = zip(*found[name][band])
+            frame.plot(volts, ghz, color=colour, linewidth=0.9, marker=".", markersize=3)
+            if NEAR_GHZ[0] <= ghz[-1] <= NEAR_GHZ[1]:
+                frame.annotate(str(band), (volts[-1], ghz[-1]), xytext=(3, 0), textcoords="offset points",
+                               fontsize=6, ha="left", va="center", color=colour)
+            elif NEAR_GHZ[0] <= ghz[0] <= NEAR_GHZ[1]:
+                frame.annotate(str(band), (volts[0], ghz[0]), xytext=(-3, 0), textcoords="offset points",
+                               fontsize=6, ha="right", va="center", color=colour)
         for ghz in CHANNEL_GHZ:
-            frame.axhline(ghz, color="red", linewidth=0.7, linestyle="--")
-        frame.set_title(name)
+            frame.axhline(ghz, color="red", linewidth=0.8, linestyle="--")
+        frame.set_title(f"{name}: bands {chosen[name][0]} to {chosen[name][-1]}", fontsize=10)
         frame.set_xlabel("vtune (V)")
+        frame.set_ylim(*NEAR_GHZ)
+        frame.margins(x=0.12)
         frame.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("frequency (GHz)")
-    figure.suptitle("every band across the tuning window, dashed at 1.60 and 1.68 GHz (schematic, extracted cml cell as load)",
-                    fontsize=9)
-    scale = plt.cm.ScalarMappable(cmap="viridis", norm=plt.Normalize(0, len(BANDS) - 1))
-    figure.colorbar(scale, ax=axes, label="band", fraction=0.03, pad=0.02)
-    # a 256-colour palette keeps the 192 curves near 40 kB instead of 150
+    for frame in near[1:]:
+        frame.tick_params(labelleft=False)
+    near[0].set_ylabel("frequency (GHz)")
+
+    # whole bank at the window's ends
+    for name, colour in zip(CORNERS, ("tab:green", "tab:blue", "tab:orange")):
+        codes = sorted(found[name])
+        lowest = [found[name][band][0][1] for band in codes]
+        highest = [found[name][band][-1][1] for band in codes]
+        bank.fill_between(codes, lowest, highest, color=colour, alpha=0.35, linewidth=0, label=name)
+        bank.plot(codes, lowest, color=colour, linewidth=0.8)
+        bank.plot(codes, highest, color=colour, linewidth=0.8)
+    for ghz in CHANNEL_GHZ:
+        bank.axhline(ghz, color="red", linewidth=0.8, linestyle="--")
+    bank.set_xlim(BANDS[0], BANDS[-1])
+    bank.set_xlabel("band")
+    bank.set_ylabel("frequency (GHz)")
+    bank.set_title("whole bank, from the window's low end to its high end", fontsize=10)
+    bank.legend(fontsize=8, loc="upper left")
+    bank.grid(True, linewidth=0.3)
+
+    figure.suptitle("oscillator tuning, channels dashed at 1.60 and 1.68 GHz (schematic, extracted cml cell as load)",
+                    fontsize=10)
+    caption.add(figure, caption.line(commit, date, "schematic"))
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    return figure
+
+
+def plot(table, picture):
+    from PIL import Image
+
+    # a 256-colour palette keeps the picture small
     buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=90)
+    draw(table).savefig(buffer, format="png", dpi=90)
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(colors=256).save(picture, optimize=True)
 
@@ -176,7 +232,7 @@ def main(argv=None):
             collect(args.folder, args.output, args.source)
         else:
             plot(args.table, args.picture)
-    except TableError as error:
+    except (TableError, caption.CaptionError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
