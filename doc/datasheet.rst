@@ -300,17 +300,7 @@ A cold start from the channel write to locked takes the same time on N = 16.0, 1
 Results
 -------
 
-The table holds every row of the specification (``signoff/soalo.limits.toml`` and ``signoff/cml_div23.limits.toml``) and the project's own rows of ``signoff/soalo.toml``. Each figure comes from one of three sources. A schematic figure comes from the blocks' schematics with the extracted netlist of the CML cell, which every transistor bench of ``signoff/soalo.toml`` simulates. An extracted figure comes from the drawn cell alone, and a model figure from the real-number model fitted at the corner or from the noise budget. The corners are those of the supplies table. A row marked tt is judged at tt alone, and a dash marks a corner at which its bench does not give the figure.
-
-The runs are named as follows:
-
-- c61e0d7: one clean-clone run of ``.ci/run``, in a fresh clone of main at commit c61e0d7 (2026-12-22), which ran ``make test`` and with it ``signoff run signoff/soalo.toml`` and ``signoff run signoff/cml_div23.toml`` side by side, at tt, ss and ff with the extracted CML cell in every bench. Its figures are recorded in the README.
-- ac057d7: the next clean-clone run of ``.ci/run`` (2026-12-22), whose loop bench's ten-cycle transistor run takes the default solver in place of klu and ran through at ff.
-- e7e66c7: development runs of ``signoff sim`` on commit e7e66c7, whose divider, cml, model and loop benches drive the divider from the oscillator's least swing at their own corner (0.344, 0.304 and 0.390 V a side at tt, ss and ff, 0.219 V at ss and -40 °C) behind the coil's series elements, with the bias block's currents. The divider's ss figures come from one run with its five mismatch samples and the row at -40 °C, its tt and ff figures from the same bench before its word changes were anchored on the run's own load edges, which moves the word changes and not the circuit.
-- 397c2a4: the clean-clone run of ``.ci/run`` at commit 397c2a4 on 2026-12-22, which ran ``make test`` and with it both sign-off configurations side by side as above, in 2752 s of wall time. At that commit the CML cell is the redrawn one, the pump bench reads the reference spur under the modulator, the vco bench reads the oscillator's stress at the pump's compliance ends (0.25 and 1.45 V at 1.8 V, scaled with vdd) as well as at the window's ends, the gain trim takes the measured charge share of 0.80, and the loop bench's ten transistor cycles start in lock and are judged period by period. soalo ended OPEN on the rows jitter and vco_varactor, both listed in ``signoff/pending``, and cml_div23 ended SIGNOFF PASS. Its figures come from the benches' printouts of that run. Every row that still names c61e0d7 gives the same figures, to the digits printed here, in the run at 397c2a4.
-- 1d22560: development runs of ``signoff sim signoff/soalo.toml`` on commit 1d22560 (2026-12-23), the vco and divider benches at tt, ss and ff and the model bench at tt, whose oscillator takes its varactor taps and gate bias from a reference inside it and carries the tank's whole load. The rows at ff, 85 °C and 1.71 V come from the vco bench's run at the crossing ff_hot of ``make crossings`` on the same commit, which has those conditions.
-- 4583890: a development run of ``signoff sim signoff/soalo.toml flow`` on commit 4583890, whose constraints time the modulator's word against the earliest and latest d edge.
-
+The table holds every row of the specification (``signoff/soalo.limits.toml`` and ``signoff/cml_div23.limits.toml``) and the project's own rows of ``signoff/soalo.toml``, with the figures of one whole sign-off run at tt, ss and ff, whose commit and date stand above it. ``make results`` writes it from that run's reports. A schematic figure comes from the blocks' schematics with the extracted netlist of the CML cell, which every transistor bench simulates, an extracted figure from the drawn cell alone, and a model figure from the real-number model fitted at the corner or from the noise budget. The settling run has a fitted oscillator and divider, and the transistor run is the ten-cycle run of the whole transistor loop in lock. The corners are those of the supplies table. A dash marks a corner at which the row is not judged.
 
 .. begin results table
 
