@@ -29,6 +29,9 @@ from benches import corner, divider_char, divider_measure, loop_measure, ngspice
 from model import characterise, mash  # noqa: E402
 
 REFERENCE_HZ = 100e6
+
+# the oscillator's taps ta to tf at tt (vco notes, Tap reference), as operating-point guesses
+TAP_GUESSES_V = (0.396, 0.612, 0.827, 1.043, 1.258, 1.474)
 REFERENCE_NS = 1e9 / REFERENCE_HZ
 INTEGER_PART = 16
 FRACTION = 6710886  # 0.4 of 2^24, so N = 16.4
@@ -202,6 +205,20 @@ class Loop:
 
     # decks
 
+    @staticmethod
+    def tap_guesses(circuit):
+        """Starting guesses for the oscillator's tap string and varactor group nodes where the deck holds the
+        oscillator. Without them the operating point of the whole transistor oscillator at ss and ff found
+        no solution, every stepping having driven a varactor's cosh out of range; the guesses leave the
+        solution itself free."""
+        if not any(line.split()[:1] == ["xloop"] and line.split()[-1] == "soalo" for line in circuit):
+            return []
+        guesses = []
+        for group, volts in zip("abcdef", TAP_GUESSES_V):
+            guesses += [f"v(xloop.xvco.t{group})={volts}", f"v(xloop.xvco.v{group}p)={volts}", f"v(xloop.xvco.v{group}n)={volts}"]
+        guesses.append(f"v(xloop.xvco.vgate)={TAP_GUESSES_V[4]}")
+        return [".nodeset " + " ".join(guesses)]
+
     def write_deck(self, name, circuit, ics, analysis, solver=""):
         lines = [
             f"soalo loop bench {name}",
@@ -209,6 +226,7 @@ class Loop:
             f".include {self.netlist}",
             *circuit,
             *(f".ic v({node})={volts:.4f}" for node, volts in ics.items()),
+            *self.tap_guesses(circuit),
             # 1 Tohm from every node to ground, so that no node of the kit's varactor model is
             # left without a dc path: without it the locked run at tt with the extracted cml cells
             # stopped at 108.9 ns, a Newton iterate having put 111 V across a varactor. Damped

@@ -3,10 +3,10 @@
 A line that starts with 'error' or 'fatal', or that reports a time step too small or an aborted
 simulation, fails the run. One kind of error is not a failure: an expression out of range (a varactor's
 cosh, say) while ngspice searches for an operating point, inside a gmin or source stepping or in the
-plain Newton steps that it leaves for one, where the stepping then completes. ngspice rejects that
+plain Newton steps that it leaves for one, where a stepping then completes, after any that failed. ngspice rejects that
 iterate as it rejects one that does not converge, takes a smaller step, and the operating point it
-completes with holds no trace of it. The same error anywhere else, or before a stepping that fails or
-never completes, still fails the run."""
+completes with holds no trace of it. The same error anywhere else, or in a search whose steppings all
+fail or never complete, still fails the run."""
 import re
 
 STARTED = re.compile(r"^note: starting (dynamic gmin|spice3 gmin|true gmin|gmin|source) stepping", re.I)
@@ -35,9 +35,9 @@ def failures(text):
             found += waiting
             waiting = []
 
+        # a stepping that fails hands over to the next, so its rejected iterates wait for one that completes
         if STARTED.match(stripped):
-            found += held
-            held, stepping, waiting = waiting, True, []
+            held, stepping, waiting = held + waiting, True, []
         elif COMPLETED.match(stripped):
             held, stepping = [], False
         elif OUT_OF_RANGE.match(stripped):

@@ -36,13 +36,29 @@ def test_out_of_range_outside_an_operating_point_search_fails():
     assert ngspice_log.failures(before_failed) == ["Error: 50.1 out of range for cosh"]
 
 
-def test_out_of_range_in_a_failed_or_open_stepping_fails():
-    failed = ("Note: Starting dynamic gmin stepping\nError: 928.633 out of range for cosh\n"
+def test_out_of_range_before_steppings_that_fail_and_one_that_completes_is_a_rejected_iterate():
+    # as the loop bench's oscillator point printed it at tt, whose operating point source stepping found
+    text = ("Initial Transient Solution\nError: 764.514 out of range for cosh\n    in line b.xloop.xvco.xvfn.bcg\n\n"
+            "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+            "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert ngspice_log.failures(text) == []
+    inside = ("Note: Starting dynamic gmin stepping\nError: 928.633 out of range for cosh\n"
               "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
               "Note: Source stepping completed\n")
+    assert ngspice_log.failures(inside) == []
+
+
+def test_out_of_range_in_steppings_that_all_fail_or_never_end_fails():
+    failed = ("Error: 928.633 out of range for cosh\nNote: Starting dynamic gmin stepping\n"
+              "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+              "Warning: Source stepping failed\n")
     assert ngspice_log.failures(failed) == ["Error: 928.633 out of range for cosh"]
     assert ngspice_log.failures("Note: Starting dynamic gmin stepping\nError: 1e3 out of range for cosh\n") == \
         ["Error: 1e3 out of range for cosh"]
+    then_aborted = failed + "Error: no convergence in the operating point\n"
+    assert ngspice_log.failures(then_aborted) == ["Error: 928.633 out of range for cosh",
+                                                   "Error: no convergence in the operating point"]
 
 
 def test_other_errors_fail_inside_a_stepping_too():
