@@ -124,3 +124,7 @@ With the model started from the settling run's state, a step of N by 0.02 to 16.
 ### Step down to 16.3
 
 The first step went down to 16.3, which keeps vtune away from the pump's upper compliance. In the settling run at tt the divider then led the reference by up to 1.5 ns during the response. The fitted divider then took the word at each period's end, about 3.6 ns before div_out, and the word changes half a reference period after each reference edge, so with the divider 1.2 ns ahead the period's end came before the change and took the previous word. A period of 19 cycles came where the modulator gave 14, the error jumped by 2.7 ns and vtune rang by ±300 mV. The transistor divider loads its word on d, which leads div_out by the retiming's latency alone (1.27 to 1.80 ns at tt in the divider bench, the larger at the lower input frequencies), and the fitted divider now loads at the same point (Settling run above). The loop only leads that far on such a large downward step, which a channel write does not make in lock because it restarts calibration. The step now goes up to 16.5, where the divider lags and the load moves away from the change.
+
+### Operating point with the oscillator's tap reference
+
+The clean-clone run of `.ci/run` at 12ee4f0, the first with the oscillator's taps from its own reference, stopped the loop bench at every corner in the deck of the oscillator point. At tt a varactor's cosh went out of range in the plain Newton steps and source stepping then found the operating point, which the log reader of that commit still counted as a failure (`doc/notes/vco.md`, Varactor model out of range). At ss and ff dynamic gmin, true gmin and source stepping all failed, and the transient's own operating point stopped with a time step too small. Every deck of the whole transistor loop now gives ngspice starting guesses (.nodeset) for the six taps, the twelve varactor group nodes and the gate bias at their values at tt, and the operating point then comes from one dynamic gmin stepping at tt, ss and ff (development runs of the three decks' operating points, schematic, 554c05f). A nodeset guides only the first iterations, so the point found is the circuit's own.
