@@ -52,7 +52,7 @@ The clean-clone run of `.ci/run` at 12ee4f0 (2026-12-23) was the first with the 
 | model | 522 / 295 / 300 | 1294 / 669 / 687 | |
 | flow | | 738 at tt | |
 
-The same benches ran with five to eight other simulations on the machine in development runs at 1d22560, whose circuits are those of 12ee4f0: the vco bench took 723, 541 and 892 CPU seconds at tt, ss and ff, the divider bench 1249, 882 and 975, and the model bench at tt 1138 with `make model-params`. The oscillator's characterisation costs about twice its old time a point, from div_retime's devices on the tank and gmin stepping at every operating point, and the divider, pump and model benches take it for their drive and gain points. The divider bench's own run took 1232 CPU seconds at tt at 12ee4f0 against 742 at ss at 1d22560 for the same deck, so the run at 12ee4f0 ran its simulations more slowly than the development runs. No clean-clone run at 554c05f or later had ended when these notes were written.
+The same benches ran with five to eight other simulations on the machine in development runs at 1d22560, whose circuits are those of 12ee4f0: the vco bench took 723, 541 and 892 CPU seconds at tt, ss and ff, the divider bench 1249, 882 and 975, and the model bench at tt 1138 with `make model-params`. The oscillator's characterisation costs about twice its old time a point, from div_retime's devices on the tank and gmin stepping at every operating point, and the divider, pump and model benches take it for their drive and gain points. The divider bench at ss took 1444 CPU seconds at 12ee4f0 against 882 at 1d22560 for the same decks, so the run at 12ee4f0 ran its simulations more slowly than the development runs. No clean-clone run at 554c05f or later had ended when these notes were written.
 
 ## Runs behind the hand-kept results tables
 
