@@ -300,7 +300,7 @@ A cold start from the channel write to locked takes the same time on N = 16.0, 1
 Results
 -------
 
-The table holds every row of the specification (``signoff/soalo.limits.toml`` and ``signoff/cml_div23.limits.toml``) and the project's own rows of ``signoff/soalo.toml``, with the figures of one whole sign-off run at tt, ss and ff, whose commit and date stand above it. ``make results`` writes it from that run's reports. A schematic figure comes from the blocks' schematics with the extracted netlist of the CML cell, which every transistor bench simulates, an extracted figure from the drawn cell alone, and a model figure from the real-number model fitted at the corner or from the noise budget. The settling run has a fitted oscillator and divider, and the transistor run is the ten-cycle run of the whole transistor loop in lock. The corners are those of the supplies table. A dash marks a corner at which the row is not judged.
+The table holds every row of the specification (``signoff/soalo.limits.toml`` and ``signoff/cml_div23.limits.toml``) and the project's own rows of ``signoff/soalo.toml``. Each row names the run that made its figures (the run-time notes describe each, under Runs behind the hand-kept results tables) and its source. A schematic figure comes from the blocks' schematics with the extracted netlist of the CML cell, which every transistor bench simulates, an extracted figure from the drawn cell alone, and a model figure from the real-number model fitted at the corner or from the noise budget. The corners are those of the supplies table, and a dash marks a corner at which the row's bench does not give the figure. ``make results`` writes this table from the reports of one whole sign-off run, with its commit and date above it, and no whole run of the present design has ended yet.
 
 .. begin results table
 
