@@ -785,9 +785,9 @@ Phase noise
 .. image:: plots/phase_noise.png
    :alt: output phase noise by source at tt, model estimate
 
-The plot gives the output phase noise on N = 16.4 at tt, in total and by source, with the free-running oscillator dashed. Every curve is an estimate of the noise budget, from simulated sensitivities and device noise, averaged over twentieths of a decade. It comes from the model bench at tt (``make phase-noise``, run on 2026-12-22 at 9f632af, blocks on their schematics with the extracted CML cell). ``doc/plots/phase_noise.txt`` holds the table, and its columns integrate to the jitter and the shares of the run at c61e0d7 (2.26 ps in all). That run's gain trim took a charge share of 0.86, and with 0.80 the run at 397c2a4 gives 2.32 ps.
+The plot gives the output phase noise on N = 16.4 at tt, in total and by source, with the free-running oscillator dashed. Every curve is an estimate of the noise budget, from simulated sensitivities and device noise, averaged over twentieths of a decade. It comes from the model bench at tt (``signoff sim signoff/soalo.toml model --corner tt --samples 0``, the command of ``make phase-noise``, run by ``make model-params`` on 2026-12-23 at 1d22560, blocks on their schematics with the extracted CML cell). ``doc/plots/phase_noise.txt`` holds the table, and its columns integrate to the jitter and the shares of the run at c61e0d7 (2.26 ps in all). That run's gain trim took a charge share of 0.86, and with 0.80 the run at 397c2a4 gives 2.32 ps.
 
-Up to about 3 MHz the total follows the modulator's noise folded by the pump's charge curve, near -90 dBc/Hz up to 70 kHz and -101 to -103 dBc/Hz from 100 kHz to 1 MHz. Above 3.3 MHz the modulator's own quantisation sets it, at -114 to -118 dBc/Hz up to 30 MHz. The pump comes within 5.4 dB of the total near 240 kHz, and the oscillator inside the loop stays at least 13 dB below it. Below the crossover the loop holds the oscillator far under its free-running curve, and above a few MHz the two curves meet.
+Up to about 3.3 MHz the total follows the modulator's noise folded by the pump's charge curve, near -89 to -92 dBc/Hz up to 70 kHz and -98 to -102 dBc/Hz from 100 kHz to 1 MHz. Above 3.3 MHz the modulator's own quantisation sets it, at -111 to -117 dBc/Hz up to 30 MHz. The pump comes within 5.4 dB of the total near 240 kHz, and the oscillator inside the loop stays at least 14 dB below it. Below the crossover the loop holds the oscillator far under its free-running curve, and above a few MHz the two curves meet.
 
 Lock transient
 --------------
