@@ -26,7 +26,7 @@ The divider edge that ends period k lies sum(M_i - N)·T_vco from the reference 
 
 The design review gives 1.10 ns at 16.4, which this reproduces, and 1.24 ns at 16.1, two VCO periods there, against 1.18 ns here. Over a million cycles of the bit-exact model the early wander grows slowly, to 1.20 ns at 16.1 and 1.23 ns at 16.01 (development runs of `model/mash.py`).
 
-d's lead and the word's delay come from the divider bench at each corner. d_lead_ns is the largest lead of d over the div_out edge that follows it, over every judged edge of the run's three segments, and d_lead_least_ns the least. The lead follows the tank period, so the largest comes in the 1.60 GHz segment and the least at 2.0 GHz. word_delay_ns is the largest delay from a change of a word source to the change of its bit at div_extend, through the bench's kit buffers, and word_delay_least_ns the least.
+d leads the div_out edge that follows it by the retiming's latency, which follows the tank period: it is longest at 1.60 GHz and shortest at 2.0 GHz. The divider bench prints, at each corner, the largest and least lead over every judged edge of its three segments as d_lead_ns and d_lead_least_ns, and the largest and least delay from a word source's change to its bit's change at div_extend, through the kit buffers that drive the word bus, as word_delay_ns and word_delay_least_ns.
 
 handoff_margin_ns is half a reference period less the early wander, the largest lead and the largest word delay. handoff_hold_ns is half a reference period and the least word delay, less the late wander, plus the least lead, which is the time from the latest d edge of the period before to the change.
 
