@@ -19,56 +19,77 @@ The two CML 2/3 cells are instances of the one drawn block, which `layout/cml_di
 
 ## Results
 
-Each row of the table below names the run that made its figures and whether they come from the blocks' schematics with the extracted netlist of the CML cell, which every transistor bench simulates, from the model fitted at the corner, the routed logic or the extracted layout. The run-time notes (`doc/notes/runtime.md`, Runs behind the hand-kept results tables) describe each run named. `make results` writes this table and the datasheet's from the reports of one whole sign-off run (`make test`) with its commit and date above it, and no whole run of the present design has ended yet. Rows not met yet are listed, with their reasons, in `signoff/pending`, and the crossings of the ranges are recorded in `benches/results/crossings.txt` (`make crossings`).
+The table below comes from the reports of one whole sign-off run (`make test`), written by `make results`, which names the run's commit and date above it. Each row gives its limit, its figures at tt, ss and ff and their source: the blocks' schematics with the extracted netlist of the CML cell, which every transistor bench simulates, the settling run with a fitted oscillator and divider, the transistor run, the model fitted at the corner, the routed logic or the extracted layout. Rows not met yet are listed, with their reasons, in `signoff/pending`, and the crossings of the ranges are recorded in `benches/results/crossings.txt` (`make crossings`). The hand-kept tables that this one replaced, and the runs they named, are in the run-time notes (`doc/notes/runtime.md`, Runs behind the hand-kept results tables).
 
 <!-- begin results table -->
 
-| figure | tt | ss | ff | source and bench |
-|---|---|---|---|---|
-| bank at the window ends (GHz) | 1.465 to 1.794 | 1.386 to 1.704 | 1.552 to 1.893 | schematic, vco (1d22560) |
-| least band overlap (% of a step) | 272 | 210 | 308 | schematic, vco (1d22560) |
-| largest switch gate-drain, pair drain-source, at the window's and the pump's compliance ends (V) | 1.82, 1.62 | 1.73, 1.52 | 1.91, 1.70 | schematic, vco (1d22560) |
-| largest varactor voltage, at the window's and the pump's compliance ends (V) | 1.63 | 1.53 | 1.81 | schematic, vco (1d22560) |
-| supply pushing at the middle tap, band nearest 1.64 GHz (MHz/V) | +2.10 | +2.89 | +1.63 | schematic, vco (1d22560) |
-| pair gate-drain, pair drain-source at ff, 85 C and 1.71 V (V) | | | 1.88, 1.75 | schematic, vco (1d22560) |
-| varactor (V), bank at the window ends (GHz) at ff, 85 C and 1.71 V | | | 1.87; 1.548 to 1.883 | schematic, vco (1d22560) |
-| divider drive: the oscillator's least swing a side (V) | 0.344 | 0.304 (0.266 to 0.338 in the samples) | 0.390 | schematic, divider (e7e66c7) |
-| wrong divider periods, and in 5 mismatch samples | 0 | 0, and 0 in each | 0 | schematic, divider (e7e66c7) |
-| ordered modulus pairs | 64 | 64 | 64 | schematic, divider (e7e66c7) |
-| word hand-off margin, d's largest and least lead over div_out (ns) | 1.85; 1.80, 1.27 | 1.95; 1.67, 1.14 | 1.77; 1.91, 1.38 | schematic, divider (1d22560) |
-| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3004.0 | 3079.0 | 2952.0 | schematic, divider (e7e66c7) |
-| delay spread over the moduli (ps) | 0.56 | 0.75 (0.73 to 0.90 at 2.0 GHz in the samples) | 0.28 | schematic, divider (e7e66c7) |
-| least retiming margin (ps) | 189 | 143 | 200 | schematic, divider (e7e66c7) |
-| drive, delay spread, least retiming margin at ss and -40 C (V, ps, ps) | | 0.219, 1.42, 147 | | schematic, divider (e7e66c7) |
-| static phase error after trim, 10 samples (ps) | -2.3 to 2.7 | -2.6 to 6.3 | -2.1 to 4.4 | schematic, pump |
-| static phase error untrimmed, 10 samples (ps) | -31.6 to 52.1 | -46.6 to 67.2 | -30.7 to 42.0 | schematic, pump |
-| reference spur under the modulator, N = 16.4 (dBc) | -78.7 | -81.8 | -75.5 | schematic, pump (f271a91) |
-| integer-N spur, information (dBc) | -100.5 | -101.6 | -98.3 | schematic, pump (f271a91) |
-| pfd reset pulse (ps) | 231 | 302 | 179 | schematic, pump |
-| pump charge per cycle over DC current | 0.80 | 0.81 | 0.79 | schematic, pump |
-| cold start, worst of N = 16.0, 16.4, 16.8 (us) | 106.2 | 106.2 | 106.2 | model |
-| bandwidth over N = 16.0, 16.4 and 16.8 (MHz) | 0.912 to 0.998 | 0.948 to 1.008 | 0.931 to 1.006 | model (f271a91) |
-| phase margin, worst channel (deg) | 57.6 | 55.3 | 58.6 | model (f271a91) |
-| integrated jitter, N = 16.4 (ps rms) | 2.40 | | | model estimate (1d22560) |
-| oscillator phase noise at 1 MHz (dBc/Hz) | -121.5 | | | estimate, model (1d22560) |
-| cycle slips, settling run and ten transistor cycles | 0, 0 | 0, 0 | 0, 0 | schematic, loop (397c2a4) |
-| mean pfd error over the last 200 cycles (ps) | -24.3 | -27.8 | -26.6 | schematic, loop settling run (e7e66c7) |
-| ten transistor cycles in lock: periods judged and wrong, corrections right and wrong | 12, 0; 11, 0 | 12, 0; 8, 0 | 12, 0; 11, 0 | schematic, loop transistor run (397c2a4) |
-| ten transistor cycles in lock: mean error (ps), vtune drift (mV) | 13.0, -8.3 | -10.9, -8.0 | 35.2, -7.7 | schematic, loop transistor run (397c2a4) |
-| step against the model, rise rate / rise time (%) | -4.6 / 5.2 | 2.1 / -2.1 | 3.0 / -2.9 | model against schematic, loop settling run (e7e66c7) |
-| analog supply power in lock (mW) | 17.86 | 15.41 | 19.71 | schematic, loop transistor run (397c2a4) |
-| logic bench cases, failures, unknown outputs after reset | 14, 0, 0 | | | model, logic (f271a91) |
-| worst setup slack, worst hold slack (ns) | 0.173, 0.112 | | | routed logic, flow (4583890) |
-| routing, antenna and DRC violations | 0 | | | routed logic, flow |
-| logic power at the reference rate (mW) | 5.20 | | | routed logic, flow |
-| logic area (um2), cells | 39509, 4418 | | | routed logic, flow |
-| total power, analog in lock and logic (mW) | 23.04 | | | schematic loop and routed logic, goal (397c2a4) |
-| CML 2/3 cell: highest input frequency into the next cell, at the divider's drive (GHz) | 4.75 | 3.75 | 5.5 | extracted, cml (cml_div23.toml, e7e66c7) |
-| CML 2/3 cell: area (um2), extracted wiring (fF) | 5325, 397 | | | layout, lvs and pex (cml_div23.toml, b9d2576) |
+The table below is generated by `make results` from the reports of `signoff run` on both configurations at 6a6cf30 on 2026-12-23 (soalo OPEN, cml_div23 PASS).
+
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| lock_typical | ≤ 0 | 0 | — | — | settling and transistor runs |
+| lock_typical_offset | ±100 ps | -22.86 | — | — | settling run, fitted oscillator and divider |
+| lock | ≤ 0 | 0 | 0 | 0 | settling and transistor runs |
+| lock_offset | ±100 ps | -22.86 | -26.19 | -23.52 | settling run, fitted oscillator and divider |
+| power | ≤ 50 mW | 17.77 | — | — | transistor run |
+| model_step_level | ±20 % | -7.246 | -1.984 | -7.432 | model against settling run |
+| model_step_time | ±20 % | 7.958 | 2.22 | 8.208 | model against settling run |
+| divider_periods | ≤ 0 | 0 | 0 | 0 | schematic |
+| divider_pairs | ≥ 64 | 64 | 64 | 64 | schematic |
+| divider_mismatch (5 samples) | ≤ 0 | — | 0 to 0 | — | schematic |
+| bandwidth | 0.7 to 1.4 MHz | 0.9899 | 1.01 | 1.002 | model |
+| phase_margin | ≥ 50 deg | 60.03 | 57.72 | 60.63 | model |
+| jitter (unmet) | ≤ 2.0 ps | 2.398 | — | — | model |
+| cold_start | ≤ 120 us | 106.2 | 106.2 | 106.2 | model |
+| vco_phase_noise (stretch) | ≤ -114 dBc/Hz | -121.5 | — | — | model |
+| bank_low | ≤ 1.6 GHz | 1.465 | 1.386 | 1.552 | schematic |
+| bank_high | ≥ 1.68 GHz | 1.794 | 1.703 | 1.893 | schematic |
+| band_overlap | ≥ 25 % | 271.5 | 210.5 | 307.6 | schematic |
+| reference_spur | ≤ -40 dBc | -77.26 | -80.52 | -74.13 | schematic |
+| static_phase_error (10 samples) | ±25 ps | -2.251 to 2.642 | -2.574 to 6.254 | -2.072 to 4.405 | schematic |
+| static_phase_error_untrimmed (10 samples, stretch) | ±25 ps | -31.82 to 52.34 | -46.93 to 67.5 | -31.33 to 42.47 | schematic |
+| logic_bench | ≤ 0 | 0 | — | — | RTL and model |
+| logic_cases | ≥ 8 | 15 | — | — | RTL and model |
+| logic_reset | ≤ 0 | 0 | — | — | RTL and model |
+| logic_setup_slack | ≥ 0 ns | 0.1727 | — | — | routed logic |
+| logic_hold_slack | ≥ 0 ns | 0.1119 | — | — | routed logic |
+| logic_routed | ≤ 0 | 0 | — | — | routed logic |
+| logic_power | ≤ 50 mW | 5.215 | — | — | routed logic |
+| divider_handoff | ≥ 0.5 ns | 1.855 | 1.95 | 1.771 | schematic |
+| vco_pushing | ±5 MHz/V | 2.102 | 2.889 | 1.631 | schematic |
+| quad_phase_error (unmet) | ±0.5 deg | no figure | no figure | no figure | schematic |
+| quad_phase_mismatch (10 samples, unmet) | ±2.0 deg | no figure | no figure | — | schematic |
+| quad_duty (unmet) | ±1.0 % | no figure | no figure | no figure | schematic |
+| quad_edge (unmet) | ≤ 100 ps | no figure | no figure | no figure | schematic |
+| quad_highest (unmet) | ≥ 2.0 GHz | no figure | no figure | no figure | schematic |
+| quad_lowest (unmet) | ≤ 1.4 GHz | no figure | no figure | no figure | schematic |
+| quad_power (unmet) | ≤ 6 mW | no figure | — | — | schematic |
+| quad_off_current (unmet) | ≤ 10 uA | no figure | no figure | no figure | schematic |
+| quad_wake (unmet) | ≤ 20 | no figure | no figure | no figure | schematic |
+| quad_noise_floor (stretch) | ≤ -150 dBc/Hz | no figure | — | — | schematic |
+| jitter_one_ps (stretch) | ≤ 1.0 ps | 2.398 | — | — | model |
+| divider_delay_spread | ≤ 2 ps | 0.5744 | 0.7447 | 0.2645 | schematic |
+| divider_retime_margin | ≥ 100 ps | 188.5 | 143.4 | 200.6 | schematic |
+| vco_pair_drain_source | ≤ 1.95 V | 1.621 | 1.523 | 1.704 | schematic |
+| vco_pair_gate_drain | ≤ 1.95 V | 1.5 | 1.246 | 1.727 | schematic |
+| vco_switch_gate_drain | ≤ 1.95 V | 1.821 | 1.731 | 1.91 | schematic |
+| vco_switch_junction | ≤ 1.95 V | 1.378 | 1.245 | 1.502 | schematic |
+| vco_varactor | ≤ 2.0 V | 1.633 | 1.534 | 1.805 | schematic |
+| divider_delay_spread_cold (-40 °C) | ≤ 2 ps | — | 1.417 | — | schematic |
+| divider_retime_margin_cold (-40 °C) | ≥ 100 ps | — | 147.5 | — | schematic |
+| vco_pair_gate_drain_hot (85 °C, 1.71 V) | ≤ 1.95 V | — | — | 1.88 | schematic |
+| vco_pair_drain_source_hot (85 °C, 1.71 V) | ≤ 1.95 V | — | — | 1.745 | schematic |
+| vco_varactor_hot (85 °C, 1.71 V) | ≤ 2.0 V | — | — | 1.873 | schematic |
+| bank_low_hot (85 °C, 1.71 V) | ≤ 1.6 GHz | — | — | 1.548 | schematic |
+| bank_high_hot (85 °C, 1.71 V) | ≥ 1.68 GHz | — | — | 1.883 | schematic |
+| total_power_mw (goal) | ≤ 50 | 22.99 | — | — | transistor run and routed logic |
+| cml_speed | ≥ 2.0 GHz | 4.75 | 3.75 | 5.5 | extracted layout |
+| cml_div23.area_um2 | — | 5325 | — | — | layout |
+| cml_div23.wiring_fF | — | 396.8 | — | — | extracted layout |
 
 <!-- end results table -->
 
-The noise budget's shares of the jitter at tt are 1.49 ps from the MASH quantisation, 1.69 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.21 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.03 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt on 1d22560). The jitter row is missed, at 2.40 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
+The noise budget's shares of the jitter at tt are 1.49 ps from the MASH quantisation, 1.69 ps from the MASH noise that the pump's charge curve folds at the trim code of the pump's own search, 0.21 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the pfd, 0.03 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate (model bench at tt, in the sign-off run at 6a6cf30 of the table above). The jitter row is missed, at 2.40 ps against 2.0 ps, after three recorded attempts, which `doc/notes/noise.md` gives with what remains.
 
 ![lock transient](doc/plots/lock_transient.png)
 
