@@ -1,4 +1,5 @@
-"""Results tables of the README and the datasheet, from one whole `signoff run` of every configuration."""
+"""Results tables of the README and the datasheet, and the datasheet's bench figures, from one whole
+`signoff run` of every configuration."""
 
 import argparse
 import csv
@@ -6,6 +7,7 @@ import hashlib
 import json
 import math
 import re
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -21,6 +23,8 @@ MARKERS = {
     ".md": ("<!-- begin results table -->", "<!-- end results table -->"),
     ".rst": (".. begin results table", ".. end results table"),
 }
+BENCH_MARKERS = (".. begin bench figures", ".. end bench figures")
+FIGURE_LINE = re.compile(r"([A-Za-z_]\w*) = (\S+)")
 
 SETTLING = "settling run, fitted oscillator and divider"
 SOURCES = {
@@ -41,11 +45,41 @@ FIGURE_SOURCES = {
     "loop.power_mw": "transistor run",
     "loop.step_level_error_pct": "model against settling run",
     "loop.step_time_error_pct": "model against settling run",
+    "loop.judged_periods": "transistor run",
+    "loop.wrong_periods": "transistor run",
+    "loop.right_corrections": "transistor run",
+    "loop.wrong_corrections": "transistor run",
+    "loop.locked_drift_mv": "transistor run",
+    "cml_div23.area_um2": "layout",
+    "cml_div23.wiring_fF": "extracted layout",
 }
 
-# figures of the run that no row judges
-EXTRA_FIGURES = {
-    "cml_div23": (("cml_div23.area_um2", "layout"), ("cml_div23.wiring_fF", "extracted layout")),
+# figures of the run that no row judges but that describe the blocks, for the datasheet's second table,
+# each as the quantity, its figures (several give their mean) and where they are read. A bench's figures
+# come from its printout at each corner named, or from its one run when it has no corners ("run"), and a
+# check's figures from report.json ("report"). The last two stand in the tt column.
+DELAYS_2GHZ = tuple(f"divider.delay_{modulus}_ps" for modulus in range(13, 21))
+SHARES = (("mash", "MASH quantisation"), ("folded", "MASH noise folded by the pump's charge curve"),
+          ("vco", "oscillator"), ("pump", "pump"), ("filter", "filter"), ("pfd", "PFD"),
+          ("divider", "divider's delay spread"), ("bias", "bias"))
+BENCH_FIGURES = {
+    "soalo": (
+        ("div_out delay at 2.0 GHz, mean over the moduli 13 to 20 (ps)", DELAYS_2GHZ, CORNERS),
+        ("PFD reset pulse (ps)", ("pump.reset_pulse_ps",), CORNERS),
+        ("pump charge per cycle over its DC current (%)", ("pump.charge_share_pct",), CORNERS),
+        ("ten transistor cycles: divider periods judged", ("loop.judged_periods",), CORNERS),
+        ("ten transistor cycles: wrong periods", ("loop.wrong_periods",), CORNERS),
+        ("ten transistor cycles: right corrections", ("loop.right_corrections",), CORNERS),
+        ("ten transistor cycles: wrong corrections", ("loop.wrong_corrections",), CORNERS),
+        ("ten transistor cycles: vtune drift (mV)", ("loop.locked_drift_mv",), CORNERS),
+        ("routed logic: cells", ("flow.cells",), "run"),
+        ("routed logic: cell area (µm²)", ("flow.area_um2",), "run"),
+        *((f"jitter share: {what} (ps)", (f"model.share_{name}_ps",), ("tt",)) for name, what in SHARES),
+    ),
+    "cml_div23": (
+        ("CML cell area (µm²)", ("cml_div23.area_um2",), "report"),
+        ("CML cell extracted wiring (fF)", ("cml_div23.wiring_fF",), "report"),
+    ),
 }
 
 
@@ -310,13 +344,70 @@ def goal_rows(name, config, report, corners_of, sources_of):
     return rows
 
 
-def extra_rows(name, report):
-    rows = []
-    for figure, origin in EXTRA_FIGURES.get(name, ()):
-        if figure not in report["figures"]:
-            raise ResultsError(f"{name}: the report holds no figure {figure}")
-        rows.append({"row": figure, "qualifiers": [], "limit": DASH,
-                     **cells({"tt": [report["figures"][figure]]}, ["tt"]), "source": origin})
+# figures that no row judges
+
+def read_printout(path):
+    """Every figure that a bench printed as 'name = value', with the lines it stands on."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise ResultsError(f"{path}: no printout of the bench ({error.strerror})") from None
+    printed = {}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        if match := FIGURE_LINE.fullmatch(line.strip()):
+            printed.setdefault(match.group(1), []).append((line_number, match.group(2)))
+    return printed
+
+
+def printout_path(folder, bench, where):
+    if where != "run":
+        return folder / "spec" / bench / where / "command.log"
+
+    # a bench without corners runs once, in a folder that signoff names
+    found = sorted((folder / "spec" / bench).glob("*/command.log"))
+    if len(found) != 1:
+        raise ResultsError(f"{folder / 'spec' / bench}: {len(found)} printouts of a bench that runs once")
+    return found[0]
+
+
+def printed_figure(path, printed, figure):
+    name = figure.split(".", 1)[1]
+    if name not in printed:
+        raise ResultsError(f"{path}: the bench printed no figure {figure}")
+    if len(printed[name]) > 1:
+        lines = ", ".join(str(line_number) for line_number, _ in printed[name])
+        raise ResultsError(f"{path}: {figure} printed more than once (lines {lines})")
+    line_number, text = printed[name][0]
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise ResultsError(f"{path}, line {line_number}: unreadable figure {figure} = {text}")
+    return value
+
+
+def bench_rows(name, folder, report):
+    rows, printouts = [], {}
+    for quantity, figures, where in BENCH_FIGURES.get(name, ()):
+        corners = list(where) if isinstance(where, tuple) else ["tt"]
+        found = {}
+        for corner in corners:
+            values = []
+            for figure in figures:
+                if where == "report":
+                    if figure not in report["figures"]:
+                        raise ResultsError(f"{name}: the report holds no figure {figure}")
+                    values.append(report["figures"][figure])
+                    continue
+                path = printout_path(folder, figure.split(".")[0], "run" if where == "run" else corner)
+                if path not in printouts:
+                    printouts[path] = read_printout(path)
+                values.append(printed_figure(path, printouts[path], figure))
+            found[corner] = [statistics.fmean(values)]
+        printed_as = figures[0] if len(figures) == 1 else f"mean of {figures[0]} to {figures[-1]}"
+        sources = dict.fromkeys(source(name, figure) for figure in figures)
+        rows.append({"quantity": quantity, "figure": printed_as, **cells(found, corners), "source": " and ".join(sources)})
     return rows
 
 
@@ -340,14 +431,15 @@ def collect(runs, root=ROOT, expected=None):
         raise ResultsError(f"the run is of {commit[:7]}, not of {expected}")
 
     git(root, "cat-file", "-e", f"{commit}^{{commit}}")
-    rows = []
+    rows, figures = [], []
     for name in CONFIGS:
         check_inputs(root, commit, reports[name], name)
         config = load_config(root, commit, f"signoff/{name}.toml")
         found, corners_of, sources_of = spec_rows(name, config, reports[name], values[name])
-        rows += found + goal_rows(name, config, reports[name], corners_of, sources_of) + extra_rows(name, reports[name])
+        rows += found + goal_rows(name, config, reports[name], corners_of, sources_of)
+        figures += bench_rows(name, runs / name, reports[name])
     dates = sorted(record["date"] for record in records.values())
-    return {"rows": rows, "commit": commit, "date": dates[0],
+    return {"rows": rows, "figures": figures, "commit": commit, "date": dates[0],
             "verdicts": {name: reports[name]["verdict"] for name in CONFIGS}}
 
 
@@ -383,9 +475,21 @@ def restructured(run):
     return lines
 
 
-def place(text, path, block):
-    """The document with the lines between its two markers replaced by the block."""
-    begin, end = MARKERS[path.suffix]
+def bench_table(run):
+    lines = [f"The figures below describe the blocks, and no row judges them. They are generated by ``make results`` "
+             f"from the benches' printouts and the reports of the same run, at {run['commit'][:7]} on {run['date']}.",
+             "", ".. list-table::", "   :header-rows: 1", "   :widths: 34 22 10 10 10 14", "", "   * - Quantity",
+             "     - Figure", "     - tt", "     - ss", "     - ff", "     - Source"]
+    for row in run["figures"]:
+        fields = [row["quantity"], row["figure"], *(row[corner] for corner in CORNERS), row["source"]]
+        lines.append(f"   * - {fields[0]}")
+        lines += [f"     - {field}" for field in fields[1:]]
+    return lines
+
+
+def place(text, path, block, markers):
+    """The document with the lines between the two markers replaced by the block."""
+    begin, end = markers
     lines = text.splitlines()
     if lines.count(begin) != 1 or lines.count(end) != 1 or lines.index(begin) > lines.index(end):
         raise ResultsError(f"{path}: needs exactly one line {begin!r} and, after it, one line {end!r}")
@@ -409,8 +513,11 @@ def main(argv=None):
                 text = path.read_text()
             except OSError as error:
                 raise ResultsError(f"{path}: {error.strerror}") from None
-            block = markdown(run) if path.suffix == ".md" else restructured(run)
-            written[path] = place(text, path, ["", *block, ""])
+            if path.suffix == ".md":
+                written[path] = place(text, path, ["", *markdown(run), ""], MARKERS[".md"])
+            else:
+                text = place(text, path, ["", *restructured(run), ""], MARKERS[".rst"])
+                written[path] = place(text, path, ["", *bench_table(run), ""], BENCH_MARKERS)
     except ResultsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -418,7 +525,8 @@ def main(argv=None):
     # every document is written only once all of them are ready
     for path, text in written.items():
         path.write_text(text)
-        print(f"{path}: {len(run['rows'])} rows from the run at {run['commit'][:7]} on {run['date']}")
+        count = f"{len(run['rows'])} rows" + (f" and {len(run['figures'])} bench figures" if path.suffix == ".rst" else "")
+        print(f"{path}: {count} from the run at {run['commit'][:7]} on {run['date']}")
     return 0
 
 

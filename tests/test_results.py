@@ -79,7 +79,13 @@ def test_known_markdown_table(case):
     assert "| quad_edge (unmet) | ≤ 100 ps | no figure | no figure | no figure | schematic |" in lines
     assert "| total_power_mw (goal) | ≤ 50 | 23.06 | — | — | transistor run and routed logic |" in lines
     assert "| cml_speed | ≥ 2.0 GHz | 4.75 | 3.75 | 5.5 | extracted layout |" in lines
-    assert "| cml_div23.area_um2 | — | 5325 | — | — | layout |" in lines
+    assert lines[-5] == "| cml_speed | ≥ 2.0 GHz | 4.75 | 3.75 | 5.5 | extracted layout |"
+
+
+def test_readme_holds_no_bench_figures(case):
+    assert run(case) == 0
+    text = case["documents"][0].read_text()
+    assert "cml_div23.area_um2" not in text and "reset_pulse" not in text and "bench figures" not in text
 
 
 def test_old_table_replaced_and_the_rest_kept(case):
@@ -97,8 +103,49 @@ def test_known_datasheet_table(case):
     assert "``make results``" in text and case["commit"][:7] in text
     assert "   * - bank_low\n     - ≤ 1.6 GHz\n     - 1.492\n     - 1.414\n     - 1.578\n     - schematic\n" in text
     assert "   * - jitter (unmet)\n     - ≤ 2.0 ps\n     - 2.3\n     - —\n     - —\n     - model\n" in text
-    assert text.endswith("\n\n.. end results table\n\nText after the table.\n")
+    assert "\n\n.. end results table\n\nText after the table.\n\n.. begin bench figures\n\n" in text
+    assert text.endswith("\n\n.. end bench figures\n\nText after the figures.\n")
     assert "   * - old" not in text
+
+
+def bench_row(quantity, figure, tt, ss, ff, origin):
+    return "".join(f"{start}{field}\n" for start, field in
+                   zip(["   * - "] + ["     - "] * 5, [quantity, figure, tt, ss, ff, origin]))
+
+
+def bench_block(text):
+    return text.split(".. begin bench figures\n")[1].split(".. end bench figures\n")[0]
+
+
+def test_known_bench_figures(case):
+    assert run(case) == 0
+    block = bench_block(case["documents"][1].read_text())
+    assert f"the same run, at {case['commit'][:7]} on {DATE}." in block
+    assert "``make results``" in block
+    assert "   * - Quantity\n     - Figure\n     - tt\n     - ss\n     - ff\n     - Source\n" in block
+
+    # the delays at 2.0 GHz average to 3007 ps at tt, 70 ps more at ss and 60 ps less at ff
+    assert bench_row("div_out delay at 2.0 GHz, mean over the moduli 13 to 20 (ps)",
+                     "mean of divider.delay_13_ps to divider.delay_20_ps", "3007", "3077", "2947", "schematic") in block
+    assert bench_row("PFD reset pulse (ps)", "pump.reset_pulse_ps", "231.4", "302.2", "179.1", "schematic") in block
+    assert bench_row("pump charge per cycle over its DC current (%)", "pump.charge_share_pct",
+                     "80.25", "81.1", "79.3", "schematic") in block
+    assert bench_row("ten transistor cycles: divider periods judged", "loop.judged_periods",
+                     "12", "13", "12", "transistor run") in block
+    assert bench_row("ten transistor cycles: right corrections", "loop.right_corrections",
+                     "11", "8", "10", "transistor run") in block
+    assert bench_row("ten transistor cycles: vtune drift (mV)", "loop.locked_drift_mv",
+                     "-8.3", "-8", "-7.7", "transistor run") in block
+    assert bench_row("routed logic: cells", "flow.cells", "4257", "—", "—", "routed logic") in block
+    assert bench_row("routed logic: cell area (µm²)", "flow.area_um2", "38242", "—", "—", "routed logic") in block
+    assert bench_row("jitter share: MASH quantisation (ps)", "model.share_mash_ps", "1.492", "—", "—", "model") in block
+    assert bench_row("jitter share: MASH noise folded by the pump's charge curve (ps)", "model.share_folded_ps",
+                     "1.69", "—", "—", "model") in block
+    assert bench_row("CML cell area (µm²)", "cml_div23.area_um2", "5325", "—", "—", "layout") in block
+    assert bench_row("CML cell extracted wiring (fF)", "cml_div23.wiring_fF", "396.8", "—", "—",
+                     "extracted layout") in block
+    assert block.count("   * - ") == 1 + len(results.BENCH_FIGURES["soalo"]) + len(results.BENCH_FIGURES["cml_div23"])
+    assert "old figure" not in block
 
 
 def test_range_in_either_order():
@@ -216,3 +263,57 @@ def test_document_without_markers_fails_and_writes_nothing(case, capsys):
     readme = case["documents"][0]
     readme.write_text(readme.read_text().replace("<!-- end results table -->\n", ""))
     assert_fails(case, capsys, "needs exactly one line")
+
+
+@pytest.mark.parametrize("marker", [".. begin bench figures\n", ".. end bench figures\n"])
+def test_datasheet_without_bench_markers_fails_and_writes_nothing(case, capsys, marker):
+    datasheet = case["documents"][1]
+    datasheet.write_text(datasheet.read_text().replace(marker, ""))
+    assert_fails(case, capsys, "needs exactly one line")
+
+
+def test_readme_needs_no_bench_markers(case):
+    assert run(case) == 0
+    assert "bench figures" not in case["documents"][0].read_text()
+
+
+def printout(case, bench, corner):
+    return case["runs"] / "soalo" / "spec" / bench / corner / "command.log"
+
+
+def edit_printout(case, bench, corner, change):
+    path = printout(case, bench, corner)
+    path.write_text(change(path.read_text()))
+
+
+def drop_line(start):
+    return lambda text: "".join(line for line in text.splitlines(True) if not line.startswith(start))
+
+
+@pytest.mark.parametrize("bench, corner, change, message", [
+    ("pump", "ss", drop_line("reset_pulse_ps"), "ss/command.log: the bench printed no figure pump.reset_pulse_ps"),
+    ("divider", "ff", drop_line("delay_17_ps"), "ff/command.log: the bench printed no figure divider.delay_17_ps"),
+    ("loop", "tt", drop_line("wrong_corrections"), "the bench printed no figure loop.wrong_corrections"),
+    ("model", "tt", drop_line("share_pfd_ps"), "the bench printed no figure model.share_pfd_ps"),
+    ("flow", "tt", drop_line("cells"), "the bench printed no figure flow.cells"),
+    ("pump", "tt", lambda text: text + "reset_pulse_ps = 240\n", "pump.reset_pulse_ps printed more than once"),
+    ("loop", "ss", lambda text: text.replace("locked_drift_mv = -8", "locked_drift_mv = nan"),
+     "unreadable figure loop.locked_drift_mv = nan"),
+    ("divider", "tt", lambda text: text.replace("delay_13_ps = 2990", "delay_13_ps = 2990ps"), "unreadable figure"),
+])
+def test_missing_or_garbled_bench_figure_fails(case, capsys, bench, corner, change, message):
+    edit_printout(case, bench, corner, change)
+    assert_fails(case, capsys, message)
+
+
+def test_missing_printout_fails(case, capsys):
+    printout(case, "pump", "ff").unlink()
+    assert_fails(case, capsys, "no printout of the bench")
+
+
+@pytest.mark.parametrize("folders", [[], ["tt", "ss"]])
+def test_bench_without_corners_needs_one_printout(case, capsys, folders):
+    shutil.rmtree(case["runs"] / "soalo" / "spec" / "flow")
+    for folder in folders:
+        shutil.copytree(CASES / "runs" / "soalo" / "spec" / "flow" / "tt", case["runs"] / "soalo" / "spec" / "flow" / folder)
+    assert_fails(case, capsys, f"{len(folders)} printouts of a bench that runs once")

@@ -73,6 +73,20 @@ The extraction moved these figures. Each is given with the extracted cell from t
 
 Without its own bias for the conversion, the extracted cell had spread div_out by 2.13 ps at ss, over the row's 2 ps (`doc/notes/divider.md`, Delay that follows the modulus at ss). The highest frequencies of the cell come from the cml bench of the run at c61e0d7 in 250 MHz steps, and those of the schematic from the bench as it stood at c48cfb1, with 50 MHz steps, which gave 4.38, 3.56 and 5.31 GHz extracted.
 
+The datasheet kept a second table by hand beside its results table, of figures that describe the blocks without a row to judge them, until `make results` wrote those figures from the same run. Its rows, each with the run it named, were these (schematic with the extracted CML cell unless marked):
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| div_out delay at 2.0 GHz, mean of the moduli (ps) | 3006.1 | 3076.2 | 2950.2 | 397c2a4 |
+| PFD reset pulse (ps) | 231 | 302 | 179 | c61e0d7 |
+| pump charge per cycle over DC current | 0.80 | 0.81 | 0.79 | c61e0d7 |
+| ten transistor cycles: periods judged and wrong, corrections right and wrong, vtune drift (mV) | 12, 0; 11, 0; -8.3 | 12, 0; 8, 0; -8.0 | 12, 0; 11, 0; -7.7 | 397c2a4 |
+| CML cell area (um2), extracted wiring (fF) | 5325, 397 | | | b9d2576, layout |
+| routed logic: cells, area (um2) | 4257, 38242 | | | 397c2a4, routed logic |
+| logic cells on the typical Liberty before placement | 3113 (29317 um2) | | | 397c2a4, synthesis |
+
+The runs at 397c2a4 and b9d2576 are the clean-clone runs of `.ci/run` named above, and the run at 397c2a4 gave the cell the same area, wiring and highest input frequencies as the one at b9d2576 (4.5, 3.5 and 5.5 GHz at tt, ss and ff). The synthesis count came from `make logic-synth`, which `make test` ran in the run at 397c2a4. The datasheet's text beside the tables quoted, from other runs, the varactor's largest voltage of 1.63, 1.53 and 1.81 V at tt, ss and ff (development runs of the vco bench on 1d22560) and the jitter's shares at tt from the model bench of the sign-off run at 6a6cf30: 1.49 ps from the MASH quantisation, 1.69 ps folded by the pump's charge curve, 0.21 ps from the oscillator, 0.74 ps from the pump, 0.09 ps from the filter, 0.08 ps from the PFD, 0.03 ps from the divider's delay spread and 0.01 ps from the bias, each an estimate.
+
 ## What sets the time
 
 With the loop's rows first (5bb8275), the benches took 47.9 minutes and held about 350 CPU-minutes, 44 minutes of eight processors, so the bench stretch is now set by throughput alone. The three loop corners and five of the eight divider runs took the eight slots at the start, and the loop corners ended after 23.6 to 27.2 minutes. The model, vco and pump runs followed as slots came free, the model at tt ended at 42.6 minutes and the last pump sample at 47.9. The faults then took 12.8 minutes. Every row figure and every per-corner figure of the README's table came out as in ca895bd.
