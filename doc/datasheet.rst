@@ -740,7 +740,7 @@ CML cell layout
 .. image:: plots/cml_div23_layout.png
    :alt: layout of the CML 2/3 cell
 
-The CML 2/3 cell is drawn by ``layout/cml_div23.py`` with klayout.db and measures 75.2 by 54.9 µm. Its switching devices stand in one row above a row of five tails, and every pair is drawn a b b a around a common centroid. ``doc/notes/layout.md`` describes the floorplan, the wiring channels and what the extraction moved.
+The CML 2/3 cell is drawn by ``layout/cml_div23.py`` with klayout.db and measures 96.7 by 55.1 µm, the 5325 µm² of the cell's area in the results table. The picture is drawn by ``make layout-plot`` from the cell that ``make layout`` writes, and carries the commit that drew it. Its switching devices stand in one row above a row of five tails, and every pair is drawn a b b a around a common centroid. ``doc/notes/layout.md`` describes the floorplan, the wiring channels and what the extraction moved.
 
 Crossings of the ranges
 -----------------------
