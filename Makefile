@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-.PHONY: all setup rtl layout bias-current layout-plot unit rtl-test test results loop loop-whole divider logic logic-synth model-params crossings divider-sweep clean
+.PHONY: all setup rtl layout bias-current layout-plot unit rtl-test test results loop loop-whole divider logic logic-synth model-params crossings crossings-table divider-sweep clean
 
 all: rtl layout
 
@@ -57,9 +57,14 @@ test: setup rtl layout logic-synth unit rtl-test
 	    [ "$$(cat $(BUILD)/test/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$config"; done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
-# the results tables of the README and the datasheet, from the reports and commit records that make test leaves
+# the results tables of the README and the datasheet, from the reports and commit records that make test leaves,
+# and the datasheet's crossings table from benches/results/crossings.txt
 results:
 	$(PYTHON) doc/results.py --runs $(BUILD)/signoff README.md doc/datasheet.rst
+
+# the datasheet's crossings table alone, which needs no sign-off run
+crossings-table:
+	$(PYTHON) doc/results.py --crossings-only doc/datasheet.rst
 
 # the loop bench at the typical corner: the settling run (fitted oscillator and divider, transistor pfd, pump,
 # filter and bias) and ten reference cycles of the whole transistor loop in lock, with the lock transient

@@ -21,11 +21,11 @@ Design
 
 The reference and the divider output meet in a tristate PFD with a reset delay. Its up and down pulses steer a replica-biased charge pump whose gain code selects 24 to 87 units of 3 µA and whose signed trim code adds binary-weighted up or down units. The pump's unit current is a fraction of vdd across a res_high_po resistor, so the product of pump current and R2 is a resistor ratio. The pump output feeds a third-order passive filter on cap_mim_m3_1 and res_high_po (C1 0.78 pF, R2 20.7 kΩ with C2 50 pF, R3 4.0 kΩ to C3, which with the varactors comes to about 2 pF). During calibration the pump output is forced to one of three taps of a resistor ladder, 0.55, 0.85 and 1.15 V at 1.8 V, scaled with vdd. These taps bound the tuning window.
 
-The oscillator is a class-C pair of nfet_01v8_lvt on a centre-tapped coil of about 3 nH with a Q of 10 (a pi model), with a 6-bit binary MIM bank switched by NMOS devices and six groups of MOS varactors at staggered bias, which keep the gain flat across the window. The tail mirror sits behind a 22 kHz filter, shorted by a self-timed bypass for the first 1.1 to 2.1 µs after enable. A CML buffer drives lo_p and lo_n into the quadrature divider that follows soalo.
+The oscillator is a class-C pair of nfet_01v8_lvt on a centre-tapped coil of about 3 nH with a Q of 10 (a pi model), with a 6-bit binary MIM bank switched by NMOS devices and six groups of MOS varactors at staggered bias, which keep the gain flat across the window. The tail mirror sits behind a 22 kHz filter, which a self-timed bypass shorts after enable until the tail has settled. The bypass opens 1.1 to 2.1 µs after enable over tt, ss and ff in the start-up transients of the bias block and the oscillator on the schematic at 2d361f2 (*VCO, coil and LO buffer design notes*, Start-up). A CML buffer drives lo_p and lo_n into the quadrature divider that follows soalo.
 
 The first two divider cells are CML 2/3 cells, instances of one drawn cell. An interface converts cell 2's output to the CMOS clock of cells 3 and 4, which are static CMOS 2/3 cells. The extension logic loads the 5-bit word on the divider's own output edge into a two-rank register, so a word loaded on one edge sets the period after the next. It takes the extension bit into cell 4's enable on the rising edge of the selected output and keeps its complement, so cell 4 is held with its output low for the next switch. A multiplexer selects the output of cell 3 or cell 4, and a flop on cell 3's input clock retimes the result. Three CML flops then retime it again, the first on cell 2's input clock and the other two on the tank, and a dc-coupled stage converts it to CMOS, so the delay of div_out does not follow the modulus.
 
-The logic counts divider edges in a Gray counter clocked by div_out, which the reference domain reads on its falling edge. From those counts it selects the band, sets the pump gain code so that Kvco·Icp/N stays at 35 MHz/V times 150 µA over 16.4, and detects lock. The modulator hands each word to the divider on the falling reference edge, 3.9 to 6.1 ns away from the divider edge in lock.
+The logic counts divider edges in a Gray counter clocked by div_out, which the reference domain reads on its falling edge. From those counts it selects the band, sets the pump gain code so that Kvco·Icp/N stays at 35 MHz/V times 150 µA over 16.4, and detects lock. The modulator hands each word to the divider on the falling reference edge. In lock div_out lies within the modulator's phase wander of the rising edge, so the word changes 3.8 to 6.2 ns from the divider edge. That is a calculation from half the 10 ns reference period and the early and late wander of 1.21 and 1.20 ns that the divider bench prints (wander_early_ns and wander_late_ns in ``benches/results/crossings.txt``, ``make crossings`` at 1d22560). The row divider_handoff of the results table gives the margin left at the word register.
 
 A beta-multiplier reference with a start-up branch sets 20 µA, which cascoded mirrors copy to the oscillator, the CML cells, the interface, the LO buffer and the pump's amplifiers.
 
@@ -197,7 +197,7 @@ Supply pushing and supply noise
 
 The oscillator's varactor taps and the pair's gate bias come from a reference inside the oscillator (two stacked diodes on a copy of the bias current and a resistor string from vss), so the frequency follows vdd only through the device capacitances and a small designed supply term. The row vco_pushing holds the frequency's change per volt of vdd at the middle of the tuning window, in the band nearest 1.64 GHz, within ±5 MHz/V at every corner (vco bench, schematic; figures in Results).
 
-The jitter figure assumes a quiet supply: the noise budget holds no supply term. At the row's bound of 5 MHz/V, white noise of 60 nV/√Hz on vdd gives -133.5 dBc/Hz at 1 MHz offset, 10 dB under the oscillator's own noise, and about 0.03 ps rms over 10 kHz to 50 MHz above a loop bandwidth of 0.9 MHz. A tone of 1 mV at 1 MHz on vdd gives a spur of about -52 dBc. These are calculations from the bound (L = 10·log10((K·v_n/f)²/2) and a spur of 20·log10(K·a/(2·f_m))), not runs; the supply that feeds soalo must stay at or below 60 nV/√Hz from 10 kHz to 50 MHz for the jitter figure to hold.
+The jitter figure assumes a quiet supply, because the noise budget holds no supply term. The figures of this paragraph are calculations from the rows' bounds, not runs, with the phase noise L = 10·log10((K·v_n/f)²/2) and a spur of 20·log10(K·a/(2·f_m)). At the pushing row's bound of 5 MHz/V, white noise of 60 nV/√Hz on vdd gives -133.5 dBc/Hz at 1 MHz offset, about 12 dB under the oscillator's own noise at tt in the results table (row vco_phase_noise). Above the bandwidth row's lower bound of 0.7 MHz, where the loop no longer suppresses it, it adds about 0.035 ps rms up to 50 MHz. A tone of 1 mV at 1 MHz on vdd gives a spur of about -52 dBc. The supply that feeds soalo must therefore stay at or below 60 nV/√Hz from 10 kHz to 50 MHz for the jitter figure to hold.
 
 Registers
 ---------
@@ -257,7 +257,7 @@ Setting the enable bit starts the sequencer of ``rtl/sequencer.sv``. Each state 
    * - 1
      - bias wait
      - 1 µs
-     - bias enabled, and the oscillator's tail settles within 1% in 0.28 to 0.50 µs
+     - bias enabled, and the oscillator's tail settles within 1% in 0.28 to 0.50 µs over tt, ss and ff (start-up transients on the schematic at 2d361f2, *VCO, coil and LO buffer design notes*, Start-up)
    * - 2
      - precharge
      - 2 µs
@@ -291,7 +291,7 @@ Setting the enable bit starts the sequencer of ``rtl/sequencer.sv``. Each state 
      - 
      - entered when the band search ends at band 0 or 63 more than three counts (4.7 MHz) from the channel. The middle tap stays forced and locked is never asserted
 
-The gain code is the number of pump units that holds Kvco·Icp/N at 35 MHz/V times 150 µA over 16.4, less the 24 units of code 0. Kvco is the count difference across the 0.6 V chord, and one unit is taken as 3 µA times 0.80, the pump's charge per cycle over its DC current as the pump bench gives it on the schematic at tt (0.81 at ss and 0.79 at ff, run at 397c2a4). A code beyond 0 or 63 is clamped and flagged in status bit 3, and the loop still closes.
+The gain code is the number of pump units that holds Kvco·Icp/N at 35 MHz/V times 150 µA over 16.4, less the 24 units of code 0. Kvco is the count difference across the 0.6 V chord, and one unit is taken as 3 µA times 0.80, a constant of ``rtl/gain_trim.sv`` set from the pump's charge per cycle over its DC current at tt. The table of bench figures gives that share at tt, ss and ff in the results table's run. A code beyond 0 or 63 is clamped and flagged in status bit 3, and the loop still closes.
 
 A completed write of the channel register restarts from band search in every state from band search on. On a loss of lock the sequencer restarts from the precharge when bit 1 of the control register is set, and otherwise returns to lock wait with the sticky status flag set. With manual band or manual gain set, the sequencer skips the band search or the gain trim and uses the manual register's code.
 
@@ -661,7 +661,7 @@ The table below is generated by ``make results`` from the reports of ``signoff r
 
 .. end results table
 
-One row is not met, and it stands in ``signoff/pending`` (see Unmet rows and parts not built): jitter at tt. vco_varactor is met at every corner with the varactor taps taken from the oscillator's own reference, and at the six crossings of the ranges the largest voltage across a varactor is 1.89 V (``benches/results/crossings.txt``, written by ``make crossings`` at 1d22560, schematic with the extracted CML cell).
+The rows marked unmet stand in ``signoff/pending`` (see Unmet rows and parts not built): jitter at tt, and the rows of the quadrature chain, which is not built. vco_varactor is met at every corner with the varactor taps taken from the oscillator's own reference, and at the six crossings of the ranges the largest voltage across a varactor is 1.89 V (``benches/results/crossings.txt``, written by ``make crossings`` at 1d22560, schematic with the extracted CML cell).
 
 The loop bench's transistor runs take the default solver in place of klu. With klu, a Newton iterate far outside the circuit's range reached a varactor's cosh at ff and stopped the run (*Loop bench notes*, Varactor iterate at ff with the pair's gate at 1.35 V). The ten transistor cycles start in lock, with the modulator in the state that the settling run reaches before its step, and every divider period and every pump correction in them is judged. A period whose length differs from its word, or a correction that moves the pump node the wrong way, counts as a slip in the rows lock and lock_typical. The table of bench figures below gives the counts at each corner. The model's step starts as the settling run starts, and the two step figures, the rise rate and the rise time, depend on the pump current and R2. The untrimmed static phase error is a stretch row, printed and not judged. Without trim the pump's mismatch carries it past 25 ps at every corner (row static_phase_error_untrimmed), and the trim code removes it.
 
@@ -745,7 +745,9 @@ The CML 2/3 cell is drawn by ``layout/cml_div23.py`` with klayout.db and measure
 Crossings of the ranges
 -----------------------
 
-The sign-off corners pair the slow process with low supply, 85 °C and high passives, and the fast process with high supply, -40 °C and low passives. Each block's shortest bench also ran once at six other combinations inside the ranges, outside sign-off (``make crossings``, ``benches/results/crossings.txt``).
+The sign-off corners pair the slow process with low supply, 85 °C and high passives, and the fast process with high supply, -40 °C and low passives. Each block's shortest bench also runs once at six other combinations inside the ranges, outside sign-off. ``crossings/soalo.toml`` and ``crossings/cml_div23.toml`` add them as corners, and ``make crossings`` runs the divider, vco, pump and cml benches and then the model bench at each, with the crossing's own supply and temperature, and records every run in ``benches/results/crossings.txt``.
+
+.. begin crossings table
 
 .. list-table::
    :header-rows: 1
@@ -787,11 +789,11 @@ The sign-off corners pair the slow process with low supply, 85 °C and high pass
      - -40
      - high
 
-Every row that these runs judge is met at every crossing. The figures below come from the schematic with the extracted CML cell, and the loop's rows from the model fitted at each crossing (``make crossings`` on 2026-12-22 at 9f632af and a39fa22, which hold the same circuits).
+The figures below are generated by ``make results`` from ``benches/results/crossings.txt``, which ``make crossings`` wrote from runs at 1d22560.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 12 12 12
+   :widths: 26 10 10 10 10 10 10 14
 
    * - Figure
      - ss_cold
@@ -800,34 +802,39 @@ Every row that these runs judge is met at every crossing. The figures below come
      - tt_low
      - ss_low
      - ff_high
+     - Source
    * - bank at the window ends (GHz)
-     - 1.415 to 1.724
-     - 1.576 to 1.900
-     - 1.410 to 1.721
-     - 1.584 to 1.907
-     - 1.589 to 1.907
-     - 1.405 to 1.718
+     - 1.387 to 1.705
+     - 1.548 to 1.883
+     - 1.384 to 1.706
+     - 1.555 to 1.888
+     - 1.558 to 1.883
+     - 1.381 to 1.708
+     - schematic
    * - least band overlap (% of a step)
-     - 252
-     - 352
-     - 283
-     - 322
-     - 276
-     - 313
+     - 212.1
+     - 277.5
+     - 265
+     - 250
+     - 194.1
+     - 317.2
+     - schematic
    * - pair gate-drain, drain-source (V)
-     - 0.96, 1.41
-     - 1.74, 1.66
-     - 1.12, 1.43
-     - 1.78, 1.71
-     - 1.86, 1.81
-     - 1.02, 1.36
+     - 0.9641, 1.407
+     - 1.88, 1.745
+     - 1.257, 1.534
+     - 1.875, 1.776
+     - 1.851, 1.818
+     - 1.223, 1.531
+     - schematic
    * - switch gate-drain, varactor (V)
-     - 1.72, 1.43
-     - 1.74, 1.74
-     - 1.82, 1.55
-     - 1.83, 1.81
-     - 1.74, 1.78
-     - 1.90, 1.56
+     - 1.722, 1.507
+     - 1.741, 1.873
+     - 1.817, 1.469
+     - 1.827, 1.892
+     - 1.74, 1.866
+     - 1.902, 1.467
+     - schematic
    * - wrong divider periods, modulus pairs
      - 0, 64
      - 0, 64
@@ -835,55 +842,71 @@ Every row that these runs judge is met at every crossing. The figures below come
      - 0, 64
      - 0, 64
      - 0, 64
+     - schematic
    * - delay spread over the moduli (ps)
-     - 0.51
-     - 0.27
-     - 0.52
-     - 0.34
-     - 0.65
-     - 0.40
+     - 1.417
+     - 0.3305
+     - 0.5551
+     - 0.4463
+     - 0.292
+     - 0.2979
+     - schematic
    * - least retiming margin (ps)
-     - 186.8
-     - 191.8
-     - 185.6
-     - 192.6
-     - 182.8
-     - 195.7
+     - 147.5
+     - 196.4
+     - 165.6
+     - 196
+     - 190.5
+     - 186.7
+     - schematic
    * - static phase error after trim, nominal (ps)
-     - -2.0
-     - -0.7
-     - 2.2
-     - 2.1
-     - -2.7
-     - 0.4
+     - -2.045
+     - -0.6736
+     - 2.196
+     - 2.087
+     - -2.681
+     - 0.3752
+     - schematic
    * - reference spur (dBc)
-     - -107.4
-     - -90.4
-     - -103.5
-     - -97.9
-     - -96.8
-     - -103.6
+     - -82.08
+     - -72.92
+     - -80.37
+     - -74.01
+     - -73.94
+     - -80.18
+     - schematic
+   * - PFD reset pulse (ps)
+     - 315.5
+     - 212.1
+     - 228.6
+     - 231.3
+     - 304.6
+     - 176.6
+     - schematic
    * - CML cell, highest input frequency (GHz)
-     - 3.75
-     - 4.75
-     - 3.75
-     - 5.00
-     - 4.75
-     - 3.75
+     - 4
+     - 5.25
+     - 4
+     - 5.5
+     - 5.25
+     - 4
+     - extracted layout
    * - bandwidth, worst channel (MHz)
-     - 0.882
-     - 0.843
-     - 0.852
-     - 0.892
-     - 0.873
-     - 0.841
+     - 1.04
+     - 0.9819
+     - 0.9747
+     - 1.018
+     - 1.025
+     - 0.9044
+     - model
    * - phase margin, worst channel (deg)
-     - 57.1
-     - 59.1
-     - 56.5
-     - 59.8
-     - 60.2
-     - 56.1
+     - 57.6
+     - 60.69
+     - 57.77
+     - 61.27
+     - 61.91
+     - 57.23
+     - model
    * - cold start (us)
      - 106.2
      - 106.2
@@ -891,17 +914,24 @@ Every row that these runs judge is met at every crossing. The figures below come
      - 106.2
      - 106.2
      - 106.2
+     - model
 
-The first runs of the crossings found two misses, both mended since. At ss_cold div_out's delay followed the modulus by 8.73 ps, because the conversion behind the last retiming flop had regular-threshold devices near their threshold at -40 °C. At the three crossings with low passives the oscillator pair's gate-drain voltage reached 2.05 to 2.16 V, because the bias current goes nearly as the inverse square of the resistor corner. The conversion now has low-threshold devices, and the pair's gate bias is 1.35 V. Both crossings are now rows of the sign-off configuration: the divider's spread and margin at ss with -40 °C, and the pair's voltages at ff with 85 °C and 1.71 V.
+.. end crossings table
+
+The divider, vco and pump figures come from the blocks' schematics with the extracted CML cell, the CML cell's own from its extracted layout, and the loop's from the model fitted at each crossing. Every row that these runs judge is met at every crossing. Some rows are not judged there. The mismatch rows need samples, so the static phase error above is that of the nominal run. The jitter, vco_phase_noise and jitter_one_ps rows stand at tt alone, so the model bench reports them as not measured and exits with 1. The loop bench does not run at the crossings.
+
+Two crossings are also rows of the sign-off configuration, judged in every sign-off run: the divider's delay spread and retiming margin at ss with -40 °C (ss_cold), and the pair's voltages, the varactor and the bank's ends at ff with 85 °C and 1.71 V (ff_hot). The other four crossings put the passives of one sign-off corner with the process of another, which a row's conditions cannot set, so only ``make crossings`` covers them. The misses that the first runs of the crossings found, and how the circuits were mended, are described in *Crossing runs*.
 
 Unmet rows and parts not built
 ------------------------------
 
-The jitter row is unmet. The noise budget gives 2.30 ps at tt against 2.0 ps in the development run at e7e66c7 (2.32 ps in the run at 397c2a4), and 1.70 ps of it is the modulator's timing error folded by the pump's charge curve, whose slopes beyond 0.2 ns differ between the up and the down side at the trim code that the pump's own search chooses. Three attempts are recorded: 1 pF on each cascode gate of the pump, PFD output pairs that end both pulses on one reset edge, and pump drain nodes of a folded layout with a quarter-size replica and a smaller up steering device. Together they brought the row from 6.91 ps to 2.27 ps, and the mended circuits of 40fc239 left it at 2.26 ps in the run at c61e0d7. The gain trim on the measured charge share of 0.80 raises the loop gain, and with it the row stands at 2.32 ps. A lower bandwidth shrinks the modulator's term but not the folded one, and a trim that adds up current splits the slopes again (``doc/notes/noise.md``, Jitter row). The row needs a pump whose down side delivers the same share of its DC current as its up side, or a trim that acts on the charge of the reset pulse.
+``signoff/pending`` lists every row that is not met and every part that is not built, each with its reason. The results table marks such a row unmet, or stretch when it is a stretch row, which is printed and not judged.
 
-The vco_varactor row was unmet at ff before the varactor groups were re-placed. Out of lock the pump can hold vtune at either end of its compliance, 0.25 and 1.45 V at 1.8 V, scaled with vdd, so the vco bench runs bands 0 and 63 there as well as at the window's ends. With vtune at the compliance floor (0.26 V at 1.89 V), band 63, where the tank swings furthest, puts 2.10 V across a varactor at ff, against its 2.0 V (schematic, run at 397c2a4). At the floor tt gives 1.95 V and ss 1.80 V, and ff at 85 °C and 1.71 V, where no row judges the varactor, gives 2.03 V. The top group is now fed from a 1.65 V tap instead of vdd and the other groups sit 0.2625 V apart from 0.30 V, with larger end groups, which gives 1.79, 1.66 and 1.93 V at tt, ss and ff and 1.96 V at ff, 85 °C and 1.71 V (development runs of the vco bench on 6975d80, *VCO, coil and LO buffer design notes*, Stress at the compliance ends).
+The jitter row is unmet. Its figure in the results table is the model bench's noise budget at tt, an estimate, and it stands above the row's 2.0 ps. The table of bench figures splits it by source. Its largest share is the modulator's timing error folded by the pump's charge curve, whose slopes beyond 0.2 ns differ between the up and the down side at the trim code that the pump's own search chooses. A lower bandwidth shrinks the modulator's own term but not the folded one, and a trim that adds up current splits the slopes again. Three attempts on the pump and the PFD are recorded with their runs in *Noise budget notes*, Jitter row. The row needs a pump whose down side delivers the same share of its DC current as its up side, or a trim that acts on the charge of the reset pulse. The stretch row jitter_one_ps reads the same figure against 1.0 ps and is not met either.
 
-The items below are not built or not finished, and ``signoff/pending`` lists each with its reason.
+The stretch row static_phase_error_untrimmed holds the static phase error with the trim code at zero, and the results table shows it outside ±25 ps. The trim code removes that error (row static_phase_error).
+
+The quadrature chain that drives the mixers is not built (table below), and nothing prints the quad figures. The nine quad rows therefore stand unmet without a figure, and the stretch row quad_noise_floor is not printed.
 
 .. list-table::
    :header-rows: 1
@@ -909,11 +939,13 @@ The items below are not built or not finished, and ``signoff/pending`` lists eac
 
    * - Item
      - State
+   * - quadrature chain
+     - quad_div2, quad_driver and the quad bench are not built
    * - single transistor run
-     - the run through settling and the window (``make loop-whole``) needs about 3 CPU-hours at tt and has not completed
+     - the run through settling and the window (``make loop-whole``) has not completed. Its recorded printout (``benches/results/loop_whole_tt.txt``, ``make loop-whole`` at 4d15db2) ends on a varactor's cosh out of range under klu, and the run has not been repeated since the transistor decks took the default solver
    * - trim against the folded noise
      - the trim search chooses its code on the static phase error alone
    * - PFD reset window
-     - the shortest PFD pulse is 231, 302 to 315 and 179 to 181 ps at tt, ss and ff, against the plan's 150 to 300 ps, because faster stages before the reset cut the short pulse (``doc/notes/pfd.md``)
+     - the shortest PFD pulse should lie within the plan's 150 to 300 ps, but faster stages before the reset cut the short pulse, and it exceeds 300 ps at ss_cold and ss_low in the crossings table (*PFD notes*, Pulse widths)
 
-The CML cell's planted fault with its source and drain strips drawn ten times too wide is caught: with the fault applied the extracted cell's highest input frequency is 1.5 GHz at ss, under the 2.0 GHz of row cml_speed (run at 397c2a4).
+The CML cell's planted fault with its source and drain strips drawn ten times too wide passes DRC and LVS. It is caught because the patched cell no longer divides at 2.0 GHz at ss, so row cml_speed fails (*Layout of the CML 2/3 cell*, Planted faults). The faults are part of ``signoff run`` on cml_div23, and that configuration passed in the results table's run.

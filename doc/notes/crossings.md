@@ -47,6 +47,24 @@ Every row that the runs judged is met at every crossing. The model runs exit wit
 
 Against the runs of 2026-12-22 at 9f632af and a39fa22, on the oscillator whose taps were shares of vdd, the bank lies 24 to 31 MHz lower at its low end, the varactor is at most 1.89 V against 1.81 V there (and 2.006 V at tt_low on the circuit that the design review ran), the reference spur is 17 to 25 dB higher at every crossing (-72.9 to -82.1 dBc against -90.4 to -107.4 dBc), since the pump bench now reads it under the modulator's own lags on N = 16.4, and the CML cell is the redrawn one. The first runs of these crossings, at ec522d2 and b198888, stopped on an out-of-range iterate of a varactor inside a completed gmin stepping (`doc/notes/vco.md`, Varactor model out of range), on the divider's held run at ff_high (`doc/notes/divider.md`, Short first period at the fast cold crossing) and on the pump's secant search at ss_low (`doc/notes/pump.md`), and the model bench at tt on the noise budget's pairing of a slower copy's last crossing (`doc/notes/noise.md`). Each is mended.
 
+The runs at 9f632af and a39fa22, which hold the same circuits, gave the figures below (schematic with the extracted CML cell of that time, the loop's rows from the model fitted at each crossing). The datasheet kept them by hand until its crossings table was generated from `benches/results/crossings.txt`.
+
+| figure | ss_cold | ff_hot | tt_high | tt_low | ss_low | ff_high |
+|---|---|---|---|---|---|---|
+| bank at the window ends (GHz) | 1.415 to 1.724 | 1.576 to 1.900 | 1.410 to 1.721 | 1.584 to 1.907 | 1.589 to 1.907 | 1.405 to 1.718 |
+| least band overlap (% of a step) | 252 | 352 | 283 | 322 | 276 | 313 |
+| pair gate-drain, drain-source (V) | 0.96, 1.41 | 1.74, 1.66 | 1.12, 1.43 | 1.78, 1.71 | 1.86, 1.81 | 1.02, 1.36 |
+| switch gate-drain, varactor (V) | 1.72, 1.43 | 1.74, 1.74 | 1.82, 1.55 | 1.83, 1.81 | 1.74, 1.78 | 1.90, 1.56 |
+| wrong divider periods, modulus pairs | 0, 64 | 0, 64 | 0, 64 | 0, 64 | 0, 64 | 0, 64 |
+| delay spread over the moduli (ps) | 0.51 | 0.27 | 0.52 | 0.34 | 0.65 | 0.40 |
+| least retiming margin (ps) | 186.8 | 191.8 | 185.6 | 192.6 | 182.8 | 195.7 |
+| static phase error after trim, nominal (ps) | -2.0 | -0.7 | 2.2 | 2.1 | -2.7 | 0.4 |
+| reference spur (dBc) | -107.4 | -90.4 | -103.5 | -97.9 | -96.8 | -103.6 |
+| CML cell, highest input frequency (GHz) | 3.75 | 4.75 | 3.75 | 5.00 | 4.75 | 3.75 |
+| bandwidth, worst channel (MHz) | 0.882 | 0.843 | 0.852 | 0.892 | 0.873 | 0.841 |
+| phase margin, worst channel (deg) | 57.1 | 59.1 | 56.5 | 59.8 | 60.2 | 56.1 |
+| cold start (us) | 106.2 | 106.2 | 106.2 | 106.2 | 106.2 | 106.2 |
+
 ## Misses
 
 The first runs, on 2026-12-22 at b15cb5d, found two misses.

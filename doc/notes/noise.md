@@ -154,6 +154,8 @@ With all three in the cells, `signoff sim signoff/soalo.toml model --corner tt -
 
 Beyond 0.2 ns the slopes at the chosen code are 124.6 µA late and 118.4 µA early, and the lines through them meet the zero 2.15 fC apart. The down side loses more of its DC current to the drain nodes during a pulse than the up side. A wider up steering nfet (8 µm, the second row of the pump's third attempt) gives a smaller step but slopes of 126.4 and 114.0 µA at its chosen code of 3, and 3.49 ps of folded term. Lowering the bandwidth shrinks the modulator's term but not the folded one. With the same curve the three terms together are 2.02, 1.94 and 1.87 ps at crossovers of 0.82, 0.76 and 0.70 MHz, so even at the row's lowest bandwidth the jitter would stay near 2.0 ps (a calculation with the budget's functions, not a model bench run). Down output stacks 3.6 and 5.4 % larger (development runs of `pump_char.characterise` with the search at tt) made the search choose codes 5 and 7, and the slopes beyond 0.2 ns stayed 6.1 µA apart (128.6 and 122.5 µA, 130.6 and 124.5 µA), because a trim that adds up current restores the charge balance of the reset pulse by splitting the slopes again. The row therefore stays open. What remains is a pump whose down side delivers the same share of its DC current as the up side, or a trim that acts on the charge of the reset pulse instead of the up current.
 
+Together the three attempts brought the row from 6.91 to 2.27 ps, and the oscillator and divider circuits mended at 40fc239 left it at 2.26 ps in the clean-clone run at c61e0d7. The gain trim on the measured charge share of 0.80 raises the loop gain, and with it the row stood at 2.32 ps in the clean-clone run at 397c2a4. The development run at e7e66c7, whose divider characterisation takes the oscillator's own swing, gave 2.30 ps, of which 1.70 ps was the folded term.
+
 ### Varactor bias network
 
 The two runs below are `signoff sim signoff/soalo.toml model --corner tt --samples 0`, the first on ecb1eaa without the varactor bias network in the budget, the second on d34c363 with it. Both lock on band 33 at 0.884 V with 34.2 MHz/V at tt, and every figure is an estimate from the schematic.

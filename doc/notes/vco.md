@@ -148,7 +148,7 @@ The bank moved up by 1.7 to 4.4 MHz at its ends and, at tt, by 2.0 to 3.7 MHz on
 
 ### Varactor over its limit at ff
 
-Group f was first biased from vdd through its feed resistors. Its coupling node then sat at vdd and followed the tank, so with vtune at the floor in band 63, where the tank swings furthest, its varactors reached 1.95 V at tt, 1.80 V at ss, 2.10 V at ff and 2.03 V at ff, 85 C and 1.71 V (vco bench on a74fcf2, schematic), and vco_varactor failed at ff. Group f then took its bias from the vdd ladder's 1.65 V tap, and the other groups were placed again to keep the gain flat (Gain flatness at the corners). At ff the voltage at the floor fell from 2.10 to 1.92 V, 0.16 V of it from the tap and the rest from the smaller swing that the larger group lets through its coupling capacitor.
+Group f was first biased from vdd through its feed resistors. Its coupling node then sat at vdd and followed the tank, so with vtune at the floor in band 63, where the tank swings furthest, its varactors reached 1.95 V at tt, 1.80 V at ss, 2.10 V at ff and 2.03 V at ff, 85 C and 1.71 V (vco bench on a74fcf2, schematic), and vco_varactor failed at ff. The clean-clone run at 397c2a4 gave the same 2.10 V at ff. Group f then took its bias from the vdd ladder's 1.65 V tap, and the other groups were placed again to keep the gain flat (Gain flatness at the corners). At ff the voltage at the floor fell from 2.10 to 1.92 V, 0.16 V of it from the tap and the rest from the smaller swing that the larger group lets through its coupling capacitor.
 
 ### Varactor model out of range
 
@@ -164,7 +164,7 @@ The filter's 7 µs time constant would hold the tail back at power-up, so a 2 µ
 
 ### Start-up
 
-Two transients of the bias block and the oscillator at each corner start from the operating point with en low and raise en through 1 kΩ (build/vco2, schematic). In the first the tank nodes are held at vdd, so the tail mirror is seen without the oscillation, and en later falls for 0.3 µs and for 2 µs. The second runs the oscillator with its coil, LO buffer and first CML cell on band 34 at 0.8 V (scaled with vdd), kicked 50 ns after en, at 50 steps a cycle. The tail current is the tail device's own, averaged over 10 ns in the second run, and the frequency comes from the tank's crossings over 0.1 µs windows.
+Two transients of the bias block and the oscillator at each corner start from the operating point with en low and raise en through 1 kΩ (build/vco2, schematic, on the circuits of 2d361f2, which added the filter). In the first the tank nodes are held at vdd, so the tail mirror is seen without the oscillation, and en later falls for 0.3 µs and for 2 µs. The second runs the oscillator with its coil, LO buffer and first CML cell on band 34 at 0.8 V (scaled with vdd), kicked 50 ns after en, at 50 steps a cycle. The tail current is the tail device's own, averaged over 10 ns in the second run, and the frequency comes from the tank's crossings over 0.1 µs windows.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
