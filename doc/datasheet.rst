@@ -730,7 +730,7 @@ Lock transient
 .. image:: plots/lock_transient.png
    :alt: vtune and divider time error against time in the settling run at tt
 
-The plot shows the loop bench's settling run at tt in the clean-clone run at e2cfded: the PFD, pump, filter and bias as transistors, with an event-driven oscillator and divider fitted to the corner. The PFD starts with the divider 1.1 ns late, and the dashed line marks the step of N from 16.40 to 16.42. The bands of points in the lower panel are the modulator's own phase wander. ``doc/plots/lock_transient.py`` draws it from the run's waveform table.
+The plot was drawn by ``make loop`` at 0e801a8, whose circuits are those of the results table's run. The upper panels show the loop bench's settling run at tt, with the PFD, pump, filter and bias as transistors and an event-driven oscillator and divider fitted to the corner. The PFD starts with the divider about 1 ns late, and the dashed line marks the step of N from 16.4 to 16.5 that the model repeats. The bands of points in the second panel are the modulator's own phase wander. The lower panel shows the ten-cycle run of the whole transistor loop in lock at tt, with the divider edge against the reference at each reference edge and vtune beside it. ``doc/plots/lock_transient.py`` draws it from the two runs' waveform tables.
 
 The whole transistor loop costs about 2.6 CPU-seconds a simulated nanosecond at tt, so a single run through settling and the lock window takes about 3 CPU-hours. The loop bench therefore runs the settling run and ten reference cycles of the whole transistor loop in lock in its place, as the specification allows.
 
