@@ -382,6 +382,11 @@ The landed design was read for the benches that judge it as the chip runs, with 
      - serious
      - The taps and the gate bias come from a reference inside the oscillator that follows neither the supply nor the passives' spread (finding 60), group f at 9 fingers and group e at 3 hold the gain at the window's top, and the tank carries its whole load (finding 53). ``make crossings`` on the mended circuit (1d22560) and the vco bench at tt, ss and ff give the varactor at most 1.892 V (tt_low), the bank's low end at most 1.558 GHz where the passives are low and its high end at least 1.7035 GHz where they are high (vco bench, schematic). The rows vco_varactor_hot, bank_low_hot and bank_high_hot judge ff at 85 °C and 1.71 V in every sign-off run, beside the pair's hot rows.
      - Rows vco_varactor, vco_varactor_hot, bank_low, bank_high, bank_low_hot and bank_high_hot (vco bench); ``benches/results/crossings.txt`` (``make crossings``).
+   * - 49
+     - No figure of the README or the datasheet was measured on the design at the head of main. The README's results came from six commits, twelve of its rows named no run, a paragraph logged runs, and the two documents disagreed on ten rows (the logic's setup slack 0.143 against 0.052 ns, the varactor 1.79 against 1.95 V). Every plot predated the last circuit changes, and none named its run.
+     - serious
+     - ``make results`` (``doc/results.py``) writes the results tables of the README and the datasheet and the datasheet's table of bench figures from the reports of one whole sign-off run, and the datasheet's crossings table from ``benches/results/crossings.txt``, and names the commit and date of the run once above each table. ``make test`` writes the commit beside each report, and a missing report, row or figure, a report of another commit or of a modified tree fails. Each plot's script puts the commit of its run into the image, and every plot was drawn again (``make vco-tuning``, ``make loop``, ``make phase-noise``, ``make layout-plot``). The history of runs is kept in the run-time notes.
+     - ``make results``; ``tests/test_results.py`` (known tables, a missing row or figure, a report of another commit, a modified tree, garbled inputs, a garbled or incomplete crossings file); ``tests/test_datasheet_plots.py`` (the run read from a table's generated line).
    * - 50
      - The flow wrote each corner's slew, capacitance and fanout violators and never read them, so a routed block with electrical violations reported 0.
      - minor
@@ -402,6 +407,11 @@ The landed design was read for the benches that judge it as the chip runs, with 
      - minor
      - vco.spice carries each MIM bottom plate as a capacitance to vss from the technology LEF's met3 figures (12.4 aF/µm² and 41 aF/µm of edge), with the couplings' plates on the tank, and 30 fF a side of tank wiring. The characterisation deck, which the vco bench, the drive, the pump's gain points and the model share, holds div_retime with cell 1's outputs on its clock inputs and reads the parents' tank wires from soalo.spice and divider.spice. At tt the bank's ends moved from 1.4946 and 1.8130 GHz to 1.4650 and 1.7935 GHz, with the reference of finding 60, and at ss its high end is 1.7035 GHz (vco bench at 1d22560 against 6975d80, schematic).
      - Rows bank_low and bank_high (vco bench); ``tests/test_vco_char.py`` (the parents' wires by side, a missing or garbled line, the loaded deck).
+   * - 54
+     - The settling run's figures were labelled schematic, while its oscillator and divider are event-driven fits.
+     - minor
+     - The results tables give each loop row its source by figure: the lock offset comes from the settling run with a fitted oscillator and divider, the slips from the settling and transistor runs, the power from the transistor run, and the step figures from the model against the settling run. The lock transient's panels are titled the same way.
+     - ``doc/results.py``; ``tests/test_results.py`` (the loop rows' sources).
    * - 60
      - The frequency followed the supply at about its own tuning gain, because the varactor taps and the pair's gate bias were fractions of vdd, and no row or datasheet line bounded it.
      - serious
