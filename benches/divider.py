@@ -1,15 +1,14 @@
-import math
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import corner, divider_char, divider_measure, divider_stimulus, drive, mash_wander  # noqa: E402
+from benches import corner, divider_char, divider_measure, divider_stimulus, drive, mash_wander, parallel  # noqa: E402
 
 DECK = ROOT / "benches/divider.sp"
 CIRCUIT = "spice/divider.spice"
@@ -21,20 +20,6 @@ MINUTES = 55
 
 class BenchError(Exception):
     pass
-
-
-def segment_stop(words):
-    """Time at which a run of the first segment alone may stop: the tail after the last
-    load edge before the first frequency step, up to the next whole nanosecond."""
-    first, moduli, segments = divider_measure.read_header(words)
-    if len(segments) < 2:
-        raise ValueError(f"{words}: no frequency step in its header")
-    frequency, step = segments[0][0], segments[1][1]
-    edges = first + np.cumsum(moduli) / frequency
-    inside = edges[edges < step]
-    if not len(inside):
-        raise ValueError(f"{words}: no period ends before the step at {step * 1e9:.3f} ns")
-    return math.ceil((inside[-1] + divider_stimulus.TAIL) * 1e9 - 1e-6) * 1e-9
 
 
 def deck(header, netlist, words, volts, stop=None):
@@ -92,13 +77,30 @@ def held_run(folder, header, netlist, volts, vdd):
     return divider_stimulus.anchored_first_edge(loads, frequency), seconds
 
 
-def word_file(folder, first_edge):
-    """The bench's word sequence anchored on first_edge, written into folder."""
-    text, _ = divider_stimulus.stimulus(divider_stimulus.bench_segments(), command="benches/divider.py",
-                                        first_edge=first_edge)
-    path = Path(folder) / "divider_words.spice"
-    path.write_text(text)
-    return path
+def word_files(folder, first_edge, sample):
+    """The bench's word sequence as parts that run side by side, each anchored on first_edge and written
+    into a folder of its own: (folder, words, stop time, first and last segment measured) for each. A
+    mismatch sample runs the parts at 2.0 GHz alone."""
+    parts = divider_stimulus.bench_parts()
+    found = []
+    for index, segments in enumerate(parts[:2] if sample else parts):
+        text, stop = divider_stimulus.stimulus(segments, command="benches/divider.py", first_edge=first_edge)
+        place = Path(folder) / f"part{index}"
+        place.mkdir(parents=True, exist_ok=True)
+        (place / "divider_words.spice").write_text(text)
+        found.append((place, place / "divider_words.spice", stop, *((0, 1) if len(segments) == 1 else (1, None))))
+    return found
+
+
+def run_part(place, words, stop, first, last, header, netlist, volts, vdd):
+    """Record of one part's run, and its CPU seconds."""
+    (place / ".spiceinit").write_text("\n".join(divider_char.INIT) + "\n")
+    for stale in (divider_measure.WAVES, divider_measure.CPU):
+        (place / stale).unlink(missing_ok=True)
+    path = place / RUN
+    path.write_text(deck(header, netlist, words, volts, stop))
+    seconds = run(place, path)
+    return divider_measure.part(place / divider_measure.WAVES, vdd, words, first=first, last=last), seconds
 
 
 def main():
@@ -113,24 +115,18 @@ def main():
     # with every pair of moduli, is where a period goes wrong
     sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
     try:
-        # the divider bench's own ngspice settings, in a folder of their own
-        folder = Path(work) / "divider"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text("\n".join(divider_char.INIT) + "\n")
-        for stale in (divider_measure.WAVES, divider_measure.CPU):
-            (folder / stale).unlink(missing_ok=True)
         tank = drive.measure(Path(work), header, netlist, vdd)
         wander = mash_wander.figures(mash_wander.wander())
-
         first_edge, held_seconds = held_run(Path(work) / "held", header, netlist, tank["drive_v"], vdd)
-        words = word_file(folder, first_edge)
-        stop = segment_stop(words) if sample else None
 
-        path = folder / RUN
-        path.write_text(deck(header, netlist, words, tank["drive_v"], stop))
-        seconds = run(folder, path)
+        # the parts run side by side where processors are free, so a corner's run is not one long simulation
+        parts = word_files(Path(work) / "divider", first_edge, sample)
+        found = parallel.run({index: partial(run_part, *entry, header, netlist, tank["drive_v"], vdd)
+                              for index, entry in enumerate(parts)})
+        records = [found[index][0] for index in range(len(parts))]
+        seconds = sum(found[index][1] for index in range(len(parts)))
 
-        figures, wrong = divider_measure.measure(folder / divider_measure.WAVES, vdd, words, first_segment=sample)
+        figures, wrong = divider_measure.combine(records, slower=not sample)
         setup, hold = divider_measure.handoff(
             figures["d_lead_least_ns"] * 1e-9, figures["d_lead_ns"] * 1e-9, figures["word_delay_least_ns"] * 1e-9,
             figures["word_delay_ns"] * 1e-9, wander["wander_early_ns"] * 1e-9, wander["wander_late_ns"] * 1e-9)

@@ -154,11 +154,15 @@ def judge(clock_edges, output_edges, words, settle=SETTLE, steps=(), lag=0.0):
 
 def modulus_pairs(periods):
     """Distinct ordered pairs of successive moduli whose two periods were both right."""
+    return len(right_pairs(periods))
+
+
+def right_pairs(periods):
     pairs = set()
     for first, second in zip(periods, periods[1:]):
         if first[1] == first[2] and second[1] == second[2]:
             pairs.add((first[2], second[2]))
-    return len(pairs)
+    return pairs
 
 
 def delays_by_modulus(clock_edges, ends, output_edges):
@@ -168,6 +172,12 @@ def delays_by_modulus(clock_edges, ends, output_edges):
     ends[k] is the clock edge that ended the count of output edge k; the modulus of the
     period is the number of clock edges between two successive ends.
     """
+    found = delay_lists(clock_edges, ends, output_edges)
+    return {modulus: float(np.mean(values)) for modulus, values in found.items()}
+
+
+def delay_lists(clock_edges, ends, output_edges):
+    """Every delay of delays_by_modulus, by modulus."""
     clock_edges = np.asarray(clock_edges, dtype=float)
     ends = np.asarray(ends, dtype=float)
     output_edges = np.asarray(output_edges, dtype=float)
@@ -179,8 +189,8 @@ def delays_by_modulus(clock_edges, ends, output_edges):
         if not (np.isfinite(ends[k]) and np.isfinite(ends[k - 1])):
             continue
         modulus = int(index[k] - index[k - 1])
-        found.setdefault(modulus, []).append(output_edges[k] - ends[k])
-    return {modulus: float(np.mean(values)) for modulus, values in sorted(found.items())}
+        found.setdefault(modulus, []).append(float(output_edges[k] - ends[k]))
+    return dict(sorted(found.items()))
 
 
 def margin(data_edges, clock_edges):
@@ -320,12 +330,23 @@ def measure(path, vdd, words=WORDS, first_segment=False):
     With first_segment, only the output edges before the first frequency step count, and
     the figures are those of the first segment alone.
     """
+    record = part(path, vdd, words, last=1 if first_segment else None)
+    return combine([record], slower=not first_segment)
+
+
+def part(path, vdd, words=WORDS, first=0, last=None):
+    """Record of one run: its judged and wrong periods, the least distance of a word change from
+    a load edge, d's leads, the word buffers' delays and, for each segment from first to last of
+    its word file, the delays by modulus and the three retiming margins. The periods of every
+    segment are judged; the segments before first only bring the run to its state."""
     time, clock, cell1, cell3_clock, selected, load, retimed, retimed_tank, output, *levels = read_columns(path, COLUMNS)
     bits, sources = levels[:len(WORD)], levels[len(WORD):]
     _, _, segments = read_header(words)
     if not segments:
         raise ValueError(f"{words}: no segments in its header")
-    measured = windows(segments)[:1] if first_segment else windows(segments)
+    measured = windows(segments)[first:last]
+    if not measured:
+        raise ValueError(f"{words}: no segment {first} to measure")
     clock_edges = rising_edges(time, clock, 0.0)
     output_edges = rising_edges(time, output, vdd / 2)
     load_edges = rising_edges(time, load, vdd / 2)
@@ -356,23 +377,12 @@ def measure(path, vdd, words=WORDS, first_segment=False):
     if not periods:
         raise ValueError(f"{path}: no period to judge")
     changes = np.concatenate([crossings(time, bit, vdd / 2) for bit in bits])
-    figures = {
-        "wrong_periods": len(wrong),
-        "modulus_pairs": modulus_pairs(periods),
-        "judged_periods": len(periods),
-        "change_margin_ns": nearest_change(changes, loads) * 1e9,
-    }
 
     # lead of each load edge over the div_out edge that follows it, over the judged edges
     judged = loads >= SETTLE
     if not np.any(judged):
         raise ValueError(f"{path}: no load edge after {SETTLE * 1e9:.0f} ns")
     leads = output_edges[judged] - loads[judged]
-    figures["d_lead_ns"] = float(np.max(leads)) * 1e9
-    figures["d_lead_least_ns"] = float(np.min(leads)) * 1e9
-    least, largest = word_delays(time, sources, bits, vdd / 2)
-    figures["word_delay_ns"] = largest * 1e9
-    figures["word_delay_least_ns"] = least * 1e9
 
     # retiming margins: d against cell 1's rising output, the first flop's output against the
     # rising tank edges and the second flop's output against the falling ones
@@ -380,28 +390,66 @@ def measure(path, vdd, words=WORDS, first_segment=False):
                "second": (rising_edges(time, retimed, 0.0), clock_edges),
                "third": (rising_edges(time, retimed_tank, 0.0), rising_edges(time, -clock, 0.0))}
 
-    spreads, margins = [], []
+    found = []
     for frequency, start, end in measured:
         inside = (output_edges >= start) & (output_edges < end)
         if np.count_nonzero(inside) < 2:
             raise ValueError(f"{path}: no edges in the {label(frequency)} segment")
         ends = count_ends(clock_edges, output_edges[inside], traced[inside])
-        delays = delays_by_modulus(clock_edges, ends, output_edges[inside])
-        if missing := [m for m in MODULI if m not in delays]:
-            raise ValueError(f"{path}: no period of {missing} at {label(frequency)}")
-        values = [delays[m] for m in MODULI]
-        spreads.append(max(values) - min(values))
-        figures[f"delay_spread_{label(frequency)}_ps"] = spreads[-1] * 1e12
-        if frequency == segments[0][0]:
-            for modulus in MODULI:
-                figures[f"delay_{modulus}_ps"] = delays[modulus] * 1e12
+        margins = {}
         for step, (data, sampling) in sampled.items():
-            data = data[(data >= start) & (data < end)]
-            margins.append(margin(data, sampling))
-            figures[f"{step}_margin_{label(frequency)}_ps"] = margins[-1] * 1e12
-    if not first_segment:
+            margins[step] = margin(data[(data >= start) & (data < end)], sampling)
+        found.append((frequency, delay_lists(clock_edges, ends, output_edges[inside]), margins))
+    return {"periods": periods, "wrong": wrong, "change_margin": nearest_change(changes, loads),
+            "leads": (float(np.min(leads)), float(np.max(leads))), "word_delays": word_delays(time, sources, bits, vdd / 2),
+            "segments": found}
+
+
+def combine(records, slower=True):
+    """Figures of the runs of one sequence, and their wrong periods. Delays of one frequency are
+    pooled over the runs before their spread is taken, and each modulus must come at each
+    frequency. With slower, the bench's two row figures are given over every frequency."""
+    if not records:
+        raise ValueError("no run to measure")
+    pairs = set().union(*(right_pairs(record["periods"]) for record in records))
+    figures = {
+        "wrong_periods": sum(len(record["wrong"]) for record in records),
+        "modulus_pairs": len(pairs),
+        "judged_periods": sum(len(record["periods"]) for record in records),
+        "change_margin_ns": min(record["change_margin"] for record in records) * 1e9,
+        "d_lead_ns": max(record["leads"][1] for record in records) * 1e9,
+        "d_lead_least_ns": min(record["leads"][0] for record in records) * 1e9,
+        "word_delay_ns": max(record["word_delays"][1] for record in records) * 1e9,
+        "word_delay_least_ns": min(record["word_delays"][0] for record in records) * 1e9,
+    }
+
+    pooled = {}
+    for record in records:
+        for frequency, delays, margins in record["segments"]:
+            entry = pooled.setdefault(round(frequency), ({}, {}))
+            for modulus, values in delays.items():
+                entry[0].setdefault(modulus, []).extend(values)
+            for step, value in margins.items():
+                entry[1][step] = min(entry[1].get(step, np.inf), value)
+
+    first = round(records[0]["segments"][0][0])
+    spreads, margins = [], []
+    for frequency, (delays, least) in pooled.items():
+        if missing := [m for m in MODULI if m not in delays]:
+            raise ValueError(f"no period of {missing} at {label(frequency)}")
+        means = {m: float(np.mean(delays[m])) for m in MODULI}
+        spreads.append(max(means.values()) - min(means.values()))
+        figures[f"delay_spread_{label(frequency)}_ps"] = spreads[-1] * 1e12
+        if frequency == first:
+            for modulus in MODULI:
+                figures[f"delay_{modulus}_ps"] = means[modulus] * 1e12
+        for step, value in least.items():
+            margins.append(value)
+            figures[f"{step}_margin_{label(frequency)}_ps"] = value * 1e12
+    if slower:
         figures["delay_spread_ps"] = max(spreads) * 1e12
         figures["retime_margin_ps"] = min(margins) * 1e12
+    wrong = sorted(period for record in records for period in record["wrong"])
     return figures, wrong
 
 

@@ -232,6 +232,17 @@ def bench_segments():
     ]
 
 
+def bench_parts():
+    """The bench's segments as runs that go side by side: the 2.0 GHz segment in two halves that share
+    the modulus where they meet, so that every pair of successive moduli lies inside one run, and the
+    slower segments behind two periods of the start word at 2.0 GHz. Each run starts as the whole one
+    does and is anchored on the same held run."""
+    fastest = de_bruijn_pairs(MODULI) + dithered_moduli()
+    middle = int(np.searchsorted(np.cumsum(fastest), sum(fastest) / 2))
+    return [[(FREQUENCY, fastest[:middle + 1])], [(FREQUENCY, fastest[middle:])],
+            [(FREQUENCY, [START_WORD] * 2), *bench_segments()[1:]]]
+
+
 def stimulus(segments, sweep=False, command="benches/divider_stimulus.py", amplitude=DRIVE, first_edge=FIRST_EDGE):
     """Text of the include file, and the time at which the run must stop."""
     moduli, lengths, edges, tank = sequence(segments, first_edge)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import divider, divider_char, divider_measure
+from benches import divider, divider_char, divider_measure, divider_stimulus
 from test_divider_measure import STEPPED, synthetic, write_table
 
 HEADER = "* generated\n* 5 moduli from 20.0 ns, last edge 52.5 ns, stop 57 ns\n* moduli: 16 13 20 16 15\n"
@@ -12,30 +12,31 @@ def write_header(path, segments):
     return path
 
 
-def test_sample_stops_the_tail_after_the_last_edge_before_the_step(tmp_path):
-    # edges at 28, 34.5 and 44.5 ns before the step, 52.5 ns after it; 52.5 ns goes up to 53
-    words = write_header(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@49.500ns")
-    assert divider.segment_stop(words) == pytest.approx(53e-9, abs=1e-15)
-    words = write_header(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@36.000ns")
-    assert divider.segment_stop(words) == pytest.approx(43e-9, abs=1e-15)
+def pairs(moduli):
+    return set(zip(moduli, moduli[1:]))
 
 
-def test_sample_stop_of_the_bench_word_file():
-    assert divider.segment_stop(divider.WORDS_FILE) == pytest.approx(627e-9, abs=1e-15)
+def test_parts_keep_every_pair_of_the_whole_sequence(tmp_path):
+    parts = divider.word_files(tmp_path, 2.6e-9, sample=False)
+    assert [(first, last) for _, _, _, first, last in parts] == [(0, 1), (0, 1), (1, None)]
+    headers = [divider_measure.read_header(words) for _, words, _, _, _ in parts]
+    whole = divider_stimulus.bench_segments()[0][1]
+    fastest = [moduli for _, moduli, _ in headers[:2]]
+    assert fastest[0] + fastest[1][1:] == whole
+    assert pairs(whole) <= pairs(fastest[0]) | pairs(fastest[1]) and len(pairs(whole)) == 64
+    assert [round(frequency) for frequency, _ in headers[2][2]] == [2000000000, 1680000000, 1600000000]
+    assert headers[2][1][:4] == [16, 16, 16, 13]
+    for (place, words, stop, _, _), (first, moduli, _) in zip(parts, headers):
+        assert words.parent == place and place.parent == tmp_path
+        assert first == pytest.approx(2.6e-9 + 16e-9, abs=1e-12)
+        assert 0 < stop < 806e-9
 
 
-def test_sample_stop_needs_a_whole_header(tmp_path):
-    with pytest.raises(OSError):
-        divider.segment_stop(tmp_path / "missing.spice")
-    words = write_header(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns")
-    with pytest.raises(ValueError, match="no frequency step"):
-        divider.segment_stop(words)
-    words = write_header(tmp_path / "words.spice", "* segments: 2.00GHz@0.000ns 1.60GHz@25.000ns")
-    with pytest.raises(ValueError, match="no period ends"):
-        divider.segment_stop(words)
-    words.write_text("* generated\n* nothing here\n")
-    with pytest.raises(ValueError):
-        divider.segment_stop(words)
+def test_sample_runs_the_parts_at_two_gigahertz_alone(tmp_path):
+    parts = divider.word_files(tmp_path, 2.6e-9, sample=True)
+    assert len(parts) == 2 and [(first, last) for _, _, _, first, last in parts] == [(0, 1), (0, 1)]
+    stops = [stop for _, _, stop, _, _ in parts]
+    assert max(stops) < 340e-9 and sum(stops) < 670e-9
 
 
 def test_deck_takes_the_corner_the_drive_and_the_stop():
@@ -95,8 +96,11 @@ def fake_held(folder, header, netlist, volts, vdd):
     return 2.6e-9, 5.0
 
 
-def fake_words(words):
-    return lambda folder, first_edge: words
+def fake_words(words, stop=68e-9):
+    def parts(folder, first_edge, sample):
+        (folder / "part0").mkdir(parents=True, exist_ok=True)
+        return [(folder / "part0", words, stop, 0, 1)]
+    return parts
 
 
 def fake_run(table):
@@ -113,7 +117,7 @@ def test_sample_prints_the_first_segment_alone(corner, monkeypatch, capsys):
     write_table(corner / "waves.txt", columns, divider_measure.COLUMNS)
     words = corner / "words.spice"
     words.write_text(HEADER + "* segments: 2.00GHz@0.000ns 1.60GHz@100.000ns\n")
-    monkeypatch.setattr(divider, "word_file", fake_words(words))
+    monkeypatch.setattr(divider, "word_files", fake_words(words))
     monkeypatch.setattr(divider, "held_run", fake_held)
     monkeypatch.setattr(divider, "run", fake_run((corner / "waves.txt").read_text()))
     monkeypatch.setattr(divider.drive, "measure", fake_drive)
@@ -127,7 +131,7 @@ def test_sample_prints_the_first_segment_alone(corner, monkeypatch, capsys):
     assert float(figures["cpu_seconds"]) == 57.5
     assert "delay_spread_2000mhz_ps" in figures
     assert not [name for name in figures if "1600mhz" in name] and "retime_margin_ps" not in figures
-    deck = (corner / "run/divider" / divider.RUN).read_text()
+    deck = (corner / "run/divider/part0" / divider.RUN).read_text()
     assert ".tran 10p 68n" in deck and ".param drive=0.2137" in deck
 
 
@@ -144,7 +148,7 @@ def test_missing_or_garbled_run_fails(corner, monkeypatch):
 
 def test_stale_waves_are_not_measured(corner, monkeypatch):
     columns, _ = synthetic(STEPPED)
-    folder = corner / "run/divider"
+    folder = corner / "run/divider/part0"
     folder.mkdir(parents=True)
     write_table(folder / divider_measure.WAVES, columns, divider_measure.COLUMNS)
     monkeypatch.setattr(divider.drive, "measure", fake_drive)
@@ -161,13 +165,15 @@ def test_oscillator_that_fails_stops_the_bench(corner, monkeypatch):
     assert divider.main() == 1
 
 
-def test_sample_with_a_garbled_word_file_fails_before_a_run(corner, monkeypatch):
+def test_garbled_word_file_fails(corner, monkeypatch):
+    columns, _ = synthetic(STEPPED)
+    write_table(corner / "waves.txt", columns, divider_measure.COLUMNS)
     words = corner / "words.spice"
     words.write_text("* generated\n* nothing here\n")
-    monkeypatch.setattr(divider, "word_file", fake_words(words))
+    monkeypatch.setattr(divider, "word_files", fake_words(words))
     monkeypatch.setattr(divider.drive, "measure", fake_drive)
     monkeypatch.setattr(divider, "held_run", fake_held)
-    monkeypatch.setattr(divider, "run", lambda work, path: pytest.fail("ran without a stop time"))
+    monkeypatch.setattr(divider, "run", fake_run((corner / "waves.txt").read_text()))
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     assert divider.main() == 1
 
@@ -234,8 +240,11 @@ def test_held_run_without_its_edges_fails(corner, monkeypatch):
         divider.held_run(corner / "held", "/h.spice", "/n.spice", 0.3, 1.8)
 
 
-def test_word_file_starts_the_sequence_two_periods_after_its_anchor(tmp_path):
+def test_word_files_start_the_sequence_two_periods_after_its_anchor(tmp_path):
     for anchor in (0.395e-9, 3.415e-9):
-        first, moduli, segments = divider_measure.read_header(divider.word_file(tmp_path, anchor))
-        assert first == pytest.approx(anchor + 16e-9, abs=1e-12)
-        assert moduli[:3] == [13, 20, 20] and len(segments) == 3
+        parts = divider.word_files(tmp_path / f"{anchor:.3g}", anchor, sample=False)
+        for _, words, _, _, _ in parts:
+            first, moduli, segments = divider_measure.read_header(words)
+            assert first == pytest.approx(anchor + 16e-9, abs=1e-12)
+        first, moduli, segments = divider_measure.read_header(parts[0][1])
+        assert moduli[:3] == [13, 20, 20] and len(segments) == 1

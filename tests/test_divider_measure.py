@@ -509,3 +509,59 @@ def test_whole_file_without_the_word_sources_fails(tmp_path):
     write_table(tmp_path / "waves.txt", columns, names)
     with pytest.raises(ValueError):
         divider_measure.measure(tmp_path / "waves.txt", 1.8, write_words(tmp_path / "words.spice"))
+
+
+def record(periods, delays, margins, frequency=2.0e9, leads=(1.2e-9, 1.8e-9), word_delays=(0.09e-9, 0.14e-9), change=2.3e-9):
+    wrong = [period for period in periods if period[1] != period[2]]
+    return {"periods": periods, "wrong": wrong, "change_margin": change, "leads": leads, "word_delays": word_delays,
+            "segments": [(frequency, delays, margins)]}
+
+
+def every_modulus(delay):
+    return {modulus: [delay] for modulus in divider_measure.MODULI}
+
+
+def test_runs_pool_their_delays_before_the_spread():
+    # 13 at 3.000 ns in one run and 3.004 ns twice in the other pools to 3.00267 ns
+    first = every_modulus(3.002e-9) | {13: [3.000e-9]}
+    second = {13: [3.004e-9, 3.004e-9], 20: [3.002e-9]}
+    margins = {"first": 400e-12, "second": 200e-12, "third": 190e-12}
+    periods = [(10e-9, 13, 13), (16.5e-9, 20, 20)]
+    figures, wrong = divider_measure.combine([record(periods, first, margins), record(periods, second, margins)], slower=False)
+    assert figures["delay_13_ps"] == pytest.approx(3002.667, abs=1e-3)
+    assert figures["delay_spread_2000mhz_ps"] == pytest.approx(0.667, abs=1e-3)
+    assert figures["judged_periods"] == 4 and figures["wrong_periods"] == 0 and not wrong
+    assert "delay_spread_ps" not in figures and "retime_margin_ps" not in figures
+
+
+def test_runs_join_their_pairs_and_wrong_periods():
+    one = [(10e-9, 13, 13), (16.5e-9, 20, 20), (26.5e-9, 19, 20)]
+    two = [(10e-9, 20, 20), (20e-9, 14, 14), (27e-9, 16, 16)]
+    margins = {"first": 400e-12, "second": 200e-12, "third": 190e-12}
+    figures, wrong = divider_measure.combine([record(one, every_modulus(3e-9), margins), record(two, every_modulus(3e-9), margins)])
+    assert figures["modulus_pairs"] == 3 and figures["wrong_periods"] == 1 and wrong == [(26.5e-9, 19, 20)]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_runs_give_the_worst_of_each_figure_in_either_order(order):
+    fast = record([(10e-9, 13, 13)], every_modulus(3e-9), {"first": 400e-12, "second": 150e-12, "third": 190e-12},
+                  leads=(1.1e-9, 1.8e-9), word_delays=(0.08e-9, 0.14e-9), change=2.2e-9)
+    slow = record([(10e-9, 13, 13)], every_modulus(3.5e-9) | {20: [3.5015e-9]}, {"first": 420e-12, "second": 260e-12, "third": 120e-12},
+                  frequency=1.68e9, leads=(1.3e-9, 1.9e-9), word_delays=(0.09e-9, 0.2e-9), change=2.4e-9)
+    records = [fast, slow] if order == 0 else [slow, fast]
+    figures, _ = divider_measure.combine(records)
+    assert figures["d_lead_ns"] == pytest.approx(1.9) and figures["d_lead_least_ns"] == pytest.approx(1.1)
+    assert figures["word_delay_ns"] == pytest.approx(0.2) and figures["word_delay_least_ns"] == pytest.approx(0.08)
+    assert figures["change_margin_ns"] == pytest.approx(2.2)
+    assert figures["delay_spread_ps"] == pytest.approx(1.5) and figures["retime_margin_ps"] == pytest.approx(120)
+    assert figures["second_margin_2000mhz_ps"] == pytest.approx(150) and figures["third_margin_1680mhz_ps"] == pytest.approx(120)
+
+
+def test_modulus_missing_from_every_run_fails():
+    margins = {"first": 400e-12, "second": 200e-12, "third": 190e-12}
+    first = {modulus: [3e-9] for modulus in divider_measure.MODULI if modulus != 17}
+    second = {13: [3e-9]}
+    with pytest.raises(ValueError, match=r"no period of \[17\]"):
+        divider_measure.combine([record([(10e-9, 13, 13)], first, margins), record([(10e-9, 13, 13)], second, margins)])
+    with pytest.raises(ValueError, match="no run"):
+        divider_measure.combine([])

@@ -101,7 +101,7 @@ The whole transistor loop costs about 2.6 CPU-seconds a simulated nanosecond, fa
 |---|---|
 | vco.band_low_ghz, vco.band_high_ghz | lowest frequency of the bank at the low end of the tuning window, and highest at the high end (0.55 and 1.15 V at 1.8 V, scaled with vdd) |
 | vco.overlap_pct | least overlap of bands b and b' adjacent in frequency, (f_hi(b) - f_lo(b')) / (f_lo(b') - f_lo(b)), with f_lo and f_hi a band's frequencies at the window's ends, over the bands that reach 1.58 to 1.70 GHz |
-| divider.wrong_periods | periods of div_out whose length in tank cycles differs from the word in force, over the whole run at a corner, and over the 2.0 GHz segment alone in a mismatch sample, which stops after it |
+| divider.wrong_periods | periods of div_out whose length in tank cycles differs from the word in force, over the three parts of the sequence at a corner, and over the two parts at 2.0 GHz alone in a mismatch sample |
 | divider.delay_spread_ps | largest spread of div_out's delay over the moduli 13 to 20, measured from the tank edge that ends each count, at 2.0, 1.68 and 1.60 GHz |
 | divider.retime_margin_ps | least distance from a data edge to a sampling edge in any of the three retiming steps of div_retime, at 2.0, 1.68 and 1.60 GHz |
 | pump.phase_error_ps | divider lag behind the reference at which the pump's charge per cycle is zero, at the trim code found by the bench's search |

@@ -200,9 +200,11 @@ With the second flop's clock taken the wrong way round in the two-step version (
 
 `benches/divider_char.py` gives the model and the loop bench the delay by modulus and the word latency from one run at 1.64 GHz with the eight moduli and 8. With the three steps at tt it gave 3662.7 to 3663.6 ps for every modulus, 8 included, and a latency of one period, in 164 CPU seconds on the shared machine (schematic, run with the tt header and netlist of the divider bench's tt run). The third step adds half a tank period, 305 ps at 1.64 GHz, to the 3355.6 to 3356.2 ps of the two-step version, and leaves the latency in periods as it was, because div_out still follows each edge of d by far less than the shortest period. The characterisation writes the divider bench's own ngspice settings into a folder of its own. It now shares the moduli between two runs side by side (13, 20, 14, 19 and 15, then 18, 16, 17 and 8), each from the bench's start state, which must agree on the latency. At tt the two gave 3662.6 to 3663.4 ps and a latency of one period in 188 CPU seconds and 95 s of wall time, against 3662.7 to 3663.6 ps from the single run (schematic, run with the tt header and netlist of a model bench run at tt, on the shared machine); the half-picosecond differences come from the start states.
 
-## Mismatch samples
+## Parts and mismatch samples
 
-The bench is a command, `benches/divider.py`, which writes its run deck from `benches/divider.sp` with the corner's header and netlist, runs ngspice once with the bench's own settings and measures the run. signoff sets a seed only for a mismatch sample, and a sample runs the 2.0 GHz segment alone. The slower segments serve the retiming margin, whose row holds at the corners, while a period under mismatch goes wrong first at the fastest clock, which also carries every pair of moduli. The sample stops 8 ns after the last load edge before the step to 1.68 GHz, at 627 ns instead of 806 ns, and judges the periods, the pairs, the delays and the margins of that segment. It prints no figure of the slower segments and neither delay_spread_ps nor retime_margin_ps, which cover all three.
+The bench is a command, `benches/divider.py`, which writes its run decks from `benches/divider.sp` with the corner's header and netlist, runs them with the bench's own settings and measures them. The sequence runs as three parts side by side, each from the bench's start state and anchored on the same held run: the 2.0 GHz segment in two halves of about equal length that share the modulus where they meet, so that every pair of successive moduli lies inside one part, and the two slower segments behind two periods of the start word at 2.0 GHz. The delays of each modulus are pooled over the parts before their spread is taken, the pairs of the parts are joined, and the periods, d's leads, the word delays and the margins give their worst over the parts. signoff sets a seed only for a mismatch sample, and a sample runs the two parts at 2.0 GHz alone. The slower segments serve the retiming margin, whose row holds at the corners, while a period under mismatch goes wrong first at the fastest clock, which also carries every pair of moduli. A sample judges the periods, the pairs, the delays and the margins of that segment, and prints no figure of the slower segments and neither delay_spread_ps nor retime_margin_ps, which cover all three.
+
+The parts are 335, 328 and 222 ns long against 806 ns for the whole sequence in one run. At tt they gave the figures of the single run to within 0.03 ps of delay spread at 2.0 and 1.60 GHz and 0.06 ps of retiming margin, 0.392 against 0.361 ps of spread at 1.68 GHz, and no wrong period in 92 judged (development runs at 0e801a8 and of the parts on the same circuits, schematic with the extracted cml cell). The least distance of a word change from a load edge moves from 2.36 to 2.26 ns, because each part scales the modulator's wander over its own moduli. The parts took 230, 228 and 152 CPU seconds of analysis against 558 for the single run, about 10% more in all with the machine more loaded, and the longest of them less than half the single run's time. Sign-off starts the divider's run at ss and -40 °C last, and that run had held the machine's tail alone for about 20 minutes (run-time notes).
 
 At tt the command gave the figures of the deck it replaced to every printed digit: no wrong period in 89, 64 pairs, a spread of 0.26 ps, a least retiming margin of 189 ps and delays of 3054.5 to 3054.7 ps at 2.0 GHz, in 1342 CPU seconds of ngspice (`signoff sim signoff/soalo.toml divider --corner tt --samples 0`, schematic). Sample 1 at ss, run by hand with the header that signoff writes for that sample (seed 1, MC_MM_SWITCH=1), judged 73 periods with none wrong and 64 pairs, with delays of 3280.3 to 3281.8 ps, a spread of 1.49 ps and a least margin of 176 ps in the third step (schematic). Its last div_out edge came at 620.8 ns, 2.2 ns before the stop, and it took 1006 CPU seconds. Both runs shared the machine with about six other simulations. The CPU figures are those of the whole ngspice process, parsing included, where the results table above gives the analysis alone.
 
@@ -213,6 +215,9 @@ A development run of the characterisation at ff stopped at -40 C, and so did the
 ## Run time
 
 The bench's run is held by its time step. ngspice takes exactly the 10 ps maximum step at 2.0 GHz (6008 points for 60 ns of the divider alone), at 3.4 Newton iterations a point and about 10 ms a point on an idle machine, three quarters of it in device evaluation. Parsing the models and the netlist adds about 9 s. Saving only the vectors that the measurement reads cut the cost by about 8%, and `.option bypass=1` or the sparse solver changed it by less than the spread between runs. The length of the run is therefore what can be cut. The old sequence of 100 moduli from a start-up of five periods took 865 ns, 800 to 1050 CPU seconds at tt, and once ran past the bench's 20-minute limit at ff on the shared machine. The new one starts at the third edge of d, holds the 65 moduli of the pairs and eight modulator words at 2.0 GHz and the two segments of nine periods for the margins, and stopped 4 ns after the last edge, 802 ns in all. With the extracted cml cells div_out comes up to 4.0 ns after its count end at ss, so the run now stops 8 ns after the last edge, at 806 ns, and a mismatch sample at 627 ns. The 65 moduli alone take 536 ns, so a run of this circuit cannot fall far below 10 CPU minutes even on an idle machine. With the retiming, which adds about 14% to the devices, a tt run took 1912 CPU seconds with the machine loaded by about nine simulations at once, and the tt, ss and ff runs of the version kept 1183, 1170 and 1234 CPU seconds with about three. The third retiming step adds four latches. Two development runs at ss with 17 moduli, started together, took 205 CPU seconds with two steps and 229 with three, about 12% more, and the tt, ss and ff runs of the three-step version kept took 1199, 1170 and 1557 CPU seconds with about eight other simulations on the machine.
+
+
+A maximum step of 20 ps instead of 10 ps took the tt run from 558 to 324 CPU seconds of analysis, but moved the delay spread at 1.68 GHz from 0.36 to 1.12 ps, at 1.60 GHz from 0.36 to 0.81 ps, and every modulus's delay by about 0.5 ps (development runs at 0e801a8 of the single run's deck, schematic with the extracted cml cell). The spread row has a limit of 2 ps, so the step stays at 10 ps, 50 steps a cycle at 2.0 GHz, and the parts of the sequence run side by side instead.
 
 ## Speed of the CML cell
 
