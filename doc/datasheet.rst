@@ -720,9 +720,9 @@ Phase noise
 .. image:: plots/phase_noise.png
    :alt: output phase noise by source at tt, model estimate
 
-The plot gives the output phase noise on N = 16.4 at tt, in total and by source, with the free-running oscillator dashed. Every curve is an estimate of the noise budget, from simulated sensitivities and device noise, averaged over twentieths of a decade. It comes from the model bench at tt (``signoff sim signoff/soalo.toml model --corner tt --samples 0``, the command of ``make phase-noise``, run by ``make model-params`` on 2026-12-23 at 1d22560, blocks on their schematics with the extracted CML cell). ``doc/plots/phase_noise.txt`` holds the table, and its columns integrate from 10 kHz to 50 MHz to that run's jitter and shares within the binning (2.39 ps against 2.40 ps in all). The model bench of the sign-off run at 6a6cf30 gives the same jitter and shares to every printed digit.
+The plot gives the output phase noise on N = 16.4 at tt, in total and by source, with the free-running oscillator dashed. Every curve is an estimate of the noise budget, from simulated sensitivities and device noise, averaged over twentieths of a decade. It was drawn by ``make phase-noise`` at 0e801a8, which runs the model bench at tt (``signoff sim signoff/soalo.toml model --corner tt --samples 0``, blocks on their schematics with the extracted CML cell) on the circuits of the results table's run. ``doc/plots/phase_noise.txt`` holds the table, and its columns integrate from 10 kHz to 50 MHz to that run's jitter and shares within the binning (2.39 ps against 2.40 ps in all).
 
-Up to about 3.3 MHz the total follows the modulator's noise folded by the pump's charge curve, near -89 to -92 dBc/Hz up to 70 kHz and -98 to -102 dBc/Hz from 100 kHz to 1 MHz. Above 3.3 MHz the modulator's own quantisation sets it, at -111 to -117 dBc/Hz up to 30 MHz. The pump comes within 5.4 dB of the total near 240 kHz, and the oscillator inside the loop stays at least 14 dB below it. Below the crossover the loop holds the oscillator far under its free-running curve, and above a few MHz the two curves meet.
+In that table, up to about 3.3 MHz the total follows the modulator's noise folded by the pump's charge curve, near -89 to -92 dBc/Hz up to 70 kHz and -98 to -102 dBc/Hz from 100 kHz to 1 MHz. Above 3.3 MHz the modulator's own quantisation sets it, at -111 to -117 dBc/Hz up to 30 MHz. The pump comes within 5.4 dB of the total near 240 kHz, and the oscillator inside the loop stays at least 14 dB below it. Below the crossover the loop holds the oscillator far under its free-running curve, and above a few MHz the two curves meet.
 
 Lock transient
 --------------
