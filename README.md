@@ -153,7 +153,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with
 | `make vco-tuning`, `make phase-noise` | run the oscillator sweep and the model bench at tt behind the datasheet's plots, and draw them |
 | `make loop-whole` | runs the single transistor loop through settling and the window at tt, about 3 CPU-hours, and records its printout |
 | `make model-params` | writes the model's parameters at tt, which the logic bench reads |
-| `make results` | writes the results tables of this README and of the datasheet from the reports of the last `make test` |
+| `make results` | writes the results tables of this README and of the datasheet and the datasheet's bench figures from the reports of the last `make test`, and the datasheet's crossings table from `benches/results/crossings.txt` (`make crossings-table` writes that table alone) |
 | `make test` | draws the CML cell, builds and synthesises the logic, runs the unit tests and the modulator bench, then `signoff run` on every configuration in `signoff/`, side by side |
 
 On a fresh machine of this kind, with the tools above in place, these two commands set the project up and run the whole sign-off:
