@@ -119,10 +119,11 @@ def main():
         wander = mash_wander.figures(mash_wander.wander())
         first_edge, held_seconds = held_run(Path(work) / "held", header, netlist, tank["drive_v"], vdd)
 
-        # the parts run side by side where processors are free, so a corner's run is not one long simulation
+        # every part starts at once, however busy the machine is: sign-off starts the run at ss and -40 C
+        # last, and with the parts taken one at a time it ended the run alone
         parts = word_files(Path(work) / "divider", first_edge, sample)
         found = parallel.run({index: partial(run_part, *entry, header, netlist, tank["drive_v"], vdd)
-                              for index, entry in enumerate(parts)})
+                              for index, entry in enumerate(parts)}, len(parts))
         records = [found[index][0] for index in range(len(parts))]
         seconds = sum(found[index][1] for index in range(len(parts)))
 
