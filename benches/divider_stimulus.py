@@ -233,13 +233,16 @@ def bench_segments():
 
 
 def bench_parts():
-    """The bench's segments as runs that go side by side: the 2.0 GHz segment in two halves that share
-    the modulus where they meet, so that every pair of successive moduli lies inside one run, and the
+    """The bench's segments as runs that go side by side: the 2.0 GHz segment in two halves, and the
     slower segments behind two periods of the start word at 2.0 GHz. Each run starts as the whole one
-    does and is anchored on the same held run."""
+    does and is anchored on the same held run.
+
+    A run's first period is not judged where the div_out edge before it comes inside the settling time,
+    as it does at ss, so the second half starts two moduli before the first half ends, and every pair
+    of successive moduli still has both its periods judged in one run."""
     fastest = de_bruijn_pairs(MODULI) + dithered_moduli()
     middle = int(np.searchsorted(np.cumsum(fastest), sum(fastest) / 2))
-    return [[(FREQUENCY, fastest[:middle + 1])], [(FREQUENCY, fastest[middle:])],
+    return [[(FREQUENCY, fastest[:middle + 1])], [(FREQUENCY, fastest[middle - 1:])],
             [(FREQUENCY, [START_WORD] * 2), *bench_segments()[1:]]]
 
 

@@ -22,7 +22,9 @@ def test_parts_keep_every_pair_of_the_whole_sequence(tmp_path):
     headers = [divider_measure.read_header(words) for _, words, _, _, _ in parts]
     whole = divider_stimulus.bench_segments()[0][1]
     fastest = [moduli for _, moduli, _ in headers[:2]]
-    assert fastest[0] + fastest[1][1:] == whole
+    assert fastest[0] + fastest[1][2:] == whole and fastest[0][-2:] == fastest[1][:2]
+    # the first period of a run may go unjudged, so each pair lies past a run's first modulus
+    assert pairs(whole) <= pairs(fastest[0]) | pairs(fastest[1][1:])
     assert pairs(whole) <= pairs(fastest[0]) | pairs(fastest[1]) and len(pairs(whole)) == 64
     assert [round(frequency) for frequency, _ in headers[2][2]] == [2000000000, 1680000000, 1600000000]
     assert headers[2][1][:4] == [16, 16, 16, 13]
@@ -36,7 +38,7 @@ def test_sample_runs_the_parts_at_two_gigahertz_alone(tmp_path):
     parts = divider.word_files(tmp_path, 2.6e-9, sample=True)
     assert len(parts) == 2 and [(first, last) for _, _, _, first, last in parts] == [(0, 1), (0, 1)]
     stops = [stop for _, _, stop, _, _ in parts]
-    assert max(stops) < 340e-9 and sum(stops) < 670e-9
+    assert max(stops) < 340e-9 and sum(stops) < 680e-9
 
 
 def test_deck_takes_the_corner_the_drive_and_the_stop():
