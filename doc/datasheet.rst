@@ -681,7 +681,7 @@ Tuning curves
 .. image:: plots/vco_tuning.png
    :alt: frequency against vtune for every band at tt, ss and ff
 
-The plot gives the frequency of every band at five tuning voltages evenly spread across the window (the three force taps and the points halfway between them) at tt, ss and ff. The bench behind it, vco_tuning in ``doc/plots/vco_tuning.toml``, includes the sign-off configuration, so each corner's models and the extracted CML cell come in as in sign-off. It calls the vco bench's own characterisation (``benches/vco_char.py``) on the schematics of the bias block, the oscillator, the coil and the LO buffer, with the extracted CML cell on the tank and 30 fF a side on its outputs for the second cell. It ran as ``make vco-tuning``, started on 2026-12-22 at 9f632af with the oscillator and divider circuits of 40fc239, which are those of c61e0d7, 960 points in 5094 CPU-seconds (1532, 1769 and 1794 at tt, ss and ff). ``doc/plots/vco_tuning.txt`` holds the frequencies.
+The plot gives the frequency of the bands around the channels at five tuning voltages evenly spread across the window (the three force taps and the points halfway between them) at tt, ss and ff, and below them the whole bank between the window's ends. The bench behind it, vco_tuning in ``doc/plots/vco_tuning.toml``, includes the sign-off configuration, so each corner's models and the extracted CML cell come in as in sign-off. It calls the vco bench's own characterisation (``benches/vco_char.py``) on the schematics of the bias block, the oscillator, the coil and the LO buffer, with the tank's whole load. It ran as ``make vco-tuning`` at 0e801a8, whose circuits are those of the results table's run, 960 points in 10472 CPU-seconds (2707, 4306 and 3459 at tt, ss and ff, on a machine shared with other runs). ``doc/plots/vco_tuning.txt`` holds the frequencies.
 
 .. list-table:: Bank from the tuning curves
    :header-rows: 1
@@ -691,28 +691,28 @@ The plot gives the frequency of every band at five tuning voltages evenly spread
      - tt
      - ss
      - ff
-   * - bands that reach 1.60 to 1.68 GHz inside the window
-     - 23 to 44
-     - 42 to 59
-     - 1 to 25
+   * - bands whose window overlaps 1.60 to 1.68 GHz
+     - 29 to 47
+     - 46 to 62
+     - 8 to 30
    * - chord gain of those bands (MHz/V)
-     - 32.1 to 37.9
-     - 31.2 to 36.3
-     - 32.4 to 38.4
+     - 32.5 to 37.6
+     - 30.1 to 34.5
+     - 34.4 to 40.4
    * - largest departure of a segment's gain from its band's chord, on those bands (%)
-     - 1.4
-     - 3.0
-     - 2.2
+     - 5.8
+     - 7.4
+     - 7.0
    * - band step at the window's low end, whole bank (MHz)
-     - 3.40 to 5.93
-     - 3.53 to 6.12
-     - 3.40 to 6.34
+     - 3.42 to 6.30
+     - 3.59 to 6.33
+     - 3.47 to 6.83
    * - least overlap of adjacent bands, whole bank (% of a step)
-     - 321
-     - 248
-     - 337
+     - 272
+     - 211
+     - 308
 
-The frequency rises with the band code at every voltage and corner, and the bank ends agree with the vco bench's figures of the run at c61e0d7 to the last digit printed (1.49233 to 1.80973, 1.41398 to 1.72251 and 1.57822 to 1.9052 GHz at tt, ss and ff). The tightest ends are at ff, where band 0 starts 22 MHz below 1.60 GHz, and at ss, where band 63 ends 42 MHz above 1.68 GHz.
+The frequency rises with the band code at every voltage and corner, and the bank's ends agree with the vco bench's figures in the results table's run to the last digit printed (1.46502 to 1.79354, 1.38584 to 1.70345 and 1.55196 to 1.8928 GHz at tt, ss and ff). The tightest end is at ss, where band 63 ends 23 MHz above 1.68 GHz.
 
 Phase noise
 -----------
@@ -732,7 +732,10 @@ Lock transient
 
 The plot was drawn by ``make loop`` at 0e801a8, whose circuits are those of the results table's run. The upper panels show the loop bench's settling run at tt, with the PFD, pump, filter and bias as transistors and an event-driven oscillator and divider fitted to the corner. The PFD starts with the divider about 1 ns late, and the dashed line marks the step of N from 16.4 to 16.5 that the model repeats. The bands of points in the second panel are the modulator's own phase wander. The lower panel shows the ten-cycle run of the whole transistor loop in lock at tt, with the divider edge against the reference at each reference edge and vtune beside it. ``doc/plots/lock_transient.py`` draws it from the two runs' waveform tables.
 
-The whole transistor loop costs about 2.6 CPU-seconds a simulated nanosecond at tt, so a single run through settling and the lock window takes about 3 CPU-hours. The loop bench therefore runs the settling run and ten reference cycles of the whole transistor loop in lock in its place, as the specification allows.
+.. image:: plots/loop_whole.png
+   :alt: vtune and divider time error against time in the single transistor run through settling at tt
+
+The single run of the whole transistor loop through settling and the lock window at tt, drawn above, is too long for sign-off, so the loop bench runs the settling run and the ten transistor cycles in its place, as the specification allows. ``make loop-whole`` ran it at 0e801a8, on the circuits of the results table's run: 2.865 µs in 5261 CPU-seconds, 1.84 CPU-seconds a simulated nanosecond, with no slip, a mean phase error of 10.8 ps in the lock window and 17.74 mW from the analog supply (``benches/results/loop_whole_tt.txt``). It starts with the divider 1 ns late, as the settling run does, and holds N = 16.4 throughout.
 
 CML cell layout
 ---------------
@@ -941,8 +944,6 @@ The quadrature chain that drives the mixers is not built (table below), and noth
      - State
    * - quadrature chain
      - quad_div2, quad_driver and the quad bench are not built
-   * - single transistor run
-     - the run through settling and the window (``make loop-whole``) has not completed. Its recorded printout (``benches/results/loop_whole_tt.txt``, ``make loop-whole`` at 4d15db2) ends on a varactor's cosh out of range under klu, and the run has not been repeated since the transistor decks took the default solver
    * - trim against the folded noise
      - the trim search chooses its code on the static phase error alone
    * - PFD reset window

@@ -93,7 +93,7 @@ The jitter row is missed after three recorded attempts, which `doc/notes/noise.m
 
 The lock transient above was drawn by `make loop` at 0e801a8, whose circuits are those of the table's run. Its upper panels are the loop bench's settling run at tt, with an event-driven oscillator and divider fitted to the corner and the pfd, pump, filter and bias as transistors. The pfd starts with the divider about 1 ns late, and the dashed line marks the step of N from 16.4 to 16.5 that the model repeats. The bands of points are the modulator's own phase wander. The lower panel is the ten-cycle run of the whole transistor loop in lock, with the divider edge against the reference at each reference edge and vtune beside it. `doc/plots/lock_transient.py` draws it from the two runs' waveform tables.
 
-The whole transistor loop costs about 2.6 CPU-seconds a simulated nanosecond, far more than the 30 CPU minutes a corner that sign-off allows for one run, so the loop bench runs the two runs that the specification allows in its place (see `doc/notes/loop.md`). `make loop-whole` runs the single transistor run, about 3 CPU-hours at tt, and records its printout in `benches/results/loop_whole_tt.txt`. No such run has completed yet.
+The whole transistor loop costs 1.84 CPU-seconds a simulated nanosecond at tt, far more than a sign-off run allows, so the loop bench runs the two runs that the specification allows in its place (see `doc/notes/loop.md`). `make loop-whole` runs the single transistor run through settling and the window. At 0e801a8 it ran 2.865 µs in 5261 CPU-seconds with no slip and a mean phase error of 10.8 ps in the window, and its printout is recorded in `benches/results/loop_whole_tt.txt`.
 
 ### Figures of the benches
 
@@ -151,7 +151,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with
 | `make crossings` | runs each block's shortest bench at the six crossings of the ranges and writes `benches/results/crossings.txt` |
 | `make divider-sweep` | runs the divider with the word change stepped across the period and writes `benches/results/divider_sweep_tt.txt` |
 | `make vco-tuning`, `make phase-noise` | run the oscillator sweep and the model bench at tt behind the datasheet's plots, and draw them |
-| `make loop-whole` | runs the single transistor loop through settling and the window at tt, about 3 CPU-hours, and records its printout |
+| `make loop-whole` | runs the single transistor loop through settling and the window at tt, about 90 CPU-minutes, records its printout and draws it |
 | `make model-params` | writes the model's parameters at tt, which the logic bench reads |
 | `make results` | writes the results tables of this README and of the datasheet and the datasheet's bench figures from the reports of the last `make test`, and the datasheet's crossings table from `benches/results/crossings.txt` (`make crossings-table` writes that table alone) |
 | `make test` | draws the CML cell, builds and synthesises the logic, runs the unit tests and the modulator bench, then `signoff run` on every configuration in `signoff/`, side by side |

@@ -1,6 +1,6 @@
 # Loop bench notes
 
-The whole transistor loop at 50 steps a VCO cycle costs about 2.6 CPU-seconds a simulated nanosecond at tt, so one run through settling and the lock window (about 4 us) needs about 3 CPU-hours. The loop bench (`benches/loop.py loop`) therefore runs the two runs that take its place at each corner, after a characterisation at that corner. `benches/loop.py loop --whole` runs the single transistor run instead (`make loop-whole`), and `benches/loop.py model` runs the model bench.
+The whole transistor loop at 50 steps a VCO cycle costs 1.84 CPU-seconds a simulated nanosecond at tt, so one run through settling and the lock window (2.865 us) took 5261 CPU-seconds (`make loop-whole` at 0e801a8, `benches/results/loop_whole_tt.txt`, no slip and a mean phase error of 10.8 ps in the window). The loop bench (`benches/loop.py loop`) therefore runs the two runs that take its place at each corner, after a characterisation at that corner. `benches/loop.py loop --whole` runs the single transistor run instead (`make loop-whole`), and `benches/loop.py model` runs the model bench.
 
 ## Characterisation
 
