@@ -79,4 +79,4 @@ Both crossings are now rows of `signoff/soalo.toml`, judged in every sign-off ru
 
 `make divider-sweep` runs `benches/divider_sweep.sp` at tt through the bench divider_sweep of `signoff/soalo.toml`, whose post script (`benches/divider_measure.py --sweep`) holds each period against its own word and the word before it. A period of the word before is late, which is expected when the change comes after the load edge, and a period of neither word is mixed. No row reads it. The deck is 407 ns at 10 ps steps without klu, about half of the divider bench's 806 ns, so it was estimated at about 4 CPU-minutes from the divider bench's 420 to 440 CPU seconds at the crossings.
 
-Its run on 2026-12-22 at b15cb5d (schematic with the extracted CML cell, tt) judged 48 periods and found 1 late and 0 mixed, in 322 CPU seconds of analysis and 326 s of wall time. Its printout is recorded in `benches/results/divider_sweep_tt.txt`.
+Its run on 2026-12-22 at b15cb5d (schematic with the extracted CML cell, tt) judged 48 periods and found 1 late and 0 mixed, in 322 CPU seconds of analysis and 326 s of wall time. The run at 4815692, on the circuits of 0e801a8, gave the same periods in 337 CPU seconds, and its printout is recorded in `benches/results/divider_sweep_tt.txt`. A run at f8881ae beside a clean-clone CI run and two other simulations, about seventeen processes on eight processors, ran past the bench's 30 minutes and was not kept.

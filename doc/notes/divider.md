@@ -202,9 +202,11 @@ With the second flop's clock taken the wrong way round in the two-step version (
 
 ## Parts and mismatch samples
 
-The bench is a command, `benches/divider.py`, which writes its run decks from `benches/divider.sp` with the corner's header and netlist, runs them with the bench's own settings and measures them. The sequence runs as three parts side by side, each from the bench's start state and anchored on the same held run: the 2.0 GHz segment in two halves of about equal length that share the modulus where they meet, so that every pair of successive moduli lies inside one part, and the two slower segments behind two periods of the start word at 2.0 GHz. The delays of each modulus are pooled over the parts before their spread is taken, the pairs of the parts are joined, and the periods, d's leads, the word delays and the margins give their worst over the parts. signoff sets a seed only for a mismatch sample, and a sample runs the two parts at 2.0 GHz alone. The slower segments serve the retiming margin, whose row holds at the corners, while a period under mismatch goes wrong first at the fastest clock, which also carries every pair of moduli. A sample judges the periods, the pairs, the delays and the margins of that segment, and prints no figure of the slower segments and neither delay_spread_ps nor retime_margin_ps, which cover all three.
+The bench is a command, `benches/divider.py`, which writes its run decks from `benches/divider.sp` with the corner's header and netlist, runs them with the bench's own settings and measures them. The sequence runs as three parts side by side, each from the bench's start state and anchored on the same held run: the 2.0 GHz segment in two halves of about equal length, the second starting two moduli before the first ends, so that both periods of every pair of successive moduli are judged inside one part, and the two slower segments behind two periods of the start word at 2.0 GHz. The delays of each modulus are pooled over the parts before their spread is taken, the pairs of the parts are joined, and the periods, d's leads, the word delays and the margins give their worst over the parts. signoff sets a seed only for a mismatch sample, and a sample runs the two parts at 2.0 GHz alone. The slower segments serve the retiming margin, whose row holds at the corners, while a period under mismatch goes wrong first at the fastest clock, which also carries every pair of moduli. A sample judges the periods, the pairs, the delays and the margins of that segment, and prints no figure of the slower segments and neither delay_spread_ps nor retime_margin_ps, which cover all three.
 
-The parts are 335, 328 and 222 ns long against 806 ns for the whole sequence in one run. At tt they gave the figures of the single run to within 0.03 ps of delay spread at 2.0 and 1.60 GHz and 0.06 ps of retiming margin, 0.392 against 0.361 ps of spread at 1.68 GHz, and no wrong period in 92 judged (development runs at 0e801a8 and of the parts on the same circuits, schematic with the extracted cml cell). The least distance of a word change from a load edge moves from 2.36 to 2.26 ns, because each part scales the modulator's wander over its own moduli. The parts took 230, 228 and 152 CPU seconds of analysis against 558 for the single run, about 10% more in all with the machine more loaded, and the longest of them less than half the single run's time. Sign-off starts the divider's run at ss and -40 °C last, and that run had held the machine's tail alone for about 20 minutes (run-time notes).
+The parts are 335, 336 and 222 ns long against 806 ns for the whole sequence in one run. At tt they gave the figures of the single run to within 0.03 ps of delay spread at 2.0 and 1.60 GHz and 0.06 ps of retiming margin, 0.392 against 0.361 ps of spread at 1.68 GHz, and no wrong period in 92 judged (development runs at 0e801a8 and of the parts on the same circuits, schematic with the extracted cml cell). The least distance of a word change from a load edge moves from 2.36 to 2.26 ns, because each part scales the modulator's wander over its own moduli. The parts took 230, 228 and 152 CPU seconds of analysis against 558 for the single run, about 10% more in all with the machine more loaded, and the longest of them less than half the single run's time. Sign-off starts the divider's run at ss and -40 °C last, and that run had held the machine's tail alone for about 20 minutes (run-time notes).
+
+**Pair across the halves at ss.** With the halves sharing only the modulus where they met, the clean-clone run at 52e1c32 found 63 pairs at ss against the row's 64. A run's first period is judged only if the div_out edge before it comes after the 10 ns of settling, and at ss that edge came at 9.58 ns, so the second half's first period, and with it the pair (18, 15) across the halves, was not judged. The second half now starts two moduli before the first half ends. At ss and at ss with -40 °C the bench then gave 64 pairs, no wrong period in 90 and 93 judged, a delay spread of 0.785 and 1.361 ps and a least retiming margin of 143.8 and 147.5 ps (development runs at 57e4275, schematic with the extracted cml cell).
 
 At tt the command gave the figures of the deck it replaced to every printed digit: no wrong period in 89, 64 pairs, a spread of 0.26 ps, a least retiming margin of 189 ps and delays of 3054.5 to 3054.7 ps at 2.0 GHz, in 1342 CPU seconds of ngspice (`signoff sim signoff/soalo.toml divider --corner tt --samples 0`, schematic). Sample 1 at ss, run by hand with the header that signoff writes for that sample (seed 1, MC_MM_SWITCH=1), judged 73 periods with none wrong and 64 pairs, with delays of 3280.3 to 3281.8 ps, a spread of 1.49 ps and a least margin of 176 ps in the third step (schematic). Its last div_out edge came at 620.8 ns, 2.2 ns before the stop, and it took 1006 CPU seconds. Both runs shared the machine with about six other simulations. The CPU figures are those of the whole ngspice process, parsing included, where the results table above gives the analysis alone.
 
