@@ -119,11 +119,12 @@ def main():
         wander = mash_wander.figures(mash_wander.wander())
         first_edge, held_seconds = held_run(Path(work) / "held", header, netlist, tank["drive_v"], vdd)
 
-        # every part starts at once, however busy the machine is: sign-off starts the run at ss and -40 C
-        # last, and with the parts taken one at a time it ended the run alone
+        # a part starts whenever a processor comes free: sign-off starts the run at ss and -40 C last, and
+        # with the parts taken one at a time it ended the run alone, while all three at once in the busy
+        # first half of the run took 1.8 times their CPU
         parts = word_files(Path(work) / "divider", first_edge, sample)
-        found = parallel.run({index: partial(run_part, *entry, header, netlist, tank["drive_v"], vdd)
-                              for index, entry in enumerate(parts)}, len(parts))
+        found = parallel.run_when_free({index: partial(run_part, *entry, header, netlist, tank["drive_v"], vdd)
+                                        for index, entry in enumerate(parts)})
         records = [found[index][0] for index in range(len(parts))]
         seconds = sum(found[index][1] for index in range(len(parts)))
 

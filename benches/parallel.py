@@ -2,7 +2,7 @@
 
 import multiprocessing
 import os
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 LOAD = Path("/proc/loadavg")
@@ -39,6 +39,37 @@ def run(tasks, least=1):
     context = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
+        results, failures = {}, []
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except Exception as error:
+                failures.append(error)
+    if failures:
+        raise failures[0]
+    return results
+
+
+def run_when_free(tasks, poll=10.0):
+    """Results by name of the callables in tasks, each in a forked worker process. The first starts at
+    once and each further one when a processor is free, so that a bench's parts go side by side once
+    the machine empties without crowding it before. Failures are raised as in run."""
+    if not tasks:
+        return {}
+    names = list(tasks)
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=len(names), mp_context=context) as pool:
+        futures = {names[0]: pool.submit(tasks[names[0]])}
+        for name in names[1:]:
+            while True:
+                running = [future for future in futures.values() if not future.done()]
+                if not running or free_processors() > 1:
+                    break
+                wait(running, timeout=poll, return_when=FIRST_COMPLETED)
+            futures[name] = pool.submit(tasks[name])
+
+            # a new simulation shows in the runnable count only once it has started
+            wait([futures[name]], timeout=poll)
         results, failures = {}, []
         for name, future in futures.items():
             try:

@@ -86,3 +86,59 @@ def test_children_cpu_reaches_the_caller():
 
 def test_no_tasks():
     assert parallel.run({}) == {}
+
+
+def stamp(path, label, seconds):
+    import time
+    with open(path, "a") as handle:
+        handle.write(f"{label} start {time.monotonic():.4f}\n")
+    time.sleep(seconds)
+    with open(path, "a") as handle:
+        handle.write(f"{label} end {time.monotonic():.4f}\n")
+    return label
+
+
+def spans(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        label, event, moment = line.split()
+        found.setdefault(label, {})[event] = float(moment)
+    return found
+
+
+def overlapping(found):
+    ordered = sorted(found.values(), key=lambda span: span["start"])
+    return any(later["start"] < earlier["end"] for earlier, later in zip(ordered, ordered[1:]))
+
+
+def test_busy_machine_runs_the_tasks_one_after_another(monkeypatch, tmp_path):
+    monkeypatch.setattr(parallel, "free_processors", lambda: 1)
+    log = tmp_path / "log"
+    found = parallel.run_when_free({index: partial(stamp, log, index, 0.3) for index in range(3)}, poll=0.05)
+    assert found == {0: 0, 1: 1, 2: 2}
+    assert not overlapping(spans(log))
+
+
+def test_free_processors_start_the_tasks_side_by_side(monkeypatch, tmp_path):
+    monkeypatch.setattr(parallel, "free_processors", lambda: 8)
+    log = tmp_path / "log"
+    parallel.run_when_free({index: partial(stamp, log, index, 0.5) for index in range(3)}, poll=0.05)
+    assert overlapping(spans(log))
+
+
+def test_waiting_tasks_start_when_the_machine_frees(monkeypatch, tmp_path):
+    answers = iter([1, 1, 8, 8, 8, 8])
+    monkeypatch.setattr(parallel, "free_processors", lambda: next(answers, 8))
+    log = tmp_path / "log"
+    parallel.run_when_free({index: partial(stamp, log, index, 1.0) for index in range(2)}, poll=0.05)
+    found = spans(log)
+    assert found["1"]["start"] < found["0"]["end"]
+
+
+def test_failure_after_every_task_has_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(parallel, "free_processors", lambda: 1)
+    log = tmp_path / "log"
+    with pytest.raises(ValueError, match="broken"):
+        parallel.run_when_free({0: partial(fail, "broken"), 1: partial(stamp, log, 1, 0.1)}, poll=0.05)
+    assert "end" in spans(log)["1"]
+    assert parallel.run_when_free({}) == {}

@@ -73,7 +73,7 @@ Every part of these runs is read by a row or by a figure that a row needs, so th
 - A 20 ps maximum step in the divider's run halves its analysis, but moves the delay spread at 1.68 GHz from 0.36 to 1.12 ps against the row's 2 ps (`doc/notes/divider.md`, Run time), so the step stays at 10 ps.
 - klu in the oscillator's points gave the same frequency to 1e-9 in about 12% less time, but the loop's transistor run stopped with klu on a varactor's cosh at ff, and the points run about a thousand times a sign-off run, so it was not taken.
 
-Eight simulations at once took 20.5 CPU seconds each for the same two oscillator points that took 14.0 with four on the machine, and sixteen at once took 23.0, so the machine's throughput is reached at eight simulators, and each simulator's CPU rises by about 45% from a half-loaded to a fully loaded machine. A sign-off run is therefore set by its CPU over eight, and by its tail. Sign-off starts a configuration's runs in the order of the rows that read them, and the rows of `signoff/soalo.toml` come after the locked ones, so the divider's run at ss and -40 °C starts last. In the clean-clone run at 0e801a8 it ran about 20 minutes on a machine otherwise nearly idle. The divider bench now runs its sequence as three parts side by side (`doc/notes/divider.md`, Parts and mismatch samples), whose longest is 335 ns of the 806, and starts all three at once however busy the machine is. In the clean-clone run at 52e1c32 it still took as many workers as processors were free when it started, which for the run at ss and -40 °C was one, so that run's parts went one after another. It started 50.8 minutes into soalo's spec check and ended the check 13.0 minutes later. That run shared the machine with the oscillator's tuning sweep (two processes) and `make loop-whole` (one) throughout, and it failed: soalo's spec check took 3829 s and its faults 1332 s, the whole `.ci/run` 5212 s (86.9 minutes), and row divider_pairs found 63 pairs at ss, because the two halves at 2.0 GHz then shared only one modulus (`doc/notes/divider.md`, Pair across the halves at ss). The machine's user time for the run was 26960 seconds.
+Eight simulations at once took 20.5 CPU seconds each for the same two oscillator points that took 14.0 with four on the machine, and sixteen at once took 23.0, so the machine's throughput is reached at eight simulators, and each simulator's CPU rises by about 45% from a half-loaded to a fully loaded machine. A sign-off run is therefore set by its CPU over eight, and by its tail. Sign-off starts a configuration's runs in the order of the rows that read them, and the rows of `signoff/soalo.toml` come after the locked ones, so the divider's run at ss and -40 °C starts last. In the clean-clone run at 0e801a8 it ran about 20 minutes on a machine otherwise nearly idle. The divider bench now runs its sequence as three parts side by side (`doc/notes/divider.md`, Parts and mismatch samples), whose longest is 336 ns of the 806. It starts the first part at once and each other part when a processor is free. In the clean-clone run at 52e1c32 it still took as many workers as processors were free when it started, which for the run at ss and -40 °C was one, so that run's parts went one after another. It started 50.8 minutes into soalo's spec check and ended the check 13.0 minutes later. That run shared the machine with the oscillator's tuning sweep (two processes) and `make loop-whole` (one) throughout, and it failed: soalo's spec check took 3829 s and its faults 1332 s, the whole `.ci/run` 5212 s (86.9 minutes), and row divider_pairs found 63 pairs at ss, because the two halves at 2.0 GHz then shared only one modulus (`doc/notes/divider.md`, Pair across the halves at ss). The machine's user time for the run was 26960 seconds. The next clean-clone run, at 96e0635, started all three parts at once however busy the machine was. In the first half of the run that put about 22 simulations on the eight processors, and the divider's runs took 1.8 times their CPU on a machine with few others (1254 CPU seconds at tt against 688, and 890 to 945 in a sample against about 560). After 31 minutes the loop and divider runs alone had started and the model bench had only begun, so that run was stopped, and the parts now start one at a time while the machine is full.
 
 ## Runs behind the hand-kept results tables
 
