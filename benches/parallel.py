@@ -39,15 +39,7 @@ def run(tasks, least=1):
     context = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
-        results, failures = {}, []
-        for name, future in futures.items():
-            try:
-                results[name] = future.result()
-            except Exception as error:
-                failures.append(error)
-    if failures:
-        raise failures[0]
-    return results
+        return gathered(futures)
 
 
 def run_when_free(tasks, poll=10.0):
@@ -70,12 +62,17 @@ def run_when_free(tasks, poll=10.0):
 
             # a new simulation shows in the runnable count only once it has started
             wait([futures[name]], timeout=poll)
-        results, failures = {}, []
-        for name, future in futures.items():
-            try:
-                results[name] = future.result()
-            except Exception as error:
-                failures.append(error)
+        return gathered(futures)
+
+
+def gathered(futures):
+    """Results by name once every future has ended, or the first failure in the order of futures."""
+    results, failures = {}, []
+    for name, future in futures.items():
+        try:
+            results[name] = future.result()
+        except Exception as error:
+            failures.append(error)
     if failures:
         raise failures[0]
     return results
