@@ -119,7 +119,7 @@ The register port is synchronous to the reference on a 32-bit bus with a 3-bit a
 |---|---|---|---|
 | 0 | control | 0 enable, 1 restart on loss of lock, 2 dither, 3 MASH 1-1 mode, 4 manual band, 5 manual gain | 0x06 |
 | 1 | channel | 28:24 integer part, 23:0 fraction (a completed write restarts calibration) | 16.0 |
-| 2 | trim | 4:0 signed pump trim | 0 |
+| 2 | trim | 4:0 signed pump trim, set per chip to the code at which the divider lag at zero net pump charge, with the pump output at the middle force tap, lies nearest zero, as the pump bench's search finds it for each mismatch sample; code 0, or one code for every chip, does not hold static_phase_error | 0 |
 | 3 | manual | 5:0 band, 13:8 gain code | band 32, gain 26 |
 | 4 | lock | 3:0 equal windows to lock (0 reads as 1) | 4 |
 | 5 | status | 0 locked, 1 loss of lock (sticky, write 1 to clear), 2 calibration failed, 3 gain saturated, 7:4 state, 13:8 band, 21:16 gain code | 0 |
