@@ -20,7 +20,7 @@ The pfd, pump, filter and bias are transistors. XSPICE's event-driven oscillator
 | start | the reference is started on the divider: its first edge leads the divider edge after two equal periods by 1 ns, and the pfd and the modulator are enabled 3 ns ahead of it |
 | step | 280 reference cycles after the start the fraction rises by 0.1 (1677722 of 2^24), to N = 16.5, on a falling reference edge, and the run goes on for 150 cycles |
 
-The load edge d leads div_out by the retiming's latency, so the fitted divider takes its word a whole number of channel cycles after the count's end: the mean characterised delay less d's mean lead, rounded (`settle_load_cycles`, with the lead as `settle_d_lead_ps`, from the two characterisation runs at 1.64 GHz of `benches/divider_char.py`). Rounding moves the load by at most half a cycle, 0.3 ns, inside the hand-off margin of more than 2 ns (divider notes, Word hand-off). With this load point the loop locks at tt, ss and ff with no slip, mean phase errors of -22.9, -26.2 and -23.5 ps over the lock window, and the model's step level within -7.2, -2.0 and -7.4 % of the transistor loop's (loop bench, schematic with the extracted CML cell, clean-clone sign-off runs at 6a6cf30 and 0f0cbf7, which gave the same figures). `tests/test_fitted_divider.py` holds a word changed half a cycle before that edge against the period after next, and one changed half a cycle after it against the period one later.
+The load edge d comes before div_out by the retiming's latency, so the fitted divider takes its word a whole number of channel cycles after the count's end: the mean characterised delay less the mean time by which d precedes div_out, rounded (`settle_load_cycles`, with that time as `settle_d_lead_ps`, from the two characterisation runs at 1.64 GHz of `benches/divider_char.py`). Rounding moves the load by at most half a cycle, 0.3 ns, inside the hand-off margin of more than 2 ns (divider notes, Word hand-off). With this load point the loop locks at tt, ss and ff with no slip in the settling and transistor runs, the settling run's mean phase errors over the lock window are -22.9, -26.2 and -23.5 ps, and the model's step level lies within -7.2, -2.0 and -7.4 % of the settling run's (loop bench in the clean-clone sign-off run at 0f0cbf7: the settling run with a fitted oscillator and divider, the transistor run on the schematic with the extracted CML cell). `tests/test_fitted_divider.py` holds a word changed half a cycle before that edge against the period after next, and one changed half a cycle after it against the period one later.
 
 Two timing rules of the co-simulation set the run's step. d_cosim feeds its inputs to Icarus only when an analog step is accepted, and an output that comes later than its delay after the input forces the analog step back. With a co-simulation delay of 1 ps or 30 ps and block outputs timed inside Icarus, the analog solver later fell behind the Icarus time ("XSPICE time is behind vtime", then "time reversal in Icarus Shim VPI"), which moves inputs by up to 260 ps. Every output of the block now changes on an input edge, and the co-simulation delay (500 ps) is not below the largest analog step (500 ps), so every output is taken at once. The settling run has given no such message since. The second rule is d_osc's own: it queues its next edge from the last accepted time point, so the analog step must stay under half its period. At half the tank frequency that half period is 0.61 ns.
 
