@@ -43,8 +43,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # follows once all have ended, and a failed configuration fails the target.
 # The commit, start date and state of the tree are taken before the runs and written beside each
 # report once its run has ended, because signoff empties build/signoff/NAME as it starts.
+# The runs and their planted faults share one store of simulations (benches/sim_cache.py), emptied
+# first, so that a simulation that one bench has made is not made again by another.
 test: setup rtl layout logic-synth unit rtl-test
 	@mkdir -p $(BUILD)/test; rm -f $(BUILD)/test/*.status; \
+	rm -rf $(BUILD)/simcache; export SOALO_SIM_CACHE=$(abspath $(BUILD))/simcache; \
 	commit=$$(git rev-parse HEAD 2>/dev/null); date=$$(date -u +%F); \
 	tree=clean; [ -z "$$(git status --porcelain --untracked-files=no 2>&1)" ] || tree=modified; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
@@ -53,6 +56,7 @@ test: setup rtl layout logic-synth unit rtl-test
 	      printf 'commit = %s\ndate = %s\ntree = %s\nconfig = %s\n' "$$commit" "$$date" "$$tree" "$$config" \
 	          > $(BUILD)/signoff/$$name/commit.txt; } & \
 	done; wait; \
+	times > $(BUILD)/test/cpu.txt; echo "CPU of the sign-off runs, user and system: $$(tail -n 1 $(BUILD)/test/cpu.txt)"; \
 	failed=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat $(BUILD)/test/$$name.log; \
 	    [ "$$(cat $(BUILD)/test/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$config"; done; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi

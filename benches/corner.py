@@ -1,6 +1,11 @@
 import math
 import os
+import re
 from pathlib import Path
+
+NO_MISMATCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.I | re.M)
+TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+MERGED = "cells_merged.spice"
 
 
 class CornerError(Exception):
@@ -17,4 +22,39 @@ def environment(default_work):
         vdd = math.nan
     if not (header and Path(header).is_file() and netlist and Path(netlist).is_file()) or not vdd > 0:
         raise CornerError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must name the corner's header, netlist and supply")
-    return Path(os.environ.get("SIGNOFF_DIR", default_work)), header, netlist, vdd
+    work = Path(os.environ.get("SIGNOFF_DIR", default_work))
+    if NO_MISMATCH.search(Path(header).read_text(errors="replace")):
+        netlist = str(merged(netlist, work))
+    return work, header, netlist, vdd
+
+
+def merged(netlist, work):
+    """The netlist with each set of transistors that share every node and every parameter in one subcircuit
+    written as one transistor of multiplicity m, in work.
+
+    Magic extracts each finger of the drawn cml cell as a transistor of its own, 170 in all where 113
+    differ, and each costs a model evaluation at every time point. Transistors in parallel with the same
+    nodes and sizes carry the same currents and charges, so one of multiplicity m gives the same circuit
+    (the divider's held run at ss moved by at most 1e-11 V, in 12% less time). Each device draws its own
+    mismatch, so a run with mismatch keeps the netlist as it is (environment)."""
+    lines = Path(netlist).read_text(errors="replace").split("\n")
+    kept, group = [], {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[:1] and fields[0].lower() in (".subckt", ".ends"):
+            group = {}
+        after = lines[index + 1].lstrip() if index + 1 < len(lines) else ""
+        if (len(fields) < 6 or fields[0][:1].lower() != "x" or after.startswith("+") or not TRANSISTOR.match(fields[5])
+                or any(field.lower().startswith(("m=", "mult=")) for field in fields[6:])):
+            kept.append([line, 0])
+            continue
+        key = tuple(fields[1:])
+        if key in group:
+            group[key][1] += 1
+        else:
+            group[key] = [line, 1]
+            kept.append(group[key])
+    path = Path(work) / MERGED
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(line if count < 2 else f"{line} m={count}" for line, count in kept))
+    return path

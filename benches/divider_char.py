@@ -20,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import divider_measure, divider_stimulus, ngspice_log  # noqa: E402
+from benches import divider_measure, divider_stimulus, ngspice_log, sim_cache  # noqa: E402
 
 BENCH = ROOT / "benches/divider.sp"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
@@ -174,14 +174,21 @@ def mean_lead(work, vdd):
                                          for index in range(len(PARTS))])))
 
 
-def ngspice(work, path, minutes):
-    """One batch run of the deck at path in work, its log written beside it; user and system CPU seconds."""
+def ngspice(work, path, minutes, shared=False):
+    """One batch run of the deck at path in work, its log written beside it; user and system CPU seconds.
+    A shared run, one that another bench of the sign-off run may make too, is taken from the run's store
+    (sim_cache) where it is there, with no CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
-                              timeout=minutes * 60)
+        if shared:
+            done, _ = sim_cache.run_ngspice(path, work, minutes * 60)
+        else:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
+                                  timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise CharacterisationError(f"{path.name}: ngspice ran past {minutes} minutes") from None
+    except sim_cache.CacheError as error:
+        raise CharacterisationError(f"{path.name}: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = done.stdout + done.stderr
     path.with_suffix(".log").write_text(text)
@@ -200,7 +207,7 @@ def held_run(work, header, netlist, vdd, frequency, volts):
     (work / TABLE).unlink(missing_ok=True)
     path, _ = deck(work, header, netlist, frequency, volts, [divider_stimulus.START_WORD],
                    stop=divider_stimulus.held_stop(frequency))
-    user, _ = ngspice(work, path, MINUTES)
+    user, _ = ngspice(work, path, MINUTES, shared=True)
     try:
         time, load = divider_measure.read_columns(work / TABLE, ["time", divider_measure.LOAD])
         first_edge = divider_stimulus.anchored_first_edge(divider_measure.rising_edges(time, load, vdd / 2), frequency)
@@ -216,7 +223,7 @@ def run_part(work, header, netlist, vdd, frequency, volts, first_edge, moduli):
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("\n".join(INIT) + "\n")
     path, _ = deck(work, header, netlist, frequency, volts, moduli, first_edge)
-    user, _ = ngspice(work, path, MINUTES)
+    user, _ = ngspice(work, path, MINUTES, shared=True)
     delays, lag = analyse(work / TABLE, vdd, moduli=moduli)
     return delays, lag, user
 

@@ -70,18 +70,14 @@ BASELINE_CYCLES = 50
 AVERAGE_CYCLES = 5
 FINAL_CYCLES = 50
 PHASE_ERROR_NS = 1.0
-SETTLE_MINUTES = 40
 SETTLE_STEP_PS = 500  # under half a period of the half-rate oscillator, so each of its edges is queued ahead of the step that passes it
 
 MODEL_SAMPLE_NS = 0.1
-MODEL_MINUTES = 10
 
 # ten cycles of the transistor loop; the tank starts, the divider settles and the first reference edge
 # comes within START_EDGE_NS
 LOCKED_CYCLES = 10
 START_EDGE_NS = 50
-LOCKED_MINUTES = 25
-WHOLE_MINUTES = 240
 LEAST_JUDGED = 3
 
 # the whole loop's oscillator before the reference starts, measured after its start-up
@@ -89,7 +85,6 @@ OSCILLATOR_SKIP_NS = 14
 OSCILLATOR_COUNT_NS = 10
 OSCILLATOR_SETTLED_HZ = 0.5e6
 OSCILLATOR_CYCLES = 12
-OSCILLATOR_MINUTES = 10
 
 # The first reference edge reaches ref through the ring gate, half the 200 ps bridge ramp and the kit
 # buffer, which took 0.10, 0.13 and 0.08 ns at tt, ss and ff (ten-cycle runs of the clean-clone run at
@@ -245,12 +240,12 @@ class Loop:
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def run(self, deck, minutes):
+    def run(self, deck):
+        """CPU seconds of one batch run of the deck. No run has a time limit of its own: ngspice ends a run whose
+        step falls too small, and sign-off's time-out for the bench ends one that runs on. A limit in minutes
+        here stopped the ten-cycle run at tt and ff on a machine half as fast as the one it was set on."""
         before = cpu_now()
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work, capture_output=True, text=True, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{deck.name}: ngspice ran past {minutes} minutes") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work, capture_output=True, text=True)
         used = cpu_now() - before
         text = done.stdout + done.stderr
         deck.with_suffix(".log").write_text(text)
@@ -359,7 +354,7 @@ class Loop:
         stop_ns = START_EDGE_NS + (SETTLE_CYCLES + WINDOW_CYCLES + AFTER_STEP_CYCLES + 1) * REFERENCE_NS
         vectors = ["v(ref)", "v(div_out)", "v(pfd_en)", "v(step)", *(f"v(xloop.{node})" for node in FILTER_NODES)]
         deck = self.write_deck("settle", circuit, ics, self.tran(SETTLE_STEP_PS * 1e-12, stop_ns, "settle.txt", vectors))
-        cpu = self.run(deck, minutes=SETTLE_MINUTES)
+        cpu = self.run(deck)
         columns = loop_measure.read_table(self.work / "settle.txt")
         return columns, cpu, stop_ns
 
@@ -415,11 +410,8 @@ class Loop:
                      f"+step_fraction={STEP_FRACTION}", f"+step_cycles={SETTLE_CYCLES + WINDOW_CYCLES}",
                      f"+after_cycles={AFTER_STEP_CYCLES + 2}", f"+vtune0={preset['lock_v']:.6f}",
                      f"+lead_ns={PHASE_ERROR_NS}", f"+sample_ns={MODEL_SAMPLE_NS}"]
-        try:
-            done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=self.work, capture_output=True, text=True,
-                                  timeout=MODEL_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"the model's step ran past {MODEL_MINUTES} minutes") from None
+        # the testbench ends itself after_cycles after the step, so the run has no time limit of its own
+        done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=self.work, capture_output=True, text=True)
         (self.work / "step_model.log").write_text(done.stdout + done.stderr)
         if done.returncode or "fatal" in (done.stdout + done.stderr).lower():
             raise BenchError(f"the model's step failed: {(done.stdout + done.stderr).strip()[-400:]}")
@@ -463,12 +455,12 @@ class Loop:
         # on a varactor's cosh in every sign-off run, and ran through without it (loop notes)
         return self.write_deck(name, circuit, ics, self.tran(STEP, stop_ns, f"{name}.txt", vectors))
 
-    def transistor_run(self, name, preset, volts, start, cycles, minutes):
+    def transistor_run(self, name, preset, volts, start, cycles):
         stop_ns = START_EDGE_NS + (cycles + 1) * REFERENCE_NS + 5
         vectors = ["v(ref)", "v(div_out)", "v(pfd_en)", "v(vdd)", "i(vdd)", *(f"v(xloop.{node})" for node in FILTER_NODES),
                    "v(xloop.tankp)", "v(xloop.tankn)", "v(xloop.xdivider.d)", *(f"v(word{bit})" for bit in reversed(range(5)))]
         deck = self.transistor_deck(name, preset, volts, start, stop_ns, vectors)
-        cpu = self.run(deck, minutes)
+        cpu = self.run(deck)
         columns = loop_measure.read_table(self.work / f"{name}.txt")
         enabled = loop_measure.rising_edges(columns["time"], columns["v(pfd_en)"], self.vdd / 2)
         if not len(enabled):
@@ -482,7 +474,7 @@ class Loop:
         stop_ns = OSCILLATOR_SKIP_NS + OSCILLATOR_COUNT_NS
         deck = self.transistor_deck("oscillator_point", preset, volts, start, stop_ns,
                                     ["v(xloop.tankp)", "v(xloop.tankn)"])
-        self.run(deck, OSCILLATOR_MINUTES)
+        self.run(deck)
         time, tankp, tankn = waves.read_columns(self.work / "oscillator_point.txt",
                                                 ["time", "v(xloop.tankp)", "v(xloop.tankn)"])
         counted = time >= OSCILLATOR_SKIP_NS * 1e-9
@@ -522,7 +514,7 @@ class Loop:
         fitted = float(np.interp(volts, preset["curve_v"], preset["curve_hz"]))
         # the tank's load scales the whole curve, so the start is where the scaled curve meets the channel
         volts = float(np.interp(CHANNEL_HZ * fitted / transistor, preset["curve_hz"], preset["curve_v"]))
-        columns, cpu, stop_ns, enabled = self.transistor_run("locked", preset, volts, start, LOCKED_CYCLES, LOCKED_MINUTES)
+        columns, cpu, stop_ns, enabled = self.transistor_run("locked", preset, volts, start, LOCKED_CYCLES)
         time = columns["time"]
         running = time >= enabled
         count = loop_measure.loop_figures(time, columns["v(ref)"], columns["v(div_out)"], columns["v(vdd)"],
@@ -560,7 +552,7 @@ class Loop:
     def whole(self, preset):
         cycles = SETTLE_CYCLES + WINDOW_CYCLES
         start = {"cycles": 0, "hold_word": INTEGER_PART, "preset_word": INTEGER_PART, "aim_ns": PHASE_ERROR_NS}
-        columns, cpu, stop_ns, _ = self.transistor_run("whole", preset, preset["lock_v"], start, cycles, WHOLE_MINUTES)
+        columns, cpu, stop_ns, _ = self.transistor_run("whole", preset, preset["lock_v"], start, cycles)
         time = columns["time"]
         figures = loop_measure.loop_figures(time, columns["v(ref)"], columns["v(div_out)"], columns["v(vdd)"], columns["i(vdd)"],
                                             time[-1] - (WINDOW_CYCLES + 1.5) * REFERENCE_NS * 1e-9, WINDOW_CYCLES, self.vdd / 2)

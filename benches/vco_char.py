@@ -199,13 +199,59 @@ def measure(columns, band, volts):
     }
 
 
+def point_keys(work, header, netlist, vdd, points):
+    """Key of each point's measured record: the circuit, the run's settings, the point, and the code that runs
+    and measures it."""
+    from benches import sim_cache
+
+    settings = (FASTEST_HZ, STEPS_A_CYCLE, SKIP_NS, COUNT_NS, SETTLED_HZ, LEAST_CYCLES, KICK_V, vectors())
+    base = sim_cache.digest(sim_cache.tool_key(), sim_cache.text_key("\n".join(circuit(header, netlist, vdd)), work),
+                            repr(float(vdd)), repr(settings),
+                            sim_cache.source_key(sys.modules[__name__], vco_measure, waves, ngspice_log))
+    return [sim_cache.digest(base, repr(point)) for point in points]
+
+
 def frequencies(work, header, netlist, vdd, points, details=False, processes=1):
     """Frequency in Hz at each (band, vtune) point, or with details a dict a point that adds the
     differential tank peak and the device voltages. processes sets how many ngspice processes share
-    the points."""
+    the points. A point that another bench of the same sign-off run has measured is taken from the
+    run's store (sim_cache), with no CPU seconds of its own."""
+    from benches import sim_cache
+
     points = [(int(band), float(volts)) for band, volts in points]
     if not points:
         raise CharacterisationError("no points to run")
+    try:
+        stored = sim_cache.folder()
+    except sim_cache.CacheError as error:
+        raise CharacterisationError(f"stored points: {error}") from None
+    if stored is None:
+        results = run_points(work, header, netlist, vdd, points, processes)
+        return results if details else [result["hz"] for result in results]
+    keys = point_keys(work, header, netlist, vdd, points)
+    wanted = dict(zip(keys, points))
+    made = set()
+
+    def compute(missing):
+        made.update(missing)
+        records = run_points(work, header, netlist, vdd, [wanted[key] for key in missing], processes)
+        return dict(zip(missing, records))
+
+    try:
+        found = sim_cache.shared(keys, compute)
+    except sim_cache.CacheError as error:
+        raise CharacterisationError(f"stored points: {error}") from None
+    results = []
+    for key, point in zip(keys, points):
+        record = dict(found[key], band=point[0], vtune=point[1])
+        if key not in made:
+            record["cpu_s"] = 0.0
+        results.append(record)
+    return results if details else [result["hz"] for result in results]
+
+
+def run_points(work, header, netlist, vdd, points, processes):
+    """Measured record of each point, run in ngspice."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     results = [None] * len(points)
     waiting = list(range(len(points)))
@@ -226,7 +272,7 @@ def frequencies(work, header, netlist, vdd, points, details=False, processes=1):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     for result in results:
         result["cpu_s"] = cpu / len(results)
-    return results if details else [result["hz"] for result in results]
+    return results
 
 
 def tap_frequencies(work, header, netlist, vdd, band):

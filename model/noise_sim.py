@@ -1,10 +1,9 @@
 import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from benches import ngspice_log
+from benches import ngspice_log, sim_cache
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
@@ -19,14 +18,18 @@ def child_cpu_seconds():
 
 
 def run_deck(folder, name, text, timeout_s=900):
-    """Run one deck in batch mode; return its log and the CPU seconds it took."""
+    """Run one deck in batch mode; return its log and the CPU seconds it took, none where the run comes from
+    the sign-off run's store (sim_cache): a planted fault's model bench runs the oscillator's decks again."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     before = child_cpu_seconds()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout_s)
+    try:
+        done, _ = sim_cache.run_ngspice(deck, folder, timeout_s)
+    except sim_cache.CacheError as error:
+        raise SimulationError(f"{deck}: {error}") from None
     cpu = child_cpu_seconds() - before
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

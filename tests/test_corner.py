@@ -34,3 +34,79 @@ def test_corner_missing_supply(files, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(corner.CornerError):
         corner.environment("build/unused")
+
+
+NETLIST = """* cells
+.subckt cell vdd vss a y
+X0 y a vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+X1 y a vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+X2 vss a y vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+X3 y a vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+X4 y a vdd vdd sky130_fd_pr__pfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15 m=2
+X5 y a vdd vdd sky130_fd_pr__pfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15 m=2
+X6 y vss sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+X7 y vss sky130_fd_pr__cap_mim_m3_1 l=2 w=2
+.ends
+.subckt other a y
+X0 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+.ends
+"""
+
+
+def test_parallel_transistors_merged(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    lines = corner.merged(netlist, tmp_path / "run").read_text().split("\n")
+    devices = [line for line in lines if line.startswith("X")]
+    # three of X0's shape become one of m=3; X2 has drain and source the other way round and stays;
+    # transistors with their own m, and other devices, stay as written; the other subcircuit's X0 is its own
+    assert devices[0].startswith("X0 y a vss vss") and devices[0].endswith(" m=3")
+    assert [line.split()[0] for line in devices] == ["X0", "X2", "X4", "X5", "X6", "X7", "X0"]
+    assert not any(line.endswith("m=3") for line in devices[1:])
+
+
+def test_merged_only_without_mismatch(files):
+    (files / "netlist.spice").write_text(NETLIST)
+    (files / "header.spice").write_text("* tt\n.param MC_MM_SWITCH=0\n")
+    _, _, netlist, _ = corner.environment("build/unused")
+    assert netlist.endswith(corner.MERGED)
+    (files / "header.spice").write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n")
+    _, _, netlist, _ = corner.environment("build/unused")
+    assert netlist.endswith("netlist.spice")
+
+
+FINGERS = """* four fingers of one transistor, the third with drain and source the other way round
+.subckt fingers a y
+X0 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+X1 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+X2 0 a y 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+X3 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+.ends
+"""
+
+
+def test_merged_transistors_carry_the_same_current(tmp_path):
+    """Four fingers in ngspice, as drawn and merged, against one finger alone."""
+    import os
+    import subprocess
+    from pathlib import Path
+
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not kit.is_file():
+        pytest.fail(f"the kit's library {kit} is missing")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FINGERS)
+    merged = corner.merged(netlist, tmp_path / "run")
+    assert merged.read_text().count(" m=3") == 1
+    currents = {}
+    for name, body in (("drawn", f".include {netlist}\nxcell a y fingers\n"),
+                       ("merged", f".include {merged}\nxcell a y fingers\n"),
+                       ("finger", "X0 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15\n")):
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(f"merge check\n.lib {kit} tt\n{body}va a 0 1.0\nvy y 0 0.9\n.control\nop\nprint i(vy)\n.endc\n.end\n")
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+        values = [line.split("=")[1] for line in done.stdout.splitlines() if line.strip().startswith("i(vy)")]
+        assert done.returncode == 0 and values, done.stdout[-500:] + done.stderr[-500:]
+        currents[name] = float(values[0])
+    assert currents["merged"] == pytest.approx(currents["drawn"], rel=1e-9)
+    assert currents["drawn"] == pytest.approx(4 * currents["finger"], rel=1e-3)

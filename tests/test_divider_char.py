@@ -33,7 +33,7 @@ def fake_ngspice(edges, vdd=1.8, stop=25e-9, step=5e-12):
         load[(time >= edge) & (time < edge + 2e-9)] = vdd
     decks = []
 
-    def run(work, path, minutes):
+    def run(work, path, minutes, shared=False):
         decks.append(path.read_text())
         rows = [f"time {divider_measure.LOAD}"] + [f"{t:.9e} {v:.4e}" for t, v in zip(time, load)]
         (work / divider_char.TABLE).write_text("\n".join(rows) + "\n")

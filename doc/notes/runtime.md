@@ -90,6 +90,24 @@ The benches' own CPU seconds in the clean-clone runs at 0e801a8 (the divider's s
 
 The circuits are the same in both runs, so the differences come from the machine's load and speed, which move a bench's CPU by a third or more between runs, and not from the benches. At 0f0cbf7 soalo's spec check took 3177 s and its faults 1142 s, and the whole `.ci/run` 4381 s (73.0 minutes, rc 0, soalo OPEN on the jitter and quad rows, cml_div23 PASS), against 2854 s, 684 s and 59.7 minutes at 0e801a8. The run is inside CI's 75 minutes and outside the 60 that the run time aims under. The divider's parts did not shorten it on this machine, and the CPU of the benches, not the tail, sets the time: the loop and divider runs alone held the machine for the first 30 minutes, with the cml cell's configuration and its faults beside them.
 
+## Machine speed
+
+The clean-clone run of `.ci/run` at c674d9a (2026-12-24) was stopped after 121 minutes, and CI's own run of the next commit, c1a140c, did not end within CI's 7200 s. In the stopped run the unit tests, the modulator bench and cml_div23's configuration ended (SIGNOFF PASS, its spec check 1483 s and its faults 1261 s against 802 and 681 s at 0f0cbf7). soalo's spec check ended ERROR after 6783 s with 16 of its 51 items passed, and every failure was a time-out, none a missed limit: the loop bench's ten-cycle run ran past the bench's own 25 minutes at tt and ff, and sign-off's time-outs stopped the divider bench at ff (60 minutes) and the model bench at tt (40 minutes).
+
+The machine gives eight processors, AMD EPYC at 1996 MHz. One oscillator deck of eight points of the vco bench, run alone on the idle machine, took 95 to 101 CPU-seconds, 12 to 12.6 a point, against 7.0 to 7.3 a point in the runs at 0e801a8 with two to six other simulations beside them. One oscillator point alone took 14.1 s, four at once 18.2 s each and eight at once 26.3 s each, so eight simulators together do the work of about 4.3 alone. The benches' own CPU seconds at ss in the stopped run were about twice those at 0f0cbf7: divider 2104 (its mismatch samples 1635 to 1764, the run at -40 C 1585), loop 3037 (characterisation 1256, settling run 914, ten-cycle run 742, the transistor oscillator's point 121), model 1417 (characterisation 1261: pump 199, oscillator 489, divider 570), pump 1055 and vco 1578. A sign-off run on this machine therefore needs about half the CPU of the run at 0f0cbf7 to end within CI's 75 minutes.
+
+## Simulations made once a run
+
+The stopped run showed two kinds of repeated work. The model and loop benches ran the same characterisation decks at each corner, the pump, oscillator and divider decks identical but for the first comment line of each bench's cells file, so each corner paid for its characterisation twice (1256 and 1261 CPU-seconds at ss). And of the 479 oscillator points in the decks that the run left, 122 were points that another bench had run at the same corner with the same circuit: the divider bench's drive, the model's and the loop's characterisation and the vco bench's search run the same bands at the same taps. A planted fault's benches, in their patched copy, ran again every circuit that the patch leaves as it was.
+
+`make test` now gives its two sign-off runs and their faults one store of results, `build/simcache` (`benches/sim_cache.py`). An oscillator point's measured record, and a whole batch run of the divider characterisation and of the noise budget's decks, are stored under the SHA-256 of all they depend on: the deck without its comment lines, each included file by the same key of its own text (the kit's files by path, size and time), the .spiceinit beside the deck, the programs that a d_cosim loads, ngspice's version and binary, and for a measured record the source of the code that measured it. A bench that needs a result another has made takes it, and one that needs a result being made waits for it. A patch changes the key of every deck that includes what it patches, so a fault's patched circuits are always simulated. Under `signoff sim`, where SOALO_SIM_CACHE is not set, everything runs.
+
+Magic extracts each finger of the drawn CML cell as a transistor of its own: 170 in the cell, of which 113 differ in nodes or sizes, each evaluated at every time point of every deck that holds the cell. At a corner without mismatch `benches/corner.py` now writes each set of transistors that share every node and every parameter as one of multiplicity m. Parallel transistors with the same nodes and sizes carry the same currents and charges, so the circuit is the same: the divider bench's held run at ss moved by at most 1e-11 V, in 12% less time, and a unit test holds four fingers, drawn and merged, to the same current within 1e-9. Each transistor draws its own mismatch, so the mismatch samples keep the netlist as extracted.
+
+`signoff sim signoff/soalo.toml vco --corner tt` on 2026-12-24, with merged fingers, ran its two runs (tt, and tt at 85 °C and 1.71 V) side by side in 1437 and 1434 CPU-seconds, against 1917 and 1741 for the same command on the same machine earlier that day, and printed the figures of the results table at 0f0cbf7 (bank 1.465 to 1.794 GHz, overlap 271.5%, pushing 2.102 MHz/V, varactor 1.633 V). Run again with the same store it took 3.3 s and printed the same figures.
+
+The loop bench no longer limits its runs in minutes (design failures, below), and `signoff/soalo.toml` sets patience = 2, which doubles sign-off's time-out for every bench: its minutes were set on machines that ran the sign-off about twice as fast as this one.
+
 ## Runs behind the hand-kept results tables
 
 Until the results tables were generated by `make results` from one sign-off run, the README's table was kept by hand, and each of its rows named the run that made it. The runs it named were these, as the README gave them:
@@ -147,3 +165,6 @@ The faults run the vco bench and the model bench at three corners each, two corn
 **Side by side only on free processors.** Taking as many worker processes as processors were free, read from the kernel's count of runnable processes, made the model bench run its parts one after another while the divider and pump runs held the machine. The model bench at tt then took 19.9 minutes instead of 10.7, and the stretch ahead of the loop did not shorten (36.6 minutes). The loop bench, which takes at least three processes however busy the machine is, started its characterisation beside the last pump samples and took 7.5 minutes over it, then ran its settling run at 1140 to 1270 CPU-seconds. That run (ca895bd) took 85.7 minutes.
 
 **The charge curve split between two processes.** See `doc/notes/model.md`, Failure notes. The curve stays one run.
+
+**Limits in minutes on a slower machine.** The loop bench stopped any ngspice run that took longer than a set number of minutes by the clock: 25 for the ten-cycle run, 40 for the settling run and 10 for the transistor oscillator's point. On a machine half as fast, with every processor busy, the ten-cycle run at tt and ff passed its 25 minutes and the bench failed with no figure, though the run at ss ended in 742 CPU-seconds. The runs now have no limit of their own: ngspice ends a run whose step falls too small, and sign-off's time-out for the bench ends one that runs on.
+
