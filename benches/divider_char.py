@@ -180,11 +180,7 @@ def ngspice(work, path, minutes, shared=False):
     (sim_cache) where it is there, with no CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        if shared:
-            done, _ = sim_cache.run_ngspice(path, work, minutes * 60)
-        else:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True,
-                                  timeout=minutes * 60)
+        done, _ = sim_cache.run_ngspice(path, work, minutes * 60, shared)
     except subprocess.TimeoutExpired:
         raise CharacterisationError(f"{path.name}: ngspice ran past {minutes} minutes") from None
     except sim_cache.CacheError as error:

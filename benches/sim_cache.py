@@ -231,13 +231,14 @@ def snapshot(work):
     return {path.name: (path.stat().st_mtime_ns, path.stat().st_size) for path in Path(work).iterdir() if path.is_file()}
 
 
-def run_ngspice(deck, work, timeout_s):
+def run_ngspice(deck, work, timeout_s, shared=True):
     """A batch run of the deck in work, as subprocess.run gives it, and whether it came from the store.
-    A stored run puts back every file that it wrote into work. Only runs that exit 0 are stored; a time-out
-    raises subprocess.TimeoutExpired as subprocess.run does."""
+    A shared run is taken from the store where it is there, and a stored run puts back every file that it
+    wrote into work; a run that no other bench makes (shared false) is not stored. Only runs that exit 0 are
+    stored; a time-out raises subprocess.TimeoutExpired as subprocess.run does."""
     deck, work = Path(deck), Path(work)
     command = ["ngspice", "-b", deck.name]
-    root = folder()
+    root = folder() if shared else None
     if root is None:
         return subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=timeout_s), False
     key = deck_key(deck, work)

@@ -221,23 +221,16 @@ def frequencies(work, header, netlist, vdd, points, details=False, processes=1):
     points = [(int(band), float(volts)) for band, volts in points]
     if not points:
         raise CharacterisationError("no points to run")
-    try:
-        stored = sim_cache.folder()
-    except sim_cache.CacheError as error:
-        raise CharacterisationError(f"stored points: {error}") from None
-    if stored is None:
-        results = run_points(work, header, netlist, vdd, points, processes)
-        return results if details else [result["hz"] for result in results]
-    keys = point_keys(work, header, netlist, vdd, points)
-    wanted = dict(zip(keys, points))
     made = set()
 
     def compute(missing):
         made.update(missing)
-        records = run_points(work, header, netlist, vdd, [wanted[key] for key in missing], processes)
-        return dict(zip(missing, records))
+        return dict(zip(missing, run_points(work, header, netlist, vdd, [wanted[key] for key in missing], processes)))
 
     try:
+        # keys only where a store is named, since each takes ngspice's version and the circuit's files
+        keys = point_keys(work, header, netlist, vdd, points) if sim_cache.folder() else list(range(len(points)))
+        wanted = dict(zip(keys, points))
         found = sim_cache.shared(keys, compute)
     except sim_cache.CacheError as error:
         raise CharacterisationError(f"stored points: {error}") from None

@@ -104,7 +104,7 @@ The stopped run showed two kinds of repeated work. The model and loop benches ra
 
 Magic extracts each finger of the drawn CML cell as a transistor of its own: 170 in the cell, of which 113 differ in nodes or sizes, each evaluated at every time point of every deck that holds the cell. At a corner without mismatch `benches/corner.py` now writes each set of transistors that share every node and every parameter as one of multiplicity m. Parallel transistors with the same nodes and sizes carry the same currents and charges, so the circuit is the same: the divider bench's held run at ss moved by at most 1e-11 V, in 12% less time, and a unit test holds four fingers, drawn and merged, to the same current within 1e-9. Each transistor draws its own mismatch, so the mismatch samples keep the netlist as extracted.
 
-`signoff sim signoff/soalo.toml vco --corner tt` on 2026-12-24, with merged fingers, ran its two runs (tt, and tt at 85 °C and 1.71 V) side by side in 1437 and 1434 CPU-seconds, against 1917 and 1741 for the same command on the same machine earlier that day, and printed the figures of the results table at 0f0cbf7 (bank 1.465 to 1.794 GHz, overlap 271.5%, pushing 2.102 MHz/V, varactor 1.633 V). Run again with the same store it took 3.3 s and printed the same figures.
+`signoff sim signoff/soalo.toml vco --corner tt` on 2026-12-24 at 297c4a4's benches (schematic with the extracted CML cell, fingers merged) ran its two runs (tt, and tt at 85 °C and 1.71 V) side by side in 1437 and 1434 CPU-seconds, against 1917 and 1741 for the same command on the same machine earlier that day, and printed the figures of the results table at 0f0cbf7 (bank 1.465 to 1.794 GHz, overlap 271.5%, pushing 2.102 MHz/V, varactor 1.633 V). Run again with the same store it took 3.3 s and printed the same figures.
 
 The loop bench no longer limits its runs in minutes (design failures, below), and `signoff/soalo.toml` sets patience = 2, which doubles sign-off's time-out for every bench: its minutes were set on machines that ran the sign-off about twice as fast as this one.
 
