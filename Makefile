@@ -38,6 +38,10 @@ rtl-test: $(BUILD)/rtl/mash_tb.vvp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# worker slots of each configuration's run: more simulators than processors only slow
+# each other (doc/notes/runtime.md, Worker slots), and the cml cell's three corners need three
+JOBS := soalo=6 cml_div23=3
+
 # the whole sign-off, every configuration in signoff/, side by side: the cml cell's short run
 # then shares the processors with the loop's instead of adding its time to it. Each printout
 # follows once all have ended, and a failed configuration fails the target.
@@ -51,7 +55,8 @@ test: setup rtl layout logic-synth unit rtl-test
 	commit=$$(git rev-parse HEAD 2>/dev/null); date=$$(date -u +%F); \
 	tree=clean; [ -z "$$(git status --porcelain --untracked-files=no 2>&1)" ] || tree=modified; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	    { $(SIGNOFF) run $$config > $(BUILD)/test/$$name.log 2>&1; echo $$? > $(BUILD)/test/$$name.status; \
+	    jobs=$$(echo "$(JOBS)" | tr ' ' '\n' | sed -n "s/^$$name=//p"); \
+	    { $(SIGNOFF) run $$config -j $${jobs:-8} > $(BUILD)/test/$$name.log 2>&1; echo $$? > $(BUILD)/test/$$name.status; \
 	      mkdir -p $(BUILD)/signoff/$$name; \
 	      printf 'commit = %s\ndate = %s\ntree = %s\nconfig = %s\n' "$$commit" "$$date" "$$tree" "$$config" \
 	          > $(BUILD)/signoff/$$name/commit.txt; } & \

@@ -28,15 +28,36 @@ def environment(default_work):
     return work, header, netlist, vdd
 
 
+def finger(fields):
+    """Key of a transistor line by what it is electrically, with drain and source in a fixed order, and its
+    line in that order; or None for a transistor whose every terminal is one node, which carries nothing."""
+    nodes, model, values = fields[1:5], fields[5], fields[6:]
+    if len(set(nodes)) == 1:
+        return None, None
+    params = dict(value.split("=", 1) for value in values if "=" in value)
+    drain = (nodes[0], params.get("ad"), params.get("pd"))
+    source = (nodes[2], params.get("as"), params.get("ps"))
+    if (source[0], str(source[1]), str(source[2])) < (drain[0], str(drain[1]), str(drain[2])):
+        drain, source = source, drain
+        swapped = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+        values = [swapped.get(value.split("=", 1)[0], value.split("=", 1)[0]) + "=" + value.split("=", 1)[1]
+                  if "=" in value else value for value in values]
+    line = " ".join([fields[0], drain[0], nodes[1], source[0], nodes[3], model, *values])
+    return (nodes[1], nodes[3], model, drain, source, tuple(sorted(values))), line
+
+
 def merged(netlist, work):
     """The netlist with each set of transistors that share every node and every parameter in one subcircuit
     written as one transistor of multiplicity m, in work.
 
-    Magic extracts each finger of the drawn cml cell as a transistor of its own, 170 in all where 113
-    differ, and each costs a model evaluation at every time point. Transistors in parallel with the same
-    nodes and sizes carry the same currents and charges, so one of multiplicity m gives the same circuit
-    (the divider's held run at ss moved by at most 1e-11 V, in 12% less time). Each device draws its own
-    mismatch, so a run with mismatch keeps the netlist as it is (environment)."""
+    Magic extracts each finger of the drawn cml cell as a transistor of its own, 170 in all, and each
+    costs a model evaluation at every time point. Transistors in parallel with the same nodes and sizes
+    carry the same currents and charges, so one of multiplicity m gives the same circuit (the divider's
+    held run at ss moved by at most 1e-11 V, in 12% less time). Drain and source may be swapped with
+    their areas and perimeters, since the kit's transistors are symmetric, which leaves 73 of the cell's
+    170. A transistor whose terminals are all one node carries nothing and is left out. Fingers with
+    other areas are not merged: an averaged area moved a current by 2e-5 of itself. Each device draws
+    its own mismatch, so a run with mismatch keeps the netlist as it is (environment)."""
     lines = Path(netlist).read_text(errors="replace").split("\n")
     kept, group = [], {}
     for index, line in enumerate(lines):
@@ -48,7 +69,9 @@ def merged(netlist, work):
                 or any(field.lower().startswith(("m=", "mult=")) for field in fields[6:])):
             kept.append([line, 0])
             continue
-        key = tuple(fields[1:])
+        key, line = finger(fields)
+        if key is None:
+            continue
         if key in group:
             group[key][1] += 1
         else:

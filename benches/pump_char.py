@@ -357,32 +357,92 @@ def dc_figures(session, vdd, lock_volts):
     return figures
 
 
+def encoded(value):
+    if isinstance(value, np.ndarray):
+        return {"array": value.tolist()}
+    if isinstance(value, dict):
+        return {name: encoded(item) for name, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [encoded(item) for item in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def decoded(value):
+    if isinstance(value, dict):
+        if set(value) == {"array"}:
+            return np.array(value["array"], dtype=float)
+        return {name: decoded(item) for name, item in value.items()}
+    if isinstance(value, list):
+        return [decoded(item) for item in value]
+    return value
+
+
+def stored(name, work, circuit, arguments, make):
+    """make(), or the same part that another bench of the sign-off run has made on the same circuit
+    (benches/sim_cache.py), with no CPU seconds of its own."""
+    import sys
+
+    from benches import sim_cache
+
+    if sim_cache.folder() is None:
+        return make()
+    key = sim_cache.digest(sim_cache.tool_key(), sim_cache.text_key("\n".join(circuit), work), name, repr(arguments),
+                           sim_cache.source_key(sys.modules[__name__], pump_measure, waves, ngspice_log))
+    made = []
+
+    def compute(keys):
+        made.append(keys[0])
+        return {keys[0]: encoded(make())}
+
+    value = decoded(sim_cache.shared([key], compute)[key])
+    if not made:
+        value["cpu_s"] = 0.0
+    return value
+
+
 def dc_part(work, header, netlist, vdd):
     """Unit current, mismatch, trim step and force taps of the pump, from one DC process."""
     lock_volts = LOCK_SHARE * vdd
-    with Session(work, "pump_dc", dc_circuit(header, netlist, vdd, lock_volts)) as session:
-        dc = dc_figures(session, vdd, lock_volts)
-    return dc | {"cpu_s": session.cpu_seconds}
+    circuit = dc_circuit(header, netlist, vdd, lock_volts)
+
+    def make():
+        with Session(work, "pump_dc", circuit) as session:
+            dc = dc_figures(session, vdd, lock_volts)
+        return dc | {"cpu_s": session.cpu_seconds}
+
+    return stored("dc", work, circuit, (vdd,), make)
 
 
 def curve_part(work, header, netlist, vdd, gain_code, trim_code):
     """Charge per cycle against offset at one trim code, and the reset pulse at the aligned offset."""
-    with Session(work, "pump_tran", tran_circuit(header, netlist, vdd, LOCK_SHARE * vdd, ERROR_OFFSETS)) as session:
-        bench = TranBench(session, vdd)
-        offsets, charges, columns = bench.curve(gain_code, trim_code)
-        shape = pump_measure.curve_figures(offsets, charges)
-        aligned = int(np.argmin(np.abs(offsets - shape["zero_s"])))
-        reset = bench.reset_pulse(columns, 2 * aligned + 1)
-    return {"offsets": offsets, "charges": charges, "shape": shape, "reset": reset, "cpu_s": session.cpu_seconds}
+    circuit = tran_circuit(header, netlist, vdd, LOCK_SHARE * vdd, ERROR_OFFSETS)
+
+    def make():
+        with Session(work, "pump_tran", circuit) as session:
+            bench = TranBench(session, vdd)
+            offsets, charges, columns = bench.curve(gain_code, trim_code)
+            shape = pump_measure.curve_figures(offsets, charges)
+            aligned = int(np.argmin(np.abs(offsets - shape["zero_s"])))
+            reset = bench.reset_pulse(columns, 2 * aligned + 1)
+        return {"offsets": offsets, "charges": charges, "shape": shape, "reset": reset, "cpu_s": session.cpu_seconds}
+
+    return stored("curve", work, circuit, (vdd, gain_code, trim_code), make)
 
 
 def searched_part(work, header, netlist, vdd, gain_code, trim_code):
     """The trim code of the bench's own search, and the charge curve there unless it is trim_code."""
-    with Session(work, "pump_search", tran_circuit(header, netlist, vdd, LOCK_SHARE * vdd, ERROR_OFFSETS)) as session:
-        bench = TranBench(session, vdd)
-        code = bench.trim_search(gain_code)["code"]
-        curve = bench.curve(gain_code, code)[:2] if code != trim_code else None
-    return {"code": code, "curve": curve, "cpu_s": session.cpu_seconds}
+    circuit = tran_circuit(header, netlist, vdd, LOCK_SHARE * vdd, ERROR_OFFSETS)
+
+    def make():
+        with Session(work, "pump_search", circuit) as session:
+            bench = TranBench(session, vdd)
+            code = bench.trim_search(gain_code)["code"]
+            curve = bench.curve(gain_code, code)[:2] if code != trim_code else None
+        return {"code": code, "curve": curve, "cpu_s": session.cpu_seconds}
+
+    return stored("search", work, circuit, (vdd, gain_code, trim_code), make)
 
 
 def characterise(work, header, netlist, vdd, gain_code=NOMINAL_GAIN_CODE, trim_code=0, search=False, dc=None):

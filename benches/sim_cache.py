@@ -8,9 +8,9 @@ that its patch leaves as it was. Where SOALO_SIM_CACHE is unset, as under `signo
 simulation runs.
 
 A result is stored under the SHA-256 of all that it depends on: the deck's text without its comment
-lines, each included file by the same key of its own text (the kit's files, which no run writes, by
-path, size and time), the .spiceinit beside the deck, the programs named in a d_cosim's sim_args, and
-ngspice's own version and binary. Callers that store a measured value add the source of the code that
+lines, with the project's included files spliced in and only the subcircuits that its instances reach
+(the kit's files, which no run writes, by path, size and time), the .spiceinit beside the deck, the
+programs named in a d_cosim's sim_args, and ngspice's own version and binary. Callers that store a measured value add the source of the code that
 measured it. A patch that changes any of these changes the key, so it never meets a stored result.
 
 Two benches that want the same result at once do not both make it: each result is made under a lock
@@ -71,40 +71,98 @@ def kit_file(path):
         return False
 
 
-def file_key(path):
-    """Key of an included file: its deck key, or for a kit file its path, size and time."""
+def file_lines(path, within=()):
+    """Lines of an included project file with its own includes spliced in, or for a kit file one line of
+    its path, size and time."""
     path = Path(path)
     try:
         stat = path.stat()
     except OSError:
-        return f"missing {path}"
+        return [f"missing {path}"]
     memo = (str(path.resolve()), stat.st_size, stat.st_mtime_ns)
+    if memo[0] in within:
+        raise CacheError(f"{path} includes itself")
     if memo not in _files:
         if kit_file(path):
-            _files[memo] = digest("kit", *memo)
+            _files[memo] = [digest("kit", *memo)]
         else:
-            _files[memo] = digest("file", text_key(path.read_text(errors="replace"), path.parent))
+            _files[memo] = spliced(path.read_text(errors="replace"), path.parent, (*within, memo[0]))
     return _files[memo]
 
 
-def text_key(text, base):
-    """Key of a deck's text: comment and blank lines dropped, each include replaced by its file's key.
-    A relative include is looked for beside the including file, then in base."""
-    kept = []
+def spliced(text, base, within=()):
+    """A deck's lines with comment and blank lines dropped, continuations joined and each .include spliced in.
+    A relative include is looked for beside the including file, base for the deck itself. A .lib call keeps
+    the whole file's key, since it reads one section of it."""
+    joined = []
     for line in text.split("\n"):
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
-        fields = stripped.split()
-        if fields[0].lower() in DIRECTIVES and len(fields) >= 2:
-            name = fields[1].strip("'\"")
-            path = Path(name)
-            if not path.is_absolute():
-                path = Path(base) / name
-            kept.append(" ".join([fields[0].lower(), file_key(path), *fields[2:]]))
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:].strip()
         else:
-            kept.append(stripped)
-    return digest("deck", "\n".join(kept))
+            joined.append(stripped)
+    kept = []
+    for line in joined:
+        fields = line.split()
+        if fields[0].lower() in DIRECTIVES and len(fields) >= 2:
+            path = Path(fields[1].strip("'\""))
+            if not path.is_absolute():
+                path = Path(base) / path
+            included = file_lines(path, within)
+            if fields[0].lower() == ".lib" or kit_file(path):
+                kept.append(" ".join([fields[0].lower(), digest(*included), *fields[2:]]))
+            else:
+                kept.extend(included)
+        else:
+            kept.append(line)
+    return kept
+
+
+def reached(lines):
+    """The deck's own lines and the definitions of the subcircuits that its instances reach, each subcircuit
+    once by name. A subcircuit that no instance reaches changes nothing in a run, so a patch to it leaves
+    the key as it was. Any word of an instance line that names a subcircuit counts as a use."""
+    top, bodies, current = [], {}, None
+    for line in lines:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            if current is not None:
+                raise CacheError(f"a subcircuit inside {current}: {line}")
+            current = line.split()[1].lower()
+            bodies.setdefault(current, []).append(line)
+        elif word == ".ends":
+            if current is None:
+                raise CacheError(f"an .ends outside a subcircuit: {line}")
+            bodies[current].append(line)
+            current = None
+        else:
+            (top if current is None else bodies[current]).append(line)
+    if current is not None:
+        raise CacheError(f"subcircuit {current} has no .ends")
+
+    def uses(body):
+        names = set()
+        for line in body:
+            if line[0] in "xX":
+                names.update(word for word in line.lower().replace("{", " ").replace("}", " ").split()[1:] if word in bodies)
+        return names
+
+    wanted, waiting = set(), uses(top)
+    while waiting:
+        name = waiting.pop()
+        if name not in wanted:
+            wanted.add(name)
+            waiting |= uses(bodies[name]) - wanted
+    return top + [line for name in sorted(wanted) for line in bodies[name]]
+
+
+def text_key(text, base):
+    """Key of a deck's text: its own lines and the subcircuits that it reaches, with every project include
+    spliced in and every kit file by path, size and time. Comments, blank lines and the layout of
+    continuation lines change nothing."""
+    return digest("deck", "\n".join(reached(spliced(text, base))))
 
 
 def tool_key():

@@ -58,11 +58,27 @@ def test_parallel_transistors_merged(tmp_path):
     netlist.write_text(NETLIST)
     lines = corner.merged(netlist, tmp_path / "run").read_text().split("\n")
     devices = [line for line in lines if line.startswith("X")]
-    # three of X0's shape become one of m=3; X2 has drain and source the other way round and stays;
-    # transistors with their own m, and other devices, stay as written; the other subcircuit's X0 is its own
-    assert devices[0].startswith("X0 y a vss vss") and devices[0].endswith(" m=3")
-    assert [line.split()[0] for line in devices] == ["X0", "X2", "X4", "X5", "X6", "X7", "X0"]
-    assert not any(line.endswith("m=3") for line in devices[1:])
+    # X0 to X3 become one of m=4, X2 with its drain and source the other way round; transistors with
+    # their own m, and other devices, stay as written; the other subcircuit's X0 is its own
+    assert devices[0].split()[:5] == ["X0", "vss", "a", "y", "vss"] and devices[0].endswith(" m=4")
+    assert [line.split()[0] for line in devices] == ["X0", "X4", "X5", "X6", "X7", "X0"]
+    assert not any(line.endswith("m=4") for line in devices[1:])
+
+
+def test_fingers_of_other_areas_stay_apart(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(""".subckt cell a y
+X0 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2.5 w=3 l=0.15
+X1 0 a y 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2.5 w=3 l=0.15
+X2 0 a y 0 sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.5 as=0.5 ps=3 w=3 l=0.15
+X3 0 0 0 0 sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.5 as=0.5 ps=3 w=3 l=0.15
+.ends
+""")
+    devices = [line for line in corner.merged(netlist, tmp_path / "run").read_text().split("\n") if line.startswith("X")]
+    # X0 and X2 are one transistor drawn both ways round; X1 has its areas on the other terminals;
+    # X3, on one node alone, is left out
+    assert len(devices) == 2 and devices[0].startswith("X0 ") and devices[0].endswith(" m=2")
+    assert devices[1].startswith("X1 ") and "m=" not in devices[1]
 
 
 def test_merged_only_without_mismatch(files):
@@ -75,21 +91,25 @@ def test_merged_only_without_mismatch(files):
     assert netlist.endswith("netlist.spice")
 
 
-FINGERS = """* four fingers of one transistor, the third with drain and source the other way round
+FINGERS = """* four fingers of one transistor, the third with drain and source the other way round, and a dummy
 .subckt fingers a y
-X0 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
-X1 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
-X2 0 a y 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
-X3 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
+X0 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2.5 w=3 l=0.15
+X1 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2.5 w=3 l=0.15
+X2 0 a y 0 sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.5 as=0.5 ps=3 w=3 l=0.15
+X3 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2.5 w=3 l=0.15
+X4 0 0 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2.5 w=3 l=0.15
 .ends
 """
 
 
 def test_merged_transistors_carry_the_same_current(tmp_path):
-    """Four fingers in ngspice, as drawn and merged, against one finger alone."""
+    """Four fingers in ngspice, as drawn and merged, against one finger alone, with the gate switched
+    and the drain swung so that the junctions charge."""
     import os
     import subprocess
     from pathlib import Path
+
+    import numpy
 
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not kit.is_file():
@@ -97,16 +117,20 @@ def test_merged_transistors_carry_the_same_current(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(FINGERS)
     merged = corner.merged(netlist, tmp_path / "run")
-    assert merged.read_text().count(" m=3") == 1
+    assert merged.read_text().count(" m=4") == 1
     currents = {}
     for name, body in (("drawn", f".include {netlist}\nxcell a y fingers\n"),
                        ("merged", f".include {merged}\nxcell a y fingers\n"),
-                       ("finger", "X0 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15\n")):
+                       ("finger", "X0 y a 0 0 sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.3 ps=2.5 w=3 l=0.15\n")):
         deck = tmp_path / f"{name}.sp"
-        deck.write_text(f"merge check\n.lib {kit} tt\n{body}va a 0 1.0\nvy y 0 0.9\n.control\nop\nprint i(vy)\n.endc\n.end\n")
+        deck.write_text(f"merge check\n.lib {kit} tt\n{body}va a 0 pulse(0 1.8 0.2n 50p 50p 0.4n 1n)\n"
+                        f"vy y 0 sin(0.9 0.7 2.3g)\n.tran 5p 2n\n.control\nrun\nwrdata {name}.txt i(vy)\n.endc\n.end\n")
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-        values = [line.split("=")[1] for line in done.stdout.splitlines() if line.strip().startswith("i(vy)")]
-        assert done.returncode == 0 and values, done.stdout[-500:] + done.stderr[-500:]
-        currents[name] = float(values[0])
-    assert currents["merged"] == pytest.approx(currents["drawn"], rel=1e-9)
-    assert currents["drawn"] == pytest.approx(4 * currents["finger"], rel=1e-3)
+        assert done.returncode == 0 and (tmp_path / f"{name}.txt").is_file(), done.stdout[-500:] + done.stderr[-500:]
+        currents[name] = numpy.loadtxt(tmp_path / f"{name}.txt")
+    drawn, merged, finger = (currents[name] for name in ("drawn", "merged", "finger"))
+    assert drawn.shape == merged.shape == finger.shape and len(drawn) > 100
+    peak = numpy.max(numpy.abs(drawn[:, 1]))
+    assert peak > 1e-3
+    assert numpy.max(numpy.abs(merged[:, 1] - drawn[:, 1])) < 1e-9 * peak
+    assert numpy.max(numpy.abs(4 * finger[:, 1] - drawn[:, 1])) < 1e-3 * peak

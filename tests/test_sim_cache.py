@@ -2,6 +2,7 @@ import json
 import threading
 import time
 
+import numpy
 import pytest
 
 from benches import sim_cache, vco_char
@@ -46,6 +47,41 @@ def test_key_ignores_comments_and_follows_included_text(tmp_path):
     changed = write_deck(tmp_path / "c", "r3 b 0 2meg\n")
     assert sim_cache.deck_key(first, first.parent) == sim_cache.deck_key(second, second.parent)
     assert sim_cache.deck_key(first, first.parent) != sim_cache.deck_key(changed, changed.parent)
+
+
+PARTS = """.subckt leg top bottom
+r1 top mid {upper}
+xinner mid bottom half
+.ends leg
+.subckt half top bottom
+r1 top bottom 500
+.ends half
+.subckt spare top bottom
+r1 top bottom {spare}
+.ends spare
+"""
+
+
+def test_key_takes_only_the_subcircuits_reached(tmp_path):
+    def key(name, upper="500", spare="1k", instance="x1 b 0 leg"):
+        deck = write_deck(tmp_path / name, PARTS.format(upper=upper, spare=spare) + instance + "\n")
+        return sim_cache.deck_key(deck, deck.parent)
+
+    plain = key("plain")
+    assert key("spare", spare="2k") == plain
+    assert key("leg", upper="600") != plain
+    assert key("split", instance="x1 b 0\n+ leg") == plain
+    assert key("both", instance="x1 b 0 leg\nx2 b 0 spare") != plain
+
+
+def test_a_garbled_subcircuit_fails(tmp_path):
+    unended = write_deck(tmp_path / "a", ".subckt leg top bottom\nr1 top bottom 1k\n")
+    with pytest.raises(sim_cache.CacheError, match="no .ends"):
+        sim_cache.deck_key(unended, unended.parent)
+    circular = write_deck(tmp_path / "b", "")
+    (circular.parent / "parts.spice").write_text(f".include {circular.parent / 'parts.spice'}\n")
+    with pytest.raises(sim_cache.CacheError, match="includes itself"):
+        sim_cache.deck_key(circular, circular.parent)
 
 
 def test_key_follows_spiceinit_and_cosim_program(tmp_path):
@@ -158,3 +194,23 @@ def test_oscillator_points_are_measured_once(tmp_path, store, monkeypatch):
     vco_char.frequencies(tmp_path / "three", header, netlist, 1.71, [(4, 0.55)])
     assert runs[-1] == [(4, 0.55)]
     assert json.loads(next(store.glob("*.json")).read_text())["band"] in (3, 4, 5)
+
+
+def test_pump_parts_are_made_once(tmp_path, store):
+    from benches import pump_char
+
+    made = []
+
+    def make():
+        made.append(1)
+        return {"offsets": numpy.array([-2e-11, 0.0, 2e-11]), "reset": numpy.float64(2.3e-10), "code": 3, "cpu_s": 40.0}
+
+    circuit = [".include parts.spice", "r1 a 0 1k"]
+    (tmp_path / "parts.spice").write_text("* parts\n")
+    first = pump_char.stored("curve", tmp_path, circuit, (1.8, 26, 0), make)
+    again = pump_char.stored("curve", tmp_path, circuit, (1.8, 26, 0), make)
+    other = pump_char.stored("curve", tmp_path, circuit, (1.8, 26, 1), make)
+    assert len(made) == 2
+    assert isinstance(again["offsets"], numpy.ndarray) and list(again["offsets"]) == [-2e-11, 0.0, 2e-11]
+    assert again["reset"] == 2.3e-10 and again["code"] == 3
+    assert [first["cpu_s"], again["cpu_s"], other["cpu_s"]] == [40.0, 0.0, 40.0]

@@ -100,13 +100,21 @@ The machine gives eight processors, AMD EPYC at 1996 MHz. One oscillator deck of
 
 The stopped run showed two kinds of repeated work. The model and loop benches ran the same characterisation decks at each corner, the pump, oscillator and divider decks identical but for the first comment line of each bench's cells file, so each corner paid for its characterisation twice (1256 and 1261 CPU-seconds at ss). And of the 479 oscillator points in the decks that the run left, 122 were points that another bench had run at the same corner with the same circuit: the divider bench's drive, the model's and the loop's characterisation and the vco bench's search run the same bands at the same taps. A planted fault's benches, in their patched copy, ran again every circuit that the patch leaves as it was.
 
-`make test` now gives its two sign-off runs and their faults one store of results, `build/simcache` (`benches/sim_cache.py`). An oscillator point's measured record, and a whole batch run of the divider characterisation and of the noise budget's decks, are stored under the SHA-256 of all they depend on: the deck without its comment lines, each included file by the same key of its own text (the kit's files by path, size and time), the .spiceinit beside the deck, the programs that a d_cosim loads, ngspice's version and binary, and for a measured record the source of the code that measured it. A bench that needs a result another has made takes it, and one that needs a result being made waits for it. A patch changes the key of every deck that includes what it patches, so a fault's patched circuits are always simulated. Under `signoff sim`, where SOALO_SIM_CACHE is not set, everything runs.
+`make test` now gives its two sign-off runs and their faults one store of results, `build/simcache` (`benches/sim_cache.py`). An oscillator point's measured record, the pump characterisation's DC, charge-curve and trim-search figures, and a whole batch run of the divider characterisation and of the noise budget's decks, are stored under the SHA-256 of all they depend on: the deck without its comment lines, with the project's included files spliced in and only the subcircuits that its instances reach (the kit's files by path, size and time), the .spiceinit beside the deck, the programs that a d_cosim loads, ngspice's version and binary, and for a measured record the source of the code that measured it. A bench that needs a result another has made takes it, and one that needs a result being made waits for it. A patch changes the key of every deck that reaches what it patches, so a fault's patched circuits are always simulated. Under `signoff sim`, where SOALO_SIM_CACHE is not set, everything runs.
+
+Each bench's netlist holds every cell that the bench names, so a key of the whole included file would differ between benches whose cell lists differ, and would change with a patch to a cell that a deck never instantiates. The key therefore takes only the subcircuits reached from the deck's own instances. A subcircuit that no instance reaches is never expanded, so it cannot change a run. With it the oscillator deck of the divider bench's drive and of the loop's characterisation gave one key at tt and one at ss, from the folders of the stopped clean-clone run at 297c4a4, and the planted pump fault's model runs take the oscillator and divider characterisation that the run has made, since neither deck reaches the pump.
 
 Magic extracts each finger of the drawn CML cell as a transistor of its own: 170 in the cell, of which 113 differ in nodes or sizes, each evaluated at every time point of every deck that holds the cell. At a corner without mismatch `benches/corner.py` now writes each set of transistors that share every node and every parameter as one of multiplicity m. Parallel transistors with the same nodes and sizes carry the same currents and charges, so the circuit is the same: the divider bench's held run at ss moved by at most 1e-11 V, in 12% less time, and a unit test holds four fingers, drawn and merged, to the same current within 1e-9. Each transistor draws its own mismatch, so the mismatch samples keep the netlist as extracted.
+
+Of those 113, many are one finger drawn with drain and source the other way round, and four are dummies with every terminal on one node. The kit's transistors are symmetric, so a finger whose drain and source are swapped, with its areas and perimeters swapped as well, is the same device: two such fingers in ngspice carried the same transient current within 1e-15 A. A dummy carries nothing. The merge now orders drain and source before it compares, and leaves the dummies out, which leaves 73 transistors in the cell. Fingers with different areas stay apart, because one of averaged area moved a transient current by 2e-5 of itself. In 40 ns of the divider bench's first part at tt, run from the stopped run's folders, the new netlist took 56.5 CPU-seconds against 66.7 for the old, and moved every edge of div_out, the retiming and the cml outputs by less than 1 fs and of the CMOS clock by at most 49 fs.
 
 `signoff sim signoff/soalo.toml vco --corner tt` on 2026-12-24 at 297c4a4's benches (schematic with the extracted CML cell, fingers merged) ran its two runs (tt, and tt at 85 °C and 1.71 V) side by side in 1437 and 1434 CPU-seconds, against 1917 and 1741 for the same command on the same machine earlier that day, and printed the figures of the results table at 0f0cbf7 (bank 1.465 to 1.794 GHz, overlap 271.5%, pushing 2.102 MHz/V, varactor 1.633 V). Run again with the same store it took 3.3 s and printed the same figures.
 
 The loop bench no longer limits its runs in minutes (design failures, below), and `signoff/soalo.toml` sets patience = 2, which doubles sign-off's time-out for every bench: its minutes were set on machines that ran the sign-off about twice as fast as this one.
+
+## Worker slots
+
+`make test` runs the two configurations side by side, and each `signoff run` takes eight worker slots by default, so up to sixteen bench commands ran at once before their own side-by-side runs. The stopped clean-clone run at 297c4a4 held 17 runnable processes on the eight processors for its first hour, where eight simulators do the work of about 4.3 alone and sixteen do about 11% less than eight (Bench CPU against what the rows read). `make test` now gives soalo's run six slots and the cml cell's three, one for each of its corners. The cml cell's chain, the drive and then the frequency steps one after another, took 784, 626 and 847 CPU-seconds at tt, ss and ff in that run, so three slots hold its spec check and faults inside soalo's run.
 
 ## Runs behind the hand-kept results tables
 
