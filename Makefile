@@ -39,8 +39,8 @@ rtl-test: $(BUILD)/rtl/mash_tb.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # worker slots of each configuration's run: more simulators than processors only slow
-# each other (doc/notes/runtime.md, Worker slots), and the cml cell's three corners need three
-JOBS := soalo=6 cml_div23=3
+# each other (doc/notes/runtime.md, Worker slots), and the cml cell's short run ends well inside soalo's
+JOBS := soalo=8 cml_div23=2
 
 # the whole sign-off, every configuration in signoff/, side by side: the cml cell's short run
 # then shares the processors with the loop's instead of adding its time to it. Each printout

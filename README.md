@@ -154,7 +154,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with
 | `make loop-whole` | runs the single transistor loop through settling and the window at tt, about 90 CPU-minutes, records its printout and draws it |
 | `make model-params` | writes the model's parameters at tt, which the logic bench reads |
 | `make results` | writes the results tables of this README and of the datasheet and the datasheet's bench figures from the reports of the last `make test`, and the datasheet's crossings table from `benches/results/crossings.txt` (`make crossings-table` writes that table alone) |
-| `make test` | draws the CML cell, builds and synthesises the logic, runs the unit tests and the modulator bench, then `signoff run` on every configuration in `signoff/`, side by side on six worker slots for soalo and three for cml_div23, with one store of simulations for both runs and their faults (`benches/sim_cache.py`), so that no bench makes a simulation that another has made; it prints the CPU seconds of the runs |
+| `make test` | draws the CML cell, builds and synthesises the logic, runs the unit tests and the modulator bench, then `signoff run` on every configuration in `signoff/`, side by side on eight worker slots for soalo and two for cml_div23, with one store of simulations for both runs and their faults (`benches/sim_cache.py`), so that no bench makes a simulation that another has made; it prints the CPU seconds of the runs |
 
 On a fresh machine of this kind, with the tools above in place, these two commands set the project up and run the whole sign-off:
 

@@ -114,7 +114,9 @@ The loop bench no longer limits its runs in minutes (design failures, below), an
 
 ## Worker slots
 
-`make test` runs the two configurations side by side, and each `signoff run` takes eight worker slots by default, so up to sixteen bench commands ran at once before their own side-by-side runs. The stopped clean-clone run at 297c4a4 held 17 runnable processes on the eight processors for its first hour, where eight simulators do the work of about 4.3 alone and sixteen do about 11% less than eight (Bench CPU against what the rows read). `make test` now gives soalo's run six slots and the cml cell's three, one for each of its corners. The cml cell's chain, the drive and then the frequency steps one after another, took 784, 626 and 847 CPU-seconds at tt, ss and ff in that run, so three slots hold its spec check and faults inside soalo's run.
+`make test` runs the two configurations side by side, and each `signoff run` takes eight worker slots by default, so up to sixteen bench commands ran at once before their own side-by-side runs. The stopped clean-clone run at 297c4a4 held 17 runnable processes on the eight processors for its first hour, where eight simulators do the work of about 4.3 alone and sixteen do about 11% less than eight (Bench CPU against what the rows read).
+
+A clean-clone run at a4616fc gave soalo's run six slots and the cml cell's three. It was stopped after 80 minutes, with soalo's spec check still in the pump samples. The cml cell's configuration ended after 38 minutes (SIGNOFF PASS, spec check 821 s, faults 1443 s), and from then on soalo's six slots, most of them pump samples of one process each, held the load at five to six, so two processors stood idle. The benches that had ended took much less CPU than in the run at 297c4a4: the loop bench 2600, 2459 and 2832 CPU-seconds at tt, ss and ff (characterisation 704 to 848), the divider bench 1710 to 1877 at the corners and 1600 to 1739 in the mismatch samples, the model bench 1090 at tt and 137 and 163 at ss and ff, whose characterisation the loop bench had made, and the vco bench 1133 and 957 at tt and ss. soalo's run now takes eight slots and the cml cell's two, so the cell's short run ends well inside soalo's and leaves it every processor.
 
 ## Runs behind the hand-kept results tables
 
