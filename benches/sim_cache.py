@@ -250,7 +250,7 @@ def shared(keys, compute):
         return compute(list(dict.fromkeys(keys)))
     found, mine, theirs = {}, {}, []
     try:
-        for key in sorted(set(keys)):
+        for key in dict.fromkeys(keys):
             value = load(root, key)
             if value is not None:
                 found[key] = value

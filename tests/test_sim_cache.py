@@ -185,8 +185,10 @@ def test_oscillator_points_are_measured_once(tmp_path, store, monkeypatch):
     monkeypatch.setattr(vco_char, "run_points", run_points)
     first = vco_char.frequencies(tmp_path / "one", header, netlist, 1.8, [(3, 0.55), (4, 0.55)], details=True)
     second = vco_char.frequencies(tmp_path / "two", header, netlist, 1.8, [(4, 0.55), (5, 0.55)], details=True)
-    # the points to make go in the order of their keys
-    assert [sorted(run) for run in runs] == [[(3, 0.55), (4, 0.55)], [(5, 0.55)]]
+    # the points to make go in the caller's order, since a point's start follows the one before it in its deck
+    assert runs == [[(3, 0.55), (4, 0.55)], [(5, 0.55)]]
+    vco_char.frequencies(tmp_path / "four", header, netlist, 1.8, [(9, 0.55), (7, 0.55), (8, 0.55)])
+    assert runs[-1] == [(9, 0.55), (7, 0.55), (8, 0.55)]
     assert [point["hz"] for point in second] == [first[1]["hz"], pytest.approx(1.705e9)]
     assert [point["cpu_s"] for point in second] == [0.0, 5.0]
 
